@@ -1,0 +1,64 @@
+# Gabilo build and checks
+
+SHELL := /bin/bash
+BLOCKS := bias ring_core out_buffer pulse_gen divider tdc dac
+PYTHON := build/venv/bin/python
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
+OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(wildcard model/*.va))
+
+.PHONY: all setup netlists osdi ctrl venv test check loop pending clean
+.DELETE_ON_ERROR:
+
+all: netlists osdi ctrl
+
+setup: venv all
+
+# Python environment
+venv: build/venv/.done
+build/venv/.done:
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet numpy scipy pytest matplotlib
+	touch $@
+
+# Schematics to subcircuits
+netlists: $(NETLISTS)
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlist build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/netlist --netlist_filename $*.spice $< > build/xschem/$*.log 2>&1 \
+	  || { cat build/xschem/$*.log; exit 1; }
+	@if grep -qi 'error' build/xschem/$*.log; then cat build/xschem/$*.log; rm -f $@; exit 1; fi
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+	@grep -qi '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; rm -f $@; exit 1; }
+	@grep -qi '^\.ends' $@ || { echo "$@ has no .ends"; rm -f $@; exit 1; }
+
+# Verilog-A models
+osdi: $(OSDI)
+build/osdi/%.osdi: model/%.va
+	@mkdir -p build/osdi
+	openvaf -o $@ $<
+
+# Logic for co-simulation
+ctrl: build/ctrl.vvp
+build/ctrl.vvp: rtl/ctrl_cosim.sv rtl/ctrl.sv
+	iverilog -g2012 -o $@ rtl/ctrl_cosim.sv rtl/ctrl.sv
+
+# Own measurement code and logic tests
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# Whole-loop lock at the typical corner
+loop: setup
+	signoff sim signoff/gabilo.toml loop --corner tt
+
+# Everything that CI runs
+check: test
+	signoff run signoff/gabilo.toml; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build/netlist build/osdi build/ctrl.vvp build/signoff build/xschem

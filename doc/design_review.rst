@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan of Gabilo was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan and reported only faults that they could show. A second review of the plan added six cases (R1 to R6). This table keeps each finding with its failing case, its severity, the fix, and the run that covers it. A status of *pending* means that the covering part is not built yet; the item is then listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - One GRO serves windows A and B, so the phase left by A enters both counts and A − B is not noise-shaped. Near T_out/T_g = k/2 the track loop can limit-cycle at tens of ps of deterministic jitter.
+     - serious
+     - One GRO is kept, because its gain cancels in A − B. The five stage outputs are latched after each window for a quantum near T_g/10, and the track gear is kept slow. A pseudo-random GRO advance between windows is added if the sweep shows more than 4 ps.
+     - T_g sweep in the behavioural loop at tt (``make tg-sweep``)
+     - see below
+   * - 2
+     - The lock range of a pulse-injected ring is at most β/(4N), about 1 % at N = 12 for β = 0.5. A coarse FINE search leaves the ring outside it, and a slipping ring reads Δ = 0 in both windows.
+     - serious
+     - The frequency counter resolves single output cycles, FINE runs all 8 bits to ±0.1 %, PHASE and ACQUIRE use the widest pulse, and ACQUIRE times out back to BAND.
+     - Injection bench: β and lock range at each N against three times the FINE residual
+     - see below
+   * - 3
+     - A binary search on bands ends on one bracketing band, not the nearer one, so FINE can rail and err never rises.
+     - serious
+     - BAND counts both bracketing bands and keeps the nearer, FINE near a rail tries the next band, and err is set only when neither holds the target.
+     - Logic bench cases at 0.55 and 0.70 of a band and beyond the last band
+     - pending (logic bench)
+   * - 4
+     - The window edges follow the ring by the buffer and divider delay D. With one-cycle windows and D beyond T_out/4 − w/2, one lock state reads hit one cycle early and both windows are free-running.
+     - serious
+     - Windows are two output cycles long, and CHECK requires a code step to move Δ with the expected sign.
+     - Divider bench: D and the hit margin in both lock states; the code step inside ``loop.locked``
+     - see below
+   * - 5
+     - Lock and lol cannot see a window that misses the injection after a reference drop-out, a cycle slip or a PRESET that skips PHASE.
+     - serious
+     - hit is sampled every period in TRACK, two misses in 16 clear lock and rerun PHASE, PRESET passes through PHASE, and a RATIO write restarts from BAND.
+     - PRESET through PHASE and hit sampling in TRACK are in the logic; the drop-out, slip and ratio cases need the logic bench
+     - partly built; logic bench pending
+   * - 6
+     - A short whole-loop run shows only the bench's preset, not the tracking loop, and a wrong sign or a missed window reads the same.
+     - serious
+     - PRESET goes through PHASE straight to TRACK with lock set, FRAC presets the fraction, vfine starts at the filtered mean, the preset is found free-running to 0.02 %, and the run ends with a 4 LSB code step whose Δ must match sign and size.
+     - Loop bench, ``loop.locked``
+     - see below
+   * - 7
+     - ctrl draws no current in co-simulation, yet its rising-edge activity falls inside window A and can shorten the GRO count.
+     - moderate
+     - ctrl has its own supply vddd, and the spur budget keeps 4 ps for coupling of the 50 MHz activity.
+     - Datasheet note and supply-coupling estimate
+     - pending (datasheet)
+   * - 8
+     - The band plan leaves no room for extraction at a fine ratio of 1.25.
+     - moderate
+     - Fine ratio at least 1.4, bank ratio near 4, wire loads from a floorplan sketch.
+     - Oscillator bench margins at three corners; again on the extracted ring
+     - see below
+   * - 9
+     - The CI time of the first plan could pass 120 minutes.
+     - moderate
+     - Each run is listed with its CPU time, benches run in one ngspice process, and faults aim at short rows.
+     - CI wall time recorded at each landing
+     - see below
+   * - R1
+     - The Johnson divider has no reset and six flops can hold an illegal code that circulates for ever, so the counter reads the ring too fast and calibration fails.
+     - serious
+     - The divider has an asynchronous reset driven by ctrl, and its feedback is self-correcting.
+     - Divider bench: recovery from an illegal start on transistors
+     - see below
+   * - R2
+     - PHASE stops at the first hit, which can have the injection in window A's second cycle; with large D both windows then measure free-running cycles.
+     - serious
+     - PHASE steps until hit has read 0, on to the first 1, and then one more cycle, with at most N + 2 steps.
+     - ctrl testbench from every starting state; the loop bench's PHASE
+     - see below
+   * - R3
+     - The spur run starts at the free-running code, not at the point where a window mismatch would settle the transistor loop.
+     - moderate
+     - Measure the GRO phase advance in windows A and B on transistors and start the spur run where they are equal.
+     - Loop bench preset
+     - pending
+   * - R4
+     - The frequency counter can be wrong by N counts when the divider wraps near the reference edge.
+     - serious
+     - A second div_out count on the opposite edge, both captured in Gray code, selected by the captured Johnson state.
+     - Logic bench with a delayed div_out
+     - pending (frequency counter)
+   * - R5
+     - Drift of D through T_out/4 in one lock state makes hit read 0 on a healthy lock, which clears lock.
+     - moderate
+     - A separate miss flag that opens half an output cycle before window A and closes with it.
+     - Divider bench sweeping D through T_out/4 in both lock states
+     - pending
+   * - R6
+     - No bench starts the bias or the ring from power-up, so a latched ring or a dead bias would pass every row.
+     - serious
+     - A start-up bench of bias and ring_core ramping vdda from zero and starting from a latched ring, settled within 5.1 us.
+     - ``benches/bias_startup.sp``
+     - see below
+
+Results
+-------
+
+Figures are filled in from the runs named beside them.

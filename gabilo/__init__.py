@@ -1,0 +1,1 @@
+"""Gabilo measurement helpers."""

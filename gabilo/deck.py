@@ -1,0 +1,62 @@
+"""Deck parts shared by the command benches"""
+
+import os
+import pathlib
+import re
+
+from gabilo import ngspice
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+class Setting:
+    """The corner and files that signoff hands a command bench."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+                   if not os.environ.get(name)]
+        if missing:
+            raise ngspice.SimulationError(f"the bench needs {', '.join(missing)} in its environment")
+        self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
+        self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise ngspice.SimulationError(f"{path} does not exist")
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def includes(self, kit_cells=()):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        if kit_cells:
+            path = self.folder / "kit_cells.spice"
+            path.write_text(kit_subcircuits(kit_cells))
+            lines.append(f".include {path}")
+        return "\n".join(lines)
+
+
+def kit_subcircuits(names):
+    """The kit's standard-cell subcircuits of these names, copied out of its library at run time."""
+    text = KIT_CELLS.read_text()
+    found = []
+    for name in names:
+        match = re.search(rf"(?ms)^\.subckt {re.escape(name)} .*?^\.ends\b[^\n]*", text)
+        if not match:
+            raise ngspice.SimulationError(f"the kit has no standard cell {name}")
+        found.append(match.group(0))
+    return "\n".join(found) + "\n"
+
+
+def level(name, node, high, vdd, resistance="1k"):
+    """A static logic level driven through a source resistance."""
+    volts = vdd if high else 0.0
+    return f"V{name} {node}_drv 0 dc {volts:.4f}\nR{name} {node}_drv {node} {resistance}"
+
+
+def bits(value, width):
+    """The bits of value, most significant first."""
+    if not 0 <= value < 2 ** width:
+        raise ValueError(f"{value} does not fit in {width} bits")
+    return [(value >> index) & 1 for index in reversed(range(width))]

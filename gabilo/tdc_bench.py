@@ -1,0 +1,404 @@
+"""TDC testbench"""
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+STATES = {
+    (0, 1, 0, 1, 0): 0, (1, 1, 0, 1, 0): 1, (1, 0, 0, 1, 0): 2, (1, 0, 1, 1, 0): 3, (1, 0, 1, 0, 0): 4,
+    (1, 0, 1, 0, 1): 5, (0, 0, 1, 0, 1): 6, (0, 1, 1, 0, 1): 7, (0, 1, 0, 0, 1): 8, (0, 1, 0, 1, 1): 9,
+}
+MODULUS = 160
+
+# A count that disagrees with the stage latch is 10 quanta off. A stage held at the reference
+# level can move the crossing count by one at each end of a window, so the check allows 3.
+SLIP_LIMIT = 3
+
+PERIOD = 20e-9
+T_OUT = 1.0 / 600e6
+WINDOW = 2 * T_OUT
+OPEN_A, OPEN_B = 0.0, 10e-9
+EDGE = 50e-12
+START = 2e-9
+PERIODS = 10
+EXTRA_A = [100e-12] * 5 + [250e-12] * 5
+HOLD_GAP = 15e-9
+SLOT = 10e-9
+SWEEP_WINDOWS = 40
+SWEEP_STEP = 7e-12
+OUTPUTS = [f"{bank}{bit}" for bank in ("ca", "pa", "cb", "pb") for bit in ((3, 2, 1, 0) if bank[0] == "c" else (4, 3, 2, 1, 0))]
+PROBES = ["en", "sel", "xtdc.strobe"] + [f"xtdc.g{i}" for i in range(5)] + [f"xtdc.q{k}" for k in range(4)] + OUTPUTS
+
+
+# decoding
+def decode(count_bits, stage_bits):
+    """Phase in quanta from the counter bits (msb first) and g0..g4."""
+    state = STATES.get(tuple(int(bit) for bit in stage_bits))
+    if state is None:
+        raise ValueError(f"stage bits {tuple(stage_bits)} are not a state of the table")
+    count = 0
+    for bit in count_bits:
+        count = 2 * count + int(bit)
+    return (10 * count + state) % MODULUS
+
+
+def window_deltas(phi_a, phi_b):
+    """Delta[k] = a[k] - b[k] for k >= 1, with a[k] = A[k] - B[k-1] and b[k] = B[k] - A[k] modulo 160."""
+    if len(phi_a) != len(phi_b) or len(phi_a) < 2:
+        raise ValueError("need at least two periods of A and B phases, equal in number")
+    deltas = []
+    for k in range(1, len(phi_a)):
+        a = (phi_a[k] - phi_b[k - 1]) % MODULUS
+        b = (phi_b[k] - phi_a[k]) % MODULUS
+        deltas.append(a - b)
+    return deltas
+
+
+def worst_error(measured, expected):
+    if len(measured) != len(expected) or not len(measured):
+        raise ValueError("measured and expected differ in length or are empty")
+    return float(max(abs(m - e) for m, e in zip(measured, expected)))
+
+
+# waveform measures
+def crossings(time, value, level, rising=None):
+    """Interpolated times where value crosses level; rising=None gives both directions."""
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if rising is not None:
+        index = index[above[index + 1] == rising]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def read_table(path, names):
+    """wrdata file with one time column and one column a name."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise RuntimeError(f"no simulation output in {path}")
+    try:
+        data = np.loadtxt(path)
+    except ValueError as error:
+        raise RuntimeError(f"garbled simulation output in {path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != 1 + len(names) or data.shape[0] < 10:
+        raise RuntimeError(f"{path} has shape {data.shape}, expected {1 + len(names)} columns")
+    table = {"time": data[:, 0]}
+    for column, name in enumerate(names):
+        table[name] = data[:, column + 1]
+    return table
+
+
+def sample(table, name, when):
+    return float(np.interp(when, table["time"], table[name]))
+
+
+def debounce(times, gap):
+    """Drop pairs of crossings closer than gap, which a held node makes when a gating edge kicks it."""
+    kept = []
+    for when in times:
+        if kept and when - kept[-1] < gap:
+            kept.pop()
+        else:
+            kept.append(when)
+    return np.array(kept)
+
+
+def phase_events(table, level, windows, gap=150e-12, settle=300e-12):
+    """Times of every stage crossing while the GRO runs, one quantum each."""
+    nodes = [debounce(crossings(table["time"], table[f"xtdc.g{i}"], level), gap) for i in range(5)]
+    events = np.sort(np.concatenate(nodes))
+
+    # drop a held node that creeps across the level long after the close
+    running = np.zeros(len(events), dtype=bool)
+    for start, stop, _ in windows:
+        running |= (events > start) & (events < stop + settle)
+    return events[running]
+
+
+def extrapolated_phase(events, first, last, when, skip=3):
+    """Event count at time when, from a line fitted to the events in [first, last] after skipping the first few."""
+    inside = np.nonzero((events >= first) & (events <= last))[0][skip:]
+    if len(inside) < 5:
+        raise RuntimeError(f"only {len(inside)} GRO events between {first:.3e} and {last:.3e} s")
+    slope, offset = np.polyfit(events[inside], inside.astype(float), 1)
+    return slope * when + offset
+
+
+# stimulus
+def schedule():
+    """Window (open, close, sel) times: ten periods of A then B, then one window pair across a 15 ns gap."""
+    windows = []
+    for k in range(PERIODS):
+        base = START + k * PERIOD
+        windows.append((base + OPEN_A, base + OPEN_A + WINDOW + EXTRA_A[k], 1))
+        windows.append((base + OPEN_B, base + OPEN_B + WINDOW, 0))
+    base = START + PERIODS * PERIOD
+    windows.append((base, base + WINDOW, 1))
+    windows.append((base + WINDOW + HOLD_GAP, base + 2 * WINDOW + HOLD_GAP, 0))
+    return windows
+
+
+def pwl(points):
+    return " ".join(f"{t:.6e} {v}" for t, v in points)
+
+
+def stimulus(windows):
+    en = [(0, 0)]
+    sel = [(0, 0)]
+    for start, stop, high in windows:
+        en += [(start, 0), (start + EDGE, "{vdd}"), (stop, "{vdd}"), (stop + EDGE, 0)]
+
+    # move sel one output cycle after each close, the earliest the divider allows
+    for start, stop, high in windows:
+        if high:
+            sel += [(start - T_OUT - EDGE, 0), (start - T_OUT, "{vdd}"),
+                    (stop + T_OUT, "{vdd}"), (stop + T_OUT + EDGE, 0)]
+    return pwl(en), pwl(sel)
+
+
+def deck(header, netlist, output, windows, stop):
+    en, sel = stimulus(windows)
+    loads = "\n".join(f"Cin_{name} {name} 0 5f" for name in OUTPUTS)
+    initial = ["v(xtdc.g0)=0", "v(xtdc.g1)={vdd}", "v(xtdc.g2)=0", "v(xtdc.g3)={vdd}", "v(xtdc.g4)=0"]
+    for k in range(4):
+        initial += [f"v(xtdc.ma{k})=0", f"v(xtdc.mb{k})={{vdd}}", f"v(xtdc.sc{k})={{vdd}}", f"v(xtdc.q{k})=0"]
+    for name in OUTPUTS:
+        initial += [f"v(xtdc.s_{name})=0", f"v({name})=0"]
+    probes = " ".join(f"v({name})" for name in PROBES)
+    return f"""* TDC bench
+.include {header}
+.include {netlist}
+
+Vdda vdda 0 {{vdd}}
+Vss vss 0 0
+Ven en_src 0 PWL({en})
+Ren en_src en 100
+Vsel sel_src 0 PWL({sel})
+Rsel sel_src sel 100
+Xtdc vdda vss en sel {' '.join(OUTPUTS)} tdc
+{loads}
+.ic {' '.join(initial)}
+
+.options method=trap interp
+.control
+set num_threads=1
+tran 10p {stop:.6e} uic
+if length(time) < 10
+  quit 1
+end
+meas tran iavg avg i(Vdda) from={START:.6e} to={min(stop, START + PERIODS * PERIOD):.6e}
+echo "supply current avg" $&iavg > {output}.current
+set wr_singlescale
+wrdata {output} {probes}
+quit 0
+.endc
+.end
+"""
+
+
+def corner_vdd(header):
+    match = re.search(r"\.param\s+vdd\s*=\s*([0-9.eE+-]+)", Path(header).read_text())
+    if not match:
+        raise RuntimeError(f"no .param vdd in {header}")
+    return float(match.group(1))
+
+
+def sweep_schedule():
+    """Windows that close 7 ps later each time, so the GRO stops at every fraction of a quantum."""
+    return [(START + j * SLOT, START + j * SLOT + WINDOW + j * SWEEP_STEP, 1 - j % 2) for j in range(SWEEP_WINDOWS)]
+
+
+def simulate(corner, sweep=False):
+    header = os.environ.get("SIGNOFF_HEADER") or str(ROOT / f"build/dev/header_{corner}.spice")
+    netlist = os.environ.get("SIGNOFF_NETLIST") or str(ROOT / "build/netlist/tdc.spice")
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / f"build/work/tdc/{corner}")
+    work.mkdir(parents=True, exist_ok=True)
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise RuntimeError(f"missing input {path}")
+    windows = sweep_schedule() if sweep else schedule()
+    stop = windows[-1][1] + 5e-9
+    stem = work / ("tdc_sweep" if sweep else "tdc_bench")
+    output = Path(f"{stem}.txt")
+    for stale in (output, Path(f"{output}.current")):
+        stale.unlink(missing_ok=True)
+    Path(f"{stem}.sp").write_text(deck(header, netlist, output, windows, stop))
+    print(f"running ngspice for {stop * 1e9:.0f} ns at {corner}", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(f"{stem}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{stem}.sp"], stdout=log, stderr=subprocess.STDOUT, cwd=work)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed with code {result.returncode}, see {stem}.log")
+    current_file = Path(f"{output}.current")
+    if not current_file.is_file():
+        raise RuntimeError(f"ngspice wrote no supply current, see {stem}.log")
+    current = float(current_file.read_text().split()[-1])
+    return read_table(output, PROBES), corner_vdd(header), current, cpu, windows
+
+
+# measurement
+def measure(table, vdd, windows):
+    level = vdd / 2
+    figures = {}
+    events = phase_events(table, level, windows)
+
+    # check the running sequence against the table
+    order_errors = 0
+    inside = np.zeros(len(events), dtype=bool)
+    for start, stop, _ in windows:
+        inside |= (events > start) & (events < stop)
+    for when in events[inside]:
+        before, after = (STATES.get(tuple(int(sample(table, f"xtdc.g{i}", when + offset) > level) for i in range(5)))
+                         for offset in (-10e-12, 10e-12))
+        if before is None or after != (before + 1) % 10:
+            order_errors += 1
+
+    # counter ripple after each falling g4
+    falls = crossings(table["time"], table["xtdc.g4"], level, rising=False)
+    settle = 0.0
+    for k in range(4):
+        for when in crossings(table["time"], table[f"xtdc.q{k}"], level):
+            earlier = falls[falls <= when]
+            if len(earlier):
+                settle = max(settle, when - earlier[-1])
+
+    # period while running
+    periods = []
+    for start, stop, _ in windows:
+        rises = crossings(table["time"], table["xtdc.g0"], level, rising=True)
+        rises = rises[(rises > start + 0.5e-9) & (rises < stop)]
+        periods += list(np.diff(rises))
+    if not periods:
+        raise RuntimeError("no GRO period found inside the windows")
+    t_g = float(np.mean(periods))
+    quantum = t_g / 10
+
+    # latched registers, read as ctrl reads them
+    phi = {"a": [], "b": []}
+    latch_errors, worst_slip = 0, 0
+    for k in range(PERIODS):
+        for bank, when in (("a", START + k * PERIOD + 9e-9), ("b", START + (k + 1) * PERIOD - 1e-9)):
+            counts = [sample(table, f"c{bank}{bit}", when) > level for bit in (3, 2, 1, 0)]
+            stages = [sample(table, f"p{bank}{bit}", when) > level for bit in range(5)]
+            phi[bank].append(decode(counts, stages))
+
+    # latched phase against the GRO events in between
+    latch_times = []
+    for k in range(PERIODS):
+        latch_times += [START + k * PERIOD + 9e-9, START + (k + 1) * PERIOD - 1e-9]
+    latched = [value for pair in zip(phi["a"], phi["b"]) for value in pair]
+    for index in range(1, len(latched)):
+        moved = np.count_nonzero((events > latch_times[index - 1]) & (events <= latch_times[index]))
+        slip = (latched[index] - latched[index - 1] - moved + MODULUS // 2) % MODULUS - MODULUS // 2
+        worst_slip = max(worst_slip, abs(slip))
+        if abs(slip) > SLIP_LIMIT:
+            latch_errors += 1
+
+    deltas = window_deltas(phi["a"], phi["b"])
+    expected = [EXTRA_A[k] / quantum for k in range(1, PERIODS)]
+    figures["t_g_ps"] = t_g * 1e12
+    figures["quantum_ps"] = quantum * 1e12
+    figures["delta_err_q"] = worst_error(deltas, expected)
+    figures["delta_mean_err_q"] = float(np.mean(np.array(deltas) - np.array(expected)))
+
+    # hold across the gaps
+    gaps = []
+    for index in range(1, len(windows)):
+        (open1, close1, _), (open2, close2, _) = windows[index - 1], windows[index]
+        before = extrapolated_phase(events, open1, close1, close1 + EDGE / 2)
+        after = extrapolated_phase(events, open2, close2, open2 + EDGE / 2)
+        gaps.append((open2 - close1, after - before))
+    short = [error for gap, error in gaps if gap < 10e-9]
+    long_error = gaps[-1][1]
+    figures["hold_err_q"] = long_error
+    figures["hold_drift_q"] = long_error - float(np.mean(short))
+
+    # strobe against the window close
+    closes = crossings(table["time"], table["en"], level, rising=False)
+    starts = crossings(table["time"], table["xtdc.strobe"], level, rising=True)
+    ends = crossings(table["time"], table["xtdc.strobe"], level, rising=False)
+    if len(closes) != len(windows):
+        raise RuntimeError(f"{len(windows)} windows but {len(closes)} closes of en")
+    first, last = [], []
+    for close in closes:
+        after = starts[starts > close], ends[ends > close]
+        if not len(after[0]) or not len(after[1]) or after[1][0] - close > 5e-9:
+            raise RuntimeError(f"no strobe after the close at {close:.4e} s")
+        first.append(after[0][0] - close)
+        last.append(after[1][0] - close)
+    figures["strobe_start_ps"] = min(first) * 1e12
+    figures["strobe_end_ps"] = max(last) * 1e12
+    figures["count_settle_ps"] = settle * 1e12
+    figures["strobe_margin_ps"] = figures["strobe_start_ps"] - figures["count_settle_ps"]
+    figures["sel_margin_ps"] = T_OUT * 1e12 - figures["strobe_end_ps"]
+    figures["order_errors"] = order_errors
+    figures["latch_errors"] = latch_errors
+    figures["latch_worst_slip_q"] = worst_slip
+    return figures, deltas, expected
+
+
+def sweep_check(table, vdd, windows):
+    """Every close in turn: the latched state must be valid and agree with the stage crossings."""
+    level = vdd / 2
+    events = phase_events(table, level, windows)
+    invalid, slips, frozen, worst_slip = 0, 0, 0, 0
+    previous = None
+    for start, stop, high in windows:
+        bank = "a" if high else "b"
+        when = stop + 4e-9
+        if any(0.25 * vdd < sample(table, f"xtdc.g{i}", stop + 1e-9) < 0.75 * vdd for i in range(5)):
+            frozen += 1
+        counts = [sample(table, f"c{bank}{bit}", when) > level for bit in (3, 2, 1, 0)]
+        stages = [sample(table, f"p{bank}{bit}", when) > level for bit in range(5)]
+        try:
+            phi = decode(counts, stages)
+        except ValueError:
+            invalid += 1
+            previous = None
+            continue
+        if previous is not None:
+            moved = np.count_nonzero((events > previous[1]) & (events <= when))
+            slip = (phi - previous[0] - moved + MODULUS // 2) % MODULUS - MODULUS // 2
+            slips += abs(slip) > SLIP_LIMIT
+            worst_slip = max(worst_slip, abs(int(slip)))
+        previous = (phi, when)
+    return {"sweep_windows": len(windows), "sweep_frozen_mid": frozen,
+            "sweep_invalid": invalid, "sweep_slips": slips, "sweep_worst_slip_q": worst_slip}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="TDC testbench")
+    parser.add_argument("--corner", default="tt", choices=["tt", "ss_hot", "ff_cold"])
+    parser.add_argument("--sweep", action="store_true", help="close sweep for the frozen-stage check")
+    args = parser.parse_args(argv)
+    try:
+        table, vdd, current, cpu, windows = simulate(args.corner, sweep=args.sweep)
+        print("measuring", flush=True)
+        if args.sweep:
+            figures = sweep_check(table, vdd, windows)
+        else:
+            figures, deltas, expected = measure(table, vdd, windows)
+            print("period  delta_q  applied_q")
+            for k, (measured, applied) in enumerate(zip(deltas, expected), start=1):
+                print(f"{k:6d}  {measured:7d}  {applied:9.2f}")
+            figures["power_uw"] = abs(current) * vdd * 1e6
+    except (RuntimeError, ValueError) as error:
+        print(f"tdc bench failed: {error}", file=sys.stderr)
+        return 1
+    figures["cpu_s"] = cpu
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,52 @@
+// Gabilo ring, behavioural
+`include "constants.vams"
+`include "disciplines.vams"
+
+module gabilo_osc(vdda, vss, inj, band3, band2, band1, band0, vfine, p0, p2, x, y);
+    inout vdda, vss, inj, band3, band2, band1, band0, vfine, p0, p2, x, y;
+    electrical vdda, vss, inj, band3, band2, band1, band0, vfine, p0, p2, x, y;
+
+    // tuning table, f = f0 / (1 + bank*band/15) * (1 + fine*vfine/vfs)
+    parameter real f0 = 680e6 from (0:inf);
+    parameter real bank = 3.0 from [0:inf);
+    parameter real fine = 0.4 from [0:inf);
+    parameter real vfs = 1.8 from (0:inf);
+
+    // injection pull on pair 0, in units of the angular frequency
+    parameter real kinj = 1.2 from [0:inf);
+    parameter real gamp = 0.2 from (0:inf);
+    parameter real gain = 4.0 from (0:inf);
+    parameter real cnorm = 1e-12 from (0:inf);
+    parameter real tstep = 0.05e-12 from (0:inf);
+
+    real vdd, band, w, r2, pull, dx, dy;
+
+    analog begin
+        vdd = V(vdda, vss);
+
+        // decode band
+        band = (V(band3, vss) > 0.5*vdd ? 8 : 0) + (V(band2, vss) > 0.5*vdd ? 4 : 0)
+             + (V(band1, vss) > 0.5*vdd ? 2 : 0) + (V(band0, vss) > 0.5*vdd ? 1 : 0);
+        w = 2*`M_PI*f0/(1 + bank*band/15)*(1 + fine*V(vfine, vss)/vfs);
+
+        // clip injection drive to 0..1
+        pull = V(inj, vss)/vdd;
+        pull = pull < 0 ? 0 : (pull > 1 ? 1 : pull);
+
+        // limit cycle with amplitude restoring term
+        r2 = V(x)*V(x) + V(y)*V(y);
+        dx = -w*V(y) + gamp*w*(1 - r2)*V(x) - kinj*w*pull*V(x);
+        dy = w*V(x) + gamp*w*(1 - r2)*V(y);
+        I(x) <+ cnorm*(ddt(V(x)) - dx);
+        I(y) <+ cnorm*(ddt(V(y)) - dy);
+
+        // shrink the step ahead of each p2 crossing
+        // The digital side sees an edge only at a time point, so the steps are halved
+        // while y approaches zero to hold the edge error below tstep.
+        $bound_step(tstep + 0.3*abs(V(y))/w);
+
+        // full-swing outputs, p2 a quarter period after p0
+        V(p0, vss) <+ 0.5*vdd*(1 + tanh(gain*V(x)));
+        V(p2, vss) <+ 0.5*vdd*(1 + tanh(gain*V(y)));
+    end
+endmodule

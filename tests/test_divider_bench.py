@@ -1,0 +1,216 @@
+"""Divider testbench measurements"""
+
+import itertools
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 'gabilo'))
+import divider_bench as bench  # noqa: E402
+
+
+def triangle(period, stop, step=1e-12):
+    t = np.arange(0, stop, step)
+    phase = (t % period) / period
+    return t, np.where(phase < 0.5, 2 * phase, 2 - 2 * phase)
+
+
+def corrected_feedback(q, m):
+    """Gate-level feedback of the schematic, next0 = not (fb or (not q0 and (q2 or q3)))."""
+    return int(not (q[m - 1] or (not q[0] and (q[2] or q[3]))))
+
+
+def run_counter(start, m, cycles):
+    states = [tuple(start)]
+    for _ in range(cycles):
+        q = states[-1]
+        states.append((corrected_feedback(q, m),) + q[:5])
+    return states
+
+
+# crossings
+
+def test_crossings_rising_and_falling_are_apart():
+    print('crossings of a 1 ns triangle')
+    t, v = triangle(1e-9, 3e-9)
+    rise = bench.crossings(t, v, 0.5, True)
+    fall = bench.crossings(t, v, 0.5, False)
+    assert np.allclose(rise, [0.25e-9, 1.25e-9, 2.25e-9], atol=1e-13)
+    assert np.allclose(fall, [0.75e-9, 1.75e-9, 2.75e-9], atol=1e-13)
+
+
+def test_crossings_level_moves_the_edge():
+    t, v = triangle(1e-9, 1e-9)
+    assert bench.crossings(t, v, 0.2, True)[0] == pytest.approx(0.1e-9, abs=1e-13)
+
+
+@pytest.mark.parametrize('t, v', [
+    ([0, 1e-9, 2e-9], [0, float('nan'), 1]),
+    ([0, 1e-9], [0, 1, 1]),
+    ([0, 2e-9, 1e-9], [0, 1, 0]),
+    ([0], [0]),
+])
+def test_crossings_garbled_waveform_fails(t, v):
+    with pytest.raises(bench.BenchError):
+        bench.crossings(t, v, 0.5, True)
+
+
+# delays
+
+def test_edge_delays_take_the_preceding_clock_edge():
+    print('delays against a 1 ns clock')
+    clock = np.arange(10) * 1e-9
+    delays = bench.edge_delays(clock, [2.15e-9, 5.3e-9])
+    assert np.allclose(delays, [0.15e-9, 0.3e-9])
+
+
+def test_edge_delays_without_a_clock_edge_fail():
+    with pytest.raises(bench.BenchError, match='no clock edge'):
+        bench.edge_delays([1e-9, 2e-9], [0.5e-9])
+
+
+@pytest.mark.parametrize('rise, fall', [([100e-12], [150e-12]), ([150e-12], [100e-12])])
+def test_worst_delay_in_both_orders(rise, fall):
+    assert bench.worst_delay(rise, fall) == pytest.approx(150e-12)
+
+
+def test_worst_delay_needs_both_directions():
+    with pytest.raises(bench.BenchError):
+        bench.worst_delay([], [1e-10])
+
+
+# hit margin
+
+def test_opening_margin_sign():
+    print('window opening against the inj edge')
+    assert bench.opening_margin(1.3e-9, [1.0e-9, 21.0e-9], 5e-9) == pytest.approx(0.3e-9)
+    assert bench.opening_margin(1.0e-9, [1.3e-9, 21.3e-9], 5e-9) == pytest.approx(-0.3e-9)
+
+
+def test_opening_margin_without_opening_fails():
+    with pytest.raises(bench.BenchError):
+        bench.opening_margin(1e-9, [9e-9], 1e-9)
+
+
+# counter sequence
+
+@pytest.mark.parametrize('m', [4, 5, 6])
+def test_legal_states_follow_the_windows_table(m):
+    states = bench.legal_states(m)
+    assert len(set(states)) == 2 * m
+    window_a = [s for s, q in enumerate(states) if q[0] and not q[2]]
+    window_b = [s for s, q in enumerate(states) if q[2] and not q[0]]
+    assert window_a == [1, 2]
+    assert window_b == [m + 1, m + 2]
+
+
+@pytest.mark.parametrize('m', [4, 5, 6])
+def test_feedback_keeps_the_legal_sequence(m):
+    legal = bench.legal_states(m)
+    assert run_counter(legal[0], m, 2 * m) == legal + [legal[0]]
+
+
+@pytest.mark.parametrize('m', [4, 5, 6])
+def test_every_illegal_state_recovers_within_2n(m):
+    print('recovery of all 64 starts at N = %d' % (2 * m))
+    worst = max(bench.recovery_cycles(run_counter(start, m, 8 * m), m)
+                for start in itertools.product((0, 1), repeat=6))
+    assert worst <= 4 * m
+
+
+def test_recovery_cycles_known_starts():
+    start = (1, 0, 0, 1, 0, 1)
+    assert bench.recovery_cycles(run_counter(start, 6, 40), 6) == 14
+    assert bench.recovery_cycles(run_counter(start, 4, 40), 4) == 7
+
+
+def test_recovery_cycles_never_legal_fails():
+    with pytest.raises(bench.BenchError, match='never settled'):
+        bench.recovery_cycles([(1, 0, 0, 0, 0, 1)] * 5, 6)
+
+
+# swallowed cycles
+
+def test_cycles_between_counts_a_swallow():
+    print('cycles between div_out edges')
+    clock = np.arange(0, 60) * 1e-9 + 0.1e-9
+    markers = np.array([0, 8, 17, 25]) * 1e-9 + 0.3e-9
+    intervals = bench.cycles_between(clock, markers)
+    assert intervals == [8, 9, 8]
+    assert bench.swallow_ok(intervals, 8, 1)
+    assert not bench.swallow_ok(intervals, 8, 2)
+    assert not bench.swallow_ok(intervals, 8, 0)
+
+
+def test_swallow_of_two_cycles_fails():
+    assert not bench.swallow_ok([8, 10, 8], 8, 1)
+    assert not bench.swallow_ok([8, 7, 9], 8, 1)
+
+
+# power
+
+def test_mean_power_of_a_square_current():
+    print('power of a 50 % duty current')
+    t = np.linspace(0, 10e-9, 10001)
+    current = np.where((t % 2e-9) < 1e-9, 1e-3, 0.0)
+    assert bench.mean_power(t, current, 1.8, 0, 10e-9) == pytest.approx(0.9e-3, rel=2e-3)
+
+
+def test_mean_power_empty_window_fails():
+    with pytest.raises(bench.BenchError):
+        bench.mean_power(np.array([0, 1e-9]), np.array([1, 1]), 1.8, 5e-9, 6e-9)
+
+
+# simulation output
+
+def test_missing_output_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match='no simulation output'):
+        bench.read_data(str(tmp_path / 'none.txt'), 1e-9)
+
+
+def test_garbled_output_fails(tmp_path):
+    path = tmp_path / 'bad.txt'
+    path.write_text('time v(clk_out)\n0 0\n1e-9 1.8\n')
+    with pytest.raises(bench.BenchError, match='unexpected columns'):
+        bench.read_data(str(path), 1e-9)
+
+
+def test_short_output_fails(tmp_path):
+    path = tmp_path / 'short.txt'
+    names = ['time'] + ['v(%s)' % p for p in bench.PROBES] + ['i(vdd)', 'i(vclk)']
+    rows = [[0.0] * len(names), [1e-9] + [0.0] * (len(names) - 1)]
+    path.write_text(' '.join(names) + '\n' + '\n'.join(' '.join(map(str, r)) for r in rows) + '\n')
+    with pytest.raises(bench.BenchError, match='stopped at'):
+        bench.read_data(str(path), 5e-9)
+    assert bench.read_data(str(path), 1e-9)[0][-1] == pytest.approx(1e-9)
+
+
+def test_charge_per_cycle_counts_only_the_charging_current():
+    print('charge of a 10 fF load over four cycles')
+    t = np.linspace(0, 4e-9, 40001)
+    current = np.where((t % 1e-9) < 0.5e-9, 36e-6, -36e-6)
+    assert bench.charge_per_cycle(t, current, 0, 4e-9, 4) == pytest.approx(18e-15, rel=2e-3)
+
+
+def test_charge_per_cycle_empty_window_fails():
+    with pytest.raises(bench.BenchError):
+        bench.charge_per_cycle(np.array([0, 1e-9]), np.array([1, 1]), 2e-9, 3e-9, 1)
+
+
+# supply
+
+def test_supply_from_the_header(tmp_path, monkeypatch):
+    monkeypatch.delenv('SIGNOFF_VDD', raising=False)
+    header = tmp_path / 'header.spice'
+    header.write_text('.temp 125\n.param vdd=1.71\n')
+    assert bench.supply_of('anything', str(header)) == pytest.approx(1.71)
+
+
+def test_supply_unknown_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv('SIGNOFF_VDD', raising=False)
+    header = tmp_path / 'header.spice'
+    header.write_text('.temp 27\n')
+    with pytest.raises(bench.BenchError, match='no supply'):
+        bench.supply_of('slow', str(header))

@@ -1,0 +1,181 @@
+"""TDC bench measurement tests"""
+import numpy as np
+import pytest
+
+from gabilo import tdc_bench as bench
+
+VDD = 1.8
+STAGE_BITS = {state: bits for bits, state in bench.STATES.items()}
+
+
+def synthetic_run(period=1.0e-9, swap_banks=False, latch_at_open=False, count_shift=0, step=10e-12, windows=None):
+    """Ideal GRO phase, counter and registers for the bench schedule."""
+    windows = windows or bench.schedule()
+    time = np.arange(0, windows[-1][1] + 3e-9, step)
+    running = np.zeros_like(time, dtype=bool)
+    for start, stop, _ in windows:
+        running |= (time >= start) & (time < stop)
+    phase = 3.5 + np.cumsum(running) * step / (period / 10)
+    state = np.floor(phase).astype(int) % 10
+    count = ((np.floor(phase).astype(int) + count_shift) // 10) % 16
+    strobe = np.zeros_like(time, dtype=bool)
+    for start, stop, _ in windows:
+        strobe |= (time >= stop + 0.6e-9) & (time < stop + 0.9e-9)
+    table = {"time": time, "en": running * VDD, "sel": np.zeros_like(time), "xtdc.strobe": strobe * VDD}
+    for i in range(5):
+        table[f"xtdc.g{i}"] = np.array([STAGE_BITS[s][i] for s in state]) * VDD
+    for k in range(4):
+        table[f"xtdc.q{k}"] = ((count >> k) & 1) * VDD
+    registers = {name: np.zeros_like(time) for name in bench.OUTPUTS}
+    for bank in "ab":
+        for i in range(5):
+            registers[f"p{bank}{i}"][:] = STAGE_BITS[0][i] * VDD
+    for start, stop, high in windows:
+        bank = "a" if high != swap_banks else "b"
+        latch = np.searchsorted(time, (start if latch_at_open else stop) + 0.7e-9)
+        for bit in range(4):
+            registers[f"c{bank}{bit}"][latch:] = ((count[latch] >> bit) & 1) * VDD
+        for i in range(5):
+            registers[f"p{bank}{i}"][latch:] = STAGE_BITS[state[latch]][i] * VDD
+    table.update(registers)
+    return table, windows
+
+
+# decoding
+def test_decode_known_phases():
+    assert bench.decode([0, 0, 0, 0], [0, 1, 0, 1, 0]) == 0
+    assert bench.decode([0, 0, 0, 1], [0, 1, 0, 1, 1]) == 19
+    assert bench.decode([1, 0, 0, 0], [1, 0, 1, 0, 0]) == 84
+    assert bench.decode([1, 1, 1, 1], [0, 1, 0, 1, 1]) == 159
+
+
+def test_decode_rejects_invalid_state():
+    with pytest.raises(ValueError, match="not a state"):
+        bench.decode([0, 0, 0, 0], [1, 1, 1, 1, 1])
+
+
+def test_window_deltas_sign_and_wrap():
+    assert bench.window_deltas([0, 35], [0, 65]) == [5]
+    assert bench.window_deltas([0, 25], [150, 55]) == [5]
+    assert bench.window_deltas([0, 30], [0, 65]) == [-5]
+
+
+def test_window_deltas_needs_two_periods():
+    with pytest.raises(ValueError, match="at least two periods"):
+        bench.window_deltas([3], [4])
+
+
+def test_worst_error_both_orders():
+    assert bench.worst_error([0, 3], [0, 0]) == 3
+    assert bench.worst_error([3, 0], [0, 0]) == 3
+    assert bench.worst_error([1, -2], [0, 0]) == 2
+    with pytest.raises(ValueError):
+        bench.worst_error([], [])
+
+
+# waveform measures
+def test_crossings_direction():
+    time = np.linspace(0, 4, 401)
+    value = np.where(time < 2, time, 4 - time)
+    assert bench.crossings(time, value, 0.5, rising=True) == pytest.approx([0.5])
+    assert bench.crossings(time, value, 0.5, rising=False) == pytest.approx([3.5])
+    assert len(bench.crossings(time, value, 0.5)) == 2
+
+
+def test_debounce_drops_kick_pairs_only():
+    times = np.array([1.0e-9, 1.5e-9, 1.52e-9, 2.0e-9, 2.5e-9])
+    assert bench.debounce(times, 150e-12) == pytest.approx([1.0e-9, 2.0e-9, 2.5e-9])
+    assert bench.debounce(times[::-1] * -1, 150e-12) == pytest.approx([-2.5e-9, -2.0e-9, -1.0e-9])
+    assert len(bench.debounce(np.arange(10) * 0.5e-9, 150e-12)) == 10
+
+
+def test_extrapolated_phase():
+    events = np.arange(31) * 0.1e-9
+    assert bench.extrapolated_phase(events, 0, 3e-9, 3.05e-9) == pytest.approx(30.5)
+    with pytest.raises(RuntimeError, match="GRO events"):
+        bench.extrapolated_phase(events, 5e-9, 6e-9, 6e-9)
+
+
+def test_read_table_missing_and_garbled(tmp_path):
+    with pytest.raises(RuntimeError, match="no simulation output"):
+        bench.read_table(tmp_path / "absent.txt", ["a"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time a\n1 x\n")
+    with pytest.raises(RuntimeError, match="garbled"):
+        bench.read_table(garbled, ["a"])
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join(f"{i} 1 2" for i in range(20)))
+    with pytest.raises(RuntimeError, match="columns"):
+        bench.read_table(short, ["a"])
+
+
+# whole measurement on an ideal TDC
+def test_measure_ideal_tdc():
+    print("measuring an ideal 1 ns GRO")
+    table, windows = synthetic_run(period=1.0e-9)
+    figures, deltas, expected = bench.measure(table, VDD, windows)
+    assert figures["t_g_ps"] == pytest.approx(1000, rel=0.01)
+    assert figures["quantum_ps"] == pytest.approx(100, rel=0.01)
+    assert figures["delta_err_q"] < 2
+    assert abs(figures["delta_mean_err_q"]) < 0.6
+    assert abs(figures["hold_err_q"]) < 0.2
+    assert figures["order_errors"] == 0
+    assert figures["latch_errors"] == 0
+    assert figures["strobe_start_ps"] == pytest.approx(600, abs=15)
+    assert figures["strobe_end_ps"] == pytest.approx(900, abs=15)
+    assert figures["count_settle_ps"] < 20
+    assert np.mean(deltas[4:]) > np.mean(deltas[:4])
+
+
+def test_measure_catches_swapped_banks():
+    table, windows = synthetic_run(period=1.0e-9, swap_banks=True)
+    figures, deltas, expected = bench.measure(table, VDD, windows)
+    assert figures["delta_mean_err_q"] < -2
+    assert figures["delta_err_q"] > 2
+
+
+def test_measure_catches_latch_on_opening_edge():
+    table, windows = synthetic_run(period=1.0e-9, latch_at_open=True)
+    figures, deltas, expected = bench.measure(table, VDD, windows)
+    assert figures["delta_mean_err_q"] < -2
+
+
+def test_measure_catches_double_period():
+    table, windows = synthetic_run(period=2.0e-9)
+    figures, deltas, expected = bench.measure(table, VDD, windows)
+    assert figures["t_g_ps"] == pytest.approx(2000, rel=0.01)
+
+
+def test_measure_catches_counter_on_wrong_edge():
+    table, windows = synthetic_run(period=1.0e-9, count_shift=5)
+    figures, deltas, expected = bench.measure(table, VDD, windows)
+    assert figures["latch_errors"] > 0
+
+
+# close sweep
+def test_sweep_ideal_tdc():
+    print("checking an ideal close sweep")
+    windows = bench.sweep_schedule()
+    table, _ = synthetic_run(windows=windows)
+    figures = bench.sweep_check(table, VDD, windows)
+    assert figures["sweep_windows"] == bench.SWEEP_WINDOWS
+    assert figures["sweep_invalid"] == 0
+    assert figures["sweep_slips"] == 0
+
+
+def test_sweep_catches_counter_on_wrong_edge_and_bad_state():
+    windows = bench.sweep_schedule()
+    table, _ = synthetic_run(windows=windows, count_shift=5)
+    assert bench.sweep_check(table, VDD, windows)["sweep_slips"] > 0
+    table, _ = synthetic_run(windows=windows)
+    table["pa0"][:] = VDD
+    table["pa1"][:] = VDD
+    table["pa2"][:] = VDD
+    assert bench.sweep_check(table, VDD, windows)["sweep_invalid"] > 0
+
+
+def test_main_fails_on_missing_netlist(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["--corner", "tt"]) == 1
+    assert "missing input" in capsys.readouterr().err

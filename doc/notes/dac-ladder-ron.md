@@ -1,0 +1,32 @@
+# dac: ladder and switch resistance
+
+The DAC is an R-2R ladder of res_high_po units (W = 1 um, L = 60 um, 19.85 kOhm at tt). Each 2R leg is two units in series, driven between vdda and vss by an inverter, with a small inverter ahead of it so that code 255 gives the highest vfine. The termination is a 2R leg to vss through an always-on NMOS that matches a leg switch. The output passes through a 200 kOhm res_high_po and a 1.4 pF cap_mim_m3_1 to vfine.
+
+## What failed and the fix
+
+With 2/6 um switches the largest DNL was 1.13 LSB at the 127 to 128 step, and the code was not monotonic there. The switch resistance adds to each 2R leg but not to the series R between taps, so every leg was weighted slightly low and the error built up toward the MSB. The switches were widened to 8/30 um, and the second unit of each leg (and of the termination) was shortened to 59.65 um to take out the remaining switch resistance. The DNL over the codes run is now below 0.03 LSB at the three corners and below 0.07 LSB at the crossings.
+
+## Results
+
+Bench `benches/dac.sp`, schematic netlist, no mismatch. DNL is taken over the adjacent pairs 0/1, 1/2, 2/3, 31/32, 63/64, 127/128 and 254/255.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vfine_0 (uV) | 0.29 | 7.4 | 0.05 |
+| vfine_255 (V) | 1.793 | 1.703 | 1.883 |
+| dnl_max_lsb | 0.007 | 0.024 | 0.019 |
+| pole_khz | 489.6 | 374.4 | 642.1 |
+| power_uw (code 128) | 40.8 | 31.4 | 53.6 |
+
+| crossing | vfine_0 (uV) | vfine_255 (V) | dnl_max_lsb | pole_khz | power_uw |
+|---|---|---|---|---|---|
+| ss, −40 C | 0.0004 | 1.703 | 0.006 | 408.9 | 33.6 |
+| ff, 125 C, 1.71 V | 417 | 1.703 | 0.064 | 587.9 | 75.6 |
+| ff, 125 C, 1.71 V, high R C | 417 | 1.703 | 0.012 | 351.7 | 65.6 |
+| ss, −40 C, 1.89 V, low R C | 0.0008 | 1.883 | 0.043 | 683.3 | 54.8 |
+
+The pole moves with the resistor and capacitor values, from 352 kHz to 683 kHz over the corners and crossings. At 125 C with ff transistors, the leakage of the off PMOS switch devices holds vfine_0 at 0.4 mV. With the kit's mismatch switched on (MC_MM_SWITCH = 1 in a copy of the tt header), three seeds gave dnl_max_lsb of 0.54, 0.24 and 0.68, with the pole within 0.4 % of the nominal run. The mismatch of the res_high_po units sets this figure, so wider units are the remedy if the loop needs a smaller DNL. Mismatch was not run at ss_hot or ff_cold.
+
+## Running the testbench
+
+You can run the testbench at tt from the repository root with `ngspice -b benches/dac.sp`. For another corner, swap the header in a copy, for example `sed 's#header_tt#header_ss_hot#' benches/dac.sp > RUN/dac_ss_hot.sp` (RUN being your own run folder under build/work) and run that copy. The deck prints its figures as `name = value` lines, and prints a line starting with `Error:` in place of a figure whose measurement failed.
