@@ -56,27 +56,31 @@ foreach case 0 1
 
   * run the latched start with copy A unpowered, then the ramp with copy B unpowered
   if $case = 0
-    tran 40p 300n 0 40p
+    tran 50p 120n 0 50p
     let supply = v(vddb)[0]
     set supply_level = "$&supply"
-    let run_stop = 300e-9
+    let run_stop = 120e-9
     let scan_from = 0
     set probe = v(b_p2)
   else
     alter vddb dc = 0
     alter @vdda[pulse] = [ 0 $supply_level 0 1e-6 1e-6 1 2 ]
-    tran 40p 2.4u 0 40p
-    let run_stop = 2.4e-6
+    tran 50p 2.8u 0 50p
+    let run_stop = 2.8e-6
     let scan_from = 0.9e-6
     set probe = v(p2)
   end
   let high = 0.9 * $supply_level
 
-  * take the final period from the last 30 ns, which must hold five full cycles
-  let final_from = run_stop - 30e-9
-  meas tran final_first when $probe=$&high rise=1 td=$&final_from
-  meas tran final_last when $probe=$&high rise=6 td=$&final_from
-  let final_period = (final_last - final_first) / 5
+  * take the final period from copy B, whose bias and DAC start settled, over its last 30 ns
+  if $case = 0
+    let final_from = run_stop - 30e-9
+    meas tran final_first when $probe=$&high rise=1 td=$&final_from
+    meas tran final_last when $probe=$&high rise=6 td=$&final_from
+    let final_period = (final_last - final_first) / 5
+    set final_level = "$&final_period"
+  end
+  let final_period = $final_level
 
   * scan the rising edges for ten cycles in a row within 1 % of the final period
   let k = 1
@@ -85,7 +89,7 @@ foreach case 0 1
   let run_start = 0
   meas tran edge_first when $probe=$&high rise=1 td=$&scan_from
   let previous = edge_first
-  while (found = 0) & (k < 2000) & (previous < run_stop - 3 * final_period)
+  while (found = 0) & (k < 3000) & (previous < run_stop - 3 * final_period)
     let k = k + 1
     meas tran edge_next when $probe=$&high rise=$&k td=$&scan_from
     if abs((edge_next - previous) / final_period - 1) < 0.01

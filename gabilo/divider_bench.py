@@ -422,7 +422,7 @@ def main():
     args = parser.parse_args()
     header = os.environ.get('SIGNOFF_HEADER', os.path.join(ROOT, 'build/dev/header_%s.spice' % args.corner))
     netlist = os.environ.get('SIGNOFF_NETLIST', os.path.join(ROOT, 'build/netlist/divider.spice'))
-    workdir = os.environ.get('SIGNOFF_DIR', os.path.join(ROOT, 'build/work/divider/bench_' + args.corner))
+    workdir = os.environ.get('SIGNOFF_DIR', os.path.join(ROOT, 'build/runs/divider/bench_' + args.corner))
     corner = os.environ.get('SIGNOFF_CORNER', args.corner)
     for path in (header, netlist):
         if not os.path.exists(path):

@@ -1,6 +1,7 @@
 """Injection bench"""
 
 import math
+import pathlib
 import sys
 
 import numpy as np
@@ -25,8 +26,9 @@ ACCEPT_TOLERANCE = 0.01
 # The ring settles within two periods of its start, so the pulse comes after SETTLE
 SETTLE = 3e-9
 GRID_FROM = 1.8e-9
-AFTER_PERIODS = 1.5
-STOP_PERIODS = 3.6
+AFTER_PERIODS = 0.5
+STOP_PERIODS = 2.6
+PULSE_ALLOWANCE = 1e-9
 STEPS_PER_PERIOD = 50
 SPREAD_LIMIT = 0.02
 DRIFT_LIMIT = 0.005
@@ -107,19 +109,58 @@ def lock_range_pct(advances, ratio):
     return 100.0 * min(advance, retard) / ratio
 
 
-def bench_deck(setting, runs, title):
-    """One deck with a transient per run, every input a static level altered between runs."""
+def read_operating_point(path):
+    """Node voltages of an operating point written by ngspice as an ASCII raw file."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"operating point file {path} not found")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+        names = [lines[names_at + k].split()[1] for k in range(count)]
+        values = [float(lines[values_at + k].split()[-1]) for k in range(count)]
+    except (StopIteration, ValueError, IndexError):
+        raise measure.MeasureError(f"{path} is not an ASCII raw file of one operating point") from None
+    if not all(math.isfinite(value) for value in values):
+        raise measure.MeasureError(f"{path} holds a non-finite node voltage")
+    return {name: value for name, value in zip(names, values) if name.startswith("v(")}
+
+
+def operating_points(setting, points):
+    """Node sets for each (ratio, band, code), from one process.
+
+    At ff_cold every transient's operating point otherwise needs dynamic gmin stepping, about
+    2800 iterations, which is more than the transient itself. From a node set it takes under ten."""
+    runs = [{"ratio": ratio, "band": band, "code": code, "edge": None, "file": f"op_{index}.raw"}
+            for index, (ratio, band, code) in enumerate(points)]
+    ngspice.run(bench_deck(setting, runs, "operating points"), setting.folder, "operating_points")
+    found = []
+    for run in runs:
+        voltages = read_operating_point(setting.folder / run["file"])
+        found.append("\n".join(f".nodeset {name}={value:.6g}" for name, value in voltages.items()))
+    return found
+
+
+def bench_deck(setting, runs, title, node_set=""):
+    """One deck with a transient per run, every input a static level altered between runs.
+    A run without a stop is an operating point written to its file."""
     vdd = setting.vdd
     names = [f"band{k}" for k in range(4)] + [f"c{k}" for k in range(8)] + ["nsel1", "nsel0"]
     fixed = {"inj_en": 1, "pw2": 1, "pw1": 1, "pw0": 1, "step": 0, "rst": 0}
     sources = [deck.level(name, name, 0, vdd) for name in names]
     sources += [deck.level(name, name, high, vdd) for name, high in fixed.items()]
-    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii", "option numdgt=8"]
     for run in runs:
         levels = dict(zip([f"band{k}" for k in reversed(range(4))], deck.bits(run["band"], 4)))
         levels.update(zip([f"c{k}" for k in reversed(range(8))], deck.bits(run["code"], 8)))
         levels.update(zip(("nsel1", "nsel0"), RATIOS[run["ratio"]]))
         control += [f"alter v{name} dc={vdd * high:.4f}" for name, high in levels.items()]
+
+        if "stop" not in run:
+            control += ["op", f"write {run['file']}", "destroy all"]
+            continue
 
         # a reference edge past the stop leaves the ring free-running
         delay = run["edge"] if run["edge"] is not None else run["stop"] + 1e-9
@@ -130,6 +171,7 @@ def bench_deck(setting, runs, title):
         f"* Gabilo injection bench, {title}",
         setting.includes(KIT_CELLS),
         ".option method=trap",
+        node_set,
         loop.analog_core(tdc=False),
         "\n".join(sources),
         f"Vref ref_drv 0 pulse(0 {vdd:.4f} 1e-6 {REF_EDGE:.3e} {REF_EDGE:.3e} 1e-6 2e-6)",
@@ -212,19 +254,19 @@ def search(setting):
     return chosen
 
 
-def response(setting, ratio, point):
+def response(setting, ratio, point, node_set):
     """Phase advance of pair 0 after one widest pulse at PHASES points across one period, in one process."""
     period = 1 / point["f"]
     step = period / STEPS_PER_PERIOD
     # Offset the second half period by half a step. Pair 0 crosses zero twice a period, so the response
     # repeats every half period and the two halves interleave into twice the resolution near the peaks.
     edges = [SETTLE + period * (k + (0.5 if k >= PHASES // 2 else 0.0)) / PHASES for k in range(PHASES)]
-    stop_last = edges[-1] + 0.5e-9 + STOP_PERIODS * period
+    stop_last = edges[-1] + PULSE_ALLOWANCE + STOP_PERIODS * period
     base = {"ratio": ratio, "band": point["band"], "code": point["code"], "step": step}
     runs = [dict(base, edge=None, stop=stop_last, file=f"free_{ratio}.txt")]
-    runs += [dict(base, edge=edge, stop=edge + 0.5e-9 + STOP_PERIODS * period, file=f"pulse_{ratio}_{k}.txt")
+    runs += [dict(base, edge=edge, stop=edge + PULSE_ALLOWANCE + STOP_PERIODS * period, file=f"pulse_{ratio}_{k}.txt")
              for k, edge in enumerate(edges)]
-    ngspice.run(bench_deck(setting, runs, f"N = {ratio}"), setting.folder, f"inject_{ratio}")
+    ngspice.run(bench_deck(setting, runs, f"N = {ratio}", node_set), setting.folder, f"inject_{ratio}")
 
     # free-running grids of rising and falling pair-0 crossings
     free = read_run(setting, runs[0])
@@ -248,7 +290,7 @@ def response(setting, ratio, point):
             raise measure.MeasureError(f"{run['file']}: expected one injection pulse, found {rises.size} rising "
                                        f"and {falls.size} falling edges")
         start, free_period = grids["rise"]
-        phase = float((0.5 * (rises[0] + falls[0]) - start) / free_period % 1.0)
+        phase = float((0.5 * (rises[0] + falls[0]) - start) / free_period % 1.0) % 1.0
         shifts, drift = [], 0.0
         for edge, (start, free_period) in grids.items():
             times = measure.crossings(t, wave["pair"], 0.0, edge)
@@ -276,11 +318,12 @@ def response(setting, ratio, point):
 def main():
     setting = deck.Setting()
     points = search(setting)
+    node_sets = operating_points(setting, [(ratio, point["band"], point["code"]) for ratio, point in points.items()])
     figures = {}
-    for ratio, point in points.items():
+    for (ratio, point), node_set in zip(points.items(), node_sets):
         print(f"injection: N {ratio} at band {point['band']} code {point['code']}, {point['f'] / 1e6:.2f} MHz",
               file=sys.stderr)
-        phases, advances = response(setting, ratio, point)
+        phases, advances = response(setting, ratio, point, node_set)
         beta = loop_gain(phases, advances)
         lock_range = lock_range_pct(advances, ratio)
         figures.update({f"beta_{ratio}": beta, f"lock_range_{ratio}_pct": lock_range,

@@ -69,3 +69,34 @@ def ratio_within(measured, predicted, tolerance):
     if predicted == 0 or not np.isfinite(predicted) or not np.isfinite(measured):
         raise MeasureError("the prediction must be finite and not zero")
     return bool(measured * predicted > 0 and abs(measured / predicted - 1) <= tolerance)
+
+
+def window_lengths(t, en, sel, level, ref_edges, lead):
+    """Lengths of windows A (sel high) and B (sel low) on the divider's en output, one pair a reference period.
+    A window belongs to period k when it opens between ref edge k - lead and ref edge k+1 - lead."""
+    t, en, sel = (np.asarray(x, dtype=float) for x in (t, en, sel))
+    if t.ndim != 1 or t.size < 2 or en.shape != t.shape or sel.shape != t.shape:
+        raise MeasureError("time, en and sel must be one-dimensional and of one length")
+    if not np.all(np.isfinite(t)) or not np.all(np.isfinite(en)) or not np.all(np.isfinite(sel)):
+        raise MeasureError("time, en and sel must be finite")
+    ref_edges = _edges(ref_edges, "reference edges")
+    high = en > level
+    rising = np.flatnonzero(~high[:-1] & high[1:])
+    falling = np.flatnonzero(high[:-1] & ~high[1:])
+
+    def cross(index):
+        return t[index] + (level - en[index]) * (t[index + 1] - t[index]) / (en[index + 1] - en[index])
+
+    opens, closes = cross(rising), cross(falling)
+    lengths = []
+    for k in range(ref_edges.size - 1):
+        chosen = opens[(opens >= ref_edges[k] - lead) & (opens < ref_edges[k + 1] - lead)]
+        found = {}
+        for start in chosen:
+            after = closes[closes > start]
+            if after.size == 0:
+                continue
+            middle = 0.5 * (start + after[0])
+            found["A" if np.interp(middle, t, sel) > level else "B"] = after[0] - start
+        lengths.append((found.get("A", np.nan), found.get("B", np.nan)))
+    return np.array(lengths)

@@ -376,6 +376,7 @@ def main_deck(setting, preset, ref_start, release):
         "* start from the preset, vfine at its filtered mean",
         ring_start(vdd),
         f".ic v(vfine)={preset['vfine_start']:.5f} v(xbuf.g1)={preset['g1']:.5f}",
+        held_levels(preset, vdd),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -386,6 +387,14 @@ def main_deck(setting, preset, ref_start, release):
         ".endc",
         ".end"])
     return text, probes
+
+
+def held_levels(preset, vdd):
+    """The band and code lines at the levels that ctrl drives from reset, so that the DAC starts settled."""
+    code = min(255, preset["code"] + (preset["frac"] >= 512))
+    levels = dict(zip([f"band{i}" for i in (3, 2, 1, 0)], deck.bits(preset["band"], 4)))
+    levels |= dict(zip([f"c{i}" for i in (7, 6, 5, 4, 3, 2, 1, 0)], deck.bits(code, 8)))
+    return ".ic " + " ".join(f"v({node})={vdd * bit:.3f}" for node, bit in levels.items())
 
 
 def sampled(wave, name, times, vdd):
@@ -426,22 +435,30 @@ def analyse(setting, preset, ref_start, wave):
     t_gro = float(np.median(gaps[gaps < 3 * np.median(gaps)]))
     quantum = t_gro / 10
 
-    # Code step response against the tuning curve through the measured vfine
-    vfine_times = refs[:-1] + T_REF / 2
-    vfine = np.interp(vfine_times, t, wave["v(vfine)"])
+    # Code step response: Δ as the window difference A - B on the divider's en output, which the TDC quantises,
+    # against the tuning curve through the measured vfine
+    lengths = lock.window_lengths(t, wave["v(en)"], wave["v(sel)"], vdd / 2, refs, 3e-9)
+    difference = lengths[:, 0] - lengths[:, 1]
+    if not np.all(np.isfinite(difference[KICK_PERIOD - 5:PERIODS])):
+        raise measure.MeasureError("a window A or B is missing around the code step")
+    vfine = np.interp(refs[:-1] + T_REF / 2, t, wave["v(vfine)"])
     volts_gain = (preset["steps"]["f"] - preset["below"]["f"]) / (preset["steps"]["vfine"] - preset["below"]["vfine"]) / F_TARGET
     before = slice(KICK_PERIOD - 5, KICK_PERIOD)
     after = slice(KICK_PERIOD + 1, PERIODS)
     shift = volts_gain * (vfine - np.mean(vfine[before]))
-    predicted = float(np.mean(lock.predicted_delta(shift[after], T_REF, quantum)))
-    measured = lock.delta_response(delta, KICK_PERIOD - 5, KICK_PERIOD - 1, KICK_PERIOD + 1, PERIODS - 1)
+    predicted = float(np.mean(lock.predicted_delta(shift[after], T_REF, 1.0)))
+    around = difference[KICK_PERIOD - 5:PERIODS]
+    measured = lock.delta_response(around, 0, 4, 6, around.size - 1)
     step_ok = lock.ratio_within(measured, predicted, 0.3)
+    logic_step = lock.delta_response(delta, KICK_PERIOD - 5, KICK_PERIOD - 1, KICK_PERIOD + 1, PERIODS - 1)
+    print("loop: A - B by period (ps) " + " ".join(f"{d * 1e12:.1f}" for d in difference), file=sys.stderr)
 
     locked = (all(count == N for count in counts) and drift < 5e-12
               and all(hits[k] and locks[k] for k in range(SPUR_FIRST, SPUR_LAST + 1)) and step_ok)
     figures.update(locked=int(locked), cycles_min=min(counts), cycles_max=max(counts), drift_ps=drift * 1e12,
                    track_from_period=track_from if track_from is not None else -1,
-                   delta_step=measured, delta_step_predicted=predicted, t_gro_ps=t_gro * 1e12)
+                   delta_step_ps=measured * 1e12, delta_step_predicted_ps=predicted * 1e12,
+                   delta_step_logic_quanta=logic_step, quantum_ps=quantum * 1e12)
 
     # Spur and deterministic jitter over the spur window
     first, last = refs[SPUR_FIRST], refs[SPUR_LAST + 1]

@@ -1,5 +1,6 @@
 """Gabilo behavioural loop in ngspice"""
 
+import functools
 import math
 import os
 import pathlib
@@ -7,12 +8,11 @@ import subprocess
 import sys
 
 import numpy as np
-from scipy.optimize import curve_fit
+from scipy.optimize import brentq, curve_fit, least_squares
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-WORK = pathlib.Path(os.environ.get("GABILO_MODEL_WORK", ROOT / "build" / "work" / "model"))
+WORK = pathlib.Path(os.environ.get("GABILO_MODEL_WORK", ROOT / "build" / "runs" / "model"))
 OSDI = ROOT / "build/osdi/gabilo_osc.osdi"
-CTRL = ROOT / "build/ctrl.vvp"
 
 # kit model sections at tt
 MODEL_FILES = [
@@ -35,29 +35,139 @@ T_REF = 20e-9
 VDD = 1.8
 RATIO_BITS = {8: (0, 0), 10: (0, 1), 12: (1, 0)}
 
-# stand-in tuning table until the oscillator bench gives one
-F0 = 680e6
-BANK = 3.0
-FINE = 0.4
+# transistor ring at tt, schematic, free-running: band, code, MHz
+RING_TABLE = (
+    (0, 0, 478.6), (0, 255, 850.9),
+    (1, 0, 397.5), (1, 128, 574.9), (1, 136, 592.0), (1, 162, 639.4), (1, 255, 717.2),
+    (3, 128, 432.5), (7, 128, 288.4),
+)
+VFINE_LOW = 0.60
+VFINE_HIGH = 1.25
+
+# block timing in the Verilog model, seconds
+FIRST_INJECTION = 62.1e-9
+DIVIDER_DELAY = 300e-12
+HIT_DELAY = 150e-12
+SYNC_EDGES = 2
+DIVIDER_RESET_END = 42.2e-9
+
+# injection pull in units of the angular frequency
+# 2.5 puts the widest pulse's phase response at a slope of 0.89 and a largest
+# correction of +0.10 and -0.20 of a period at 600 MHz, against 1.0, +0.10 and
+# -0.18 for the transistor ring. The single-mode ring cannot reach a slope of
+# 1.0 without a larger correction, so the slope is set a little low.
+KINJ = 2.5
 
 
 class ModelError(Exception):
     pass
 
 
+def vfine_for(code):
+    return VFINE_LOW + (VFINE_HIGH - VFINE_LOW) * code / 255
+
+
+def tuning_curve(parameters, band, vfine):
+    f0, bank, span, centre, width = parameters
+    u = (np.asarray(vfine, dtype=float) - VFINE_LOW) / (VFINE_HIGH - VFINE_LOW)
+    fine = 1 + span * (np.tanh((u - centre) / width) - np.tanh(-centre / width))
+    return f0 / (1 + bank * np.asarray(band, dtype=float) / 15) * fine
+
+
+def fit_tuning(table):
+    """Tuning curve parameters (f0, bank, span, centre, width) and the largest relative residual."""
+    rows = np.asarray(table, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 3 or rows.shape[0] < 5:
+        raise ModelError("the tuning table needs at least five rows of band, code and MHz")
+    band, code, mhz = rows.T
+    if not np.all(np.isfinite(rows)) or np.any(mhz <= 0) or np.any((code < 0) | (code > 255)):
+        raise ModelError("the tuning table holds a frequency that is not positive or a code outside 0..255")
+    if len(set(band)) < 2:
+        raise ModelError("the tuning table needs at least two bands")
+    vfine = vfine_for(code)
+    f = mhz * 1e6
+    residual = lambda p: np.log(tuning_curve(p, band, vfine) / f)
+    result = least_squares(residual, [f.min(), 3.0, 0.4, 0.5, 0.3],
+                           bounds=([0, 0, 0, -1, 0.05], [np.inf, 20, 5, 2, 5]))
+    if not result.success:
+        raise ModelError("the tuning fit did not converge")
+    worst = float(np.max(np.abs(np.expm1(residual(result.x)))))
+    return tuple(float(v) for v in result.x), worst
+
+
+@functools.lru_cache(maxsize=1)
+def tuning():
+    return fit_tuning(RING_TABLE)
+
+
 def frequency(band, vfine):
-    return F0 / (1 + BANK * band / 15) * (1 + FINE * vfine / VDD)
+    return float(tuning_curve(tuning()[0], band, vfine))
 
 
 def preset_for(target):
-    """Band and 8.10 code that put the stand-in table on target, in the fastest band that holds it."""
+    """Band and 8.10 code that put the tuning curve on target, in the band that holds it nearest mid-code."""
+    best = None
     for band in range(16):
-        low = frequency(band, 0.0)
-        if low <= target:
-            code = (target / low - 1) * VDD / FINE / VDD * 255
-            if code <= 255:
-                return band, code
-    raise ModelError(f"no band holds {target / 1e6:.1f} MHz")
+        low, high = frequency(band, vfine_for(0)), frequency(band, vfine_for(255))
+        if low <= target <= high:
+            code = brentq(lambda c: frequency(band, vfine_for(c)) - target, 0, 255, xtol=1e-9)
+            if best is None or abs(code - 127.5) < abs(best[1] - 127.5):
+                best = (band, code)
+    if best is None:
+        raise ModelError(f"no band holds {target / 1e6:.1f} MHz")
+    return best
+
+
+def phase_response(kinj, f, width, phases=64, periods=4, step=0.5e-12, edge=20e-12, gamp=0.2):
+    """Phase correction in periods after one pulse, for pulses at evenly spaced ring phases.
+
+    The limit cycle of the Verilog-A ring is integrated by RK4 for every start phase at once."""
+    if kinj < 0 or f <= 0 or width <= 0:
+        raise ModelError("phase_response needs a non-negative pull and a positive frequency and width")
+    w = 2 * math.pi * f
+    start = np.arange(phases) / phases
+    x, y = np.cos(2 * math.pi * start), np.sin(2 * math.pi * start)
+    count = int(round(periods / f / step))
+
+    def pull(t):
+        return min(max(t / edge, 0.0), 1.0, max((width + edge - t) / edge, 0.0))
+
+    def slope(t, x, y):
+        r2 = x * x + y * y
+        return (-w * y + gamp * w * (1 - r2) * x - kinj * w * pull(t) * x,
+                w * x + gamp * w * (1 - r2) * y)
+
+    # integrate all start phases together
+    for n in range(count):
+        t = n * step
+        k1 = slope(t, x, y)
+        k2 = slope(t + step / 2, x + step / 2 * k1[0], y + step / 2 * k1[1])
+        k3 = slope(t + step / 2, x + step / 2 * k2[0], y + step / 2 * k2[1])
+        k4 = slope(t + step, x + step * k3[0], y + step * k3[1])
+        x = x + step / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0])
+        y = y + step / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1])
+
+    # compare with the free-running phase
+    free = 2 * math.pi * start + w * count * step
+    shift = np.angle(np.exp(1j * (np.arctan2(y, x) - free))) / (2 * math.pi)
+    return start, shift
+
+
+def injection_figures(start, shift):
+    """Slope at the stable zero crossing (beta) and the largest corrections, from a phase response."""
+    start = np.asarray(start, dtype=float)
+    shift = np.asarray(shift, dtype=float)
+    if start.size < 8 or start.size != shift.size or not np.all(np.isfinite(shift)):
+        raise ModelError("injection_figures needs at least eight finite points of equal count")
+    order = np.argsort(start % 1)
+    start, shift = start[order] % 1, shift[order]
+    following = np.roll(shift, -1)
+    spacing = np.diff(np.append(start, start[0] + 1))
+    crossings = np.nonzero((shift > 0) & (following <= 0))[0]
+    if crossings.size == 0:
+        raise ModelError("the phase response has no stable zero crossing")
+    beta = float(np.max((shift[crossings] - following[crossings]) / spacing[crossings]))
+    return beta, float(shift.max()), float(shift.min())
 
 
 def header():
@@ -83,13 +193,18 @@ def bits(value, width):
     return [(value >> (width - 1 - i)) & 1 for i in range(width)]
 
 
-def build(name, tg_fs, ratio, band, code, pw=7, acq_shift=4):
-    """Compile the oscillator when its source is newer, and the logic with the block model for one run."""
-    WORK.mkdir(parents=True, exist_ok=True)
+def compile_ring():
+    """Compile the oscillator when its source is newer than the compiled model."""
     OSDI.parent.mkdir(parents=True, exist_ok=True)
     source = ROOT / "model/gabilo_osc.va"
     if not OSDI.exists() or OSDI.stat().st_mtime < source.stat().st_mtime:
         subprocess.run(["openvaf", str(source), "-o", str(OSDI)], check=True, capture_output=True)
+
+
+def build(name, tg_fs, ratio, band, code, pw=7, acq_shift=4):
+    """Compile the oscillator if needed, and the logic with the block model for one run."""
+    WORK.mkdir(parents=True, exist_ok=True)
+    compile_ring()
     sources = [ROOT / "model/gabilo_loop.v", ROOT / "model/gabilo_blocks.v",
                ROOT / "rtl/ctrl_cosim.sv", ROOT / "rtl/ctrl.sv"]
     for path in sources:
@@ -135,7 +250,8 @@ def level_points(changes, start_value, edge=10e-12):
 def deck(setup):
     """Text of the closed-loop deck for one run."""
     code = setup["code"]
-    vpreset = VDD * code / 255
+    vpreset = vfine_for(code)
+    f0, bank, span, centre, width = tuning()[0]
     shift_bits = [f"trk{i}" for i in (3, 2, 1, 0)]
     shift_sources = []
     for position, name in enumerate(shift_bits):
@@ -144,6 +260,7 @@ def deck(setup):
         shift_sources.append(f"V{name} {name} 0 {pwl(level_points(changes, start))}")
     out_nodes = [f"band{i}" for i in (3, 2, 1, 0)] + [f"code{i}" for i in range(7, -1, -1)]
     out_nodes += [f"fsm{i}" for i in (3, 2, 1, 0)]
+    scale = (VFINE_HIGH - VFINE_LOW) / (255 * VDD)
     stop = setup["periods"] * T_REF + 2e-9
     code_sum = " + ".join(f"{2 ** i}*v(code{i})" for i in range(8))
     lines = [
@@ -160,9 +277,10 @@ def deck(setup):
         f"Vkick kick 0 {pwl(level_points([(t, 1) for t in setup.get('kicks', [])], 0))}",
         *shift_sources,
         "",
-        "* ring, stand-in table f = 680 MHz / (1 + 3 band/15) * (1 + 0.4 vfine/1.8 V)",
+        "* ring, tuning curve fitted to the transistor ring at tt",
         "Nring vdda 0 inj band3 band2 band1 band0 vfine p0 p2 x y ring",
-        f".model ring gabilo_osc f0={F0} bank={BANK} fine={FINE} vfs={VDD} kinj={setup.get('kinj', 1.2)}",
+        f".model ring gabilo_osc f0={f0:.6e} bank={bank:.6f} span={span:.6f} centre={centre:.6f}"
+        f" width={width:.6f} vlow={VFINE_LOW} vhigh={VFINE_HIGH} kinj={setup.get('kinj', KINJ)}",
         f".ic v(x)={math.cos(setup['phase']):.6f} v(y)={math.sin(setup['phase']):.6f} v(vfine)={vpreset:.6f}",
         "",
         "* bridges",
@@ -178,11 +296,8 @@ def deck(setup):
         " [d_inj " + " ".join("d_" + n for n in out_nodes) + "] logic",
         f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{setup['logic']}\"] delay=1e-12",
         "",
-        "* DAC levels, held at the preset until ctrl has a code",
-        "* Its code register reads 0 through RESET and the first PRESET period, which would pull",
-        "* vfine off the filtered mean that the run starts from.",
-        f"Bdac vdac 0 V = ((v(fsm2) + v(fsm0) < {VDD / 2}) && ((v(fsm3) + v(fsm1) < {VDD / 2}) ||"
-        f" (v(fsm3) + v(fsm1) > {1.5 * VDD}))) ? {vpreset:.6f} : ({code_sum})/255",
+        "* DAC level, 0.60 V at code 0 to 1.25 V at code 255",
+        f"Bdac vdac 0 V = {VFINE_LOW} + {scale:.9e}*({code_sum})",
         "",
         "* RC low-pass, 200 kOhm and 1.6 pF for a 500 kHz pole",
         "Xr vdac vfine 0 sky130_fd_pr__res_high_po w=1 l=615",
@@ -220,7 +335,7 @@ def run(setup, name):
 def read_events(path):
     if not path.is_file():
         raise ModelError(f"{path} is missing, the block model did not run")
-    edges, refs, injections, periods = [], [], [], []
+    edges, refs, injections, periods, samples, windows = [], [], [], [], [], []
     for line in path.read_text().splitlines():
         fields = line.split()
         if not fields:
@@ -231,10 +346,14 @@ def read_events(path):
             refs.append(int(fields[1]) * 1e-15)
         elif fields[0] == "I":
             injections.append(int(fields[1]) * 1e-15)
+        elif fields[0] == "W" and fields[2] in "01" and fields[3] in "01":
+            windows.append((int(fields[1]) * 1e-15, int(fields[2]), int(fields[3])))
+        elif fields[0] == "H":
+            samples.append((int(fields[1]) * 1e-15, int(fields[2])))
         elif fields[0] == "C":
             periods.append([int(fields[1]) * 1e-15] + [int(f) for f in fields[2:]])
     return {"edges": np.array(edges), "refs": np.array(refs), "injections": np.array(injections),
-            "periods": np.array(periods)}
+            "periods": np.array(periods), "samples": samples, "windows": windows}
 
 
 def phase_error(edges, refs, t_out):
@@ -283,42 +402,111 @@ def natural_error(edges, refs, ratio, first, last):
 
 
 def delta_expected(setup, step, elapsed, tg=1e-9, pole=500e3):
-    """Delta in stage quanta that a code step gives after elapsed seconds, from the table and the RC pole."""
-    ratio = setup["ratio"]
-    v = VDD * setup["code"] / 255
-    relative = FINE * (VDD * step / 255) / VDD / (1 + FINE * v / VDD)
-    settled = ratio * (T_REF / ratio) * relative / (tg / 10)
-    return settled * (1 - math.exp(-2 * math.pi * pole * elapsed))
+    """Delta in stage quanta that a code step gives after elapsed seconds, from the tuning curve and the RC pole."""
+    band, code = setup["band"], setup["code"]
+    relative = frequency(band, vfine_for(code + step)) / frequency(band, vfine_for(code)) - 1
+    settled = T_REF * relative / (tg / 10)
+    return settled * (1 - math.exp(-2 * math.pi * pole * max(elapsed, 0.0)))
+
+
+def kick_ok(change, predicted, tolerance=0.3):
+    """True when a measured change of delta has the predicted sign and lies within tolerance of its size."""
+    if not (np.isfinite(change) and np.isfinite(predicted)) or predicted == 0:
+        raise ModelError("kick_ok needs a finite measured change and a finite, non-zero prediction")
+    return bool(np.sign(change) == np.sign(predicted) and abs(change - predicted) <= tolerance * abs(predicted))
+
+
+def window_difference(windows, refs):
+    """Exact length of window A minus the following window B in each reference period, seconds.
+
+    windows holds (time, en, sel) at each change of en, with sel as it stands when en falls."""
+    difference = np.full(max(len(refs) - 1, 0), np.nan)
+    opened = None
+    lengths = {}
+    for time, en, sel in windows:
+        if en:
+            opened = time
+        elif opened is not None:
+            k = int(np.searchsorted(refs, opened + 3e-9, side="right")) - 1
+            lengths[(k, sel)] = time - opened
+            opened = None
+    for k in range(len(difference)):
+        if (k, 1) in lengths and (k, 0) in lengths:
+            difference[k] = lengths[(k, 1)] - lengths[(k, 0)]
+    return difference
 
 
 def cycles(edges, refs, first, last):
     return [int(np.sum((edges >= refs[k]) & (edges < refs[k + 1]))) for k in range(first, last)]
 
 
-def ctrl_rows(events, first, last):
-    """ctrl state logged at each clk edge of periods first..last-1."""
-    rows = events["periods"]
-    refs = events["refs"]
-    pick = (rows[:, 0] > refs[first]) & (rows[:, 0] < refs[last])
-    return rows[pick]
+def johnson_state(q, ratio):
+    """Counter state 0..N-1 of the Johnson flops q5..q0 read as an integer, or -1 if illegal."""
+    m = ratio // 2
+    for state in range(ratio):
+        if q == sum(1 << i for i in range(m) if i + 1 <= state <= i + m):
+            return state
+    return -1
 
 
-def release_time(ratio, first_injection=62.1e-9, state=3):
-    """Divider release that puts the first injection in the given state, so PHASE takes one step."""
-    t_out = T_REF / ratio
-    return first_injection - (state + 0.5) * t_out - 300e-12
+def wrap(angle):
+    return (angle + math.pi) % (2 * math.pi) - math.pi
+
+
+def pulse_centre(pw=7, first_injection=FIRST_INJECTION):
+    return first_injection + (60e-12 + 30e-12 * pw + 20e-12) / 2
+
+
+def start_phase(band, code, error, lock_state=2, pw=7):
+    """Ring phase at time 0 that leaves it error periods ahead of a lock state at the first pulse."""
+    if lock_state not in (1, 2):
+        raise ModelError("the lock state is 1 or 2")
+    omega = 2 * math.pi * frequency(band, vfine_for(code))
+    target = 1.5 * math.pi if lock_state == 1 else 0.5 * math.pi
+    return wrap(target + 2 * math.pi * error - omega * pulse_centre(pw))
+
+
+def release_time(band, code, phase, state=3, pw=7, first_injection=FIRST_INJECTION, margin=50e-12):
+    """Divider release that puts the first injection in the given state, both free-running and in lock.
+
+    The count starts on the third divider clock edge after the release, and the hit flop samples
+    HIT_DELAY after the inj edge."""
+    period = 1 / frequency(band, vfine_for(code))
+    omega = 2 * math.pi / period
+    sample = first_injection + HIT_DELAY
+
+    # distance of the ring from its lock point at the first pulse, in periods
+    centre = phase + omega * pulse_centre(pw, first_injection)
+    lock = 0.5 * math.pi if math.sin(centre) > 0 else 1.5 * math.pi
+    error = wrap(centre - lock) / (2 * math.pi)
+
+    # last divider clock edge before the sample, free-running and moved to its lock point
+    index = math.floor((phase + omega * (sample - DIVIDER_DELAY)) / (2 * math.pi))
+    edge = (2 * math.pi * index - phase) / omega + DIVIDER_DELAY
+    for moved in (edge, edge + error * period):
+        if not margin < sample - moved < period - margin:
+            raise ModelError(f"a divider clock edge comes within {margin * 1e12:.0f} ps of the first hit sample,"
+                             " so the first state is not defined")
+
+    release = edge - (SYNC_EDGES + state - 0.5) * period
+    if release <= DIVIDER_RESET_END:
+        raise ModelError("the release falls before ctrl lets the divider go")
+    return release
 
 
 def closed_loop():
     ratio = 12
     band, code = preset_for(600e6)
+    error = 0.1
     tg_fs = 1000000
-    step_period, kick_period, periods = 12, 18, 35
+    step_period, kick_period, periods = 12, 18, 55
+    phase = start_phase(band, code, error)
     setup = {"ratio": ratio, "band": band, "code": code, "pw": 7, "acq_shift": 4, "trk_shift": 9,
-             "phase": 0.9, "periods": periods, "step_period": step_period,
-             "kicks": [kick_period * T_REF + 5e-9], "release": release_time(ratio)}
+             "phase": phase, "periods": periods, "step_period": step_period,
+             "kicks": [kick_period * T_REF + 5e-9], "release": release_time(band, code, phase)}
     setup["logic"] = build("closed_loop", tg_fs, ratio, band, code)
-    print(f"closed loop: N = {ratio}, band {band}, code {code:.3f}, T_g 1.000 ns, {periods} periods", flush=True)
+    print(f"closed loop: N {ratio}, band {band}, code {code:.3f}, T_g 1.000 ns, {periods} periods,"
+          f" ring {error:.2f} of a period ahead of lock state 2", flush=True)
     events, cpu = run(setup, "closed_loop")
     return setup, events, cpu
 
@@ -330,48 +518,71 @@ def report_closed_loop(setup, events, cpu):
     edges = events["edges"]
     rows = events["periods"]
     step_period = setup["step_period"]
-    kick_period = int(np.searchsorted(refs, setup["kicks"][0]))
-
-    # list each period
+    kick_period = int(np.searchsorted(refs, setup["kicks"][0], side="right")) - 1
     counts = cycles(edges, refs, 0, len(refs) - 1)
-    print("period  fsm lock code delta hit step cycles")
-    for k, row in enumerate(rows[: len(counts)]):
-        print(f"{k:6d} {int(row[1]):4d} {int(row[2]):4d} {int(row[3]):4d} {int(row[4]):5d} {int(row[5]):3d}"
-              f" {int(row[6]):4d} {counts[k]:6d}")
+    rows = rows[: len(counts)]
+    if len(rows) < len(counts) - 1:
+        raise ModelError("the event log holds fewer ctrl rows than reference periods")
 
-    # check lock before the phase step
+    # state seen by the hit flop in each period
+    states = np.full(len(counts), -1)
+    for time, q in events["samples"]:
+        k = int(np.searchsorted(refs, time, side="right")) - 1
+        if 0 <= k < len(counts):
+            states[k] = johnson_state(int(q), ratio)
+
+    # list each period, as ctrl sees it at its falling clk edge
+    print("period  fsm lock code delta hit state step cycles")
+    for k, row in enumerate(rows):
+        state = f"{states[k]:5d}" if states[k] >= 0 else "    -"
+        print(f"{k:6d} {int(row[1]):4d} {int(row[2]):4d} {int(row[3]):4d} {int(row[4]):5d} {int(row[5]):3d}"
+              f" {state} {int(row[6]):4d} {counts[k]:6d}")
+    phase_steps = int(np.sum((rows[:, 1] == 4) & (rows[:, 6] == 1)))
+
+    # check lock from TRACK to the end
     track = [k for k, row in enumerate(rows) if row[1] == 7]
     if not track:
         raise ModelError("ctrl never reached TRACK")
-    first = track[0] + 1
-    held = all(counts[k] == ratio for k in range(first, step_period))
-    rows_lock = rows[first:step_period]
-    locked = int(held and np.all(rows_lock[:, 2] == 1) and np.all(rows_lock[:, 5] == 1))
+    first = track[0]
+    last = len(rows)
+    held = all(counts[k] == ratio for k in range(first, last))
+    tracked = bool(np.all(rows[first:last, 1] == 7) and np.all(rows[first:last, 2] == 1)
+                   and np.all(rows[first:last, 5] == 1))
 
     # fit the settling of the phase step
     times, errors = phase_error(edges, refs, t_out)
-    before = (times > refs[first]) & (times < refs[step_period])
+    before = (times > refs[first + 1]) & (times < refs[step_period])
     settle = (times > refs[step_period]) & (times < refs[kick_period])
     tau, start, final = settling_fit(times[settle], errors[settle])
     offset = np.mean(errors[before])
     djpp_before = np.ptp(errors[before])
-    drift = natural_error(edges, refs, ratio, first, step_period)
+    drift = natural_error(edges, refs, ratio, first + 1, step_period)
 
-    # compare delta after the kick with the tuning table through the RC pole
+    # compare delta after the kick with the tuning curve through the RC pole
+    # The delta of row k compares the windows of period k - 1, whose window A
+    # takes up the drift of period k - 2, so it is timed from 30 ns after the
+    # code change.
     delta = rows[:, 4]
     codes = rows[:, 3]
-    moved = [k for k in range(kick_period, len(counts)) if codes[k] - codes[k - 2] >= 3]
+    moved = [k for k in range(kick_period, last) if codes[k] - codes[k - 2] >= 3]
     if not moved:
         raise ModelError("the kick did not move the code")
     after = moved[0]
-    delta_before = float(np.mean(delta[first:kick_period]))
-    delta_after = float(np.mean(delta[after + 1:len(counts)]))
-    predicted = np.mean([delta_expected(setup, 4, rows[k, 0] - rows[after - 1, 0])
-                         for k in range(after + 1, len(counts))])
-    print(f"lock from period {first}, phase step at period {step_period}, kick at period {kick_period}")
+    delta_before = float(np.mean(delta[first + 2:kick_period]))
+    delta_after = float(np.mean(delta[after + 2:last]))
+    predicted = float(np.mean([delta_expected(setup, 4, rows[k, 0] - rows[after, 0] - 30e-9)
+                               for k in range(after + 2, last)]))
+    kicked = kick_ok(delta_after - delta_before, predicted)
+    exact = window_difference(events["windows"], refs) / (1e-9 / 10)
+    exact_change = float(np.nanmean(exact[after + 1:last - 1]) - np.nanmean(exact[first + 1:kick_period - 1]))
+    locked = int(held and tracked and kicked)
+    print(f"TRACK from period {first} after {phase_steps} phase steps, phase step at period {step_period},"
+          f" kick at period {kick_period}, code moved in period {after}")
+    print(f"every period N cycles: {held}, hit and lock in TRACK: {tracked}, kick response: {kicked}")
     print(f"time reversals reported by the co-simulation: {events['reversals']}")
     figures = {
         "model_tt_locked": locked,
+        "model_tt_phase_steps": phase_steps,
         "model_tt_djpp_before_step_ps": djpp_before * 1e12,
         "model_tt_natural_error_pct": drift * 100,
         "model_tt_step_jump_ps": (start - offset) * 1e12,
@@ -380,6 +591,9 @@ def report_closed_loop(setup, events, cpu):
         "model_tt_delta_before_kick": delta_before,
         "model_tt_delta_after_kick": delta_after,
         "model_tt_delta_predicted": delta_before + predicted,
+        "model_tt_delta_change": delta_after - delta_before,
+        "model_tt_delta_change_predicted": predicted,
+        "model_tt_window_change_exact": exact_change,
         "model_tt_cpu_s": cpu,
     }
     for name, value in figures.items():
@@ -387,7 +601,20 @@ def report_closed_loop(setup, events, cpu):
     return figures
 
 
+def report_injection():
+    """Fitted tuning curve and the ring's phase response to the widest pulse at 600 MHz."""
+    (f0, bank, span, centre, width), worst = tuning()
+    print(f"tuning fit: f0 {f0 / 1e6:.1f} MHz, bank {bank:.3f}, span {span:.4f}, centre {centre:.4f},"
+          f" width {width:.4f}, largest residual {worst * 100:.2f} %", flush=True)
+    start, shift = phase_response(KINJ, 600e6, 270e-12)
+    beta, most, least = injection_figures(start, shift)
+    print(f"injection at 600 MHz, pw 7, kinj {KINJ}: slope {beta:.3f} at the stable zero,"
+          f" largest correction {most:+.3f} and {least:+.3f} of a period", flush=True)
+    return beta
+
+
 def main():
+    report_injection()
     setup, events, cpu = closed_loop()
     figures = report_closed_loop(setup, events, cpu)
     if not figures["model_tt_locked"]:

@@ -218,7 +218,7 @@ def sweep_schedule():
 def simulate(corner, sweep=False):
     header = os.environ.get("SIGNOFF_HEADER") or str(ROOT / f"build/dev/header_{corner}.spice")
     netlist = os.environ.get("SIGNOFF_NETLIST") or str(ROOT / "build/netlist/tdc.spice")
-    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / f"build/work/tdc/{corner}")
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / f"build/runs/tdc/{corner}")
     work.mkdir(parents=True, exist_ok=True)
     for path in (header, netlist):
         if not Path(path).is_file():

@@ -10,6 +10,7 @@ from gabilo import model
 RATIOS = (8, 10, 12)
 FREQUENCY_ERROR = 5e-4
 PERIODS = 150
+PHASE_ERROR = 0.1
 ACQUIRE_PERIODS = 60
 MEASURE_PERIODS = 40
 ACQUIRE_SHIFT = 3
@@ -29,11 +30,12 @@ def periods_for(ratio, low=0.9e-9, high=1.2e-9):
 
 def setup_for(ratio, tg):
     band, code = model.preset_for(ratio * 50e6 * (1 + FREQUENCY_ERROR))
+    phase = model.start_phase(band, code, PHASE_ERROR)
     tg_fs = int(round(tg * 1e15))
     name = f"tg_n{ratio}_{tg_fs}"
     setup = {"ratio": ratio, "band": band, "code": code, "pw": 7, "acq_shift": 4,
              "trk_shift": ACQUIRE_SHIFT, "shift_changes": [(ACQUIRE_PERIODS * model.T_REF, TRACK_SHIFT)],
-             "phase": 0.9, "periods": PERIODS, "release": model.release_time(ratio)}
+             "phase": phase, "periods": PERIODS, "release": model.release_time(band, code, phase)}
     setup["logic"] = model.build(name, tg_fs, ratio, band, code)
     return name, setup
 
@@ -48,7 +50,11 @@ def settled(events, ratio):
         raise model.ModelError("the run is too short to measure the settled error")
     counts = model.cycles(edges, refs, first, last)
     if any(count != ratio for count in counts):
-        raise model.ModelError(f"N = {ratio}: the ring is not locked over the measured periods")
+        raise model.ModelError(f"N {ratio}: the ring is not locked over the measured periods")
+    rows = events["periods"][first:last]
+    if len(rows) != last - first or not (np.all(rows[:, 1] == 7) and np.all(rows[:, 2] == 1)
+                                         and np.all(rows[:, 5] == 1)):
+        raise model.ModelError(f"N {ratio}: ctrl left TRACK or read a miss over the measured periods")
     times, errors = model.phase_error(edges, refs, model.T_REF / ratio)
     pick = (times > refs[first]) & (times < refs[last])
     return np.ptp(errors[pick]), model.natural_error(edges, refs, ratio, first, last)
@@ -61,7 +67,7 @@ def worst(results):
     by_ratio = {}
     for row in results:
         if not np.isfinite(row[2]):
-            raise model.ModelError(f"N = {row[0]}, T_g = {row[1]}: the settled error is not a number")
+            raise model.ModelError(f"N {row[0]}, T_g {row[1]}: the settled error is not a number")
         by_ratio[row[0]] = max(by_ratio.get(row[0], row[2]), row[2])
     return by_ratio, max(by_ratio.values())
 
@@ -77,6 +83,7 @@ def main():
     jobs = [(ratio, tg) for ratio in RATIOS for tg in periods_for(ratio)]
     print(f"T_g sweep: {len(jobs)} runs of {PERIODS} periods, acquire shift {ACQUIRE_SHIFT} for"
           f" {ACQUIRE_PERIODS} periods, then track shift {TRACK_SHIFT}", flush=True)
+    model.compile_ring()
     results = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         for result in pool.map(lambda job: simulate(*job), jobs):

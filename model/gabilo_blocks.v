@@ -15,6 +15,7 @@ module gabilo_blocks(din, dout);
     parameter integer PG_DELAY = 100000;
     parameter integer CLK_DELAY = 200000;
     parameter integer LATCH_DELAY = 200000;
+    parameter integer HIT_DELAY = 150000;
 
     wire refclk = din[31], clk_out = din[30], inj_en = din[29];
     wire [2:0] pw = din[28:26];
@@ -26,7 +27,9 @@ module gabilo_blocks(din, dout);
     wire [7:0] code = din[15:8];
     wire [7:0] delta = din[7:0];
 
-    reg inj = 0, clk = 0, hit = 0, clk_d = 0, swallow = 0;
+    reg inj = 0, clk = 0, hit = 0, clk_d = 0, inj_late = 0;
+    reg [1:0] sync = 0;
+    reg [2:0] step_sync = 0;
     reg [5:0] q = 0;
     reg [3:0] ca = 0, cb = 0;
     reg [4:0] pa = 0, pb = 0;
@@ -42,20 +45,35 @@ module gabilo_blocks(din, dout);
     // divider clock, output edge plus buffer and divider delay
     always @(clk_out) clk_d <= #(D) clk_out;
 
+    // reset synchroniser
+    // The counter stays cleared until two clk_d edges after the release, as
+    // in the transistor divider, so it leaves state 0 on the third edge.
+    always @(posedge clk_d or posedge rst)
+        if (rst) sync <= 2'b00;
+        else     sync <= {sync[0], 1'b1};
+    wire clear = ~sync[1];
+
+    // step synchroniser and edge detector, one held cycle per rising step
+    always @(posedge clk_d or posedge clear)
+        if (clear) step_sync <= 3'b000;
+        else       step_sync <= {step_sync[1:0], step};
+    wire hold = step_sync[1] & ~step_sync[2];
+
     // Johnson counter with swallow
     wire [2:0] m = nsel == 2'b00 ? 3'd4 : (nsel == 2'b01 ? 3'd5 : 3'd6);
     wire feedback = q[m - 1];
-    always @(posedge step) swallow <= 1'b1;
-    always @(posedge clk_d or posedge rst)
-        if (rst) q <= 6'b0;
-        else if (swallow) swallow <= 1'b0;
-        else q <= {q[4:0], ~feedback};
+    always @(posedge clk_d or posedge clear)
+        if (clear)     q <= 6'b0;
+        else if (!hold) q <= {q[4:0], ~feedback};
 
     // windows
     wire win_a = q[0] & ~q[2];
     wire en = q[0] ^ q[2];
     wire sel = ~feedback;
-    always @(posedge inj) hit <= win_a;
+
+    // hit flop, clocked 150 ps after the inj edge like the transistor latch
+    always @(inj) inj_late <= #(HIT_DELAY) inj;
+    always @(posedge inj_late) hit <= win_a;
 
     // GRO phase in stage quanta, advanced exactly while en is high
     initial phi = PHI0;
@@ -98,11 +116,16 @@ module gabilo_blocks(din, dout);
     initial log = $fopen("events.txt", "w");
     always @(posedge clk_out) $fwrite(log, "E %0d\n", $time);
     always @(posedge refclk) $fwrite(log, "R %0d\n", $time);
-    always @(posedge inj) $fwrite(log, "I %0d %0d %0d\n", $time, q, win_a);
-    always @(posedge clk_d) $fwrite(log, "D %0d %0d\n", $time, q);
-    always @(posedge step) $fwrite(log, "S %0d\n", $time);
-    always @(posedge clk) $fwrite(log, "C %0d %0d %0d %0d %0d %0d %0d\n", $time, fsm, lock, code, $signed(delta), hit, step);
-    always @(negedge clk) $fflush(log);
+    always @(posedge inj) $fwrite(log, "I %0d\n", $time);
+    always @(posedge inj_late) $fwrite(log, "H %0d %0d\n", $time, q);
+    always @(en) $fwrite(log, "W %0d %0d %0d\n", $time, en, sel);
+
+    // log each period just after ctrl reads hit, so fsm, code and hit belong to the same period
+    always @(negedge clk) begin
+        #1;
+        $fwrite(log, "C %0d %0d %0d %0d %0d %0d %0d\n", $time, fsm, lock, code, $signed(delta), hit, step);
+        $fflush(log);
+    end
 
     assign dout = {inj, clk, en, sel, hit, q[0], q, ca, pa, cb, pb};
 endmodule

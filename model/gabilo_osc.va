@@ -6,20 +6,24 @@ module gabilo_osc(vdda, vss, inj, band3, band2, band1, band0, vfine, p0, p2, x, 
     inout vdda, vss, inj, band3, band2, band1, band0, vfine, p0, p2, x, y;
     electrical vdda, vss, inj, band3, band2, band1, band0, vfine, p0, p2, x, y;
 
-    // tuning table, f = f0 / (1 + bank*band/15) * (1 + fine*vfine/vfs)
-    parameter real f0 = 680e6 from (0:inf);
-    parameter real bank = 3.0 from [0:inf);
-    parameter real fine = 0.4 from [0:inf);
-    parameter real vfs = 1.8 from (0:inf);
+    // tuning curve, f = f0/(1 + bank*band/15) * (1 + span*(tanh((u - centre)/width) - tanh(-centre/width)))
+    // with u = (vfine - vlow)/(vhigh - vlow), fitted to the transistor ring
+    parameter real f0 = 477.4e6 from (0:inf);
+    parameter real bank = 2.967 from [0:inf);
+    parameter real span = 0.4298 from [0:inf);
+    parameter real centre = 0.4619;
+    parameter real width = 0.3117 from (0:inf);
+    parameter real vlow = 0.60;
+    parameter real vhigh = 1.25;
 
     // injection pull on pair 0, in units of the angular frequency
-    parameter real kinj = 1.2 from [0:inf);
+    parameter real kinj = 2.5 from [0:inf);
     parameter real gamp = 0.2 from (0:inf);
     parameter real gain = 4.0 from (0:inf);
     parameter real cnorm = 1e-12 from (0:inf);
     parameter real tstep = 0.05e-12 from (0:inf);
 
-    real vdd, band, w, r2, pull, dx, dy;
+    real vdd, band, u, w, r2, pull, dx, dy;
 
     analog begin
         vdd = V(vdda, vss);
@@ -27,7 +31,8 @@ module gabilo_osc(vdda, vss, inj, band3, band2, band1, band0, vfine, p0, p2, x, 
         // decode band
         band = (V(band3, vss) > 0.5*vdd ? 8 : 0) + (V(band2, vss) > 0.5*vdd ? 4 : 0)
              + (V(band1, vss) > 0.5*vdd ? 2 : 0) + (V(band0, vss) > 0.5*vdd ? 1 : 0);
-        w = 2*`M_PI*f0/(1 + bank*band/15)*(1 + fine*V(vfine, vss)/vfs);
+        u = (V(vfine, vss) - vlow)/(vhigh - vlow);
+        w = 2*`M_PI*f0/(1 + bank*band/15)*(1 + span*(tanh((u - centre)/width) - tanh(-centre/width)));
 
         // clip injection drive to 0..1
         pull = V(inj, vss)/vdd;

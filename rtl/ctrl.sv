@@ -112,6 +112,7 @@ module ctrl (
   logic [3:0]  band_q;
   logic [7:0]  code_q;
   logic        preset_hold;
+  logic [7:0]  code_hold;
   logic        inj_en_q;
   logic [1:0]  rst_sync;
   logic        rst_n_int;
@@ -341,9 +342,12 @@ module ctrl (
   // Hold band and code at their preset values until the modulator runs.
   // The code register reads 0 through reset and PRESET, which would pull
   // vfine off the filtered mean that a preset start relies on.
+  // The held code is the preset rounded to the nearest step, so vfine
+  // drifts by at most half a step before the modulator runs.
   assign preset_hold = cfg_preset && (state == S_RESET || state == S_PRESET);
+  assign code_hold   = (cfg_frac[9] && cfg_code != 8'hFF) ? cfg_code + 8'd1 : cfg_code;
   assign band        = preset_hold ? cfg_band : band_q;
-  assign code        = preset_hold ? cfg_code : code_q;
+  assign code        = preset_hold ? code_hold : code_q;
   assign inj_en      = inj_en_q;
   assign fsm  = state;
 

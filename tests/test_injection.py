@@ -115,3 +115,39 @@ def test_pair_frequency_needs_crossings():
     t = np.linspace(0, 10e-9, 2001)
     with pytest.raises(MeasureError, match="at least 3"):
         injection.pair_frequency(t, np.sin(2 * np.pi * 60e6 * t), 1e-9)
+
+
+RAW = """Title: * operating point
+Plotname: Operating Point
+Flags: real
+No. Variables: 3
+No. Points: 1
+Variables:
+\t0\tv(vdda)\tvoltage
+\t1\tv(xring.p0)\tvoltage
+\t2\ti(vdda)\tcurrent
+Values:
+ 0\t1.800000e+00
+\t1.234500e+00
+\t-3.000000e-03
+"""
+
+
+def test_operating_point_keeps_node_voltages(tmp_path):
+    path = tmp_path / "op.raw"
+    path.write_text(RAW)
+    assert injection.read_operating_point(path) == {"v(vdda)": 1.8, "v(xring.p0)": 1.2345}
+
+
+@pytest.mark.parametrize("text", [RAW.replace("No. Variables: 3", "No. Variables: 4"),
+                                  RAW.replace("1.234500e+00", "nan"), RAW.replace("Values:", "Data:"), ""])
+def test_garbled_operating_point_fails(tmp_path, text):
+    path = tmp_path / "op.raw"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        injection.read_operating_point(path)
+
+
+def test_missing_operating_point_fails(tmp_path):
+    with pytest.raises(MeasureError, match="not found"):
+        injection.read_operating_point(tmp_path / "op.raw")

@@ -88,3 +88,42 @@ def test_periods_outside_the_run_fail():
 def test_zero_prediction_fails():
     with pytest.raises(MeasureError):
         lock.ratio_within(1.0, 0.0, 0.3)
+
+
+def windows(a_length, b_length, periods=6, a_open=0.5e-9, b_open=10.5e-9):
+    """en and sel of a divider with known window lengths, sampled finely."""
+    t = np.linspace(0, periods * T_REF, periods * 4000 + 1)
+    en = np.zeros_like(t)
+    sel = np.zeros_like(t)
+    for k in range(periods):
+        start = k * T_REF
+        en[(t >= start + a_open) & (t < start + a_open + a_length)] = 1.8
+        en[(t >= start + b_open) & (t < start + b_open + b_length)] = 1.8
+        sel[(t >= start - 1e-9) & (t < start + 8e-9)] = 1.8
+    return t, en, sel, np.arange(periods + 1) * T_REF
+
+
+def test_window_lengths_know_a_from_b():
+    t, en, sel, refs = windows(3.40e-9, 3.33e-9)
+    lengths = lock.window_lengths(t, en, sel, 0.9, refs, 1e-9)
+    assert np.allclose(lengths[:-1, 0], 3.40e-9, atol=6e-12)
+    assert np.allclose(lengths[:-1, 1], 3.33e-9, atol=6e-12)
+    t, en, sel, refs = windows(3.33e-9, 3.40e-9)
+    lengths = lock.window_lengths(t, en, sel, 0.9, refs, 1e-9)
+    assert np.all(lengths[:-1, 0] - lengths[:-1, 1] < -60e-12)
+
+
+def test_window_lengths_mark_a_missing_window():
+    t, en, sel, refs = windows(3.4e-9, 3.3e-9)
+    en[(t > 2 * T_REF) & (t < 2 * T_REF + 9e-9)] = 0.0
+    lengths = lock.window_lengths(t, en, sel, 0.9, refs, 1e-9)
+    assert np.isnan(lengths[2, 0]) and np.isfinite(lengths[2, 1])
+
+
+def test_window_lengths_refuse_garbled_input():
+    t, en, sel, refs = windows(3.4e-9, 3.3e-9)
+    with pytest.raises(MeasureError):
+        lock.window_lengths(t, en[:-1], sel, 0.9, refs, 1e-9)
+    en[5] = np.nan
+    with pytest.raises(MeasureError):
+        lock.window_lengths(t, en, sel, 0.9, refs, 1e-9)

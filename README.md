@@ -15,11 +15,36 @@ Gabilo is a pulse injection-locked clock multiplier for SKY130. It takes a 50 MH
 
 ## Status
 
-RESULTS_STATUS
+The whole loop runs on transistors at the typical corner: every analog block is a first-cut transistor schematic with estimated wire loads, and ctrl runs as SystemVerilog through ngspice's d_cosim. At tt the loop bench starts in PRESET, passes through PHASE into TRACK and holds lock (see the table). Calibration (BAND, FINE, CHECK, ACQUIRE), the frequency counter, the register block, the model bench with its noise budget, the logic bench and flow, the buffer bench and the ring core's layout are not built yet. Every row that they carry, and every row not yet met at ss_hot and ff_cold, is listed in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN, not PASS. Every figure below comes from a schematic simulation; nothing is extracted yet.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff sim signoff/gabilo.toml BENCH --corner CORNER` on the schematic netlists, transistors unless the row says otherwise.
+
+| figure | value | limit | bench, corner, view |
+|---|---|---|---|
+| whole loop locked (loop.locked) | 1 | 1 | loop, tt, schematic, transistors and ctrl in d_cosim |
+| reference spur at 600 MHz | −28.9 dBc | −35 | loop, tt, schematic (the row asks for the extracted ring) |
+| peak-to-peak deterministic jitter | 55.1 ps | | loop, tt, schematic |
+| spur against DJpp cross-check | 3.2 dB | 6 | loop, tt, schematic |
+| output phase drift, periods 15 to 25 | 4.2 ps | 5 | loop, tt, schematic |
+| Δ after the 4 LSB code step, measured and predicted | +26.3 against +31.9 ps | ±30 % | loop, tt, schematic |
+| settling time constant after a 50 ps reference step | 58 ns | | loop, tt, schematic |
+| power at 600 MHz, analog plus ctrl | 2.50 (2.20 + 0.30) mW | 10 | loop, tt, schematic; ctrl from OpenSTA at activity 0.1 |
+| loop bench CPU time | 24 min | 30 | loop, tt |
+| band margin at 400, 500, 600 MHz | 41.9, 42.5, 36.7 % | ≥ 15 | osc, tt, schematic |
+| band margin at 400, 500, 600 MHz | 32.0, 34.6, 20.5 % | ≥ 15 | osc, ss_hot, schematic |
+| band margin at 400, 500, 600 MHz | 49.2, 44.4, 49.8 % | ≥ 15 | osc, ff_cold, schematic |
+| smallest fine ratio, bank ratio | 1.78, 3.86 | ≥ 1.4, near 4 | osc, tt, schematic |
+| divider delay D to en, N = 12 | 144 / 190 / 114 ps | | divider, tt / ss_hot / ff_cold, schematic |
+| hit margin in lock states 1 and 2, N = 12 | 1061 / 228 ps | > 0 | divider, tt, schematic |
+| divider recovery from an illegal state, N = 12 | 14 cycles | ≤ 2N | divider, tt, schematic |
+| GRO period T_g | 1010 / 1359 / 771 ps | near 1 ns | tdc, tt / ss_hot / ff_cold, schematic |
+| injection pulse width, pw = 0 to 7 | 78 to 278 ps | 60 to 270 | pulse_gen, tt, schematic |
+| output buffer duty at 400, 500, 600 MHz, 45 % drive | 48.4, 48.8, 49.0 % | 45 to 55 | out_buffer, tt, schematic |
+| vfine at code 0 and 255, RC pole | 0.600 V, 1.247 V, 522 kHz | pole near 500 kHz | dac, tt, schematic |
+| worst settled error of the T_g sweep | 30.3 ps | 4 (plan) | model, tt, behavioural blocks with ctrl |
+
 
 ## Blocks
 

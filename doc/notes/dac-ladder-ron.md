@@ -29,4 +29,4 @@ The pole moves with the resistor and capacitor values, from 352 kHz to 683 kHz o
 
 ## Running the testbench
 
-You can run the testbench at tt from the repository root with `ngspice -b benches/dac.sp`. For another corner, swap the header in a copy, for example `sed 's#header_tt#header_ss_hot#' benches/dac.sp > RUN/dac_ss_hot.sp` (RUN being your own run folder under build/work) and run that copy. The deck prints its figures as `name = value` lines, and prints a line starting with `Error:` in place of a figure whose measurement failed.
+You can run the testbench at tt from the repository root with `ngspice -b benches/dac.sp`. For another corner, swap the header in a copy, for example `sed 's#header_tt#header_ss_hot#' benches/dac.sp > RUN/dac_ss_hot.sp` (RUN being your own run folder under build/runs) and run that copy. The deck prints its figures as `name = value` lines, and prints a line starting with `Error:` in place of a figure whose measurement failed.

@@ -32,4 +32,4 @@ The last four rows are crossings, run once with copies of the corner headers who
 
 ## Running the testbench
 
-You can run the testbench at tt from the repository root with `ngspice -b benches/out_buffer.sp`. For another corner, swap the header in a copy, for example `sed 's#header_tt#header_ss_hot#' benches/out_buffer.sp > RUN/out_buffer_ss_hot.sp` (RUN being your own run folder under build/work) and run that copy. The deck prints its figures as `name = value` lines, and prints a line starting with `Error:` in place of a figure whose measurement failed.
+You can run the testbench at tt from the repository root with `ngspice -b benches/out_buffer.sp`. For another corner, swap the header in a copy, for example `sed 's#header_tt#header_ss_hot#' benches/out_buffer.sp > RUN/out_buffer_ss_hot.sp` (RUN being your own run folder under build/runs) and run that copy. The deck prints its figures as `name = value` lines, and prints a line starting with `Error:` in place of a figure whose measurement failed.

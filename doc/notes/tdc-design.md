@@ -54,7 +54,7 @@ Run it from the project root, with `--corner ss_hot` or `--corner ff_cold` for t
 build/venv/bin/python -m gabilo.tdc_bench --corner tt
 ```
 
-The deck includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` when they are set and works in `$SIGNOFF_DIR`. Otherwise it takes the development header of the corner and `build/netlist/tdc.spice`, and works in `build/work/tdc/CORNER/`.
+The deck includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` when they are set and works in `$SIGNOFF_DIR`. Otherwise it takes the development header of the corner and `build/netlist/tdc.spice`, and works in `build/runs/tdc/CORNER/`.
 
 The bench reads the registers as ctrl does (A 9 ns and B 19 ns into each period), decodes Φ and forms Δ[k] = a[k] − b[k] as in the blocks document. It prints the following figures.
 
