@@ -107,4 +107,48 @@ The plan of Gabilo was reviewed before design by reviewers who had no part in it
 Results
 -------
 
-Figures are filled in from the runs named beside them.
+Each status below names the run that gives it. Every transistor figure is from the schematic netlists with estimated wire loads; nothing is extracted yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 60 14
+
+   * - #
+     - Run and figure
+     - Status
+   * - 1
+     - T_g sweep in the behavioural loop at tt (``build/venv/bin/python -m gabilo.tg_sweep``, 150 periods a point, starting 0.05 % fast). The worst settled deterministic jitter is 30.3 ps at N = 8 and T_g = 0.900 ns, 10.1 ps at N = 10 and 15.6 ps at N = 12, where the track loop stops in a dead band of the TDC quantisation. This is above the 4 ps share of the spur budget, so the pseudo-random GRO advance between windows is needed.
+     - open, listed as ``gro_scramble``
+   * - 2
+     - Injection bench (``injection``, tt): β and the lock range at N = 8, 10 and 12 against three times the FINE residual of 0.1 %. The ring's own phase response at 600 MHz gives β near 1.0 and a largest correction of +0.10 and −0.18 of a period, a lock range of about 0.8 % at N = 12, more than twice the 0.3 % needed.
+     - met at tt; other corners printed by the bench
+   * - 4
+     - Divider bench (``divider``): D = 144, 190 and 114 ps at tt, ss_hot and ff_cold, and the hit margin in lock states 1 and 2 at N = 12 is 1061 and 228 ps at tt (1050 and 217 ps at ss_hot, 1070 and 237 ps at ff_cold). In the loop bench the code step moves the window difference A − B by +26.3 ps against +31.9 ps predicted by the tuning curve (tt).
+     - met at three corners
+   * - 6
+     - Loop bench (``loop``, tt): PRESET, two PHASE steps (states 3, 2, 1 at the injection), then TRACK with hit 1 and lock in every period; 12 output cycles in each of periods 15 to 25; output phase drift 4.2 ps; the code step's window difference has the predicted sign and is 18 % below the predicted size. ``loop.locked`` = 1. The logic's own Δ in stage quanta moves by only 0.33 after the step, because a 4 LSB step moves the ring by about 0.3 % through the 500 kHz filter in ten periods, which is less than one stage quantum, so the size is judged on the window lengths that the TDC quantises.
+     - met at tt (lock_typical); other corners listed under ``gabilo:spec:lock``
+   * - 8
+     - Oscillator bench (``osc``): band margins at 400, 500 and 600 MHz of 41.9, 42.5 and 36.7 % at tt, 32.0, 34.6 and 20.5 % at ss_hot, 49.2, 44.4 and 49.8 % at ff_cold; the smallest fine ratio is 1.53 (ss_hot) and the bank ratio 3.5 to 4.3. The extracted ring is not run yet; at ss_hot band 0 reaches about 689 MHz with the full DAC span, so an extracted ring below about 0.87 of the schematic's speed would miss 600 MHz there.
+     - met on the schematic; extraction listed as ``ring_core_layout``
+   * - 9
+     - CI wall time is recorded with each landing.
+     - recorded
+   * - R1
+     - Divider bench: from the illegal start 100101 the counter is back in the legal sequence after 14 cycles at N = 12 and 7 at N = 8, at three corners, and the reset brings it to state 0. The reset on a RATIO write comes with the register block.
+     - fixed in the divider; RATIO write listed as ``register_block``
+   * - R2
+     - ctrl's Icarus testbench runs PHASE from every divider state at N = 8, 10 and 12 and ends in state 1 with the expected number of steps; the loop bench shows states 3, 2 and 1 at the injection at tt.
+     - fixed
+   * - R3
+     - The loop bench starts from the free-running preset. At tt the window difference A − B settles near +45 ps, so the transistor loop's settled point lies about 0.2 % from the free-running preset, which shows the case.
+     - open, listed as ``spur_preset_mismatch``
+   * - R4
+     - The frequency counter is not built.
+     - not built, listed as ``frequency_counter``
+   * - R5
+     - The separate miss flag is not built.
+     - not built, listed as ``miss_flag``
+   * - R6
+     - Start-up bench (``startup``): from a supply ramp and from a ring latched with p_k = n_k, settled oscillation within 0.61 us at tt, ss_hot and ff_cold (limit 5.1 us). The crossings of slow and cold are not run.
+     - fixed; crossings listed as ``crossings_run``

@@ -4,7 +4,7 @@ The injection bench (`gabilo.injection`) measures how far one inj pulse moves th
 
 ## Method
 
-For each N the bench first finds a band and code that put the free-running ring within 0.5 % of N × 50 MHz. Bands 0 and 4 are run at codes 128 and 192, the band whose two codes straddle the target most evenly is taken from a period that is linear in the band, and up to three secant rounds on the code follow. The search runs take 9 ns each with the reference held low.
+For each N the bench first finds a band and code that put the free-running ring within 0.5 % of N × 50 MHz, and it stops with an error if the nearest point is more than 1 % off. Bands 0 and 4 are run at codes 128 and 192, the band whose two codes straddle the target most evenly is taken from a period that is linear in the band, and up to three secant rounds on the code follow. The search runs take 9 ns each with the reference held low.
 
 The phase response then runs in one ngspice process for each N. One free-running run gives the grids of rising and falling pair-0 crossings (p0 − n0). Twelve more runs each place a single reference edge 3 ns after the start, stepped across one ring period. The second half period is offset by half a step, because pair 0 crosses zero twice a period and the response repeats every half period, so the two halves interleave. Each run lasts 1 ns plus 2.6 periods after its edge, with a time step of a fiftieth of a period. Every transient starts from its operating point, which one earlier process solves for the three points and hands on as `.nodeset` lines, because at ff_cold each operating point otherwise needs dynamic gmin stepping (about 2800 Newton iterations, more than the transient itself) and from the node set it needs fewer than ten.
 
@@ -14,9 +14,9 @@ The injection phase is the middle of the inj pulse after a rising pair-0 crossin
 
 | figure | meaning |
 |---|---|
-| `beta_N` | minus the slope of the advance against the injection phase at the stable zero crossings (advance falling through zero), the smaller of the two lock points; the share of a small phase error removed by one pulse |
-| `lock_range_N_pct` | 100 × min(largest advance, largest retard) / N, in % of frequency; the largest relative frequency error that one pulse a reference period can absorb |
-| `lock_margin_N` | `lock_range_N_pct` / 0.3, against three times the FINE residual of 0.1 %; it must exceed 1 |
+| `beta_N` | share of a small phase error removed by one pulse, which is minus the slope of the advance against the injection phase where the advance falls through zero, at the weaker of the two lock points |
+| `lock_range_N_pct` | largest relative frequency error that one pulse a reference period can absorb, 100 × min(largest advance, largest retard) / N in % |
+| `lock_margin_N` | `lock_range_N_pct` / 0.3, the ratio to three times the FINE residual of 0.1 %, which must exceed 1 |
 | `advance_max_N`, `retard_max_N` | largest advance and retard over the twelve phases, in periods |
 | `f_free_N_mhz`, `band_N`, `code_N` | the free-running point that the search found |
 
@@ -24,23 +24,23 @@ The slope is the secant between the two samples on either side of each zero cros
 
 ## Results
 
-Schematic netlists of all six blocks, no mismatch, run outside signoff with the development headers (`build/dev/header_CORNER.spice`) and the six netlists concatenated as `$SIGNOFF_NETLIST`.
+Schematic netlists of all six blocks, no mismatch. The tt and ss_hot columns come from `signoff sim signoff/gabilo.toml injection --corner CORNER`. The ff_cold column comes from a run outside signoff with the development header and the six netlists concatenated as `$SIGNOFF_NETLIST`, with the same code. The CPU time is that of the whole bench, ngspice included.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| beta_8 | TT_B8 | 0.910 | FF_B8 |
-| beta_10 | TT_B10 | 0.950 | FF_B10 |
-| beta_12 | TT_B12 | 0.961 | FF_B12 |
-| lock_range_8_pct | TT_L8 | 1.18 | FF_L8 |
-| lock_range_10_pct | TT_L10 | 0.947 | FF_L10 |
-| lock_range_12_pct | TT_L12 | 0.787 | FF_L12 |
-| lock_margin_8 | TT_M8 | 3.93 | FF_M8 |
-| lock_margin_10 | TT_M10 | 3.16 | FF_M10 |
-| lock_margin_12 | TT_M12 | 2.62 | FF_M12 |
-| band and code for 400, 500, 600 MHz | TT_BC | 2/161, 1/195, 0/187 | FF_BC |
-| CPU time (s) | TT_CPU | 285 | FF_CPU |
+| beta_8 | 1.04 | 0.917 | 0.954 |
+| beta_10 | 1.04 | 0.924 | 1.05 |
+| beta_12 | 0.978 | 0.990 | 1.07 |
+| lock_range_8_pct | 1.29 | 1.18 | 1.31 |
+| lock_range_10_pct | 0.969 | 0.911 | 1.01 |
+| lock_range_12_pct | 0.861 | 0.790 | 0.849 |
+| lock_margin_8 | 4.31 | 3.94 | 4.37 |
+| lock_margin_10 | 3.23 | 3.04 | 3.36 |
+| lock_margin_12 | 2.87 | 2.63 | 2.83 |
+| band/code at 400, 500, 600 MHz | 4/137, 3/179, 1/139 | 2/161, 1/195, 0/187 | 8/145, 5/141, 4/167 |
+| CPU time (s) | 297 | 278 | 423 |
 
-The lock margin is above 2.6 at every N and corner run, and it is smallest at N = 12, where one pulse must absorb twelve output cycles of drift. The retard side reaches 0.17 to 0.26 of a period near the unstable crossing, while the advance side stays near 0.09 to 0.10, so the advance sets the lock range. β stays between 0.9 and 1.1, so one pulse removes about all of a small phase error.
+The lock margin is at least 2.6 at every N and corner, and it is smallest at N = 12, where one pulse must absorb twelve output cycles of drift. The retard side reaches 0.14 to 0.26 of a period near the unstable crossing, while the advance side stays between 0.09 and 0.105, so the advance sets the lock range. β stays between 0.9 and 1.1, so one pulse removes about all of a small phase error. An earlier ff_cold run with 1.5 periods before and 3.6 periods of measurement after the pulse gave the same figures to within 0.002 of β and 0.002 % of lock range.
 
 ## Running the testbench
 
@@ -56,4 +56,4 @@ The figures go to stdout as `name = number` lines and the search and each phase 
 
 ## What failed and the fix
 
-The first version stopped each run 0.5 ns plus 3.6 periods after the reference edge. At ss_hot the pulse ends about 0.7 ns after the edge, so at N = 10 one run held a single rising crossing after the pulse and the bench stopped. The allowance for the pulse is now 1 ns.
+The first version stopped each run 0.5 ns plus 3.6 periods after the reference edge. At ss_hot the pulse ends about 0.7 ns after the edge, so at N = 10 one run held a single rising crossing after the pulse and the bench stopped. The allowance for the pulse is now 1 ns. The first ff_cold run then took 962 s of CPU, above the 8 minutes that a corner may take, because every transient solved its operating point by gmin stepping. The node sets described above brought it to 423 s.
