@@ -6,6 +6,7 @@ Xbias_a vdda 0 vbp vbn bias
 Xring_a vdda 0 inj band3 band2 band1 band0 vfine vbp vbn p2 ring_core
 Xbuffer_a vdda 0 p2 clk_out out_buffer
 Xdac_a vdda 0 c7 c6 c5 c4 c3 c2 c1 c0 vfine dac
+* clk_out load, 50 fF of wire and an estimated 10 fF of divider and clock sink inputs
 Cw_clk_out clk_out 0 50f
 Cin_clk_out clk_out 0 10f
 

@@ -120,8 +120,8 @@ Each status below names the run that gives it. Every transistor figure is from t
      - T_g sweep in the behavioural loop at tt (``build/venv/bin/python -m gabilo.tg_sweep``, 150 periods a point, starting 0.05 % fast). The worst settled deterministic jitter is 30.3 ps at N = 8 and T_g = 0.900 ns, 10.1 ps at N = 10 and 15.6 ps at N = 12, where the track loop stops in a dead band of the TDC quantisation. This is above the 4 ps share of the spur budget, so the pseudo-random GRO advance between windows is needed.
      - open, listed as ``gro_scramble``
    * - 2
-     - Injection bench (``injection``, tt): β and the lock range at N = 8, 10 and 12 against three times the FINE residual of 0.1 %. The ring's own phase response at 600 MHz gives β near 1.0 and a largest correction of +0.10 and −0.18 of a period, a lock range of about 0.8 % at N = 12, more than twice the 0.3 % needed.
-     - met at tt; other corners printed by the bench
+     - Injection bench (``injection``, tt): β and the lock range at N = 8, 10 and 12 against three times the FINE residual of 0.1 %. β is 1.04, 1.04 and 0.98 at N = 8, 10 and 12 at tt, and the lock range 1.29, 0.97 and 0.86 %, which is 4.3, 3.2 and 2.9 times the 0.3 % needed. The smallest margin at any corner is 2.63 (N = 12, ss_hot).
+     - met at three corners
    * - 4
      - Divider bench (``divider``): D = 144, 190 and 114 ps at tt, ss_hot and ff_cold, and the hit margin in lock states 1 and 2 at N = 12 is 1061 and 228 ps at tt (1050 and 217 ps at ss_hot, 1070 and 237 ps at ff_cold). In the loop bench the code step moves the window difference A − B by +26.3 ps against +31.9 ps predicted by the tuning curve (tt).
      - met at three corners
@@ -150,5 +150,5 @@ Each status below names the run that gives it. Every transistor figure is from t
      - The separate miss flag is not built.
      - not built, listed as ``miss_flag``
    * - R6
-     - Start-up bench (``startup``): from a supply ramp and from a ring latched with p_k = n_k, settled oscillation within 0.61 us at tt, ss_hot and ff_cold (limit 5.1 us). The crossings of slow and cold are not run.
+     - Start-up bench (``startup``): from a supply ramp and from a ring latched with p_k = n_k, settled oscillation 1.07, 1.33 and 0.89 us after the supply ramp at tt, ss_hot and ff_cold (limit 5.1 us), and the latched ring breaks out within 6 ns. The crossings of slow and cold are not run.
      - fixed; crossings listed as ``crossings_run``

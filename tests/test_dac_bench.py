@@ -1,40 +1,21 @@
 """dac testbench measurements"""
 import math
-import pathlib
-import re
-import subprocess
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "dac.sp"
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+import standin
 
 
 def write_deck(tmp_path, netlist):
-    # prepend corner and block
-    title, body = BENCH.read_text().split("\n", 1)
-    assert ".include" not in body, "bench includes its own files, which sign-off supplies"
-    header = [title, ".param vdd=1.8", ".temp 25", ".option seed=1", f".include {netlist}"]
-    deck = tmp_path / "bench.sp"
-    deck.write_text("\n".join(header) + "\n" + body)
-    return deck
+    return standin.write_deck(tmp_path, "dac.sp", netlist, "")
+
+
+def run_deck(tmp_path, deck):
+    return standin.run_deck(tmp_path, deck)
 
 
 def run_bench(tmp_path, stand_in):
-    # run on a known stand-in
-    netlist = tmp_path / "stand_in.spice"
-    netlist.write_text(stand_in)
-    deck = write_deck(tmp_path, netlist)
-    print("running", deck)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=600)
-    output = result.stdout + result.stderr
-    figures = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and not match.group(1).startswith(("t_", "i_")):
-            figures[match.group(1)] = float(match.group(2))
-    return figures, output
+    return standin.run_bench(tmp_path, "dac.sp", stand_in, "")
 
 
 def ladder(weights, pole_hz=1e6):

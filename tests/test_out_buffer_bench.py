@@ -1,13 +1,8 @@
 """out_buffer testbench measurements"""
-import pathlib
-import re
-import subprocess
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "out_buffer.sp"
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+import standin
 
 # A capacitor stands in for the kit clock buffer on out, so the test loads no kit model.
 KIT_STAND_INS = """* kit cell stand-ins
@@ -19,29 +14,15 @@ Rout X VGND 100k
 
 
 def write_deck(tmp_path, netlist):
-    # prepend corner, block and kit stand-ins
-    title, body = BENCH.read_text().split("\n", 1)
-    assert ".include" not in body, "bench includes its own files, which sign-off supplies"
-    header = [title, ".param vdd=1.8", ".temp 25", ".option seed=1", f".include {netlist}", KIT_STAND_INS]
-    deck = tmp_path / "bench.sp"
-    deck.write_text("\n".join(header) + body)
-    return deck
+    return standin.write_deck(tmp_path, "out_buffer.sp", netlist, KIT_STAND_INS)
+
+
+def run_deck(tmp_path, deck):
+    return standin.run_deck(tmp_path, deck)
 
 
 def run_bench(tmp_path, stand_in):
-    # run on a known stand-in
-    netlist = tmp_path / "stand_in.spice"
-    netlist.write_text(stand_in)
-    deck = write_deck(tmp_path, netlist)
-    print("running", deck)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=600)
-    output = result.stdout + result.stderr
-    figures = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and not match.group(1).startswith(("t_", "i_")):
-            figures[match.group(1)] = float(match.group(2))
-    return figures, output
+    return standin.run_bench(tmp_path, "out_buffer.sp", stand_in, KIT_STAND_INS)
 
 
 def buffer(sense):

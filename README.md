@@ -43,6 +43,8 @@ Figures from `signoff sim signoff/gabilo.toml BENCH --corner CORNER` on the sche
 | injection pulse width, pw = 0 to 7 | 78 to 278 ps | 60 to 270 | pulse_gen, tt, schematic |
 | output buffer duty at 400, 500, 600 MHz, 45 % drive | 48.4, 48.8, 49.0 % | 45 to 55 | out_buffer, tt, schematic |
 | vfine at code 0 and 255, RC pole | 0.600 V, 1.247 V, 522 kHz | pole near 500 kHz | dac, tt, schematic |
+| β and lock range at N = 12 | 0.98, 0.86 % | > 0.3 % | injection, tt, schematic |
+| start-up after a supply ramp | 1.07 / 1.33 / 0.89 us | 5.1 us | startup, tt / ss_hot / ff_cold, schematic |
 | worst settled error of the T_g sweep | 30.3 ps | 4 (plan) | model, tt, behavioural blocks with ctrl |
 
 

@@ -23,15 +23,13 @@ Schematic netlists of bias, ring_core, out_buffer and dac, no mismatch, run by `
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| startup_ramp_us | 1.084 | SS_RAMP | FF_RAMP |
-| startup_latched_us | 0.0020 | SS_LATCH | FF_LATCH |
-| startup_us | 1.084 | SS_UP | FF_UP |
-| CPU time (s) | 665 | SS_CPU | FF_CPU |
+| startup_ramp_us | 1.07 | 1.33 | 0.891 |
+| startup_latched_us | 0.0060 | 0.0027 | 0.0045 |
+| startup_us | 1.07 | 1.33 | 0.891 |
+| CPU time (s) | 590 | 484 | 510 |
 
-The tt row was run with a 3 us ramp run, a 300 ns latched run and a 40 ps step, before the runs were shortened to the lengths above.
-
-The ring starts oscillating during the ramp, but its period then follows vfine, which the DAC's 500 kHz RC filter holds back for several time constants after the supply has settled. That filter, not the bias, sets the ramp figure. A latched ring breaks out at once, because the keepers are sized to flip a pair with p_k = n_k (see the ring_core notes), and its first cycle is already within 1 %.
+The ring starts oscillating during the ramp, but its period then approaches the final one slowly. In a tt run to 2.4 us it was still 1.6 % long at 1.89 us and 0.7 % long at 2.04 us, long after the supply had settled. That fits vfine settling through the DAC's 500 kHz RC filter rather than the bias, though no run separated the two. A latched ring breaks out within a few ns, because the keepers are sized to flip a pair with p_k = n_k (see the ring_core notes).
 
 ## What failed and the fix
 
-The earlier deck took the final period from the cycles just after 1.5 us, where copy A's vfine was still settling, so the scan found its ten good cycles right at that point and gave about 0.6 us. It also guarded every measure with flags, so a ring that never settled printed nothing instead of failing. The final period now comes from copy B, which starts at its operating point, and a case without ten good cycles stops the run with an error. The ramp figure at tt is 1.08 us on this definition.
+The earlier deck took the final period from the cycles just after 1.5 us, where copy A's vfine was still settling, so the scan found its ten good cycles right at that point and gave about 0.6 us. It also guarded every measure with flags, so a ring that never settled printed nothing instead of failing. The final period now comes from copy B, which starts at its operating point, and a case without ten good cycles stops the run with an error. The ramp figure at tt is 1.07 us on this definition, and the worst corner (ss_hot, 1.33 us) still leaves a factor of 3.8 to the 5.1 us of the BIAS state.

@@ -24,23 +24,25 @@ The slope is the secant between the two samples on either side of each zero cros
 
 ## Results
 
-Schematic netlists of all six blocks, no mismatch. The tt and ss_hot columns come from `signoff sim signoff/gabilo.toml injection --corner CORNER`. The ff_cold column comes from a run outside signoff with the development header and the six netlists concatenated as `$SIGNOFF_NETLIST`, with the same code. The CPU time is that of the whole bench, ngspice included.
+Schematic netlists of all six blocks, no mismatch, from `signoff sim signoff/gabilo.toml injection --corner CORNER`. The CPU time is that of the whole bench, ngspice included, on a shared machine.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| beta_8 | 1.04 | 0.917 | 0.954 |
-| beta_10 | 1.04 | 0.924 | 1.05 |
-| beta_12 | 0.978 | 0.990 | 1.07 |
+| beta_8 | 1.04 | 0.917 | 1.00 |
+| beta_10 | 1.04 | 0.924 | 1.07 |
+| beta_12 | 0.978 | 0.990 | 1.06 |
 | lock_range_8_pct | 1.29 | 1.18 | 1.31 |
-| lock_range_10_pct | 0.969 | 0.911 | 1.01 |
-| lock_range_12_pct | 0.861 | 0.790 | 0.849 |
-| lock_margin_8 | 4.31 | 3.94 | 4.37 |
-| lock_margin_10 | 3.23 | 3.04 | 3.36 |
-| lock_margin_12 | 2.87 | 2.63 | 2.83 |
-| band/code at 400, 500, 600 MHz | 4/137, 3/179, 1/139 | 2/161, 1/195, 0/187 | 8/145, 5/141, 4/167 |
-| CPU time (s) | 297 | 278 | 423 |
+| lock_range_10_pct | 0.969 | 0.911 | 1.02 |
+| lock_range_12_pct | 0.861 | 0.790 | 0.851 |
+| lock_margin_8 | 4.31 | 3.94 | 4.38 |
+| lock_margin_10 | 3.23 | 3.04 | 3.40 |
+| lock_margin_12 | 2.87 | 2.63 | 2.84 |
+| band/code at 400, 500, 600 MHz | 4/137, 3/179, 1/139 | 2/161, 1/195, 0/187 | 8/144, 6/166, 4/166 |
+| CPU time (s) | 297 | 278 | 676 |
 
-The lock margin is at least 2.6 at every N and corner, and it is smallest at N = 12, where one pulse must absorb twelve output cycles of drift. The retard side reaches 0.14 to 0.26 of a period near the unstable crossing, while the advance side stays between 0.09 and 0.105, so the advance sets the lock range. β stays between 0.9 and 1.1, so one pulse removes about all of a small phase error. An earlier ff_cold run with 1.5 periods before and 3.6 periods of measurement after the pulse gave the same figures to within 0.002 of β and 0.002 % of lock range.
+The lock margin is at least 2.6 at every N and corner, and it is smallest at N = 12, where one pulse must absorb twelve output cycles of drift. The retard side reaches 0.14 to 0.26 of a period near the unstable crossing, while the advance side stays between 0.09 and 0.105, so the advance sets the lock range. β stays between 0.9 and 1.1, so one pulse removes about all of a small phase error. A run at ff_cold outside signoff, with the development header and the same netlists, found 500 MHz in band 5 instead of band 6 and gave the same figures to within 0.1 of β and 0.02 % of lock range, in 423 s of CPU. An earlier ff_cold run with 1.5 periods before and 3.6 periods of measurement after the pulse gave the same figures as that run to within 0.002 of β and 0.002 % of lock range.
+
+The bench stays within 8 minutes of CPU a corner at tt and ss_hot. At ff_cold it took 676 s under signoff on a heavily loaded machine, of which the three search processes took about 330 s, because every search transient still solves its operating point by gmin stepping. The search is the part to shorten next.
 
 ## Running the testbench
 

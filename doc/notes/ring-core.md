@@ -32,17 +32,17 @@ Oscillator bench (`gabilo.osc`), schematic netlists of bias, ring_core, out_buff
 
 The largest step between neighbouring bands is 0.66 of its limit (ss_hot). Note that band 0 reaches only 689 MHz at ss_hot, 1.15 times the 600 MHz target, so an extracted ring that runs below 0.87 of this schematic will not reach 600 MHz at ss_hot. The band plan must be moved up before the layout is drawn.
 
-Injection (`benches/ring_inject.sp`, tt, band 2, vfine 1.02 V, 555 MHz, widest pulse from pulse_gen): the phase advance falls from +0.017 to -0.050 of a period between injection phases 0.375 and 0.4375, a slope of about -1.07, so one pulse removes nearly all of a small phase error (beta near 1). The largest correction is -0.18 and +0.10 of a period, and the ring kept oscillating at every phase.
+The injection bench (`signoff sim signoff/gabilo.toml injection --corner tt`, schematic) gives beta 1.04, 1.04 and 0.98 at N = 8, 10 and 12 and lock ranges of 1.29, 0.97 and 0.86 %, from one widest pulse of pulse_gen at 12 phases of a ring period. The largest advance (about 0.10 of a period) is smaller than the largest retard (0.14 to 0.18), so it sets the lock range. See the injection bench note.
 
-Start-up (`benches/bias_startup.sp`): the ring gives 10 full-swing cycles within 1 % of its final period 0.606 us (tt), 0.608 us (ss_hot) and 0.595 us (ff_cold) after the supply reaches 90 %, inside the 5.1 us that the BIAS state allows. A ring started with every p_k = n_k breaks out and settles within 26.4 ns (tt), 29.7 ns (ss_hot) and 20.8 ns (ff_cold). The start-up runs used a bank unit of 1.85 um, before the unit was raised to 1.95 um, and were not repeated.
+The start-up bench (`signoff sim signoff/gabilo.toml startup --corner tt`, schematic) gives settled oscillation 1.07 us (tt), 1.33 us (ss_hot) and 0.89 us (ff_cold) after the supply ramp, inside the 5.1 us that the BIAS state allows, and a ring started with every p_k = n_k breaks out within 6 ns. See the start-up bench note.
 
 ## Running the testbenches
 
 | deck or command | what it shows |
 |---|---|
 | `build/venv/bin/python -m gabilo.osc` with the signoff variables set | f against band and code, band margins, fine and bank ratios, ring power |
-| `ngspice -b benches/ring_inject.sp` | phase advance after one widest inj pulse at 16 phases of one period, 600 MHz, tt |
-| `ngspice -b benches/bias_startup.sp` | start-up from a supply ramp and from p_k = n_k, tt |
+| `signoff sim signoff/gabilo.toml injection --corner tt` | beta and lock range at N = 8, 10 and 12 |
+| `signoff sim signoff/gabilo.toml startup --corner tt` | start-up from a supply ramp and from p_k = n_k |
 
 To run the oscillator bench outside signoff, concatenate the netlists of bias, ring_core, out_buffer, divider and dac into one file under your run folder and set SIGNOFF_DIR, SIGNOFF_HEADER (a header in build/dev), SIGNOFF_NETLIST and SIGNOFF_VDD (the corner's supply), for example:
 
