@@ -123,10 +123,10 @@ Each status below names the run that gives it. Every transistor figure is from t
      - Injection bench (``injection``, tt): β and the lock range at N = 8, 10 and 12 against three times the FINE residual of 0.1 %. β is 1.04, 1.04 and 0.98 at N = 8, 10 and 12 at tt, and the lock range 1.29, 0.97 and 0.86 %, which is 4.3, 3.2 and 2.9 times the 0.3 % needed. The smallest margin at any corner is 2.63 (N = 12, ss_hot).
      - met at three corners
    * - 4
-     - Divider bench (``divider``): D = 144, 190 and 114 ps at tt, ss_hot and ff_cold, and the hit margin in lock states 1 and 2 at N = 12 is 1061 and 228 ps at tt (1050 and 217 ps at ss_hot, 1070 and 237 ps at ff_cold). In the loop bench the code step moves the window difference A − B by +26.3 ps against +31.9 ps predicted by the tuning curve (tt).
+     - Divider bench (``divider``): D = 144, 190 and 114 ps at tt, ss_hot and ff_cold, and the hit margin in lock states 1 and 2 at N = 12 is 1061 and 228 ps at tt (1050 and 217 ps at ss_hot, 1070 and 237 ps at ff_cold). In the loop bench the code step moves the window difference A − B by +25.4 ps against +31.0 ps predicted by the tuning curve (tt).
      - met at three corners
    * - 6
-     - Loop bench (``loop``, tt): PRESET, two PHASE steps (states 3, 2, 1 at the injection), then TRACK with hit 1 and lock in every period; 12 output cycles in each of periods 15 to 25; output phase drift 4.2 ps; the code step's window difference has the predicted sign and is 18 % below the predicted size. ``loop.locked`` = 1. The logic's own Δ in stage quanta moves by only 0.33 after the step, because a 4 LSB step moves the ring by about 0.3 % through the 500 kHz filter in ten periods, which is less than one stage quantum, so the size is judged on the window lengths that the TDC quantises.
+     - Loop bench (``loop``, tt): PRESET, two PHASE steps (states 3, 2, 1 at the injection), then TRACK with hit 1 and lock in every period; 12 output cycles in each of periods 15 to 25; output phase drift 3.7 ps; the code step's window difference is +25.4 ps against +31.0 ps predicted, 18 % below. ``loop.locked`` = 1. The logic's own Δ in stage quanta moves by only 0.33 after the step, because a 4 LSB step moves the ring by about 0.3 % through the 500 kHz filter in ten periods, which is less than one stage quantum, so the size is judged on the window lengths that the TDC quantises.
      - met at tt (lock_typical); other corners listed under ``gabilo:spec:lock``
    * - 8
      - Oscillator bench (``osc``): band margins at 400, 500 and 600 MHz of 41.9, 42.5 and 36.7 % at tt, 32.0, 34.6 and 20.5 % at ss_hot, 49.2, 44.4 and 49.8 % at ff_cold; the smallest fine ratio is 1.53 (ss_hot) and the bank ratio 3.5 to 4.3. The extracted ring is not run yet; at ss_hot band 0 reaches about 689 MHz with the full DAC span, so an extracted ring below about 0.87 of the schematic's speed would miss 600 MHz there.

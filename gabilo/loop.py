@@ -454,7 +454,7 @@ def analyse(setting, preset, ref_start, wave):
     print("loop: A - B by period (ps) " + " ".join(f"{d * 1e12:.1f}" for d in difference), file=sys.stderr)
 
     locked = (all(count == N for count in counts) and drift < 5e-12
-              and all(hits[k] and locks[k] for k in range(SPUR_FIRST, SPUR_LAST + 1)) and step_ok)
+              and all(hits[k] and locks[k] for k in range(SPUR_FIRST, SPUR_LAST + 2)) and step_ok)
     figures.update(locked=int(locked), cycles_min=min(counts), cycles_max=max(counts), drift_ps=drift * 1e12,
                    track_from_period=track_from if track_from is not None else -1,
                    delta_step_ps=measured * 1e12, delta_step_predicted_ps=predicted * 1e12,

@@ -24,14 +24,15 @@ Figures from `signoff sim signoff/gabilo.toml BENCH --corner CORNER` on the sche
 | figure | value | limit | bench, corner, view |
 |---|---|---|---|
 | whole loop locked (loop.locked) | 1 | 1 | loop, tt, schematic, transistors and ctrl in d_cosim |
-| reference spur at 600 MHz | −28.9 dBc | −35 | loop, tt, schematic (the row asks for the extracted ring) |
+| reference spur at 600 MHz | −29.0 dBc | −35 | loop, tt, schematic (the row asks for the extracted ring) |
 | peak-to-peak deterministic jitter | 55.1 ps | | loop, tt, schematic |
-| spur against DJpp cross-check | 3.2 dB | 6 | loop, tt, schematic |
-| output phase drift, periods 15 to 25 | 4.2 ps | 5 | loop, tt, schematic |
-| Δ after the 4 LSB code step, measured and predicted | +26.3 against +31.9 ps | ±30 % | loop, tt, schematic |
-| settling time constant after a 50 ps reference step | 58 ns | | loop, tt, schematic |
-| power at 600 MHz, analog plus ctrl | 2.50 (2.20 + 0.30) mW | 10 | loop, tt, schematic; ctrl from OpenSTA at activity 0.1 |
+| spur against DJpp cross-check | 3.3 dB | 6 | loop, tt, schematic |
+| output phase drift, periods 15 to 25 | 3.7 ps | 5 | loop, tt, schematic |
+| Δ after the 4 LSB code step, measured and predicted | +25.4 against +31.0 ps | ±30 % | loop, tt, schematic |
+| exponential fit of the output phase over periods 5 to 15, after a 50 ps reference step | 67 ns | | loop, tt, schematic; the step itself is absorbed within about one period (β near 1), and the fit follows the slow drift of the settled point |
+| power at 600 MHz, analog plus ctrl | 2.51 (2.21 + 0.30) mW | 10 | loop, tt, schematic; ctrl from OpenSTA at activity 0.1 |
 | loop bench CPU time | 24 min | 30 | loop, tt |
+| whole loop locked, spur, DJpp, drift | 0, −21.1 dBc, 141 ps, 8.0 ps | 1, −35, , 5 | loop, ss_hot, schematic |
 | band margin at 400, 500, 600 MHz | 41.9, 42.5, 36.7 % | ≥ 15 | osc, tt, schematic |
 | band margin at 400, 500, 600 MHz | 32.0, 34.6, 20.5 % | ≥ 15 | osc, ss_hot, schematic |
 | band margin at 400, 500, 600 MHz | 49.2, 44.4, 49.8 % | ≥ 15 | osc, ff_cold, schematic |
