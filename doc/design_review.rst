@@ -132,8 +132,8 @@ Each status below names the run that gives it. Every transistor figure is from t
      - Oscillator bench (``osc``): band margins at 400, 500 and 600 MHz of 41.9, 42.5 and 36.7 % at tt, 32.0, 34.6 and 20.5 % at ss_hot, 49.2, 44.4 and 49.8 % at ff_cold; the smallest fine ratio is 1.53 (ss_hot) and the bank ratio 3.5 to 4.3. The extracted ring is not run yet; at ss_hot band 0 reaches about 689 MHz with the full DAC span, so an extracted ring below about 0.87 of the schematic's speed would miss 600 MHz there.
      - met on the schematic; extraction listed as ``ring_core_layout``
    * - 9
-     - CI wall time is recorded with each landing.
-     - recorded
+     - CI wall time of a whole ``.ci/run`` on a clean clone, 8 cores: 5480 s (91 min), of which the sign-off took 90 min. The loop bench ran at tt in about 40 min of wall time beside the other benches; at ff_cold its operating points fall back to ngspice's transient OP and it ran until its time-out, now set to 75 min. This misses the aim of 30 min.
+     - open, listed as ``ci_time``
    * - R1
      - Divider bench: from the illegal start 100101 the counter is back in the legal sequence after 14 cycles at N = 12 and 7 at N = 8, at three corners, and the reset brings it to state 0. The reset on a RATIO write comes with the register block.
      - fixed in the divider; RATIO write listed as ``register_block``

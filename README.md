@@ -19,7 +19,7 @@ The whole loop runs on transistors at the typical corner: every analog block is 
 
 ## Results
 
-Figures from `signoff sim signoff/gabilo.toml BENCH --corner CORNER` on the schematic netlists, transistors unless the row says otherwise.
+Figures from the benches of `signoff/gabilo.toml` on the schematic netlists, transistors unless the row says otherwise. The loop and osc figures come from `signoff run`; the block benches were run with `signoff sim signoff/gabilo.toml BENCH --corner CORNER`, except divider and tdc, whose figures come from their bench scripts run with the same corner models.
 
 | figure | value | limit | bench, corner, view |
 |---|---|---|---|
@@ -31,7 +31,7 @@ Figures from `signoff sim signoff/gabilo.toml BENCH --corner CORNER` on the sche
 | Δ after the 4 LSB code step, measured and predicted | +25.4 against +31.0 ps | ±30 % | loop, tt, schematic |
 | exponential fit of the output phase over periods 5 to 15, after a 50 ps reference step | 67 ns | | loop, tt, schematic; the step itself is absorbed within about one period (β near 1), and the fit follows the slow drift of the settled point |
 | power at 600 MHz, analog plus ctrl | 2.51 (2.21 + 0.30) mW | 10 | loop, tt, schematic; ctrl from OpenSTA at activity 0.1 |
-| loop bench CPU time | 24 min | 30 | loop, tt |
+| loop bench CPU time | 24 min | 30 | loop, tt, one run outside sign-off |
 | whole loop locked, spur, DJpp, drift | 0, −21.1 dBc, 141 ps, 8.0 ps | 1, −35, , 5 | loop, ss_hot, schematic |
 | band margin at 400, 500, 600 MHz | 41.9, 42.5, 36.7 % | ≥ 15 | osc, tt, schematic |
 | band margin at 400, 500, 600 MHz | 32.0, 34.6, 20.5 % | ≥ 15 | osc, ss_hot, schematic |
