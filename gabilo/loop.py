@@ -14,7 +14,6 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 F_TARGET = N * F_REF
 T_OUT = 1 / F_TARGET
-BLOCKS = ("bias", "ring_core", "out_buffer", "pulse_gen", "divider", "tdc", "dac")
 KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2")
 SEARCH_NS = 20
 MAX_STEP = "20p"
@@ -61,7 +60,6 @@ class Search:
     def __init__(self, setting):
         self.setting = setting
         self.count = 0
-        self.table = {}
 
     def run(self, points, keep=False):
         setting, vdd = self.setting, self.setting.vdd
@@ -112,7 +110,6 @@ class Search:
                   "g1": float(np.mean(wave["v(xbuf.g1)"][t > (SEARCH_NS - 4) * 1e-9]))}
         if keep:
             result["wave"] = wave
-        self.table[band, code] = f
         print(f"loop: band {band:2d} code {code:3d}: {f / 1e6:9.4f} MHz, vfine {vfine:.4f} V "
               f"(DAC {result['vfine_dac']:.4f} V)", file=sys.stderr)
         return result
@@ -186,7 +183,6 @@ KICK_PERIOD = 25
 SPUR_FIRST, SPUR_LAST = 15, 24
 PHASE_STEP = 50e-12
 PHASE_ERROR = 80e-12
-KICK_LSB = 4
 REF_EDGE = 100e-12
 RELEASE_PERIOD = 2
 REF_EARLIEST = 1.5e-9

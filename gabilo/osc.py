@@ -33,10 +33,6 @@ def timing(band):
     return step, start, start + 3.5 * period
 
 
-def bits(value, width):
-    return [(value >> k) & 1 for k in reversed(range(width))]
-
-
 def build_deck(setting, table):
     vdd = setting.vdd
     lines = [f"* Oscillator bench, {setting.corner}", setting.includes(KIT_CELLS), ""]
@@ -70,8 +66,8 @@ def build_deck(setting, table):
 
     # one tran a run, each from its own operating point
     for index, (band, code) in enumerate(table):
-        levels = dict(zip([f"c{k}" for k in reversed(range(8))], bits(code, 8)))
-        levels.update(zip([f"band{k}" for k in reversed(range(4))], bits(band, 4)))
+        levels = dict(zip([f"c{k}" for k in reversed(range(8))], deck.bits(code, 8)))
+        levels.update(zip([f"band{k}" for k in reversed(range(4))], deck.bits(band, 4)))
         for name, level in levels.items():
             lines.append(f"alter V{name} dc = {vdd * level:g}")
         step, _, stop = timing(band)

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from gabilo import osc
+from gabilo import deck, osc
 from gabilo.measure import MeasureError
 
 
@@ -47,9 +47,11 @@ def test_mean_current_rejects_bad_input():
 # code and band bits
 
 def test_bits_most_significant_first():
-    assert osc.bits(1, 4) == [0, 0, 0, 1]
-    assert osc.bits(8, 4) == [1, 0, 0, 0]
-    assert osc.bits(255, 8) == [1] * 8
+    assert deck.bits(1, 4) == [0, 0, 0, 1]
+    assert deck.bits(8, 4) == [1, 0, 0, 0]
+    assert deck.bits(255, 8) == [1] * 8
+    with pytest.raises(ValueError):
+        deck.bits(16, 4)
 
 
 def test_deck_drives_band_and_code_bits():
