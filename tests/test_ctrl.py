@@ -90,32 +90,92 @@ def test_cosim_smoke(work):
     assert result.returncode == 0, result.stderr
 
     figures = parse_figures(result.stdout, [
-        "fsm_reset", "fsm_preset", "fsm_phase", "fsm_track", "fsm_end",
+        "fsm_reset", "fsm_bias", "fsm_preset", "fsm_phase", "fsm_track", "fsm_end",
         "divrst_reset", "divrst_run", "injen_reset", "injen_track",
         "step_first", "step_gap", "step_extra", "step_track",
-        "lock_phase", "lock_track", "lol_end", "err_end",
-        "code7_track", "code0_even", "code0_odd", "band0_track", "nsel0_track",
+        "lock_phase", "lock_track", "lol_end", "err_end", "pw0_track",
+        "code7_track", "code0_even", "code0_odd", "band0_track", "nsel1_track",
+        "status_read", "rd_idle", "slverr_end",
         "step_rise1", "step_rise2", "step_fall2"])
     print(figures)
 
-    # Check RESET, PRESET, PHASE, TRACK
-    assert [figures[name] for name in ("fsm_reset", "fsm_preset", "fsm_phase", "fsm_track", "fsm_end")] == [0, 10, 4, 7, 7]
+    # Check RESET, BIAS, PRESET, PHASE, TRACK
+    states = [figures[name] for name in ("fsm_reset", "fsm_bias", "fsm_preset", "fsm_phase", "fsm_track", "fsm_end")]
+    assert states == [0, 1, 10, 4, 7, 7]
 
     # Check the levels
-    high = {"divrst_reset", "injen_track", "step_first", "step_extra", "lock_track",
-            "code7_track", "band0_track", "nsel0_track"}
-    low = {"divrst_run", "injen_reset", "step_gap", "step_track", "lock_phase", "lol_end", "err_end"}
+    high = {"divrst_reset", "injen_track", "step_first", "step_extra", "lock_track", "pw0_track",
+            "code7_track", "band0_track", "nsel1_track"}
+    low = {"divrst_run", "injen_reset", "step_gap", "step_track", "lock_phase", "lol_end", "err_end",
+           "slverr_end"}
     for name in high:
         assert figures[name] == pytest.approx(VDD, abs=0.01), name
     for name in low:
         assert figures[name] == pytest.approx(0.0, abs=0.01), name
 
+    # Check the STATUS read: TRACK with lock, and prdata back at 0 after the transfer
+    assert figures["status_read"] == pytest.approx(0x71, abs=0.01)
+    assert figures["rd_idle"] == pytest.approx(0, abs=0.01)
+
     # Check that a fraction of one half alternates the code between 128 and 129
     assert abs(figures["code0_even"] - figures["code0_odd"]) == pytest.approx(VDD, abs=0.01)
 
-    # Check the two steps: on falling edges at 120 and 140 ns, ending at 150 ns
-    assert figures["step_rise1"] == pytest.approx(120e-9, abs=0.5e-9)
-    assert figures["step_rise2"] == pytest.approx(140e-9, abs=0.5e-9)
-    assert figures["step_fall2"] == pytest.approx(150e-9, abs=0.5e-9)
+    # Check the two steps: on falling edges at 260 and 280 ns, ending at 290 ns
+    assert figures["step_rise1"] == pytest.approx(260e-9, abs=0.5e-9)
+    assert figures["step_rise2"] == pytest.approx(280e-9, abs=0.5e-9)
+    assert figures["step_fall2"] == pytest.approx(290e-9, abs=0.5e-9)
     output = result.stdout + result.stderr
     assert re.search(r"meas tran step_rise3 .* failed", output), "a third step was taken"
+
+
+def unknown_outputs(text):
+    """Return the count that the reset test prints as unknown_outputs = N."""
+    counts = re.findall(r"^unknown_outputs = (\S+)\s*$", text, re.MULTILINE)
+    if len(counts) != 1:
+        raise ValueError(f"expected one unknown_outputs line, found {len(counts)}")
+    if not counts[0].isdigit():
+        raise ValueError(f"unknown_outputs is not a count: {counts[0]!r}")
+    return int(counts[0])
+
+
+def run_reset_test(logic, folder):
+    compiled = folder / "reset_tb.vvp"
+    result = run(["iverilog", "-g2012", "-o", compiled, ROOT / "rtl/reset_tb.sv", logic], ROOT)
+    assert result.returncode == 0, result.stderr
+    result = run(["vvp", "-n", compiled], folder)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    return unknown_outputs(result.stdout)
+
+
+def test_unknown_outputs_reads_the_count():
+    assert unknown_outputs("reset_tb: released\nunknown_outputs = 3\n") == 3
+    assert unknown_outputs("unknown_outputs = 0\n") == 0
+
+
+@pytest.mark.parametrize("text", ["reset_tb: released\n", "unknown_outputs = x\n",
+                                  "unknown_outputs = 1\nunknown_outputs = 0\n"])
+def test_unknown_outputs_rejects_garbled_text(text):
+    with pytest.raises(ValueError):
+        unknown_outputs(text)
+
+
+def test_reset_leaves_no_unknown_output(work):
+    assert run_reset_test(ROOT / "rtl/ctrl.sv", work) == 0
+
+
+def test_reset_test_finds_an_unreset_flag(tmp_path):
+    assert shutil.which("patch"), "patch is not installed"
+    copy = tmp_path / "rtl"
+    copy.mkdir()
+    shutil.copy(ROOT / "rtl/ctrl.sv", copy / "ctrl.sv")
+    fault = ROOT / "tests/faults/ctrl_lol_no_reset.patch"
+    result = run(["patch", "-p1", "-i", fault], tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert run_reset_test(copy / "ctrl.sv", tmp_path) == 1
+
+
+def test_reset_test_fails_without_the_logic(tmp_path):
+    compiled = tmp_path / "reset_tb.vvp"
+    result = run(["iverilog", "-g2012", "-o", compiled, ROOT / "rtl/reset_tb.sv"], ROOT)
+    assert result.returncode != 0

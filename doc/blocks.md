@@ -72,7 +72,7 @@ The GRO phase in stage quanta is Φ = 10·count + state, modulo 160. ctrl reads 
 
 ## ctrl
 
-`rtl/ctrl.sv` holds the synthesisable logic, clocked by the rising edge of clk except where the table says otherwise. Until the register block is built, its settings are input ports that a deck ties off.
+`rtl/ctrl.sv` holds the synthesisable logic, clocked by the rising edge of clk except where the table says otherwise. Every setting comes through the register port.
 
 | port | dir | width | meaning |
 |---|---|---|---|
@@ -80,15 +80,12 @@ The GRO phase in stage quanta is Φ = 10·count + state, modulo 160. ctrl reads 
 | rst_n | in | 1 | reset, asserted asynchronously, released on clk |
 | cnt_a, ph_a | in | 4, 5 | TDC A registers, read on the falling edge of clk |
 | cnt_b, ph_b | in | 4, 5 | TDC B registers, read on the rising edge of clk |
-| hit | in | 1 | read on the falling edge of clk |
+| hit | in | 1 | window A open at the injection, read on the falling edge of clk |
+| miss | in | 1 | ring edge that opens window A came after the injection, read on the falling edge of clk |
 | div_out | in | 1 | divided output, for the frequency counter |
 | div_state | in | 6 | Johnson flops q5..q0 |
-| cfg_nsel | in | 2 | modulus (RATIO) |
-| cfg_pw | in | 3 | pulse width in TRACK (PULSE) |
-| cfg_preset | in | 1 | start in PRESET (CTRL) |
-| cfg_band, cfg_code, cfg_frac | in | 4, 8, 10 | preset band, code and fraction (BAND, CODE, FRAC) |
-| cfg_acq_shift, cfg_trk_shift | in | 4, 4 | loop gain K = 2^−shift in the acquire and track gears (GEAR) |
-| kick | in | 1 | test input: each rising edge adds 4 LSB to the code integer |
+| psel, penable, pwrite | in | 1 each | register transfer control |
+| paddr, pwdata | in | 4, 8 | register address and write data |
 | band | out | 4 | ring band |
 | code | out | 8 | DAC code from the modulator |
 | pw | out | 3 | pulse width |
@@ -96,10 +93,67 @@ The GRO phase in stage quanta is Φ = 10·count + state, modulo 160. ctrl reads 
 | nsel | out | 2 | modulus to the divider |
 | step | out | 1 | one swallowed cycle per rising edge |
 | div_rst | out | 1 | divider reset |
+| scramble | out | 4 | GRO speed level, changes on the rising edge of clk |
 | lock, lol, err | out | 1 each | STATUS flags |
 | fsm | out | 4 | sequencer state |
 | delta | out | 8 | last Δ in stage quanta, two's complement, saturated |
+| prdata | out | 8 | read data, valid in the access cycle |
+| pslverr | out | 1 | transfer refused, high in the access cycle |
 
-In co-simulation, `rtl/ctrl_cosim.sv` carries every input in one node list and every output in another, both in the port order of the table with each bus most significant bit first. Inside the wrapper the lists are split into ports of at most 32 bits (three inputs, two outputs), because ngspice's Icarus bridge keeps each Verilog port in one 32-bit word.
+### Registers
 
-With cfg_preset high, band and code follow cfg_band and cfg_code from reset until the modulator takes over on leaving PRESET, so the DAC holds the preset level through reset. PHASE checks hit once a period. It steps while hit reads 1 until it reads 0, then steps while it reads 0 until it reads 1, and then steps once more, because that first 1 can have the injection in window A's second cycle. It gives up into ERROR after N + 2 steps.
+A transfer is a setup cycle (psel high, penable low) followed by an access cycle (psel and penable high). A write takes effect at the rising edge of clk that ends the access cycle. prdata and pslverr are registered at the end of the setup cycle and hold through the access cycle, and prdata reads 0 outside it. A transfer is refused (pslverr high, nothing changes, STATUS.regerr set) for an address above 0xC, a write to a read-only register, and a RATIO value other than 8, 10 or 12.
+
+| addr | name | field | reset | access | meaning |
+|---|---|---|---|---|---|
+| 0x0 | CTRL | [0] enable | 1 | rw | a write that raises it starts the cold sequence at BIAS; a write that clears it goes to IDLE |
+| | | [1] freerun | 0 | rw | a write of 1 enters FREERUN; a write that clears it with enable high starts BIAS |
+| | | [2] preset | 0 | rw | a write of 1 enters PRESET from any state |
+| | | [3] auto_recal | 0 | rw | stored |
+| | | [4] step_up | 0 | w, reads 0 | a write of 1 adds s to the accumulator once |
+| | | [5] step_down | 0 | w, reads 0 | a write of 1 takes s from the accumulator once |
+| 0x1 | RATIO | [7:0] N | 12 | rw | 8, 10 or 12; a good write resets the divider for one period and restarts from BAND, except in IDLE and FREERUN |
+| 0x2 | PULSE | [2:0] pw | 7 | rw | pulse width in TRACK |
+| 0x3 | GEAR | [3:0] acquire shift, [7:4] track shift | 0x95 | rw | loop gain K = 2^−shift, shifts above 10 act as 10 |
+| 0x4 | LOCK | [7:0] threshold | 8 | rw | lock threshold on the mean Δ in 1/16 quantum |
+| 0x5 | BAND | [3:0] band | 0 | rw | preset and free-running band |
+| 0x6 | CODE | [7:0] code | 128 | rw | preset and free-running code |
+| 0x7 | FRAC | [7:0] fraction | 0 | rw | preset accumulator fraction in 1/256 LSB |
+| 0x8 | STATUS | [0] lock, [1] lol, [2] err, [3] regerr, [7:4] state | | ro | regerr is cleared by a read of STATUS |
+| 0x9 | BAND_NOW | [3:0] band | | ro | band in use |
+| 0xA | CODE_NOW | [7:0] code | | ro | integer part of the accumulator |
+| 0xB | DELTA | [7:0] Δ | | ro | last Δ, two's complement |
+| 0xC | CHECK | [7:0] s | 16 | rw | CHECK step in 1/16 LSB |
+
+The gear shifts at reset give about 110 kHz in the acquire gear and 7 kHz in the track gear, estimated from 0.44 quanta of Δ per LSB at tt (0.22 % per LSB over 20 ns at a quantum near 100 ps). A LOCK threshold of 8 is half a quantum of mean Δ, about 1 LSB.
+
+### Sequencer
+
+| fsm | state | injection | band and code | leaves when |
+|---|---|---|---|---|
+| 0 | RESET | off | BAND, CODE, FRAC registers | reset is released: BIAS with enable high, else IDLE |
+| 1 | BIAS | off | registers | 256 periods, then BAND |
+| 2 | BAND | off | held | not built in this version |
+| 3 | FINE | off | | not built in this version |
+| 4 | PHASE | on, pw = 7 | held | hit found: TRACK after a preset, with lock set; N + 2 steps without it: ERROR |
+| 5 | CHECK | on | | not built in this version |
+| 6 | ACQUIRE | on | loop at the acquire gear | not built in this version |
+| 7 | TRACK | on, pw from PULSE | loop at the track gear | 2 misses in 16 periods: lock cleared, lol set, PHASE again |
+| 8 | ERROR | off | held | a write to CTRL or RATIO |
+| 9 | FREERUN | off | registers | a CTRL write |
+| 10 | PRESET | on, pw = 7 | registers | one period, then PHASE |
+| 11 | IDLE | off | registers | a CTRL write |
+
+While the state follows the registers, the accumulator is loaded from {CODE, FRAC} every period and the modulator runs, so code follows a CODE write one period later and averages CODE + FRAC/256. To start a loop from a preset, you write BAND, CODE and FRAC, then CTRL with preset set. PRESET lasts one period, PHASE finds the injection, and TRACK begins with lock set. lol is also set in TRACK when the accumulator reaches either rail, and it stays set until a CTRL or RATIO write restarts the sequence.
+
+PHASE checks hit once a period on the falling edge of clk. It steps while hit reads 1 until it reads 0, then steps while it reads 0 until it reads 1, and then steps once more, because that first 1 can have the injection in window A's second cycle. It gives up into ERROR after N + 2 steps. step rises on that falling edge and falls on the next rising edge.
+
+scramble is bits [3:0] of a 9-bit LFSR (x^9 + x^5 + 1) advanced four steps at each rising edge of clk, so successive levels share no bits and the sequence repeats after 511 periods. Over one repeat every level appears 32 times except level 0, which appears 31 times.
+
+### Co-simulation
+
+In co-simulation, `rtl/ctrl_cosim.sv` carries every input in one node list and every output in another, both in the port order of the table with each bus most significant bit first (44 inputs, 48 outputs). Inside the wrapper the lists are split into ports of at most 32 bits (din_0, din_1, dout_0, dout_1), because ngspice's Icarus bridge keeps each Verilog port in one 32-bit word.
+
+### Reset test
+
+`rtl/reset_tb.sv` runs ctrl with every register and input unknown, asserts rst_n between clock edges, drives the inputs, releases rst_n between edges and runs 300 periods with div_out running 2 % fast. It prints `unknown_outputs = N`, the number of output bits that were unknown or floating at any time from 1 ns after the assertion. You run it with `iverilog -g2012 -o build/reset_tb.vvp rtl/reset_tb.sv rtl/ctrl.sv && vvp -n build/reset_tb.vvp`.
