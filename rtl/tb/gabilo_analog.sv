@@ -37,7 +37,7 @@ module gabilo_analog (
   localparam real BAND_STEP   = 1.08;
   localparam real FINE_RATIO  = 1.8;
   localparam real FINE_WIDTH  = 0.5;
-  localparam real DAC_TAU     = 318.3e3;
+  localparam real DAC_TAU     = 318.3e6;
 
   // Bench settings
   real ring_scale     = 1.0;

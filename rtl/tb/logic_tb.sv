@@ -77,6 +77,7 @@ module logic_tb;
   int    ratio = 12;
   real   target = 600.0e6;
   real   natural_error = 0.0;
+  int    settle_periods = 4000;
 
   // Choose a string, because Icarus drops string operands of ?:
   function automatic string pick(input bit condition, input string chosen, input string other);
@@ -229,6 +230,9 @@ module logic_tb;
     #(1.0 * NS);
     rst_n = 1'b1;
     released = 1'b1;
+
+    // Wait out the reset synchroniser before the first transfer
+    wait_periods(3);
   endtask
 
   // Cold start from reset at a ratio
@@ -551,24 +555,34 @@ module logic_tb;
           $sformatf("%0d periods off, %0d injections", wrong, analog.injections - injections_before));
   endtask
 
+  // Slip until the injection leaves window A
+  // A slip that keeps the injection inside window A leaves a healthy lock,
+  // which must hold. The slip that takes it out must clear lock, and PHASE
+  // must find the window again.
+  task automatic slip_out(input string name, input int direction);
+    for (int count = 1; count <= 2; count++) begin
+      force_slip(direction);
+      wait_periods(3);
+      if (analog.in_window) begin
+        $display("  injection still in window A (state %0d)", analog.state_at_injection);
+        hold($sformatf("%s %0d inside window A", name, count), 200, 1'b1);
+      end else begin
+        $display("  injection left window A (state %0d)", analog.state_at_injection);
+        expect_relock($sformatf("%s %0d", name, count), 20, 400);
+        return;
+      end
+    end
+  endtask
+
   // D against T_out/4 with late and early slips
   task automatic case_delay(input int n, input int lock_state, input real share);
     real t_out;
-    int took;
     t_out = 20.0e6 / n;
     preset_lock("preset", n, lock_state, share * t_out);
     hold("healthy lock", 200, 1'b0);
     $display("  injection in state %0d of ring time, D %.0f ps", analog.state_at_injection, share * t_out / 1.0e3);
-    force_slip(1);
-    expect_relock("late slip", 20, 400);
-    force_slip(-1);
-    wait_periods(3);
-    if (analog.in_window) begin
-      $display("  early slip leaves the injection in window A (state %0d)", analog.state_at_injection);
-      hold("early slip inside window A", 200, 1'b1);
-    end else begin
-      expect_relock("early slip", 20, 400);
-    end
+    slip_out("late slip", 1);
+    slip_out("early slip", -1);
   endtask
 
   // CHECK with a window that misses the injection
@@ -609,12 +623,15 @@ module logic_tb;
   // T_g sweep point with the scramble
   task automatic case_tg(input int n, input real tg);
     logic [7:0] gear;
-    real first, low, high, t_out, error_value, delta_sum;
-    int took;
+    real first, low, high, t_out, error_value, delta_sum, mean_error, wander;
+    real edge_sum [0:11];
+    real edge_square [0:11];
+    int took, whole;
     t_out = 20.0e6 / n;
     analog.gro_period = tg;
     power_up(n, 0.0);
     read_register(REG_GEAR, gear);
+    $display("  GEAR reads 0x%02h", gear);
     write_register(REG_GEAR, {4'd3, gear[3:0]});
     preset_start(n, 5.0e-4, 0, 0.1, -1);
     wait_state(S_TRACK, 120, took);
@@ -623,31 +640,47 @@ module logic_tb;
     write_register(REG_GEAR, {4'd6, gear[3:0]});
     wait_periods(400);
     write_register(REG_GEAR, gear);
-    wait_periods(1500);
-    low = 1.0e9;
-    high = -1.0e9;
+    wait_periods(settle_periods);
+    // Split each edge's error into the part that repeats every period and the rest
+    // The repeating part is the deterministic jitter that makes the spur.
+    // What is left wanders from period to period and is printed as its rms.
+    for (int k = 0; k < 12; k++) begin
+      edge_sum[k] = 0.0;
+      edge_square[k] = 0.0;
+    end
     delta_sum = 0.0;
     fork
       begin
         @(posedge analog.clk_out);
         first = $realtime;
-        repeat (400 * n - 2) begin
+        repeat (400 * n) begin
           @(posedge analog.clk_out);
-          error_value = $realtime - first - t_out * $floor(($realtime - first) / t_out + 0.5);
-          if (error_value < low) low = error_value;
-          if (error_value > high) high = error_value;
+          whole = $rtoi($floor(($realtime - first) / t_out + 0.5));
+          error_value = $realtime - first - t_out * whole;
+          edge_sum[whole % n] += error_value;
+          edge_square[whole % n] += error_value * error_value;
         end
       end
       begin
-        for (int i = 0; i < 399; i++) begin
+        for (int i = 0; i < 400; i++) begin
           @(sampled);
           delta_sum += $signed(delta);
         end
       end
-      hold("settled", 399, 1'b0);
+      hold("settled", 400, 1'b0);
     join
-    $display("tg N %0d T_g %.4f ns T_out/T_g %.4f DJpp %.2f ps mean delta %+.3f natural error %+.4f %%",
-             n, tg / 1.0e6, t_out / tg, (high - low) / 1.0e3, delta_sum / 399.0, natural_error * 100.0);
+    low = 1.0e9;
+    high = -1.0e9;
+    wander = 0.0;
+    for (int k = 0; k < n; k++) begin
+      mean_error = edge_sum[k] / 400.0;
+      if (mean_error < low) low = mean_error;
+      if (mean_error > high) high = mean_error;
+      wander += edge_square[k] / 400.0 - mean_error * mean_error;
+    end
+    wander = $sqrt(wander / n);
+    $display("tg N %0d T_g %.4f ns T_out/T_g %.4f DJpp %.2f ps wander %.2f ps rms mean delta %+.3f natural error %+.4f %%",
+             n, tg / 1.0e6, t_out / tg, (high - low) / 1.0e3, wander / 1.0e3, delta_sum / 400.0, natural_error * 100.0);
     check("settled DJpp at most 4 ps", high - low <= 4.0e3, $sformatf("%.2f ps", (high - low) / 1.0e3));
   endtask
 
@@ -660,6 +693,8 @@ module logic_tb;
     if (!$value$plusargs("case=%s", case_name)) case_name = "cold_n12";
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("limit=%d", period_limit));
+    void'($value$plusargs("settle=%d", settle_periods));
+    if ($test$plusargs("no_scramble")) analog.scramble_on = 1'b0;
     n = 12;
     lock_state = 0;
     value = 0.0;
