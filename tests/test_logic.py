@@ -1,0 +1,93 @@
+"""Logic bench parsers"""
+
+import pytest
+
+from gabilo import logic
+
+PASSING = """case slip: start
+PASS slip: preset: preset reaches TRACK: after 10 periods, lock 1
+PASS slip: late slip: lock cleared: after 3 periods, lol 1
+case slip: checks = 2 failures = 0 error_case = 0 periods = 241
+"""
+
+FAILING = """case beyond_slow_ring: start
+FAIL beyond_slow_ring: err rises: err 0 after 6000 periods
+PASS beyond_slow_ring: lock never held on a wrong window for more than 16 periods: longest run 0 periods
+case beyond_slow_ring: checks = 2 failures = 1 error_case = 0 periods = 6006
+"""
+
+TG = """tg N 12 T_g 1.1111 ns T_out/T_g 1.5000 DJpp 1.95 ps wander 0.55 ps rms mean delta +0.005 natural error +0.0106 %
+tg N 8 T_g 0.9000 ns T_out/T_g 2.7778 DJpp 0.45 ps wander 0.45 ps rms mean delta +0.010 natural error -0.0026 %
+"""
+
+
+def test_case_summary_known_answer():
+    print("parsing a passing and a failing case")
+    assert logic.parse_case(PASSING) == {"name": "slip", "checks": 2, "failures": 0, "error_case": 0,
+                                         "periods": 241}
+    assert logic.parse_case(FAILING)["failures"] == 1
+
+
+def test_case_summary_error_case():
+    text = FAILING.replace("FAIL", "PASS").replace("failures = 1 error_case = 0", "failures = 0 error_case = 1")
+    assert logic.parse_case(text)["error_case"] == 1
+
+
+@pytest.mark.parametrize("text", [
+    "case slip: start\n",
+    PASSING.replace("checks = 2", "checks = two"),
+    PASSING + PASSING,
+    PASSING.replace("checks = 2", "checks = 0"),
+    FAILING.replace("failures = 1", "failures = 0"),
+    PASSING + "case slip: time-out after 12000 periods\n",
+    "case nothing: unknown case\n" + PASSING,
+])
+def test_case_summary_garbled(text):
+    print("parsing a garbled case output")
+    with pytest.raises(logic.BenchError):
+        logic.parse_case(text)
+
+
+def test_tg_known_answer():
+    rows = logic.parse_tg(TG)
+    assert rows == [(12, pytest.approx(1.1111e-9), 1.95), (8, pytest.approx(0.9e-9), 0.45)]
+
+
+def test_tg_garbled():
+    with pytest.raises(logic.BenchError):
+        logic.parse_tg("tg N 12 T_g 1.1111 ns T_out/T_g 1.5000 DJpp lots ps\n")
+
+
+def test_worst_tg_in_both_orders():
+    rows = [(8, 1e-9, 1.5), (8, 1.2e-9, 3.0), (12, 1e-9, 0.5)]
+    for ordered in (rows, rows[::-1]):
+        by_ratio, overall = logic.worst_tg(ordered)
+        assert by_ratio == {8: 3.0, 12: 0.5}
+        assert overall == 3.0
+
+
+def test_worst_tg_empty():
+    with pytest.raises(logic.BenchError):
+        logic.worst_tg([])
+
+
+def test_unknown_outputs():
+    assert logic.parse_unknown("reset_tb: released\nunknown_outputs = 3\n") == 3
+    for text in ("reset_tb: released\n", "unknown_outputs = x\n", "unknown_outputs = 1\nunknown_outputs = 0\n"):
+        with pytest.raises(logic.BenchError):
+            logic.parse_unknown(text)
+
+
+def test_tg_points_cross_half_integers():
+    print("checking the T_g grid against T_out/T_g = k/2")
+    points = logic.tg_points(12)
+    assert points[0] == pytest.approx(0.9e-9) and points[-1] == pytest.approx(1.2e-9)
+    assert any(abs(20e-9 / 12 / point - 1.5) < 1e-5 for point in points)
+    assert any(abs(20e-9 / 12 / point - 1.5 / 1.003) < 1e-5 for point in points)
+    assert len(logic.tg_points(8)) == 4
+
+
+def test_cases_are_unique():
+    labels = [label for label, _ in logic.cases()]
+    assert len(labels) == len(set(labels))
+    assert sum(label.startswith("delay_") for label in labels) == 16
