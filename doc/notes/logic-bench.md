@@ -1,0 +1,57 @@
+# Logic bench
+
+The logic bench closes ctrl's loops around a behavioural model of the analog blocks and checks its own outcome in every case. ctrl (`rtl/ctrl.sv`) runs as it is, and the model (`rtl/tb/gabilo_analog.sv`) and the cases (`rtl/tb/logic_tb.sv`) are testbench code in SystemVerilog. Both run in Icarus (`iverilog -g2012`) with event-driven real-time arithmetic at a resolution of 1 fs. You run the whole bench with `build/venv/bin/python -m gabilo.logic`, or through sign-off as the command bench `logic` (`signoff sim signoff/gabilo.toml logic --corner tt`).
+
+## Model of the analog blocks
+
+| block | model |
+|---|---|
+| reference and pulse_gen | 50 MHz reference, first rising edge at 10 ns; clk is ref delayed by 200 ps; inj rises 100 ps after ref while inj_en is high and lasts 60 ps + 30 ps × pw |
+| dac | code / 255 through a single pole of 500 kHz (time constant 318.3 ns), solved exactly between code changes |
+| ring_core and out_buffer | a phase in cycles that advances at f(band, level); clk_out rises where the phase is whole and falls at the half |
+| injection | at the pulse centre the phase moves by −β e, where e is the distance to the nearer pair-0 zero crossing (a quarter cycle after each clk_out edge), limited to the lock range; an edge that already happened is never taken back |
+| divider | the Johnson counter of the transistor divider clocked by clk_out delayed by D, with its reset synchroniser, step synchroniser, hit flop 150 ps after inj, and the miss flag sampled by inj delayed by a replica of D |
+| tdc | one GRO phase in stage quanta (T_g / 10), advanced exactly while en is high, latched 200 ps after each window closes into the A or B registers; the speed level from scramble is taken with the B registers and raises the GRO speed by 0.3 % a level |
+
+The tuning follows the oscillator bench at tt in shape. Band 0 at code 0 runs at 476 MHz, each band is 1.08 slower than the one before, and the fine range of every band is 1.8 from code 0 to code 255 along a tanh curve whose log-frequency middle lies at code 127.5. At mid-code one LSB moves the ring by 0.30 %, and 0.13 % near the rails. β is 0.95, and the largest advance is the lock range times N (1.29, 0.97 and 0.86 % at N = 8, 10 and 12) with a largest retard 1.6 times that, so the ring slips when its natural frequency lies outside the lock range.
+
+In lock state 0 the clk_out edge comes a quarter period before the injection, and in lock state 1 three quarters before it. A forced slip drops or adds one clk_out cycle without moving the ring phase that the injection sees. This is the dangerous case, because the ring stays injection-locked while the divider is one cycle off.
+
+## Checks made in every case
+
+Every period, 5 ns after the reference edge, the bench samples ctrl's outputs and the model. It fails a case on any unknown output after reset release, and when lock is held for more than 16 periods while the injection lies outside window A in ring time or the period does not hold exactly N output cycles. Each case also makes its own checks, listed below, and prints PASS or FAIL for each as it runs, with the sequencer changes in between.
+
+## Cases
+
+| case | stimulus | checks |
+|---|---|---|
+| cold_n8, cold_n10, cold_n12 | reset release with enable set (RATIO written first at N = 8 and 10) | lock within 100 us, band nearest the target, FINE residual within a third of the lock range, CHECK passed into ACQUIRE, 300 locked periods with the injection in window A, natural frequency within a third of the lock range, code inside 15 to 85 % of the fine range |
+| band_055, band_070 | ring scaled so that 600 MHz lies 0.55 or 0.70 of a band step from band 4's middle toward band 5's | lock, band 5 kept (the nearer), 200 locked periods |
+| fine_rail | band 4's fine curve tops out just above 600 MHz, which lies 0.32 of a band step above its middle | lock in band 3 after FINE rails in band 4 |
+| beyond_fast_ring, beyond_slow_ring | ring 3.2 times too fast at N = 8, or 0.6 times too slow at N = 12, so no band holds the target | err rises, ERROR holds with injection off and lock clear, STATUS shows err; each counts as an error case |
+| dropout | reference held low for 250 periods while the ring runs 0.2 % off, then restored | lol set while the reference is away, lock regained with the injection in window A |
+| slip | late slip of one cycle in TRACK at N = 12 | lock cleared within 20 periods, lol set, lock regained within 400 periods |
+| ratio_change | RATIO 12 to 10 while locked | restart from BAND with nsel 1, lock at N = 10 in the nearest band |
+| ratio_bad | RATIO 9 and 16 while locked | pslverr, STATUS.regerr set and cleared by its read, RATIO and nsel unchanged, lock held, no restart |
+| preset | PRESET at N = 10 in lock state 1, 0.01 % off | PHASE then TRACK with lock, band from BAND, 300 locked periods, BAND_NOW |
+| freerun | FREERUN with BAND 5 and CODE 100 | FREERUN entered, band and code held, inj_en low and no injection for 200 periods |
+| delay_nN_stateL_S | PRESET at N = 8 or 12 in lock state L with D = S × T_out (S = 0.15, 0.22, 0.28, 0.40, across T_out/4) | healthy lock held for 200 periods; then late slips and then early slips, one at a time: a slip that keeps the injection in window A must not clear lock, and the one that takes it out must clear lock, set lol and find lock again |
+| check_missed_n8, check_missed_n12 | hit and miss read states 3 and 4 instead of window A, so PHASE puts the injection outside both TDC windows | no lock, CHECK entered and never passed into ACQUIRE |
+| wrap_nN_offset | PRESET with D chosen so that the div_out edge lies offset ns from the clk edge | lock held for 1500 periods with no lol, and the div_out edge found within 0.5 ns of the clk edge |
+| tg_nN_Tg | PRESET 0.05 % off, track shift 3 for 100 periods, 6 for 400, then the GEAR reset value for 4000 | TRACK held, settled deterministic jitter at most 4 ps |
+
+The T_g points are 0.9 and 1.2 ns and each T_g in between where T_out/T_g is a half-integer, with a second point 0.3 % above it. The settled error is taken over 400 periods after the settling. Each output edge's phase error is averaged over the 400 periods at its place in the reference period, and the peak-to-peak of these averages is the deterministic jitter (DJpp) that makes the spur. The rest wanders from period to period and is printed as its rms (wander), because it is the TDC's quantisation noise through the track loop and belongs to the random jitter budget.
+
+## Figures
+
+| figure | meaning |
+|---|---|
+| failures | failed checks over all cases |
+| error_cases | cases in which calibration cannot succeed, err rises and every check passes |
+| unknown_outputs | count printed by the reset test (`rtl/reset_tb.sv`) |
+| tg_worst_nN_ps, tg_worst_ps | largest DJpp of the T_g sweep at each N and overall |
+| cases, cpu_s | cases run and the CPU time of the bench |
+
+The command exits with 1 when a compile fails, a run exits non-zero, a case prints no summary or more than one, a case reaches its bound of 12000 reference periods, the T_g lines are missing or garbled, or the reset test prints no count. A failed check is a figure, not an error. The logs of every case are left in `$SIGNOFF_DIR` (or `build/logic`).
+
+A case runs alone with `vvp -n build/logic/logic_tb.vvp +case=NAME`, and the swept cases take `+n=N`, `+lock_state=L` and `+value=V` (the share of T_out, the offset in ns or T_g in ns). `+no_scramble` holds the GRO at speed level 0 and `+settle=P` sets the last settling span of the T_g cases, both for diagnosis.
