@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all setup netlists osdi ctrl venv test check loop pending clean
+.PHONY: all setup netlists osdi ctrl venv test check loop logic pending clean
 .DELETE_ON_ERROR:
 
 all: netlists osdi ctrl
@@ -51,6 +51,10 @@ test: setup
 # Whole-loop lock at the typical corner
 loop: setup
 	signoff sim signoff/gabilo.toml loop --corner tt
+
+# Logic bench and reset test around the behavioural analog blocks
+logic: setup
+	$(PYTHON) -m gabilo.logic
 
 # Everything that CI runs
 check: test

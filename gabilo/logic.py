@@ -41,7 +41,7 @@ def tg_points(ratio, low=0.9e-9, high=1.2e-9):
 def cases():
     """Every case as (label, plusargs)."""
     named = ["cold_n8", "cold_n10", "cold_n12", "band_055", "band_070", "beyond_fast_ring", "beyond_slow_ring",
-             "fine_rail", "dropout", "slip", "ratio_change", "ratio_bad", "preset", "freerun",
+             "fine_rail", "dropout", "slip", "ratio_change", "ratio_bad", "preset", "freerun", "code_step",
              "check_missed_n8", "check_missed_n12"]
     result = [(name, [f"+case={name}"]) for name in named]
     for ratio in (8, 12):

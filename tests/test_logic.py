@@ -91,3 +91,14 @@ def test_cases_are_unique():
     labels = [label for label, _ in logic.cases()]
     assert len(labels) == len(set(labels))
     assert sum(label.startswith("delay_") for label in labels) == 16
+
+
+def test_bench_runs_a_preset_case(tmp_path):
+    print("compiling the logic bench and running its preset case")
+    compiled = tmp_path / "logic_tb.vvp"
+    logic.compile_bench(logic.BENCH_SOURCES, compiled)
+    label, text = logic.run_case(compiled, "preset", ["+case=preset"], tmp_path)
+    summary = logic.parse_case(text)
+    assert summary["name"] == "preset"
+    assert summary["checks"] >= 5
+    assert summary["failures"] == 0, text

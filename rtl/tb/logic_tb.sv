@@ -534,6 +534,30 @@ module logic_tb;
     check("BAND_NOW reads the band", value == band, $sformatf("BAND_NOW %0d, band %0d", value, band));
   endtask
 
+  // CHECK step from CTRL while tracking
+  task automatic case_code_step();
+    logic [7:0] before_step, after_up, after_down;
+    real frequency_before, frequency_up;
+    preset_lock("preset", 12, 0, 300.0e3);
+    hold("before the step", 100, 1'b0);
+    read_register(REG_CODE_NOW, before_step);
+    frequency_before = analog.frequency_at(band, analog.dac_target);
+    write_register(REG_CTRL, 8'h11);
+    read_register(REG_CODE_NOW, after_up);
+    wait_periods(64);
+    frequency_up = analog.frequency_now();
+    check("step_up adds one LSB", after_up == before_step + 8'd1,
+          $sformatf("CODE_NOW %0d then %0d", before_step, after_up));
+    check("ring speeds up by the step", frequency_up > frequency_before * 1.001,
+          $sformatf("%+.3f %%", (frequency_up / frequency_before - 1.0) * 100.0));
+    hold("after step_up", 100, 1'b0);
+    write_register(REG_CTRL, 8'h21);
+    read_register(REG_CODE_NOW, after_down);
+    check("step_down takes one LSB", after_down == after_up - 8'd1,
+          $sformatf("CODE_NOW %0d then %0d", after_up, after_down));
+    hold("after step_down", 100, 1'b0);
+  endtask
+
   // FREERUN from registers
   task automatic case_freerun();
     int took, injections_before, wrong;
@@ -720,6 +744,7 @@ module logic_tb;
         else if (case_name == "ratio_bad") case_ratio_bad();
         else if (case_name == "preset") case_preset();
         else if (case_name == "freerun") case_freerun();
+        else if (case_name == "code_step") case_code_step();
         else if (case_name == "check_missed_n8") case_check_missed(8);
         else if (case_name == "check_missed_n12") case_check_missed(12);
         else if (case_name == "delay") case_delay(n, lock_state, value);
