@@ -38,6 +38,14 @@ module ctrl (
   parameter logic [7:0] LOCK_RESET  = 8'd8;
   parameter logic [7:0] CHECK_RESET = 8'd16;
 
+  // Calibration settings
+  // BAND_MIDDLE holds the middle code of band b in bits [8b+7:8b].
+  // CHECK_GAIN is the predicted mean delta per LSB of code in 1/16 quantum.
+  parameter logic [127:0] BAND_MIDDLE    = {16{8'd128}};
+  parameter logic [3:0]   CHECK_GAIN     = 4'd4;
+  parameter int           ACQUIRE_WINDOWS = 16;
+  parameter int           RETRY_LIMIT    = 3;
+
   // Sequencer states, as read on fsm
   localparam logic [3:0] S_RESET   = 4'd0;
   localparam logic [3:0] S_BIAS    = 4'd1;
@@ -74,6 +82,23 @@ module ctrl (
 
   localparam logic [17:0] ACC_MAX = 18'h3FFFF;
   localparam int BIAS_PERIODS = 256;
+  localparam int REF_QUIET    = 8;
+
+  // Johnson state of the divider from q5..q0 and its half modulus
+  function automatic logic [3:0] johnson_state(input logic [5:0] q, input logic [2:0] half);
+    logic [3:0] ones;
+    ones = 4'd0;
+    for (int i = 0; i < 6; i++)
+      if (i < half && q[i]) ones = ones + 4'd1;
+    if (q[0])              johnson_state = ones;
+    else if (ones == 4'd0) johnson_state = 4'd0;
+    else                   johnson_state = {half, 1'b0} - ones;
+  endfunction
+
+  function automatic logic [5:0] gray_to_binary(input logic [5:0] gray);
+    for (int i = 5; i >= 0; i--)
+      gray_to_binary[i] = (i == 5) ? gray[5] : gray_to_binary[i + 1] ^ gray[i];
+  endfunction
 
   // GRO stage state from the latched stages, ph[i] = g(i).
   // A code outside the running sequence maps to the state at the least
@@ -153,15 +178,87 @@ module ctrl (
   logic        read_status;
   logic [7:0]  read_data;
 
-  // Sequencer and loop
-  logic [3:0]  state;
-  logic [15:0] timer;
-  logic [3:0]  band_q;
-  logic [7:0]  code_q;
-  logic        following;
-  logic        inj_en_q;
+  // Resets
   logic [1:0]  rst_sync;
   logic        rst_n_int;
+  logic [1:0]  rst_div_sync;
+  logic        rst_div_n;
+
+  // Frequency counter
+  logic [5:0]  rise_gray;
+  logic [5:0]  fall_gray;
+  logic [5:0]  state_capture;
+  logic [5:0]  rise_capture;
+  logic [5:0]  fall_capture;
+  logic [5:0]  state_sync;
+  logic [5:0]  rise_sync;
+  logic [5:0]  fall_sync;
+  logic [2:0]  half;
+  logic [4:0]  modulus;
+  logic [3:0]  divider_state;
+  logic        use_rise;
+  logic [5:0]  cycles_now;
+  logic [4:0]  offset_now;
+  logic [5:0]  cycles_last;
+  logic [4:0]  offset_last;
+  logic [5:0]  cycles_step;
+  logic signed [11:0] cycles_wide;
+  logic signed [11:0] count_step;
+  logic signed [15:0] freq_sum;
+  logic signed [15:0] freq_error;
+  logic [15:0] freq_distance;
+  logic [15:0] target;
+
+  // Reference-loss detector
+  logic [2:0]  ref_count;
+  logic [2:0]  ref_gray;
+  logic [2:0]  ref_capture;
+  logic [2:0]  ref_sync;
+  logic [2:0]  ref_last;
+  logic [3:0]  ref_quiet;
+  logic        ref_lost;
+  logic [1:0]  ref_lost_sync;
+
+  // Sequencer
+  logic [3:0]  state;
+  logic [9:0]  timer;
+  logic [3:0]  substep;
+  logic [7:0]  settle;
+  logic [8:0]  window_length;
+  logic        window_done;
+  logic [3:0]  band_q;
+  logic [3:0]  band_trial;
+  logic [11:0] band_distance;
+  logic [7:0]  code_trial;
+  logic [1:0]  quarter;
+  logic signed [8:0]  error_low;
+  logic signed [8:0]  error_high;
+  logic signed [8:0]  error_clamped;
+  logic signed [12:0] blend [5];
+  logic [12:0] blend_size [5];
+  logic [2:0]  blend_best;
+  logic        moved_up;
+  logic        moved_down;
+  logic [1:0]  retries;
+  logic        cold;
+  logic        check_failed;
+  logic signed [17:0] delta_sum;
+  logic signed [17:0] delta_plus;
+  logic signed [17:0] check_difference;
+  logic [11:0] check_needed;
+  logic [17:0] delta_distance;
+  logic        hit_low;
+  logic        hit_all;
+  logic        good_window;
+  logic [1:0]  good_windows;
+  logic [4:0]  windows;
+  logic        inj_en_q;
+  logic        lock_q;
+  logic        lol_q;
+
+  // Loop
+  logic [7:0]  code_q;
+  logic        following;
   logic [8:0]  lfsr;
   logic [8:0]  lfsr_next;
   logic [7:0]  phase_a;
@@ -184,6 +281,11 @@ module ctrl (
   logic        loop_on;
   logic        step_up;
   logic        step_down;
+  logic        level_up;
+  logic        level_down;
+  logic        level_back;
+  logic        load;
+  logic [17:0] load_value;
   logic [9:0]  ds_error;
   logic [18:0] ds_sum;
   logic [1:0]  search;
@@ -197,12 +299,18 @@ module ctrl (
   logic        track_loss;
   logic        at_rail;
 
-  // Synchronise reset release
+  // Synchronise reset release in each clock domain
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) rst_sync <= 2'b00;
     else        rst_sync <= {rst_sync[0], 1'b1};
 
   assign rst_n_int = rst_sync[1];
+
+  always_ff @(posedge div_out or negedge rst_n)
+    if (!rst_n) rst_div_sync <= 2'b00;
+    else        rst_div_sync <= {rst_div_sync[0], 1'b1};
+
+  assign rst_div_n = rst_div_sync[1];
 
   // Decode the register transfer
   assign setup_cycle  = psel & ~penable;
@@ -300,6 +408,9 @@ module ctrl (
       if (write_ratio) nsel <= (pwdata == 8'd8) ? 2'd0 : (pwdata == 8'd10) ? 2'd1 : 2'd2;
     end
 
+  assign half    = (nsel == 2'd0) ? 3'd4 : (nsel == 2'd1) ? 3'd5 : 3'd6;
+  assign modulus = {1'b0, half, 1'b0};
+
   // Scramble the GRO speed
   // The LFSR (x^9 + x^5 + 1) takes four steps each period, so the levels of
   // successive periods share no bits and the sequence repeats after 511.
@@ -314,6 +425,116 @@ module ctrl (
     else            lfsr <= lfsr_next;
 
   assign scramble = lfsr[3:0];
+
+  // Count div_out edges in Gray code
+  // The fall count starts at -1, because the first falling edge after the
+  // reset release comes before the first counted rising edge. Both counts
+  // then agree with the Johnson state as a count of output cycles.
+  function automatic logic [5:0] gray_next(input logic [5:0] gray);
+    logic [5:0] count;
+    count = gray_to_binary(gray) + 6'd1;
+    gray_next = count ^ (count >> 1);
+  endfunction
+
+  always_ff @(posedge div_out or negedge rst_div_n)
+    if (!rst_div_n) rise_gray <= 6'd0;
+    else            rise_gray <= gray_next(rise_gray);
+
+  always_ff @(negedge div_out or negedge rst_div_n)
+    if (!rst_div_n) fall_gray <= 6'h20;
+    else            fall_gray <= gray_next(fall_gray);
+
+  // Capture the counts and the state on the reference edge
+  // Each captured word changes one bit at a time, so a capture that meets a
+  // change reads either the old or the new value.
+  always_ff @(posedge clk or negedge rst_n_int)
+    if (!rst_n_int) begin
+      state_capture <= 6'd0;
+      rise_capture  <= 6'd0;
+      fall_capture  <= 6'd0;
+      state_sync    <= 6'd0;
+      rise_sync     <= 6'd0;
+      fall_sync     <= 6'd0;
+    end else begin
+      state_capture <= div_state;
+      rise_capture  <= rise_gray;
+      fall_capture  <= fall_gray;
+      state_sync    <= state_capture;
+      rise_sync     <= rise_capture;
+      fall_sync     <= fall_capture;
+    end
+
+  // Pick the count that was not changing
+  // The rising-edge count is used in the states farthest from its own
+  // edge (between states 0 and 1), the falling-edge count elsewhere.
+  assign divider_state = johnson_state(state_sync, half);
+  assign use_rise      = (divider_state > {1'b0, half[2:1]} + {3'd0, half[0]}) &&
+                         (divider_state <= {1'b0, half} + {1'b0, half[2:1]} + {3'd0, half[0]});
+  assign cycles_now    = use_rise ? gray_to_binary(rise_sync) : gray_to_binary(fall_sync);
+
+  always_comb
+    if (divider_state == 4'd0)
+      offset_now = modulus - 5'd1;
+    else if (!use_rise && divider_state <= {1'b0, half})
+      offset_now = {1'b0, divider_state} - 5'd1 + modulus;
+    else
+      offset_now = {1'b0, divider_state} - 5'd1;
+
+  // Count output cycles in each period
+  assign cycles_step = cycles_now - cycles_last;
+  assign cycles_wide = {{6{cycles_step[5]}}, cycles_step};
+  assign count_step  = (cycles_wide <<< 3) + ((nsel == 2'd1) ? (cycles_wide <<< 1) : 12'sd0)
+                     + ((nsel == 2'd2) ? (cycles_wide <<< 2) : 12'sd0)
+                     + $signed({7'd0, offset_now}) - $signed({7'd0, offset_last});
+
+  always_ff @(posedge clk or negedge rst_n_int)
+    if (!rst_n_int) begin
+      cycles_last <= 6'd0;
+      offset_last <= 5'd0;
+    end else begin
+      cycles_last <= cycles_now;
+      offset_last <= offset_now;
+    end
+
+  // Watch the reference from the div_out domain
+  // A 3-bit Gray count of reference periods is compared at each div_out
+  // edge, so a div_out down to an eighth of the reference still sees it
+  // move. ref_lost is set after REF_QUIET div_out periods without a move
+  // and cleared after REF_QUIET moves, so the clk domain sees it for
+  // several periods once clk runs again.
+  always_ff @(posedge clk or negedge rst_n_int)
+    if (!rst_n_int) begin
+      ref_count <= 3'd0;
+      ref_gray  <= 3'd0;
+    end else begin
+      ref_count <= ref_count + 3'd1;
+      ref_gray  <= (ref_count + 3'd1) ^ ((ref_count + 3'd1) >> 1);
+    end
+
+  always_ff @(posedge div_out or negedge rst_div_n)
+    if (!rst_div_n) begin
+      ref_capture <= 3'd0;
+      ref_sync    <= 3'd0;
+      ref_last    <= 3'd0;
+      ref_quiet   <= 4'd0;
+      ref_lost    <= 1'b0;
+    end else begin
+      ref_capture <= ref_gray;
+      ref_sync    <= ref_capture;
+      ref_last    <= ref_sync;
+      if (ref_lost == (ref_sync == ref_last)) begin
+        if (!ref_lost) ref_quiet <= 4'd0;
+      end else if (ref_quiet == REF_QUIET - 1) begin
+        ref_quiet <= 4'd0;
+        ref_lost  <= ~ref_lost;
+      end else begin
+        ref_quiet <= ref_quiet + 4'd1;
+      end
+    end
+
+  always_ff @(posedge clk or negedge rst_n_int)
+    if (!rst_n_int) ref_lost_sync <= 2'b00;
+    else            ref_lost_sync <= {ref_lost_sync[0], ref_lost};
 
   // Read the A registers on the falling edge
   assign phase_a_now = gro_phase(cnt_a, ph_a);
@@ -348,6 +569,77 @@ module ctrl (
       else                      delta <= diff[7:0];
     end
 
+  // Time each step of a state
+  // A step waits settle periods, sums over window_length periods, and is
+  // judged at the edge where window_done is high.
+  always_comb begin
+    settle        = 8'd4;
+    window_length = 9'd64;
+    case (state)
+      S_BAND: begin
+        settle        = (substep == 4'd0) ? 8'd64 : 8'd4;
+        window_length = (substep >= 4'd4) ? 9'd128 : 9'd32;
+      end
+      S_FINE: begin
+        case (substep)
+          4'd0:    settle = 8'd80;
+          4'd1:    settle = 8'd64;
+          4'd2:    settle = 8'd56;
+          4'd3:    settle = 8'd48;
+          4'd4:    settle = 8'd48;
+          4'd5:    settle = 8'd40;
+          4'd6:    settle = 8'd32;
+          4'd10:   settle = 8'd16;
+          default: settle = 8'd24;
+        endcase
+        window_length = (substep <= 4'd3) ? 9'd32 : (substep == 4'd10) ? 9'd256 : 9'd128;
+      end
+      S_CHECK: begin
+        settle        = 8'd48;
+        window_length = 9'd256;
+      end
+      S_ACQUIRE:
+        settle = 8'd0;
+      default: ;
+    endcase
+  end
+
+  assign window_done = (timer == {2'd0, settle} + {1'b0, window_length} + 10'd1);
+  assign target      = (window_length[8] ? {3'd0, modulus, 8'd0} : 16'd0) |
+                       (window_length[7] ? {4'd0, modulus, 7'd0} : 16'd0) |
+                       (window_length[6] ? {5'd0, modulus, 6'd0} : 16'd0) |
+                       (window_length[5] ? {6'd0, modulus, 5'd0} : 16'd0);
+
+  // Sum the cycle counts and the differences
+  always_ff @(posedge clk or negedge rst_n_int)
+    if (!rst_n_int) begin
+      freq_sum  <= 16'sd0;
+      delta_sum <= 18'sd0;
+    end else if (timer == {2'd0, settle}) begin
+      freq_sum  <= 16'sd0;
+      delta_sum <= 18'sd0;
+    end else begin
+      freq_sum  <= freq_sum + {{4{count_step[11]}}, count_step};
+      delta_sum <= delta_sum + {{9{diff_last[8]}}, diff_last};
+    end
+
+  assign freq_error     = freq_sum - $signed(target);
+  assign freq_distance  = freq_error[15] ? -freq_error : freq_error;
+  assign delta_distance = delta_sum[17] ? -delta_sum : delta_sum;
+  assign check_difference = delta_plus - delta_sum;
+  assign check_needed   = {4'd0, check_step} * {8'd0, CHECK_GAIN};
+  assign good_window    = hit_all && (delta_distance <= {8'd0, lock_limit, 2'b00});
+
+  // Read hit once a period for ACQUIRE
+  always_ff @(negedge clk or negedge rst_n_int)
+    if (!rst_n_int) hit_low <= 1'b0;
+    else            hit_low <= ~hit;
+
+  always_ff @(posedge clk or negedge rst_n_int)
+    if (!rst_n_int)                    hit_all <= 1'b1;
+    else if (timer == {2'd0, settle})  hit_all <= 1'b1;
+    else if (hit_low)                  hit_all <= 1'b0;
+
   // Scale the correction by the gear
   assign shift      = (state == S_ACQUIRE) ? acquire_shift : track_shift;
   assign shift_used = (shift > 4'd10) ? 4'd10 : shift;
@@ -355,11 +647,19 @@ module ctrl (
   assign loop_on    = diff_live && ((state == S_TRACK) || (state == S_ACQUIRE));
   assign step_size  = {7'd0, check_step, 6'd0};
 
+  // Step the CHECK levels
+  assign level_up   = (state == S_PHASE) && phase_done && cold;
+  assign level_down = (state == S_CHECK) && window_done && (substep == 4'd0);
+  assign level_back = (state == S_CHECK) && window_done && (substep == 4'd1);
+
   always_comb begin
     acc_next = $signed({3'b000, acc});
-    if (loop_on)   acc_next = acc_next - correction;
-    if (step_up)   acc_next = acc_next + step_size;
-    if (step_down) acc_next = acc_next - step_size;
+    if (loop_on)    acc_next = acc_next - correction;
+    if (step_up)    acc_next = acc_next + step_size;
+    if (step_down)  acc_next = acc_next - step_size;
+    if (level_up)   acc_next = acc_next + step_size;
+    if (level_down) acc_next = acc_next - (step_size <<< 1);
+    if (level_back) acc_next = acc_next + step_size;
   end
 
   // Follow the registers while no loop runs
@@ -372,6 +672,7 @@ module ctrl (
   always_ff @(posedge clk or negedge rst_n_int)
     if (!rst_n_int)                                 acc <= {8'd128, 10'd0};
     else if (following)                             acc <= acc_set;
+    else if (load)                                  acc <= load_value;
     else if (acc_next < 0)                          acc <= 18'd0;
     else if (acc_next > $signed({3'b000, ACC_MAX})) acc <= ACC_MAX;
     else                                            acc <= acc_next[17:0];
@@ -390,87 +691,343 @@ module ctrl (
       code_q   <= ds_sum[18] ? 8'hFF : ds_sum[17:10];
     end
 
+  // Load the calibration trials
+  // The sequencer below moves band_q, code_trial and quarter at the same
+  // edge, and this block follows them with the accumulator.
+  always_comb begin
+    load       = 1'b0;
+    load_value = acc;
+    case (state)
+      S_BAND: begin
+        load       = 1'b1;
+        load_value = {BAND_MIDDLE[8 * band_q +: 8], 10'd0};
+      end
+      S_FINE: begin
+        load       = 1'b1;
+        load_value = {code_trial, quarter, 8'd0};
+      end
+      default: ;
+    endcase
+  end
+
+  // Interpolate between the last code and the next
+  // blend[k] is four times the count error at a quarter k of the way from
+  // error_low to the error just measured, and blend_best picks the smallest.
+  assign error_clamped = (freq_error > 16'sd255) ? 9'sd255 : (freq_error < -16'sd255) ? -9'sd255 : freq_error[8:0];
+  assign error_high    = error_clamped;
+
+  always_comb begin
+    for (int k = 0; k <= 4; k++) begin
+      blend[k] = 13'(4 * error_low) + 13'(k * (error_high - error_low));
+      blend_size[k] = blend[k][12] ? -blend[k] : blend[k];
+    end
+    blend_best = 3'd0;
+    for (int k = 1; k <= 4; k++)
+      if (blend_size[k] < blend_size[blend_best]) blend_best = 3'(k);
+  end
+
   // Sequence
-  // timer counts the periods since the state was entered; every transition
-  // below clears it.
+  // timer counts the periods since the state or its step was entered; every
+  // transition below clears it.
   always_ff @(posedge clk or negedge rst_n_int)
     if (!rst_n_int) begin
-      timer    <= 16'd0;
-      state    <= S_RESET;
-      band_q   <= 4'd0;
-      pw       <= 3'd7;
-      inj_en_q <= 1'b0;
-      lock     <= 1'b0;
-      lol      <= 1'b0;
-      err      <= 1'b0;
+      timer         <= '0;
+      state         <= S_RESET;
+      substep       <= 4'd0;
+      band_q        <= 4'd0;
+      band_trial    <= 4'd0;
+      band_distance <= 12'd0;
+      code_trial    <= 8'd0;
+      quarter       <= 2'd0;
+      error_low     <= 9'sd0;
+      moved_up      <= 1'b0;
+      moved_down    <= 1'b0;
+      retries       <= 2'd0;
+      cold          <= 1'b0;
+      check_failed  <= 1'b0;
+      delta_plus    <= 18'sd0;
+      good_windows  <= 2'd0;
+      windows       <= 5'd0;
+      pw            <= 3'd7;
+      inj_en_q      <= 1'b0;
+      lock_q        <= 1'b0;
+      lol_q         <= 1'b0;
+      err           <= 1'b0;
     end else if (write_ctrl && pwdata[2]) begin
-      timer    <= 16'd0;
+      timer    <= '0;
       state    <= S_PRESET;
       band_q   <= band_set;
+      cold     <= 1'b0;
       pw       <= 3'd7;
       inj_en_q <= 1'b1;
-      lock     <= 1'b0;
-      lol      <= 1'b0;
+      lock_q   <= 1'b0;
+      lol_q    <= 1'b0;
       err      <= 1'b0;
     end else if (write_ctrl && (pwdata[1] || (pwdata[0] != enable) || (freerun && !pwdata[1]))) begin
-      timer    <= 16'd0;
+      timer    <= '0;
       state    <= pwdata[1] ? S_FREERUN : pwdata[0] ? S_BIAS : S_IDLE;
+      retries  <= 2'd0;
       pw       <= 3'd7;
       inj_en_q <= 1'b0;
-      lock     <= 1'b0;
-      lol      <= 1'b0;
+      lock_q   <= 1'b0;
+      lol_q    <= 1'b0;
       err      <= 1'b0;
     end else if (write_ratio && state != S_IDLE && state != S_FREERUN) begin
-      timer    <= 16'd0;
-      state    <= S_BAND;
+      timer      <= '0;
+      state      <= S_BAND;
+      substep    <= 4'd0;
+      band_q     <= 4'd8;
+      band_trial <= 4'd0;
+      retries    <= 2'd0;
+      pw         <= 3'd7;
+      inj_en_q   <= 1'b0;
+      lock_q     <= 1'b0;
+      lol_q      <= 1'b0;
+      err        <= 1'b0;
+    end else if (ref_lost_sync[1] && (state == S_TRACK || state == S_PHASE || state == S_CHECK ||
+                                      state == S_ACQUIRE || state == S_BAND || state == S_FINE)) begin
+      // Restart once the reference is back, because the divider has
+      // realigned at random while it was missing.
+      timer    <= '0;
+      lock_q   <= 1'b0;
+      lol_q    <= 1'b1;
       pw       <= 3'd7;
-      inj_en_q <= 1'b0;
-      lock     <= 1'b0;
-      lol      <= 1'b0;
-      err      <= 1'b0;
+      if (state == S_TRACK || (state == S_PHASE && !cold)) begin
+        state    <= S_PHASE;
+        inj_en_q <= 1'b1;
+      end else begin
+        state      <= S_BAND;
+        substep    <= 4'd0;
+        band_q     <= 4'd8;
+        band_trial <= 4'd0;
+        inj_en_q   <= 1'b0;
+      end
     end else begin
-      timer <= timer + 16'd1;
+      timer <= timer + 10'd1;
       case (state)
         S_RESET: begin
-          timer <= 16'd0;
+          timer <= '0;
           state <= enable ? (freerun ? S_FREERUN : S_BIAS) : S_IDLE;
         end
+
         S_BIAS: begin
           band_q <= band_set;
           if (timer == BIAS_PERIODS - 1) begin
-            timer <= 16'd0;
-            state <= S_BAND;
+            timer      <= '0;
+            state      <= S_BAND;
+            substep    <= 4'd0;
+            band_q     <= 4'd8;
+            band_trial <= 4'd0;
           end
         end
+
+        // Search the bands, then keep the nearer of the two that bracket N
+        // band_trial holds the bits decided so far. Band 0 is the fastest,
+        // so a bit is kept while the ring still runs fast.
+        S_BAND:
+          if (window_done) begin
+            timer   <= '0;
+            substep <= substep + 4'd1;
+            if (substep <= 4'd3) begin
+              if (freq_error > 0) band_trial <= band_q;
+              if (substep == 4'd3)
+                band_q <= (freq_error > 0) ? band_q : band_trial;
+              else
+                band_q <= ((freq_error > 0) ? band_q : band_trial) | (4'd4 >> substep);
+            end else if (substep == 4'd4) begin
+              band_distance <= freq_distance[11:0];
+              if (band_q == 4'd15) begin
+                state      <= S_FINE;
+                substep    <= 4'd0;
+                code_trial <= 8'h80;
+                quarter    <= 2'd0;
+                moved_up   <= 1'b0;
+                moved_down <= 1'b0;
+              end else begin
+                band_q <= band_q + 4'd1;
+              end
+            end else begin
+              if (freq_distance >= {4'd0, band_distance}) band_q <= band_trial;
+              state      <= S_FINE;
+              substep    <= 4'd0;
+              code_trial <= 8'h80;
+              quarter    <= 2'd0;
+              moved_up   <= 1'b0;
+              moved_down <= 1'b0;
+            end
+          end
+
+        // Search the code, interpolate to a quarter LSB, check the residual
+        // A bit is kept unless the ring runs fast. A result within 16 codes
+        // of a rail moves one band towards the target, until the search
+        // turns back or runs out of bands.
+        S_FINE:
+          if (window_done) begin
+            timer   <= '0;
+            substep <= substep + 4'd1;
+            if (substep <= 4'd7) begin
+              if (freq_error > 0) code_trial[7 - substep[2:0]] <= 1'b0;
+              if (substep != 4'd7) code_trial[6 - substep[2:0]] <= 1'b1;
+            end else if (substep == 4'd8) begin
+              error_low <= error_clamped;
+              if (code_trial != 8'hFF) code_trial <= code_trial + 8'd1;
+            end else if (substep == 4'd9) begin
+              if (code_trial != 8'hFF && blend_best != 3'd4) code_trial <= code_trial - 8'd1;
+              quarter <= blend_best[1:0];
+              if (code_trial >= 8'd240 && band_q != 4'd0 && !moved_down) begin
+                band_q     <= band_q - 4'd1;
+                moved_up   <= 1'b1;
+                substep    <= 4'd0;
+                code_trial <= 8'h80;
+                quarter    <= 2'd0;
+              end else if (code_trial <= 8'd16 && band_q != 4'd15 && !moved_up) begin
+                band_q     <= band_q + 4'd1;
+                moved_down <= 1'b1;
+                substep    <= 4'd0;
+                code_trial <= 8'h80;
+                quarter    <= 2'd0;
+              end
+            end else if (freq_distance <= ((modulus == 5'd12) ? 16'd3 : 16'd2)) begin
+              state    <= S_PHASE;
+              cold     <= 1'b1;
+              inj_en_q <= 1'b1;
+              pw       <= 3'd7;
+            end else if (code_trial >= 8'd240 || code_trial < 8'd16 || retries == RETRY_LIMIT - 1) begin
+              state <= S_ERROR;
+              err   <= 1'b1;
+            end else begin
+              retries    <= retries + 2'd1;
+              state      <= S_BAND;
+              substep    <= 4'd0;
+              band_q     <= 4'd8;
+              band_trial <= 4'd0;
+            end
+          end
+
         S_IDLE, S_FREERUN:
           band_q <= band_set;
+
         S_PRESET: begin
-          timer <= 16'd0;
+          timer <= '0;
           state <= S_PHASE;
         end
+
         S_PHASE:
           if (phase_fail) begin
-            timer    <= 16'd0;
+            timer    <= '0;
             state    <= S_ERROR;
             inj_en_q <= 1'b0;
             err      <= 1'b1;
+          end else if (phase_done && cold) begin
+            timer   <= '0;
+            state   <= S_CHECK;
+            substep <= 4'd0;
           end else if (phase_done) begin
-            timer <= 16'd0;
-            state <= S_TRACK;
-            pw    <= pulse;
-            lock  <= 1'b1;
+            timer  <= '0;
+            state  <= S_TRACK;
+            pw     <= pulse;
+            lock_q <= 1'b1;
           end
+
+        // Step the code by +s, then -s, and compare the mean differences
+        // A first failure reruns PHASE, a second restarts from BAND.
+        S_CHECK:
+          if (window_done) begin
+            timer <= '0;
+            if (substep == 4'd0) begin
+              delta_plus <= delta_sum;
+              substep    <= 4'd1;
+            end else if (check_difference > $signed({6'd0, check_needed})) begin
+              state        <= S_ACQUIRE;
+              substep      <= 4'd0;
+              check_failed <= 1'b0;
+              good_windows <= 2'd0;
+              windows      <= 5'd0;
+            end else if (!check_failed) begin
+              state        <= S_PHASE;
+              check_failed <= 1'b1;
+            end else if (retries == RETRY_LIMIT - 1) begin
+              state    <= S_ERROR;
+              inj_en_q <= 1'b0;
+              err      <= 1'b1;
+            end else begin
+              retries      <= retries + 2'd1;
+              check_failed <= 1'b0;
+              state        <= S_BAND;
+              substep      <= 4'd0;
+              band_q       <= 4'd8;
+              band_trial   <= 4'd0;
+              inj_en_q     <= 1'b0;
+            end
+          end
+
+        // Run the loop until two windows in a row hold hit and a small mean delta
+        S_ACQUIRE:
+          if (window_done) begin
+            timer   <= '0;
+            windows <= windows + 5'd1;
+            if (good_window && good_windows == 2'd1) begin
+              state  <= S_TRACK;
+              cold   <= 1'b0;
+              pw     <= pulse;
+              lock_q <= 1'b1;
+            end else if (windows == ACQUIRE_WINDOWS - 1) begin
+              if (retries == RETRY_LIMIT - 1) begin
+                state    <= S_ERROR;
+                inj_en_q <= 1'b0;
+                err      <= 1'b1;
+              end else begin
+                retries    <= retries + 2'd1;
+                state      <= S_BAND;
+                substep    <= 4'd0;
+                band_q     <= 4'd8;
+                band_trial <= 4'd0;
+                inj_en_q   <= 1'b0;
+              end
+            end else begin
+              good_windows <= good_window ? 2'd1 : 2'd0;
+            end
+          end
+
+        // Track, and check the output count every 64 periods
         S_TRACK: begin
           pw <= pulse;
-          if (at_rail) lol <= 1'b1;
+          if (at_rail) lol_q <= 1'b1;
           if (track_loss) begin
-            timer <= 16'd0;
-            state <= S_PHASE;
-            pw    <= 3'd7;
-            lock  <= 1'b0;
-            lol   <= 1'b1;
+            timer  <= '0;
+            state  <= S_PHASE;
+            pw     <= 3'd7;
+            lock_q <= 1'b0;
+            lol_q  <= 1'b1;
+          end else if (window_done && freq_distance > 16'd2) begin
+            timer  <= '0;
+            lock_q <= 1'b0;
+            lol_q  <= 1'b1;
+            pw     <= 3'd7;
+            if (auto_recal) begin
+              state      <= S_BAND;
+              substep    <= 4'd0;
+              band_q     <= 4'd8;
+              band_trial <= 4'd0;
+              inj_en_q   <= 1'b0;
+            end else begin
+              state <= S_PHASE;
+            end
+          end else if (at_rail && auto_recal) begin
+            timer      <= '0;
+            lock_q     <= 1'b0;
+            lol_q      <= 1'b1;
+            pw         <= 3'd7;
+            state      <= S_BAND;
+            substep    <= 4'd0;
+            band_q     <= 4'd8;
+            band_trial <= 4'd0;
+            inj_en_q   <= 1'b0;
+          end else if (window_done) begin
+            timer <= {2'd0, settle};
           end
         end
+
         default: ;
       endcase
     end
@@ -538,9 +1095,13 @@ module ctrl (
   assign step = step_rise ^ step_fall;
 
   // Drive the outputs
+  // A lost reference shows on lock and lol at once, from the div_out domain,
+  // because clk has stopped.
   assign band   = band_q;
   assign code   = code_q;
   assign inj_en = inj_en_q;
   assign fsm    = state;
+  assign lock   = lock_q & ~ref_lost;
+  assign lol    = lol_q | ref_lost;
 
 endmodule

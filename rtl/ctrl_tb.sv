@@ -6,7 +6,9 @@ module ctrl_tb;
   localparam logic [3:0] S_RESET   = 4'd0;
   localparam logic [3:0] S_BIAS    = 4'd1;
   localparam logic [3:0] S_BAND    = 4'd2;
+  localparam logic [3:0] S_FINE    = 4'd3;
   localparam logic [3:0] S_PHASE   = 4'd4;
+  localparam logic [3:0] S_CHECK   = 4'd5;
   localparam logic [3:0] S_ACQUIRE = 4'd6;
   localparam logic [3:0] S_TRACK   = 4'd7;
   localparam logic [3:0] S_ERROR   = 4'd8;
@@ -29,7 +31,7 @@ module ctrl_tb;
   localparam logic [3:0] A_CHECK    = 4'hC;
 
   logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
+  logic       rst_n = 1'b1;
   logic [3:0] cnt_a = 4'd0;
   logic [4:0] ph_a = 5'b01010;
   logic [3:0] cnt_b = 4'd0;
@@ -81,8 +83,20 @@ module ctrl_tb;
     end
   endtask
 
-  // Clock
-  always #10 clk = ~clk;
+  // Clock, stopped while ref_running is low
+  bit  ref_running = 1'b1;
+  always #10 if (ref_running || clk) clk = ~clk;
+
+  // Ring and divider state
+  int  modulus = 8;
+  int  position = 0;
+  real filtered_code = 128.0;
+  real ring_scale = 1.0;
+  real free_period = 1.25;
+  int  johnson = 0;
+  real wrap_offset = 1.0;
+  real count_lag = 0.0;
+  bit  locked_model = 1'b0;
 
   // GRO model: window A ends 5 ns after the rising edge, window B 5 ns after the falling edge
   int  phase = 0;
@@ -91,7 +105,13 @@ module ctrl_tb;
   bit  tdc_model = 1'b1;
   bit  stretch_b = 1'b0;
 
+  // Code-driven windows: window A grows by code_gain quanta per LSB above lock_code
+  bit  code_driven = 1'b0;
+  real code_gain = 1.0;
+  real lock_code = 128.0;
+
   always @(posedge clk) if (tdc_model) begin
+    if (code_driven) window_a_len = 40 + $rtoi(code_gain * (filtered_code - lock_code) + 1000.5) - 1000;
     #5;
     phase = (phase + window_a_len) % 160;
     cnt_a = phase / 10;
@@ -107,8 +127,6 @@ module ctrl_tb;
   end
 
   // Divider model: state seen at the injection, hit on states 1 and 2
-  int  modulus = 8;
-  int  position = 0;
   int  steps_seen = 0;
   int  hit_mode = 0;
   int  period = 0;
@@ -119,6 +137,51 @@ module ctrl_tb;
     stretch_b = 1'b1;
     steps_seen++;
     position = (position + modulus - 1) % modulus;
+  end
+
+  // Ring model with injection off
+  // The frequency falls by 9.25 % in log for each band and rises 1.44 times
+  // from code 0 to 255, through the DAC filter (16 periods). ring_scale
+  // moves every band at once.
+
+  function automatic real ring_frequency(input int band_now, input real code_now);
+    ring_frequency = 0.9 * ring_scale * $exp(-0.0925 * band_now) * (0.82 + 0.36 * code_now / 255.0);
+  endfunction
+
+  always @(posedge clk) begin
+    filtered_code = filtered_code + (code - filtered_code) * (1.0 - $exp(-1.0 / 16.0));
+    free_period = 1.0 / ring_frequency(band, filtered_code);
+  end
+
+  // Drive the Johnson state and div_out
+  // div_out reaches ctrl count_lag after the state, so a capture on the
+  // reference edge can see a new state beside an old count.
+  task automatic show(input int value);
+    johnson = value;
+    for (int i = 0; i < 6; i++)
+      div_state[i] = (i < modulus / 2) && (value >= i + 1) && (value <= i + modulus / 2);
+    div_out <= #(count_lag) div_state[0];
+  endtask
+
+  always begin
+    #(free_period);
+    if (!locked_model || !ref_running) show((johnson + 1) % modulus);
+  end
+
+  // Lock the divider model when the injection comes on
+  bit follow_injection = 1'b0;
+
+  always @(posedge clk) if (follow_injection && (inj_en != locked_model)) begin
+    if (inj_en) position = johnson;
+    locked_model = inj_en;
+  end
+
+  // Locked divider: N edges a period, the state at the injection is position
+  always @(posedge clk) if (locked_model) begin
+    for (int j = 0; j < modulus; j++) begin
+      #((j == 0) ? wrap_offset : 20.0 / modulus);
+      show((position + j + 1) % modulus);
+    end
   end
 
   always @(posedge clk) begin
@@ -133,7 +196,7 @@ module ctrl_tb;
   end
 
   // Flag unknown outputs after reset
-  always @(negedge clk) if ($time > 1) begin
+  always @(negedge clk) if ($time > 2) begin
     checks++;
     if ((^{band, code, pw, inj_en, nsel, step, div_rst, scramble, lock, lol, err, fsm, delta,
            prdata, pslverr}) === 1'bx) begin
@@ -185,6 +248,7 @@ module ctrl_tb;
   // Reset, then preset through the registers
   task automatic start(input int ratio, input int from, input int mode);
     rst_n = 1'b0;
+    locked_model = 1'b1;
     modulus = (ratio == 0) ? 8 : (ratio == 1) ? 10 : 12;
     position = from;
     hit_mode = mode;
@@ -214,11 +278,18 @@ module ctrl_tb;
   longint acc_before;
   int base;
   int level_count [16];
+  int bad_steps;
+  int wrong_rise;
+  int rise_total;
+  int rise_last;
+  real start_time;
+  real lock_time;
+  real frequency_error;
   int ratio_reset;
 
   initial begin
     $display("ctrl_tb: reset and register defaults");
-    rst_n = 1'b0;
+    #1 rst_n = 1'b0;
     repeat (2) @(posedge clk);
     #1 check("fsm in reset", fsm, S_RESET);
     check("div_rst in reset", div_rst, 1);
@@ -547,6 +618,149 @@ module ctrl_tb;
     check("lol stays set", lol, 1);
     read(A_STATUS);
     check("STATUS in TRACK with lol", read_value, 8'h73);
+
+
+    // Frequency counter beside the reference edge
+    // The state reaches ctrl 0.5 ns before div_out, as a counter's own delay
+    // would make it, and the wrap moves from 0.5 ns before to 0.5 ns after
+    // the reference edge.
+    $display("ctrl_tb: frequency counter wrap beside the reference edge");
+    start(2, 3, 0);
+    wait_state(S_TRACK, 40);
+    count_lag = 0.5;
+    wrong_rise = 0;
+    for (int k = -5; k <= 5; k++) begin
+      if (k < 0) begin
+        position = 1;
+        wrap_offset = 20.0 / modulus + 0.1 * k;
+      end else begin
+        position = 0;
+        wrap_offset = (k == 0) ? 0.05 : 0.1 * k;
+      end
+      repeat (4) @(posedge clk);
+      bad_steps = 0;
+      for (int i = 0; i < 40; i++) begin
+        @(posedge clk) #2;
+        if (u_dut.count_step != modulus) bad_steps++;
+        rise_total = modulus * u_dut.gray_to_binary(u_dut.rise_sync)
+                   + ((u_dut.divider_state == 0) ? modulus - 1 : u_dut.divider_state - 1);
+        rise_last = modulus * u_dut.cycles_now + u_dut.offset_now;
+        if ((rise_total - rise_last) % (64 * modulus) != 0) wrong_rise++;
+      end
+      check($sformatf("count of %0d per period with the wrap at %0d00 ps", modulus, k), bad_steps, 0);
+    end
+    $display("ctrl_tb: the rising-edge count alone misreads %0d of 440 periods", wrong_rise);
+    check("the rising-edge count alone misreads beside the wrap", wrong_rise > 0, 1);
+    check("frequency check keeps TRACK", fsm, S_TRACK);
+    check("frequency check keeps lol clear", lol, 0);
+    count_lag = 0.0;
+    wrap_offset = 1.0;
+    position = 1;
+
+    // Frequency check in TRACK
+    $display("ctrl_tb: frequency check in TRACK");
+    locked_model = 1'b0;
+    repeat (140) @(posedge clk);
+    #2 check("free-running ring in TRACK sets lol", lol, 1);
+    check("free-running ring in TRACK clears lock", lock, 0);
+    locked_model = 1'b1;
+
+    // Reference loss
+    $display("ctrl_tb: reference loss");
+    start(0, 3, 0);
+    wait_state(S_TRACK, 40);
+    check("TRACK before the loss", lock, 1);
+    @(negedge clk) ref_running = 1'b0;
+    #100 check("lol stays clear 100 ns into the loss", lol, 0);
+    #400 check("lol set 500 ns into the loss", lol, 1);
+    check("lock cleared during the loss", lock, 0);
+    ref_running = 1'b1;
+    repeat (3) @(posedge clk);
+    #2 check("ref loss reruns PHASE", fsm, S_PHASE);
+    wait_state(S_TRACK, 40);
+    check("ref loss: back in TRACK", fsm, S_TRACK);
+    check("ref loss: lock again", lock, 1);
+    check("ref loss: lol stays set", lol, 1);
+    repeat (200) @(posedge clk);
+    #2 check("ref loss: TRACK holds after the return", fsm, S_TRACK);
+
+    // Cold start to TRACK
+    $display("ctrl_tb: cold start at N = 12");
+    locked_model = 1'b0;
+    follow_injection = 1'b1;
+    code_driven = 1'b1;
+    code_gain = 1.0;
+    lock_code = 1000.0;
+    rst_n = 1'b0;
+    modulus = 12;
+    hit_mode = 0;
+    repeat (2) @(posedge clk);
+    #3 rst_n = 1'b1;
+    start_time = $realtime;
+    wait_state(S_FINE, 800);
+    check("BIAS then BAND then FINE", fsm, S_FINE);
+    check("BAND keeps the nearer band", band, 4);
+    wait_state(S_PHASE, 2000);
+    check("FINE ends in PHASE", fsm, S_PHASE);
+    lock_code = filtered_code;
+    frequency_error = (ring_frequency(band, filtered_code) / 0.6 - 1.0) * 100.0;
+    $display("ctrl_tb: FINE leaves band %0d, code %0.2f, %0.3f %% from 600 MHz", band, filtered_code, frequency_error);
+    check("FINE residual within 0.1 %", (frequency_error < 0.1) && (frequency_error > -0.1), 1);
+    wait_state(S_CHECK, 40);
+    check("PHASE goes on to CHECK", fsm, S_CHECK);
+    wait_state(S_ACQUIRE, 700);
+    check("CHECK passes into ACQUIRE", fsm, S_ACQUIRE);
+    wait_state(S_TRACK, 1200);
+    check("ACQUIRE ends in TRACK", fsm, S_TRACK);
+    check("cold start lock", lock, 1);
+    check("cold start no loss", lol, 0);
+    lock_time = ($realtime - start_time) / 1000.0;
+    $display("ctrl_tb: cold start locked %0.1f us after reset release", lock_time);
+    check("cold start within 100 us", lock_time < 100.0, 1);
+    repeat (300) @(posedge clk);
+    #2 check("cold start holds TRACK", fsm, S_TRACK);
+
+    // CHECK that sees no response
+    $display("ctrl_tb: CHECK without a response at N = 8");
+    code_gain = 0.0;
+    rst_n = 1'b0;
+    modulus = 8;
+    repeat (2) @(posedge clk);
+    #3 rst_n = 1'b1;
+    repeat (3) @(posedge clk);
+    write(A_RATIO, 8);
+    wait_state(S_CHECK, 3000);
+    wait_state(S_PHASE, 700);
+    check("first failed CHECK reruns PHASE", fsm, S_PHASE);
+    wait_state(S_CHECK, 40);
+    wait_state(S_BAND, 700);
+    check("second failed CHECK restarts BAND", fsm, S_BAND);
+    check("failed CHECK keeps lock clear", lock, 0);
+    wait_state(S_ERROR, 20000);
+    check("CHECK failing every time ends in ERROR", fsm, S_ERROR);
+    check("ERROR after CHECK sets err", err, 1);
+    check("ERROR after CHECK stops the injection", inj_en, 0);
+
+    // No band holds the target
+    $display("ctrl_tb: target beyond the bands");
+    code_gain = 1.0;
+    for (int side = 0; side < 2; side++) begin
+      ring_scale = (side == 0) ? 0.5 : 4.0;
+      rst_n = 1'b0;
+      modulus = 12;
+      repeat (2) @(posedge clk);
+      #3 rst_n = 1'b1;
+      wait_state(S_ERROR, 4000);
+      check($sformatf("ring %0s: ERROR", side ? "too fast" : "too slow"), fsm, S_ERROR);
+      check($sformatf("ring %0s: err", side ? "too fast" : "too slow"), err, 1);
+      check($sformatf("ring %0s: injection off", side ? "too fast" : "too slow"), inj_en, 0);
+      check($sformatf("ring %0s: band", side ? "too fast" : "too slow"), band, side ? 15 : 0);
+      read(A_STATUS);
+      check($sformatf("ring %0s: STATUS", side ? "too fast" : "too slow"), read_value, 8'h84);
+    end
+    ring_scale = 1.0;
+    follow_injection = 1'b0;
+    code_driven = 1'b0;
 
     if (failures == 0) $display("ctrl_tb: PASS, %0d checks", checks);
     else               $display("ctrl_tb: FAIL, %0d of %0d checks failed", failures, checks);
