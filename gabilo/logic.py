@@ -45,6 +45,10 @@ def cases():
              "check_missed_n8", "check_missed_n12"]
     result = [(name, [f"+case={name}"]) for name in named]
     for ratio in (8, 12):
+        for first_state in (1, 2, 3):
+            result.append((f"phase_first_n{ratio}_state{first_state}",
+                           ["+case=phase_first", f"+n={ratio}", f"+lock_state={first_state}"]))
+    for ratio in (8, 12):
         for lock_state in (0, 1):
             for share in (0.15, 0.22, 0.28, 0.40):
                 result.append((f"delay_n{ratio}_state{lock_state}_{share:.2f}",
@@ -71,8 +75,6 @@ def parse_case(text):
     checks, failures, error_case, periods = (int(match.group(i)) for i in range(2, 6))
     if checks == 0:
         raise BenchError(f"case {match.group(1)} made no check")
-    if failures > checks + 1:
-        raise BenchError(f"case {match.group(1)} has more failures than checks")
     fail_lines = sum(1 for line in text.splitlines() if line.startswith("FAIL "))
     if fail_lines != failures:
         raise BenchError(f"case {match.group(1)} counts {failures} failures but prints {fail_lines}")

@@ -338,6 +338,23 @@ module gabilo_analog (
     johnson_state = value[0] ? ones : (ones == 0 ? 0 : 2 * half - ones);
   endfunction
 
+  // Set the divider so that the next injection falls in a state
+  // The count of clk_d edges still to come before the injection centre is
+  // taken from the free-running phase, so call it with injection off.
+  task automatic place_divider(input int state_at_injection);
+    real now_phase, centre, next_ref;
+    int  edges, start, m;
+    m = half;
+    next_ref = FIRST_EDGE + T_REF * $ceil(($realtime - FIRST_EDGE) / T_REF + 1.0e-9);
+    centre = next_ref + PULSE_DELAY + (60.0e3 + 30.0e3 * 7) / 2.0;
+    now_phase = phase_now();
+    edges = $rtoi($floor(now_phase + (centre - $realtime) * 1.0e-15 * ring_frequency))
+          - $rtoi($floor(now_phase - divider_delay * 1.0e-15 * ring_frequency));
+    start = ((state_at_injection - edges) % (2 * m) + 2 * m) % (2 * m);
+    for (int i = 0; i < 6; i++)
+      q[i] = ((start - i - 1 + 2 * m) % (2 * m)) < m;
+  endtask
+
   // GRO phase in stage quanta, advanced exactly while en is high
   // The speed level from scramble is taken with the B registers and holds
   // through windows A and B of the next period, so it cancels in A - B.

@@ -105,6 +105,8 @@ module logic_tb;
   int   fsm_last = -1;
   int   fsm_seen [0:15];
   int   check_to_acquire = 0;
+  int   phase_exit_wait = 0;
+  int   phase_exits = 0;
   int   fine_exits = 0;
   real  fine_residual = 0.0;
   int   fine_band = -1;
@@ -132,8 +134,22 @@ module logic_tb;
     else false_lock_run = 0;
     if (false_lock_run > false_lock_worst) false_lock_worst = false_lock_run;
 
+    // Check where PHASE left the injection, three periods after it ends
+    if (phase_exit_wait > 0) begin
+      phase_exit_wait--;
+      if (phase_exit_wait == 0 && !analog.window_missed) begin
+        phase_exits++;
+        if (!analog.in_window) begin
+          failures++;
+          $display("FAIL %s: PHASE at period %0d left the injection outside window A (state %0d)",
+                   case_name, period - 3, analog.state_at_injection);
+        end
+      end
+    end
+
     // Log sequencer changes
     if (released && fsm !== fsm_last) begin
+      if (fsm_last == S_PHASE && (fsm == S_CHECK || fsm == S_TRACK)) phase_exit_wait = 3;
       $display("  period %0d: fsm %0d, band %0d, code %0d, lock %b, lol %b, err %b",
                period, fsm, band, code, lock, lol, err);
       if (fsm_last == S_CHECK && fsm == S_ACQUIRE) check_to_acquire++;
@@ -609,6 +625,28 @@ module logic_tb;
     slip_out("early slip", -1);
   endtask
 
+  // Cold PHASE whose first injection falls in state 1
+  // The hit flop still holds its reset value when PHASE begins, so this
+  // tests a search that must not trust a hit sampled before the injection.
+  task automatic case_phase_first_state(input int n, input int first_state);
+    int enable_period, took;
+    cold_start(n, enable_period);
+    wait_state(S_PHASE, 5000, took);
+    if (took < 0) begin
+      check("PHASE reached", 1'b0, $sformatf("fsm %0d", fsm));
+      return;
+    end
+    analog.align_ring(0.75);
+    analog.place_divider(first_state);
+    $display("  period %0d: ring in lock state 1 and divider set so that the first injection falls in state %0d",
+             period, first_state);
+    wait_lock(5000 - (period - enable_period), took);
+    check("lock within 100 us", took > 0,
+          pick(took > 0, $sformatf("%.1f us", (period - enable_period) * 0.02), $sformatf("no lock in 5000 periods")));
+    check("CHECK passed at its first run", fsm_seen[S_CHECK] == 1 && check_to_acquire == 1,
+          $sformatf("CHECK entered %0d times", fsm_seen[S_CHECK]));
+  endtask
+
   // CHECK with a window that misses the injection
   task automatic case_check_missed(input int n);
     int enable_period, took;
@@ -745,6 +783,7 @@ module logic_tb;
         else if (case_name == "preset") case_preset();
         else if (case_name == "freerun") case_freerun();
         else if (case_name == "code_step") case_code_step();
+        else if (case_name == "phase_first") case_phase_first_state(n, lock_state);
         else if (case_name == "check_missed_n8") case_check_missed(8);
         else if (case_name == "check_missed_n12") case_check_missed(12);
         else if (case_name == "delay") case_delay(n, lock_state, value);
@@ -762,6 +801,7 @@ module logic_tb;
       end
     join_any
 
+    $display("  PHASE exits checked: %0d", phase_exits);
     check("lock never held on a wrong window for more than 16 periods", false_lock_worst <= 16,
           $sformatf("longest run %0d periods", false_lock_worst));
     $display("case %s: checks = %0d failures = %0d error_case = %0d periods = %0d",
