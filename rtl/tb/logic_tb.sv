@@ -107,6 +107,7 @@ module logic_tb;
   int   check_to_acquire = 0;
   int   phase_exit_wait = 0;
   int   phase_exits = 0;
+  int   phase_misses = 0;
   int   fine_exits = 0;
   real  fine_residual = 0.0;
   int   fine_band = -1;
@@ -140,9 +141,12 @@ module logic_tb;
       if (phase_exit_wait == 0 && !analog.window_missed) begin
         phase_exits++;
         if (!analog.in_window) begin
-          failures++;
-          $display("FAIL %s: PHASE at period %0d left the injection outside window A (state %0d)",
-                   case_name, period - 3, analog.state_at_injection);
+          phase_misses++;
+          if (phase_misses <= 5) begin
+            failures++;
+            $display("FAIL %s: PHASE at period %0d left the injection outside window A (state %0d)",
+                     case_name, period - 3, analog.state_at_injection);
+          end
         end
       end
     end
@@ -802,6 +806,10 @@ module logic_tb;
     join_any
 
     $display("  PHASE exits checked: %0d", phase_exits);
+    if (phase_misses > 5) begin
+      failures++;
+      $display("FAIL %s: %0d further PHASE exits left the injection outside window A", case_name, phase_misses - 5);
+    end
     check("lock never held on a wrong window for more than 16 periods", false_lock_worst <= 16,
           $sformatf("longest run %0d periods", false_lock_worst));
     $display("case %s: checks = %0d failures = %0d error_case = %0d periods = %0d",

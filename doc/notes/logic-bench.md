@@ -19,7 +19,7 @@ In lock state 0 the clk_out edge comes a quarter period before the injection, an
 
 ## Checks made in every case
 
-Every period, 5 ns after the reference edge, the bench samples ctrl's outputs and the model. It fails a case on any unknown output after reset release, and when lock is held for more than 16 periods while the injection lies outside window A in ring time or the period does not hold exactly N output cycles. Each case also makes its own checks, listed below, and prints PASS or FAIL for each as it runs, with the sequencer changes in between.
+Every period, 5 ns after the reference edge, the bench samples ctrl's outputs and the model. It fails a case on any unknown output after reset release, and when lock is held for more than 16 periods while the injection lies outside window A in ring time or the period does not hold exactly N output cycles. Three periods after every exit from PHASE into CHECK or TRACK it also fails the case if the injection lies outside window A, because PHASE must leave it in window A. Each case also makes its own checks, listed below, and prints PASS or FAIL for each as it runs, with the sequencer changes in between.
 
 ## Cases
 
@@ -36,6 +36,8 @@ Every period, 5 ns after the reference edge, the bench samples ctrl's outputs an
 | preset | PRESET at N = 10 in lock state 1, 0.01 % off | PHASE then TRACK with lock, band from BAND, 300 locked periods, BAND_NOW |
 | freerun | FREERUN with BAND 5 and CODE 100 | FREERUN entered, band and code held, inj_en low and no injection for 200 periods |
 | delay_nN_stateL_S | PRESET at N = 8 or 12 in lock state L with D = S × T_out (S = 0.15, 0.22, 0.28, 0.40, across T_out/4) | healthy lock held for 200 periods; then late slips and then early slips, one at a time: a slip that keeps the injection in window A must not clear lock, and the one that takes it out must clear lock, set lol and find lock again |
+| phase_first_nN_stateS | cold start at N = 8 or 12; when PHASE begins, the ring is put in lock state 1 and the divider is set so that the first injection falls in state S (1, 2, 3) | lock within 100 us, CHECK passed at its first run |
+| code_step | CTRL step_up and then step_down while tracking at N = 12 | CODE_NOW one LSB up and back, the ring faster after the step, lock held |
 | check_missed_n8, check_missed_n12 | hit and miss read states 3 and 4 instead of window A, so PHASE puts the injection outside both TDC windows | no lock, CHECK entered and never passed into ACQUIRE |
 | wrap_nN_offset | PRESET with D chosen so that the div_out edge lies offset ns from the clk edge | lock held for 1500 periods with no lol, and the div_out edge found within 0.5 ns of the clk edge |
 | tg_nN_Tg | PRESET 0.05 % off, track shift 3 for 100 periods, 6 for 400, then the GEAR reset value for 4000 | TRACK held, settled deterministic jitter at most 4 ps |
