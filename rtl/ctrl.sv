@@ -199,6 +199,9 @@ module ctrl (
   logic        use_rise;
   logic [5:0]  cycles_now;
   logic [4:0]  offset_now;
+  logic [5:0]  cycles_held;
+  logic [4:0]  offset_held;
+  logic signed [11:0] count_held;
   logic [5:0]  cycles_last;
   logic [4:0]  offset_last;
   logic [5:0]  cycles_step;
@@ -206,7 +209,12 @@ module ctrl (
   logic signed [11:0] count_step;
   logic signed [15:0] freq_sum;
   logic signed [15:0] freq_error;
+  logic [15:0] freq_size;
   logic [15:0] freq_distance;
+  logic [2:0]  blend_pick;
+  logic [2:0]  pick_low;
+  logic [2:0]  pick_high;
+  logic [2:0]  pick_four;
   logic [15:0] target;
 
   // Reference-loss detector
@@ -226,16 +234,25 @@ module ctrl (
   logic [7:0]  settle;
   logic [8:0]  window_length;
   logic        window_done;
+  logic [9:0]  window_end;
+  logic [9:0]  window_end_q;
+  logic [9:0]  done_time;
+  logic        in_window;
   logic [3:0]  band_q;
   logic [3:0]  band_trial;
   logic [11:0] band_distance;
   logic [7:0]  code_trial;
   logic [1:0]  quarter;
-  logic signed [8:0]  error_low;
-  logic signed [8:0]  error_high;
-  logic signed [8:0]  error_clamped;
-  logic signed [12:0] blend [5];
-  logic [12:0] blend_size [5];
+  logic signed [6:0]  error_low;
+  logic signed [6:0]  error_clamped;
+  logic signed [6:0]  error_lower;
+  logic signed [6:0]  error_upper;
+  logic        go_down;
+  logic signed [7:0]  span_low;
+  logic signed [7:0]  span;
+  logic        went_down;
+  logic signed [10:0] blend [5];
+  logic [10:0] blend_size [5];
   logic [2:0]  blend_best;
   logic        moved_up;
   logic        moved_down;
@@ -243,8 +260,7 @@ module ctrl (
   logic        cold;
   logic        check_failed;
   logic signed [17:0] delta_sum;
-  logic signed [17:0] delta_plus;
-  logic signed [17:0] check_difference;
+  logic        second_level;
   logic [11:0] check_needed;
   logic [17:0] delta_distance;
   logic        hit_low;
@@ -265,22 +281,31 @@ module ctrl (
   logic [7:0]  phase_a_now;
   logic [7:0]  phase_b;
   logic [7:0]  phase_b_now;
+  logic [7:0]  phase_a_held;
+  logic [7:0]  phase_b_last;
   logic [7:0]  window_a;
   logic [7:0]  window_b;
   logic signed [8:0]  diff;
   logic signed [8:0]  diff_last;
   logic        diff_live;
+  logic        loop_state;
+  logic        loop_early;
   logic [17:0] acc;
   logic [17:0] acc_set;
   logic [17:0] acc_in;
   logic [3:0]  shift;
   logic [3:0]  shift_used;
   logic signed [20:0] correction;
+  logic signed [20:0] correction_q;
+  logic signed [20:0] adjust;
+  logic signed [2:0]  steps_of_s;
   logic signed [20:0] step_size;
   logic signed [20:0] acc_next;
   logic        loop_on;
   logic        step_up;
   logic        step_down;
+  logic        step_up_held;
+  logic        step_down_held;
   logic        level_up;
   logic        level_down;
   logic        level_back;
@@ -481,19 +506,27 @@ module ctrl (
       offset_now = {1'b0, divider_state} - 5'd1;
 
   // Count output cycles in each period
-  assign cycles_step = cycles_now - cycles_last;
+  // Each stage is registered, so the count of a period reaches the sum
+  // four edges after the period ends.
+  assign cycles_step = cycles_held - cycles_last;
   assign cycles_wide = {{6{cycles_step[5]}}, cycles_step};
   assign count_step  = (cycles_wide <<< 3) + ((nsel == 2'd1) ? (cycles_wide <<< 1) : 12'sd0)
                      + ((nsel == 2'd2) ? (cycles_wide <<< 2) : 12'sd0)
-                     + $signed({7'd0, offset_now}) - $signed({7'd0, offset_last});
+                     + $signed({7'd0, offset_held}) - $signed({7'd0, offset_last});
 
   always_ff @(posedge clk or negedge rst_n_int)
     if (!rst_n_int) begin
+      cycles_held <= 6'd0;
+      offset_held <= 5'd0;
       cycles_last <= 6'd0;
       offset_last <= 5'd0;
+      count_held  <= 12'sd0;
     end else begin
-      cycles_last <= cycles_now;
-      offset_last <= offset_now;
+      cycles_held <= cycles_now;
+      offset_held <= offset_now;
+      cycles_last <= cycles_held;
+      offset_last <= offset_held;
+      count_held  <= count_step;
     end
 
   // Watch the reference from the div_out domain
@@ -543,41 +576,61 @@ module ctrl (
     if (!rst_n_int) phase_a <= 8'd0;
     else            phase_a <= phase_a_now;
 
-  // Difference the windows
+  // Move the A phase to the rising edge
+  // The window difference is formed one period after the reads, because
+  // the path from the falling-edge A register through the differences has
+  // only half a period.
   assign phase_b_now = gro_phase(cnt_b, ph_b);
-  assign window_a    = window(phase_a, phase_b);
-  assign window_b    = window(phase_b_now, phase_a);
-  assign diff        = $signed({1'b0, window_a}) - $signed({1'b0, window_b});
 
-  // Register the difference
-  // The accumulator takes it one period later, because the path from the
-  // falling-edge A register has only half a period. diff_live marks a
-  // difference taken in a loop state, so the window B that the last phase
-  // search step disturbed never reaches the accumulator.
   always_ff @(posedge clk or negedge rst_n_int)
     if (!rst_n_int) begin
-      phase_b   <= 8'd0;
-      diff_last <= 9'sd0;
-      diff_live <= 1'b0;
-      delta     <= 8'd0;
+      phase_a_held <= 8'd0;
+      phase_b      <= 8'd0;
+      phase_b_last <= 8'd0;
     end else begin
-      phase_b   <= phase_b_now;
-      diff_last <= diff;
-      diff_live <= (state == S_TRACK) || (state == S_ACQUIRE);
+      phase_a_held <= phase_a;
+      phase_b      <= phase_b_now;
+      phase_b_last <= phase_b;
+    end
+
+  // Difference the windows
+  assign window_a = window(phase_a_held, phase_b_last);
+  assign window_b = window(phase_b, phase_a_held);
+  assign diff     = $signed({1'b0, window_a}) - $signed({1'b0, window_b});
+
+  // Register the difference
+  // diff_live marks a difference whose windows both fell in a loop state,
+  // so the window B that the last phase search step disturbed never
+  // reaches the accumulator.
+  assign loop_state = (state == S_TRACK) || (state == S_ACQUIRE);
+
+  always_ff @(posedge clk or negedge rst_n_int)
+    if (!rst_n_int) begin
+      diff_last  <= 9'sd0;
+      loop_early <= 1'b0;
+      diff_live  <= 1'b0;
+      delta      <= 8'd0;
+    end else begin
+      diff_last  <= diff;
+      loop_early <= loop_state;
+      diff_live  <= loop_early && loop_state;
       if (diff > 9'sd127)       delta <= 8'h7F;
       else if (diff < -9'sd128) delta <= 8'h80;
       else                      delta <= diff[7:0];
     end
 
   // Time each step of a state
-  // A step waits settle periods, sums over window_length periods, and is
-  // judged at the edge where window_done is high.
+  // A step waits settle periods and sums over window_length periods. The
+  // count error, its clamped copy, the interpolation span and the
+  // interpolation are registered on the next four edges, and the step is
+  // judged at the edge after them, where window_done is high, so that no
+  // period holds more than one of them.
   always_comb begin
     settle        = 8'd4;
     window_length = 9'd64;
     case (state)
       S_BAND: begin
-        settle        = (substep == 4'd0) ? 8'd64 : 8'd4;
+        settle        = (substep == 4'd0) ? 8'd64 : 8'd6;
         window_length = (substep >= 4'd4) ? 9'd128 : 9'd32;
       end
       S_FINE: begin
@@ -604,29 +657,50 @@ module ctrl (
     endcase
   end
 
-  assign window_done = (timer == {2'd0, settle} + {1'b0, window_length} + 10'd1);
+  assign window_end  = {2'd0, settle} + {1'b0, window_length};
+  assign in_window   = (timer > {2'd0, settle}) && (timer <= window_end_q);
+  assign window_done = (timer == done_time);
+
+  always_ff @(posedge clk or negedge rst_n_int)
+    if (!rst_n_int) begin
+      window_end_q <= 10'd0;
+      done_time    <= 10'd0;
+    end else begin
+      window_end_q <= window_end;
+      done_time    <= window_end + 10'd5;
+    end
   assign target      = (window_length[8] ? {3'd0, modulus, 8'd0} : 16'd0) |
                        (window_length[7] ? {4'd0, modulus, 7'd0} : 16'd0) |
                        (window_length[6] ? {5'd0, modulus, 6'd0} : 16'd0) |
                        (window_length[5] ? {6'd0, modulus, 5'd0} : 16'd0);
 
   // Sum the cycle counts and the differences
+  // The second CHECK level is taken off the sum of the first, so the sum
+  // ends as the difference between the levels.
+  assign second_level = (state == S_CHECK) && (substep == 4'd1);
+
   always_ff @(posedge clk or negedge rst_n_int)
     if (!rst_n_int) begin
-      freq_sum  <= 16'sd0;
-      delta_sum <= 18'sd0;
-    end else if (timer == {2'd0, settle}) begin
-      freq_sum  <= 16'sd0;
-      delta_sum <= 18'sd0;
+      freq_sum   <= 16'sd0;
+      freq_error <= 16'sd0;
     end else begin
-      freq_sum  <= freq_sum + {{4{count_step[11]}}, count_step};
-      delta_sum <= delta_sum + {{9{diff_last[8]}}, diff_last};
+      if (timer == {2'd0, settle}) freq_sum <= 16'sd0;
+      else if (in_window)          freq_sum <= freq_sum + {{4{count_held[11]}}, count_held};
+      freq_error <= freq_sum - $signed(target);
     end
 
-  assign freq_error     = freq_sum - $signed(target);
-  assign freq_distance  = freq_error[15] ? -freq_error : freq_error;
+  always_ff @(posedge clk or negedge rst_n_int)
+    if (!rst_n_int)
+      delta_sum <= 18'sd0;
+    else if (second_level) begin
+      if (in_window) delta_sum <= delta_sum - {{9{diff_last[8]}}, diff_last};
+    end else if (timer == {2'd0, settle})
+      delta_sum <= 18'sd0;
+    else if (in_window)
+      delta_sum <= delta_sum + {{9{diff_last[8]}}, diff_last};
+
+  assign freq_size      = freq_error[15] ? -freq_error : freq_error;
   assign delta_distance = delta_sum[17] ? -delta_sum : delta_sum;
-  assign check_difference = delta_plus - delta_sum;
   assign check_needed   = {4'd0, check_step} * {8'd0, CHECK_GAIN};
   assign good_window    = hit_all && (delta_distance <= {8'd0, lock_limit, 2'b00});
 
@@ -638,28 +712,60 @@ module ctrl (
   always_ff @(posedge clk or negedge rst_n_int)
     if (!rst_n_int)                    hit_all <= 1'b1;
     else if (timer == {2'd0, settle})  hit_all <= 1'b1;
-    else if (hit_low)                  hit_all <= 1'b0;
+    else if (hit_low && in_window)     hit_all <= 1'b0;
 
   // Scale the correction by the gear
   assign shift      = (state == S_ACQUIRE) ? acquire_shift : track_shift;
   assign shift_used = (shift > 4'd10) ? 4'd10 : shift;
   assign correction = {{12{diff_last[8]}}, diff_last} <<< (4'd10 - shift_used);
-  assign loop_on    = diff_live && ((state == S_TRACK) || (state == S_ACQUIRE));
+
+  // Register the scaled correction
+  // This costs one more period of loop delay and keeps the gear shift and
+  // the accumulator sum out of one period.
+  always_ff @(posedge clk or negedge rst_n_int)
+    if (!rst_n_int) begin
+      correction_q <= 21'sd0;
+      loop_on      <= 1'b0;
+    end else begin
+      correction_q <= correction;
+      loop_on      <= diff_live && loop_state;
+    end
   assign step_size  = {7'd0, check_step, 6'd0};
 
   // Step the CHECK levels
-  assign level_up   = (state == S_PHASE) && phase_done && cold;
+  assign level_up   = (state == S_CHECK) && (substep == 4'd0) && (timer == 10'd0);
   assign level_down = (state == S_CHECK) && window_done && (substep == 4'd0);
   assign level_back = (state == S_CHECK) && window_done && (substep == 4'd1);
 
+  // Hold a CTRL step for one period
+  // The step reaches the accumulator one period after the write, which
+  // keeps the register bus out of the accumulator sum.
+  always_ff @(posedge clk or negedge rst_n_int)
+    if (!rst_n_int) begin
+      step_up_held   <= 1'b0;
+      step_down_held <= 1'b0;
+    end else begin
+      step_up_held   <= step_up;
+      step_down_held <= step_down;
+    end
+
+  // Add the steps as one multiple of s
+  assign steps_of_s = $signed({2'b00, step_up_held}) - $signed({2'b00, step_down_held})
+                    + $signed({2'b00, level_up}) + $signed({2'b00, level_back})
+                    - $signed({1'b0, level_down, 1'b0});
+  always_comb
+    case (steps_of_s)
+      3'sd1:   adjust = step_size;
+      3'sd2:   adjust = step_size <<< 1;
+      -3'sd1:  adjust = -step_size;
+      -3'sd2:  adjust = -(step_size <<< 1);
+      -3'sd3:  adjust = -(step_size <<< 1) - step_size;
+      default: adjust = 21'sd0;
+    endcase
+
   always_comb begin
-    acc_next = $signed({3'b000, acc});
-    if (loop_on)    acc_next = acc_next - correction;
-    if (step_up)    acc_next = acc_next + step_size;
-    if (step_down)  acc_next = acc_next - step_size;
-    if (level_up)   acc_next = acc_next + step_size;
-    if (level_down) acc_next = acc_next - (step_size <<< 1);
-    if (level_back) acc_next = acc_next + step_size;
+    acc_next = $signed({3'b000, acc}) + adjust;
+    if (loop_on && loop_state) acc_next = acc_next - correction_q;
   end
 
   // Follow the registers while no loop runs
@@ -710,21 +816,51 @@ module ctrl (
     endcase
   end
 
-  // Interpolate between the last code and the next
-  // blend[k] is four times the count error at a quarter k of the way from
-  // error_low to the error just measured, and blend_best picks the smallest.
-  assign error_clamped = (freq_error > 16'sd255) ? 9'sd255 : (freq_error < -16'sd255) ? -9'sd255 : freq_error[8:0];
-  assign error_high    = error_clamped;
+  // Interpolate between the search result and its neighbour
+  // The neighbour is the next code up, or the next code down when the
+  // result already runs fast. blend[k] is four times the count error a
+  // quarter k of the way from the lower code to the upper, and blend_best
+  // picks the smallest.
+  always_ff @(posedge clk or negedge rst_n_int)
+    if (!rst_n_int)                    error_clamped <= 7'sd0;
+    else if (freq_error > 16'sd63)     error_clamped <= 7'sd63;
+    else if (freq_error < -16'sd63)    error_clamped <= -7'sd63;
+    else                               error_clamped <= freq_error[6:0];
+
+  assign go_down       = ((freq_error > 16'sd0) && (code_trial != 8'd0)) || (code_trial == 8'hFF);
+  assign error_lower   = went_down ? error_clamped : error_low;
+  assign error_upper   = went_down ? error_low : error_clamped;
+
+  always_ff @(posedge clk or negedge rst_n_int)
+    if (!rst_n_int) begin
+      span_low <= 8'sd0;
+      span     <= 8'sd0;
+    end else begin
+      span_low <= 8'(error_lower);
+      span     <= 8'(error_upper) - 8'(error_lower);
+    end
 
   always_comb begin
     for (int k = 0; k <= 4; k++) begin
-      blend[k] = 13'(4 * error_low) + 13'(k * (error_high - error_low));
-      blend_size[k] = blend[k][12] ? -blend[k] : blend[k];
+      blend[k] = 11'(4 * span_low) + 11'(k * span);
+      blend_size[k] = blend[k][10] ? -blend[k] : blend[k];
     end
-    blend_best = 3'd0;
-    for (int k = 1; k <= 4; k++)
-      if (blend_size[k] < blend_size[blend_best]) blend_best = 3'(k);
   end
+
+  // Pick the smallest in a tree of comparisons
+  assign pick_low  = (blend_size[1] < blend_size[0]) ? 3'd1 : 3'd0;
+  assign pick_high = (blend_size[3] < blend_size[2]) ? 3'd3 : 3'd2;
+  assign pick_four = (blend_size[pick_high] < blend_size[pick_low]) ? pick_high : pick_low;
+  assign blend_pick = (blend_size[4] < blend_size[pick_four]) ? 3'd4 : pick_four;
+
+  always_ff @(posedge clk or negedge rst_n_int)
+    if (!rst_n_int) begin
+      freq_distance <= 16'd0;
+      blend_best    <= 3'd0;
+    end else begin
+      freq_distance <= freq_size;
+      blend_best    <= blend_pick;
+    end
 
   // Sequence
   // timer counts the periods since the state or its step was entered; every
@@ -739,13 +875,13 @@ module ctrl (
       band_distance <= 12'd0;
       code_trial    <= 8'd0;
       quarter       <= 2'd0;
-      error_low     <= 9'sd0;
+      error_low     <= 7'sd0;
+      went_down     <= 1'b0;
       moved_up      <= 1'b0;
       moved_down    <= 1'b0;
       retries       <= 2'd0;
       cold          <= 1'b0;
       check_failed  <= 1'b0;
-      delta_plus    <= 18'sd0;
       good_windows  <= 2'd0;
       windows       <= 5'd0;
       pw            <= 3'd7;
@@ -869,10 +1005,12 @@ module ctrl (
               if (freq_error > 0) code_trial[7 - substep[2:0]] <= 1'b0;
               if (substep != 4'd7) code_trial[6 - substep[2:0]] <= 1'b1;
             end else if (substep == 4'd8) begin
-              error_low <= error_clamped;
-              if (code_trial != 8'hFF) code_trial <= code_trial + 8'd1;
+              error_low  <= error_clamped;
+              went_down  <= go_down;
+              code_trial <= go_down ? code_trial - 8'd1 : code_trial + 8'd1;
             end else if (substep == 4'd9) begin
-              if (code_trial != 8'hFF && blend_best != 3'd4) code_trial <= code_trial - 8'd1;
+              if (went_down && blend_best == 3'd4)  code_trial <= code_trial + 8'd1;
+              if (!went_down && blend_best != 3'd4) code_trial <= code_trial - 8'd1;
               quarter <= blend_best[1:0];
               if (code_trial >= 8'd240 && band_q != 4'd0 && !moved_down) begin
                 band_q     <= band_q - 4'd1;
@@ -935,9 +1073,8 @@ module ctrl (
           if (window_done) begin
             timer <= '0;
             if (substep == 4'd0) begin
-              delta_plus <= delta_sum;
               substep    <= 4'd1;
-            end else if (check_difference > $signed({6'd0, check_needed})) begin
+            end else if (delta_sum > $signed({6'd0, check_needed})) begin
               state        <= S_ACQUIRE;
               substep      <= 4'd0;
               check_failed <= 1'b0;

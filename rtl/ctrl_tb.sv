@@ -491,7 +491,7 @@ module ctrl_tb;
     repeat (3) @(posedge clk);
     #2 check("delta with invalid stage code", $signed(delta), -26);
     ph_b = to_ph(5'b11111);
-    repeat (2) @(posedge clk);
+    repeat (3) @(posedge clk);
     #2 check("delta with all stages high", $signed(delta), -22);
     tdc_model = 1'b1;
 
@@ -588,14 +588,14 @@ module ctrl_tb;
     check("step bits read 0", read_value, 8'h01);
     acc_before = u_dut.acc;
     write(A_CTRL, 8'h21);
-    #2 check("step_down takes s once", u_dut.acc - acc_before, -4096);
+    @(posedge clk) #2 check("step_down takes s once", u_dut.acc - acc_before, -4096);
     write(A_CHECK, 5);
     acc_before = u_dut.acc;
     write(A_CTRL, 8'h11);
-    #2 check("step of 5/16 LSB", u_dut.acc - acc_before, 5 * 64);
+    @(posedge clk) #2 check("step of 5/16 LSB", u_dut.acc - acc_before, 5 * 64);
     acc_before = u_dut.acc;
     write(A_CTRL, 8'h31);
-    #2 check("both steps cancel", u_dut.acc - acc_before, 0);
+    @(posedge clk) #2 check("both steps cancel", u_dut.acc - acc_before, 0);
 
     // Misses in TRACK
     $display("ctrl_tb: loss of lock");
@@ -660,9 +660,10 @@ module ctrl_tb;
     // Frequency check in TRACK
     $display("ctrl_tb: frequency check in TRACK");
     locked_model = 1'b0;
-    repeat (140) @(posedge clk);
-    #2 check("free-running ring in TRACK sets lol", lol, 1);
-    check("free-running ring in TRACK clears lock", lock, 0);
+    for (int i = 0; i < 100 && lock; i++) @(posedge clk);
+    #2 check("free-running ring in TRACK clears lock", lock, 0);
+    check("free-running ring in TRACK sets lol", lol, 1);
+    check("free-running ring in TRACK reruns PHASE", fsm, S_PHASE);
     locked_model = 1'b1;
 
     // Reference loss
