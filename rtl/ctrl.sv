@@ -908,7 +908,7 @@ module ctrl (
       lock_q   <= 1'b0;
       lol_q    <= 1'b0;
       err      <= 1'b0;
-    end else if (write_ratio && state != S_IDLE && state != S_FREERUN) begin
+    end else if (write_ratio && state != S_IDLE && state != S_FREERUN && state != S_BIAS) begin
       timer      <= '0;
       state      <= S_BAND;
       substep    <= 4'd0;

@@ -109,10 +109,10 @@ A transfer is a setup cycle (psel high, penable low) followed by an access cycle
 | 0x0 | CTRL | [0] enable | 1 | rw | a write that raises it starts the cold sequence at BIAS; a write that clears it goes to IDLE |
 | | | [1] freerun | 0 | rw | a write of 1 enters FREERUN; a write that clears it with enable high starts BIAS |
 | | | [2] preset | 0 | rw | a write of 1 enters PRESET from any state |
-| | | [3] auto_recal | 0 | rw | stored |
-| | | [4] step_up | 0 | w, reads 0 | a write of 1 adds s to the accumulator once |
-| | | [5] step_down | 0 | w, reads 0 | a write of 1 takes s from the accumulator once |
-| 0x1 | RATIO | [7:0] N | 12 | rw | 8, 10 or 12; a good write resets the divider for one period and restarts from BAND, except in IDLE and FREERUN |
+| | | [3] auto_recal | 0 | rw | in TRACK, a rail or a failed count check restarts from BAND instead of PHASE |
+| | | [4] step_up | 0 | w, reads 0 | a write of 1 adds s to the accumulator once, one period after the write |
+| | | [5] step_down | 0 | w, reads 0 | a write of 1 takes s from the accumulator once, one period after the write |
+| 0x1 | RATIO | [7:0] N | 12 | rw | 8, 10 or 12; a good write resets the divider for one period and restarts from BAND, except in BIAS, IDLE and FREERUN |
 | 0x2 | PULSE | [2:0] pw | 7 | rw | pulse width in TRACK |
 | 0x3 | GEAR | [3:0] acquire shift, [7:4] track shift | 0x95 | rw | loop gain K = 2^−shift, shifts above 10 act as 10 |
 | 0x4 | LOCK | [7:0] threshold | 8 | rw | lock threshold on the mean Δ in 1/16 quantum |
@@ -125,7 +125,19 @@ A transfer is a setup cycle (psel high, penable low) followed by an access cycle
 | 0xB | DELTA | [7:0] Δ | | ro | last Δ, two's complement |
 | 0xC | CHECK | [7:0] s | 16 | rw | CHECK step in 1/16 LSB |
 
-The gear shifts at reset give about 110 kHz in the acquire gear and 7 kHz in the track gear, estimated from 0.44 quanta of Δ per LSB at tt (0.22 % per LSB over 20 ns at a quantum near 100 ps). A LOCK threshold of 8 is half a quantum of mean Δ, about 1 LSB.
+The gear shifts at reset give about 110 kHz in the acquire gear and 7 kHz in the track gear, estimated from 0.44 quanta of Δ per LSB at tt (0.22 % per LSB over 20 ns at a quantum near 100 ps). A LOCK threshold of 8 is half a quantum of mean Δ, about 1 LSB, so ACQUIRE accepts a window whose Δ sums to at most 32 over 64 periods.
+
+### Parameters
+
+| parameter | default | meaning |
+|---|---|---|
+| BAND_MIDDLE | 128 for every band | middle code of band b in bits [8b+7:8b], used in BAND |
+| CHECK_GAIN | 4 | predicted mean Δ per LSB of code in 1/16 quantum |
+| ACQUIRE_WINDOWS | 16 | ACQUIRE gives up after this many windows of 64 periods |
+| RETRY_LIMIT | 3 | restarts from BAND before a cold start ends in ERROR |
+| GEAR_RESET, LOCK_RESET, CHECK_RESET | 0x95, 8, 16 | register defaults |
+
+One middle code (128) serves every band, because every band has a fine range near 1.4 with its centre in log frequency close to mid-code. A band with another centre gets its own byte in BAND_MIDDLE. CHECK_GAIN is set below the tt estimate of 0.44 quanta per LSB, so that half of the predicted size (0.125 quanta per LSB) stays below the 0.19 quanta per LSB that the design review found at ss_hot.
 
 ### Sequencer
 
@@ -133,22 +145,48 @@ The gear shifts at reset give about 110 kHz in the acquire gear and 7 kHz in the
 |---|---|---|---|---|
 | 0 | RESET | off | BAND, CODE, FRAC registers | reset is released: BIAS with enable high, else IDLE |
 | 1 | BIAS | off | registers | 256 periods, then BAND |
-| 2 | BAND | off | held | not built in this version |
-| 3 | FINE | off | | not built in this version |
-| 4 | PHASE | on, pw = 7 | held | hit found: TRACK after a preset, with lock set; N + 2 steps without it: ERROR |
-| 5 | CHECK | on | | not built in this version |
-| 6 | ACQUIRE | on | loop at the acquire gear | not built in this version |
-| 7 | TRACK | on, pw from PULSE | loop at the track gear | 2 misses in 16 periods: lock cleared, lol set, PHASE again |
+| 2 | BAND | off | trial band, its middle code | six counts, then FINE with the nearer band |
+| 3 | FINE | off | trial code | residual within ±0.1 %: PHASE; residual missed at a rail: ERROR; else BAND again |
+| 4 | PHASE | on, pw = 7 | held | hit found: CHECK on a cold start, TRACK after a preset or a loss; N + 2 steps without it: ERROR |
+| 5 | CHECK | on, pw = 7 | held +s, then −s | difference passes: ACQUIRE; first failure: PHASE; second: BAND |
+| 6 | ACQUIRE | on, pw = 7 | loop at the acquire gear | two good windows in a row: TRACK with lock set; 16 windows: BAND |
+| 7 | TRACK | on, pw from PULSE | loop at the track gear | misses, a lost reference or a failed count check: PHASE with lol set |
 | 8 | ERROR | off | held | a write to CTRL or RATIO |
 | 9 | FREERUN | off | registers | a CTRL write |
 | 10 | PRESET | on, pw = 7 | registers | one period, then PHASE |
 | 11 | IDLE | off | registers | a CTRL write |
 
-While the state follows the registers, the accumulator is loaded from {CODE, FRAC} every period and the modulator runs, so code follows a CODE write one period later and averages CODE + FRAC/256. To start a loop from a preset, you write BAND, CODE and FRAC, then CTRL with preset set. PRESET lasts one period, PHASE finds the injection, and TRACK begins with lock set. lol is also set in TRACK when the accumulator reaches either rail, and it stays set until a CTRL or RATIO write restarts the sequence.
+While the state follows the registers, the accumulator is loaded from {CODE, FRAC} every period and the modulator runs, so code follows a CODE write one period later and averages CODE + FRAC/256. To start a loop from a preset, you write BAND, CODE and FRAC, then CTRL with preset set. PRESET lasts one period, PHASE finds the injection, and TRACK begins with lock set. A cold start runs from BIAS through BAND, FINE, PHASE, CHECK and ACQUIRE to TRACK. A good RATIO write restarts at BAND from any state except BIAS, IDLE and FREERUN, so a bench that presets the loop writes RATIO while BIAS runs or with enable cleared, before the CODE write.
+
+BAND counts output cycles with the injection off and the code at the band's middle. A successive approximation on band[3:0] keeps a bit while the ring still runs fast (band 0 is the fastest), 32 periods a step after 64 periods of settling for the first step and 6 for the others. It then counts the band found and the next slower one for 128 periods each and keeps the one whose count lies nearer N per period.
+
+FINE runs a successive approximation on all 8 code bits and keeps a bit unless the ring runs fast. Bits 7 to 4 count 32 periods and bits 3 to 0 count 128, after RC settling of 80, 64, 56, 48, 48, 40, 32 and 24 periods. It then counts the result and its neighbour (the next code up, or down when the result runs fast) for 128 periods each and interpolates between them to a quarter LSB through the fraction. A result within 16 codes of a rail moves one band towards the target and starts FINE again, as long as the search does not turn back. A residual count over 256 periods must lie within 2 cycles at N = 8 and 10 and within 3 at N = 12, which is ±0.1 %. A residual missed with the code within 16 of a rail means that no band holds the target, and the sequencer goes to ERROR with err set and the injection off.
+
+CHECK adds s to the accumulator, waits 48 periods and sums Δ over 256, then takes 2s off, waits 48 and subtracts the sum over 256, and then adds s back. The difference must exceed s × CHECK_GAIN, which is half of the predicted 2 s × CHECK_GAIN, with s in 1/16 LSB and Δ in quanta. A code step up speeds the ring and lengthens window A, so a working window gives a positive difference.
+
+ACQUIRE runs the loop with the injection at the widest pulse and judges windows of 64 periods. A window is good when hit read 1 in every period and the summed Δ lies within 4 × LOCK. Two good windows in a row enter TRACK with lock set.
+
+In TRACK, two misses within 16 periods clear lock, set lol and rerun PHASE, which returns to TRACK. The output count of every 64 periods must lie within 2 cycles of 64 N, or lock is cleared, lol set and PHASE rerun. lol is also set when the accumulator reaches either rail. With auto_recal set, a rail or a failed count check restarts from BAND instead. lol stays set until a CTRL or RATIO write restarts the sequence. A cold start has RETRY_LIMIT − 1 restarts from BAND in hand, and the next failure goes to ERROR.
 
 PHASE checks hit once a period on the falling edge of clk. It steps while hit reads 1 until it reads 0, then steps while it reads 0 until it reads 1, and then steps once more, because that first 1 can have the injection in window A's second cycle. It gives up into ERROR after N + 2 steps. step rises on that falling edge and falls on the next rising edge.
 
 scramble is bits [3:0] of a 9-bit LFSR (x^9 + x^5 + 1) advanced four steps at each rising edge of clk, so successive levels share no bits and the sequence repeats after 511 periods. Over one repeat every level appears 32 times except level 0, which appears 31 times.
+
+### Frequency counter and reference loss
+
+Two 6-bit Gray counters in the div_out domain count the rising and the falling edges of div_out. On each rising edge of clk, ctrl captures both counts and div_state and passes them through a second flop. The captured Johnson state gives the output cycle within the divided period, and it also picks the count that was not changing: the rising-edge count in the states farthest from its own edge (between states 0 and 1), the falling-edge count in the others. The cycles counted in a period are N times the change of the picked count plus the change of the state, so a window of W periods resolves 1/(W N).
+
+A 3-bit Gray count of reference periods is read on every rising edge of div_out. Eight div_out periods without a change set ref_lost, and eight with a change clear it. ref_lost sets the lol output and clears the lock output directly, because clk has stopped. Once clk runs again, ctrl sets lol and reruns PHASE from TRACK, or restarts from BAND during calibration.
+
+### Latency
+
+| from | to | periods |
+|---|---|---|
+| B registers read (rising edge) | delta, DELTA register | 1 |
+| delta | accumulator update | 2 |
+| CODE write | code, while the state follows the registers | 1 |
+| CTRL step write | accumulator | 1 |
+| output cycles of a period | frequency sum | 4 |
 
 ### Co-simulation
 
@@ -156,4 +194,4 @@ In co-simulation, `rtl/ctrl_cosim.sv` carries every input in one node list and e
 
 ### Reset test
 
-`rtl/reset_tb.sv` runs ctrl with every register and input unknown, asserts rst_n between clock edges, drives the inputs, releases rst_n between edges and runs 300 periods with div_out running 2 % fast. It prints `unknown_outputs = N`, the number of output bits that were unknown or floating at any time from 1 ns after the assertion. You run it with `iverilog -g2012 -o build/reset_tb.vvp rtl/reset_tb.sv rtl/ctrl.sv && vvp -n build/reset_tb.vvp`.
+`rtl/reset_tb.sv` runs ctrl with every register and input unknown, asserts rst_n between clock edges, drives the inputs, releases rst_n between edges and runs 300 periods with div_out running 2 % fast. The clk and div_out domains each release reset through their own two-flop synchroniser. It prints `unknown_outputs = N`, the number of output bits that were unknown or floating at any time from 1 ns after the assertion. You run it with `iverilog -g2012 -o build/reset_tb.vvp rtl/reset_tb.sv rtl/ctrl.sv && vvp -n build/reset_tb.vvp`.

@@ -1,20 +1,20 @@
 # ctrl logic
 
-ctrl (`rtl/ctrl.sv`) is synthesisable SystemVerilog clocked by clk at 50 MHz. This version holds the register block, the CDS difference, the accumulator, the delta-sigma modulator, the gears, the GRO scramble and the RESET, BIAS, IDLE, FREERUN, PRESET, PHASE, TRACK and ERROR part of the sequencer. The ports, the register map and the states are in the ctrl section of the Gabilo blocks and ports document.
+ctrl (`rtl/ctrl.sv`) is synthesisable SystemVerilog clocked by clk at 50 MHz, with its frequency counter and reference-loss detector in the div_out domain. It holds the register block, the CDS difference, the accumulator, the delta-sigma modulator, the gears, the GRO scramble, the frequency counter and the whole sequencer. The ports, the register map, the parameters and the states are in the ctrl section of the Gabilo blocks and ports document.
 
 ## Reset
 
-rst_n clears every flop at once and is released through a two-flop synchroniser on the rising edge of clk. div_rst is high during reset and falls at the first rising edge after the synchronised release, which is also the edge where the sequencer leaves RESET. A good RATIO write raises div_rst again for one period, at the edge where nsel changes.
+rst_n clears every flop at once and is released through a two-flop synchroniser on the rising edge of clk, and through another on the rising edge of div_out for the div_out domain. div_rst is high during reset and falls at the first rising edge after the synchronised release, which is also the edge where the sequencer leaves RESET. A good RATIO write raises div_rst again for one period, at the edge where nsel changes.
 
 ## Window difference
 
-The A registers (cnt_a, ph_a) are read on the falling edge of clk and the B registers on the rising edge. Each is turned into a GRO phase Φ = 10·count + state, where state comes from the stage table of the TDC in the Gabilo blocks and ports document, with ph[i] taken from stage g(i). At every rising edge the logic forms a = Φ_A − Φ_B(previous) and b = Φ_B − Φ_A, both modulo 160, and Δ = a − b. The delta port shows Δ saturated to −128 and 127.
+The A registers (cnt_a, ph_a) are read on the falling edge of clk and the B registers on the rising edge. Each is turned into a GRO phase Φ = 10·count + state, where state comes from the stage table of the TDC in the Gabilo blocks and ports document, with ph[i] taken from stage g(i). The A phase is copied to a rising-edge flop, and one period after the B read the logic forms a = Φ_A − Φ_B(previous) and b = Φ_B − Φ_A, both modulo 160, and Δ = a − b. The delta port shows Δ saturated to −128 and 127.
 
 A stage code that is not in the table is read as the state whose code is the fewest bits away. Where two states are equally near, the earlier one in running order is taken (state 9 counts as earlier than state 0). The codes 00000 and 11111, two bits from five states each, read as states 0 and 1.
 
 ## Accumulator and modulator
 
-The accumulator holds 8 integer and 10 fraction bits and saturates at 0 and at 255 + 1023/1024. In TRACK and ACQUIRE it takes acc − Δ·2^−shift once per period, with the shift from GEAR (values above 10 act as 10). Δ reaches the accumulator one period after it is formed, and a Δ formed outside TRACK and ACQUIRE is dropped. A slow ring gives a negative Δ, so the code rises. A CTRL write with step_up or step_down adds or takes the CHECK step s (in 1/16 LSB) once. In RESET, BIAS, IDLE, FREERUN and PRESET the accumulator is loaded from {CODE, FRAC} every period.
+The accumulator holds 8 integer and 10 fraction bits and saturates at 0 and at 255 + 1023/1024. In TRACK and ACQUIRE it takes acc − Δ·2^−shift once per period, with the shift from GEAR (values above 10 act as 10). Δ reaches the accumulator two periods after it is formed, and a Δ whose windows did not both fall in TRACK or ACQUIRE is dropped. A slow ring gives a negative Δ, so the code rises. A CTRL write with step_up or step_down adds or takes the CHECK step s (in 1/16 LSB) once, one period after the write. CHECK moves the accumulator by +s, −2s and +s through the same adder. In RESET, BIAS, IDLE, FREERUN and PRESET the accumulator is loaded from {CODE, FRAC} every period, and in BAND and FINE from the trial code.
 
 A first-order error-feedback modulator adds the 10 fraction bits of its last sum to the accumulator every period and puts the integer part on code, held at 255 when the sum overflows. Over 1024 periods the code averages exactly the accumulator value. While the state follows the registers the modulator reads {CODE, FRAC} directly, so code follows a CODE write one period later.
 
@@ -75,12 +75,15 @@ A register write in a deck is a setup cycle and an access cycle: raise psel, pwr
 
 | check | command | result |
 |---|---|---|
-| Icarus testbench (`rtl/ctrl_tb.sv`) | `build/venv/bin/python -m pytest tests/test_ctrl.py` | PASS, 4635 checks |
+| Icarus testbench (`rtl/ctrl_tb.sv`) | `build/venv/bin/python -m pytest tests/test_ctrl.py` | PASS, 27953 checks |
 | d_cosim smoke deck (`tests/cases/ctrl_cosim_smoke.sp`) | same | RESET, BIAS, PRESET, PHASE, TRACK with two steps, STATUS read 0x71 |
 | reset test (`rtl/reset_tb.sv`) | same | unknown_outputs = 0; 1 with the planted fault `tests/faults/ctrl_lol_no_reset.patch` |
-| synthesis (`flow/synth.tcl`) | `bash flow/power.sh build/ctrl_flow` | 1248 cells, 199 flops, 11602 um² |
-| power (`flow/power.tcl`) | same | 0.54 mW at tt, 50 MHz, activity 0.1 |
+| synthesis (`flow/synth.tcl`) | `bash flow/power.sh build/ctrl_flow` | 3205 cells, 487 flops, 29065 um² |
+| power (`flow/power.tcl`) | same | 1.27 mW at tt, 50 MHz, activity 0.1 |
+| setup at ss_100C_1v60 (`flow/timing.tcl`) | `CTRL_OUT=build/ctrl_flow sta -no_init -exit flow/timing.tcl` | 2.23 ns slack, no wire load, no derate |
 
 The testbench checks the outputs for unknown values on every falling edge, the register defaults, refusals and regerr, the divider reset on a good RATIO write, IDLE and FREERUN, the BIAS wait, the scramble level counts over 511 periods, PRESET loading, the phase search from every divider state at N = 8, 10 and 12 with its step count, the ERROR exit with hit stuck at 0 and at 1, Δ for known window pairs and for two invalid stage codes, the sign and size of the update in both gears, saturation and lol at both rails, the modulator average over 1024 periods, the CTRL code step and the miss rule. Its divider model lengthens window B in a period with a step, so a Δ from the last search step would show up as a moved accumulator.
 
-The power figure assumes that every net and input toggles once in ten clock periods. Clock pins are counted at the full rate. Most of the power is internal power of the flops.
+For the new pieces it runs the frequency counter with the divider's wrap from 0.5 ns before to 0.5 ns after the reference edge and div_out 0.5 ns behind the state (every period counts N, while the rising-edge count alone misreads 200 of 440 periods), the count check in TRACK against a free-running ring, a stopped reference in TRACK, cold starts from reset to lock at N = 12 and 10 around a ring model (16 bands, fine ratio 1.44, 16-period RC), a CHECK without a response at N = 8 through PHASE and BAND to ERROR, and targets beyond the fastest and the slowest band, which end in ERROR with err set. The ring model's cold start locks in 64 us at N = 12 and 10, and FINE leaves the ring within 0.051 % of the target at N = 8, 10 and 12.
+
+The power figure assumes that every net and input toggles once in ten clock periods. Clock pins are counted at the full rate, and most of the power is internal power of the 487 flops, most of which hold still in TRACK.
