@@ -557,7 +557,7 @@ module ctrl (
       ref_last    <= ref_sync;
       if (ref_lost == (ref_sync == ref_last)) begin
         if (!ref_lost) ref_quiet <= 4'd0;
-      end else if (ref_quiet == REF_QUIET - 1) begin
+      end else if (ref_quiet == 4'(REF_QUIET - 1)) begin
         ref_quiet <= 4'd0;
         ref_lost  <= ~ref_lost;
       end else begin
@@ -948,7 +948,7 @@ module ctrl (
 
         S_BIAS: begin
           band_q <= band_set;
-          if (timer == BIAS_PERIODS - 1) begin
+          if (timer == 10'(BIAS_PERIODS - 1)) begin
             timer      <= '0;
             state      <= S_BAND;
             substep    <= 4'd0;
@@ -1030,7 +1030,7 @@ module ctrl (
               cold     <= 1'b1;
               inj_en_q <= 1'b1;
               pw       <= 3'd7;
-            end else if (code_trial >= 8'd240 || code_trial < 8'd16 || retries == RETRY_LIMIT - 1) begin
+            end else if (code_trial >= 8'd240 || code_trial < 8'd16 || retries == 2'(RETRY_LIMIT - 1)) begin
               state <= S_ERROR;
               err   <= 1'b1;
             end else begin
@@ -1083,7 +1083,7 @@ module ctrl (
             end else if (!check_failed) begin
               state        <= S_PHASE;
               check_failed <= 1'b1;
-            end else if (retries == RETRY_LIMIT - 1) begin
+            end else if (retries == 2'(RETRY_LIMIT - 1)) begin
               state    <= S_ERROR;
               inj_en_q <= 1'b0;
               err      <= 1'b1;
@@ -1108,8 +1108,8 @@ module ctrl (
               cold   <= 1'b0;
               pw     <= pulse;
               lock_q <= 1'b1;
-            end else if (windows == ACQUIRE_WINDOWS - 1) begin
-              if (retries == RETRY_LIMIT - 1) begin
+            end else if (windows == 5'(ACQUIRE_WINDOWS - 1)) begin
+              if (retries == 2'(RETRY_LIMIT - 1)) begin
                 state    <= S_ERROR;
                 inj_en_q <= 1'b0;
                 err      <= 1'b1;

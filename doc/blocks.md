@@ -176,6 +176,8 @@ scramble is bits [3:0] of a 9-bit LFSR (x^9 + x^5 + 1) advanced four steps at ea
 
 Two 6-bit Gray counters in the div_out domain count the rising and the falling edges of div_out. On each rising edge of clk, ctrl captures both counts and div_state and passes them through a second flop. The captured Johnson state gives the output cycle within the divided period, and it also picks the count that was not changing: the rising-edge count in the states farthest from its own edge (between states 0 and 1), the falling-edge count in the others. The cycles counted in a period are N times the change of the picked count plus the change of the state, so a window of W periods resolves 1/(W N).
 
+Because TRACK checks the count every 64 periods, a deck that runs TRACK for longer than about 70 periods must connect div_out and div_state to the divider, or the check clears lock and reruns PHASE.
+
 A 3-bit Gray count of reference periods is read on every rising edge of div_out. Eight div_out periods without a change set ref_lost, and eight with a change clear it. ref_lost sets the lol output and clears the lock output directly, because clk has stopped. Once clk runs again, ctrl sets lol and reruns PHASE from TRACK, or restarts from BAND during calibration.
 
 ### Latency
