@@ -373,7 +373,7 @@ module ctrl_tb;
     psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
     check("RATIO write raises div_rst", div_rst, 1);
     check("RATIO 8 gives nsel 0", nsel, 0);
-    check("RATIO write restarts at BAND", fsm, S_BAND);
+    check("RATIO write keeps BIAS", fsm, S_BIAS);
     @(posedge clk) #2;
     check("div_rst lasts one period", div_rst, 0);
     write(A_RATIO, 10);
@@ -491,7 +491,7 @@ module ctrl_tb;
     repeat (3) @(posedge clk);
     #2 check("delta with invalid stage code", $signed(delta), -26);
     ph_b = to_ph(5'b11111);
-    repeat (2) @(posedge clk);
+    repeat (3) @(posedge clk);
     #2 check("delta with all stages high", $signed(delta), -22);
     tdc_model = 1'b1;
 
@@ -588,14 +588,14 @@ module ctrl_tb;
     check("step bits read 0", read_value, 8'h01);
     acc_before = u_dut.acc;
     write(A_CTRL, 8'h21);
-    #2 check("step_down takes s once", u_dut.acc - acc_before, -4096);
+    @(posedge clk) #2 check("step_down takes s once", u_dut.acc - acc_before, -4096);
     write(A_CHECK, 5);
     acc_before = u_dut.acc;
     write(A_CTRL, 8'h11);
-    #2 check("step of 5/16 LSB", u_dut.acc - acc_before, 5 * 64);
+    @(posedge clk) #2 check("step of 5/16 LSB", u_dut.acc - acc_before, 5 * 64);
     acc_before = u_dut.acc;
     write(A_CTRL, 8'h31);
-    #2 check("both steps cancel", u_dut.acc - acc_before, 0);
+    @(posedge clk) #2 check("both steps cancel", u_dut.acc - acc_before, 0);
 
     // Misses in TRACK
     $display("ctrl_tb: loss of lock");
@@ -660,9 +660,10 @@ module ctrl_tb;
     // Frequency check in TRACK
     $display("ctrl_tb: frequency check in TRACK");
     locked_model = 1'b0;
-    repeat (140) @(posedge clk);
-    #2 check("free-running ring in TRACK sets lol", lol, 1);
-    check("free-running ring in TRACK clears lock", lock, 0);
+    for (int i = 0; i < 100 && lock; i++) @(posedge clk);
+    #2 check("free-running ring in TRACK clears lock", lock, 0);
+    check("free-running ring in TRACK sets lol", lol, 1);
+    check("free-running ring in TRACK reruns PHASE", fsm, S_PHASE);
     locked_model = 1'b1;
 
     // Reference loss
@@ -685,40 +686,52 @@ module ctrl_tb;
     #2 check("ref loss: TRACK holds after the return", fsm, S_TRACK);
 
     // Cold start to TRACK
-    $display("ctrl_tb: cold start at N = 12");
-    locked_model = 1'b0;
     follow_injection = 1'b1;
     code_driven = 1'b1;
     code_gain = 1.0;
-    lock_code = 1000.0;
-    rst_n = 1'b0;
-    modulus = 12;
-    hit_mode = 0;
-    repeat (2) @(posedge clk);
-    #3 rst_n = 1'b1;
-    start_time = $realtime;
-    wait_state(S_FINE, 800);
-    check("BIAS then BAND then FINE", fsm, S_FINE);
-    check("BAND keeps the nearer band", band, 4);
-    wait_state(S_PHASE, 2000);
-    check("FINE ends in PHASE", fsm, S_PHASE);
-    lock_code = filtered_code;
-    frequency_error = (ring_frequency(band, filtered_code) / 0.6 - 1.0) * 100.0;
-    $display("ctrl_tb: FINE leaves band %0d, code %0.2f, %0.3f %% from 600 MHz", band, filtered_code, frequency_error);
-    check("FINE residual within 0.1 %", (frequency_error < 0.1) && (frequency_error > -0.1), 1);
-    wait_state(S_CHECK, 40);
-    check("PHASE goes on to CHECK", fsm, S_CHECK);
-    wait_state(S_ACQUIRE, 700);
-    check("CHECK passes into ACQUIRE", fsm, S_ACQUIRE);
-    wait_state(S_TRACK, 1200);
-    check("ACQUIRE ends in TRACK", fsm, S_TRACK);
-    check("cold start lock", lock, 1);
-    check("cold start no loss", lol, 0);
-    lock_time = ($realtime - start_time) / 1000.0;
-    $display("ctrl_tb: cold start locked %0.1f us after reset release", lock_time);
-    check("cold start within 100 us", lock_time < 100.0, 1);
-    repeat (300) @(posedge clk);
-    #2 check("cold start holds TRACK", fsm, S_TRACK);
+    for (int ratio = 2; ratio >= 1; ratio--) begin
+      modulus = (ratio == 2) ? 12 : 10;
+      $display("ctrl_tb: cold start at N = %0d", modulus);
+      locked_model = 1'b0;
+      lock_code = 1000.0;
+      rst_n = 1'b0;
+      hit_mode = 0;
+      repeat (2) @(posedge clk);
+      #3 rst_n = 1'b1;
+      start_time = $realtime;
+      repeat (3) @(posedge clk);
+      write(A_RATIO, modulus);
+      wait_state(S_FINE, 800);
+      check($sformatf("N=%0d BIAS then BAND then FINE", modulus), fsm, S_FINE);
+      check($sformatf("N=%0d BAND keeps the nearer band", modulus), band, (ratio == 2) ? 4 : 6);
+      wait_state(S_PHASE, 2000);
+      check($sformatf("N=%0d FINE ends in PHASE", modulus), fsm, S_PHASE);
+      check($sformatf("N=%0d FINE first time", modulus), u_dut.retries, 0);
+      lock_code = filtered_code;
+      frequency_error = (ring_frequency(band, filtered_code) * 20.0 / modulus - 1.0) * 100.0;
+      $display("ctrl_tb: FINE leaves band %0d, code %0.2f, %0.3f %% from the target", band, filtered_code, frequency_error);
+      check($sformatf("N=%0d FINE residual within 0.1 %%", modulus), (frequency_error < 0.1) && (frequency_error > -0.1), 1);
+      wait_state(S_CHECK, 40);
+      check($sformatf("N=%0d PHASE goes on to CHECK", modulus), fsm, S_CHECK);
+      wait_state(S_ACQUIRE, 700);
+      check($sformatf("N=%0d CHECK passes into ACQUIRE", modulus), fsm, S_ACQUIRE);
+      wait_state(S_TRACK, 1200);
+      check($sformatf("N=%0d ACQUIRE ends in TRACK", modulus), fsm, S_TRACK);
+      check($sformatf("N=%0d cold start lock", modulus), lock, 1);
+      check($sformatf("N=%0d cold start no loss", modulus), lol, 0);
+      lock_time = ($realtime - start_time) / 1000.0;
+      $display("ctrl_tb: cold start locked %0.1f us after reset release", lock_time);
+      check($sformatf("N=%0d cold start within 100 us", modulus), lock_time < 100.0, 1);
+      repeat (300) @(posedge clk);
+      #2 check($sformatf("N=%0d cold start holds TRACK", modulus), fsm, S_TRACK);
+    end
+
+    // RATIO write in TRACK
+    write(A_RATIO, 12);
+    check("RATIO write in TRACK restarts at BAND", fsm, S_BAND);
+    check("RATIO write clears lock", lock, 0);
+    check("RATIO write stops the injection", inj_en, 0);
+    check("RATIO write pulses div_rst", div_rst, 1);
 
     // CHECK that sees no response
     $display("ctrl_tb: CHECK without a response at N = 8");
@@ -729,7 +742,12 @@ module ctrl_tb;
     #3 rst_n = 1'b1;
     repeat (3) @(posedge clk);
     write(A_RATIO, 8);
-    wait_state(S_CHECK, 3000);
+    wait_state(S_PHASE, 3000);
+    frequency_error = (ring_frequency(band, filtered_code) / 0.4 - 1.0) * 100.0;
+    $display("ctrl_tb: FINE leaves band %0d, code %0.2f, %0.3f %% from the target", band, filtered_code, frequency_error);
+    check("N=8 FINE residual within 0.1 %", (frequency_error < 0.1) && (frequency_error > -0.1), 1);
+    check("N=8 FINE first time", u_dut.retries, 0);
+    wait_state(S_CHECK, 40);
     wait_state(S_PHASE, 700);
     check("first failed CHECK reruns PHASE", fsm, S_PHASE);
     wait_state(S_CHECK, 40);
