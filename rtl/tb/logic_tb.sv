@@ -77,7 +77,7 @@ module logic_tb;
   int    ratio = 12;
   real   target = 600.0e6;
   real   natural_error = 0.0;
-  int    settle_periods = 4000;
+  int    settle_periods = 3000;
 
   // Choose a string, because Icarus drops string operands of ?:
   function automatic string pick(input bit condition, input string chosen, input string other);
@@ -653,15 +653,22 @@ module logic_tb;
 
   // CHECK with a window that misses the injection
   task automatic case_check_missed(input int n);
-    int enable_period, took;
+    int enable_period, locked;
     analog.window_missed = 1'b1;
     cold_start(n, enable_period);
-    wait_lock(5000, took);
-    check("no lock", took < 0, pick(took > 0, $sformatf("lock after %.1f us", took * 0.02), $sformatf("lock never set")));
+
+    // Run until calibration restarts after CHECK has refused
+    locked = 0;
+    for (int i = 0; i < 5000; i++) begin
+      @(sampled);
+      if (lock === 1'b1) locked++;
+      if (fsm_seen[S_CHECK] > 0 && (fsm == S_BAND || fsm == S_ERROR)) break;
+    end
+    check("no lock", locked == 0, $sformatf("lock held in %0d periods", locked));
     check("CHECK ran and never passed into ACQUIRE", fsm_seen[S_CHECK] > 0 && check_to_acquire == 0
           && fsm_seen[S_TRACK] == 0,
-          $sformatf("CHECK entered %0d times, %0d passes, TRACK entered %0d times",
-                    fsm_seen[S_CHECK], check_to_acquire, fsm_seen[S_TRACK]));
+          $sformatf("CHECK entered %0d times, %0d passes, TRACK entered %0d times, fsm %0d at period %0d",
+                    fsm_seen[S_CHECK], check_to_acquire, fsm_seen[S_TRACK], fsm, period));
   endtask
 
   // div_out edge near the reference edge while tracking

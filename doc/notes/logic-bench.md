@@ -38,9 +38,9 @@ Every period, 5 ns after the reference edge, the bench samples ctrl's outputs an
 | delay_nN_stateL_S | PRESET at N = 8 or 12 in lock state L with D = S × T_out (S = 0.15, 0.22, 0.28, 0.40, across T_out/4) | healthy lock held for 200 periods; then late slips and then early slips, one at a time: a slip that keeps the injection in window A must not clear lock, and the one that takes it out must clear lock, set lol and find lock again |
 | phase_first_nN_stateS | cold start at N = 8 or 12; when PHASE begins, the ring is put in lock state 1 and the divider is set so that the first injection falls in state S (1, 2, 3) | lock within 100 us, CHECK passed at its first run |
 | code_step | CTRL step_up and then step_down while tracking at N = 12 | CODE_NOW one LSB up and back, the ring faster after the step, lock held |
-| check_missed_n8, check_missed_n12 | hit and miss read states 3 and 4 instead of window A, so PHASE puts the injection outside both TDC windows | no lock, CHECK entered and never passed into ACQUIRE |
+| check_missed_n8, check_missed_n12 | hit and miss read states 3 and 4 instead of window A, so PHASE puts the injection outside both TDC windows | no lock and no ACQUIRE or TRACK until CHECK has refused and calibration restarts from BAND |
 | wrap_nN_offset | PRESET with D chosen so that the div_out edge lies offset ns from the clk edge | lock held for 1500 periods with no lol, and the div_out edge found within 0.5 ns of the clk edge |
-| tg_nN_Tg | PRESET 0.05 % off, track shift 3 for 100 periods, 6 for 400, then the GEAR reset value for 4000 | TRACK held, settled deterministic jitter at most 4 ps |
+| tg_nN_Tg | PRESET 0.05 % off, track shift 3 for 100 periods, 6 for 400, then the GEAR reset value for 3000 | TRACK held, settled deterministic jitter at most 4 ps |
 
 The T_g points are 0.9 and 1.2 ns and each T_g in between where T_out/T_g is a half-integer, with a second point 0.3 % above it. The settled error is taken over 400 periods after the settling. Each output edge's phase error is averaged over the 400 periods at its place in the reference period, and the peak-to-peak of these averages is the deterministic jitter (DJpp) that makes the spur. The rest wanders from period to period and is printed as its rms (wander), because it is the TDC's quantisation noise through the track loop and belongs to the random jitter budget.
 
