@@ -72,6 +72,33 @@ def test_icarus_bench(work):
     assert re.search(r"ctrl_tb: PASS, \d+ checks", result.stdout), "bench did not report a pass"
 
 
+def run_bench(logic, folder):
+    compiled = folder / "ctrl_tb.vvp"
+    result = run(["iverilog", "-g2012", "-o", compiled, ROOT / "rtl/ctrl_tb.sv", logic], ROOT)
+    assert result.returncode == 0, result.stderr
+    result = run(["vvp", "-n", compiled], folder)
+    assert result.returncode == 0, result.stderr
+    return result.stdout
+
+
+def patched_logic(fault, folder):
+    assert shutil.which("patch"), "patch is not installed"
+    copy = folder / "rtl"
+    copy.mkdir()
+    shutil.copy(ROOT / "rtl/ctrl.sv", copy / "ctrl.sv")
+    result = run(["patch", "-p1", "-i", ROOT / "tests/faults" / fault], folder)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return copy / "ctrl.sv"
+
+
+def test_icarus_bench_finds_a_swapped_delta(tmp_path):
+    output = run_bench(patched_logic("ctrl_delta_sign.patch", tmp_path), tmp_path)
+    print(output)
+    assert "FAIL slow ring raises the accumulator" in output
+    assert "FAIL delta of 37 and 30" in output
+    assert "ctrl_tb: PASS" not in output
+
+
 def test_cosim_smoke(work):
     assert shutil.which("ngspice"), "ngspice is not installed"
     compiled = work / "ctrl.vvp"
@@ -165,14 +192,7 @@ def test_reset_leaves_no_unknown_output(work):
 
 
 def test_reset_test_finds_an_unreset_flag(tmp_path):
-    assert shutil.which("patch"), "patch is not installed"
-    copy = tmp_path / "rtl"
-    copy.mkdir()
-    shutil.copy(ROOT / "rtl/ctrl.sv", copy / "ctrl.sv")
-    fault = ROOT / "tests/faults/ctrl_lol_no_reset.patch"
-    result = run(["patch", "-p1", "-i", fault], tmp_path)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert run_reset_test(copy / "ctrl.sv", tmp_path) == 1
+    assert run_reset_test(patched_logic("ctrl_lol_no_reset.patch", tmp_path), tmp_path) == 1
 
 
 def test_reset_test_fails_without_the_logic(tmp_path):

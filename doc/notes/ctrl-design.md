@@ -78,6 +78,7 @@ A register write in a deck is a setup cycle and an access cycle: raise psel, pwr
 | Icarus testbench (`rtl/ctrl_tb.sv`) | `build/venv/bin/python -m pytest tests/test_ctrl.py` | PASS, 27953 checks |
 | d_cosim smoke deck (`tests/cases/ctrl_cosim_smoke.sp`) | same | RESET, BIAS, PRESET, PHASE, TRACK with two steps, STATUS read 0x71 |
 | reset test (`rtl/reset_tb.sv`) | same | unknown_outputs = 0; 1 with the planted fault `tests/faults/ctrl_lol_no_reset.patch` |
+| planted fault `tests/faults/ctrl_delta_sign.patch` (Δ taken as B − A) | same, and the `ctrl_delta_sign` fault of the sign-off configuration | the testbench fails, first on "slow ring raises the accumulator" |
 | synthesis (`flow/synth.tcl`) | `bash flow/power.sh build/ctrl_flow` | 3205 cells, 487 flops, 29065 um² |
 | power (`flow/power.tcl`) | same | 1.27 mW at tt, 50 MHz, activity 0.1 |
 | setup at ss_100C_1v60 (`flow/timing.tcl`) | `CTRL_OUT=build/ctrl_flow sta -no_init -exit flow/timing.tcl` | 2.23 ns slack, no wire load, no derate |
