@@ -1,5 +1,6 @@
 """ctrl logic tests"""
 
+import os
 import re
 import shutil
 import subprocess
@@ -199,3 +200,20 @@ def test_reset_test_fails_without_the_logic(tmp_path):
     compiled = tmp_path / "reset_tb.vvp"
     result = run(["iverilog", "-g2012", "-o", compiled, ROOT / "rtl/reset_tb.sv"], ROOT)
     assert result.returncode != 0
+
+
+def test_yosys_elaborates_the_logic(tmp_path):
+    assert shutil.which("yosys"), "yosys is not installed"
+    script = "read_slang rtl/ctrl.sv --top ctrl; hierarchy -check -top ctrl; proc; check -assert"
+    result = subprocess.run(["yosys", "-q", "-p", script], cwd=ROOT, capture_output=True, text=True,
+                            timeout=300, env={**os.environ, "TMPDIR": "/tmp"})
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0, result.stderr
+
+
+def test_verilator_lint_is_clean():
+    assert shutil.which("verilator"), "verilator is not installed"
+    result = run(["verilator", "--lint-only", "-Wall", "--top-module", "ctrl_cosim",
+                  ROOT / "rtl/ctrl_cosim.sv", ROOT / "rtl/ctrl.sv"], ROOT)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0, result.stderr

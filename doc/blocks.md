@@ -102,7 +102,7 @@ The GRO phase in stage quanta is Φ = 10·count + state, modulo 160. ctrl reads 
 
 ### Registers
 
-A transfer is a setup cycle (psel high, penable low) followed by an access cycle (psel and penable high). A write takes effect at the rising edge of clk that ends the access cycle. prdata and pslverr are registered at the end of the setup cycle and hold through the access cycle, and prdata reads 0 outside it. A transfer is refused (pslverr high, nothing changes, STATUS.regerr set) for an address above 0xC, a write to a read-only register, and a RATIO value other than 8, 10 or 12.
+A transfer is a setup cycle (psel high, penable low) followed by an access cycle (psel and penable high). A write takes effect at the rising edge of clk that ends the access cycle. prdata and pslverr are registered at the end of the setup cycle and hold through the access cycle, and prdata reads 0 outside it. A transfer is refused (pslverr high, nothing changes, STATUS.regerr set) for an address above 0xC, a write to a read-only register, and a RATIO value other than 8, 10 or 12. A CTRL write that only steps the code must repeat enable and freerun as they stand, because a write that changes either of them changes the state.
 
 | addr | name | field | reset | access | meaning |
 |---|---|---|---|---|---|
