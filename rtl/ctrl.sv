@@ -669,6 +669,8 @@ module ctrl (
       window_end_q <= window_end;
       done_time    <= window_end + 10'd5;
     end
+
+  // Expect N cycles a period
   assign target      = (window_length[8] ? {3'd0, modulus, 8'd0} : 16'd0) |
                        (window_length[7] ? {4'd0, modulus, 7'd0} : 16'd0) |
                        (window_length[6] ? {5'd0, modulus, 6'd0} : 16'd0) |
@@ -863,7 +865,7 @@ module ctrl (
     end
 
   // Sequence
-  // timer counts the periods since the state or its step was entered; every
+  // timer counts the periods since the state or its step was entered, and every
   // transition below clears it.
   always_ff @(posedge clk or negedge rst_n_int)
     if (!rst_n_int) begin
