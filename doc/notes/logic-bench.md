@@ -57,3 +57,26 @@ The T_g points are 0.9 and 1.2 ns and each T_g in between where T_out/T_g is a h
 The command exits with 1 when a compile fails, a run exits non-zero, a case prints no summary or more than one, a case reaches its bound of 12000 reference periods, the T_g lines are missing or garbled, or the reset test prints no count. A failed check is a figure, not an error. The logs of every case are left in `$SIGNOFF_DIR` (or `build/logic`).
 
 A case runs alone with `vvp -n build/logic/logic_tb.vvp +case=NAME`, and the swept cases take `+n=N`, `+lock_state=L` and `+value=V` (the share of T_out, the offset in ns or T_g in ns). `+no_scramble` holds the GRO at speed level 0 and `+settle=P` sets the last settling span of the T_g cases, both for diagnosis.
+
+## Results
+
+Run of `build/venv/bin/python -m gabilo.logic` on ctrl at 24e6a78, behavioural model only (no transistor corner), 56 cases in 116 CPU-seconds on a shared machine.
+
+| figure | value |
+|---|---|
+| failures | 4, all in the listed miss below |
+| error_cases | 2 (beyond_fast_ring, beyond_slow_ring) |
+| unknown_outputs | 0 |
+| lock time of the cold starts | 64.1 to 64.3 us at N = 8, 10 and 12 and in the band cases, 92.1 us with the rail retry, 76.7 us where CHECK reruns PHASE |
+| FINE residual at N = 8, 10, 12 | −0.014, +0.021, −0.042 % |
+| settled natural frequency at N = 8, 10, 12 | +0.041, +0.011, +0.002 % |
+| tg_worst_n8_ps, tg_worst_n10_ps, tg_worst_n12_ps | 2.15, 1.37, 2.76 |
+| wander of the T_g points | 0.33 to 0.93 ps rms |
+
+Every other case passes. In the delay cases PHASE leaves the injection in state 1 of ring time, except in lock state 0 at D of 0.28 and 0.40 T_out, where hit is sampled 150 ps after inj through the delayed window and PHASE ends in state 2. A late slip from state 2 and an early slip from state 1 keep the injection in window A, and lock holds. The next slip in the same direction takes it out, and the miss flag clears lock within 3 periods every time.
+
+The T_g sweep with the scramble held at level 0 (`+no_scramble`) gave less than 0.4 ps at the four points that were tried. The model is noiseless, so the loop settles where Δ reads exactly zero, and it does not show the 30 ps limit cycle of the first model sweep. The bench therefore shows that the scramble keeps the settled error within 4 ps, not that the scramble is needed.
+
+## Listed miss: PHASE reads a stale hit on a cold start
+
+On a cold start, inj_en rises at the clk edge where FINE hands over to PHASE, and PHASE reads hit on the falling edge of that same period, before the first injection. That read returns the hit flop's old value, and PHASE steps on it. When the old value is 0 and the first injection falls in state 1 after that step, the next read is 1, the extra step follows, and PHASE ends with the injection in state 0, outside window A. CHECK then fails, reruns PHASE and passes, which adds about 12 us to the lock time (76.7 us against 64.2 us at tt in the model). The cases phase_first_n8_state2 and phase_first_n12_state2 show it, and a cold start meets it in about one in N starts. The plan steps PHASE every 4 periods, which would avoid the stale read, and so would ignoring the first check after inj_en rises. ctrl is not changed here.
