@@ -73,7 +73,7 @@ Run of `build/venv/bin/python -m gabilo.logic` on ctrl at 24e6a78, behavioural m
 | tg_worst_n8_ps, tg_worst_n10_ps, tg_worst_n12_ps | 2.15, 1.37, 2.76 |
 | wander of the T_g points | 0.33 to 0.93 ps rms |
 
-Every other case passes. In the delay cases PHASE leaves the injection in state 1 of ring time, except in lock state 0 at D of 0.28 and 0.40 T_out, where hit is sampled 150 ps after inj through the delayed window and PHASE ends in state 2. A late slip from state 2 and an early slip from state 1 keep the injection in window A, and lock holds. The next slip in the same direction takes it out, and the miss flag clears lock within 4 periods of the slip every time, sets lol, and PHASE finds window A again within 13 periods.
+Every other case passes. In the delay cases PHASE leaves the injection in state 1 of ring time, except in lock state 0 at D of 0.28 and 0.40 T_out, where hit is sampled 150 ps after inj through the delayed window and PHASE ends in state 2. A late slip from state 2 and an early slip from state 1 keep the injection in window A, and lock holds. The next slip in the same direction takes it out, and the miss flag clears lock within 4 periods of the slip every time, sets lol, and lock returns within 12 periods after it clears.
 
 The T_g sweep with the scramble held at level 0 (`+no_scramble`) gave less than 0.4 ps at the four points that were tried. The model is noiseless, so the loop settles where Δ reads exactly zero, and it does not show the 30 ps limit cycle of the first model sweep. The bench therefore shows that the scramble keeps the settled error within 4 ps, not that the scramble is needed.
 
