@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all setup netlists osdi ctrl venv test check loop pending clean
+.PHONY: all setup netlists osdi ctrl venv test check loop pending clean noise-plot
 .DELETE_ON_ERROR:
 
 all: netlists osdi ctrl
@@ -51,6 +51,11 @@ test: setup
 # Whole-loop lock at the typical corner
 loop: setup
 	signoff sim signoff/gabilo.toml loop --corner tt
+
+# Phase noise by source at tt, drawn from a run folder of the noise budget
+NOISE_RUN ?= build/noise/tt
+noise-plot:
+	$(PYTHON) -m gabilo.noise_plot $(NOISE_RUN)/noise_spectra.txt doc/plots/phase_noise_tt.png
 
 # Everything that CI runs
 check: test
