@@ -1,6 +1,7 @@
 """Noise budget"""
 
 import math
+import pathlib
 import re
 import resource
 import subprocess
@@ -25,7 +26,7 @@ SEARCH_CODES = (128, 192)
 SEARCH_ROUNDS = 3
 SEARCH_TOLERANCE = 0.003
 
-# Free-running runs and charge kicks into p0, one transient
+# Free-running runs and charge kicks into p0
 SETTLE = 3e-9
 FREE_PERIODS = 8
 STEPS_PER_PERIOD = 100
@@ -131,7 +132,7 @@ def kick_response(crossings, kicks, charges, settle=KICK_SETTLE):
     solution, *_ = np.linalg.lstsq(basis, np.array(values), rcond=None)
     period = solution[len(kinds)]
 
-    # each step from the cumulative shifts, as an advance in rad
+    # turn each step into an advance in rad
     shifts = solution[len(kinds) + 2:]
     advance = -2 * math.pi * shifts / period
     phase = ((kick_times - solution[0]) / period) % 1.0
@@ -206,7 +207,7 @@ def dbc(s_phi):
 
 def subcircuit(netlist, name):
     """Devices of one subcircuit as (name, model, nodes), continuation lines joined."""
-    text = pathlib_text(netlist)
+    text = pathlib.Path(netlist).read_text()
     match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends", text)
     if not match:
         raise ngspice.SimulationError(f"{netlist} has no subcircuit {name}")
@@ -227,14 +228,9 @@ def subcircuit(netlist, name):
     return devices
 
 
-def pathlib_text(path):
-    with open(path) as handle:
-        return handle.read()
-
-
 def parameter(netlist, cell, device, name):
     """One instance parameter of a device, as a number."""
-    text = pathlib_text(netlist)
+    text = pathlib.Path(netlist).read_text()
     match = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends", text)
     body = re.sub(r"\n\+", " ", match.group(0)) if match else ""
     line = next((line for line in body.splitlines() if line.lower().startswith(device + " ")), None)
@@ -479,11 +475,12 @@ def search(setting):
     found = injection.free_running(setting, [(N, band, code) for band, code in corners], "noise_search0")
     table = dict(zip(corners, found))
 
-    # period is about linear in the band's capacitance
+    # model the period as linear in the band's capacitance
     def period(band, code):
         low, high = (1 / table[b, code] for b in SEARCH_BANDS)
         return low + (high - low) * (band - SEARCH_BANDS[0]) / (SEARCH_BANDS[1] - SEARCH_BANDS[0])
 
+    # pick the band, then refine the code on measured points
     target = 1 / F_OUT
     band = min(range(16), key=lambda b: abs(math.log(target) - 0.5 * sum(math.log(period(b, c)) for c in SEARCH_CODES)))
     low, high = (1 / period(band, code) for code in SEARCH_CODES)
@@ -511,10 +508,10 @@ def search(setting):
 
 
 def measure_beta(setting, point):
-    """beta at N = 12 from the injection bench's phase response at this point."""
+    """beta and the lock range in % at N = 12, from the injection bench's phase response at this point."""
     (node_set,) = injection.operating_points(setting, [(N, point["band"], point["code"])])
     phases, advances = injection.response(setting, N, point, node_set)
-    return injection.loop_gain(phases, advances)
+    return injection.loop_gain(phases, advances), injection.lock_range_pct(advances, N)
 
 
 def pair_crossings(wave, start):
@@ -533,7 +530,7 @@ def free_running(setting, point):
     ngspice.run(free_running_deck(setting, point, period), setting.folder, "noise_free")
     probes = [f"v({node_name(node)})" for node in RING_NODES] + ["v(vbn)", "v(vbp)", "v(vfine)", "v(xring.vfp)"]
 
-    # frequency and mean tuning voltages of each run
+    # read each run's frequency and mean tuning voltages
     rows = []
     for name in ["free"] + [f"nudge{k}" for k in range(len(NUDGES))]:
         wave = measure.read_wrdata(setting.folder / f"{name}.txt", probes)
@@ -550,7 +547,7 @@ def free_running(setting, point):
     for node, gain in gains.items():
         progress(f"gain of {node}: {gain / F_OUT * 1e-1:+.4f} %/mV")
 
-    # one period of the free run, from a rising pair-0 crossing
+    # freeze one period of the free run, from a rising pair-0 crossing
     crossings = pair_crossings(wave, SETTLE)
     start = crossings["p0 rise"][-2]
     moments = start + np.arange(PHASES) / PHASES / f_free
@@ -566,7 +563,9 @@ def free_running(setting, point):
             "vbp": float(np.mean(wave["v(vbp)"][wave["time"] > SETTLE])),
             "vfine": float(np.mean(wave["v(vfine)"][wave["time"] > SETTLE]))}
 
-    # charge sensitivity of p0 from kicks of both signs, which cancels the time-step shift that each kick's breakpoints cause
+    # average the kicks of both signs
+    # Each kick's breakpoints shift the ring's phase through the time step, alike for either sign,
+    # so the mean of the two runs keeps only the response to the charge.
     found = []
     for name, sign in (("kicks_plus", 1), ("kicks_minus", -1)):
         kicked = measure.read_wrdata(setting.folder / f"{name}.txt", probes)
@@ -583,8 +582,7 @@ def free_running(setting, point):
 def ring_noise(setting, point, free):
     """Thermal and flicker coefficients of the ring's devices from the frozen phases."""
     devices = subcircuit(setting.netlist, "ring_core")
-    replica = {name for name, _, nodes in mosfets(devices) if re.match(r"xm[np]r\d", name)}
-    ring = [device for device in mosfets(devices) if device[0] not in replica]
+    ring = [device for device in devices if not re.match(r"xm[np]r\d", device[0])]
     stops = set(SUPPLIES) | set(RING_NODES) | {"vbp", "vbn", "vfine", "vfp", "inj"} | {f"band{k}" for k in range(4)}
     lists = {node: node_devices(ring, node, stops - {node}) for node in RING_NODES}
     bias = dict(free["bias"], band=point["band"])
@@ -612,7 +610,7 @@ def tuning_noise(setting, point, free):
     with open(path) as handle:
         header = handle.readline().split()
 
-    # sort each device's total into its group; the ring's own devices are counted apart
+    # sort each device's total into its group, leaving the ring's own devices to the ring
     totals = re.compile(r"^onoise\.\w+\.(xbias|xdac|xring)\.(x[^.]+)\.[^.]+$")
     groups = {"bias": [], "fine": []}
     for name in header:
@@ -638,7 +636,7 @@ def pulse_noise(setting):
     probes = [f"v(xpg.{node})" if node != "inj" else "v(inj)" for node in PULSE_NODES]
     vdd = setting.vdd
 
-    # one clean period after a warm-up period
+    # run one clean period after a warm-up period
     stop = 3 * PULSE_PERIOD
     control = [f"tran {PULSE_STEP:.3e} {stop:.4e} 0 {PULSE_STEP:.3e}", f"wrdata pulse_clean.txt v(ref) {' '.join(probes)}"]
     ngspice.run(pulse_deck(setting, "pulse_gen clean", control, width), setting.folder, "noise_pulse_clean")
@@ -661,7 +659,7 @@ def pulse_noise(setting):
     release = measure.crossings(clean["time"], clean["v(inj)"], vdd / 2, "fall")
     release = release[release > edge][0]
 
-    # one kick a period, just before each edge
+    # kick each edge once, one edge a period
     kicks = []
     for k, event in enumerate(events):
         moment = event["cross"] - event["tau"] / 2 + (k + 1) * PULSE_PERIOD
@@ -688,12 +686,10 @@ def pulse_noise(setting):
         progress(f"pulse_gen {event['node']} {event['direction']} at {1e12 * (event['cross'] - edge):.0f} ps, "
                  f"tau {1e12 * event['tau']:.0f} ps: release moves {1e-3 * sensitivity[-1]:+.4f} ps/fC")
 
-    # frozen noise into each node at its kick
-    held = [node for node in PULSE_NODES if node != "inj"]
-    devices = mosfets(subcircuit(setting.netlist, "pulse_gen"))
+    # freeze pulse_gen at each kick
     every = subcircuit(setting.netlist, "pulse_gen")
     stops = set(SUPPLIES) | set(PULSE_NODES) | {"ref", "inj_en", "pw0", "pw1", "pw2", "clk"}
-    lists = {node: node_devices(devices, node, stops - {node}) for node in PULSE_NODES}
+    lists = {node: node_devices(every, node, stops - {node}) for node in PULSE_NODES}
     lines, control = [], []
     for node in PULSE_NODES:
         lines += [f"Vhold_{node} {'inj' if node == 'inj' else 'xpg.' + node} 0 0", f"Hout_{node} out_{node} 0 Vhold_{node} 1"]
@@ -718,7 +714,7 @@ def pulse_noise(setting):
         *control, ".endc", ".end"])
     run_noise(text, setting.folder, "noise_pulse_frozen")
 
-    # white variance per edge and flicker amplitude per device
+    # add white variance per edge and flicker amplitude per device
     variance = 0.0
     amplitude = {}
     frequency = None
@@ -753,12 +749,14 @@ def budget(setting, point=None, beta=None):
         progress("searching band and code for 600 MHz")
         point = search(setting)
     progress(f"600 MHz point: band {point['band']} code {point['code']}, {point['f'] / 1e6:.3f} MHz free-running")
+    lock_range = None
     if beta is None:
         progress("measuring beta at N = 12")
-        beta = measure_beta(setting, point)
+        beta, lock_range = measure_beta(setting, point)
+        progress(f"lock range {lock_range:.3f} % at N = 12")
     progress(f"beta = {beta:.3f}")
 
-    # free-running sensitivities
+    # measure the free-running sensitivities
     progress("free-running ring: tuning gains and charge kicks")
     free = free_running(setting, point)
     frequency = np.geomspace(1e3, BAND[1], 441)
@@ -799,7 +797,7 @@ def budget(setting, point=None, beta=None):
     spectra["reference"] = np.abs(transfer) ** 2 * reference_noise(frequency)
     report(spectra, "reference")
 
-    # total
+    # sum the sources
     sources = ["ring", "bias", "fine path", "pulse_gen", "tdc", "reference"]
     spectra["total"] = sum(spectra[name] for name in sources)
     figures = {name: jitter_ps(frequency, dbc(spectra[name]), F_OUT) for name in sources + ["total"]}
@@ -807,8 +805,8 @@ def budget(setting, point=None, beta=None):
     cpu = cpu_seconds() - started
     progress(f"total {figures['total']:.3f} ps rms, an estimate, in {cpu:.0f} CPU-s")
     write_spectra(setting, frequency, spectra, point, beta, figures)
-    return {"jitter_ps": figures, "point": point, "beta": beta, "gains": free["gains"], "frequency": frequency,
-            "spectra": spectra, "cpu_s": cpu}
+    return {"jitter_ps": figures, "point": point, "beta": beta, "lock_range_pct": lock_range, "gains": free["gains"],
+            "frequency": frequency, "spectra": spectra, "cpu_s": cpu}
 
 
 def report(spectra, name):
@@ -855,6 +853,7 @@ def main():
     for name, value in result["jitter_ps"].items():
         print(f"jitter_{column(name)}_ps = {value:.6g}")
     print(f"beta_12 = {result['beta']:.6g}")
+    print(f"lock_range_12_pct = {result['lock_range_pct']:.6g}")
     print(f"noise_cpu_s = {result['cpu_s']:.6g}")
     return 0
 
