@@ -830,7 +830,7 @@ def write_spectra(setting, frequency, spectra, point, beta, figures):
         commit = "unknown"
     names = list(spectra)
     lines = ["# Gabilo phase noise by source at 600 MHz, L(f) in dBc/Hz, an estimate from simulated sensitivities",
-             f"# run python -m gabilo.noise, {setting.corner}, commit {commit}, {setting.netlist.name}, "
+             f"# run python -m gabilo.noise, {setting.corner}, commit {commit}, "
              f"band {point['band']} code {point['code']}, beta {beta:.3f}",
              "# jitter_ps " + " ".join(f"{column(name)}={value:.4f}" for name, value in figures.items()),
              "frequency " + " ".join(column(name) for name in names)]

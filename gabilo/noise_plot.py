@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-SOURCES = ("ring_free-running", "ring", "bias", "fine_path", "pulse_gen", "tdc", "reference", "total")
+SOURCES = ("total", "ring_free-running", "ring", "bias", "fine_path", "pulse_gen", "tdc", "reference")
 LABELS = {"ring_free-running": "ring, free-running", "fine_path": "fine path"}
 
 
@@ -44,7 +44,7 @@ def plot(source, target):
         label = LABELS.get(name, name)
         if name in jitter:
             label += f", {jitter[name]:.2f} ps"
-        style = {"color": "black", "linewidth": 2} if name == "total" else {}
+        style = {"color": "black", "linewidth": 3, "alpha": 0.35} if name == "total" else {}
         if name == "ring_free-running":
             style = {"color": "grey", "linestyle": ":"}
         axes.semilogx(columns["frequency"], columns[name], label=label, **style)
