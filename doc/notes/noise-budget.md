@@ -1,0 +1,72 @@
+# Noise budget
+
+The noise budget (`gabilo.noise`) estimates the integrated jitter of clk_out at 600 MHz from 10 kHz to 25 MHz. It measures small-signal sensitivities and device noise densities on the schematic netlists, so every figure it gives is an estimate from simulated sensitivities, not a measured random jitter. ngspice's devices are silent in a transient, and it has no periodic noise analysis.
+
+## Method
+
+You call `budget(setting, point=None, beta=None)` with the bench setting of `gabilo.deck` (header, netlist, corner supply and run folder). It returns a dictionary whose `jitter_ps` holds each source and the root-sum-square `total` in ps rms. It also returns the 600 MHz point, β, the lock range at N = 12, the tuning gains, the spectra and the CPU time. When you pass `point` (band, code and free-running frequency) or `beta` from your own runs, the budget skips its own search or injection run.
+
+| source | how it is measured |
+|---|---|
+| ring devices, thermal and flicker | impulse sensitivity of p0 from 32 charge kicks of 2 fC, frozen `.noise` of ring_core at 32 phases of the cycle, free-running L(f), then the injection's high-pass |
+| bias | `.noise` of the bias block into vbn and vbp, through the ring's measured gains per volt, then the injection's high-pass |
+| fine path | `.noise` of the DAC, its RC and the ring's vfp replica into vfine and vfp, through the measured gains, then the injection's high-pass |
+| pulse_gen and switch | shift of the injection pulse's falling edge per charge at each internal edge, and frozen `.noise` into that node, then the injection's low-pass |
+| TDC quantisation | σ_q = q/√12 with q = 101 ps (the TDC bench at tt), white at 50 MHz, through a first-order track loop of 5 kHz |
+| reference | a typical 50 MHz crystal oscillator as datasheets state it (−125, −140, −150 and −155 dBc/Hz at 1 kHz, 10 kHz, 100 kHz and 1 MHz and above), times N², then the injection's low-pass |
+
+The free-running ring deck contains bias, ring_core, out_buffer, dac and pulse_gen (inj_en low), with the clock sink and the divider's clock gates as a capacitor on clk_out (estimated from their gate areas). The divider itself is left out because its 290 devices would triple the run time, and the ring sees clk_out only through the AC-coupled buffer. In one ngspice process the deck runs the ring free, then once with a small DC current into each of vbn, vbp, vfine and vfp, and twice with the kicks. The four nudged runs give the gain of the ring's frequency per volt of each tuning node, solved from the measured voltage shifts so that the coupling through the replica is included.
+
+The kicks are triangular current pulses of 20 ps into p0, spaced 1.53 periods apart so that they step once across the cycle. One least-squares fit over the crossings of all four pairs gives each kick's phase step. The second run repeats the kicks with the opposite sign, and the mean of the two runs is the sensitivity. This is needed because the breakpoints of each kick move the ring's phase through the time step by up to 0.003 rad, the same for either sign, which is as large as the response itself in the quiet part of the cycle. The other seven nodes take p0's sensitivity shifted by their own delay in the cycle.
+
+For the frozen `.noise`, ring_core is held at each of 32 phases of the free run by voltage sources on all eight nodes, with vbn, vbp and vfine held at their running means. The current into each held node is read through a noiseless transresistance, and the noise of each device comes out apart, split into thermal (at 100 MHz) and flicker (10 kHz to 10 MHz). Thermal noise adds as the mean of sensitivity squared times density. Flicker noise is taken as a stationary source scaled by the device's conduction, so each device upconverts through its own mean of sensitivity times noise amplitude, and the devices add in power. The replica devices of vfp are counted in the fine path, not in the ring. `.noise` runs with the default sparse solver, because KLU gives wrong densities, and the budget refuses a log that shows KLU. No nfet_g5v0d10v5 is in any of these decks.
+
+The injections act as a first-order discrete loop that removes β of the phase error each reference period, with the correction held between injections. The output follows the injection instant and the reference through G(f) = β/(1 − (1 − β)e^(−jωT)) · (1 − e^(−jωT))/(jωT), and the ring's own phase through 1 − G, with three aliases of the free-running noise on each side. With β near 1 the ring's phase error is reset every reference period, so a slow frequency error δf leaves an average phase offset of π T_ref δf. The bias and fine path enter this way.
+
+## Results
+
+`python -m gabilo.noise` at tt on the schematic netlists at commit 8af977a, no mismatch, 233 CPU-s with one ngspice process at a time. The 600 MHz point is band 1, code 140 (600.2 MHz free-running), β = 0.995 and the lock range at N = 12 is 0.84 %.
+
+| source | ps rms, 10 kHz to 25 MHz | plan |
+|---|---|---|
+| ring devices, thermal and flicker | 0.87 | 5.0 |
+| bias | 9.28 | 3.0 (with the fine path) |
+| fine path | 1.45 | |
+| pulse_gen and switch | 0.15 | 1.5 |
+| TDC quantisation (σ_q (π f_bw/f_ref)^½ over all offsets: 0.52) | 0.28 | 1.0 |
+| reference | 0.36 | 2.0 |
+| total, an estimate (limit 8, stretch 6) | 9.45 | 6.4 |
+
+| measured sensitivity at tt | value |
+|---|---|
+| ring frequency per mV on vbn, vbp, vfine, vfp | +0.125, −0.103, +0.049, −0.052 % |
+| p0 charge sensitivity | −0.0075 to +0.0081 rad/fC |
+| free-running L(1 MHz), ring devices alone | −101 dBc/Hz |
+| pulse_gen white jitter of the release edge | 0.16 ps rms a pulse |
+
+The phase noise by source is plotted in the PNG `doc/plots/phase_noise_tt.png`, which names its run.
+
+## What failed and the fix
+
+The estimate misses the jitter limit at tt. The bias block dominates, and inside it the two diodes that set vbn (MND) and copy the current into the vbp diode (MNE). Each is 0.5/0.3 um, and the ring's fixed starving devices mirror them 16 times, so their flicker noise moves the ring by about 1.3 kHz/√Hz at 10 kHz. With β near 1 this gives 9.3 ps of in-band phase wander, which the 5 kHz track loop is too slow to remove. The ring's own devices give only 0.87 ps.
+
+The fix is in the bias block or at the ring's bias inputs, not in the ring's stages. A run of the bias and fine-path noise alone on a copy of the netlist with MND and MNE at 4/2.4 um and MPD at 8/2.4 um (the same W/L, 64 times the area) gave 3.9 ps for the bias, or about 4.3 ps in total with the other sources as above. That copy did not reset the bias point or the gains, so the figure is only a guide. An RC low-pass on vbn and vbp at the ring's inputs (res_high_po and a MOS or MIM capacitor, with its pole below 10 kHz) would remove the bias noise from the band altogether, at the cost of a few thousand um² and a slower start-up, which the BIAS state's 5.1 us must still cover.
+
+The first kick run, with kicks of one sign only, gave a sensitivity whose sign alternated with the kick's sign in the quiet part of the cycle. That was the time-step effect described above, and the two runs of opposite sign remove it. The first full free-running deck, with the divider and 200 steps a period, took 468 CPU-s for that part alone. Dropping the divider and running 100 steps a period brought the whole budget to 233 CPU-s.
+
+## Planted fault
+
+`tests/faults/weak_injection.patch` draws the injection switch MINJ at 0.6 um instead of 6.0 um. On the faulted netlist the budget gives β = 0.321, a lock range of 0.15 % at N = 12 (advance 0.043, retard 0.018 of a period) and 38.4 ps in total (ring 2.8, bias 37.8, fine path 5.7). The fault's entry in `signoff/gabilo.toml` fails the jitter row. Because the clean design already misses that row in this estimate, the fault shows no change from pass to fail until the bias noise is fixed. Its lock range is also below three times the FINE residual (0.3 %), so it should fail the model's lock time as well, but that was not run.
+
+## Running the budget
+
+The model bench calls `budget` at its corner. To run it by itself, set the signoff variables as for the oscillator bench, with the six netlists of bias, ring_core, out_buffer, pulse_gen, divider and dac in one file:
+
+```
+cat build/netlist/{bias,ring_core,out_buffer,pulse_gen,divider,dac}.spice > RUN/netlist.spice
+SIGNOFF_DIR=build/noise/tt SIGNOFF_HEADER=build/dev/header_tt.spice SIGNOFF_NETLIST=RUN/netlist.spice \
+SIGNOFF_VDD=1.8 build/venv/bin/python -m gabilo.noise
+make noise-plot NOISE_RUN=build/noise/tt
+```
+
+The figures go to stdout as `name = number` lines (`jitter_total_ps` and one line a source, `beta_12`, `lock_range_12_pct`, `noise_cpu_s`), progress goes to stderr, and `noise_spectra.txt` in the run folder holds L(f) by source for the plot. The command exits with 1 when a simulation or a measurement fails.
