@@ -270,3 +270,29 @@ def test_node_devices_follow_the_starved_rails():
     ]
     found = noise.node_devices(devices, "p0", {"vdda", "vss", "p1", "n3", "vbn", "band0"})
     assert sorted(found) == ["xmn_p0", "xmnb_p0", "xmp_p0", "xmsw_p0_0"]
+
+
+def simulated_locked_phase(beta, periods=4096, steps=32, seed=5):
+    """Time-domain ring phase with white frequency noise of 1 Hz^2/Hz, pulled by beta at every reference edge."""
+    rng = np.random.default_rng(seed)
+    dt = 1 / 50e6 / steps
+    frequency = rng.normal(0.0, math.sqrt(1.0 / 2 / dt), periods * steps)
+    free = 2 * math.pi * np.cumsum(frequency) * dt
+    correction = np.zeros_like(free)
+    held = 0.0
+    for k in range(periods):
+        start = k * steps
+        held += beta * (free[start] - held)
+        correction[start:start + steps] = held
+    return free - correction, 1 / dt
+
+
+@pytest.mark.parametrize("beta", [1.0, 0.3])
+def test_locked_noise_matches_a_time_domain_loop(beta):
+    print(f"time-domain injection loop at beta {beta}")
+    from scipy import signal
+    phase, rate = simulated_locked_phase(beta)
+    f, density = signal.welch(phase, fs=rate, nperseg=2 ** 14, detrend="linear")
+    inside = (f > 0.5e6) & (f < 12e6)
+    model = noise.locked_noise(f[inside], lambda x: 1.0 / np.maximum(x, 1.0) ** 2, beta)
+    assert np.median(density[inside] / model) == pytest.approx(1.0, abs=0.1)
