@@ -14,7 +14,6 @@ from gabilo import deck, injection, loop, measure, ngspice
 N = 12
 NSEL = (1, 0)
 F_REF = 50e6
-T_REF = 1 / F_REF
 F_OUT = N * F_REF
 BAND = (10e3, 25e6)
 KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_4",)
@@ -62,6 +61,7 @@ TRACK_BANDWIDTH = 5e3
 # A typical 50 MHz crystal oscillator as its datasheet states it, L(f) in dBc/Hz
 REFERENCE_NOISE = ((1e2, -100.0), (1e3, -125.0), (1e4, -140.0), (1e5, -150.0), (1e6, -155.0), (1e9, -155.0))
 
+# Aliases of the free-running noise on each side of the reference's harmonics
 ALIASES = 3
 
 
@@ -424,7 +424,6 @@ def tuning_deck(setting, bias, gains):
         "xring vdda 0 inj band3 band2 band1 band0 vfine vbp vbn p2 ring_core",
         "xdac vdda 0 c7 c6 c5 c4 c3 c2 c1 c0 vfine dac",
         "Vinj inj 0 0",
-        "Cload_p2 p2 0 10f",
         *levels(bias, vdd)[:12],
         "Vdummy dummy 0 dc 0 ac 1", "Rdummy dummy 0 1k",
         f"Bfrequency deviation 0 v = {sum_of}",
@@ -446,13 +445,19 @@ def pulse_deck(setting, title, control, switch_width, kicks=""):
         *[deck.level(name, name, high, vdd) for name, high in fixed.items()],
         f"Vref ref_drv 0 pulse(0 {vdd:.4f} 1e-9 {REF_EDGE:.3e} {REF_EDGE:.3e} {PULSE_PERIOD / 2 - REF_EDGE:.4e} {PULSE_PERIOD:.4e})",
         "Rref ref_drv ref 50",
-        f"Xswitch pair_p inj pair_n 0 sky130_fd_pr__nfet_01v8 L=0.15 W={switch_width:g} nf=1",
+        switch(switch_width),
         "Vpair_p pair_p 0 {vdd/2}", "Vpair_n pair_n 0 {vdd/2}",
         "Cwire_inj inj 0 5f", "Cclk clk 0 50f",
         kicks,
         ".option method=trap",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
         *control, ".endc", ".end"])
+
+
+def switch(width):
+    """A copy of the ring's injection switch as the load of inj, with its junctions."""
+    return (f"Xswitch pair_p inj pair_n 0 sky130_fd_pr__nfet_01v8 L=0.15 W={width:g} nf=1 ad={0.29 * width:.4g} "
+            f"as={0.29 * width:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}")
 
 
 # Steps
@@ -708,7 +713,7 @@ def pulse_noise(setting):
         "Vdda vdda 0 {vdd}",
         "xpg vdda 0 ref_held inj_en pw2 pw1 pw0 inj clk pulse_gen",
         *[deck.level(name, name, 1, vdd) for name in ("inj_en", "pw2", "pw1", "pw0")],
-        f"Xswitch pair_p inj pair_n 0 sky130_fd_pr__nfet_01v8 L=0.15 W={width:g} nf=1",
+        switch(width),
         "Vpair_p pair_p 0 {vdd/2}", "Vpair_n pair_n 0 {vdd/2}", "Cclk clk 0 50f",
         *lines, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
         *control, ".endc", ".end"])
@@ -853,7 +858,8 @@ def main():
     for name, value in result["jitter_ps"].items():
         print(f"jitter_{column(name)}_ps = {value:.6g}")
     print(f"beta_12 = {result['beta']:.6g}")
-    print(f"lock_range_12_pct = {result['lock_range_pct']:.6g}")
+    if result["lock_range_pct"] is not None:
+        print(f"lock_range_12_pct = {result['lock_range_pct']:.6g}")
     print(f"noise_cpu_s = {result['cpu_s']:.6g}")
     return 0
 

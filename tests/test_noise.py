@@ -296,3 +296,25 @@ def test_locked_noise_matches_a_time_domain_loop(beta):
     inside = (f > 0.5e6) & (f < 12e6)
     model = noise.locked_noise(f[inside], lambda x: 1.0 / np.maximum(x, 1.0) ** 2, beta)
     assert np.median(density[inside] / model) == pytest.approx(1.0, abs=0.1)
+
+
+# Plot input
+
+def test_plot_refuses_a_missing_or_garbled_spectra_file(tmp_path):
+    from gabilo import noise_plot
+    with pytest.raises(SystemExit, match="not found"):
+        noise_plot.read_spectra(tmp_path / "missing.txt")
+    path = tmp_path / "noise_spectra.txt"
+    path.write_text("# jitter_ps total=1.0\nfrequency total ring\n1e3 -100 -110\n1e4 -110\n")
+    with pytest.raises((SystemExit, ValueError)):
+        noise_plot.read_spectra(path)
+
+
+def test_plot_reads_its_figures(tmp_path):
+    from gabilo import noise_plot
+    path = tmp_path / "noise_spectra.txt"
+    path.write_text("# run test\n# jitter_ps total=1.5 ring=0.5\nfrequency total ring\n1e3 -100 -110\n1e4 -110 -120\n")
+    notes, jitter, columns = noise_plot.read_spectra(path)
+    assert jitter == {"total": 1.5, "ring": 0.5}
+    assert columns["ring"] == pytest.approx([-110, -120])
+    assert "run test" in notes
