@@ -60,7 +60,7 @@ The first kick run, with kicks of one sign only, gave a sensitivity whose sign a
 
 ## Running the budget
 
-The model bench calls `budget` at its corner. To run it by itself, set the signoff variables as for the oscillator bench, with the six netlists of bias, ring_core, out_buffer, pulse_gen, divider and dac in one file:
+The model bench calls `budget` at its corner. To run it by itself, make the corner header (`make build/dev/header_tt.spice` cuts it from a short signoff run at tt), then set the signoff variables as for the oscillator bench, with the six netlists of bias, ring_core, out_buffer, pulse_gen, divider and dac in one file:
 
 ```
 cat build/netlist/{bias,ring_core,out_buffer,pulse_gen,divider,dac}.spice > RUN/netlist.spice
@@ -70,3 +70,5 @@ make noise-plot NOISE_RUN=build/noise/tt
 ```
 
 The figures go to stdout as `name = number` lines (`jitter_total_ps` and one line a source, `beta_12`, `lock_range_12_pct`, `noise_cpu_s`), progress goes to stderr, and `noise_spectra.txt` in the run folder holds L(f) by source for the plot. The command exits with 1 when a simulation or a measurement fails.
+
+`make noise-fault` applies the planted fault to a copy of the ring core's schematic under `build/noise/fault`, netlists it and runs the same budget on it.
