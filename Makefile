@@ -55,7 +55,7 @@ loop: setup
 # Phase noise by source at tt, drawn from a run folder of the noise budget
 NOISE_RUN ?= build/noise/tt
 noise-plot:
-	$(PYTHON) -m gabilo.noise_plot $(NOISE_RUN)/noise_spectra.txt doc/plots/phase_noise_tt.png
+	$(PYTHON) -m gabilo.noise_plot $(NOISE_RUN)/noise/noise_spectra.txt doc/plots/phase_noise_tt.png
 
 # Corner header for runs outside signoff, cut from the deck of a short signoff run at tt
 build/dev/header_tt.spice:

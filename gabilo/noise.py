@@ -1,5 +1,6 @@
 """Noise budget"""
 
+import copy
 import math
 import pathlib
 import re
@@ -748,8 +749,12 @@ def log_interpolate(frequency, known_f, known_value):
 
 def budget(setting, point=None, beta=None):
     """Integrated jitter of each source at 600 MHz from 10 kHz to 25 MHz (ps rms, an estimate), the total
-    and the spectra by source. point (band, code, f) and beta may come from the caller's own runs."""
+    and the spectra by source, with every file in a folder noise of the run folder. point (band, code, f)
+    and beta may come from the caller's own runs."""
     started = cpu_seconds()
+    setting = copy.copy(setting)
+    setting.folder = setting.folder / "noise"
+    setting.folder.mkdir(parents=True, exist_ok=True)
     if point is None:
         progress("searching band and code for 600 MHz")
         point = search(setting)

@@ -17,7 +17,7 @@ You call `budget(setting, point=None, beta=None)` with the bench setting of `gab
 
 The free-running ring deck contains bias, ring_core, out_buffer, dac and pulse_gen (inj_en low), with the clock sink and the divider's clock gates as a capacitor on clk_out (estimated from their gate areas). The divider itself is left out because its 290 devices would triple the run time, and the ring sees clk_out only through the AC-coupled buffer. In one ngspice process the deck runs the ring free, then once with a small DC current into each of vbn, vbp, vfine and vfp, and twice with the kicks. The four nudged runs give the gain of the ring's frequency per volt of each tuning node, solved from the measured voltage shifts so that the coupling through the replica is included.
 
-The kicks are triangular current pulses of 20 ps into p0, spaced 1.53 periods apart so that they step once across the cycle. One least-squares fit over the crossings of all four pairs gives each kick's phase step. The second run repeats the kicks with the opposite sign, and the mean of the two runs is the sensitivity. This is needed because the breakpoints of each kick move the ring's phase through the time step by up to 0.003 rad, the same for either sign, which is as large as the response itself in the quiet part of the cycle. The other seven nodes take p0's sensitivity shifted by their own delay in the cycle. A check run outside the budget kicked p2, the node that drives the output buffer, in the same way: its sensitivity correlates with p0's shifted by 0.264 of a period at 0.92, but its rms is 23 % larger (0.0039 against 0.0031 rad/fC), because p0 carries the injection switch's junctions. If every node other than p0 and n0 were like p2, the ring's figure would read about 20 % low.
+The kicks are triangular current pulses of 20 ps into p0, spaced 1.53 periods apart so that they step once across the cycle. One least-squares fit over the crossings of all four pairs gives each kick's phase step. The second run repeats the kicks with the opposite sign, and the mean of the two runs is the sensitivity. This is needed because the breakpoints of each kick move the ring's phase through the time step by up to 0.003 rad, the same for either sign, which is as large as the response itself in the quiet part of the cycle. The other seven nodes take p0's sensitivity shifted by their own delay in the cycle. A check run outside the budget kicked p2, the node that drives the output buffer, in the same way: its sensitivity correlates with p0's shifted by 0.264 of a period at 0.92, but its rms is 23 % larger (0.0039 against 0.0031 rad/fC), probably because p0 also carries the injection switch's junctions. If every node other than p0 and n0 were like p2, the ring's figure would read about 20 % low.
 
 For the frozen `.noise`, ring_core is held at each of 32 phases of the free run by voltage sources on all eight nodes, with vbn, vbp and vfine held at their running means. The current into each held node is read through a noiseless transresistance, and the noise of each device comes out apart, split into thermal (at 100 MHz) and flicker (10 kHz to 10 MHz). Thermal noise adds as the mean of sensitivity squared times density. Flicker noise is taken as a stationary source scaled by the device's conduction, so each device upconverts through its own mean of sensitivity times noise amplitude, and the devices add in power. The replica devices of vfp are counted in the fine path, not in the ring. `.noise` runs with the default sparse solver, because KLU gives wrong densities, and the budget refuses a log that shows KLU. No nfet_g5v0d10v5 is in any of these decks.
 
@@ -25,7 +25,7 @@ The injections act as a first-order discrete loop that removes β of the phase e
 
 ## Results
 
-`python -m gabilo.noise` at tt on the schematic netlists at commit 8af977a, no mismatch, 233 CPU-s with one ngspice process at a time. The 600 MHz point is band 1, code 140 (600.2 MHz free-running), β = 0.995 and the lock range at N = 12 is 0.84 %.
+`python -m gabilo.noise` at tt on the schematic netlists at commits 8af977a and 7c21aae, which gave the same figures, no mismatch, 233 and 275 CPU-s on a shared machine with one ngspice process at a time. The 600 MHz point is band 1, code 140 (600.2 MHz free-running), β = 0.995 and the lock range at N = 12 is 0.84 %.
 
 | source | ps rms, 10 kHz to 25 MHz | plan |
 |---|---|---|
@@ -69,6 +69,6 @@ SIGNOFF_VDD=1.8 build/venv/bin/python -m gabilo.noise
 make noise-plot NOISE_RUN=build/noise/tt
 ```
 
-The figures go to stdout as `name = number` lines (`jitter_total_ps` and one line a source, `beta_12`, `lock_range_12_pct`, `noise_cpu_s`), progress goes to stderr, and `noise_spectra.txt` in the run folder holds L(f) by source for the plot. The command exits with 1 when a simulation or a measurement fails.
+The figures go to stdout as `name = number` lines (`jitter_total_ps` and one line a source, `beta_12`, `lock_range_12_pct`, `noise_cpu_s`), progress goes to stderr, and `noise/noise_spectra.txt` in the run folder holds L(f) by source for the plot. Every file of the budget goes into that `noise` folder, so that a calling bench keeps its own file names. The command exits with 1 when a simulation or a measurement fails.
 
 `make noise-fault` applies the planted fault to a copy of the ring core's schematic under `build/noise/fault`, netlists it and runs the same budget on it.
