@@ -44,6 +44,8 @@ The injections act as a first-order discrete loop that removes β of the phase e
 | free-running L(1 MHz), ring devices alone | −101 dBc/Hz |
 | pulse_gen white jitter of the release edge | 0.16 ps rms a pulse |
 
+A third run at commit a75de39 with ngspice's default compatibility mode instead of the mode that signoff sets (hsa) gave 9.47 ps in total and β = 0.993, in 190 CPU-s.
+
 The phase noise by source is plotted in the PNG `doc/plots/phase_noise_tt.png`, which names its run.
 
 ## What failed and the fix
