@@ -19,6 +19,8 @@ The free-running ring deck contains bias, ring_core, out_buffer, dac and pulse_g
 
 The kicks are triangular current pulses of 20 ps into p0, spaced 1.53 periods apart so that they step once across the cycle. One least-squares fit over the crossings of all four pairs gives each kick's phase step. The second run repeats the kicks with the opposite sign, and the mean of the two runs is the sensitivity. This is needed because the breakpoints of each kick move the ring's phase through the time step by up to 0.003 rad, the same for either sign, which is as large as the response itself in the quiet part of the cycle. The other seven nodes take p0's sensitivity shifted by their own delay in the cycle. A check run outside the budget kicked p2, the node that drives the output buffer, in the same way: its sensitivity correlates with p0's shifted by 0.264 of a period at 0.92, but its rms is 23 % larger (0.0039 against 0.0031 rad/fC), probably because p0 also carries the injection switch's junctions. If every node other than p0 and n0 were like p2, the ring's figure would read about 20 % low.
 
+The switch's own channel noise while it is on is not simulated. Shorting the pair through its resistance leaves a thermal charge of about √(kT C) = 0.013 fC on each node of pair 0 at release (for about 40 fF a node), which the ring's largest sensitivity of 0.008 rad/fC turns into about 0.03 ps a pulse, well below the pulse_gen figure. This is a hand estimate, not a simulation.
+
 For the frozen `.noise`, ring_core is held at each of 32 phases of the free run by voltage sources on all eight nodes, with vbn, vbp and vfine held at their running means. The current into each held node is read through a noiseless transresistance, and the noise of each device comes out apart, split into thermal (at 100 MHz) and flicker (10 kHz to 10 MHz). Thermal noise adds as the mean of sensitivity squared times density. Flicker noise is taken as a stationary source scaled by the device's conduction, so each device upconverts through its own mean of sensitivity times noise amplitude, and the devices add in power. The replica devices of vfp are counted in the fine path, not in the ring. `.noise` runs with the default sparse solver, because KLU gives wrong densities, and the budget refuses a log that shows KLU. No nfet_g5v0d10v5 is in any of these decks.
 
 The injections act as a first-order discrete loop that removes β of the phase error each reference period, with the correction held between injections. The output follows the injection instant and the reference through G(f) = β/(1 − (1 − β)e^(−jωT)) · (1 − e^(−jωT))/(jωT), and the ring's own phase through 1 − G, with three aliases of the free-running noise on each side. With β near 1 the ring's phase error is reset every reference period, so a slow frequency error δf leaves an average phase offset of π T_ref δf. The bias and fine path enter this way.
