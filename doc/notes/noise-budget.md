@@ -60,7 +60,7 @@ The first kick run, with kicks of alternating sign in one transient, gave a sens
 
 ## Planted fault
 
-`tests/faults/weak_injection.patch` draws the injection switch MINJ at 0.6 um instead of 6.0 um. On the faulted netlist the budget gives β = 0.321, a lock range of 0.15 % at N = 12 (advance 0.043, retard 0.018 of a period) and 38.4 ps in total (ring 2.8, bias 37.8, fine path 5.7). The fault's entry in `signoff/gabilo.toml` fails the jitter row. Because the clean design already misses that row in this estimate, the fault shows no change from pass to fail until the bias noise is fixed. On the netlist copy with the larger bias diodes described above, the bias and fine path alone give 11.0 and 5.5 ps at the fault's β of 0.321, against 3.9 and 1.5 ps at β = 0.995, so the fault would then move the total from about 4.3 ps to about 12.7 ps. Its lock range is also below three times the FINE residual (0.3 %), so it should fail the model's lock time as well, but that was not run.
+`tests/faults/weak_injection.patch` draws the injection switch MINJ at 0.6 um instead of 6.0 um. On the faulted netlist the budget gives β = 0.321, a lock range of 0.15 % at N = 12 (advance 0.043, retard 0.018 of a period) and 38.4 ps in total (ring 2.8, bias 37.8, fine path 5.7). `make noise-fault` at commit 426053e, in ngspice's default compatibility mode, gave 38.0 ps, β = 0.325 and 0.15 % in 185 CPU-s. The fault's entry in `signoff/gabilo.toml` fails the jitter row. Because the clean design already misses that row in this estimate, the fault shows no change from pass to fail until the bias noise is fixed. On the netlist copy with the larger bias diodes described above, the bias and fine path alone give 11.0 and 5.5 ps at the fault's β of 0.321, against 3.9 and 1.5 ps at β = 0.995, so the fault would then move the total from about 4.3 ps to about 12.7 ps. Its lock range is also below three times the FINE residual (0.3 %), so it should fail the model's lock time as well, but that was not run.
 
 ## Running the budget
 
