@@ -269,6 +269,7 @@ module ctrl (
   logic [1:0]  good_windows;
   logic [4:0]  windows;
   logic        inj_en_q;
+  logic        injected;
   logic        lock_q;
   logic        lol_q;
 
@@ -1179,10 +1180,20 @@ module ctrl (
       default: step_limit = 4'd14;
     endcase
 
+  // Mark a period whose injection was enabled
+  // Each injection comes just before a rising clk edge, so hit holds one
+  // made with inj_en high only from the second falling edge after inj_en
+  // rises. A step swallows its cycle within three output cycles (7.5 ns at
+  // N = 8), before the next injection, so every later check sees it.
+  always_ff @(posedge clk or negedge rst_n_int)
+    if (!rst_n_int) injected <= 1'b0;
+    else            injected <= inj_en_q;
+
   // Check hit and miss on the falling edge
-  // Every check in PHASE steps. The step taken where hit first reads 1
-  // after a 0 is the extra one, because that hit can have the injection in
-  // the second cycle of window A.
+  // Every check in PHASE steps, except one made before the first enabled
+  // injection, which would read a stale hit. The step taken where hit first
+  // reads 1 after a 0 is the extra one, because that hit can have the
+  // injection in the second cycle of window A.
   always_ff @(negedge clk or negedge rst_n_int)
     if (!rst_n_int) begin
       search     <= SEEK_LOW;
@@ -1198,7 +1209,7 @@ module ctrl (
         steps      <= 4'd0;
         phase_done <= 1'b0;
         phase_fail <= 1'b0;
-      end else if (search != SEEK_DONE && !phase_fail) begin
+      end else if (search != SEEK_DONE && !phase_fail && injected) begin
         if (steps == step_limit) begin
           phase_fail <= 1'b1;
         end else begin
