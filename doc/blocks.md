@@ -170,6 +170,8 @@ In TRACK, two misses within 16 periods clear lock, set lol and rerun PHASE, whic
 
 PHASE checks hit once a period on the falling edge of clk. It steps while hit reads 1 until it reads 0, then steps while it reads 0 until it reads 1, and then steps once more, because that first 1 can have the injection in window A's second cycle. It gives up into ERROR after N + 2 steps. step rises on that falling edge and falls on the next rising edge.
 
+A check counts only when inj_en was already high at the rising edge before it. The injection of a period comes just before that edge, so an earlier check would read a hit that no enabled injection has written. On a cold start inj_en rises with the entry into PHASE, so the first falling edge is skipped and the first check comes 1.5 periods after the entry. After PRESET, and when PHASE is rerun from CHECK or TRACK, inj_en has been high for at least one period at the entry, and the first check comes at the first falling edge in PHASE, half a period after the entry. The skipped check takes no step and does not count towards the N + 2. A step swallows its cycle within three output cycles (7.5 ns at N = 8), before the next injection, so every later check sees the last step.
+
 scramble is bits [3:0] of a 9-bit LFSR (x^9 + x^5 + 1) advanced four steps at each rising edge of clk, so successive levels share no bits and the sequence repeats after 511 periods. Over one repeat every level appears 32 times except level 0, which appears 31 times.
 
 ### Frequency counter and reference loss

@@ -78,13 +78,13 @@ A register write in a deck is a setup cycle and an access cycle: raise psel, pwr
 | Icarus testbench (`rtl/ctrl_tb.sv`) | `build/venv/bin/python -m pytest tests/test_ctrl.py` | PASS, 27953 checks |
 | d_cosim smoke deck (`tests/cases/ctrl_cosim_smoke.sp`) | same | RESET, BIAS, PRESET, PHASE, TRACK with two steps, STATUS read 0x71 |
 | reset test (`rtl/reset_tb.sv`) | same | unknown_outputs = 0; 1 with the planted fault `tests/faults/ctrl_lol_no_reset.patch` |
-| planted fault `tests/faults/ctrl_delta_sign.patch` (Δ taken as B − A) | same, and the `ctrl_delta_sign` fault of the sign-off configuration | the testbench fails, first on "slow ring raises the accumulator" |
-| synthesis (`flow/synth.tcl`) | `bash flow/power.sh build/ctrl_flow` | 3205 cells, 487 flops, 29065 um² |
-| power (`flow/power.tcl`) | same | 1.27 mW at tt, 50 MHz, activity 0.1 |
-| setup at ss_100C_1v60 (`flow/timing.tcl`) | `CTRL_OUT=build/ctrl_flow sta -no_init -exit flow/timing.tcl` | 2.23 ns slack, no wire load, no derate |
+| planted fault `tests/faults/ctrl_delta_sign.patch` (Δ taken as B − A) | same | the testbench fails, first on "slow ring raises the accumulator" |
+| synthesis (`flow/synth.tcl`) | `bash flow/power.sh build/ctrl_flow` | 3236 cells, 488 flops, 29221 um² |
+| power (`flow/power.tcl`) | same | 1.28 mW at tt, 50 MHz, activity 0.1 |
+| setup at ss_100C_1v60 (`flow/timing.tcl`) | `CTRL_OUT=build/ctrl_flow sta -no_init -exit flow/timing.tcl` | 2.89 ns slack, no wire load, no derate |
 
 The testbench checks the outputs for unknown values on every falling edge, the register defaults, refusals and regerr, the divider reset on a good RATIO write, IDLE and FREERUN, the BIAS wait, the scramble level counts over 511 periods, PRESET loading, the phase search from every divider state at N = 8, 10 and 12 with its step count, the ERROR exit with hit stuck at 0 and at 1, Δ for known window pairs and for two invalid stage codes, the sign and size of the update in both gears, saturation and lol at both rails, the modulator average over 1024 periods, the CTRL code step and the miss rule. Its divider model lengthens window B in a period with a step, so a Δ from the last search step would show up as a moved accumulator.
 
 For the new pieces it runs the frequency counter with the divider's wrap from 0.5 ns before to 0.5 ns after the reference edge and div_out 0.5 ns behind the state (every period counts N, while the rising-edge count alone misreads 200 of 440 periods), the count check in TRACK against a free-running ring, a stopped reference in TRACK, cold starts from reset to lock at N = 12 and 10 around a ring model (16 bands, fine ratio 1.44, 16-period RC), a CHECK without a response at N = 8 through PHASE and BAND to ERROR, and targets beyond the fastest and the slowest band, which end in ERROR with err set. The ring model's cold start locks in 64 us at N = 12 and 10, and FINE leaves the ring within 0.051 % of the target at N = 8, 10 and 12.
 
-The power figure assumes that every net and input toggles once in ten clock periods. Clock pins are counted at the full rate, and most of the power is internal power of the 487 flops, most of which hold still in TRACK.
+The power figure assumes that every net and input toggles once in ten clock periods. Clock pins are counted at the full rate, and most of the power is internal power of the 488 flops, most of which hold still in TRACK.

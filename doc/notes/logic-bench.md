@@ -60,23 +60,27 @@ A case runs alone with `vvp -n build/logic/logic_tb.vvp +case=NAME`, and the swe
 
 ## Results
 
-Run of `build/venv/bin/python -m gabilo.logic` on ctrl at 24e6a78, behavioural model only (no transistor corner), 56 cases in 116 CPU-seconds on a shared machine.
+Run of `build/venv/bin/python -m gabilo.logic` on ctrl at 69bc35e, behavioural model only (no transistor corner), 56 cases in 81 CPU-seconds on a shared machine.
 
 | figure | value |
 |---|---|
-| failures | 4, all in the listed miss below |
+| failures | 0 |
 | error_cases | 2 (beyond_fast_ring, beyond_slow_ring) |
 | unknown_outputs | 0 |
-| lock time of the cold starts | 64.1 to 64.3 us at N = 8, 10 and 12 and in the band cases, 92.1 us with the rail retry, 76.7 us where CHECK reruns PHASE |
-| FINE residual at N = 8, 10, 12 | −0.014, +0.021, −0.042 % |
-| settled natural frequency at N = 8, 10, 12 | +0.041, +0.011, +0.002 % |
+| lock time of the cold starts | 64.2 to 64.4 us at N = 8, 10 and 12, in the band cases and in the phase_first cases, 92.2 us with the rail retry |
+| FINE residual at N = 8, 10, 12 | −0.019, +0.021, −0.042 % |
+| settled natural frequency at N = 8, 10, 12 | +0.030, −0.012, +0.009 % |
 | tg_worst_n8_ps, tg_worst_n10_ps, tg_worst_n12_ps | 2.15, 1.37, 2.76 |
 | wander of the T_g points | 0.33 to 0.93 ps rms |
 
-Every other case passes. In the delay cases PHASE leaves the injection in state 1 of ring time, except in lock state 0 at D of 0.28 and 0.40 T_out, where hit is sampled 150 ps after inj through the delayed window and PHASE ends in state 2. A late slip from state 2 and an early slip from state 1 keep the injection in window A, and lock holds. The next slip in the same direction takes it out, and the miss flag clears lock within 4 periods of the slip every time, sets lol, and lock returns within 12 periods after it clears.
+Every case passes, and every phase_first case passes CHECK at its first run. In the delay cases PHASE leaves the injection in state 1 of ring time, except in lock state 0 at D of 0.28 and 0.40 T_out, where hit is sampled 150 ps after inj through the delayed window and PHASE ends in state 2. A late slip from state 2 and an early slip from state 1 keep the injection in window A, and lock holds. The next slip in the same direction takes it out, and the miss flag clears lock within 4 periods of the slip every time, sets lol, and lock returns within 12 periods after it clears.
 
 The T_g sweep with the scramble held at level 0 (`+no_scramble`) gave less than 0.4 ps at the four points that were tried. The model is noiseless, so the loop settles where Δ reads exactly zero, and it does not show the 30 ps limit cycle of the first model sweep. The bench therefore shows that the scramble keeps the settled error within 4 ps, not that the scramble is needed.
 
-## Listed miss: PHASE reads a stale hit on a cold start
+With the planted fault `tests/faults/delta_sign.patch` applied to a copy of ctrl at 69bc35e, the bench reads failures = 127 in 25 cases. No cold start locks, because CHECK refuses every time, ratio_change fails the same way, and every T_g point fails with up to 700.6 ps of DJpp. The preset cases, which run at most 1500 periods in the track gear, still pass.
 
-On a cold start, inj_en rises at the clk edge where FINE hands over to PHASE, and PHASE reads hit on the falling edge of that same period, before the first injection. That read returns the hit flop's old value, and PHASE steps on it. When the old value is 0 and the first injection falls in state 1 after that step, the next read is 1, the extra step follows, and PHASE ends with the injection in state 0, outside window A. CHECK then fails, reruns PHASE and passes, which adds about 12 us to the lock time (76.7 us against 64.2 us at tt in the model). The cases phase_first_n8_state2 and phase_first_n12_state2 show it, and a cold start meets it in about one in N starts. The plan steps PHASE every 4 periods, which would avoid the stale read, and so would ignoring the first check after inj_en rises. ctrl is not changed here.
+## PHASE read a stale hit on a cold start
+
+The first run (ctrl at 24e6a78, 116 CPU-seconds) read failures = 4, all in phase_first_n8_state2 and phase_first_n12_state2. On a cold start inj_en rose at the clk edge where FINE handed over to PHASE, and PHASE read hit on the falling edge of that same period, before the first enabled injection. With an old 0 and the first injection in state 2, PHASE ended with the injection in state 0, outside window A. CHECK then failed and reran PHASE, and lock came at 76.7 us instead of 64.2 us. The other 54 cases passed in that run too. The cold starts' FINE residuals and settled natural frequencies differ from the figures above by up to 0.04 %, because the residual is averaged over the periods of PHASE and the loop settles one period later, and every one lies within a sixth of the lock range.
+
+ctrl now skips a PHASE check unless inj_en was already high at the rising edge before it, which delays a cold search by one period. The preset cases leave PHASE at the same period as before, because inj_en has been on for a period when PRESET hands over to PHASE.
