@@ -12,7 +12,6 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-BUFFER_DELAY = 120e-12
 T_FAST = 1 / 600e6
 T_SLOW = 1 / 400e6
 REF_PERIOD = 20e-9
@@ -20,7 +19,13 @@ ILLEGAL_START = (1, 0, 0, 1, 0, 1)
 RECOVER_8 = 7
 CORNER_SUPPLY = {'tt': 1.8, 'ss_hot': 1.71, 'ff_cold': 1.89}
 PROBES = ['clk_out', 'en', 'div_out', 'hit', 'inj', 'step', 'rst', 'x1.window_a',
-          's0', 's1', 's2', 's3', 's4', 's5']
+          's0', 's1', 's2', 's3', 's4', 's5', 'miss', 'x1.first', 'x1.ckm']
+RING_EDGE = 150e-12
+RING_DUTY = 0.45
+BUFFER_SETTLE = 120e-9
+CLOCK_LOAD = '85f'
+FLAG_CASES = ['lock_s1', 'closed_s1', 'lock_s2', 'closed_s2', 'early_s1', 'early_s2',
+              'lock_s1', 'late_s1', 'lock_s2', 'late_s2']
 
 
 class BenchError(Exception):
@@ -72,6 +77,38 @@ def opening_margin(edge, openings, reach):
     if len(near) == 0:
         raise BenchError('no window opening near the edge at %.4g s' % edge)
     return edge - near[-1]
+
+
+def flag_margin(sample, openings, closings, expect_open):
+    """Time from a sample to the nearest edge of the window, positive when the sample reads as expected."""
+    openings = np.asarray(openings, float)
+    closings = np.asarray(closings, float)
+    if len(openings) == 0 or len(closings) == 0:
+        raise BenchError('the sampled window never opens or never closes')
+    before = openings[openings <= sample]
+    after = closings[closings > sample]
+    if len(before) and len(after) and (len(closings[closings > before[-1]]) == 0
+                                        or closings[closings > before[-1]][0] > sample):
+        inside, depth = True, min(sample - before[-1], after[0] - sample)
+    else:
+        edges = np.concatenate((openings, closings))
+        inside, depth = False, float(np.min(np.abs(edges - sample)))
+    return depth if inside == bool(expect_open) else -depth
+
+
+def buffer_delay(t, ring, out, vdd, cycles):
+    """Mean delay from the ring's rising edge to the buffer's rising output over the last cycles."""
+    ring_edges = crossings(t, ring, vdd / 2, True)
+    out_edges = crossings(t, out, vdd / 2, True)
+    if len(ring_edges) < cycles + 1:
+        raise BenchError('ring stand-in made %d edges, expected at least %d' % (len(ring_edges), cycles + 1))
+    delays = []
+    for edge in ring_edges[-cycles - 1:-1]:
+        later = out_edges[out_edges > edge]
+        if len(later) == 0:
+            raise BenchError('no buffer edge after the ring edge at %.4g s' % edge)
+        delays.append(later[0] - edge)
+    return float(np.mean(delays))
 
 
 def legal_states(m):
@@ -136,12 +173,45 @@ def initial_conditions(state):
     return lines
 
 
+def buffer_deck(header, netlist, period, data):
+    """The out_buffer alone, from a ring stand-in, loaded as on the chip."""
+    high = RING_DUTY * period - RING_EDGE
+    stop = BUFFER_SETTLE + 12 * period
+    return '\n'.join([
+        '* out_buffer delay for the divider testbench',
+        '.include ' + header,
+    ] + ['.include ' + path for path in netlist] + [
+        '',
+        'Vdd vdda 0 {vdd}',
+        'Vss vss 0 0',
+        'Vring ring_src 0 PULSE(0 {vdd} 1n %.6gp %.6gp %.6gp %.6gp)' % (
+            RING_EDGE * 1e12, RING_EDGE * 1e12, high * 1e12, period * 1e12),
+        'Rring ring_src ring 1k',
+        'xbuf vdda vss ring out out_buffer',
+        '',
+        '* divider clock input, clock sink input and wire',
+        'Cdivider out 0 ' + CLOCK_LOAD,
+        'Csink out 0 5f',
+        'Cw_clk_out out 0 50f',
+        '.options method=trap',
+        '.control',
+        'set num_threads=1',
+        'set wr_singlescale',
+        'set wr_vecnames',
+        'tran 1p %.6gn 0 2p' % (stop * 1e9),
+        'wrdata %s v(ring) v(out)' % data,
+        'quit',
+        '.endc',
+        '.end',
+        '']), stop
+
+
 def deck(title, header, netlist, period, nsel, t_stop, rst, step, inj, data):
     nsel1, nsel0 = nsel
     lines = [
         '* ' + title,
         '.include ' + header,
-        '.include ' + netlist,
+    ] + ['.include ' + path for path in netlist] + [
         '',
         'Vdd vdda 0 {vdd}',
         'Vss vss 0 0',
@@ -155,12 +225,13 @@ def deck(title, header, netlist, period, nsel, t_stop, rst, step, inj, data):
         'Rstep step_src step 1k',
         'Vnsel1 nsel1 0 %s' % ('{vdd}' if nsel1 else 0),
         'Vnsel0 nsel0 0 %s' % ('{vdd}' if nsel0 else 0),
-        'x1 vdda vss clk_out rst nsel1 nsel0 step inj en sel hit div_out s5 s4 s3 s2 s1 s0 divider',
+        'x1 vdda vss clk_out rst nsel1 nsel0 step inj en sel hit div_out s5 s4 s3 s2 s1 s0 miss divider',
         '',
         '* next-stage inputs, TDC 10 fF, ctrl 5 fF',
         'Cin_en en 0 10f',
         'Cin_sel sel 0 10f',
         'Cin_hit hit 0 5f',
+        'Cin_miss miss 0 5f',
         'Cin_div_out div_out 0 5f',
     ] + ['Cin_s%d s%d 0 5f' % (i, i) for i in range(6)] + initial_conditions(ILLEGAL_START) + [
         '.options method=trap',
@@ -185,36 +256,57 @@ def sample_states(t, w, clock_edges, delay, vdd):
 
 # plan and analysis
 
-def hit_plan(period, first_state_one, n):
-    """inj edges in lock states 1 and 2, each followed by one in a closed window."""
+def hit_plan(period, first_state_one, n, buffer):
+    """inj edges in lock states 1 and 2, each followed by one in a closed window.
+
+    Lock state 1 puts the ring edge that opens window A 3T/4 before the injection, lock state 2 T/4 before."""
     T = period
     e1 = [first_state_one + n * T * j for j in range(1, 5)]
-    offsets = [3 * T / 4 - BUFFER_DELAY, 3 * T / 4 - BUFFER_DELAY + n / 2 * T,
-               T / 4 - BUFFER_DELAY, T / 4 - BUFFER_DELAY + 3 * T]
+    offsets = [3 * T / 4 - buffer, 3 * T / 4 - buffer + n / 2 * T,
+               T / 4 - buffer, T / 4 - buffer + 3 * T]
     return [a + b for a, b in zip(e1, offsets)], [1, 0, 1, 0]
 
 
-def plan_fast():
-    """N = 12 at 600 MHz: recovery, reset, D, hit in both lock states."""
+def flag_plan(period, first_state_one, n, buffer):
+    """The hit plan, then early slips in both lock states, then a late slip in each made by a step edge."""
+    T = period
+    inj, hits = hit_plan(period, first_state_one, n, buffer)
+    e1 = [first_state_one + n * T * j for j in range(1, 11)]
+    s1, s2 = 3 * T / 4 - buffer, T / 4 - buffer
+
+    # early: the ring one cycle ahead puts the injection in state 2
+    inj += [e1[4] + s1 + T, e1[5] + s2 + T]
+    hits += [1, 1]
+
+    # late: each swallow moves the counter one cycle on, so the same placement finds state 0
+    inj += [e1[6] + s1, e1[7] + s1, e1[8] + s2 + T, e1[9] + s2 + T]
+    hits += [1, 0, 1, 0]
+    steps = [inj[6] + 2e-9, inj[8] + 2e-9]
+    misses = [0, 1, 0, 1, 1, 1, 0, 1, 0, 1]
+    return inj, hits, misses, steps
+
+
+def plan_fast(buffer):
+    """N = 12 at 600 MHz: recovery, reset, D, hit and the miss flag in both lock states."""
     T = T_FAST
     rst_on = clock_edge(T, 24) + 0.3 * T
     rst_off = rst_on + 3e-9 + 0.27 * T
     k_off = int(np.ceil((rst_off - clock_edge(T, 0)) / T))
     k_start = k_off + 2
-    inj, expect = hit_plan(T, clock_edge(T, k_start), 12)
+    inj, hits, misses, steps = flag_plan(T, clock_edge(T, k_start), 12, buffer)
     return dict(period=T, rst_on=rst_on, rst_off=rst_off, k_start=k_start, inj=inj,
-                expect_hit=expect, t_stop=inj[-1] + 4 * T)
+                expect_hit=hits, expect_miss=misses, steps=steps, t_stop=inj[-1] + 4 * T)
 
 
-def plan_slow():
-    """N = 8 at 400 MHz: recovery, hit in both lock states, then two step edges."""
+def plan_slow(buffer):
+    """N = 8 at 400 MHz: recovery, hit and the flag in both lock states, then two step edges."""
     T = T_SLOW
-    inj, expect = hit_plan(T, clock_edge(T, RECOVER_8), 8)
-    narrow = [clock_edge(T, RECOVER_8 + 40) + T / 4 - BUFFER_DELAY,
-              clock_edge(T, RECOVER_8 + 48) + T / 4 - BUFFER_DELAY + 3 * T]
+    inj, expect = hit_plan(T, clock_edge(T, RECOVER_8), 8, buffer)
+    narrow = [clock_edge(T, RECOVER_8 + 40) + T / 4 - buffer,
+              clock_edge(T, RECOVER_8 + 48) + T / 4 - buffer + 3 * T]
     steps = [narrow[-1] + 2 * T + 0.41 * T, narrow[-1] + 2 * T + 0.78 * T + 2 * REF_PERIOD]
-    return dict(period=T, k_start=RECOVER_8, inj=inj, expect_hit=expect, narrow=narrow,
-                expect_narrow=[1, 0], steps=steps, t_stop=steps[-1] + 12e-9 + 10 * T)
+    return dict(period=T, k_start=RECOVER_8, inj=inj, expect_hit=expect, expect_miss=[1 - h for h in expect],
+                narrow=narrow, expect_narrow=[1, 0], steps=steps, t_stop=steps[-1] + 12e-9 + 10 * T)
 
 
 def analyse_fast(t, w, p, vdd):
@@ -235,7 +327,7 @@ def analyse_fast(t, w, p, vdd):
         raise BenchError('div_out never rose after reset release')
     start_edge = clk[clk < first[0]][-1]
     expected_edge = clock_edge(T, p['k_start'])
-    after = clk[(clk > p['rst_on']) & (clk < p['t_stop'] - T)]
+    after = clk[(clk > p['rst_on']) & (clk < p['steps'][0])]
     states = sample_states(t, w, after, T / 2, vdd)
     legal = legal_states(6)
     k0 = int(np.argmin(np.abs(after - start_edge)))
@@ -264,6 +356,36 @@ def analyse_fast(t, w, p, vdd):
     figures['d_fall_ps'] = np.max(fall) * 1e12
 
     figures.update(analyse_hits(t, w, p, half, ''))
+    figures.update(analyse_flag(t, w, p, half, FLAG_CASES, ''))
+
+    # time the replica: inj to the miss flop clock, clk_out to the first cycle
+    inj = crossings(t, w['inj'], half, True)
+    sample = crossings(t, w['x1.ckm'], half, True)
+    figures['replica_ps'] = float(np.mean(edge_delays(inj, sample[sample > inj[0]]))) * 1e12
+    first = np.concatenate((crossings(t[window], w['x1.first'][window], half, True),
+                            crossings(t[window], w['x1.first'][window], half, False)))
+    figures['d_first_ps'] = float(np.max(edge_delays(clk, first))) * 1e12
+    return figures
+
+
+def analyse_flag(t, w, p, half, cases, suffix):
+    """miss after each inj against the plan, and the margin of each sample to the first cycle of window A."""
+    inj = crossings(t, w['inj'], half, True)[:len(p['inj'])]
+    sample = crossings(t, w['x1.ckm'], half, True)
+    opens = crossings(t, w['x1.first'], half, True)
+    closes = crossings(t, w['x1.first'], half, False)
+    reads = [int(np.interp(ti + 3e-9, t, w['miss']) > half) for ti in inj]
+    figures = {'miss_ok' + suffix: int(reads == p['expect_miss'])}
+    worst = {}
+    for ti, case, expect in zip(inj, cases, p['expect_miss']):
+        later = sample[sample > ti]
+        if len(later) == 0 or later[0] - ti > 3e-9:
+            raise BenchError('no miss flop clock after the inj edge at %.4g s' % ti)
+        margin = flag_margin(later[0], opens, closes, not expect) * 1e12
+        worst[case] = min(worst.get(case, margin), margin)
+    for case, margin in worst.items():
+        figures['miss_margin_%s_ps%s' % (case, suffix)] = margin
+    figures['miss_margin_ps' + suffix] = min(worst.values())
     return figures
 
 
@@ -275,7 +397,7 @@ def analyse_hits(t, w, p, half, suffix):
         raise BenchError('expected %d inj edges, found %d' % (len(p['inj']) + len(p.get('narrow', [])), len(inj)))
     inj = inj[:len(p['inj'])]
     reads = [int(np.interp(ti + 2e-9, t, w['hit']) > half) for ti in inj]
-    margins = [opening_margin(ti, wa, 3 * T) * 1e12 for ti in inj[::2]]
+    margins = [opening_margin(ti, wa, 3 * T) * 1e12 for ti in inj[:4:2]]
     return {'hit_margin_s1_ps' + suffix: margins[0], 'hit_margin_s2_ps' + suffix: margins[1],
             'hit_s1' + suffix: reads[0], 'hit_s2' + suffix: reads[2],
             'hit_ok' + suffix: int(reads == p['expect_hit'])}
@@ -294,8 +416,9 @@ def analyse_slow(t, w, p, vdd):
     if recover != RECOVER_8:
         raise BenchError('recovery at modulus 8 took %d cycles, the hit plan assumed %d' % (recover, RECOVER_8))
 
-    # read hit in both lock states
+    # read hit and the flag in both lock states
     figures.update(analyse_hits(t, w, p, half, '_8'))
+    figures.update(analyse_flag(t, w, p, half, FLAG_CASES[:4], '_8'))
 
     # read hit after 60 ps pulses
     inj = crossings(t, w['inj'], half, True)[len(p['inj']):]
@@ -333,10 +456,37 @@ def supply_of(corner, header):
     raise BenchError('no supply voltage for corner %s' % corner)
 
 
+def measure_buffer(header, netlist, workdir, vdd):
+    """out_buffer delay at this corner, from the ring's rising edge to clk_out's."""
+    data = os.path.join(workdir, 'buffer.txt')
+    if os.path.exists(data):
+        os.remove(data)
+    text, stop = buffer_deck(header, netlist, T_FAST, data)
+    path = os.path.join(workdir, 'buffer.cir')
+    open(path, 'w').write(text)
+    proc = subprocess.run(['ngspice', '-b', path], cwd=workdir, capture_output=True, text=True)
+    open(os.path.join(workdir, 'buffer.log'), 'w').write(proc.stdout + proc.stderr)
+    if proc.returncode != 0 or not os.path.exists(data):
+        raise BenchError('ngspice failed on the buffer deck, see %s' % os.path.join(workdir, 'buffer.log'))
+    with open(data) as f:
+        names = [n.lower() for n in f.readline().split()]
+    raw = np.loadtxt(data, skiprows=1)
+    if names[1:] != ['v(ring)', 'v(out)'] or raw.ndim != 2 or raw[-1, 0] < stop * (1 - 1e-6):
+        raise BenchError('buffer deck output %s is incomplete' % data)
+    keep = np.concatenate(([True], np.diff(raw[:, 0]) > 0))
+    return buffer_delay(raw[keep, 0], raw[keep, 1], raw[keep, 2], vdd, 10)
+
+
 def run(corner, header, netlist, workdir):
     os.makedirs(workdir, exist_ok=True)
     vdd = supply_of(corner, header)
-    fast, slow = plan_fast(), plan_slow()
+
+    # measure the out_buffer delay that places the injection
+    print('divider: measuring the out_buffer delay at %s' % corner, flush=True)
+    start = time.process_time()
+    buffer = measure_buffer(header, netlist, workdir, vdd)
+    print('divider: out_buffer delay %.1f ps' % (buffer * 1e12), flush=True)
+    fast, slow = plan_fast(buffer), plan_slow(buffer)
 
     # write the two decks
     rst = pwl([(0, '0'), (fast['rst_on'] - 50e-12, '0'), (fast['rst_on'] + 50e-12, '{vdd}'),
@@ -348,7 +498,7 @@ def run(corner, header, netlist, workdir):
         if os.path.exists(f):
             os.remove(f)
     text_fast, run_fast = deck('divider testbench, N = 12, 600 MHz', header, netlist, T_FAST, (1, 0),
-                               fast['t_stop'], rst, 'DC 0', inj, data_fast)
+                               fast['t_stop'], rst, pulses_pwl(fast['steps'], 6e-9, 200e-12, 200e-12), inj, data_fast)
     text_slow, run_slow = deck('divider testbench, N = 8, 400 MHz', header, netlist, T_SLOW, (0, 0),
                                slow['t_stop'], 'DC 0', pulses_pwl(slow['steps'], 12e-9, 200e-12, 200e-12),
                                pulse_train([(te, 200e-12, 100e-12, 100e-12) for te in slow['inj']]
@@ -362,7 +512,6 @@ def run(corner, header, netlist, workdir):
 
     # run ngspice
     print('divider: running ngspice at %s' % corner, flush=True)
-    start = time.process_time()
     proc = subprocess.run(['ngspice', '-b', path_fast], cwd=workdir, capture_output=True, text=True)
     usage = os.times()
     cpu = usage.children_user + usage.children_system
@@ -372,11 +521,13 @@ def run(corner, header, netlist, workdir):
     print('divider: simulation done in %.1f s of CPU' % cpu, flush=True)
 
     # measure both runs
-    figures = {}
+    figures = {'buffer_ps': buffer * 1e12}
     t, w = read_data(data_fast, fast['t_stop'])
     figures.update(analyse_fast(t, w, fast, vdd))
     t, w = read_data(data_slow, slow['t_stop'])
     figures.update(analyse_slow(t, w, slow, vdd))
+    figures['d_ring_ps'] = figures['buffer_ps'] + figures['d_ps']
+    figures['replica_error_ps'] = figures['replica_ps'] - figures['buffer_ps'] - figures['d_first_ps']
     figures['cpu_s'] = cpu + time.process_time() - start
     return figures
 
@@ -421,10 +572,13 @@ def main():
     parser.add_argument('--corner', default='tt')
     args = parser.parse_args()
     header = os.environ.get('SIGNOFF_HEADER', os.path.join(ROOT, 'build/dev/header_%s.spice' % args.corner))
-    netlist = os.environ.get('SIGNOFF_NETLIST', os.path.join(ROOT, 'build/netlist/divider.spice'))
+    if 'SIGNOFF_NETLIST' in os.environ:
+        netlist = [os.environ['SIGNOFF_NETLIST']]
+    else:
+        netlist = [os.path.join(ROOT, 'build/netlist/%s.spice' % cell) for cell in ('divider', 'out_buffer')]
     workdir = os.environ.get('SIGNOFF_DIR', os.path.join(ROOT, 'build/runs/divider/bench_' + args.corner))
     corner = os.environ.get('SIGNOFF_CORNER', args.corner)
-    for path in (header, netlist):
+    for path in [header] + netlist:
         if not os.path.exists(path):
             print('divider: missing %s' % path, file=sys.stderr)
             return 1

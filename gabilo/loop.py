@@ -22,7 +22,7 @@ PRESET_TOLERANCE = 2e-4
 
 # Digital outputs into ctrl, each a logic input plus its wire
 PROBES = ["v(clk_out)", "v(vfine)", "v(xring.p0)", "v(xring.n0)", "v(xbuf.g1)"]
-LOGIC_INPUTS = ["hit", "div_out", "s5", "s4", "s3", "s2", "s1", "s0",
+LOGIC_INPUTS = ["hit", "miss", "div_out", "s5", "s4", "s3", "s2", "s1", "s0",
                 "ca3", "ca2", "ca1", "ca0", "pa4", "pa3", "pa2", "pa1", "pa0",
                 "cb3", "cb2", "cb1", "cb0", "pb4", "pb3", "pb2", "pb1", "pb0", "clk"]
 
@@ -38,8 +38,9 @@ def analog_core(rst_node="rst", tdc=True):
         "xbuf vdda 0 p2 clk_out out_buffer",
         "xsink clk_out 0 0 vddd vddd clk_sink sky130_fd_sc_hd__clkbuf_4",
         "Cw_clk_out clk_out 0 50f",
-        f"xdiv vdda 0 clk_out {rst_node} nsel1 nsel0 step inj en sel hit div_out s5 s4 s3 s2 s1 s0 divider",
-        "xtdc vdda 0 en sel ca3 ca2 ca1 ca0 pa4 pa3 pa2 pa1 pa0 cb3 cb2 cb1 cb0 pb4 pb3 pb2 pb1 pb0 tdc"
+        f"xdiv vdda 0 clk_out {rst_node} nsel1 nsel0 step inj en sel hit div_out s5 s4 s3 s2 s1 s0 miss divider",
+        "xtdc vdda 0 en sel ca3 ca2 ca1 ca0 pa4 pa3 pa2 pa1 pa0 cb3 cb2 cb1 cb0 pb4 pb3 pb2 pb1 pb0 sc3 sc2 sc1 sc0 tdc\n"
+        "Vscramble scramble_level 0 0\n" + "\n".join(f"Rscramble{k} scramble_level sc{k} 1k" for k in range(4))
         if tdc else "Cin_en en 0 10f\nCin_sel sel 0 10f",
         "xdac vdda 0 c7 c6 c5 c4 c3 c2 c1 c0 vfine dac",
         "xpg vdda 0 ref inj_en pw2 pw1 pw0 inj clk pulse_gen",

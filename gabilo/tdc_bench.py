@@ -33,8 +33,18 @@ HOLD_GAP = 15e-9
 SLOT = 10e-9
 SWEEP_WINDOWS = 40
 SWEEP_STEP = 7e-12
+LEVELS = 16
+LEVEL_WINDOW = 5e-9
+LEVEL_SLOT = 17e-9
+LEVEL_SKIP = 0.5e-9
+LEVEL_STEP = 5e-12
+ADVANCE_LARGEST = 130
+ADVANCE_SMALLEST = 49
+SCRAMBLE = [0, 15, 5, 10, 3, 12, 7, 8, 1, 14, 6]
+SCRAMBLE_CHANGE = 1e-9
 OUTPUTS = [f"{bank}{bit}" for bank in ("ca", "pa", "cb", "pb") for bit in ((3, 2, 1, 0) if bank[0] == "c" else (4, 3, 2, 1, 0))]
-PROBES = ["en", "sel", "xtdc.strobe"] + [f"xtdc.g{i}" for i in range(5)] + [f"xtdc.q{k}" for k in range(4)] + OUTPUTS
+PROBES = (["en", "sel", "xtdc.strobe"] + [f"xtdc.g{i}" for i in range(5)] + [f"xtdc.q{k}" for k in range(4)] + OUTPUTS
+          + [f"xtdc.level{bit}" for bit in range(4)])
 
 
 # decoding
@@ -65,6 +75,25 @@ def worst_error(measured, expected):
     if len(measured) != len(expected) or not len(measured):
         raise ValueError("measured and expected differ in length or are empty")
     return float(max(abs(m - e) for m, e in zip(measured, expected)))
+
+
+def level_spacing(periods):
+    """Steps between neighbouring levels and the span, as fractions of the period, signed so that the span is positive."""
+    periods = np.asarray(periods, float)
+    if periods.ndim != 1 or len(periods) < 2 or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise ValueError("need at least two finite positive periods, one a level")
+    direction = 1.0 if periods[-1] >= periods[0] else -1.0
+    steps = direction * np.diff(periods) / periods[:-1]
+    span = direction * (periods[-1] - periods[0]) / min(periods[0], periods[-1])
+    return float(np.min(steps)), float(np.max(steps)), float(span)
+
+
+def mean_period(rises, start, stop):
+    """Period from the first to the last rising crossing inside [start, stop]."""
+    inside = rises[(rises > start) & (rises < stop)]
+    if len(inside) < 3:
+        raise RuntimeError(f"only {len(inside)} GRO periods between {start:.4e} and {stop:.4e} s")
+    return float(inside[-1] - inside[0]) / (len(inside) - 1)
 
 
 # waveform measures
@@ -145,8 +174,44 @@ def schedule():
     return windows
 
 
+def level_schedule():
+    """Windows A and B of each level in turn; the level set during A is latched when B closes."""
+    windows = []
+    for j in range(LEVELS + 1):
+        base = START + T_OUT + j * LEVEL_SLOT
+        windows.append((base, base + LEVEL_WINDOW, 1))
+        windows.append((base + LEVEL_WINDOW + 2 * T_OUT, base + 2 * LEVEL_WINDOW + 2 * T_OUT, 0))
+    return windows
+
+
+def level_changes():
+    """(time, level) of each change of sc3..sc0, mid window A, so that the next close of B latches it."""
+    return [(START + T_OUT + j * LEVEL_SLOT + LEVEL_WINDOW / 2, j) for j in range(LEVELS)]
+
+
+def scramble_changes():
+    """(time, level) of each change of sc3..sc0 in the main run, once a period as ctrl does."""
+    return [(START + k * PERIOD + SCRAMBLE_CHANGE, SCRAMBLE[k % len(SCRAMBLE)]) for k in range(PERIODS + 1)]
+
+
 def pwl(points):
     return " ".join(f"{t:.6e} {v}" for t, v in points)
+
+
+def scramble_sources(changes):
+    """One PWL source a bit through 1 kOhm, each bit starting low."""
+    lines = []
+    for bit in (3, 2, 1, 0):
+        points = [(0, 0)]
+        level = 0
+        for when, value in changes:
+            new = (value >> bit) & 1
+            if new != level:
+                points += [(when, "{vdd}" if level else 0), (when + EDGE, "{vdd}" if new else 0)]
+                level = new
+        lines.append(f"Vsc{bit} sc{bit}_src 0 PWL({pwl(points)})")
+        lines.append(f"Rsc{bit} sc{bit}_src sc{bit} 1k")
+    return "\n".join(lines)
 
 
 def stimulus(windows):
@@ -163,12 +228,13 @@ def stimulus(windows):
     return pwl(en), pwl(sel)
 
 
-def deck(header, netlist, output, windows, stop):
+def deck(header, netlist, output, windows, stop, changes, step=10e-12):
     en, sel = stimulus(windows)
     loads = "\n".join(f"Cin_{name} {name} 0 5f" for name in OUTPUTS)
     initial = ["v(xtdc.g0)=0", "v(xtdc.g1)={vdd}", "v(xtdc.g2)=0", "v(xtdc.g3)={vdd}", "v(xtdc.g4)=0"]
     for k in range(4):
-        initial += [f"v(xtdc.ma{k})=0", f"v(xtdc.mb{k})={{vdd}}", f"v(xtdc.sc{k})={{vdd}}", f"v(xtdc.q{k})=0"]
+        initial += [f"v(xtdc.ma{k})=0", f"v(xtdc.mb{k})={{vdd}}", f"v(xtdc.slave{k})={{vdd}}", f"v(xtdc.q{k})=0"]
+        initial += [f"v(xtdc.s_sc{k})=0", f"v(xtdc.level{k})=0"]
     for name in OUTPUTS:
         initial += [f"v(xtdc.s_{name})=0", f"v({name})=0"]
     probes = " ".join(f"v({name})" for name in PROBES)
@@ -182,14 +248,15 @@ Ven en_src 0 PWL({en})
 Ren en_src en 100
 Vsel sel_src 0 PWL({sel})
 Rsel sel_src sel 100
-Xtdc vdda vss en sel {' '.join(OUTPUTS)} tdc
+{scramble_sources(changes)}
+Xtdc vdda vss en sel {' '.join(OUTPUTS)} sc3 sc2 sc1 sc0 tdc
 {loads}
 .ic {' '.join(initial)}
 
 .options method=trap interp
 .control
 set num_threads=1
-tran 10p {stop:.6e} uic
+tran 10p {stop:.6e} 0 {step:.3e} uic
 if length(time) < 10
   quit 1
 end
@@ -215,7 +282,7 @@ def sweep_schedule():
     return [(START + j * SLOT, START + j * SLOT + WINDOW + j * SWEEP_STEP, 1 - j % 2) for j in range(SWEEP_WINDOWS)]
 
 
-def simulate(corner, sweep=False):
+def simulate(corner, sweep=False, levels=False):
     header = os.environ.get("SIGNOFF_HEADER") or str(ROOT / f"build/dev/header_{corner}.spice")
     netlist = os.environ.get("SIGNOFF_NETLIST") or str(ROOT / "build/netlist/tdc.spice")
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / f"build/runs/tdc/{corner}")
@@ -223,13 +290,17 @@ def simulate(corner, sweep=False):
     for path in (header, netlist):
         if not Path(path).is_file():
             raise RuntimeError(f"missing input {path}")
-    windows = sweep_schedule() if sweep else schedule()
+    if levels:
+        windows, changes, stem, step = level_schedule(), level_changes(), work / "tdc_levels", LEVEL_STEP
+    elif sweep:
+        windows, changes, stem, step = sweep_schedule(), [], work / "tdc_sweep", 10e-12
+    else:
+        windows, changes, stem, step = schedule(), scramble_changes(), work / "tdc_bench", 10e-12
     stop = windows[-1][1] + 5e-9
-    stem = work / ("tdc_sweep" if sweep else "tdc_bench")
     output = Path(f"{stem}.txt")
     for stale in (output, Path(f"{output}.current")):
         stale.unlink(missing_ok=True)
-    Path(f"{stem}.sp").write_text(deck(header, netlist, output, windows, stop))
+    Path(f"{stem}.sp").write_text(deck(header, netlist, output, windows, stop, changes, step))
     print(f"running ngspice for {stop * 1e9:.0f} ns at {corner}", flush=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(f"{stem}.log", "w") as log:
@@ -346,6 +417,34 @@ def measure(table, vdd, windows):
     return figures, deltas, expected
 
 
+def level_periods(table, vdd, windows):
+    """GRO period at each level, the mean over its windows A and B; windows 2j + 2 and 2j + 3 run level j."""
+    rises = crossings(table["time"], table["xtdc.g0"], vdd / 2, rising=True)
+    periods = []
+    for j in range(LEVELS):
+        pair = windows[2 * j + 2:2 * j + 4]
+        periods.append(np.mean([mean_period(rises, start + LEVEL_SKIP, stop) for start, stop, _ in pair]))
+    return periods
+
+
+def level_check(table, vdd, windows):
+    """Latched levels against the sources, then the period of every level and their spacing."""
+    for j in range(LEVELS):
+        when = windows[2 * j + 2][0] + LEVEL_WINDOW / 4
+        latched = sum(int(sample(table, f"xtdc.level{bit}", when) > vdd / 2) << bit for bit in range(4))
+        if latched != j:
+            raise RuntimeError(f"level {j} latched as {latched}")
+    periods = level_periods(table, vdd, windows)
+    step_min, step_max, span = level_spacing(periods)
+    figures = {f"t_g_level{j}_ps": value * 1e12 for j, value in enumerate(periods)}
+    figures.update({
+        "scramble_step_min_pct": step_min * 100, "scramble_step_max_pct": step_max * 100,
+        "scramble_span_pct": span * 100,
+        "scramble_step_q": step_max * ADVANCE_LARGEST, "scramble_span_q": span * ADVANCE_SMALLEST,
+    })
+    return figures
+
+
 def sweep_check(table, vdd, windows):
     """Every close in turn: the latched state must be valid and agree with the stage crossings."""
     level = vdd / 2
@@ -379,11 +478,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="TDC testbench")
     parser.add_argument("--corner", default="tt", choices=["tt", "ss_hot", "ff_cold"])
     parser.add_argument("--sweep", action="store_true", help="close sweep for the frozen-stage check")
+    parser.add_argument("--levels", action="store_true", help="GRO period at each of the 16 scramble levels")
     args = parser.parse_args(argv)
     try:
-        table, vdd, current, cpu, windows = simulate(args.corner, sweep=args.sweep)
+        table, vdd, current, cpu, windows = simulate(args.corner, sweep=args.sweep, levels=args.levels)
         print("measuring", flush=True)
-        if args.sweep:
+        if args.levels:
+            figures = level_check(table, vdd, windows)
+        elif args.sweep:
             figures = sweep_check(table, vdd, windows)
         else:
             figures, deltas, expected = measure(table, vdd, windows)

@@ -163,6 +163,62 @@ def test_mean_power_empty_window_fails():
         bench.mean_power(np.array([0, 1e-9]), np.array([1, 1]), 1.8, 5e-9, 6e-9)
 
 
+# miss flag
+
+def test_flag_margin_inside_and_outside():
+    print('flag margins against a window open from 1 to 3 ns')
+    opens, closes = [1e-9, 11e-9], [3e-9, 13e-9]
+    assert bench.flag_margin(1.4e-9, opens, closes, True) == pytest.approx(0.4e-9)
+    assert bench.flag_margin(2.5e-9, opens, closes, True) == pytest.approx(0.5e-9)
+    assert bench.flag_margin(0.3e-9, opens, closes, False) == pytest.approx(0.7e-9)
+    assert bench.flag_margin(3.2e-9, opens, closes, False) == pytest.approx(0.2e-9)
+
+
+def test_flag_margin_wrong_reading_is_negative():
+    opens, closes = [1e-9], [3e-9]
+    assert bench.flag_margin(1.4e-9, opens, closes, False) == pytest.approx(-0.4e-9)
+    assert bench.flag_margin(3.2e-9, opens, closes, True) == pytest.approx(-0.2e-9)
+
+
+def test_flag_margin_swapped_edges_fail_the_reading():
+    opens, closes = [1e-9], [3e-9]
+    assert bench.flag_margin(2e-9, closes, opens, True) < 0
+
+
+def test_flag_margin_without_edges_fails():
+    with pytest.raises(bench.BenchError):
+        bench.flag_margin(1e-9, [], [2e-9], True)
+
+
+def test_buffer_delay_known_answer():
+    print('buffer delay of a delayed copy, 263 ps')
+    t = np.arange(0, 20e-9, 1e-12)
+    ring = ((t % 1.6e-9) < 0.8e-9) * 1.8
+    out = (((t - 263e-12) % 1.6e-9) < 0.8e-9) * 1.8 * (t > 263e-12)
+    assert bench.buffer_delay(t, ring, out, 1.8, 5) == pytest.approx(263e-12, abs=2e-12)
+    assert bench.buffer_delay(t, out, ring, 1.8, 5) == pytest.approx(1.6e-9 - 263e-12, abs=2e-12)
+
+
+def test_buffer_delay_without_edges_fails():
+    t = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(bench.BenchError):
+        bench.buffer_delay(t, np.zeros_like(t), np.zeros_like(t), 1.8, 5)
+
+
+def test_flag_plan_places_both_lock_states_and_slips():
+    print('flag plan at N = 12, 600 MHz, buffer 263 ps')
+    T = bench.T_FAST
+    edge = 10e-9
+    inj, hits, misses, steps = bench.flag_plan(T, edge, 12, 263e-12)
+    assert len(inj) == len(hits) == len(misses) == len(bench.FLAG_CASES) == 10
+    assert misses == [0, 1, 0, 1, 1, 1, 0, 1, 0, 1]
+    assert inj[0] - (edge + 12 * T) == pytest.approx(3 * T / 4 - 263e-12)
+    assert inj[2] - (edge + 36 * T) == pytest.approx(T / 4 - 263e-12)
+    assert inj[4] - (edge + 60 * T) == pytest.approx(3 * T / 4 - 263e-12 + T)
+    assert inj[7] - (edge + 96 * T) == pytest.approx(3 * T / 4 - 263e-12)
+    assert inj[6] < steps[0] < inj[7] and inj[8] < steps[1] < inj[9]
+
+
 # simulation output
 
 def test_missing_output_fails(tmp_path):

@@ -73,6 +73,55 @@ def test_worst_error_both_orders():
         bench.worst_error([], [])
 
 
+# scramble levels
+def test_level_spacing_known_answer():
+    print("16 levels 0.3 % apart from 1 ns")
+    periods = 1e-9 * 1.003 ** np.arange(16)
+    low, high, span = bench.level_spacing(periods)
+    assert low == pytest.approx(0.003, rel=1e-6)
+    assert high == pytest.approx(0.003, rel=1e-6)
+    assert span == pytest.approx(1.003 ** 15 - 1, rel=1e-6)
+
+
+def test_level_spacing_either_direction():
+    periods = 1e-9 * 1.003 ** np.arange(16)
+    assert bench.level_spacing(periods[::-1])[2] == pytest.approx(bench.level_spacing(periods)[2], rel=1e-6)
+
+
+def test_level_spacing_catches_a_doubled_step_and_a_swap():
+    periods = list(1e-9 * 1.003 ** np.arange(16))
+    doubled = periods[:8] + [p * 1.003 for p in periods[8:]]
+    assert bench.level_spacing(doubled)[1] == pytest.approx(1.003 ** 2 - 1, rel=1e-6)
+    swapped = periods[:7] + [periods[8], periods[7]] + periods[9:]
+    assert bench.level_spacing(swapped)[0] < 0
+
+
+@pytest.mark.parametrize("periods", [[1e-9], [1e-9, float("nan")], [1e-9, -1e-9], [[1e-9, 2e-9]]])
+def test_level_spacing_garbled_fails(periods):
+    with pytest.raises(ValueError):
+        bench.level_spacing(periods)
+
+
+def test_mean_period_known_answer_and_too_few():
+    rises = np.arange(10) * 1.05e-9
+    assert bench.mean_period(rises, 0.5e-9, 9e-9) == pytest.approx(1.05e-9)
+    with pytest.raises(RuntimeError):
+        bench.mean_period(rises, 0.5e-9, 2.5e-9)
+
+
+def test_level_schedule_latches_each_level_before_its_windows():
+    windows = bench.level_schedule()
+    changes = bench.level_changes()
+    assert len(windows) == 2 * (bench.LEVELS + 1)
+    for j, (when, level) in enumerate(changes):
+        assert level == j
+        open_a, close_a, high_a = windows[2 * j]
+        open_b, close_b, high_b = windows[2 * j + 1]
+        assert high_a == 1 and high_b == 0
+        assert open_a < when < close_a < open_b
+        assert windows[2 * j + 2][0] - bench.T_OUT > close_b + 1.5e-9
+
+
 # waveform measures
 def test_crossings_direction():
     time = np.linspace(0, 4, 401)

@@ -64,3 +64,6 @@ T {s1} 95 154 0 1 0.2 0.2 {}
 B 5 117.5 177.5 122.5 182.5 {name=s0 dir=out sim_pinnumber=18}
 L 4 100 180 120 180 {}
 T {s0} 95 174 0 1 0.2 0.2 {}
+B 5 117.5 197.5 122.5 202.5 {name=miss dir=out sim_pinnumber=19}
+L 4 100 200 120 200 {}
+T {miss} 95 194 0 1 0.2 0.2 {}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 440 {}
+B 4 -80 -20 80 520 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdda dir=inout sim_pinnumber=1}
 L 4 -100 0 -80 0 {}
 T {vdda} -75 -6 0 0 0.15 0.15 {}
@@ -74,5 +74,17 @@ T {pb1} 75 394 0 1 0.15 0.15 {}
 B 5 97.5 417.5 102.5 422.5 {name=pb0 dir=out sim_pinnumber=22}
 L 4 100 420 80 420 {}
 T {pb0} 75 414 0 1 0.15 0.15 {}
+B 5 -102.5 437.5 -97.5 442.5 {name=sc3 dir=in sim_pinnumber=23}
+L 4 -100 440 -80 440 {}
+T {sc3} -75 434 0 0 0.15 0.15 {}
+B 5 -102.5 457.5 -97.5 462.5 {name=sc2 dir=in sim_pinnumber=24}
+L 4 -100 460 -80 460 {}
+T {sc2} -75 454 0 0 0.15 0.15 {}
+B 5 -102.5 477.5 -97.5 482.5 {name=sc1 dir=in sim_pinnumber=25}
+L 4 -100 480 -80 480 {}
+T {sc1} -75 474 0 0 0.15 0.15 {}
+B 5 -102.5 497.5 -97.5 502.5 {name=sc0 dir=in sim_pinnumber=26}
+L 4 -100 500 -80 500 {}
+T {sc0} -75 494 0 0 0.15 0.15 {}
 T {@symname} -60 -40 0 0 0.2 0.2 {}
 T {@name} -60 -60 0 0 0.2 0.2 {}

@@ -12,8 +12,8 @@ The port order below is the order of the `.subckt` line. Decks instantiate the b
 | ring_core | `vdda vss inj band3 band2 band1 band0 vfine vbp vbn p2` |
 | out_buffer | `vdda vss in out` |
 | pulse_gen | `vdda vss ref inj_en pw2 pw1 pw0 inj clk` |
-| divider | `vdda vss clk_out rst nsel1 nsel0 step inj en sel hit div_out s5 s4 s3 s2 s1 s0` |
-| tdc | `vdda vss en sel ca3 ca2 ca1 ca0 pa4 pa3 pa2 pa1 pa0 cb3 cb2 cb1 cb0 pb4 pb3 pb2 pb1 pb0` |
+| divider | `vdda vss clk_out rst nsel1 nsel0 step inj en sel hit div_out s5 s4 s3 s2 s1 s0 miss` |
+| tdc | `vdda vss en sel ca3 ca2 ca1 ca0 pa4 pa3 pa2 pa1 pa0 cb3 cb2 cb1 cb0 pb4 pb3 pb2 pb1 pb0 sc3 sc2 sc1 sc0` |
 | dac | `vdda vss c7 c6 c5 c4 c3 c2 c1 c0 vfine` |
 
 ## Signals
@@ -37,6 +37,8 @@ The port order below is the order of the `.subckt` line. Decks instantiate the b
 | hit | divider | ctrl | window A open, sampled by a flop that a latch set by inj clocks about 150 ps after the rising edge of inj, held until the next |
 | div_out | divider | ctrl | q0, one rising edge each N output cycles |
 | s5..s0 | divider | ctrl | the Johnson flops q5..q0 |
+| miss | divider | ctrl | high when the first cycle of window A was closed at the miss sample, which follows the rising edge of inj by a replica of the out_buffer and divider delay D; held until the next inj, read on the falling edge of clk |
+| sc3..0 | ctrl | tdc | GRO speed level, latched with the B registers after window B closes and held through windows A and B of the next period |
 | ca3..0, pa4..0 | tdc | ctrl | counter and GRO stages latched after window A closes; pa(i) holds stage g(i) |
 | cb3..0, pb4..0 | tdc | ctrl | counter and GRO stages latched after window B closes; pb(i) holds stage g(i) |
 
@@ -51,8 +53,21 @@ The divider is a Johnson counter of six flops q0..q5 clocked by the rising edge 
 | en | q0 xor q2 | 1, 2, m+1, m+2 |
 | sel | not q(m−1), the feedback bit | 0 to m−1 |
 | div_out | q0 | 1 to m |
+| first cycle of window A | q0 and not q1 | 1 |
 
 Only one flop changes at each clk_out edge, so the decoded windows have no glitches. sel changes one output cycle before a window opens and stays put for at least one output cycle after it closes. When the loop is in lock the injection falls in state 1, the first cycle of window A. A swallowed cycle moves every later state one output cycle later, so the state seen at the injection drops by one.
+
+## Miss flag
+
+The ring edge that opens window A reaches the divider's outputs D later, where D is the out_buffer delay plus the divider's clock-to-output delay. The miss flop samples the first cycle of window A (state 1) at the rising edge of inj delayed by a replica of D, so it reads whether that ring edge is the last one before the injection, whatever D is. The replica is a chain of the same kinds of stages as the real path (inverters for the out_buffer, then the precharge stack, the evaluate stack and the output inverter of a TSPC flop), started by the local clock of the hit flop, so it follows D over process, supply and temperature.
+
+| injection falls in | miss | sample margin, each side |
+|---|---|---|
+| state 1 (in lock, either lock state) | 0 | T_out/4 or more |
+| state 0 (one-cycle late slip) | 1 | T_out/4 or more |
+| state 2 (one-cycle early slip) | 1 | T_out/4 or more |
+
+The margin is a quarter output period less the error of the replica, because the ring edge lies a quarter or three quarters of a period before the injection in the two lock states. hit is unchanged and still reads the whole of window A.
 
 ## TDC
 
@@ -68,7 +83,9 @@ Running, the stages go through ten states, one stage changing at a time. With th
 | 3 | 1 0 1 1 0 | 8 | 0 1 0 0 1 |
 | 4 | 1 0 1 0 0 | 9 | 0 1 0 1 1 |
 
-The GRO phase in stage quanta is Φ = 10·count + state, modulo 160. ctrl reads the A registers on the falling edge of clk and the B registers on the rising edge. The window lengths in quanta are a[k] = Φ_A[k] − Φ_B[k−1] and b[k] = Φ_B[k] − Φ_A[k], both modulo 160, and Δ[k] = a[k] − b[k].
+The GRO phase in stage quanta is Φ = 10·count + state, modulo 160.
+
+The GRO runs at one of sixteen speed levels, chosen by sc3..sc0 and latched into four more latches by the strobe of register B, so a level set by ctrl at the start of a period holds through windows A and B of the next. A level is held constant over both windows, so the GRO gain still cancels in A − B. The level sets the sources and drains of a bank of 15 unit nMOS varactors on g0, in groups of 8, 4, 2 and 1, and a bit at 0 adds about 0.3 % to T_g. Level 15 is the fastest and level 0 the slowest. ctrl reads the A registers on the falling edge of clk and the B registers on the rising edge. The window lengths in quanta are a[k] = Φ_A[k] − Φ_B[k−1] and b[k] = Φ_B[k] − Φ_A[k], both modulo 160, and Δ[k] = a[k] − b[k].
 
 ## ctrl
 

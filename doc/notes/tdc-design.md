@@ -2,7 +2,7 @@
 
 The TDC is one gated ring oscillator (GRO) of five inverting stages g0 to g4, a 4-bit ripple counter that is never reset, and two registers, A and B, of nine pulsed latches each. The GRO runs while en is high and holds its node voltages while en is low, so its phase carries from one window to the next and continues from where it stopped. A fixed delay after every falling edge of en, a strobe latches the counter and the five stages into register A if sel is high, or into register B if sel is low. Each register holds until the same window closes again. The stage sequence, the counter edge and the phase Φ = 10·count + state are those of the TDC section of the Gabilo blocks and ports document.
 
-The schematic is `xschem/tdc.sch` (290 transistors, all nfet_01v8 and pfet_01v8, and 23 wire capacitors). Every device has its sizing reason beside it.
+The schematic is `xschem/tdc.sch` (326 transistors, all nfet_01v8 and pfet_01v8, and 23 wire capacitors). Every device has its sizing reason beside it.
 
 ## Ports
 
@@ -15,6 +15,7 @@ The schematic is `xschem/tdc.sch` (290 transistors, all nfet_01v8 and pfet_01v8,
 | pa4..pa0 | out | stages g4..g0 latched after window A (pa0 is g0) |
 | cb3..cb0 | out | counter latched after window B |
 | pb4..pb0 | out | stages g4..g0 latched after window B (pb0 is g0) |
+| sc3..sc0 | in | GRO speed level, latched with register B |
 
 Each output drives the 20 fF wire capacitor in the schematic (Cw_ca3 and so on). The 5 fF logic input is placed by the testbench.
 
@@ -23,6 +24,12 @@ Each output drives the 20 fF wire capacitor in the schematic (Cw_ca3 and so on).
 ### Gated ring
 
 Each stage is an inverter (input pair 0.42/0.16 um and 0.84/0.16 um) with a series switch on both its pull-up and its pull-down, so a stopped node floats with no path to either rail. The switches sit on the rail side and are twice as wide as the input pair, so the stage delay is set by the input pair. en is buffered by two inverters into en_b (pull-up switches) and en_n (pull-down switches). Every stage drives the next stage, 2 fF of wire and one minimum inverter, so all five stages carry the same load.
+
+### Speed levels
+
+A bank of unit nMOS varactors (0.42/0.15 um) hangs on g0, 8, 4, 2 and 1 of them, with gates on g0 and sources and drains tied to the latched bits level3..level0. A unit whose bit is low inverts while g0 is high and adds its channel capacitance, and a unit whose bit is high never inverts. One unit on a plain stage moved T_g by 0.6 %, twice the wanted step, so stage 0 (its input pair and both switches) is 1.7 times wider than the others. Its stronger drive halves the effect of each unit to about 0.3 %, and the bank's fixed capacitance keeps T_g near 1.06 to 1.11 ns at tt.
+
+The bits are held in four latches of the register kind, clocked by the strobe of register B. ctrl changes sc3..sc0 on the rising clk edge, between about 0 and 20 ns of a period, and the strobe of register B falls near 14 to 16 ns, so the level that ctrl sets in one period runs the GRO through windows A and B of the next. A bit that changes while the GRO is held kicks g0 through the overlap capacitance of its units. g0 is then at a rail in most closes, and the kick is gone once the GRO starts again.
 
 ### Stage buffers and counter clock
 
