@@ -198,7 +198,7 @@ def buffer_deck(header, netlist, period, data):
         'set num_threads=1',
         'set wr_singlescale',
         'set wr_vecnames',
-        'tran 1p %.6gn 0 2p' % (stop * 1e9),
+        'tran 1p %.9gn 0 2p' % (stop * 1e9),
         'wrdata %s v(ring) v(out)' % data,
         'quit',
         '.endc',
@@ -237,7 +237,7 @@ def deck(title, header, netlist, period, nsel, t_stop, rst, step, inj, data):
         '.options method=trap',
         '.end',
     ]
-    return '\n'.join(lines) + '\n', 'tran 5p %.6gn 0 10p\nwrdata %s %s i(vdd) i(vclk)\n' % (
+    return '\n'.join(lines) + '\n', 'tran 5p %.9gn 0 10p\nwrdata %s %s i(vdd) i(vclk)\n' % (
         t_stop * 1e9, data, ' '.join('v(%s)' % p for p in PROBES))
 
 
@@ -471,7 +471,7 @@ def measure_buffer(header, netlist, workdir, vdd):
     with open(data) as f:
         names = [n.lower() for n in f.readline().split()]
     raw = np.loadtxt(data, skiprows=1)
-    if names[1:] != ['v(ring)', 'v(out)'] or raw.ndim != 2 or raw[-1, 0] < stop * (1 - 1e-6):
+    if names[1:] != ['v(ring)', 'v(out)'] or raw.ndim != 2 or raw[-1, 0] < stop - 1e-12:
         raise BenchError('buffer deck output %s is incomplete' % data)
     keep = np.concatenate(([True], np.diff(raw[:, 0]) > 0))
     return buffer_delay(raw[keep, 0], raw[keep, 1], raw[keep, 2], vdd, 10)
@@ -542,7 +542,7 @@ def read_data(path, t_stop):
     if raw.ndim != 2 or [n.lower() for n in names[1:]] != wanted:
         raise BenchError('simulation output %s has unexpected columns %s' % (path, names))
     t = raw[:, 0]
-    if t[-1] < t_stop * (1 - 1e-6):
+    if t[-1] < t_stop - 1e-12:
         raise BenchError('simulation in %s stopped at %.4g s of %.4g s' % (path, t[-1], t_stop))
     keep = np.concatenate(([True], np.diff(t) > 0))
     waves = {p: raw[keep, k + 1] for k, p in enumerate(PROBES)}

@@ -1,6 +1,6 @@
 # Divider
 
-The divider divides clk_out by 8, 10 or 12 and forms the two TDC windows, the hit flag and the divided output. It is a Johnson counter of six TSPC flops q0..q5, all clocked by the rising edge of clk_out and supplied from vdda. The logic of the windows follows the Divider windows section of Gabilo blocks and ports. The schematic is flat, with 291 kit transistors and named wire loads, and every device carries a note on its size.
+The divider divides clk_out by 8, 10 or 12 and forms the two TDC windows, the hit flag and the divided output. It is a Johnson counter of six TSPC flops q0..q5, all clocked by the rising edge of clk_out and supplied from vdda. The logic of the windows follows the Divider windows section of Gabilo blocks and ports. The schematic is flat, with 341 kit transistors and named wire loads, and every device carries a note on its size.
 
 ## Ports
 
@@ -16,6 +16,7 @@ The divider divides clk_out by 8, 10 or 12 and forms the two TDC windows, the hi
 | hit | out | window A open at the last rising inj edge |
 | div_out | out | q0 |
 | s5..s0 | out | q5..q0 |
+| miss | out | the first cycle of window A was closed at the miss sample, held until the next inj |
 
 ## Counter
 
@@ -31,6 +32,12 @@ en and window A are decoded one cycle early from the flop inputs d0 and d2 and r
 
 hit comes from a static master-slave flop with window A at its input. It holds until the next inj, however long the reference period. The flop is not clocked by inj itself, because a 60 ps pulse is too short to write the slave. inj sets a small latch, which clears itself through a chain of five inverters, and the latch output clocks the flop. Its high time is the longer of the inj pulse and about 0.8 ns at tt, and the set side wins while inj is high, so a rising inj edge gives one clock edge for any pulse width. Pulses wider than 200 ps were not simulated. The flop samples about 150 ps after the inj edge at tt and 190 ps at ss_hot.
 
+## Miss flag
+
+The first cycle of window A (state 1, q0 and not q1) is decoded one cycle early from d0 and d1 and registered in a TSPC flop sized like the window A flop, so it follows clk_out by the same delay as the windows. A second static master-slave flop, a copy of the hit flop, samples it and drives miss high when it reads the cycle closed.
+
+Its clock is the hit flop's local clock delayed by a replica of the path from the ring to the windows. Two inverters stand for the out_buffer, and three stages copy the TSPC flop (its precharge pair and evaluate stack with the clocked devices held on, its output stage and its output inverter), so the replica is built of the same kinds of stages as D and follows it over process, supply and temperature. The sample therefore falls about D after the injection. In lock the ring edge that opens window A lies T_out/4 (lock state 2) or 3T_out/4 (lock state 1) before the injection, so the first cycle is open at the sample with a quarter period to spare on the near side. After a one-cycle late slip the sample falls before the cycle opens, and after a one-cycle early slip it falls after the cycle has closed, both with at least a quarter period less the replica error. The two-cycle window A itself would still read open after an early slip, so the flag must not sample it.
+
 ## Reset
 
 rst clears two synchroniser flops at once, and their output clears every other flop by pulling its precharge node low. The release reaches the counter two clk_out edges after rst falls, just after an edge, so the counter leaves state 0 cleanly on the third rising edge after the release.
@@ -41,27 +48,42 @@ step passes through two synchroniser flops and an edge detector (a third flop an
 
 ## Results
 
-The divider testbench drives clk_out from a 50 ps trapezoid through 100 Ohm and inj as 200 ps pulses with 100 ps edges through 50 Ohm. Every output carries its wire load in the schematic and its next-stage input in the testbench. The run is one ngspice process with two transients, N = 12 at 600 MHz and N = 8 at 400 MHz, both starting from the illegal state q0..q5 = 100101. The N = 8 run ends with two 60 ps inj pulses with 40 ps edges, one in window A and one outside it, and with two step edges. The hit margins place inj where lock state 1 (a quarter period before the rising p2) or lock state 2 (three quarters before) would put it, with the output buffer delay taken as 120 ps and the counter in state 1 at the injection. inj is placed from the source's clock edge, which leads the clk_out pin by about 8 ps, and each margin is measured from the window A node to the inj pin.
+The divider testbench drives clk_out from a 50 ps trapezoid through 100 Ohm and inj as 200 ps pulses with 100 ps edges through 50 Ohm. Every output carries its wire load in the schematic and its next-stage input in the testbench. The run is three ngspice processes. The first drives the out_buffer alone from a ring stand-in (45 % duty, 150 ps edges through 1 kOhm, 600 MHz) into 85 fF for the divider, 5 fF for the clock sink and 50 fF of wire, and measures the buffer delay of the corner. The other two are the transients N = 12 at 600 MHz and N = 8 at 400 MHz, both starting from the illegal state q0..q5 = 100101. inj is placed where lock state 1 (a quarter period before the rising p2) or lock state 2 (three quarters before) would put it, with the measured buffer delay and the counter in state 1 at the injection. inj is placed from the source's clock edge, which leads the clk_out pin by about 8 ps.
+
+The N = 12 run places ten injections, one a reference period. After the two hit cases of each lock state come an early slip in each lock state (the injection one output cycle late, in state 2), then for each lock state an injection in lock, a step edge that swallows one cycle, and an injection at the same place, which now falls in state 0 (a late slip). The N = 8 run ends with two 60 ps inj pulses with 40 ps edges, one in window A and one outside it, and with two step edges. Each hit margin is measured from the window A node to the inj pin. Each miss margin is measured from the miss flop's clock to the nearer edge of the first cycle of window A, and is positive when the flag reads as planned.
 
 | figure | tt | ss_hot | ff_cold | unit |
 |---|---|---|---|---|
-| d_ps, clk_out to en, N = 12 | 143.7 | 189.6 | 113.8 | ps |
-| hit_margin_s1_ps, N = 12 | 1061.3 | 1050.2 | 1070.3 | ps |
-| hit_margin_s2_ps, N = 12 | 227.9 | 216.8 | 236.9 | ps |
-| hit_margin_s1_ps_8, N = 8 | 1686.6 | 1675.5 | 1695.6 | ps |
-| hit_margin_s2_ps_8, N = 8 | 436.6 | 425.5 | 445.6 | ps |
-| hit_ok, hit_ok_8 | 1, 1 | 1, 1 | 1, 1 | |
-| hit_ok_60ps_8, 60 ps pulses | 1 | 1 | 1 | |
+| buffer_ps, out_buffer delay | 276.2 | 351.5 | 196.5 | ps |
+| d_ps, clk_out to en, N = 12 | 143.8 | 189.7 | 113.7 | ps |
+| d_ring_ps, D from the ring edge to en | 420.1 | 541.2 | 310.1 | ps |
+| replica_ps, inj to the miss flop clock | 380.0 | 505.7 | 298.8 | ps |
+| replica_error_ps, against the buffer delay plus clk_out to the first cycle | 8.4 | 22.5 | 30.5 | ps |
+| hit_margin_s1_ps, N = 12 | 904.7 | 818.1 | 993.5 | ps |
+| hit_margin_s2_ps, N = 12 | 71.5 | −15.0 | 160.5 | ps |
+| hit_margin_s1_ps_8, N = 8 | 1530.0 | 1443.5 | 1618.7 | ps |
+| hit_margin_s2_ps_8, N = 8 | 280.0 | 193.5 | 368.7 | ps |
+| hit_ok, hit_ok_8, hit_ok_60ps_8 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | |
+| miss_ok, miss_ok_8 | 1, 1 | 1, 1 | 1, 1 | |
+| miss_margin_lock_s1_ps, lock state 1 | 409.0 | 391.5 | 389.0 | ps |
+| miss_margin_lock_s2_ps, lock state 2 | 451.9 | 491.8 | 460.9 | ps |
+| miss_margin_late_s1_ps | 366.3 | 327.8 | 358.9 | ps |
+| miss_margin_late_s2_ps | 1217.9 | 1168.4 | 1210.4 | ps |
+| miss_margin_early_s1_ps | 1252.8 | 1267.8 | 1274.3 | ps |
+| miss_margin_early_s2_ps | 417.6 | 431.5 | 439.1 | ps |
+| miss_margin_ps, worst at N = 12 | 366.3 | 327.8 | 358.9 | ps |
+| miss_margin_ps_8, worst at N = 8 | 617.3 | 597.9 | 597.3 | ps |
 | recover_cycles, N = 12 | 14 | 14 | 14 | cycles |
 | recover_cycles_8, N = 8 | 7 | 7 | 7 | cycles |
-| reset_ok | 1 | 1 | 1 | |
-| step_ok | 1 | 1 | 1 | |
-| swallow_ns, 400 MHz | 5.98 | 5.98 | 5.98 | ns |
-| power_mw, vdda at 600 MHz | 0.173 | 0.170 | 0.182 | mW |
-| clk_load_ff, charge per cycle on clk_out | 75.1 | 74.7 | 76.1 | fF |
-| ngspice CPU time | 255 | 247 | 236 | s |
+| reset_ok, step_ok | 1, 1 | 1, 1 | 1, 1 | |
+| swallow_ns, 400 MHz | 6.13 | 6.21 | 6.05 | ns |
+| power_mw, vdda at 600 MHz | 0.195 | 0.192 | 0.205 | mW |
+| clk_load_ff, charge per cycle on clk_out | 80.0 | 79.6 | 81.1 | fF |
+| ngspice CPU time | 270 | 231 | 467 | s |
 
-All figures are from the schematic view. The vdda power does not include the clk_out gate load, which the output buffer charges (about 75 fF, or 0.15 mW at 600 MHz and 1.8 V).
+All figures are from the schematic view, tt and ss_hot from the bench run on the development headers and ff_cold from `signoff sim signoff/gabilo.toml divider --corner ff_cold`. The vdda power does not include the clk_out gate load, which the output buffer charges (about 80 fF, or 0.16 mW at 600 MHz and 1.8 V).
+
+With the buffer delay of each corner in place of the former 120 ps, the hit margin in lock state 2 at N = 12 is small at tt and slightly negative at ss_hot, measured to the inj pin. hit still reads 1 there, because the hit flop samples about 190 ps after the inj edge at ss_hot. The miss flag does not depend on this.
 
 Run the testbench with:
 
@@ -73,4 +95,4 @@ It takes `--corner tt`, `ss_hot` or `ff_cold` and the header in build/dev. Under
 
 ## Not run
 
-Mismatch samples, the crossings of the specification's ranges, the hit margin with the output buffer delay of each corner instead of 120 ps, modulus 10 on transistors, and a clk_out driven by the real output buffer were not run. The divider is not yet in a sign-off configuration.
+Mismatch samples, the crossings of the specification's ranges, modulus 10 on transistors, and a clk_out driven by the real output buffer were not run. The buffer delay is measured with capacitors standing in for the divider and clock sink inputs. The miss flag with the ring, the out_buffer and ctrl together is left to the loop bench.

@@ -27,7 +27,7 @@ Each stage is an inverter (input pair 0.42/0.16 um and 0.84/0.16 um) with a seri
 
 ### Speed levels
 
-A bank of unit nMOS varactors (0.42/0.15 um) hangs on g0, 8, 4, 2 and 1 of them, with gates on g0 and sources and drains tied to the latched bits level3..level0. A unit whose bit is low inverts while g0 is high and adds its channel capacitance, and a unit whose bit is high never inverts. One unit on a plain stage moved T_g by 0.6 %, twice the wanted step, so stage 0 (its input pair and both switches) is 1.7 times wider than the others. Its stronger drive halves the effect of each unit to about 0.3 %, and the bank's fixed capacitance keeps T_g near 1.06 to 1.11 ns at tt.
+A bank of unit nMOS varactors (0.42/0.15 um) hangs on g0, 8, 4, 2 and 1 of them, with gates on g0 and sources and drains tied to the latched bits level3..level0. A unit whose bit is low inverts while g0 is high and adds its channel capacitance, and a unit whose bit is high never inverts. One unit on a plain stage moved T_g by 0.6 %, twice the wanted step, so stage 0 (its input pair and both switches) is 1.62 times wider than the others. Its stronger drive halves the effect of each unit to about 0.3 %, and the bank's fixed capacitance keeps T_g near 1.06 to 1.11 ns at tt.
 
 The bits are held in four latches of the register kind, clocked by the strobe of register B. ctrl changes sc3..sc0 on the rising clk edge, between about 0 and 20 ns of a period, and the strobe of register B falls near 14 to 16 ns, so the level that ctrl sets in one period runs the GRO through windows A and B of the next. A bit that changes while the GRO is held kicks g0 through the overlap capacitance of its units. g0 is then at a rail in most closes, and the kick is gone once the GRO starts again.
 
@@ -53,7 +53,9 @@ You can check this with the close sweep of the testbench (`--sweep`). It closes 
 
 ## Testbench
 
-`gabilo/tdc_bench.py` drives en and sel as the divider does at 600 MHz through 100 Ω with 50 ps edges: window A from 0 to 3.33 ns and window B from 10 to 13.33 ns in every 20 ns period, for ten periods. Window A is 100 ps longer than B in periods 0 to 4 and 250 ps longer in periods 5 to 9. sel rises one output cycle before A opens and falls one output cycle after A closes, the latest and earliest times that the divider allows. After the ten periods, a final pair of windows is separated by a gap of 15 ns. Every output has a 5 fF load.
+`gabilo/tdc_bench.py` drives en and sel as the divider does at 600 MHz through 100 Ω with 50 ps edges: window A from 0 to 3.33 ns and window B from 10 to 13.33 ns in every 20 ns period, for ten periods. Window A is 100 ps longer than B in periods 0 to 4 and 250 ps longer in periods 5 to 9. sel rises one output cycle before A opens and falls one output cycle after A closes, the latest and earliest times that the divider allows. After the ten periods, a final pair of windows is separated by a gap of 15 ns. Every output has a 5 fF load. sc3..sc0 are driven through 1 kOhm with 50 ps edges and change 1 ns into each period, as ctrl changes them on the rising clk edge, through the levels 0, 15, 5, 10, 3, 12, 7, 8, 1, 14 and 6, so every Δ is read with the level changing from period to period.
+
+With `--levels` the bench runs 17 pairs of 5 ns windows A and B instead. Level j is set in the middle of window A of pair j, the close of window B latches it, and T_g is measured in both windows of pair j + 1 from the rising crossings of g0, skipping the first 0.5 ns of each window. The bench checks that level3..level0 hold j, then prints t_g_level0_ps to t_g_level15_ps, the smallest and largest step between neighbouring levels and the span (scramble_step_min_pct, scramble_step_max_pct, scramble_span_pct), the largest step as quanta at an advance of 130 quanta (scramble_step_q) and the span as quanta at an advance of 49 (scramble_span_q). The level run uses a 5 ps time step.
 
 Run it from the project root, with `--corner ss_hot` or `--corner ff_cold` for the other corners and `--sweep` for the close sweep:
 
