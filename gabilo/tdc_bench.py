@@ -283,6 +283,7 @@ def sweep_schedule():
 
 
 def simulate(corner, sweep=False, levels=False):
+    corner = os.environ.get("SIGNOFF_CORNER", corner)
     header = os.environ.get("SIGNOFF_HEADER") or str(ROOT / f"build/dev/header_{corner}.spice")
     netlist = os.environ.get("SIGNOFF_NETLIST") or str(ROOT / "build/netlist/tdc.spice")
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / f"build/runs/tdc/{corner}")

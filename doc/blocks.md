@@ -85,7 +85,9 @@ Running, the stages go through ten states, one stage changing at a time. With th
 
 The GRO phase in stage quanta is Φ = 10·count + state, modulo 160.
 
-The GRO runs at one of sixteen speed levels, chosen by sc3..sc0 and latched into four more latches by the strobe of register B, so a level set by ctrl at the start of a period holds through windows A and B of the next. A level is held constant over both windows, so the GRO gain still cancels in A − B. The level sets the sources and drains of a bank of 15 unit nMOS varactors on g0, in groups of 8, 4, 2 and 1, and a bit at 0 adds about 0.3 % to T_g. Level 15 is the fastest and level 0 the slowest. ctrl reads the A registers on the falling edge of clk and the B registers on the rising edge. The window lengths in quanta are a[k] = Φ_A[k] − Φ_B[k−1] and b[k] = Φ_B[k] − Φ_A[k], both modulo 160, and Δ[k] = a[k] − b[k].
+ctrl reads the A registers on the falling edge of clk and the B registers on the rising edge. The window lengths in quanta are a[k] = Φ_A[k] − Φ_B[k−1] and b[k] = Φ_B[k] − Φ_A[k], both modulo 160, and Δ[k] = a[k] − b[k].
+
+The GRO runs at one of sixteen speed levels, chosen by sc3..sc0 and latched into four more latches by the strobe of register B, so a level set by ctrl at the start of a period holds through windows A and B of the next. A level is held constant over both windows, so the GRO gain still cancels in A − B. The level sets the sources and drains of a bank of 15 unit nMOS varactors on g0, in groups of 8, 4, 2 and 1, and each unit whose bit is 0 adds about 0.3 % to T_g. Level 15 is the fastest and level 0 the slowest.
 
 ## ctrl
 

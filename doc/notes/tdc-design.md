@@ -2,7 +2,7 @@
 
 The TDC is one gated ring oscillator (GRO) of five inverting stages g0 to g4, a 4-bit ripple counter that is never reset, and two registers, A and B, of nine pulsed latches each. The GRO runs while en is high and holds its node voltages while en is low, so its phase carries from one window to the next and continues from where it stopped. A fixed delay after every falling edge of en, a strobe latches the counter and the five stages into register A if sel is high, or into register B if sel is low. Each register holds until the same window closes again. The stage sequence, the counter edge and the phase Φ = 10·count + state are those of the TDC section of the Gabilo blocks and ports document.
 
-The schematic is `xschem/tdc.sch` (326 transistors, all nfet_01v8 and pfet_01v8, and 23 wire capacitors). Every device has its sizing reason beside it.
+The schematic is `xschem/tdc.sch` (326 transistor instances, the 15 varactor units as four of them, all nfet_01v8 and pfet_01v8, and 23 wire capacitors). Every device has its sizing reason beside it.
 
 ## Ports
 
@@ -27,7 +27,7 @@ Each stage is an inverter (input pair 0.42/0.16 um and 0.84/0.16 um) with a seri
 
 ### Speed levels
 
-A bank of unit nMOS varactors (0.42/0.15 um) hangs on g0, 8, 4, 2 and 1 of them, with gates on g0 and sources and drains tied to the latched bits level3..level0. A unit whose bit is low inverts while g0 is high and adds its channel capacitance, and a unit whose bit is high never inverts. One unit on a plain stage moved T_g by 0.6 %, twice the wanted step, so stage 0 (its input pair and both switches) is 1.62 times wider than the others. Its stronger drive halves the effect of each unit to about 0.3 %, and the bank's fixed capacitance keeps T_g near 1.06 to 1.11 ns at tt.
+A bank of unit nMOS varactors (0.42/0.15 um) hangs on g0, 8, 4, 2 and 1 of them, with gates on g0 and sources and drains tied to the latched bits level3..level0. A unit whose bit is low inverts while g0 is high and adds its channel capacitance, and a unit whose bit is high never inverts. One unit on a plain stage moved T_g by 0.6 %, twice the wanted step, so stage 0 (its input pair and both switches) is 1.62 times wider than the others. Its stronger drive halves the effect of each unit to about 0.3 %, and the bank's fixed capacitance keeps T_g between 1.065 and 1.115 ns at tt.
 
 The bits are held in four latches of the register kind, clocked by the strobe of register B. ctrl changes sc3..sc0 on the rising clk edge, between about 0 and 20 ns of a period, and the strobe of register B falls near 14 to 16 ns, so the level that ctrl sets in one period runs the GRO through windows A and B of the next. A bit that changes while the GRO is held kicks g0 through the overlap capacitance of its units. g0 is then at a rail in most closes, and the kick is gone once the GRO starts again.
 
@@ -89,30 +89,47 @@ A single Δ carries up to 2 quanta of quantization error, because it takes Φ_A 
 
 ## Results
 
-Schematic `xschem/tdc.sch`, bench `gabilo/tdc_bench.py`, corners from the development headers.
+Schematic `xschem/tdc.sch`, runs of `signoff sim signoff/gabilo.toml tdc` and `tdc_levels` at each corner.
 
-Window A was 100 ps and then 250 ps longer than window B, at 600 MHz timing.
+Window A was 100 ps and then 250 ps longer than window B, at 600 MHz timing, with the speed level changing every period.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| t_g_ps | 1010 | 1359 | 771 |
-| quantum_ps | 101.0 | 135.9 | 77.1 |
-| delta_err_q | 1.53 | 1.26 | 0.76 |
-| delta_mean_err_q | −0.15 | 0.21 | 0.73 |
-| hold_err_q (15 ns gap) | 0.23 | −0.04 | 0.38 |
-| hold_drift_q | 0.03 | −0.17 | 0.21 |
+| t_g_ps, mean over the levels used | 1087 | 1448 | 840.7 |
+| quantum_ps | 108.7 | 144.8 | 84.1 |
+| delta_err_q | 1.70 | 1.31 | 1.81 |
+| delta_mean_err_q | 0.31 | −0.27 | 0.04 |
+| hold_err_q (15 ns gap) | 0.24 | −0.07 | 0.45 |
+| hold_drift_q | 0.14 | −0.18 | 0.08 |
 | strobe_start_ps | 824 | 1110 | 628 |
 | strobe_end_ps | 1011 | 1394 | 760 |
-| count_settle_ps | 595 | 778 | 458 |
-| strobe_margin_ps | 229 | 333 | 170 |
+| count_settle_ps | 598 | 781 | 460 |
+| strobe_margin_ps | 226 | 329 | 168 |
 | sel_margin_ps | 656 | 273 | 907 |
 | order_errors | 0 | 0 | 0 |
 | latch_errors | 0 | 0 | 0 |
-| latch_worst_slip_q | 0 | 1 | 1 |
-| power_uw | 165 | 125 | 216 |
-| cpu_s | 144 | 139 | 141 |
+| latch_worst_slip_q | 1 | 0 | 1 |
+| power_uw | 177 | 138 | 215 |
+| cpu_s | 208 | 177 | 245 |
 
-Close sweep (`--sweep`), 40 windows each:
+Speed levels (`tdc_levels`):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| t_g_level0_ps, slowest | 1115 | 1478 | 857.5 |
+| t_g_level7_ps | 1092 | 1448 | 839.9 |
+| t_g_level8_ps | 1089 | 1445 | 837.8 |
+| t_g_level15_ps, fastest | 1065 | 1413 | 819.0 |
+| scramble_step_min_pct | 0.240 | 0.223 | 0.241 |
+| scramble_step_max_pct | 0.338 | 0.325 | 0.340 |
+| scramble_span_pct | 4.71 | 4.58 | 4.70 |
+| scramble_step_q, at 130 quanta | 0.439 | 0.423 | 0.442 |
+| scramble_span_q, at 49 quanta | 2.31 | 2.24 | 2.31 |
+| cpu_s | 464 | 440 | 491 |
+
+The smallest step is always the one at the most significant bit (level 7 to 8). The levels lie at most 0.44 quanta apart at the largest advance of the specification's range (130 quanta, N = 8 at ff_cold) and span at least 2.24 quanta at the smallest (49 quanta, N = 12 at ss_hot), where the rows ask for at most 0.5 and at least 2. The rows apply both numbers at every corner.
+
+Close sweep (`--sweep`), 40 windows each, on the GRO before the speed levels were added (tt is repeated below with them):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -122,8 +139,8 @@ Close sweep (`--sweep`), 40 windows each:
 | sweep_worst_slip_q | 1 | 1 | 1 |
 | cpu_s | 247 | 237 | 267 |
 
-Every Δ stays within the 2 quanta that quantization allows, and the hold keeps the phase within 0.4 quanta across a 15 ns gap at every corner, including ss_hot at 125 C. The power is within the 0.5 mW of the architecture's power budget.
+Every Δ stays within the 2 quanta that quantization allows, and the hold keeps the phase within 0.45 quanta across a 15 ns gap at every corner, including ss_hot at 125 C. The power is within the 0.5 mW of the architecture's power budget.
 
-Not run yet: mismatch, the crossing corners (slow and cold, fast and hot at low supply), and a start-up from an arbitrary ring state (the testbench starts the ring in state 0 and the counter at 0 by initial conditions). The input load is about 10 fF on en and 6 fF on sel, from the gate areas.
+Not run yet: mismatch, the crossing corners (slow and cold, fast and hot at low supply), and a start-up from an arbitrary ring state (the testbench starts the ring in state 0 and the counter at 0 by initial conditions). The input load is about 10 fF on en and 6 fF on sel, from the gate areas, and about 1 fF on each of sc3..sc0. The model and the logic bench do not carry the speed levels yet.
 
-The TDC has no row of its own in the sign-off configuration. Its figures serve the loop and model benches.
+The speed levels have two rows of their own, scramble_step and scramble_span, on the `tdc_levels` bench. The other figures serve the loop and model benches.
