@@ -54,36 +54,36 @@ The N = 12 run places ten injections, one a reference period. After the two hit 
 
 | figure | tt | ss_hot | ff_cold | unit |
 |---|---|---|---|---|
-| buffer_ps, out_buffer delay | 276.2 | 351.5 | 196.5 | ps |
-| d_ps, clk_out to en, N = 12 | 143.8 | 189.7 | 113.7 | ps |
-| d_ring_ps, D from the ring edge to en | 420.1 | 541.2 | 310.1 | ps |
-| replica_ps, inj to the miss flop clock | 380.0 | 505.7 | 298.8 | ps |
-| replica_error_ps, against the buffer delay plus clk_out to the first cycle | 8.4 | 22.5 | 30.5 | ps |
-| hit_margin_s1_ps, N = 12 | 904.7 | 818.1 | 993.5 | ps |
-| hit_margin_s2_ps, N = 12 | 71.5 | −15.0 | 160.5 | ps |
-| hit_margin_s1_ps_8, N = 8 | 1530.0 | 1443.5 | 1618.7 | ps |
-| hit_margin_s2_ps_8, N = 8 | 280.0 | 193.5 | 368.7 | ps |
+| buffer_ps, out_buffer delay | 262.0 | 329.4 | 196.5 | ps |
+| d_ps, clk_out to en, N = 12 | 143.8 | 189.9 | 113.7 | ps |
+| d_ring_ps, D from the ring edge to en | 405.9 | 519.4 | 310.1 | ps |
+| replica_ps, inj to the miss flop clock | 380.1 | 506.2 | 298.8 | ps |
+| replica_error_ps, against the buffer delay plus clk_out to the first cycle | 22.7 | 44.9 | 30.5 | ps |
+| hit_margin_s1_ps, N = 12 | 918.9 | 840.2 | 993.5 | ps |
+| hit_margin_s2_ps, N = 12 | 85.5 | 7.3 | 160.5 | ps |
+| hit_margin_s1_ps_8, N = 8 | 1544.2 | 1465.6 | 1618.7 | ps |
+| hit_margin_s2_ps_8, N = 8 | 294.2 | 215.6 | 368.7 | ps |
 | hit_ok, hit_ok_8, hit_ok_60ps_8 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | |
 | miss_ok, miss_ok_8 | 1, 1 | 1, 1 | 1, 1 | |
-| miss_margin_lock_s1_ps, lock state 1 | 409.0 | 391.5 | 389.0 | ps |
-| miss_margin_lock_s2_ps, lock state 2 | 451.9 | 491.8 | 460.9 | ps |
-| miss_margin_late_s1_ps | 366.3 | 327.8 | 358.9 | ps |
-| miss_margin_late_s2_ps | 1217.9 | 1168.4 | 1210.4 | ps |
-| miss_margin_early_s1_ps | 1252.8 | 1267.8 | 1274.3 | ps |
-| miss_margin_early_s2_ps | 417.6 | 431.5 | 439.1 | ps |
-| miss_margin_ps, worst at N = 12 | 366.3 | 327.8 | 358.9 | ps |
-| miss_margin_ps_8, worst at N = 8 | 617.3 | 597.9 | 597.3 | ps |
+| miss_margin_lock_s1_ps, lock state 1 | 394.8 | 366.9 | 389.0 | ps |
+| miss_margin_lock_s2_ps, lock state 2 | 467.2 | 513.9 | 460.9 | ps |
+| miss_margin_late_s1_ps | 352.2 | 305.4 | 358.9 | ps |
+| miss_margin_late_s2_ps | 1202.9 | 1140.3 | 1210.4 | ps |
+| miss_margin_early_s1_ps | 1266.8 | 1290.1 | 1274.3 | ps |
+| miss_margin_early_s2_ps | 432.7 | 453.8 | 439.1 | ps |
+| miss_margin_ps, worst at N = 12 | 352.2 | 305.4 | 358.9 | ps |
+| miss_margin_ps_8, worst at N = 8 | 603.1 | 575.6 | 597.3 | ps |
 | recover_cycles, N = 12 | 14 | 14 | 14 | cycles |
 | recover_cycles_8, N = 8 | 7 | 7 | 7 | cycles |
 | reset_ok, step_ok | 1, 1 | 1, 1 | 1, 1 | |
-| swallow_ns, 400 MHz | 6.13 | 6.21 | 6.05 | ns |
-| power_mw, vdda at 600 MHz | 0.195 | 0.192 | 0.205 | mW |
+| swallow_ns, 400 MHz | 6.12 | 6.18 | 6.05 | ns |
+| power_mw, vdda at 600 MHz | 0.195 | 0.193 | 0.205 | mW |
 | clk_load_ff, charge per cycle on clk_out | 80.0 | 79.6 | 81.1 | fF |
-| ngspice CPU time | 270 | 231 | 467 | s |
+| ngspice CPU time | 496 | 506 | 467 | s |
 
-All figures are from the schematic view, tt and ss_hot from the bench run on the development headers and ff_cold from `signoff sim signoff/gabilo.toml divider --corner ff_cold`. The vdda power does not include the clk_out gate load, which the output buffer charges (about 80 fF, or 0.16 mW at 600 MHz and 1.8 V).
+All figures are from the schematic view, from `signoff sim signoff/gabilo.toml divider --corner CORNER`. The bench run outside sign-off, on the development headers without sign-off's ngspice settings file, gives an out_buffer delay 14 to 22 ps longer (276.2 ps at tt, 351.5 ps at ss_hot); the cause was not traced. The CPU times were taken on a shared machine. The vdda power does not include the clk_out gate load, which the output buffer charges (about 80 fF, or 0.16 mW at 600 MHz and 1.8 V).
 
-With the buffer delay of each corner in place of the former 120 ps, the hit margin in lock state 2 at N = 12 is small at tt and slightly negative at ss_hot, measured to the inj pin. hit still reads 1 there, because the hit flop samples about 190 ps after the inj edge at ss_hot. The miss flag does not depend on this.
+With the buffer delay of each corner in place of the former 120 ps, the hit margin in lock state 2 at N = 12, measured to the inj pin, drops to 85 ps at tt and 7 ps at ss_hot. hit still reads 1 with room to spare, because the hit flop samples about 150 ps (tt) to 190 ps (ss_hot) after the inj edge. The miss flag does not depend on this.
 
 Run the testbench with:
 

@@ -129,7 +129,7 @@ Speed levels (`tdc_levels`):
 
 The smallest step is always the one at the most significant bit (level 7 to 8). The levels lie at most 0.44 quanta apart at the largest advance of the specification's range (130 quanta, N = 8 at ff_cold) and span at least 2.24 quanta at the smallest (49 quanta, N = 12 at ss_hot), where the rows ask for at most 0.5 and at least 2. The rows apply both numbers at every corner.
 
-Close sweep (`--sweep`), 40 windows each, on the GRO before the speed levels were added (tt is repeated below with them):
+Close sweep (`--sweep`), 40 windows each, on the GRO before the speed levels were added. Repeated at tt with the levels (bench run with sign-off's ngspice settings file, level 0 held), it gave 30 frozen closes, no invalid state, no slip and a worst slip of 0 quanta in 388 s of CPU.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
