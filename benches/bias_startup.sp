@@ -66,8 +66,8 @@ foreach case 0 1
   else
     alter vddb dc = 0
     alter @vdda[pulse] = [ 0 $supply_level 0 1e-6 1e-6 1 2 ]
-    tran 50p 2.8u 0 50p
-    let run_stop = 2.8e-6
+    tran 50p 4.6u 0 50p
+    let run_stop = 4.6e-6
     let scan_from = 0.9e-6
     set probe = v(p2)
   end
@@ -107,6 +107,18 @@ foreach case 0 1
     let previous = edge_next
   end
 
+  * check that the ramp case still holds the final period after the filter bypass opens
+  if $case = 1
+    let end_from = run_stop - 30e-9
+    meas tran end_first when $probe=$&high rise=1 td=$&end_from
+    meas tran end_last when $probe=$&high rise=6 td=$&end_from
+    let end_error = abs((end_last - end_first) / 5 / final_period - 1) * 100
+    set end_level = "$&end_error"
+    if end_error > 1
+      echo "Error: the ramp case ends $&end_error % off the final period"
+    end
+  end
+
   * keep the case figure across plots, or stop with an error
   if found = 1
     let case_us = (run_start - scan_from) * 1e6
@@ -126,5 +138,7 @@ end
 echo "startup_latched_us = $&latched_us"
 echo "startup_ramp_us = $&ramp_us"
 echo "startup_us = $&startup_us"
+let end_error_pct = $end_level
+echo "startup_ramp_end_error_pct = $&end_error_pct"
 .endc
 .end
