@@ -40,8 +40,10 @@ GATE_OVERLAP = 0.5e-9
 RING_NODES = ("p0", "n0", "p1", "n1", "p2", "n2", "p3", "n3")
 PAIRS = (("p0", "n0"), ("p1", "n1"), ("p2", "n2"), ("p3", "n3"))
 
-# DC currents into the tuning nodes, a few mV each, for the ring's gain per volt
-NUDGES = {"vbn": 0.5e-6, "vbp": -0.5e-6, "vfine": 0.3e-6, "xring.vfp": -0.1e-6}
+# Nudges of a few mV on the tuning nodes for the ring's gain per volt: volts in series between the bias
+# outputs and the ring, because the bias lines are filtered through 10 MOhm, and amperes into the fine path
+NUDGES = {"vbn": 4e-3, "vbp": -4e-3, "vfine": 0.3e-6, "xring.vfp": -0.1e-6}
+SERIES_NUDGES = ("vbn", "vbp")
 
 # Ring frozen across the cycle
 PHASES = 32
@@ -317,8 +319,8 @@ def clock_load(netlist):
 
 
 def free_running_deck(setting, point, period):
-    """The analog blocks with injection off: a free run, one run with a small current into each tuning
-    node, and two runs with charge kicks of either sign into p0.
+    """The analog blocks with injection off: a free run, one run with a small nudge on each tuning node,
+    and two runs with charge kicks of either sign into p0.
 
     The divider is left out, because its 290 devices would triple the run time; its clock gates load
     clk_out as a capacitor instead, and the ring sees them only through the AC-coupled buffer."""
@@ -328,13 +330,16 @@ def free_running_deck(setting, point, period):
     free_stop = SETTLE + FREE_PERIODS * period
     kicks = kick_times(period)
     kick_stop = kicks[-1] + 2 * period
-    nudges = [f"Inudge{k} 0 {node} dc 0" for k, node in enumerate(NUDGES)]
+    sources = [("V" if node in SERIES_NUDGES else "I") + f"nudge{k}" for k, node in enumerate(NUDGES)]
+    nudges = [f"{source} {node} {node}_bias dc 0" if node in SERIES_NUDGES else f"{source} 0 {node} dc 0"
+              for source, node in zip(sources, NUDGES)]
     control = []
     runs = [("free", None)] + [(f"nudge{k}", k) for k in range(len(NUDGES))]
     for name, active in runs:
-        control += [f"alter Inudge{k} dc={current if k == active else 0:.4e}" for k, current in enumerate(NUDGES.values())]
+        control += [f"alter {source} dc={value if k == active else 0:.4e}"
+                    for k, (source, value) in enumerate(zip(sources, NUDGES.values()))]
         control += [f"tran {step:.4e} {free_stop:.6e} 0 {step:.4e}", f"wrdata {name}.txt {' '.join(probes)}", "destroy all"]
-    control += [f"alter Inudge{k} dc=0" for k in range(len(NUDGES))]
+    control += [f"alter {source} dc=0" for source in sources]
     for name, sign in (("kicks_plus", 1), ("kicks_minus", -1)):
         control += [f"alter @Ikick[pwl] = {kick_pulses(kicks, sign * kick_charges())}",
                     f"tran {step:.4e} {kick_stop:.6e} 0 {step:.4e}", f"wrdata {name}.txt {' '.join(probes)}", "destroy all"]
@@ -344,7 +349,7 @@ def free_running_deck(setting, point, period):
         ".option method=trap",
         "Vdda vdda 0 {vdd}",
         "Vddd vddd 0 {vdd}",
-        "xbias vdda 0 vbp vbn bias",
+        "xbias vdda 0 vbp_bias vbn_bias bias",
         "xring vdda 0 inj band3 band2 band1 band0 vfine vbp vbn p2 ring_core",
         "xbuf vdda 0 p2 clk_out out_buffer",
         "xsink clk_out 0 0 vddd vddd clk_sink sky130_fd_sc_hd__clkbuf_4",

@@ -318,3 +318,33 @@ def test_plot_reads_its_figures(tmp_path):
     assert jitter == {"total": 1.5, "ring": 0.5}
     assert columns["ring"] == pytest.approx([-110, -120])
     assert "run test" in notes
+
+
+# Free-running deck
+
+def test_bias_nudges_sit_in_series_with_the_filtered_lines(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt divider vdda vss clk_out\n"
+                       "Xgate a clk_out vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.0\n.ends\n")
+    for name, value in (("SIGNOFF_DIR", tmp_path / "run"), ("SIGNOFF_HEADER", header),
+                        ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_VDD", "1.8")):
+        monkeypatch.setenv(name, str(value))
+    text = noise.free_running_deck(noise.deck.Setting(), {"band": 1, "code": 140}, 1 / 600e6)
+    lines = text.splitlines()
+
+    # check the wiring of every nudge
+    assert "xbias vdda 0 vbp_bias vbn_bias bias" in lines
+    assert "xring vdda 0 inj band3 band2 band1 band0 vfine vbp vbn p2 ring_core" in lines
+    assert "Vnudge0 vbn vbn_bias dc 0" in lines
+    assert "Vnudge1 vbp vbp_bias dc 0" in lines
+    assert "Inudge2 0 vfine dc 0" in lines
+    assert "Inudge3 0 xring.vfp dc 0" in lines
+
+    # check that each nudge run moves its own node alone, vbn up and vbp down by a few mV
+    first = lines.index("alter Vnudge0 dc=4.0000e-03")
+    assert lines[first + 1:first + 4] == ["alter Vnudge1 dc=0.0000e+00", "alter Inudge2 dc=0.0000e+00",
+                                          "alter Inudge3 dc=0.0000e+00"]
+    assert "alter Vnudge1 dc=-4.0000e-03" in lines
+    assert "alter Inudge2 dc=3.0000e-07" in lines

@@ -4,6 +4,8 @@ The bias cell is a threshold-referenced current source. M1 (20/0.5 um) senses th
 
 A start-up branch pulls the mirror gate low while vbn is down. A long PMOS (0.42/8 um) pulls the node st high and MSN pulls it low once vbn is up, which turns the kick device off. The branch draws about 1.4 uA once the core runs.
 
+The diodes do not drive the ring directly. Each bias line runs through a low-pass of res_xhigh_po (0.35 x 1350 um, about 10 MOhm) and a MOS capacitor of about 6 pF at the ring's pin, so that the flicker noise of the diodes and of the current reference stays below the jitter band. Mcap_n (nfet, 8 x 10/9 um) holds vbn to vss and Mcap_p (pfet, the same size) holds vbp to vdda, which keeps the ring's PMOS gate-source voltage steady when the supply moves. No DC current flows in the resistors, so the ring sees the diode voltages exactly. The noise, the start-up bypass and the figures are in the note on the bias noise filter.
+
 ## What failed and the fix
 
 The first version put the vbp diode (2/0.3 um) in series with the follower and a 3 um resistor. The PMOS diode needs about 1.2 V at 25 uA, which left the follower in triode, and 3 um of res_high_po is only about 3 kOhm, so Vgs/R asked for more current than M1 could sink at that voltage. The loop settled with M1 off and the current set only by the diode and the resistor. The vbp diode was taken out of the core into its own branch, the core mirror was widened to 16 um for headroom, and R1 was lengthened to 30 um with M1 widened to 20 um, after which M1 carries the loop current at tt.
