@@ -79,30 +79,30 @@ C {lab_pin.sym} 1980 300 0 0 {name=l45 sig_type=std_logic lab=st}
 C {lab_pin.sym} 2020 330 0 0 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 300 0 0 {name=l47 sig_type=std_logic lab=vss}
 T {MS1: pulls g low while the core is off} 2040 280 0 0 0.2 0.2 {}
-T {Filters on vbn and vbp: pole near 2.7 kHz, below the 10 kHz band edge, so the diodes' flicker stays out of the ring} 800 500 0 0 0.25 0.25 {}
+T {vbn and vbp filters} 800 500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 800 600 0 0 {name=Rfilter_n W=0.35 L=1350.0 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 570 0 0 {name=l49 sig_type=std_logic lab=vbn_diode}
 C {lab_pin.sym} 800 630 0 0 {name=l50 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 780 600 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {Rfilter_n: 10 MOhm, no DC current so vbn equals the diode} 820 580 0 0 0.2 0.2 {}
+T {Rfilter_n: 10 MOhm, pole near 3 kHz below the jitter band, no DC current so vbn equals the diode} 820 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=Mcap_n W=10.0 L=9.0 nf=1 mult=8 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1180 600 0 0 {name=l53 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1220 630 0 0 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 600 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {Mcap_n: 6 pF to vss, inverted at vbn, 10 x 9 um x 8} 1240 580 0 0 0.2 0.2 {}
+T {Mcap_n: about 5.5 pF to vss, inverted at vbn} 1240 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 1600 600 0 0 {name=Rfilter_p W=0.35 L=1350.0 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 570 0 0 {name=l56 sig_type=std_logic lab=vbp_diode}
 C {lab_pin.sym} 1600 630 0 0 {name=l57 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1580 600 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {Rfilter_p: 10 MOhm, no DC current so vbp equals the diode} 1620 580 0 0 0.2 0.2 {}
+T {Rfilter_p: 10 MOhm, pole near 3 kHz below the jitter band, no DC current so vbp equals the diode} 1620 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=Mcap_p W=10.0 L=9.0 nf=1 mult=8 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 630 0 0 {name=l59 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1980 600 0 0 {name=l60 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2020 570 0 0 {name=l61 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2020 600 0 0 {name=l62 sig_type=std_logic lab=vdda}
-T {Mcap_p: 6 pF to vdda, holds the ring's Vsg} 2040 580 0 0 0.2 0.2 {}
-T {Start-up bypass of both filters, opened by the timer about 2 us after vbn is up} 800 800 0 0 0.25 0.25 {}
+T {Mcap_p: about 5.5 pF to vdda, holds the ring's Vsg when vdda moves} 2040 580 0 0 0.2 0.2 {}
+T {Start-up bypass} 800 800 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=Mbypass_n W=4.0 L=0.15 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 870 0 0 {name=l63 sig_type=std_logic lab=vbn_diode}
 C {lab_pin.sym} 780 900 0 0 {name=l64 sig_type=std_logic lab=bypass}
@@ -127,13 +127,13 @@ C {lab_pin.sym} 820 1230 0 0 {name=l75 sig_type=std_logic lab=timer}
 C {lab_pin.sym} 780 1200 0 0 {name=l76 sig_type=std_logic lab=g}
 C {lab_pin.sym} 820 1170 0 0 {name=l77 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 820 1200 0 0 {name=l78 sig_type=std_logic lab=vdda}
-T {Mtimer: about 0.1 uA from the core mirror, long for a slow ramp} 840 1180 0 0 0.2 0.2 {}
+T {Mtimer: about 0.1 uA from the core mirror, long to make the delay} 840 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=Mcap_timer W=10.0 L=10.0 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1230 0 0 {name=l79 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1180 1200 0 0 {name=l80 sig_type=std_logic lab=timer}
 C {lab_pin.sym} 1220 1170 0 0 {name=l81 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1220 1200 0 0 {name=l82 sig_type=std_logic lab=vdda}
-T {Mcap_timer: 0.7 pF, inverted below the trip point, sets about 1.7 us} 1240 1180 0 0 0.2 0.2 {}
+T {Mcap_timer: about 0.7 pF, inverted below the trip point, opens the bypass 1.2 to 3.2 us after st falls} 1240 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=Mtimer_reset W=1.0 L=0.15 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1170 0 0 {name=l83 sig_type=std_logic lab=timer}
 C {lab_pin.sym} 1580 1200 0 0 {name=l84 sig_type=std_logic lab=st}

@@ -7,13 +7,14 @@ The start-up testbench (`benches/bias_startup.sp`) checks that bias, ring_core, 
 | ramp | A | vdda ramps from 0 V to vdd in 1 us, everything starting from 0 V |
 | latched | B | full supply, bias and dac at their operating point, every ring pair latched with p_k = n_k |
 
-Each case runs alone while the other copy's supply is held at 0 V, the latched case for 120 ns and the ramp for 2.8 us, both with a 50 ps time step. The final period is taken from copy B over its last 30 ns, because its bias and DAC start settled, and it serves both cases. A cycle is counted when p2 rises through 90 % of vdd, and it is good when it lies within 1 % of the final period. The start-up time of a case is the time from its start to the first edge of ten good cycles in a row. The ramp case counts from 0.9 us, where the supply reaches 90 %.
+Each case runs alone while the other copy's supply is held at 0 V, the latched case for 120 ns and the ramp for 4.6 us, both with a 50 ps time step. The ramp runs past the moment when the bias cell's timer opens the bypass of its noise filters (up to about 4 us at ss_hot), and its last 30 ns must still lie within 1 % of the final period, or the run stops with an error. The final period is taken from copy B over its last 30 ns, because its bias and DAC start settled, and it serves both cases. A cycle is counted when p2 rises through 90 % of vdd, and it is good when it lies within 1 % of the final period. The start-up time of a case is the time from its start to the first edge of ten good cycles in a row. The ramp case counts from 0.9 us, where the supply reaches 90 %.
 
 | figure | meaning |
 |---|---|
 | `startup_ramp_us` | ramp case, from the supply at 90 % |
 | `startup_latched_us` | latched case, from t = 0 |
 | `startup_us` | the larger of the two |
+| `startup_ramp_end_error_pct` | ramp case, error of its mean period over its last 30 ns against the final period |
 
 Every figure comes from a `meas` that must succeed. A missing final period, a case that never gives ten good cycles, or a ring that stops before the end of its run makes ngspice report an error, and signoff then voids the run instead of printing a stale value.
 

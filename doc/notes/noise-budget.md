@@ -15,7 +15,7 @@ You call `budget(setting, point=None, beta=None)` with the bench setting of `gab
 | TDC quantisation | σ_q = q/√12 with q = 101 ps (the TDC bench at tt), white at 50 MHz, through a first-order track loop of 5 kHz |
 | reference | a typical 50 MHz crystal oscillator as datasheets state it (−125, −140, −150 and −155 dBc/Hz at 1 kHz, 10 kHz, 100 kHz and 1 MHz and above), times N², then the injection's low-pass |
 
-The free-running ring deck contains bias, ring_core, out_buffer, dac and pulse_gen (inj_en low), with the clock sink and the divider's clock gates as a capacitor on clk_out (estimated from their gate areas). The divider itself is left out because its 290 devices would triple the run time, and the ring sees clk_out only through the AC-coupled buffer. In one ngspice process the deck runs the ring free, then once with a small DC current into each of vbn, vbp, vfine and vfp, and twice with the kicks. The four nudged runs give the gain of the ring's frequency per volt of each tuning node, solved from the measured voltage shifts so that the coupling through the replica is included.
+The free-running ring deck contains bias, ring_core, out_buffer, dac and pulse_gen (inj_en low), with the clock sink and the divider's clock gates as a capacitor on clk_out (estimated from their gate areas). The divider itself is left out because its 290 devices would triple the run time, and the ring sees clk_out only through the AC-coupled buffer. In one ngspice process the deck runs the ring free, then once with each tuning node nudged by a few mV, and twice with the kicks. vbn and vbp are nudged by ±4 mV from voltage sources between the bias block's outputs and the ring, because those lines are filtered through 10 MOhm and a DC current would move them by volts. vfine and vfp take a small DC current. The four nudged runs give the gain of the ring's frequency per volt of each tuning node, solved from the measured voltage shifts so that the coupling through the replica is included.
 
 The kicks are triangular current pulses of 20 ps into p0, spaced 1.53 periods apart so that they step once across the cycle. One least-squares fit over the crossings of all four pairs gives each kick's phase step. The second run repeats the kicks with the opposite sign, and the mean of the two runs is the sensitivity. This is needed because the breakpoints of each kick move the ring's phase through the time step by up to 0.003 rad, the same for either sign, which is as large as the response itself in the quiet part of the cycle. The other seven nodes take p0's sensitivity shifted by their own delay in the cycle. A check run outside the budget kicked p2, the node that drives the output buffer, in the same way: its sensitivity correlates with p0's shifted by 0.264 of a period at 0.92, but its rms is 23 % larger (0.0039 against 0.0031 rad/fC), probably because p0 also carries the injection switch's junctions. If every node other than p0 and n0 were like p2, the ring's figure would read about 20 % low.
 
@@ -57,6 +57,8 @@ The estimate misses the jitter limit at tt. The bias block dominates, and inside
 The fix is in the bias block or at the ring's bias inputs, not in the ring's stages. A run of the bias and fine-path noise alone on a copy of the netlist with MND and MNE at 4/2.4 um and MPD at 8/2.4 um (the same W/L, 64 times the area) gave 3.9 ps for the bias, or about 4.3 ps in total with the other sources as above. That copy did not reset the bias point or the gains, so the figure is only a guide. An RC low-pass on vbn and vbp at the ring's inputs (res_high_po and a MOS or MIM capacitor, with its pole below 10 kHz) would keep most of the bias noise out of the band, but its time constant of more than 16 us exceeds the BIAS state's 5.1 us, so it would need a bypass at start-up. Larger diodes are the simpler fix.
 
 The first kick run, with kicks of alternating sign in one transient, gave a sensitivity whose sign flipped from kick to kick in the quiet part of the cycle. That was the time-step effect described above, and the two runs of opposite sign remove it. The first free-running deck, with the divider, 200 steps a period and longer runs, took 468 CPU-s for that part alone. Dropping the divider and running 100 steps a period brought the whole budget to 233 CPU-s.
+
+The bias block now filters vbn and vbp below the band (see the note on the bias noise filter), and the same budget at tt gives 0.49 ps for the bias and 1.83 ps in total. The budget counts no resistor noise, because ngspice names it `onoise_r` and the bias group reads only device names. Read from the same runs, the core resistor R1 gave 0.79 ps before the filter (left out of the 9.3 ps) and 0.005 ps after it, and the filter resistors' own thermal noise, which the kit's res_xhigh_po model leaves out of `.noise`, is a hand estimate of 0.20 ps.
 
 ## Planted fault
 
