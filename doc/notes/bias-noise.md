@@ -28,13 +28,13 @@ Bias point bench (`benches/bias_point.sp`, `signoff sim signoff/gabilo.toml bias
 
 | figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
 |---|---|---|---|---|---|---|
-| vbn (V) | 0.95135 | 0.95147 | 0.95313 | 0.95331 | 0.93859 | 0.93873 |
-| vbp (V) | 0.50358 | 0.50338 | 0.55012 | 0.54984 | 0.52031 | 0.52015 |
-| fixed NMOS current (uA) | 335.20 | 334.87 | 278.02 | 277.87 | 373.81 | 373.31 |
-| fixed PMOS current (uA) | 313.08 | 312.19 | 266.84 | 266.25 | 358.45 | 357.38 |
-| ring at band 2, code 128 (MHz) | 489.26 | 489.40 | 364.79 | 364.98 | 646.29 | 646.56 |
+| vbn (V) | 0.95135 | 0.95147 | 0.95313 | 0.95268 | 0.93859 | 0.93872 |
+| vbp (V) | 0.50358 | 0.50338 | 0.55012 | 0.54985 | 0.52031 | 0.52015 |
+| fixed NMOS current (uA) | 335.20 | 334.86 | 278.02 | 277.52 | 373.81 | 373.31 |
+| fixed PMOS current (uA) | 313.08 | 312.19 | 266.84 | 266.16 | 358.45 | 357.37 |
+| ring at band 2, code 128 (MHz) | 489.26 | 489.39 | 364.79 | 364.76 | 646.29 | 646.56 |
 
-Every starving current stays within 0.3 % of the old cell's. The small shifts come from the ring's own switching, which now moves the stiffer lines less.
+Every starving current stays within 0.3 % of the old cell's, and the ring's frequency within 0.05 %. The small shifts come from the ring's own switching, which now moves the stiffer lines less, and at ss_hot from junction leakage. At 125 °C the junctions of the bypass switches on the line side leak to the substrate, and through 10 MOhm they move the lines: vbn sits 0.45 mV and vbp 0.27 mV below the old cell's values. With the first bypass (NMOS of 2 um, PMOS well at vdda) vbn sat 0.18 mV above it instead. In the noise budget's deck at tt the 600 MHz point moved from 600.03 to 599.40 MHz (−0.10 %) at band 1, code 140.
 
 Noise budget (`python -m gabilo.noise`) at tt on the schematic netlists, before (the cell of main) and after, both with the series nudges on vbn and vbp described in the note on the noise budget. Every figure is an estimate from simulated sensitivities, in ps rms from 10 kHz to 25 MHz at 600 MHz.
 

@@ -20,16 +20,19 @@ Every figure comes from a `meas` that must succeed. A missing final period, a ca
 
 ## Results
 
-Schematic netlists of bias, ring_core, out_buffer and dac, no mismatch, run by `signoff sim signoff/gabilo.toml startup --corner CORNER`.
+Schematic netlists of bias (with its noise filters and start-up bypass), ring_core, out_buffer and dac, no mismatch, run by `signoff sim signoff/gabilo.toml startup --corner CORNER`. CPU times are those of the ngspice process.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| startup_ramp_us | 1.07 | 1.33 | 0.891 |
-| startup_latched_us | 0.0060 | 0.0027 | 0.0045 |
-| startup_us | 1.07 | 1.33 | 0.891 |
-| CPU time (s) | 590 | 484 | 510 |
+| startup_ramp_us | 1.11 | 1.37 | FF_RAMP |
+| startup_latched_us | 0.0020 | 0.0055 | FF_LATCHED |
+| startup_us | 1.11 | 1.37 | FF_STARTUP |
+| startup_ramp_end_error_pct | 0.63 | 0.59 | FF_END |
+| CPU time (s) | about 1000 | about 990 | FF_CPU |
 
-The ring starts oscillating during the ramp, but its period then approaches the final one slowly. In a tt run to 2.4 us it was still 1.6 % long at 1.89 us and 0.7 % long at 2.04 us, long after the supply had settled. That fits vfine settling through the DAC's 500 kHz RC filter rather than the bias, though no run separated the two. A latched ring breaks out within a few ns, because the keepers are sized to flip a pair with p_k = n_k (see the ring_core notes).
+With the bias cell of main, on the 2.8 us ramp, the figures were 1.07, 1.33 and 0.891 us. The filters add about 40 ns at tt, because MPC must first charge Mcap_n through the bypass.
+
+The ring starts oscillating during the ramp, but its period then approaches the final one slowly. In a tt run to 2.4 us it was still 1.6 % long at 1.89 us and 0.7 % long at 2.04 us, long after the supply had settled. At the end of the 4.6 us ramp the period is still about 0.6 % off copy B's, and this is not the bias. A run of the same deck outside signoff with the bias cell of main ended 0.71 % short of copy B's period at tt, while copy A's vbn, vbp and vfine lay within 0.05, 0.05 and 0.5 mV of copy B's, which accounts for no more than 0.03 %. The rest lies in the ring or the out_buffer, which keep some memory of how they started. No run has separated the two. A latched ring breaks out within a few ns, because the keepers are sized to flip a pair with p_k = n_k (see the ring_core notes).
 
 ## What failed and the fix
 

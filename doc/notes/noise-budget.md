@@ -64,6 +64,8 @@ The bias block now filters vbn and vbp below the band (see the note on the bias 
 
 `tests/faults/weak_injection.patch` draws the injection switch MINJ at 0.6 um instead of 6.0 um. On the faulted netlist the budget gives β = 0.321, a lock range of 0.15 % at N = 12 (advance 0.043, retard 0.018 of a period) and 38.4 ps in total (ring 2.8, bias 37.8, fine path 5.7). `make noise-fault` at commit 426053e, in ngspice's default compatibility mode, gave 38.0 ps, β = 0.325 and 0.15 % in 185 CPU-s. The fault's entry in `signoff/gabilo.toml` fails the jitter row. Because the clean design already misses that row in this estimate, the fault shows no change from pass to fail until the bias noise is fixed. On the netlist copy with the larger bias diodes described above, the bias and fine path alone give 11.0 and 5.5 ps at the fault's β of 0.321, against 3.9 and 1.5 ps at β = 0.995, so the fault would then move the total from about 4.3 ps to about 12.7 ps. Its lock range is also below three times the FINE residual (0.3 %), so it should fail the model's lock time as well, but that was not run.
 
+With the filtered bias cell, `make noise-fault` at tt gives 6.00 ps in total (ring 2.31, bias 2.19, fine path 5.07), β = 0.364 and a lock range of 0.16 % in 295 CPU-s, against 1.83 ps for the clean design. The fault therefore no longer reaches the jitter limit of 8 ps, only the stretch figure of 6 ps, and the jitter row cannot catch it. Its lock range is still below three times the FINE residual, so the model's lock time is the row that should move, but that was not run.
+
 ## Running the budget
 
 The model bench calls `budget` at its corner. To run it by itself, make the corner header (`make build/dev/header_tt.spice` cuts it from a short signoff run at tt), then set the signoff variables as for the oscillator bench, with the six netlists of bias, ring_core, out_buffer, pulse_gen, divider and dac in one file:
