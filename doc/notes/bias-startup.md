@@ -28,7 +28,7 @@ Schematic netlists of bias (with its noise filters and start-up bypass), ring_co
 | startup_latched_us | 0.0020 | 0.0055 | 0.0015 |
 | startup_us | 1.11 | 1.37 | 0.915 |
 | startup_ramp_end_error_pct | 0.63 | 0.59 | 0.50 |
-| CPU time (s) | about 1000 | about 990 | about 1320 |
+| CPU time (s) | about 1000 | about 990 | about 1350 |
 
 With the bias cell of main, on the 2.8 us ramp, the figures were 1.07, 1.33 and 0.891 us. The filters add about 40 ns at tt, because MPC must first charge Mcap_n through the bypass.
 
