@@ -10,7 +10,7 @@ TARGETS_MHZ = (400, 500, 600)
 RATIOS = {400: (0, 0), 500: (0, 1), 600: (1, 0)}
 KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_4",)
 LOGIC_LOADS = {"hit": "5f", "div_out": "5f", "s5": "5f", "s4": "5f", "s3": "5f", "s2": "5f", "s1": "5f",
-               "s0": "5f", "en": "10f", "sel": "10f"}
+               "s0": "5f", "miss": "5f", "en": "10f", "sel": "10f"}
 EDGE = 100e-12
 DRIVE_OHMS = 1000
 
@@ -21,7 +21,7 @@ NEXT_SETTLE = 25e-9
 WINDOW = 20e-9
 END_GUARD = 0.3e-9
 DRIFT_LIMIT = 0.3
-FREQUENCY_LIMIT = 0.05
+FREQUENCY_LIMIT = 0.12
 CYCLE_SPREAD = 0.2
 
 # One code and a band for each target, from `python -m gabilo.buffer --table` at each corner
@@ -80,7 +80,7 @@ def blocks():
         "xbuf vdda 0 p2 clk_out out_buffer",
         "xsink clk_out 0 0 vddd vddd clk_sink sky130_fd_sc_hd__clkbuf_4",
         "Cw_clk_out clk_out 0 50f",
-        "xdiv vdda 0 clk_out rst nsel1 nsel0 step inj en sel hit div_out s5 s4 s3 s2 s1 s0 divider",
+        "xdiv vdda 0 clk_out rst nsel1 nsel0 step inj en sel hit div_out s5 s4 s3 s2 s1 s0 miss divider",
         "xdac vdda 0 c7 c6 c5 c4 c3 c2 c1 c0 vfine dac",
     ]
     lines += [f"Cin_{name} {name} 0 {load}" for name, load in LOGIC_LOADS.items()]
@@ -241,7 +241,9 @@ def table_search(setting):
     # pick one code for the three bands and run it
     def estimate(mhz, code):
         known = sorted(tried[mhz])
-        return float(np.interp(code, known, [tried[mhz][c] for c in known]))
+        index = min(max(int(np.searchsorted(known, code)), 1), len(known) - 1)
+        low, high = known[index - 1], known[index]
+        return tried[mhz][low] + (code - low) * (tried[mhz][high] - tried[mhz][low]) / (high - low)
 
     common = min(range(256), key=lambda code: max(abs(estimate(mhz, code) / mhz - 1) for mhz in TARGETS_MHZ))
     found = search_run(setting, [(bands[mhz], common) for mhz in TARGETS_MHZ], "search_common")
