@@ -1,5 +1,6 @@
 """Buffer duty bench"""
 
+import resource
 import sys
 
 import numpy as np
@@ -116,7 +117,8 @@ def build_deck(setting, code, segments):
     step = 1e-6 / max(TARGETS_MHZ) / STEPS_PER_PERIOD
     lines += [ring_start(vdd), ".options method=trap", "", ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=8", f"tran {step:.4e} {segments[-1].stop:.4e} 0 {step:.4e}",
-              "wrdata duty.txt v(clk_out) v(p2)", ".endc", ".end", ""]
+              "wrdata duty.txt v(clk_out) v(p2)",
+              "rusage totiter traniter tranpoints trantime", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -268,6 +270,8 @@ def main():
         print(f"buffer: {setting.corner}, code {code}, {plan}, {segments[-1].stop * 1e9:.0f} ns in one ngspice run",
               file=sys.stderr)
         ngspice.run(build_deck(setting, code, segments), setting.folder, "buffer")
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"buffer: ngspice used {usage.ru_utime + usage.ru_stime:.1f} CPU-s", file=sys.stderr)
 
         # measure each segment
         data = measure.read_wrdata(setting.folder / "duty.txt", ["v(clk_out)"])

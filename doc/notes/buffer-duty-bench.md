@@ -1,0 +1,64 @@
+# Buffer duty bench
+
+The buffer bench (`gabilo.buffer`, bench `buffer`) measures the duty cycle of clk_out with the ring free-running at 400, 500 and 600 MHz, once for each mismatch sample. The deck holds bias, ring_core, dac, out_buffer and the divider as on the chip. clk_out carries the divider's clock input, the integrator's sky130_fd_sc_hd__clkbuf_4 input on its own supply and 50 fF of wire, as in the loop deck. The divider's outputs carry the logic's input loads (5 fF each, 10 fF on en and sel) and its inputs are driven through 1 kOhm, with inj, rst and step low, so the divider counts at the ratio of each target.
+
+## Run
+
+One transient holds the three targets in turn, so the operating point is solved once. The DAC code stays fixed for the whole run, because a code step would take microseconds to settle through the DAC's 500 kHz filter, and only band[3:0] and nsel[1:0] step between targets, with 100 ps edges through 1 kOhm.
+
+| segment | start | length | measured over |
+|---|---|---|---|
+| 400 MHz | 0 | 60 ns | the last 8 cycles |
+| 500 MHz | 60 ns | 45 ns | the last 10 cycles |
+| 600 MHz | 105 ns | 45 ns | the last 12 cycles |
+
+The time step is at most 33 ps (50 steps a 600 MHz period). The ring starts from alternating node levels, with p2 at half the supply. p2 is the buffer's input, so its coupling capacitor then starts near its running charge. With p2 started at the supply, the first cycle read 29 % and the bias took over 50 ns to settle.
+
+Each window is one whole divider period (N cycles), because the divider's input charge changes with its state and moves the duty by about ±0.1 % within a period. The duty is read where clk_out crosses half of $SIGNOFF_VDD, as high time over period summed across the window.
+
+## Checks
+
+Every figure comes from a run that must pass all of these, or the bench exits with an error and prints no figure:
+
+- ngspice finishes with no error line and writes the waveform.
+- Each window holds N whole cycles, each within 20 % of the median length, with one falling crossing in each.
+- The duty of the window differs by at most 0.3 % from the N cycles before it, so the buffer's bias has settled.
+- The ring runs within 12 % of each target. Mismatch alone moves the ring by up to 9 % at tt (sample 1), so the band and code table is only checked for a gross error here.
+
+## Figures
+
+| figure | meaning |
+|---|---|
+| `duty_pct` | the duty farthest from 50 % over the three targets, judged by the duty row |
+| `duty_400_pct`, `duty_500_pct`, `duty_600_pct` | duty at each target |
+| `duty_drift_400_pct` (and 500, 600) | last window less the one before |
+| `f_400_mhz` (and 500, 600) | ring frequency over the last window |
+
+## Band and code table
+
+The bench keeps one code and a band for each target at each corner, in `TABLE`. They come from `python -m gabilo.buffer --table`, run with the signoff variables of that corner. It searches the code in each target's band from the oscillator bench (a secant from codes 128 and 192 in 16 ns free-running runs) and then picks the one code that keeps the three targets closest, which it runs once more.
+
+| corner | code | bands for 400, 500, 600 MHz | frequencies of the table run (MHz) |
+|---|---|---|---|
+| tt | 137 | 4, 2, 1 | 396.5, 508.6, 591.7 |
+| ss_hot | 177 | 2, 1, 0 | 412.8, 487.6, 592.6 |
+| ff_cold | 118 | 6, 4, 2 | 408.4, 492.2, 619.2 (bench run) |
+
+At ff_cold the table run picked code 114, because its estimate held the frequency flat beyond the codes tried. The estimate now extends the nearest two codes linearly, which gives 118 from the same points.
+
+## What failed and the fix
+
+The first deck ran each target as its own transient from its own operating point, with 150 ns of settling. At 400 MHz alone this took 4 CPU-minutes at tt, and at ff_cold each operating point needs gmin and source stepping (about 6500 Newton iterations, 15 s). The bench now solves one operating point, steps band and ratio inside one transient, and starts p2 at half the supply.
+
+## Results
+
+See the table of runs below. Every run is `signoff sim signoff/gabilo.toml buffer --corner CORNER`, schematic netlists, with `--samples 0` for the nominal run and `--samples 3 -j 1` for the mismatch samples (seeds 1 to 3).
+
+## Running the bench
+
+```
+signoff sim signoff/gabilo.toml buffer --corner tt --samples 0 --out build/signoff/buffer-tt
+signoff sim signoff/gabilo.toml buffer --corner tt --samples 3 -j 1 --out build/signoff/buffer-tt-mc
+```
+
+The deck, log and waveform (duty.txt) of each run are kept in its folder, and the bench reports the CPU time of its ngspice run on stderr (command.log).
