@@ -65,9 +65,11 @@ def ring_start(vdd):
     """Start the ring from alternating node levels so that it does not sit at its metastable point.
 
     p2 starts at half the supply, near its mean once running, so that the buffer's coupling capacitor
-    starts near its running charge and its bias settles sooner."""
+    starts near its running charge and its bias settles sooner. clk_out is held low for the operating
+    point, because with the buffer's self-biased first stage it otherwise sits mid-rail in front of the
+    clock sink and the divider, and at ff_cold with mismatch no stepping then found the operating point."""
     levels = {"xring.p0": 1, "xring.n0": 0, "xring.p1": 0, "xring.n1": 1, "p2": 0.5, "xring.n2": 0, "xring.p3": 0,
-              "xring.n3": 1}
+              "xring.n3": 1, "clk_out": 0}
     return ".ic " + " ".join(f"v({node})={vdd * high:.3f}" for node, high in levels.items())
 
 
