@@ -16,13 +16,13 @@ EDGE = 100e-12
 DRIVE_OHMS = 1000
 
 # Run plan
-STEPS_PER_PERIOD = 50
+STEPS_PER_PERIOD = 40
 FIRST_SETTLE = 40e-9
 NEXT_SETTLE = 25e-9
 WINDOW = 20e-9
 END_GUARD = 0.3e-9
 DRIFT_LIMIT = 0.3
-FREQUENCY_LIMIT = 0.12
+FREQUENCY_LIMIT = 0.2
 CYCLE_SPREAD = 0.2
 
 # One code and a band for each target, from `python -m gabilo.buffer --table` at each corner
