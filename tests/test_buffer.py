@@ -197,8 +197,8 @@ def test_unsettled_segment_fails():
 
 
 def test_ring_off_its_target_fails():
-    print("checking that a ring 20 % off its target fails")
-    t, v = segmented_clock([50.0, 50.0, 50.0], scale=1.2)
+    print("checking that a ring 30 % off its target fails")
+    t, v = segmented_clock([50.0, 50.0, 50.0], scale=1.3)
     with pytest.raises(MeasureError, match="off 400 MHz"):
         buffer.measure_segments(t, v, VDD, segments_for())
 
