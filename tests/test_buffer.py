@@ -50,8 +50,9 @@ def segmented_clock(duties, scale=1.0):
     """The bench's three segments with a fixed duty in each, the ring at scale times each target."""
     pieces = []
     for segment, duty in zip(segments_for(), duties):
-        period = 1e-6 / segment.mhz / scale
-        pieces.append((period, duty, int((segment.stop - segment.start) / period)))
+        length = segment.stop - segment.start
+        count = round(length * segment.mhz * 1e6 * scale)
+        pieces.append((length / count, duty, count))
     return clock(pieces, low_time=0.0)
 
 
