@@ -12,7 +12,7 @@ One transient holds the three targets in turn, so the operating point is solved 
 | 500 MHz | 60 ns | 45 ns | the last 10 cycles |
 | 600 MHz | 105 ns | 45 ns | the last 12 cycles |
 
-The time step is at most 33 ps (50 steps a 600 MHz period). The ring starts from alternating node levels, with p2 at half the supply. p2 is the buffer's input, so its coupling capacitor then starts near its running charge. With p2 started at the supply, the first cycle read 29 % and the bias took over 50 ns to settle.
+The time step is at most 42 ps (40 steps a 600 MHz period). In trial runs at tt, 40 and 50 steps a 600 MHz period and 25 ps steps gave duties within 0.1 % of each other. The ring starts from alternating node levels, with p2 at half the supply. p2 is the buffer's input, so its coupling capacitor then starts near its running charge. With p2 started at the supply, the first cycle read 29 % and the bias took over 50 ns to settle. clk_out is held low for the operating point only (see below).
 
 Each window is one whole divider period (N cycles), because the divider's input charge changes with its state and moves the duty by about ±0.1 % within a period. The duty is read where clk_out crosses half of $SIGNOFF_VDD, as high time over period summed across the window.
 
@@ -23,7 +23,7 @@ Every figure comes from a run that must pass all of these, or the bench exits wi
 - ngspice finishes with no error line and writes the waveform.
 - Each window holds N whole cycles, each within 20 % of the median length, with one falling crossing in each.
 - The duty of the window differs by at most 0.3 % from the N cycles before it, so the buffer's bias has settled.
-- The ring runs within 12 % of each target. Mismatch alone moves the ring by up to 9 % at tt (sample 1), so the band and code table is only checked for a gross error here.
+- The ring runs within 20 % of each target. Mismatch alone moves the ring by up to 9 % at tt (sample 1) and 13 % at ff_cold (sample 1), so the table is only checked for a gross error such as a wrong band. The duty moves by about 0.1 % per 100 MHz (tt, nominal), so such a shift changes the figure by a few hundredths of a percent.
 
 ## Figures
 
@@ -49,6 +49,8 @@ At ff_cold the table run picked code 114, because its estimate held the frequenc
 ## What failed and the fix
 
 The first deck ran each target as its own transient from its own operating point, with 150 ns of settling. At 400 MHz alone this took 4 CPU-minutes at tt, and at ff_cold each operating point needs gmin and source stepping (about 6500 Newton iterations, 15 s). The bench now solves one operating point, steps band and ratio inside one transient, and starts p2 at half the supply.
+
+At ff_cold with mismatch (sample 1) the operating point then failed in dynamic gmin, true gmin and source stepping, and ngspice fell back to its transient operating point, which ran for over 7 minutes. The same failure remained without the divider and without the ring's initial levels. The buffer's first stage biases itself at its trip point, so clk_out sits mid-rail in the operating point, in front of the clock sink and the divider. With clk_out held low by `.ic`, true gmin stepping converges (about 2000 to 4000 iterations). Holding clk_out changes nothing after t = 0, because clk_out follows the buffer within a cycle.
 
 ## Results
 
