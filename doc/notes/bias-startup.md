@@ -33,3 +33,15 @@ The ring starts oscillating during the ramp, but its period then approaches the 
 ## What failed and the fix
 
 The earlier deck took the final period from the cycles just after 1.5 us, where copy A's vfine was still settling, so the scan found its ten good cycles right at that point and gave about 0.6 us. It also guarded every measure with flags, so a ring that never settled printed nothing instead of failing. The final period now comes from copy B, which starts at its operating point, and a case without ten good cycles stops the run with an error. The ramp figure at tt is 1.07 us on this definition, and the worst corner (ss_hot, 1.33 us) still leaves a factor of 3.8 to the 5.1 us of the BIAS state.
+
+## Sign-off rows
+
+Two rows of `signoff/gabilo.toml` hold the start-up at every corner, `startup_ramp` on `startup.startup_ramp_us` and `startup_latched` on `startup.startup_latched_us`, each at most 5.1 us, the wait of the BIAS state. The latched figure is a few ns, far below the limit, so the bench lists it in `as_printed` to say that it is printed in us as it stands.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| startup_ramp_us | 1.074 | 1.333 | 0.891 |
+| startup_latched_us | 0.0060 | 0.0027 | 0.0045 |
+| CPU time (min) | about 10 | 8.1 | 11.3 |
+
+These come from `signoff sim signoff/gabilo.toml startup --corner CORNER`, schematic netlists of the bias on this branch, no mismatch, run while the machine was heavily loaded, which inflates the CPU times. The ss_hot and ff_cold runs were made before `as_printed` was added, so their latched rows were reported as not measured, and the rows were not run again with it.
