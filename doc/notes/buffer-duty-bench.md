@@ -42,7 +42,7 @@ The bench keeps one code and a band for each target at each corner, in `TABLE`. 
 |---|---|---|---|
 | tt | 137 | 4, 2, 1 | 396.5, 508.6, 591.7 |
 | ss_hot | 177 | 2, 1, 0 | 412.8, 487.6, 592.6 |
-| ff_cold | 118 | 6, 4, 2 | 408.4, 492.2, 619.2 (bench run) |
+| ff_cold | 118 | 6, 4, 2 | 408.3, 492.0, 619.1 (nominal bench run) |
 
 At ff_cold the table run picked code 114, because its estimate held the frequency flat beyond the codes tried. The estimate now extends the nearest two codes linearly, which gives 118 from the same points.
 
@@ -54,7 +54,18 @@ At ff_cold with mismatch (sample 1) the operating point then failed in dynamic g
 
 ## Results
 
-See the table of runs below. Every run is `signoff sim signoff/gabilo.toml buffer --corner CORNER`, schematic netlists, with `--samples 0` for the nominal run and `--samples 3 -j 1` for the mismatch samples (seeds 1 to 3).
+Schematic netlists of bias, ring_core, out_buffer, divider (with its miss port) and dac, bench as committed here. The nominal runs are `signoff sim signoff/gabilo.toml buffer --corner CORNER --samples 0`, and the mismatch runs `--samples 3 -j 1` (samples 1 to 3 of the row's 10). The CPU time is that of the ngspice run as the bench reports it, on a machine with a load near 12 on 8 cores.
+
+| run | duty_400_pct | duty_500_pct | duty_600_pct | duty_pct | CPU-s |
+|---|---|---|---|---|---|
+| tt | 49.84 | 49.74 | 49.61 | 49.61 | 75 |
+| tt, samples 1 to 3 | 49.55 to 49.78 | 49.50 to 49.65 | 49.39 to 49.50 | 49.39 (sample 1) | 80 to 92 |
+| ss_hot | 49.08 | 49.02 | 48.85 | 48.85 | 91 |
+| ss_hot, samples 1 to 3 | 48.90 to 49.01 | 48.86 to 48.96 | 48.64 to 48.76 | 48.64 (sample 2) | 74 to 91 |
+| ff_cold | 50.50 | 50.44 | 50.31 | 50.50 | 106 |
+| ff_cold, samples 1 to 3 | 50.11 to 50.46 | 50.06 to 50.40 | 49.94 to 50.25 | 50.46 (sample 2) | 110 to 118 |
+
+The duty lies within 1.4 % of 50 % in every run, against the limit of ±5 %, so the out_buffer was not changed. The ring frequency spread over the three samples was 385 to 424 MHz for the 400 MHz setting at tt and 387 to 451 MHz at ff_cold. A sample at ff_cold takes close to the 2 CPU-minutes that a sample may take, most of it the transient's 3700 time points at about 5 Newton iterations each through some 500 MOSFETs.
 
 ## Running the bench
 
