@@ -67,6 +67,10 @@ Schematic netlists of bias, ring_core, out_buffer, divider (with its miss port) 
 
 The duty lies within 1.4 % of 50 % in every run, against the limit of ±5 %, so the out_buffer was not changed. The ring frequency spread over the three samples was 385 to 424 MHz for the 400 MHz setting at tt and 387 to 451 MHz at ff_cold. A sample at ff_cold takes close to the 2 CPU-minutes that a sample may take, most of it the transient's 3700 time points at about 5 Newton iterations each through some 500 MOSFETs.
 
+## Known failing case
+
+A run of samples 1 to 10 at ff_cold (`--samples 10 -j 1`, stopped after sample 5 for lack of time) gave duty_pct of 50.11, 50.46, 50.27 and 50.44 % for samples 1, 2, 3 and 5, at 110 to 121 CPU-s each. Sample 4 printed no figure. Its ring ran slow enough in the 500 MHz segment that the segment held only 19 rising edges of clk_out where the two windows need 21 (2N + 1 for N = 10), so the bench exited with an error and the row is not measured for that sample. The fix is to hold the earlier window, which only checks settling, to half a divider period, or to lengthen the 500 and 600 MHz segments, so that a ring 20 % slow still fills both windows after the band step. Either change needs a new run of all samples, which was not made.
+
 ## Running the bench
 
 ```
