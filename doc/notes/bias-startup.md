@@ -44,4 +44,4 @@ Two rows of `signoff/gabilo.toml` hold the start-up at every corner, `startup_ra
 | startup_latched_us | 0.0060 | 0.0027 | 0.0045 |
 | CPU time (min) | about 10 | 8.1 | 11.3 |
 
-These come from `signoff sim signoff/gabilo.toml startup --corner CORNER`, schematic netlists of the bias on this branch, no mismatch, run while the machine was heavily loaded, which inflates the CPU times. The ss_hot and ff_cold runs were made before `as_printed` was added, so their latched rows were reported as not measured, and the rows were not run again with it.
+These come from `signoff sim signoff/gabilo.toml startup --corner CORNER`, schematic netlists of the bias on this branch, no mismatch, run while the machine was heavily loaded, which inflates the CPU times. The ss_hot run was repeated with `as_printed`, and both rows were met with the same figures. The ff_cold run was made before `as_printed` was added, so its latched row was reported as not measured there, and it was not run again.
