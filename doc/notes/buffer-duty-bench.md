@@ -69,7 +69,9 @@ The duty lies within 1.4 % of 50 % in every run, against the limit of ±5 %, so 
 
 ## Known failing case
 
-A run of samples 1 to 10 at ff_cold (`--samples 10 -j 1`, stopped after sample 5 for lack of time) gave duty_pct of 50.11, 50.46, 50.27 and 50.44 % for samples 1, 2, 3 and 5, at 110 to 121 CPU-s each. Sample 4 printed no figure. Its ring ran slow enough in the 500 MHz segment that the segment held only 19 rising edges of clk_out where the two windows need 21 (2N + 1 for N = 10), so the bench exited with an error and the row is not measured for that sample. The fix is to hold the earlier window, which only checks settling, to half a divider period, or to lengthen the 500 and 600 MHz segments, so that a ring 20 % slow still fills both windows after the band step. Either change needs a new run of all samples, which was not made.
+A run of samples 1 to 10 at ff_cold (`--samples 10 -j 1`, stopped during sample 8 for lack of time) gave duty_pct of 50.11, 50.46, 50.27, 50.44 and 49.76 % for samples 1, 2, 3, 5 and 6, at 110 to 133 CPU-s each. Samples 4 and 7 printed no figure. In each the ring ran slow enough in the 500 MHz segment that the segment held only 19 or 20 rising edges of clk_out where the two windows need 21 (2N + 1 for N = 10), so the bench exited with an error and the row is not measured for those samples. Samples 6 and 7 took 133 and 137 CPU-s, above the 2 CPU-minutes that a sample may take, on the loaded machine.
+
+The fix is to hold the earlier window, which only checks settling, to half a divider period, or to lengthen the 500 and 600 MHz segments, so that a ring 20 % slow still fills both windows after the band step. Either change needs a new run of all samples, which was not made.
 
 ## Running the bench
 
