@@ -1,6 +1,7 @@
 """Oscillator bench"""
 
 import math
+import os
 import sys
 
 import numpy as np
@@ -8,34 +9,54 @@ import numpy as np
 from gabilo import deck, measure, ngspice
 
 TARGETS = (400e6, 500e6, 600e6)
-RUN_BANDS = (0, 1, 2, 3, 4, 5, 6, 7, 8, 15)
-TUNING_BAND = 2
-TUNING_CODES = (96, 128, 160, 192)
+BANDS = tuple(range(16))
 DRIVE_OHMS = 1000
 KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_4",)
 
+# frequency guesses that size the runs, outside every corner's band table
+SLOWEST_HZ = 450e6
+FASTEST_HZ = 1.8e9
+BAND_SLOWDOWN = 0.2
 
-def runs():
-    """Both ends of the code in the bands that can hold a target and in the slowest, then a tuning table."""
-    table = [(band, code) for band in RUN_BANDS for code in (0, 255)]
-    table += [(TUNING_BAND, code) for code in TUNING_CODES]
-    return table
+# tuning pair
+TUNING_SPAN = 8
+
+# band change: 13 of 15 units released, at the middle code where BAND switches bands
+DRIFT_FROM_BAND = 15
+DRIFT_BAND = 2
+DRIFT_CODE = 128
+DRIFT_CHANGE = 100e-9
+DRIFT_EARLY = 20e-9
+DRIFT_LATE = 2e-6
+DRIFT_WINDOW = 10e-9
+DRIFT_WINDOW_STEP = 30e-12
+DRIFT_STEP = 100e-12
+
+
+def table_runs():
+    """Both ends of the code in every band."""
+    return [(band, code) for band in BANDS for code in (0, 255)]
 
 
 def timing(band):
-    """Time step, start and stop of the measurement for one band.
+    """Time step, start and stop of the measurement for one band of the table.
 
-    The slowest period is taken as 1.6 times the typical one at code 0, to cover ss_hot, so that
-    1.5 periods settle and at least 3.5 are measured."""
-    period = 1.6 * (1 + 0.21 * band) / 560e6
-    step = 15e-12 if band < 3 else 20e-12
+    The period is taken from the slowest guess, so that 1.5 periods settle and at least 3.5 are
+    measured, and the step from the fastest, so that a period holds at least 40 steps."""
+    period = (1 + BAND_SLOWDOWN * band) / SLOWEST_HZ
+    step = (1 + BAND_SLOWDOWN * band) / FASTEST_HZ / 40
     start = 1.5 * period
     return step, start, start + 3.5 * period
 
 
-def build_deck(setting, table):
-    vdd = setting.vdd
-    lines = [f"* Oscillator bench, {setting.corner}", setting.includes(KIT_CELLS), ""]
+def build_deck(setting, runs, title="Oscillator bench", prefix="run", change=None, marks=()):
+    """One transient a run (band, code, step, stop), each from its own operating point.
+
+    With change = (band_before, time), the deck holds one run, and its band bits switch from
+    band_before to the run's band at that time. Marks are time points that the run must hit."""
+    if change is not None and len(runs) != 1:
+        raise ValueError("a deck with a band change holds exactly one run")
+    lines = [f"* {title}, {setting.corner}", setting.includes(KIT_CELLS), ""]
 
     # supplies, the ring on its own so that its power can be read
     lines += [
@@ -43,36 +64,52 @@ def build_deck(setting, table):
         "Vring vdda_ring 0 {vdd}",
     ]
 
-    # blocks as on the chip
+    # blocks, out_buffer loaded as on the chip
     lines += [
         "Xbias vdda 0 vbp vbn bias",
         "Xring vdda_ring 0 inj band3 band2 band1 band0 vfine vbp vbn p2 ring_core",
         "Xbuffer vdda 0 p2 clk_out out_buffer",
-        "Xdivider vdda 0 clk_out rst nsel1 nsel0 step inj en sel hit div_out s5 s4 s3 s2 s1 s0 divider",
         "Xdac vdda 0 c7 c6 c5 c4 c3 c2 c1 c0 vfine dac",
         "Xsink clk_out 0 0 vdda vdda clk_sink sky130_fd_sc_hd__clkbuf_4",
         "Cw_clk_out clk_out 0 50f",
     ]
 
-    # static logic levels through the driver's resistance
-    inputs = [f"c{k}" for k in range(8)] + [f"band{k}" for k in range(4)] + ["inj", "rst", "step", "nsel1", "nsel0"]
-    for name in inputs:
+    # logic levels through the driver's resistance
+    statics = [f"c{k}" for k in range(8)] + ["inj"] + ([f"band{k}" for k in range(4)] if change is None else [])
+    for name in statics:
         lines.append(f"V{name} {name}_drive 0 0")
         lines.append(f"R{name} {name}_drive {name} {DRIVE_OHMS}")
 
+    # band bits that switch with a 100 ps edge
+    if change is not None:
+        before, time = change
+        after = runs[0][0]
+        for k, (old, new) in enumerate(zip(reversed(deck.bits(before, 4)), reversed(deck.bits(after, 4)))):
+            first, last = setting.vdd * old, setting.vdd * new
+            lines.append(f"Vband{k} band{k}_drive 0 pwl(0 {first:g} {time:.6g} {first:g} {time + 100e-12:.6g} {last:g})")
+            lines.append(f"Rband{k} band{k}_drive band{k} {DRIVE_OHMS}")
+
+    # hit every mark, so that the step stays fine inside the measured windows
+    if len(marks):
+        corners = " ".join(f"{time:.6g} {0.001 * (index % 2):g}" for index, time in enumerate(marks))
+        lines.append(f"Vmark mark 0 pwl({corners})")
+        lines.append("Rmark mark 0 1k")
+
     # start the ring away from its balance point
-    lines += ["", f".ic v(xring.p0)={vdd:g} v(xring.n0)=0", ".options method=trap", "", ".control",
+    lines += ["", ".ic v(xring.p0)={vdd} v(xring.n0)=0", ".options method=trap", "", ".control",
               "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
 
-    # one tran a run, each from its own operating point
-    for index, (band, code) in enumerate(table):
+    for index, (band, code, step, stop) in enumerate(runs):
+        # set the code and the band
         levels = dict(zip([f"c{k}" for k in reversed(range(8))], deck.bits(code, 8)))
-        levels.update(zip([f"band{k}" for k in reversed(range(4))], deck.bits(band, 4)))
+        if change is None:
+            levels.update(zip([f"band{k}" for k in reversed(range(4))], deck.bits(band, 4)))
         for name, level in levels.items():
-            lines.append(f"alter V{name} dc = {vdd * level:g}")
-        step, _, stop = timing(band)
-        lines.append(f"tran {step:g} {stop:.3g}")
-        lines.append(f"wrdata run{index:02d}.txt v(p2) i(vring)")
+            lines.append(f"alter V{name} dc = {setting.vdd * level:g}")
+
+        # run and keep the output
+        lines.append(f"tran {step:.4g} {stop:.6g}")
+        lines.append(f"wrdata {prefix}{index:02d}.txt v(p2) i(vring)")
         lines.append("destroy all")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -121,24 +158,134 @@ def ratios(bands, numbers):
     return min(fine), bank, max(steps)
 
 
+def band_search(bands, target):
+    """The band that ctrl's BAND state keeps for a target, from the table of all 16 bands.
+
+    Successive approximation from band 0 (the fastest) keeps a bit while the band's middle, the
+    centre of its fine range in log frequency, is still at or above the target. Of the band found
+    and the next one, the one whose middle is nearer the target in frequency is kept."""
+    target = float(target)
+    if len(bands) != 16:
+        raise measure.MeasureError(f"the band search needs all 16 bands, got {len(bands)}")
+    if not math.isfinite(target) or target <= 0:
+        raise measure.MeasureError(f"target must be a positive frequency, got {target!r}")
+    middles = []
+    for index, (low, high) in enumerate(bands):
+        if not (math.isfinite(low) and math.isfinite(high)) or low <= 0 or high <= low:
+            raise measure.MeasureError(f"band {index} must have 0 < f at code 0 < f at code 255, got {low!r}, {high!r}")
+        middles.append(math.sqrt(low * high))
+
+    # successive approximation, most significant bit first
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if middles[band | bit] >= target:
+            band |= bit
+
+    # keep the nearer of the two bracketing bands
+    if band < 15 and abs(middles[band + 1] - target) < abs(middles[band] - target):
+        band += 1
+    return band
+
+
+def margin_in(band_range, target):
+    """Fine range left on the nearer side of the target in one band, in percent (negative outside)."""
+    low, high = band_range
+    position = (target - low) / (high - low)
+    return 100.0 * min(position, 1.0 - position)
+
+
+def tuning_code(band_range, target):
+    """Code nearest the target in a band, interpolated linearly between code 0 and code 255."""
+    low, high = band_range
+    if not low < high:
+        raise measure.MeasureError(f"band range {low!r} to {high!r} does not rise with the code")
+    code = round(255 * (target - low) / (high - low))
+    return min(255 - TUNING_SPAN, max(TUNING_SPAN, code))
+
+
+def percent_per_lsb(f_low, f_high, codes):
+    """Average tuning gain between two codes, in percent of frequency per LSB."""
+    if codes <= 0:
+        raise measure.MeasureError(f"the codes must be apart, got {codes}")
+    if not (f_low > 0 and f_high > 0):
+        raise measure.MeasureError(f"frequencies must be positive, got {f_low!r} and {f_high!r}")
+    return 100.0 * math.log(f_high / f_low) / codes
+
+
+def band_drift(t, v, level, change, early=DRIFT_EARLY, late=DRIFT_LATE, window=DRIFT_WINDOW):
+    """Frequency over a short window early and late after a band change, and their difference in
+    percent of the early one, signed (late above early is positive)."""
+    end = change + late + window
+    if len(t) < 2 or not np.isfinite(t[-1]) or t[-1] < end:
+        raise measure.MeasureError(f"the run must reach {end:.6g} s to hold the late window")
+    first = measure.frequency(t, v, level, change + early, change + early + window)
+    second = measure.frequency(t, v, level, change + late, change + late + window)
+    return first, second, 100.0 * (second - first) / first
+
+
+def drift_marks(change=DRIFT_CHANGE, margin=2e-9):
+    """Time points every DRIFT_WINDOW_STEP over both windows of the band change, with a margin."""
+    spans = [(change + start - margin, change + start + DRIFT_WINDOW + margin) for start in (DRIFT_EARLY, DRIFT_LATE)]
+    return np.concatenate([np.arange(low, high, DRIFT_WINDOW_STEP) for low, high in spans])
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def read_run(setting, name, start, stop):
+    """Frequency and ring power of one run over a window."""
+    data = measure.read_wrdata(setting.folder / f"{name}.txt", ["v(p2)", "i(vring)"])
+    stop = min(stop, data["time"][-1])
+    f = measure.frequency(data["time"], data["v(p2)"], setting.vdd / 2, start, stop)
+    milliwatts = -1e3 * setting.vdd * mean_current(data["time"], data["i(vring)"], start, stop)
+    return f, milliwatts, data
+
+
+def drift():
+    try:
+        setting = deck.Setting()
+
+        # run the band change
+        stop = DRIFT_CHANGE + DRIFT_LATE + DRIFT_WINDOW + 3e-9
+        print(f"osc: band {DRIFT_FROM_BAND} to band {DRIFT_BAND} at code {DRIFT_CODE}, {setting.corner}", file=sys.stderr)
+        runs = [(DRIFT_BAND, DRIFT_CODE, DRIFT_STEP, stop)]
+        deck_text = build_deck(setting, runs, "Oscillator bench, band change", "change",
+                               (DRIFT_FROM_BAND, DRIFT_CHANGE), drift_marks())
+        ngspice.run(deck_text, setting.folder, "osc_change")
+
+        # compare the two windows
+        data = measure.read_wrdata(setting.folder / "change00.txt", ["v(p2)"])
+        early, late, change = band_drift(data["time"], data["v(p2)"], setting.vdd / 2, DRIFT_CHANGE)
+        print(f"osc: {early / 1e6:.4f} MHz at 20 ns, {late / 1e6:.4f} MHz at 2 us, {cpu_seconds():.0f} CPU seconds",
+              file=sys.stderr)
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        print(f"osc: {error}", file=sys.stderr)
+        return 1
+
+    print(f"band_drift_pct = {abs(change):.6g}")
+    print(f"drift_signed_pct = {change:.6g}")
+    print(f"drift_early_mhz = {early / 1e6:.8g}")
+    print(f"drift_late_mhz = {late / 1e6:.8g}")
+    return 0
+
+
 def main():
     try:
         setting = deck.Setting()
-        table = runs()
-        print(f"osc: {len(table)} runs at {setting.corner} in one ngspice process", file=sys.stderr)
-        ngspice.run(build_deck(setting, table), setting.folder, "osc")
 
-        # read each run
-        results, power = {}, {}
-        rows = []
+        # run the band table
+        table = table_runs()
+        print(f"osc: {len(table)} band table runs at {setting.corner}", file=sys.stderr)
+        runs = [(band, code, *timing(band)[::2]) for band, code in table]
+        ngspice.run(build_deck(setting, runs), setting.folder, "osc")
+        print(f"osc: band table done, {cpu_seconds():.0f} CPU seconds", file=sys.stderr)
+        results, rows = {}, []
         for index, (band, code) in enumerate(table):
-            data = measure.read_wrdata(setting.folder / f"run{index:02d}.txt", ["v(p2)", "i(vring)"])
             _, start, stop = timing(band)
-            stop = min(stop, data["time"][-1])
-            f = measure.frequency(data["time"], data["v(p2)"], setting.vdd / 2, start, stop)
-            milliwatts = -1e3 * setting.vdd * mean_current(data["time"], data["i(vring)"], start, stop)
+            f, milliwatts, _ = read_run(setting, f"run{index:02d}", start, stop)
             results[(band, code)] = f
-            power[(band, code)] = milliwatts
             rows.append(f"{band:4d} {code:4d} {f / 1e6:9.1f} {milliwatts:7.3f}")
 
         # write the table
@@ -146,17 +293,36 @@ def main():
         (setting.folder / "osc_table.txt").write_text(text)
         print(text, file=sys.stderr, end="")
 
-        # margins and ratios
-        bands = band_table(results, RUN_BANDS)
-        fine, bank, step = ratios(bands, RUN_BANDS)
+        # margins in the bands that the search keeps, and ratios
+        bands = band_table(results, BANDS)
+        fine, bank, step = ratios(bands, BANDS)
         figures = {}
         for target in TARGETS:
-            margin, band = measure.band_margin(target / 1e6, [(low / 1e6, high / 1e6) for low, high in bands])
-            figures[f"margin_{target / 1e6:.0f}_pct"] = margin
-            figures[f"band_{target / 1e6:.0f}"] = RUN_BANDS[band]
-        nearest = min(power, key=lambda run: abs(results[run] - 600e6))
+            band = band_search(bands, target)
+            best, _ = measure.band_margin(target, bands)
+            figures[f"margin_{target / 1e6:.0f}_pct"] = margin_in(bands[band], target)
+            figures[f"band_{target / 1e6:.0f}"] = band
+            figures[f"best_margin_{target / 1e6:.0f}_pct"] = best
         figures.update(fine_ratio_min=fine, bank_ratio=bank, band_step_of_limit=step,
-                       ring_power_600_mw=power[nearest], ring_f_600_mhz=results[nearest] / 1e6)
+                       fmax_mhz=results[(0, 255)] / 1e6)
+
+        # run the tuning pair near 600 MHz
+        band = figures["band_600"]
+        code = tuning_code(bands[band], 600e6)
+        f_guess = 600e6
+        pair_step = 1 / (50 * f_guess)
+        pair_stop = 12 / f_guess
+        runs = [(band, code - TUNING_SPAN, pair_step, pair_stop), (band, code + TUNING_SPAN, pair_step, pair_stop)]
+        print(f"osc: tuning in band {band} at codes {code} +-{TUNING_SPAN}", file=sys.stderr)
+        ngspice.run(build_deck(setting, runs, "Oscillator bench, tuning", "tuning"), setting.folder, "osc_tuning")
+        low, power_low, _ = read_run(setting, "tuning00", 4 / f_guess, pair_stop)
+        high, power_high, _ = read_run(setting, "tuning01", 4 / f_guess, pair_stop)
+        print(f"osc: codes {code - TUNING_SPAN} and {code + TUNING_SPAN}: {low / 1e6:.2f} and {high / 1e6:.2f} MHz",
+              file=sys.stderr)
+        near = min(((low, power_low), (high, power_high)), key=lambda pair: abs(pair[0] - 600e6))
+        figures.update(tuning_code=code, tuning_pct_per_lsb=percent_per_lsb(low, high, 2 * TUNING_SPAN),
+                       ring_power_600_mw=near[1], ring_f_600_mhz=near[0] / 1e6)
+        print(f"osc: done, {cpu_seconds():.0f} CPU seconds", file=sys.stderr)
     except (ngspice.SimulationError, measure.MeasureError) as error:
         print(f"osc: {error}", file=sys.stderr)
         return 1
@@ -167,4 +333,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    if sys.argv[1:] not in ([], ["drift"]):
+        sys.exit(f"usage: python -m gabilo.osc [drift], got {' '.join(sys.argv[1:])}")
+    sys.exit(drift() if sys.argv[1:] == ["drift"] else main())

@@ -55,12 +55,43 @@ def test_bits_most_significant_first():
 
 
 def test_deck_drives_band_and_code_bits():
-    text = osc.build_deck(FakeSetting(), [(1, 128)])
+    text = osc.build_deck(FakeSetting(), [(1, 128, 20e-12, 10e-9)])
     assert "alter Vband0 dc = 1.8" in text
     assert "alter Vband3 dc = 0" in text
     assert "alter Vc7 dc = 1.8" in text
     assert "alter Vc0 dc = 0" in text
     assert text.count("\ntran ") == 1
+
+
+def test_deck_switches_band_bits_at_the_change():
+    text = osc.build_deck(FakeSetting(), [(1, 128, 20e-12, 10e-9)], change=(14, 2e-9))
+    assert "Vband0 band0_drive 0 pwl(0 0 2e-09 0 2.1e-09 1.8)" in text
+    assert "Vband1 band1_drive 0 pwl(0 1.8 2e-09 1.8 2.1e-09 0)" in text
+    assert "Vband3 band3_drive 0 pwl(0 1.8 2e-09 1.8 2.1e-09 0)" in text
+    assert "alter Vband" not in text
+    with pytest.raises(ValueError):
+        osc.build_deck(FakeSetting(), [(1, 0, 1e-11, 1e-9), (2, 0, 1e-11, 1e-9)], change=(15, 2e-9))
+
+
+def test_deck_marks_time_points():
+    marks = osc.drift_marks()
+    text = osc.build_deck(FakeSetting(), [(1, 0, 1e-10, 2.2e-6)], change=(15, osc.DRIFT_CHANGE), marks=marks)
+    line = next(line for line in text.splitlines() if line.startswith("Vmark"))
+    values = line[line.index("(") + 1:-1].split()
+    assert len(values) == 2 * len(marks)
+    assert float(values[0]) == pytest.approx(marks[0])
+    assert "Vmark" not in osc.build_deck(FakeSetting(), [(1, 0, 1e-10, 1e-8)])
+
+
+def test_drift_marks_cover_both_windows_finely():
+    marks = osc.drift_marks()
+    for start in (osc.DRIFT_EARLY, osc.DRIFT_LATE):
+        low = osc.DRIFT_CHANGE + start
+        inside = marks[(marks >= low) & (marks <= low + osc.DRIFT_WINDOW)]
+        assert inside.size >= osc.DRIFT_WINDOW / osc.DRIFT_WINDOW_STEP - 1
+        assert np.max(np.diff(inside)) <= osc.DRIFT_WINDOW_STEP * 1.0001
+    assert np.all(np.diff(marks) > 0)
+    assert not np.any((marks > osc.DRIFT_CHANGE + 40e-9) & (marks < osc.DRIFT_CHANGE + 1.9e-6))
 
 
 # band figures
@@ -101,9 +132,135 @@ def test_band_table_reports_missing_run():
 
 
 def test_timing_measures_enough_periods():
-    for band in osc.RUN_BANDS:
+    for band in osc.BANDS:
         step, start, stop = osc.timing(band)
-        period = 1.6 * (1 + 0.21 * band) / 560e6
-        assert (stop - start) / period == pytest.approx(3.5)
-        fastest = 1.3e9 / (1 + 0.21 * band)
-        assert step <= 1 / (50 * fastest)
+        slowest = osc.SLOWEST_HZ / (1 + osc.BAND_SLOWDOWN * band)
+        assert (stop - start) * slowest == pytest.approx(3.5)
+        assert start * slowest == pytest.approx(1.5)
+        fastest = osc.FASTEST_HZ / (1 + osc.BAND_SLOWDOWN * band)
+        assert step <= 1 / (40 * fastest) * 1.0001
+
+
+# band search
+
+def plan(f0=600e6, unit=0.2, fine=1.6):
+    """A monotonic band plan: band b runs from f0/(1 + unit b) to fine times that."""
+    return [(f0 / (1 + unit * b), fine * f0 / (1 + unit * b)) for b in range(16)]
+
+
+def test_band_search_finds_the_band_around_the_target():
+    bands = plan()
+    middles = [math.sqrt(low * high) for low, high in bands]
+    for target in (400e6, 500e6, 600e6):
+        band = osc.band_search(bands, target)
+        nearest = min(range(16), key=lambda b: abs(middles[b] - target))
+        assert band == nearest
+        assert osc.margin_in(bands[band], target) > 15
+
+
+def test_band_search_keeps_the_nearer_of_two_bands():
+    bands = plan()
+    middles = [math.sqrt(low * high) for low, high in bands]
+    just_below_four = middles[4] * 0.999
+    assert osc.band_search(bands, just_below_four) == 4
+    just_above_five = middles[5] * 1.001
+    assert osc.band_search(bands, just_above_five) == 5
+
+
+def test_band_search_follows_a_swapped_weight():
+    # bits 0 and 3 carry 8 and 1 units: the search ends in a band far from the target
+    weights = (8, 2, 4, 1)
+    units = [sum(w for k, w in enumerate(weights) if band >> k & 1) for band in range(16)]
+    f0, unit, fine = 680e6, 0.19, 1.75
+    bands = [(f0 / (1 + unit * u), fine * f0 / (1 + unit * u)) for u in units]
+    honest = plan(f0, unit, fine)
+    target = 600e6
+    right = osc.band_search(honest, target)
+    assert osc.margin_in(honest[right], target) > 15
+    wrong = osc.band_search(bands, target)
+    assert units[wrong] != right
+    assert osc.margin_in(bands[wrong], target) < 15
+
+
+def test_band_search_rejects_bad_tables():
+    with pytest.raises(MeasureError, match="16 bands"):
+        osc.band_search(plan()[:15], 600e6)
+    bands = plan()
+    bands[3] = (700e6, 600e6)
+    with pytest.raises(MeasureError, match="band 3"):
+        osc.band_search(bands, 600e6)
+    bands[3] = (float("nan"), 600e6)
+    with pytest.raises(MeasureError, match="band 3"):
+        osc.band_search(bands, 600e6)
+    with pytest.raises(MeasureError, match="positive"):
+        osc.band_search(plan(), -1)
+
+
+def test_margin_in_is_signed_and_takes_the_nearer_side():
+    assert osc.margin_in((500e6, 900e6), 600e6) == pytest.approx(25.0)
+    assert osc.margin_in((500e6, 900e6), 800e6) == pytest.approx(25.0)
+    assert osc.margin_in((500e6, 900e6), 700e6) == pytest.approx(50.0)
+    assert osc.margin_in((500e6, 900e6), 450e6) == pytest.approx(-12.5)
+
+
+# tuning
+
+def test_tuning_code_interpolates_and_stays_inside():
+    assert osc.tuning_code((500e6, 755e6), 600e6) == 100
+    assert osc.tuning_code((599e6, 900e6), 600e6) == osc.TUNING_SPAN
+    assert osc.tuning_code((300e6, 601e6), 600e6) == 255 - osc.TUNING_SPAN
+    with pytest.raises(MeasureError):
+        osc.tuning_code((600e6, 600e6), 600e6)
+
+
+def test_percent_per_lsb_sign_and_size():
+    assert osc.percent_per_lsb(600e6, 600e6 * math.exp(0.032), 16) == pytest.approx(0.2)
+    assert osc.percent_per_lsb(600e6 * math.exp(0.032), 600e6, 16) == pytest.approx(-0.2)
+    with pytest.raises(MeasureError):
+        osc.percent_per_lsb(600e6, 610e6, 0)
+    with pytest.raises(MeasureError):
+        osc.percent_per_lsb(0, 610e6, 16)
+
+
+# drift after a band change
+
+def chirp(f_early, f_late, change=2e-9, early=20e-9, late=2e-6, step=20e-12):
+    """A square-ish wave whose frequency is f_early until the middle of the run, then f_late."""
+    t = np.arange(0, change + late + 15e-9, step)
+    middle = change + (early + late) / 2
+    f = np.where(t < middle, f_early, f_late)
+    phase = 2 * np.pi * np.concatenate(([0], np.cumsum(f[:-1] * np.diff(t))))
+    return t, 0.9 + 0.9 * np.sin(phase)
+
+
+def test_band_drift_known_values_and_sign():
+    t, v = chirp(600e6, 600.6e6)
+    early, late, drift = osc.band_drift(t, v, 0.9, 2e-9)
+    assert early == pytest.approx(600e6, rel=1e-5)
+    assert late == pytest.approx(600.6e6, rel=1e-5)
+    assert drift == pytest.approx(0.1, rel=0.02)
+    t, v = chirp(600.6e6, 600e6)
+    assert osc.band_drift(t, v, 0.9, 2e-9)[2] == pytest.approx(-0.1 * 600 / 600.6, rel=0.02)
+
+
+def test_band_drift_resolves_a_hundredth_of_a_percent():
+    t, v = chirp(600e6, 600e6 * 1.0001, step=10e-12)
+    assert osc.band_drift(t, v, 0.9, 2e-9)[2] == pytest.approx(0.01, abs=0.002)
+    t, v = chirp(600e6, 600e6, step=10e-12)
+    assert abs(osc.band_drift(t, v, 0.9, 2e-9)[2]) < 0.001
+
+
+def test_band_drift_rejects_short_or_garbled_runs():
+    t, v = chirp(600e6, 600e6)
+    keep = t < 1e-6
+    with pytest.raises(MeasureError):
+        osc.band_drift(t[keep], v[keep], 0.9, 2e-9)
+    keep = t < 2e-9 + 2e-6 + 5e-9
+    with pytest.raises(MeasureError, match="late window"):
+        osc.band_drift(t[keep], v[keep], 0.9, 2e-9)
+    garbled = v.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError):
+        osc.band_drift(t, garbled, 0.9, 2e-9)
+    with pytest.raises(MeasureError):
+        osc.band_drift(t, np.zeros_like(t), 0.9, 2e-9)
