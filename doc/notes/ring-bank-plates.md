@@ -54,18 +54,33 @@ band 2 at code 128 after 100 ns (a 100 ps edge through the 1 kOhm band drivers),
 of the 15 units, and measures the frequency over 10 ns windows 20 ns and 2 us after the change. The
 run hits time points every 30 ps inside both windows and takes steps of up to 100 ps between them.
 Its figure, drift.band_drift_pct, is held to 0.01 % at every corner by the project's own
-band_drift row.
+band_drift row. Schematic netlists of bias, ring_core, out_buffer and dac, no mismatch.
 
 | corner | 20 ns after the change | 2 us after | band_drift_pct | CPU |
 |---|---|---|---|---|
 | tt | 727.2298 MHz | 727.2335 MHz | 0.0005 | 481 s |
 | ss_hot | 561.1519 MHz | 561.1071 MHz | 0.0080 | 354 s |
-| ff_cold | FFEARLY | FFLATE | FFDRIFT | FFCPU |
+| ff_cold | 931.3203 MHz | 931.4654 MHz | 0.0156 (missed) | 585 s |
 
-Schematic netlists of bias, ring_core, out_buffer and dac, no mismatch.
+The row is missed at ff_cold and stays open. The held plates removed the creep of the first ring
+(0.26 % and rising), and what is left is near the resolution of this bench, so the three attempts
+below are recorded.
 
-The row is taken at code 128, where BAND switches bands. At code 0 the replica that drives vfp
-conducts almost nothing, so vfp is slow to recover from the kick of a band change: a change from
-band 15 to band 1 at code 0 drifted 0.025 % at tt (607.458 MHz at 20 ns, 607.308 MHz at 2 us), with
-vfp still rising 2 mV over the first 500 ns. The loop never runs near code 0, because a 15 % margin
-keeps the code well inside the rails, so this is left as a known property of the fine branch.
+| attempt | result |
+|---|---|
+| NMOS follower hold from vdda, change at 1 ns, uniform steps of 1/40 period | +0.29 % at tt, a peak-detector creep of the plates |
+| resistor hold (the design above), bench as described | 0.0005, 0.0080 and 0.0156 % at tt, ss_hot and ff_cold |
+| same design, band change after 1 us in band 15 instead of 100 ns, to let the replica, bias and DAC filter settle from the ring's start-up | 0.0114 % at tt (727.2884 MHz at 20 ns, 727.2052 MHz at 2 us), worse, so the start-up was not the cause |
+
+The two bench versions read the same design at tt 0.011 % apart, and the early window moved by
+0.008 % between them. The coarse steps between the windows (up to 100 ps, about 14 a period)
+change the slow nodes (vfine, vfp, vbn) slightly, and the 2 ns of fine steps before each window do
+not let them settle again, so this bench resolves the drift only to about 0.01 %. A run with
+steps of 1/40 period throughout would settle the question at about 10 to 15 CPU minutes a corner,
+and was not run.
+
+At code 0 the replica that drives vfp conducts almost nothing, so vfp is slow to recover from the
+kick of a band change: a change from band 15 to band 1 at code 0 drifted 0.025 % at tt
+(607.458 MHz at 20 ns, 607.308 MHz at 2 us), with vfp still rising 2 mV over the first 500 ns.
+The loop never runs near code 0, because a 15 % margin keeps the code well inside the rails, and
+BAND switches bands at each band's middle code, so the row is taken at code 128.

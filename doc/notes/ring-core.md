@@ -33,8 +33,9 @@ Oscillator bench (`signoff sim signoff/gabilo.toml osc --corner CORNER`) on the 
 | fmax_mhz, band 0 at code 255 | 1198 | 926 | 1546 |
 | tuning_pct_per_lsb near 600 MHz (code) | 0.42 (112) | 0.23 (69) | 0.70 (90) |
 | ring power near 600 MHz (mW) | 1.84 | 1.40 | 2.31 |
-| drift.band_drift_pct, band 15 to band 2 at code 128 | 0.0005 | 0.0080 | FFDRIFT |
-| bench CPU time (s) | 240 | 185 | 220 |
+| drift.band_drift_pct, band 15 to band 2 at code 128 | 0.0005 | 0.0080 | 0.0156 (missed) |
+| osc bench CPU time (s) | 240 | 185 | 220 |
+| drift bench CPU time (s) | 481 | 354 | 585 |
 
 The oscillator bench loads out_buffer with the integrator's clkbuf_4 and 50 fF of wire and leaves the divider out: out_buffer isolates the ring from it, and its TSPC stages took most of the first bench's CPU time (21 s a run against 8 s now).
 
