@@ -70,10 +70,10 @@ below are recorded.
 |---|---|
 | NMOS follower hold from vdda, change at 1 ns, uniform steps of 1/40 period | +0.29 % at tt, a peak-detector creep of the plates |
 | resistor hold (the design above), bench as described | 0.0005, 0.0080 and 0.0156 % at tt, ss_hot and ff_cold |
-| same design, band change after 1 us in band 15 instead of 100 ns, to let the replica, bias and DAC filter settle from the ring's start-up | 0.0114 % at tt (727.2884 MHz at 20 ns, 727.2052 MHz at 2 us), worse, so the start-up was not the cause |
+| same design, band change after 1 us in band 15 instead of 100 ns, to let the replica, bias and DAC filter settle from the ring's start-up | 0.0114 % at tt (727.2884 MHz at 20 ns, 727.2052 MHz at 2 us) and 0.0016 % at ff_cold (931.47 to 931.49 MHz); ss_hot not run |
 
-The two bench versions read the same design at tt 0.011 % apart, and the early window moved by
-0.008 % between them. The coarse steps between the windows (up to 100 ps, about 14 a period)
+The two bench versions read the same design 0.011 % apart at tt and 0.014 % apart at ff_cold,
+with opposite signs, and the early window at tt moved by 0.008 % between them. The coarse steps between the windows (up to 100 ps, about 14 a period)
 change the slow nodes (vfine, vfp, vbn) slightly, and the 2 ns of fine steps before each window do
 not let them settle again, so this bench resolves the drift only to about 0.01 %. A run with
 steps of 1/40 period throughout would settle the question at about 10 to 15 CPU minutes a corner,
