@@ -322,3 +322,58 @@ def phase_error(edges, period, t0=None):
         origin = _scalar(t0, "t0")
         index = index + round((times[0] - origin) / nominal)
     return times - (origin + index * nominal)
+
+
+def settling_time(edges, ref_edges, ratio, step_period, step, last_period=None, settled=0.2):
+    """Settling time of the output phase after a reference phase step, in seconds.
+
+    edges are the rising output edges and ref_edges the reference edges as the loop sees them, with
+    ref_edges[step_period] the first edge moved by step (positive when the reference comes later).
+    Each edge's error against its reference grid has the error of the same edge one period before
+    the step subtracted, and the difference is integrated from the step to ref_edges[last_period]
+    and divided by the step. A first correction t1 after the step and a decay of (1 - beta) from one
+    injection to the next give t1 + T_ref (1 - beta) / beta, resolved to one output period."""
+    times = _edges(edges, "edges", minimum=3)
+    refs = _edges(ref_edges, "ref_edges", minimum=3)
+    count = _scalar(ratio, "ratio", positive=True)
+    if count != round(count):
+        raise MeasureError(f"ratio must be a whole number, got {count}")
+    count = int(round(count))
+    size = _scalar(step, "step")
+    if size == 0:
+        raise MeasureError("the phase step must not be zero")
+    first = int(step_period)
+    last = refs.size - 1 if last_period is None else int(last_period)
+    if not 2 <= first < last <= refs.size - 1:
+        raise MeasureError(f"step period {first} and last period {last} do not fit {refs.size} reference edges")
+
+    # check the reference period before the step
+    t_ref = float(np.median(np.diff(refs[:first])))
+    t_out = t_ref / count
+    if abs(refs[first] - refs[first - 1] - t_ref - size) > 0.2 * abs(size):
+        raise MeasureError("the reference edge at the step period is not moved by the step")
+
+    # place the grid on the baseline period's mean phase
+    baseline = refs[first - 1]
+    inside = times[(times >= baseline) & (times < refs[first])]
+    if inside.size != count:
+        raise MeasureError(f"the period before the step holds {inside.size} output edges, not {count}")
+    offset = float(np.angle(np.mean(np.exp(2j * np.pi * (inside - baseline) / t_out)))) * t_out / (2 * np.pi)
+
+    # match every edge of the baseline and later periods to its grid point
+    errors = np.empty((last - first + 1, count))
+    for row, k in enumerate(range(first - 1, last)):
+        grid = refs[k] + offset + t_out * np.arange(count)
+        for j, point in enumerate(grid):
+            near = times[np.abs(times - point) < t_out / 2]
+            if near.size != 1:
+                raise MeasureError(f"reference period {k} has {near.size} output edges near grid point {j}, so the ring"
+                                   " slipped or the record is short")
+            errors[row, j] = near[0] - point
+
+    # integrate the change against the baseline
+    difference = errors[1:] - errors[0]
+    if abs(np.mean(difference[-1])) > settled * abs(size):
+        raise MeasureError(f"the phase has not settled by period {last}: the last period still holds "
+                           f"{np.mean(difference[-1]) / size:.2f} of the step")
+    return float(-np.sum(difference) * t_out / size)
