@@ -128,14 +128,14 @@ def read_operating_point(path):
     return {name: value for name, value in zip(names, values) if name.startswith("v(")}
 
 
-def operating_points(setting, points):
+def operating_points(setting, points, core=None):
     """Node sets for each (ratio, band, code), from one process.
 
     At ff_cold every transient's operating point otherwise needs dynamic gmin stepping, about
     2800 iterations, which is more than the transient itself. From a node set it takes under ten."""
     runs = [{"ratio": ratio, "band": band, "code": code, "edge": None, "file": f"op_{index}.raw"}
             for index, (ratio, band, code) in enumerate(points)]
-    ngspice.run(bench_deck(setting, runs, "operating points"), setting.folder, "operating_points")
+    ngspice.run(bench_deck(setting, runs, "operating points", core=core), setting.folder, "operating_points")
     found = []
     for run in runs:
         voltages = read_operating_point(setting.folder / run["file"])
@@ -143,7 +143,7 @@ def operating_points(setting, points):
     return found
 
 
-def bench_deck(setting, runs, title, node_set=""):
+def bench_deck(setting, runs, title, node_set="", core=None):
     """One deck with a transient per run, every input a static level altered between runs.
     A run without a stop is an operating point written to its file."""
     vdd = setting.vdd
@@ -172,7 +172,7 @@ def bench_deck(setting, runs, title, node_set=""):
         setting.includes(KIT_CELLS),
         ".option method=trap",
         node_set,
-        loop.analog_core(tdc=False),
+        core or loop.analog_core(tdc=False),
         "\n".join(sources),
         f"Vref ref_drv 0 pulse(0 {vdd:.4f} 1e-6 {REF_EDGE:.3e} {REF_EDGE:.3e} 1e-6 2e-6)",
         "Rref ref_drv ref 50",
@@ -254,7 +254,7 @@ def search(setting):
     return chosen
 
 
-def response(setting, ratio, point, node_set):
+def response(setting, ratio, point, node_set, core=None):
     """Phase advance of pair 0 after one widest pulse at PHASES points across one period, in one process."""
     period = 1 / point["f"]
     step = period / STEPS_PER_PERIOD
@@ -266,7 +266,7 @@ def response(setting, ratio, point, node_set):
     runs = [dict(base, edge=None, stop=stop_last, file=f"free_{ratio}.txt")]
     runs += [dict(base, edge=edge, stop=edge + PULSE_ALLOWANCE + STOP_PERIODS * period, file=f"pulse_{ratio}_{k}.txt")
              for k, edge in enumerate(edges)]
-    ngspice.run(bench_deck(setting, runs, f"N = {ratio}", node_set), setting.folder, f"inject_{ratio}")
+    ngspice.run(bench_deck(setting, runs, f"N = {ratio}", node_set, core), setting.folder, f"inject_{ratio}")
 
     # free-running grids of rising and falling pair-0 crossings
     free = read_run(setting, runs[0])

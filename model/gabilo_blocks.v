@@ -1,46 +1,64 @@
 // Gabilo pulse generator, divider and TDC, behavioural
 `timescale 1fs/1fs
 
-module gabilo_blocks(din, dout);
-    // din  = {ref, clk_out, inj_en, pw[2:0], rst, rst_ext, nsel[1:0], step, lock, fsm[3:0], code[7:0], delta[7:0]}
-    // dout = {inj, clk, en, sel, hit, div_out, s[5:0], ca[3:0], pa[4:0], cb[3:0], pb[4:0]}
-    // The last 21 inputs are ctrl outputs, taken in only for the event log.
-    input  [31:0] din;
-    output [29:0] dout;
+module gabilo_blocks(
+    input  refclk, clk_out, inj_en, rst, step,
+    input  [2:0] pw,
+    input  [1:0] nsel,
+    input  [3:0] scramble,
+    input  lock, lol, err,
+    input  [3:0] fsm,
+    input  [7:0] code, delta,
+    output reg inj, clk, hit, miss,
+    output en, sel, div_out,
+    output reg [5:0] q,
+    output reg [3:0] ca, cb,
+    output reg [4:0] pa, pb,
+    output reg [3:0] level);
 
     // times in fs
     parameter real TG = 1.0e6;
+    parameter real TG_STEP = 0.0;
     parameter real PHI0 = 0.37;
     parameter integer D = 300000;
+    parameter integer MISS_DELAY = 300000;
     parameter integer PG_DELAY = 100000;
+    parameter integer PULSE = 270000;
     parameter integer CLK_DELAY = 200000;
     parameter integer LATCH_DELAY = 200000;
     parameter integer HIT_DELAY = 150000;
+    parameter integer STEP_AFTER_TRACK = -1;
+    parameter integer STEP_FS = 50000;
 
-    wire refclk = din[31], clk_out = din[30], inj_en = din[29];
-    wire [2:0] pw = din[28:26];
-    wire rst = din[25] | din[24];
-    wire [1:0] nsel = din[23:22];
-    wire step = din[21];
-    wire lock = din[20];
-    wire [3:0] fsm = din[19:16];
-    wire [7:0] code = din[15:8];
-    wire [7:0] delta = din[7:0];
-
-    reg inj = 0, clk = 0, hit = 0, clk_d = 0, inj_late = 0;
+    reg clk_d = 0, inj_late = 0, inj_replica = 0;
     reg [1:0] sync = 0;
     reg [2:0] step_sync = 0;
-    reg [5:0] q = 0;
-    reg [3:0] ca = 0, cb = 0;
-    reg [4:0] pa = 0, pb = 0;
     real phi, t_open;
+    integer shift = 0, tracked = -1, log;
 
-    // pulse generator, width 60 ps + 30 ps per pw step
-    always @(posedge refclk) if (inj_en) begin
-        inj <= #(PG_DELAY) 1'b1;
-        inj <= #(PG_DELAY + 60000 + 30000*pw) 1'b0;
+    initial begin
+        log = $fopen("events.txt", "w");
+        inj = 0; clk = 0; hit = 0; miss = 0; q = 0;
+        ca = 0; cb = 0; pa = 0; pb = 0; level = 0;
     end
-    always @(refclk) clk <= #(CLK_DELAY) refclk;
+
+    // reference phase step, counted from the first period in TRACK
+    // The step delays everything that the reference drives, as a later reference edge would,
+    // so the count, the pulse and the clock are handled in one block to avoid a race.
+    always @(posedge refclk) begin
+        if (tracked < 0 && fsm == 4'd7) tracked = 0;
+        else if (tracked >= 0) tracked = tracked + 1;
+        if (STEP_AFTER_TRACK >= 0 && tracked == STEP_AFTER_TRACK) shift = STEP_FS;
+        $fwrite(log, "R %0d\n", $time + shift);
+
+        // pulse generator, width scaled from the widest pulse
+        if (inj_en) begin
+            inj <= #(PG_DELAY + shift) 1'b1;
+            inj <= #(PG_DELAY + shift + PULSE*(2 + pw)/9) 1'b0;
+        end
+        clk <= #(CLK_DELAY + shift) 1'b1;
+    end
+    always @(negedge refclk) clk <= #(CLK_DELAY + shift) 1'b0;
 
     // divider clock, output edge plus buffer and divider delay
     always @(clk_out) clk_d <= #(D) clk_out;
@@ -68,20 +86,25 @@ module gabilo_blocks(din, dout);
 
     // windows
     wire win_a = q[0] & ~q[2];
-    wire en = q[0] ^ q[2];
-    wire sel = ~feedback;
+    assign en = q[0] ^ q[2];
+    assign sel = ~feedback;
+    assign div_out = q[0];
 
     // hit flop, clocked 150 ps after the inj edge like the transistor latch
     always @(inj) inj_late <= #(HIT_DELAY) inj;
     always @(posedge inj_late) hit <= win_a;
 
-    // GRO phase in stage quanta, advanced exactly while en is high
+    // miss flop, clocked by inj through a replica of the buffer and divider delay
+    always @(inj) inj_replica <= #(MISS_DELAY) inj;
+    always @(posedge inj_replica) miss <= ~win_a;
+
+    // GRO phase in stage quanta, advanced exactly while en is high at the held speed level
     initial phi = PHI0;
     always @(posedge en) t_open = $realtime;
     always @(negedge en) begin : latch
         reg a_side;
         integer whole;
-        phi = phi + ($realtime - t_open)*10.0/TG;
+        phi = phi + ($realtime - t_open)*10.0/TG*(1.0 + TG_STEP*level);
         phi = phi - 160.0*$floor(phi/160.0);
         whole = $rtoi($floor(phi));
         a_side = sel;
@@ -92,6 +115,7 @@ module gabilo_blocks(din, dout);
         end else begin
             cb = (whole/10) % 16;
             pb = stages(whole % 10);
+            level = scramble;
         end
     end
 
@@ -112,10 +136,7 @@ module gabilo_blocks(din, dout);
     endfunction
 
     // log edges and ctrl state for the measurements, times in fs
-    integer log;
-    initial log = $fopen("events.txt", "w");
     always @(posedge clk_out) $fwrite(log, "E %0d\n", $time);
-    always @(posedge refclk) $fwrite(log, "R %0d\n", $time);
     always @(posedge inj) $fwrite(log, "I %0d\n", $time);
     always @(posedge inj_late) $fwrite(log, "H %0d %0d\n", $time, q);
     always @(en) $fwrite(log, "W %0d %0d %0d\n", $time, en, sel);
@@ -123,9 +144,8 @@ module gabilo_blocks(din, dout);
     // log each period just after ctrl reads hit, so fsm, code and hit belong to the same period
     always @(negedge clk) begin
         #1;
-        $fwrite(log, "C %0d %0d %0d %0d %0d %0d %0d\n", $time, fsm, lock, code, $signed(delta), hit, step);
+        $fwrite(log, "C %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", $time, fsm, lock, code, $signed(delta), hit,
+                step, miss, lol, err, level);
         $fflush(log);
     end
-
-    assign dout = {inj, clk, en, sel, hit, q[0], q, ca, pa, cb, pb};
 endmodule

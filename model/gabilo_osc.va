@@ -6,10 +6,11 @@ module gabilo_osc(vdda, vss, inj, band3, band2, band1, band0, vfine, p0, p2, x, 
     inout vdda, vss, inj, band3, band2, band1, band0, vfine, p0, p2, x, y;
     electrical vdda, vss, inj, band3, band2, band1, band0, vfine, p0, p2, x, y;
 
-    // tuning curve, f = f0/(1 + bank*band/15) * (1 + span*(tanh((u - centre)/width) - tanh(-centre/width)))
-    // with u = (vfine - vlow)/(vhigh - vlow), fitted to the transistor ring
+    // tuning curve, f = f0/(1 + bank*x + bend*x*x) * (1 + span*(tanh((u - centre)/width) - tanh(-centre/width)))
+    // with x = band/15 and u = (vfine - vlow)/(vhigh - vlow), fitted to the transistor ring
     parameter real f0 = 477.4e6 from (0:inf);
     parameter real bank = 2.967 from [0:inf);
+    parameter real bend = 0.0;
     parameter real span = 0.4298 from [0:inf);
     parameter real centre = 0.4619;
     parameter real width = 0.3117 from (0:inf);
@@ -22,6 +23,7 @@ module gabilo_osc(vdda, vss, inj, band3, band2, band1, band0, vfine, p0, p2, x, 
     parameter real gain = 4.0 from (0:inf);
     parameter real cnorm = 1e-12 from (0:inf);
     parameter real tstep = 0.05e-12 from (0:inf);
+    parameter real fstep = 0.3 from (0:inf);
 
     real vdd, band, u, w, r2, pull, dx, dy;
 
@@ -32,7 +34,7 @@ module gabilo_osc(vdda, vss, inj, band3, band2, band1, band0, vfine, p0, p2, x, 
         band = (V(band3, vss) > 0.5*vdd ? 8 : 0) + (V(band2, vss) > 0.5*vdd ? 4 : 0)
              + (V(band1, vss) > 0.5*vdd ? 2 : 0) + (V(band0, vss) > 0.5*vdd ? 1 : 0);
         u = (V(vfine, vss) - vlow)/(vhigh - vlow);
-        w = 2*`M_PI*f0/(1 + bank*band/15)*(1 + span*(tanh((u - centre)/width) - tanh(-centre/width)));
+        w = 2*`M_PI*f0/(1 + bank*band/15 + bend*band*band/225)*(1 + span*(tanh((u - centre)/width) - tanh(-centre/width)));
 
         // clip injection drive to 0..1
         pull = V(inj, vss)/vdd;
@@ -48,7 +50,7 @@ module gabilo_osc(vdda, vss, inj, band3, band2, band1, band0, vfine, p0, p2, x, 
         // shrink the step ahead of each p2 crossing
         // The digital side sees an edge only at a time point, so the steps are halved
         // while y approaches zero to hold the edge error below tstep.
-        $bound_step(tstep + 0.3*abs(V(y))/w);
+        $bound_step(tstep + fstep*abs(V(y))/w);
 
         // full-swing outputs, p2 a quarter period after p0
         V(p0, vss) <+ 0.5*vdd*(1 + tanh(gain*V(x)));

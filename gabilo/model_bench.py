@@ -1,0 +1,773 @@
+"""Model bench"""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+
+import numpy as np
+from scipy.optimize import brentq, least_squares
+
+from gabilo import deck, injection, loop, measure, model, ngspice
+
+F_REF = 50e6
+T_REF = 1 / F_REF
+TARGETS = {8: 400e6, 10: 500e6, 12: 600e6}
+NSEL = {8: 0, 10: 1, 12: 2}
+
+# tuning runs
+PROBE_POINTS = [(0, 128), (1, 128), (2, 128), (4, 128), (8, 128), (1, 0), (1, 255)]
+TUNING_START = 2e-9
+TUNING_PERIODS = 4
+TUNING_STEP = 15e-12
+
+# divider and GRO runs
+DELAY_STOP = 10e-9
+GRO_START = 0.5e-9
+GRO_STOP = 7e-9
+SCRAMBLE_LEVELS = (0, 5, 10, 15)
+PLANNED_SPEED_STEP = 0.003
+
+# model runs
+STEP_SIZE = 50e-12
+STEP_AFTER_TRACK = 6
+STEP_PERIODS_AFTER = 26
+SETTLED_ACQUIRE = 60
+SETTLED_MEASURE = 40
+SETTLED_PERIODS = 150
+FREQUENCY_ERROR = 5e-4
+ACQUIRE_SHIFT = 3
+TRACK_SHIFT = 9
+LOCK_TIME_LIMIT = 100e-6
+DJ_SHARE = 4e-12
+EDGE_STEP = 0.05e-12
+EDGE_FRACTION = 0.3
+COLD_EDGE_STEP = 0.5e-12
+COLD_EDGE_FRACTION = 1.0
+
+# register map
+CTRL, RATIO, PULSE, GEAR, LOCK, BAND, CODE, FRAC = range(8)
+TRACK = 7
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Clock:
+    """CPU seconds of the ngspice children, read around each step."""
+
+    def __init__(self):
+        self.start = self.now()
+
+    @staticmethod
+    def now():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    def elapsed(self):
+        return self.now() - self.start
+
+
+def report(text):
+    print(f"model: {text}", file=sys.stderr, flush=True)
+
+
+# block runs on transistors
+
+def ring_core_deck():
+    """Ring, bias, DAC, pulse generator and output buffer as on the chip, with the divider's clock input
+    (75 fF, from the divider bench) and the TDC's window inputs as capacitors, because the divider's
+    300 devices would triple the cost of every run."""
+    return "\n".join([
+        "Vdda vdda 0 {vdd}",
+        "Vddd vddd 0 {vdd}",
+        "xbias vdda 0 vbp vbn bias",
+        "xring vdda 0 inj band3 band2 band1 band0 vfine vbp vbn p2 ring_core",
+        "xbuf vdda 0 p2 clk_out out_buffer",
+        "xsink clk_out 0 0 vddd vddd clk_sink sky130_fd_sc_hd__clkbuf_4",
+        "Cw_clk_out clk_out 0 50f",
+        "Cdivider_clk clk_out 0 75f",
+        "xdac vdda 0 c7 c6 c5 c4 c3 c2 c1 c0 vfine dac",
+        "xpg vdda 0 ref inj_en pw2 pw1 pw0 inj clk pulse_gen",
+        "Cin_clk clk 0 5f",
+    ])
+
+
+def tuning_deck(setting, points):
+    """Free-running ring with injection off at each (band, code), one transient each."""
+    vdd = setting.vdd
+    names = [f"band{k}" for k in range(4)] + [f"c{k}" for k in range(8)]
+    fixed = {"inj_en": 0, "pw2": 1, "pw1": 1, "pw0": 1, "nsel1": 1, "nsel0": 0, "step": 0, "rst": 0}
+    sources = [deck.level(name, name, 0, vdd) for name in names]
+    sources += [deck.level(name, name, high, vdd) for name, high in fixed.items()]
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
+    files = []
+    for index, (band, code) in enumerate(points):
+        levels = dict(zip([f"band{k}" for k in reversed(range(4))], deck.bits(band, 4)))
+        levels.update(zip([f"c{k}" for k in reversed(range(8))], deck.bits(code, 8)))
+        control += [f"alter v{name} dc={vdd * high:.4f}" for name, high in levels.items()]
+
+        # slow bands run longer, from a period estimate that covers ss_hot
+        stop = TUNING_START + TUNING_PERIODS * 1.3 * (1 + 0.25 * band) / 600e6
+        name = f"tuning_{index:02d}.txt"
+        control += [f"tran {TUNING_STEP:.3e} {stop:.4e} 0 {TUNING_STEP:.3e}",
+                    f"wrdata {name} v(xring.p0) v(xring.n0) v(vfine)", "destroy all"]
+        files.append(name)
+    text = "\n".join(["* Gabilo model bench, tuning runs", setting.includes(loop.KIT_CELLS),
+                      ".option method=trap", ring_core_deck(), "\n".join(sources),
+                      "Vref ref_drv 0 dc 0\nRref ref_drv ref 50", loop.ring_start(vdd),
+                      ".control", *control, ".endc", ".end"])
+    return text, files
+
+
+def tuning_table(setting, points, name):
+    """Free-running frequency of pair 0 at each (band, code): rows of band, code, Hz."""
+    text, files = tuning_deck(setting, points)
+    ngspice.run(text, setting.folder, name)
+    rows = []
+    for (band, code), file in zip(points, files):
+        wave = measure.read_wrdata(setting.folder / file, ["v(xring.p0)", "v(xring.n0)", "v(vfine)"])
+        pair = wave["v(xring.p0)"] - wave["v(xring.n0)"]
+        f = injection.pair_frequency(wave["time"], pair, TUNING_START)
+        report(f"band {band:2d} code {code:3d}: {f / 1e6:8.2f} MHz")
+        rows.append((band, code, f))
+    return rows
+
+
+def tuning_curve(parameters, band, code):
+    """Ring frequency against band and code, with u = code/255 the DAC's share of its span."""
+    f0, bank, bend, span, centre, width = parameters
+    x = np.asarray(band, dtype=float) / 15
+    u = np.asarray(code, dtype=float) / 255
+    fine = 1 + span * (np.tanh((u - centre) / width) - np.tanh(-centre / width))
+    return f0 / (1 + bank * x + bend * x * x) * fine
+
+
+def fit_tuning(rows):
+    """Tuning curve parameters and the largest relative residual, from rows of band, code, Hz."""
+    table = np.asarray(rows, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 3 or table.shape[0] < 7:
+        raise BenchError("the tuning table needs at least seven rows of band, code and Hz")
+    if not np.all(np.isfinite(table)) or np.any(table[:, 2] <= 0):
+        raise BenchError("the tuning table holds a frequency that is not positive")
+    band, code, f = table.T
+    if len(set(band)) < 3 or len(set(code)) < 3:
+        raise BenchError("the tuning table needs at least three bands and three codes")
+    residual = lambda p: np.log(tuning_curve(p, band, code) / f)
+    result = least_squares(residual, [f.max(), 3.0, 0.0, 0.4, 0.5, 0.3],
+                           bounds=([0, 0, -5, 0, -1, 0.05], [np.inf, 20, 20, 5, 2, 5]))
+    if not result.success:
+        raise BenchError("the tuning fit did not converge")
+    worst = float(np.max(np.abs(np.expm1(residual(result.x)))))
+    return tuple(float(v) for v in result.x), worst
+
+
+def place(parameters, target):
+    """Band and exact code that put the tuning curve on target, in the band that holds it nearest mid-code."""
+    best = None
+    for band in range(16):
+        low, high = (float(tuning_curve(parameters, band, code)) for code in (0, 255))
+        if low < target < high:
+            code = brentq(lambda c: float(tuning_curve(parameters, band, c)) - target, 0, 255, xtol=1e-9)
+            if best is None or abs(code - 127.5) < abs(best[1] - 127.5):
+                best = (band, code)
+    if best is None:
+        raise BenchError(f"no band of the fitted ring holds {target / 1e6:.0f} MHz")
+    return best
+
+
+def edge_delay(clock, signal):
+    """Mean delay from each signal edge back to the latest clock edge before it."""
+    clock = np.asarray(clock, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if clock.size < 2 or signal.size < 1 or not np.all(np.isfinite(clock)) or not np.all(np.isfinite(signal)):
+        raise BenchError("the delay needs at least two clock edges and one signal edge, all finite")
+    delays = []
+    for when in signal:
+        before = clock[clock < when]
+        if before.size == 0:
+            continue
+        delays.append(when - before[-1])
+    if not delays:
+        raise BenchError("no signal edge follows a clock edge")
+    return float(np.mean(delays))
+
+
+def divider_delay(setting, band, code):
+    """Delay D from a rising crossing of ring pair 2 to each edge of en, free-running at one point."""
+    vdd = setting.vdd
+    names = [f"band{k}" for k in range(4)] + [f"c{k}" for k in range(8)]
+    levels = dict(zip([f"band{k}" for k in reversed(range(4))], deck.bits(band, 4)))
+    levels.update(zip([f"c{k}" for k in reversed(range(8))], deck.bits(code, 8)))
+    fixed = {"inj_en": 0, "pw2": 1, "pw1": 1, "pw0": 1, "nsel1": 1, "nsel0": 0, "step": 0, "rst": 0}
+    sources = [deck.level(name, name, levels.get(name, 0), vdd) for name in names]
+    sources += [deck.level(name, name, high, vdd) for name, high in fixed.items()]
+    text = "\n".join(["* Gabilo model bench, divider delay", setting.includes(loop.KIT_CELLS),
+                      ".option method=trap", loop.analog_core(tdc=False), "\n".join(sources),
+                      "Vref ref_drv 0 dc 0\nRref ref_drv ref 50", loop.ring_start(vdd),
+                      ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                      "option numdgt=8", f"tran 8e-12 {DELAY_STOP:.3e} 0 8e-12",
+                      "wrdata delay.txt v(xring.p2) v(xring.n2) v(en)", ".endc", ".end"])
+    ngspice.run(text, setting.folder, "delay")
+    wave = measure.read_wrdata(setting.folder / "delay.txt", ["v(xring.p2)", "v(xring.n2)", "v(en)"])
+    t = wave["time"]
+    rings = measure.crossings(t, wave["v(xring.p2)"] - wave["v(xring.n2)"], 0.0, "rise")
+    edges = np.sort(np.concatenate([measure.crossings(t, wave["v(en)"], vdd / 2, edge) for edge in ("rise", "fall")]))
+    edges = edges[edges > 3e-9]
+    if edges.size < 2:
+        raise BenchError(f"en moved {edges.size} times in the divider run, the divider does not count")
+    return edge_delay(rings[rings > 2e-9], edges)
+
+
+def tdc_ports(netlist):
+    """The tdc's port list from the netlist."""
+    match = re.search(r"(?im)^\.subckt\s+tdc\s+(.*)$", netlist.read_text())
+    if not match:
+        raise BenchError(f"{netlist} holds no tdc")
+    return match.group(1).split()
+
+
+def gro_period(t, g0, level, start):
+    """Mean GRO period from the rising crossings of one stage after start."""
+    rises = measure.crossings(t, g0, level, "rise")
+    rises = rises[rises > start]
+    if rises.size < 3:
+        raise BenchError(f"the GRO gave {rises.size} rising edges after {start:.3g} s, at least 3 are needed")
+    return float((rises[-1] - rises[0]) / (rises.size - 1))
+
+
+def speed_step(periods):
+    """Relative speed per scramble level, a line through 1/T_g against level, and its largest deviation."""
+    levels = np.array(sorted(periods), dtype=float)
+    if levels.size < 2:
+        raise BenchError("the speed step needs at least two levels")
+    speed = np.array([1 / periods[int(level)] for level in levels])
+    if not np.all(np.isfinite(speed)) or np.any(speed <= 0):
+        raise BenchError("a GRO period is not positive")
+    slope, offset = np.polyfit(levels, speed, 1)
+    deviation = float(np.max(np.abs(speed - (offset + slope * levels))) / offset)
+    return float(slope / offset), float(1 / offset), deviation
+
+
+def gro_levels(setting):
+    """T_g at each measured scramble level, with en held high; one level when the tdc has no scramble."""
+    vdd = setting.vdd
+    ports = tdc_ports(setting.netlist)
+    scrambled = all(name in ports for name in ("sc3", "sc2", "sc1", "sc0"))
+    outputs = [name for name in ports[4:] if not name.startswith("sc")]
+    levels = SCRAMBLE_LEVELS if scrambled else (0,)
+    lines = ["* Gabilo model bench, GRO period", setting.includes(), "Vdda vdda 0 {vdd}",
+             "Vsel sel_drv 0 pwl(0 0 1 0)\nRsel sel_drv sel 1k",
+             f"Ven en_drv 0 pwl(0 0 {GRO_START:.3e} 0 {GRO_START + 50e-12:.3e} {vdd:.3f})\nRen en_drv en 1k"]
+    lines += [f"Cin_{name} {name} 0 5f" for name in outputs]
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
+    if scrambled:
+        lines += [deck.level(name, name, 0, vdd) for name in ("sc3", "sc2", "sc1", "sc0")]
+    lines.append(f"xtdc vdda 0 {' '.join(ports[2:])} tdc")
+    files = {}
+    for level in levels:
+        # hold the level through a window B, then run window A long enough to count periods
+        if scrambled:
+            control += [f"alter v{name} dc={vdd * bit:.4f}" for name, bit in zip(("sc3", "sc2", "sc1", "sc0"),
+                                                                                deck.bits(level, 4))]
+            control.append(f"alter @vsel[pwl] = [ 0 0 3e-9 0 3.05e-9 {vdd:.3f} ]")
+            control.append(f"alter @ven[pwl] = [ 0 0 0.3e-9 0 0.35e-9 {vdd:.3f} 1.3e-9 {vdd:.3f} 1.35e-9 0"
+                           f" 4e-9 0 4.05e-9 {vdd:.3f} ]")
+        name = f"gro_{level:02d}.txt"
+        stop = GRO_STOP + (4e-9 if scrambled else 0.0)
+        control += [f"tran 5e-12 {stop:.3e} 0 5e-12", f"wrdata {name} v(xtdc.g0)", "destroy all"]
+        files[level] = (name, stop - GRO_STOP + GRO_START + 0.5e-9)
+    lines += [".option method=trap", ".control", *control, ".endc", ".end"]
+    ngspice.run("\n".join(lines), setting.folder, "gro")
+    periods = {}
+    for level, (name, start) in files.items():
+        wave = measure.read_wrdata(setting.folder / name, ["v(xtdc.g0)"])
+        periods[level] = gro_period(wave["time"], wave["v(xtdc.g0)"], vdd / 2, start)
+        report(f"GRO level {level:2d}: T_g {periods[level] * 1e12:.1f} ps")
+    return periods, scrambled
+
+
+def dac_levels(setting):
+    """vfine at codes 0, 128 and 255, and the pole from a step of every bit."""
+    vdd = setting.vdd
+    lines = ["* Gabilo model bench, DAC", setting.includes(), "Vdda vdda 0 {vdd}",
+             "xdac vdda 0 c7 c6 c5 c4 c3 c2 c1 c0 vfine dac", "Cring_vfine vfine 0 100f"]
+    lines += [f"Vc{k} c{k}_drv 0 pwl(0 0 1 0)\nRc{k} c{k}_drv c{k} 1k" for k in range(8)]
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
+    for code in (0, 128, 255):
+        control += [f"alter vc{k} dc={vdd * bit:.4f}" for k, bit in zip(reversed(range(8)), deck.bits(code, 8))]
+        control += ["op", f"print v(vfine) > dac_{code}.txt"]
+    control += [f"alter vc{k} dc=0" for k in range(8)]
+    control += [f"alter @vc{k}[pwl] = [ 0 0 100e-9 0 100.1e-9 {vdd:.3f} ]" for k in range(8)]
+    control += ["tran 1e-9 2.5e-6", "wrdata dac_step.txt v(vfine)"]
+    lines += [".option method=trap", ".control", *control, ".endc", ".end"]
+    ngspice.run("\n".join(lines), setting.folder, "dac")
+    found = {}
+    for code in (0, 128, 255):
+        text = (setting.folder / f"dac_{code}.txt").read_text()
+        match = re.search(r"=\s*([-+0-9.eE]+)", text)
+        if not match:
+            raise BenchError(f"the DAC run printed no vfine at code {code}")
+        found[code] = float(match.group(1))
+    wave = measure.read_wrdata(setting.folder / "dac_step.txt", ["v(vfine)"])
+    found["pole"] = step_pole(wave["time"], wave["v(vfine)"], found[0], found[255], 100.05e-9)
+    return found
+
+
+def step_pole(t, v, start, final, at):
+    """Pole of a first-order step response, from its 63.2 % crossing."""
+    if not final > start:
+        raise BenchError("vfine does not rise from code 0 to code 255")
+    level = start + (1 - math.exp(-1)) * (final - start)
+    rises = measure.crossings(t, v, level, "rise")
+    rises = rises[rises > at]
+    if rises.size == 0:
+        raise BenchError("vfine never reaches 63 % of its step")
+    return 1 / (2 * math.pi * (rises[0] - at))
+
+
+def injection_run(setting, band, code, f):
+    """beta, lock range, pulse width and pulse delay of the widest pulse at N = 12."""
+    (node_set,) = injection.operating_points(setting, [(12, band, code)], ring_core_deck())
+    phases, advances = injection.response(setting, 12, {"band": band, "code": code, "f": f}, node_set,
+                                          ring_core_deck())
+    beta = injection.loop_gain(phases, advances)
+    lock_range = injection.lock_range_pct(advances, 12)
+
+    # width and delay of the first pulse, from its reference edge at SETTLE
+    wave = measure.read_wrdata(setting.folder / "pulse_12_0.txt", ["v(inj)"])
+    rises = measure.crossings(wave["time"], wave["v(inj)"], setting.vdd / 2, "rise")
+    falls = measure.crossings(wave["time"], wave["v(inj)"], setting.vdd / 2, "fall")
+    if rises.size != 1 or falls.size != 1:
+        raise BenchError("the injection run holds no single pulse")
+    delay = float(rises[0] - (injection.SETTLE + injection.REF_EDGE / 2))
+    return beta, lock_range, float(falls[0] - rises[0]), delay
+
+
+def model_beta(kinj, f, width):
+    start, shift = model.phase_response(kinj, f, width, phases=48)
+    return injection.loop_gain(start % 1.0, shift)
+
+
+def fit_kinj(beta, f, width):
+    """Injection pull of the model ring that gives the measured beta, clipped to the model's reach."""
+    low, high = 0.2, 12.0
+    reach = model_beta(high, f, width)
+    if beta >= reach:
+        return high, reach
+    kinj = brentq(lambda k: model_beta(k, f, width) - beta, low, high, xtol=1e-3)
+    return kinj, model_beta(kinj, f, width)
+
+
+def fit(setting):
+    """Measure the blocks at the setting's corner on transistors and fit the model to them."""
+    clock = Clock()
+    report(f"block runs at {setting.corner}, {setting.vdd:.3f} V")
+
+    # tuning, first the probe points, then the bands that hold the targets
+    rows = tuning_table(setting, PROBE_POINTS, "tuning0")
+    first, _ = fit_tuning(rows)
+    extra = []
+    for ratio, target in TARGETS.items():
+        band, _ = place(first, target)
+        codes = (0, 64, 192, 255) if ratio == 12 else (0, 255)
+        extra += [(band, code) for code in codes if (band, code) not in PROBE_POINTS and (band, code) not in extra]
+    if extra:
+        rows += tuning_table(setting, extra, "tuning1")
+    curve, worst = fit_tuning(rows)
+    report("tuning fit: f0 {:.1f} MHz, bank {:.3f}, bend {:.3f}, span {:.4f}, centre {:.4f}, width {:.4f},"
+           " largest residual {:.2f} %".format(curve[0] / 1e6, *curve[1:], worst * 100))
+
+    # divider delay, GRO and DAC
+    band, exact = place(curve, TARGETS[12])
+    code = int(round(exact))
+    delay = divider_delay(setting, band, code)
+    report(f"divider delay D {delay * 1e12:.1f} ps")
+    periods, scrambled = gro_levels(setting)
+    if scrambled:
+        speed, tg, deviation = speed_step(periods)
+    else:
+        speed, tg, deviation = PLANNED_SPEED_STEP, periods[0], 0.0
+        report(f"the tdc has no scramble input, so the model uses the planned {PLANNED_SPEED_STEP * 100:.1f} %"
+               " a level")
+    dac = dac_levels(setting)
+    report(f"DAC {dac[0]:.4f} to {dac[255]:.4f} V, pole {dac['pole'] / 1e3:.0f} kHz")
+
+    # injection response and the model's pull
+    f = float(tuning_curve(curve, band, code))
+    beta, lock_range, width, pg_delay = injection_run(setting, band, code, f)
+    kinj, beta_model = fit_kinj(beta, TARGETS[12], width)
+    report(f"injection: beta {beta:.3f}, lock range {lock_range:.3f} %, pulse {width * 1e12:.0f} ps"
+           f" after {pg_delay * 1e12:.0f} ps; model kinj {kinj:.3f} gives beta {beta_model:.3f}")
+
+    return {"corner": setting.corner, "vdd": setting.vdd, "header": str(setting.header),
+            "folder": str(setting.folder), "curve": curve, "curve_residual": worst, "table": rows,
+            "divider_delay": delay, "tg": tg, "tg_levels": periods, "speed_step": speed,
+            "speed_deviation": deviation, "scrambled": scrambled, "vlow": dac[0], "vhigh": dac[255],
+            "pole": dac["pole"], "beta": beta, "lock_range_pct": lock_range, "pulse": width,
+            "pulse_delay": pg_delay, "kinj": kinj, "beta_model": beta_model, "block_cpu_s": clock.elapsed()}
+
+
+
+# model runs
+
+def frac_code(code):
+    """Whole code and FRAC register value of an exact code."""
+    whole = int(math.floor(code))
+    fraction = int(round((code - whole) * 256))
+    if fraction == 256:
+        whole, fraction = whole + 1, 0
+    if not 0 <= whole <= 255:
+        raise BenchError(f"the code {code:.3f} lies outside the DAC")
+    return whole, fraction
+
+
+def write_lines(writes):
+    """writes.hex lines from (periods after TRACK or None, period, address, data) rows."""
+    lines = []
+    for track, period, address, data in writes:
+        if not (0 <= period < 2 ** 15 and 0 <= address < 16 and 0 <= data < 256):
+            raise BenchError(f"the register write {address}:{data} at period {period} does not fit its fields")
+        lines.append(f"{(int(bool(track)) << 27) | (period << 12) | (address << 8) | data:07x}")
+    return "\n".join(lines) + "\n"
+
+
+def preset_writes(ratio, band, code, gear=None):
+    """Register writes that put ctrl in PRESET at the exact code, two periods a write."""
+    whole, fraction = frac_code(code)
+    rows = []
+    if ratio != 12:
+        rows.append((RATIO, ratio))
+    rows += [(CODE, whole), (BAND, band), (FRAC, fraction)]
+    if gear is not None:
+        rows.append((GEAR, gear))
+    rows.append((CTRL, 0x05))
+    return [(False, 1 + 2 * k, address, data) for k, (address, data) in enumerate(rows)]
+
+
+def ref_source(periods, vdd, start=2e-9, edge=20e-12):
+    points = [(0.0, 0.0)]
+    for k in range(periods + 1):
+        rise = start + k * T_REF
+        points += [(rise, 0.0), (rise + edge, vdd), (rise + T_REF / 2, vdd), (rise + T_REF / 2 + edge, 0.0)]
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
+
+
+def build_logic(folder, parameters, values):
+    """Compile the logic and the block model for one run."""
+    sources = [deck.ROOT / "model/gabilo_loop.v", deck.ROOT / "model/gabilo_blocks.v", deck.ROOT / "rtl/ctrl.sv"]
+    for path in sources:
+        if not path.is_file():
+            raise BenchError(f"{path} does not exist, so the loop cannot close")
+    output = folder / "loop.vvp"
+    command = ["iverilog", "-g2012", "-o", str(output)]
+    command += [f"-Pgabilo_loop.{key}={value}" for key, value in values.items()]
+    done = subprocess.run(command + [str(path) for path in sources], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"the logic does not compile with the model: {done.stderr.strip()[:400]}")
+    return output
+
+
+def model_deck(parameters, run, logic):
+    """Closed-loop deck of the fitted model with ctrl."""
+    vdd = parameters["vdd"]
+    f0, bank, bend, span, centre, width = parameters["curve"]
+    vlow, vhigh = parameters["vlow"], parameters["vhigh"]
+    scale = (vhigh - vlow) / (255 * vdd)
+    code_sum = " + ".join(f"{2 ** i}*v(code{i})" for i in range(8))
+    start_level = vlow + (vhigh - vlow) * run["vfine_code"] / 255
+    resistance = 200e3
+    capacitance = 1 / (2 * math.pi * parameters["pole"] * resistance)
+    out_nodes = ["inj", "done"] + [f"band{i}" for i in (3, 2, 1, 0)] + [f"code{i}" for i in range(7, -1, -1)]
+    stop = run["periods"] * T_REF + 2e-9
+    edge_step, edge_fraction = run.get("edge", (EDGE_STEP, EDGE_FRACTION))
+    lines = [
+        "* Gabilo closed loop, fitted model and ctrl",
+        f".include {parameters['header']}",
+        "",
+        "* supplies",
+        "Vdda vdda 0 {vdd}",
+        "",
+        "* reference, reset and divider hold",
+        f"Vref ref 0 {ref_source(run['periods'], vdd)}",
+        f"Vrstn rstn 0 pwl(0 0 1e-9 0 1.01e-9 {vdd:.3f})",
+        f"Vrstext rstext 0 pwl(0 0 {run.get('release', 0.0) + 1e-12:.6e} 0)",
+        f"Vhold hold 0 pwl(0 1 {run.get('hold', 0.0):.6e} 1 {run.get('hold', 0.0) + 1e-9:.6e} 0)",
+        "",
+        "* ring, fitted at this corner",
+        "Nring vdda 0 inj band3 band2 band1 band0 vfine p0 p2 x y ring",
+        f".model ring gabilo_osc f0={f0:.6e} bank={bank:.6f} bend={bend:.6f} span={span:.6f} centre={centre:.6f}"
+        f" width={width:.6f} vlow={vlow:.6f} vhigh={vhigh:.6f} kinj={parameters['kinj']:.4f}"
+        f" tstep={edge_step:.3e} fstep={edge_fraction}",
+        f".ic v(x)={math.cos(run['phase']):.6f} v(y)={math.sin(run['phase']):.6f} v(vfine)={start_level:.6f}",
+        "",
+        "* bridges",
+        "Ain [ref p2 rstn rstext] [d_ref d_clkout d_rstn d_rstext] adc",
+        f".model adc adc_bridge(in_low={vdd / 2:.3f} in_high={vdd / 2:.3f} rise_delay=1e-12 fall_delay=1e-12)",
+        "Aout [" + " ".join("d_" + n for n in out_nodes) + "] [" + " ".join(out_nodes) + "] dac",
+        f".model dac dac_bridge(out_low=0 out_high={vdd:.3f} t_rise=20e-12 t_fall=20e-12)",
+        "",
+        "* pulse generator, divider, TDC and ctrl in one Icarus run",
+        "Alogic [d_ref d_clkout d_rstn d_rstext] [" + " ".join("d_" + n for n in out_nodes) + "] logic",
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{logic}"] delay=1e-12',
+        "",
+        "* DAC level, held at the start level until the preset has landed",
+        f"Bdac vdac 0 V = v(hold)*{start_level:.6f} + (1 - v(hold))*({vlow:.6f} + {scale:.9e}*({code_sum}))",
+        "",
+        "* DAC filter at the measured pole",
+        f"Rfilter vdac vfine {resistance:.4g}",
+        f"Cfilter vfine 0 {capacitance:.4e}",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"pre_osdi {model.OSDI}",
+        "save v(done)",
+        "stop when v(done) > 0.9",
+        f"tran 10p {stop:.6e} 0 10p",
+        "let ended = vecmax(time)",
+        "echo model run ended at $&ended",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(parameters, run, name):
+    """Run one model deck in its own folder and return its events and CPU seconds."""
+    folder = deck.pathlib.Path(parameters["folder"]) / "model" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    model.compile_ring()
+    values = {"TG": f"{run['tg'] * 1e15:.1f}", "TG_STEP": f"{parameters['speed_step']:.6e}",
+              "D": int(round(parameters["divider_delay"] * 1e15)),
+              "MISS_DELAY": int(round(parameters["divider_delay"] * 1e15)),
+              "PG_DELAY": int(round(parameters["pulse_delay"] * 1e15)),
+              "PULSE": int(round(parameters["pulse"] * 1e15)),
+              "STEP_AFTER_TRACK": run.get("step_after_track", -1),
+              "DONE_AFTER_TRACK": run.get("done_after_track", -1)}
+    logic = build_logic(folder, parameters, values)
+    (folder / "writes.hex").write_text(write_lines(run.get("writes", [])))
+    (folder / "deck.sp").write_text(model_deck(parameters, run, logic))
+    before = Clock.now()
+    with open(folder / "ngspice.log", "w") as log, open(folder / "ngspice.err", "w") as err:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=err)
+    cpu = Clock.now() - before
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    if done.returncode != 0 or "model run ended at" not in text:
+        raise BenchError(f"ngspice failed in {folder}, see ngspice.log")
+    events = model.read_events(folder / "events.txt")
+    events["end"] = float(re.search(r"model run ended at\s+([-+0-9.eE]+)", text).group(1))
+    return events, cpu
+
+
+
+# figures of the model runs
+
+def write_end(writes):
+    """Time at which the last timed write has landed."""
+    last = max((period for track, period, _, _ in writes if not track), default=0)
+    return 2e-9 + (last + 3) * T_REF
+
+
+def step_index(refs, size):
+    """Index of the reference edge that the phase step moved."""
+    gaps = np.diff(refs)
+    moved = np.flatnonzero(np.abs(gaps - T_REF - size) < 0.25 * abs(size))
+    if moved.size != 1:
+        raise BenchError(f"the run holds {moved.size} stepped reference periods, not one")
+    return int(moved[0] + 1)
+
+
+def track_rows(events, ratio, first, last):
+    """Check that periods first..last-1 hold N cycles, in TRACK with lock, hit and no miss."""
+    rows = events["periods"]
+    if rows.shape[0] < last:
+        raise BenchError(f"the event log holds {rows.shape[0]} ctrl rows, {last} are needed")
+    counts = model.cycles(events["edges"], events["refs"], first, last)
+    bad = [first + k for k, count in enumerate(counts) if count != ratio]
+    if bad:
+        raise BenchError(f"N {ratio}: periods {bad[:5]} do not hold {ratio} output cycles")
+    window = rows[first:last]
+    if not (np.all(window[:, 1] == TRACK) and np.all(window[:, 2] == 1) and np.all(window[:, 5] == 1)
+            and np.all(window[:, 7] == 0)):
+        raise BenchError(f"N {ratio}: ctrl left TRACK, dropped lock, missed hit or read a miss in periods"
+                         f" {first} to {last - 1}")
+
+
+def first_track(events):
+    rows = events["periods"]
+    tracked = np.flatnonzero(rows[:, 1] == TRACK)
+    if tracked.size == 0:
+        states = sorted(set(int(v) for v in rows[:, 1]))
+        raise BenchError(f"ctrl never reached TRACK (states seen {states})")
+    return int(tracked[0])
+
+
+def preset_run(parameters, ratio, tg, error=0.0, gear=None, switch=None, step=False):
+    """Setup of a run from PRESET at the fitted point of N, error ahead in frequency."""
+    band, code = place(parameters["curve"], TARGETS[ratio] * (1 + error))
+    writes = preset_writes(ratio, band, code, gear)
+    if switch is not None:
+        writes.append((True, switch[0], GEAR, switch[1]))
+    after = STEP_AFTER_TRACK + STEP_PERIODS_AFTER if step else SETTLED_ACQUIRE + SETTLED_MEASURE + 2
+    return {"ratio": ratio, "band": band, "code": code, "vfine_code": code, "phase": 0.0, "tg": tg,
+            "writes": writes, "hold": write_end(writes), "step_after_track": STEP_AFTER_TRACK if step else -1,
+            "done_after_track": after, "periods": write_end(writes) / T_REF + 4 * ratio + after + 20}
+
+
+def settling(parameters):
+    """Settling time in seconds of the model after a 50 ps reference step at N = 12, from the balanced preset."""
+    run = preset_run(parameters, 12, parameters["tg"], step=True)
+    report(f"phase step: N 12, band {run['band']}, code {run['code']:.3f}, 50 ps step {STEP_AFTER_TRACK}"
+           " periods into TRACK")
+    events, cpu = simulate(parameters, run, "settling")
+    refs = events["refs"]
+    first = first_track(events)
+    stepped = step_index(refs, STEP_SIZE)
+    last = stepped + STEP_PERIODS_AFTER - 2
+    track_rows(events, 12, first + 1, last)
+    value = measure.settling_time(events["edges"], refs, 12, stepped, STEP_SIZE, last_period=last)
+    theory = T_REF * (1 - parameters["beta_model"]) / parameters["beta_model"]
+    report(f"phase step: TRACK from period {first}, step at period {stepped}, settling {value * 1e9:.3f} ns"
+           f" (T_ref (1 - beta)/beta {theory * 1e9:.3f} ns for the model's beta), CPU {cpu:.1f} s")
+    parameters.setdefault("cpu", {})["settling"] = cpu
+    return value
+
+
+def settled_run(parameters, ratio, tg, name):
+    """Peak-to-peak phase error and natural frequency error of the settled track loop."""
+    gear = (ACQUIRE_SHIFT << 4) | 4
+    run = preset_run(parameters, ratio, tg, FREQUENCY_ERROR, gear, (SETTLED_ACQUIRE, (TRACK_SHIFT << 4) | 4))
+    events, cpu = simulate(parameters, run, name)
+    first = first_track(events) + SETTLED_ACQUIRE + 2
+    last = first + SETTLED_MEASURE
+    track_rows(events, ratio, first, last)
+    refs = events["refs"]
+    times, errors = model.phase_error(events["edges"], refs, T_REF / ratio)
+    pick = (times > refs[first]) & (times < refs[last])
+    djpp = float(np.ptp(errors[pick]))
+    frequency_error = model.natural_error(events["edges"], refs, ratio, first, last)
+    return djpp, frequency_error, cpu
+
+
+def settled_error(parameters):
+    """Settled deterministic jitter and frequency error of the model's quantised track loop at N = 12."""
+    djpp, frequency_error, cpu = settled_run(parameters, 12, parameters["tg"], "settled")
+    parameters.setdefault("cpu", {})["settled"] = cpu
+    report(f"settled at N 12, T_g {parameters['tg'] * 1e12:.1f} ps: DJpp {djpp * 1e12:.2f} ps, frequency error"
+           f" {frequency_error * 100:+.4f} %, CPU {cpu:.1f} s")
+    return {"djpp_ps": djpp * 1e12, "frequency_error_pct": frequency_error * 100}
+
+
+def sweep_points(ratio, low=0.9e-9, high=1.2e-9):
+    """GRO periods at each crossing T_out/T_g = k/2 in range, 0.3 % beside it, and at the range ends."""
+    t_out = T_REF / ratio
+    points = {low, high}
+    for k in range(1, 10):
+        crossing = 2 * t_out / k
+        if low <= crossing <= high:
+            points |= {crossing, crossing * 1.003}
+    return sorted(points)
+
+
+def worst_by_ratio(results):
+    """Largest settled DJpp at each N and overall, from (ratio, tg, djpp) rows."""
+    if not results:
+        raise BenchError("the sweep has no results")
+    by_ratio = {}
+    for ratio, tg, djpp in results:
+        if not np.isfinite(djpp) or djpp < 0:
+            raise BenchError(f"N {ratio}, T_g {tg}: the settled error is not a number")
+        by_ratio[ratio] = max(by_ratio.get(ratio, djpp), djpp)
+    return by_ratio, max(by_ratio.values())
+
+
+def tg_sweep(parameters):
+    """Settled DJpp with the scramble over the T_g sweep at N = 8, 10 and 12."""
+    results, cpu = [], 0.0
+    for ratio in (8, 10, 12):
+        for tg in sweep_points(ratio):
+            djpp, frequency_error, seconds = settled_run(parameters, ratio, tg, f"tg_n{ratio}_{tg * 1e15:.0f}")
+            cpu += seconds
+            report(f"T_g sweep: N {ratio:2d}, T_g {tg * 1e9:.4f} ns, T_out/T_g {T_REF / ratio / tg:.4f},"
+                   f" DJpp {djpp * 1e12:6.2f} ps, frequency error {frequency_error * 100:+.4f} %, CPU {seconds:.1f} s")
+            results.append((ratio, tg, djpp))
+    parameters.setdefault("cpu", {})["tg_sweep"] = cpu
+    return worst_by_ratio(results)
+
+
+def cold_start(parameters):
+    """Time from reset release to the lock flag, from the reset values of every register."""
+    run = {"ratio": 12, "vfine_code": 128, "phase": 0.0, "tg": parameters["tg"], "writes": [], "hold": 0.0,
+           "periods": int(LOCK_TIME_LIMIT / T_REF) + 20, "edge": (COLD_EDGE_STEP, COLD_EDGE_FRACTION)}
+    report("cold start: N 12 from reset, every register at its reset value")
+    events, cpu = simulate(parameters, run, "cold_start")
+    parameters.setdefault("cpu", {})["cold_start"] = cpu
+    rows = events["periods"]
+    changes = [(k, int(rows[k, 1])) for k in range(rows.shape[0]) if k == 0 or rows[k, 1] != rows[k - 1, 1]]
+    report("cold start: states " + ", ".join(f"{state} from period {k}" for k, state in changes[:40])
+           + f"; CPU {cpu:.1f} s")
+    locked = np.flatnonzero(rows[:, 2] == 1)
+    if locked.size == 0:
+        raise BenchError(f"no lock within {events['end'] * 1e6:.1f} us; the sequencer ended in state"
+                         f" {int(rows[-1, 1])}, so the model gives no lock time")
+    first = int(locked[0])
+    track_rows(events, 12, first + 1, rows.shape[0] - 1)
+    return float(rows[first, 0] - 1.01e-9)
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def fitted_figures(parameters):
+    f0, bank, bend, span, centre, width = parameters["curve"]
+    return {"fit_f0_mhz": f0 / 1e6, "fit_bank": bank, "fit_bend": bend, "fit_span": span, "fit_centre": centre,
+            "fit_width": width, "fit_residual_pct": parameters["curve_residual"] * 100,
+            "divider_delay_ps": parameters["divider_delay"] * 1e12, "tg_ps": parameters["tg"] * 1e12,
+            "scramble_step_pct": parameters["speed_step"] * 100, "scramble_measured": int(parameters["scrambled"]),
+            "vfine_low_v": parameters["vlow"], "vfine_high_v": parameters["vhigh"],
+            "dac_pole_khz": parameters["pole"] / 1e3, "beta_12": parameters["beta"],
+            "lock_range_12_pct": parameters["lock_range_pct"], "pulse_ps": parameters["pulse"] * 1e12,
+            "pulse_delay_ps": parameters["pulse_delay"] * 1e12, "kinj": parameters["kinj"],
+            "beta_model_12": parameters["beta_model"], "block_cpu_s": parameters["block_cpu_s"]}
+
+
+def bench(setting):
+    """The model bench: block runs, fit, phase step, settled error, T_g sweep and cold start."""
+    parameters = fit(setting)
+    print_figures(fitted_figures(parameters))
+    print_figures({"settling_ns": settling(parameters) * 1e9})
+    error = settled_error(parameters)
+    print_figures({"settled_djpp_ps": error["djpp_ps"], "settled_frequency_error_pct": error["frequency_error_pct"]})
+    by_ratio, worst = tg_sweep(parameters)
+    print_figures({f"tg_sweep_worst_n{ratio}_ps": value * 1e12 for ratio, value in sorted(by_ratio.items())})
+    print_figures({"tg_sweep_worst_ps": worst * 1e12})
+    lock_time = cold_start(parameters)
+    print_figures({"lock_time_us": lock_time * 1e6})
+    cpu = parameters["cpu"]
+    print_figures({f"cpu_{name}_s": value for name, value in cpu.items()})
+    print_figures({"cpu_total_s": parameters["block_cpu_s"] + sum(cpu.values())})
+    return 0
+
+
+def main(argv):
+    if argv not in (["model"], ["loop"]):
+        print("usage: python -m gabilo.model_bench model|loop", file=sys.stderr)
+        return 2
+    if argv == ["loop"]:
+        return loop.main() or 0
+    return bench(deck.Setting())
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (BenchError, model.ModelError, ngspice.SimulationError, measure.MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
