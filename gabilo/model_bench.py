@@ -1,5 +1,6 @@
 """Model bench"""
 
+import json
 import math
 import os
 import re
@@ -25,7 +26,7 @@ TUNING_PERIODS = 4
 TUNING_STEP = 15e-12
 
 # divider and GRO runs
-DELAY_STOP = 10e-9
+DELAY_STOP = 16e-9
 GRO_START = 0.5e-9
 GRO_STOP = 7e-9
 SCRAMBLE_LEVELS = (0, 5, 10, 15)
@@ -35,18 +36,16 @@ PLANNED_SPEED_STEP = 0.003
 STEP_SIZE = 50e-12
 STEP_AFTER_TRACK = 6
 STEP_PERIODS_AFTER = 26
-SETTLED_ACQUIRE = 60
-SETTLED_MEASURE = 40
-SETTLED_PERIODS = 150
-FREQUENCY_ERROR = 5e-4
-ACQUIRE_SHIFT = 3
-TRACK_SHIFT = 9
+BIAS_PERIODS = 800
+BIAS_OFFSET = 0.25
+HELD_GEAR = 0xA5
 LOCK_TIME_LIMIT = 100e-6
 DJ_SHARE = 4e-12
 EDGE_STEP = 0.05e-12
 EDGE_FRACTION = 0.3
 COLD_EDGE_STEP = 0.5e-12
 COLD_EDGE_FRACTION = 1.0
+COLD_LARGEST_STEP = 200e-12
 
 # register map
 CTRL, RATIO, PULSE, GEAR, LOCK, BAND, CODE, FRAC = range(8)
@@ -203,7 +202,8 @@ def divider_delay(setting, band, code):
     names = [f"band{k}" for k in range(4)] + [f"c{k}" for k in range(8)]
     levels = dict(zip([f"band{k}" for k in reversed(range(4))], deck.bits(band, 4)))
     levels.update(zip([f"c{k}" for k in reversed(range(8))], deck.bits(code, 8)))
-    fixed = {"inj_en": 0, "pw2": 1, "pw1": 1, "pw0": 1, "nsel1": 1, "nsel0": 0, "step": 0, "rst": 0}
+    # count by 8 for an en edge every two output cycles
+    fixed = {"inj_en": 0, "pw2": 1, "pw1": 1, "pw0": 1, "nsel1": 0, "nsel0": 0, "step": 0, "rst": 0}
     sources = [deck.level(name, name, levels.get(name, 0), vdd) for name in names]
     sources += [deck.level(name, name, high, vdd) for name, high in fixed.items()]
     text = "\n".join(["* Gabilo model bench, divider delay", setting.includes(loop.KIT_CELLS),
@@ -211,13 +211,13 @@ def divider_delay(setting, band, code):
                       "Vref ref_drv 0 dc 0\nRref ref_drv ref 50", loop.ring_start(vdd),
                       ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                       "option numdgt=8", f"tran 8e-12 {DELAY_STOP:.3e} 0 8e-12",
-                      "wrdata delay.txt v(xring.p2) v(xring.n2) v(en)", ".endc", ".end"])
+                      "wrdata delay.txt v(p2) v(xring.n2) v(en)", ".endc", ".end"])
     ngspice.run(text, setting.folder, "delay")
-    wave = measure.read_wrdata(setting.folder / "delay.txt", ["v(xring.p2)", "v(xring.n2)", "v(en)"])
+    wave = measure.read_wrdata(setting.folder / "delay.txt", ["v(p2)", "v(xring.n2)", "v(en)"])
     t = wave["time"]
-    rings = measure.crossings(t, wave["v(xring.p2)"] - wave["v(xring.n2)"], 0.0, "rise")
+    rings = measure.crossings(t, wave["v(p2)"] - wave["v(xring.n2)"], 0.0, "rise")
     edges = np.sort(np.concatenate([measure.crossings(t, wave["v(en)"], vdd / 2, edge) for edge in ("rise", "fall")]))
-    edges = edges[edges > 3e-9]
+    edges = edges[edges > 5e-9]
     if edges.size < 2:
         raise BenchError(f"en moved {edges.size} times in the divider run, the divider does not count")
     return edge_delay(rings[rings > 2e-9], edges)
@@ -404,12 +404,16 @@ def fit(setting):
     report(f"injection: beta {beta:.3f}, lock range {lock_range:.3f} %, pulse {width * 1e12:.0f} ps"
            f" after {pg_delay * 1e12:.0f} ps; model kinj {kinj:.3f} gives beta {beta_model:.3f}")
 
-    return {"corner": setting.corner, "vdd": setting.vdd, "header": str(setting.header),
+    parameters = {"corner": setting.corner, "vdd": setting.vdd, "header": str(setting.header),
             "folder": str(setting.folder), "curve": curve, "curve_residual": worst, "table": rows,
             "divider_delay": delay, "tg": tg, "tg_levels": periods, "speed_step": speed,
             "speed_deviation": deviation, "scrambled": scrambled, "vlow": dac[0], "vhigh": dac[255],
             "pole": dac["pole"], "beta": beta, "lock_range_pct": lock_range, "pulse": width,
             "pulse_delay": pg_delay, "kinj": kinj, "beta_model": beta_model, "block_cpu_s": clock.elapsed()}
+
+    # keep a record of the fit beside the runs
+    (setting.folder / "parameters.json").write_text(json.dumps(parameters, indent=1, default=str))
+    return parameters
 
 
 
@@ -527,7 +531,7 @@ def model_deck(parameters, run, logic):
         f"pre_osdi {model.OSDI}",
         "save v(done)",
         "stop when v(done) > 0.9",
-        f"tran 10p {stop:.6e} 0 10p",
+        f"tran {run.get('largest_step', 10e-12):.3e} {stop:.6e} 0 {run.get('largest_step', 10e-12):.3e}",
         "let ended = vecmax(time)",
         "echo model run ended at $&ended",
         "quit",
@@ -607,16 +611,14 @@ def first_track(events):
     return int(tracked[0])
 
 
-def preset_run(parameters, ratio, tg, error=0.0, gear=None, switch=None, step=False):
+def preset_run(parameters, ratio, tg, error=0.0, gear=None, step=False):
     """Setup of a run from PRESET at the fitted point of N, error ahead in frequency."""
     band, code = place(parameters["curve"], TARGETS[ratio] * (1 + error))
     writes = preset_writes(ratio, band, code, gear)
-    if switch is not None:
-        writes.append((True, switch[0], GEAR, switch[1]))
-    after = STEP_AFTER_TRACK + STEP_PERIODS_AFTER if step else SETTLED_ACQUIRE + SETTLED_MEASURE + 2
+    after = STEP_AFTER_TRACK + STEP_PERIODS_AFTER if step else 0
     return {"ratio": ratio, "band": band, "code": code, "vfine_code": code, "phase": 0.0, "tg": tg,
             "writes": writes, "hold": write_end(writes), "step_after_track": STEP_AFTER_TRACK if step else -1,
-            "done_after_track": after, "periods": write_end(writes) / T_REF + 4 * ratio + after + 20}
+            "done_after_track": after, "periods": int(write_end(writes) / T_REF) + 4 * ratio + after + 20}
 
 
 def settling(parameters):
@@ -638,29 +640,51 @@ def settling(parameters):
     return value
 
 
-def settled_run(parameters, ratio, tg, name):
-    """Peak-to-peak phase error and natural frequency error of the settled track loop."""
-    gear = (ACQUIRE_SHIFT << 4) | 4
-    run = preset_run(parameters, ratio, tg, FREQUENCY_ERROR, gear, (SETTLED_ACQUIRE, (TRACK_SHIFT << 4) | 4))
+def quantiser_bias(deltas, exact):
+    """Mean of ctrl's delta less the exact window difference in the same quanta, and its standard error.
+
+    The track loop settles where the mean delta is zero, so it leaves an exact window difference of
+    minus this bias, which is the correction that the injection makes every period."""
+    deltas = np.asarray(deltas, dtype=float)
+    exact = np.asarray(exact, dtype=float)
+    if deltas.ndim != 1 or deltas.shape != exact.shape or deltas.size < 10:
+        raise BenchError("the bias needs at least ten deltas and as many exact differences")
+    if not np.all(np.isfinite(deltas)) or not np.all(np.isfinite(exact)):
+        raise BenchError("a delta or an exact window difference is missing")
+    error = deltas - exact
+    return float(np.mean(error)), float(np.std(error, ddof=1) / math.sqrt(error.size))
+
+
+def bias_run(parameters, ratio, tg, name):
+    """Settled error of the quantised track loop: the loop held still by the slowest gear, a quarter quantum
+    off balance, and the bias of delta against the exact window lengths over BIAS_PERIODS periods."""
+    quantum = tg / 10
+    offset = BIAS_OFFSET * quantum / T_REF
+    run = preset_run(parameters, ratio, tg, offset, HELD_GEAR)
+    run["done_after_track"] = BIAS_PERIODS + 4
+    run["periods"] = int(run["hold"] / T_REF) + 4 * ratio + BIAS_PERIODS + 24
+    run["edge"] = (COLD_EDGE_STEP, COLD_EDGE_FRACTION)
+    run["largest_step"] = COLD_LARGEST_STEP
     events, cpu = simulate(parameters, run, name)
-    first = first_track(events) + SETTLED_ACQUIRE + 2
-    last = first + SETTLED_MEASURE
-    track_rows(events, ratio, first, last)
-    refs = events["refs"]
-    times, errors = model.phase_error(events["edges"], refs, T_REF / ratio)
-    pick = (times > refs[first]) & (times < refs[last])
-    djpp = float(np.ptp(errors[pick]))
-    frequency_error = model.natural_error(events["edges"], refs, ratio, first, last)
-    return djpp, frequency_error, cpu
+    first = first_track(events) + 2
+    last = first + BIAS_PERIODS
+    track_rows(events, ratio, first, last + 1)
+    rows = events["periods"]
+    lengths = model.window_difference(events["windows"], events["refs"])[first:last]
+    speed = 1 + parameters["speed_step"] * rows[first:last, 10]
+    exact = lengths / quantum * speed
+    bias, error = quantiser_bias(rows[first + 1:last + 1, 4], exact)
+    return bias * quantum, error * quantum, cpu
 
 
 def settled_error(parameters):
     """Settled deterministic jitter and frequency error of the model's quantised track loop at N = 12."""
-    djpp, frequency_error, cpu = settled_run(parameters, 12, parameters["tg"], "settled")
+    bias, error, cpu = bias_run(parameters, 12, parameters["tg"], "settled")
     parameters.setdefault("cpu", {})["settled"] = cpu
-    report(f"settled at N 12, T_g {parameters['tg'] * 1e12:.1f} ps: DJpp {djpp * 1e12:.2f} ps, frequency error"
-           f" {frequency_error * 100:+.4f} %, CPU {cpu:.1f} s")
-    return {"djpp_ps": djpp * 1e12, "frequency_error_pct": frequency_error * 100}
+    report(f"settled at N 12, T_g {parameters['tg'] * 1e12:.1f} ps: correction {bias * 1e12:+.2f} ps a period"
+           f" (standard error {error * 1e12:.2f} ps), CPU {cpu:.1f} s")
+    return {"djpp_ps": abs(bias) * 1e12, "standard_error_ps": error * 1e12,
+            "frequency_error_pct": -bias / T_REF * 100}
 
 
 def sweep_points(ratio, low=0.9e-9, high=1.2e-9):
@@ -687,17 +711,19 @@ def worst_by_ratio(results):
 
 
 def tg_sweep(parameters):
-    """Settled DJpp with the scramble over the T_g sweep at N = 8, 10 and 12."""
-    results, cpu = [], 0.0
+    """Settled error with the scramble over the T_g sweep at N = 8, 10 and 12."""
+    results, errors, cpu = [], [], 0.0
     for ratio in (8, 10, 12):
         for tg in sweep_points(ratio):
-            djpp, frequency_error, seconds = settled_run(parameters, ratio, tg, f"tg_n{ratio}_{tg * 1e15:.0f}")
+            bias, error, seconds = bias_run(parameters, ratio, tg, f"tg_n{ratio}_{tg * 1e15:.0f}")
             cpu += seconds
             report(f"T_g sweep: N {ratio:2d}, T_g {tg * 1e9:.4f} ns, T_out/T_g {T_REF / ratio / tg:.4f},"
-                   f" DJpp {djpp * 1e12:6.2f} ps, frequency error {frequency_error * 100:+.4f} %, CPU {seconds:.1f} s")
-            results.append((ratio, tg, djpp))
+                   f" settled correction {bias * 1e12:+6.2f} ps (standard error {error * 1e12:.2f} ps),"
+                   f" CPU {seconds:.1f} s")
+            results.append((ratio, tg, abs(bias)))
+            errors.append((ratio, tg, error))
     parameters.setdefault("cpu", {})["tg_sweep"] = cpu
-    return worst_by_ratio(results)
+    return worst_by_ratio(results), worst_by_ratio(errors)
 
 
 def cold_start(parameters):
@@ -744,10 +770,11 @@ def bench(setting):
     print_figures(fitted_figures(parameters))
     print_figures({"settling_ns": settling(parameters) * 1e9})
     error = settled_error(parameters)
-    print_figures({"settled_djpp_ps": error["djpp_ps"], "settled_frequency_error_pct": error["frequency_error_pct"]})
-    by_ratio, worst = tg_sweep(parameters)
+    print_figures({"settled_djpp_ps": error["djpp_ps"], "settled_standard_error_ps": error["standard_error_ps"],
+                   "settled_frequency_error_pct": error["frequency_error_pct"]})
+    (by_ratio, worst), (_, spread) = tg_sweep(parameters)
     print_figures({f"tg_sweep_worst_n{ratio}_ps": value * 1e12 for ratio, value in sorted(by_ratio.items())})
-    print_figures({"tg_sweep_worst_ps": worst * 1e12})
+    print_figures({"tg_sweep_worst_ps": worst * 1e12, "tg_sweep_standard_error_ps": spread * 1e12})
     lock_time = cold_start(parameters)
     print_figures({"lock_time_us": lock_time * 1e6})
     cpu = parameters["cpu"]

@@ -108,6 +108,7 @@ module gabilo_blocks(
         phi = phi - 160.0*$floor(phi/160.0);
         whole = $rtoi($floor(phi));
         a_side = sel;
+        $fwrite(log, "L %0d %0d %0d %0d\n", $time, a_side, whole, level);
         #(LATCH_DELAY);
         if (a_side) begin
             ca = (whole/10) % 16;

@@ -119,3 +119,20 @@ def test_sweep_points_cross_half_integers():
         t_out = bench.T_REF / ratio
         crossings = [p for p in bench.sweep_points(ratio) if abs(2 * t_out / p - round(2 * t_out / p)) < 1e-9]
         assert crossings or ratio == 8
+
+
+def test_quantiser_bias_of_a_dead_zone_and_of_a_dithered_count():
+    print("exact 0.3 quanta read as 0 every period, then dithered")
+    exact = np.full(400, 0.3)
+    bias, error = bench.quantiser_bias(np.zeros(400), exact)
+    assert bias == pytest.approx(-0.3)
+    assert error == pytest.approx(0.0, abs=1e-12)
+    rng = np.random.default_rng(3)
+    dithered = np.floor(exact + rng.uniform(0, 1, 400))
+    bias, error = bench.quantiser_bias(dithered, exact)
+    assert abs(bias) < 3 * error < 0.1
+    assert bench.quantiser_bias(-dithered, -exact)[0] == pytest.approx(-bias)
+    with pytest.raises(bench.BenchError):
+        bench.quantiser_bias(np.zeros(5), np.zeros(5))
+    with pytest.raises(bench.BenchError):
+        bench.quantiser_bias(np.zeros(20), np.full(20, np.nan))
