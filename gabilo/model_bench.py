@@ -729,7 +729,8 @@ def tg_sweep(parameters):
 def cold_start(parameters):
     """Time from reset release to the lock flag, from the reset values of every register."""
     run = {"ratio": 12, "vfine_code": 128, "phase": 0.0, "tg": parameters["tg"], "writes": [], "hold": 0.0,
-           "periods": int(LOCK_TIME_LIMIT / T_REF) + 20, "edge": (COLD_EDGE_STEP, COLD_EDGE_FRACTION)}
+           "periods": int(LOCK_TIME_LIMIT / T_REF) + 20, "edge": (COLD_EDGE_STEP, COLD_EDGE_FRACTION),
+           "largest_step": COLD_LARGEST_STEP}
     report("cold start: N 12 from reset, every register at its reset value")
     events, cpu = simulate(parameters, run, "cold_start")
     parameters.setdefault("cpu", {})["cold_start"] = cpu
