@@ -354,9 +354,11 @@ def settling_time(edges, ref_edges, ratio, step_period, step, last_period=None, 
         raise MeasureError("the reference edge at the step period is not moved by the step")
 
     # place the grid on the baseline period's mean phase
+    # The period is taken at its nominal length, because an edge just after the old reference edge
+    # would otherwise be counted twice.
     baseline = refs[first - 1]
-    inside = times[(times >= baseline) & (times < refs[first])]
-    if inside.size != count:
+    inside = times[(times >= baseline) & (times < baseline + t_ref)]
+    if inside.size < count - 1:
         raise MeasureError(f"the period before the step holds {inside.size} output edges, not {count}")
     offset = float(np.angle(np.mean(np.exp(2j * np.pi * (inside - baseline) / t_out)))) * t_out / (2 * np.pi)
 

@@ -453,12 +453,14 @@ def preset_writes(ratio, band, code, gear=None):
     return [(False, 1 + 2 * k, address, data) for k, (address, data) in enumerate(rows)]
 
 
-def ref_source(periods, vdd, start=2e-9, edge=20e-12):
+def ref_source(periods, vdd, start=2e-9, edge=0.1e-12):
+    """The reference as a PWL with edges of 0.1 ps, because adc_bridge sees a crossing only at the next
+    time point and a slower edge would give the reference a jitter of up to one time step."""
     points = [(0.0, 0.0)]
     for k in range(periods + 1):
         rise = start + k * T_REF
         points += [(rise, 0.0), (rise + edge, vdd), (rise + T_REF / 2, vdd), (rise + T_REF / 2 + edge, 0.0)]
-    return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
+    return "pwl(" + " ".join(f"{t:.7e} {v:.4g}" for t, v in points) + ")"
 
 
 def build_logic(folder, parameters, values):
@@ -586,12 +588,30 @@ def step_index(refs, size):
     return int(moved[0] + 1)
 
 
+def cycles(edges, refs, ratio, first, last):
+    """Output edges in each reference period first..last-1, counted between points half an output period away
+    from the edges, so that an edge close to a reference edge does not move between periods after a step."""
+    edges = np.asarray(edges, dtype=float)
+    refs = np.asarray(refs, dtype=float)
+    if edges.size < 2 or not 0 <= first < last <= refs.size - 1:
+        raise BenchError(f"periods {first} to {last - 1} are not inside the run")
+    t_out = T_REF / ratio
+    index = np.searchsorted(refs, edges, side="right") - 1
+    inside = (index >= first) & (index < last)
+    if not np.any(inside):
+        raise BenchError(f"no output edge in periods {first} to {last - 1}")
+    phase = np.angle(np.mean(np.exp(2j * np.pi * (edges[inside] - refs[index[inside]]) / t_out)))
+    offset = (phase / (2 * np.pi) + 0.5) % 1.0 * t_out
+    return [int(np.count_nonzero((edges >= refs[k] + offset) & (edges < refs[k + 1] + offset)))
+            for k in range(first, last)]
+
+
 def track_rows(events, ratio, first, last):
     """Check that periods first..last-1 hold N cycles, in TRACK with lock, hit and no miss."""
     rows = events["periods"]
     if rows.shape[0] < last:
         raise BenchError(f"the event log holds {rows.shape[0]} ctrl rows, {last} are needed")
-    counts = model.cycles(events["edges"], events["refs"], first, last)
+    counts = cycles(events["edges"], events["refs"], ratio, first, last)
     bad = [first + k for k, count in enumerate(counts) if count != ratio]
     if bad:
         raise BenchError(f"N {ratio}: periods {bad[:5]} do not hold {ratio} output cycles")

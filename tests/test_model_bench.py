@@ -136,3 +136,15 @@ def test_quantiser_bias_of_a_dead_zone_and_of_a_dithered_count():
         bench.quantiser_bias(np.zeros(5), np.zeros(5))
     with pytest.raises(bench.BenchError):
         bench.quantiser_bias(np.zeros(20), np.full(20, np.nan))
+
+
+def test_cycles_survive_an_edge_at_the_reference_edge():
+    print("edges 20 ps after each reference edge, then a 50 ps step")
+    ratio = 12
+    t_out = bench.T_REF / ratio
+    refs = np.arange(11) * bench.T_REF + np.where(np.arange(11) >= 5, 50e-12, 0.0)
+    edges = np.concatenate([k * bench.T_REF + 20e-12 + t_out * np.arange(ratio) for k in range(11)])
+    assert bench.cycles(edges, refs, ratio, 0, 10) == [12] * 10
+    assert bench.cycles(np.delete(edges, 40), refs, ratio, 0, 10)[3] == 11
+    with pytest.raises(bench.BenchError):
+        bench.cycles(edges, refs, ratio, 5, 12)

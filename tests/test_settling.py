@@ -40,6 +40,16 @@ def test_geometric_decay_gives_the_known_answer(beta):
     assert measured == pytest.approx(expected, rel=1e-3)
 
 
+@pytest.mark.parametrize("beta", [0.5, 0.9])
+def test_edges_beside_the_reference_edge(beta):
+    print("edges 20 ps after each reference edge, so the step moves the reference past them")
+    edges, refs, t_out = response(beta, offset=20e-12)
+    expected = t_out + T_REF * (1 - beta) / beta
+    measured = settling_time(edges, refs, 12, STEP_PERIOD, STEP)
+    print(f"beta {beta}: {measured * 1e9:.3f} ns, expected {expected * 1e9:.3f} ns")
+    assert measured == pytest.approx(expected, rel=1e-3)
+
+
 def test_sawtooth_that_repeats_every_period_cancels():
     print("settled sawtooth of 19 ps peak to peak")
     sawtooth = 9.5e-12 * np.sin(2 * np.pi * np.arange(12) / 12) + 3e-12 * np.arange(12) / 12
