@@ -12,7 +12,7 @@ import time
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
-from gabilo import deck, injection, loop, measure, model, ngspice
+from gabilo import deck, injection, loop, measure, model, ngspice, noise
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -785,10 +785,27 @@ def fitted_figures(parameters):
             "beta_model_12": parameters["beta_model"], "block_cpu_s": parameters["block_cpu_s"]}
 
 
+def jitter(setting, parameters):
+    """Integrated jitter at 600 MHz from the noise budget, an estimate, at the fitted point and beta."""
+    band, exact = place(parameters["curve"], TARGETS[12])
+    code = int(round(exact))
+    point = {"band": band, "code": code, "f": float(tuning_curve(parameters["curve"], band, code))}
+    before = Clock.now()
+    result = noise.budget(setting, point, parameters["beta"])
+    parameters.setdefault("cpu", {})["noise"] = Clock.now() - before
+    return result["jitter_ps"]
+
+
 def bench(setting):
-    """The model bench: block runs, fit, phase step, settled error, T_g sweep and cold start."""
+    """The model bench: block runs, fit, noise budget at tt, phase step, settled error, T_g sweep and cold start."""
     parameters = fit(setting)
     print_figures(fitted_figures(parameters))
+
+    # print the noise budget at the typical corner, where its row applies
+    if setting.corner == "tt":
+        sources = jitter(setting, parameters)
+        print_figures({f"jitter_{noise.column(name)}_ps": value for name, value in sources.items() if name != "total"})
+        print_figures({"jitter_ps": sources["total"]})
     print_figures({"settling_ns": settling(parameters) * 1e9})
     error = settled_error(parameters)
     print_figures({"settled_djpp_ps": error["djpp_ps"], "settled_standard_error_ps": error["standard_error_ps"],
