@@ -37,6 +37,8 @@ STEP_SIZE = 50e-12
 STEP_AFTER_TRACK = 6
 STEP_PERIODS_AFTER = 26
 BIAS_PERIODS = 800
+SWEEP_LOW = 0.9
+SWEEP_HIGH = 1.2
 BIAS_OFFSET = 0.25
 HELD_GEAR = 0xA5
 LOCK_TIME_LIMIT = 100e-6
@@ -707,8 +709,10 @@ def settled_error(parameters):
             "frequency_error_pct": -bias / T_REF * 100}
 
 
-def sweep_points(ratio, low=0.9e-9, high=1.2e-9):
-    """GRO periods at each crossing T_out/T_g = k/2 in range, 0.3 % beside it, and at the range ends."""
+def sweep_points(ratio, tg):
+    """GRO periods at each crossing T_out/T_g = k/2 from 0.9 to 1.2 times the corner's T_g, 0.3 % beside it,
+    and at both ends of that range."""
+    low, high = SWEEP_LOW * tg, SWEEP_HIGH * tg
     t_out = T_REF / ratio
     points = {low, high}
     for k in range(1, 10):
@@ -734,7 +738,7 @@ def tg_sweep(parameters):
     """Settled error with the scramble over the T_g sweep at N = 8, 10 and 12."""
     results, errors, cpu = [], [], 0.0
     for ratio in (8, 10, 12):
-        for tg in sweep_points(ratio):
+        for tg in sweep_points(ratio, parameters["tg"]):
             bias, error, seconds = bias_run(parameters, ratio, tg, f"tg_n{ratio}_{tg * 1e15:.0f}")
             cpu += seconds
             report(f"T_g sweep: N {ratio:2d}, T_g {tg * 1e9:.4f} ns, T_out/T_g {T_REF / ratio / tg:.4f},"

@@ -113,12 +113,14 @@ def test_worst_by_ratio_in_both_orders():
 
 
 def test_sweep_points_cross_half_integers():
-    points = bench.sweep_points(8)
-    assert 1.0e-9 in [pytest.approx(p, rel=1e-12) for p in points]
-    for ratio in (8, 10, 12):
-        t_out = bench.T_REF / ratio
-        crossings = [p for p in bench.sweep_points(ratio) if abs(2 * t_out / p - round(2 * t_out / p)) < 1e-9]
-        assert crossings or ratio == 8
+    points = bench.sweep_points(8, 1e-9)
+    assert points[0] == pytest.approx(0.9e-9) and points[-1] == pytest.approx(1.2e-9)
+    assert any(p == pytest.approx(1.0e-9) for p in points)
+    slow = bench.sweep_points(12, 1.35e-9)
+    assert slow[0] == pytest.approx(1.215e-9) and slow[-1] == pytest.approx(1.62e-9)
+    assert len(slow) == 2
+    fast = bench.sweep_points(8, 0.78e-9)
+    assert any(p == pytest.approx(2 * bench.T_REF / 8 / 6) for p in fast)
 
 
 def test_quantiser_bias_of_a_dead_zone_and_of_a_dithered_count():
