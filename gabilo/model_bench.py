@@ -355,14 +355,17 @@ def model_beta(kinj, f, width):
     return injection.loop_gain(start % 1.0, shift)
 
 
-def fit_kinj(beta, f, width):
-    """Injection pull of the model ring that gives the measured beta, clipped to the model's reach."""
+def fit_kinj(beta, f, width, beta_of=model_beta):
+    """Injection pull of the model ring that gives the measured beta, held at the top of its range when
+    the model cannot reach that beta."""
     low, high = 0.2, 12.0
-    reach = model_beta(high, f, width)
+    reach = beta_of(high, f, width)
     if beta >= reach:
         return high, reach
-    kinj = brentq(lambda k: model_beta(k, f, width) - beta, low, high, xtol=1e-3)
-    return kinj, model_beta(kinj, f, width)
+    if beta <= beta_of(low, f, width):
+        raise BenchError(f"a beta of {beta:.3f} lies below the model's weakest pull")
+    kinj = brentq(lambda k: beta_of(k, f, width) - beta, low, high, xtol=1e-3)
+    return kinj, beta_of(kinj, f, width)
 
 
 def fit(setting):

@@ -150,3 +150,19 @@ def test_cycles_survive_an_edge_at_the_reference_edge():
     assert bench.cycles(np.delete(edges, 40), refs, ratio, 0, 10)[3] == 11
     with pytest.raises(bench.BenchError):
         bench.cycles(edges, refs, ratio, 5, 12)
+
+
+def test_fit_kinj_inverts_the_model_beta():
+    print("kinj from a beta curve 1 - exp(-k/3)")
+    curve = lambda k, f, width: 1 - np.exp(-k / 3)
+    kinj, beta = bench.fit_kinj(1 - np.exp(-2.5 / 3), 600e6, 270e-12, curve)
+    assert kinj == pytest.approx(2.5, abs=0.01)
+    assert bench.fit_kinj(0.9, 600e6, 270e-12, curve)[0] > kinj
+    assert bench.fit_kinj(0.999, 600e6, 270e-12, curve) == (12.0, pytest.approx(1 - np.exp(-4)))
+    with pytest.raises(bench.BenchError):
+        bench.fit_kinj(0.01, 600e6, 270e-12, curve)
+
+
+def test_model_beta_grows_with_the_pull():
+    weak, strong = (bench.model_beta(k, 600e6, 270e-12) for k in (1.5, 3.0))
+    assert 0 < weak < strong
