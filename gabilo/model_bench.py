@@ -39,7 +39,6 @@ STEP_PERIODS_AFTER = 26
 BIAS_PERIODS = 800
 SWEEP_LOW = 0.9
 SWEEP_HIGH = 1.2
-BIAS_OFFSET = 0.25
 HELD_GEAR = 0xA5
 LOCK_TIME_LIMIT = 100e-6
 DJ_SHARE = 4e-12
@@ -680,11 +679,25 @@ def quantiser_bias(deltas, exact):
     return float(np.mean(error)), float(np.std(error, ddof=1) / math.sqrt(error.size))
 
 
+def freezing_offset(ratio, tg):
+    """Window difference A - B, in quanta, at which the GRO advances a whole number of quanta a period.
+
+    Windows A and B together hold 4 T_out, and a ring that is e fast adds e T_out (N - 4) to them while
+    A - B is e N T_out, so the advance is 40 T_out/T_g + (A - B)(N - 4)/N. Without a scramble the GRO
+    then starts every window at the same phase, delta reads the same count every period, and the
+    dead zone is widest."""
+    if ratio <= 4 or tg <= 0:
+        raise BenchError("the freezing offset needs N above 4 and a positive T_g")
+    advance = 40 * T_REF / ratio / tg
+    return (round(advance) - advance) * ratio / (ratio - 4)
+
+
 def bias_run(parameters, ratio, tg, name):
-    """Settled error of the quantised track loop: the loop held still by the slowest gear, a quarter quantum
-    off balance, and the bias of delta against the exact window lengths over BIAS_PERIODS periods."""
+    """Settled error of the quantised track loop: the loop held still by the slowest gear at the window
+    difference that freezes the GRO phase, and the bias of delta against the exact window lengths over
+    BIAS_PERIODS periods."""
     quantum = tg / 10
-    offset = BIAS_OFFSET * quantum / T_REF
+    offset = freezing_offset(ratio, tg) * quantum / T_REF
     run = preset_run(parameters, ratio, tg, offset, HELD_GEAR)
     run["done_after_track"] = BIAS_PERIODS + 4
     run["periods"] = int(run["hold"] / T_REF) + 4 * ratio + BIAS_PERIODS + 24

@@ -166,3 +166,14 @@ def test_fit_kinj_inverts_the_model_beta():
 def test_model_beta_grows_with_the_pull():
     weak, strong = (bench.model_beta(k, 600e6, 270e-12) for k in (1.5, 3.0))
     assert 0 < weak < strong
+
+
+def test_freezing_offset_makes_the_advance_whole():
+    for ratio, tg in ((8, 1.003e-9), (10, 0.9e-9), (12, 1.2e-9), (12, 1.0e-9)):
+        x = bench.freezing_offset(ratio, tg)
+        advance = 40 * bench.T_REF / ratio / tg + x * (ratio - 4) / ratio
+        assert advance == pytest.approx(round(advance), abs=1e-9)
+        assert abs(x) <= 0.5 * ratio / (ratio - 4) + 1e-12
+    assert bench.freezing_offset(8, 1.003e-9) == pytest.approx(2 * (100 - 40 * 2.5 / 1.003))
+    with pytest.raises(bench.BenchError):
+        bench.freezing_offset(4, 1e-9)
