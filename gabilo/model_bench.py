@@ -40,6 +40,7 @@ BIAS_PERIODS = 800
 SWEEP_LOW = 0.9
 SWEEP_HIGH = 1.2
 HELD_GEAR = 0xA5
+CALIBRATION_PERIODS = 40
 LOCK_TIME_LIMIT = 100e-6
 DJ_SHARE = 4e-12
 EDGE_STEP = 0.05e-12
@@ -692,13 +693,41 @@ def freezing_offset(ratio, tg):
     return (round(advance) - advance) * ratio / (ratio - 4)
 
 
+def coarse_factor(parameters, ratio):
+    """Frequency of the model ring run with the coarse step settings, free-running, over the fitted curve.
+
+    Trapezoidal integration with steps near 1/omega slows the ring by some tenths of a percent, which
+    would move the window difference of a held loop by more than a quantum."""
+    cache = parameters.setdefault("coarse_factor", {})
+    if ratio in cache:
+        return cache[ratio]
+    band, code = place(parameters["curve"], TARGETS[ratio])
+    whole, fraction = frac_code(code)
+    rows = ([(RATIO, ratio)] if ratio != 12 else []) + [(CODE, whole), (BAND, band), (FRAC, fraction), (CTRL, 0x03)]
+    writes = [(False, 1 + 2 * k, address, data) for k, (address, data) in enumerate(rows)]
+    run = {"ratio": ratio, "vfine_code": code, "phase": 0.0, "tg": parameters["tg"], "writes": writes,
+           "hold": write_end(writes), "periods": int(write_end(writes) / T_REF) + CALIBRATION_PERIODS + 4,
+           "edge": (COLD_EDGE_STEP, COLD_EDGE_FRACTION), "largest_step": COLD_LARGEST_STEP}
+    events, cpu = simulate(parameters, run, f"coarse_n{ratio}")
+    spent = parameters.setdefault("cpu", {})
+    spent["coarse"] = spent.get("coarse", 0.0) + cpu
+    edges = events["edges"]
+    edges = edges[edges > events["end"] - CALIBRATION_PERIODS / 2 * T_REF]
+    if edges.size < 10:
+        raise BenchError(f"the free-running model at N {ratio} gave {edges.size} edges")
+    measured = (edges.size - 1) / (edges[-1] - edges[0])
+    cache[ratio] = measured / float(tuning_curve(parameters["curve"], band, code))
+    report(f"coarse steps at N {ratio}: the model ring runs at {cache[ratio]:.5f} of its curve, CPU {cpu:.1f} s")
+    return cache[ratio]
+
+
 def bias_run(parameters, ratio, tg, name):
     """Settled error of the quantised track loop: the loop held still by the slowest gear at the window
     difference that freezes the GRO phase, and the bias of delta against the exact window lengths over
     BIAS_PERIODS periods."""
     quantum = tg / 10
     offset = freezing_offset(ratio, tg) * quantum / T_REF
-    run = preset_run(parameters, ratio, tg, offset, HELD_GEAR)
+    run = preset_run(parameters, ratio, tg, (1 + offset) / coarse_factor(parameters, ratio) - 1, HELD_GEAR)
     run["done_after_track"] = BIAS_PERIODS + 4
     run["periods"] = int(run["hold"] / T_REF) + 4 * ratio + BIAS_PERIODS + 24
     run["edge"] = (COLD_EDGE_STEP, COLD_EDGE_FRACTION)
@@ -712,6 +741,8 @@ def bias_run(parameters, ratio, tg, name):
     speed = 1 + parameters["speed_step"] * rows[first:last, 10]
     exact = lengths / quantum * speed
     bias, error = quantiser_bias(rows[first + 1:last + 1, 4], exact)
+    report(f"N {ratio}, T_g {tg * 1e12:.1f} ps: window difference {np.mean(exact):+.3f} quanta, aimed at"
+           f" {freezing_offset(ratio, tg):+.3f}")
     return bias * quantum, error * quantum, cpu
 
 
