@@ -37,13 +37,17 @@ The divider's 300 devices are left out of every run but the delay run, because t
 | run | start | figure |
 |---|---|---|
 | phase step | PRESET at the model's balance for 600 MHz, ctrl's reset gears | a 50 ps reference step 6 periods into TRACK; the settling time of `measure.settling_time` over the next 24 periods |
-| settled error | PRESET a quarter quantum off balance at N = 12, the track gear held still (shift 10) | the bias of ctrl's Δ against the exact window difference over 800 periods, as the correction that the settled track loop leaves every period |
-| T_g sweep | as the settled error, at N = 8, 10 and 12 with T_g at each crossing T_out/T_g = k/2 between 0.9 and 1.2 ns, 0.3 % beside it and at both ends | the largest settled correction at each N |
+| settled error | PRESET at N = 12 at the window difference that makes the GRO advance a whole number of quanta a period, the track gear held still (shift 10) | the bias of ctrl's Δ against the exact window difference over 800 periods, as the correction that the settled track loop leaves every period |
+| T_g sweep | as the settled error, at N = 8, 10 and 12 with T_g at each crossing T_out/T_g = k/2 between 0.9 and 1.2 times the corner's T_g, 0.3 % beside it and at both ends | the largest settled correction at each N |
 | cold start | reset release with every register at its reset value (enable set) | time from reset release to the lock flag, then 10 periods that must each hold N cycles with hit and no miss |
 
 The registers are written on ctrl's own bus by the wrapper, from a `writes.hex` file in the run's folder, one `{track, period, address, data}` a line. A write whose track bit is set counts its period from the first period in TRACK. The reference phase step is made inside the block model, which delays every edge that the reference drives by 50 ps from the counted period on, and logs the reference edges with the step. The DAC level is held at the preset until the preset write has landed, because the DAC follows the CODE register from reset and would otherwise pull vfine off the preset for the first periods.
 
-The settled error is taken from the bias of the quantised Δ and not from the output phase of a closed loop. The track gear takes about 700 periods to settle, and a faster gear followed by the track gear freezes wherever the scramble's count noise left the ring (see T_g sweep froze a random point). The bias is the mean of ctrl's Δ less the exact window difference, scaled by the held speed level, in the same quanta. The loop settles where the mean Δ is zero, so the injection then corrects minus the bias every period, and that correction is the settled sawtooth. Its standard error is printed beside it. The count noise itself belongs to the jitter budget.
+The settled error is taken from the bias of the quantised Δ and not from the output phase of a closed loop. The track gear takes about 700 periods to settle, and a faster gear followed by the track gear freezes wherever the scramble's count noise left the ring (see T_g sweep froze a random point). The bias is the mean of ctrl's Δ less the exact window difference, scaled by the held speed level, in the same quanta. The loop settles where the mean Δ is zero, so the injection then corrects minus the bias every period, and that correction is the settled sawtooth. Its standard error, about 0.8 quanta over the square root of the period count (2.5 ps at T_g = 1 ns and 800 periods), is printed beside it. The count noise itself belongs to the jitter budget.
+
+The held loop is aimed at the window difference where windows A and B together advance the GRO by a whole number of quanta at the slowest speed level, 40 T_out/T_g + (A − B)(N − 4)/N. Without the scramble every window would then start at the same GRO phase, so this is where the scramble has the most to do. The coarse steps slow the model ring by about 0.7 % against its curve (trapezoidal integration with steps near 1/ω), so each N is first run free for 40 periods with the same steps, and the preset is corrected by the measured factor. The window difference reached is printed beside the aim and lies within about 0.15 quanta of it.
+
+A held loop cannot show the dead zone of an unscrambled TDC. Without the scramble, a held ring 0.15 quanta away from the freezing point still walks the GRO phase through every quantum in a few tens of periods, and the bias averages out (+0.2 ps, model, tt, N = 8, T_g = 1.003 ns). A closed loop finds the frozen point by itself, which is how the first sweep read 30.3 ps. The bias runs therefore check that the scramble leaves no bias at the point where it is needed most, and do not replace a closed-loop run of the track gear over its whole settling time, which would take about 40 us of model time a point.
 
 ## Limits of the model
 
