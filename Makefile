@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all setup netlists osdi ctrl venv test check loop pending clean noise-plot noise-fault
+.PHONY: all setup netlists osdi ctrl venv test check loop logic pending clean noise-plot noise-fault
 .DELETE_ON_ERROR:
 
 all: netlists osdi ctrl
@@ -52,6 +52,9 @@ test: setup
 loop: setup
 	signoff sim signoff/gabilo.toml loop --corner tt
 
+# Logic bench and reset test around the behavioural analog blocks
+logic: setup
+	$(PYTHON) -m gabilo.logic
 # Phase noise by source at tt, drawn from a run folder of the noise budget
 NOISE_RUN ?= build/noise/tt
 noise-plot:
