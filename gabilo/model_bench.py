@@ -213,9 +213,9 @@ def divider_delay(setting, band, code):
                       "Vref ref_drv 0 dc 0\nRref ref_drv ref 50", loop.ring_start(vdd),
                       ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                       "option numdgt=8", f"tran 8e-12 {DELAY_STOP:.3e} 0 8e-12",
-                      "wrdata delay.txt v(p2) v(xring.n2) v(en)", ".endc", ".end"])
-    ngspice.run(text, setting.folder, "delay")
-    wave = measure.read_wrdata(setting.folder / "delay.txt", ["v(p2)", "v(xring.n2)", "v(en)"])
+                      "wrdata divider_delay.txt v(p2) v(xring.n2) v(en)", ".endc", ".end"])
+    ngspice.run(text, setting.folder, "divider_delay")
+    wave = measure.read_wrdata(setting.folder / "divider_delay.txt", ["v(p2)", "v(xring.n2)", "v(en)"])
     t = wave["time"]
     rings = measure.crossings(t, wave["v(p2)"] - wave["v(xring.n2)"], 0.0, "rise")
     edges = np.sort(np.concatenate([measure.crossings(t, wave["v(en)"], vdd / 2, edge) for edge in ("rise", "fall")]))
