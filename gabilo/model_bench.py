@@ -35,7 +35,8 @@ PLANNED_SPEED_STEP = 0.003
 # model runs
 STEP_SIZE = 50e-12
 STEP_AFTER_TRACK = 6
-STEP_PERIODS_AFTER = 26
+SETTLING_PERIODS = 5
+STEP_PERIODS_AFTER = 8
 BIAS_PERIODS = 800
 SWEEP_LOW = 0.9
 SWEEP_HIGH = 1.2
@@ -655,7 +656,7 @@ def settling(parameters):
     refs = events["refs"]
     first = first_track(events)
     stepped = step_index(refs, STEP_SIZE)
-    last = stepped + STEP_PERIODS_AFTER - 2
+    last = stepped + SETTLING_PERIODS
     track_rows(events, 12, first + 1, last)
     value = measure.settling_time(events["edges"], refs, 12, stepped, STEP_SIZE, last_period=last)
     theory = T_REF * (1 - parameters["beta_model"]) / parameters["beta_model"]
