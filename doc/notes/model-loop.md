@@ -36,7 +36,7 @@ The divider's 300 devices are left out of every run but the delay run, because t
 
 | run | start | figure |
 |---|---|---|
-| phase step | PRESET at the model's balance for 600 MHz, ctrl's reset gears | a 50 ps reference step 6 periods into TRACK; the settling time of `measure.settling_time` over the next 24 periods |
+| phase step | PRESET at the model's balance for 600 MHz, ctrl's reset gears | a 50 ps reference step 6 periods into TRACK; the settling time of `measure.settling_time` over the next 5 periods (see Settling time wandered with the integration window) |
 | settled error | PRESET at N = 12 at the window difference that makes the GRO advance a whole number of quanta a period, the track gear held still (shift 10) | the bias of ctrl's Δ against the exact window difference over 800 periods, as the correction that the settled track loop leaves every period |
 | T_g sweep | as the settled error, at N = 8, 10 and 12 with T_g at each crossing T_out/T_g = k/2 between 0.9 and 1.2 times the corner's T_g, 0.3 % beside it and at both ends | the largest settled correction at each N |
 | cold start | reset release with every register at its reset value (enable set) | time from reset release to the lock flag, then 10 periods that must each hold N cycles with hit and no miss |
@@ -64,3 +64,5 @@ With a fixed maximum step of 5 ps, the divider saw p2's edges up to 5 ps late, b
 A hit flop clocked on the inj edge itself, with no reset synchroniser, made the loop lose lock after PHASE (see Behavioural loop lost lock after PHASE).
 
 The first T_g sweep with the scramble read up to 48 ps, because its procedure froze a random point (see T_g sweep froze a random point).
+
+The settling time drifted with the length of its integration window, because the settled delta-sigma ripple of vfine enters the integral (see Settling time wandered with the integration window).
