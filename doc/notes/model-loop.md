@@ -66,3 +66,11 @@ A hit flop clocked on the inj edge itself, with no reset synchroniser, made the 
 The first T_g sweep with the scramble read up to 48 ps, because its procedure froze a random point (see T_g sweep froze a random point).
 
 The settling time drifted with the length of its integration window, because the settled delta-sigma ripple of vfine enters the integral (see Settling time wandered with the integration window).
+
+## Results
+
+These come from `signoff sim signoff/gabilo.toml model --corner CORNER` on the schematic of every block, with ctrl's whole sequencer and the tdc with its scramble inputs. The model's figures are model figures, and its block figures are schematic figures. The jitter is the noise budget's estimate at the model bench's own 600 MHz point and β, at tt only.
+
+RESULTS_TABLE
+
+The lock time runs from reset release to the lock flag: BIAS 256 periods, BAND 514, FINE 1674, PHASE 3 to 12, CHECK 620, ACQUIRE 140, then TRACK with lock. It is the same within 0.2 us at the three corners, because every state but PHASE lasts a fixed number of periods. Each settled correction in the T_g sweep lies within 2.1 of its standard errors of zero, so the sweep shows no bias of the scrambled TDC, but with 800 held periods it resolves about 5 to 9 ps (two standard errors) and not the 4 ps share of the spur budget. D here is taken from the zero crossing of ring pair 2, where the model's p2 switches, and is about 190 ps longer than the divider bench's figure from the clk_out pin.
