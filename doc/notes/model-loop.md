@@ -71,6 +71,31 @@ The settling time drifted with the length of its integration window, because the
 
 These come from `signoff sim signoff/gabilo.toml model --corner CORNER` on the schematic of every block, with ctrl's whole sequencer and the tdc with its scramble inputs. The model's figures are model figures, and its block figures are schematic figures. The jitter is the noise budget's estimate at the model bench's own 600 MHz point and β, at tt only.
 
-RESULTS_TABLE
+| figure | unit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| tuning fit residual | % | 1.24 | 0.61 | 1.78 |
+| D, pair 2 to en | ps | 611 | 776 | 446 |
+| T_g at level 0 | ps | 1109 | 1470 | 853 |
+| scramble step | % a level | 0.305 | 0.295 | 0.305 |
+| vfine at code 0 | V | 0.600 | 0.570 | 0.630 |
+| vfine at code 255 | V | 1.247 | 1.185 | 1.309 |
+| DAC pole | kHz | 522 | 400 | 683 |
+| β at N = 12, transistors |  | 0.963 | 0.969 | 0.996 |
+| lock range at N = 12 | % | 0.869 | 0.783 | 0.901 |
+| widest pulse | ps | 275 | 385 | 207 |
+| ref to inj | ps | 236 | 305 | 186 |
+| kinj |  | 3.77 | 3.43 | 7.67 |
+| settling after 50 ps, 5 periods | ns | 3.14 | 2.31 | 1.56 |
+| settled correction at N = 12 | ps | 0.69 | 1.63 | 3.21 |
+| its standard error | ps | 2.75 | 3.62 | 2.25 |
+| T_g sweep worst, N = 8 | ps | 4.56 | 5.57 | 3.22 |
+| T_g sweep worst, N = 10 | ps | 2.25 | 3.64 | 5.21 |
+| T_g sweep worst, N = 12 | ps | 5.25 | 8.67 | 4.03 |
+| largest standard error in the sweep | ps | 3.29 | 4.55 | 2.61 |
+| lock time | us | 64.21 | 64.37 | 64.29 |
+| jitter, noise budget estimate | ps rms | 10.03 |  |  |
+| CPU, all runs | s | 1425 | 1184 | 1613 |
 
-The lock time runs from reset release to the lock flag: BIAS 256 periods, BAND 514, FINE 1674, PHASE 3 to 12, CHECK 620, ACQUIRE 140, then TRACK with lock. It is the same within 0.2 us at the three corners, because every state but PHASE lasts a fixed number of periods. Each settled correction in the T_g sweep lies within 2.1 of its standard errors of zero, so the sweep shows no bias of the scrambled TDC, but with 800 held periods it resolves about 5 to 9 ps (two standard errors) and not the 4 ps share of the spur budget. D here is taken from the zero crossing of ring pair 2, where the model's p2 switches, and is about 190 ps longer than the divider bench's figure from the clk_out pin.
+The lock time runs from reset release to the lock flag: BIAS 256 periods, BAND 514, FINE 1674, PHASE 3 to 12, CHECK 620, ACQUIRE 140, then TRACK with lock. It is the same within 0.2 us at the three corners, because every state but PHASE lasts a fixed number of periods. Each settled correction in the T_g sweep lies within 2.6 of its standard errors of zero, about what the largest of 14 to 16 samples of pure count noise would show, so the sweep shows no bias of the scrambled TDC. With 800 held periods it resolves only about 4 to 9 ps (two standard errors), not the 4 ps share of the spur budget. D here is taken from the zero crossing of ring pair 2, where the model's p2 switches, and is about 190 ps longer than the divider bench's figure from the clk_out pin.
+
+The bench takes 20 to 27 CPU-minutes a corner, against the 8 planned: the block runs take 3 to 5 minutes, the T_g sweep 11 to 15, the cold start 4 to 5 and the noise budget 2 at tt. The sweep's held runs and the cold start are most of it, at about 0.05 CPU-s a reference period with the coarse steps. The sign-off time limit of the bench is 60 minutes.
