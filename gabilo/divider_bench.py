@@ -19,13 +19,13 @@ ILLEGAL_START = (1, 0, 0, 1, 0, 1)
 RECOVER_8 = 7
 CORNER_SUPPLY = {'tt': 1.8, 'ss_hot': 1.71, 'ff_cold': 1.89}
 PROBES = ['clk_out', 'en', 'div_out', 'hit', 'inj', 'step', 'rst', 'x1.window_a',
-          's0', 's1', 's2', 's3', 's4', 's5', 'miss', 'x1.first', 'x1.ckm']
+          's0', 's1', 's2', 's3', 's4', 's5', 'miss', 'x1.ckm']
 RING_EDGE = 150e-12
 RING_DUTY = 0.45
 BUFFER_SETTLE = 120e-9
 CLOCK_LOAD = '85f'
 FLAG_CASES = ['lock_s1', 'closed_s1', 'lock_s2', 'closed_s2', 'early_s1', 'early_s2',
-              'lock_s1', 'late_s1', 'lock_s2', 'late_s2']
+              'second_s1', 'back_s1', 'late_s1', 'second_s2', 'back_s2', 'late_s2']
 
 
 class BenchError(Exception):
@@ -268,21 +268,25 @@ def hit_plan(period, first_state_one, n, buffer):
 
 
 def flag_plan(period, first_state_one, n, buffer):
-    """The hit plan, then early slips in both lock states, then a late slip in each made by a step edge."""
+    """The hit plan, then for each lock state an early slip out of window A and two late slips made by step edges.
+
+    Each lock state runs an injection in state 3, then one in state 2 followed by two swallows at the same
+    placement, which find state 1 (a late slip inside window A) and then state 0 (a late slip out of it)."""
     T = period
     inj, hits = hit_plan(period, first_state_one, n, buffer)
-    e1 = [first_state_one + n * T * j for j in range(1, 11)]
+    e1 = [first_state_one + n * T * j for j in range(1, 13)]
     s1, s2 = 3 * T / 4 - buffer, T / 4 - buffer
 
-    # early: the ring one cycle ahead puts the injection in state 2
-    inj += [e1[4] + s1 + T, e1[5] + s2 + T]
-    hits += [1, 1]
+    # early: the ring one cycle ahead of state 2 puts the injection in state 3
+    inj += [e1[4] + s1 + 2 * T, e1[5] + s2 + 2 * T]
+    hits += [0, 0]
 
-    # late: each swallow moves the counter one cycle on, so the same placement finds state 0
-    inj += [e1[6] + s1, e1[7] + s1, e1[8] + s2 + T, e1[9] + s2 + T]
-    hits += [1, 0, 1, 0]
-    steps = [inj[6] + 2e-9, inj[8] + 2e-9]
-    misses = [0, 1, 0, 1, 1, 1, 0, 1, 0, 1]
+    # late: each swallow moves the counter one cycle on, so the same placement finds the state below
+    inj += [e1[6] + s1 + T, e1[7] + s1 + T, e1[8] + s1 + T,
+            e1[9] + s2 + 3 * T, e1[10] + s2 + 3 * T, e1[11] + s2 + 3 * T]
+    hits += [1, 1, 0, 1, 1, 0]
+    steps = [inj[k] + 2e-9 for k in (6, 7, 9, 10)]
+    misses = [0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 0, 1]
     return inj, hits, misses, steps
 
 
@@ -358,22 +362,22 @@ def analyse_fast(t, w, p, vdd):
     figures.update(analyse_hits(t, w, p, half, ''))
     figures.update(analyse_flag(t, w, p, half, FLAG_CASES, ''))
 
-    # time the replica: inj to the miss flop clock, clk_out to the first cycle
+    # time the replica: inj to the miss flop clock, clk_out to window A
     inj = crossings(t, w['inj'], half, True)
     sample = crossings(t, w['x1.ckm'], half, True)
     figures['replica_ps'] = float(np.mean(edge_delays(inj, sample[sample > inj[0]]))) * 1e12
-    first = np.concatenate((crossings(t[window], w['x1.first'][window], half, True),
-                            crossings(t[window], w['x1.first'][window], half, False)))
-    figures['d_first_ps'] = float(np.max(edge_delays(clk, first))) * 1e12
+    window_a = np.concatenate((crossings(t[window], w['x1.window_a'][window], half, True),
+                               crossings(t[window], w['x1.window_a'][window], half, False)))
+    figures['d_window_ps'] = float(np.max(edge_delays(clk, window_a))) * 1e12
     return figures
 
 
 def analyse_flag(t, w, p, half, cases, suffix):
-    """miss after each inj against the plan, and the margin of each sample to the first cycle of window A."""
+    """miss after each inj against the plan, and the margin of each sample to window A."""
     inj = crossings(t, w['inj'], half, True)[:len(p['inj'])]
     sample = crossings(t, w['x1.ckm'], half, True)
-    opens = crossings(t, w['x1.first'], half, True)
-    closes = crossings(t, w['x1.first'], half, False)
+    opens = crossings(t, w['x1.window_a'], half, True)
+    closes = crossings(t, w['x1.window_a'], half, False)
     reads = [int(np.interp(ti + 3e-9, t, w['miss']) > half) for ti in inj]
     figures = {'miss_ok' + suffix: int(reads == p['expect_miss'])}
     worst = {}
@@ -527,7 +531,7 @@ def run(corner, header, netlist, workdir):
     t, w = read_data(data_slow, slow['t_stop'])
     figures.update(analyse_slow(t, w, slow, vdd))
     figures['d_ring_ps'] = figures['buffer_ps'] + figures['d_ps']
-    figures['replica_error_ps'] = figures['replica_ps'] - figures['buffer_ps'] - figures['d_first_ps']
+    figures['replica_error_ps'] = figures['replica_ps'] - figures['buffer_ps'] - figures['d_window_ps']
     figures['cpu_s'] = cpu + time.process_time() - start
     return figures
 

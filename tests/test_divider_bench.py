@@ -210,13 +210,37 @@ def test_flag_plan_places_both_lock_states_and_slips():
     T = bench.T_FAST
     edge = 10e-9
     inj, hits, misses, steps = bench.flag_plan(T, edge, 12, 263e-12)
-    assert len(inj) == len(hits) == len(misses) == len(bench.FLAG_CASES) == 10
-    assert misses == [0, 1, 0, 1, 1, 1, 0, 1, 0, 1]
+    assert len(inj) == len(hits) == len(misses) == len(bench.FLAG_CASES) == 12
+    assert misses == [0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 0, 1]
+    assert hits == [1, 0, 1, 0, 0, 0, 1, 1, 0, 1, 1, 0]
     assert inj[0] - (edge + 12 * T) == pytest.approx(3 * T / 4 - 263e-12)
     assert inj[2] - (edge + 36 * T) == pytest.approx(T / 4 - 263e-12)
-    assert inj[4] - (edge + 60 * T) == pytest.approx(3 * T / 4 - 263e-12 + T)
-    assert inj[7] - (edge + 96 * T) == pytest.approx(3 * T / 4 - 263e-12)
-    assert inj[6] < steps[0] < inj[7] and inj[8] < steps[1] < inj[9]
+    assert inj[4] - (edge + 60 * T) == pytest.approx(3 * T / 4 - 263e-12 + 2 * T)
+    assert inj[5] - (edge + 72 * T) == pytest.approx(T / 4 - 263e-12 + 2 * T)
+    assert inj[8] - (edge + 108 * T) == pytest.approx(3 * T / 4 - 263e-12 + T)
+    assert inj[11] - (edge + 144 * T) == pytest.approx(T / 4 - 263e-12 + 3 * T)
+    assert len(steps) == 4
+    assert inj[6] < steps[0] < inj[7] < steps[1] < inj[8] < inj[9] < steps[2] < inj[10] < steps[3] < inj[11]
+
+
+def ring_state(inj, steps, edge, period, buffer, n):
+    """State of the counter at each injection in ring time, with one swallowed cycle a step edge."""
+    states = []
+    for ti in inj:
+        swallowed = sum(1 for ts in steps if ts < ti)
+        cycles = int(np.floor((ti + buffer - edge) / period)) - swallowed
+        states.append((cycles % n) + 1)
+    return [s % n for s in states]
+
+
+def test_flag_plan_reads_window_a_in_ring_time():
+    print('flag plan states against window A, states 1 and 2')
+    T = bench.T_FAST
+    edge = 10e-9
+    inj, hits, misses, steps = bench.flag_plan(T, edge, 12, 263e-12)
+    states = ring_state(inj, steps, edge, T, 263e-12, 12)
+    assert states == [1, 7, 1, 4, 3, 3, 2, 1, 0, 2, 1, 0]
+    assert misses == [0 if s in (1, 2) else 1 for s in states]
 
 
 # simulation output

@@ -37,7 +37,7 @@ The port order below is the order of the `.subckt` line. Decks instantiate the b
 | hit | divider | ctrl | window A open, sampled by a flop that a latch set by inj clocks about 150 ps after the rising edge of inj, held until the next |
 | div_out | divider | ctrl | q0, one rising edge each N output cycles |
 | s5..s0 | divider | ctrl | the Johnson flops q5..q0 |
-| miss | divider | ctrl | high when the first cycle of window A was closed at the miss sample, which follows the rising edge of inj by a replica of the out_buffer and divider delay D; held until the next inj, read on the falling edge of clk |
+| miss | divider | ctrl | high when window A was closed at the miss sample, which follows the rising edge of inj by a replica of the out_buffer and divider delay D; held until the next inj, read on the falling edge of clk |
 | sc3..0 | ctrl | tdc | GRO speed level, latched with the B registers after window B closes and held through windows A and B of the next period |
 | ca3..0, pa4..0 | tdc | ctrl | counter and GRO stages latched after window A closes; pa(i) holds stage g(i) |
 | cb3..0, pb4..0 | tdc | ctrl | counter and GRO stages latched after window B closes; pb(i) holds stage g(i) |
@@ -53,21 +53,22 @@ The divider is a Johnson counter of six flops q0..q5 clocked by the rising edge 
 | en | q0 xor q2 | 1, 2, m+1, m+2 |
 | sel | not q(m−1), the feedback bit | 0 to m−1 |
 | div_out | q0 | 1 to m |
-| first cycle of window A | q0 and not q1 | 1 |
 
-Only one flop changes at each clk_out edge, so the decoded windows have no glitches. sel changes one output cycle before a window opens and stays put for at least one output cycle after it closes. When the loop is in lock the injection falls in state 1, the first cycle of window A. A swallowed cycle moves every later state one output cycle later, so the state seen at the injection drops by one.
+Only one flop changes at each clk_out edge, so the decoded windows have no glitches. sel changes one output cycle before a window opens and stays put for at least one output cycle after it closes. When the loop is in lock the injection falls in window A in ring time, in state 1 or 2. A swallowed cycle moves every later state one output cycle later, so the state seen at the injection drops by one.
 
 ## Miss flag
 
-The ring edge that opens window A reaches the divider's outputs D later, where D is the out_buffer delay plus the divider's clock-to-output delay. The miss flop samples the first cycle of window A (state 1) at the rising edge of inj delayed by a replica of D, so it reads whether that ring edge is the last one before the injection, whatever D is. The replica is a chain of the same kinds of stages as the real path (inverters for the out_buffer, then the precharge stack, the evaluate stack and the output inverter of a TSPC flop), started by the local clock of the hit flop, so it follows D over process, supply and temperature.
+The ring edge that opens window A reaches the divider's outputs D later, where D is the out_buffer delay plus the divider's clock-to-output delay. The miss flop samples window A (states 1 and 2) at the rising edge of inj delayed by a replica of D, so it reads whether the injection lies in window A in ring time, whatever D is. The replica is a chain of the same kinds of stages as the real path (inverters for the out_buffer, then the precharge stack, the evaluate stack and the output inverter of a TSPC flop), started by the local clock of the hit flop, so it follows D over process, supply and temperature. miss samples the same window A node as hit and holds until the next inj.
 
-| injection falls in | miss | sample margin, each side |
+PHASE stops at the first hit and steps once more, so the injection can end in state 1 or in state 2 of ring time. A slip that keeps the injection in window A still leaves the correction inside the TDC window and reads no miss. A slip that moves it to state 0 or 3 reads a miss.
+
+| injection falls in (ring time) | miss | sample margin, each side |
 |---|---|---|
-| state 1 (in lock, either lock state) | 0 | T_out/4 or more |
-| state 0 (one-cycle late slip) | 1 | T_out/4 or more |
-| state 2 (one-cycle early slip) | 1 | T_out/4 or more |
+| state 1 or 2 (in lock, either lock state, or a slip inside window A) | 0 | T_out/4 or more |
+| state 0 (late slip from state 1) | 1 | T_out/4 or more |
+| state 3 (early slip from state 2) | 1 | T_out/4 or more |
 
-The margin is a quarter output period less the error of the replica, because the ring edge lies a quarter or three quarters of a period before the injection in the two lock states. hit is unchanged and still reads the whole of window A.
+The margin is a quarter output period less the error of the replica, because the ring edges lie a quarter or three quarters of a period from the injection in the two lock states. hit is unchanged and reads the same node about 150 ps after inj, without the replica.
 
 ## TDC
 

@@ -1,6 +1,6 @@
 # Divider
 
-The divider divides clk_out by 8, 10 or 12 and forms the two TDC windows, the hit flag and the divided output. It is a Johnson counter of six TSPC flops q0..q5, all clocked by the rising edge of clk_out and supplied from vdda. The logic of the windows follows the Divider windows section of Gabilo blocks and ports. The schematic is flat, with 341 kit transistors and named wire loads, and every device carries a note on its size.
+The divider divides clk_out by 8, 10 or 12 and forms the two TDC windows, the hit flag and the divided output. It is a Johnson counter of six TSPC flops q0..q5, all clocked by the rising edge of clk_out and supplied from vdda. The logic of the windows follows the Divider windows section of Gabilo blocks and ports. The schematic is flat, with 324 kit transistors and named wire loads, and every device carries a note on its size.
 
 ## Ports
 
@@ -16,7 +16,7 @@ The divider divides clk_out by 8, 10 or 12 and forms the two TDC windows, the hi
 | hit | out | window A open at the last rising inj edge |
 | div_out | out | q0 |
 | s5..s0 | out | q5..q0 |
-| miss | out | the first cycle of window A was closed at the miss sample, held until the next inj |
+| miss | out | window A was closed at the miss sample, held until the next inj |
 
 ## Counter
 
@@ -34,9 +34,9 @@ hit comes from a static master-slave flop with window A at its input. It holds u
 
 ## Miss flag
 
-The first cycle of window A (state 1, q0 and not q1) is decoded one cycle early from d0 and d1 and registered in a TSPC flop sized like the window A flop, so it follows clk_out by the same delay as the windows. A second static master-slave flop, a copy of the hit flop, samples it and drives miss high when it reads the cycle closed.
+A second static master-slave flop, a copy of the hit flop, samples the window A node that feeds the hit flop and drives miss high when it reads the window closed. The window A flop's output inverter drives both masters.
 
-Its clock is the hit flop's local clock delayed by a replica of the path from the ring to the windows. Two inverters stand for the out_buffer, and three stages copy the TSPC flop (its precharge pair and evaluate stack with the clocked devices held on, its output stage and its output inverter), so the replica is built of the same kinds of stages as D and follows it over process, supply and temperature. The sample therefore falls about D after the injection. In lock the ring edge that opens window A lies T_out/4 (lock state 2) or 3T_out/4 (lock state 1) before the injection, so the first cycle is open at the sample with a quarter period to spare on the near side. After a one-cycle late slip the sample falls before the cycle opens, and after a one-cycle early slip it falls after the cycle has closed, both with at least a quarter period less the replica error. The two-cycle window A itself would still read open after an early slip, so the flag must not sample it.
+Its clock is the hit flop's local clock delayed by a replica of the path from the ring to the windows. Two inverters stand for the out_buffer, and three stages copy the TSPC flop (its precharge pair and evaluate stack with the clocked devices held on, its output stage and its output inverter), so the replica is built of the same kinds of stages as D and follows it over process, supply and temperature. The sample therefore falls about D after the injection and reads window A as it stood at the injection in ring time. In lock the ring edges lie T_out/4 and 3T_out/4 from the injection, so with the injection in state 1 or 2 the window is open at the sample with a quarter period to spare on the near side. After a slip to state 0 the sample falls before the window opens, and after a slip to state 3 it falls after the window has closed, both with at least a quarter period less the replica error.
 
 ## Reset
 
@@ -50,7 +50,7 @@ step passes through two synchroniser flops and an edge detector (a third flop an
 
 The divider testbench drives clk_out from a 50 ps trapezoid through 100 Ohm and inj as 200 ps pulses with 100 ps edges through 50 Ohm. Every output carries its wire load in the schematic and its next-stage input in the testbench. The run is three ngspice processes. The first drives the out_buffer alone from a ring stand-in (45 % duty, 150 ps edges through 1 kOhm, 600 MHz) into 85 fF for the divider, 5 fF for the clock sink and 50 fF of wire, and measures the buffer delay of the corner. The other two are the transients N = 12 at 600 MHz and N = 8 at 400 MHz, both starting from the illegal state q0..q5 = 100101. inj is placed where lock state 1 (a quarter period before the rising p2) or lock state 2 (three quarters before) would put it, with the measured buffer delay and the counter in state 1 at the injection. inj is placed from the source's clock edge, which leads the clk_out pin by about 8 ps.
 
-The N = 12 run places ten injections, one a reference period. After the two hit cases of each lock state come an early slip in each lock state (the injection one output cycle late, in state 2), then for each lock state an injection in lock, a step edge that swallows one cycle, and an injection at the same place, which now falls in state 0 (a late slip). The N = 8 run ends with two 60 ps inj pulses with 40 ps edges, one in window A and one outside it, and with two step edges. Each hit margin is measured from the window A node to the inj pin. Each miss margin is measured from the miss flop's clock to the nearer edge of the first cycle of window A, and is positive when the flag reads as planned.
+The N = 12 run places twelve injections, one a reference period. After the two hit cases of each lock state come an early slip out of window A in each lock state (the injection in state 3). Then for each lock state an injection falls in state 2, a step edge swallows one cycle, an injection at the same place falls in state 1 (a late slip inside window A), a second step edge swallows another, and an injection at the same place falls in state 0 (a late slip out of it). The N = 8 run ends with two 60 ps inj pulses with 40 ps edges, one in window A and one outside it, and with two step edges. Each hit margin is measured from the window A node to the inj pin. Each miss margin is measured from the miss flop's clock to the nearer edge of window A, and is positive when the flag reads as planned.
 
 | figure | tt | ss_hot | ff_cold | unit |
 |---|---|---|---|---|
