@@ -19,7 +19,7 @@ ILLEGAL_START = (1, 0, 0, 1, 0, 1)
 RECOVER_8 = 7
 CORNER_SUPPLY = {'tt': 1.8, 'ss_hot': 1.71, 'ff_cold': 1.89}
 PROBES = ['clk_out', 'en', 'div_out', 'hit', 'inj', 'step', 'rst', 'x1.window_a',
-          's0', 's1', 's2', 's3', 's4', 's5', 'miss', 'x1.ckm']
+          's0', 's1', 's2', 's3', 's4', 's5', 'miss', 'x1.window_miss', 'x1.ckm']
 RING_EDGE = 150e-12
 RING_DUTY = 0.45
 BUFFER_SETTLE = 120e-9
@@ -362,13 +362,13 @@ def analyse_fast(t, w, p, vdd):
     figures.update(analyse_hits(t, w, p, half, ''))
     figures.update(analyse_flag(t, w, p, half, FLAG_CASES, ''))
 
-    # time the replica: inj to the miss flop clock, clk_out to window A
+    # time the replica: inj to the miss flop clock, clk_out to the miss copy of window A
     inj = crossings(t, w['inj'], half, True)
     sample = crossings(t, w['x1.ckm'], half, True)
     figures['replica_ps'] = float(np.mean(edge_delays(inj, sample[sample > inj[0]]))) * 1e12
-    window_a = np.concatenate((crossings(t[window], w['x1.window_a'][window], half, True),
-                               crossings(t[window], w['x1.window_a'][window], half, False)))
-    figures['d_window_ps'] = float(np.max(edge_delays(clk, window_a))) * 1e12
+    window_miss = np.concatenate((crossings(t[window], w['x1.window_miss'][window], half, True),
+                                  crossings(t[window], w['x1.window_miss'][window], half, False)))
+    figures['d_window_ps'] = float(np.max(edge_delays(clk, window_miss))) * 1e12
     return figures
 
 
@@ -376,8 +376,8 @@ def analyse_flag(t, w, p, half, cases, suffix):
     """miss after each inj against the plan, and the margin of each sample to window A."""
     inj = crossings(t, w['inj'], half, True)[:len(p['inj'])]
     sample = crossings(t, w['x1.ckm'], half, True)
-    opens = crossings(t, w['x1.window_a'], half, True)
-    closes = crossings(t, w['x1.window_a'], half, False)
+    opens = crossings(t, w['x1.window_miss'], half, True)
+    closes = crossings(t, w['x1.window_miss'], half, False)
     reads = [int(np.interp(ti + 3e-9, t, w['miss']) > half) for ti in inj]
     figures = {'miss_ok' + suffix: int(reads == p['expect_miss'])}
     worst = {}

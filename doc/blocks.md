@@ -58,7 +58,7 @@ Only one flop changes at each clk_out edge, so the decoded windows have no glitc
 
 ## Miss flag
 
-The ring edge that opens window A reaches the divider's outputs D later, where D is the out_buffer delay plus the divider's clock-to-output delay. The miss flop samples window A (states 1 and 2) at the rising edge of inj delayed by a replica of D, so it reads whether the injection lies in window A in ring time, whatever D is. The replica is a chain of the same kinds of stages as the real path (inverters for the out_buffer, then the precharge stack, the evaluate stack and the output inverter of a TSPC flop), started by the local clock of the hit flop, so it follows D over process, supply and temperature. miss samples the same window A node as hit and holds until the next inj.
+The ring edge that opens window A reaches the divider's outputs D later, where D is the out_buffer delay plus the divider's clock-to-output delay. The miss flop samples window A (states 1 and 2) at the rising edge of inj delayed by a replica of D, so it reads whether the injection lies in window A in ring time, whatever D is. It reads its own copy of the window A flop, decoded from the same flop inputs, so the input of the hit flop keeps its load. The replica is a chain of the same kinds of stages as the real path (inverters for the out_buffer, then the precharge stack, the evaluate stack and the output inverter of a TSPC flop), started by the local clock of the hit flop, so it follows D over process, supply and temperature. miss holds until the next inj.
 
 PHASE stops at the first hit and steps once more, so the injection can end in state 1 or in state 2 of ring time. A slip that keeps the injection in window A still leaves the correction inside the TDC window and reads no miss. A slip that moves it to state 0 or 3 reads a miss.
 
@@ -68,7 +68,7 @@ PHASE stops at the first hit and steps once more, so the injection can end in st
 | state 0 (late slip from state 1) | 1 | T_out/4 or more |
 | state 3 (early slip from state 2) | 1 | T_out/4 or more |
 
-The margin is a quarter output period less the error of the replica, because the ring edges lie a quarter or three quarters of a period from the injection in the two lock states. hit is unchanged and reads the same node about 150 ps after inj, without the replica.
+The margin is a quarter output period less the error of the replica, because the ring edges lie a quarter or three quarters of a period from the injection in the two lock states. hit is unchanged and reads window A about 150 ps after inj, without the replica.
 
 ## TDC
 

@@ -1,6 +1,6 @@
 # Divider
 
-The divider divides clk_out by 8, 10 or 12 and forms the two TDC windows, the hit flag and the divided output. It is a Johnson counter of six TSPC flops q0..q5, all clocked by the rising edge of clk_out and supplied from vdda. The logic of the windows follows the Divider windows section of Gabilo blocks and ports. The schematic is flat, with 324 kit transistors and named wire loads, and every device carries a note on its size.
+The divider divides clk_out by 8, 10 or 12 and forms the two TDC windows, the hit flag and the divided output. It is a Johnson counter of six TSPC flops q0..q5, all clocked by the rising edge of clk_out and supplied from vdda. The logic of the windows follows the Divider windows section of Gabilo blocks and ports. The schematic is flat, with 341 kit transistors and named wire loads, and every device carries a note on its size.
 
 ## Ports
 
@@ -34,7 +34,7 @@ hit comes from a static master-slave flop with window A at its input. It holds u
 
 ## Miss flag
 
-A second static master-slave flop, a copy of the hit flop, samples the window A node that feeds the hit flop and drives miss high when it reads the window closed. The window A flop's output inverter drives both masters.
+Window A is decoded a second time from d0 and d2 and registered in a copy of the window A flop, so the miss flop has its own window A node that follows clk_out by the same delay. A second static master-slave flop, a copy of the hit flop, samples that node and drives miss high when it reads the window closed. The copy keeps the hit flop's input at its own load. Sharing the window A node was tried first and slowed its rising edge by 32 ps at ss_hot, so hit read 0 in lock state 2 at N = 12.
 
 Its clock is the hit flop's local clock delayed by a replica of the path from the ring to the windows. Two inverters stand for the out_buffer, and three stages copy the TSPC flop (its precharge pair and evaluate stack with the clocked devices held on, its output stage and its output inverter), so the replica is built of the same kinds of stages as D and follows it over process, supply and temperature. The sample therefore falls about D after the injection and reads window A as it stood at the injection in ring time. In lock the ring edges lie T_out/4 and 3T_out/4 from the injection, so with the injection in state 1 or 2 the window is open at the sample with a quarter period to spare on the near side. After a slip to state 0 the sample falls before the window opens, and after a slip to state 3 it falls after the window has closed, both with at least a quarter period less the replica error.
 
