@@ -212,7 +212,7 @@ def test_flag_plan_places_both_lock_states_and_slips():
     inj, hits, misses, steps = bench.flag_plan(T, edge, 12, 263e-12)
     assert len(inj) == len(hits) == len(misses) == len(bench.FLAG_CASES) == 12
     assert misses == [0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 0, 1]
-    assert hits == [1, 0, 1, 0, 0, 0, 1, 1, 0, 1, 1, 0]
+    assert hits == [1, 0, 1, 0, 0, None, 1, 1, 0, 1, 1, 0]
     assert inj[0] - (edge + 12 * T) == pytest.approx(3 * T / 4 - 263e-12)
     assert inj[2] - (edge + 36 * T) == pytest.approx(T / 4 - 263e-12)
     assert inj[4] - (edge + 60 * T) == pytest.approx(3 * T / 4 - 263e-12 + 2 * T)
@@ -294,3 +294,25 @@ def test_supply_unknown_fails(tmp_path, monkeypatch):
     header.write_text('.temp 27\n')
     with pytest.raises(bench.BenchError, match='no supply'):
         bench.supply_of('slow', str(header))
+
+
+def hit_waves(reads, inj, opens):
+    t = np.arange(0, 30e-9, 1e-12)
+    square = lambda edges, width: sum(((t >= e) & (t < e + width)) for e in edges).astype(float)
+    hit = np.zeros_like(t)
+    for k, te in enumerate(inj):
+        end = inj[k + 1] if k + 1 < len(inj) else t[-1]
+        hit[(t >= te + 0.5e-9) & (t < end)] = reads[k]
+    return t, {'inj': square(inj, 0.2e-9), 'x1.window_a': square(opens, 1e-9), 'hit': hit}
+
+
+@pytest.mark.parametrize('reads, ok', [([1, 0, 1, 1], 1), ([1, 0, 1, 0], 1), ([0, 0, 1, 0], 0), ([1, 1, 1, 0], 0)])
+def test_hit_ok_skips_an_unchecked_read(reads, ok):
+    print('hit reads %s against 1, 0, 1 and an unchecked fourth' % reads)
+    inj = [2e-9, 8e-9, 14e-9, 20e-9]
+    t, w = hit_waves(reads, inj, [1.7e-9, 13.5e-9])
+    plan = {'period': 1e-9, 'inj': inj, 'expect_hit': [1, 0, 1, None]}
+    figures = bench.analyse_hits(t, w, plan, 0.5, '')
+    assert figures['hit_ok'] == ok
+    assert figures['hit_margin_s1_ps'] == pytest.approx(300, abs=2)
+    assert figures['hit_margin_s2_ps'] == pytest.approx(500, abs=2)
