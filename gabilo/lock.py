@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from gabilo.measure import MeasureError
+from gabilo.measure import MeasureError, crossings
 
 
 def _edges(edges, name):
@@ -100,3 +100,102 @@ def window_lengths(t, en, sel, level, ref_edges, lead):
             found["A" if np.interp(middle, t, sel) > level else "B"] = after[0] - start
         lengths.append((found.get("A", np.nan), found.get("B", np.nan)))
     return np.array(lengths)
+
+
+def balance_code(codes, differences):
+    """Code where the window difference A - B crosses zero, interpolated between the two bracketing runs,
+    or extrapolated from the two nearest when no pair brackets it."""
+    codes = np.asarray(codes, dtype=float)
+    differences = np.asarray(differences, dtype=float)
+    if codes.ndim != 1 or codes.size < 2 or codes.shape != differences.shape:
+        raise MeasureError("the balance needs at least two codes, each with one difference")
+    if not np.all(np.isfinite(codes)) or not np.all(np.isfinite(differences)):
+        raise MeasureError("the codes and differences must be finite")
+    order = np.argsort(codes)
+    codes, differences = codes[order], differences[order]
+    if np.any(np.diff(codes) <= 0):
+        raise MeasureError("two balance runs share one code")
+
+    # pick the bracketing pair, else the pair nearest zero
+    pair = None
+    for k in range(codes.size - 1):
+        if differences[k] * differences[k + 1] <= 0 and differences[k] != differences[k + 1]:
+            pair = k
+            break
+    if pair is None:
+        nearest = np.argsort(np.abs(differences))[:2]
+        pair = int(min(nearest))
+        if abs(int(nearest[0]) - int(nearest[1])) != 1:
+            raise MeasureError("the window difference is not monotonic in the code")
+    low, high = codes[pair], codes[pair + 1]
+    d_low, d_high = differences[pair], differences[pair + 1]
+    if d_high == d_low:
+        raise MeasureError("the window difference does not change with the code")
+    return float(low + d_low * (high - low) / (d_low - d_high))
+
+
+def window_corrections(edges, injections, n, t_out):
+    """Correction inside window A of each injection, from the output edges: the two output cycles from the
+    edge before the injection, less the two cycles n/2 later, which run free."""
+    edges = _edges(edges, "output edges")
+    injections = np.asarray(injections, dtype=float)
+    if injections.ndim != 1 or not np.all(np.isfinite(injections)):
+        raise MeasureError("the injection times must be finite")
+    if n < 4 or n % 2 or not t_out > 0:
+        raise MeasureError("the ratio must be even and at least 4, the output period positive")
+    corrections = []
+    for time in injections:
+        first = int(np.searchsorted(edges, time, side="right")) - 1
+        last = first + n // 2 + 2
+        if first < 0 or last >= edges.size:
+            corrections.append(np.nan)
+            continue
+        spans = np.diff(edges[first:last + 1])
+        if np.any(spans < 0.5 * t_out) or np.any(spans > 1.5 * t_out):
+            raise MeasureError(f"an output cycle near {time:.6g} s lies outside half to one and a half periods")
+        window_a = edges[first + 2] - edges[first]
+        window_b = edges[last] - edges[last - 2]
+        corrections.append(window_a - window_b)
+    return np.array(corrections)
+
+
+def step_prediction(times, t_step, size, tau):
+    """A step of size through a first-order filter of time constant tau, sampled at times."""
+    if not tau > 0 or not np.isfinite(size) or not np.isfinite(t_step):
+        raise MeasureError("the filter's time constant must be positive and the step finite")
+    elapsed = np.asarray(times, dtype=float) - t_step
+    return np.where(elapsed > 0, size * (1.0 - np.exp(-np.clip(elapsed, 0.0, None) / tau)), 0.0)
+
+
+def tdc_sum_agrees(counted, advanced):
+    """True when the summed Δ lies within one count of the summed GRO advance difference, with its sign.
+    A sum under one count has no sign to hold."""
+    if not np.isfinite(counted) or not np.isfinite(advanced):
+        raise MeasureError("the summed Δ and the GRO advance must be finite")
+    signed = abs(advanced) < 1.0 or counted * advanced > 0
+    return bool(abs(counted - advanced) <= 1.0 and signed)
+
+
+def gro_advances(t, en, sel, gro, level, ref_edges, lead, stages):
+    """GRO phase advance in stage quanta in windows A and B of each reference period: each window's length over
+    the GRO period measured inside window A of the same period, times twice the stage count."""
+    lengths = window_lengths(t, en, sel, level, ref_edges, lead)
+    rises = crossings(t, gro, level, "rise")
+    t = np.asarray(t, dtype=float)
+    high = np.asarray(en, dtype=float) > level
+    advances = np.full(lengths.shape, np.nan)
+    for k in range(ref_edges.size - 1):
+        inside = rises[(rises >= ref_edges[k] - lead) & (rises < ref_edges[k] + 0.4 * (ref_edges[k + 1] - ref_edges[k]))]
+        inside = inside[high[np.clip(np.searchsorted(t, inside), 0, t.size - 1)]]
+        if inside.size < 2:
+            continue
+        period = float(np.median(np.diff(inside)))
+        advances[k] = lengths[k] / period * 2 * stages
+    return advances
+
+
+def precharge(v_reset, v_target, t_write, tau):
+    """Start of a first-order filter that runs toward v_reset and meets v_target at t_write."""
+    if not tau > 0 or not t_write >= 0:
+        raise MeasureError("the time constant must be positive and the write time not negative")
+    return float(v_reset + (v_target - v_reset) * np.exp(t_write / tau))

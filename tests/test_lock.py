@@ -127,3 +127,91 @@ def test_window_lengths_refuse_garbled_input():
     en[5] = np.nan
     with pytest.raises(MeasureError):
         lock.window_lengths(t, en, sel, 0.9, refs, 1e-9)
+
+
+def test_balance_interpolates_between_bracketing_codes():
+    print("balance: interpolation, order and extrapolation")
+    assert lock.balance_code([140, 141], [-0.6, 0.2]) == pytest.approx(140.75)
+    assert lock.balance_code([141, 140], [0.2, -0.6]) == pytest.approx(140.75)
+    assert lock.balance_code([140, 141], [0.4, 1.2]) == pytest.approx(139.5)
+    assert lock.balance_code([140, 141, 139], [0.4, 1.2, -0.4]) == pytest.approx(139.5)
+
+
+def test_balance_refuses_flat_or_garbled_runs():
+    with pytest.raises(MeasureError):
+        lock.balance_code([140, 141], [0.5, 0.5])
+    with pytest.raises(MeasureError):
+        lock.balance_code([140], [0.5])
+    with pytest.raises(MeasureError):
+        lock.balance_code([140, 141], [0.5, np.nan])
+    with pytest.raises(MeasureError):
+        lock.balance_code([140, 140], [0.5, -0.5])
+
+
+def injected_grid(correction, periods=6, offset=0.1e-9):
+    """Output edges with the cycle that holds each injection longer by correction, every other cycle T_OUT."""
+    edges, injections, time = [], [], offset
+    for k in range(periods):
+        injections.append(time + 0.1e-9)
+        for cycle in range(12):
+            edges.append(time)
+            time += T_OUT + (correction if cycle == 0 else 0.0)
+    return np.array(edges), np.array(injections)
+
+
+def test_window_correction_has_size_and_sign():
+    print("corrections: known stretch of window A in both signs")
+    edges, injections = injected_grid(12e-12)
+    corrections = lock.window_corrections(edges, injections, 12, T_OUT)
+    assert np.allclose(corrections[:-1], 12e-12, atol=1e-15)
+    edges, injections = injected_grid(-7e-12)
+    corrections = lock.window_corrections(edges, injections, 12, T_OUT)
+    assert np.allclose(corrections[:-1], -7e-12, atol=1e-15)
+
+
+def test_window_correction_refuses_a_lost_edge():
+    edges, injections = injected_grid(5e-12)
+    with pytest.raises(MeasureError):
+        lock.window_corrections(np.delete(edges, 14), injections, 12, T_OUT)
+    with pytest.raises(MeasureError):
+        lock.window_corrections(edges, injections, 11, T_OUT)
+
+
+def test_step_prediction_follows_the_filter():
+    times = np.array([0.0, 1e-6, 1e-6 + 320e-9, 10e-6])
+    shift = lock.step_prediction(times, 1e-6, 2.0, 320e-9)
+    assert shift[:2] == pytest.approx([0.0, 0.0])
+    assert shift[2] == pytest.approx(2.0 * (1 - np.exp(-1)))
+    assert shift[3] == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        lock.step_prediction(times, 1e-6, 2.0, 0.0)
+
+
+def test_tdc_sum_needs_one_count_and_the_sign():
+    print("tdc sum: within a count, sign, factor of two")
+    assert lock.tdc_sum_agrees(3, 3.6)
+    assert lock.tdc_sum_agrees(-3, -2.2)
+    assert not lock.tdc_sum_agrees(-3, 3.2)
+    assert not lock.tdc_sum_agrees(6, 3.0)
+    assert not lock.tdc_sum_agrees(3, 6.0)
+    assert lock.tdc_sum_agrees(0, 0.4)
+    assert not lock.tdc_sum_agrees(-1, 1.5)
+    with pytest.raises(MeasureError):
+        lock.tdc_sum_agrees(np.nan, 1.0)
+
+
+def test_gro_advance_counts_quanta_in_each_window():
+    print("gro advance: window lengths over the GRO period")
+    t, en, sel, refs = windows(3.0e-9, 2.5e-9)
+    gro = np.where(en > 0.9, 0.9 + 0.9 * np.sin(2 * np.pi * t / 1.0e-9), 0.0)
+    advances = lock.gro_advances(t, en, sel, gro, 0.9, refs, 1e-9, 5)
+    assert np.allclose(advances[:-1, 0], 30.0, atol=0.1)
+    assert np.allclose(advances[:-1, 1], 25.0, atol=0.1)
+
+
+def test_precharge_meets_the_target_at_the_write():
+    start = lock.precharge(1.0, 0.9, 40e-9, 320e-9)
+    assert 1.0 + (start - 1.0) * np.exp(-40e-9 / 320e-9) == pytest.approx(0.9)
+    assert start < 0.9
+    with pytest.raises(MeasureError):
+        lock.precharge(1.0, 0.9, 40e-9, -1.0)
