@@ -199,3 +199,23 @@ def precharge(v_reset, v_target, t_write, tau):
     if not tau > 0 or not t_write >= 0:
         raise MeasureError("the time constant must be positive and the write time not negative")
     return float(v_reset + (v_target - v_reset) * np.exp(t_write / tau))
+
+
+def injection_places(t, en, sel, level, injections):
+    """Time from the opening of window A to each injection that falls inside it, NaN for one outside."""
+    t, en, sel = (np.asarray(x, dtype=float) for x in (t, en, sel))
+    if t.ndim != 1 or en.shape != t.shape or sel.shape != t.shape or not np.all(np.isfinite(en)):
+        raise MeasureError("time, en and sel must be one-dimensional, finite and of one length")
+    opens = crossings(t, en, level, "rise")
+    closes = crossings(t, en, level, "fall")
+    places = []
+    for time in np.asarray(injections, dtype=float):
+        before = opens[opens <= time]
+        if before.size == 0:
+            places.append(np.nan)
+            continue
+        start = before[-1]
+        after = closes[closes > start]
+        inside = after.size and time < after[0] and np.interp(time, t, sel) > level
+        places.append(time - start if inside else np.nan)
+    return np.array(places)

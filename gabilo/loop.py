@@ -1,6 +1,7 @@
 """Whole-loop bench"""
 
 import math
+import resource
 import subprocess
 import sys
 
@@ -15,10 +16,22 @@ T_REF = 1 / F_REF
 F_TARGET = N * F_REF
 T_OUT = 1 / F_TARGET
 KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2")
-SEARCH_NS = 20
+SEARCH_NS = 14
+SLOW_SEARCH_NS = 22
+SLOW_BAND = 5
 MAX_STEP = "20p"
-MEASURE_FROM_NS = 6
+MEASURE_FROM_NS = 5
 PRESET_TOLERANCE = 2e-4
+GRO_STAGES = 5
+
+# Balance runs, ctrl's outputs held
+BALANCE_PERIODS = 6
+BALANCE_FROM = 3
+BALANCE_REACH = 3
+
+# DAC filter step
+DAC_STEP_AT = 10e-9
+DAC_STOP = 2.5e-6
 
 # Digital outputs into ctrl, each a logic input plus its wire
 PROBES = ["v(clk_out)", "v(vfine)", "v(xring.p0)", "v(xring.n0)", "v(xbuf.g1)"]
@@ -50,18 +63,29 @@ def analog_core(rst_node="rst", tdc=True):
 
 def ring_start(vdd):
     """Start the ring from alternating node levels so that it does not sit at its metastable point."""
-    levels = {"p0": 1, "n0": 0, "p1": 0, "n1": 1, "p2": 1, "n2": 0, "p3": 0, "n3": 1}
-    return ".ic " + " ".join(f"v(xring.{node})={vdd * high:.3f}" for node, high in levels.items())
+    levels = {"xring.p0": 1, "xring.n0": 0, "xring.p1": 0, "xring.n1": 1, "p2": 1, "xring.n2": 0, "xring.p3": 0,
+              "xring.n3": 1}
+    return ".ic " + " ".join(f"v({node})={vdd * high:.3f}" for node, high in levels.items())
 
 
 class Search:
     """Free-running runs with injection off, each from the DC point so that the DAC filter is settled."""
 
-    def __init__(self, setting):
+    def __init__(self, setting, start=""):
         self.setting = setting
+        self.start = start
         self.count = 0
+        self.found = {}
 
-    def run(self, points, keep=False):
+    def run(self, points):
+        """Each point's figures, running only those not run before."""
+        fresh = [point for point in dict.fromkeys(points) if point not in self.found]
+        if fresh:
+            for point, result in zip(fresh, self.simulate(fresh)):
+                self.found[point] = result
+        return [self.found[point] for point in points]
+
+    def simulate(self, points):
         setting, vdd = self.setting, self.setting.vdd
         sources = []
         for index, name in enumerate(("band3", "band2", "band1", "band0")):
@@ -79,12 +103,15 @@ class Search:
             for index, bit in enumerate(deck.bits(code, 8)):
                 control.append(f"alter vc{index} dc={vdd * bit:.4f}")
             name = f"search_{self.count}_{band}_{code}.txt"
-            control += [f"tran {MAX_STEP} {SEARCH_NS}n 0 {MAX_STEP}", f"wrdata {name} {' '.join(PROBES)}", "destroy all"]
+            # slow bands need a longer run for three periods
+            stop = SEARCH_NS if band < SLOW_BAND else SLOW_SEARCH_NS
+            control += [f"tran {MAX_STEP} {stop}n 0 {MAX_STEP}", f"wrdata {name} {' '.join(PROBES)}", "destroy all"]
             files.append((band, code, name))
         text = "\n".join([
             "* Gabilo free-running search",
             self.setting.includes(KIT_CELLS),
             ".option method=trap",
+            self.start,
             analog_core(tdc=False),
             "\n".join(sources),
             ring_start(vdd),
@@ -94,11 +121,11 @@ class Search:
         found = []
         for band, code, name in files:
             wave = measure.read_wrdata(setting.folder / name, PROBES)
-            found.append(self.measure(band, code, wave, keep))
+            found.append(self.measure(band, code, wave))
         return found
 
 
-    def measure(self, band, code, wave, keep):
+    def measure(self, band, code, wave):
         """The ring's own frequency from pair 0, since the output buffer's bias is still settling in so short a run.
         The ring's start pulls vfine off the DAC level through the fine gates; that shift is kept to start the loop."""
         t = wave["time"]
@@ -107,9 +134,8 @@ class Search:
         f = measure.frequency(t, pair, 0.0, start=MEASURE_FROM_NS * 1e-9)
         vfine = float(np.mean(wave["v(vfine)"][late]))
         result = {"band": band, "code": code, "f": f, "vfine": vfine, "vfine_dac": float(wave["v(vfine)"][0]),
-                  "g1": float(np.mean(wave["v(xbuf.g1)"][t > (SEARCH_NS - 4) * 1e-9]))}
-        if keep:
-            result["wave"] = wave
+                  "g1": float(np.mean(wave["v(xbuf.g1)"][t > t[-1] - 4e-9]))}
+        result["wave"] = wave
         print(f"loop: band {band:2d} code {code:3d}: {f / 1e6:9.4f} MHz, vfine {vfine:.4f} V "
               f"(DAC {result['vfine_dac']:.4f} V)", file=sys.stderr)
         return result
@@ -150,7 +176,7 @@ def find_preset(search):
     code = lower[0]
     if upper[0] - lower[0] > 1:
         raise ngspice.SimulationError(f"the code search did not close: {lower} {upper}")
-    below, above, steps = search.run([(band, code), (band, code + 1), (band, min(255, code + 5))], keep=True)
+    below, above, steps = search.run([(band, code), (band, code + 1), (band, min(255, code + 5))])
 
     # Interpolate on the vfine that the ring saw, then find the DAC level that gives it
     share = (F_TARGET - below["f"]) / (above["f"] - below["f"])
@@ -176,6 +202,171 @@ def find_preset(search):
     }
 
 
+def cpu_minutes():
+    """CPU minutes of this process and its finished ngspice children."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def progress(text):
+    print(f"loop: [{cpu_minutes():5.1f} CPU-min] {text}", file=sys.stderr)
+
+
+def operating_point(setting):
+    """Node voltages of the analog blocks at rest, solved once, to start every later deck from them.
+    At ff_cold the whole deck's operating point otherwise fails and ngspice falls back to a transient one."""
+    vdd = setting.vdd
+    levels = {f"band{k}": 0 for k in range(4)} | {f"c{k}": bit for k, bit in zip(range(7, -1, -1), deck.bits(128, 8))}
+    levels |= {"inj_en": 0, "pw2": 1, "pw1": 1, "pw0": 1, "nsel1": NSEL[0], "nsel0": NSEL[1], "step": 0, "rst": 1}
+    text = "\n".join([
+        "* Gabilo analog blocks at rest",
+        setting.includes(KIT_CELLS),
+        analog_core(),
+        "\n".join(deck.level(name, name, high, vdd) for name, high in levels.items()),
+        "Vref ref_drv 0 dc 0\nRref ref_drv ref 50",
+        ".control", "set num_threads=1", "set filetype=ascii", "op", "write rest.raw", ".endc", ".end"])
+    ngspice.run(text, setting.folder, "rest")
+    # import here, because the injection bench builds on this module
+    from gabilo import injection
+    voltages = injection.read_operating_point(setting.folder / "rest.raw")
+    print(f"loop: operating point of {len(voltages)} nodes", file=sys.stderr)
+    return voltages
+
+
+def start_from(voltages, skip=(), tdc=True, levels=True):
+    """Initial conditions for every node of a deck from the rest point, leaving out those set elsewhere.
+    With levels False the DAC and every line that a static source drives are left to the operating point,
+    because the deck sets them to other values than at rest."""
+    skip = {name.lower() for name in skip}
+    values = []
+    for name, value in voltages.items():
+        node = name[2:-1].lower()
+
+        # device-internal nodes of the kit's models are not nodes of the deck
+        if node in skip or node.endswith("_drv") or "#" in node or node in ("vdda", "vddd"):
+            continue
+        if not tdc and (node.startswith("xtdc.") or node[:2] in ("ca", "pa", "cb", "pb")):
+            continue
+        if not levels and (node.startswith("xdac.") or node in LEVEL_NODES):
+            continue
+        values.append(f"v({node})={value:.6g}")
+    return "\n".join(".ic " + " ".join(values[k:k + 8]) for k in range(0, len(values), 8))
+
+
+LEVEL_NODES = ({f"band{k}" for k in range(4)} | {f"c{k}" for k in range(8)} | {"vfine", "inj_en", "pw2", "pw1", "pw0",
+               "nsel1", "nsel0", "step", "rst", "ref"})
+
+
+IC_NODES = ([f"xring.{p}{k}" for p in "pn" for k in range(4) if p + str(k) != "p2"] + ["p2", "vfine", "xbuf.g1"]
+            + [f"band{k}" for k in range(4)] + [f"c{k}" for k in range(8)])
+
+
+def dac_filter(setting, code_from, code_to):
+    """Time constant of the DAC filter from a code step on the DAC alone, with its levels at both codes."""
+    vdd = setting.vdd
+    sources = []
+    for index, (low, high) in enumerate(zip(deck.bits(code_from, 8), deck.bits(code_to, 8))):
+        points = [(0, vdd * low), (DAC_STEP_AT, vdd * low), (DAC_STEP_AT + REF_EDGE, vdd * high)]
+        sources.append(f"Vc{index} c{7 - index}_drv 0 {pwl(points)}\nRc{index} c{7 - index}_drv c{7 - index} 1k")
+    text = "\n".join([
+        "* Gabilo DAC filter step",
+        setting.includes(),
+        "xdac vdda 0 c7 c6 c5 c4 c3 c2 c1 c0 vfine dac",
+        "Vdda vdda 0 {vdd}".replace("{vdd}", f"{vdd:.4f}"),
+        "\n".join(sources),
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+        f"tran 1n {DAC_STOP:.4e} 0 2n", "wrdata dac_step.txt v(vfine)", ".endc", ".end"])
+    ngspice.run(text, setting.folder, "dac_step")
+    wave = measure.read_wrdata(setting.folder / "dac_step.txt", ["v(vfine)"])
+    after = wave["time"] > DAC_STEP_AT + REF_EDGE
+    tau, amplitude, final = measure.settling_fit(wave["time"][after], wave["v(vfine)"][after])
+    start = float(wave["v(vfine)"][0])
+    if not 50e-9 < tau < 2e-6:
+        raise measure.MeasureError(f"the DAC filter's time constant {tau * 1e9:.1f} ns is not near the planned 320 ns")
+    print(f"loop: DAC filter {tau * 1e9:.1f} ns, code {code_from} {start:.4f} V, code {code_to} {final:.4f} V",
+          file=sys.stderr)
+    return {"tau": tau, "v_from": start, "v_to": final}
+
+
+def balance_run(setting, preset, code, wave, delay, voltages):
+    """Window difference A - B with injection on and every ctrl output held at one whole code."""
+    vdd = setting.vdd
+    grid = dict(preset, below={"wave": wave}, above={"wave": wave})
+    ref_start, release = plan_timing(grid, delay, vdd, share=0.0)
+    sources = [deck.level(f"b{i}", name, bit, vdd) for i, (name, bit) in
+               enumerate(zip(("band3", "band2", "band1", "band0"), deck.bits(preset["band"], 4)))]
+    sources += [deck.level(f"c{i}", f"c{7 - i}", bit, vdd) for i, bit in enumerate(deck.bits(code, 8))]
+    fixed = {"inj_en": 1, "pw2": 1, "pw1": 1, "pw0": 1, "nsel1": NSEL[0], "nsel0": NSEL[1], "step": 0}
+    sources += [deck.level(name, name, high, vdd) for name, high in fixed.items()]
+    stop = ref_start + BALANCE_PERIODS * T_REF + 1e-9
+    probes = ["v(clk_out)", "v(inj)", "v(hit)", "v(en)", "v(sel)", "v(xtdc.g0)", "v(vfine)"]
+    text = "\n".join([
+        f"* Gabilo balance at code {code}",
+        setting.includes(KIT_CELLS),
+        ".option method=trap",
+        start_from(voltages, skip=IC_NODES[:8], levels=False),
+        analog_core(),
+        "\n".join(sources),
+        f"Vref ref_drv 0 {ref_source(ref_start, vdd, BALANCE_PERIODS, step=False)}",
+        "Rref ref_drv ref 50",
+        step_source("rst", "rst", release, vdd, True),
+        ring_start(vdd),
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+        f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}", f"wrdata balance_{code}.txt {' '.join(probes)}", ".endc", ".end"])
+    ngspice.run(text, setting.folder, f"balance_{code}")
+    found = measure.read_wrdata(setting.folder / f"balance_{code}.txt", probes)
+    t = found["time"]
+    refs = ref_start + np.arange(BALANCE_PERIODS + 1) * T_REF
+
+    # check that window A holds the injection and the ring is locked
+    hits = sampled(found, "v(hit)", refs[:-1] + T_REF / 2, vdd)
+    edges = measure.crossings(t, found["v(clk_out)"], vdd / 2, "rise")
+    counts = lock.cycles_per_period(edges, refs, BALANCE_FROM, BALANCE_PERIODS - 1)
+    if not all(hits[BALANCE_FROM:]) or any(count != N for count in counts):
+        raise measure.MeasureError(f"balance at code {code}: hit {list(hits)} and cycles {counts}, "
+                                   "so window A does not hold a locked injection")
+
+    # GRO advance in each window
+    advances = lock.gro_advances(t, found["v(en)"], found["v(sel)"], found["v(xtdc.g0)"], vdd / 2, refs, 3e-9, GRO_STAGES)
+    lengths = lock.window_lengths(t, found["v(en)"], found["v(sel)"], vdd / 2, refs, 3e-9)
+    chosen = slice(BALANCE_FROM, BALANCE_PERIODS)
+    difference = advances[chosen, 0] - advances[chosen, 1]
+    if not np.all(np.isfinite(difference)):
+        raise measure.MeasureError(f"balance at code {code}: a window is missing in periods {BALANCE_FROM} on")
+    injections = measure.crossings(t, found["v(inj)"], vdd / 2, "rise")
+    places = lock.injection_places(t, found["v(en)"], found["v(sel)"], vdd / 2, injections[injections > refs[BALANCE_FROM]])
+    result = {"code": code, "quanta": float(np.mean(difference)), "place_cycles": float(np.nanmean(places)) / T_OUT,
+              "ps": float(np.mean(lengths[chosen, 0] - lengths[chosen, 1])) * 1e12,
+              "vfine": float(np.mean(found["v(vfine)"][t > refs[BALANCE_FROM]]))}
+    print(f"loop: balance at code {code}: A - B {result['quanta']:+.3f} quanta ({result['ps']:+.1f} ps) "
+          f"by period {' '.join(f'{d:+.2f}' for d in difference)}, vfine {result['vfine']:.4f} V, injection "
+          f"{result['place_cycles']:.2f} output cycles into window A", file=sys.stderr)
+    return result
+
+
+def balance(setting, search, preset, delay, voltages):
+    """Code and fraction at which the GRO advances equally in windows A and B, with injection on."""
+    low = preset["below"]["code"]
+    waves = {low: preset["below"]["wave"], low + 1: preset["above"]["wave"]}
+    runs = [balance_run(setting, preset, code, waves[code], delay, voltages) for code in (low, low + 1)]
+    exact = lock.balance_code([r["code"] for r in runs], [r["quanta"] for r in runs])
+
+    # run a third code where the balance lies outside the first two
+    if not low <= exact <= low + 1:
+        third = int(math.floor(exact)) if exact < low else int(math.ceil(exact))
+        third = min(max(third, low - BALANCE_REACH), low + 1 + BALANCE_REACH)
+        (point,) = search.run([(preset["band"], third)])
+        runs.append(balance_run(setting, preset, third, point["wave"], delay, voltages))
+        exact = lock.balance_code([r["code"] for r in runs], [r["quanta"] for r in runs])
+    if not low - BALANCE_REACH <= exact <= low + 1 + BALANCE_REACH:
+        raise measure.MeasureError(f"the balance at code {exact:.2f} lies too far from the free-running point")
+    whole = int(math.floor(exact))
+    print(f"loop: balanced preset at code {exact:.4f}, free-running point {preset['code'] + preset['frac'] / 1024:.4f}",
+          file=sys.stderr)
+    return {"exact": exact, "code": whole, "frac": min(1023, round((exact - whole) * 1024)), "runs": runs}
+
+
 # Run schedule in reference periods
 PERIODS = 35
 STEP_PERIOD = 5
@@ -192,38 +383,22 @@ RESET_SYNC_EDGES = 2
 TRACK = 7
 CTRL_POWER_ACTIVITY = 0.1
 
-CTRL_INPUTS = (["d_clk", "d_rstn"] + [f"d_ca{i}" for i in (3, 2, 1, 0)] + [f"d_pa{i}" for i in (4, 3, 2, 1, 0)]
-               + [f"d_cb{i}" for i in (3, 2, 1, 0)] + [f"d_pb{i}" for i in (4, 3, 2, 1, 0)]
-               + ["d_hit", "d_div_out"] + [f"d_s{i}" for i in (5, 4, 3, 2, 1, 0)])
-CTRL_OUTPUTS = ([f"d_band{i}" for i in (3, 2, 1, 0)] + [f"d_c{i}" for i in (7, 6, 5, 4, 3, 2, 1, 0)]
-                + [f"d_pw{i}" for i in (2, 1, 0)] + ["d_inj_en", "d_nsel1", "d_nsel0", "d_step", "d_div_rst",
-                                                     "d_lock", "d_lol", "d_err"]
-                + [f"d_fsm{i}" for i in (3, 2, 1, 0)] + [f"d_delta{i}" for i in (7, 6, 5, 4, 3, 2, 1, 0)])
-DRIVEN = ([f"band{i}" for i in (3, 2, 1, 0)] + [f"c{i}" for i in (7, 6, 5, 4, 3, 2, 1, 0)]
-          + [f"pw{i}" for i in (2, 1, 0)] + ["inj_en", "nsel1", "nsel0", "step"])
-WATCHED = (["div_rst", "lock", "lol", "err"] + [f"fsm{i}" for i in (3, 2, 1, 0)]
-           + [f"delta{i}" for i in (7, 6, 5, 4, 3, 2, 1, 0)])
-
-
-def config_bits(preset):
-    """ctrl's settings in its port order: nsel, pw, preset, band, code, fraction, acquire and track shifts."""
-    values = [(int("".join(map(str, NSEL)), 2), 2), (7, 3), (1, 1), (preset["band"], 4), (preset["code"], 8),
-              (preset["frac"], 10), (3, 4), (10, 4)]
-    return [bit for value, width in values for bit in deck.bits(value, width)]
-
+# Lock range at N = 12 with the widest pulse, from the injection bench on the schematic
+LOCK_RANGE_PCT = {"tt": 0.861, "ss_hot": 0.790, "ff_cold": 0.851}
 
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
 
 
-def ref_edges(start):
+def ref_edges(start, periods=None, step=True):
     """Rising edges of the reference at the pad, with the phase step."""
-    return np.array([start + k * T_REF + (PHASE_STEP if k >= STEP_PERIOD else 0.0) for k in range(PERIODS + 1)])
+    periods = PERIODS if periods is None else periods
+    return np.array([start + k * T_REF + (PHASE_STEP if step and k >= STEP_PERIOD else 0.0) for k in range(periods + 1)])
 
 
-def ref_source(start, vdd):
+def ref_source(start, vdd, periods=None, step=True):
     points = [(0.0, 0.0)]
-    for rise in ref_edges(start):
+    for rise in ref_edges(start, periods, step):
         fall = rise + T_REF / 2
         points += [(rise - REF_EDGE / 2, 0.0), (rise + REF_EDGE / 2, vdd), (fall - REF_EDGE / 2, vdd), (fall + REF_EDGE / 2, 0.0)]
     return pwl(points)
@@ -242,8 +417,8 @@ def reset_source(vdd):
     return f"Vrstn rstn_drv 0 {pwl(points)}\nRrstn rstn_drv rstn 1k"
 
 
-def injection_delay(setting, preset):
-    """Delay from the reference pad to the injection pulse, in the chip's own loading."""
+def injection_delay(setting, preset, voltages):
+    """Delays from the reference pad to the injection pulse and to the logic clock, in the chip's own loading."""
     vdd = setting.vdd
     sources = [deck.level(f"b{i}", name, bit, vdd) for i, (name, bit) in
                enumerate(zip(("band3", "band2", "band1", "band0"), deck.bits(preset["band"], 4)))]
@@ -255,20 +430,24 @@ def injection_delay(setting, preset):
         "* Gabilo injection delay",
         setting.includes(KIT_CELLS),
         ".option method=trap",
+        start_from(voltages, skip=IC_NODES[:8], levels=False),
         analog_core(),
         "\n".join(sources),
         f"Vref ref_drv 0 {pwl([(0, 0), (start - REF_EDGE / 2, 0), (start + REF_EDGE / 2, vdd)])}",
         "Rref ref_drv ref 50",
         ring_start(vdd),
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
-        "tran 2p 7n", "wrdata delay.txt v(inj)", ".endc", ".end"])
+        "tran 2p 7n", "wrdata delay.txt v(inj) v(clk)", ".endc", ".end"])
     ngspice.run(text, setting.folder, "delay")
-    wave = measure.read_wrdata(setting.folder / "delay.txt", ["v(inj)"])
-    rising = measure.crossings(wave["time"], wave["v(inj)"], vdd / 2, "rise")
-    rising = rising[rising > start]
-    if rising.size == 0:
-        raise ngspice.SimulationError("pulse_gen gave no injection pulse")
-    return float(rising[0] - start)
+    wave = measure.read_wrdata(setting.folder / "delay.txt", ["v(inj)", "v(clk)"])
+    found = []
+    for name in ("v(inj)", "v(clk)"):
+        rising = measure.crossings(wave["time"], wave[name], vdd / 2, "rise")
+        rising = rising[rising > start]
+        if rising.size == 0:
+            raise ngspice.SimulationError(f"pulse_gen gave no rising edge on {name}")
+        found.append(float(rising[0] - start))
+    return found
 
 
 def linear_grid(edges):
@@ -278,10 +457,10 @@ def linear_grid(edges):
     return start, period
 
 
-def free_running_timing(preset, vdd):
+def free_running_timing(preset, vdd, share=None):
     """Pair-0 crossings of the free-running ring at the preset, from the two bracketing codes, and clk_out
     edges placed after them by the output path's delay at the end of the run, where the buffer has settled most."""
-    share = preset["share"]
+    share = preset["share"] if share is None else share
     found = {}
     for key, edge in (("up", "rise"), ("down", "fall")):
         grids = []
@@ -301,10 +480,10 @@ def free_running_timing(preset, vdd):
     return found
 
 
-def plan_timing(preset, delay, vdd):
+def plan_timing(preset, delay, vdd, share=None):
     """Reference start and divider release: the injection lands PHASE_ERROR after a pair-0 crossing whose
-    window edges lie far from it, and the divider holds state 3 there, so PHASE ends after two checks."""
-    timing = free_running_timing(preset, vdd)
+    window edges lie far from it, and window A already holds it, so PHASE ends at its first check."""
+    timing = free_running_timing(preset, vdd, share)
     clk_start, clk_period = timing["clk"]
     best = None
     for key in ("up", "down"):
@@ -326,7 +505,7 @@ def plan_timing(preset, delay, vdd):
     inject_release = ref_start + RELEASE_PERIOD * T_REF + delay
     # The divider's reset synchroniser takes RESET_SYNC_EDGES edges before the count starts
     before = clk_edges[clk_edges + DIVIDER_DELAY < inject_release]
-    edges_needed = 3 + RESET_SYNC_EDGES
+    edges_needed = 1 + RESET_SYNC_EDGES
     if before.size < edges_needed + 1:
         raise ngspice.SimulationError("too few clk_out edges before the injection to place the divider release")
     release = 0.5 * (before[-edges_needed] + before[-edges_needed - 1])
@@ -335,44 +514,228 @@ def plan_timing(preset, delay, vdd):
     return ref_start, release
 
 
-def main_deck(setting, preset, ref_start, release):
+# Register programming on a burst of reference edges
+BURST_START = 1.5e-9
+BURST_PERIOD = 4e-9
+BURST_EDGES = 16
+CTRL_DELAY = 0.8e-9
+REGISTERS = {"CTRL": 0x0, "RATIO": 0x1, "PULSE": 0x2, "GEAR": 0x3, "LOCK": 0x4, "BAND": 0x5, "CODE": 0x6,
+             "FRAC": 0x7, "STATUS": 0x8, "CHECK": 0xC}
+GEAR_VALUE = 0x95
+CTRL_PRESET = 0x05
+CTRL_STEP_UP = 0x11
+STEP_LATENCY = 2
+DELTA_LATENCY = 3
+BUS = ["psel", "penable", "pwrite"] + [f"paddr{i}" for i in (3, 2, 1, 0)] + [f"pwdata{i}" for i in (7, 6, 5, 4, 3, 2, 1, 0)]
+TIMING_AFTER = 12e-9
+
+
+def burst_edges():
+    """Rising reference edges of the programming burst, e1 to e16."""
+    return BURST_START + BURST_PERIOD * np.arange(BURST_EDGES)
+
+
+def programme(preset):
+    """Register transfers in order as (name, value, write), each landing on an even burst edge from e4, CTRL with
+    preset last. RATIO is read, not written, because a RATIO write restarts calibration at BAND, which drives
+    band 8 and its middle code until the CTRL write and moves vfine far off the preset."""
+    return [("BAND", preset["band"], True), ("CODE", preset["code"], True), ("FRAC", preset["frac256"], True),
+            ("GEAR", GEAR_VALUE, True), ("CHECK", preset["check"], True), ("RATIO", 0, False),
+            ("CTRL", CTRL_PRESET, True)]
+
+
+def transfers(preset, refs):
+    """Bus transfers as (setup, access, end, address, data, write); each level changes half a period after a clk edge."""
+    edges = burst_edges()
+    found = []
+    for index, (name, value, write) in enumerate(programme(preset)):
+        land = 3 + 2 * index
+        found.append((edges[land - 2] + BURST_PERIOD / 2, edges[land - 1] + BURST_PERIOD / 2,
+                      edges[land] + BURST_PERIOD / 2, REGISTERS[name], value, write))
+    found.append((refs[KICK_PERIOD - 2] + T_REF / 2, refs[KICK_PERIOD - 1] + T_REF / 2, refs[KICK_PERIOD] + T_REF / 2,
+                  REGISTERS["CTRL"], CTRL_STEP_UP, True))
+    return found
+
+
+def bus_lines(found):
+    """d_source rows of the register bus, one at each change; a transfer may begin where the last one ends."""
+    rows = {0.0: [0] * len(BUS)}
+    last_end = 0.0
+    for setup, access, end, address, data, write in sorted(found):
+        if not last_end <= setup < access < end:
+            raise ngspice.SimulationError("two register transfers overlap on the bus")
+        levels = [1, 0, int(write)] + deck.bits(address, 4) + deck.bits(data, 8)
+        rows[setup] = levels
+        rows[access] = [1, 1] + levels[2:]
+        rows[end] = [0] * len(BUS)
+        last_end = end
+    return "\n".join(f"{time:.6e} " + " ".join(f"{bit}s" for bit in rows[time]) for time in sorted(rows)) + "\n"
+
+
+def line_changes(preset):
+    """Times at which ctrl moves the band lines off 0 and the code lines off 128."""
+    edges = burst_edges()
+    names = [name for name, _, _ in programme(preset)]
+    band_write, code_write = 3 + 2 * names.index("BAND"), 3 + 2 * names.index("CODE")
+    return edges[band_write + 1] + preset["clk_delay"] + CTRL_DELAY, edges[code_write + 1] + preset["clk_delay"] + CTRL_DELAY
+
+
+def burst_source(vdd, refs):
+    points = [(0.0, 0.0)]
+    for rise in burst_edges():
+        fall = rise + BURST_PERIOD / 2
+        points += [(rise - REF_EDGE / 2, 0.0), (rise + REF_EDGE / 2, vdd), (fall - REF_EDGE / 2, vdd), (fall + REF_EDGE / 2, 0.0)]
+    for rise in refs:
+        fall = rise + T_REF / 2
+        points += [(rise - REF_EDGE / 2, 0.0), (rise + REF_EDGE / 2, vdd), (fall - REF_EDGE / 2, vdd), (fall + REF_EDGE / 2, 0.0)]
+    return pwl(points)
+
+
+def start_levels(preset, vdd):
+    """vfine starts where the filter, running toward the reset code's level, meets the preset level as the code
+    lines change, and the buffer's bias node at its settled value."""
+    _, code_change = line_changes(preset)
+    vfine = lock.precharge(preset["v_reset_code"], preset["vfine_start"], code_change, preset["tau"])
+    return vfine, f".ic v(vfine)={vfine:.5f} v(xbuf.g1)={preset['g1']:.5f}"
+
+
+def timing_run(setting, preset, voltages):
+    """The ring free-running through the programming burst, with the band and code lines changing as ctrl will
+    change them, so that its phase at the first injection can be placed."""
+    vdd = setting.vdd
+    band_change, code_change = line_changes(preset)
+    sources = []
+    for index, bit in enumerate(deck.bits(preset["band"], 4)):
+        points = [(0, 0.0), (band_change, 0.0), (band_change + REF_EDGE, vdd * bit)]
+        sources.append(f"Vb{index} band{3 - index}_drv 0 {pwl(points)}\nRb{index} band{3 - index}_drv band{3 - index} 1k")
+    for index, (reset, bit) in enumerate(zip(deck.bits(128, 8), deck.bits(preset["code_held"], 8))):
+        points = [(0, vdd * reset), (code_change, vdd * reset), (code_change + REF_EDGE, vdd * bit)]
+        sources.append(f"Vc{index} c{7 - index}_drv 0 {pwl(points)}\nRc{index} c{7 - index}_drv c{7 - index} 1k")
+    fixed = {"inj_en": 0, "pw2": 1, "pw1": 1, "pw0": 1, "nsel1": NSEL[0], "nsel0": NSEL[1], "step": 0, "rst": 1}
+    sources += [deck.level(name, name, high, vdd) for name, high in fixed.items()]
+    stop = code_change + TIMING_AFTER
+    _, start = start_levels(preset, vdd)
+    text = "\n".join([
+        "* Gabilo ring through the register burst",
+        setting.includes(KIT_CELLS),
+        ".option method=trap",
+        start_from(voltages, skip=IC_NODES, tdc=False),
+        analog_core(tdc=False),
+        "\n".join(sources),
+        f"Vref ref_drv 0 {burst_source(vdd, [])}",
+        "Rref ref_drv ref 50",
+        ring_start(vdd),
+        start,
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+        f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}", f"wrdata timing.txt {' '.join(PROBES)}", ".endc", ".end"])
+    ngspice.run(text, setting.folder, "timing")
+    wave = measure.read_wrdata(setting.folder / "timing.txt", PROBES)
+    t = wave["time"]
+    pair = wave["v(xring.p0)"] - wave["v(xring.n0)"]
+    late = code_change + 0.5 * TIMING_AFTER
+    found = {}
+    for key, edge in (("up", "rise"), ("down", "fall")):
+        edges = measure.crossings(t, pair, 0.0, edge)
+        found[key] = linear_grid(edges[edges > late])
+    clk = measure.crossings(t, wave["v(clk_out)"], vdd / 2, "rise")
+    clk = clk[clk > late]
+    if clk.size < 3:
+        raise measure.MeasureError("the output buffer gave too few edges after the burst")
+    start, period = found["up"]
+    offset = float(np.median(np.mod(clk - start, period)))
+    found["clk"] = (start + offset, period)
+    print(f"loop: ring after the burst at {1e-6 / period:.4f} MHz, vfine {np.mean(wave['v(vfine)'][t > late]):.4f} V "
+          f"against {preset['vfine_start']:.4f} V", file=sys.stderr)
+    return found
+
+
+def plan_main(timing, delay):
+    """Reference start and divider release of the whole-loop run: the first injection lands PHASE_ERROR after a
+    pair-0 crossing, and the divider sits two steps before the balance runs' alignment there, so PHASE reads
+    hit 0, then 1, steps once more and enters TRACK two periods after the first injection."""
+    earliest = burst_edges()[-1] + BURST_PERIOD
+    clk_start, clk_period = timing["clk"]
+    best = None
+    for key in ("up", "down"):
+        start, period = timing[key]
+        crossing = start + period * math.ceil((earliest + delay - PHASE_ERROR - start) / period)
+        t_inject = crossing + PHASE_ERROR
+        clk_edges = clk_start + clk_period * np.arange(0, int((t_inject + T_REF) / clk_period) + 1)
+        after = (clk_edges[clk_edges > t_inject][0] + DIVIDER_DELAY - t_inject) % T_OUT
+        distance = min(after, T_OUT - after)
+        if best is None or distance > best[0]:
+            best = (distance, key, t_inject, clk_edges)
+    distance, key, t_inject, clk_edges = best
+    ref_start = t_inject - delay
+    before = clk_edges[clk_edges + DIVIDER_DELAY < t_inject]
+    edges_needed = 3 + RESET_SYNC_EDGES
+    release = 0.5 * (before[-edges_needed] + before[-edges_needed - 1])
+    print(f"loop: first injection at the {key}ward pair-0 crossing, window edges {distance * 1e12:.0f} ps away, "
+          f"reference from {ref_start * 1e9:.3f} ns, divider released at {release * 1e9:.3f} ns", file=sys.stderr)
+    return ref_start, release
+
+
+CTRL_INPUTS = (["d_clk", "d_rstn"] + [f"d_ca{i}" for i in (3, 2, 1, 0)] + [f"d_pa{i}" for i in (4, 3, 2, 1, 0)]
+               + [f"d_cb{i}" for i in (3, 2, 1, 0)] + [f"d_pb{i}" for i in (4, 3, 2, 1, 0)]
+               + ["d_hit", "d_miss", "d_div_out"] + [f"d_s{i}" for i in (5, 4, 3, 2, 1, 0)] + [f"d_{n}" for n in BUS])
+CTRL_OUTPUTS = ([f"d_band{i}" for i in (3, 2, 1, 0)] + [f"d_c{i}" for i in (7, 6, 5, 4, 3, 2, 1, 0)]
+                + [f"d_pw{i}" for i in (2, 1, 0)] + ["d_inj_en", "d_nsel1", "d_nsel0", "d_step", "d_div_rst"]
+                + [f"d_sc{i}" for i in (3, 2, 1, 0)] + ["d_lock", "d_lol", "d_err"]
+                + [f"d_fsm{i}" for i in (3, 2, 1, 0)] + [f"d_delta{i}" for i in (7, 6, 5, 4, 3, 2, 1, 0)]
+                + [f"d_prdata{i}" for i in (7, 6, 5, 4, 3, 2, 1, 0)] + ["d_pslverr"])
+DRIVEN = ([f"band{i}" for i in (3, 2, 1, 0)] + [f"c{i}" for i in (7, 6, 5, 4, 3, 2, 1, 0)]
+          + [f"pw{i}" for i in (2, 1, 0)] + ["inj_en", "nsel1", "nsel0", "step"])
+WATCHED = (["div_rst"] + [f"sc{i}" for i in (3, 2, 1, 0)] + ["lock", "lol", "err"] + [f"fsm{i}" for i in (3, 2, 1, 0)]
+           + [f"delta{i}" for i in (7, 6, 5, 4, 3, 2, 1, 0)] + [f"prdata{i}" for i in (7, 6, 5, 4, 3, 2, 1, 0)]
+           + ["pslverr"])
+MISS_WIRED = False
+
+
+def main_deck(setting, preset, ref_start, release, voltages):
     vdd = setting.vdd
     logic = (deck.ROOT / "build/ctrl.vvp").resolve()
     if not logic.is_file():
         raise ngspice.SimulationError(f"{logic} is missing: build it with make ctrl")
-    kick_at = ref_start + KICK_PERIOD * T_REF + T_REF / 4
+    refs = ref_edges(ref_start)
     stop = ref_start + PERIODS * T_REF + 1e-9
-    inputs = CTRL_INPUTS + ["d_hi" if bit else "d_lo" for bit in config_bits(preset)] + ["d_kick"]
+    (setting.folder / "bus.txt").write_text(bus_lines(transfers(preset, refs)))
     probes = ["v(clk_out)", "v(inj)", "v(hit)", "v(vfine)", "v(xtdc.g0)", "i(vmeter)", "v(step)", "v(en)", "v(sel)",
-              "v(xring.p0)", "v(xring.n0)"] + [f"v({n})" for n in WATCHED]
+              "v(xring.p0)", "v(xring.n0)", "v(inj_en)"] + [f"v({n})" for n in WATCHED] + [f"v(c{i})" for i in range(8)]
     core = analog_core(rst_node="rst").replace("Vdda vdda 0 {vdd}", "Vdda vdda_pad 0 {vdd}\nVmeter vdda_pad vdda 0")
+    miss = "miss" if MISS_WIRED else "0"
+    _, start = start_levels(preset, vdd)
     text = "\n".join([
         "* Gabilo whole loop on transistors",
         setting.includes(KIT_CELLS),
         ".option method=trap",
+        start_from(voltages, skip=IC_NODES),
         core,
         "",
-        "* reference pad, logic reset, divider reset and the code step",
-        f"Vref ref_drv 0 {ref_source(ref_start, vdd)}",
+        "* reference pad with the programming burst, logic reset and divider reset",
+        f"Vref ref_drv 0 {burst_source(vdd, refs)}",
         "Rref ref_drv ref 50",
         reset_source(vdd),
         step_source("rst", "rst", release, vdd, True),
-        step_source("kick", "kick", kick_at, vdd, False),
+        "",
+        "* register bus from the bench",
+        '.model bus d_source(input_file="bus.txt")',
+        "Abus [" + " ".join(f"d_{n}" for n in BUS) + "] bus",
         "",
         "* ctrl through d_cosim, its outputs driven by kit buffers on vddd",
+        "* The outputs follow clk by CTRL_DELAY, so that inj_en rises after the pulse of the edge that sets it.",
         f".model to_logic adc_bridge(in_low={vdd / 2:.3f} in_high={vdd / 2:.3f} rise_delay=1e-12 fall_delay=1e-12)",
         f".model from_logic dac_bridge(out_low=0 out_high={vdd:.3f} t_rise=50e-12 t_fall=50e-12)",
-        f'.model ctrl d_cosim simulation="ivlng" delay=10p queue_size=1024 sim_args=["{logic}"]',
-        "Ain [clk rstn ca3 ca2 ca1 ca0 pa4 pa3 pa2 pa1 pa0 cb3 cb2 cb1 cb0 pb4 pb3 pb2 pb1 pb0 hit div_out "
-        "s5 s4 s3 s2 s1 s0 0 vddd kick] [" + " ".join(CTRL_INPUTS) + " d_lo d_hi d_kick] to_logic",
-        "Actrl [" + " ".join(inputs) + "] [" + " ".join(CTRL_OUTPUTS) + "] ctrl",
+        f'.model ctrl d_cosim simulation="ivlng" delay={CTRL_DELAY:.3e} queue_size=1024 sim_args=["{logic}"]',
+        f"Ain [clk rstn ca3 ca2 ca1 ca0 pa4 pa3 pa2 pa1 pa0 cb3 cb2 cb1 cb0 pb4 pb3 pb2 pb1 pb0 hit {miss} div_out "
+        "s5 s4 s3 s2 s1 s0] [" + " ".join(CTRL_INPUTS[:-len(BUS)]) + "] to_logic",
+        "Actrl [" + " ".join(CTRL_INPUTS) + "] [" + " ".join(CTRL_OUTPUTS) + "] ctrl",
         "Aout [" + " ".join(CTRL_OUTPUTS) + "] [" + " ".join(f"{n}_l" for n in DRIVEN) + " " + " ".join(WATCHED) + "] from_logic",
         "\n".join(f"xdrv_{n} {n}_l 0 0 vddd vddd {n} sky130_fd_sc_hd__buf_2" for n in DRIVEN),
         "",
-        "* start from the preset, vfine at its filtered mean",
+        "* start from rest, vfine precharged and the lines at ctrl's reset levels",
         ring_start(vdd),
-        f".ic v(vfine)={preset['vfine_start']:.5f} v(xbuf.g1)={preset['g1']:.5f}",
-        held_levels(preset, vdd),
+        start,
+        reset_levels(vdd),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -385,11 +748,10 @@ def main_deck(setting, preset, ref_start, release):
     return text, probes
 
 
-def held_levels(preset, vdd):
-    """The band and code lines at the levels that ctrl drives from reset, so that the DAC starts settled."""
-    code = min(255, preset["code"] + (preset["frac"] >= 512))
-    levels = dict(zip([f"band{i}" for i in (3, 2, 1, 0)], deck.bits(preset["band"], 4)))
-    levels |= dict(zip([f"c{i}" for i in (7, 6, 5, 4, 3, 2, 1, 0)], deck.bits(code, 8)))
+def reset_levels(vdd):
+    """The band and code lines at the levels that ctrl drives from reset, band 0 and code 128."""
+    levels = dict(zip([f"band{i}" for i in (3, 2, 1, 0)], deck.bits(0, 4)))
+    levels |= dict(zip([f"c{i}" for i in (7, 6, 5, 4, 3, 2, 1, 0)], deck.bits(128, 8)))
     return ".ic " + " ".join(f"v({node})={vdd * bit:.3f}" for node, bit in levels.items())
 
 
@@ -398,7 +760,7 @@ def sampled(wave, name, times, vdd):
     return (np.interp(times, wave["time"], wave[name]) > vdd / 2).astype(int)
 
 
-def analyse(setting, preset, ref_start, wave):
+def analyse(setting, preset, ref_start, wave, step_at):
     vdd = setting.vdd
     t = wave["time"]
     refs = ref_edges(ref_start)
@@ -419,42 +781,70 @@ def analyse(setting, preset, ref_start, wave):
     print("loop: state by period " + " ".join(str(s) for s in state), file=sys.stderr)
     print("loop: hit by period   " + " ".join(str(h) for h in hits), file=sys.stderr)
 
-    # Δ of each period, read just before the next rising clk edge
-    delta_times = refs[1:] - 1e-9
+    # Δ of period k, registered DELTA_LATENCY rising clk edges after the period begins
+    delta_times = refs[DELTA_LATENCY:] - 1e-9
     raw = sum(sampled(wave, f"v(delta{i})", delta_times, vdd) << i for i in range(8))
     delta = np.where(raw >= 128, raw - 256, raw).astype(float)
     print("loop: delta by period " + " ".join(str(int(d)) for d in delta), file=sys.stderr)
+    code_now = sum(sampled(wave, f"v(c{i})", reads, vdd) << i for i in range(8))
+    print("loop: code by period  " + " ".join(str(int(c)) for c in code_now), file=sys.stderr)
 
-    # GRO period while it runs, for the stage quantum
-    gro = measure.crossings(t, wave["v(xtdc.g0)"], vdd / 2, "rise")
-    gaps = np.diff(gro)
-    t_gro = float(np.median(gaps[gaps < 3 * np.median(gaps)]))
-    quantum = t_gro / 10
+    # GRO advance in each window, which the TDC quantises
+    advances = lock.gro_advances(t, wave["v(en)"], wave["v(sel)"], wave["v(xtdc.g0)"], vdd / 2, refs, 3e-9, GRO_STAGES)
+    advance = advances[:, 0] - advances[:, 1]
+    print("loop: A - B by period (quanta) " + " ".join(f"{a:+.2f}" for a in advance), file=sys.stderr)
 
-    # Code step response: Δ as the window difference A - B on the divider's en output, which the TDC quantises,
-    # against the tuning curve through the measured vfine
-    lengths = lock.window_lengths(t, wave["v(en)"], wave["v(sel)"], vdd / 2, refs, 3e-9)
-    difference = lengths[:, 0] - lengths[:, 1]
-    if not np.all(np.isfinite(difference[KICK_PERIOD - 5:PERIODS])):
-        raise measure.MeasureError("a window A or B is missing around the code step")
-    vfine = np.interp(refs[:-1] + T_REF / 2, t, wave["v(vfine)"])
-    volts_gain = (preset["steps"]["f"] - preset["below"]["f"]) / (preset["steps"]["vfine"] - preset["below"]["vfine"]) / F_TARGET
-    before = slice(KICK_PERIOD - 5, KICK_PERIOD)
-    after = slice(KICK_PERIOD + 1, PERIODS)
-    shift = volts_gain * (vfine - np.mean(vfine[before]))
-    predicted = float(np.mean(lock.predicted_delta(shift[after], T_REF, 1.0)))
-    around = difference[KICK_PERIOD - 5:PERIODS]
-    measured = lock.delta_response(around, 0, 4, 6, around.size - 1)
+    # TDC check: summed Δ over TRACK against the summed GRO advance difference
+    first = (track_from if track_from is not None else PERIODS) + 1
+    chosen = [k for k in range(first, delta.size) if np.isfinite(advance[k])]
+    if len(chosen) < 10:
+        raise measure.MeasureError(f"only {len(chosen)} tracked periods with both windows for the TDC check")
+    counted = float(np.sum(delta[chosen]))
+    advanced = float(np.sum(advance[chosen]))
+    figures.update(tdc_delta_sum=counted, tdc_advance_sum=advanced,
+                   tdc_sum_ok=int(lock.tdc_sum_agrees(counted, advanced)))
+
+    # Code step: the correction inside window A from the output edges, against the tuning curve through the RC
+    injections = measure.crossings(t, wave["v(inj)"], vdd / 2, "rise")
+    corrections = lock.window_corrections(edges, injections, N, T_OUT)
+    period_of = np.searchsorted(refs, injections, side="right") - 1
+    by_period = np.full(PERIODS, np.nan)
+    for k, value in zip(period_of, corrections):
+        if 0 <= k < PERIODS:
+            by_period[k] = value
+    before = range(KICK_PERIOD - 4, KICK_PERIOD + STEP_LATENCY + 1)
+    after = range(KICK_PERIOD + STEP_LATENCY + 1, PERIODS)
+    if not all(np.isfinite(by_period[k]) for k in list(before) + list(after)):
+        raise measure.MeasureError("an output edge around the code step is missing")
+    measured = float(np.mean(by_period[list(after)]) - np.mean(by_period[list(before)]))
+    fine = np.linspace(refs[0], refs[-1], 20 * PERIODS + 1)
+    shift = preset["volts_gain"] * lock.step_prediction(fine, step_at, preset["step_volts"], preset["tau"])
+    accumulated = np.concatenate([[0.0], np.cumsum(0.5 * (shift[1:] + shift[:-1]) * np.diff(fine))])
+    injected = refs[list(after)] + preset["delay"]
+    predicted = float(np.mean(np.interp(injected, fine, accumulated) - np.interp(injected - T_REF, fine, accumulated)))
     step_ok = lock.ratio_within(measured, predicted, 0.3)
-    logic_step = lock.delta_response(delta, KICK_PERIOD - 5, KICK_PERIOD - 1, KICK_PERIOD + 1, PERIODS - 1)
-    print("loop: A - B by period (ps) " + " ".join(f"{d * 1e12:.1f}" for d in difference), file=sys.stderr)
+    print("loop: correction by period (ps) " + " ".join(f"{c * 1e12:+.1f}" for c in by_period), file=sys.stderr)
 
-    locked = (all(count == N for count in counts) and drift < 5e-12
-              and all(hits[k] and locks[k] for k in range(SPUR_FIRST, SPUR_LAST + 2)) and step_ok)
+    # Miss flag with lock held
+    misses = sampled(wave, "v(miss)", reads, vdd) if MISS_WIRED else np.zeros(PERIODS, dtype=int)
+    held = all(locks[k] and hits[k] and not misses[k] for k in range(SPUR_FIRST, SPUR_LAST + 2))
+    figures.update(miss_count=int(np.sum(misses[SPUR_FIRST:SPUR_LAST + 2])), miss_on_transistors=int(MISS_WIRED))
+
+    locked = all(count == N for count in counts) and drift < 5e-12 and held and step_ok
     figures.update(locked=int(locked), cycles_min=min(counts), cycles_max=max(counts), drift_ps=drift * 1e12,
                    track_from_period=track_from if track_from is not None else -1,
-                   delta_step_ps=measured * 1e12, delta_step_predicted_ps=predicted * 1e12,
-                   delta_step_logic_quanta=logic_step, quantum_ps=quantum * 1e12)
+                   code_step_ps=measured * 1e12, code_step_predicted_ps=predicted * 1e12,
+                   code_step_ok=int(step_ok), code_step_pct=100 * preset["step_relative"])
+
+    # Place of the injection in window A, in output cycles
+    places = lock.injection_places(t, wave["v(en)"], wave["v(sel)"], vdd / 2,
+                                   injections[(injections > refs[SPUR_FIRST]) & (injections < refs[SPUR_LAST + 1])])
+    figures["injection_place_cycles"] = float(np.nanmean(places)) / T_OUT if np.any(np.isfinite(places)) else -1.0
+
+    # RATIO as read back in the access cycle of its read
+    names = [name for name, _, _ in programme(preset)]
+    read_at = burst_edges()[3 + 2 * names.index("RATIO")] - BURST_PERIOD / 4
+    figures["ratio_read"] = int(sum(sampled(wave, f"v(prdata{i})", [read_at], vdd)[0] << i for i in range(8)))
 
     # Spur and deterministic jitter over the spur window
     first, last = refs[SPUR_FIRST], refs[SPUR_LAST + 1]
@@ -462,20 +852,16 @@ def analyse(setting, preset, ref_start, wave):
     window = edges[(edges >= first) & (edges < last)]
     djpp = measure.djpp(window, T_OUT)
     figures.update(spur_dbc=spur, djpp_ps=djpp * 1e12,
-                   spur_dj_gap_db=abs(spur - measure.spur_from_djpp(djpp, T_OUT)))
-
-    # Settling of the output phase after the reference step
-    times, phase, period = lock.edge_phase(edges, refs, T_OUT)
-    settle = (times >= refs[STEP_PERIOD]) & (times < refs[SPUR_FIRST])
-    tau, amplitude, offset = measure.settling_fit(times[settle], phase[settle])
-    figures.update(settling_tau_ns=tau * 1e9, settling_step_ps=amplitude * 1e12)
+                   spur_dj_gap_db=abs(spur - measure.spur_from_djpp(djpp, T_OUT)),
+                   mean_delta=float(np.mean(delta[SPUR_FIRST:SPUR_LAST + 1])),
+                   mean_advance_quanta=float(np.mean(advance[SPUR_FIRST:SPUR_LAST + 1])))
 
     # Analog power over the spur window
     current = wave["i(vmeter)"]
     inside = (t >= first) & (t <= last)
     analog_mw = float(np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0])) * vdd * 1e3
     figures["analog_power_mw"] = abs(analog_mw)
-    return figures
+    return figures, edges, refs
 
 
 def ctrl_power(setting):
@@ -494,20 +880,64 @@ def ctrl_power(setting):
 
 def main():
     setting = deck.Setting()
-    search = Search(setting)
+
+    # Solve the rest point once for every later deck
+    voltages = operating_point(setting)
+
+    # Find the free-running point
+    progress("rest point solved")
+    search = Search(setting, start_from(voltages, skip=IC_NODES[:8], tdc=False, levels=False))
     preset = find_preset(search)
-    print(f"loop: preset band {preset['band']} code {preset['code']} fraction {preset['frac']}/1024, "
+    print(f"loop: free-running preset band {preset['band']} code {preset['code']} fraction {preset['frac']}/1024, "
           f"{preset['f_preset'] / 1e6:.4f} MHz, {100 * preset['gain_per_lsb']:.4f} % per LSB", file=sys.stderr)
-    delay = injection_delay(setting, preset)
-    ref_start, release = plan_timing(preset, delay, setting.vdd)
-    text, probes = main_deck(setting, preset, ref_start, release)
+    free_code = preset["code"] + preset["frac"] / 1024
+    delay, clk_delay = injection_delay(setting, preset, voltages)
+    low = preset["below"]["code"]
+    lsb = preset["above"]["vfine_dac"] - preset["below"]["vfine_dac"]
+    dac = dac_filter(setting, 128, low if low != 128 else 129)
+
+    # Balance the windows with injection on
+    progress("free-running point found")
+    balanced = balance(setting, search, preset, delay, voltages)
+    exact = balanced["exact"]
+    whole, frac256 = int(math.floor(exact)), round((exact - math.floor(exact)) * 256)
+    if frac256 == 256:
+        whole, frac256 = whole + 1, 0
+    share = exact - low
+    volts_gain = (preset["steps"]["f"] - preset["below"]["f"]) / (preset["steps"]["vfine"] - preset["below"]["vfine"]) / F_TARGET
+    preset.update(code=whole, frac=frac256 * 4, frac256=frac256, code_held=whole, share=share, delay=delay,
+                  clk_delay=clk_delay, tau=dac["tau"], v_reset_code=dac["v_from"],
+                  vfine_start=preset["below"]["vfine_dac"] + share * lsb, volts_gain=volts_gain)
+
+    # Size the code step within a third of the lock range
+    per_lsb = lsb * volts_gain
+    check = min(16, int(16 * LOCK_RANGE_PCT[setting.corner] / 100 / 3 / per_lsb))
+    if check < 4:
+        raise measure.MeasureError(f"a third of the lock range is only {check}/16 LSB at {100 * per_lsb:.3f} % per LSB")
+    preset.update(check=check, step_volts=check / 16 * lsb, step_relative=check / 16 * per_lsb)
+    print(f"loop: code step {check}/16 LSB, {100 * preset['step_relative']:.3f} % against a third of the "
+          f"{LOCK_RANGE_PCT[setting.corner]:.3f} % lock range", file=sys.stderr)
+
+    # Place the first injection after the register burst
+    progress("windows balanced")
+    timing = timing_run(setting, preset, voltages)
+    ref_start, release = plan_main(timing, delay)
+
+    # Run the whole loop from the balanced preset
+    progress("first injection placed")
+    text, probes = main_deck(setting, preset, ref_start, release, voltages)
     ngspice.run(text, setting.folder, "loop")
     wave = measure.read_wrdata(setting.folder / "loop.txt", probes)
-    figures = analyse(setting, preset, ref_start, wave)
+    step_at = ref_start + (KICK_PERIOD + STEP_LATENCY) * T_REF + clk_delay + CTRL_DELAY
+    progress("whole loop run")
+    figures, edges, refs = analyse(setting, preset, ref_start, wave, step_at)
     figures["ctrl_power_mw"] = ctrl_power(setting)
+    figures["cpu_minutes"] = cpu_minutes()
     figures["power_mw"] = figures["analog_power_mw"] + figures["ctrl_power_mw"]
-    figures.update(preset_band=preset["band"], preset_code=preset["code"] + preset["frac"] / 1024,
-                   preset_error_pct=100 * (preset["f_preset"] / F_TARGET - 1), ref_to_inj_ps=delay * 1e12)
+    figures.update(preset_band=preset["band"], preset_code=exact, free_running_code=free_code,
+                   balance_low_quanta=balanced["runs"][0]["quanta"], balance_high_quanta=balanced["runs"][1]["quanta"],
+                   lock_range_pct=LOCK_RANGE_PCT[setting.corner], check_sixteenths=check, dac_tau_ns=dac["tau"] * 1e9,
+                   ref_to_inj_ps=delay * 1e12)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -215,3 +215,12 @@ def test_precharge_meets_the_target_at_the_write():
     assert start < 0.9
     with pytest.raises(MeasureError):
         lock.precharge(1.0, 0.9, 40e-9, -1.0)
+
+
+def test_injection_place_inside_window_a_only():
+    print("injection place: inside window A, outside, and in window B")
+    t, en, sel, refs = windows(3.3e-9, 3.3e-9, a_open=0.5e-9, b_open=10.5e-9)
+    places = lock.injection_places(t, en, sel, 0.9, [1.2e-9, 20e-9 + 3.0e-9, 40e-9 + 4.5e-9, 60e-9 + 11e-9])
+    assert places[0] == pytest.approx(0.7e-9, abs=6e-12)
+    assert places[1] == pytest.approx(2.5e-9, abs=6e-12)
+    assert np.isnan(places[2]) and np.isnan(places[3])
