@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from gabilo import deck, lock, measure, ngspice
+from gabilo import deck, lock, measure, model as model_logic, ngspice
 
 N = 12
 NSEL = (1, 0)
@@ -878,8 +878,9 @@ def ctrl_power(setting):
     return found["ctrl_power_mw"]
 
 
-def main():
-    setting = deck.Setting()
+def loop_figures(setting, model):
+    """Every figure of the transistor loop at the setting's corner, with the model's settling time (s) and settled
+    error (model_bench.settled_error) beside the transistors' own."""
 
     # Solve the rest point once for every later deck
     voltages = operating_point(setting)
@@ -938,13 +939,35 @@ def main():
                    balance_low_quanta=balanced["runs"][0]["quanta"], balance_high_quanta=balanced["runs"][1]["quanta"],
                    lock_range_pct=LOCK_RANGE_PCT[setting.corner], check_sixteenths=check, dac_tau_ns=dac["tau"] * 1e9,
                    ref_to_inj_ps=delay * 1e12)
-    for name, value in figures.items():
+
+    # Settling after the reference step, transistors against the model
+    settling = measure.settling_time(edges, refs, N, STEP_PERIOD, PHASE_STEP, last_period=SPUR_FIRST)
+    figures.update(settling_ns=settling * 1e9, model_settling_ns=model["settling"] * 1e9,
+                   settling_error_pct=100 * abs(settling - model["settling"]) / abs(settling),
+                   model_settled_djpp_ps=model["settled"]["djpp_ps"],
+                   model_settled_error_pct=model["settled"]["frequency_error_pct"])
+    figures["cpu_minutes"] = cpu_minutes()
+    return figures
+
+
+def main():
+    # import here, because the model bench builds on this module
+    from gabilo import model_bench
+    setting = deck.Setting()
+
+    # Fit the model at the corner and run its phase step and settled loop
+    parameters = model_bench.fit(setting)
+    model = {"settling": model_bench.settling(parameters), "settled": model_bench.settled_error(parameters)}
+    progress(f"model fitted and run: settling {model['settling'] * 1e9:.2f} ns")
+
+    # Run the transistors and print every figure
+    for name, value in loop_figures(setting, model).items():
         print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, measure.MeasureError) as error:
+    except (ngspice.SimulationError, measure.MeasureError, model_logic.ModelError, RuntimeError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)
