@@ -22,11 +22,15 @@ SLOW_BAND = 5
 MAX_STEP = "20p"
 MEASURE_FROM_NS = 5
 PRESET_TOLERANCE = 2e-4
+PROBE_BANDS = (0, 4)
+GAIN_GUESS = 0.0025
+CODE_ROUNDS = 8
 GRO_STAGES = 5
 
 # Balance runs, ctrl's outputs held
-BALANCE_PERIODS = 6
-BALANCE_FROM = 3
+BALANCE_PERIODS = 5
+BALANCE_FROM = 2
+BALANCE_RELEASE = 1
 BALANCE_REACH = 3
 
 # DAC filter step
@@ -141,41 +145,53 @@ class Search:
         return result
 
 
+def find_band(search):
+    """Band whose mid-code frequency lies nearest the target, from two probes and a period linear in the band."""
+    (first, second) = search.run([(PROBE_BANDS[0], 128), (PROBE_BANDS[1], 128)])
+    periods = (1 / first["f"], 1 / second["f"])
+    slope = (periods[1] - periods[0]) / (PROBE_BANDS[1] - PROBE_BANDS[0])
+    if slope <= 0:
+        raise ngspice.SimulationError("the ring does not slow down with the band")
+    return int(min(15, max(0, round(PROBE_BANDS[0] + (1 / F_TARGET - periods[0]) / slope))))
+
+
+def find_code(search, band):
+    """The whole code just below the target in a band, by secant steps that keep a bracket, or None when the
+    band cannot reach the target."""
+    found = {128: search.run([(band, 128)])[0]["f"]}
+    guess = 128 + (F_TARGET / found[128] - 1) / GAIN_GUESS
+    for _ in range(CODE_ROUNDS):
+        code = int(min(255, max(0, round(guess))))
+        if code not in found:
+            found[code] = search.run([(band, code)])[0]["f"]
+        slower = [c for c, f in found.items() if f < F_TARGET]
+        faster = [c for c, f in found.items() if f >= F_TARGET]
+        if not faster and 255 in found or not slower and 0 in found:
+            return None
+        if slower and faster and min(faster) - max(slower) == 1:
+            return max(slower)
+
+        # step by secant through the two points nearest the target, inside the bracket
+        (c1, f1), (c2, f2) = sorted(found.items(), key=lambda item: abs(item[1] - F_TARGET))[:2]
+        guess = c1 + (F_TARGET - f1) * (c2 - c1) / (f2 - f1) if f2 != f1 else c1 + 1
+        low = max(slower) if slower else 0
+        high = min(faster) if faster else 255
+        guess = min(max(guess, low + 1 if slower else 0), high - 1 if faster else 255)
+        if round(guess) in found:
+            guess = low + 1 if slower and low + 1 not in found else high - 1
+    raise ngspice.SimulationError(f"the code search in band {band} did not close: {sorted(found.items())}")
+
+
 def find_preset(search):
     """Band, code and fraction that put the free-running ring on the target to within PRESET_TOLERANCE."""
-    low, high = 0, 15
-    while high - low > 1:
-        middle = (low + high) // 2
-        (point,) = search.run([(middle, 128)])
-        if point["f"] > F_TARGET:
-            low = middle
-        else:
-            high = middle
-    candidates = [low, high]
-    ends = search.run([(band, code) for band in candidates for code in (0, 255)])
-    bands = [(ends[2 * index]["f"], ends[2 * index + 1]["f"]) for index in range(len(candidates))]
-    margin, best = measure.band_margin(F_TARGET, bands)
-    band = candidates[best]
-    if margin <= 0:
-        raise ngspice.SimulationError(f"no band holds {F_TARGET / 1e6:.0f} MHz: {bands}")
-
-    # Secant on the code, then the two codes around the target
-    lower, upper = (0, bands[best][0]), (255, bands[best][1])
-    for _ in range(4):
-        guess = lower[0] + (F_TARGET - lower[1]) * (upper[0] - lower[0]) / (upper[1] - lower[1])
-        code = int(min(max(round(guess), lower[0] + 1), upper[0] - 1))
-        if upper[0] - lower[0] <= 1:
-            break
-        (point,) = search.run([(band, code)])
-        if point["f"] < F_TARGET:
-            lower = (code, point["f"])
-        else:
-            upper = (code, point["f"])
-        if upper[0] - lower[0] <= 1:
-            break
-    code = lower[0]
-    if upper[0] - lower[0] > 1:
-        raise ngspice.SimulationError(f"the code search did not close: {lower} {upper}")
+    band = find_band(search)
+    code = find_code(search, band)
+    if code is None:
+        step = 1 if search.run([(band, 128)])[0]["f"] > F_TARGET else -1
+        band += step
+        code = find_code(search, band) if 0 <= band <= 15 else None
+    if code is None or code >= 255:
+        raise ngspice.SimulationError(f"no band near {band} holds {F_TARGET / 1e6:.0f} MHz")
     below, above, steps = search.run([(band, code), (band, code + 1), (band, min(255, code + 5))])
 
     # Interpolate on the vfine that the ring saw, then find the DAC level that gives it
@@ -195,7 +211,7 @@ def find_preset(search):
         raise ngspice.SimulationError(f"the preset misses the target by {100 * (f_preset / F_TARGET - 1):.4f} %")
     shift = 0.5 * ((below["vfine_dac"] - below["vfine"]) + (above["vfine_dac"] - above["vfine"]))
     return {
-        "band": band, "code": whole, "frac": frac_code, "margin": margin, "f_preset": f_preset,
+        "band": band, "code": whole, "frac": frac_code, "f_preset": f_preset,
         "vfine": vfine, "vfine_start": vfine + shift, "g1": 0.5 * (below["g1"] + above["g1"]),
         "gain_per_lsb": (steps["f"] - below["f"]) / (steps["code"] - below["code"]) / F_TARGET,
         "below": below, "above": above, "steps": steps, "share": share,
@@ -293,7 +309,7 @@ def balance_run(setting, preset, code, wave, delay, voltages):
     """Window difference A - B with injection on and every ctrl output held at one whole code."""
     vdd = setting.vdd
     grid = dict(preset, below={"wave": wave}, above={"wave": wave})
-    ref_start, release = plan_timing(grid, delay, vdd, share=0.0)
+    ref_start, release = plan_timing(grid, delay, vdd, share=0.0, release_period=BALANCE_RELEASE)
     sources = [deck.level(f"b{i}", name, bit, vdd) for i, (name, bit) in
                enumerate(zip(("band3", "band2", "band1", "band0"), deck.bits(preset["band"], 4)))]
     sources += [deck.level(f"c{i}", f"c{7 - i}", bit, vdd) for i, bit in enumerate(deck.bits(code, 8))]
@@ -480,7 +496,7 @@ def free_running_timing(preset, vdd, share=None):
     return found
 
 
-def plan_timing(preset, delay, vdd, share=None):
+def plan_timing(preset, delay, vdd, share=None, release_period=RELEASE_PERIOD):
     """Reference start and divider release: the injection lands PHASE_ERROR after a pair-0 crossing whose
     window edges lie far from it, and window A already holds it, so PHASE ends at its first check."""
     timing = free_running_timing(preset, vdd, share)
@@ -488,7 +504,7 @@ def plan_timing(preset, delay, vdd, share=None):
     best = None
     for key in ("up", "down"):
         start, period = timing[key]
-        target = 2 * T_REF + delay
+        target = (release_period + 0.5) * T_REF + REF_EARLIEST + delay
         crossing = start + period * round((target - start) / period)
         t_inject = crossing + PHASE_ERROR
         clk_edges = clk_start + clk_period * np.arange(0, int(4 * T_REF / clk_period))
@@ -497,12 +513,12 @@ def plan_timing(preset, delay, vdd, share=None):
         if best is None or distance > best[0]:
             best = (distance, key, t_inject, clk_edges)
     distance, key, t_inject, clk_edges = best
-    ref_start = t_inject - delay - RELEASE_PERIOD * T_REF
+    ref_start = t_inject - delay - release_period * T_REF
     while ref_start >= REF_EARLIEST + T_REF:
         ref_start -= T_REF
     while ref_start < REF_EARLIEST:
         ref_start += T_REF
-    inject_release = ref_start + RELEASE_PERIOD * T_REF + delay
+    inject_release = ref_start + release_period * T_REF + delay
     # The divider's reset synchroniser takes RESET_SYNC_EDGES edges before the count starts
     before = clk_edges[clk_edges + DIVIDER_DELAY < inject_release]
     edges_needed = 1 + RESET_SYNC_EDGES
@@ -517,7 +533,7 @@ def plan_timing(preset, delay, vdd, share=None):
 # Register programming on a burst of reference edges
 BURST_START = 1.5e-9
 BURST_PERIOD = 4e-9
-BURST_EDGES = 16
+BURST_EDGES = 18
 CTRL_DELAY = 0.8e-9
 REGISTERS = {"CTRL": 0x0, "RATIO": 0x1, "PULSE": 0x2, "GEAR": 0x3, "LOCK": 0x4, "BAND": 0x5, "CODE": 0x6,
              "FRAC": 0x7, "STATUS": 0x8, "CHECK": 0xC}
@@ -531,16 +547,15 @@ TIMING_AFTER = 12e-9
 
 
 def burst_edges():
-    """Rising reference edges of the programming burst, e1 to e16."""
+    """Rising reference edges of the programming burst, e1 to e18."""
     return BURST_START + BURST_PERIOD * np.arange(BURST_EDGES)
 
 
 def programme(preset):
-    """Register transfers in order as (name, value, write), each landing on an even burst edge from e4, CTRL with
-    preset last. RATIO is read, not written, because a RATIO write restarts calibration at BAND, which drives
-    band 8 and its middle code until the CTRL write and moves vfine far off the preset."""
+    """Register transfers in order as (name, value, write), each landing on an even burst edge from e4, then RATIO
+    read back and CTRL with preset last. RATIO is written in BIAS, where the write does not restart calibration."""
     return [("BAND", preset["band"], True), ("CODE", preset["code"], True), ("FRAC", preset["frac256"], True),
-            ("GEAR", GEAR_VALUE, True), ("CHECK", preset["check"], True), ("RATIO", 0, False),
+            ("GEAR", GEAR_VALUE, True), ("CHECK", preset["check"], True), ("RATIO", N, True), ("RATIO", 0, False),
             ("CTRL", CTRL_PRESET, True)]
 
 
@@ -843,7 +858,7 @@ def analyse(setting, preset, ref_start, wave, step_at):
 
     # RATIO as read back in the access cycle of its read
     names = [name for name, _, _ in programme(preset)]
-    read_at = burst_edges()[3 + 2 * names.index("RATIO")] - BURST_PERIOD / 4
+    read_at = burst_edges()[3 + 2 * (len(names) - 1 - names[::-1].index("RATIO"))] - BURST_PERIOD / 4
     figures["ratio_read"] = int(sum(sampled(wave, f"v(prdata{i})", [read_at], vdd)[0] << i for i in range(8)))
 
     # Spur and deterministic jitter over the spur window

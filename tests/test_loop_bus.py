@@ -25,13 +25,13 @@ def test_writes_land_in_order_on_even_burst_edges():
     refs = 100e-9 + np.arange(loop.PERIODS + 1) * loop.T_REF
     found = loop.transfers(PRESET, refs)
     names = [name for name, _, _ in loop.programme(PRESET)]
-    assert names == ["BAND", "CODE", "FRAC", "GEAR", "CHECK", "RATIO", "CTRL"]
+    assert names == ["BAND", "CODE", "FRAC", "GEAR", "CHECK", "RATIO", "RATIO", "CTRL"]
     edges = loop.burst_edges()
     for index, (setup, access, end, address, data, write) in enumerate(found[:-1]):
         land = edges[3 + 2 * index]
         assert setup < edges[2 + 2 * index] < access < land < end
-    assert [entry[4] for entry in found[:-1]] == [1, 140, 77, loop.GEAR_VALUE, 14, 0, loop.CTRL_PRESET]
-    assert [entry[5] for entry in found[:-1]] == [True] * 5 + [False, True]
+    assert [entry[4] for entry in found[:-1]] == [1, 140, 77, loop.GEAR_VALUE, 14, 12, 0, loop.CTRL_PRESET]
+    assert [entry[5] for entry in found[:-1]] == [True] * 6 + [False, True]
     setup, access, end, address, data, write = found[-1]
     assert address == 0 and data == loop.CTRL_STEP_UP and write and access < refs[loop.KICK_PERIOD] < end
 

@@ -1,0 +1,52 @@
+"""Tests of the loop bench's band and code search"""
+
+import pytest
+
+from gabilo import loop, ngspice
+
+
+class Ring:
+    """A stand-in search: f falls by a fifth a band and rises along the code, with a bend."""
+
+    def __init__(self, f0=850e6, slope=0.0033, bend=0.3):
+        self.f0, self.slope, self.bend, self.runs = f0, slope, bend, 0
+
+    def frequency(self, band, code):
+        u = code / 255
+        return self.f0 / (1 + 0.2 * band) * (1 + self.slope * 255 * (u - 0.5) + self.bend * (u - 0.5) ** 2) / 1.3
+
+    def run(self, points):
+        self.runs += len(points)
+        return [{"f": self.frequency(band, code)} for band, code in points]
+
+
+@pytest.mark.parametrize("f0", [700e6, 850e6, 1000e6, 1200e6])
+def test_code_brackets_the_target(f0):
+    print(f"search: ring at {f0 / 1e6:.0f} MHz in band 0")
+    ring = Ring(f0)
+    band = loop.find_band(ring)
+    code = loop.find_code(ring, band)
+    if code is None:
+        band += 1 if ring.frequency(band, 128) > loop.F_TARGET else -1
+        code = loop.find_code(ring, band)
+    assert ring.frequency(band, code) < loop.F_TARGET <= ring.frequency(band, code + 1)
+    assert ring.runs <= 10
+
+
+def test_unreachable_band_returns_none():
+    ring = Ring(3000e6)
+    assert loop.find_code(ring, 0) is None
+
+
+def test_flat_tuning_reaches_nothing():
+    ring = Ring(850e6, slope=0.0, bend=0.0)
+    assert loop.find_code(ring, 9) is None
+
+
+def test_band_order_reversed_fails():
+    class Reversed(Ring):
+        def frequency(self, band, code):
+            return super().frequency(15 - band, code)
+
+    with pytest.raises(ngspice.SimulationError):
+        loop.find_band(Reversed())
