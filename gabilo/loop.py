@@ -44,7 +44,7 @@ LOGIC_INPUTS = ["hit", "miss", "div_out", "s5", "s4", "s3", "s2", "s1", "s0",
                 "cb3", "cb2", "cb1", "cb0", "pb4", "pb3", "pb2", "pb1", "pb0", "clk"]
 
 
-def analog_core(rst_node="rst", tdc=True):
+def analog_core(rst_node="rst", tdc=True, scramble=True):
     """Every analog block as it stands on the chip, with the clock sink and the logic's input loads.
     Without the TDC, en and sel carry its input load instead; the ring does not see the TDC."""
     lines = [
@@ -56,12 +56,13 @@ def analog_core(rst_node="rst", tdc=True):
         "xsink clk_out 0 0 vddd vddd clk_sink sky130_fd_sc_hd__clkbuf_4",
         "Cw_clk_out clk_out 0 50f",
         f"xdiv vdda 0 clk_out {rst_node} nsel1 nsel0 step inj en sel hit div_out s5 s4 s3 s2 s1 s0 miss divider",
-        "xtdc vdda 0 en sel ca3 ca2 ca1 ca0 pa4 pa3 pa2 pa1 pa0 cb3 cb2 cb1 cb0 pb4 pb3 pb2 pb1 pb0 sc3 sc2 sc1 sc0 tdc\n"
-        "Vscramble scramble_level 0 0\n" + "\n".join(f"Rscramble{k} scramble_level sc{k} 1k" for k in range(4))
+        "xtdc vdda 0 en sel ca3 ca2 ca1 ca0 pa4 pa3 pa2 pa1 pa0 cb3 cb2 cb1 cb0 pb4 pb3 pb2 pb1 pb0 sc3 sc2 sc1 sc0 tdc"
         if tdc else "Cin_en en 0 10f\nCin_sel sel 0 10f",
         "xdac vdda 0 c7 c6 c5 c4 c3 c2 c1 c0 vfine dac",
         "xpg vdda 0 ref inj_en pw2 pw1 pw0 inj clk pulse_gen",
     ]
+    if tdc and scramble:
+        lines += ["Vscramble scramble_level 0 0"] + [f"Rscramble{k} scramble_level sc{k} 1k" for k in range(4)]
     lines += [f"Cin_{name} {name} 0 5f" for name in LOGIC_INPUTS if tdc or name[:2] not in ("ca", "pa", "cb", "pb")]
     return "\n".join(lines)
 
@@ -271,8 +272,8 @@ def start_from(voltages, skip=(), tdc=True, levels=True):
     return "\n".join(".ic " + " ".join(values[k:k + 8]) for k in range(0, len(values), 8))
 
 
-LEVEL_NODES = ({f"band{k}" for k in range(4)} | {f"c{k}" for k in range(8)} | {"vfine", "inj_en", "pw2", "pw1", "pw0",
-               "nsel1", "nsel0", "step", "rst", "ref"})
+LEVEL_NODES = ({f"band{k}" for k in range(4)} | {f"c{k}" for k in range(8)} | {f"sc{k}" for k in range(4)}
+               | {"vfine", "inj_en", "pw2", "pw1", "pw0", "nsel1", "nsel0", "step", "rst", "ref", "scramble_level"})
 
 
 IC_NODES = ([f"xring.{p}{k}" for p in "pn" for k in range(4) if p + str(k) != "p2"] + ["p2", "vfine", "xbuf.g1"]
@@ -700,11 +701,11 @@ CTRL_OUTPUTS = ([f"d_band{i}" for i in (3, 2, 1, 0)] + [f"d_c{i}" for i in (7, 6
                 + [f"d_fsm{i}" for i in (3, 2, 1, 0)] + [f"d_delta{i}" for i in (7, 6, 5, 4, 3, 2, 1, 0)]
                 + [f"d_prdata{i}" for i in (7, 6, 5, 4, 3, 2, 1, 0)] + ["d_pslverr"])
 DRIVEN = ([f"band{i}" for i in (3, 2, 1, 0)] + [f"c{i}" for i in (7, 6, 5, 4, 3, 2, 1, 0)]
-          + [f"pw{i}" for i in (2, 1, 0)] + ["inj_en", "nsel1", "nsel0", "step"])
-WATCHED = (["div_rst"] + [f"sc{i}" for i in (3, 2, 1, 0)] + ["lock", "lol", "err"] + [f"fsm{i}" for i in (3, 2, 1, 0)]
+          + [f"pw{i}" for i in (2, 1, 0)] + ["inj_en", "nsel1", "nsel0", "step"] + [f"sc{i}" for i in (3, 2, 1, 0)])
+WATCHED = (["div_rst", "lock", "lol", "err"] + [f"fsm{i}" for i in (3, 2, 1, 0)]
            + [f"delta{i}" for i in (7, 6, 5, 4, 3, 2, 1, 0)] + [f"prdata{i}" for i in (7, 6, 5, 4, 3, 2, 1, 0)]
            + ["pslverr"])
-MISS_WIRED = False
+MISS_WIRED = True
 
 
 def main_deck(setting, preset, ref_start, release, voltages):
@@ -715,9 +716,10 @@ def main_deck(setting, preset, ref_start, release, voltages):
     refs = ref_edges(ref_start)
     stop = ref_start + PERIODS * T_REF + 1e-9
     (setting.folder / "bus.txt").write_text(bus_lines(transfers(preset, refs)))
-    probes = ["v(clk_out)", "v(inj)", "v(hit)", "v(vfine)", "v(xtdc.g0)", "i(vmeter)", "v(step)", "v(en)", "v(sel)",
-              "v(xring.p0)", "v(xring.n0)", "v(inj_en)"] + [f"v({n})" for n in WATCHED] + [f"v(c{i})" for i in range(8)]
-    core = analog_core(rst_node="rst").replace("Vdda vdda 0 {vdd}", "Vdda vdda_pad 0 {vdd}\nVmeter vdda_pad vdda 0")
+    probes = (["v(clk_out)", "v(inj)", "v(hit)", "v(vfine)", "v(xtdc.g0)", "i(vmeter)", "v(step)", "v(en)", "v(sel)",
+               "v(xring.p0)", "v(xring.n0)", "v(inj_en)", "v(miss)"] + [f"v({n})" for n in WATCHED]
+              + [f"v(c{i})" for i in range(8)] + [f"v(sc{i})" for i in range(4)])
+    core = analog_core(rst_node="rst", scramble=False).replace("Vdda vdda 0 {vdd}", "Vdda vdda_pad 0 {vdd}\nVmeter vdda_pad vdda 0")
     miss = "miss" if MISS_WIRED else "0"
     _, start = start_levels(preset, vdd)
     text = "\n".join([
@@ -745,7 +747,7 @@ def main_deck(setting, preset, ref_start, release, voltages):
         f"Ain [clk rstn ca3 ca2 ca1 ca0 pa4 pa3 pa2 pa1 pa0 cb3 cb2 cb1 cb0 pb4 pb3 pb2 pb1 pb0 hit {miss} div_out "
         "s5 s4 s3 s2 s1 s0] [" + " ".join(CTRL_INPUTS[:-len(BUS)]) + "] to_logic",
         "Actrl [" + " ".join(CTRL_INPUTS) + "] [" + " ".join(CTRL_OUTPUTS) + "] ctrl",
-        "Aout [" + " ".join(CTRL_OUTPUTS) + "] [" + " ".join(f"{n}_l" for n in DRIVEN) + " " + " ".join(WATCHED) + "] from_logic",
+        "Aout [" + " ".join(CTRL_OUTPUTS) + "] [" + " ".join(analog_names()) + "] from_logic",
         "\n".join(f"xdrv_{n} {n}_l 0 0 vddd vddd {n} sky130_fd_sc_hd__buf_2" for n in DRIVEN),
         "",
         "* start from rest, vfine precharged and the lines at ctrl's reset levels",
@@ -762,6 +764,17 @@ def main_deck(setting, preset, ref_start, release, voltages):
         ".endc",
         ".end"])
     return text, probes
+
+
+def analog_names():
+    """The node that each of ctrl's outputs drives, in port order: a kit buffer's input or a watched node."""
+    names = []
+    for output in CTRL_OUTPUTS:
+        name = output[2:]
+        if name not in DRIVEN and name not in WATCHED:
+            raise ngspice.SimulationError(f"ctrl output {name} drives nothing")
+        names.append(f"{name}_l" if name in DRIVEN else name)
+    return names
 
 
 def reset_levels(vdd):
