@@ -264,6 +264,11 @@ def start_from(voltages, skip=(), tdc=True, levels=True):
         # device-internal nodes of the kit's models are not nodes of the deck
         if node in skip or node.endswith("_drv") or "#" in node or node in ("vdda", "vddd"):
             continue
+
+        # leave the bank's bottom plates to the operating point, because an off plate floats and its level
+        # at rest, with every switch off, moves the ring by about a percent in another band
+        if node.startswith("xring.bx_"):
+            continue
         if not tdc and (node.startswith("xtdc.") or node[:2] in ("ca", "pa", "cb", "pb")):
             continue
         if not levels and (node.startswith("xdac.") or node in LEVEL_NODES):
