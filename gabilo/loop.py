@@ -16,11 +16,11 @@ T_REF = 1 / F_REF
 F_TARGET = N * F_REF
 T_OUT = 1 / F_TARGET
 KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2")
-SEARCH_NS = 14
-SLOW_SEARCH_NS = 22
+SEARCH_NS = 22
+SLOW_SEARCH_NS = 26
 SLOW_BAND = 5
 MAX_STEP = "20p"
-MEASURE_FROM_NS = 5
+MEASURE_FROM_NS = 12
 PRESET_TOLERANCE = 2e-4
 PROBE_BANDS = (0, 4)
 GAIN_GUESS = 0.0025
@@ -31,7 +31,7 @@ GRO_STAGES = 5
 BALANCE_PERIODS = 5
 BALANCE_FROM = 2
 BALANCE_RELEASE = 1
-BALANCE_REACH = 3
+BALANCE_REACH = 5
 
 # DAC filter step
 DAC_STEP_AT = 10e-9
@@ -69,8 +69,9 @@ def analog_core(rst_node="rst", tdc=True, scramble=True):
 
 def ring_start(vdd):
     """Start the ring from alternating node levels so that it does not sit at its metastable point."""
-    levels = {"xring.p0": 1, "xring.n0": 0, "xring.p1": 0, "xring.n1": 1, "p2": 1, "xring.n2": 0, "xring.p3": 0,
-              "xring.n3": 1}
+    # Leave p2 to the operating point. Forcing it as well starts the ring about a percent faster for tens of ns,
+    # and the balance runs then disagree with the search.
+    levels = {"xring.p0": 1, "xring.n0": 0, "xring.p1": 0, "xring.n1": 1, "xring.n2": 0, "xring.p3": 0, "xring.n3": 1}
     return ".ic " + " ".join(f"v({node})={vdd * high:.3f}" for node, high in levels.items())
 
 
@@ -794,7 +795,8 @@ def sampled(wave, name, times, vdd):
     return (np.interp(times, wave["time"], wave[name]) > vdd / 2).astype(int)
 
 
-def analyse(setting, preset, ref_start, wave, step_at):
+def analyse(setting, preset, ref_start, wave, step_at, failures):
+    """The whole-loop figures; a measurement that cannot be made is added to failures and its figure left out."""
     vdd = setting.vdd
     t = wave["time"]
     refs = ref_edges(ref_start)
@@ -829,35 +831,43 @@ def analyse(setting, preset, ref_start, wave, step_at):
     print("loop: A - B by period (quanta) " + " ".join(f"{a:+.2f}" for a in advance), file=sys.stderr)
 
     # TDC check: summed Δ over TRACK against the summed GRO advance difference
-    first = (track_from if track_from is not None else PERIODS) + 1
-    chosen = [k for k in range(first, delta.size) if np.isfinite(advance[k])]
-    if len(chosen) < 10:
-        raise measure.MeasureError(f"only {len(chosen)} tracked periods with both windows for the TDC check")
-    counted = float(np.sum(delta[chosen]))
-    advanced = float(np.sum(advance[chosen]))
-    figures.update(tdc_delta_sum=counted, tdc_advance_sum=advanced,
-                   tdc_sum_ok=int(lock.tdc_sum_agrees(counted, advanced)))
+    try:
+        first = (track_from if track_from is not None else PERIODS) + 1
+        chosen = [k for k in range(first, delta.size) if np.isfinite(advance[k])]
+        if len(chosen) < 10:
+            raise measure.MeasureError(f"only {len(chosen)} tracked periods with both windows for the TDC check")
+        counted = float(np.sum(delta[chosen]))
+        advanced = float(np.sum(advance[chosen]))
+        figures.update(tdc_delta_sum=counted, tdc_advance_sum=advanced,
+                       tdc_sum_ok=int(lock.tdc_sum_agrees(counted, advanced)))
+    except measure.MeasureError as error:
+        failures.append(f"TDC check: {error}")
 
     # Code step: the correction inside window A from the output edges, against the tuning curve through the RC
     injections = measure.crossings(t, wave["v(inj)"], vdd / 2, "rise")
-    corrections = lock.window_corrections(edges, injections, N, T_OUT)
-    period_of = np.searchsorted(refs, injections, side="right") - 1
-    by_period = np.full(PERIODS, np.nan)
-    for k, value in zip(period_of, corrections):
-        if 0 <= k < PERIODS:
-            by_period[k] = value
-    before = range(KICK_PERIOD - 4, KICK_PERIOD + STEP_LATENCY + 1)
-    after = range(KICK_PERIOD + STEP_LATENCY + 1, PERIODS)
-    if not all(np.isfinite(by_period[k]) for k in list(before) + list(after)):
-        raise measure.MeasureError("an output edge around the code step is missing")
-    measured = float(np.mean(by_period[list(after)]) - np.mean(by_period[list(before)]))
-    fine = np.linspace(refs[0], refs[-1], 20 * PERIODS + 1)
-    shift = preset["volts_gain"] * lock.step_prediction(fine, step_at, preset["step_volts"], preset["tau"])
-    accumulated = np.concatenate([[0.0], np.cumsum(0.5 * (shift[1:] + shift[:-1]) * np.diff(fine))])
-    injected = refs[list(after)] + preset["delay"]
-    predicted = float(np.mean(np.interp(injected, fine, accumulated) - np.interp(injected - T_REF, fine, accumulated)))
-    step_ok = lock.ratio_within(measured, predicted, 0.3)
-    print("loop: correction by period (ps) " + " ".join(f"{c * 1e12:+.1f}" for c in by_period), file=sys.stderr)
+    step_ok = False
+    try:
+        corrections = lock.window_corrections(edges, injections, N, T_OUT)
+        period_of = np.searchsorted(refs, injections, side="right") - 1
+        by_period = np.full(PERIODS, np.nan)
+        for k, value in zip(period_of, corrections):
+            if 0 <= k < PERIODS:
+                by_period[k] = value
+        print("loop: correction by period (ps) " + " ".join(f"{c * 1e12:+.1f}" for c in by_period), file=sys.stderr)
+        before = range(KICK_PERIOD - 4, KICK_PERIOD + STEP_LATENCY + 1)
+        after = range(KICK_PERIOD + STEP_LATENCY + 1, PERIODS)
+        if not all(np.isfinite(by_period[k]) for k in list(before) + list(after)):
+            raise measure.MeasureError("an output edge around the code step is missing")
+        measured = float(np.mean(by_period[list(after)]) - np.mean(by_period[list(before)]))
+        fine = np.linspace(refs[0], refs[-1], 20 * PERIODS + 1)
+        shift = preset["volts_gain"] * lock.step_prediction(fine, step_at, preset["step_volts"], preset["tau"])
+        accumulated = np.concatenate([[0.0], np.cumsum(0.5 * (shift[1:] + shift[:-1]) * np.diff(fine))])
+        injected = refs[list(after)] + preset["delay"]
+        predicted = float(np.mean(np.interp(injected, fine, accumulated) - np.interp(injected - T_REF, fine, accumulated)))
+        step_ok = lock.ratio_within(measured, predicted, 0.3)
+        figures.update(code_step_ps=measured * 1e12, code_step_predicted_ps=predicted * 1e12)
+    except measure.MeasureError as error:
+        failures.append(f"code step: {error}")
 
     # Miss flag with lock held
     misses = sampled(wave, "v(miss)", reads, vdd) if MISS_WIRED else np.zeros(PERIODS, dtype=int)
@@ -867,7 +877,6 @@ def analyse(setting, preset, ref_start, wave, step_at):
     locked = all(count == N for count in counts) and drift < 5e-12 and held and step_ok
     figures.update(locked=int(locked), cycles_min=min(counts), cycles_max=max(counts), drift_ps=drift * 1e12,
                    track_from_period=track_from if track_from is not None else -1,
-                   code_step_ps=measured * 1e12, code_step_predicted_ps=predicted * 1e12,
                    code_step_ok=int(step_ok), code_step_pct=100 * preset["step_relative"])
 
     # Place of the injection in window A, in output cycles
@@ -912,9 +921,8 @@ def ctrl_power(setting):
     return found["ctrl_power_mw"]
 
 
-def loop_figures(setting, model):
-    """Every figure of the transistor loop at the setting's corner, with the model's settling time (s) and settled
-    error (model_bench.settled_error) beside the transistors' own."""
+def loop_figures(setting):
+    """Every figure of the transistor loop at the setting's corner. The model's figures come beside them in main."""
 
     # Solve the rest point once for every later deck
     voltages = operating_point(setting)
@@ -965,7 +973,8 @@ def loop_figures(setting, model):
     wave = measure.read_wrdata(setting.folder / "loop.txt", probes)
     step_at = ref_start + (KICK_PERIOD + STEP_LATENCY) * T_REF + clk_delay + CTRL_DELAY
     progress("whole loop run")
-    figures, edges, refs = analyse(setting, preset, ref_start, wave, step_at)
+    failures = []
+    figures, edges, refs = analyse(setting, preset, ref_start, wave, step_at, failures)
     figures["ctrl_power_mw"] = ctrl_power(setting)
     figures["cpu_minutes"] = cpu_minutes()
     figures["power_mw"] = figures["analog_power_mw"] + figures["ctrl_power_mw"]
@@ -974,14 +983,14 @@ def loop_figures(setting, model):
                    lock_range_pct=LOCK_RANGE_PCT[setting.corner], check_sixteenths=check, dac_tau_ns=dac["tau"] * 1e9,
                    ref_to_inj_ps=delay * 1e12)
 
-    # Settling after the reference step, transistors against the model
-    settling = measure.settling_time(edges, refs, N, STEP_PERIOD, PHASE_STEP, last_period=SPUR_FIRST)
-    figures.update(settling_ns=settling * 1e9, model_settling_ns=model["settling"] * 1e9,
-                   settling_error_pct=100 * abs(settling - model["settling"]) / abs(settling),
-                   model_settled_djpp_ps=model["settled"]["djpp_ps"],
-                   model_settled_error_pct=model["settled"]["frequency_error_pct"])
+    # Settling after the reference step on the transistors
+    try:
+        figures["settling_ns"] = measure.settling_time(edges, refs, N, STEP_PERIOD, PHASE_STEP,
+                                                       last_period=SPUR_FIRST) * 1e9
+    except measure.MeasureError as error:
+        failures.append(f"settling: {error}")
     figures["cpu_minutes"] = cpu_minutes()
-    return figures
+    return figures, failures
 
 
 def main():
@@ -989,14 +998,26 @@ def main():
     from gabilo import model_bench
     setting = deck.Setting()
 
-    # Fit the model at the corner and run its phase step and settled loop
-    parameters = model_bench.fit(setting)
-    model = {"settling": model_bench.settling(parameters), "settled": model_bench.settled_error(parameters)}
-    progress(f"model fitted and run: settling {model['settling'] * 1e9:.2f} ns")
+    # Run the transistors first and print their figures at once
+    figures, failures = loop_figures(setting)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    for failure in failures:
+        print(f"loop: {failure}", file=sys.stderr)
 
-    # Run the transistors and print every figure
-    for name, value in loop_figures(setting, model).items():
-        print(f"{name} = {value:.6g}")
+    # Fit the model at the corner, run its phase step and settled loop, and compare
+    parameters = model_bench.fit(setting)
+    settling, settled = model_bench.settling(parameters), model_bench.settled_error(parameters)
+    agreement = {"model_settling_ns": settling * 1e9, "model_settled_djpp_ps": settled["djpp_ps"],
+                 "model_settled_error_pct": settled["frequency_error_pct"], "cpu_minutes_with_model": cpu_minutes()}
+    if "settling_ns" in figures:
+        agreement["settling_error_pct"] = 100 * abs(figures["settling_ns"] * 1e-9 - settling) / (figures["settling_ns"] * 1e-9)
+    for name, value in agreement.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+    # Fail the bench where a figure could not be measured
+    if failures:
+        raise measure.MeasureError(f"{len(failures)} figures could not be measured: {'; '.join(failures)}")
 
 
 if __name__ == "__main__":
