@@ -25,3 +25,31 @@ A 4 LSB step moves the ring by about 0.3 % through the 500 kHz filter in the ten
 ## Divider reset synchroniser
 
 The divider's reset passes through two flops, so its count starts on the third clk_out edge after release. The bench places the release two edges earlier, so that the divider holds state 3 at the first PHASE check and PHASE ends after two steps.
+
+## Operating point at ff_cold
+
+The whole deck's operating point failed at ff_cold (dynamic and true gmin stepping and source stepping), and ngspice fell back to a transient operating point that ran into the bench's time-out. Node sets from the operating point of the analog blocks at rest did not help the search decks either. The bench now solves that rest point once, in a deck of every analog block with the divider in reset and injection off, and starts every later deck from initial conditions on each of its nodes. A deck that sets the code, the band or another static level to other values than at rest leaves the DAC, vfine and those lines to its operating point. The ring keeps its start pattern on seven of its eight nodes. With these initial conditions every operating point at ff_cold converges, the search decks after dynamic gmin stepping and the whole deck at once.
+
+The bank's bottom plates are left to each deck's operating point. An off plate floats, and its level at rest, with every switch off, is not the level that the same plate settles to in another band.
+
+## Start transient of the ring
+
+Started from the rest point, the ring at band 1, code 142 (tt) runs at 598.5 MHz over 5 to 14 ns, 602.6 MHz over 14 to 30 ns and 605.3 MHz over 80 to 120 ns. Started from its own operating point it runs at 604.1 MHz over 5 to 14 ns and also ends near 605.1 MHz. The first search window (5 to 14 ns) therefore put the free-running point about three codes too high. The search runs now last 22 ns and are read from 12 ns, and the balance adds a third whole code where the first two do not bracket the balance. The ring still creeps by about 0.05 % in 20 ns after 100 ns, which is the floating bottom plates of the bank pumping charge. The ring with its plates held at vdda removes this.
+
+## Balanced preset
+
+The spur run starts from the code at which the GRO advances equally in windows A and B with injection on. The bench runs the analog blocks with every ctrl output held at the two whole codes around the free-running point, with injection from the start and the divider released so that window A holds the injection in its first cycle. It reads the GRO advance of each window as its length on en over the GRO period measured in window A of the same period, in stage quanta, over periods 2 to 4, and interpolates the code where A − B is zero. Where the two codes do not bracket it, a third code is run and the pair that brackets it is used. The fraction goes to FRAC in 1/256 LSB.
+
+## Register port and the programming burst
+
+The register port takes two clk cycles a transfer, so the eight transfers of a preset (BAND, CODE, FRAC, GEAR, CHECK, RATIO, a read of RATIO, then CTRL with enable and preset) would take 16 reference periods, about 9 CPU-minutes at 50 MHz. The bench therefore drives them on a burst of 18 reference edges 4 ns apart, before the first 50 MHz edge. ctrl has no timing in co-simulation, the divider is held in reset and inj_en is low through the burst. The bus comes from an XSPICE d_source whose levels change half a burst period after each clk edge. RATIO is written during BIAS, where a RATIO write does not restart calibration. A RATIO write in another state loads band 8 and its middle code until the CTRL write, which moves vfine far off the preset.
+
+ctrl drives band 0 and code 128 until the BAND and CODE writes take effect. vfine is therefore started at the level from which the DAC filter, running toward the level of code 128, meets the preset level at the moment the code lines change. The filter's time constant comes from a code step on the DAC alone (284 ns at tt). A timing run of the ring with the band and code lines changing as ctrl will change them gives the ring's phase after the burst, and the first injection is placed 80 ps after a pair-0 crossing.
+
+ctrl's outputs follow clk by 0.8 ns in the deck, near a flop and output buffer at the slow corner. With the 10 ps of an ideal model, inj_en rises while the pulse of the edge that sets it is still forming, and that pulse can be cut short. With 0.8 ns, inj stayed below 1 mV before the first full pulse at tt.
+
+The divider is released three output cycles ahead of the balance runs' alignment. PHASE then reads hit 0, steps, reads hit 1, steps once more and enters TRACK two periods after the first injection, with the injection in the first cycle of window A. At tt the run reads PHASE, PHASE, then TRACK with lock, hit 0 then 1, and the miss flag high in PHASE and low in TRACK.
+
+## Code step
+
+The code step is a write of CTRL with enable and step_up (0x11), which adds the CHECK step s once. s is the largest number of sixteenths of an LSB whose frequency step stays within a third of the lock range that the injection bench measures at N = 12 and that corner, from the tuning curve at the preset. The step's size is the change of the correction inside window A, read from the output edges as the two output cycles from the edge before each injection less the two cycles N/2 later, from the five periods before the step reaches the code to the periods after it. The prediction integrates the tuning curve's frequency step through the DAC filter over each reference period. The TDC is checked apart from it: the summed Δ over TRACK must lie within one count of the summed GRO advance difference, with its sign.
