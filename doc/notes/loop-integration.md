@@ -28,7 +28,7 @@ The divider's reset passes through two flops, so its count starts on the third c
 
 ## Operating point at ff_cold
 
-The whole deck's operating point failed at ff_cold (dynamic and true gmin stepping and source stepping), and ngspice fell back to a transient operating point that ran into the bench's time-out. Node sets from the operating point of the analog blocks at rest did not help the search decks either. The bench now solves that rest point once, in a deck of every analog block with the divider in reset and injection off, and starts every later deck from initial conditions on each of its nodes. A deck that sets the code, the band or another static level to other values than at rest leaves the DAC, vfine and those lines to its operating point. The ring keeps its start pattern on seven of its eight nodes. With these initial conditions every operating point at ff_cold converges, the search decks after dynamic gmin stepping and the whole deck at once.
+The whole deck's operating point failed at ff_cold (dynamic and true gmin stepping and source stepping), and ngspice fell back to a transient operating point that ran into the bench's time-out. Node sets from the operating point of the analog blocks at rest did not help the search decks either. The bench now solves that rest point once, in a deck of every analog block with the divider in reset and injection off, and starts every later deck from initial conditions on each of its nodes. A deck that sets the code, the band or another static level to other values than at rest leaves the DAC, vfine and those lines to its operating point. The ring keeps its start pattern on seven of its eight nodes. With these initial conditions every operating point at ff_cold converges: the rest deck after true gmin stepping, the search, delay and DAC decks after dynamic gmin stepping, and the timing deck and the whole deck at once, with no transient operating point.
 
 The bank's bottom plates are left to each deck's operating point. An off plate floats, and its level at rest, with every switch off, is not the level that the same plate settles to in another band.
 
@@ -46,10 +46,14 @@ The register port takes two clk cycles a transfer, so the eight transfers of a p
 
 ctrl drives band 0 and code 128 until the BAND and CODE writes take effect. vfine is therefore started at the level from which the DAC filter, running toward the level of code 128, meets the preset level at the moment the code lines change. The filter's time constant comes from a code step on the DAC alone (284 ns at tt). A timing run of the ring with the band and code lines changing as ctrl will change them gives the ring's phase after the burst, and the first injection is placed 80 ps after a pair-0 crossing.
 
-ctrl's outputs follow clk by 0.8 ns in the deck, near a flop and output buffer at the slow corner. With the 10 ps of an ideal model, inj_en rises while the pulse of the edge that sets it is still forming, and that pulse can be cut short. With 0.8 ns, inj stayed below 1 mV before the first full pulse at tt.
+ctrl's outputs follow clk by 0.8 ns in the deck, near a flop and output buffer at the slow corner. With the 10 ps of an ideal model, inj_en would rise about 270 ps after the reference edge, while the pulse of the edge that sets it is still forming (it ends about 520 ps after the edge at tt), and that pulse could be cut short. With 0.8 ns, inj stayed below 1 mV before the first full pulse in a seven-period run of the same deck at tt.
 
-The divider is released three output cycles ahead of the balance runs' alignment. PHASE then reads hit 0, steps, reads hit 1, steps once more and enters TRACK two periods after the first injection, with the injection in the first cycle of window A. At tt the run reads PHASE, PHASE, then TRACK with lock, hit 0 then 1, and the miss flag high in PHASE and low in TRACK.
+The divider is released two output cycles ahead of the balance runs' alignment. PHASE then reads hit 0, steps, reads hit 1, steps once more and enters TRACK two periods after the first injection, with the injection in the first cycle of window A. In the seven-period run at tt the states read PHASE, PHASE, then TRACK with lock, hit read 0 then 1, the miss flag read 1 in PHASE and 0 in TRACK, and RATIO read back 12.
 
 ## Code step
 
 The code step is a write of CTRL with enable and step_up (0x11), which adds the CHECK step s once. s is the largest number of sixteenths of an LSB whose frequency step stays within a third of the lock range that the injection bench measures at N = 12 and that corner, from the tuning curve at the preset. The step's size is the change of the correction inside window A, read from the output edges as the two output cycles from the edge before each injection less the two cycles N/2 later, from the five periods before the step reaches the code to the periods after it. The prediction integrates the tuning curve's frequency step through the DAC filter over each reference period. The TDC is checked apart from it: the summed Δ over TRACK must lie within one count of the summed GRO advance difference, with its sign.
+
+## Settling
+
+The settling time is `measure.settling_time` over the output edges from the 50 ps reference step at period 5 to period 15: each edge's error less the same edge's error one period before the step, integrated and divided by the step. The model bench's `settling` gives the model's figure for the same step, and `settling_error_pct` is their difference over the transistor figure. The loop bench prints the transistor figures first and then fits and runs the model, because the model adds about 8 CPU-minutes of block runs.
