@@ -57,3 +57,23 @@ The code step is a write of CTRL with enable and step_up (0x11), which adds the 
 ## Settling
 
 The settling time is `measure.settling_time` over the output edges from the 50 ps reference step at period 5 to period 15: each edge's error less the same edge's error one period before the step, integrated and divided by the step. The model bench's `settling` gives the model's figure for the same step, and `settling_error_pct` is their difference over the transistor figure. The loop bench prints the transistor figures first and then fits and runs the model, because the model adds about 8 CPU-minutes of block runs.
+
+## Results of this round
+
+Schematic netlists (divider and tdc at 4e592f5, the other analog blocks at 033dc1b), ctrl at 69bc35e in d_cosim, no mismatch. The ss_hot and ff_cold figures come from a shorter run of the same deck outside sign-off (phase step at period 3, spur over periods 8 to 17, code step at period 18, 26 periods), because the full bench did not fit the time left. At ss_hot the preset is code 181.7, estimated from one balance run at code 193 (A − B = +2.14 quanta) and the tuning slope. At ff_cold the preset is the free-running point (code 136.5), with no balance runs.
+
+| figure | ss_hot | ff_cold |
+|---|---|---|
+| every period holds 12 cycles, miss flag 0 with lock held | yes, yes | yes, yes |
+| phase drift over the spur window | 10.5 ps | 8.3 ps |
+| code step: correction in window A, measured against predicted | +12.8 against +4.2 ps | +16.0 against +10.6 ps |
+| code step size, CHECK step | 0.173 %, 16/16 LSB | 0.269 %, 10/16 LSB |
+| summed Δ against summed GRO advance difference | 6 against 5.30 (within one count) | 27 against 17.25 (outside) |
+| loop.locked | 0 | 0 |
+| spur, DJpp, spur against DJpp | −32.2 dBc, 46.1 ps, 4.9 dB | −27.0 dBc, 71.3 ps, 3.5 dB |
+| mean Δ over the spur window | 0.10 | 1.40 |
+| settling time (transistors) | −14.9 ns | 8.0 ns |
+| power (analog + ctrl from OpenSTA) | 1.87 + 1.28 mW | 2.82 + 1.28 mW |
+| CPU time of the run | 25.0 min | 31.9 min |
+
+In both runs the correction inside window A grows by about 2.5 ps (ss_hot) and 1.5 ps (ff_cold) every period through TRACK. The ring creeps faster while its off bottom plates pump charge, and the track gear cannot follow it, so the phase drifts, the code step is buried in the drift and the settling figure follows the drift. The ring with its bank plates held at vdda is the fix; it was not available for this round.
