@@ -25,3 +25,55 @@ A 4 LSB step moves the ring by about 0.3 % through the 500 kHz filter in the ten
 ## Divider reset synchroniser
 
 The divider's reset passes through two flops, so its count starts on the third clk_out edge after release. The bench places the release two edges earlier, so that the divider holds state 3 at the first PHASE check and PHASE ends after two steps.
+
+## Operating point at ff_cold
+
+The whole deck's operating point failed at ff_cold (dynamic and true gmin stepping and source stepping), and ngspice fell back to a transient operating point that ran into the bench's time-out. Node sets from the operating point of the analog blocks at rest did not help the search decks either. The bench now solves that rest point once, in a deck of every analog block with the divider in reset and injection off, and starts every later deck from initial conditions on each of its nodes. A deck that sets the code, the band or another static level to other values than at rest leaves the DAC, vfine and those lines to its operating point. The ring keeps its start pattern on seven of its eight nodes. With these initial conditions every operating point at ff_cold converges: the rest deck after true gmin stepping, the search, delay and DAC decks after dynamic gmin stepping, and the timing deck and the whole deck at once, with no transient operating point.
+
+The bank's bottom plates are left to each deck's operating point. An off plate floats, and its level at rest, with every switch off, is not the level that the same plate settles to in another band.
+
+## Start transient of the ring
+
+Started from the rest point, the ring at band 1, code 142 (tt) runs at 598.5 MHz over 5 to 14 ns, 602.6 MHz over 14 to 30 ns and 605.3 MHz over 80 to 120 ns. Started from its own operating point it runs at 604.1 MHz over 5 to 14 ns and also ends near 605.1 MHz. The first search window (5 to 14 ns) therefore put the free-running point about three codes too high. The search runs now last 22 ns and are read from 12 ns, and the balance adds a third whole code where the first two do not bracket the balance. The ring still creeps by about 0.05 % in 20 ns after 100 ns, which is the floating bottom plates of the bank pumping charge. The ring with its plates held at vdda removes this.
+
+## Balanced preset
+
+The spur run starts from the code at which the GRO advances equally in windows A and B with injection on. The bench runs the analog blocks with every ctrl output held at the two whole codes around the free-running point, with injection from the start and the divider released so that window A holds the injection in its first cycle. It reads the GRO advance of each window as its length on en over the GRO period measured in window A of the same period, in stage quanta, over periods 2 to 4, and interpolates the code where A − B is zero. Where the two codes do not bracket it, a third code is run and the pair that brackets it is used. The fraction goes to FRAC in 1/256 LSB.
+
+## Register port and the programming burst
+
+The register port takes two clk cycles a transfer, so the eight transfers of a preset (BAND, CODE, FRAC, GEAR, CHECK, RATIO, a read of RATIO, then CTRL with enable and preset) would take 16 reference periods, about 9 CPU-minutes at 50 MHz. The bench therefore drives them on a burst of 18 reference edges 4 ns apart, before the first 50 MHz edge. ctrl has no timing in co-simulation, the divider is held in reset and inj_en is low through the burst. The bus comes from an XSPICE d_source whose levels change half a burst period after each clk edge. RATIO is written during BIAS, where a RATIO write does not restart calibration. A RATIO write in another state loads band 8 and its middle code until the CTRL write, which moves vfine far off the preset.
+
+ctrl drives band 0 and code 128 until the BAND and CODE writes take effect. vfine is therefore started at the level from which the DAC filter, running toward the level of code 128, meets the preset level at the moment the code lines change. The filter's time constant comes from a code step on the DAC alone (284 ns at tt). A timing run of the ring with the band and code lines changing as ctrl will change them gives the ring's phase after the burst, and the first injection is placed 80 ps after a pair-0 crossing.
+
+ctrl's outputs follow clk by 0.8 ns in the deck, near a flop and output buffer at the slow corner. With the 10 ps of an ideal model, inj_en would rise about 270 ps after the reference edge, while the pulse of the edge that sets it is still forming (it ends about 520 ps after the edge at tt), and that pulse could be cut short. With 0.8 ns, inj stayed below 1 mV before the first full pulse in a seven-period run of the same deck at tt.
+
+The divider is released two output cycles ahead of the balance runs' alignment. PHASE then reads hit 0, steps, reads hit 1, steps once more and enters TRACK two periods after the first injection, with the injection in the first cycle of window A. In the seven-period run at tt the states read PHASE, PHASE, then TRACK with lock, hit read 0 then 1, the miss flag read 1 in PHASE and 0 in TRACK, and RATIO read back 12.
+
+## Code step
+
+The code step is a write of CTRL with enable and step_up (0x11), which adds the CHECK step s once. s is the largest number of sixteenths of an LSB whose frequency step stays within a third of the lock range that the injection bench measures at N = 12 and that corner, from the tuning curve at the preset. The step's size is the change of the correction inside window A, read from the output edges as the two output cycles from the edge before each injection less the two cycles N/2 later, from the five periods before the step reaches the code to the periods after it. The prediction integrates the tuning curve's frequency step through the DAC filter over each reference period. The TDC is checked apart from it: the summed Δ over TRACK must lie within one count of the summed GRO advance difference, with its sign.
+
+## Settling
+
+The settling time is `measure.settling_time` over the output edges from the 50 ps reference step at period 5 to period 15: each edge's error less the same edge's error one period before the step, integrated and divided by the step. The model bench's `settling` gives the model's figure for the same step, and `settling_error_pct` is their difference over the transistor figure. The loop bench prints the transistor figures first and then fits and runs the model, because the model adds about 8 CPU-minutes of block runs.
+
+## Results of this round
+
+Schematic netlists (divider and tdc at 4e592f5, the other analog blocks at 033dc1b), ctrl at 69bc35e in d_cosim, no mismatch. The ss_hot and ff_cold figures come from a shorter run of the same deck outside sign-off (phase step at period 3, spur over periods 8 to 17, code step at period 18, 26 periods), because the full bench did not fit the time left. At ss_hot the preset is code 181.7, estimated from one balance run at code 193 (A − B = +2.14 quanta) and the tuning slope. At ff_cold the preset is the free-running point (code 136.5), with no balance runs.
+
+| figure | ss_hot | ff_cold |
+|---|---|---|
+| every period holds 12 cycles, miss flag 0 with lock held | yes, yes | yes, yes |
+| phase drift over the spur window | 10.5 ps | 8.3 ps |
+| code step: correction in window A, measured against predicted | +12.8 against +4.2 ps | +16.0 against +10.6 ps |
+| code step size, CHECK step | 0.173 %, 16/16 LSB | 0.269 %, 10/16 LSB |
+| summed Δ against summed GRO advance difference | 6 against 5.30 (within one count) | 27 against 17.25 (outside) |
+| loop.locked | 0 | 0 |
+| spur, DJpp, spur against DJpp | −32.2 dBc, 46.1 ps, 4.9 dB | −27.0 dBc, 71.3 ps, 3.5 dB |
+| mean Δ over the spur window | 0.10 | 1.40 |
+| settling time (transistors) | −14.9 ns | 8.0 ns |
+| power (analog + ctrl from OpenSTA) | 1.87 + 1.28 mW | 2.82 + 1.28 mW |
+| CPU time of the run | 25.0 min | 31.9 min |
+
+In both runs the correction inside window A grows by about 2.5 ps (ss_hot) and 1.5 ps (ff_cold) every period through TRACK. The ring creeps faster while its off bottom plates pump charge, and the track gear cannot follow it, so the phase drifts, the code step is buried in the drift and the settling figure follows the drift. The ring with its bank plates held at vdda is the fix; it was not available for this round.
