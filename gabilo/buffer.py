@@ -16,10 +16,11 @@ EDGE = 100e-12
 DRIVE_OHMS = 1000
 
 # Run plan
-STEPS_PER_PERIOD = 40
-FIRST_SETTLE = 40e-9
-NEXT_SETTLE = 25e-9
+STEPS_PER_PERIOD = 25
+FIRST_SETTLE = 20e-9
+NEXT_SETTLE = 5e-9
 WINDOW = 20e-9
+SLOWEST = 0.85
 END_GUARD = 0.3e-9
 DRIFT_LIMIT = 0.3
 FREQUENCY_LIMIT = 0.2
@@ -27,13 +28,13 @@ CYCLE_SPREAD = 0.2
 
 # One code and a band for each target, from `python -m gabilo.buffer --table` at each corner
 TABLE = {
-    "tt": (137, {400: 4, 500: 2, 600: 1}),
-    "ss_hot": (177, {400: 2, 500: 1, 600: 0}),
-    "ff_cold": (118, {400: 6, 500: 4, 600: 2}),
+    "tt": (109, {400: 7, 500: 4, 600: 3}),
+    "ss_hot": (151, {400: 5, 500: 3, 600: 2}),
+    "ff_cold": (128, {400: 12, 500: 8, 600: 6}),
 }
 
 # Table search
-SEARCH_BANDS = {"tt": {400: 4, 500: 2, 600: 1}, "ss_hot": {400: 2, 500: 1, 600: 0}, "ff_cold": {400: 6, 500: 4, 600: 2}}
+SEARCH_BANDS = {"tt": {400: 7, 500: 4, 600: 3}, "ss_hot": {400: 5, 500: 3, 600: 2}, "ff_cold": {400: 12, 500: 8, 600: 6}}
 SEARCH_CODES = (128, 192)
 SEARCH_ROUNDS = 4
 SEARCH_STOP = 16e-9
@@ -41,14 +42,19 @@ SEARCH_FROM = 5e-9
 
 
 class Segment:
-    """One target frequency held from start to stop, measured over the last cycles before stop."""
+    """One target frequency held from start to stop, measured over the last cycles before stop.
+
+    The measured window is one divider period (N cycles) and the settling check before it half of one, and
+    both fit after the settling time in a ring SLOWEST times its target."""
 
     def __init__(self, mhz, band, start, settle):
         self.mhz = mhz
         self.band = band
         self.start = start
-        self.stop = start + settle + WINDOW
         self.cycles = round(WINDOW * mhz * 1e6)
+        self.earlier_cycles = self.cycles // 2
+        record = (self.cycles + self.earlier_cycles) / (SLOWEST * mhz * 1e6)
+        self.stop = start + settle + record + END_GUARD
 
 
 def schedule(bands):
@@ -124,25 +130,29 @@ def build_deck(setting, code, segments):
     return "\n".join(lines)
 
 
-def cycle_duty(t, v, level, stop, cycles, start=None):
+def cycle_duty(t, v, level, stop, cycles, start=None, earlier_cycles=None):
     """Duty in % and frequency over the last whole cycles before stop, and the duty of the cycles before them.
 
-    Each cycle runs from one rising crossing of level to the next, lasts within CYCLE_SPREAD of the
-    others and holds exactly one falling crossing. Raises MeasureError when fewer than 2 cycles + 1 rising crossings lie in [start, stop]."""
+    The earlier window holds earlier_cycles cycles, as many as the last window unless given. Each cycle runs
+    from one rising crossing of level to the next, lasts within CYCLE_SPREAD of the others and holds exactly
+    one falling crossing. Raises MeasureError when too few rising crossings lie in [start, stop]."""
     time, value = measure._waveform(t, v)
     low, high = measure._window(time, start, stop)
     count = int(cycles)
     if count < 1 or count != cycles:
         raise measure.MeasureError(f"cycles must be a positive whole number, got {cycles!r}")
+    before = count if earlier_cycles is None else int(earlier_cycles)
+    if before < 1 or before != (count if earlier_cycles is None else earlier_cycles):
+        raise measure.MeasureError(f"earlier cycles must be a positive whole number, got {earlier_cycles!r}")
     rises = measure.crossings(time, value, level, "rise")
     falls = measure.crossings(time, value, level, "fall")
     rises = rises[(rises >= low) & (rises <= high)]
-    if rises.size < 2 * count + 1:
+    if rises.size < before + count + 1:
         raise measure.MeasureError(f"{rises.size} rising crossings of {level:.6g} in [{low:.6g}, {high:.6g}], "
-                                   f"{2 * count + 1} are needed")
+                                   f"{before + count + 1} are needed")
 
     # cycles of one length, one fall inside each
-    edges = rises[-(2 * count + 1):]
+    edges = rises[-(before + count + 1):]
     lengths = np.diff(edges)
     odd = np.flatnonzero(np.abs(lengths / np.median(lengths) - 1) > CYCLE_SPREAD)
     if odd.size:
@@ -157,10 +167,10 @@ def cycle_duty(t, v, level, stop, cycles, start=None):
         highs.append(inside[0] - first)
     highs = np.array(highs)
 
-    # duty of each half, frequency of the last
-    earlier = 100.0 * highs[:count].sum() / (edges[count] - edges[0])
-    later = 100.0 * highs[count:].sum() / (edges[-1] - edges[count])
-    frequency = count / (edges[-1] - edges[count])
+    # duty of each window, frequency of the last
+    earlier = 100.0 * highs[:before].sum() / (edges[before] - edges[0])
+    later = 100.0 * highs[before:].sum() / (edges[-1] - edges[before])
+    frequency = count / (edges[-1] - edges[before])
     return later, earlier, frequency
 
 
@@ -177,10 +187,11 @@ def measure_segments(t, v, vdd, segments):
     level = measure._scalar(vdd, "vdd", positive=True) / 2
     figures = {}
     for segment in segments:
-        duty, earlier, frequency = cycle_duty(t, v, level, segment.stop - END_GUARD, segment.cycles, segment.start)
+        duty, earlier, frequency = cycle_duty(t, v, level, segment.stop - END_GUARD, segment.cycles, segment.start,
+                                              segment.earlier_cycles)
         if abs(duty - earlier) > DRIFT_LIMIT:
             raise measure.MeasureError(f"the duty at {segment.mhz} MHz moved from {earlier:.3f} to {duty:.3f} % "
-                                       f"over the last two windows, so the buffer's bias has not settled")
+                                       f"over the last window and a half, so the buffer's bias has not settled")
         error = frequency / (segment.mhz * 1e6) - 1
         if abs(error) > FREQUENCY_LIMIT:
             raise measure.MeasureError(f"the ring ran at {frequency / 1e6:.1f} MHz, {100 * error:+.1f} % off "

@@ -99,6 +99,29 @@ def test_level_is_taken_at_half_supply():
     assert low == pytest.approx(52.5, abs=0.01)
 
 
+def test_earlier_window_of_half_a_period():
+    print("checking a 4-cycle earlier window on a step from 40 % to 45 %")
+    t, v = clock([(2.5e-9, 40.0, 12), (2.5e-9, 45.0, 10)])
+    duty, earlier, frequency = buffer.cycle_duty(t, v, VDD / 2, t[-1], 8, earlier_cycles=4)
+    assert duty == pytest.approx(45.0, abs=0.01)
+    assert earlier == pytest.approx(45.0 - 5.0 * 2 / 4, abs=0.01)
+    assert frequency == pytest.approx(400e6, rel=1e-6)
+    _, earlier, _ = buffer.cycle_duty(t, v, VDD / 2, t[-1], 8, earlier_cycles=2)
+    assert earlier == pytest.approx(45.0, abs=0.01)
+
+
+def test_earlier_window_counts_in_the_edges_needed():
+    print("checking that 12 cycles serve 8 + 4 and not 8 + 5")
+    t, v = clock([(2e-9, 50.0, 12)])
+    buffer.cycle_duty(t, v, VDD / 2, t[-1], 8, earlier_cycles=4)
+    with pytest.raises(MeasureError, match="13 rising crossings .* 14 are needed"):
+        buffer.cycle_duty(t, v, VDD / 2, t[-1], 8, earlier_cycles=5)
+    with pytest.raises(MeasureError, match="whole number"):
+        buffer.cycle_duty(t, v, VDD / 2, t[-1], 8, earlier_cycles=1.5)
+    with pytest.raises(MeasureError, match="whole number"):
+        buffer.cycle_duty(t, v, VDD / 2, t[-1], 8, earlier_cycles=0)
+
+
 def test_too_few_cycles_fail():
     print("checking that a short record fails")
     t, v = clock([(2e-9, 50.0, 10)])
@@ -178,7 +201,9 @@ def test_segments_give_each_duty_and_the_worst():
     assert figures["duty_500_pct"] == pytest.approx(51.5, abs=0.02)
     assert figures["duty_600_pct"] == pytest.approx(46.5, abs=0.02)
     assert figures["duty_pct"] == pytest.approx(46.5, abs=0.02)
-    assert figures["f_500_mhz"] == pytest.approx(1e-6 / (45e-9 / 22), rel=1e-6)
+    middle = segments_for()[1]
+    length = middle.stop - middle.start
+    assert figures["f_500_mhz"] == pytest.approx(1e-6 * round(length * 500e6) / length, rel=1e-6)
 
 
 def test_unsettled_segment_fails():
@@ -197,6 +222,30 @@ def test_unsettled_segment_fails():
         buffer.measure_segments(t, v, VDD, plan)
 
 
+@pytest.mark.parametrize("scale", [buffer.SLOWEST, 1.0, 1.15])
+def test_schedule_serves_a_slow_ring(scale):
+    print(f"checking the bench's schedule with the ring at {scale} times each target")
+    plan = buffer.schedule({400: 0, 500: 0, 600: 0})
+    pieces = []
+    for segment, duty in zip(plan, (48.0, 51.5, 46.5)):
+        length = segment.stop - segment.start
+        count = int(length * segment.mhz * 1e6 * scale)
+        pieces.append((length / count, duty, count))
+    t, v = clock(pieces, low_time=0.0)
+    figures = buffer.measure_segments(t, v, VDD, plan)
+    assert figures["duty_500_pct"] == pytest.approx(51.5, abs=0.02)
+    assert figures["duty_pct"] == pytest.approx(46.5, abs=0.02)
+
+
+def test_schedule_holds_the_windows_after_settling():
+    print("checking that each segment holds one and a half divider periods of a slow ring after settling")
+    plan = buffer.schedule({400: 0, 500: 0, 600: 0})
+    for segment, settle, ratio in zip(plan, (buffer.FIRST_SETTLE, buffer.NEXT_SETTLE, buffer.NEXT_SETTLE), (8, 10, 12)):
+        assert segment.cycles == ratio and segment.earlier_cycles == ratio // 2
+        record = segment.stop - segment.start - settle - buffer.END_GUARD
+        assert record * buffer.SLOWEST * segment.mhz * 1e6 == pytest.approx(1.5 * ratio)
+
+
 def test_ring_off_its_target_fails():
     print("checking that a ring 30 % off its target fails")
     t, v = segmented_clock([50.0, 50.0, 50.0], scale=1.3)
@@ -210,7 +259,7 @@ def test_deck_steps_band_and_ratio_and_holds_the_code():
     print("checking the deck's inputs")
     plan = buffer.schedule({400: 4, 500: 2, 600: 1})
     text = buffer.build_deck(FakeSetting(), 137, plan)
-    assert plan[1].start == pytest.approx(buffer.FIRST_SETTLE + buffer.WINDOW)
+    assert plan[1].start == pytest.approx(buffer.FIRST_SETTLE + 12 / (buffer.SLOWEST * 400e6) + buffer.END_GUARD)
     assert "Vc7 c7_drv 0 dc 1.8000" in text and "Vc0 c0_drv 0 dc 1.8000" in text
     assert "Vc6 c6_drv 0 dc 0.0000" in text
     band2 = next(line for line in text.splitlines() if line.startswith("Vband2 "))
