@@ -65,7 +65,14 @@ Schematic netlists of bias, ring_core (1.5 times wider stages, bank plates held 
 | tt | 49.70 | 49.58 | 49.46 | 49.46 | 89 |
 | ss_hot | 49.00 | 48.90 | 48.77 | 48.77 | 81 |
 | ff_cold | 50.12 | 50.01 | 49.88 | 49.88 | 109 |
-MCROWS
+| tt, samples 1 to 10 | 48.92 to 50.34 | 48.71 to 50.31 | 48.50 to 50.25 | 48.50 (sample 1) | 68 to 100 |
+| ss_hot, samples 1 to 10 | 48.23 to 49.63 | 48.00 to 49.62 | 47.78 to 49.55 | 47.78 (sample 1) | 64 to 86 |
+| ff_cold, samples 1 to 10 | 49.44 to 50.73 | 49.21 to 50.71 | 49.00 to 50.58 | 49.00 (sample 1) | 112 to 131 |
+
+Every sample at every corner printed its figures, and the duty row is met at all three corners, with the worst duty 47.78 % (ss_hot, sample 1). The slowest samples ran at 347.4, 467.4 and 536.2 MHz at tt (sample 4, 13, 7 and 11 % below the targets) and at 352.3, 459.2 and 544.7 MHz at ff_cold (sample 8), and filled both windows.
+
+A sample takes 64 to 100 CPU-s at tt and ss_hot but 112 to 131 CPU-s at ff_cold, above the 2 CPU-minutes that a sample may take. At ff_cold with mismatch, dynamic gmin stepping fails in every sample and true gmin stepping then finds the operating point, which costs about 2000 to 3900 Newton iterations (some 15 to 35 CPU-s) before a transient of about 2400 time points at 5.7 iterations each. With `.options gminsteps=10` on the deck of ff_cold sample 3, source stepping found an operating point in 775 iterations and the run took 95 CPU-s, but the ring then ran 7 % slower in every segment (384.7 against 415.5 MHz at 400 MHz, duty 49.86 against 49.57 %). That is a different operating point, and it persists through the run, so the option was not adopted.
+
 The ring ran at 387.8, 518.1 and 591.9 MHz at tt, 403.0, 516.6 and 588.3 MHz at ss_hot and 397.0, 515.5 and 609.1 MHz at ff_cold. The duty lies within 1.3 % of 50 % in every nominal run, against the limit of ±5 %, so the out_buffer was not changed.
 
 ## Running the bench
