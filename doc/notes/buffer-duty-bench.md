@@ -71,7 +71,7 @@ Schematic netlists of bias, ring_core (1.5 times wider stages, bank plates held 
 
 Every sample at every corner printed its figures, and the duty row is met at all three corners, with the worst duty 47.78 % (ss_hot, sample 1). The slowest samples ran at 347.4, 467.4 and 536.2 MHz at tt (sample 4, 13, 7 and 11 % below the targets) and at 352.3, 459.2 and 544.7 MHz at ff_cold (sample 8), and filled both windows.
 
-A sample takes 64 to 100 CPU-s at tt and ss_hot but 112 to 131 CPU-s at ff_cold, above the 2 CPU-minutes that a sample may take. At ff_cold with mismatch, dynamic gmin stepping fails in every sample and true gmin stepping then finds the operating point, which costs about 2000 to 3900 Newton iterations (some 15 to 35 CPU-s) before a transient of about 2400 time points at 5.7 iterations each. With `.options gminsteps=10` on the deck of ff_cold sample 3, source stepping found an operating point in 775 iterations and the run took 95 CPU-s, but the ring then ran 7 % slower in every segment (384.7 against 415.5 MHz at 400 MHz, duty 49.86 against 49.57 %). That is a different operating point, and it persists through the run, so the option was not adopted.
+A sample takes 64 to 100 CPU-s at tt and ss_hot but 112 to 131 CPU-s at ff_cold, above the 2 CPU-minutes that a sample may take. Most of it is the transient, about 2400 time points at 5.7 Newton iterations each. The operating point takes 800 to 1900 iterations where dynamic gmin stepping succeeds (samples 6 to 10), and 2100 to 3900 where it fails and true gmin stepping follows (samples 1 to 5). With `.options gminsteps=10` on the deck of ff_cold sample 3, source stepping found an operating point in 775 iterations and the run took 95 CPU-s, but the ring then ran 7 % slower in every segment (384.7 against 415.5 MHz at 400 MHz, duty 49.86 against 49.57 %). That is a different operating point, and it persists through the run, so the option was not adopted.
 
 The ring ran at 387.8, 518.1 and 591.9 MHz at tt, 403.0, 516.6 and 588.3 MHz at ss_hot and 397.0, 515.5 and 609.1 MHz at ff_cold. The duty lies within 1.3 % of 50 % in every nominal run, against the limit of ±5 %, so the out_buffer was not changed.
 
