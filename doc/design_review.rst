@@ -1,7 +1,12 @@
 Design review
 =============
 
-The plan of Gabilo was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan and reported only faults that they could show. A second review of the plan added six cases (R1 to R6). This table keeps each finding with its failing case, its severity, the fix, and the run that covers it. A status of *pending* means that the covering part is not built yet; the item is then listed in ``signoff/pending``.
+The plan of Gabilo was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan and reported only faults that they could show. A second review of the plan added six cases (R1 to R6), and a review of the revised plan after the first transistor loop added findings 10 to 14. The first transistor loop itself was then read against its netlists, benches and waveforms, which gave eight repairs. The tables below keep each finding with its failing case, its severity, the fix, the run that covers it and its status. Faults met during design are listed last. A status of *open* or *pending* means that the item is listed in ``signoff/pending``.
+
+Every transistor figure comes from the schematic netlists with estimated wire loads. Nothing is extracted yet.
+
+Findings on the plan
+--------------------
 
 .. list-table::
    :header-rows: 1
@@ -16,39 +21,39 @@ The plan of Gabilo was reviewed before design by reviewers who had no part in it
    * - 1
      - One GRO serves windows A and B, so the phase left by A enters both counts and A − B is not noise-shaped. Near T_out/T_g = k/2 the track loop can limit-cycle at tens of ps of deterministic jitter.
      - serious
-     - One GRO is kept, because its gain cancels in A − B. The five stage outputs are latched after each window for a quantum near T_g/10, and the track gear is kept slow. A pseudo-random GRO advance between windows is added if the sweep shows more than 4 ps.
-     - T_g sweep in the behavioural loop at tt (``make tg-sweep``)
-     - see below
+     - One GRO is kept, because its gain cancels in A − B. The five stage outputs are latched after each window for a quantum near T_g/10, the track gear is kept slow, and the GRO speed is scrambled between periods (finding 14).
+     - T_g sweep in the logic bench and in the model bench
+     - see finding 14
    * - 2
      - The lock range of a pulse-injected ring is at most β/(4N), about 1 % at N = 12 for β = 0.5. A coarse FINE search leaves the ring outside it, and a slipping ring reads Δ = 0 in both windows.
      - serious
-     - The frequency counter resolves single output cycles, FINE runs all 8 bits to ±0.1 %, PHASE and ACQUIRE use the widest pulse, and ACQUIRE times out back to BAND.
-     - Injection bench: β and lock range at each N against three times the FINE residual
-     - see below
+     - The frequency counter resolves single output cycles, FINE runs all 8 bits and checks its residual to ±0.1 % over 256 periods, PHASE and ACQUIRE use the widest pulse, and ACQUIRE times out back to BAND.
+     - Logic bench cold starts at N = 8, 10 and 12; injection bench lock range against three times the FINE residual
+     - fixed
    * - 3
      - A binary search on bands ends on one bracketing band, not the nearer one, so FINE can rail and err never rises.
      - serious
-     - BAND counts both bracketing bands and keeps the nearer, FINE near a rail tries the next band, and err is set only when neither holds the target.
-     - Logic bench cases at 0.55 and 0.70 of a band and beyond the last band
-     - pending (logic bench)
+     - BAND counts both bracketing bands for 128 periods and keeps the nearer, FINE near a rail tries the next band, and err is set only when no band holds the target.
+     - Logic bench cases ``band_055``, ``band_070``, ``fine_rail``, ``beyond_fast_ring`` and ``beyond_slow_ring``
+     - fixed
    * - 4
      - The window edges follow the ring by the buffer and divider delay D. With one-cycle windows and D beyond T_out/4 − w/2, one lock state reads hit one cycle early and both windows are free-running.
      - serious
-     - Windows are two output cycles long, and CHECK requires a code step to move Δ with the expected sign.
-     - Divider bench: D and the hit margin in both lock states; the code step inside ``loop.locked``
-     - see below
+     - Windows are two output cycles long, and CHECK requires a code step to move Δ with the expected sign and half its predicted size.
+     - Divider bench hit margins in both lock states; logic bench CHECK cases; the code step inside ``loop.locked``
+     - fixed in the divider and ctrl; loop code step see repair 5
    * - 5
      - Lock and lol cannot see a window that misses the injection after a reference drop-out, a cycle slip or a PRESET that skips PHASE.
      - serious
-     - hit is sampled every period in TRACK, two misses in 16 clear lock and rerun PHASE, PRESET passes through PHASE, and a RATIO write restarts from BAND.
-     - PRESET through PHASE and hit sampling in TRACK are in the logic; the drop-out, slip and ratio cases need the logic bench
-     - partly built; logic bench pending
+     - Misses are counted on the miss flag every period in TRACK (two in 16 clear lock and rerun PHASE), a reference-loss detector sets lol, PRESET passes through PHASE, and a RATIO write restarts from BAND.
+     - Logic bench cases ``dropout``, ``slip``, ``ratio_change``, ``preset`` and the delay cases
+     - fixed
    * - 6
      - A short whole-loop run shows only the bench's preset, not the tracking loop, and a wrong sign or a missed window reads the same.
      - serious
-     - PRESET goes through PHASE straight to TRACK with lock set, FRAC presets the fraction, vfine starts at the filtered mean, the preset is found free-running to 0.02 %, and the run ends with a 4 LSB code step whose Δ must match sign and size.
+     - PRESET goes through PHASE straight to TRACK with lock set, FRAC presets the fraction, the preset is the balanced point of the windows, and the run ends with a code step whose size is read on the output edges.
      - Loop bench, ``loop.locked``
-     - see below
+     - see repairs 2 and 5
    * - 7
      - ctrl draws no current in co-simulation, yet its rising-edge activity falls inside window A and can shorten the GRO count.
      - moderate
@@ -58,97 +63,204 @@ The plan of Gabilo was reviewed before design by reviewers who had no part in it
    * - 8
      - The band plan leaves no room for extraction at a fine ratio of 1.25.
      - moderate
-     - Fine ratio at least 1.4, bank ratio near 4, wire loads from a floorplan sketch.
-     - Oscillator bench margins at three corners; again on the extracted ring
-     - see below
+     - Fine ratio at least 1.4, bank ratio near 4, wire loads from a floorplan sketch, and 850 MHz at band 0, code 255 at ss_hot.
+     - Oscillator bench margins and ``extraction_reserve`` at three corners; again on the extracted ring
+     - met on the schematic; extraction pending
    * - 9
      - The CI time of the first plan could pass 120 minutes.
      - moderate
      - Each run is listed with its CPU time, benches run in one ngspice process, and faults aim at short rows.
      - CI wall time recorded at each landing
-     - see below
+     - see Results
    * - R1
-     - The Johnson divider has no reset and six flops can hold an illegal code that circulates for ever, so the counter reads the ring too fast and calibration fails.
+     - The Johnson divider has no reset and six flops can hold an illegal code that circulates for ever.
      - serious
-     - The divider has an asynchronous reset driven by ctrl, and its feedback is self-correcting.
-     - Divider bench: recovery from an illegal start on transistors
-     - see below
+     - The divider has an asynchronous reset driven by ctrl, and its feedback is self-correcting. A RATIO write resets it.
+     - Divider bench recovery from an illegal start; logic bench ``ratio_change``
+     - fixed
    * - R2
      - PHASE stops at the first hit, which can have the injection in window A's second cycle; with large D both windows then measure free-running cycles.
      - serious
      - PHASE steps until hit has read 0, on to the first 1, and then one more cycle, with at most N + 2 steps.
-     - ctrl testbench from every starting state; the loop bench's PHASE
-     - see below
+     - ctrl testbench from every starting state; logic bench ``phase_first`` cases
+     - fixed
    * - R3
      - The spur run starts at the free-running code, not at the point where a window mismatch would settle the transistor loop.
      - moderate
-     - Measure the GRO phase advance in windows A and B on transistors and start the spur run where they are equal.
+     - The loop bench runs short injected decks at the whole codes around the free-running point with ctrl's outputs held, and starts at the code and fraction where the windows balance.
      - Loop bench preset
-     - pending
+     - built; see repair 2
    * - R4
      - The frequency counter can be wrong by N counts when the divider wraps near the reference edge.
      - serious
      - A second div_out count on the opposite edge, both captured in Gray code, selected by the captured Johnson state.
-     - Logic bench with a delayed div_out
-     - pending (frequency counter)
+     - ctrl testbench wrap sweep; logic bench ``wrap`` cases
+     - fixed
    * - R5
      - Drift of D through T_out/4 in one lock state makes hit read 0 on a healthy lock, which clears lock.
      - moderate
-     - A separate miss flag that opens half an output cycle before window A and closes with it.
-     - Divider bench sweeping D through T_out/4 in both lock states
-     - pending
+     - TRACK counts misses on the miss flag of finding 10, not on hit.
+     - Logic bench delay cases; divider bench miss flag
+     - fixed
    * - R6
      - No bench starts the bias or the ring from power-up, so a latched ring or a dead bias would pass every row.
      - serious
      - A start-up bench of bias and ring_core ramping vdda from zero and starting from a latched ring, settled within 5.1 us.
-     - ``benches/bias_startup.sp``
-     - see below
+     - Rows ``startup_ramp`` and ``startup_latched`` at three corners
+     - fixed
 
-Results
--------
-
-Each status below names the run that gives it. Every transistor figure is from the schematic netlists with estimated wire loads; nothing is extracted yet.
+Findings on the revised plan
+----------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 60 14
+   :widths: 4 30 8 26 22 10
 
    * - #
-     - Run and figure
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 10
+     - A miss flag that opens a fixed half output cycle before window A hides a one-cycle late slip in one lock state for every D below T_out/4.
+     - serious
+     - The divider samples its own copy of window A (both cycles) with inj delayed by a replica of the buffer and divider delay, so the flag tells whether the ring edge that opens window A precedes the injection.
+     - Rows ``miss_margin`` and ``miss_reads`` at three corners; logic bench delay and slip cases
+     - fixed
+   * - 11
+     - A CHECK step of about 1 LSB over 2 × 64 periods reads the wrong sign 8 to 11 % of the time at ss_hot, and a missed window passes 47 % of the time.
+     - serious
+     - CHECK steps +s then −s, 48 periods of settling and 256 of averaging at each level, and requires the expected sign and half the predicted size.
+     - Logic bench cold starts and ``check_missed_n8``, ``check_missed_n12``
+     - fixed
+   * - 12
+     - A code-step check on the summed Δ cannot pass at ss_hot, because ten periods after a 1 LSB step move it by only 0.63 quanta.
+     - serious
+     - The step's size is read on the output edges (the correction inside window A) against the tuning curve and the RC; the TDC is checked apart, its summed Δ against the GRO's phase-advance difference within one count.
+     - Loop bench, ``loop.locked``
+     - built; see repair 5
+   * - 13
+     - "Within 10 % of the step" is undefined with more than 10 ps of settled sawtooth, and an exponential over ten periods follows the drift of the settled point.
+     - serious
+     - Each edge's error less the same edge's error one period before the step, integrated over five periods after the step and divided by the step, on the model and on the transistors alike.
+     - ``measure.settling_time`` tests; model ``settling_ns``; ``loop.settling_error_pct``
+     - measurement fixed; agreement see repair 6
+   * - 14
+     - A GRO run between windows loses window A's start phase, and two speed levels 2.8 % apart visit the same nine phases as no scramble at N = 8 and T_g = 0.9 ns.
+     - serious
+     - Sixteen GRO speed levels about 0.3 % apart, from a binary bank of varactors on the first stage, latched with register B and held through windows A and B of the next period, chosen by a 9-bit LFSR in ctrl.
+     - Rows ``scramble_step`` and ``scramble_span`` at three corners; T_g sweeps in the logic and model benches
+     - levels met; the model's sweep does not resolve 4 ps (open)
+
+Repairs after the first transistor loop
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
      - Status
    * - 1
-     - T_g sweep in the behavioural loop at tt (``build/venv/bin/python -m gabilo.tg_sweep``, 150 periods a point, starting 0.05 % fast). The worst settled deterministic jitter is 30.3 ps at N = 8 and T_g = 0.900 ns, 10.1 ps at N = 10 and 15.6 ps at N = 12, where the track loop stops in a dead band of the TDC quantisation. This is above the 4 ps share of the spur budget, so the pseudo-random GRO advance between windows is needed.
-     - open, listed as ``gro_scramble``
+     - The bank's off switches left their capacitors' bottom plates floating. A free-running ring at band 1 drifted from 600.24 to 601.81 MHz between 40 ns and 600 ns at tt, and every band change in calibration would be followed by the same drift.
+     - serious
+     - Each off plate is held at vdda by a res_xhigh_po resistor to the inverse band bit (R·C about 2 ns), and the vfp replica is four times wider.
+     - Row ``band_drift`` (20 ns against 2 us after a band change, at most 0.01 %)
+     - met at tt and ss_hot; open at ff_cold
    * - 2
-     - Injection bench (``injection``, tt): β and the lock range at N = 8, 10 and 12 against three times the FINE residual of 0.1 %. β is 1.04, 1.04 and 0.98 at N = 8, 10 and 12 at tt, and the lock range 1.29, 0.97 and 0.86 %, which is 4.3, 3.2 and 2.9 times the 0.3 % needed. The smallest margin at any corner is 2.63 (N = 12, ss_hot).
-     - met at three corners
+     - The spur run started from the free-running point, 0.2 % (tt) and 0.7 % (ss_hot) from the loop's settled point, which gave −29.0 and −21.1 dBc.
+     - serious
+     - Balanced preset from short injected runs at the whole codes around the free-running point; the mean Δ over the spur window and the model's settled error are printed beside the spur.
+     - Loop bench
+     - see Results
+   * - 3
+     - The ff_cold loop run's operating point failed and ngspice fell back to a transient OP until the time-out.
+     - serious
+     - Every loop deck starts from initial conditions taken from one solved rest point of all analog blocks.
+     - Loop bench at ff_cold
+     - see Results
    * - 4
-     - Divider bench (``divider``): D = 144, 190 and 114 ps at tt, ss_hot and ff_cold, and the hit margin in lock states 1 and 2 at N = 12 is 1061 and 228 ps at tt (1050 and 217 ps at ss_hot, 1070 and 237 ps at ff_cold). In the loop bench the code step moves the window difference A − B by +25.4 ps against +31.0 ps predicted by the tuning curve (tt).
-     - met at three corners
+     - The T_g sweep showed 30.3 ps of settled deterministic jitter at N = 8 against 4 ps in the spur budget.
+     - serious
+     - The GRO speed scramble of finding 14 on transistors, in ctrl, in the model and in the logic bench.
+     - Logic bench sweep; model bench ``tg_sweep_worst_ps``
+     - logic bench met; model open
+   * - 5
+     - The first CHECK and the loop bench's code step of 4 LSB left the 0.86 % lock range at N = 12.
+     - serious
+     - CHECK steps by s from the CHECK register (reset 1 LSB); the loop bench's step is the largest number of sixteenths of an LSB within a third of the lock range at that corner, made through CTRL.step_up.
+     - Loop bench code step; logic bench CHECK cases
+     - see Results
    * - 6
-     - Loop bench (``loop``, tt): PRESET, two PHASE steps (states 3, 2, 1 at the injection), then TRACK with hit 1 and lock in every period; 12 output cycles in each of periods 15 to 25; output phase drift 3.7 ps; the code step's window difference is +25.4 ps against +31.0 ps predicted, 18 % below. ``loop.locked`` = 1. The logic's own Δ in stage quanta moves by only 0.33 after the step, because a 4 LSB step moves the ring by about 0.3 % through the 500 kHz filter in ten periods, which is less than one stage quantum, so the size is judged on the window lengths that the TDC quantises.
-     - met at tt (lock_typical); other corners listed under ``gabilo:spec:lock``
+     - The settling figure was an exponential fit that followed the drift of the settled point (67 ns).
+     - serious
+     - The integral rule of finding 13 on both the model and the transistors, over the same five periods.
+     - Row ``model_agreement``
+     - see Results
+   * - 7
+     - Band 0 at code 255 reached 689 MHz at ss_hot, so a drawn ring at 0.8 of its schematic would lose 600 MHz.
+     - serious
+     - Stages, starving devices and keepers 1.5 times wider, bank switches 0.5 um a unit, wire loads from the new floorplan.
+     - Row ``extraction_reserve`` (926 MHz at ss_hot)
+     - met
    * - 8
-     - Oscillator bench (``osc``): band margins at 400, 500 and 600 MHz of 41.9, 42.5 and 36.7 % at tt, 32.0, 34.6 and 20.5 % at ss_hot, 49.2, 44.4 and 49.8 % at ff_cold; the smallest fine ratio is 1.53 (ss_hot) and the bank ratio 3.5 to 4.3. The extracted ring is not run yet; at ss_hot band 0 reaches about 689 MHz with the full DAC span, so an extracted ring below about 0.87 of the schematic's speed would miss 600 MHz there.
-     - met on the schematic; extraction listed as ``ring_core_layout``
-   * - 9
-     - CI wall time of a whole ``.ci/run`` on a clean clone, 8 cores: 5480 s (91 min), of which the sign-off took 90 min. The loop bench ran at tt in about 40 min of wall time beside the other benches; at ff_cold its operating points fall back to ngspice's transient OP and it ran until its time-out, now set to 75 min. This misses the aim of 30 min.
-     - open, listed as ``ci_time``
-   * - R1
-     - Divider bench: from the illegal start 100101 the counter is back in the legal sequence after 14 cycles at N = 12 and 7 at N = 8, at three corners, and the reset brings it to state 0. The reset on a RATIO write comes with the register block.
-     - fixed in the divider; RATIO write listed as ``register_block``
-   * - R2
-     - ctrl's Icarus testbench runs PHASE from every divider state at N = 8, 10 and 12 and ends in state 1 with the expected number of steps; the loop bench shows states 3, 2 and 1 at the injection at tt.
+     - ctrl had a port ``kick`` that only the bench drove.
+     - moderate
+     - The code step is the step_up and step_down field of CTRL, which adds the CHECK step to the accumulator once; the loop and model benches write it through the register port.
+     - Loop bench; ctrl testbench
      - fixed
-   * - R3
-     - The loop bench starts from the free-running preset. At tt the window difference A − B settles near +45 ps, so the transistor loop's settled point lies about 0.2 % from the free-running preset, which shows the case.
-     - open, listed as ``spur_preset_mismatch``
-   * - R4
-     - The frequency counter is not built.
-     - not built, listed as ``frequency_counter``
-   * - R5
-     - The separate miss flag is not built.
-     - not built, listed as ``miss_flag``
-   * - R6
-     - Start-up bench (``startup``): from a supply ramp and from a ring latched with p_k = n_k, settled oscillation 1.07, 1.33 and 0.89 us after the supply ramp at tt, ss_hot and ff_cold (limit 5.1 us), and the latched ring breaks out within 6 ns. The crossings of slow and cold are not run.
-     - fixed; crossings listed as ``crossings_run``
+
+Faults found during design
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - On a cold start PHASE read hit before the first injection after inj_en rose, so about one cold start in N ended with the injection outside window A and CHECK reran PHASE (lock at 76.7 against 64.2 us in the logic bench).
+     - moderate
+     - A PHASE check counts only when inj_en was already high at the rising clk edge before it. The PRESET path's timing is unchanged.
+     - Logic bench ``phase_first_n8_state2``, ``phase_first_n12_state2``
+     - fixed
+   * - D2
+     - The first miss flag sampled only window A's first cycle. PHASE can end with the injection in window A's second cycle in ring time whenever D exceeds the hit flop's sampling delay (about 15 % of lock-ins at tt and 20 % at ss_hot at N = 12), and the flag then read a miss every period, so TRACK cleared lock and reran PHASE for ever.
+     - serious
+     - The flag samples its own copy of the whole window A; hit keeps its load.
+     - Rows ``miss_margin`` (305 ps at ss_hot) and ``miss_reads``
+     - fixed
+   * - D3
+     - The bias diodes MND and MNE (0.5/0.3 um), mirrored 16 times into the ring's starving devices, gave 9.30 of 9.47 ps of the jitter estimate at tt against 8 ps.
+     - serious
+     - An RC low-pass on vbn and vbp (10 MOhm res_xhigh_po and about 5.5 pF, poles near 3 kHz) with a timed start-up bypass; the bias point is unchanged within 0.5 mV.
+     - Noise budget at tt (1.83 ps in all, an estimate); rows ``startup_ramp`` and ``startup_latched``
+     - fixed
+   * - D4
+     - The operating point of ring, bias, DAC, out_buffer and divider failed at ff_cold with mismatch, because the self-biased buffer left clk_out mid-rail in front of the clock sink and the divider.
+     - moderate
+     - The buffer bench holds clk_out low by an initial condition for the operating point only.
+     - Buffer bench at ff_cold
+     - fixed in the buffer bench
+   * - D5
+     - Mismatch moves the free-running ring by up to +11 % at ff_cold and +3 % at ss_hot at a fixed band and code, while the band margins and the band middles are taken without mismatch.
+     - moderate
+     - Run the oscillator bench with mismatch samples, or hold a mismatch allowance in the margin.
+     - Not covered yet
+     - open
+   * - D6
+     - At ss_hot the hit flop's effective sample falls within about 55 ps after the injection edge, so the hit margin in lock state 2 at N = 12 is 7 ps.
+     - moderate
+     - Not fixed. The miss flag, not hit, decides lock in TRACK; hit decides only PHASE.
+     - Divider bench hit margins
+     - open
