@@ -54,13 +54,13 @@ Figures from the benches of `signoff/gabilo.toml` on the schematic netlists, tra
 | block | what it is |
 |---|---|
 | pulse_gen | ref AND its delayed inverse, width 60 to 270 ps from pw[2:0]; buffers ref to the logic clock |
-| ring_core | four pseudo-differential starved stages with keepers, 4-bit MIM band bank, fine control on vfine, NMOS injection switch across (p0, n0) |
+| ring_core | four pseudo-differential starved stages with keepers, 4-bit MIM band bank whose off plates are held at vdda, fine control on vfine, NMOS injection switch across (p0, n0) |
 | out_buffer | AC-coupled self-biased inverter and a second inverter |
-| divider | TSPC Johnson counter, modulus 8, 10 or 12, windows A and B, hit flop, cycle swallow, reset |
-| tdc | five-stage GRO gated by the windows, one ripple counter, A and B registers |
+| divider | TSPC Johnson counter, modulus 8, 10 or 12, windows A and B, hit flop, miss flag sampled through a replica of the buffer and divider delay, cycle swallow, reset |
+| tdc | five-stage GRO gated by the windows, one ripple counter, A and B registers, 16 speed levels latched with register B |
 | dac | 8-bit R-2R in res_high_po with a 500 kHz RC filter |
-| bias | threshold-referenced current with a self-disabling start-up |
-| ctrl | SystemVerilog: CDS of the counts, accumulator, delta-sigma modulator, gears, PRESET, PHASE and TRACK |
+| bias | threshold-referenced current with a self-disabling start-up and a 3 kHz RC filter on vbp and vbn, bypassed during start-up |
+| ctrl | SystemVerilog: APB-style register port, sequencer (BIAS, BAND, FINE, PHASE, CHECK, ACQUIRE, TRACK, FREERUN, PRESET, ERROR), frequency counter and reference-loss detector in the div_out domain, CDS of the counts, accumulator, delta-sigma modulator, gears, GRO scramble |
 
 Ports and signals are listed in [doc/blocks.md](doc/blocks.md). The design review of the plan, with the run that covers each finding, is in [doc/design_review.rst](doc/design_review.rst), and each design failure met on the way is kept in [doc/notes/](doc/notes/).
 
@@ -71,9 +71,13 @@ The project needs ngspice with XSPICE and d_cosim, xschem, Icarus Verilog, OpenV
 On a fresh machine, each of these two commands builds everything it needs first (a Python environment under `build/venv`, the netlists from the schematics, the Verilog-A models and the compiled logic):
 
 ```
-make loop     # whole-loop lock on transistors at tt, with its figures
-make check    # the project's tests, then `signoff run signoff/gabilo.toml`, then the open items
+make loop        # whole-loop lock on transistors at tt, with its figures
+make logic       # ctrl's logic bench around the behavioural analog blocks, and the reset test
+make check       # the project's tests, then `signoff run signoff/gabilo.toml`, then the open items
+make noise-plot  # phase noise by source from a run folder of the noise budget (NOISE_RUN)
 ```
+
+One bench at one corner runs with `signoff sim signoff/gabilo.toml BENCH --corner CORNER`.
 
 `make check` is the test command that CI runs through `.ci/run`.
 

@@ -1,6 +1,6 @@
 # Whole loop on transistors
 
-The loop bench (`gabilo/loop.py`, bench `loop`) first finds band, code and fraction for 600 MHz in its own deck, free-running with injection off, then runs every block on transistors for 35 reference periods with ctrl in d_cosim. These are the failures met while closing it at tt, each with its cause and fix.
+The loop bench (`gabilo/loop.py`, bench `loop`) first finds band, code and fraction for 600 MHz in its own deck, free-running with injection off, then runs every block on transistors for 26 reference periods (phase step at period 3, spur over periods 8 to 17, code step at period 18) with ctrl in d_cosim. These are the failures met while closing it at tt, each with its cause and fix.
 
 ## Frequency read on the output buffer
 
