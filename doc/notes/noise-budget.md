@@ -62,9 +62,22 @@ The bias block now filters vbn and vbp below the band (see the note on the bias 
 
 ## Planted fault
 
-`tests/faults/weak_injection.patch` draws the injection switch MINJ at 0.6 um instead of 6.0 um. On the faulted netlist the budget gives β = 0.321, a lock range of 0.15 % at N = 12 (advance 0.043, retard 0.018 of a period) and 38.4 ps in total (ring 2.8, bias 37.8, fine path 5.7). `make noise-fault` at commit 426053e, in ngspice's default compatibility mode, gave 38.0 ps, β = 0.325 and 0.15 % in 185 CPU-s. The fault's entry in `signoff/gabilo.toml` fails the jitter row. Because the clean design already misses that row in this estimate, the fault shows no change from pass to fail until the bias noise is fixed. On the netlist copy with the larger bias diodes described above, the bias and fine path alone give 11.0 and 5.5 ps at the fault's β of 0.321, against 3.9 and 1.5 ps at β = 0.995, so the fault would then move the total from about 4.3 ps to about 12.7 ps. Its lock range is also below three times the FINE residual (0.3 %), so it should fail the model's lock time as well, but that was not run.
+`tests/faults/weak_injection.patch` draws the injection switch MINJ at L = 1.5 um instead of 0.15 um, a slipped decimal point in the switch's length. Its entry in `signoff/gabilo.toml` expects the jitter row of the model bench to fail at tt, but it does not. The model bench at tt on the clean schematics (`signoff sim signoff/gabilo.toml model --corner tt`, commit 86f159e) gives β = 1.041 and 1.59 ps (ring 0.89, bias 0.59, fine path 1.07), an estimate.
 
-With the filtered bias cell, `make noise-fault` at tt gives 6.00 ps in total (ring 2.31, bias 2.19, fine path 5.07), β = 0.364 and a lock range of 0.16 % in 295 CPU-s, against 1.83 ps for the clean design. The fault therefore no longer reaches the jitter limit of 8 ps, only the stretch figure of 6 ps, and the jitter row cannot catch it. Its lock range is still below three times the FINE residual, so the model's lock time is the row that should move, but that was not run.
+On a patched copy the same bench measures β = 0.381 and a lock range of 0.159 % at its own point (band 3, code 114), and the model's kinj of 0.553 reproduces that β. The budget at that β gives 4.90 ps (ring 2.48, bias 2.70, fine path 3.22), an estimate, under the limit of 8 ps. The earlier fault's runs (1.83 ps at β = 0.995, 6.00 ps at β = 0.364) suggest that the jitter grows roughly as β^−1.2, so the jitter row would need a β of about 0.25 or less at the model's point to fail with margin.
+
+The earlier fault, MINJ at W = 0.6 instead of 6.0 um, gave 6.00 ps after the bias filter (`make noise-fault` at tt, 295 CPU-s), under the 8 ps limit, and its patch no longer applies to the redrawn ring core (MINJ at 9 um). Other slips of the switch were tried on the redrawn ring core at tt, with β and the lock range at N = 12 measured at the budget's own point (band 4, code 154) by `measure_beta`, outside signoff:
+
+| slip | β | lock range |
+|---|---|---|
+| W 9 to 0.9 um | 0.398 | 0.20 % |
+| L 0.15 to 1.5 um | 0.307 | 0.19 % |
+| source on p2 instead of n0 | 0.286 | 0.67 % |
+| source on n2 instead of n0 | 0.087 | 0.55 % |
+| source on n1 instead of n0 | 0.070 | 0.22 % |
+| source on p3 instead of n0 | 0.070 | 0.22 % |
+
+A β below about 0.16 stops the model bench, because the model ring's weakest pull (kinj = 0.2) gives β = 0.157 at 600 MHz and 275 ps, so a crash and not a failing row would follow. The slip across p0 and p2 gave β = 0.104 at the model bench's own point (band 3, code 114), and the bench stopped there. No slip tried gives a β between about 0.16 and 0.25 at the model's point, so the fault is not yet caught by any row.
 
 ## Running the budget
 
