@@ -15,39 +15,39 @@ Gabilo is a pulse injection-locked clock multiplier for SKY130. It takes a 50 MH
 
 ## Status
 
-The whole loop runs on transistors at the typical corner: every analog block is a first-cut transistor schematic with estimated wire loads, and ctrl runs as SystemVerilog through ngspice's d_cosim. At tt the loop bench starts in PRESET, passes through PHASE into TRACK and holds lock (see the table). Calibration (BAND, FINE, CHECK, ACQUIRE), the frequency counter, the register block, the model bench with its noise budget, the logic bench and flow, the buffer bench and the ring core's layout are not built yet. Every row that they carry, and every row not yet met at ss_hot and ff_cold, is listed in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN, not PASS. Every figure below comes from a schematic simulation; nothing is extracted yet.
+Every block of the loop is built on transistors (schematics with estimated wire loads) or in SystemVerilog, and the whole of ctrl runs: register port, calibration sequencer, frequency counter, reference-loss detector, CHECK and the tracking gears. ctrl passes its logic bench around a behavioural model of the analog blocks and its reset test. The model bench fits the behavioural loop to the blocks at each corner and runs the real ctrl through d_cosim: lock time, jitter estimate and the settling of a phase step are met. The band margins, the extraction reserve, the duty cycle under mismatch, the miss flag and the GRO speed levels are met at every corner on the schematic.
+
+The whole transistor loop is not yet shown locked. At tt it holds 12 cycles in every period with 4.6 ps of drift and a −43.1 dBc spur, but its code-step response is 77 % above the prediction and the TDC check fails, so `loop.locked` is 0. At ss_hot the balance run before the loop stops because window A does not hold the injection. The ring core's layout and the stock flow of ctrl are not built. Every unmet row and every part not built is listed in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN, not PASS. Nothing is extracted yet.
 
 ## Results
 
-Figures from the benches of `signoff/gabilo.toml` on the schematic netlists, transistors unless the row says otherwise. The loop and osc figures come from `signoff run`; the block benches were run with `signoff sim signoff/gabilo.toml BENCH --corner CORNER`, except divider and tdc, whose figures come from their bench scripts run with the same corner models.
+Figures from the benches of `signoff/gabilo.toml` on the schematic netlists (transistors unless the row says otherwise), from one `signoff run` through `.ci/run` on a clean clone at commit dbdb8eb (the commits after it change only documents and the open items). Noise and jitter are estimates from simulated sensitivities.
 
-| figure | value | limit | bench, corner, view |
-|---|---|---|---|
-| whole loop locked (loop.locked) | 1 | 1 | loop, tt, schematic, transistors and ctrl in d_cosim |
-| reference spur at 600 MHz | −29.0 dBc | −35 | loop, tt, schematic (the row asks for the extracted ring) |
-| peak-to-peak deterministic jitter | 55.1 ps | | loop, tt, schematic |
-| spur against DJpp cross-check | 3.3 dB | 6 | loop, tt, schematic |
-| output phase drift, periods 15 to 25 | 3.7 ps | 5 | loop, tt, schematic |
-| Δ after the 4 LSB code step, measured and predicted | +25.4 against +31.0 ps | ±30 % | loop, tt, schematic |
-| exponential fit of the output phase over periods 5 to 15, after a 50 ps reference step | 67 ns | | loop, tt, schematic; the step itself is absorbed within about one period (β near 1), and the fit follows the slow drift of the settled point |
-| power at 600 MHz, analog plus ctrl | 2.51 (2.21 + 0.30) mW | 10 | loop, tt, schematic; ctrl from OpenSTA at activity 0.1 |
-| loop bench CPU time | 24 min | 30 | loop, tt, one run outside sign-off |
-| whole loop locked, spur, DJpp, drift | 0, −21.1 dBc, 141 ps, 8.0 ps | 1, −35, , 5 | loop, ss_hot, schematic |
-| band margin at 400, 500, 600 MHz | 41.9, 42.5, 36.7 % | ≥ 15 | osc, tt, schematic |
-| band margin at 400, 500, 600 MHz | 32.0, 34.6, 20.5 % | ≥ 15 | osc, ss_hot, schematic |
-| band margin at 400, 500, 600 MHz | 49.2, 44.4, 49.8 % | ≥ 15 | osc, ff_cold, schematic |
-| smallest fine ratio, bank ratio | 1.78, 3.86 | ≥ 1.4, near 4 | osc, tt, schematic |
-| divider delay D to en, N = 12 | 144 / 190 / 114 ps | | divider, tt / ss_hot / ff_cold, schematic |
-| hit margin in lock states 1 and 2, N = 12 | 1061 / 228 ps | > 0 | divider, tt, schematic |
-| divider recovery from an illegal state, N = 12 | 14 cycles | ≤ 2N | divider, tt, schematic |
-| GRO period T_g | 1010 / 1359 / 771 ps | near 1 ns | tdc, tt / ss_hot / ff_cold, schematic |
-| injection pulse width, pw = 0 to 7 | 78 to 278 ps | 60 to 270 | pulse_gen, tt, schematic |
-| output buffer duty at 400, 500, 600 MHz, 45 % drive | 48.4, 48.8, 49.0 % | 45 to 55 | out_buffer, tt, schematic |
-| vfine at code 0 and 255, RC pole | 0.600 V, 1.247 V, 522 kHz | pole near 500 kHz | dac, tt, schematic |
-| β and lock range at N = 12 | 0.98, 0.86 % | > 0.3 % | injection, tt, schematic |
-| start-up after a supply ramp | 1.07 / 1.33 / 0.89 us | 5.1 us | startup, tt / ss_hot / ff_cold, schematic |
-| worst settled error of the T_g sweep | 30.3 ps | 4 (plan) | model, tt, behavioural blocks with ctrl |
+| figure | tt | ss_hot | ff_cold | limit | bench, view |
+|---|---|---|---|---|---|
+| band margin at 400 MHz | 46.1 % | 38.8 % | 37.3 % | ≥ 15 | osc, schematic |
+| band margin at 500 MHz | 35.9 % | 43.4 % | 36.2 % | ≥ 15 | osc, schematic |
+| band margin at 600 MHz | 44.0 % | 28.0 % | 35.3 % | ≥ 15 | osc, schematic |
+| band 0 at code 255 (extraction reserve) | 1198 MHz | 925 MHz | 1545 MHz | ≥ 850 at ss_hot | osc, schematic |
+| drift 20 ns against 2 us after a band change | 0.031 % | 0.021 % | see pending | ≤ 0.01 | drift, schematic |
+| lock time, reset release to lock | 64.2 us | 64.4 us | 64.4 us | ≤ 100 | model, behavioural blocks fitted at the corner, real ctrl |
+| integrated jitter, 10 kHz to 25 MHz, 600 MHz | 1.59 ps | | | ≤ 8 (stretch 6) | model bench noise budget, estimate |
+| settling of a 50 ps phase step, model | 1.55 ns | 0.98 ns | 1.22 ns | | model |
+| settling, transistors, and agreement | 1.77 ns, 12.5 % | no figure | see pending | ≤ 20 % | loop, schematic |
+| output duty, worst of 10 mismatch samples | 48.51 % | 47.79 % | 49.0 % | 45 to 55 | buffer, schematic |
+| whole loop locked (loop.locked) | 0 | no figure | see pending | 1 | loop, schematic, ctrl in d_cosim |
+| output cycles a period, drift over periods 8 to 17 | 12 every period, 4.57 ps | | | N, ≤ 5 ps | loop, schematic |
+| code step of 11/16 LSB, measured and predicted | 15.7 against 8.86 ps | | | ±30 % | loop, schematic |
+| reference spur at 600 MHz | −43.1 dBc | | | ≤ −35 (extracted ring) | loop, schematic |
+| DJpp and spur cross-check | 15.4 ps, 6.39 dB | | | ≤ 6 dB | loop, schematic |
+| power at 600 MHz, analog plus ctrl | 4.24 (2.96 + 1.28) mW | | | ≤ 10 | loop, schematic; ctrl from Yosys and OpenSTA at activity 0.1 |
+| miss flag, worst margin | 352 ps | 305 ps | 359 ps | > 0 | divider, schematic |
+| GRO speed levels, largest step at 130 quanta, span at 49 | 0.44, 2.31 quanta | 0.42, 2.24 | 0.44, 2.31 | ≤ 0.5, ≥ 2 | tdc_levels, schematic |
+| start-up after a supply ramp | 1.11 us | 1.37 us | 0.92 us | ≤ 5.1 | startup, schematic |
+| logic bench failures, error cases, unknown outputs after reset | 0, 2, 0 | | | 0, ≥ 1, 0 | logic, Icarus |
+| T_g sweep with the scramble, worst settled error | 2.76 ps (logic bench); 5.5 ps (model) | 10.6 ps (model) | 4.0 ps (model) | 4 (plan) | logic and model |
 
+The noise budget at tt gives, by source: ring devices 0.89 ps, bias 0.59 ps, fine path 1.07 ps, pulse_gen and switch below 0.2 ps, TDC quantisation 0.28 ps and a typical 50 MHz crystal 0.37 ps (model bench at tt, estimate). `doc/plots/phase_noise_tt.png` plots them.
 
 ## Blocks
 
