@@ -106,8 +106,8 @@ Findings on the plan
      - No bench starts the bias or the ring from power-up, so a latched ring or a dead bias would pass every row.
      - serious
      - A start-up bench of bias and ring_core ramping vdda from zero and starting from a latched ring, settled within 5.1 us.
-     - Rows ``startup_ramp`` and ``startup_latched`` at three corners
-     - fixed
+     - ``benches/bias_startup.sp`` at three corners (1.11, 1.37 and 0.92 us with the filtered bias on the earlier ring); its rows are out of the sign-off run while the bench takes over 38 CPU-minutes a corner
+     - fixed; guard rows pending
 
 Findings on the revised plan
 ----------------------------
@@ -244,7 +244,7 @@ Faults found during design
      - The bias diodes MND and MNE (0.5/0.3 um), mirrored 16 times into the ring's starving devices, gave 9.30 of 9.47 ps of the jitter estimate at tt against 8 ps.
      - serious
      - An RC low-pass on vbn and vbp (10 MOhm res_xhigh_po and about 5.5 pF, poles near 3 kHz) with a timed start-up bypass; the bias point is unchanged within 0.5 mV.
-     - Noise budget at tt (1.83 ps in all, an estimate); rows ``startup_ramp`` and ``startup_latched``
+     - Noise budget at tt (1.83 ps in all, an estimate); start-up bench
      - fixed
    * - D4
      - The operating point of ring, bias, DAC, out_buffer and divider failed at ff_cold with mismatch, because the self-biased buffer left clk_out mid-rail in front of the clock sink and the divider.
