@@ -296,7 +296,7 @@ The figures of the last ``signoff run`` (through ``.ci/run`` on a clean clone, s
      - Run and figure
      - Status
    * - Repair 1
-     - ``drift`` at tt, ss_hot and ff_cold. Before the bias filter the held plates gave 0.0005, 0.0080 and 0.0156 %; with the filter 0.031 % (tt) and 0.021 % (ss_hot).
+     - ``drift`` at tt, ss_hot and ff_cold. Before the bias filter the held plates gave 0.0005, 0.0080 and 0.0156 %; with the filter 0.031, 0.021 and 0.103 %.
      - open (D7)
    * - Repairs 2, 3, 5
      - ``loop`` at tt: balanced preset at code 110.68 (free-running point 110.25, windows −0.50 and +0.24 quanta at codes 110 and 111), initial conditions from the rest point with no transient operating point, CHECK step 11/16 LSB (0.285 % against a third of the 0.861 % lock range), mean Δ −0.5 over the spur window, spur −43.1 dBc, model's settled error 0.55 ps. At ss_hot the balance run stops (D8).
