@@ -277,7 +277,7 @@ Faults found during design
      - Loop bench at ss_hot
      - open
    * - D9
-     - At tt the loop's code step of 11/16 LSB reads 15.7 ps on the output edges against 8.86 ps predicted, and the TDC's summed Δ is −5 against −1.44 quanta, so ``loop.locked`` is 0 while every period holds 12 cycles with 4.57 ps of drift and no miss.
+     - At tt the loop's code step of 11/16 LSB reads 15.7 ps on the output edges against 8.86 ps predicted, and the TDC's summed Δ is −5 against −1.44 quanta, so ``loop.locked`` is 0 while every period holds 12 cycles with 4.57 ps of drift and no miss. At ff_cold the step reads 14.3 against 9.89 ps, the TDC's sum +5 against −4.21 quanta, and the drift is 6.67 ps.
      - serious
      - Not fixed. The prediction from the tuning curve and the RC, and the window over which the TDC's sum is taken, must be checked against the model's run of the same step.
      - Loop bench at tt
@@ -299,14 +299,14 @@ The figures of the last ``signoff run`` (through ``.ci/run`` on a clean clone, s
      - ``drift`` at tt, ss_hot and ff_cold. Before the bias filter the held plates gave 0.0005, 0.0080 and 0.0156 %; with the filter 0.031, 0.021 and 0.103 %.
      - open (D7)
    * - Repairs 2, 3, 5
-     - ``loop`` at tt: balanced preset at code 110.68 (free-running point 110.25, windows −0.50 and +0.24 quanta at codes 110 and 111), initial conditions from the rest point with no transient operating point, CHECK step 11/16 LSB (0.285 % against a third of the 0.861 % lock range), mean Δ −0.5 over the spur window, spur −43.1 dBc, model's settled error 0.55 ps. At ss_hot the balance run stops (D8).
+     - ``loop`` at tt: balanced preset at code 110.68 (free-running point 110.25, windows −0.50 and +0.24 quanta at codes 110 and 111), initial conditions from the rest point with no transient operating point, CHECK step 11/16 LSB (0.285 % against a third of the 0.861 % lock range), mean Δ −0.5 over the spur window, spur −43.1 dBc, model's settled error 0.55 ps. At ff_cold: balanced code 124.33 of band 6, no transient operating point, CHECK step 7/16 LSB, spur −37.9 dBc, mean Δ −0.3. At ss_hot the balance run stops (D8).
      - open (D8, D9)
    * - Repair 4
      - Logic bench T_g sweep with the scramble, at most 2.15, 1.37 and 2.76 ps at N = 8, 10 and 12. Model bench sweep 5.5, 10.6 and 4.0 ps at tt, ss_hot and ff_cold, within a few standard errors of zero from 800 held periods, so not resolved to 4 ps.
      - logic bench met, model open
    * - Repair 6
      - Model settling 1.55 ns and transistor settling 1.77 ns at tt over five periods after the step, 12.5 % apart.
-     - met at tt; no transistor figure at ss_hot
+     - met at tt; ff_cold 5.87 against 1.22 ns (open); no transistor figure at ss_hot
    * - Repair 7
      - ``osc`` at ss_hot: band 0 at code 255 reaches 925 MHz; band margins at every corner at least 28.0 %.
      - met
