@@ -1,11 +1,12 @@
 * Bias and ring start-up
 
-* copy A: vdda ramps from 0 V to vdd in 1 us, held off during the first run
-Vdda vdda 0 pulse(0 {vdd} 1 1u 1u 1 2)
-Xbias_a vdda 0 vbp vbn bias
-Xring_a vdda 0 inj band3 band2 band1 band0 vfine vbp vbn p2 ring_core
-Xbuffer_a vdda 0 p2 clk_out out_buffer
-Xdac_a vdda 0 c7 c6 c5 c4 c3 c2 c1 c0 vfine dac
+* vdda at vdd from t = 0 (latched case) or ramping from 0 V in 1 us (ramp case)
+.param latched=1
+Vdda vdda 0 pwl(0 {latched*vdd} 1u {vdd})
+Xbias vdda 0 vbp vbn bias
+Xring vdda 0 inj band3 band2 band1 band0 vfine vbp vbn p2 ring_core
+Xbuffer vdda 0 p2 clk_out out_buffer
+Xdac vdda 0 c7 c6 c5 c4 c3 c2 c1 c0 vfine dac
 * clk_out load, 50 fF of wire and an estimated 10 fF of divider and clock sink inputs
 Cw_clk_out clk_out 0 50f
 Cin_clk_out clk_out 0 10f
@@ -26,73 +27,70 @@ Rband0 low band0 1k
 Rinj low inj 1k
 Vlow low 0 0
 
-* copy B: full supply, every pair latched with p_k = n_k
-Vddb vddb 0 dc {vdd}
-Xbias_b vddb 0 b_vbp b_vbn bias
-Xring_b vddb 0 b_inj b_band3 b_band2 b_band1 b_band0 b_vfine b_vbp b_vbn b_p2 ring_core
-Xbuffer_b vddb 0 b_p2 b_clk_out out_buffer
-Xdac_b vddb 0 b_c7 b_c6 b_c5 b_c4 b_c3 b_c2 b_c1 b_c0 b_vfine dac
-Cw_b_clk_out b_clk_out 0 50f
-Cin_b_clk_out b_clk_out 0 10f
-Rb_c7 vddb b_c7 1k
-Rb_c6 low b_c6 1k
-Rb_c5 low b_c5 1k
-Rb_c4 low b_c4 1k
-Rb_c3 low b_c3 1k
-Rb_c2 low b_c2 1k
-Rb_c1 low b_c1 1k
-Rb_c0 low b_c0 1k
-Rb_band3 low b_band3 1k
-Rb_band2 low b_band2 1k
-Rb_band1 vddb b_band1 1k
-Rb_band0 low b_band0 1k
-Rb_inj low b_inj 1k
-.ic v(xring_b.p0)={vdd} v(xring_b.n0)={vdd} v(xring_b.p1)=0 v(xring_b.n1)=0
-+ v(b_p2)={vdd} v(xring_b.n2)={vdd} v(xring_b.p3)=0 v(xring_b.n3)=0
+* every pair latched with p_k = n_k in the latched case; in the ramp case these are the 0 V of the unpowered ring
+.ic v(xring.p0)={latched*vdd} v(xring.n0)={latched*vdd} v(xring.p1)=0 v(xring.n1)=0
++ v(p2)={latched*vdd} v(xring.n2)={latched*vdd} v(xring.p3)=0 v(xring.n3)=0
 
 .options method=trap
+.save v(p2) v(vdda) v(xbias.bypass)
 .control
 set num_threads=1
 foreach case 0 1
 
-  * run the latched start with copy A unpowered, then the ramp with copy B unpowered
+  * run the latched start, then the ramp from a fresh netlist with everything at 0 V
   if $case = 0
     tran 50p 120n 0 50p
-    let supply = v(vddb)[0]
+    let supply = v(vdda)[0]
     set supply_level = "$&supply"
     let run_stop = 120e-9
     let scan_from = 0
-    set probe = v(b_p2)
   else
-    alter vddb dc = 0
-    alter @vdda[pulse] = [ 0 $supply_level 0 1e-6 1e-6 1 2 ]
-    tran 50p 4.6u 0 50p
-    let run_stop = 4.6e-6
+    alterparam latched = 0
+    reset
+    let open_level = 0.1 * $supply_level
+    set open_value = "$&open_level"
+
+    * pause when the timer opens the filter bypass, then run on to 0.3 us past it and at least to 3 us
+    stop when time > 1e-6 when v(xbias.bypass) < $open_value
+    tran 50p 6u 0 50p
+    let open_time = time[length(time) - 1]
+    delete all
+    let run_stop = open_time + 0.3e-6
+    if run_stop < 3e-6
+      let run_stop = 3e-6
+    end
+    set stop_value = "$&run_stop"
+    stop when time > $stop_value
+    resume
+    let run_stop = time[length(time) - 1]
     let scan_from = 0.9e-6
-    set probe = v(p2)
   end
   let high = 0.9 * $supply_level
 
-  * take the final period from copy B, whose bias and DAC start settled, over its last 30 ns
+  * take the final period from the latched case over its last 30 ns
   if $case = 0
     let final_from = run_stop - 30e-9
-    meas tran final_first when $probe=$&high rise=1 td=$&final_from
-    meas tran final_last when $probe=$&high rise=6 td=$&final_from
+    meas tran final_first when v(p2)=$&high rise=1 td=$&final_from
+    meas tran final_last when v(p2)=$&high rise=6 td=$&final_from
     let final_period = (final_last - final_first) / 5
     set final_level = "$&final_period"
   end
   let final_period = $final_level
 
-  * scan the rising edges for ten cycles in a row within 1 % of the final period
-  let k = 1
+  * scan every rising edge to the end of the run for the last ten cycles in a row that enter 1 % of the final period and stay there
   let good = 0
-  let found = 0
   let run_start = 0
-  meas tran edge_first when $probe=$&high rise=1 td=$&scan_from
+  let edges = 1
+  meas tran edge_first when v(p2)=$&high rise=1 td=$&scan_from
   let previous = edge_first
-  while (found = 0) & (k < 3000) & (previous < run_stop - 3 * final_period)
-    let k = k + 1
-    meas tran edge_next when $probe=$&high rise=$&k td=$&scan_from
+  while previous < run_stop - 1.5 * final_period
+    let next_from = previous + 0.25 * final_period
+    meas tran edge_next when v(p2)=$&high rise=1 td=$&next_from
+    if edge_next <= previous
+      echo "Error: case $case has no rising edge after $&previous s"
+      break
+    end
+    let edges = edges + 1
     if abs((edge_next - previous) / final_period - 1) < 0.01
       if good = 0
         let run_start = previous
@@ -101,31 +99,48 @@ foreach case 0 1
     else
       let good = 0
     end
-    if good = 10
-      let found = 1
-    end
     let previous = edge_next
   end
 
-  * check that the ramp case still holds the final period after the filter bypass opens
+  * check that the ramp case runs well past the filter bypass opening and still holds the final period at its end
+  let passed = 1
+  if good < 10
+    echo "Error: case $case does not end in ten cycles within 1 % of the final period"
+    let passed = 0
+  end
   if $case = 1
+    meas tran bypass_open when v(xbias.bypass)=$open_value fall=1 td=0.9e-6
+    let open_us = bypass_open * 1e6
+    set open_us_value = "$&open_us"
+    if bypass_open > run_stop - 0.25e-6
+      echo "Error: the filter bypass opens at $&open_us us, less than 0.25 us before the end of the run"
+      let passed = 0
+    end
     let end_from = run_stop - 30e-9
-    meas tran end_first when $probe=$&high rise=1 td=$&end_from
-    meas tran end_last when $probe=$&high rise=6 td=$&end_from
+    meas tran end_first when v(p2)=$&high rise=1 td=$&end_from
+    meas tran end_last when v(p2)=$&high rise=6 td=$&end_from
     let end_error = abs((end_last - end_first) / 5 / final_period - 1) * 100
     set end_level = "$&end_error"
+    let run_us = run_stop * 1e6
+    set run_value = "$&run_us"
     if end_error > 1
       echo "Error: the ramp case ends $&end_error % off the final period"
+      let passed = 0
     end
   end
 
-  * keep the case figure across plots, or stop with an error
-  if found = 1
-    let case_us = (run_start - scan_from) * 1e6
-    set case_{$case} = "$&case_us"
-  else
-    echo "Error: case $case gave no ten cycles within 1 % of the final period"
+  * measure the first edge of the settled cycles, or measure past the end of the run so that a failed case voids the run
+  echo "case $case: $&edges rising edges, the last $&good within 1 % of the final period"
+  let settle_from = run_start - 0.25 * final_period
+  if settle_from < 0
+    let settle_from = 0
   end
+  if passed = 0
+    let settle_from = 2 * run_stop
+  end
+  meas tran settle_edge when v(p2)=$&high rise=1 td=$&settle_from
+  let case_us = (settle_edge - scan_from) * 1e6
+  set case_{$case} = "$&case_us"
 end
 
 * figures, from t = 0 (latched) and from the supply at 90 % (ramp)
@@ -135,10 +150,16 @@ let startup_us = ramp_us
 if latched_us > ramp_us
   let startup_us = latched_us
 end
+let final_ps = $final_level * 1e12
+let bypass_us = $open_us_value
+let end_error_pct = $end_level
 echo "startup_latched_us = $&latched_us"
 echo "startup_ramp_us = $&ramp_us"
 echo "startup_us = $&startup_us"
-let end_error_pct = $end_level
+echo "startup_final_period_ps = $&final_ps"
+let run_us = $run_value
+echo "startup_bypass_open_us = $&bypass_us"
+echo "startup_ramp_run_us = $&run_us"
 echo "startup_ramp_end_error_pct = $&end_error_pct"
 .endc
 .end
