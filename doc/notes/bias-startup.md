@@ -25,7 +25,7 @@ Every figure comes from a `meas` that must succeed. A case that does not end in 
 
 ## Results
 
-Schematic netlists of bias (with its noise filters and start-up bypass), ring_core, out_buffer and dac, no mismatch, run by `signoff sim signoff/gabilo.toml startup --corner CORNER --out build/signoff/startup-CORNER`. CPU times are those of the ngspice process, read from the process while it ran.
+Schematic netlists of bias (with its noise filters and start-up bypass), ring_core, out_buffer and dac, no mismatch, run by `signoff sim signoff/gabilo.toml startup --corner CORNER --out build/signoff/startup-CORNER`. CPU times are those of the ngspice process, read from the process while it ran. Each corner was run twice with the same figures, the second time with both rows in the configuration, and both rows were met at every corner. The second ff_cold run shared the machine with the project's tests, which explains its longer CPU time.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -35,7 +35,7 @@ Schematic netlists of bias (with its noise filters and start-up bypass), ring_co
 | startup_bypass_open_us | 2.385 | 3.881 | 1.864 |
 | startup_ramp_run_us | 3.00 | 4.18 | 3.00 |
 | startup_ramp_end_error_pct | 0.43 | 0.27 | 0.43 |
-| CPU time (s) | 308 | 394 | 335 |
+| CPU time (s), two runs | 308, 281 | 394, 403 | 335, 400 |
 
 The worst ramp figure (ss_hot, 1.694 us) leaves a factor of 3.0 to the 5.1 us of the BIAS state. The bench's time-out is 30 minutes, more than four times the slowest run.
 
@@ -43,7 +43,7 @@ The worst ramp figure (ss_hot, 1.694 us) leaves a factor of 3.0 to the 5.1 us of
 
 The bench used to hold two copies of the four blocks, one for each case, and ran the ramp to a fixed 4.6 us so that the bypass opened inside the run at ss_hot. It took over 38 CPU-minutes a corner in the last sign-off run. The CPU time goes almost entirely into loading the transistor models, about 1 ms an iteration for one copy, and ngspice loads an unpowered copy at every iteration as well. One copy run twice in sequence avoids that. The ramp case alone to 4.6 us then took 523 CPU-s at tt in a run outside signoff, 94 142 accepted time steps and 377 797 iterations.
 
-The steps are set by the 50 ps limit at tt and ss_hot and partly by the truncation error at ff_cold, so a coarser limit buys little and costs accuracy. The latched case at ff_cold, with its period taken over 120 to 150 ns, gave:
+The steps are set by the 50 ps limit at tt (48.9 ps on average over that ramp) and partly by the truncation error at ff_cold, so a coarser limit buys little and costs accuracy. The latched case at ff_cold, with its period taken over 120 to 150 ns, gave:
 
 | maximum step | period (ps) | time steps in 150 ns | iterations |
 |---|---|---|---|
@@ -64,7 +64,7 @@ The ramp case then stays about 0.24 % longer than the latched case at tt up to 4
 
 The bench keeps the latched case's period as the final period. The ramp case approaches from above, so the shorter reference makes its check stricter.
 
-In both cases vbn then rises against vbn_diode by about 0.3 mV per us while the ring runs with the bypass open (latched case from +0.61 mV at 0.1 us to +0.99 mV at 1.4 us, ramp case from +0.01 mV at 2.5 us to +0.57 mV at 4.5 us), and vbp falls more slowly (ramp case -0.27 mV at 4.5 us). There is no such offset at the operating point, so it needs the oscillation. Its cause was not found. The start-up runs are too short to show where it ends. A steady rise of 0.3 mV per us on the filter's 55 us time constant would settle near 15 mV, so the long-term ring period should be checked in a run of tens of microseconds.
+In both cases vbn then rises against vbn_diode by about 0.3 mV per us while the ring runs with the bypass open (latched case from +0.61 mV at 0.1 us to +0.99 mV at 1.4 us, ramp case from 0.00 mV at 2.5 us to +0.57 mV at 4.5 us), and vbp falls more slowly (ramp case -0.27 mV at 4.5 us). There is no such offset at the operating point, so it needs the oscillation. Its cause was not found. The start-up runs are too short to show where it ends. A steady rise of 0.3 mV per us on the filter's 55 us time constant would settle near 15 mV, so the long-term ring period should be checked in a run of tens of microseconds.
 
 ## What failed and the fix
 
