@@ -106,8 +106,8 @@ Findings on the plan
      - No bench starts the bias or the ring from power-up, so a latched ring or a dead bias would pass every row.
      - serious
      - A start-up bench of bias and ring_core ramping vdda from zero and starting from a latched ring, settled within 5.1 us.
-     - ``benches/bias_startup.sp`` at three corners (1.11, 1.37 and 0.92 us with the filtered bias on the earlier ring); its rows are out of the sign-off run while the bench takes over 38 CPU-minutes a corner
-     - fixed; guard rows pending
+     - ``benches/bias_startup.sp`` at three corners, rows startup_ramp and startup_latched: ramp 1.443 / 1.694 / 1.384 us, latched 0.0013 / 0.0017 / 0.0010 us at tt / ss_hot / ff_cold, 281 to 403 CPU-s a corner (signoff sim startup, schematic)
+     - fixed
 
 Findings on the revised plan
 ----------------------------

@@ -43,7 +43,7 @@ Figures from the benches of `signoff/gabilo.toml` on the schematic netlists (tra
 | power at 600 MHz, analog plus ctrl | 4.24 (2.96 + 1.28) mW | | | ≤ 10 | loop, schematic; ctrl from Yosys and OpenSTA at activity 0.1 |
 | miss flag, worst margin | 352 ps | 305 ps | 359 ps | > 0 | divider, schematic |
 | GRO speed levels, largest step at 130 quanta, span at 49 | 0.44, 2.31 quanta | 0.42, 2.24 | 0.44, 2.31 | ≤ 0.5, ≥ 2 | tdc_levels, schematic |
-| start-up after a supply ramp | 1.11 us | 1.37 us | 0.92 us | ≤ 5.1 | startup, schematic, `signoff sim` on the earlier ring with the filtered bias (not in the sign-off run, see `signoff/pending`) |
+| start-up after a supply ramp, and from a latched ring | 1.44 us, 0.0013 us | 1.69 us, 0.0017 us | 1.38 us, 0.0010 us | ≤ 5.1 | startup, schematic, `signoff sim` (4.7 to 6.7 CPU-minutes a corner) |
 | logic bench failures, error cases, unknown outputs after reset | 0, 2, 0 | | | 0, ≥ 1, 0 | logic, Icarus |
 | T_g sweep with the scramble, worst settled error | 2.76 ps (logic bench); 5.5 ps (model) | 10.6 ps (model) | 4.0 ps (model) | 4 (plan) | logic and model |
 
