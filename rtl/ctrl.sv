@@ -34,9 +34,11 @@ module ctrl (
 );
 
   // Register defaults
+  // CHECK_RESET keeps each CHECK level within a third of the lock range at
+  // N = 12 at ff_cold, where one LSB moves the ring furthest.
   parameter logic [7:0] GEAR_RESET  = 8'h95;
   parameter logic [7:0] LOCK_RESET  = 8'd8;
-  parameter logic [7:0] CHECK_RESET = 8'd16;
+  parameter logic [7:0] CHECK_RESET = 8'd6;
 
   // Calibration settings
   // BAND_MIDDLE holds the middle code of band b in bits [8b+7:8b].
