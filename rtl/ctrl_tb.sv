@@ -106,12 +106,21 @@ module ctrl_tb;
   bit  stretch_b = 1'b0;
 
   // Code-driven windows: window A grows by code_gain quanta per LSB above lock_code
+  // The part of a quantum left over is carried into the next window, as the
+  // GRO carries its phase, so a CHECK level of less than one LSB still moves
+  // the mean of window A.
   bit  code_driven = 1'b0;
   real code_gain = 1.0;
   real lock_code = 128.0;
+  real window_a_exact;
+  real window_a_carry = 0.0;
 
   always @(posedge clk) if (tdc_model) begin
-    if (code_driven) window_a_len = 40 + $rtoi(code_gain * (filtered_code - lock_code) + 1000.5) - 1000;
+    if (code_driven) begin
+      window_a_exact = 40.0 + code_gain * (filtered_code - lock_code) + window_a_carry;
+      window_a_len   = $rtoi(window_a_exact + 1000.0) - 1000;
+      window_a_carry = window_a_exact - window_a_len;
+    end
     #5;
     phase = (phase + window_a_len) % 160;
     cnt_a = phase / 10;
@@ -313,7 +322,7 @@ module ctrl_tb;
     read(A_BAND_NOW); check("BAND_NOW reset", read_value, 0);
     read(A_CODE_NOW); check("CODE_NOW reset", read_value, 128);
     read(A_DELTA);    check("DELTA reset", read_value, 0);
-    read(A_CHECK);    check("CHECK reset", read_value, 16);
+    read(A_CHECK);    check("CHECK reset", read_value, 6);
 
     $display("ctrl_tb: band and code follow the registers in BIAS");
     write(A_BAND, 3);
@@ -711,9 +720,16 @@ module ctrl_tb;
       frequency_error = (ring_frequency(band, filtered_code) * 20.0 / modulus - 1.0) * 100.0;
       $display("ctrl_tb: FINE leaves band %0d, code %0.2f, %0.3f %% from the target", band, filtered_code, frequency_error);
       check($sformatf("N=%0d FINE residual within 0.1 %%", modulus), (frequency_error < 0.1) && (frequency_error > -0.1), 1);
+      acc_before = u_dut.acc;
       wait_state(S_CHECK, 40);
       check($sformatf("N=%0d PHASE goes on to CHECK", modulus), fsm, S_CHECK);
-      wait_state(S_ACQUIRE, 700);
+
+      // Check both CHECK levels at the reset step of 6/16 LSB
+      repeat (8) @(posedge clk);
+      #2 check($sformatf("N=%0d CHECK level up by 6/16 LSB", modulus), u_dut.acc - acc_before, 6 * 64);
+      repeat (320) @(posedge clk);
+      #2 check($sformatf("N=%0d CHECK level down by 6/16 LSB", modulus), u_dut.acc - acc_before, -6 * 64);
+      wait_state(S_ACQUIRE, 400);
       check($sformatf("N=%0d CHECK passes into ACQUIRE", modulus), fsm, S_ACQUIRE);
       wait_state(S_TRACK, 1200);
       check($sformatf("N=%0d ACQUIRE ends in TRACK", modulus), fsm, S_TRACK);
