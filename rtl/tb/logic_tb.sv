@@ -157,6 +157,8 @@ module logic_tb;
       $display("  period %0d: fsm %0d, band %0d, code %0d, lock %b, lol %b, err %b",
                period, fsm, band, code, lock, lol, err);
       if (fsm_last == S_CHECK && fsm == S_ACQUIRE) check_to_acquire++;
+      if (fsm_last == S_CHECK)
+        $display("  period %0d: CHECK difference %0d against %0d needed", period, dut.delta_sum, dut.check_needed);
       if (fsm_last == S_FINE && fsm != S_FINE) begin
         fine_exits++;
         fine_band = band;
@@ -554,12 +556,50 @@ module logic_tb;
     check("BAND_NOW reads the band", value == band, $sformatf("BAND_NOW %0d, band %0d", value, band));
   endtask
 
+  // Mean ring frequency and DAC level over a number of periods
+  task automatic mean_ring(input int count, output real frequency, output real level);
+    frequency = 0.0;
+    level = 0.0;
+    for (int i = 0; i < count; i++) begin
+      @(sampled);
+      frequency += analog.frequency_now();
+      level += analog.dac_level();
+    end
+    frequency = frequency / count;
+    level = level / count;
+  endtask
+
   // CHECK step from CTRL while tracking
+  // The reset step of 6/16 LSB moves the code by less than one whole code,
+  // so it is checked on the mean ring frequency through the DAC filter. A
+  // written step of one LSB is then checked on CODE_NOW.
   task automatic case_code_step();
-    logic [7:0] before_step, after_up, after_down;
-    real frequency_before, frequency_up;
+    logic [7:0] value, before_step, after_up, after_down;
+    real frequency_before, frequency_up, frequency_down, level, predicted, moved;
     preset_lock("preset", 12, 0, 300.0e3);
     hold("before the step", 100, 1'b0);
+    read_register(REG_CHECK, value);
+    check("CHECK reads its reset step of 6/16 LSB", value == 8'd6, $sformatf("CHECK %0d", value));
+
+    // Step up and down by the reset step
+    mean_ring(32, frequency_before, level);
+    predicted = analog.frequency_at(band, level + 6.0 / 16.0 / 255.0) / analog.frequency_at(band, level) - 1.0;
+    write_register(REG_CTRL, 8'h11);
+    wait_periods(64);
+    mean_ring(32, frequency_up, level);
+    moved = frequency_up / frequency_before - 1.0;
+    check("step_up of the reset step speeds the ring by 6/16 LSB", moved > 0.7 * predicted && moved < 1.3 * predicted,
+          $sformatf("%+.4f %% against %+.4f %% predicted", moved * 100.0, predicted * 100.0));
+    write_register(REG_CTRL, 8'h21);
+    wait_periods(64);
+    mean_ring(32, frequency_down, level);
+    moved = frequency_down / frequency_up - 1.0;
+    check("step_down of the reset step slows the ring back", moved < -0.7 * predicted && moved > -1.3 * predicted,
+          $sformatf("%+.4f %% against %+.4f %% predicted", moved * 100.0, -predicted * 100.0));
+    hold("after the reset steps", 100, 1'b0);
+
+    // Step up and down by one LSB
+    write_register(REG_CHECK, 8'd16);
     read_register(REG_CODE_NOW, before_step);
     frequency_before = analog.frequency_at(band, analog.dac_target);
     write_register(REG_CTRL, 8'h11);
