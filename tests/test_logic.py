@@ -1,5 +1,7 @@
 """Logic bench parsers"""
 
+import re
+
 import pytest
 
 from gabilo import logic
@@ -102,3 +104,43 @@ def test_bench_runs_a_preset_case(tmp_path):
     assert summary["name"] == "preset"
     assert summary["checks"] >= 5
     assert summary["failures"] == 0, text
+
+
+CHECK_LINE = re.compile(r"CHECK difference (-?\d+) against (\d+) needed")
+
+
+@pytest.fixture(scope="module")
+def compiled_bench(tmp_path_factory):
+    work = tmp_path_factory.mktemp("logic_check")
+    print("compiling the logic bench for the CHECK cases")
+    logic.compile_bench(logic.BENCH_SOURCES, work / "logic_tb.vvp")
+    return work
+
+
+def run_named(work, name):
+    print(f"running the {name} case")
+    _, text = logic.run_case(work / "logic_tb.vvp", name, [f"+case={name}"], work)
+    summary = logic.parse_case(text)
+    assert summary["name"] == name
+    assert summary["failures"] == 0, text
+    return text, [(int(got), int(needed)) for got, needed in CHECK_LINE.findall(text)]
+
+
+def test_code_step_at_the_reset_step(compiled_bench):
+    text, _ = run_named(compiled_bench, "code_step")
+    assert "PASS code_step: CHECK reads its reset step of 6/16 LSB" in text
+    assert "PASS code_step: step_up of the reset step speeds the ring by 6/16 LSB" in text
+
+
+def test_check_passes_a_working_window(compiled_bench):
+    _, differences = run_named(compiled_bench, "cold_n12")
+    assert len(differences) == 1
+    got, needed = differences[0]
+    assert needed == 6 * 4
+    assert got > 2 * needed
+
+
+def test_check_refuses_a_missed_window(compiled_bench):
+    _, differences = run_named(compiled_bench, "check_missed_n12")
+    assert len(differences) == 2
+    assert all(got <= needed for got, needed in differences)
