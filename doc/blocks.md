@@ -143,7 +143,7 @@ A transfer is a setup cycle (psel high, penable low) followed by an access cycle
 | 0x9 | BAND_NOW | [3:0] band | | ro | band in use |
 | 0xA | CODE_NOW | [7:0] code | | ro | integer part of the accumulator |
 | 0xB | DELTA | [7:0] Δ | | ro | last Δ, two's complement |
-| 0xC | CHECK | [7:0] s | 16 | rw | CHECK step in 1/16 LSB |
+| 0xC | CHECK | [7:0] s | 6 | rw | CHECK step in 1/16 LSB |
 
 The gear shifts at reset give about 110 kHz in the acquire gear and 7 kHz in the track gear, estimated from 0.44 quanta of Δ per LSB at tt (0.22 % per LSB over 20 ns at a quantum near 100 ps). A LOCK threshold of 8 is half a quantum of mean Δ, about 1 LSB, so ACQUIRE accepts a window whose Δ sums to at most 32 over 64 periods.
 
@@ -155,9 +155,9 @@ The gear shifts at reset give about 110 kHz in the acquire gear and 7 kHz in the
 | CHECK_GAIN | 4 | predicted mean Δ per LSB of code in 1/16 quantum |
 | ACQUIRE_WINDOWS | 16 | ACQUIRE gives up after this many windows of 64 periods |
 | RETRY_LIMIT | 3 | restarts from BAND before a cold start ends in ERROR |
-| GEAR_RESET, LOCK_RESET, CHECK_RESET | 0x95, 8, 16 | register defaults |
+| GEAR_RESET, LOCK_RESET, CHECK_RESET | 0x95, 8, 6 | register defaults |
 
-One middle code (128) serves every band, because every band has a fine range near 1.4 with its centre in log frequency close to mid-code. A band with another centre gets its own byte in BAND_MIDDLE. CHECK_GAIN is set below the tt estimate of 0.44 quanta per LSB, so that half of the predicted size (0.125 quanta per LSB) stays below the 0.19 quanta per LSB that the design review found at ss_hot.
+One middle code (128) serves every band, because every band has a fine range near 1.4 with its centre in log frequency close to mid-code. A band with another centre gets its own byte in BAND_MIDDLE. CHECK_GAIN is set below the smallest Δ per LSB of the three corners, 0.31 quanta at ss_hot (0.23 % per LSB over 20 ns at a quantum of 148 ps), so that half of the predicted size (0.125 quanta per LSB) leaves a factor of 2.5 there. CHECK_RESET keeps each CHECK level within a third of the lock range at every corner and N, as the CHECK step section of the ctrl logic note explains.
 
 ### Sequencer
 

@@ -18,6 +18,28 @@ The accumulator holds 8 integer and 10 fraction bits and saturates at 0 and at 2
 
 A first-order error-feedback modulator adds the 10 fraction bits of its last sum to the accumulator every period and puts the integer part on code, held at 255 when the sum overflows. Over 1024 periods the code averages exactly the accumulator value. While the state follows the registers the modulator reads {CODE, FRAC} directly, so code follows a CODE write one period later.
 
+## CHECK step
+
+CHECK moves the accumulator by +s and then −s around the point that FINE left, and the ring must stay injection-locked at both levels with room to spare. Each level is therefore kept within a third of the lock range that the injection bench measures at that N and corner. One LSB moves the ring furthest at ff_cold, where 1 LSB is 0.73 of the lock range at N = 12, so the CHECK register resets to s = 6 (6/16 LSB). One value serves every corner and N. The next larger step, 7/16 LSB, would take 0.32 of the lock range at ff_cold by the model bench's figure and more than a third by the injection bench's, which reads the lock range about 5 % lower (0.820 against 0.869 % at ss_hot).
+
+| corner | N | gain (% per LSB) | lock range (%) | level of 6/16 LSB (%) | share of the lock range |
+|---|---|---|---|---|---|
+| tt | 8 | 0.427 | 1.29 | 0.160 | 0.12 |
+| tt | 10 | 0.414 | 1.07 | 0.155 | 0.15 |
+| tt | 12 | 0.431 | 0.90 | 0.162 | 0.18 |
+| ss_hot | 8 | 0.237 | 1.21 | 0.089 | 0.07 |
+| ss_hot | 10 | 0.250 | 1.02 | 0.094 | 0.09 |
+| ss_hot | 12 | 0.221 | 0.82 | 0.083 | 0.10 |
+| ff_cold | 8 | 0.66 | 1.31 | 0.25 | 0.19 |
+| ff_cold | 10 | 0.72 | 1.02 | 0.27 | 0.27 |
+| ff_cold | 12 | 0.70 | 0.956 | 0.263 | 0.27 |
+
+The gains are the slope of the model bench's fitted tuning curve at the code that holds N × 50 MHz (`signoff sim signoff/gabilo.toml model`, schematic, at each corner). At ff_cold the fit's residual is 5.7 % and its slope at N = 12 (0.628 % per LSB) reads below the 0.70 % that the loop bench measured at its balanced preset, so the ff_cold gains at N = 8 and 10 are the fit's slopes (0.594 and 0.647) scaled by the same 0.70/0.628. The lock ranges at tt and ss_hot are the injection bench's (`signoff sim signoff/gabilo.toml injection`, schematic, ring at 0d83176 for tt). At ff_cold the injection bench did not finish on this ring, because the operating point of its second search run failed and its transient operating point ran for more than 20 minutes, so N = 12 takes the model bench's lock range and N = 8 and 10 take the injection bench's figures on the previous ring (1.31 and 1.02 %), which the present ring exceeded at tt.
+
+CHECK_GAIN stays at 4 (0.25 quanta per LSB). One LSB gives 20 ns × gain of extra correction in window A each period, which is 0.77, 0.30 and 1.63 quanta at tt, ss_hot and ff_cold for T_g of 1115, 1479 and 858 ps, so half of the predicted size still lies below the smallest gain by a factor of 2.4. The threshold s × CHECK_GAIN scales with s, so no other change is needed: at s = 6 a working window is expected to sum to 148, 57 and 313 against the 24 needed, with a positive sign. In the logic bench, whose ring follows the tt shape at 0.30 % per LSB, the 13 CHECKs with a working window read 72 to 178 against 24, and the two cases with a window that misses the injection read −20 to 9 over four CHECKs, each refused.
+
+The smaller step costs margin against count noise. The GRO scramble makes the quantisation of each window nearly independent, so the summed difference carries 16 to 20 quanta rms whatever s is. This is an estimate from a Monte Carlo model of the quantised counts with 16 random speed levels 0.3 % apart (10 000 CHECKs a point, no circuit). At s = 16 the threshold of 64 lies more than three standard deviations out. At s = 6 it lies 1.2 to 1.5 out, so about 7 to 10 % of CHECKs on a window that misses the injection pass, and at ss_hot 1.4 % (N = 8) to 3.1 % (N = 12) of CHECKs on a working window are refused and rerun PHASE. A step that follows the tuning gain would restore the margin at the slow corners. FINE already counts the two codes around its result for 128 periods each, and their difference d is 128 N times the gain per LSB, so s = 66/(d + 1) would keep each level within a third of the lock range at every corner and N (about 15 at ss_hot, 8 at tt and 5 at ff_cold at N = 12). This is not built.
+
 ## Co-simulation wrapper
 
 `rtl/ctrl_cosim.sv` wraps ctrl for the ngspice `d_cosim` model with Icarus. You compile it with `make ctrl` (`iverilog -g2012 -o build/ctrl.vvp rtl/ctrl_cosim.sv rtl/ctrl.sv`) and load it, in a deck that ngspice runs from the repository root, with
@@ -75,7 +97,7 @@ A register write in a deck is a setup cycle and an access cycle: raise psel, pwr
 
 | check | command | result |
 |---|---|---|
-| Icarus testbench (`rtl/ctrl_tb.sv`) | `build/venv/bin/python -m pytest tests/test_ctrl.py` | PASS, 27953 checks |
+| Icarus testbench (`rtl/ctrl_tb.sv`) | `build/venv/bin/python -m pytest tests/test_ctrl.py` | PASS, 27957 checks |
 | d_cosim smoke deck (`tests/cases/ctrl_cosim_smoke.sp`) | same | RESET, BIAS, PRESET, PHASE, TRACK with two steps, STATUS read 0x71 |
 | reset test (`rtl/reset_tb.sv`) | same | unknown_outputs = 0; 1 with the planted fault `tests/faults/ctrl_lol_no_reset.patch` |
 | planted fault `tests/faults/ctrl_delta_sign.patch` (Δ taken as B − A) | same | the testbench fails, first on "slow ring raises the accumulator" |
@@ -83,8 +105,8 @@ A register write in a deck is a setup cycle and an access cycle: raise psel, pwr
 | power (`flow/power.tcl`) | same | 1.28 mW at tt, 50 MHz, activity 0.1 |
 | setup at ss_100C_1v60 (`flow/timing.tcl`) | `CTRL_OUT=build/ctrl_flow sta -no_init -exit flow/timing.tcl` | 2.89 ns slack, no wire load, no derate |
 
-The testbench checks the outputs for unknown values on every falling edge, the register defaults, refusals and regerr, the divider reset on a good RATIO write, IDLE and FREERUN, the BIAS wait, the scramble level counts over 511 periods, PRESET loading, the phase search from every divider state at N = 8, 10 and 12 with its step count, the ERROR exit with hit stuck at 0 and at 1, Δ for known window pairs and for two invalid stage codes, the sign and size of the update in both gears, saturation and lol at both rails, the modulator average over 1024 periods, the CTRL code step and the miss rule. Its divider model lengthens window B in a period with a step, so a Δ from the last search step would show up as a moved accumulator.
+The testbench checks the outputs for unknown values on every falling edge, the register defaults, refusals and regerr, the divider reset on a good RATIO write, IDLE and FREERUN, the BIAS wait, the scramble level counts over 511 periods, PRESET loading, the phase search from every divider state at N = 8, 10 and 12 with its step count, the ERROR exit with hit stuck at 0 and at 1, Δ for known window pairs and for two invalid stage codes, the sign and size of the update in both gears, saturation and lol at both rails, the modulator average over 1024 periods, the CTRL code step and the miss rule. Its divider model lengthens window B in a period with a step, so a Δ from the last search step would show up as a moved accumulator. Its TDC model carries the part of a quantum that window A leaves into the next window, as the GRO carries its phase, so a CHECK level below one LSB still moves the mean Δ.
 
-For the new pieces it runs the frequency counter with the divider's wrap from 0.5 ns before to 0.5 ns after the reference edge and div_out 0.5 ns behind the state (every period counts N, while the rising-edge count alone misreads 200 of 440 periods), the count check in TRACK against a free-running ring, a stopped reference in TRACK, cold starts from reset to lock at N = 12 and 10 around a ring model (16 bands, fine ratio 1.44, 16-period RC), a CHECK without a response at N = 8 through PHASE and BAND to ERROR, and targets beyond the fastest and the slowest band, which end in ERROR with err set. The ring model's cold start locks in 64 us at N = 12 and 10, and FINE leaves the ring within 0.051 % of the target at N = 8, 10 and 12.
+For the new pieces it runs the frequency counter with the divider's wrap from 0.5 ns before to 0.5 ns after the reference edge and div_out 0.5 ns behind the state (every period counts N, while the rising-edge count alone misreads 200 of 440 periods), the count check in TRACK against a free-running ring, a stopped reference in TRACK, cold starts from reset to lock at N = 12 and 10 around a ring model (16 bands, fine ratio 1.44, 16-period RC) with both CHECK levels checked at 6/16 LSB from FINE's result, a CHECK without a response at N = 8 through PHASE and BAND to ERROR, and targets beyond the fastest and the slowest band, which end in ERROR with err set. The ring model's cold start locks in 64 us at N = 12 and 10, and FINE leaves the ring within 0.051 % of the target at N = 8, 10 and 12.
 
 The power figure assumes that every net and input toggles once in ten clock periods. Clock pins are counted at the full rate, and most of the power is internal power of the 488 flops, most of which hold still in TRACK.

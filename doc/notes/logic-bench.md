@@ -19,7 +19,7 @@ In lock state 0 the clk_out edge comes a quarter period before the injection, an
 
 ## Checks made in every case
 
-Every period, 5 ns after the reference edge, the bench samples ctrl's outputs and the model. It fails a case on any unknown output after reset release, and when lock is held for more than 16 periods while the injection lies outside window A in ring time or the period does not hold exactly N output cycles. Three periods after every exit from PHASE into CHECK or TRACK it also fails the case if the injection lies outside window A, because PHASE must leave it in window A. Each case also makes its own checks, listed below, and prints PASS or FAIL for each as it runs, with the sequencer changes in between.
+Every period, 5 ns after the reference edge, the bench samples ctrl's outputs and the model. It fails a case on any unknown output after reset release, and when lock is held for more than 16 periods while the injection lies outside window A in ring time or the period does not hold exactly N output cycles. Three periods after every exit from PHASE into CHECK or TRACK it also fails the case if the injection lies outside window A, because PHASE must leave it in window A. Each case also makes its own checks, listed below, and prints PASS or FAIL for each as it runs, with the sequencer changes in between. At every exit from CHECK it prints ctrl's summed difference between the two levels and the size that CHECK needs.
 
 ## Cases
 
@@ -37,7 +37,7 @@ Every period, 5 ns after the reference edge, the bench samples ctrl's outputs an
 | freerun | FREERUN with BAND 5 and CODE 100 | FREERUN entered, band and code held, inj_en low and no injection for 200 periods |
 | delay_nN_stateL_S | PRESET at N = 8 or 12 in lock state L with D = S × T_out (S = 0.15, 0.22, 0.28, 0.40, across T_out/4) | healthy lock held for 200 periods; then late slips and then early slips, one at a time: a slip that keeps the injection in window A must not clear lock, and the one that takes it out must clear lock, set lol and find lock again |
 | phase_first_nN_stateS | cold start at N = 8 or 12; when PHASE begins, the ring is put in lock state 1 and the divider is set so that the first injection falls in state S (1, 2, 3) | lock within 100 us, CHECK passed at its first run |
-| code_step | CTRL step_up and then step_down while tracking at N = 12 | CODE_NOW one LSB up and back, the ring faster after the step, lock held |
+| code_step | CTRL step_up and then step_down while tracking at N = 12, first at the CHECK reset step of 6/16 LSB, then with CHECK written to 16 | CHECK reads 6; the mean ring frequency over 32 periods moves up and back by the predicted 6/16 LSB within 30 %; CODE_NOW one LSB up and back at s = 16, the ring faster after that step; lock held throughout |
 | check_missed_n8, check_missed_n12 | hit and miss read states 3 and 4 instead of window A, so PHASE puts the injection outside both TDC windows | no lock and no ACQUIRE or TRACK until CHECK has refused and calibration restarts from BAND |
 | wrap_nN_offset | PRESET with D chosen so that the div_out edge lies offset ns from the clk edge | lock held for 1500 periods with no lol, and the div_out edge found within 0.5 ns of the clk edge |
 | tg_nN_Tg | PRESET 0.05 % off, track shift 3 for 100 periods, 6 for 400, then the GEAR reset value for 3000 | TRACK held, settled deterministic jitter at most 4 ps |
@@ -60,7 +60,7 @@ A case runs alone with `vvp -n build/logic/logic_tb.vvp +case=NAME`, and the swe
 
 ## Results
 
-Run of `build/venv/bin/python -m gabilo.logic` on ctrl at 69bc35e, behavioural model only (no transistor corner), 56 cases in 81 CPU-seconds on a shared machine.
+Run of `signoff sim signoff/gabilo.toml logic --corner tt` on ctrl with the CHECK step reset to 6/16 LSB, behavioural model only (no transistor corner), 56 cases in 99 CPU-seconds on a shared machine.
 
 | figure | value |
 |---|---|
@@ -69,7 +69,9 @@ Run of `build/venv/bin/python -m gabilo.logic` on ctrl at 69bc35e, behavioural m
 | unknown_outputs | 0 |
 | lock time of the cold starts | 64.2 to 64.4 us at N = 8, 10 and 12, in the band cases and in the phase_first cases, 92.2 us with the rail retry |
 | FINE residual at N = 8, 10, 12 | −0.019, +0.021, −0.042 % |
-| settled natural frequency at N = 8, 10, 12 | +0.030, −0.012, +0.009 % |
+| settled natural frequency at N = 8, 10, 12 | −0.049, −0.086, +0.005 % |
+| CHECK difference, working window | 72 to 178 against 24 needed, in 13 CHECKs |
+| CHECK difference, window that misses the injection | −20 to 9 against 24 needed, in 4 CHECKs |
 | tg_worst_n8_ps, tg_worst_n10_ps, tg_worst_n12_ps | 2.15, 1.37, 2.76 |
 | wander of the T_g points | 0.33 to 0.93 ps rms |
 
