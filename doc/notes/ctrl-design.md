@@ -34,7 +34,7 @@ CHECK moves the accumulator by +s and then −s around the point that FINE left,
 | ff_cold | 10 | 0.72 | 1.02 | 0.27 | 0.27 |
 | ff_cold | 12 | 0.70 | 0.956 | 0.263 | 0.27 |
 
-The gains are the slope of the model bench's fitted tuning curve at the code that holds N × 50 MHz (`signoff sim signoff/gabilo.toml model`, schematic, at each corner). At ff_cold the fit's residual is 5.7 % and its slope at N = 12 (0.628 % per LSB) reads below the 0.70 % that the loop bench measured at its balanced preset, so the ff_cold gains at N = 8 and 10 are the fit's slopes (0.594 and 0.647) scaled by the same 0.70/0.628. The lock ranges at tt and ss_hot are the injection bench's (`signoff sim signoff/gabilo.toml injection`, schematic, ring at 0d83176 for tt). At ff_cold the injection bench did not finish on this ring, because the operating point of its second search run failed and its transient operating point ran for more than 20 minutes, so N = 12 takes the model bench's lock range and N = 8 and 10 take the injection bench's figures on the previous ring (1.31 and 1.02 %), which the present ring exceeded at tt.
+The gains are the slope of the model bench's fitted tuning curve at the code that holds N × 50 MHz (`signoff sim signoff/gabilo.toml model`, schematic, at each corner). At ff_cold the fit's residual is 5.7 % and its slope at N = 12 (0.628 % per LSB) reads below the 0.70 % that the loop bench measured at its balanced preset, so the ff_cold gains at N = 8 and 10 are the fit's slopes (0.594 and 0.647) scaled by the same 0.70/0.628. A direct tuning run at ff_cold, with the model bench's tuning deck on the same header and netlists outside signoff, gives 0.581, 0.610 and 0.575 % per LSB over 8 codes around the 400, 500 and 600 MHz points (bands 12, 8 and 6), so the ff_cold rows are on the safe side. The lock ranges at tt and ss_hot are the injection bench's (`signoff sim signoff/gabilo.toml injection`, schematic, ring at 0d83176 for tt). At ff_cold the injection bench did not finish on this ring, because the operating point of its second search run failed and its transient operating point ran for more than 20 minutes, so N = 12 takes the model bench's lock range and N = 8 and 10 take the injection bench's figures on the previous ring (1.31 and 1.02 %), which the present ring exceeded at tt.
 
 CHECK_GAIN stays at 4 (0.25 quanta per LSB). One LSB gives 20 ns × gain of extra correction in window A each period, which is 0.77, 0.30 and 1.63 quanta at tt, ss_hot and ff_cold for T_g of 1115, 1479 and 858 ps, so half of the predicted size still lies below the smallest gain by a factor of 2.4. The threshold s × CHECK_GAIN scales with s, so no other change is needed: at s = 6 a working window is expected to sum to 148, 57 and 313 against the 24 needed, with a positive sign. In the logic bench, whose ring follows the tt shape at 0.30 % per LSB, the 13 CHECKs with a working window read 72 to 178 against 24, and the two cases with a window that misses the injection read −20 to 9 over four CHECKs, each refused.
 
