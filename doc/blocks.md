@@ -157,7 +157,7 @@ The gear shifts at reset give about 110 kHz in the acquire gear and 7 kHz in the
 | RETRY_LIMIT | 3 | restarts from BAND before a cold start ends in ERROR |
 | GEAR_RESET, LOCK_RESET, CHECK_RESET | 0x95, 8, 6 | register defaults |
 
-One middle code (128) serves every band, because every band has a fine range near 1.4 with its centre in log frequency close to mid-code. A band with another centre gets its own byte in BAND_MIDDLE. CHECK_GAIN is set below the smallest Δ per LSB of the three corners, 0.31 quanta at ss_hot (0.23 % per LSB over 20 ns at a quantum of 148 ps), so that half of the predicted size (0.125 quanta per LSB) leaves a factor of 2.5 there. CHECK_RESET keeps each CHECK level within a third of the lock range at every corner and N, as the CHECK step section of the ctrl logic note explains.
+One middle code (128) serves every band, because every band has a fine range near 1.4 with its centre in log frequency close to mid-code. A band with another centre gets its own byte in BAND_MIDDLE. CHECK_GAIN is set just below the smallest Δ per LSB of the three corners, 0.26 quanta at ss_hot and N = 12 (0.193 % per LSB over 20 ns at a quantum of 148 ps), so that half of the predicted size (0.125 quanta per LSB) leaves a factor of 2.1 there. CHECK_RESET keeps each CHECK level within a third of the lock range at every corner and N, as the CHECK step section of the ctrl logic note explains.
 
 ### Sequencer
 

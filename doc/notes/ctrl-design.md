@@ -20,25 +20,27 @@ A first-order error-feedback modulator adds the 10 fraction bits of its last sum
 
 ## CHECK step
 
-CHECK moves the accumulator by +s and then −s around the point that FINE left, and the ring must stay injection-locked at both levels with room to spare. Each level is therefore kept within a third of the lock range that the injection bench measures at that N and corner. One LSB moves the ring furthest at ff_cold, where 1 LSB is 0.73 of the lock range at N = 12, so the CHECK register resets to s = 6 (6/16 LSB). One value serves every corner and N. The next larger step, 7/16 LSB, would take 0.32 of the lock range at ff_cold by the model bench's figure and more than a third by the injection bench's, which reads the lock range about 5 % lower (0.820 against 0.869 % at ss_hot).
+CHECK moves the accumulator by +s and then −s around the point that FINE left, and the ring must stay injection-locked at both levels with room to spare. Each level is therefore kept within a third of the lock range that the injection bench measures at that N and corner. One LSB moves the ring furthest at ff_cold, where it takes 0.73 of the lock range at N = 12, so the CHECK register resets to s = 6 (6/16 LSB). One value serves every corner and N. The next step up, 7/16 LSB, would take 0.32 of the lock range at ff_cold by the model bench's lock range and more than a third by the injection bench's, which reads about 5 % lower (0.820 against 0.869 % at ss_hot).
 
 | corner | N | gain (% per LSB) | lock range (%) | level of 6/16 LSB (%) | share of the lock range |
 |---|---|---|---|---|---|
-| tt | 8 | 0.427 | 1.29 | 0.160 | 0.12 |
-| tt | 10 | 0.414 | 1.07 | 0.155 | 0.15 |
-| tt | 12 | 0.431 | 0.90 | 0.162 | 0.18 |
-| ss_hot | 8 | 0.237 | 1.21 | 0.089 | 0.07 |
-| ss_hot | 10 | 0.250 | 1.02 | 0.094 | 0.09 |
-| ss_hot | 12 | 0.221 | 0.82 | 0.083 | 0.10 |
-| ff_cold | 8 | 0.66 | 1.31 | 0.25 | 0.19 |
-| ff_cold | 10 | 0.72 | 1.02 | 0.27 | 0.27 |
+| tt | 8 | 0.457 | 1.29 | 0.171 | 0.13 |
+| tt | 10 | 0.424 | 1.07 | 0.159 | 0.15 |
+| tt | 12 | 0.422 | 0.90 | 0.158 | 0.18 |
+| ss_hot | 8 | 0.253 | 1.21 | 0.095 | 0.08 |
+| ss_hot | 10 | 0.280 | 1.02 | 0.105 | 0.10 |
+| ss_hot | 12 | 0.193 | 0.82 | 0.072 | 0.09 |
+| ff_cold | 8 | 0.581 | 1.31 | 0.218 | 0.17 |
+| ff_cold | 10 | 0.610 | 1.02 | 0.229 | 0.22 |
 | ff_cold | 12 | 0.70 | 0.956 | 0.263 | 0.27 |
 
-The gains are the slope of the model bench's fitted tuning curve at the code that holds N × 50 MHz (`signoff sim signoff/gabilo.toml model`, schematic, at each corner). At ff_cold the fit's residual is 5.7 % and its slope at N = 12 (0.628 % per LSB) reads below the 0.70 % that the loop bench measured at its balanced preset, so the ff_cold gains at N = 8 and 10 are the fit's slopes (0.594 and 0.647) scaled by the same 0.70/0.628. A direct tuning run at ff_cold, with the model bench's tuning deck on the same header and netlists outside signoff, gives 0.581, 0.610 and 0.575 % per LSB over 8 codes around the 400, 500 and 600 MHz points (bands 12, 8 and 6), so the ff_cold rows are on the safe side. The lock ranges at tt and ss_hot are the injection bench's (`signoff sim signoff/gabilo.toml injection`, schematic, ring at 0d83176 for tt). At ff_cold the injection bench did not finish on this ring, because the operating point of its second search run failed and its transient operating point ran for more than 20 minutes, so N = 12 takes the model bench's lock range and N = 8 and 10 take the injection bench's figures on the previous ring (1.31 and 1.02 %), which the present ring exceeded at tt.
+The gains come from two free-running tuning runs 8 codes apart around the code that holds N × 50 MHz, with the model bench's tuning deck on the header and schematic netlists of each corner's model bench run, outside signoff. At ff_cold and N = 12 that run gives 0.575 % per LSB, and the table takes the 0.70 % that the loop bench measured at its balanced preset instead, because it is larger. The model bench's fitted curve gives 0.43, 0.41 and 0.43 % at tt and 0.24, 0.25 and 0.22 % at ss_hot at N = 8, 10 and 12, close to the runs. The lock ranges at tt and ss_hot are the injection bench's (`signoff sim signoff/gabilo.toml injection`, schematic; tt from the ring's own run at 0d83176). At ff_cold the injection bench did not finish on this ring, because the operating point of its second search run failed and its transient operating point ran for more than 20 minutes. N = 12 there takes the model bench's lock range, and N = 8 and 10 take the injection bench's figures on the previous ring, which the present ring exceeded at tt.
 
-CHECK_GAIN stays at 4 (0.25 quanta per LSB). One LSB gives 20 ns × gain of extra correction in window A each period, which is 0.77, 0.30 and 1.63 quanta at tt, ss_hot and ff_cold for T_g of 1115, 1479 and 858 ps, so half of the predicted size still lies below the smallest gain by a factor of 2.4. The threshold s × CHECK_GAIN scales with s, so no other change is needed: at s = 6 a working window is expected to sum to 148, 57 and 313 against the 24 needed, with a positive sign. In the logic bench, whose ring follows the tt shape at 0.30 % per LSB, the 13 CHECKs with a working window read 72 to 178 against 24, and the two cases with a window that misses the injection read −20 to 9 over four CHECKs, each refused.
+CHECK_GAIN stays at 4 (0.25 quanta per LSB). One LSB adds 20 ns × gain of correction to window A each period, which at N = 12 is 0.76, 0.26 and 1.34 to 1.63 quanta at tt, ss_hot and ff_cold for T_g of 1115, 1479 and 858 ps. Half of the predicted size therefore lies below the smallest figure by a factor of 2.1. The threshold s × CHECK_GAIN scales with s, so nothing else changes, and at s = 6 a working window is expected to sum to about 145, 50 and 260 to 310 against the 24 needed, with a positive sign. In the logic bench, whose ring follows the tt shape at 0.30 % per LSB, the 13 CHECKs with a working window read 72 to 178 against 24, and the two cases with a window that misses the injection read −20 to 9 over four CHECKs, each refused.
 
-The smaller step costs margin against count noise. The GRO scramble makes the quantisation of each window nearly independent, so the summed difference carries 16 to 20 quanta rms whatever s is. This is an estimate from a Monte Carlo model of the quantised counts with 16 random speed levels 0.3 % apart (10 000 CHECKs a point, no circuit). At s = 16 the threshold of 64 lies more than three standard deviations out. At s = 6 it lies 1.2 to 1.5 out, so about 7 to 10 % of CHECKs on a window that misses the injection pass, and at ss_hot 1.4 % (N = 8) to 3.1 % (N = 12) of CHECKs on a working window are refused and rerun PHASE. A step that follows the tuning gain would restore the margin at the slow corners. FINE already counts the two codes around its result for 128 periods each, and their difference d is 128 N times the gain per LSB, so s = 66/(d + 1) would keep each level within a third of the lock range at every corner and N (about 15 at ss_hot, 8 at tt and 5 at ff_cold at N = 12). This is not built.
+The smaller step costs margin against count noise, because the GRO scramble makes the quantisation of each window nearly independent and the summed difference carries 16 to 20 quanta rms whatever s is. This is an estimate from a Monte Carlo model of the quantised counts with 16 random speed levels 0.3 % apart (10 000 CHECKs a point, no circuit). At s = 16 the threshold of 64 lies more than three standard deviations out. At s = 6 it lies 1.2 to 1.5 out, so about 7 to 11 % of CHECKs on a window that misses the injection pass. At ss_hot a working window is refused in 0.5 % of CHECKs at N = 8 and 8.6 % at N = 12, and each refusal reruns PHASE and CHECK (about 12.5 us), while two in a row restart from BAND, which passes the 100 us lock time.
+
+A step that follows the tuning gain would restore the margin at the slow corners. FINE already counts the two codes around its result for 128 periods each, and their difference d is 128 N times the gain per LSB, so s = 66/(d + 1) keeps each level within a third of the lock range at every corner and N (about 16 at ss_hot, 8 at tt and 5 to 6 at ff_cold at N = 12). This is not built.
 
 ## Co-simulation wrapper
 
