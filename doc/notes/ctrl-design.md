@@ -40,6 +40,8 @@ CHECK_GAIN stays at 4 (0.25 quanta per LSB). One LSB adds 20 ns × gain of corre
 
 The smaller step costs margin against count noise, because the GRO scramble makes the quantisation of each window nearly independent and the summed difference carries 16 to 20 quanta rms whatever s is. This is an estimate from a Monte Carlo model of the quantised counts with 16 random speed levels 0.3 % apart (10 000 CHECKs a point, no circuit). At s = 16 the threshold of 64 lies more than three standard deviations out. At s = 6 it lies 1.2 to 1.5 out, so about 7 to 11 % of CHECKs on a window that misses the injection pass. At ss_hot a working window is refused in 0.5 % of CHECKs at N = 8 and 8.6 % at N = 12, and each refusal reruns PHASE and CHECK (about 12.5 us), while two in a row restart from BAND, which passes the 100 us lock time.
 
+The model bench's cold start, which runs ctrl from its reset values at N = 12 (`signoff sim signoff/gabilo.toml model`, schematic fit), locks in 64.21, 64.37 and 64.35 us at tt, ss_hot and ff_cold with the 6/16 LSB step, as it did with 1 LSB, and CHECK passes at its first run at each corner (620 periods from entry to ACQUIRE). One cold start a corner does not measure the refusal rates above.
+
 A step that follows the tuning gain would restore the margin at the slow corners. FINE already counts the two codes around its result for 128 periods each, and their difference d is 128 N times the gain per LSB, so s = 66/(d + 1) keeps each level within a third of the lock range at every corner and N (about 16 at ss_hot, 8 at tt and 5 to 6 at ff_cold at N = 12). This is not built.
 
 ## Co-simulation wrapper
