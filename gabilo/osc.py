@@ -32,6 +32,11 @@ DRIFT_WINDOW = 10e-9
 DRIFT_WINDOW_STEP = 30e-12
 DRIFT_STEP = 100e-12
 
+# Newton tolerance of the band change run. The filtered bias lines sit behind 10 MOhm, so the last
+# Newton correction, left in their capacitors' charge at every step, walks them by tenths of a mV
+# over 2 us at the default of 1e-3.
+DRIFT_RELTOL = 1e-4
+
 
 def table_runs():
     """Both ends of the code in every band."""
@@ -49,11 +54,12 @@ def timing(band):
     return step, start, start + 3.5 * period
 
 
-def build_deck(setting, runs, title="Oscillator bench", prefix="run", change=None, marks=()):
+def build_deck(setting, runs, title="Oscillator bench", prefix="run", change=None, marks=(), reltol=None):
     """One transient a run (band, code, step, stop), each from its own operating point.
 
     With change = (band_before, time), the deck holds one run, and its band bits switch from
-    band_before to the run's band at that time. Marks are time points that the run must hit."""
+    band_before to the run's band at that time. Marks are time points that the run must hit.
+    reltol, when given, tightens the solver's relative tolerance from its default of 1e-3."""
     if change is not None and len(runs) != 1:
         raise ValueError("a deck with a band change holds exactly one run")
     lines = [f"* {title}, {setting.corner}", setting.includes(KIT_CELLS), ""]
@@ -96,7 +102,8 @@ def build_deck(setting, runs, title="Oscillator bench", prefix="run", change=Non
         lines.append("Rmark mark 0 1k")
 
     # start the ring away from its balance point
-    lines += ["", ".ic v(xring.p0)={vdd} v(xring.n0)=0", ".options method=trap", "", ".control",
+    options = "method=trap" if reltol is None else f"method=trap reltol={reltol:g}"
+    lines += ["", ".ic v(xring.p0)={vdd} v(xring.n0)=0", f".options {options}", "", ".control",
               "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
 
     for index, (band, code, step, stop) in enumerate(runs):
@@ -252,7 +259,7 @@ def drift():
         print(f"osc: band {DRIFT_FROM_BAND} to band {DRIFT_BAND} at code {DRIFT_CODE}, {setting.corner}", file=sys.stderr)
         runs = [(DRIFT_BAND, DRIFT_CODE, DRIFT_STEP, stop)]
         deck_text = build_deck(setting, runs, "Oscillator bench, band change", "change",
-                               (DRIFT_FROM_BAND, DRIFT_CHANGE), drift_marks())
+                               (DRIFT_FROM_BAND, DRIFT_CHANGE), drift_marks(), DRIFT_RELTOL)
         ngspice.run(deck_text, setting.folder, "osc_change")
 
         # compare the two windows

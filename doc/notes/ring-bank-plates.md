@@ -79,6 +79,10 @@ not let them settle again, so this bench resolves the drift only to about 0.01 %
 steps of 1/40 period throughout would settle the question at about 10 to 15 CPU minutes a corner,
 and was not run.
 
+The note on drift after a band change shows that the limit is the solver's Newton tolerance and
+not the time step. A run at ff_cold with steps of at most 20 ps walked the filtered bias line as
+fast as one with 100 ps steps, while reltol = 1e-4 slowed the walk nearly tenfold.
+
 At code 0 the replica that drives vfp conducts almost nothing, so vfp is slow to recover from the
 kick of a band change: a change from band 15 to band 1 at code 0 drifted 0.025 % at tt
 (607.458 MHz at 20 ns, 607.308 MHz at 2 us), with vfp still rising 2 mV over the first 500 ns.

@@ -37,6 +37,8 @@ Oscillator bench (`signoff sim signoff/gabilo.toml osc --corner CORNER`) on the 
 | osc bench CPU time (s) | 240 | 185 | 220 |
 | drift bench CPU time (s) | 481 | 354 | 585 |
 
+The drift figures above were taken before the bias got its RC filter. With the filter, and the band change run at reltol = 1e-4, the drift bench reads 0.0153, 0.0048 and 0.0187 % (see the note on drift after a band change).
+
 The injection bench (`signoff sim signoff/gabilo.toml injection --corner tt`, schematic, with the 9 um injection switch) gives beta 1.05, 1.08 and 0.99 at N = 8, 10 and 12 and lock ranges of 1.29, 1.07 and 0.90 %, against 1.29, 0.97 and 0.86 % for the first ring. The start-up bench and the other corners of the injection bench were not rerun on this ring.
 
 The oscillator bench loads out_buffer with the integrator's clkbuf_4 and 50 fF of wire and leaves the divider out: out_buffer isolates the ring from it, and its TSPC stages took most of the first bench's CPU time (21 s a run against 8 s now).

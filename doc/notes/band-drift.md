@@ -1,0 +1,62 @@
+# Drift after a band change
+
+The drift bench (`signoff sim signoff/gabilo.toml drift --corner CORNER`, which runs `python -m gabilo.osc drift`) starts the ring in band 15 at code 128, switches to band 2 after 100 ns and compares the frequency over 10 ns windows 20 ns and 2 us after the change. The row band_drift holds the difference to 0.01 %. With the RC filter of the bias on vbn and vbp, the bench read 0.031 % at tt, 0.021 % at ss_hot and 0.103 % at ff_cold. The ring is faster in the late window at every corner.
+
+## What moves
+
+The deck of the bench was run at ff_cold with the bias lines, vfine, the replica node vfp and the bank plates written out (a diagnostic run outside signoff, schematic). Each figure below is the mean over whole ring periods in the bench's two windows.
+
+| node | 20 ns after the change | 2 us after | late minus early |
+|---|---|---|---|
+| ring frequency | 931.874 MHz | 932.833 MHz | +0.103 % |
+| vbn | 938.767 mV | 939.188 mV | +0.421 mV |
+| vbp | 516.121 mV | 516.043 mV | −0.078 mV |
+| vfine | 971.113 mV | 971.203 mV | +0.091 mV |
+| vfp (replica) | 465.663 mV | 465.539 mV | −0.123 mV |
+| bank plate, bit 3 | 1887.03 mV | 1889.59 mV | +2.56 mV |
+| bank plate, bits 0 and 2 | 1889.56, 1889.38 mV | 1889.68, 1889.63 mV | +0.12, +0.25 mV |
+| vbn diode, vbp diode | 938.772, 516.736 mV | 938.772, 516.735 mV | 0.000 mV |
+
+vbn does not recover towards its diode after the change. It crosses the diode's voltage and keeps rising at a steady 0.21 mV/us, and vbp falls at 0.04 mV/us. The ring's gains at ff_cold, band 2 and code 128 (a run of 80 ns with each line nudged by 1 mV through a series source, reltol = 1e-4) are +0.178 % per mV for vbn, −0.132 % per mV for vbp and +0.189 % per mV for vfine, the last including the replica's vfp. Through them the three lines predict +0.075, +0.010 and +0.017 %, together 0.102 % of the measured 0.103 %. The plates add nothing that the frequency can see, because a plate reaches its ring node only through its MIM capacitor, which is linear, and the switch junction on the plate is a few fF.
+
+## Cause
+
+A steady current of about 1 nA flows out of the ring's vbn pin into the line, measured with a 0 V source between the bias and the ring and averaged over whole periods. No current can flow there in a periodic steady state: the kit's nfet_01v8 has no gate tunnelling (igcmod = 0) and its charges are conserved (capmod = 2). The current is the solver's, because it follows the Newton tolerance and not the time step (table below). A charge-based model conserves charge only to within the last Newton correction at each step, and on a normal node that error is removed at once. The filtered lines sit behind 10 MOhm, so the errors of many steps add up and the line walks. Before the filter the diodes held the lines through a few kOhm, and the same current moved them by microvolts.
+
+| ff_cold, 400 ns run (band change at 100 ns) | current out of the ring's vbn pin, 150 to 390 ns | vbp pin | vfine pin |
+|---|---|---|---|
+| reltol 1e-3 (default), steps up to 100 ps | −0.92 to −1.04 nA | +0.11 to +0.15 nA | −0.45 to −0.54 nA |
+| reltol 1e-3, steps up to 20 ps | −1.29 to −1.32 nA | +0.48 to +0.53 nA | −0.57 to −0.60 nA |
+| reltol 1e-4, steps up to 100 ps | −0.05 to −0.13 nA | +0.03 to +0.13 nA | −0.02 to −0.06 nA |
+| reltol 1e-5, steps up to 100 ps | −0.007 to −0.010 nA | +0.03 to +0.04 nA | −0.002 to −0.004 nA |
+
+Over 160 to 390 ns vbn rises at 0.185, 0.025 and 0.005 mV/us at reltol 1e-3, 1e-4 and 1e-5.
+
+The kick of a band change through the ring's starving gates is real but small. At reltol = 1e-5 the change from band 15 to band 2 steps vbn by +0.03 mV, vbp by −0.17 mV and vfine by +0.1 mV within 20 ns. vfine settles through the DAC filter (0.3 us) before the early window. The kicks on vbn and vbp recover with the filter's 55 us, so only 3.6 % of them is gone by the late window, which moves the ring by about 0.001 %. No change of the bias or the ring is needed for the row, and none was made.
+
+## Fix
+
+The band change run now sets `reltol = 1e-4` (DRIFT_RELTOL in gabilo/osc.py). The band table and the tuning runs of the oscillator bench keep the default, because each of them measures its point within a few tens of ns of its own operating point, where the walk is a few microvolts. The bias and the ring are unchanged, so the band margins, fmax and the noise budget are too (the oscillator bench and the noise budget were not rerun).
+
+## Results
+
+`signoff sim signoff/gabilo.toml drift --corner CORNER` with reltol = 1e-4, schematic netlists of bias, ring_core, out_buffer and dac, no mismatch, one ngspice process at a time on a shared machine.
+
+| corner | 20 ns after the change | 2 us after | band_drift_pct | CPU |
+|---|---|---|---|---|
+| tt | 727.3679 MHz | 727.4790 MHz | 0.0153 (missed) | 981 s |
+| ss_hot | 561.1656 MHz | 561.1924 MHz | 0.0048 | 734 s |
+| ff_cold | 931.4886 MHz | 931.6631 MHz | 0.0187 (missed) | 1308 s |
+
+At the default tolerance the same design read 0.031, 0.021 and 0.103 % (ff_cold 469 CPU-s). The row is still missed at tt and ff_cold, and what is left is the walk at reltol = 1e-4: at ff_cold 0.025 mV/us on vbn and 0.029 mV/us on vfine give about 0.009 % and, if vfine kept its rate, 0.011 % over 2 us, close to the 0.0187 % read. The 400 ns run at reltol = 1e-5 walks vbn by 0.005 mV/us, vbp by +0.009 mV/us (its recovery from the kick) and vfine by 0.009 mV/us, which over 2 us gives about 0.003 % at ff_cold. This is an estimate from a short diagnostic run, not the row's figure. The whole band change run at reltol = 1e-5 was not run, because the 400 ns part alone took about 9 minutes, so the whole run would exceed the bench's 40 minutes.
+
+## Attempts
+
+| attempt | result |
+|---|---|
+| resistor hold of the bank plates, default tolerance, before the bias filter (see the bank plate note) | 0.0005, 0.0080 and 0.0156 % at tt, ss_hot and ff_cold |
+| same ring with the bias filter, default tolerance | 0.031, 0.021 and 0.103 % |
+| same design, reltol = 1e-4 | 0.0153, 0.0048 and 0.0187 % |
+| same design, reltol = 1e-5, 400 ns at ff_cold only | walk of the lines predicts about 0.003 % (estimate) |
+
+The other benches that run the filtered lines for microseconds at the default tolerance (the loop bench) see the same walk, about 0.05 % per us of the ring's frequency at ff_cold. It was not checked whether this moves their figures.
