@@ -32,7 +32,7 @@ A steady current of about 1 nA flows out of the ring's vbn pin into the line, me
 
 Over 160 to 390 ns vbn rises at 0.185, 0.025 and 0.005 mV/us at reltol 1e-3, 1e-4 and 1e-5.
 
-The kick of a band change through the ring's starving gates is real but small. At reltol = 1e-5 the change from band 15 to band 2 steps vbn by +0.03 mV, vbp by −0.17 mV and vfine by +0.1 mV within 20 ns. vfine settles through the DAC filter (0.3 us) before the early window. The kicks on vbn and vbp recover with the filter's 55 us, so only 3.6 % of them is gone by the late window, which moves the ring by about 0.001 %. No change of the bias or the ring is needed for the row, and none was made.
+The kick of a band change through the ring's starving gates is real but small. At reltol = 1e-5 the change from band 15 to band 2 steps vbn by +0.03 mV, vbp by −0.17 mV and vfine by +0.1 mV within 20 ns. vfine settles through the DAC filter (0.3 us) before the early window. The kicks on vbn and vbp recover with the filter's 55 us, so only 3.6 % of them is gone by the late window, which moves the ring by about 0.001 %. The bias and the ring were not changed.
 
 ## Fix
 
@@ -48,7 +48,7 @@ The band change run now sets `reltol = 1e-4` (DRIFT_RELTOL in gabilo/osc.py). Th
 | ss_hot | 561.1656 MHz | 561.1924 MHz | 0.0048 | 734 s |
 | ff_cold | 931.4886 MHz | 931.6631 MHz | 0.0187 (missed) | 1308 s |
 
-At the default tolerance the same design read 0.031, 0.021 and 0.103 % (ff_cold 469 CPU-s). The row is still missed at tt and ff_cold, and what is left is the walk at reltol = 1e-4: at ff_cold 0.025 mV/us on vbn and 0.029 mV/us on vfine give about 0.009 % and, if vfine kept its rate, 0.011 % over 2 us, close to the 0.0187 % read. The 400 ns run at reltol = 1e-5 walks vbn by 0.005 mV/us, vbp by +0.009 mV/us (its recovery from the kick) and vfine by 0.009 mV/us, which over 2 us gives about 0.003 % at ff_cold. This is an estimate from a short diagnostic run, not the row's figure. The whole band change run at reltol = 1e-5 was not run, because the 400 ns part alone took about 9 minutes, so the whole run would exceed the bench's 40 minutes.
+At the default tolerance the same design read 0.031, 0.021 and 0.103 % (ff_cold 469 CPU-s). The row is still missed at tt and ff_cold, and what is left is the walk at reltol = 1e-4: at ff_cold 0.025 mV/us on vbn and 0.029 mV/us on vfine give about 0.009 % and, if vfine kept its rate, 0.011 % over 2 us, close to the 0.0187 % read. The 400 ns run at reltol = 1e-5 walks vbn by 0.005 mV/us, vbp by +0.009 mV/us (its recovery from the kick) and vfine by 0.009 mV/us, which over 2 us gives about 0.003 % at ff_cold. This is an estimate from a short diagnostic run, not the row's figure, and the whole run at reltol = 3e-5 does not confirm it. That run (the bench's deck at ff_cold outside signoff, 32 CPU-minutes) reads 931.441 MHz at 20 ns and 931.576 MHz at 2 us, 0.0145 %. Over the two windows vbn rises by 0.031 mV, vfine by 0.006 mV and vbp falls by 0.052 mV, which predict 0.005, 0.001 and 0.007 %. The walk of vbn shrinks with the tolerance, but that of vbp does not (−0.078 mV at 1e-3, −0.052 mV at 3e-5), so its cause is still open. It is the next thing to measure, with the current out of the ring's vbp pin over the whole 2 us.
 
 ## Attempts
 
@@ -58,5 +58,6 @@ At the default tolerance the same design read 0.031, 0.021 and 0.103 % (ff_cold 
 | same ring with the bias filter, default tolerance | 0.031, 0.021 and 0.103 % |
 | same design, reltol = 1e-4 | 0.0153, 0.0048 and 0.0187 % |
 | same design, reltol = 1e-5, 400 ns at ff_cold only | walk of the lines predicts about 0.003 % (estimate) |
+| same design, reltol = 3e-5, whole run at ff_cold outside signoff | 0.0145 % |
 
 The other benches that run the filtered lines for microseconds at the default tolerance (the loop bench) see the same walk, about 0.05 % per us of the ring's frequency at ff_cold. It was not checked whether this moves their figures.
