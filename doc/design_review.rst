@@ -171,7 +171,7 @@ Repairs after the first transistor loop
      - serious
      - Each off plate is held at vdda by a res_xhigh_po resistor to the inverse band bit (R·C about 2 ns), and the vfp replica is four times wider.
      - Row ``band_drift`` (20 ns against 2 us after a band change, at most 0.01 %)
-     - met at tt and ss_hot; open at ff_cold
+     - see Results
    * - 2
      - The spur run started from the free-running point, 0.2 % (tt) and 0.7 % (ss_hot) from the loop's settled point, which gave −29.0 and −21.1 dBc.
      - serious
@@ -193,9 +193,9 @@ Repairs after the first transistor loop
    * - 5
      - The first CHECK and the loop bench's code step of 4 LSB left the 0.86 % lock range at N = 12.
      - serious
-     - CHECK steps by s from the CHECK register (reset 1 LSB); the loop bench's step is the largest number of sixteenths of an LSB within a third of the lock range at that corner, made through CTRL.step_up.
-     - Loop bench code step; logic bench CHECK cases
-     - see Results
+     - CHECK steps by s from the CHECK register, reset to 6/16 LSB, at most 0.27 of the lock range at any corner and N; CHECK_GAIN is unchanged, so the threshold scales with s. The loop bench's step is the largest number of sixteenths of an LSB within a third of the lock range that the model's block runs measure at that corner, made through CTRL.step_up.
+     - Loop bench code step; logic bench cold starts, code_step, check_missed_n8 and check_missed_n12; ctrl testbench cold starts at ±6/16 LSB; model bench lock_time at three corners (64.21, 64.37 and 64.35 us)
+     - see Results; count noise open (D10)
    * - 6
      - The settling figure was an exponential fit that followed the drift of the settled point (67 ns).
      - serious
@@ -265,10 +265,10 @@ Faults found during design
      - Divider bench hit margins
      - open
    * - D7
-     - The RC filter of the bias (D3) makes vbn and vbp high-impedance lines. A band change kicks them through the ring's starving gates, and they recover with the filter's time constant, so the frequency 2 us after a band change still moves by 0.031 % at tt and 0.021 % at ss_hot.
+     - The drift bench's band change run built up the solver's Newton error on the 10 MOhm filtered vbn and vbp: about 1 nA flowed out of the ring's vbn pin at the default tolerance at ff_cold, where no current can flow in the kit's charge-conserving model, vbn walked by 0.21 mV/us and the ring by 0.103 % over 2 us. The band change's own kick through the starving gates moves the ring by about 0.001 %.
      - moderate
-     - Not fixed. A smaller kick (separate gate lines for the fixed branch) or a filter that stays bypassed until calibration ends would serve.
-     - Row ``band_drift``
+     - The band change run uses reltol 1e-4; no circuit change. The remaining walk of vbp is not explained.
+     - Row ``band_drift``: 0.0153, 0.0048 and 0.0187 % at tt, ss_hot and ff_cold; a whole ff_cold run at reltol 3e-5 reads 0.0145 %
      - open
    * - D8
      - The loop bench's balance run at ss_hot ends with hit 0 in its last period, so window A does not hold a locked injection and the bench stops before the whole loop runs.
@@ -281,6 +281,12 @@ Faults found during design
      - serious
      - Not fixed. The prediction from the tuning curve and the RC, and the window over which the TDC's sum is taken, must be checked against the model's run of the same step.
      - Loop bench at tt
+     - open
+   * - D10
+     - At the 6/16 LSB CHECK step the summed CHECK difference carries 16 to 20 quanta rms from the GRO scramble (estimate from a count Monte Carlo), only 1.2 to 1.5 standard deviations below the threshold of 24. About 7 to 11 % of CHECKs on a window that misses the injection pass, and at ss_hot, N = 12, 8.6 % of working CHECKs are refused.
+     - moderate
+     - Not fixed. A step that follows the tuning gain that FINE already counts, s = 66/(d + 1) for a count difference d, would keep each level within a third of the lock range and restore the margin.
+     - Logic bench check_missed cases (read −20 to 9 against working CHECKs of 72 to 178)
      - open
 
 Results
@@ -296,8 +302,8 @@ The figures of the last ``signoff run`` (through ``.ci/run`` on a clean clone, s
      - Run and figure
      - Status
    * - Repair 1
-     - ``drift`` at tt, ss_hot and ff_cold. Before the bias filter the held plates gave 0.0005, 0.0080 and 0.0156 %; with the filter 0.031, 0.021 and 0.103 %.
-     - open (D7)
+     - ``drift`` at tt, ss_hot and ff_cold with the band change run at reltol 1e-4: 0.0153, 0.0048 and 0.0187 % (at the default tolerance 0.031, 0.021 and 0.103 %, most of it the solver's walk of the filtered bias lines).
+     - met at ss_hot; open at tt and ff_cold (D7)
    * - Repairs 2, 3, 5
      - ``loop`` at tt: balanced preset at code 110.68 (free-running point 110.25, windows −0.50 and +0.24 quanta at codes 110 and 111), initial conditions from the rest point with no transient operating point, CHECK step 11/16 LSB (0.285 % against a third of the 0.861 % lock range), mean Δ −0.5 over the spur window, spur −43.1 dBc, model's settled error 0.55 ps. At ff_cold: balanced code 124.33 of band 6, no transient operating point, CHECK step 7/16 LSB, spur −37.9 dBc, mean Δ −0.3. At ss_hot the balance run stops (D8).
      - open (D8, D9)
