@@ -1,5 +1,6 @@
 """Whole-loop bench"""
 
+import json
 import math
 import resource
 import subprocess
@@ -274,12 +275,21 @@ def start_from(voltages, skip=(), tdc=True, levels=True):
             continue
         if not levels and (node.startswith("xdac.") or node in LEVEL_NODES):
             continue
+
+        # leave the ring's replica and bias nodes to the operating point too, because they follow band and code
+        # and settle over tens of ns from the rest point's levels (vfp at ss_hot moves the ring by a percent)
+        if not levels and node.startswith("xring.") and node not in RING_NODES:
+            continue
         values.append(f"v({node})={value:.6g}")
     return "\n".join(".ic " + " ".join(values[k:k + 8]) for k in range(0, len(values), 8))
 
 
 LEVEL_NODES = ({f"band{k}" for k in range(4)} | {f"c{k}" for k in range(8)} | {f"sc{k}" for k in range(4)}
                | {"vfine", "inj_en", "pw2", "pw1", "pw0", "nsel1", "nsel0", "step", "rst", "ref", "scramble_level"})
+
+
+RING_NODES = {f"xring.{p}{k}" for p in "pn" for k in range(4)}
+DAC_FILTER_NODES = ("vfine", "xdac.xrf.rb")
 
 
 IC_NODES = ([f"xring.{p}{k}" for p in "pn" for k in range(4) if p + str(k) != "p2"] + ["p2", "vfine", "xbuf.g1"]
@@ -553,6 +563,8 @@ STEP_LATENCY = 2
 DELTA_LATENCY = 3
 BUS = ["psel", "penable", "pwrite"] + [f"paddr{i}" for i in (3, 2, 1, 0)] + [f"pwdata{i}" for i in (7, 6, 5, 4, 3, 2, 1, 0)]
 TIMING_AFTER = 12e-9
+VFINE_TRIMS = 3
+VFINE_TOLERANCE = 0.1e-3
 
 
 def burst_edges():
@@ -617,23 +629,34 @@ def burst_source(vdd, refs):
 
 def start_levels(preset, vdd):
     """vfine starts where the filter, running toward the reset code's level, meets the preset level as the code
-    lines change, and the buffer's bias node at its settled value."""
+    lines change, trimmed by the timing runs, and the buffer's bias node at its settled value. The filter
+    resistor's body starts with vfine, so that a trim moves only the filter's slow mode."""
     _, code_change = line_changes(preset)
     vfine = lock.precharge(preset["v_reset_code"], preset["vfine_start"], code_change, preset["tau"])
-    return vfine, f".ic v(vfine)={vfine:.5f} v(xbuf.g1)={preset['g1']:.5f}"
+    vfine += preset.get("vfine_trim", 0.0)
+    levels = " ".join(f"v({node})={vfine:.5f}" for node in DAC_FILTER_NODES)
+    return vfine, f".ic {levels} v(xbuf.g1)={preset['g1']:.5f}"
+
+
+def logic_start():
+    """Time at which ctrl's outputs first reach their reset levels: the logic drives 0 until its reset is seen."""
+    return 12e-12 + CTRL_DELAY + REF_EDGE / 2
 
 
 def timing_run(setting, preset, voltages):
     """The ring free-running through the programming burst, with the band and code lines changing as ctrl will
-    change them, so that its phase at the first injection can be placed."""
+    change them, so that its phase at the first injection can be placed. The code lines start at 0, as ctrl's
+    outputs do until its reset is seen, and vfine at the code change is returned for the trim."""
     vdd = setting.vdd
     band_change, code_change = line_changes(preset)
     sources = []
     for index, bit in enumerate(deck.bits(preset["band"], 4)):
         points = [(0, 0.0), (band_change, 0.0), (band_change + REF_EDGE, vdd * bit)]
         sources.append(f"Vb{index} band{3 - index}_drv 0 {pwl(points)}\nRb{index} band{3 - index}_drv band{3 - index} 1k")
+    start_at = logic_start()
     for index, (reset, bit) in enumerate(zip(deck.bits(128, 8), deck.bits(preset["code_held"], 8))):
-        points = [(0, vdd * reset), (code_change, vdd * reset), (code_change + REF_EDGE, vdd * bit)]
+        points = [(0, 0.0), (start_at, 0.0), (start_at + REF_EDGE, vdd * reset), (code_change, vdd * reset),
+                  (code_change + REF_EDGE, vdd * bit)]
         sources.append(f"Vc{index} c{7 - index}_drv 0 {pwl(points)}\nRc{index} c{7 - index}_drv c{7 - index} 1k")
     fixed = {"inj_en": 0, "pw2": 1, "pw1": 1, "pw0": 1, "nsel1": NSEL[0], "nsel0": NSEL[1], "step": 0, "rst": 1}
     sources += [deck.level(name, name, high, vdd) for name, high in fixed.items()]
@@ -643,7 +666,7 @@ def timing_run(setting, preset, voltages):
         "* Gabilo ring through the register burst",
         setting.includes(KIT_CELLS),
         ".option method=trap",
-        start_from(voltages, skip=IC_NODES, tdc=False),
+        start_from(voltages, skip=list(IC_NODES) + list(DAC_FILTER_NODES), tdc=False),
         analog_core(tdc=False),
         "\n".join(sources),
         f"Vref ref_drv 0 {burst_source(vdd, [])}",
@@ -668,9 +691,28 @@ def timing_run(setting, preset, voltages):
     start, period = found["up"]
     offset = float(np.median(np.mod(clk - start, period)))
     found["clk"] = (start + offset, period)
-    print(f"loop: ring after the burst at {1e-6 / period:.4f} MHz, vfine {np.mean(wave['v(vfine)'][t > late]):.4f} V "
-          f"against {preset['vfine_start']:.4f} V", file=sys.stderr)
+
+    # vfine over the last output cycles before the code change
+    before = (t > code_change - 2 * T_OUT) & (t <= code_change)
+    found["vfine_at_change"] = float(np.mean(wave["v(vfine)"][before]))
+    print(f"loop: ring after the burst at {1e-6 / period:.4f} MHz, vfine {found['vfine_at_change']:.5f} V at the "
+          f"code change against {preset['vfine_start']:.5f} V", file=sys.stderr)
     return found
+
+
+def trimmed_timing(setting, preset, voltages):
+    """Timing runs that trim vfine's start until it meets the preset level at the code change. A trim of the
+    filter's slow mode decays by exp(-t/tau) up to the code change."""
+    _, code_change = line_changes(preset)
+    gain = math.exp(-code_change / preset["tau"])
+    for _ in range(VFINE_TRIMS):
+        timing = timing_run(setting, preset, voltages)
+        error = preset["vfine_start"] - timing["vfine_at_change"]
+        if abs(error) <= VFINE_TOLERANCE:
+            return timing
+        preset["vfine_trim"] = preset.get("vfine_trim", 0.0) + error / gain
+    raise measure.MeasureError(f"vfine at the code change stays {1e3 * error:.2f} mV off the preset level "
+                               f"after {VFINE_TRIMS} timing runs")
 
 
 def plan_main(timing, delay):
@@ -713,6 +755,8 @@ WATCHED = (["div_rst", "lock", "lol", "err"] + [f"fsm{i}" for i in (3, 2, 1, 0)]
            + [f"delta{i}" for i in (7, 6, 5, 4, 3, 2, 1, 0)] + [f"prdata{i}" for i in (7, 6, 5, 4, 3, 2, 1, 0)]
            + ["pslverr"])
 MISS_WIRED = True
+GRO_PROBES = [f"v(xtdc.g{i})" for i in range(GRO_STAGES)]
+GRO_HOLD = 0.3e-9
 
 
 def main_deck(setting, preset, ref_start, release, voltages):
@@ -723,9 +767,9 @@ def main_deck(setting, preset, ref_start, release, voltages):
     refs = ref_edges(ref_start)
     stop = ref_start + PERIODS * T_REF + 1e-9
     (setting.folder / "bus.txt").write_text(bus_lines(transfers(preset, refs)))
-    probes = (["v(clk_out)", "v(inj)", "v(hit)", "v(vfine)", "v(xtdc.g0)", "i(vmeter)", "v(step)", "v(en)", "v(sel)",
+    probes = (["v(clk_out)", "v(inj)", "v(hit)", "v(vfine)", "i(vmeter)", "v(step)", "v(en)", "v(sel)",
                "v(xring.p0)", "v(xring.n0)", "v(inj_en)", "v(miss)"] + [f"v({n})" for n in WATCHED]
-              + [f"v(c{i})" for i in range(8)] + [f"v(sc{i})" for i in range(4)])
+              + [f"v(c{i})" for i in range(8)] + [f"v(sc{i})" for i in range(4)] + GRO_PROBES)
     core = analog_core(rst_node="rst", scramble=False).replace("Vdda vdda 0 {vdd}", "Vdda vdda_pad 0 {vdd}\nVmeter vdda_pad vdda 0")
     miss = "miss" if MISS_WIRED else "0"
     _, start = start_levels(preset, vdd)
@@ -733,7 +777,7 @@ def main_deck(setting, preset, ref_start, release, voltages):
         "* Gabilo whole loop on transistors",
         setting.includes(KIT_CELLS),
         ".option method=trap",
-        start_from(voltages, skip=IC_NODES),
+        start_from(voltages, skip=list(IC_NODES) + list(DAC_FILTER_NODES)),
         core,
         "",
         "* reference pad with the programming burst, logic reset and divider reset",
@@ -825,22 +869,33 @@ def analyse(setting, preset, ref_start, wave, step_at, failures):
     print("loop: delta by period " + " ".join(str(int(d)) for d in delta), file=sys.stderr)
     code_now = sum(sampled(wave, f"v(c{i})", reads, vdd) << i for i in range(8))
     print("loop: code by period  " + " ".join(str(int(c)) for c in code_now), file=sys.stderr)
+    vfine = [float(np.mean(wave["v(vfine)"][(t >= refs[k]) & (t < refs[k + 1])])) for k in range(PERIODS)]
+    print("loop: vfine by period (mV from the preset level) "
+          + " ".join(f"{1e3 * (v - preset['vfine_start']):+.2f}" for v in vfine), file=sys.stderr)
 
     # GRO advance in each window, which the TDC quantises
     advances = lock.gro_advances(t, wave["v(en)"], wave["v(sel)"], wave["v(xtdc.g0)"], vdd / 2, refs, 3e-9, GRO_STAGES)
     advance = advances[:, 0] - advances[:, 1]
     print("loop: A - B by period (quanta) " + " ".join(f"{a:+.2f}" for a in advance), file=sys.stderr)
 
-    # TDC check: summed Δ over TRACK against the summed GRO advance difference
+    # TDC check: summed Δ over TRACK against the whole stage transitions of the GRO in windows A and B
     try:
+        counts_ab = np.asarray(lock.gro_transitions(t, wave["v(en)"], wave["v(sel)"], [wave[p] for p in GRO_PROBES],
+                                                    vdd / 2, refs, 3e-9, GRO_HOLD), dtype=float)
+        counts_ab[counts_ab < 0] = np.nan
+        transitions = counts_ab[:, 0] - counts_ab[:, 1]
+        print("loop: A - B by period (stage transitions) "
+              + " ".join("nan" if not np.isfinite(c) else f"{int(c):+d}" for c in transitions), file=sys.stderr)
         first = (track_from if track_from is not None else PERIODS) + 1
-        chosen = [k for k in range(first, delta.size) if np.isfinite(advance[k])]
+        chosen = [k for k in range(first, delta.size) if np.isfinite(transitions[k])]
         if len(chosen) < 10:
             raise measure.MeasureError(f"only {len(chosen)} tracked periods with both windows for the TDC check")
         counted = float(np.sum(delta[chosen]))
-        advanced = float(np.sum(advance[chosen]))
-        figures.update(tdc_delta_sum=counted, tdc_advance_sum=advanced,
-                       tdc_sum_ok=int(lock.tdc_sum_agrees(counted, advanced)))
+        advanced = float(np.sum(transitions[chosen]))
+        figures.update(tdc_delta_sum=counted, tdc_transition_sum=advanced,
+                       tdc_advance_sum=float(np.sum(advance[chosen])),
+                       tdc_sum_ok=int(lock.tdc_sum_agrees(counted, advanced)),
+                       tdc_periods_equal=int(np.sum(delta[chosen] == transitions[chosen])), tdc_periods=len(chosen))
     except measure.MeasureError as error:
         failures.append(f"TDC check: {error}")
 
@@ -859,7 +914,7 @@ def analyse(setting, preset, ref_start, wave, step_at, failures):
         after = range(KICK_PERIOD + STEP_LATENCY + 1, PERIODS)
         if not all(np.isfinite(by_period[k]) for k in list(before) + list(after)):
             raise measure.MeasureError("an output edge around the code step is missing")
-        measured = float(np.mean(by_period[list(after)]) - np.mean(by_period[list(before)]))
+        measured = lock.step_against_trend(by_period, list(before), list(after))
         fine = np.linspace(refs[0], refs[-1], 20 * PERIODS + 1)
         shift = preset["volts_gain"] * lock.step_prediction(fine, step_at, preset["step_volts"], preset["tau"])
         accumulated = np.concatenate([[0.0], np.cumsum(0.5 * (shift[1:] + shift[:-1]) * np.diff(fine))])
@@ -964,7 +1019,7 @@ def loop_figures(setting):
 
     # Place the first injection after the register burst
     progress("windows balanced")
-    timing = timing_run(setting, preset, voltages)
+    timing = trimmed_timing(setting, preset, voltages)
     ref_start, release = plan_main(timing, delay)
 
     # Run the whole loop from the balanced preset
@@ -974,6 +1029,11 @@ def loop_figures(setting):
     wave = measure.read_wrdata(setting.folder / "loop.txt", probes)
     step_at = ref_start + (KICK_PERIOD + STEP_LATENCY) * T_REF + clk_delay + CTRL_DELAY
     progress("whole loop run")
+
+    # Keep the run's plan beside its waveforms, so that the analysis can be repeated on them
+    plan = {key: value for key, value in preset.items() if isinstance(value, (int, float))}
+    plan.update(ref_start=ref_start, release=release, step_at=step_at)
+    (setting.folder / "loop_plan.json").write_text(json.dumps(plan, indent=1))
     failures = []
     figures, edges, refs = analyse(setting, preset, ref_start, wave, step_at, failures)
     figures["ctrl_power_mw"] = ctrl_power(setting)
