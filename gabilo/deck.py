@@ -1,8 +1,10 @@
 """Deck parts shared by the command benches"""
 
+import hashlib
 import os
 import pathlib
 import re
+import threading
 
 from gabilo import ngspice
 
@@ -31,8 +33,11 @@ class Setting:
     def includes(self, kit_cells=()):
         lines = [f".include {self.header}", f".include {self.netlist}"]
         if kit_cells:
-            path = self.folder / "kit_cells.spice"
-            path.write_text(kit_subcircuits(kit_cells))
+            # name the file by its cells and replace it whole, because two runs of one bench may share the folder
+            path = self.folder / f"kit_cells_{hashlib.sha1(' '.join(kit_cells).encode()).hexdigest()[:8]}.spice"
+            scratch = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}")
+            scratch.write_text(kit_subcircuits(kit_cells))
+            scratch.replace(path)
             lines.append(f".include {path}")
         return "\n".join(lines)
 
