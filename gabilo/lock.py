@@ -71,9 +71,8 @@ def ratio_within(measured, predicted, tolerance):
     return bool(measured * predicted > 0 and abs(measured / predicted - 1) <= tolerance)
 
 
-def window_lengths(t, en, sel, level, ref_edges, lead):
-    """Lengths of windows A (sel high) and B (sel low) on the divider's en output, one pair a reference period.
-    A window belongs to period k when it opens between ref edge k - lead and ref edge k+1 - lead."""
+def _windows(t, en, sel, level, ref_edges, lead):
+    """Every opening of en, and the (open, close) times of windows A and B assigned to each reference period."""
     t, en, sel = (np.asarray(x, dtype=float) for x in (t, en, sel))
     if t.ndim != 1 or t.size < 2 or en.shape != t.shape or sel.shape != t.shape:
         raise MeasureError("time, en and sel must be one-dimensional and of one length")
@@ -88,7 +87,7 @@ def window_lengths(t, en, sel, level, ref_edges, lead):
         return t[index] + (level - en[index]) * (t[index + 1] - t[index]) / (en[index + 1] - en[index])
 
     opens, closes = cross(rising), cross(falling)
-    lengths = []
+    periods = []
     for k in range(ref_edges.size - 1):
         chosen = opens[(opens >= ref_edges[k] - lead) & (opens < ref_edges[k + 1] - lead)]
         found = {}
@@ -97,9 +96,61 @@ def window_lengths(t, en, sel, level, ref_edges, lead):
             if after.size == 0:
                 continue
             middle = 0.5 * (start + after[0])
-            found["A" if np.interp(middle, t, sel) > level else "B"] = after[0] - start
-        lengths.append((found.get("A", np.nan), found.get("B", np.nan)))
+            found["A" if np.interp(middle, t, sel) > level else "B"] = (start, after[0])
+        periods.append(found)
+    return opens, periods
+
+
+def window_lengths(t, en, sel, level, ref_edges, lead):
+    """Lengths of windows A (sel high) and B (sel low) on the divider's en output, one pair a reference period.
+    A window belongs to period k when it opens between ref edge k - lead and ref edge k+1 - lead."""
+    _, periods = _windows(t, en, sel, level, ref_edges, lead)
+    lengths = []
+    for found in periods:
+        lengths.append(tuple(found[name][1] - found[name][0] if name in found else np.nan for name in "AB"))
     return np.array(lengths)
+
+
+def gro_transitions(t, en, sel, stages, level, ref_edges, lead, hold):
+    """Stage transitions of the GRO in windows A and B of each reference period, windows assigned as in
+    window_lengths. Crossings of level in both directions by all five stages count from the window's opening
+    to hold after its close. Returns a float array (periods, 2), A then B, of whole counts with NaN for a
+    missing window."""
+    try:
+        t = np.asarray(t, dtype=float)
+        stages = [np.asarray(stage, dtype=float) for stage in stages]
+        hold = float(hold)
+    except (TypeError, ValueError):
+        raise MeasureError("time, the stages and hold must be numeric") from None
+    if len(stages) != 5:
+        raise MeasureError(f"the GRO has five stages, got {len(stages)}")
+    if any(stage.shape != t.shape for stage in stages) or not all(np.all(np.isfinite(stage)) for stage in stages):
+        raise MeasureError("every stage must be finite and of the time's length")
+    if not np.isfinite(hold) or hold < 0:
+        raise MeasureError(f"hold must be finite and not negative, got {hold}")
+
+    # assign the windows to periods
+    opens, periods = _windows(t, en, sel, level, ref_edges, lead)
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time must not step back")
+    if not any(periods):
+        raise MeasureError("en opens no window A or B in any reference period")
+
+    # gather the crossings of every stage
+    flips = np.sort(np.concatenate([crossings(t, stage, level, edge) for stage in stages for edge in ("rise", "fall")]))
+
+    # count each window from its opening to hold after its close
+    counts = np.full((len(periods), 2), np.nan)
+    for k, found in enumerate(periods):
+        for column, name in enumerate("AB"):
+            if name not in found:
+                continue
+            start, close = found[name]
+            later = opens[opens > start]
+            if later.size and close + hold >= later[0]:
+                raise MeasureError(f"hold after the window closing at {close:.6g} s runs into the next window")
+            counts[k, column] = np.count_nonzero((flips >= start) & (flips < close + hold))
+    return counts
 
 
 def balance_code(codes, differences):
@@ -219,3 +270,37 @@ def injection_places(t, en, sel, level, injections):
         inside = after.size and time < after[0] and np.interp(time, t, sel) > level
         places.append(time - start if inside else np.nan)
     return np.array(places)
+
+
+def step_against_trend(values, before, after):
+    """Mean of values over the after periods less a least-squares line through the before periods,
+    extrapolated to each after period."""
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("the values must be numeric") from None
+    if values.ndim != 1:
+        raise MeasureError("the values must be one figure a period")
+
+    # check both index ranges
+    chosen = []
+    for name, indices in (("before", before), ("after", after)):
+        try:
+            indices = np.asarray(list(indices))
+        except TypeError:
+            raise MeasureError(f"the {name} periods must be a list or range of indices") from None
+        if indices.size and (indices.dtype.kind not in "iu" or indices.ndim != 1):
+            raise MeasureError(f"the {name} periods must be whole period indices")
+        indices = indices.astype(int)
+        if np.any(indices < 0) or np.any(indices >= values.size):
+            raise MeasureError(f"the {name} periods lie outside the {values.size} periods")
+        if not np.all(np.isfinite(values[indices])):
+            raise MeasureError(f"a value in the {name} periods is not finite")
+        chosen.append(indices)
+    before, after = chosen
+    if np.unique(before).size < 3 or after.size == 0:
+        raise MeasureError("the trend needs at least three before periods and the step at least one after period")
+
+    # fit the trend, then read the step against it
+    slope, offset = np.polyfit(before, values[before], 1)
+    return float(np.mean(values[after] - (slope * after + offset)))

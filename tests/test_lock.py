@@ -224,3 +224,90 @@ def test_injection_place_inside_window_a_only():
     assert places[0] == pytest.approx(0.7e-9, abs=6e-12)
     assert places[1] == pytest.approx(2.5e-9, abs=6e-12)
     assert np.isnan(places[2]) and np.isnan(places[3])
+
+
+def gro_stages(t, en, first=50e-12, quantum=100e-12, stop=60e-12, extra=()):
+    """Five GRO stages stepping one at a time every quantum from first after each en rise until stop after its
+    fall, the states carried across windows; extra adds transition times of its own."""
+    high = en > 0.9
+    opens = t[1:][~high[:-1] & high[1:]]
+    closes = t[1:][high[:-1] & ~high[1:]]
+    times = [np.arange(start + first, close + stop, quantum) for start, close in zip(opens, closes)]
+    times = np.sort(np.concatenate(times + [np.asarray(extra, dtype=float)]))
+    stages = []
+    for i in range(5):
+        toggles = np.searchsorted(times[i::5], t, side="right")
+        stages.append(np.where(toggles % 2, 1.8, 0.0) if i % 2 == 0 else np.where(toggles % 2, 0.0, 1.8))
+    return stages
+
+
+def test_gro_transitions_count_each_window():
+    print("gro transitions: A and B counts in both orders")
+    t, en, sel, refs = windows(3.0e-9, 2.5e-9)
+    counts = lock.gro_transitions(t, en, sel, gro_stages(t, en), 0.9, refs, 1e-9, 100e-12)
+    assert counts.shape == (6, 2)
+    assert np.array_equal(counts, np.tile([31.0, 26.0], (6, 1)))
+    t, en, sel, refs = windows(2.5e-9, 3.0e-9)
+    counts = lock.gro_transitions(t, en, sel, gro_stages(t, en), 0.9, refs, 1e-9, 100e-12)
+    assert np.array_equal(counts, np.tile([26.0, 31.0], (6, 1)))
+
+
+def test_gro_transitions_count_the_hold_only():
+    print("gro transitions: a step 50 ps after en falls counts only within hold, a stray step between windows never")
+    t, en, sel, refs = windows(3.0e-9, 2.5e-9)
+    stages = gro_stages(t, en, stop=60e-12, extra=[30e-9])
+    short = lock.gro_transitions(t, en, sel, stages, 0.9, refs, 1e-9, 40e-12)
+    long = lock.gro_transitions(t, en, sel, stages, 0.9, refs, 1e-9, 60e-12)
+    assert np.array_equal(short, np.tile([30.0, 25.0], (6, 1)))
+    assert np.array_equal(long, np.tile([31.0, 26.0], (6, 1)))
+
+
+def test_gro_transitions_mark_a_missing_window():
+    t, en, sel, refs = windows(3.0e-9, 2.5e-9)
+    stages = gro_stages(t, en)
+    en[(t > 2 * T_REF) & (t < 2 * T_REF + 9e-9)] = 0.0
+    counts = lock.gro_transitions(t, en, sel, stages, 0.9, refs, 1e-9, 100e-12)
+    assert np.isnan(counts[2, 0]) and counts[2, 1] == 26
+    assert np.array_equal(counts[3], [31.0, 26.0])
+
+
+def test_gro_transitions_refuse_garbled_input():
+    t, en, sel, refs = windows(3.0e-9, 2.5e-9)
+    stages = gro_stages(t, en)
+    with pytest.raises(MeasureError):
+        lock.gro_transitions(t, en, sel, stages[:4], 0.9, refs, 1e-9, 100e-12)
+    with pytest.raises(MeasureError):
+        lock.gro_transitions(t, en, sel, stages, 0.9, refs, 1e-9, -1e-12)
+    with pytest.raises(MeasureError):
+        lock.gro_transitions(t, en, sel, [stages[0][:-1]] + stages[1:], 0.9, refs, 1e-9, 100e-12)
+    with pytest.raises(MeasureError):
+        lock.gro_transitions(t, en, sel, stages, 0.9, refs, 1e-9, 8e-9)
+    with pytest.raises(MeasureError):
+        lock.gro_transitions(t, np.zeros_like(en), sel, stages, 0.9, refs, 1e-9, 100e-12)
+    stages[3][100] = np.nan
+    with pytest.raises(MeasureError):
+        lock.gro_transitions(t, en, sel, stages, 0.9, refs, 1e-9, 100e-12)
+
+
+def test_step_against_trend_removes_the_drift():
+    print("step against trend: a drift plus a step, both signs")
+    periods = np.arange(20)
+    for step in (5.0, -5.0):
+        values = 2.0 + 0.3 * periods + np.where(periods >= 10, step, 0.0)
+        assert lock.step_against_trend(values, range(3, 10), range(12, 16)) == pytest.approx(step, abs=1e-9)
+        assert lock.step_against_trend(values, [3, 5, 9], [12, 19]) == pytest.approx(step, abs=1e-9)
+
+
+def test_step_against_trend_refuses_bad_ranges():
+    values = np.arange(20, dtype=float)
+    with pytest.raises(MeasureError):
+        lock.step_against_trend(values, [3, 4], [12, 13])
+    with pytest.raises(MeasureError):
+        lock.step_against_trend(values, range(3, 10), range(15, 21))
+    with pytest.raises(MeasureError):
+        lock.step_against_trend(values, range(3, 10), [])
+    with pytest.raises(MeasureError):
+        lock.step_against_trend(values, [3.0, 4.5, 6.0], [12])
+    values[5] = np.nan
+    with pytest.raises(MeasureError):
+        lock.step_against_trend(values, range(3, 10), range(12, 16))
