@@ -1,5 +1,6 @@
 """Whole-loop bench"""
 
+import concurrent.futures
 import json
 import math
 import resource
@@ -383,7 +384,8 @@ def balance(setting, search, preset, delay, voltages):
     """Code and fraction at which the GRO advances equally in windows A and B, with injection on."""
     low = preset["below"]["code"]
     waves = {low: preset["below"]["wave"], low + 1: preset["above"]["wave"]}
-    runs = [balance_run(setting, preset, code, waves[code], delay, voltages) for code in (low, low + 1)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = list(pool.map(lambda code: balance_run(setting, preset, code, waves[code], delay, voltages), (low, low + 1)))
     exact = lock.balance_code([r["code"] for r in runs], [r["quanta"] for r in runs])
 
     # run a third code where the balance lies outside the first two
@@ -1054,21 +1056,27 @@ def loop_figures(setting):
     return figures, failures
 
 
-def main():
-    # import here, because the model bench builds on this module
+def model_part():
+    """The model's phase step and settled loop at the corner, fitted to its own block runs."""
     from gabilo import model_bench
+    parameters = model_bench.fit(deck.Setting())
+    return model_bench.settling(parameters), model_bench.settled_error(parameters)
+
+
+def main():
     setting = deck.Setting()
 
-    # Run the transistors first and print their figures at once
-    figures, failures = loop_figures(setting)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
-    for failure in failures:
-        print(f"loop: {failure}", file=sys.stderr)
+    # Fit and run the model in a second process while the transistors run, then print the transistors' figures
+    with concurrent.futures.ProcessPoolExecutor(max_workers=1) as pool:
+        model_run = pool.submit(model_part)
+        figures, failures = loop_figures(setting)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}", flush=True)
+        for failure in failures:
+            print(f"loop: {failure}", file=sys.stderr)
+        settling, settled = model_run.result()
 
-    # Fit the model at the corner, run its phase step and settled loop, and compare
-    parameters = model_bench.fit(setting)
-    settling, settled = model_bench.settling(parameters), model_bench.settled_error(parameters)
+    # Compare the model with the transistors
     agreement = {"model_settling_ns": settling * 1e9, "model_settled_djpp_ps": settled["djpp_ps"],
                  "model_settled_error_pct": settled["frequency_error_pct"], "cpu_minutes_with_model": cpu_minutes()}
     if "settling_ns" in figures:
