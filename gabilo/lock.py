@@ -72,7 +72,8 @@ def ratio_within(measured, predicted, tolerance):
 
 
 def _windows(t, en, sel, level, ref_edges, lead):
-    """Every opening of en, and the (open, close) times of windows A and B assigned to each reference period."""
+    """Every opening and closing of en, and the (open, close) times of windows A and B assigned to each
+    reference period."""
     t, en, sel = (np.asarray(x, dtype=float) for x in (t, en, sel))
     if t.ndim != 1 or t.size < 2 or en.shape != t.shape or sel.shape != t.shape:
         raise MeasureError("time, en and sel must be one-dimensional and of one length")
@@ -98,13 +99,13 @@ def _windows(t, en, sel, level, ref_edges, lead):
             middle = 0.5 * (start + after[0])
             found["A" if np.interp(middle, t, sel) > level else "B"] = (start, after[0])
         periods.append(found)
-    return opens, periods
+    return opens, closes, periods
 
 
 def window_lengths(t, en, sel, level, ref_edges, lead):
     """Lengths of windows A (sel high) and B (sel low) on the divider's en output, one pair a reference period.
     A window belongs to period k when it opens between ref edge k - lead and ref edge k+1 - lead."""
-    _, periods = _windows(t, en, sel, level, ref_edges, lead)
+    _, _, periods = _windows(t, en, sel, level, ref_edges, lead)
     lengths = []
     for found in periods:
         lengths.append(tuple(found[name][1] - found[name][0] if name in found else np.nan for name in "AB"))
@@ -113,9 +114,10 @@ def window_lengths(t, en, sel, level, ref_edges, lead):
 
 def gro_transitions(t, en, sel, stages, level, ref_edges, lead, hold):
     """Stage transitions of the GRO in windows A and B of each reference period, windows assigned as in
-    window_lengths. Crossings of level in both directions by all five stages count from the window's opening
-    to hold after its close. Returns a float array (periods, 2), A then B, of whole counts with NaN for a
-    missing window."""
+    window_lengths. Crossings of level in both directions by all five stages count from hold after the previous
+    window's close to hold after this one's, as the TDC's readings latched hold after each close do, so a held
+    stage that creeps across between windows counts in the next window; the first window counts from its
+    opening. Returns a float array (periods, 2), A then B, of whole counts with NaN for a missing window."""
     try:
         t = np.asarray(t, dtype=float)
         stages = [np.asarray(stage, dtype=float) for stage in stages]
@@ -130,7 +132,7 @@ def gro_transitions(t, en, sel, stages, level, ref_edges, lead, hold):
         raise MeasureError(f"hold must be finite and not negative, got {hold}")
 
     # assign the windows to periods
-    opens, periods = _windows(t, en, sel, level, ref_edges, lead)
+    opens, closes, periods = _windows(t, en, sel, level, ref_edges, lead)
     if np.any(np.diff(t) < 0):
         raise MeasureError("time must not step back")
     if not any(periods):
@@ -149,7 +151,9 @@ def gro_transitions(t, en, sel, stages, level, ref_edges, lead, hold):
             later = opens[opens > start]
             if later.size and close + hold >= later[0]:
                 raise MeasureError(f"hold after the window closing at {close:.6g} s runs into the next window")
-            counts[k, column] = np.count_nonzero((flips >= start) & (flips < close + hold))
+            earlier = closes[closes < start]
+            begin = earlier[-1] + hold if earlier.size else start
+            counts[k, column] = np.count_nonzero((flips >= begin) & (flips < close + hold))
     return counts
 
 

@@ -18,11 +18,11 @@ T_REF = 1 / F_REF
 F_TARGET = N * F_REF
 T_OUT = 1 / F_TARGET
 KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2")
-SEARCH_NS = 22
-SLOW_SEARCH_NS = 26
+SEARCH_NS = 18
+SLOW_SEARCH_NS = 22
 SLOW_BAND = 5
 MAX_STEP = "20p"
-MEASURE_FROM_NS = 12
+MEASURE_FROM_NS = 10
 PRESET_TOLERANCE = 2e-4
 PROBE_BANDS = (0, 4)
 GAIN_GUESS = 0.0025
@@ -404,11 +404,12 @@ def balance(setting, search, preset, delay, voltages):
 
 
 # Run schedule in reference periods
-PERIODS = 26
-STEP_PERIOD = 3
-KICK_PERIOD = 18
-SPUR_FIRST, SPUR_LAST = 8, 17
+PERIODS = 28
+SPUR_FIRST, SPUR_LAST = 6, 13
+STEP_PERIOD = 14
 SETTLING_PERIODS = 5
+TREND_PERIODS = 8
+KICK_PERIOD = 19
 PHASE_STEP = 50e-12
 PHASE_ERROR = 80e-12
 REF_EDGE = 100e-12
@@ -421,7 +422,6 @@ TRACK = 7
 CTRL_POWER_ACTIVITY = 0.1
 
 # Lock range at N = 12 with the widest pulse, from the injection bench on the schematic
-LOCK_RANGE_PCT = {"tt": 0.861, "ss_hot": 0.790, "ff_cold": 0.851}
 
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
@@ -758,7 +758,7 @@ WATCHED = (["div_rst", "lock", "lol", "err"] + [f"fsm{i}" for i in (3, 2, 1, 0)]
            + ["pslverr"])
 MISS_WIRED = True
 GRO_PROBES = [f"v(xtdc.g{i})" for i in range(GRO_STAGES)]
-GRO_HOLD = 0.3e-9
+GRO_HOLD = 0.8e-9
 
 
 def main_deck(setting, preset, ref_start, release, voltages):
@@ -850,9 +850,9 @@ def analyse(setting, preset, ref_start, wave, step_at, failures):
     edges = measure.crossings(t, wave["v(clk_out)"], vdd / 2, "rise")
     figures = {}
 
-    # Periods that hold exactly N cycles, and phase drift
-    counts = lock.cycles_per_period(edges, refs, SPUR_FIRST, SPUR_LAST + 1)
-    drift = lock.phase_drift(edges, refs, T_OUT, SPUR_FIRST, SPUR_LAST + 1)
+    # Periods that hold exactly N cycles from the spur window to the end, and phase drift over the spur window
+    counts = lock.cycles_per_period(edges, refs, SPUR_FIRST, PERIODS - 1)
+    drift = lock.phase_drift(edges, refs, T_OUT, SPUR_FIRST, SPUR_LAST)
 
     # hit, lock and state at every falling clk edge, where ctrl reads them
     reads = refs[:-1] + T_REF / 2
@@ -912,15 +912,15 @@ def analyse(setting, preset, ref_start, wave, step_at, failures):
             if 0 <= k < PERIODS:
                 by_period[k] = value
         print("loop: correction by period (ps) " + " ".join(f"{c * 1e12:+.1f}" for c in by_period), file=sys.stderr)
-        before = range(KICK_PERIOD - 4, KICK_PERIOD + STEP_LATENCY + 1)
-        after = range(KICK_PERIOD + STEP_LATENCY + 1, PERIODS)
-        if not all(np.isfinite(by_period[k]) for k in list(before) + list(after)):
+        before = list(range(SPUR_FIRST, SPUR_LAST + 1)) + list(range(STEP_PERIOD + 3, KICK_PERIOD + STEP_LATENCY + 1))
+        after = list(range(KICK_PERIOD + STEP_LATENCY + 1, PERIODS))
+        if not all(np.isfinite(by_period[k]) for k in before + after):
             raise measure.MeasureError("an output edge around the code step is missing")
-        measured = lock.step_against_trend(by_period, list(before), list(after))
+        measured = lock.step_against_trend(by_period, before, after)
         fine = np.linspace(refs[0], refs[-1], 20 * PERIODS + 1)
         shift = preset["volts_gain"] * lock.step_prediction(fine, step_at, preset["step_volts"], preset["tau"])
         accumulated = np.concatenate([[0.0], np.cumsum(0.5 * (shift[1:] + shift[:-1]) * np.diff(fine))])
-        injected = refs[list(after)] + preset["delay"]
+        injected = refs[after] + preset["delay"]
         predicted = float(np.mean(np.interp(injected, fine, accumulated) - np.interp(injected - T_REF, fine, accumulated)))
         step_ok = lock.ratio_within(measured, predicted, 0.3)
         figures.update(code_step_ps=measured * 1e12, code_step_predicted_ps=predicted * 1e12)
@@ -929,8 +929,8 @@ def analyse(setting, preset, ref_start, wave, step_at, failures):
 
     # Miss flag with lock held
     misses = sampled(wave, "v(miss)", reads, vdd) if MISS_WIRED else np.zeros(PERIODS, dtype=int)
-    held = all(locks[k] and hits[k] and not misses[k] for k in range(SPUR_FIRST, SPUR_LAST + 2))
-    figures.update(miss_count=int(np.sum(misses[SPUR_FIRST:SPUR_LAST + 2])), miss_on_transistors=int(MISS_WIRED))
+    held = all(locks[k] and hits[k] and not misses[k] for k in range(SPUR_FIRST, PERIODS))
+    figures.update(miss_count=int(np.sum(misses[SPUR_FIRST:PERIODS])), miss_on_transistors=int(MISS_WIRED))
 
     locked = all(count == N for count in counts) and drift < 5e-12 and held and step_ok
     figures.update(locked=int(locked), cycles_min=min(counts), cycles_max=max(counts), drift_ps=drift * 1e12,
@@ -979,8 +979,9 @@ def ctrl_power(setting):
     return found["ctrl_power_mw"]
 
 
-def loop_figures(setting):
-    """Every figure of the transistor loop at the setting's corner. The model's figures come beside them in main."""
+def loop_figures(setting, lock_range):
+    """Every figure of the transistor loop at the setting's corner. lock_range gives the injection's lock range
+    at N in %, measured at the corner by the model's block runs. The model's figures come beside them in main."""
 
     # Solve the rest point once for every later deck
     voltages = operating_point(setting)
@@ -1012,12 +1013,13 @@ def loop_figures(setting):
 
     # Size the code step within a third of the lock range
     per_lsb = lsb * volts_gain
-    check = min(16, int(16 * LOCK_RANGE_PCT[setting.corner] / 100 / 3 / per_lsb))
+    lock_range_pct = lock_range()
+    check = min(16, int(16 * lock_range_pct / 100 / 3 / per_lsb))
     if check < 4:
         raise measure.MeasureError(f"a third of the lock range is only {check}/16 LSB at {100 * per_lsb:.3f} % per LSB")
     preset.update(check=check, step_volts=check / 16 * lsb, step_relative=check / 16 * per_lsb)
     print(f"loop: code step {check}/16 LSB, {100 * preset['step_relative']:.3f} % against a third of the "
-          f"{LOCK_RANGE_PCT[setting.corner]:.3f} % lock range", file=sys.stderr)
+          f"{lock_range_pct:.3f} % lock range", file=sys.stderr)
 
     # Place the first injection after the register burst
     progress("windows balanced")
@@ -1043,23 +1045,29 @@ def loop_figures(setting):
     figures["power_mw"] = figures["analog_power_mw"] + figures["ctrl_power_mw"]
     figures.update(preset_band=preset["band"], preset_code=exact, free_running_code=free_code,
                    balance_low_quanta=balanced["runs"][0]["quanta"], balance_high_quanta=balanced["runs"][1]["quanta"],
-                   lock_range_pct=LOCK_RANGE_PCT[setting.corner], check_sixteenths=check, dac_tau_ns=dac["tau"] * 1e9,
+                   lock_range_pct=lock_range_pct, check_sixteenths=check, dac_tau_ns=dac["tau"] * 1e9,
                    ref_to_inj_ps=delay * 1e12)
 
     # Settling after the reference step on the transistors
     try:
         figures["settling_ns"] = measure.settling_time(edges, refs, N, STEP_PERIOD, PHASE_STEP,
-                                                       last_period=STEP_PERIOD + SETTLING_PERIODS) * 1e9
+                                                       last_period=STEP_PERIOD + SETTLING_PERIODS,
+                                                       trend_periods=TREND_PERIODS) * 1e9
     except measure.MeasureError as error:
         failures.append(f"settling: {error}")
     figures["cpu_minutes"] = cpu_minutes()
     return figures, failures
 
 
-def model_part():
-    """The model's phase step and settled loop at the corner, fitted to its own block runs."""
+def model_fit():
+    """The model's parameters at the corner, fitted to its own block runs."""
     from gabilo import model_bench
-    parameters = model_bench.fit(deck.Setting())
+    return model_bench.fit(deck.Setting())
+
+
+def model_runs(parameters):
+    """The model's phase step and settled loop."""
+    from gabilo import model_bench
     return model_bench.settling(parameters), model_bench.settled_error(parameters)
 
 
@@ -1068,13 +1076,20 @@ def main():
 
     # Fit and run the model in a second process while the transistors run, then print the transistors' figures
     with concurrent.futures.ProcessPoolExecutor(max_workers=1) as pool:
-        model_run = pool.submit(model_part)
-        figures, failures = loop_figures(setting)
+        fit = pool.submit(model_fit)
+        started = {}
+
+        def lock_range():
+            started.setdefault("runs", pool.submit(model_runs, fit.result()))
+            return fit.result()["lock_range_pct"]
+
+        figures, failures = loop_figures(setting, lock_range)
+        runs = started.get("runs") or pool.submit(model_runs, fit.result())
         for name, value in figures.items():
             print(f"{name} = {value:.6g}", flush=True)
         for failure in failures:
             print(f"loop: {failure}", file=sys.stderr)
-        settling, settled = model_run.result()
+        settling, settled = runs.result()
 
     # Compare the model with the transistors
     agreement = {"model_settling_ns": settling * 1e9, "model_settled_djpp_ps": settled["djpp_ps"],

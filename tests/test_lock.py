@@ -252,14 +252,18 @@ def test_gro_transitions_count_each_window():
     assert np.array_equal(counts, np.tile([26.0, 31.0], (6, 1)))
 
 
-def test_gro_transitions_count_the_hold_only():
-    print("gro transitions: a step 50 ps after en falls counts only within hold, a stray step between windows never")
+def test_gro_transitions_count_between_latches():
+    print("gro transitions: a step 50 ps after en falls counts in its window within hold, else in the next one;"
+          " a stray step between windows counts in the next window")
     t, en, sel, refs = windows(3.0e-9, 2.5e-9)
     stages = gro_stages(t, en, stop=60e-12, extra=[30e-9])
     short = lock.gro_transitions(t, en, sel, stages, 0.9, refs, 1e-9, 40e-12)
     long = lock.gro_transitions(t, en, sel, stages, 0.9, refs, 1e-9, 60e-12)
-    assert np.array_equal(short, np.tile([30.0, 25.0], (6, 1)))
-    assert np.array_equal(long, np.tile([31.0, 26.0], (6, 1)))
+    expected = np.tile([31.0, 26.0], (6, 1))
+    expected[1, 1] = 27.0
+    assert np.array_equal(long, expected)
+    expected[0, 0] = 30.0
+    assert np.array_equal(short, expected)
 
 
 def test_gro_transitions_mark_a_missing_window():
@@ -267,7 +271,8 @@ def test_gro_transitions_mark_a_missing_window():
     stages = gro_stages(t, en)
     en[(t > 2 * T_REF) & (t < 2 * T_REF + 9e-9)] = 0.0
     counts = lock.gro_transitions(t, en, sel, stages, 0.9, refs, 1e-9, 100e-12)
-    assert np.isnan(counts[2, 0]) and counts[2, 1] == 26
+    # the stages still step where window A was cut, and B then counts them from the last latch
+    assert np.isnan(counts[2, 0]) and counts[2, 1] == 31 + 26
     assert np.array_equal(counts[3], [31.0, 26.0])
 
 
