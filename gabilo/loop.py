@@ -408,7 +408,6 @@ PERIODS = 28
 SPUR_FIRST, SPUR_LAST = 6, 13
 STEP_PERIOD = 14
 SETTLING_PERIODS = 5
-TREND_PERIODS = 8
 KICK_PERIOD = 19
 PHASE_STEP = 50e-12
 PHASE_ERROR = 80e-12
@@ -947,8 +946,9 @@ def analyse(setting, preset, ref_start, wave, step_at, failures):
     read_at = burst_edges()[3 + 2 * (len(names) - 1 - names[::-1].index("RATIO"))] - BURST_PERIOD / 4
     figures["ratio_read"] = int(sum(sampled(wave, f"v(prdata{i})", [read_at], vdd)[0] << i for i in range(8)))
 
-    # Spur and deterministic jitter over the spur window
-    first, last = refs[SPUR_FIRST], refs[SPUR_LAST + 1]
+    # Spur and deterministic jitter over the spur window, whole reference periods before the phase step
+    first = refs[SPUR_FIRST]
+    last = first + (SPUR_LAST + 1 - SPUR_FIRST) * T_REF
     spur = measure.spur_dbc(t, wave["v(clk_out)"], F_TARGET, F_REF, first, last)
     window = edges[(edges >= first) & (edges < last)]
     djpp = measure.djpp(window, T_OUT)
@@ -1051,8 +1051,7 @@ def loop_figures(setting, lock_range):
     # Settling after the reference step on the transistors
     try:
         figures["settling_ns"] = measure.settling_time(edges, refs, N, STEP_PERIOD, PHASE_STEP,
-                                                       last_period=STEP_PERIOD + SETTLING_PERIODS,
-                                                       trend_periods=TREND_PERIODS) * 1e9
+                                                       last_period=STEP_PERIOD + SETTLING_PERIODS) * 1e9
     except measure.MeasureError as error:
         failures.append(f"settling: {error}")
     figures["cpu_minutes"] = cpu_minutes()

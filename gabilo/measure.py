@@ -324,7 +324,7 @@ def phase_error(edges, period, t0=None):
     return times - (origin + index * nominal)
 
 
-def settling_time(edges, ref_edges, ratio, step_period, step, last_period=None, settled=0.2, trend_periods=1):
+def settling_time(edges, ref_edges, ratio, step_period, step, last_period=None, settled=0.2):
     """Settling time of the output phase after a reference phase step, in seconds.
 
     edges are the rising output edges and ref_edges the reference edges as the loop sees them, with
@@ -332,10 +332,7 @@ def settling_time(edges, ref_edges, ratio, step_period, step, last_period=None, 
     Each edge's error against its reference grid has the error of the same edge one period before
     the step subtracted, and the difference is integrated from the step to ref_edges[last_period]
     and divided by the step. A first correction t1 after the step and a decay of (1 - beta) from one
-    injection to the next give t1 + T_ref (1 - beta) / beta, resolved to one output period.
-    With trend_periods above 1, each edge's error is instead fitted by a line through that many periods
-    before the step and the line's value is subtracted, so that a slow drift of the settled point is not
-    read as settling."""
+    injection to the next give t1 + T_ref (1 - beta) / beta, resolved to one output period."""
     times = _edges(edges, "edges", minimum=3)
     refs = _edges(ref_edges, "ref_edges", minimum=3)
     count = _scalar(ratio, "ratio", positive=True)
@@ -349,9 +346,6 @@ def settling_time(edges, ref_edges, ratio, step_period, step, last_period=None, 
     last = refs.size - 1 if last_period is None else int(last_period)
     if not 2 <= first < last <= refs.size - 1:
         raise MeasureError(f"step period {first} and last period {last} do not fit {refs.size} reference edges")
-    if trend_periods != int(trend_periods) or not 1 <= trend_periods <= first - 1:
-        raise MeasureError(f"trend_periods must be a whole number from 1 to {first - 1}, got {trend_periods}")
-    trend_periods = int(trend_periods)
 
     # check the reference period before the step
     t_ref = float(np.median(np.diff(refs[:first])))
@@ -369,8 +363,8 @@ def settling_time(edges, ref_edges, ratio, step_period, step, last_period=None, 
     offset = float(np.angle(np.mean(np.exp(2j * np.pi * (inside - baseline) / t_out)))) * t_out / (2 * np.pi)
 
     # match every edge of the baseline and later periods to its grid point
-    errors = np.empty((last - first + trend_periods, count))
-    for row, k in enumerate(range(first - trend_periods, last)):
+    errors = np.empty((last - first + 1, count))
+    for row, k in enumerate(range(first - 1, last)):
         grid = refs[k] + offset + t_out * np.arange(count)
         for j, point in enumerate(grid):
             near = times[np.abs(times - point) < t_out / 2]
@@ -379,14 +373,8 @@ def settling_time(edges, ref_edges, ratio, step_period, step, last_period=None, 
                                    " slipped or the record is short")
             errors[row, j] = near[0] - point
 
-    # integrate the change against the baseline, or against each edge's line through the periods before the step
-    if trend_periods == 1:
-        difference = errors[1:] - errors[0]
-    else:
-        before = np.arange(trend_periods)
-        slope, intercept = np.polyfit(before, errors[:trend_periods], 1)
-        after = np.arange(trend_periods, errors.shape[0])[:, None]
-        difference = errors[trend_periods:] - (intercept + slope * after)
+    # integrate the change against the baseline
+    difference = errors[1:] - errors[0]
     if abs(np.mean(difference[-1])) > settled * abs(size):
         raise MeasureError(f"the phase has not settled by period {last}: the last period still holds "
                            f"{np.mean(difference[-1]) / size:.2f} of the step")

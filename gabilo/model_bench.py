@@ -34,9 +34,8 @@ PLANNED_SPEED_STEP = 0.003
 
 # model runs
 STEP_SIZE = 50e-12
-STEP_AFTER_TRACK = 10
+STEP_AFTER_TRACK = 6
 SETTLING_PERIODS = 5
-TREND_PERIODS = 8
 STEP_PERIODS_AFTER = 8
 BIAS_PERIODS = 800
 SWEEP_LOW = 0.9
@@ -659,8 +658,7 @@ def settling(parameters):
     stepped = step_index(refs, STEP_SIZE)
     last = stepped + SETTLING_PERIODS
     track_rows(events, 12, first + 1, last)
-    value = measure.settling_time(events["edges"], refs, 12, stepped, STEP_SIZE, last_period=last,
-                                  trend_periods=TREND_PERIODS)
+    value = measure.settling_time(events["edges"], refs, 12, stepped, STEP_SIZE, last_period=last)
     theory = T_REF * (1 - parameters["beta_model"]) / parameters["beta_model"]
     report(f"phase step: TRACK from period {first}, step at period {stepped}, settling {value * 1e9:.3f} ns"
            f" (T_ref (1 - beta)/beta {theory * 1e9:.3f} ns for the model's beta), CPU {cpu:.1f} s")

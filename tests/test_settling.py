@@ -107,26 +107,3 @@ def test_missing_or_garbled_input_fails():
         with pytest.raises(MeasureError):
             print(f"garbled case {index}")
             case()
-
-
-def test_trend_through_the_periods_before_the_step_removes_a_drift():
-    print("settled point drifting by 0.5 ps a period: one period before the step misreads it, a trend does not")
-    edges, refs, t_out = response(0.5)
-    index = np.arange(edges.size) // 12
-    drifting = edges + 0.5e-12 * index
-    expected = t_out + T_REF
-    plain = settling_time(drifting, refs, 12, STEP_PERIOD, STEP, last_period=STEP_PERIOD + 10)
-    trend = settling_time(drifting, refs, 12, STEP_PERIOD, STEP, last_period=STEP_PERIOD + 10, trend_periods=4)
-    print(f"one period before {plain * 1e9:.3f} ns, trend {trend * 1e9:.3f} ns, expected {expected * 1e9:.3f} ns")
-    assert trend == pytest.approx(expected, rel=1e-3)
-    assert abs(plain - expected) > 0.5e-9
-    backward = settling_time(edges - 0.5e-12 * index, refs, 12, STEP_PERIOD, STEP, last_period=STEP_PERIOD + 10,
-                             trend_periods=4)
-    assert backward == pytest.approx(expected, rel=1e-3)
-
-
-def test_trend_needs_periods_before_the_step():
-    edges, refs, _ = response(0.5)
-    for periods in (0, STEP_PERIOD, 2.5):
-        with pytest.raises(MeasureError):
-            settling_time(edges, refs, 12, STEP_PERIOD, STEP, trend_periods=periods)
