@@ -1,5 +1,7 @@
 """Whole-loop bench"""
 
+import concurrent.futures
+import json
 import math
 import resource
 import subprocess
@@ -16,11 +18,11 @@ T_REF = 1 / F_REF
 F_TARGET = N * F_REF
 T_OUT = 1 / F_TARGET
 KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2")
-SEARCH_NS = 22
-SLOW_SEARCH_NS = 26
+SEARCH_NS = 18
+SLOW_SEARCH_NS = 22
 SLOW_BAND = 5
 MAX_STEP = "20p"
-MEASURE_FROM_NS = 12
+MEASURE_FROM_NS = 10
 PRESET_TOLERANCE = 2e-4
 PROBE_BANDS = (0, 4)
 GAIN_GUESS = 0.0025
@@ -274,12 +276,21 @@ def start_from(voltages, skip=(), tdc=True, levels=True):
             continue
         if not levels and (node.startswith("xdac.") or node in LEVEL_NODES):
             continue
+
+        # leave the ring's replica and bias nodes to the operating point too, because they follow band and code
+        # and settle over tens of ns from the rest point's levels (vfp at ss_hot moves the ring by a percent)
+        if not levels and node.startswith("xring.") and node not in RING_NODES:
+            continue
         values.append(f"v({node})={value:.6g}")
     return "\n".join(".ic " + " ".join(values[k:k + 8]) for k in range(0, len(values), 8))
 
 
 LEVEL_NODES = ({f"band{k}" for k in range(4)} | {f"c{k}" for k in range(8)} | {f"sc{k}" for k in range(4)}
                | {"vfine", "inj_en", "pw2", "pw1", "pw0", "nsel1", "nsel0", "step", "rst", "ref", "scramble_level"})
+
+
+RING_NODES = {f"xring.{p}{k}" for p in "pn" for k in range(4)}
+DAC_FILTER_NODES = ("vfine", "xdac.xrf.rb")
 
 
 IC_NODES = ([f"xring.{p}{k}" for p in "pn" for k in range(4) if p + str(k) != "p2"] + ["p2", "vfine", "xbuf.g1"]
@@ -373,7 +384,8 @@ def balance(setting, search, preset, delay, voltages):
     """Code and fraction at which the GRO advances equally in windows A and B, with injection on."""
     low = preset["below"]["code"]
     waves = {low: preset["below"]["wave"], low + 1: preset["above"]["wave"]}
-    runs = [balance_run(setting, preset, code, waves[code], delay, voltages) for code in (low, low + 1)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = list(pool.map(lambda code: balance_run(setting, preset, code, waves[code], delay, voltages), (low, low + 1)))
     exact = lock.balance_code([r["code"] for r in runs], [r["quanta"] for r in runs])
 
     # run a third code where the balance lies outside the first two
@@ -392,11 +404,11 @@ def balance(setting, search, preset, delay, voltages):
 
 
 # Run schedule in reference periods
-PERIODS = 26
-STEP_PERIOD = 3
-KICK_PERIOD = 18
-SPUR_FIRST, SPUR_LAST = 8, 17
+PERIODS = 28
+SPUR_FIRST, SPUR_LAST = 6, 13
+STEP_PERIOD = 14
 SETTLING_PERIODS = 5
+KICK_PERIOD = 19
 PHASE_STEP = 50e-12
 PHASE_ERROR = 80e-12
 REF_EDGE = 100e-12
@@ -409,7 +421,6 @@ TRACK = 7
 CTRL_POWER_ACTIVITY = 0.1
 
 # Lock range at N = 12 with the widest pulse, from the injection bench on the schematic
-LOCK_RANGE_PCT = {"tt": 0.861, "ss_hot": 0.790, "ff_cold": 0.851}
 
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
@@ -553,6 +564,8 @@ STEP_LATENCY = 2
 DELTA_LATENCY = 3
 BUS = ["psel", "penable", "pwrite"] + [f"paddr{i}" for i in (3, 2, 1, 0)] + [f"pwdata{i}" for i in (7, 6, 5, 4, 3, 2, 1, 0)]
 TIMING_AFTER = 12e-9
+VFINE_TRIMS = 3
+VFINE_TOLERANCE = 0.1e-3
 
 
 def burst_edges():
@@ -617,23 +630,34 @@ def burst_source(vdd, refs):
 
 def start_levels(preset, vdd):
     """vfine starts where the filter, running toward the reset code's level, meets the preset level as the code
-    lines change, and the buffer's bias node at its settled value."""
+    lines change, trimmed by the timing runs, and the buffer's bias node at its settled value. The filter
+    resistor's body starts with vfine, so that a trim moves only the filter's slow mode."""
     _, code_change = line_changes(preset)
     vfine = lock.precharge(preset["v_reset_code"], preset["vfine_start"], code_change, preset["tau"])
-    return vfine, f".ic v(vfine)={vfine:.5f} v(xbuf.g1)={preset['g1']:.5f}"
+    vfine += preset.get("vfine_trim", 0.0)
+    levels = " ".join(f"v({node})={vfine:.5f}" for node in DAC_FILTER_NODES)
+    return vfine, f".ic {levels} v(xbuf.g1)={preset['g1']:.5f}"
+
+
+def logic_start():
+    """Time at which ctrl's outputs first reach their reset levels: the logic drives 0 until its reset is seen."""
+    return 12e-12 + CTRL_DELAY + REF_EDGE / 2
 
 
 def timing_run(setting, preset, voltages):
     """The ring free-running through the programming burst, with the band and code lines changing as ctrl will
-    change them, so that its phase at the first injection can be placed."""
+    change them, so that its phase at the first injection can be placed. The code lines start at 0, as ctrl's
+    outputs do until its reset is seen, and vfine at the code change is returned for the trim."""
     vdd = setting.vdd
     band_change, code_change = line_changes(preset)
     sources = []
     for index, bit in enumerate(deck.bits(preset["band"], 4)):
         points = [(0, 0.0), (band_change, 0.0), (band_change + REF_EDGE, vdd * bit)]
         sources.append(f"Vb{index} band{3 - index}_drv 0 {pwl(points)}\nRb{index} band{3 - index}_drv band{3 - index} 1k")
+    start_at = logic_start()
     for index, (reset, bit) in enumerate(zip(deck.bits(128, 8), deck.bits(preset["code_held"], 8))):
-        points = [(0, vdd * reset), (code_change, vdd * reset), (code_change + REF_EDGE, vdd * bit)]
+        points = [(0, 0.0), (start_at, 0.0), (start_at + REF_EDGE, vdd * reset), (code_change, vdd * reset),
+                  (code_change + REF_EDGE, vdd * bit)]
         sources.append(f"Vc{index} c{7 - index}_drv 0 {pwl(points)}\nRc{index} c{7 - index}_drv c{7 - index} 1k")
     fixed = {"inj_en": 0, "pw2": 1, "pw1": 1, "pw0": 1, "nsel1": NSEL[0], "nsel0": NSEL[1], "step": 0, "rst": 1}
     sources += [deck.level(name, name, high, vdd) for name, high in fixed.items()]
@@ -643,7 +667,7 @@ def timing_run(setting, preset, voltages):
         "* Gabilo ring through the register burst",
         setting.includes(KIT_CELLS),
         ".option method=trap",
-        start_from(voltages, skip=IC_NODES, tdc=False),
+        start_from(voltages, skip=list(IC_NODES) + list(DAC_FILTER_NODES), tdc=False),
         analog_core(tdc=False),
         "\n".join(sources),
         f"Vref ref_drv 0 {burst_source(vdd, [])}",
@@ -668,9 +692,28 @@ def timing_run(setting, preset, voltages):
     start, period = found["up"]
     offset = float(np.median(np.mod(clk - start, period)))
     found["clk"] = (start + offset, period)
-    print(f"loop: ring after the burst at {1e-6 / period:.4f} MHz, vfine {np.mean(wave['v(vfine)'][t > late]):.4f} V "
-          f"against {preset['vfine_start']:.4f} V", file=sys.stderr)
+
+    # vfine over the last output cycles before the code change
+    before = (t > code_change - 2 * T_OUT) & (t <= code_change)
+    found["vfine_at_change"] = float(np.mean(wave["v(vfine)"][before]))
+    print(f"loop: ring after the burst at {1e-6 / period:.4f} MHz, vfine {found['vfine_at_change']:.5f} V at the "
+          f"code change against {preset['vfine_start']:.5f} V", file=sys.stderr)
     return found
+
+
+def trimmed_timing(setting, preset, voltages):
+    """Timing runs that trim vfine's start until it meets the preset level at the code change. A trim of the
+    filter's slow mode decays by exp(-t/tau) up to the code change."""
+    _, code_change = line_changes(preset)
+    gain = math.exp(-code_change / preset["tau"])
+    for _ in range(VFINE_TRIMS):
+        timing = timing_run(setting, preset, voltages)
+        error = preset["vfine_start"] - timing["vfine_at_change"]
+        if abs(error) <= VFINE_TOLERANCE:
+            return timing
+        preset["vfine_trim"] = preset.get("vfine_trim", 0.0) + error / gain
+    raise measure.MeasureError(f"vfine at the code change stays {1e3 * error:.2f} mV off the preset level "
+                               f"after {VFINE_TRIMS} timing runs")
 
 
 def plan_main(timing, delay):
@@ -713,6 +756,8 @@ WATCHED = (["div_rst", "lock", "lol", "err"] + [f"fsm{i}" for i in (3, 2, 1, 0)]
            + [f"delta{i}" for i in (7, 6, 5, 4, 3, 2, 1, 0)] + [f"prdata{i}" for i in (7, 6, 5, 4, 3, 2, 1, 0)]
            + ["pslverr"])
 MISS_WIRED = True
+GRO_PROBES = [f"v(xtdc.g{i})" for i in range(GRO_STAGES)]
+GRO_HOLD = 0.8e-9
 
 
 def main_deck(setting, preset, ref_start, release, voltages):
@@ -723,9 +768,9 @@ def main_deck(setting, preset, ref_start, release, voltages):
     refs = ref_edges(ref_start)
     stop = ref_start + PERIODS * T_REF + 1e-9
     (setting.folder / "bus.txt").write_text(bus_lines(transfers(preset, refs)))
-    probes = (["v(clk_out)", "v(inj)", "v(hit)", "v(vfine)", "v(xtdc.g0)", "i(vmeter)", "v(step)", "v(en)", "v(sel)",
+    probes = (["v(clk_out)", "v(inj)", "v(hit)", "v(vfine)", "i(vmeter)", "v(step)", "v(en)", "v(sel)",
                "v(xring.p0)", "v(xring.n0)", "v(inj_en)", "v(miss)"] + [f"v({n})" for n in WATCHED]
-              + [f"v(c{i})" for i in range(8)] + [f"v(sc{i})" for i in range(4)])
+              + [f"v(c{i})" for i in range(8)] + [f"v(sc{i})" for i in range(4)] + GRO_PROBES)
     core = analog_core(rst_node="rst", scramble=False).replace("Vdda vdda 0 {vdd}", "Vdda vdda_pad 0 {vdd}\nVmeter vdda_pad vdda 0")
     miss = "miss" if MISS_WIRED else "0"
     _, start = start_levels(preset, vdd)
@@ -733,7 +778,7 @@ def main_deck(setting, preset, ref_start, release, voltages):
         "* Gabilo whole loop on transistors",
         setting.includes(KIT_CELLS),
         ".option method=trap",
-        start_from(voltages, skip=IC_NODES),
+        start_from(voltages, skip=list(IC_NODES) + list(DAC_FILTER_NODES)),
         core,
         "",
         "* reference pad with the programming burst, logic reset and divider reset",
@@ -804,9 +849,9 @@ def analyse(setting, preset, ref_start, wave, step_at, failures):
     edges = measure.crossings(t, wave["v(clk_out)"], vdd / 2, "rise")
     figures = {}
 
-    # Periods that hold exactly N cycles, and phase drift
-    counts = lock.cycles_per_period(edges, refs, SPUR_FIRST, SPUR_LAST + 1)
-    drift = lock.phase_drift(edges, refs, T_OUT, SPUR_FIRST, SPUR_LAST + 1)
+    # Periods that hold exactly N cycles from the spur window to the end, and phase drift over the spur window
+    counts = lock.cycles_per_period(edges, refs, SPUR_FIRST, PERIODS - 1)
+    drift = lock.phase_drift(edges, refs, T_OUT, SPUR_FIRST, SPUR_LAST)
 
     # hit, lock and state at every falling clk edge, where ctrl reads them
     reads = refs[:-1] + T_REF / 2
@@ -825,22 +870,33 @@ def analyse(setting, preset, ref_start, wave, step_at, failures):
     print("loop: delta by period " + " ".join(str(int(d)) for d in delta), file=sys.stderr)
     code_now = sum(sampled(wave, f"v(c{i})", reads, vdd) << i for i in range(8))
     print("loop: code by period  " + " ".join(str(int(c)) for c in code_now), file=sys.stderr)
+    vfine = [float(np.mean(wave["v(vfine)"][(t >= refs[k]) & (t < refs[k + 1])])) for k in range(PERIODS)]
+    print("loop: vfine by period (mV from the preset level) "
+          + " ".join(f"{1e3 * (v - preset['vfine_start']):+.2f}" for v in vfine), file=sys.stderr)
 
     # GRO advance in each window, which the TDC quantises
     advances = lock.gro_advances(t, wave["v(en)"], wave["v(sel)"], wave["v(xtdc.g0)"], vdd / 2, refs, 3e-9, GRO_STAGES)
     advance = advances[:, 0] - advances[:, 1]
     print("loop: A - B by period (quanta) " + " ".join(f"{a:+.2f}" for a in advance), file=sys.stderr)
 
-    # TDC check: summed Δ over TRACK against the summed GRO advance difference
+    # TDC check: summed Δ over TRACK against the whole stage transitions of the GRO in windows A and B
     try:
+        counts_ab = np.asarray(lock.gro_transitions(t, wave["v(en)"], wave["v(sel)"], [wave[p] for p in GRO_PROBES],
+                                                    vdd / 2, refs, 3e-9, GRO_HOLD), dtype=float)
+        counts_ab[counts_ab < 0] = np.nan
+        transitions = counts_ab[:, 0] - counts_ab[:, 1]
+        print("loop: A - B by period (stage transitions) "
+              + " ".join("nan" if not np.isfinite(c) else f"{int(c):+d}" for c in transitions), file=sys.stderr)
         first = (track_from if track_from is not None else PERIODS) + 1
-        chosen = [k for k in range(first, delta.size) if np.isfinite(advance[k])]
+        chosen = [k for k in range(first, delta.size) if np.isfinite(transitions[k])]
         if len(chosen) < 10:
             raise measure.MeasureError(f"only {len(chosen)} tracked periods with both windows for the TDC check")
         counted = float(np.sum(delta[chosen]))
-        advanced = float(np.sum(advance[chosen]))
-        figures.update(tdc_delta_sum=counted, tdc_advance_sum=advanced,
-                       tdc_sum_ok=int(lock.tdc_sum_agrees(counted, advanced)))
+        advanced = float(np.sum(transitions[chosen]))
+        figures.update(tdc_delta_sum=counted, tdc_transition_sum=advanced,
+                       tdc_advance_sum=float(np.sum(advance[chosen])),
+                       tdc_sum_ok=int(lock.tdc_sum_agrees(counted, advanced)),
+                       tdc_periods_equal=int(np.sum(delta[chosen] == transitions[chosen])), tdc_periods=len(chosen))
     except measure.MeasureError as error:
         failures.append(f"TDC check: {error}")
 
@@ -855,15 +911,15 @@ def analyse(setting, preset, ref_start, wave, step_at, failures):
             if 0 <= k < PERIODS:
                 by_period[k] = value
         print("loop: correction by period (ps) " + " ".join(f"{c * 1e12:+.1f}" for c in by_period), file=sys.stderr)
-        before = range(KICK_PERIOD - 4, KICK_PERIOD + STEP_LATENCY + 1)
-        after = range(KICK_PERIOD + STEP_LATENCY + 1, PERIODS)
-        if not all(np.isfinite(by_period[k]) for k in list(before) + list(after)):
+        before = list(range(SPUR_FIRST, SPUR_LAST + 1)) + list(range(STEP_PERIOD + 3, KICK_PERIOD + STEP_LATENCY + 1))
+        after = list(range(KICK_PERIOD + STEP_LATENCY + 1, PERIODS))
+        if not all(np.isfinite(by_period[k]) for k in before + after):
             raise measure.MeasureError("an output edge around the code step is missing")
-        measured = float(np.mean(by_period[list(after)]) - np.mean(by_period[list(before)]))
+        measured = lock.step_against_trend(by_period, before, after)
         fine = np.linspace(refs[0], refs[-1], 20 * PERIODS + 1)
         shift = preset["volts_gain"] * lock.step_prediction(fine, step_at, preset["step_volts"], preset["tau"])
         accumulated = np.concatenate([[0.0], np.cumsum(0.5 * (shift[1:] + shift[:-1]) * np.diff(fine))])
-        injected = refs[list(after)] + preset["delay"]
+        injected = refs[after] + preset["delay"]
         predicted = float(np.mean(np.interp(injected, fine, accumulated) - np.interp(injected - T_REF, fine, accumulated)))
         step_ok = lock.ratio_within(measured, predicted, 0.3)
         figures.update(code_step_ps=measured * 1e12, code_step_predicted_ps=predicted * 1e12)
@@ -872,8 +928,8 @@ def analyse(setting, preset, ref_start, wave, step_at, failures):
 
     # Miss flag with lock held
     misses = sampled(wave, "v(miss)", reads, vdd) if MISS_WIRED else np.zeros(PERIODS, dtype=int)
-    held = all(locks[k] and hits[k] and not misses[k] for k in range(SPUR_FIRST, SPUR_LAST + 2))
-    figures.update(miss_count=int(np.sum(misses[SPUR_FIRST:SPUR_LAST + 2])), miss_on_transistors=int(MISS_WIRED))
+    held = all(locks[k] and hits[k] and not misses[k] for k in range(SPUR_FIRST, PERIODS))
+    figures.update(miss_count=int(np.sum(misses[SPUR_FIRST:PERIODS])), miss_on_transistors=int(MISS_WIRED))
 
     locked = all(count == N for count in counts) and drift < 5e-12 and held and step_ok
     figures.update(locked=int(locked), cycles_min=min(counts), cycles_max=max(counts), drift_ps=drift * 1e12,
@@ -890,8 +946,9 @@ def analyse(setting, preset, ref_start, wave, step_at, failures):
     read_at = burst_edges()[3 + 2 * (len(names) - 1 - names[::-1].index("RATIO"))] - BURST_PERIOD / 4
     figures["ratio_read"] = int(sum(sampled(wave, f"v(prdata{i})", [read_at], vdd)[0] << i for i in range(8)))
 
-    # Spur and deterministic jitter over the spur window
-    first, last = refs[SPUR_FIRST], refs[SPUR_LAST + 1]
+    # Spur and deterministic jitter over the spur window, whole reference periods before the phase step
+    first = refs[SPUR_FIRST]
+    last = first + (SPUR_LAST + 1 - SPUR_FIRST) * T_REF
     spur = measure.spur_dbc(t, wave["v(clk_out)"], F_TARGET, F_REF, first, last)
     window = edges[(edges >= first) & (edges < last)]
     djpp = measure.djpp(window, T_OUT)
@@ -922,8 +979,9 @@ def ctrl_power(setting):
     return found["ctrl_power_mw"]
 
 
-def loop_figures(setting):
-    """Every figure of the transistor loop at the setting's corner. The model's figures come beside them in main."""
+def loop_figures(setting, lock_range):
+    """Every figure of the transistor loop at the setting's corner. lock_range gives the injection's lock range
+    at N in %, measured at the corner by the model's block runs. The model's figures come beside them in main."""
 
     # Solve the rest point once for every later deck
     voltages = operating_point(setting)
@@ -955,16 +1013,17 @@ def loop_figures(setting):
 
     # Size the code step within a third of the lock range
     per_lsb = lsb * volts_gain
-    check = min(16, int(16 * LOCK_RANGE_PCT[setting.corner] / 100 / 3 / per_lsb))
+    lock_range_pct = lock_range()
+    check = min(16, int(16 * lock_range_pct / 100 / 3 / per_lsb))
     if check < 4:
         raise measure.MeasureError(f"a third of the lock range is only {check}/16 LSB at {100 * per_lsb:.3f} % per LSB")
     preset.update(check=check, step_volts=check / 16 * lsb, step_relative=check / 16 * per_lsb)
     print(f"loop: code step {check}/16 LSB, {100 * preset['step_relative']:.3f} % against a third of the "
-          f"{LOCK_RANGE_PCT[setting.corner]:.3f} % lock range", file=sys.stderr)
+          f"{lock_range_pct:.3f} % lock range", file=sys.stderr)
 
     # Place the first injection after the register burst
     progress("windows balanced")
-    timing = timing_run(setting, preset, voltages)
+    timing = trimmed_timing(setting, preset, voltages)
     ref_start, release = plan_main(timing, delay)
 
     # Run the whole loop from the balanced preset
@@ -974,6 +1033,11 @@ def loop_figures(setting):
     wave = measure.read_wrdata(setting.folder / "loop.txt", probes)
     step_at = ref_start + (KICK_PERIOD + STEP_LATENCY) * T_REF + clk_delay + CTRL_DELAY
     progress("whole loop run")
+
+    # Keep the run's plan beside its waveforms, so that the analysis can be repeated on them
+    plan = {key: value for key, value in preset.items() if isinstance(value, (int, float))}
+    plan.update(ref_start=ref_start, release=release, step_at=step_at)
+    (setting.folder / "loop_plan.json").write_text(json.dumps(plan, indent=1))
     failures = []
     figures, edges, refs = analyse(setting, preset, ref_start, wave, step_at, failures)
     figures["ctrl_power_mw"] = ctrl_power(setting)
@@ -981,7 +1045,7 @@ def loop_figures(setting):
     figures["power_mw"] = figures["analog_power_mw"] + figures["ctrl_power_mw"]
     figures.update(preset_band=preset["band"], preset_code=exact, free_running_code=free_code,
                    balance_low_quanta=balanced["runs"][0]["quanta"], balance_high_quanta=balanced["runs"][1]["quanta"],
-                   lock_range_pct=LOCK_RANGE_PCT[setting.corner], check_sixteenths=check, dac_tau_ns=dac["tau"] * 1e9,
+                   lock_range_pct=lock_range_pct, check_sixteenths=check, dac_tau_ns=dac["tau"] * 1e9,
                    ref_to_inj_ps=delay * 1e12)
 
     # Settling after the reference step on the transistors
@@ -994,21 +1058,39 @@ def loop_figures(setting):
     return figures, failures
 
 
-def main():
-    # import here, because the model bench builds on this module
+def model_fit():
+    """The model's parameters at the corner, fitted to its own block runs."""
     from gabilo import model_bench
+    return model_bench.fit(deck.Setting())
+
+
+def model_runs(parameters):
+    """The model's phase step and settled loop."""
+    from gabilo import model_bench
+    return model_bench.settling(parameters), model_bench.settled_error(parameters)
+
+
+def main():
     setting = deck.Setting()
 
-    # Run the transistors first and print their figures at once
-    figures, failures = loop_figures(setting)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
-    for failure in failures:
-        print(f"loop: {failure}", file=sys.stderr)
+    # Fit and run the model in a second process while the transistors run, then print the transistors' figures
+    with concurrent.futures.ProcessPoolExecutor(max_workers=1) as pool:
+        fit = pool.submit(model_fit)
+        started = {}
 
-    # Fit the model at the corner, run its phase step and settled loop, and compare
-    parameters = model_bench.fit(setting)
-    settling, settled = model_bench.settling(parameters), model_bench.settled_error(parameters)
+        def lock_range():
+            started.setdefault("runs", pool.submit(model_runs, fit.result()))
+            return fit.result()["lock_range_pct"]
+
+        figures, failures = loop_figures(setting, lock_range)
+        runs = started.get("runs") or pool.submit(model_runs, fit.result())
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}", flush=True)
+        for failure in failures:
+            print(f"loop: {failure}", file=sys.stderr)
+        settling, settled = runs.result()
+
+    # Compare the model with the transistors
     agreement = {"model_settling_ns": settling * 1e9, "model_settled_djpp_ps": settled["djpp_ps"],
                  "model_settled_error_pct": settled["frequency_error_pct"], "cpu_minutes_with_model": cpu_minutes()}
     if "settling_ns" in figures:
