@@ -271,17 +271,17 @@ Faults found during design
      - Row ``band_drift``: 0.0153, 0.0048 and 0.0187 % at tt, ss_hot and ff_cold; a whole ff_cold run at reltol 3e-5 reads 0.0145 %
      - open
    * - D8
-     - The loop bench's balance run at ss_hot ends with hit 0 in its last period, so window A does not hold a locked injection and the bench stops before the whole loop runs.
+     - The loop bench's balance run at ss_hot ended with hit 0 in its last period. The ring's replica node vfp and its other bias nodes started at the rest point's band 0, code 128 levels and settled over about 60 ns, so the search read 598.95 MHz at code 84 while the settled ring ran at 592 MHz, outside the lock range.
      - serious
-     - Not fixed. The placement of the first injection and the divider release in the balance deck must be checked at ss_hot, where the hit margin is thin (D6).
-     - Loop bench at ss_hot
-     - open
+     - Decks that set band and code away from the rest point leave every internal node of ring_core except the ring pairs to their own operating point.
+     - Loop bench at ss_hot: balance runs at codes 88, 89 and 90 hold the injection in every period; ``loop.locked`` 1
+     - fixed
    * - D9
-     - At tt the loop's code step of 11/16 LSB reads 15.7 ps on the output edges against 8.86 ps predicted, and the TDC's summed Δ is −5 against −1.44 quanta, so ``loop.locked`` is 0 while every period holds 12 cycles with 4.57 ps of drift and no miss. At ff_cold the step reads 14.3 against 9.89 ps, the TDC's sum +5 against −4.21 quanta, and the drift is 6.67 ps.
+     - At tt the loop's code step read 15.7 ps against 8.86 ps predicted and the TDC's summed Δ −5 against −1.44 quanta, so ``loop.locked`` was 0. vfine reached the code change 0.9 mV low (ctrl's outputs sit at 0 for 0.85 ns before its reset is seen, and the DAC filter resistor's body started at its code 128 level) and crept by 0.03 mV a period, which a mean of the periods before the step read as part of the step. The TDC check compared a sum that does not telescope with the continuous GRO advance.
      - serious
-     - Not fixed. The prediction from the tuning curve and the RC, and the window over which the TDC's sum is taken, must be checked against the model's run of the same step.
-     - Loop bench at tt
-     - open
+     - vfine and the filter body start together and are trimmed by timing runs that drive the code lines as ctrl does; the step is read against a line through the settled periods before it; the TDC is compared with the stage transitions of the GRO between latches.
+     - Loop bench at tt, ss_hot and ff_cold: code step 12.9 / 6.9 / 12.3 ps against 10.8 / 7.8 / 13.3 ps predicted, drift 1.76 / 1.13 / 3.43 ps, ``loop.locked`` 1 at every corner
+     - fixed; TDC sum open at tt and ss_hot (one held-stage reading each)
    * - D10
      - At the 6/16 LSB CHECK step the summed CHECK difference carries 16 to 20 quanta rms from the GRO scramble (estimate from a count Monte Carlo), only 1.2 to 1.5 standard deviations below the threshold of 24. About 7 to 11 % of CHECKs on a window that misses the injection pass, and at ss_hot, N = 12, 8.6 % of working CHECKs are refused.
      - moderate
@@ -305,14 +305,14 @@ The figures of the last ``signoff run`` (through ``.ci/run`` on a clean clone, s
      - ``drift`` at tt, ss_hot and ff_cold with the band change run at reltol 1e-4: 0.0153, 0.0048 and 0.0187 % (at the default tolerance 0.031, 0.021 and 0.103 %, most of it the solver's walk of the filtered bias lines).
      - met at ss_hot; open at tt and ff_cold (D7)
    * - Repairs 2, 3, 5
-     - ``loop`` at tt: balanced preset at code 110.68 (free-running point 110.25, windows −0.50 and +0.24 quanta at codes 110 and 111), initial conditions from the rest point with no transient operating point, CHECK step 11/16 LSB (0.285 % against a third of the 0.861 % lock range), mean Δ −0.5 over the spur window, spur −43.1 dBc, model's settled error 0.55 ps. At ff_cold: balanced code 124.33 of band 6, no transient operating point, CHECK step 7/16 LSB, spur −37.9 dBc, mean Δ −0.3. At ss_hot the balance run stops (D8).
-     - open (D8, D9)
+     - ``loop`` at tt, ss_hot and ff_cold (28 periods, ctrl in d_cosim): balanced presets at codes 110.89, 89.16 and 124.53 (free-running points 110.77, 88.89 and 124.49), no transient operating point at any corner, code steps of 11/16, 16/16 and 8/16 LSB (0.295, 0.273 and 0.286 % against a third of the 0.906, 0.869 and 0.956 % lock ranges), mean Δ 0.38, 0.25 and 0.75 over the spur window, spur −38.2, −42.9 and −41.0 dBc; the model's settled error is printed beside the spur. CHECK resets to 6/16 LSB (model lock time 64.21, 64.37 and 64.35 us).
+     - met on the schematic; CHECK count noise open (D10)
    * - Repair 4
      - Logic bench T_g sweep with the scramble, at most 2.15, 1.37 and 2.76 ps at N = 8, 10 and 12. Model bench sweep 5.5, 10.6 and 4.0 ps at tt, ss_hot and ff_cold, within a few standard errors of zero from 800 held periods, so not resolved to 4 ps.
      - logic bench met, model open
    * - Repair 6
-     - Model settling 1.55 ns and transistor settling 1.77 ns at tt over five periods after the step, 12.5 % apart.
-     - met at tt; ff_cold 5.87 against 1.22 ns (open); no transistor figure at ss_hot
+     - The integral rule of finding 13 on the model and the transistors over five periods after the step, now placed after the spur window: transistors 0.81, 2.07 and 0.32 ns against the model's 1.55, 0.98 and 1.22 ns. With β near 1 the true figure is a fraction of a nanosecond and the code's modulator dither moves both by about 1 ns, so the rule does not resolve 20 %.
+     - open (row ``model_agreement``)
    * - Repair 7
      - ``osc`` at ss_hot: band 0 at code 255 reaches 925 MHz; band margins at every corner at least 28.0 %.
      - met

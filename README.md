@@ -17,7 +17,7 @@ Gabilo is a pulse injection-locked clock multiplier for SKY130. It takes a 50 MH
 
 Every block of the loop is built on transistors (schematics with estimated wire loads) or in SystemVerilog, and the whole of ctrl runs: register port, calibration sequencer, frequency counter, reference-loss detector, CHECK and the tracking gears. ctrl passes its logic bench around a behavioural model of the analog blocks and its reset test. The model bench fits the behavioural loop to the blocks at each corner and runs the real ctrl through d_cosim: lock time, jitter estimate and the settling of a phase step are met. The band margins, the extraction reserve, the duty cycle under mismatch, the miss flag and the GRO speed levels are met at every corner on the schematic.
 
-The whole transistor loop is not yet shown locked. At tt it holds 12 cycles in every period with 4.6 ps of drift and a −43.1 dBc spur, but its code-step response is 77 % above the prediction and the TDC check fails, so `loop.locked` is 0. At ff_cold it also holds 12 cycles a period with a −37.9 dBc spur, but drifts 6.7 ps. At ss_hot the balance run before the loop stops because window A does not hold the injection. The ring core's layout and the stock flow of ctrl are not built. Every unmet row and every part not built is listed in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN, not PASS. Nothing is extracted yet.
+The whole loop on transistors, with ctrl in d_cosim and the register port driven from the bench, locks and holds lock at tt, ss_hot and ff_cold from its balanced preset: 12 output cycles in every period, no miss, 1.1 to 3.4 ps of phase drift over the spur window and a code-step response within 30 % of its prediction. The reference spur is −38.2, −42.9 and −41.0 dBc on the schematic, within 5 dB of the spur that the measured DJpp gives. The settling of a 50 ps phase step is not resolved to 20 % agreement with the model, because the code's modulator dither moves both figures by about 1 ns, and the band drift row is met only at ss_hot. The ring core's layout and the stock flow of ctrl are not built. Every unmet row and every part not built is listed in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN, not PASS. Nothing is extracted yet.
 
 ## Results
 
@@ -29,17 +29,17 @@ Figures from the benches of `signoff/gabilo.toml` on the schematic netlists (tra
 | band margin at 500 MHz | 35.9 % | 43.4 % | 36.2 % | ≥ 15 | osc, schematic |
 | band margin at 600 MHz | 44.0 % | 28.0 % | 35.3 % | ≥ 15 | osc, schematic |
 | band 0 at code 255 (extraction reserve) | 1198 MHz | 925 MHz | 1545 MHz | ≥ 850 at ss_hot | osc, schematic |
-| drift 20 ns against 2 us after a band change | 0.031 % | 0.021 % | 0.103 % | ≤ 0.01 | drift, schematic |
+| drift 20 ns against 2 us after a band change | 0.0153 % | 0.0048 % | 0.0187 % | ≤ 0.01 | drift, schematic, band change run at reltol 1e-4 |
 | lock time, reset release to lock | 64.2 us | 64.4 us | 64.4 us | ≤ 100 | model, behavioural blocks fitted at the corner, real ctrl |
 | integrated jitter, 10 kHz to 25 MHz, 600 MHz | 1.59 ps | | | ≤ 8 (stretch 6) | model bench noise budget, estimate |
 | settling of a 50 ps phase step, model | 1.55 ns | 0.98 ns | 1.22 ns | | model |
-| settling, transistors, and agreement | 1.77 ns, 12.5 % | no figure | 5.87 ns against 1.22 ns | ≤ 20 % | loop, schematic |
+| settling, transistors, and agreement | 0.81 ns, 91 % | 2.07 ns, 53 % | 0.32 ns, 286 % | ≤ 20 % | loop, schematic |
 | output duty, worst of 10 mismatch samples | 48.51 % | 47.79 % | 49.0 % | 45 to 55 | buffer, schematic |
-| whole loop locked (loop.locked) | 0 | no figure | 0 | 1 | loop, schematic, ctrl in d_cosim |
-| output cycles a period, drift over periods 8 to 17 | 12 every period, 4.57 ps | | 12 every period, 6.67 ps | N, ≤ 5 ps | loop, schematic |
-| code step (11/16 LSB at tt, 7/16 at ff_cold), measured and predicted | 15.7 against 8.86 ps | | 14.3 against 9.89 ps | ±30 % | loop, schematic |
-| reference spur at 600 MHz | −43.1 dBc | | −37.9 dBc | ≤ −35 (extracted ring) | loop, schematic |
-| DJpp and spur cross-check | 15.4 ps, 6.39 dB | | 23.8 ps, 4.89 dB | ≤ 6 dB | loop, schematic |
+| whole loop locked (loop.locked) | 1 | 1 | 1 | 1 | loop, schematic, ctrl in d_cosim |
+| output cycles a period (periods 6 to 27), drift over periods 6 to 13 | 12 every period, 1.76 ps | 12 every period, 1.13 ps | 12 every period, 3.43 ps | N, ≤ 5 ps | loop, schematic |
+| code step (11/16, 16/16 and 8/16 LSB), measured and predicted | 12.9 against 10.8 ps | 6.9 against 7.8 ps | 12.3 against 13.3 ps | ±30 % | loop, schematic |
+| reference spur at 600 MHz | −38.2 dBc | −42.9 dBc | −41.0 dBc | ≤ −35 (extracted ring) | loop, schematic |
+| DJpp and spur cross-check | 21.1 ps, 4.18 dB | 12.7 ps, 4.48 dB | 16.0 ps, 4.52 dB | ≤ 6 dB | loop, schematic |
 | power at 600 MHz, analog plus ctrl | 4.24 (2.96 + 1.28) mW | | | ≤ 10 | loop, schematic; ctrl from Yosys and OpenSTA at activity 0.1 |
 | miss flag, worst margin | 352 ps | 305 ps | 359 ps | > 0 | divider, schematic |
 | GRO speed levels, largest step at 130 quanta, span at 49 | 0.44, 2.31 quanta | 0.42, 2.24 | 0.44, 2.31 | ≤ 0.5, ≥ 2 | tdc_levels, schematic |

@@ -60,20 +60,28 @@ The settling time is `measure.settling_time` over the output edges from the 50 p
 
 ## Results of this round
 
-Schematic netlists (divider and tdc at 4e592f5, the other analog blocks at 033dc1b), ctrl at 69bc35e in d_cosim, no mismatch. The ss_hot and ff_cold figures come from a shorter run of the same deck outside sign-off (phase step at period 3, spur over periods 8 to 17, code step at period 18, 26 periods), because the full bench did not fit the time left. At ss_hot the preset is code 181.7, estimated from one balance run at code 193 (A − B = +2.14 quanta) and the tuning slope. At ff_cold the preset is the free-running point (code 136.5), with no balance runs.
+Schematic netlists, ctrl in d_cosim, no mismatch, `signoff sim signoff/gabilo.toml loop --corner CORNER`, 28 periods. The model's figures come from its own process in the same bench.
 
-| figure | ss_hot | ff_cold |
-|---|---|---|
-| every period holds 12 cycles, miss flag 0 with lock held | yes, yes | yes, yes |
-| phase drift over the spur window | 10.5 ps | 8.3 ps |
-| code step: correction in window A, measured against predicted | +12.8 against +4.2 ps | +16.0 against +10.6 ps |
-| code step size, CHECK step | 0.173 %, 16/16 LSB | 0.269 %, 10/16 LSB |
-| summed Δ against summed GRO advance difference | 6 against 5.30 (within one count) | 27 against 17.25 (outside) |
-| loop.locked | 0 | 0 |
-| spur, DJpp, spur against DJpp | −32.2 dBc, 46.1 ps, 4.9 dB | −27.0 dBc, 71.3 ps, 3.5 dB |
-| mean Δ over the spur window | 0.10 | 1.40 |
-| settling time (transistors) | −14.9 ns | 8.0 ns |
-| power (analog + ctrl from OpenSTA) | 1.87 + 1.28 mW | 2.82 + 1.28 mW |
-| CPU time of the run | 25.0 min | 31.9 min |
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| balanced preset (band, code), free-running code | 3, 110.89, 110.77 | 1, 89.16, 88.89 | 6, 124.53, 124.49 |
+| every period 6 to 27 holds 12 cycles, no miss with lock held | yes | yes | yes |
+| phase drift over the spur window | 1.76 ps | 1.13 ps | 3.43 ps |
+| code step, CHECK step | 11/16 LSB, 0.295 % | 16/16 LSB, 0.273 % | 8/16 LSB, 0.286 % |
+| code step: correction in window A, measured against predicted | 12.9 against 10.8 ps | 6.9 against 7.8 ps | 12.3 against 13.3 ps |
+| loop.locked | 1 | 1 | 1 |
+| summed Δ against GRO stage transitions, periods that agree | 3 against 5, 22 of 23 | 4 against 2, 18 of 23 | 7 against 8, 14 of 23 |
+| spur, DJpp, spur against DJpp | −38.2 dBc, 21.1 ps, 4.18 dB | −42.9 dBc, 12.7 ps, 4.48 dB | −41.0 dBc, 16.0 ps, 4.52 dB |
+| mean Δ over the spur window | 0.38 | 0.25 | 0.75 |
+| settling, transistors against model | 0.81 against 1.55 ns | 2.07 against 0.98 ns | 0.32 against 1.22 ns |
+| analog power | 2.96 mW | 2.38 mW | 3.74 mW |
+| CPU of the transistor part | 40.6 min | 42.1 min | 51.4 min |
 
-In both runs the correction inside window A grows by about 2.5 ps (ss_hot) and 1.5 ps (ff_cold) every period through TRACK. The ring creeps faster while its off bottom plates pump charge, and the track gear cannot follow it, so the phase drifts, the code step is buried in the drift and the settling figure follows the drift. The ring with its bank plates held at vdda is the fix; it was not available for this round.
+The settling agreement is not met at any corner, for the reason given under Settling. These were the attempts:
+
+| attempt | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| step at period 3, five periods, vfine creeping (last round) | 1.77 against 1.55 ns | no run | 5.87 against 1.22 ns |
+| vfine trimmed, step at period 3 | 0.85 ns | 1.35 ns | −0.84 ns |
+| step at period 14 after the spur window, each edge against a line through eight periods before the step (transistors; model with the same rule) | 2.72 against 0.85 ns | 0.47 against 2.46 ns | not read |
+| step at period 14, the plan's rule | 0.81 against 1.55 ns | 2.07 against 0.98 ns | 0.32 against 1.22 ns |

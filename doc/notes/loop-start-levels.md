@@ -10,15 +10,15 @@ The ring's replica node vfp and the other internal bias nodes of ring_core follo
 
 The whole-loop run starts vfine at the level that meets the preset when ctrl moves the code lines off 128. Two things were missing from that estimate. ctrl's outputs stay at 0 for about 0.85 ns until its reset is seen (the d_cosim delay), which pulls the ladder to code 0 for that time. The filter resistor's body node (xdac.xrf.rb) also started at its code 128 level while vfine was precharged, so the two shared charge after the start. At tt vfine reached the code change 0.9 mV low and then rose by about 0.03 mV a period for the whole run. That is 0.05 % of frequency, so the correction inside window A crept by about 1 ps a period, the phase drifted by 6.7 ps at ff_cold, the code step's size read 77 % over its prediction at tt, and the transistor settling time at ff_cold (5.87 ns against 1.22 ns in the model) followed the creep (design review D9).
 
-The timing run now drives the code lines as ctrl does, from 0 through code 128 to the preset's whole code, starts vfine and the resistor body at the same level, and reads vfine over the two output cycles before the code change. The start level is trimmed by the error divided by exp(−t/τ) and the timing run repeated, at most three runs, until vfine meets the preset level within 0.1 mV. One trim was enough at each corner. In the whole-loop run at tt vfine then stays within 0.19 to 0.28 mV of the preset level through the spur window, and the correction inside window A holds within about 3 ps.
+The timing run now drives the code lines as ctrl does, from 0 through code 128 to the preset's whole code, starts vfine and the resistor body at the same level, and reads vfine over the two output cycles before the code change. The start level is trimmed by the error divided by exp(−t/τ) and the timing run repeated, at most three runs, until vfine meets the preset level within 0.1 mV. One trim was enough at each corner. In the whole-loop run at tt vfine then stays within 0.14 to 0.28 mV of the preset level up to the code step, and the correction inside window A holds within about 3 ps through the spur window.
 
 ## Figures
 
-Schematic netlists, ctrl in d_cosim, `signoff sim signoff/gabilo.toml loop` at each corner (26-period schedule, analysis repeated on the saved waveforms with the final analysis code).
+Schematic netlists, ctrl in d_cosim, `signoff sim signoff/gabilo.toml loop` at each corner with the 28-period schedule of the whole-loop note.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| free-running point (band, code) | 3, 110.81 | 1, 88.89 | 6, 124.49 |
+| free-running point (band, code) | 3, 110.77 | 1, 88.89 | 6, 124.49 |
 | balanced preset | 110.89 | 89.16 | 124.53 |
 | vfine at the code change against the preset level, first and trimmed timing run | −1.03, +0.02 mV | −1.33, +0.01 mV | −0.75, +0.01 mV |
-| phase drift over the spur window | 2.79 ps | 2.21 ps | see the loop note |
+| phase drift over the spur window | 1.76 ps | 1.13 ps | 3.43 ps |
