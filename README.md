@@ -21,7 +21,7 @@ The whole loop on transistors, with ctrl in d_cosim and the register port driven
 
 ## Results
 
-Figures from the benches of `signoff/gabilo.toml` on the schematic netlists (transistors unless the row says otherwise), from one `signoff run` through `.ci/run` on a clean clone at commit dbdb8eb (the commits after it change only documents and the open items). Noise and jitter are estimates from simulated sensitivities.
+Figures from the benches of `signoff/gabilo.toml` on the schematic netlists (transistors unless the row says otherwise), from one `signoff run` through `.ci/run` on a clean clone with an empty HOME at commit 5f8bca0 (66.4 minutes on 8 cores, SIGNOFF OPEN; the commits after it change only documents, tests and the reasons of open items). Noise and jitter are estimates from simulated sensitivities.
 
 | figure | tt | ss_hot | ff_cold | limit | bench, view |
 |---|---|---|---|---|---|
