@@ -141,7 +141,7 @@ def gro_transitions(t, en, sel, stages, level, ref_edges, lead, hold):
     # gather the crossings of every stage
     flips = np.sort(np.concatenate([crossings(t, stage, level, edge) for stage in stages for edge in ("rise", "fall")]))
 
-    # count each window from its opening to hold after its close
+    # count each window from hold after the previous close to hold after its own close
     counts = np.full((len(periods), 2), np.nan)
     for k, found in enumerate(periods):
         for column, name in enumerate("AB"):

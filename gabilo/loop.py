@@ -415,12 +415,12 @@ REF_EDGE = 100e-12
 RELEASE_PERIOD = 2
 REF_EARLIEST = 1.5e-9
 LOGIC_RELEASE = 0.5e-9
+RESET_ASSERTED = 12e-12
 DIVIDER_DELAY = 150e-12
 RESET_SYNC_EDGES = 2
 TRACK = 7
 CTRL_POWER_ACTIVITY = 0.1
 
-# Lock range at N = 12 with the widest pulse, from the injection bench on the schematic
 
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
@@ -449,7 +449,7 @@ def step_source(name, node, at, vdd, start_high):
 def reset_source(vdd):
     """ctrl's reset: asserted a few ps after the start so that the logic drives its preset outputs at once,
     and released before the first reference edge."""
-    points = [(0, vdd), (2e-12, vdd), (12e-12, 0.0), (LOGIC_RELEASE, 0.0), (LOGIC_RELEASE + REF_EDGE, vdd)]
+    points = [(0, vdd), (2e-12, vdd), (RESET_ASSERTED, 0.0), (LOGIC_RELEASE, 0.0), (LOGIC_RELEASE + REF_EDGE, vdd)]
     return f"Vrstn rstn_drv 0 {pwl(points)}\nRrstn rstn_drv rstn 1k"
 
 
@@ -641,7 +641,7 @@ def start_levels(preset, vdd):
 
 def logic_start():
     """Time at which ctrl's outputs first reach their reset levels: the logic drives 0 until its reset is seen."""
-    return 12e-12 + CTRL_DELAY + REF_EDGE / 2
+    return RESET_ASSERTED + CTRL_DELAY + REF_EDGE / 2
 
 
 def timing_run(setting, preset, voltages):
@@ -881,9 +881,8 @@ def analyse(setting, preset, ref_start, wave, step_at, failures):
 
     # TDC check: summed Δ over TRACK against the whole stage transitions of the GRO in windows A and B
     try:
-        counts_ab = np.asarray(lock.gro_transitions(t, wave["v(en)"], wave["v(sel)"], [wave[p] for p in GRO_PROBES],
-                                                    vdd / 2, refs, 3e-9, GRO_HOLD), dtype=float)
-        counts_ab[counts_ab < 0] = np.nan
+        counts_ab = lock.gro_transitions(t, wave["v(en)"], wave["v(sel)"], [wave[p] for p in GRO_PROBES],
+                                         vdd / 2, refs, 3e-9, GRO_HOLD)
         transitions = counts_ab[:, 0] - counts_ab[:, 1]
         print("loop: A - B by period (stage transitions) "
               + " ".join("nan" if not np.isfinite(c) else f"{int(c):+d}" for c in transitions), file=sys.stderr)
