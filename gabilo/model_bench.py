@@ -32,11 +32,18 @@ GRO_STOP = 7e-9
 SCRAMBLE_LEVELS = (0, 5, 10, 15)
 PLANNED_SPEED_STEP = 0.003
 
+# model ring's injection pull
+KINJ_LOW = 0.01
+KINJ_MID = 0.2
+KINJ_HIGH = 12.0
+
 # model runs
 STEP_SIZE = 50e-12
 STEP_AFTER_TRACK = 6
 SETTLING_PERIODS = 5
-STEP_PERIODS_AFTER = 8
+SETTLED_SHARE = 0.1
+PULLED_SHARE = 0.01
+STEP_SPARE_PERIODS = 3
 BIAS_PERIODS = 800
 SWEEP_LOW = 0.9
 SWEEP_HIGH = 1.2
@@ -44,6 +51,7 @@ HELD_GEAR = 0xA5
 CALIBRATION_PERIODS = 40
 LOCK_TIME_LIMIT = 100e-6
 DJ_SHARE = 4e-12
+HOLD_SHARE = 0.5
 EDGE_STEP = 0.05e-12
 EDGE_FRACTION = 0.3
 COLD_EDGE_STEP = 0.5e-12
@@ -359,14 +367,31 @@ def model_beta(kinj, f, width):
 def fit_kinj(beta, f, width, beta_of=model_beta):
     """Injection pull of the model ring that gives the measured beta, held at the top of its range when
     the model cannot reach that beta."""
-    low, high = 0.2, 12.0
-    reach = beta_of(high, f, width)
+    if not math.isfinite(beta):
+        raise BenchError(f"a beta of {beta} cannot be fitted")
+    reach = beta_of(KINJ_HIGH, f, width)
     if beta >= reach:
-        return high, reach
-    if beta <= beta_of(low, f, width):
-        raise BenchError(f"a beta of {beta:.3f} lies below the model's weakest pull")
-    kinj = brentq(lambda k: beta_of(k, f, width) - beta, low, high, xtol=1e-3)
+        return KINJ_HIGH, reach
+
+    # solve a strong pull on its own bracket
+    if beta > beta_of(KINJ_MID, f, width):
+        kinj = brentq(lambda k: beta_of(k, f, width) - beta, KINJ_MID, KINJ_HIGH, xtol=1e-3)
+        return kinj, beta_of(kinj, f, width)
+
+    # solve a weak pull to a share of itself
+    # An absolute tolerance of 1e-3 would be a tenth of the weakest pull.
+    if beta <= beta_of(KINJ_LOW, f, width):
+        raise BenchError(f"a beta of {beta:.4f} lies below the model's weakest pull"
+                         f" (kinj {KINJ_LOW}, beta {beta_of(KINJ_LOW, f, width):.4f})")
+    kinj = brentq(lambda k: beta_of(k, f, width) - beta, KINJ_LOW, KINJ_MID, xtol=1e-6, rtol=1e-4)
     return kinj, beta_of(kinj, f, width)
+
+
+def model_injection(kinj, f, width, ratio):
+    """Beta of the model ring and the largest relative frequency error that its injection absorbs at
+    N = ratio."""
+    start, shift = model.phase_response(kinj, f, width, phases=48)
+    return injection.loop_gain(start % 1.0, shift), min(float(np.max(shift)), float(-np.min(shift))) / ratio
 
 
 def fit(setting):
@@ -513,7 +538,7 @@ def model_deck(parameters, run, logic):
         "* ring, fitted at this corner",
         "Nring vdda 0 inj band3 band2 band1 band0 vfine p0 p2 x y ring",
         f".model ring gabilo_osc f0={f0:.6e} bank={bank:.6f} bend={bend:.6f} span={span:.6f} centre={centre:.6f}"
-        f" width={width:.6f} vlow={vlow:.6f} vhigh={vhigh:.6f} kinj={parameters['kinj']:.4f}"
+        f" width={width:.6f} vlow={vlow:.6f} vhigh={vhigh:.6f} kinj={parameters['kinj']:.4e}"
         f" tstep={edge_step:.3e} fstep={edge_fraction}",
         f".ic v(x)={math.cos(run['phase']):.6f} v(y)={math.sin(run['phase']):.6f} v(vfine)={start_level:.6f}",
         "",
@@ -612,20 +637,28 @@ def cycles(edges, refs, ratio, first, last):
             for k in range(first, last)]
 
 
-def track_rows(events, ratio, first, last):
-    """Check that periods first..last-1 hold N cycles, in TRACK with lock, hit and no miss."""
+def track_fault(events, ratio, first, last):
+    """Why periods first..last-1 do not all hold N cycles in TRACK with lock, hit and no miss, or None."""
     rows = events["periods"]
     if rows.shape[0] < last:
         raise BenchError(f"the event log holds {rows.shape[0]} ctrl rows, {last} are needed")
     counts = cycles(events["edges"], events["refs"], ratio, first, last)
     bad = [first + k for k, count in enumerate(counts) if count != ratio]
     if bad:
-        raise BenchError(f"N {ratio}: periods {bad[:5]} do not hold {ratio} output cycles")
+        return f"N {ratio}: periods {bad[:5]} do not hold {ratio} output cycles"
     window = rows[first:last]
     if not (np.all(window[:, 1] == TRACK) and np.all(window[:, 2] == 1) and np.all(window[:, 5] == 1)
             and np.all(window[:, 7] == 0)):
-        raise BenchError(f"N {ratio}: ctrl left TRACK, dropped lock, missed hit or read a miss in periods"
-                         f" {first} to {last - 1}")
+        return (f"N {ratio}: ctrl left TRACK, dropped lock, missed hit or read a miss in periods"
+                f" {first} to {last - 1}")
+    return None
+
+
+def track_rows(events, ratio, first, last):
+    """Check that periods first..last-1 hold N cycles, in TRACK with lock, hit and no miss."""
+    fault = track_fault(events, ratio, first, last)
+    if fault:
+        raise BenchError(fault)
 
 
 def first_track(events):
@@ -637,27 +670,50 @@ def first_track(events):
     return int(tracked[0])
 
 
-def preset_run(parameters, ratio, tg, error=0.0, gear=None, step=False):
+def preset_run(parameters, ratio, tg, error=0.0, gear=None, step=False, window=SETTLING_PERIODS,
+               step_after=STEP_AFTER_TRACK):
     """Setup of a run from PRESET at the fitted point of N, error ahead in frequency."""
     band, code = place(parameters["curve"], TARGETS[ratio] * (1 + error))
     writes = preset_writes(ratio, band, code, gear)
-    after = STEP_AFTER_TRACK + STEP_PERIODS_AFTER if step else 0
+    after = step_after + window + STEP_SPARE_PERIODS if step else 0
     return {"ratio": ratio, "band": band, "code": code, "vfine_code": code, "phase": 0.0, "tg": tg,
-            "writes": writes, "hold": write_end(writes), "step_after_track": STEP_AFTER_TRACK if step else -1,
+            "writes": writes, "hold": write_end(writes), "step_after_track": step_after if step else -1,
             "done_after_track": after, "periods": int(write_end(writes) / T_REF) + 4 * ratio + after + 20}
+
+
+def pull_in_periods(beta):
+    """Reference periods that the injection alone needs to pull a phase error down to PULLED_SHARE of itself."""
+    if not 0 < beta:
+        raise BenchError(f"a beta of {beta} pulls nothing in")
+    if beta >= 1:
+        return 1
+    return max(1, math.ceil(math.log(PULLED_SHARE) / math.log(1 - beta)))
+
+
+def settling_periods(beta):
+    """Reference periods over which the settling time is integrated: SETTLING_PERIODS, or as many as the
+    injection alone needs to leave SETTLED_SHARE of the step when beta is small."""
+    if not 0 < beta:
+        raise BenchError(f"a beta of {beta} gives the step no settling")
+    if beta >= 1:
+        return SETTLING_PERIODS
+    return max(SETTLING_PERIODS, math.ceil(math.log(SETTLED_SHARE) / math.log(1 - beta)))
 
 
 def settling(parameters):
     """Settling time in seconds of the model after a 50 ps reference step at N = 12, from the balanced preset."""
-    run = preset_run(parameters, 12, parameters["tg"], step=True)
-    report(f"phase step: N 12, band {run['band']}, code {run['code']:.3f}, 50 ps step {STEP_AFTER_TRACK}"
-           " periods into TRACK")
+    window = settling_periods(parameters["beta_model"])
+    pulled = pull_in_periods(parameters["beta_model"])
+    step_after = max(STEP_AFTER_TRACK, pulled + 1)
+    run = preset_run(parameters, 12, parameters["tg"], step=True, window=window, step_after=step_after)
+    report(f"phase step: N 12, band {run['band']}, code {run['code']:.3f}, 50 ps step {step_after}"
+           f" periods into TRACK, settling over {window} periods")
     events, cpu = simulate(parameters, run, "settling")
     refs = events["refs"]
     first = first_track(events)
     stepped = step_index(refs, STEP_SIZE)
-    last = stepped + SETTLING_PERIODS
-    track_rows(events, 12, first + 1, last)
+    last = stepped + window
+    track_rows(events, 12, first + pulled, last)
     value = measure.settling_time(events["edges"], refs, 12, stepped, STEP_SIZE, last_period=last)
     theory = T_REF * (1 - parameters["beta_model"]) / parameters["beta_model"]
     report(f"phase step: TRACK from period {first}, step at period {stepped}, settling {value * 1e9:.3f} ns"
@@ -722,19 +778,49 @@ def coarse_factor(parameters, ratio):
     return cache[ratio]
 
 
+def held_offset(offset, lock_range):
+    """Frequency offset that a held run aims at: the freezing offset when the injection can absorb it,
+    else HOLD_SHARE of the lock range on the same side."""
+    if not lock_range > 0:
+        raise BenchError(f"a lock range of {lock_range} holds no offset")
+    if abs(offset) <= lock_range:
+        return offset
+    return math.copysign(HOLD_SHARE * lock_range, offset)
+
+
+def ring_injection(parameters, ratio):
+    """Model ring's beta and lock range at N = ratio with the fitted pull and pulse, cached."""
+    cache = parameters.setdefault("model_injection", {})
+    if ratio not in cache:
+        cache[ratio] = model_injection(parameters["kinj"], TARGETS[ratio], parameters["pulse"], ratio)
+    return cache[ratio]
+
+
 def bias_run(parameters, ratio, tg, name):
     """Settled error of the quantised track loop: the loop held still by the slowest gear at the window
     difference that freezes the GRO phase, and the bias of delta against the exact window lengths over
     BIAS_PERIODS periods."""
     quantum = tg / 10
-    offset = freezing_offset(ratio, tg) * quantum / T_REF
+    frozen = freezing_offset(ratio, tg) * quantum / T_REF
+
+    # aim within the model's lock range
+    # A weak pull cannot absorb the frequency offset of the freezing point every period, and the ring
+    # would slip cycles, so such a run is held at an offset that it can absorb.
+    beta, lock_range = ring_injection(parameters, ratio)
+    offset = held_offset(frozen, lock_range)
+    if offset != frozen:
+        report(f"N {ratio}, T_g {tg * 1e12:.1f} ps: the freezing offset {frozen * 100:+.4f} % lies beyond the"
+               f" model's lock range of {lock_range * 100:.4f} %, so the run is held at {offset * 100:+.4f} %")
+
+    # leave a weak pull the periods it needs to pull the ring in
+    skip = max(2, pull_in_periods(beta))
     run = preset_run(parameters, ratio, tg, (1 + offset) / coarse_factor(parameters, ratio) - 1, HELD_GEAR)
-    run["done_after_track"] = BIAS_PERIODS + 4
-    run["periods"] = int(run["hold"] / T_REF) + 4 * ratio + BIAS_PERIODS + 24
+    run["done_after_track"] = BIAS_PERIODS + skip + 2
+    run["periods"] = int(run["hold"] / T_REF) + 4 * ratio + BIAS_PERIODS + skip + 22
     run["edge"] = (COLD_EDGE_STEP, COLD_EDGE_FRACTION)
     run["largest_step"] = COLD_LARGEST_STEP
     events, cpu = simulate(parameters, run, name)
-    first = first_track(events) + 2
+    first = first_track(events) + skip
     last = first + BIAS_PERIODS
     track_rows(events, ratio, first, last + 1)
     rows = events["periods"]
@@ -743,7 +829,7 @@ def bias_run(parameters, ratio, tg, name):
     exact = lengths / quantum * speed
     bias, error = quantiser_bias(rows[first + 1:last + 1, 4], exact)
     report(f"N {ratio}, T_g {tg * 1e12:.1f} ps: window difference {np.mean(exact):+.3f} quanta, aimed at"
-           f" {freezing_offset(ratio, tg):+.3f}")
+           f" {offset * T_REF / quantum:+.3f}")
     return bias * quantum, error * quantum, cpu
 
 
@@ -810,13 +896,33 @@ def cold_start(parameters):
     changes = [(k, int(rows[k, 1])) for k in range(rows.shape[0]) if k == 0 or rows[k, 1] != rows[k - 1, 1]]
     report("cold start: states " + ", ".join(f"{state} from period {k}" for k, state in changes[:40])
            + f"; CPU {cpu:.1f} s")
+    return lock_time(events)
+
+
+def lock_time(events, release=1.01e-9, ratio=12):
+    """Time from reset release to the lock flag, and whether the lock held to the end of the run.
+
+    A run that never sets the flag, or that loses the lock or a cycle after it, gives no lock time. The
+    run's own length, longer than LOCK_TIME_LIMIT, then stands as a lower bound."""
+    rows = events["periods"]
+    if rows.ndim != 2 or rows.shape[0] < 2:
+        raise BenchError("the cold start's event log holds no ctrl rows")
     locked = np.flatnonzero(rows[:, 2] == 1)
     if locked.size == 0:
-        raise BenchError(f"no lock within {events['end'] * 1e6:.1f} us; the sequencer ended in state"
-                         f" {int(rows[-1, 1])}, so the model gives no lock time")
-    first = int(locked[0])
-    track_rows(events, 12, first + 1, rows.shape[0] - 1)
-    return float(rows[first, 0] - 1.01e-9)
+        why = f"no lock, the sequencer ended in state {int(rows[-1, 1])}"
+    else:
+        first = int(locked[0])
+        fault = track_fault(events, ratio, first + 1, rows.shape[0] - 1)
+        if fault is None:
+            return float(rows[first, 0] - release), True
+        why = f"the lock at {(rows[first, 0] - release) * 1e6:.2f} us was not held ({fault})"
+
+    # bound the lock time by the run
+    bound = events["end"] - release
+    if bound <= LOCK_TIME_LIMIT:
+        raise BenchError(f"{why}, and the cold start ended at {bound * 1e6:.1f} us, inside the lock time limit")
+    report(f"cold start: {why}; the run's length of {bound * 1e6:.1f} us stands as a lower bound")
+    return bound, False
 
 
 def print_figures(figures):
@@ -865,8 +971,8 @@ def bench(setting):
     (by_ratio, worst), (_, spread) = tg_sweep(parameters)
     print_figures({f"tg_sweep_worst_n{ratio}_ps": value * 1e12 for ratio, value in sorted(by_ratio.items())})
     print_figures({"tg_sweep_worst_ps": worst * 1e12, "tg_sweep_standard_error_ps": spread * 1e12})
-    lock_time = cold_start(parameters)
-    print_figures({"lock_time_us": lock_time * 1e6})
+    time_to_lock, held = cold_start(parameters)
+    print_figures({"lock_time_us": time_to_lock * 1e6, "lock_held": int(held)})
     cpu = parameters["cpu"]
     print_figures({f"cpu_{name}_s": value for name, value in cpu.items()})
     print_figures({"cpu_total_s": parameters["block_cpu_s"] + sum(cpu.values())})

@@ -159,13 +159,112 @@ def test_fit_kinj_inverts_the_model_beta():
     assert kinj == pytest.approx(2.5, abs=0.01)
     assert bench.fit_kinj(0.9, 600e6, 270e-12, curve)[0] > kinj
     assert bench.fit_kinj(0.999, 600e6, 270e-12, curve) == (12.0, pytest.approx(1 - np.exp(-4)))
-    with pytest.raises(bench.BenchError):
-        bench.fit_kinj(0.01, 600e6, 270e-12, curve)
+    print("a weak pull below the old floor of 0.2, then a beta below the weakest pull")
+    kinj, beta = bench.fit_kinj(1 - np.exp(-0.05 / 3), 600e6, 270e-12, curve)
+    assert kinj == pytest.approx(0.05, rel=1e-3)
+    assert beta == pytest.approx(1 - np.exp(-0.05 / 3), rel=1e-3)
+    with pytest.raises(bench.BenchError, match="weakest pull"):
+        bench.fit_kinj(0.002, 600e6, 270e-12, curve)
+    with pytest.raises(bench.BenchError, match="weakest pull"):
+        bench.fit_kinj(-0.1, 600e6, 270e-12, curve)
+    with pytest.raises(bench.BenchError, match="cannot be fitted"):
+        bench.fit_kinj(float("nan"), 600e6, 270e-12, curve)
 
 
 def test_model_beta_grows_with_the_pull():
     weak, strong = (bench.model_beta(k, 600e6, 270e-12) for k in (1.5, 3.0))
     assert 0 < weak < strong
+
+
+def weak_beta(kinj, f, width):
+    """beta of the model ring a small pull gives: kinj sin(w width), times the 20 ps edges' sinc and the
+    secant over 48 phases."""
+    w = 2 * np.pi * f
+    secant = np.sin(4 * np.pi / 48) / (4 * np.pi / 48)
+    return kinj * abs(np.sin(w * width)) * np.sinc(w * 20e-12 / np.pi) * secant
+
+
+def test_model_beta_of_a_weak_pull_is_the_first_harmonic_of_the_pulse():
+    for kinj, f, width in ((0.02, 600e6, 275e-12), (0.05, 500e6, 150e-12)):
+        print(f"kinj {kinj} at {f / 1e6:.0f} MHz, pulse {width * 1e12:.0f} ps")
+        beta = bench.model_beta(kinj, f, width)
+        assert beta == pytest.approx(weak_beta(kinj, f, width), rel=0.02)
+        assert bench.model_beta(2 * kinj, f, width) == pytest.approx(2 * beta, rel=0.02)
+
+
+def test_model_injection_of_a_weak_pull():
+    print("beta and lock range of kinj 0.05 at 600 MHz, N = 12")
+    beta, lock_range = bench.model_injection(0.05, 600e6, 275e-12, 12)
+    assert beta == pytest.approx(weak_beta(0.05, 600e6, 275e-12), rel=0.02)
+    amplitude = beta / bench.math.sin(4 * np.pi / 48) * (4 * np.pi / 48) / (4 * np.pi)
+    assert lock_range == pytest.approx(amplitude / 12, rel=0.03)
+    assert bench.model_injection(0.05, 400e6, 275e-12, 8)[1] > lock_range
+
+
+def test_fit_kinj_recovers_a_weak_pull_of_the_model_ring():
+    print("beta 0.012 of the model ring fitted back, then a beta that no pull reaches")
+    kinj, fitted = bench.fit_kinj(0.012, 600e6, 275e-12)
+    assert fitted == pytest.approx(0.012, rel=2e-3)
+    assert kinj == pytest.approx(0.012 / weak_beta(1.0, 600e6, 275e-12), rel=0.03)
+    with pytest.raises(bench.BenchError, match="weakest pull"):
+        bench.fit_kinj(0.004, 600e6, 275e-12)
+
+
+def test_settling_and_pull_in_periods_grow_for_a_weak_beta():
+    assert [bench.settling_periods(b) for b in (1.0, 0.963, 0.381, 0.104, 0.05)] == [5, 5, 5, 21, 45]
+    assert [bench.pull_in_periods(b) for b in (1.0, 0.99999, 0.9884, 0.5, 0.1)] == [1, 1, 2, 7, 44]
+    for function in (bench.settling_periods, bench.pull_in_periods):
+        with pytest.raises(bench.BenchError):
+            function(0.0)
+        with pytest.raises(bench.BenchError):
+            function(float("nan"))
+
+
+def test_held_offset_stays_inside_the_lock_range():
+    for sign in (1, -1):
+        assert bench.held_offset(sign * 0.003, 0.004) == sign * 0.003
+        assert bench.held_offset(sign * 0.004, 0.004) == sign * 0.004
+        assert bench.held_offset(sign * 0.002, 0.0007) == pytest.approx(sign * 0.00035)
+    with pytest.raises(bench.BenchError):
+        bench.held_offset(0.001, 0.0)
+
+
+def cold_events(periods=40, lock_from=20, end=100.5e-6):
+    ratio = 12
+    refs = np.arange(periods + 1) * bench.T_REF
+    edges = np.concatenate([refs[k] + 100e-12 + bench.T_REF / ratio * np.arange(ratio) for k in range(periods)])
+    rows = np.zeros((periods, 11))
+    rows[:, 0] = refs[:-1] + 1e-9
+    rows[:, 1] = 3
+    rows[:, 3] = 128
+    if lock_from is not None:
+        rows[lock_from:, 1] = bench.TRACK
+        rows[lock_from:, 2] = 1
+        rows[lock_from:, 5] = 1
+    return {"periods": rows, "edges": edges, "refs": refs, "end": end}
+
+
+def test_lock_time_of_a_held_lost_and_missing_lock():
+    print("lock at period 20 and held, never set, lost by a miss, lost by a dropped cycle")
+    events = cold_events()
+    assert bench.lock_time(events) == (pytest.approx(20 * bench.T_REF + 1e-9 - 1.01e-9), True)
+    assert bench.lock_time(cold_events(lock_from=None)) == (pytest.approx(100.5e-6 - 1.01e-9), False)
+    missed = cold_events()
+    missed["periods"][30, 7] = 1
+    assert bench.lock_time(missed) == (pytest.approx(100.5e-6 - 1.01e-9), False)
+    dropped = cold_events()
+    dropped["edges"] = np.delete(dropped["edges"], 33 * 12 + 5)
+    assert bench.lock_time(dropped)[1] is False
+    late = cold_events(lock_from=30)
+    assert bench.lock_time(late)[0] > bench.lock_time(events)[0]
+
+    print("a short run cannot bound a missing lock, and an empty log fails")
+    with pytest.raises(bench.BenchError, match="inside the lock time limit"):
+        bench.lock_time(cold_events(lock_from=None, end=50e-6))
+    empty = cold_events()
+    empty["periods"] = np.zeros((0, 11))
+    with pytest.raises(bench.BenchError):
+        bench.lock_time(empty)
 
 
 def test_freezing_offset_makes_the_advance_whole():
