@@ -18,6 +18,8 @@ With x = band/15 and u = code/255 the tuning curve is f = f0/(1 + bank·x + bend
 
 The injection pull kinj is solved so that the model ring's loop gain β (the slope of its phase response at the stable zero, `injection.loop_gain`) equals the transistor ring's β at N = 12 with the widest pulse. The model ring's phase response comes from integrating its own equations for 48 start phases (`model.phase_response`). A single-mode limit cycle reaches a β of 1 only with a large pull, so kinj is held at 12 when the transistor β is above what the model can reach, and the bench prints both βs.
 
+A weak injection is fitted down to kinj = 0.01, where the model ring's β is about 0.0085 at 600 MHz with a 275 ps pulse. A pull below 0.2 is solved on its own bracket with a tolerance of 1e-4 of kinj, because the absolute tolerance of 1e-3 used above 0.2 would be a tenth of the weakest pull. For a small pull the model's β is kinj sin(ω W), the first harmonic of a pulse of width W at twice the ring frequency, and its lock range at N is about β/(4π N). A transistor β below the weakest pull stops the bench with an error that names it.
+
 The GRO phase is exact to 1 fs. The edges of p2 reach the divider through an `adc_bridge`, so each edge lands on a time step. The ring therefore bounds its step with `$bound_step` to fstep |y| / ω plus tstep, which shrinks the steps as p2 approaches its threshold. The phase step run uses tstep = 0.05 ps and fstep = 0.3 with a largest step of 10 ps. The bias and cold-start runs only need the window lengths, which they read from the same run, so they use 0.5 ps, 1.0 and a largest step of 200 ps, which is about three times faster.
 
 ## Block runs
@@ -49,11 +51,25 @@ The held loop is aimed at the window difference where windows A and B together a
 
 A held loop cannot show the dead zone of an unscrambled TDC. Without the scramble, a held ring 0.15 quanta away from the freezing point still walks the GRO phase through every quantum in a few tens of periods, and the bias averages out (+0.2 ps, model, tt, N = 8, T_g = 1.003 ns). A closed loop finds the frozen point by itself, which is how the first sweep read 30.3 ps. The bias runs therefore check that the scramble leaves no bias at the point where it is needed most, and do not replace a closed-loop run of the track gear over its whole settling time, which would take about 40 us of model time a point.
 
+### Weak injection
+
+A β well below 1 changes four things in the model runs. None of them applies to the clean design, whose model β lies between 0.97 and 1 at N = 8, 10 and 12 at every corner (computed from the fitted parameters of the last runs at tt, ss_hot and ff_cold), so its decks are the same as before. A rerun at tt gives the same figures (see Weak injection figures).
+
+| run | change for a small model β |
+|---|---|
+| phase step | the step comes one period after the injection alone would pull a phase error down to 1 % (ln 0.01 / ln(1 − β) periods into TRACK), and no earlier than 6 periods into TRACK as before, and the settling time is integrated over as many periods as the injection needs to leave 10 % of the step (ln 0.1 / ln(1 − β), at least 5 as before) |
+| settled error and T_g sweep | the bias is read after the same pull-in periods (at least 2 as before); a freezing offset beyond the model ring's own lock range at that N cannot be held, because the ring would slip cycles, so the run is aimed at half the lock range on the same side, and the bench says so |
+| cold start | a run that never sets the lock flag, or that loses the lock or a cycle after it, gives the run's length (100.4 us, longer than the 100 us limit) as a lower bound on the lock time, with `lock_held = 0`; a lock that holds prints `lock_held = 1` |
+| fit | kinj down to 0.01, as above |
+
+The model ring's lock range is tied to its β, because its phase response is a single sin 2θ. A transistor ring whose phase response has a shallow stable zero and large lobes elsewhere (for example a switch across the wrong node pair) gets a model with a much smaller lock range than its own, so the model runs of such a ring are pessimistic.
+
 ## Limits of the model
 
 - The co-simulation reports "XSPICE time is behind vtime" when ngspice rejects a step after Icarus has advanced. Their effect on the logic is not measured.
 - The ring has one oscillation mode, so the pull of the injection depends on the phase only through sin 2θ.
 - The model's p2 crosses zero exactly a quarter period after p0, while the transistor ring's pair 2 depends on the stage delays.
+- The model ring's lock range follows from its β, so a transistor ring with a shallow stable zero and large lobes gets a model that locks over a much smaller range than itself.
 
 ## Failures met
 
@@ -64,6 +80,8 @@ With a fixed maximum step of 5 ps, the divider saw p2's edges up to 5 ps late, b
 A hit flop clocked on the inj edge itself, with no reset synchroniser, made the loop lose lock after PHASE (see Behavioural loop lost lock after PHASE).
 
 The first T_g sweep with the scramble read up to 48 ps, because its procedure froze a random point (see T_g sweep froze a random point).
+
+A transistor β below 0.157 stopped the bench at the fit, because kinj was searched only down to 0.2. The search now goes down to 0.01, and the model runs allow for a weak pull (see Weak injection).
 
 The settling time drifted with the length of its integration window, because the settled delta-sigma ripple of vfine enters the integral (see Settling time wandered with the integration window).
 
@@ -99,3 +117,25 @@ These come from `signoff sim signoff/gabilo.toml model --corner CORNER` on the s
 The lock time runs from reset release to the lock flag: BIAS 256 periods, BAND 514, FINE 1674, PHASE 3 to 12, CHECK 620, ACQUIRE 140, then TRACK with lock. It is the same within 0.2 us at the three corners, because every state but PHASE lasts a fixed number of periods. Each settled correction in the T_g sweep lies within 2.6 of its standard errors of zero, about what the largest of 14 to 16 samples of pure count noise would show, so the sweep shows no bias of the scrambled TDC. With 800 held periods it resolves only about 4 to 9 ps (two standard errors), not the 4 ps share of the spur budget. D here is taken from the zero crossing of ring pair 2, where the model's p2 switches, and is about 190 ps longer than the divider bench's figure from the clk_out pin.
 
 The bench takes 20 to 27 CPU-minutes a corner, against the 8 planned: the block runs take 3 to 5 minutes, the T_g sweep 11 to 15, the cold start 4 to 5 and the noise budget 2 at tt. The sweep's held runs and the cold start are most of it, at about 0.05 CPU-s a reference period with the coarse steps. The sign-off time limit of the bench is 60 minutes.
+
+### Weak injection figures
+
+These come from `signoff sim signoff/gabilo.toml model --corner tt` at commit f49d429, on the clean schematics and on a copy with the planted fault `tests/faults/weak_injection.patch` (the injection switch's source on p2 instead of n0) applied and `make netlists` rerun. The clean run gives every figure of an earlier run of the same bench at commit dd2a900, whose model bench, noise budget, logic and schematics are those of a74c5e3 before the weak-injection change, to the printed digit, except the CPU times and the new `lock_held`.
+
+| figure | unit | clean | switch on p2 |
+|---|---|---|---|
+| β at N = 12, transistors |  | 1.041 | 0.104 |
+| lock range at N = 12, transistors | % | 0.906 | 0.745 |
+| kinj |  | 12 | 0.129 |
+| model β at N = 12 |  | 1.000 | 0.104 |
+| model lock range at N = 12, from the fitted kinj and pulse | % | 0.77 | 0.071 |
+| settling after 50 ps | ns | 1.55 (5 periods) | 160.7 (21 periods; T_ref (1 − β)/β = 171.4) |
+| settled correction at N = 12 | ps | 0.55 | 6.07 |
+| its standard error | ps | 2.58 | 2.60 |
+| T_g sweep worst | ps | 5.51 | 6.09 |
+| jitter, noise budget estimate | ps rms | 1.59 | 16.98 |
+| lock time | us | 64.21 | no lock within 100.4 |
+| CPU, ngspice runs | s | 1457 | 1679 |
+
+With the fault, every held run of the settled error and the T_g sweep but the three at a crossing (freezing offset zero) lay beyond the model's lock range and was held at half of it. The cold start passed BIAS, BAND and FINE, then PHASE and CHECK twice, and restarted at BAND, where the run ended in FINE without a lock flag. The jitter row (limit 8 ps) and the lock time row (limit 100 us) fail. The lock time failure rests on the model ring's small lock range, which is pessimistic for a transistor ring that keeps a lock range of 0.745 %, so the fault entry names the jitter row.
+

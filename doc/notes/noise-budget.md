@@ -62,11 +62,24 @@ The bias block now filters vbn and vbp below the band (see the note on the bias 
 
 ## Planted fault
 
-`tests/faults/weak_injection.patch` draws the injection switch MINJ at L = 1.5 um instead of 0.15 um, a slipped decimal point in the switch's length. Its entry in `signoff/gabilo.toml` expects the jitter row of the model bench to fail at tt, but it does not. The model bench at tt on the clean schematics (`signoff sim signoff/gabilo.toml model --corner tt`, commit 86f159e) gives β = 1.041 and 1.59 ps (ring 0.89, bias 0.59, fine path 1.07), an estimate.
+`tests/faults/weak_injection.patch` labels the source of the injection switch MINJ p2 instead of n0, a slipped net label, so the switch shorts p0 to p2 and not to its complement. Its `[[fault]]` entry weak_injection in `signoff/gabilo.toml` expects the jitter row of the model bench to fail at tt. The check reruns the whole model bench, about 28 CPU-minutes, so it runs only with `signoff run --release`.
 
-On a patched copy the same bench measures β = 0.381 and a lock range of 0.159 % at its own point (band 3, code 114), and the model's kinj of 0.553 reproduces that β. The budget at that β gives 4.90 ps (ring 2.48, bias 2.70, fine path 3.22), an estimate, under the limit of 8 ps. The earlier fault's runs (1.83 ps at β = 0.995, 6.00 ps at β = 0.364) suggest that the jitter grows roughly as β^−1.2, so the jitter row would need a β of about 0.25 or less at the model's point to fail with margin.
+The figures below come from `signoff sim signoff/gabilo.toml model --corner tt` on the schematics at commit f49d429, clean and on a copy with the patch applied and `make netlists` rerun. The jitter is the budget's estimate at the model bench's own 600 MHz point and β.
 
-The earlier fault, MINJ at W = 0.6 instead of 6.0 um, gave 6.00 ps after the bias filter (`make noise-fault` at tt, 295 CPU-s), under the 8 ps limit, and its patch no longer applies to the redrawn ring core (MINJ at 9 um). Other slips of the switch were tried on the redrawn ring core at tt, with β and the lock range at N = 12 measured at the budget's own point (band 4, code 154) by `measure_beta`, outside signoff:
+| figure | clean | switch on p2 |
+|---|---|---|
+| 600 MHz point | band 3, code 114 | band 3, code 115 |
+| β at N = 12, transistors | 1.041 | 0.104 |
+| lock range at N = 12, transistors | 0.906 % | 0.745 % |
+| model kinj, model β | 12, 1.000 | 0.129, 0.104 |
+| jitter, ring / bias / fine path | 0.89 / 0.59 / 1.07 ps | 7.42 / 11.48 / 10.08 ps |
+| jitter, total (limit 8) | 1.59 ps | 16.98 ps |
+| lock time (limit 100 us) | 64.21 us | no lock within 100.4 us |
+| CPU of the bench's ngspice runs | 1457 s | 1679 s |
+
+With the switch on p2 the transistor ring's phase response keeps large lobes (+0.089 and −0.180 of a period), so its lock range stays near the clean one, but the stable zero at which β is read is shallow. Its β therefore depends on the point, and the same slip gave 0.286 at the budget's own point (table below). The budget's injection high-pass then leaves 8 to 20 times more of the ring, bias and fine-path noise in the band. In the model's cold start the sequencer passes BIAS, BAND and FINE, then PHASE and CHECK twice, and restarts at BAND without setting the lock flag, so the lock time row fails too. That failure rests on the model ring, whose single-mode response ties its lock range (0.071 % at N = 12) to its small β, and is pessimistic for this ring. The fault entry therefore names the jitter row.
+
+Slips that only shrink the switch were tried first. MINJ at L = 1.5 um instead of 0.15 um, on the same model bench at tt (commit 86f159e), gave β = 0.381 and a lock range of 0.159 % at the model's point (band 3, code 114), and the budget at that β gave 4.90 ps (ring 2.48, bias 2.70, fine path 3.22), under the limit. Other slips were measured at the budget's own point (band 4, code 154) by `measure_beta`, outside signoff:
 
 | slip | β | lock range |
 |---|---|---|
@@ -77,7 +90,7 @@ The earlier fault, MINJ at W = 0.6 instead of 6.0 um, gave 6.00 ps after the bia
 | source on n1 instead of n0 | 0.070 | 0.22 % |
 | source on p3 instead of n0 | 0.070 | 0.22 % |
 
-A β below about 0.16 stops the model bench, because the model ring's weakest pull (kinj = 0.2) gives β = 0.157 at 600 MHz and 275 ps, so a crash and not a failing row would follow. The slip across p0 and p2 gave β = 0.104 at the model bench's own point (band 3, code 114), and the bench stopped there. No slip tried gives a β between about 0.16 and 0.25 at the model's point, so the fault is not yet caught by any row.
+The runs so far have the jitter growing as β^−1 to β^−1.2, so a slip must bring β to about 0.25 or less at the model's point to fail the row with margin. A β below 0.157 used to stop the model bench, because its fit of the model ring's pull went down only to kinj = 0.2. The model now fits a pull down to kinj = 0.01 (see the note on the behavioural loop), which lets the bench run to its end with the switch on p2. The earlier fault, MINJ at W = 0.6 instead of 6.0 um on the previous ring core, gave 6.00 ps after the bias filter (`make noise-fault` at tt, 295 CPU-s).
 
 ## Running the budget
 
