@@ -53,7 +53,7 @@ A held loop cannot show the dead zone of an unscrambled TDC. Without the scrambl
 
 ### Weak injection
 
-A β well below 1 changes four things in the model runs. None of them applies to the clean design, whose model β lies between 0.97 and 1 at N = 8, 10 and 12 at every corner (computed from the fitted parameters of the last runs at tt, ss_hot and ff_cold), so its decks are the same as before. A rerun at tt gives the same figures (see Weak injection figures).
+A β well below 1 changes four things in the model runs. None of them applies to the clean design, whose model β lies between 0.97 and 1 at N = 8, 10 and 12 at every corner (computed from the fitted parameters of the last runs at tt, ss_hot and ff_cold), so its decks are the same as before. Reruns at tt, ss_hot and ff_cold give the same figures (see Weak injection figures).
 
 | run | change for a small model β |
 |---|---|
@@ -120,7 +120,7 @@ The bench takes 20 to 27 CPU-minutes a corner, against the 8 planned: the block 
 
 ### Weak injection figures
 
-These come from `signoff sim signoff/gabilo.toml model --corner tt` at commit f49d429, on the clean schematics and on a copy with the planted fault `tests/faults/weak_injection.patch` (the injection switch's source on p2 instead of n0) applied and `make netlists` rerun. The clean run gives every figure of an earlier run of the same bench at commit dd2a900, whose model bench, noise budget, logic and schematics are those of a74c5e3 before the weak-injection change, to the printed digit, except the CPU times and the new `lock_held`.
+These come from `signoff sim signoff/gabilo.toml model --corner tt` at commit f49d429, on the clean schematics and on a copy with the planted fault `tests/faults/weak_injection.patch` (the injection switch's source on p2 instead of n0) applied and `make netlists` rerun. The clean run gives every figure of an earlier run of the same bench at commit dd2a900, whose model bench, noise budget, logic and schematics are those of a74c5e3 before the weak-injection change, to the printed digit, except the CPU times and the new `lock_held`. Reruns at ss_hot and ff_cold at commit f49d429 likewise repeat every figure of the runs at dd2a900 (lock time 64.37 and 64.35 us, `lock_held = 1`), in 1379 and 1770 CPU-s of ngspice runs.
 
 | figure | unit | clean | switch on p2 |
 |---|---|---|---|
