@@ -34,17 +34,23 @@ module ctrl (
 );
 
   // Register defaults
-  // CHECK_RESET keeps each CHECK level within a third of the lock range at
-  // N = 12 at ff_cold, where one LSB moves the ring furthest.
+  // CHECK reads 0 at reset, so the CHECK step follows the gain that FINE
+  // counts. STEP_FIRST is the step before any FINE has run, within a third
+  // of the lock range at N = 12 at ff_cold, where one LSB moves the ring
+  // furthest.
   parameter logic [7:0] GEAR_RESET  = 8'h95;
   parameter logic [7:0] LOCK_RESET  = 8'd8;
-  parameter logic [7:0] CHECK_RESET = 8'd6;
+  parameter logic [7:0] CHECK_RESET = 8'd0;
+  parameter logic [4:0] STEP_FIRST  = 5'd6;
 
   // Calibration settings
   // BAND_MIDDLE holds the middle code of band b in bits [8b+7:8b].
-  // CHECK_GAIN is the predicted mean delta per LSB of code in 1/16 quantum.
+  // STEP_SPAN / (d + 1) is the derived CHECK step in 1/16 LSB for a count
+  // difference d between FINE's two codes, clamped to STEP_MIN..STEP_MAX.
   parameter logic [127:0] BAND_MIDDLE    = {16{8'd128}};
-  parameter logic [3:0]   CHECK_GAIN     = 4'd4;
+  parameter int           STEP_SPAN      = 66;
+  parameter int           STEP_MIN       = 4;
+  parameter int           STEP_MAX       = 16;
   parameter int           ACQUIRE_WINDOWS = 16;
   parameter int           RETRY_LIMIT    = 3;
 
@@ -169,6 +175,12 @@ module ctrl (
   logic [7:0]  frac_set;
   logic [7:0]  check_step;
   logic        regerr;
+
+  // CHECK step
+  logic [3:0]  gain_count;
+  logic        gain_counted;
+  logic [4:0]  step_derived;
+  logic [7:0]  step_used;
 
   // Transfers
   logic        setup_cycle;
@@ -375,7 +387,7 @@ module ctrl (
       A_BAND_NOW: read_data = {4'd0, band};
       A_CODE_NOW: read_data = acc[17:10];
       A_DELTA:    read_data = delta;
-      A_CHECK:    read_data = check_step;
+      A_CHECK:    read_data = step_used;
       default:    read_data = 8'd0;
     endcase
 
@@ -706,7 +718,7 @@ module ctrl (
 
   assign freq_size      = freq_error[15] ? -freq_error : freq_error;
   assign delta_distance = delta_sum[17] ? -delta_sum : delta_sum;
-  assign check_needed   = {4'd0, check_step} * {8'd0, CHECK_GAIN};
+  assign check_needed   = {4'd0, step_used} * {8'd0, gain_count};
   assign good_window    = hit_all && (delta_distance <= {8'd0, lock_limit, 2'b00});
 
   // Read hit once a period for ACQUIRE
@@ -735,7 +747,7 @@ module ctrl (
       correction_q <= correction;
       loop_on      <= diff_live && loop_state;
     end
-  assign step_size  = {7'd0, check_step, 6'd0};
+  assign step_size  = {7'd0, step_used, 6'd0};
 
   // Step the CHECK levels
   assign level_up   = (state == S_CHECK) && (substep == 4'd0) && (timer == 10'd0);
@@ -1173,6 +1185,33 @@ module ctrl (
         default: ;
       endcase
     end
+
+  // Keep the count difference between FINE's two codes
+  // span is the count of the upper code less that of the lower over 128
+  // periods, 128 N times the gain per LSB. It is taken where the
+  // interpolation is judged, clamped to 3..15, because a smaller or negative
+  // span can only be count noise on a slow ring.
+  always_ff @(posedge clk or negedge rst_n_int)
+    if (!rst_n_int) begin
+      gain_count   <= 4'd3;
+      gain_counted <= 1'b0;
+    end else if (state == S_FINE && window_done && substep == 4'd9) begin
+      gain_count   <= (span < 8'sd3) ? 4'd3 : (span > 8'sd15) ? 4'd15 : span[3:0];
+      gain_counted <= 1'b1;
+    end
+
+  // Derive the CHECK step from the count difference
+  always_comb begin
+    step_derived = 5'(STEP_MAX);
+    for (int k = 0; k < 16; k++)
+      if (gain_count == 4'(k))
+        step_derived = (STEP_SPAN / (k + 1) > STEP_MAX) ? 5'(STEP_MAX) :
+                       (STEP_SPAN / (k + 1) < STEP_MIN) ? 5'(STEP_MIN) : 5'(STEP_SPAN / (k + 1));
+  end
+
+  // Use a written CHECK step, else the derived one
+  assign step_used = (check_step != 8'd0) ? check_step :
+                     gain_counted ? {3'd0, step_derived} : {3'd0, STEP_FIRST};
 
   // Allow N + 2 steps
   always_comb
