@@ -92,6 +92,7 @@ module ctrl_tb;
   int  position = 0;
   real filtered_code = 128.0;
   real ring_scale = 1.0;
+  real tune_span = 0.36;
   real free_period = 1.25;
   int  johnson = 0;
   real wrap_offset = 1.0;
@@ -149,12 +150,21 @@ module ctrl_tb;
   end
 
   // Ring model with injection off
-  // The frequency falls by 9.25 % in log for each band and rises 1.44 times
-  // from code 0 to 255, through the DAC filter (16 periods). ring_scale
-  // moves every band at once.
+  // The frequency falls by 9.25 % in log for each band and rises linearly
+  // by tune_span of its middle value from code 0 to 255, through the DAC
+  // filter (16 periods). ring_scale moves every band at once. The middle
+  // code gives the same frequency at every tune_span.
 
   function automatic real ring_frequency(input int band_now, input real code_now);
-    ring_frequency = 0.9 * ring_scale * $exp(-0.0925 * band_now) * (0.82 + 0.36 * code_now / 255.0);
+    ring_frequency = 0.9 * ring_scale * $exp(-0.0925 * band_now)
+                   * (1.0 - 0.5 * tune_span + tune_span * code_now / 255.0);
+  endfunction
+
+  // Derived CHECK step for a count difference, clamped to 4..16
+  function automatic int derived_step(input int count);
+    derived_step = 66 / (count + 1);
+    if (derived_step > 16) derived_step = 16;
+    if (derived_step < 4) derived_step = 4;
   endfunction
 
   always @(posedge clk) begin
@@ -285,6 +295,8 @@ module ctrl_tb;
   int expected;
   int sum;
   longint acc_before;
+  real    count_step;
+  int     count_read;
   int base;
   int level_count [16];
   int bad_steps;
@@ -322,7 +334,8 @@ module ctrl_tb;
     read(A_BAND_NOW); check("BAND_NOW reset", read_value, 0);
     read(A_CODE_NOW); check("CODE_NOW reset", read_value, 128);
     read(A_DELTA);    check("DELTA reset", read_value, 0);
-    read(A_CHECK);    check("CHECK reset", read_value, 6);
+    read(A_CHECK);    check("CHECK reset reads the first step", read_value, 6);
+    check("CHECK register resets to 0", u_dut.check_step, 0);
 
     $display("ctrl_tb: band and code follow the registers in BIAS");
     write(A_BAND, 3);
@@ -605,6 +618,17 @@ module ctrl_tb;
     acc_before = u_dut.acc;
     write(A_CTRL, 8'h31);
     @(posedge clk) #2 check("both steps cancel", u_dut.acc - acc_before, 0);
+    read(A_CHECK);
+    check("CHECK reads a written step", read_value, 5);
+    write(A_CHECK, 0);
+    read(A_CHECK);
+    check("CHECK 0 reads the first step before any FINE", read_value, 6);
+    acc_before = u_dut.acc;
+    write(A_CTRL, 8'h11);
+    @(posedge clk) #2 check("step_up with CHECK 0 adds the first step", u_dut.acc - acc_before, 6 * 64);
+    acc_before = u_dut.acc;
+    write(A_CTRL, 8'h21);
+    @(posedge clk) #2 check("step_down with CHECK 0 takes the first step", u_dut.acc - acc_before, -6 * 64);
 
     // Misses in TRACK
     $display("ctrl_tb: loss of lock");
@@ -695,12 +719,15 @@ module ctrl_tb;
     #2 check("ref loss: TRACK holds after the return", fsm, S_TRACK);
 
     // Cold start to TRACK
+    // The runs take a slow tuning gain at N = 12 (0.146 % per LSB, like
+    // ss_hot) and a fast one at N = 10 and 12 (0.7 % per LSB, like ff_cold).
     follow_injection = 1'b1;
     code_driven = 1'b1;
     code_gain = 1.0;
-    for (int ratio = 2; ratio >= 1; ratio--) begin
-      modulus = (ratio == 2) ? 12 : 10;
-      $display("ctrl_tb: cold start at N = %0d", modulus);
+    for (int run = 0; run < 3; run++) begin
+      modulus = (run == 1) ? 10 : 12;
+      tune_span = (run == 0) ? 0.36 : 1.6;
+      $display("ctrl_tb: cold start at N = %0d, %0s tuning gain", modulus, (run == 0) ? "slow" : "fast");
       locked_model = 1'b0;
       lock_code = 1000.0;
       rst_n = 1'b0;
@@ -712,7 +739,7 @@ module ctrl_tb;
       write(A_RATIO, modulus);
       wait_state(S_FINE, 800);
       check($sformatf("N=%0d BIAS then BAND then FINE", modulus), fsm, S_FINE);
-      check($sformatf("N=%0d BAND keeps the nearer band", modulus), band, (ratio == 2) ? 4 : 6);
+      check($sformatf("N=%0d BAND keeps the nearer band", modulus), band, (modulus == 12) ? 4 : 6);
       wait_state(S_PHASE, 2000);
       check($sformatf("N=%0d FINE ends in PHASE", modulus), fsm, S_PHASE);
       check($sformatf("N=%0d FINE first time", modulus), u_dut.retries, 0);
@@ -720,15 +747,37 @@ module ctrl_tb;
       frequency_error = (ring_frequency(band, filtered_code) * 20.0 / modulus - 1.0) * 100.0;
       $display("ctrl_tb: FINE leaves band %0d, code %0.2f, %0.3f %% from the target", band, filtered_code, frequency_error);
       check($sformatf("N=%0d FINE residual within 0.1 %%", modulus), (frequency_error < 0.1) && (frequency_error > -0.1), 1);
+
+      // Check the count difference against the ring model
+      // The two codes are FINE's result and its neighbour, 128 periods each,
+      // so the count difference is 128 N times the gain per LSB. Each count
+      // reads within one cycle, so the difference reads within two.
+      count_step = 128.0 * modulus * (ring_frequency(band, $floor(filtered_code) + 1.0)
+                                      / ring_frequency(band, $floor(filtered_code)) - 1.0);
+      count_read = u_dut.gain_count;
+      $display("ctrl_tb: count difference %0d for %.2f predicted, derived step %0d/16 LSB",
+               count_read, count_step, derived_step(count_read));
+      check($sformatf("N=%0d %0s gain: count difference within two of the prediction", modulus, (run == 0) ? "slow" : "fast"),
+            (count_read <= ((count_step < 3.0) ? 3.0 : count_step) + 2.0) &&
+            (count_read >= ((count_step < 3.0) ? 3.0 : count_step) - 2.0), 1);
+      if (run == 0) check("N=12 slow gain: derived step 16/16 LSB", derived_step(count_read), 16);
+      else check($sformatf("N=%0d fast gain: derived step 5 to 8/16 LSB", modulus),
+                 derived_step(count_read) >= 5 && derived_step(count_read) <= 8, 1);
+      read(A_CHECK);
+      check($sformatf("N=%0d CHECK reads the derived step", modulus), read_value, derived_step(count_read));
       acc_before = u_dut.acc;
       wait_state(S_CHECK, 40);
       check($sformatf("N=%0d PHASE goes on to CHECK", modulus), fsm, S_CHECK);
 
-      // Check both CHECK levels at the reset step of 6/16 LSB
+      // Check both CHECK levels at the derived step and the threshold
       repeat (8) @(posedge clk);
-      #2 check($sformatf("N=%0d CHECK level up by 6/16 LSB", modulus), u_dut.acc - acc_before, 6 * 64);
+      #2 check($sformatf("N=%0d CHECK level up by the derived step", modulus), u_dut.acc - acc_before,
+               derived_step(count_read) * 64);
+      check($sformatf("N=%0d CHECK needs s times the count difference", modulus), u_dut.check_needed,
+            derived_step(count_read) * count_read);
       repeat (320) @(posedge clk);
-      #2 check($sformatf("N=%0d CHECK level down by 6/16 LSB", modulus), u_dut.acc - acc_before, -6 * 64);
+      #2 check($sformatf("N=%0d CHECK level down by the derived step", modulus), u_dut.acc - acc_before,
+               -derived_step(count_read) * 64);
       wait_state(S_ACQUIRE, 400);
       check($sformatf("N=%0d CHECK passes into ACQUIRE", modulus), fsm, S_ACQUIRE);
       wait_state(S_TRACK, 1200);
@@ -752,6 +801,7 @@ module ctrl_tb;
     // CHECK that sees no response
     $display("ctrl_tb: CHECK without a response at N = 8");
     code_gain = 0.0;
+    tune_span = 0.36;
     rst_n = 1'b0;
     modulus = 8;
     repeat (2) @(posedge clk);
