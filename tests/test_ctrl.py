@@ -60,7 +60,8 @@ def test_parse_garbled_figure():
         parse_figures("fsm_track = seven\n", ["fsm_track"])
 
 
-def test_icarus_bench(work):
+@pytest.fixture(scope="module")
+def bench_output(work):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not installed"
     compiled = work / "ctrl_tb.vvp"
@@ -69,8 +70,26 @@ def test_icarus_bench(work):
     result = run(["vvp", "-n", compiled], work)
     print(result.stdout)
     assert result.returncode == 0, result.stderr
-    assert "FAIL" not in result.stdout
-    assert re.search(r"ctrl_tb: PASS, \d+ checks", result.stdout), "bench did not report a pass"
+    return result.stdout
+
+
+def test_icarus_bench(bench_output):
+    assert "FAIL" not in bench_output
+    assert re.search(r"ctrl_tb: PASS, \d+ checks", bench_output), "bench did not report a pass"
+
+
+DERIVED = re.compile(r"count difference (\d+) for ([\d.]+) predicted, derived step (\d+)/16 LSB")
+
+
+def test_derived_step_follows_the_gain(bench_output):
+    runs = [(int(read), float(predicted), int(step)) for read, predicted, step in DERIVED.findall(bench_output)]
+    print("count difference, prediction and step of each cold start:", runs)
+    assert len(runs) == 3
+    slow, fast_n10, fast_n12 = runs
+    assert slow[0] == 3 and slow[2] == 16
+    assert 6 <= fast_n10[0] <= 10 and fast_n10[2] == 66 // (fast_n10[0] + 1)
+    assert 8 <= fast_n12[0] <= 12 and fast_n12[2] == 66 // (fast_n12[0] + 1)
+    assert fast_n12[2] < fast_n10[2] < slow[2]
 
 
 def run_bench(logic, folder):
