@@ -42,7 +42,8 @@ def cases():
     """Every case as (label, plusargs)."""
     named = ["cold_n8", "cold_n10", "cold_n12", "band_055", "band_070", "beyond_fast_ring", "beyond_slow_ring",
              "fine_rail", "dropout", "slip", "ratio_change", "ratio_bad", "preset", "freerun", "code_step",
-             "check_missed_n8", "check_missed_n12"]
+             "check_missed_n8", "check_missed_n12", "check_missed_fast_n8", "check_missed_slow_n12",
+             "gain_slow_n8", "gain_slow_n12", "gain_fast_n8", "gain_fast_n12"]
     result = [(name, [f"+case={name}"]) for name in named]
     for ratio in (8, 12):
         for first_state in (1, 2, 3):

@@ -106,7 +106,7 @@ def test_bench_runs_a_preset_case(tmp_path):
     assert summary["failures"] == 0, text
 
 
-CHECK_LINE = re.compile(r"CHECK difference (-?\d+) against (\d+) needed")
+CHECK_LINE = re.compile(r"CHECK difference (-?\d+) against (\d+) needed, step (\d+)/16 LSB, count difference (\d+)")
 
 
 @pytest.fixture(scope="module")
@@ -123,24 +123,42 @@ def run_named(work, name):
     summary = logic.parse_case(text)
     assert summary["name"] == name
     assert summary["failures"] == 0, text
-    return text, [(int(got), int(needed)) for got, needed in CHECK_LINE.findall(text)]
+    return text, [tuple(int(value) for value in row) for row in CHECK_LINE.findall(text)]
 
 
-def test_code_step_at_the_reset_step(compiled_bench):
+def test_check_line_reads_a_known_line():
+    line = "  period 3077: CHECK difference -20 against 48 needed, step 16/16 LSB, count difference 3, levels +-0.18 %"
+    assert CHECK_LINE.findall(line) == [("-20", "48", "16", "3")]
+
+
+def test_code_step_at_the_first_step(compiled_bench):
     text, _ = run_named(compiled_bench, "code_step")
-    assert "PASS code_step: CHECK reads its reset step of 6/16 LSB" in text
-    assert "PASS code_step: step_up of the reset step speeds the ring by 6/16 LSB" in text
+    assert "PASS code_step: CHECK reads the first step of 6/16 LSB before any FINE" in text
+    assert "PASS code_step: step_up of the first step speeds the ring by 6/16 LSB" in text
 
 
 def test_check_passes_a_working_window(compiled_bench):
     _, differences = run_named(compiled_bench, "cold_n12")
     assert len(differences) == 1
-    got, needed = differences[0]
-    assert needed == 6 * 4
+    got, needed, step, count = differences[0]
+    assert needed == step * count
+    assert 4 <= count <= 6 and step == 66 // (count + 1)
     assert got > 2 * needed
 
 
-def test_check_refuses_a_missed_window(compiled_bench):
-    _, differences = run_named(compiled_bench, "check_missed_n12")
+@pytest.mark.parametrize("name, steps", [("gain_slow_n12", (16, 16)), ("gain_fast_n12", (5, 6))])
+def test_derived_step_at_a_slow_and_a_fast_gain(compiled_bench, name, steps):
+    text, differences = run_named(compiled_bench, name)
+    assert len(differences) == 1
+    got, needed, step, count = differences[0]
+    assert steps[0] <= step <= steps[1]
+    assert needed == step * count
+    assert got > 2 * needed
+    assert f"PASS {name}: each CHECK level within a third of the lock range" in text
+
+
+@pytest.mark.parametrize("name", ["check_missed_n12", "check_missed_fast_n8"])
+def test_check_refuses_a_missed_window(compiled_bench, name):
+    _, differences = run_named(compiled_bench, name)
     assert len(differences) == 2
-    assert all(got <= needed for got, needed in differences)
+    assert all(got <= needed and needed == step * count for got, needed, step, count in differences)

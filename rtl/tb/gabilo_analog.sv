@@ -35,13 +35,13 @@ module gabilo_analog (
   // steepest at mid-code, so the log-frequency middle lies at code 127.5.
   localparam real F_BAND0     = 476.0e6;
   localparam real BAND_STEP   = 1.08;
-  localparam real FINE_RATIO  = 1.8;
   localparam real FINE_WIDTH  = 0.5;
   localparam real DAC_TAU     = 318.3e6;
 
   // Bench settings
   real ring_scale     = 1.0;
   real top_gain       = 1.0;
+  real fine_ratio     = 1.8;
   real beta           = 0.95;
   real retard_ratio   = 1.6;
   real divider_delay  = 300.0e3;
@@ -133,7 +133,7 @@ module gabilo_analog (
 
   function automatic real frequency_at(input int band_value, input real u);
     frequency_at = ring_scale * F_BAND0 * $pow(BAND_STEP, -1.0 * band_value)
-                   * $pow(FINE_RATIO, fine_shape(u));
+                   * $pow(fine_ratio, fine_shape(u));
   endfunction
 
   function automatic real band_middle(input int band_value);
@@ -143,7 +143,7 @@ module gabilo_analog (
   // Code level in 0 to 1 that puts a band on a frequency
   function automatic real level_for(input int band_value, input real target);
     real s;
-    s = $ln(target / (ring_scale * F_BAND0 * $pow(BAND_STEP, -1.0 * band_value))) / $ln(FINE_RATIO);
+    s = $ln(target / (ring_scale * F_BAND0 * $pow(BAND_STEP, -1.0 * band_value))) / $ln(fine_ratio);
     level_for = fine_inverse(s);
   endfunction
 

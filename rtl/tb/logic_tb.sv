@@ -91,6 +91,12 @@ module logic_tb;
     $display("%s %s: %s: %s", ok ? "PASS" : "FAIL", case_name, name, detail);
   endtask
 
+  // CHECK levels as the ring frequency over each sum
+  real   level_sum[2] = '{0.0, 0.0};
+  int    level_count[2] = '{0, 0};
+  real   check_level = 0.0;
+  real   check_level_worst = 0.0;
+
   // Period monitor
   // Sampled 5 ns after each reference edge, when ctrl's outputs of that
   // edge and the injection's place in ring time are both settled.
@@ -157,8 +163,17 @@ module logic_tb;
       $display("  period %0d: fsm %0d, band %0d, code %0d, lock %b, lol %b, err %b",
                period, fsm, band, code, lock, lol, err);
       if (fsm_last == S_CHECK && fsm == S_ACQUIRE) check_to_acquire++;
-      if (fsm_last == S_CHECK)
-        $display("  period %0d: CHECK difference %0d against %0d needed", period, dut.delta_sum, dut.check_needed);
+      if (fsm_last == S_CHECK) begin
+        check_level = (level_sum[0] / level_count[0] - level_sum[1] / level_count[1]) / 2.0
+                      / (level_sum[0] + level_sum[1]) * (level_count[0] + level_count[1]);
+        if (check_level > check_level_worst) check_level_worst = check_level;
+        $display("  period %0d: CHECK difference %0d against %0d needed, step %0d/16 LSB, count difference %0d, levels +-%.4f %%",
+                 period, dut.delta_sum, dut.check_needed, dut.step_used, dut.gain_count, check_level * 100.0);
+        level_sum[0] = 0.0;
+        level_sum[1] = 0.0;
+        level_count[0] = 0;
+        level_count[1] = 0;
+      end
       if (fsm_last == S_FINE && fsm != S_FINE) begin
         fine_exits++;
         fine_band = band;
@@ -167,6 +182,12 @@ module logic_tb;
       end
       fsm_last = fsm;
       if ((^fsm) !== 1'bx) fsm_seen[fsm]++;
+    end
+
+    // Average the ring frequency over each CHECK level's sum
+    if (fsm == S_CHECK && dut.in_window) begin
+      level_sum[dut.substep[0]] += analog.frequency_now();
+      level_count[dut.substep[0]]++;
     end
 
     // Average the code after FINE for its residual
@@ -570,7 +591,8 @@ module logic_tb;
   endtask
 
   // CHECK step from CTRL while tracking
-  // The reset step of 6/16 LSB moves the code by less than one whole code,
+  // CHECK resets to 0, and before any FINE the step in use is 6/16 LSB,
+  // which moves the code by less than one whole code,
   // so it is checked on the mean ring frequency through the DAC filter. A
   // written step of one LSB is then checked on CODE_NOW.
   task automatic case_code_step();
@@ -579,24 +601,24 @@ module logic_tb;
     preset_lock("preset", 12, 0, 300.0e3);
     hold("before the step", 100, 1'b0);
     read_register(REG_CHECK, value);
-    check("CHECK reads its reset step of 6/16 LSB", value == 8'd6, $sformatf("CHECK %0d", value));
+    check("CHECK reads the first step of 6/16 LSB before any FINE", value == 8'd6, $sformatf("CHECK %0d", value));
 
-    // Step up and down by the reset step
+    // Step up and down by the first step
     mean_ring(32, frequency_before, level);
     predicted = analog.frequency_at(band, level + 6.0 / 16.0 / 255.0) / analog.frequency_at(band, level) - 1.0;
     write_register(REG_CTRL, 8'h11);
     wait_periods(64);
     mean_ring(32, frequency_up, level);
     moved = frequency_up / frequency_before - 1.0;
-    check("step_up of the reset step speeds the ring by 6/16 LSB", moved > 0.7 * predicted && moved < 1.3 * predicted,
+    check("step_up of the first step speeds the ring by 6/16 LSB", moved > 0.7 * predicted && moved < 1.3 * predicted,
           $sformatf("%+.4f %% against %+.4f %% predicted", moved * 100.0, predicted * 100.0));
     write_register(REG_CTRL, 8'h21);
     wait_periods(64);
     mean_ring(32, frequency_down, level);
     moved = frequency_down / frequency_up - 1.0;
-    check("step_down of the reset step slows the ring back", moved < -0.7 * predicted && moved > -1.3 * predicted,
+    check("step_down of the first step slows the ring back", moved < -0.7 * predicted && moved > -1.3 * predicted,
           $sformatf("%+.4f %% against %+.4f %% predicted", moved * 100.0, -predicted * 100.0));
-    hold("after the reset steps", 100, 1'b0);
+    hold("after the first steps", 100, 1'b0);
 
     // Step up and down by one LSB
     write_register(REG_CHECK, 8'd16);
@@ -691,10 +713,41 @@ module logic_tb;
           $sformatf("CHECK entered %0d times", fsm_seen[S_CHECK]));
   endtask
 
+  // Cold start on a ring with another tuning gain
+  // fine_ratio sets the gain at mid-code, 0.19 % per LSB at 1.446 (as at
+  // ss_hot) and 0.70 % per LSB at 3.89 (as at ff_cold at N = 12). The
+  // derived step must keep each CHECK level within a third of the lock
+  // range, and CHECK must pass at its first run.
+  task automatic case_gain(input int n, input real ratio_of_fine);
+    int enable_period, took;
+    real per_lsb, count_step;
+    analog.fine_ratio = ratio_of_fine;
+    cold_start(n, enable_period);
+    wait_lock(5000, took);
+    check("lock within 100 us", took > 0,
+          pick(took > 0, $sformatf("%.1f us", took * 0.02), $sformatf("no lock in 5000 periods")));
+    if (took <= 0) return;
+    per_lsb = analog.frequency_at(fine_band, (code_sum / code_count + 0.5) / 255.0)
+              / analog.frequency_at(fine_band, (code_sum / code_count - 0.5) / 255.0) - 1.0;
+    count_step = 128.0 * n * per_lsb;
+    check("count difference within two of 128 N times the gain",
+          dut.gain_count <= ((count_step < 3.0) ? 3.0 : count_step) + 2.0 &&
+          dut.gain_count >= ((count_step < 3.0) ? 3.0 : count_step) - 2.0,
+          $sformatf("%0d read, %.2f from %.3f %% per LSB", dut.gain_count, count_step, per_lsb * 100.0));
+    check("each CHECK level within a third of the lock range", check_level_worst < lock_range(n) / 3.0,
+          $sformatf("+-%.4f %% at %0d/16 LSB against %.4f %%", check_level_worst * 100.0, dut.step_used,
+                    lock_range(n) / 3.0 * 100.0));
+    check("CHECK passed at its first run", fsm_seen[S_CHECK] == 1 && check_to_acquire == 1,
+          $sformatf("CHECK entered %0d times", fsm_seen[S_CHECK]));
+    hold("settled", 300, 1'b0);
+    check_natural("settled");
+  endtask
+
   // CHECK with a window that misses the injection
-  task automatic case_check_missed(input int n);
+  task automatic case_check_missed(input int n, input real ratio_of_fine);
     int enable_period, locked;
     analog.window_missed = 1'b1;
+    analog.fine_ratio = ratio_of_fine;
     cold_start(n, enable_period);
 
     // Run until calibration restarts after CHECK has refused
@@ -835,8 +888,14 @@ module logic_tb;
         else if (case_name == "freerun") case_freerun();
         else if (case_name == "code_step") case_code_step();
         else if (case_name == "phase_first") case_phase_first_state(n, lock_state);
-        else if (case_name == "check_missed_n8") case_check_missed(8);
-        else if (case_name == "check_missed_n12") case_check_missed(12);
+        else if (case_name == "check_missed_n8") case_check_missed(8, 1.8);
+        else if (case_name == "check_missed_n12") case_check_missed(12, 1.8);
+        else if (case_name == "check_missed_fast_n8") case_check_missed(8, 3.89);
+        else if (case_name == "check_missed_slow_n12") case_check_missed(12, 1.446);
+        else if (case_name == "gain_slow_n12") case_gain(12, 1.446);
+        else if (case_name == "gain_fast_n12") case_gain(12, 3.89);
+        else if (case_name == "gain_slow_n8") case_gain(8, 1.446);
+        else if (case_name == "gain_fast_n8") case_gain(8, 3.89);
         else if (case_name == "delay") case_delay(n, lock_state, value);
         else if (case_name == "wrap") case_wrap(n, value * NS);
         else if (case_name == "tg") case_tg(n, value * NS);
