@@ -143,7 +143,7 @@ A transfer is a setup cycle (psel high, penable low) followed by an access cycle
 | 0x9 | BAND_NOW | [3:0] band | | ro | band in use |
 | 0xA | CODE_NOW | [7:0] code | | ro | integer part of the accumulator |
 | 0xB | DELTA | [7:0] Δ | | ro | last Δ, two's complement |
-| 0xC | CHECK | [7:0] s | 6 | rw | CHECK step in 1/16 LSB |
+| 0xC | CHECK | [7:0] s | 0 | rw | CHECK step in 1/16 LSB; a nonzero write fixes the step, 0 selects the step derived from FINE's count; a read returns the step in use |
 
 The gear shifts at reset give about 110 kHz in the acquire gear and 7 kHz in the track gear, estimated from 0.44 quanta of Δ per LSB at tt (0.22 % per LSB over 20 ns at a quantum near 100 ps). A LOCK threshold of 8 is half a quantum of mean Δ, about 1 LSB, so ACQUIRE accepts a window whose Δ sums to at most 32 over 64 periods.
 
@@ -152,12 +152,13 @@ The gear shifts at reset give about 110 kHz in the acquire gear and 7 kHz in the
 | parameter | default | meaning |
 |---|---|---|
 | BAND_MIDDLE | 128 for every band | middle code of band b in bits [8b+7:8b], used in BAND |
-| CHECK_GAIN | 4 | predicted mean Δ per LSB of code in 1/16 quantum |
+| STEP_SPAN, STEP_MIN, STEP_MAX | 66, 4, 16 | derived CHECK step STEP_SPAN / (d + 1) in 1/16 LSB, clamped to STEP_MIN..STEP_MAX |
 | ACQUIRE_WINDOWS | 16 | ACQUIRE gives up after this many windows of 64 periods |
 | RETRY_LIMIT | 3 | restarts from BAND before a cold start ends in ERROR |
-| GEAR_RESET, LOCK_RESET, CHECK_RESET | 0x95, 8, 6 | register defaults |
+| GEAR_RESET, LOCK_RESET, CHECK_RESET | 0x95, 8, 0 | register defaults |
+| STEP_FIRST | 6 | CHECK step in use with CHECK at 0 before any FINE has run |
 
-One middle code (128) serves every band, because every band has a fine range near 1.4 with its centre in log frequency close to mid-code. A band with another centre gets its own byte in BAND_MIDDLE. CHECK_GAIN is set just below the smallest Δ per LSB of the three corners, 0.26 quanta at ss_hot and N = 12 (0.193 % per LSB over 20 ns at a quantum of 148 ps), so that half of the predicted size (0.125 quanta per LSB) leaves a factor of 2.1 there. CHECK_RESET keeps each CHECK level within a third of the lock range at every corner and N, as the CHECK step section of the ctrl logic note explains.
+One middle code (128) serves every band, because every band has a fine range near 1.4 with its centre in log frequency close to mid-code. A band with another centre gets its own byte in BAND_MIDDLE. STEP_SPAN keeps each CHECK level within a third of the lock range at every corner and N, and STEP_FIRST does so for any gain, as the CHECK step section of the ctrl logic note explains.
 
 ### Sequencer
 
@@ -182,7 +183,9 @@ BAND counts output cycles with the injection off and the code at the band's midd
 
 FINE runs a successive approximation on all 8 code bits and keeps a bit unless the ring runs fast. Bits 7 to 4 count 32 periods and bits 3 to 0 count 128, after RC settling of 80, 64, 56, 48, 48, 40, 32 and 24 periods. It then counts the result and its neighbour (the next code up, or down when the result runs fast) for 128 periods each and interpolates between them to a quarter LSB through the fraction. A result within 16 codes of a rail moves one band towards the target and starts FINE again, as long as the search does not turn back. A residual count over 256 periods must lie within 2 cycles at N = 8 and 10 and within 3 at N = 12, which is ±0.1 %. A residual missed with the code within 16 of a rail means that no band holds the target, and the sequencer goes to ERROR with err set and the injection off.
 
-CHECK adds s to the accumulator, waits 48 periods and sums Δ over 256, then takes 2s off, waits 48 and subtracts the sum over 256, and then adds s back. The difference must exceed s × CHECK_GAIN, which is half of the predicted 2 s × CHECK_GAIN, with s in 1/16 LSB and Δ in quanta. A code step up speeds the ring and lengthens window A, so a working window gives a positive difference.
+CHECK adds s to the accumulator, waits 48 periods and sums Δ over 256, then takes 2s off, waits 48 and subtracts the sum over 256, and then adds s back. The difference must exceed s × d, with s in 1/16 LSB and Δ in quanta. A code step up speeds the ring and lengthens window A, so a working window gives a positive difference.
+
+The step s follows the tuning gain. FINE's last two counts, of its result and its neighbour over 128 periods each, differ by d cycles, which is 128 N times the gain per LSB. ctrl keeps d, clamped to 3 to 15, at the end of FINE and derives s = STEP_SPAN / (d + 1), clamped to 4 to 16, so a steep tuning curve gets a small step and a flat one a large step. A working window then sums to 2.8 to 7.3 times s × d, depending on N and T_g, while a window that misses the injection sums to zero with about 18 quanta rms of count noise. A nonzero CHECK write replaces the derived step in CHECK and in the CTRL code step, and the threshold stays s × d with the written s. Before any FINE has run, d reads 3 and the step with CHECK at 0 is STEP_FIRST (6/16 LSB), which the CTRL code step of a preset start uses.
 
 ACQUIRE runs the loop with the injection at the widest pulse and judges windows of 64 periods. A window is good when hit read 1 in every period and the summed Δ lies within 4 × LOCK. Two good windows in a row enter TRACK with lock set.
 

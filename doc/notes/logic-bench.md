@@ -37,8 +37,9 @@ Every period, 5 ns after the reference edge, the bench samples ctrl's outputs an
 | freerun | FREERUN with BAND 5 and CODE 100 | FREERUN entered, band and code held, inj_en low and no injection for 200 periods |
 | delay_nN_stateL_S | PRESET at N = 8 or 12 in lock state L with D = S × T_out (S = 0.15, 0.22, 0.28, 0.40, across T_out/4) | healthy lock held for 200 periods; then late slips and then early slips, one at a time: a slip that keeps the injection in window A must not clear lock, and the one that takes it out must clear lock, set lol and find lock again |
 | phase_first_nN_stateS | cold start at N = 8 or 12; when PHASE begins, the ring is put in lock state 1 and the divider is set so that the first injection falls in state S (1, 2, 3) | lock within 100 us, CHECK passed at its first run |
-| code_step | CTRL step_up and then step_down while tracking at N = 12, first at the CHECK reset step of 6/16 LSB, then with CHECK written to 16 | CHECK reads 6; the mean ring frequency over 32 periods moves up and back by the predicted 6/16 LSB within 30 %; CODE_NOW one LSB up and back at s = 16, the ring faster after that step; lock held throughout |
-| check_missed_n8, check_missed_n12 | hit and miss read states 3 and 4 instead of window A, so PHASE puts the injection outside both TDC windows | no lock and no ACQUIRE or TRACK until CHECK has refused and calibration restarts from BAND |
+| code_step | CTRL step_up and then step_down while tracking at N = 12 after a preset start, first with CHECK at its reset 0, then with CHECK written to 16 | CHECK reads 6, the step in use before any FINE; the mean ring frequency over 32 periods moves up and back by the predicted 6/16 LSB within 30 %; CODE_NOW one LSB up and back at s = 16, the ring faster after that step; lock held throughout |
+| check_missed_n8, check_missed_n12, check_missed_fast_n8, check_missed_slow_n12 | hit and miss read states 3 and 4 instead of window A, so PHASE puts the injection outside both TDC windows; the default fine curve, or the fast or slow one of the gain cases | no lock and no ACQUIRE or TRACK until CHECK has refused and calibration restarts from BAND |
+| gain_slow_nN, gain_fast_nN | cold start at N = 8 or 12 with a fine ratio of 1.446 (0.19 % per LSB at mid-code, as at ss_hot) or 3.89 (0.70 %, as at ff_cold at N = 12) | lock within 100 us; FINE's count difference within two of 128 N times the gain at the FINE result; each CHECK level, the half-difference of the mean ring frequency over the two sums, within a third of the lock range; CHECK passed at its first run; 300 locked periods |
 | wrap_nN_offset | PRESET with D chosen so that the div_out edge lies offset ns from the clk edge | lock held for 1500 periods with no lol, and the div_out edge found within 0.5 ns of the clk edge |
 | tg_nN_Tg | PRESET 0.05 % off, track shift 3 for 100 periods, 6 for 400, then the GEAR reset value for 3000 | TRACK held, settled deterministic jitter at most 4 ps |
 
@@ -60,18 +61,20 @@ A case runs alone with `vvp -n build/logic/logic_tb.vvp +case=NAME`, and the swe
 
 ## Results
 
-Run of `signoff sim signoff/gabilo.toml logic --corner tt` on ctrl with the CHECK step reset to 6/16 LSB, behavioural model only (no transistor corner), 56 cases in 99 CPU-seconds on a shared machine.
+Run of `signoff sim signoff/gabilo.toml logic --corner tt` on ctrl with the CHECK step derived from FINE's count, behavioural model only (no transistor corner), 62 cases in 133 CPU-seconds on a shared machine.
 
 | figure | value |
 |---|---|
 | failures | 0 |
 | error_cases | 2 (beyond_fast_ring, beyond_slow_ring) |
 | unknown_outputs | 0 |
-| lock time of the cold starts | 64.2 to 64.4 us at N = 8, 10 and 12, in the band cases and in the phase_first cases, 92.2 us with the rail retry |
+| lock time of the cold starts | 64.2 to 64.4 us at N = 8, 10 and 12, in the band, gain and phase_first cases, 92.2 us with the rail retry |
 | FINE residual at N = 8, 10, 12 | −0.019, +0.021, −0.042 % |
-| settled natural frequency at N = 8, 10, 12 | −0.049, −0.086, +0.005 % |
-| CHECK difference, working window | 72 to 178 against 24 needed, in 13 CHECKs |
-| CHECK difference, window that misses the injection | −20 to 9 against 24 needed, in 4 CHECKs |
+| settled natural frequency at N = 8, 10, 12 | +0.030, +0.005, +0.065 % |
+| CHECK step and count difference | d = 3 to 5 and s = 11 to 16/16 LSB on the default curve, d = 3 and s = 16 at the slow gain, d = 6 and 10 and s = 9 and 6 at the fast gain at N = 8 and 12 |
+| CHECK level against a third of the lock range | 0.182 to 0.392 % against 0.287 % (N = 12) and 0.430 % (N = 8), at most 0.91 of the third (fast gain, N = 12) |
+| CHECK difference, working window | 181 to 398 against 48 to 60 needed (s × d), in 17 CHECKs |
+| CHECK difference, window that misses the injection | −24 to 9 against 48 to 54 needed, in 8 CHECKs |
 | tg_worst_n8_ps, tg_worst_n10_ps, tg_worst_n12_ps | 2.15, 1.37, 2.76 |
 | wander of the T_g points | 0.33 to 0.93 ps rms |
 
