@@ -635,6 +635,9 @@ module ctrl (
     end
 
   // Time each step of a state
+  // FINE's last two counts wait 64 periods, because what is left of the
+  // earlier DAC steps after 24 read their count difference about one count
+  // low, and the CHECK step is derived from it.
   // A step waits settle periods and sums over window_length periods. The
   // count error, its clamped copy, the interpolation span and the
   // interpolation are registered on the next four edges, and the step is
@@ -657,6 +660,8 @@ module ctrl (
           4'd4:    settle = 8'd48;
           4'd5:    settle = 8'd40;
           4'd6:    settle = 8'd32;
+          4'd8:    settle = 8'd64;
+          4'd9:    settle = 8'd64;
           4'd10:   settle = 8'd16;
           default: settle = 8'd24;
         endcase
