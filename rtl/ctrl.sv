@@ -181,6 +181,7 @@ module ctrl (
   logic        gain_counted;
   logic [4:0]  step_derived;
   logic [7:0]  step_used;
+  logic [7:0]  step_q;
 
   // Transfers
   logic        setup_cycle;
@@ -723,7 +724,6 @@ module ctrl (
 
   assign freq_size      = freq_error[15] ? -freq_error : freq_error;
   assign delta_distance = delta_sum[17] ? -delta_sum : delta_sum;
-  assign check_needed   = {4'd0, step_used} * {8'd0, gain_count};
   assign good_window    = hit_all && (delta_distance <= {8'd0, lock_limit, 2'b00});
 
   // Read hit once a period for ACQUIRE
@@ -752,7 +752,7 @@ module ctrl (
       correction_q <= correction;
       loop_on      <= diff_live && loop_state;
     end
-  assign step_size  = {7'd0, step_used, 6'd0};
+  assign step_size  = {7'd0, step_q, 6'd0};
 
   // Step the CHECK levels
   assign level_up   = (state == S_CHECK) && (substep == 4'd0) && (timer == 10'd0);
@@ -1217,6 +1217,19 @@ module ctrl (
   // Use a written CHECK step, else the derived one
   assign step_used = (check_step != 8'd0) ? check_step :
                      gain_counted ? {3'd0, step_derived} : {3'd0, STEP_FIRST};
+
+  // Register the step and the CHECK threshold
+  // The table and the product are kept out of the accumulator and
+  // sequencer paths. Both settle two periods after a change, long before
+  // CHECK or a CTRL step uses them.
+  always_ff @(posedge clk or negedge rst_n_int)
+    if (!rst_n_int) begin
+      step_q       <= STEP_FIRST;
+      check_needed <= 12'd0;
+    end else begin
+      step_q       <= step_used;
+      check_needed <= {4'd0, step_q} * {8'd0, gain_count};
+    end
 
   // Allow N + 2 steps
   always_comb
