@@ -90,5 +90,20 @@ def main():
                   flush=True)
 
 
+def low_reads(bias=-1.0):
+    """Worst CHECK level when d also reads low by bias counts, as every cold start seen so far did."""
+    random = numpy.random.default_rng(SEED + 1)
+    print(f"levels with d reading {-bias:.0f} count low as well (estimate)", flush=True)
+    for corner, (_, points) in CORNERS.items():
+        for ratio, (gain_pct, lock_pct) in points.items():
+            cycles = 128.0 * ratio * (1.0 + numpy.zeros(TRIALS))
+            difference = count_read(cycles * (1.0 + gain_pct / 100.0), random) - count_read(cycles, random) + bias
+            step, _ = derived(numpy.floor(difference).astype(int))
+            share = step / 16.0 * gain_pct / lock_pct
+            print(f"{corner:7s} {ratio:2d}  s {step.min()}-{step.max()}  worst level {share.max():.3f}"
+                  f"  levels over 1/3 {100 * numpy.mean(share > 1 / 3):6.2f} %", flush=True)
+
+
 if __name__ == "__main__":
     main()
+    low_reads()

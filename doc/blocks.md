@@ -181,7 +181,7 @@ While the state follows the registers, the accumulator is loaded from {CODE, FRA
 
 BAND counts output cycles with the injection off and the code at the band's middle. A successive approximation on band[3:0] keeps a bit while the ring still runs fast (band 0 is the fastest), 32 periods a step after 64 periods of settling for the first step and 6 for the others. It then counts the band found and the next slower one for 128 periods each and keeps the one whose count lies nearer N per period.
 
-FINE runs a successive approximation on all 8 code bits and keeps a bit unless the ring runs fast. Bits 7 to 4 count 32 periods and bits 3 to 0 count 128, after RC settling of 80, 64, 56, 48, 48, 40, 32 and 24 periods. It then counts the result and its neighbour (the next code up, or down when the result runs fast) for 128 periods each and interpolates between them to a quarter LSB through the fraction. A result within 16 codes of a rail moves one band towards the target and starts FINE again, as long as the search does not turn back. A residual count over 256 periods must lie within 2 cycles at N = 8 and 10 and within 3 at N = 12, which is ±0.1 %. A residual missed with the code within 16 of a rail means that no band holds the target, and the sequencer goes to ERROR with err set and the injection off.
+FINE runs a successive approximation on all 8 code bits and keeps a bit unless the ring runs fast. Bits 7 to 4 count 32 periods and bits 3 to 0 count 128, after RC settling of 80, 64, 56, 48, 48, 40, 32 and 24 periods. It then counts the result and its neighbour (the next code up, or down when the result runs fast) for 128 periods each, after 64 periods of settling each, and interpolates between them to a quarter LSB through the fraction. A result within 16 codes of a rail moves one band towards the target and starts FINE again, as long as the search does not turn back. A residual count over 256 periods must lie within 2 cycles at N = 8 and 10 and within 3 at N = 12, which is ±0.1 %. A residual missed with the code within 16 of a rail means that no band holds the target, and the sequencer goes to ERROR with err set and the injection off.
 
 CHECK adds s to the accumulator, waits 48 periods and sums Δ over 256, then takes 2s off, waits 48 and subtracts the sum over 256, and then adds s back. The difference must exceed s × d, with s in 1/16 LSB and Δ in quanta. A code step up speeds the ring and lengthens window A, so a working window gives a positive difference.
 

@@ -20,29 +20,61 @@ A first-order error-feedback modulator adds the 10 fraction bits of its last sum
 
 ## CHECK step
 
-CHECK moves the accumulator by +s and then −s around the point that FINE left, and the ring must stay injection-locked at both levels with room to spare. Each level is therefore kept within a third of the lock range that the injection bench measures at that N and corner. One LSB moves the ring furthest at ff_cold, where it takes 0.73 of the lock range at N = 12, so the CHECK register resets to s = 6 (6/16 LSB). One value serves every corner and N. The next step up, 7/16 LSB, would take 0.32 of the lock range at ff_cold by the model bench's lock range and more than a third by the injection bench's, which reads about 5 % lower (0.820 against 0.869 % at ss_hot).
+CHECK moves the accumulator by +s and then −s around the point that FINE left, and the ring must stay injection-locked at both levels with room to spare. Each level is therefore kept within a third of the lock range that the injection bench measures at that N and corner. The step follows the tuning gain, which FINE has just counted. Its last two counts, of its result and of the neighbouring code for 128 periods each, differ by d cycles, and d is 128 N times the gain per LSB. At the judgement of the interpolation, ctrl keeps d clamped to 3 to 15 and derives
 
-| corner | N | gain (% per LSB) | lock range (%) | level of 6/16 LSB (%) | share of the lock range |
-|---|---|---|---|---|---|
-| tt | 8 | 0.457 | 1.29 | 0.171 | 0.13 |
-| tt | 10 | 0.424 | 1.07 | 0.159 | 0.15 |
-| tt | 12 | 0.422 | 0.90 | 0.158 | 0.18 |
-| ss_hot | 8 | 0.253 | 1.21 | 0.095 | 0.08 |
-| ss_hot | 10 | 0.280 | 1.02 | 0.105 | 0.10 |
-| ss_hot | 12 | 0.193 | 0.82 | 0.072 | 0.09 |
-| ff_cold | 8 | 0.581 | 1.31 | 0.218 | 0.17 |
-| ff_cold | 10 | 0.610 | 1.02 | 0.229 | 0.22 |
-| ff_cold | 12 | 0.70 | 0.956 | 0.263 | 0.27 |
+s = 66 / (d + 1), in 1/16 LSB, clamped to 4 to 16.
 
-The gains come from two free-running tuning runs 8 codes apart around the code that holds N × 50 MHz, with the model bench's tuning deck on the header and schematic netlists of each corner's model bench run, outside signoff. At ff_cold and N = 12 that run gives 0.575 % per LSB, and the table takes the 0.70 % that the loop bench measured at its balanced preset instead, because it is larger. The model bench's fitted curve gives 0.43, 0.41 and 0.43 % at tt and 0.24, 0.25 and 0.22 % at ss_hot at N = 8, 10 and 12, close to the runs. The lock ranges at tt and ss_hot are the injection bench's (`signoff sim signoff/gabilo.toml injection`, schematic; tt from the ring's own run at 0d83176). At ff_cold the injection bench did not finish on this ring, because the operating point of its second search run failed and its transient operating point ran for more than 20 minutes. N = 12 there takes the model bench's lock range, and N = 8 and 10 take the injection bench's figures on the previous ring, which the present ring exceeded at tt.
+A level of s/16 LSB moves the ring by s d / (2048 N), so it stays within a third of the lock range L when s d ≤ 2048 N L / 3. The smallest right-hand side in the table below is 66.1, at ss_hot and N = 8, and every other point lies between 67 and 78. Taking d + 1 instead of d keeps the level within the third when d reads one count low. Each of the two counts reads within one cycle of its true value, so d reads within two, and in the count model below no level exceeded 0.305 of the lock range at any point. A span below 3 can only be count noise on a flat curve and gives the largest step anyway, and 15 gives the smallest, which no corner reaches.
 
-CHECK_GAIN stays at 4 (0.25 quanta per LSB). One LSB adds 20 ns × gain of correction to window A each period, which at N = 12 is 0.76, 0.26 and 1.34 to 1.63 quanta at tt, ss_hot and ff_cold for T_g of 1115, 1479 and 858 ps. Half of the predicted size therefore lies below the smallest figure by a factor of 2.1. The threshold s × CHECK_GAIN scales with s, so nothing else changes, and at s = 6 a working window is expected to sum to about 145, 50 and 260 to 310 against the 24 needed, with a positive sign. In the logic bench, whose ring follows the tt shape at 0.30 % per LSB, the 13 CHECKs with a working window read 72 to 178 against 24, and the two cases with a window that misses the injection read −20 to 9 over four CHECKs, each refused.
+With the 24 periods of settling that the bit steps use, what was left of the earlier DAC steps read d low in every cold start seen, by 0.3 to 1.2 counts in the ctrl testbench and the logic bench and by 1.6 at tt in the model bench (5 against 6.62 from the fitted curve, so 11/16 LSB, 0.98 of a third of the model's lock range). The count model below puts the worst level at 0.36 of the lock range when d reads one count low as well. FINE's last two counts therefore wait 64 periods each, which adds 1.6 us to a cold start, and the ctrl testbench's fast-gain cold starts then read d = 8 and 10 against 8.32 and 10.05 (9 against 10.05 before).
 
-The smaller step costs margin against count noise, because the GRO scramble makes the quantisation of each window nearly independent and the summed difference carries 16 to 20 quanta rms whatever s is. This is an estimate from a Monte Carlo model of the quantised counts with 16 random speed levels 0.3 % apart (10 000 CHECKs a point, no circuit). At s = 16 the threshold of 64 lies more than three standard deviations out. At s = 6 it lies 1.2 to 1.5 out, so about 7 to 11 % of CHECKs on a window that misses the injection pass. At ss_hot a working window is refused in 0.5 % of CHECKs at N = 8 and 8.6 % at N = 12, and each refusal reruns PHASE and CHECK (about 12.5 us), while two in a row restart from BAND, which passes the 100 us lock time.
+| corner | N | gain (% per LSB) | lock range (%) | 128 N × gain | s (estimate) | worst level / lock range |
+|---|---|---|---|---|---|---|
+| tt | 8 | 0.457 | 1.29 | 4.68 | 11 to 13 | 0.288 |
+| tt | 10 | 0.424 | 1.07 | 5.43 | 9 to 11 | 0.272 |
+| tt | 12 | 0.422 | 0.90 | 6.48 | 8 to 9 | 0.264 |
+| ss_hot | 8 | 0.253 | 1.21 | 2.59 | 16 | 0.209 |
+| ss_hot | 10 | 0.280 | 1.02 | 3.58 | 13 to 16 | 0.275 |
+| ss_hot | 12 | 0.193 | 0.82 | 2.96 | 16 | 0.235 |
+| ff_cold | 8 | 0.581 | 1.31 | 5.95 | 9 to 11 | 0.305 |
+| ff_cold | 10 | 0.610 | 1.02 | 7.81 | 7 to 8 | 0.299 |
+| ff_cold | 12 | 0.70 | 0.956 | 10.75 | 5 to 6 | 0.275 |
 
-The model bench's cold start, which runs ctrl from its reset values at N = 12 (`signoff sim signoff/gabilo.toml model`, schematic fit), locks in 64.21, 64.37 and 64.35 us at tt, ss_hot and ff_cold with the 6/16 LSB step, as it did with 1 LSB, and CHECK passes at its first run at each corner (620 periods from entry to ACQUIRE). One cold start a corner does not measure the refusal rates above.
+The steps and worst levels are estimates from the count model below, which reads d from two counts with random start phases. The gains come from two free-running tuning runs 8 codes apart around the code that holds N × 50 MHz, with the model bench's tuning deck on the header and schematic netlists of each corner's model bench run, outside signoff. At ff_cold and N = 12 that run gives 0.575 % per LSB, and the table takes the 0.70 % that the loop bench measured at its balanced preset instead, because it is larger. The lock ranges at tt and ss_hot are the injection bench's (`signoff sim signoff/gabilo.toml injection`, schematic; tt from the ring's own run at 0d83176). At ff_cold the injection bench did not finish on this ring, because the operating point of its second search run failed and its transient operating point ran for more than 20 minutes. N = 12 there takes the model bench's lock range, and N = 8 and 10 take the injection bench's figures on the previous ring, which the present ring exceeded at tt.
 
-A step that follows the tuning gain would restore the margin at the slow corners. FINE already counts the two codes around its result for 128 periods each, and their difference d is 128 N times the gain per LSB, so s = 66/(d + 1) keeps each level within a third of the lock range at every corner and N (about 16 at ss_hot, 8 at tt and 5 to 6 at ff_cold at N = 12). This is not built.
+### Register
+
+CHECK resets to 0, which selects the derived step. A nonzero write fixes the step instead, both for CHECK and for the CTRL step_up and step_down fields, so the loop bench, which writes its own code step to CHECK, is unaffected. A read returns the step in use, because the derived step can be seen no other way. Before any FINE has run the step with CHECK at 0 is 6/16 LSB (STEP_FIRST), which keeps a level within a third of the lock range at every point of the table, so a preset start that steps the code through CTRL without writing CHECK moves it by 6/16 LSB as before. After a cold start the CTRL code step uses the step derived there.
+
+### Threshold
+
+The difference must exceed s × d. One LSB adds 20 ns × gain of correction to window A each period, which is 200 ns × gain / T_g quanta, so a working window sums to 32 s times that, or s d × 50 ns / (N T_g). That is 2.8 times s d at ss_hot and N = 12 (T_g of 1479 ps) and up to 7.3 times at ff_cold and N = 8 (858 ps). The product s d stays near 50 because s follows 1/(d + 1), so the threshold sits about three standard deviations of count noise above zero at every corner, and a working window clears it by more than four. The threshold scales with the step in use, including a written one.
+
+The former threshold s × 4 (half of the predicted sum at 0.25 quanta per LSB) would fall to 20 at ff_cold and N = 12 with the derived step of 5, and the count model passes 12 % of the windows that miss the injection there. It was kept for the fixed step and is not used with the derived one.
+
+### Count noise
+
+The GRO scramble makes the quantisation at each window edge nearly independent, so the summed difference carries about 18 quanta rms whatever s is. The rates below are an estimate from a Monte Carlo model of the quantised counts (`doc/notes/check_count_noise.py`, 10 000 CHECKs a point, 16 random speed levels 0.3 % apart, windows of two output periods, no circuit). The model takes the mean of a window that misses the injection as zero, as the logic bench's missed windows read (−28 to 12).
+
+| corner | N | rms (quanta) | refused, derived step | false pass, derived step | refused, 6/16 LSB | false pass, 6/16 LSB |
+|---|---|---|---|---|---|---|
+| tt | 8 | 18.2 | 0 | 0.15 % | 0 | 9.9 % |
+| tt | 10 | 17.9 | 0 | 0.12 % | 0 | 8.4 % |
+| tt | 12 | 17.1 | 0 | 0.08 % | 0 | 7.8 % |
+| ss_hot | 8 | 17.6 | 0 | 0.32 % | 0.86 % | 8.2 % |
+| ss_hot | 10 | 17.7 | 0 | 0.29 % | 0.25 % | 8.4 % |
+| ss_hot | 12 | 18.9 | 0 | 0.54 % | 7.9 % | 9.4 % |
+| ff_cold | 8 | 18.8 | 0 | 0.22 % | 0 | 10.0 % |
+| ff_cold | 10 | 18.6 | 0 | 0.14 % | 0 | 9.5 % |
+| ff_cold | 12 | 18.5 | 0 | 0.10 % | 0 | 8.9 % |
+
+A 0 means no refusal in 10 000 CHECKs. The fixed step of 6/16 LSB against 24 is the design before this change, and its figures agree with the earlier estimate of 7 to 11 % false passes and 8.6 % refusals at ss_hot and N = 12.
+
+### Results
+
+In the logic bench (`signoff sim signoff/gabilo.toml logic --corner tt`), whose ring follows the tt shape at 0.30 % per LSB, the 13 cold starts on the default curve read d = 4 and 5 and use steps of 13 and 11/16 LSB, and their CHECKs sum to 212 to 276 against 52 to 55. The gain cases set the fine ratio for 0.19 % per LSB (as at ss_hot) and 0.70 % per LSB (as at ff_cold). They read d = 3 at the slow gain at N = 8 and 12 (step 16), and d = 7 and 11 at the fast gain at N = 8 and 12 (steps 8 and 5), with levels of 0.187, 0.182, 0.348 and 0.218 % against a third of the lock range of 0.430, 0.287, 0.430 and 0.287 %, and CHECK sums of 170 to 376 against 48 to 56. The four cases with a window that misses the injection, at N = 8 and 12 and on the default, slow and fast curves, read −28 to 12 over eight CHECKs against 48 to 56, each refused. Every cold start locks in 65.8 to 66.0 us, and 95.4 us with the rail retry.
+
+MODEL_RESULTS
 
 ## Co-simulation wrapper
 
@@ -101,16 +133,18 @@ A register write in a deck is a setup cycle and an access cycle: raise psel, pwr
 
 | check | command | result |
 |---|---|---|
-| Icarus testbench (`rtl/ctrl_tb.sv`) | `build/venv/bin/python -m pytest tests/test_ctrl.py` | PASS, 27957 checks |
+| Icarus testbench (`rtl/ctrl_tb.sv`) | `build/venv/bin/python -m pytest tests/test_ctrl.py` | PASS, 32172 checks |
 | d_cosim smoke deck (`tests/cases/ctrl_cosim_smoke.sp`) | same | RESET, BIAS, PRESET, PHASE, TRACK with two steps, STATUS read 0x71 |
 | reset test (`rtl/reset_tb.sv`) | same | unknown_outputs = 0; 1 with the planted fault `tests/faults/ctrl_lol_no_reset.patch` |
 | planted fault `tests/faults/ctrl_delta_sign.patch` (Δ taken as B − A) | same | the testbench fails, first on "slow ring raises the accumulator" |
-| synthesis (`flow/synth.tcl`) | `bash flow/power.sh build/ctrl_flow` | 3236 cells, 488 flops, 29221 um² |
-| power (`flow/power.tcl`) | same | 1.28 mW at tt, 50 MHz, activity 0.1 |
-| setup at ss_100C_1v60 (`flow/timing.tcl`) | `CTRL_OUT=build/ctrl_flow sta -no_init -exit flow/timing.tcl` | 2.89 ns slack, no wire load, no derate |
+| synthesis (`flow/synth.tcl`) | `bash flow/power.sh build/ctrl_flow` | 3436 cells, 513 flops, 31005 um² |
+| power (`flow/power.tcl`) | same | 1.35 mW at tt, 50 MHz, activity 0.1 |
+| setup at ss_100C_1v60 (`flow/timing.tcl`) | `CTRL_OUT=build/ctrl_flow sta -no_init -exit flow/timing.tcl` | 1.15 ns slack, no wire load, no derate |
 
-The testbench checks the outputs for unknown values on every falling edge, the register defaults, refusals and regerr, the divider reset on a good RATIO write, IDLE and FREERUN, the BIAS wait, the scramble level counts over 511 periods, PRESET loading, the phase search from every divider state at N = 8, 10 and 12 with its step count, the ERROR exit with hit stuck at 0 and at 1, Δ for known window pairs and for two invalid stage codes, the sign and size of the update in both gears, saturation and lol at both rails, the modulator average over 1024 periods, the CTRL code step and the miss rule. Its divider model lengthens window B in a period with a step, so a Δ from the last search step would show up as a moved accumulator. Its TDC model carries the part of a quantum that window A leaves into the next window, as the GRO carries its phase, so a CHECK level below one LSB still moves the mean Δ.
+The testbench checks the outputs for unknown values on every falling edge, the register defaults, refusals and regerr, the divider reset on a good RATIO write, IDLE and FREERUN, the BIAS wait, the scramble level counts over 511 periods, PRESET loading, the phase search from every divider state at N = 8, 10 and 12 with its step count, the ERROR exit with hit stuck at 0 and at 1, Δ for known window pairs and for two invalid stage codes, the sign and size of the update in both gears, saturation and lol at both rails, the modulator average over 1024 periods, the CTRL code step with a written step and with CHECK at 0 before any FINE, and the miss rule. Its divider model lengthens window B in a period with a step, so a Δ from the last search step would show up as a moved accumulator. Its TDC model carries the part of a quantum that window A leaves into the next window, as the GRO carries its phase, so a CHECK level below one LSB still moves the mean Δ.
 
-For the new pieces it runs the frequency counter with the divider's wrap from 0.5 ns before to 0.5 ns after the reference edge and div_out 0.5 ns behind the state (every period counts N, while the rising-edge count alone misreads 200 of 440 periods), the count check in TRACK against a free-running ring, a stopped reference in TRACK, cold starts from reset to lock at N = 12 and 10 around a ring model (16 bands, fine ratio 1.44, 16-period RC) with both CHECK levels checked at 6/16 LSB from FINE's result, a CHECK without a response at N = 8 through PHASE and BAND to ERROR, and targets beyond the fastest and the slowest band, which end in ERROR with err set. The ring model's cold start locks in 64 us at N = 12 and 10, and FINE leaves the ring within 0.051 % of the target at N = 8, 10 and 12.
+For the new pieces it runs the frequency counter with the divider's wrap from 0.5 ns before to 0.5 ns after the reference edge and div_out 0.5 ns behind the state (every period counts N, while the rising-edge count alone misreads 200 of 440 periods), the count check in TRACK against a free-running ring, a stopped reference in TRACK, cold starts from reset to lock around a ring model (16 bands, 16-period RC) at a slow tuning gain at N = 12 (0.146 % per LSB) and a fast one at N = 10 and 12 (0.7 % per LSB), with FINE's count difference within two of 128 N times the model's gain, the derived step read from CHECK, both CHECK levels at that step and the threshold s × d, a CHECK without a response at N = 8 through PHASE and BAND to ERROR, and targets beyond the fastest and the slowest band, which end in ERROR with err set. The ring model's cold starts lock in 65.8 to 66.0 us and read d = 3, 8 and 10 (steps 16, 7 and 6), and FINE leaves the ring within 0.055 % of the target at N = 8, 10 and 12.
 
-The power figure assumes that every net and input toggles once in ten clock periods. Clock pins are counted at the full rate, and most of the power is internal power of the 488 flops, most of which hold still in TRACK.
+The worst setup path runs from the FINE and CHECK step counter (substep) through the CHECK level step and the two accumulator adders into the accumulator. Its logic is the same as before the derived step, whose table and product are registered, and the 1.15 ns against 2.89 ns before comes from a different mapping of the same adders by ABC (a first synthesis of the derived step gave 3.15 ns). It meets at ss_100C_1v60 without derate.
+
+The power figure assumes that every net and input toggles once in ten clock periods. Clock pins are counted at the full rate, and most of the power is internal power of the 513 flops, most of which hold still in TRACK.

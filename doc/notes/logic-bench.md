@@ -61,20 +61,20 @@ A case runs alone with `vvp -n build/logic/logic_tb.vvp +case=NAME`, and the swe
 
 ## Results
 
-Run of `signoff sim signoff/gabilo.toml logic --corner tt` on ctrl with the CHECK step derived from FINE's count, behavioural model only (no transistor corner), 62 cases in 133 CPU-seconds on a shared machine.
+Run of `signoff sim signoff/gabilo.toml logic --corner tt` on ctrl with the CHECK step derived from FINE's count, behavioural model only (no transistor corner), 62 cases in 137 CPU-seconds on a shared machine.
 
 | figure | value |
 |---|---|
 | failures | 0 |
 | error_cases | 2 (beyond_fast_ring, beyond_slow_ring) |
 | unknown_outputs | 0 |
-| lock time of the cold starts | 64.2 to 64.4 us at N = 8, 10 and 12, in the band, gain and phase_first cases, 92.2 us with the rail retry |
-| FINE residual at N = 8, 10, 12 | −0.019, +0.021, −0.042 % |
-| settled natural frequency at N = 8, 10, 12 | +0.030, +0.005, +0.065 % |
-| CHECK step and count difference | d = 3 to 5 and s = 11 to 16/16 LSB on the default curve, d = 3 and s = 16 at the slow gain, d = 6 and 10 and s = 9 and 6 at the fast gain at N = 8 and 12 |
-| CHECK level against a third of the lock range | 0.182 to 0.392 % against 0.287 % (N = 12) and 0.430 % (N = 8), at most 0.91 of the third (fast gain, N = 12) |
-| CHECK difference, working window | 181 to 398 against 48 to 60 needed (s × d), in 17 CHECKs |
-| CHECK difference, window that misses the injection | −24 to 9 against 48 to 54 needed, in 8 CHECKs |
+| lock time of the cold starts | 65.8 to 66.0 us at N = 8, 10 and 12, in the band, gain and phase_first cases, 95.4 us with the rail retry |
+| FINE residual at N = 8, 10, 12 | −0.019, +0.021, −0.021 % |
+| settled natural frequency at N = 8, 10, 12 | −0.025, +0.029, +0.000 % |
+| CHECK step and count difference | d = 4 and 5 and s = 13 and 11/16 LSB on the default curve, d = 3 and s = 16 at the slow gain, d = 7 and 11 and s = 8 and 5 at the fast gain at N = 8 and 12 |
+| CHECK level against a third of the lock range | 0.182 to 0.348 % against 0.287 % (N = 12) and 0.430 % (N = 8), at most 0.85 of the third (default curve, N = 12) |
+| CHECK difference, working window | 170 to 376 against 48 to 56 needed (s × d), in 17 CHECKs |
+| CHECK difference, window that misses the injection | −28 to 12 against 48 to 56 needed, in 8 CHECKs |
 | tg_worst_n8_ps, tg_worst_n10_ps, tg_worst_n12_ps | 2.15, 1.37, 2.76 |
 | wander of the T_g points | 0.33 to 0.93 ps rms |
 
