@@ -26,7 +26,7 @@ s = 66 / (d + 1), in 1/16 LSB, clamped to 4 to 16.
 
 A level of s/16 LSB moves the ring by s d / (2048 N), so it stays within a third of the lock range L when s d ≤ 2048 N L / 3. The smallest right-hand side in the table below is 66.1, at ss_hot and N = 8, and every other point lies between 67 and 78. Taking d + 1 instead of d keeps the level within the third when d reads one count low. Each of the two counts reads within one cycle of its true value, so d reads within two, and in the count model below no level exceeded 0.305 of the lock range at any point. A span below 3 can only be count noise on a flat curve and gives the largest step anyway, and 15 gives the smallest, which no corner reaches.
 
-With the 24 periods of settling that the bit steps use, what was left of the earlier DAC steps read d low in every cold start seen, by 0.3 to 1.2 counts in the ctrl testbench and the logic bench and by 1.6 at tt in the model bench (5 against 6.62 from the fitted curve, so 11/16 LSB, 0.98 of a third of the model's lock range). The count model below puts the worst level at 0.36 of the lock range when d reads one count low as well. FINE's last two counts therefore wait 64 periods each, which adds 1.6 us to a cold start, and the ctrl testbench's fast-gain cold starts then read d = 8 and 10 against 8.32 and 10.05 (9 against 10.05 before).
+With the 24 periods of settling that the bit steps use, what was left of the earlier DAC steps read d low in every cold start seen above the clamp, by 0.3 to 1.2 counts in the ctrl testbench and the logic bench and by 1.6 at tt in the model bench (5 against 6.62 from the fitted curve, so 11/16 LSB, 0.98 of a third of the model's lock range). The count model below puts the worst level at 0.36 of the lock range when d reads one count low as well. FINE's last two counts therefore wait 64 periods each, which adds 1.6 us to a cold start, and the ctrl testbench's fast-gain cold starts then read d = 8 and 10 against 8.32 and 10.05 (9 against 10.05 before).
 
 | corner | N | gain (% per LSB) | lock range (%) | 128 N × gain | s (estimate) | worst level / lock range |
 |---|---|---|---|---|---|---|
@@ -48,9 +48,9 @@ CHECK resets to 0, which selects the derived step. A nonzero write fixes the ste
 
 ### Threshold
 
-The difference must exceed s × d. One LSB adds 20 ns × gain of correction to window A each period, which is 200 ns × gain / T_g quanta, so a working window sums to 32 s times that, or s d × 50 ns / (N T_g). That is 2.8 times s d at ss_hot and N = 12 (T_g of 1479 ps) and up to 7.3 times at ff_cold and N = 8 (858 ps). The product s d stays near 50 because s follows 1/(d + 1), so the threshold sits about three standard deviations of count noise above zero at every corner, and a working window clears it by more than four. The threshold scales with the step in use, including a written one.
+The difference must exceed s × d. One LSB adds 20 ns × gain of correction to window A each period, which is 200 ns × gain / T_g quanta, so a working window sums to 32 s times that, or s d × 50 ns / (N T_g). That is 2.8 times s d at ss_hot and N = 12 (T_g of 1479 ps) and up to 7.3 times at ff_cold and N = 8 (858 ps). The product s d stays near 50 because s follows 1/(d + 1), so the threshold sits 2.6 to 3 standard deviations of count noise above zero at every corner, and a working window clears it by more than four. The threshold scales with the step in use, including a written one.
 
-The former threshold s × 4 (half of the predicted sum at 0.25 quanta per LSB) would fall to 20 at ff_cold and N = 12 with the derived step of 5, and the count model passes 12 % of the windows that miss the injection there. It was kept for the fixed step and is not used with the derived one.
+The former threshold s × 4 (half of the predicted sum at 0.25 quanta per LSB) would fall to 20 at ff_cold and N = 12 with the derived step of 5, and the count model passes 12 % of the windows that miss the injection there. It served the fixed step and is replaced by s × d.
 
 ### Count noise
 
@@ -145,6 +145,6 @@ The testbench checks the outputs for unknown values on every falling edge, the r
 
 For the new pieces it runs the frequency counter with the divider's wrap from 0.5 ns before to 0.5 ns after the reference edge and div_out 0.5 ns behind the state (every period counts N, while the rising-edge count alone misreads 200 of 440 periods), the count check in TRACK against a free-running ring, a stopped reference in TRACK, cold starts from reset to lock around a ring model (16 bands, 16-period RC) at a slow tuning gain at N = 12 (0.146 % per LSB) and a fast one at N = 10 and 12 (0.7 % per LSB), with FINE's count difference within two of 128 N times the model's gain, the derived step read from CHECK, both CHECK levels at that step and the threshold s × d, a CHECK without a response at N = 8 through PHASE and BAND to ERROR, and targets beyond the fastest and the slowest band, which end in ERROR with err set. The ring model's cold starts lock in 65.8 to 66.0 us and read d = 3, 8 and 10 (steps 16, 7 and 6), and FINE leaves the ring within 0.055 % of the target at N = 8, 10 and 12.
 
-The worst setup path runs from the FINE and CHECK step counter (substep) through the CHECK level step and the two accumulator adders into the accumulator. Its logic is the same as before the derived step, whose table and product are registered, and the 1.15 ns against 2.89 ns before comes from a different mapping of the same adders by ABC (a first synthesis of the derived step gave 3.15 ns). It meets at ss_100C_1v60 without derate.
+The worst setup path runs from the FINE and CHECK step counter (substep) through the CHECK level step and the two accumulator adders into the accumulator. The derived step does not change the logic on this path, because its table and product are registered, and a first synthesis of the derived step gave 3.15 ns. The spread from 2.89 ns before is therefore taken to be ABC's mapping of the same adders, which was not investigated further. The path meets at ss_100C_1v60 without derate.
 
 The power figure assumes that every net and input toggles once in ten clock periods. Clock pins are counted at the full rate, and most of the power is internal power of the 513 flops, most of which hold still in TRACK.
