@@ -1224,7 +1224,7 @@ module ctrl (
   // CHECK or a CTRL step uses them.
   always_ff @(posedge clk or negedge rst_n_int)
     if (!rst_n_int) begin
-      step_q       <= STEP_FIRST;
+      step_q       <= {3'd0, STEP_FIRST};
       check_needed <= 12'd0;
     end else begin
       step_q       <= step_used;
