@@ -74,7 +74,7 @@ A 0 means no refusal in 10 000 CHECKs. The fixed step of 6/16 LSB against 24 is 
 
 In the logic bench (`signoff sim signoff/gabilo.toml logic --corner tt`), whose ring follows the tt shape at 0.30 % per LSB, the 13 cold starts on the default curve read d = 4 and 5 and use steps of 13 and 11/16 LSB, and their CHECKs sum to 212 to 276 against 52 to 55. The gain cases set the fine ratio for 0.19 % per LSB (as at ss_hot) and 0.70 % per LSB (as at ff_cold). They read d = 3 at the slow gain at N = 8 and 12 (step 16), and d = 7 and 11 at the fast gain at N = 8 and 12 (steps 8 and 5), with levels of 0.187, 0.182, 0.348 and 0.218 % against a third of the lock range of 0.430, 0.287, 0.430 and 0.287 %, and CHECK sums of 170 to 376 against 48 to 56. The four cases with a window that misses the injection, at N = 8 and 12 and on the default, slow and fast curves, read −28 to 12 over eight CHECKs against 48 to 56, each refused. Every cold start locks in 65.8 to 66.0 us, and 95.4 us with the rail retry.
 
-The model bench's cold start, which runs ctrl from its reset values at N = 12 (`signoff sim signoff/gabilo.toml model`, schematic fit), locks in 65.83, 65.95 and 65.93 us at tt, ss_hot and ff_cold, against 64.21, 64.37 and 64.35 us with the fixed 6/16 LSB step and 24 periods of settling. The 1.6 us is the longer settling in FINE. CHECK passes at its first run at each corner (620 periods from entry to ACQUIRE) with steps of 9, 13 and 6/16 LSB, read from the code averaged over each level. Against the fitted curve at each corner (0.431, 0.222 and 0.629 % per LSB, so 128 N × gain of 6.62, 3.40 and 9.66) these are d of 6, 4 and 9 or 10, and levels of 0.80, 0.62 and 0.74 of a third of the model's lock range (0.906, 0.869 and 0.956 %). The CHECK sums, taken from the logged Δ over the two levels, are 273, 107 and 296 against 54, 52 and 54 to 60. One cold start a corner does not measure the refusal rates above.
+The model bench's cold start, which runs ctrl from its reset values at N = 12 (`signoff sim signoff/gabilo.toml model`, schematic fit), locks in 65.83, 65.95 and 65.93 us at tt, ss_hot and ff_cold, against 64.21, 64.37 and 64.35 us with the fixed 6/16 LSB step and 24 periods of settling. The 1.6 us is the longer settling in FINE. CHECK passes at its first run at each corner (620 periods from entry to ACQUIRE) with steps of 9, 13 and 6/16 LSB, read from the code averaged over each level. Against the fitted curve at each corner (0.431, 0.222 and 0.629 % per LSB, so 128 N × gain of 6.62, 3.40 and 9.66) these are d of 6, 4 and 9 or 10, and levels of 0.80, 0.62 and 0.74 of a third of the model's lock range (0.906, 0.869 and 0.956 %). Summed from the logged Δ over about the same two windows of 256 periods, the CHECK differences come to about 273, 107 and 296 against thresholds of 54, 52 and 54 to 60. One cold start a corner does not measure the refusal rates above.
 
 ## Co-simulation wrapper
 
