@@ -91,7 +91,7 @@ def main():
 
 
 def low_reads(bias=-1.0):
-    """Worst CHECK level when d also reads low by bias counts, as every cold start seen so far did."""
+    """Worst CHECK level when d also reads low by bias counts, as it did with 24 periods of settling in FINE."""
     random = numpy.random.default_rng(SEED + 1)
     print(f"levels with d reading {-bias:.0f} count low as well (estimate)", flush=True)
     for corner, (_, points) in CORNERS.items():
