@@ -61,7 +61,7 @@ A case runs alone with `vvp -n build/logic/logic_tb.vvp +case=NAME`, and the swe
 
 ## Results
 
-Run of `signoff sim signoff/gabilo.toml logic --corner tt` on ctrl with the CHECK step derived from FINE's count, behavioural model only (no transistor corner), 62 cases in 137 CPU-seconds on a shared machine.
+Run of `signoff sim signoff/gabilo.toml logic --corner tt` on ctrl with the CHECK step derived from FINE's count, behavioural model only (no transistor corner), 62 cases in 142 CPU-seconds on a shared machine.
 
 | figure | value |
 |---|---|
