@@ -193,9 +193,9 @@ Repairs after the first transistor loop
    * - 5
      - The first CHECK and the loop bench's code step of 4 LSB left the 0.86 % lock range at N = 12.
      - serious
-     - CHECK steps by s from the CHECK register, reset to 6/16 LSB, at most 0.27 of the lock range at any corner and N; CHECK_GAIN is unchanged, so the threshold scales with s. The loop bench's step is the largest number of sixteenths of an LSB within a third of the lock range that the model's block runs measure at that corner, made through CTRL.step_up.
+     - CHECK steps by s from the CHECK register; at reset s is derived from FINE's count difference (D10) and is 6/16 LSB before any FINE, at most 0.27 of the lock range at any corner and N; the threshold is s times the count difference. The loop bench's step is the largest number of sixteenths of an LSB within a third of the lock range that the model's block runs measure at that corner, made through CTRL.step_up.
      - Loop bench code step; logic bench cold starts, code_step, check_missed_n8 and check_missed_n12; ctrl testbench cold starts at ±6/16 LSB; model bench lock_time at three corners (64.21, 64.37 and 64.35 us)
-     - see Results; count noise open (D10)
+     - see Results; count noise fixed (D10)
    * - 6
      - The settling figure was an exponential fit that followed the drift of the settled point (67 ns).
      - serious
@@ -285,9 +285,9 @@ Faults found during design
    * - D10
      - At the 6/16 LSB CHECK step the summed CHECK difference carries 16 to 20 quanta rms from the GRO scramble (estimate from a count Monte Carlo), only 1.2 to 1.5 standard deviations below the threshold of 24. About 7 to 11 % of CHECKs on a window that misses the injection pass, and at ss_hot, N = 12, 8.6 % of working CHECKs are refused.
      - moderate
-     - Not fixed. A step that follows the tuning gain that FINE already counts, s = 66/(d + 1) for a count difference d, would keep each level within a third of the lock range and restore the margin.
-     - Logic bench check_missed cases (read −20 to 9 against working CHECKs of 72 to 178)
-     - open
+     - The CHECK step follows the tuning gain that FINE counts: s = 66/(d + 1) sixteenths of an LSB for a count difference d between FINE's two codes, clamped to 4 to 16, with the threshold s × d; CHECK resets to 0, which selects the derived step, and FINE's last two counts settle for 64 periods so that d is not read low. In the count model the false passes fall to 0.08 to 0.54 % and no working CHECK is refused in 10 000 at any corner and N.
+     - Logic bench cold starts at a slow and a fast tuning gain and the check_missed cases (−28 to 12 against thresholds of 48 to 56, each refused); model bench lock_time 65.83, 65.95 and 65.93 us at tt, ss_hot and ff_cold
+     - fixed
 
 Results
 -------
@@ -305,8 +305,8 @@ The figures of the last ``signoff run`` (through ``.ci/run`` on a clean clone, s
      - ``drift`` at tt, ss_hot and ff_cold with the band change run at reltol 1e-4: 0.0153, 0.0048 and 0.0187 % (at the default tolerance 0.031, 0.021 and 0.103 %, most of it the solver's walk of the filtered bias lines).
      - met at ss_hot; open at tt and ff_cold (D7)
    * - Repairs 2, 3, 5
-     - ``loop`` at tt, ss_hot and ff_cold (28 periods, ctrl in d_cosim): balanced presets at codes 110.89, 89.16 and 124.53 (free-running points 110.77, 88.89 and 124.49), no transient operating point at any corner, code steps of 11/16, 16/16 and 8/16 LSB (0.295, 0.273 and 0.286 % against a third of the 0.906, 0.869 and 0.956 % lock ranges), mean Δ 0.38, 0.25 and 0.75 over the spur window, spur −38.2, −42.9 and −41.0 dBc; the model's settled error is printed beside the spur. CHECK resets to 6/16 LSB (model lock time 64.21, 64.37 and 64.35 us).
-     - met on the schematic; CHECK count noise open (D10)
+     - ``loop`` at tt, ss_hot and ff_cold (28 periods, ctrl in d_cosim): balanced presets at codes 110.89, 89.16 and 124.53 (free-running points 110.77, 88.89 and 124.49), no transient operating point at any corner, code steps of 11/16, 16/16 and 8/16 LSB (0.295, 0.273 and 0.286 % against a third of the 0.906, 0.869 and 0.956 % lock ranges), mean Δ 0.38, 0.25 and 0.75 over the spur window, spur −38.2, −42.9 and −41.0 dBc; the model's settled error is printed beside the spur. CHECK resets to the step derived from FINE's count difference, 6/16 LSB before any FINE (model lock time 65.83, 65.95 and 65.93 us).
+     - met on the schematic; CHECK count noise fixed (D10)
    * - Repair 4
      - Logic bench T_g sweep with the scramble, at most 2.15, 1.37 and 2.76 ps at N = 8, 10 and 12. Model bench sweep 5.5, 10.6 and 4.0 ps at tt, ss_hot and ff_cold, within a few standard errors of zero from 800 held periods, so not resolved to 4 ps.
      - logic bench met, model open
