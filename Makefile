@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all setup netlists osdi ctrl venv test check loop logic pending clean noise-plot noise-fault
+.PHONY: all setup netlists osdi ctrl venv test check loop logic pending clean noise-plot noise-fault tg-sweep
 .DELETE_ON_ERROR:
 
 all: netlists osdi ctrl
@@ -51,6 +51,10 @@ test: setup
 # Whole-loop lock at the typical corner
 loop: setup
 	signoff sim signoff/gabilo.toml loop --corner tt
+
+# The model's T_g sweep with the GRO scramble at every corner (the model bench runs it at tt only)
+tg-sweep: setup
+	for corner in tt ss_hot ff_cold; do signoff sim signoff/gabilo.toml tg_sweep --corner $$corner || exit 1; done
 
 # Logic bench and reset test around the behavioural analog blocks
 logic: setup

@@ -214,6 +214,18 @@ Repairs after the first transistor loop
      - The code step is the step_up and step_down field of CTRL, which adds the CHECK step to the accumulator once; the loop and model benches write it through the register port.
      - Loop bench; ctrl testbench
      - fixed
+   * - 9
+     - The fixed review cases (start-up from a supply ramp and from a latched ring, divider recovery from an illegal state, the hit margin in both lock states, the lock range against three times the FINE residual) had been shown once with ``signoff sim`` and were not guarded by CI.
+     - moderate
+     - Rows of the project's own configuration at every corner: ``startup_ramp`` and ``startup_latched`` (at most 5.1 us), ``divider_recovery`` and ``divider_recovery_n8`` (within 2N cycles), ``hit_margin_s1``, ``hit_margin_s2``, ``hit_margin_s1_n8`` and ``hit_margin_s2_n8`` (at least 0 ps), ``lock_range_n12`` (at least 0.3 %, from the model bench's injection runs at N = 12, where the range is smallest).
+     - Start-up, divider and model benches in every sign-off run
+     - fixed; the lock range at N = 8 and 10 is not a row (open item ``lock_range_each_n``)
+   * - 10
+     - 1 mV of 50 MHz ripple on vfine gives about 6 ps of deterministic jitter, and nothing watched it.
+     - moderate
+     - The loop bench prints ``vfine_ripple_uv``, the 50 MHz component of vfine over the spur window, at every corner (``lock.tone_amplitude``, tested on a known tone).
+     - Loop bench at tt, ss_hot and ff_cold
+     - fixed; on the CI waveforms of the last sign-off run it reads 2.8, 8.1 and 1.7 uV (under 0.05 ps)
 
 Faults found during design
 --------------------------

@@ -308,3 +308,31 @@ def step_against_trend(values, before, after):
     # fit the trend, then read the step against it
     slope, offset = np.polyfit(before, values[before], 1)
     return float(np.mean(values[after] - (slope * after + offset)))
+
+
+def tone_amplitude(t, v, frequency, start, stop):
+    """Peak amplitude of the component of v at frequency over [start, stop], which must hold a whole number of its
+    periods: a = (2/T) int v cos(wt) dt and b = (2/T) int v sin(wt) dt, trapezoidal on the simulator's own points,
+    so that a constant level and the other harmonics of the window's length drop out."""
+    from gabilo.measure import _scalar, _waveform
+    time, value = _waveform(t, v)
+    f = _scalar(frequency, "frequency", positive=True)
+    low, high = _scalar(start, "start"), _scalar(stop, "stop")
+    if high <= low:
+        raise MeasureError(f"window [{low:.6g}, {high:.6g}] is empty")
+    slack = 1e-9 * (high - low)
+    if low < time[0] - slack or high > time[-1] + slack:
+        raise MeasureError(f"window [{low:.6g}, {high:.6g}] is outside the data [{time[0]:.6g}, {time[-1]:.6g}]")
+    periods = (high - low) * f
+    if periods < 1 - 1e-6 or abs(periods - round(periods)) > 1e-3:
+        raise MeasureError(f"window holds {periods:.4f} periods of {f:.6g} Hz, it must hold a whole number")
+
+    # the simulator's points inside the window, with both ends interpolated
+    inside = (time > low) & (time < high)
+    grid = np.concatenate([[low], time[inside], [high]])
+    samples = np.concatenate([[np.interp(low, time, value)], value[inside], [np.interp(high, time, value)]])
+    phase = 2 * np.pi * f * (grid - low)
+    span = high - low
+    a = 2 / span * np.trapezoid(samples * np.cos(phase), grid)
+    b = 2 / span * np.trapezoid(samples * np.sin(phase), grid)
+    return float(np.hypot(a, b))

@@ -25,8 +25,10 @@ MAX_STEP = "20p"
 MEASURE_FROM_NS = 10
 PRESET_TOLERANCE = 2e-4
 PROBE_BANDS = (0, 4)
-GAIN_GUESS = 0.0025
+GAIN_GUESS = 0.004
 CODE_ROUNDS = 8
+GAIN_SPAN = 5
+GAIN_NEAREST, GAIN_FARTHEST = 3, 12
 GRO_STAGES = 5
 
 # Balance runs, ctrl's outputs held
@@ -197,7 +199,8 @@ def find_preset(search):
         code = find_code(search, band) if 0 <= band <= 15 else None
     if code is None or code >= 255:
         raise ngspice.SimulationError(f"no band near {band} holds {F_TARGET / 1e6:.0f} MHz")
-    below, above, steps = search.run([(band, code), (band, code + 1), (band, min(255, code + 5))])
+    below, above = search.run([(band, code), (band, code + 1)])
+    steps = gain_point(search, band, code)
 
     # Interpolate on the vfine that the ring saw, then find the DAC level that gives it
     share = (F_TARGET - below["f"]) / (above["f"] - below["f"])
@@ -221,6 +224,15 @@ def find_preset(search):
         "gain_per_lsb": (steps["f"] - below["f"]) / (steps["code"] - below["code"]) / F_TARGET,
         "below": below, "above": above, "steps": steps, "share": share,
     }
+
+
+def gain_point(search, band, code):
+    """A run in the band a few codes from the bracket, for the tuning gain: one the search has made if there is one,
+    else a new run GAIN_SPAN codes up."""
+    made = [point for point in search.found if point[0] == band and GAIN_NEAREST <= abs(point[1] - code) <= GAIN_FARTHEST]
+    if made:
+        return search.found[max(made, key=lambda point: (abs(point[1] - code), point[1]))]
+    return search.run([(band, min(255, code + GAIN_SPAN))])[0]
 
 
 def cpu_minutes():
@@ -473,7 +485,7 @@ def injection_delay(setting, preset, voltages):
         "Rref ref_drv ref 50",
         ring_start(vdd),
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
-        "tran 2p 7n", "wrdata delay.txt v(inj) v(clk)", ".endc", ".end"])
+        f"tran 2p 7n 0 {MAX_STEP}", "wrdata delay.txt v(inj) v(clk)", ".endc", ".end"])
     ngspice.run(text, setting.folder, "delay")
     wave = measure.read_wrdata(setting.folder / "delay.txt", ["v(inj)", "v(clk)"])
     found = []
@@ -552,8 +564,8 @@ def plan_timing(preset, delay, vdd, share=None, release_period=RELEASE_PERIOD):
 
 # Register programming on a burst of reference edges
 BURST_START = 1.5e-9
-BURST_PERIOD = 4e-9
-BURST_EDGES = 18
+BURST_PERIOD = 3e-9
+BURST_EDGES = 16
 CTRL_DELAY = 0.8e-9
 REGISTERS = {"CTRL": 0x0, "RATIO": 0x1, "PULSE": 0x2, "GEAR": 0x3, "LOCK": 0x4, "BAND": 0x5, "CODE": 0x6,
              "FRAC": 0x7, "STATUS": 0x8, "CHECK": 0xC}
@@ -575,10 +587,10 @@ def burst_edges():
 
 def programme(preset):
     """Register transfers in order as (name, value, write), each landing on an even burst edge from e4, then RATIO
-    read back and CTRL with preset last. RATIO is written in BIAS, where the write does not restart calibration."""
+    read back and CTRL with preset last. RATIO is written in BIAS, where the write does not restart calibration.
+    GEAR keeps its reset value, GEAR_VALUE, so it is not written."""
     return [("BAND", preset["band"], True), ("CODE", preset["code"], True), ("FRAC", preset["frac256"], True),
-            ("GEAR", GEAR_VALUE, True), ("CHECK", preset["check"], True), ("RATIO", N, True), ("RATIO", 0, False),
-            ("CTRL", CTRL_PRESET, True)]
+            ("CHECK", preset["check"], True), ("RATIO", N, True), ("RATIO", 0, False), ("CTRL", CTRL_PRESET, True)]
 
 
 def transfers(preset, refs):
@@ -955,6 +967,12 @@ def analyse(setting, preset, ref_start, wave, step_at, failures):
                    spur_dj_gap_db=abs(spur - measure.spur_from_djpp(djpp, T_OUT)),
                    mean_delta=float(np.mean(delta[SPUR_FIRST:SPUR_LAST + 1])),
                    mean_advance_quanta=float(np.mean(advance[SPUR_FIRST:SPUR_LAST + 1])))
+
+    # vfine's ripple at the reference frequency over the spur window: 1 mV gives about 6 ps of DJpp at tt
+    try:
+        figures["vfine_ripple_uv"] = 1e6 * lock.tone_amplitude(t, wave["v(vfine)"], F_REF, first, last)
+    except measure.MeasureError as error:
+        failures.append(f"vfine ripple: {error}")
 
     # Analog power over the spur window
     current = wave["i(vmeter)"]

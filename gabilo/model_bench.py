@@ -47,6 +47,8 @@ STEP_SPARE_PERIODS = 3
 BIAS_PERIODS = 800
 SWEEP_LOW = 0.9
 SWEEP_HIGH = 1.2
+# The T_g sweep is in the model bench at tt; `make tg-sweep` runs it at every corner outside CI
+SWEEP_CORNERS = ("tt",)
 HELD_GEAR = 0xA5
 CALIBRATION_PERIODS = 40
 LOCK_TIME_LIMIT = 100e-6
@@ -954,6 +956,20 @@ def jitter(setting, parameters):
     return result["jitter_ps"]
 
 
+def sweep_figures(parameters):
+    (by_ratio, worst), (_, spread) = tg_sweep(parameters)
+    print_figures({f"tg_sweep_worst_n{ratio}_ps": value * 1e12 for ratio, value in sorted(by_ratio.items())})
+    print_figures({"tg_sweep_worst_ps": worst * 1e12, "tg_sweep_standard_error_ps": spread * 1e12})
+
+
+def sweep(setting):
+    """The T_g sweep alone at the setting's corner, for the corners where the model bench leaves it out."""
+    parameters = fit(setting)
+    sweep_figures(parameters)
+    print_figures({"cpu_total_s": parameters["block_cpu_s"] + sum(parameters["cpu"].values())})
+    return 0
+
+
 def bench(setting):
     """The model bench: block runs, fit, noise budget at tt, phase step, settled error, T_g sweep and cold start."""
     parameters = fit(setting)
@@ -968,9 +984,8 @@ def bench(setting):
     error = settled_error(parameters)
     print_figures({"settled_djpp_ps": error["djpp_ps"], "settled_standard_error_ps": error["standard_error_ps"],
                    "settled_frequency_error_pct": error["frequency_error_pct"]})
-    (by_ratio, worst), (_, spread) = tg_sweep(parameters)
-    print_figures({f"tg_sweep_worst_n{ratio}_ps": value * 1e12 for ratio, value in sorted(by_ratio.items())})
-    print_figures({"tg_sweep_worst_ps": worst * 1e12, "tg_sweep_standard_error_ps": spread * 1e12})
+    if setting.corner in SWEEP_CORNERS:
+        sweep_figures(parameters)
     time_to_lock, held = cold_start(parameters)
     print_figures({"lock_time_us": time_to_lock * 1e6, "lock_held": int(held)})
     cpu = parameters["cpu"]
@@ -980,11 +995,13 @@ def bench(setting):
 
 
 def main(argv):
-    if argv not in (["model"], ["loop"]):
-        print("usage: python -m gabilo.model_bench model|loop", file=sys.stderr)
+    if argv not in (["model"], ["loop"], ["sweep"]):
+        print("usage: python -m gabilo.model_bench model|loop|sweep", file=sys.stderr)
         return 2
     if argv == ["loop"]:
         return loop.main() or 0
+    if argv == ["sweep"]:
+        return sweep(deck.Setting())
     return bench(deck.Setting())
 
 

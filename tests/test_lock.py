@@ -316,3 +316,45 @@ def test_step_against_trend_refuses_bad_ranges():
     values[5] = np.nan
     with pytest.raises(MeasureError):
         lock.step_against_trend(values, range(3, 10), range(12, 16))
+
+
+def ripple_wave(amplitude, phase=0.3, points=4000, seed=5):
+    """vfine-like: 0.9 V, a 50 MHz tone, a larger 100 MHz tone and a 600 MHz tone, on uneven time points."""
+    rng = np.random.default_rng(seed)
+    t = np.sort(np.concatenate([[0.0, 200e-9], rng.uniform(0, 200e-9, points)]))
+    v = (0.9 + amplitude * np.sin(2 * np.pi * 50e6 * t + phase) + 5e-3 * np.sin(2 * np.pi * 100e6 * t)
+         + 2e-3 * np.cos(2 * np.pi * 600e6 * t))
+    return t, v
+
+
+def test_tone_amplitude_reads_a_known_ripple():
+    print("tone: 1 mV at 50 MHz under 5 mV at 100 MHz and 2 mV at 600 MHz, 8 periods from 20 ns")
+    t, v = ripple_wave(1e-3, points=20000)
+    found = lock.tone_amplitude(t, v, 50e6, 20e-9, 180e-9)
+    assert abs(found - 1e-3) < 0.02e-3
+    assert abs(lock.tone_amplitude(t, v, 100e6, 20e-9, 180e-9) - 5e-3) < 0.05e-3
+
+
+def test_tone_amplitude_scales_and_ignores_phase():
+    small = lock.tone_amplitude(*ripple_wave(20e-6, phase=0.0, points=20000), 50e6, 0.0, 160e-9)
+    large = lock.tone_amplitude(*ripple_wave(40e-6, phase=2.0, points=20000), 50e6, 0.0, 160e-9)
+    assert 1.9 < large / small < 2.1
+    assert abs(small - 20e-6) < 2e-6
+
+
+@pytest.mark.parametrize("start, stop", [(20e-9, 175e-9), (20e-9, 20e-9), (-10e-9, 150e-9), (100e-9, 260e-9)])
+def test_tone_amplitude_refuses_a_bad_window(start, stop):
+    t, v = ripple_wave(1e-3)
+    with pytest.raises(MeasureError):
+        lock.tone_amplitude(t, v, 50e6, start, stop)
+
+
+def test_tone_amplitude_refuses_garbled_input():
+    t, v = ripple_wave(1e-3)
+    v[100] = np.nan
+    with pytest.raises(MeasureError):
+        lock.tone_amplitude(t, v, 50e6, 0.0, 160e-9)
+    with pytest.raises(MeasureError):
+        lock.tone_amplitude(t[:-1], v, 50e6, 0.0, 160e-9)
+    with pytest.raises(MeasureError):
+        lock.tone_amplitude(t, v, 0.0, 0.0, 160e-9)

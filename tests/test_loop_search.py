@@ -64,3 +64,36 @@ def test_start_levels_leave_band_and_code_nodes_to_the_deck():
     assert "v(xring.bx_0)" not in held
     skipped = loop.start_from(rest, skip=list(loop.DAC_FILTER_NODES))
     assert "v(vfine)" not in skipped and "v(xdac.xrf.rb)" not in skipped and "v(xring.vfp)=0.62" in skipped
+
+
+class Made:
+    """A stand-in search holding made runs by (band, code); new runs are counted."""
+
+    def __init__(self, codes, band=6):
+        self.found = {(band, code): {"code": code, "f": 600e6 + 2e6 * (code - 124)} for code in codes}
+        self.fresh = []
+
+    def run(self, points):
+        self.fresh += points
+        return [{"code": code, "f": 600e6 + 2e6 * (code - 124)} for _, code in points]
+
+
+def test_gain_point_reuses_the_farthest_made_run_in_reach():
+    print("gain point: codes 120 and 128 made around 124, 128 taken, nothing run")
+    search = Made([120, 124, 125, 128, 129 + 20])
+    assert loop.gain_point(search, 6, 124)["code"] == 128
+    assert search.fresh == []
+
+
+def test_gain_point_takes_a_run_below_when_none_above():
+    search = Made([117, 124, 125])
+    assert loop.gain_point(search, 6, 124)["code"] == 117
+    assert search.fresh == []
+
+
+def test_gain_point_ignores_other_bands_and_near_codes():
+    print("gain point: only the bracket and another band made, so a new run five codes up")
+    search = Made([124, 125, 126])
+    search.found[(5, 130)] = {"code": 130, "f": 1.0}
+    assert loop.gain_point(search, 6, 124)["code"] == 124 + loop.GAIN_SPAN
+    assert search.fresh == [(6, 124 + loop.GAIN_SPAN)]
