@@ -336,3 +336,22 @@ def tone_amplitude(t, v, frequency, start, stop):
     a = 2 / span * np.trapezoid(samples * np.cos(phase), grid)
     b = 2 / span * np.trapezoid(samples * np.sin(phase), grid)
     return float(np.hypot(a, b))
+
+
+def edge_delays(edges, ref_edges, limit):
+    """Delay from each reference edge to the first of edges after it, which must come within limit."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("the edges must be rising, finite times")
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.ndim != 1 or ref_edges.size == 0 or not np.all(np.isfinite(ref_edges)):
+        raise MeasureError("the reference edges must be finite times")
+    if not limit > 0:
+        raise MeasureError("the limit must be positive")
+    delays = []
+    for ref in ref_edges:
+        later = edges[edges > ref]
+        if later.size == 0 or later[0] - ref > limit:
+            raise MeasureError(f"no edge within {limit * 1e9:.3g} ns after the reference edge at {ref * 1e9:.4f} ns")
+        delays.append(later[0] - ref)
+    return np.array(delays)

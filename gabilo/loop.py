@@ -97,44 +97,40 @@ class Search:
         return [self.found[point] for point in points]
 
     def simulate(self, points):
+        """One deck a point, run side by side."""
+        names = []
+        for band, code in points:
+            names.append((band, code, f"search{self.count}", f"search_{self.count}_{band}_{code}.txt"))
+            self.count += 1
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(names)) as pool:
+            return list(pool.map(lambda entry: self.simulate_one(*entry), names))
+
+    def simulate_one(self, band, code, deck_name, name):
         setting, vdd = self.setting, self.setting.vdd
         sources = []
-        for index, name in enumerate(("band3", "band2", "band1", "band0")):
-            sources.append(deck.level(f"b{index}", name, 0, vdd))
-        for index in range(8):
-            sources.append(deck.level(f"c{index}", f"c{7 - index}", 0, vdd))
+        for index, bit in enumerate(deck.bits(band, 4)):
+            sources.append(deck.level(f"b{index}", ("band3", "band2", "band1", "band0")[index], bit, vdd))
+        for index, bit in enumerate(deck.bits(code, 8)):
+            sources.append(deck.level(f"c{index}", f"c{7 - index}", bit, vdd))
         fixed = {"inj_en": 0, "pw2": 1, "pw1": 1, "pw0": 1, "nsel1": NSEL[0], "nsel0": NSEL[1], "step": 0, "rst": 0}
-        sources += [deck.level(name, name, high, vdd) for name, high in fixed.items()]
+        sources += [deck.level(name_, name_, high, vdd) for name_, high in fixed.items()]
         sources.append("Vref ref_drv 0 dc 0\nRref ref_drv ref 50")
-        control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
-        files = []
-        for band, code in points:
-            for index, bit in enumerate(deck.bits(band, 4)):
-                control.append(f"alter vb{index} dc={vdd * bit:.4f}")
-            for index, bit in enumerate(deck.bits(code, 8)):
-                control.append(f"alter vc{index} dc={vdd * bit:.4f}")
-            name = f"search_{self.count}_{band}_{code}.txt"
-            # slow bands need a longer run for three periods
-            stop = SEARCH_NS if band < SLOW_BAND else SLOW_SEARCH_NS
-            control += [f"tran {MAX_STEP} {stop}n 0 {MAX_STEP}", f"wrdata {name} {' '.join(PROBES)}", "destroy all"]
-            files.append((band, code, name))
+
+        # slow bands need a longer run for three periods
+        stop = SEARCH_NS if band < SLOW_BAND else SLOW_SEARCH_NS
         text = "\n".join([
             "* Gabilo free-running search",
-            self.setting.includes(KIT_CELLS),
+            setting.includes(KIT_CELLS),
             ".option method=trap",
             self.start,
             analog_core(tdc=False),
             "\n".join(sources),
             ring_start(vdd),
-            ".control", "set num_threads=1", *control, ".endc", ".end"])
-        ngspice.run(text, setting.folder, f"search{self.count}")
-        self.count += 1
-        found = []
-        for band, code, name in files:
-            wave = measure.read_wrdata(setting.folder / name, PROBES)
-            found.append(self.measure(band, code, wave))
-        return found
-
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+            f"tran {MAX_STEP} {stop}n 0 {MAX_STEP}", f"wrdata {name} {' '.join(PROBES)}", ".endc", ".end"])
+        ngspice.run(text, setting.folder, deck_name)
+        wave = measure.read_wrdata(setting.folder / name, PROBES)
+        return self.measure(band, code, wave)
 
     def measure(self, band, code, wave):
         """The ring's own frequency from pair 0, since the output buffer's bias is still settling in so short a run.
@@ -347,7 +343,7 @@ def balance_run(setting, preset, code, wave, delay, voltages):
     fixed = {"inj_en": 1, "pw2": 1, "pw1": 1, "pw0": 1, "nsel1": NSEL[0], "nsel0": NSEL[1], "step": 0}
     sources += [deck.level(name, name, high, vdd) for name, high in fixed.items()]
     stop = ref_start + BALANCE_PERIODS * T_REF + 1e-9
-    probes = ["v(clk_out)", "v(inj)", "v(hit)", "v(en)", "v(sel)", "v(xtdc.g0)", "v(vfine)"]
+    probes = ["v(clk_out)", "v(inj)", "v(clk)", "v(hit)", "v(en)", "v(sel)", "v(xtdc.g0)", "v(vfine)"]
     text = "\n".join([
         f"* Gabilo balance at code {code}",
         setting.includes(KIT_CELLS),
@@ -386,6 +382,11 @@ def balance_run(setting, preset, code, wave, delay, voltages):
     result = {"code": code, "quanta": float(np.mean(difference)), "place_cycles": float(np.nanmean(places)) / T_OUT,
               "ps": float(np.mean(lengths[chosen, 0] - lengths[chosen, 1])) * 1e12,
               "vfine": float(np.mean(found["v(vfine)"][t > refs[BALANCE_FROM]]))}
+
+    # delays from the reference pad to the injection pulse and to the logic clock, in the chip's own loading
+    for name, key in (("v(inj)", "delay"), ("v(clk)", "clk_delay")):
+        rising = measure.crossings(t, found[name], vdd / 2, "rise")
+        result[key] = float(np.mean(lock.edge_delays(rising, refs[BALANCE_FROM:-1], T_REF / 4)))
     print(f"loop: balance at code {code}: A - B {result['quanta']:+.3f} quanta ({result['ps']:+.1f} ps) "
           f"by period {' '.join(f'{d:+.2f}' for d in difference)}, vfine {result['vfine']:.4f} V, injection "
           f"{result['place_cycles']:.2f} output cycles into window A", file=sys.stderr)
@@ -393,7 +394,8 @@ def balance_run(setting, preset, code, wave, delay, voltages):
 
 
 def balance(setting, search, preset, delay, voltages):
-    """Code and fraction at which the GRO advances equally in windows A and B, with injection on."""
+    """Code and fraction at which the GRO advances equally in windows A and B, with injection on. delay places
+    the first injection; the runs measure the delays that the whole-loop run uses."""
     low = preset["below"]["code"]
     waves = {low: preset["below"]["wave"], low + 1: preset["above"]["wave"]}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
@@ -412,15 +414,16 @@ def balance(setting, search, preset, delay, voltages):
     whole = int(math.floor(exact))
     print(f"loop: balanced preset at code {exact:.4f}, free-running point {preset['code'] + preset['frac'] / 1024:.4f}",
           file=sys.stderr)
-    return {"exact": exact, "code": whole, "frac": min(1023, round((exact - whole) * 1024)), "runs": runs}
+    return {"exact": exact, "code": whole, "frac": min(1023, round((exact - whole) * 1024)), "runs": runs,
+            "delay": float(np.mean([r["delay"] for r in runs])), "clk_delay": float(np.mean([r["clk_delay"] for r in runs]))}
 
 
 # Run schedule in reference periods
-PERIODS = 28
+PERIODS = 27
 SPUR_FIRST, SPUR_LAST = 6, 13
 STEP_PERIOD = 14
 SETTLING_PERIODS = 5
-KICK_PERIOD = 19
+KICK_PERIOD = 18
 PHASE_STEP = 50e-12
 PHASE_ERROR = 80e-12
 REF_EDGE = 100e-12
@@ -463,39 +466,6 @@ def reset_source(vdd):
     and released before the first reference edge."""
     points = [(0, vdd), (2e-12, vdd), (RESET_ASSERTED, 0.0), (LOGIC_RELEASE, 0.0), (LOGIC_RELEASE + REF_EDGE, vdd)]
     return f"Vrstn rstn_drv 0 {pwl(points)}\nRrstn rstn_drv rstn 1k"
-
-
-def injection_delay(setting, preset, voltages):
-    """Delays from the reference pad to the injection pulse and to the logic clock, in the chip's own loading."""
-    vdd = setting.vdd
-    sources = [deck.level(f"b{i}", name, bit, vdd) for i, (name, bit) in
-               enumerate(zip(("band3", "band2", "band1", "band0"), deck.bits(preset["band"], 4)))]
-    sources += [deck.level(f"c{i}", f"c{7 - i}", bit, vdd) for i, bit in enumerate(deck.bits(preset["code"], 8))]
-    fixed = {"inj_en": 1, "pw2": 1, "pw1": 1, "pw0": 1, "nsel1": NSEL[0], "nsel0": NSEL[1], "step": 0, "rst": 0}
-    sources += [deck.level(name, name, high, vdd) for name, high in fixed.items()]
-    start = 5e-9
-    text = "\n".join([
-        "* Gabilo injection delay",
-        setting.includes(KIT_CELLS),
-        ".option method=trap",
-        start_from(voltages, skip=IC_NODES[:8], levels=False),
-        analog_core(),
-        "\n".join(sources),
-        f"Vref ref_drv 0 {pwl([(0, 0), (start - REF_EDGE / 2, 0), (start + REF_EDGE / 2, vdd)])}",
-        "Rref ref_drv ref 50",
-        ring_start(vdd),
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
-        f"tran 2p 7n 0 {MAX_STEP}", "wrdata delay.txt v(inj) v(clk)", ".endc", ".end"])
-    ngspice.run(text, setting.folder, "delay")
-    wave = measure.read_wrdata(setting.folder / "delay.txt", ["v(inj)", "v(clk)"])
-    found = []
-    for name in ("v(inj)", "v(clk)"):
-        rising = measure.crossings(wave["time"], wave[name], vdd / 2, "rise")
-        rising = rising[rising > start]
-        if rising.size == 0:
-            raise ngspice.SimulationError(f"pulse_gen gave no rising edge on {name}")
-        found.append(float(rising[0] - start))
-    return found
 
 
 def linear_grid(edges):
@@ -996,9 +966,10 @@ def ctrl_power(setting):
     return found["ctrl_power_mw"]
 
 
-def loop_figures(setting, lock_range):
+def loop_figures(setting, lock_range, pulse_delay):
     """Every figure of the transistor loop at the setting's corner. lock_range gives the injection's lock range
-    at N in %, measured at the corner by the model's block runs. The model's figures come beside them in main."""
+    at N in %, and pulse_delay the delay from the reference to the injection pulse, both measured at the corner
+    by the model's block runs. The model's figures come beside them in main."""
 
     # Solve the rest point once for every later deck
     voltages = operating_point(setting)
@@ -1010,14 +981,14 @@ def loop_figures(setting, lock_range):
     print(f"loop: free-running preset band {preset['band']} code {preset['code']} fraction {preset['frac']}/1024, "
           f"{preset['f_preset'] / 1e6:.4f} MHz, {100 * preset['gain_per_lsb']:.4f} % per LSB", file=sys.stderr)
     free_code = preset["code"] + preset["frac"] / 1024
-    delay, clk_delay = injection_delay(setting, preset, voltages)
     low = preset["below"]["code"]
     lsb = preset["above"]["vfine_dac"] - preset["below"]["vfine_dac"]
     dac = dac_filter(setting, 128, low if low != 128 else 129)
 
-    # Balance the windows with injection on
+    # Balance the windows with injection on, placing the first injection by pulse_gen's delay in the model's runs
     progress("free-running point found")
-    balanced = balance(setting, search, preset, delay, voltages)
+    balanced = balance(setting, search, preset, pulse_delay(), voltages)
+    delay, clk_delay = balanced["delay"], balanced["clk_delay"]
     exact = balanced["exact"]
     whole, frac256 = int(math.floor(exact)), round((exact - math.floor(exact)) * 256)
     if frac256 == 256:
@@ -1099,7 +1070,10 @@ def main():
             started.setdefault("runs", pool.submit(model_runs, fit.result()))
             return fit.result()["lock_range_pct"]
 
-        figures, failures = loop_figures(setting, lock_range)
+        def pulse_delay():
+            return fit.result()["pulse_delay"]
+
+        figures, failures = loop_figures(setting, lock_range, pulse_delay)
         runs = started.get("runs") or pool.submit(model_runs, fit.result())
         for name, value in figures.items():
             print(f"{name} = {value:.6g}", flush=True)

@@ -358,3 +358,28 @@ def test_tone_amplitude_refuses_garbled_input():
         lock.tone_amplitude(t[:-1], v, 50e6, 0.0, 160e-9)
     with pytest.raises(MeasureError):
         lock.tone_amplitude(t, v, 0.0, 0.0, 160e-9)
+
+
+def test_edge_delays_read_each_period():
+    print("edge delays: pulses 230 and 240 ps after reference edges 20 ns apart, with a late stray edge")
+    refs = np.array([10e-9, 30e-9, 50e-9])
+    edges = np.array([2e-9, 10.23e-9, 18e-9, 30.24e-9, 50.23e-9])
+    found = lock.edge_delays(edges, refs, 5e-9)
+    assert np.allclose(found, [230e-12, 240e-12, 230e-12], atol=1e-15)
+
+
+def test_edge_delays_refuse_a_missing_pulse():
+    refs = np.array([10e-9, 30e-9])
+    with pytest.raises(MeasureError):
+        lock.edge_delays(np.array([10.2e-9, 36e-9]), refs, 5e-9)
+    with pytest.raises(MeasureError):
+        lock.edge_delays(np.array([10.2e-9]), refs, 5e-9)
+
+
+def test_edge_delays_refuse_garbled_input():
+    with pytest.raises(MeasureError):
+        lock.edge_delays(np.array([10.2e-9, np.nan]), np.array([10e-9]), 5e-9)
+    with pytest.raises(MeasureError):
+        lock.edge_delays(np.array([10.3e-9, 10.2e-9]), np.array([10e-9]), 5e-9)
+    with pytest.raises(MeasureError):
+        lock.edge_delays(np.array([10.2e-9]), np.array([10e-9]), 0.0)
