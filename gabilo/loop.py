@@ -534,8 +534,8 @@ def plan_timing(preset, delay, vdd, share=None, release_period=RELEASE_PERIOD):
 
 # Register programming on a burst of reference edges
 BURST_START = 1.5e-9
-BURST_PERIOD = 3e-9
-BURST_EDGES = 16
+BURST_PERIOD = 4e-9
+BURST_EDGES = 18
 CTRL_DELAY = 0.8e-9
 REGISTERS = {"CTRL": 0x0, "RATIO": 0x1, "PULSE": 0x2, "GEAR": 0x3, "LOCK": 0x4, "BAND": 0x5, "CODE": 0x6,
              "FRAC": 0x7, "STATUS": 0x8, "CHECK": 0xC}
@@ -557,10 +557,10 @@ def burst_edges():
 
 def programme(preset):
     """Register transfers in order as (name, value, write), each landing on an even burst edge from e4, then RATIO
-    read back and CTRL with preset last. RATIO is written in BIAS, where the write does not restart calibration.
-    GEAR keeps its reset value, GEAR_VALUE, so it is not written."""
+    read back and CTRL with preset last. RATIO is written in BIAS, where the write does not restart calibration."""
     return [("BAND", preset["band"], True), ("CODE", preset["code"], True), ("FRAC", preset["frac256"], True),
-            ("CHECK", preset["check"], True), ("RATIO", N, True), ("RATIO", 0, False), ("CTRL", CTRL_PRESET, True)]
+            ("GEAR", GEAR_VALUE, True), ("CHECK", preset["check"], True), ("RATIO", N, True), ("RATIO", 0, False),
+            ("CTRL", CTRL_PRESET, True)]
 
 
 def transfers(preset, refs):

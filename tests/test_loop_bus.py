@@ -1,7 +1,5 @@
 """Tests of the loop bench's register bus"""
 
-import re
-
 import numpy as np
 import pytest
 
@@ -27,13 +25,13 @@ def test_writes_land_in_order_on_even_burst_edges():
     refs = 100e-9 + np.arange(loop.PERIODS + 1) * loop.T_REF
     found = loop.transfers(PRESET, refs)
     names = [name for name, _, _ in loop.programme(PRESET)]
-    assert names == ["BAND", "CODE", "FRAC", "CHECK", "RATIO", "RATIO", "CTRL"]
+    assert names == ["BAND", "CODE", "FRAC", "GEAR", "CHECK", "RATIO", "RATIO", "CTRL"]
     edges = loop.burst_edges()
     for index, (setup, access, end, address, data, write) in enumerate(found[:-1]):
         land = edges[3 + 2 * index]
         assert setup < edges[2 + 2 * index] < access < land < end
-    assert [entry[4] for entry in found[:-1]] == [1, 140, 77, 14, 12, 0, loop.CTRL_PRESET]
-    assert [entry[5] for entry in found[:-1]] == [True] * 5 + [False, True]
+    assert [entry[4] for entry in found[:-1]] == [1, 140, 77, loop.GEAR_VALUE, 14, 12, 0, loop.CTRL_PRESET]
+    assert [entry[5] for entry in found[:-1]] == [True] * 6 + [False, True]
     setup, access, end, address, data, write = found[-1]
     assert address == 0 and data == loop.CTRL_STEP_UP and write and access < refs[loop.KICK_PERIOD] < end
 
@@ -85,9 +83,3 @@ def test_every_ctrl_output_drives_its_own_node():
     assert pairs["d_inj_en"] == "inj_en_l" and pairs["d_sc0"] == "sc0_l" and pairs["d_div_rst"] == "div_rst"
     assert pairs["d_pslverr"] == "pslverr" and pairs["d_c0"] == "c0_l"
 
-
-def test_unwritten_gear_value_is_ctrls_reset():
-    print("bus: GEAR is left at ctrl's reset value, which must be the bench's GEAR_VALUE")
-    text = (loop.deck.ROOT / "rtl/ctrl.sv").read_text()
-    found = re.search(r"GEAR_RESET\s*=\s*8'h([0-9a-fA-F]{2})", text)
-    assert found and int(found.group(1), 16) == loop.GEAR_VALUE

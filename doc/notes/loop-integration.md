@@ -42,7 +42,7 @@ The spur run starts from the code at which the GRO advances equally in windows A
 
 ## Register port and the programming burst
 
-The register port takes two clk cycles a transfer, so the seven transfers of a preset (BAND, CODE, FRAC, CHECK, RATIO, a read of RATIO, then CTRL with enable and preset) would take 14 reference periods, about 8 CPU-minutes at 50 MHz. The bench therefore drives them on a burst of 16 reference edges 3 ns apart, before the first 50 MHz edge. GEAR is not written, because the bench's gears are ctrl's reset value (a test compares the two). ctrl has no timing in co-simulation, the divider is held in reset and inj_en is low through the burst. The bus comes from an XSPICE d_source whose levels change half a burst period after each clk edge. RATIO is written during BIAS, where a RATIO write does not restart calibration. A RATIO write in another state loads band 8 and its middle code until the CTRL write, which moves vfine far off the preset.
+The register port takes two clk cycles a transfer, so the eight transfers of a preset (BAND, CODE, FRAC, GEAR, CHECK, RATIO, a read of RATIO, then CTRL with enable and preset) would take 16 reference periods, about 9 CPU-minutes at 50 MHz. The bench therefore drives them on a burst of 18 reference edges 4 ns apart, before the first 50 MHz edge. ctrl has no timing in co-simulation, the divider is held in reset and inj_en is low through the burst. The bus comes from an XSPICE d_source whose levels change half a burst period after each clk edge. RATIO is written during BIAS, where a RATIO write does not restart calibration. A RATIO write in another state loads band 8 and its middle code until the CTRL write, which moves vfine far off the preset.
 
 ctrl drives band 0 and code 128 until the BAND and CODE writes take effect. vfine is therefore started at the level from which the DAC filter, running toward the level of code 128, meets the preset level at the moment the code lines change. The filter's time constant comes from a code step on the DAC alone (284 ns at tt). A timing run of the ring with the band and code lines changing as ctrl will change them gives the ring's phase after the burst, and the first injection is placed 80 ps after a pair-0 crossing.
 
@@ -55,8 +55,9 @@ The divider is released two output cycles ahead of the balance runs' alignment. 
 The whole bench took 51 to 65 CPU-minutes a corner, and at ff_cold its 58 minutes of wall time set the sign-off run's length. At ff_cold each search, delay and balance deck spent 40 to 60 s in dynamic gmin stepping for its operating point, and the delay deck's 2 ps time step made it 4 minutes long. These changes shorten the chain of runs without changing what is measured:
 - The search's two band probes run side by side, its first code step assumes 0.4 % per LSB (0.22 to 0.63 % at the three corners) instead of 0.25 %, and the tuning gain comes from a run that the search has already made 3 to 12 codes away, so the code + 5 run is made only when there is none.
 - The delay deck is gone. The balance runs place their first injection by pulse_gen's delay from the model's block runs (within 11 ps of the loop's own at every corner), and they measure the delays from the reference pad to inj and to clk in each period, which the whole-loop run then uses. At ff_cold the balance run read 186.4 ps where the delay deck had read 182.8 ps.
-- The programming burst is 16 edges 3 ns apart instead of 18 edges 4 ns apart.
 - The code step is written in period 18 and the run has 27 periods, so that six periods still follow the step. With three periods after the step the measured step at tt left its prediction by 38 % in a reanalysis of the last waveforms, because the tt run reads about 2 ps above the prediction in every period.
+
+A burst of 16 edges 3 ns apart (GEAR left at its reset value) was tried and dropped. It brings the first injection 23 ns closer to the code change, and at ff_cold the ring's replica and bias nodes, which settle for tens of ns after band and code change, were still moving in the spur window: drift 4.26 ps against 3.43 ps, and the spur cross-check 6.23 dB against 4.52 dB (spur −43.0 dBc, DJpp 15.3 ps), over its 6 dB limit. The same trend shows when the spur window of the earlier waveforms starts a period or two earlier.
 
 Source stepping instead of gmin stepping halves the operating point at ff_cold (36 against 66 s) but is slower at ss_hot (51 against 46 s), so it was not taken.
 
