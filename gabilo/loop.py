@@ -36,6 +36,9 @@ BALANCE_PERIODS = 5
 BALANCE_FROM = 2
 BALANCE_RELEASE = 1
 BALANCE_REACH = 16
+# The balance runs place their first injection by a delay from the reference pad to inj of 240 ps (183 to 296 ps
+# at the three corners), far inside window A, and measure the real delays for the whole-loop run.
+DELAY_GUESS = 240e-12
 
 # DAC filter step
 DAC_STEP_AT = 10e-9
@@ -966,10 +969,9 @@ def ctrl_power(setting):
     return found["ctrl_power_mw"]
 
 
-def loop_figures(setting, lock_range, pulse_delay):
+def loop_figures(setting, lock_range):
     """Every figure of the transistor loop at the setting's corner. lock_range gives the injection's lock range
-    at N in %, and pulse_delay the delay from the reference to the injection pulse, both measured at the corner
-    by the model's block runs. The model's figures come beside them in main."""
+    at N in %, measured at the corner by the model's block runs. The model's figures come beside them in main."""
 
     # Solve the rest point once for every later deck
     voltages = operating_point(setting)
@@ -985,9 +987,9 @@ def loop_figures(setting, lock_range, pulse_delay):
     lsb = preset["above"]["vfine_dac"] - preset["below"]["vfine_dac"]
     dac = dac_filter(setting, 128, low if low != 128 else 129)
 
-    # Balance the windows with injection on, placing the first injection by pulse_gen's delay in the model's runs
+    # Balance the windows with injection on
     progress("free-running point found")
-    balanced = balance(setting, search, preset, pulse_delay(), voltages)
+    balanced = balance(setting, search, preset, DELAY_GUESS, voltages)
     delay, clk_delay = balanced["delay"], balanced["clk_delay"]
     exact = balanced["exact"]
     whole, frac256 = int(math.floor(exact)), round((exact - math.floor(exact)) * 256)
@@ -1070,10 +1072,7 @@ def main():
             started.setdefault("runs", pool.submit(model_runs, fit.result()))
             return fit.result()["lock_range_pct"]
 
-        def pulse_delay():
-            return fit.result()["pulse_delay"]
-
-        figures, failures = loop_figures(setting, lock_range, pulse_delay)
+        figures, failures = loop_figures(setting, lock_range)
         runs = started.get("runs") or pool.submit(model_runs, fit.result())
         for name, value in figures.items():
             print(f"{name} = {value:.6g}", flush=True)

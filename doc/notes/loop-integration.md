@@ -54,7 +54,7 @@ The divider is released two output cycles ahead of the balance runs' alignment. 
 
 The whole bench took 51 to 65 CPU-minutes a corner, and at ff_cold its 58 minutes of wall time set the sign-off run's length. At ff_cold each search, delay and balance deck spent 40 to 60 s in dynamic gmin stepping for its operating point, and the delay deck's 2 ps time step made it 4 minutes long. These changes shorten the chain of runs without changing what is measured:
 - The search's two band probes run side by side, its first code step assumes 0.4 % per LSB (0.22 to 0.63 % at the three corners) instead of 0.25 %, and the tuning gain comes from a run that the search has already made 3 to 12 codes away, so the code + 5 run is made only when there is none.
-- The delay deck is gone. The balance runs place their first injection by pulse_gen's delay from the model's block runs (within 11 ps of the loop's own at every corner), and they measure the delays from the reference pad to inj and to clk in each period, which the whole-loop run then uses. At ff_cold the balance run read 186.4 ps where the delay deck had read 182.8 ps.
+- The delay deck is gone. The balance runs place their first injection by a delay of 240 ps from the reference pad to inj (183 to 296 ps at the three corners), which leaves it more than 600 ps from the window edges, and they measure the delays to inj and to clk in each period, which the whole-loop run then uses. At ff_cold the balance run read 186.4 ps where the delay deck had read 182.8 ps. The window difference does not depend on where in window A the injection lands, because the correction is the ring's frequency error over a reference period. Waiting for pulse_gen's delay from the model's block runs instead held the balance runs 3 minutes at ff_cold.
 - The code step is written in period 18 and the run has 27 periods, so that six periods still follow the step. With three periods after the step the measured step at tt left its prediction by 38 % in a reanalysis of the last waveforms, because the tt run reads about 2 ps above the prediction in every period.
 
 A burst of 16 edges 3 ns apart (GEAR left at its reset value) was tried and dropped. It brings the first injection 23 ns closer to the code change, and at ff_cold the ring's replica and bias nodes, which settle for tens of ns after band and code change, were still moving in the spur window: drift 4.26 ps against 3.43 ps, and the spur cross-check 6.23 dB against 4.52 dB (spur −43.0 dBc, DJpp 15.3 ps), over its 6 dB limit. The same trend shows when the spur window of the earlier waveforms starts a period or two earlier.
