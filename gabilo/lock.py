@@ -355,3 +355,35 @@ def edge_delays(edges, ref_edges, limit):
             raise MeasureError(f"no edge within {limit * 1e9:.3g} ns after the reference edge at {ref * 1e9:.4f} ns")
         delays.append(later[0] - ref)
     return np.array(delays)
+
+
+def periodic_djpp(edges, t_out, n):
+    """Peak-to-peak of the edge pattern that repeats every reference period: each edge's offset from a line through
+    all of them, averaged over the periods edge by edge. edges must be whole periods of n output edges."""
+    times = _edges(edges, "output edges")
+    if not t_out > 0 or int(n) != n or n < 2:
+        raise MeasureError("the output period must be positive and n a whole number of at least 2")
+    n = int(n)
+    if times.size % n or times.size < 2 * n:
+        raise MeasureError(f"{times.size} edges are not two or more whole periods of {n}")
+    index = np.round((times - times[0]) / t_out)
+    if np.any(np.diff(index) != 1):
+        raise MeasureError("the edges do not follow one another at the output period")
+    basis = np.column_stack([np.ones_like(index), index])
+    coefficients, *_ = np.linalg.lstsq(basis, times, rcond=None)
+    pattern = (times - basis @ coefficients).reshape(-1, n).mean(axis=0)
+    return float(pattern.max() - pattern.min())
+
+
+def vfine_corrections(t, vfine, injections, level, volts_gain):
+    """Correction that vfine alone predicts at each injection after the first: the tuning gain times the integral
+    of vfine less level since the injection before, in seconds of phase."""
+    from gabilo.measure import _scalar, _waveform
+    time, value = _waveform(t, vfine)
+    gain = _scalar(volts_gain, "volts_gain")
+    injections = _edges(injections, "injections")
+    if injections[0] < time[0] or injections[-1] > time[-1]:
+        raise MeasureError("an injection lies outside the vfine record")
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))])
+    held = np.interp(injections, time, area)
+    return gain * (np.diff(held) - _scalar(level, "level") * np.diff(injections))

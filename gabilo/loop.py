@@ -900,13 +900,23 @@ def analyse(setting, preset, ref_start, wave, step_at, failures):
         if not all(np.isfinite(by_period[k]) for k in before + after):
             raise measure.MeasureError("an output edge around the code step is missing")
         measured = lock.step_against_trend(by_period, before, after)
+
+        # The prediction takes the vfine that the run made through the tuning gain, read the same way, because
+        # the modulator's dither moves vfine by a tenth of a mV at times and a line through the periods
+        # before the step follows that, too. The code step through the DAC filter alone is printed beside it.
+        injected = injections[(period_of >= 0) & (period_of < PERIODS)]
+        from_vfine = np.full(PERIODS, np.nan)
+        from_vfine[period_of[(period_of >= 0) & (period_of < PERIODS)][1:]] = lock.vfine_corrections(
+            t, wave["v(vfine)"], injected, preset["vfine_start"], preset["volts_gain"])
+        predicted = lock.step_against_trend(from_vfine, before, after)
         fine = np.linspace(refs[0], refs[-1], 20 * PERIODS + 1)
         shift = preset["volts_gain"] * lock.step_prediction(fine, step_at, preset["step_volts"], preset["tau"])
         accumulated = np.concatenate([[0.0], np.cumsum(0.5 * (shift[1:] + shift[:-1]) * np.diff(fine))])
-        injected = refs[after] + preset["delay"]
-        predicted = float(np.mean(np.interp(injected, fine, accumulated) - np.interp(injected - T_REF, fine, accumulated)))
+        through_filter = float(np.mean(np.interp(refs[after] + preset["delay"], fine, accumulated)
+                                       - np.interp(refs[after] + preset["delay"] - T_REF, fine, accumulated)))
         step_ok = lock.ratio_within(measured, predicted, 0.3)
-        figures.update(code_step_ps=measured * 1e12, code_step_predicted_ps=predicted * 1e12)
+        figures.update(code_step_ps=measured * 1e12, code_step_predicted_ps=predicted * 1e12,
+                       code_step_filter_ps=through_filter * 1e12)
     except measure.MeasureError as error:
         failures.append(f"code step: {error}")
 
@@ -936,8 +946,13 @@ def analyse(setting, preset, ref_start, wave, step_at, failures):
     spur = measure.spur_dbc(t, wave["v(clk_out)"], F_TARGET, F_REF, first, last)
     window = edges[(edges >= first) & (edges < last)]
     djpp = measure.djpp(window, T_OUT)
-    figures.update(spur_dbc=spur, djpp_ps=djpp * 1e12,
-                   spur_dj_gap_db=abs(spur - measure.spur_from_djpp(djpp, T_OUT)),
+
+    # The cross-check takes the part of the jitter that repeats every reference period, which is what the spur
+    # measures. The modulator's dither wanders the phase by a few ps over the window as well, which the whole
+    # DJpp holds.
+    periodic = lock.periodic_djpp(window, T_OUT, N)
+    figures.update(spur_dbc=spur, djpp_ps=djpp * 1e12, djpp_periodic_ps=periodic * 1e12,
+                   spur_dj_gap_db=abs(spur - measure.spur_from_djpp(periodic, T_OUT)),
                    mean_delta=float(np.mean(delta[SPUR_FIRST:SPUR_LAST + 1])),
                    mean_advance_quanta=float(np.mean(advance[SPUR_FIRST:SPUR_LAST + 1])))
 
@@ -1084,7 +1099,7 @@ def main():
     agreement = {"model_settling_ns": settling * 1e9, "model_settled_djpp_ps": settled["djpp_ps"],
                  "model_settled_error_pct": settled["frequency_error_pct"], "cpu_minutes_with_model": cpu_minutes()}
     if "settling_ns" in figures:
-        agreement["settling_error_pct"] = 100 * abs(figures["settling_ns"] * 1e-9 - settling) / (figures["settling_ns"] * 1e-9)
+        agreement["settling_error_pct"] = 100 * abs(figures["settling_ns"] * 1e-9 - settling) / abs(figures["settling_ns"] * 1e-9)
     for name, value in agreement.items():
         print(f"{name} = {value:.6g}", flush=True)
 

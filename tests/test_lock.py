@@ -383,3 +383,61 @@ def test_edge_delays_refuse_garbled_input():
         lock.edge_delays(np.array([10.3e-9, 10.2e-9]), np.array([10e-9]), 5e-9)
     with pytest.raises(MeasureError):
         lock.edge_delays(np.array([10.2e-9]), np.array([10e-9]), 0.0)
+
+
+def pattern_edges(pattern, periods, wander=0.0, t_out=1 / 600e6, seed=3):
+    """Output edges of whole periods with a repeating offset pattern, a slow wander and a frequency offset."""
+    k = np.arange(periods * len(pattern))
+    slow = wander * np.sin(2 * np.pi * k / (len(k) * 1.3) + 0.4)
+    return 5e-9 + k * t_out * 1.0001 + np.tile(pattern, periods) + slow
+
+
+def test_periodic_djpp_reads_the_repeating_pattern():
+    print("periodic DJpp: 12-edge sawtooth of 12 ps pp over 8 periods, under 6 ps of slow wander")
+    saw = np.linspace(0.0, 12e-12, 12)
+    found = lock.periodic_djpp(pattern_edges(saw, 8, wander=3e-12), 1 / 600e6, 12)
+    assert abs(found - 12e-12) < 1.5e-12
+    assert abs(lock.periodic_djpp(pattern_edges(saw, 8), 1 / 600e6, 12) - 12e-12) < 0.3e-12
+
+
+def test_periodic_djpp_scales():
+    saw = np.linspace(0.0, 6e-12, 12)
+    small = lock.periodic_djpp(pattern_edges(saw, 8), 1 / 600e6, 12)
+    large = lock.periodic_djpp(pattern_edges(2 * saw, 8), 1 / 600e6, 12)
+    assert 1.95 < large / small < 2.05
+
+
+def test_periodic_djpp_refuses_broken_periods():
+    saw = np.linspace(0.0, 6e-12, 12)
+    edges = pattern_edges(saw, 8)
+    with pytest.raises(MeasureError):
+        lock.periodic_djpp(edges[:-1], 1 / 600e6, 12)
+    with pytest.raises(MeasureError):
+        lock.periodic_djpp(np.delete(edges, 30)[:84], 1 / 600e6, 12)
+    with pytest.raises(MeasureError):
+        lock.periodic_djpp(edges[:12], 1 / 600e6, 12)
+    bad = edges.copy()
+    bad[5] = np.nan
+    with pytest.raises(MeasureError):
+        lock.periodic_djpp(bad, 1 / 600e6, 12)
+
+
+def test_vfine_corrections_integrate_between_injections():
+    print("vfine corrections: 1 mV above level for the second 20 ns period only, gain 1 per V")
+    t = np.linspace(0.0, 80e-9, 8001)
+    v = 0.9 + np.where((t >= 30e-9) & (t < 50e-9), 1e-3, 0.0)
+    injections = np.array([10e-9, 30e-9, 50e-9, 70e-9])
+    found = lock.vfine_corrections(t, v, injections, 0.9, 1.0)
+    assert np.allclose(found, [0.0, 20e-12, 0.0], atol=0.05e-12)
+    assert np.allclose(lock.vfine_corrections(t, v, injections, 0.9, -1.0), [0.0, -20e-12, 0.0], atol=0.05e-12)
+
+
+def test_vfine_corrections_refuse_bad_input():
+    t = np.linspace(0.0, 80e-9, 801)
+    v = np.full_like(t, 0.9)
+    with pytest.raises(MeasureError):
+        lock.vfine_corrections(t, v, np.array([10e-9, 90e-9]), 0.9, 1e-3)
+    with pytest.raises(MeasureError):
+        lock.vfine_corrections(t, v[:-1], np.array([10e-9, 30e-9]), 0.9, 1e-3)
+    with pytest.raises(MeasureError):
+        lock.vfine_corrections(t, v, np.array([30e-9, 10e-9]), 0.9, 1e-3)
