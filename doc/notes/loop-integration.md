@@ -63,7 +63,13 @@ Source stepping instead of gmin stepping halves the operating point at ff_cold (
 
 ## Code step
 
-The code step is a write of CTRL with enable and step_up (0x11), which adds the CHECK step s once. s is the largest number of sixteenths of an LSB whose frequency step stays within a third of the lock range that the injection bench measures at N = 12 and that corner, from the tuning curve at the preset. The step's size is the change of the correction inside window A, read from the output edges as the two output cycles from the edge before each injection less the two cycles N/2 later, from the five periods before the step reaches the code to the periods after it. The prediction integrates the tuning curve's frequency step through the DAC filter over each reference period. The TDC is checked apart from it: the summed Δ over TRACK must lie within one count of the summed GRO advance difference, with its sign.
+The code step is a write of CTRL with enable and step_up (0x11), which adds the CHECK step s once. s is the largest number of sixteenths of an LSB whose frequency step stays within a third of the lock range that the model's injection runs measure at N = 12 and that corner, from the tuning curve at the preset. The step's size is the change of the correction inside window A, read from the output edges as the two output cycles from the edge before each injection less the two cycles N/2 later, over the six periods after the step reaches the code, against a line through the settled periods before it. The TDC is checked apart from it: the summed Δ over TRACK must lie within one count of the GRO's stage transitions between the latches.
+
+The prediction takes the vfine of the run itself: the tuning gain times the integral of vfine between injections, read against a line through the same periods before the step. The first prediction integrated the ideal code step through the DAC filter instead. The modulator dithers the code between two whole codes, and where it holds one code for two periods vfine steps by about 0.1 mV, which moves the correction by about 3 ps. At ff_cold, in a run whose only such event fell in period 12, the line through the periods before the step followed it, and the step read 7.2 ps against 13.3 ps through the filter, so `loop.locked` read 0. Read the same way from vfine, the prediction is 7.4 ps. Over the eight whole-loop runs of the round (three corners, both schedules) the measured step lies within 8 % of the prediction from vfine. The prediction through the filter is still printed as `code_step_filter_ps`.
+
+## Spur cross-check
+
+The cross-check compares the FFT spur with the peak-to-peak of the edge pattern that repeats every reference period (`djpp_periodic_ps`: each edge's offset from a line through the window, averaged edge by edge over the eight periods). The whole DJpp (`djpp_ps`) also holds the slow wander of the phase that the dither's vfine steps cause, which is not at the reference frequency, and it set the gap anywhere from 3.5 to 6.5 dB with the place of those steps in the window, while the spur itself moved by about 2 dB. The periodic pattern gives 2.4 to 3.9 dB on the same eight runs. A sawtooth of the injection's correction alone gives 3.9 dB, because its fundamental is 2/pi of the sine with the same peak-to-peak.
 
 ## Settling
 
