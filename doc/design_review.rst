@@ -301,6 +301,13 @@ Faults found during design
      - Logic bench cold starts at a slow and a fast tuning gain and the check_missed cases (−28 to 12 against thresholds of 48 to 56, each refused); model bench lock_time 65.83, 65.95 and 65.93 us at tt, ss_hot and ff_cold
      - fixed
 
+   * - D11
+     - The code step was predicted as the ideal code step through the DAC filter, and the spur cross-check used the whole DJpp. The modulator holds one code for two periods now and then, which steps vfine by about 0.1 mV and the correction by about 3 ps. In one ff_cold run with such a step in period 12 the code step read 7.2 against 13.3 ps, so ``loop.locked`` read 0, and the cross-check read 6.47 dB, while the spur was −43.4 dBc.
+     - moderate
+     - The prediction reads the run's own vfine through the tuning gain the same way as the edges are read (7.4 ps in that run); the cross-check takes the edge pattern that repeats every reference period, which is what the spur measures (3.83 dB in that run). The whole DJpp is still printed.
+     - Loop bench; eight whole-loop runs of the round reanalysed (step within 8 % of the prediction, cross-check 2.4 to 3.9 dB)
+     - fixed
+
 Results
 -------
 
