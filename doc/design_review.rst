@@ -300,7 +300,6 @@ Faults found during design
      - The CHECK step follows the tuning gain that FINE counts: s = 66/(d + 1) sixteenths of an LSB for a count difference d between FINE's two codes, clamped to 4 to 16, with the threshold s × d; CHECK resets to 0, which selects the derived step, and FINE's last two counts settle for 64 periods so that d is not read low. In the count model the false passes fall to 0.08 to 0.54 % and no working CHECK is refused in 10 000 at any corner and N.
      - Logic bench cold starts at a slow and a fast tuning gain and the check_missed cases (−28 to 12 against thresholds of 48 to 56, each refused); model bench lock_time 65.83, 65.95 and 65.93 us at tt, ss_hot and ff_cold
      - fixed
-
    * - D11
      - The code step was predicted as the ideal code step through the DAC filter, and the spur cross-check used the whole DJpp. The modulator holds one code for two periods now and then, which steps vfine by about 0.1 mV and the correction by about 3 ps. In one ff_cold run with such a step in period 12 the code step read 7.2 against 13.3 ps, so ``loop.locked`` read 0, and the cross-check read 6.47 dB, while the spur was −43.4 dBc.
      - moderate
