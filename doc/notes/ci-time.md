@@ -1,0 +1,13 @@
+# CI time
+
+The plan bounds a whole `.ci/run` at 60 minutes on 8 cores. The sign-off check runs the benches eight at a time, and the whole-loop bench at ff_cold is the longest chain in it: its free-running search, balance runs and timing run, then the transistor run of the whole loop, with the model fitted beside it in a second process. The other benches fill the cores around it, so the run's length is that chain or the total CPU over eight, whichever is longer, stretched by the load.
+
+| run | commit | wall | CPU | spec check | longest chain | changes |
+|---|---|---|---|---|---|---|
+| 1 | before the loop locked at three corners | 93.5 min | | 5099 s | loop at ff_cold, about 88 min | the ff_cold deck's operating point failed and ngspice fell back to a transient one |
+| 2 | 5f8bca0 | 66.4 min | 395 min | 3682 s | loop at ff_cold, 58 min | every loop deck starts from one solved rest point |
+| 3 | d2bb5a6 | 85.9 min | 528 min | 4301 s | loop at ff_cold, 72 min | delay deck dropped, search probes side by side, tuning gain from a made run, T_g sweep at tt only, drift rows first, 27 periods |
+
+Run 3 did less work than run 2. Alone on the machine, the changes took the ff_cold bench's preparation from 23 to 16.5 minutes of wall time, and the model bench at ss_hot from 17.9 to 11.1 CPU-minutes. In the sign-off run itself every bench took a quarter to a third more CPU than in run 2 (the tt loop bench 56.6 against 45.4 CPU-minutes for the same transistor runs), the ff_cold bench's preparation took 24 minutes and its 27-period run 47 minutes against 35 for 28 periods in run 2. The machine's speed is not under the project's control, so run 3's figure says as much about the load as about the benches.
+
+What the bound needs is a shorter transistor chain at each corner. The specification's two-run fallback gives it: the settling of the phase step from the behavioural loop fitted at the corner, which the bench already runs, and ten reference periods on transistors started in lock. Started in lock, the spur window can begin within a period or two of the start instead of at period 6, and the phase step and the code step would go to the model's run. That is not built yet.
