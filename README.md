@@ -17,11 +17,11 @@ Gabilo is a pulse injection-locked clock multiplier for SKY130. It takes a 50 MH
 
 Every block of the loop is built on transistors (schematics with estimated wire loads) or in SystemVerilog, and the whole of ctrl runs: register port, calibration sequencer, frequency counter, reference-loss detector, CHECK and the tracking gears. ctrl passes its logic bench around a behavioural model of the analog blocks and its reset test. The model bench fits the behavioural loop to the blocks at each corner and runs the real ctrl through d_cosim: lock time, jitter estimate and the settling of a phase step are met. The band margins, the extraction reserve, the duty cycle under mismatch, the miss flag and the GRO speed levels are met at every corner on the schematic.
 
-The whole loop on transistors, with ctrl in d_cosim and the register port driven from the bench, locks and holds lock at tt, ss_hot and ff_cold from its balanced preset: 12 output cycles in every period, no miss, 1.1 to 3.4 ps of phase drift over the spur window and a code-step response within 30 % of its prediction. The reference spur is −38.2, −42.9 and −41.0 dBc on the schematic, within 5 dB of the spur that the measured DJpp gives. The settling of a 50 ps phase step is not resolved to 20 % agreement with the model, because the code's modulator dither moves both figures by about 1 ns, and the band drift row is met only at ss_hot. The ring core's layout and the stock flow of ctrl are not built. Every unmet row and every part not built is listed in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN, not PASS. Nothing is extracted yet.
+The whole loop on transistors, with ctrl in d_cosim and the register port driven from the bench, locks and holds lock at tt, ss_hot and ff_cold from its balanced preset: 12 output cycles in every period, no miss, 1.5 to 2.7 ps of phase drift over the spur window and a code-step response within 30 % of the one that the run's own vfine predicts. The reference spur is −38.3, −47.9 and −43.8 dBc on the schematic, within 3.5 dB of the spur that the jitter pattern repeating every reference period gives. The settling of a 50 ps phase step is not resolved to 20 % agreement with the model, because the code's modulator dither moves both figures by about 1 ns, and the band drift row is met only at ss_hot. A whole CI run takes longer than the plan's 60 minutes. The ring core's layout and the stock flow of ctrl are not built. Every unmet row and every part not built is listed in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN, not PASS. Nothing is extracted yet.
 
 ## Results
 
-Figures from the benches of `signoff/gabilo.toml` on the schematic netlists (transistors unless the row says otherwise), from one `signoff run` through `.ci/run` on a clean clone with an empty HOME at commit 5f8bca0 (66.4 minutes on 8 cores, SIGNOFF OPEN; the commits after it change only documents, tests and the reasons of open items). Noise and jitter are estimates from simulated sensitivities.
+Figures from the benches of `signoff/gabilo.toml` on the schematic netlists (transistors unless the row says otherwise), from one `signoff run` through `.ci/run` on a clean clone with an empty HOME at commit d2bb5a6 (85.9 minutes on 8 cores, SIGNOFF OPEN, spec 28 of 33 items, faults 2 of 2; the commits after it change only documents and the reasons of open items). Noise and jitter are estimates from simulated sensitivities.
 
 | figure | tt | ss_hot | ff_cold | limit | bench, view |
 |---|---|---|---|---|---|
@@ -30,22 +30,26 @@ Figures from the benches of `signoff/gabilo.toml` on the schematic netlists (tra
 | band margin at 600 MHz | 44.0 % | 28.0 % | 35.3 % | ≥ 15 | osc, schematic |
 | band 0 at code 255 (extraction reserve) | 1198 MHz | 925 MHz | 1545 MHz | ≥ 850 at ss_hot | osc, schematic |
 | drift 20 ns against 2 us after a band change | 0.0153 % | 0.0048 % | 0.0187 % | ≤ 0.01 | drift, schematic, band change run at reltol 1e-4 |
-| lock time, reset release to lock | 64.2 us | 64.4 us | 64.4 us | ≤ 100 | model, behavioural blocks fitted at the corner, real ctrl |
+| lock time, reset release to lock | 65.8 us | 66.0 us | 65.9 us | ≤ 100 | model, behavioural blocks fitted at the corner, real ctrl |
 | integrated jitter, 10 kHz to 25 MHz, 600 MHz | 1.59 ps | | | ≤ 8 (stretch 6) | model bench noise budget, estimate |
 | settling of a 50 ps phase step, model | 1.55 ns | 0.98 ns | 1.22 ns | | model |
-| settling, transistors, and agreement | 0.81 ns, 91 % | 2.07 ns, 53 % | 0.32 ns, 286 % | ≤ 20 % | loop, schematic |
+| settling, transistors, and agreement | 0.69 ns, 126 % | 1.39 ns, 29 % | 3.87 ns, 68 % | ≤ 20 % | loop, schematic |
 | output duty, worst of 10 mismatch samples | 48.51 % | 47.79 % | 49.0 % | 45 to 55 | buffer, schematic |
 | whole loop locked (loop.locked) | 1 | 1 | 1 | 1 | loop, schematic, ctrl in d_cosim |
-| output cycles a period (periods 6 to 27), drift over periods 6 to 13 | 12 every period, 1.76 ps | 12 every period, 1.13 ps | 12 every period, 3.43 ps | N, ≤ 5 ps | loop, schematic |
-| code step (11/16, 16/16 and 8/16 LSB), measured and predicted | 12.9 against 10.8 ps | 6.9 against 7.8 ps | 12.3 against 13.3 ps | ±30 % | loop, schematic |
-| reference spur at 600 MHz | −38.2 dBc | −42.9 dBc | −41.0 dBc | ≤ −35 (extracted ring) | loop, schematic |
-| DJpp and spur cross-check | 21.1 ps, 4.18 dB | 12.7 ps, 4.48 dB | 16.0 ps, 4.52 dB | ≤ 6 dB | loop, schematic |
-| power at 600 MHz, analog plus ctrl | 4.24 (2.96 + 1.28) mW | | | ≤ 10 | loop, schematic; ctrl from Yosys and OpenSTA at activity 0.1 |
+| output cycles a period (periods 6 to 26), drift over periods 6 to 13 | 12 every period, 1.74 ps | 12 every period, 1.53 ps | 12 every period, 2.65 ps | N, ≤ 5 ps | loop, schematic |
+| code step (11/16, 16/16 and 8/16 LSB), measured and predicted from the run's vfine | 13.2 against 13.8 ps | 7.4 against 8.3 ps | 13.1 against 13.3 ps | ±30 % | loop, schematic |
+| reference spur at 600 MHz | −38.3 dBc | −47.9 dBc | −43.8 dBc | ≤ −35 (extracted ring) | loop, schematic |
+| DJpp whole and periodic, spur cross-check on the periodic | 21.9, 18.4 ps, 3.09 dB | 7.3, 5.9 ps, 2.77 dB | 12.4, 10.1 ps, 3.46 dB | ≤ 6 dB | loop, schematic |
+| vfine ripple at 50 MHz over the spur window | 2.6 uV | 8.3 uV | 1.2 uV | | loop, schematic |
+| power at 600 MHz, analog plus ctrl | 4.31 (2.96 + 1.35) mW | | | ≤ 10 | loop, schematic; ctrl from Yosys and OpenSTA at activity 0.1 |
 | miss flag, worst margin | 352 ps | 305 ps | 359 ps | > 0 | divider, schematic |
 | GRO speed levels, largest step at 130 quanta, span at 49 | 0.44, 2.31 quanta | 0.42, 2.24 | 0.44, 2.31 | ≤ 0.5, ≥ 2 | tdc_levels, schematic |
-| start-up after a supply ramp, and from a latched ring | 1.44 us, 0.0013 us | 1.69 us, 0.0017 us | 1.38 us, 0.0010 us | ≤ 5.1 | startup, schematic, `signoff sim` (4.7 to 6.7 CPU-minutes a corner) |
+| start-up after a supply ramp, and from a latched ring | 1.44 us, 0.0013 us | 1.69 us, 0.0017 us | 1.38 us, 0.0010 us | ≤ 5.1 | startup, schematic |
+| divider recovery from an illegal state, N = 12 and 8 | 14, 7 cycles | 14, 7 cycles | 14, 7 cycles | ≤ 2N | divider, schematic |
+| hit margin, lock states 1 and 2, N = 12 | 919, 85 ps | 840, 7.3 ps | 993, 160 ps | ≥ 0 | divider, schematic |
+| lock range at N = 12 | 0.906 % | 0.869 % | 0.956 % | ≥ 0.3 | model bench's injection runs, schematic |
 | logic bench failures, error cases, unknown outputs after reset | 0, 2, 0 | | | 0, ≥ 1, 0 | logic, Icarus |
-| T_g sweep with the scramble, worst settled error | 2.76 ps (logic bench); 5.5 ps (model) | 10.6 ps (model) | 4.0 ps (model) | 4 (plan) | logic and model |
+| T_g sweep with the scramble, worst settled error | 2.76 ps (logic bench); 5.5 ps (model) | 10.6 ps (model, run before) | 4.0 ps (model, run before) | 4 (plan) | logic and model; `make tg-sweep` at ss_hot and ff_cold |
 
 The noise budget at tt gives, by source: ring devices 0.89 ps, bias 0.59 ps, fine path 1.07 ps, pulse_gen and switch below 0.2 ps, TDC quantisation 0.28 ps and a typical 50 MHz crystal 0.37 ps (model bench at tt, estimate). `doc/plots/phase_noise_tt.png` plots them.
 
