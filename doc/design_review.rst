@@ -323,13 +323,13 @@ The figures of the last ``signoff run`` (through ``.ci/run`` on a clean clone, s
      - ``drift`` at tt, ss_hot and ff_cold with the band change run at reltol 1e-4: 0.0153, 0.0048 and 0.0187 % (at the default tolerance 0.031, 0.021 and 0.103 %, most of it the solver's walk of the filtered bias lines).
      - met at ss_hot; open at tt and ff_cold (D7)
    * - Repairs 2, 3, 5
-     - ``loop`` at tt, ss_hot and ff_cold (28 periods, ctrl in d_cosim): balanced presets at codes 110.89, 89.16 and 124.53 (free-running points 110.77, 88.89 and 124.49), no transient operating point at any corner, code steps of 11/16, 16/16 and 8/16 LSB (0.295, 0.273 and 0.286 % against a third of the 0.906, 0.869 and 0.956 % lock ranges), mean Δ 0.38, 0.25 and 0.75 over the spur window, spur −38.2, −42.9 and −41.0 dBc; the model's settled error is printed beside the spur. CHECK resets to the step derived from FINE's count difference, 6/16 LSB before any FINE (model lock time 65.83, 65.95 and 65.93 us).
+     - ``loop`` at tt, ss_hot and ff_cold in the sign-off run at d2bb5a6 (27 periods, ctrl in d_cosim): balanced presets at codes 110.89, 88.89 and 124.52 (free-running points 110.77, 88.79 and 124.48), no transient operating point at any corner, code steps of 11/16, 16/16 and 8/16 LSB (0.295, 0.273 and 0.287 % against a third of the 0.906, 0.869 and 0.956 % lock ranges), mean Δ 0.38, 0.25 and 0.75 over the spur window, spur −38.3, −47.9 and −43.8 dBc; the model's settled error is printed beside the spur. CHECK resets to the step derived from FINE's count difference, 6/16 LSB before any FINE (model lock time 65.83, 65.95 and 65.93 us).
      - met on the schematic; CHECK count noise fixed (D10)
    * - Repair 4
      - Logic bench T_g sweep with the scramble, at most 2.15, 1.37 and 2.76 ps at N = 8, 10 and 12. Model bench sweep 5.5, 10.6 and 4.0 ps at tt, ss_hot and ff_cold, within a few standard errors of zero from 800 held periods, so not resolved to 4 ps.
      - logic bench met, model open
    * - Repair 6
-     - The integral rule of finding 13 on the model and the transistors over five periods after the step, now placed after the spur window: transistors 0.81, 2.07 and 0.32 ns against the model's 1.55, 0.98 and 1.22 ns. With β near 1 the true figure is a fraction of a nanosecond and the code's modulator dither moves both by about 1 ns, so the rule does not resolve 20 %.
+     - The integral rule of finding 13 on the model and the transistors over five periods after the step, placed after the spur window: transistors 0.69, 1.39 and 3.87 ns against the model's 1.55, 0.98 and 1.22 ns in the sign-off run at d2bb5a6 (0.81, 2.07 and 0.32 ns in the run before). With β near 1 the true figure is a fraction of a nanosecond and the code's modulator dither moves both by about 1 ns, so the rule does not resolve 20 %.
      - open (row ``model_agreement``)
    * - Repair 7
      - ``osc`` at ss_hot: band 0 at code 255 reaches 925 MHz; band margins at every corner at least 28.0 %.
