@@ -904,10 +904,10 @@ def analyse(setting, preset, ref_start, wave, step_at, failures):
         # The prediction takes the vfine that the run made through the tuning gain, read the same way, because
         # the modulator's dither moves vfine by a tenth of a mV at times and a line through the periods
         # before the step follows that, too. The code step through the DAC filter alone is printed beside it.
-        injected = injections[(period_of >= 0) & (period_of < PERIODS)]
+        inside = (period_of >= 0) & (period_of < PERIODS)
         from_vfine = np.full(PERIODS, np.nan)
-        from_vfine[period_of[(period_of >= 0) & (period_of < PERIODS)][1:]] = lock.vfine_corrections(
-            t, wave["v(vfine)"], injected, preset["vfine_start"], preset["volts_gain"])
+        from_vfine[period_of[inside][1:]] = lock.vfine_corrections(t, wave["v(vfine)"], injections[inside],
+                                                                    preset["vfine_start"], preset["volts_gain"])
         predicted = lock.step_against_trend(from_vfine, before, after)
         fine = np.linspace(refs[0], refs[-1], 20 * PERIODS + 1)
         shift = preset["volts_gain"] * lock.step_prediction(fine, step_at, preset["step_volts"], preset["tau"])
