@@ -49,7 +49,7 @@ Figures from the benches of `signoff/gabilo.toml` on the schematic netlists (tra
 | hit margin, lock states 1 and 2, N = 12 | 919, 85 ps | 840, 7.3 ps | 993, 160 ps | ≥ 0 | divider, schematic |
 | lock range at N = 12 | 0.906 % | 0.869 % | 0.956 % | ≥ 0.3 | model bench's injection runs, schematic |
 | logic bench failures, error cases, unknown outputs after reset | 0, 2, 0 | | | 0, ≥ 1, 0 | logic, Icarus |
-| T_g sweep with the scramble, worst settled error | 2.76 ps (logic bench); 5.5 ps (model) | 10.6 ps (model, run before) | 4.0 ps (model, run before) | 4 (plan) | logic and model; `make tg-sweep` at ss_hot and ff_cold |
+| T_g sweep with the scramble, worst settled error | 2.76 ps (logic bench); 5.5 ps (model) | 10.6 ps (model, `make tg-sweep`) | 4.0 ps (model, sign-off run before) | 4 (plan) | logic and model; `make tg-sweep` at ss_hot and ff_cold |
 
 The noise budget at tt gives, by source: ring devices 0.89 ps, bias 0.59 ps, fine path 1.07 ps, pulse_gen and switch below 0.2 ps, TDC quantisation 0.28 ps and a typical 50 MHz crystal 0.37 ps (model bench at tt, estimate). `doc/plots/phase_noise_tt.png` plots them.
 
