@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from gabilo.measure import MeasureError, crossings
+from gabilo.measure import MeasureError, _scalar, _waveform, crossings, edge_residuals
 
 
 def _edges(edges, name):
@@ -314,7 +314,6 @@ def tone_amplitude(t, v, frequency, start, stop):
     """Peak amplitude of the component of v at frequency over [start, stop], which must hold a whole number of its
     periods: a = (2/T) int v cos(wt) dt and b = (2/T) int v sin(wt) dt, trapezoidal on the simulator's own points,
     so that a constant level and the other harmonics of the window's length drop out."""
-    from gabilo.measure import _scalar, _waveform
     time, value = _waveform(t, v)
     f = _scalar(frequency, "frequency", positive=True)
     low, high = _scalar(start, "start"), _scalar(stop, "stop")
@@ -360,25 +359,21 @@ def edge_delays(edges, ref_edges, limit):
 def periodic_djpp(edges, t_out, n):
     """Peak-to-peak of the edge pattern that repeats every reference period: each edge's offset from a line through
     all of them, averaged over the periods edge by edge. edges must be whole periods of n output edges."""
-    times = _edges(edges, "output edges")
-    if not t_out > 0 or int(n) != n or n < 2:
-        raise MeasureError("the output period must be positive and n a whole number of at least 2")
+    if int(n) != n or n < 2:
+        raise MeasureError("n must be a whole number of at least 2")
     n = int(n)
-    if times.size % n or times.size < 2 * n:
-        raise MeasureError(f"{times.size} edges are not two or more whole periods of {n}")
-    index = np.round((times - times[0]) / t_out)
+    index, residual = edge_residuals(edges, t_out)
+    if residual.size % n or residual.size < 2 * n:
+        raise MeasureError(f"{residual.size} edges are not two or more whole periods of {n}")
     if np.any(np.diff(index) != 1):
         raise MeasureError("the edges do not follow one another at the output period")
-    basis = np.column_stack([np.ones_like(index), index])
-    coefficients, *_ = np.linalg.lstsq(basis, times, rcond=None)
-    pattern = (times - basis @ coefficients).reshape(-1, n).mean(axis=0)
+    pattern = residual.reshape(-1, n).mean(axis=0)
     return float(pattern.max() - pattern.min())
 
 
 def vfine_corrections(t, vfine, injections, level, volts_gain):
     """Correction that vfine alone predicts at each injection after the first: the tuning gain times the integral
     of vfine less level since the injection before, in seconds of phase."""
-    from gabilo.measure import _scalar, _waveform
     time, value = _waveform(t, vfine)
     gain = _scalar(volts_gain, "volts_gain")
     injections = _edges(injections, "injections")

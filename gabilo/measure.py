@@ -254,8 +254,9 @@ def spur_dbc(t, v, f_carrier, f_offset, start, stop):
     return 10.0 * math.log10(max(spur_power, 1e-30 * carrier_power) / carrier_power)
 
 
-def djpp(edges, period):
-    times = _edges(edges, minimum=3)
+def edge_residuals(edges, period, minimum=3):
+    """Edge numbers on the nominal grid and each edge's offset from a line fitted through the edges."""
+    times = _edges(edges, minimum=minimum)
     nominal = _scalar(period, "period", positive=True)
 
     # number the edges on the nominal grid
@@ -266,7 +267,11 @@ def djpp(edges, period):
     # fit offset and period
     basis = np.column_stack([np.ones_like(index), index])
     coefficients, *_ = np.linalg.lstsq(basis, times, rcond=None)
-    residual = times - basis @ coefficients
+    return index, times - basis @ coefficients
+
+
+def djpp(edges, period):
+    _, residual = edge_residuals(edges, period)
     return float(residual.max() - residual.min())
 
 
