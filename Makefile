@@ -7,10 +7,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all setup netlists osdi ctrl venv test check loop logic pending clean noise-plot noise-fault tg-sweep
+.PHONY: all setup netlists osdi ctrl layout layout-plot venv test check loop logic pending clean noise-plot noise-fault tg-sweep
 .DELETE_ON_ERROR:
 
-all: netlists osdi ctrl
+all: netlists osdi ctrl layout
 
 setup: venv all
 
@@ -38,6 +38,16 @@ osdi: $(OSDI)
 build/osdi/%.osdi: model/%.va
 	@mkdir -p build/osdi
 	openvaf -o $@ $<
+
+# Ring core layout from Magic's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/ring_core.gds
+build/layout/ring_core.gds: layout/ring_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring_core.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@if grep -q 'Error parsing' build/layout/magic.log; then tail -20 build/layout/magic.log; rm -f $@; exit 1; fi
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 
 # Logic for co-simulation
 ctrl: build/ctrl.vvp
@@ -94,4 +104,4 @@ pending:
 	@cat signoff/pending
 
 clean:
-	rm -rf build/netlist build/osdi build/ctrl.vvp build/signoff build/xschem
+	rm -rf build/netlist build/osdi build/ctrl.vvp build/signoff build/xschem build/layout

@@ -1,0 +1,383 @@
+# Ring core layout
+
+# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring_core.tcl
+set out [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out
+drc off
+snap internal
+cellname delete ring_core
+load ring_core -force
+box 0 0 0 0
+
+# Rectangles and vias in um
+proc q {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc R {layer x1 y1 x2 y2} {
+    set xa [q [expr {min($x1, $x2)}]]; set xb [q [expr {max($x1, $x2)}]]
+    set ya [q [expr {min($y1, $y2)}]]; set yb [q [expr {max($y1, $y2)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+proc sq {layer x y h} { R $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
+proc V1 {x y} { sq m1 $x $y 0.16; sq m2 $x $y 0.16; sq via1 $x $y 0.13 }
+proc V2 {x y} { sq m2 $x $y 0.2; sq m3 $x $y 0.2; sq via2 $x $y 0.14 }
+proc V3 {x y} { sq m3 $x $y 0.2; sq m4 $x $y 0.2; sq via3 $x $y 0.16 }
+proc V12 {x y} { V1 $x $y; V2 $x $y }
+proc V123 {x y} { V1 $x $y; V2 $x $y; V3 $x $y }
+proc V23 {x y} { V2 $x $y; V3 $x $y }
+
+# Tap strip with contacts and metal1
+proc tap {kind xa ya xb yb} {
+    set x1 [expr {min($xa, $xb)}]; set x2 [expr {max($xa, $xb)}]
+    set y1 [expr {min($ya, $yb)}]; set y2 [expr {max($ya, $yb)}]
+    if {$kind eq "p"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
+    R $diff $x1 $y1 $x2 $y2
+    R $cont [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    R li [expr {$x1 + 0.04}] [expr {$y1 + 0.12}] [expr {$x2 - 0.04}] [expr {$y2 - 0.12}]
+    R mcon [expr {$x1 + 0.17}] [expr {$y1 + 0.17}] [expr {$x2 - 0.17}] [expr {$y2 - 0.17}]
+    R m1 $x1 $y1 $x2 $y2
+}
+
+# Kit devices from Magic's generators, one cell per parameter set
+array set devcell {}
+set devcount 0
+proc dev {gen x y orient args} {
+    global devcell devcount
+    set key "$gen $args"
+    if {![info exists devcell($key)]} {
+        set devcell($key) [magic::gencell_makecell sky130::$gen {*}$args]
+        load ring_core
+    }
+    box 0 0 0 0
+    if {$orient eq ""} {
+        getcell $devcell($key) child 0 0 parent ${x}um ${y}um
+    } else {
+        getcell $devcell($key) $orient child 0 0 parent ${x}um ${y}um
+    }
+    incr devcount
+    identify D$devcount
+}
+
+# NMOS whose diffusion edge is y0, gate contact on the far side (dir -1: diffusion below y0)
+proc nmos {x y0 dir w l {nf 1}} {
+    if {$dir < 0} {
+        dev sky130_fd_pr__nfet_01v8 $x [expr {$y0 - $w / 2.0 + 0.155}] "" w $w l $l nf $nf guard 0 topc 1 botc 0
+    } else {
+        dev sky130_fd_pr__nfet_01v8 $x [expr {$y0 + $w / 2.0 - 0.155}] v w $w l $l nf $nf guard 0 topc 1 botc 0
+    }
+}
+# PMOS with its gate contact below the diffusion, whose bottom edge is y0
+proc pmos {x y0 w l {nf 1}} {
+    dev sky130_fd_pr__pfet_01v8 $x [expr {$y0 + $w / 2.0 - 0.18}] "" w $w l $l nf $nf guard 0 topc 0 botc 1
+}
+
+# Stage row frame
+set cp 6.2
+set ypd 11.6
+set ynd 7.3
+set track {vbn 8.16 vfine 8.76 vfp 9.36 vbp 9.96}
+set ydrop 10.6
+set xleft -22.6
+set xright [expr {8 * $cp + 0.4}]
+proc ytrack {i} { return [expr {7.9 + 0.7 * $i}] }
+set nodes {p0 n0 p1 n1 p2 n2 p3 n3}
+
+# Rails, taps and n-well
+R m1 $xleft 0 $xright 1.0
+tap p $xleft 0.2 $xright 0.8
+R m1 $xleft 23.9 $xright 24.9
+tap n $xleft 24.1 $xright 24.7
+R nwell [expr {$xleft - 0.2}] 11.0 [expr {$xright + 0.2}] 25.3
+
+# Half stage: inverter, keeper and starving devices of one node
+proc half {c} {
+    global cp ypd ynd ydrop track
+    set x [expr {$c * $cp}]
+    set zx [expr {$x + 0.6}]; set yx [expr {$x + 2.0}]
+    set fx [expr {$x + 3.255}]; set bx [expr {$x + 4.88}]
+
+    # PMOS row
+    pmos $zx $ypd 3 0.15
+    pmos $yx $ypd 6 0.15
+    pmos $fx $ypd 12 0.3
+    pmos $bx $ypd 12 0.3 2
+    # NMOS row
+    nmos $zx $ynd -1 1.5 0.15
+    nmos $yx $ynd -1 3 0.15
+    nmos $fx $ynd -1 6 0.3
+    nmos $bx $ynd -1 6 0.3 2
+
+    # Sources to the rails
+    R m1 [expr {$zx - 0.335}] 14.6 [expr {$zx - 0.105}] 23.9
+    R m1 [expr {$fx + 0.18}] 23.5 [expr {$fx + 0.41}] 23.9
+    R m1 [expr {$bx - 0.705}] 23.5 [expr {$bx - 0.475}] 23.9
+    R m1 [expr {$bx + 0.475}] 23.5 [expr {$bx + 0.705}] 23.9
+    R m1 [expr {$zx - 0.335}] 1.0 [expr {$zx - 0.105}] 5.9
+    R m1 [expr {$fx + 0.18}] 1.0 [expr {$fx + 0.41}] 1.4
+    R m1 [expr {$bx - 0.705}] 1.0 [expr {$bx - 0.475}] 1.4
+    R m1 [expr {$bx + 0.475}] 1.0 [expr {$bx + 0.705}] 1.4
+
+    # Node drains and the starved rails
+    R m1 [expr {$zx + 0.105}] 12.4 [expr {$yx - 0.105}] 12.72
+    R m1 [expr {$zx + 0.105}] 6.4 [expr {$yx - 0.105}] 6.72
+    V12 [expr {$x + 1.3}] 12.56
+    V12 [expr {$x + 1.3}] 6.56
+    R m1 [expr {$yx + 0.105}] 13.4 [expr {$fx - 0.18}] 13.7
+    R m1 [expr {$yx + 0.105}] 5.0 [expr {$fx - 0.18}] 5.3
+    foreach y {15.5 3.0} {
+        V1 [expr {$fx - 0.295}] $y
+        V1 $bx $y
+        R m2 [expr {$fx - 0.295}] [expr {$y - 0.16}] $bx [expr {$y + 0.16}]
+    }
+
+    # Gates: input and keeper across the channel, bias stubs to their tracks
+    R m1 [expr {$zx - 0.145}] 7.46 [expr {$zx + 0.145}] 11.395
+    R m1 [expr {$yx - 0.145}] 7.46 [expr {$yx + 0.145}] 11.395
+    R m1 [expr {$bx - 0.44}] 11.165 [expr {$bx + 0.44}] 11.395
+    R m1 [expr {$bx - 0.44}] 7.46 [expr {$bx + 0.44}] 7.69
+    R m1 [expr {$bx - 0.145}] [dict get $track vbp] [expr {$bx + 0.145}] 11.395
+    R m1 [expr {$fx - 0.145}] [dict get $track vfp] [expr {$fx + 0.145}] 11.395
+    R m1 [expr {$fx - 0.145}] 7.46 [expr {$fx + 0.145}] [dict get $track vfine]
+    R m1 [expr {$bx - 0.145}] 7.46 [expr {$bx + 0.145}] [dict get $track vbn]
+    V1 $bx [dict get $track vbp]
+    V1 $fx [dict get $track vfp]
+    V1 $fx [dict get $track vfine]
+    V1 $bx [dict get $track vbn]
+    V12 $zx $ydrop
+    V12 $yx $ydrop
+}
+for {set c 0} {$c < 8} {incr c} { half $c }
+
+# Bias tracks
+foreach {name y} $track {
+    set x0 [dict get {vbn -0.2 vfine -3.16 vfp -7.45 vbp -2.4} $name]
+    R m2 $x0 [expr {$y - 0.16}] $xright [expr {$y + 0.16}]
+}
+
+# Injection switch between p0 and n0, two halves in parallel
+nmos -1.5 $ynd -1 4.5 0.15
+nmos -0.45 $ynd -1 4.5 0.15
+V1 -1.72 4.0
+V1 -0.23 4.0
+R m2 -1.72 3.84 -0.23 4.16
+V2 -1.0 4.0
+R m1 -1.395 5.39 -0.555 5.71
+V1 -1.0 5.55
+R m2 -2.0 5.39 -1.0 5.71
+V2 -2.0 5.55
+R m1 -1.645 7.46 -0.305 7.69
+R m1 -1.145 7.46 -0.855 $ydrop
+V12 -1.0 $ydrop
+R m3 -8.35 [expr {$ydrop - 0.15}] -1.0 [expr {$ydrop + 0.15}]
+R m3 -8.35 6.0 -8.05 $ydrop
+V3 -8.2 6.0
+R m4 $xleft 5.85 -8.2 6.15
+
+# Replica for vfp: four NMOS on vfine under four PMOS diodes
+set xr {-3.0 -4.33 -5.66 -6.99}
+foreach x $xr {
+    nmos $x $ynd -1 1.68 0.3
+    pmos $x $ypd 3.36 0.3
+}
+for {set i 0} {$i < 3} {incr i} {
+    set a [expr {[lindex $xr [expr {$i + 1}]] + 0.18}]
+    set b [expr {[lindex $xr $i] - 0.18}]
+    R m1 $a 6.3 $b 6.6
+    R m1 $a 13.0 $b 13.3
+}
+R m1 -2.82 1.0 -2.59 5.7
+R m1 -2.82 14.9 -2.59 23.9
+R m1 -7.135 7.46 -2.855 7.69
+R m1 -3.145 7.46 -2.855 [dict get $track vfine]
+V1 -3.0 [dict get $track vfine]
+V1 -7.285 6.0
+R m2 -7.435 6.0 -7.135 [dict get $track vfp]
+R m1 -7.135 11.165 -2.855 11.395
+R m1 -7.9 12.0 -7.17 12.3
+R m1 -7.9 11.165 -7.6 12.3
+R m1 -7.9 11.165 -7.135 11.395
+R m1 -7.135 [dict get $track vfp] -6.845 11.165
+V1 -6.99 [dict get $track vfp]
+
+# Band inverters and the spine of band, bandn and vss lines
+proc xspine {j} { return [expr {-16.2 - 0.7 * $j}] }
+for {set b 0} {$b < 4} {incr b} {
+    set x [expr {-10.0 - 1.6 * $b}]
+    pmos $x $ypd 0.84 0.15
+    nmos $x $ynd -1 0.42 0.15
+    R m1 [expr {$x - 0.335}] 12.4 [expr {$x - 0.105}] 23.9
+    R m1 [expr {$x - 0.335}] 1.0 [expr {$x - 0.105}] 6.95
+    R m1 [expr {$x - 0.145}] 7.46 [expr {$x + 0.145}] 11.395
+    R m1 [expr {$x + 0.105}] 11.86 [expr {$x + 0.86}] 12.18
+    R m1 [expr {$x + 0.105}] 6.93 [expr {$x + 0.86}] 7.25
+    V1 [expr {$x + 0.7}] 12.02
+    V1 [expr {$x + 0.7}] 7.09
+    set yg [expr {7.9 + 0.7 * $b}]
+    set yn [expr {10.7 + 0.7 * $b}]
+    R m2 [expr {$x + 0.63}] 7.09 [expr {$x + 0.77}] [expr {max($yn, 12.02)}]
+    V123 $x $yg
+    V23 [expr {$x + 0.7}] $yn
+    sq m3 $x $yg 0.25
+    sq m3 [expr {$x + 0.7}] $yn 0.25
+    R m4 [xspine $b] [expr {$yg - 0.15}] $x [expr {$yg + 0.15}]
+    R m4 [xspine [expr {$b + 4}]] [expr {$yn - 0.15}] [expr {$x + 0.7}] [expr {$yn + 0.15}]
+    V3 [xspine $b] $yg
+    V3 [xspine [expr {$b + 4}]] $yn
+}
+
+# Banks: local y runs away from the stage row
+set bankw [expr {2 * $cp}]
+set bankbase {1 25.5 -1 -0.3}
+proc bankrows {side} {
+    global bankbase
+    return [dict get $bankbase $side]
+}
+proc L {side y} { return [expr {[bankrows $side] + $side * $y}] }
+proc BR {x0 side layer x1 y1 x2 y2} { R $layer [expr {$x0 + $x1}] [L $side $y1] [expr {$x0 + $x2}] [L $side $y2] }
+set mimrow 2.79
+set ycol_a {}
+for {set r 0} {$r < 8} {incr r} { lappend ycol_a [expr {3.375 + $mimrow * $r}] }
+set ycol_b {}
+foreach {r gap} {0 0 1 0 2 0 3 0 4 0.75 5 0.75 6 1.5} { lappend ycol_b [expr {3.375 + $mimrow * $r + $gap}] }
+set bits_b {2 2 2 2 1 1 0}
+set switch {3 {2.31 4} 2 {8.8 2} 1 {10.0 1} 0 {11.2 0.5}}
+set jogrow {2 0 1 4 0 6}
+set hold {3 {0.7 2.2 1.875} 2 {3.7 5.2 3.75} 1 {6.7 8.2 7.5} 0 {9.9 11.4 15}}
+proc busband {b} { return [expr {24.7 + 0.6 * $b}] }
+proc busbandn {b} { return [expr {33.5 + 0.6 * $b}] }
+
+proc bank {k side} {
+    global bankw ycol_a ycol_b bits_b switch jogrow hold mimrow
+    set x0 [expr {$k * $bankw}]
+    set xa 2.03; set xb 7.03
+
+    # Capacitor units, top plates to the node
+    foreach y $ycol_a { dev sky130_fd_pr__cap_mim_m3_1 [expr {$x0 + $xa}] [L $side $y] "" w 1.95 l 1.95 wmin 1.95 lmin 1.95 }
+    foreach y $ycol_b { dev sky130_fd_pr__cap_mim_m3_1 [expr {$x0 + $xb}] [L $side $y] "" w 1.95 l 1.95 wmin 1.95 lmin 1.95 }
+    for {set r 0} {$r < 7} {incr r} {
+        set y1 [expr {[lindex $ycol_a $r] + 1.175}]; set y2 [expr {[lindex $ycol_a [expr {$r + 1}]] - 1.175}]
+        BR $x0 $side m3 [expr {$xa - 1.905}] $y1 [expr {$xa + 1.905}] $y2
+    }
+    foreach r {0 1 2 4} {
+        set y1 [expr {[lindex $ycol_b $r] + 1.175}]; set y2 [expr {[lindex $ycol_b [expr {$r + 1}]] - 1.175}]
+        BR $x0 $side m3 [expr {$xb - 1.905}] $y1 [expr {$xb + 1.905}] $y2
+    }
+    set xn [expr {$side > 0 ? 1.3 : 7.5}]
+    BR $x0 $side m4 1.1 0.4 [expr {max($xn + 0.2, 6.5)}] 0.8
+    V3 [expr {$x0 + $xn}] [L $side 0.6]
+    BR $x0 $side m4 [expr {$xa - 0.93}] 0.4 [expr {$xa - 0.53}] [expr {[lindex $ycol_a end] + 0.78}]
+    BR $x0 $side m4 [expr {$xb - 0.93}] 0.4 [expr {$xb - 0.53}] [expr {[lindex $ycol_b end] + 0.78}]
+
+    # Switches with their lanes to the plates and the hold field
+    foreach {b sw} $switch {
+        lassign $sw xc w
+        nmos [expr {$x0 + $xc}] [L $side 27.5] $side $w 0.15
+        set lane [expr {$xc + 0.82}]
+        BR $x0 $side m1 [expr {$xc - 0.335}] [expr {27.5 + $w - 0.1}] [expr {$xc - 0.105}] 32.0
+        V1 [expr {$x0 + $xc}] [L $side 27.15]
+        V1 [expr {$x0 + $xc}] [L $side [busband $b]]
+        BR $x0 $side m2 [expr {$xc - 0.07}] [busband $b] [expr {$xc + 0.07}] 27.15
+        V1 [expr {$x0 + $xc + 0.22}] [L $side 27.75]
+        BR $x0 $side m2 [expr {$xc + 0.22}] 27.59 $lane 27.91
+        set yj [expr {35.9 + 0.6 * (3 - $b)}]
+        if {$b == 3} {
+            set ylow [lindex $ycol_a 0]
+            V2 [expr {$x0 + $lane}] [L $side $ylow]
+            sq m3 [expr {$x0 + $lane}] [L $side $ylow] 0.3
+        } else {
+            set ylow [lindex $ycol_b [dict get $jogrow $b]]
+            V1 [expr {$x0 + $lane}] [L $side $ylow]
+            BR $x0 $side m1 [expr {$xb + 1.1}] [expr {$ylow - 0.15}] $lane [expr {$ylow + 0.15}]
+            V12 [expr {$x0 + $xb + 1.1}] [L $side $ylow]
+            sq m3 [expr {$x0 + $xb + 1.1}] [L $side $ylow] 0.3
+        }
+        BR $x0 $side m2 [expr {$lane - 0.07}] $ylow [expr {$lane + 0.07}] $yj
+
+        # Hold resistor in two series pieces
+        lassign [dict get $hold $b] xs0 xs1 l
+        V1 [expr {$x0 + $lane}] [L $side $yj]
+        BR $x0 $side m1 $xs0 [expr {$yj - 0.15}] $lane [expr {$yj + 0.15}]
+        V1 [expr {$x0 + $xs0}] [L $side $yj]
+        BR $x0 $side m2 [expr {$xs0 - 0.07}] $yj [expr {$xs0 + 0.07}] 39.0
+        set yc [expr {38.5 + $l / 2.0 + 2.05}]
+        foreach xs [list $xs0 $xs1] {
+            dev sky130_fd_pr__res_xhigh_po_0p35 [expr {$x0 + $xs}] [L $side $yc] "" l $l guard 0
+            V1 [expr {$x0 + $xs}] [L $side 39.0]
+        }
+        set ytop [expr {38.5 + $l + 3.0}]
+        BR $x0 $side m1 [expr {$xs0 - 0.125}] $ytop [expr {$xs1 + 0.125}] [expr {$ytop + 0.3}]
+        BR $x0 $side m2 [expr {$xs1 - 0.07}] [busbandn $b] [expr {$xs1 + 0.07}] 39.0
+        V1 [expr {$x0 + $xs1}] [L $side [busbandn $b]]
+    }
+}
+
+foreach side {1 -1} {
+    for {set k 0} {$k < 4} {incr k} { bank $k $side }
+    for {set b 0} {$b < 4} {incr b} {
+        foreach {y j} [list [busband $b] $b [busbandn $b] [expr {$b + 4}]] {
+            R m1 [expr {[xspine $j] - 0.2}] [expr {[L $side $y] - 0.15}] $xright [expr {[L $side $y] + 0.15}]
+            V12 [xspine $j] [L $side $y]
+        }
+    }
+    R m1 [expr {[xspine 8] - 0.3}] [L $side 32.0] $xright [L $side 32.8]
+    tap p [expr {[xspine 8] - 0.3}] [L $side 32.1] $xright [L $side 32.7]
+    V12 [xspine 8] [L $side 32.4]
+}
+V12 [xspine 8] 0.5
+for {set j 0} {$j < 9} {incr j} {
+    set top [L 1 [expr {$j == 8 ? 32.4 : ($j < 4 ? [busband $j] : [busbandn [expr {$j - 4}]])}]]
+    set bot [L -1 [expr {$j == 8 ? 32.4 : ($j < 4 ? [busband $j] : [busbandn [expr {$j - 4}]])}]]
+    R m3 [expr {[xspine $j] - 0.15}] $bot [expr {[xspine $j] + 0.15}] $top
+}
+
+# Node wiring: drains up to the bank, tracks to the next stage and the partner keeper
+foreach node $nodes {
+    set i [lsearch $nodes $node]
+    set k [string index $node 1]
+    set pol [string index $node 0]
+    set other [expr {$pol eq "p" ? "n" : "p"}]
+    set x [expr {$i * $cp + 1.3}]
+    set yt [ytrack $i]
+    if {$pol eq "p"} {
+        R m3 [expr {$x - 0.2}] 6.36 [expr {$x + 0.2}] [L 1 0.6]
+    } else {
+        R m3 [expr {$x - 0.2}] [L -1 0.6] [expr {$x + 0.2}] 12.76
+    }
+    V3 $x $yt
+    set partner [lsearch $nodes $other$k]
+    if {$k < 3} {
+        set next [lsearch $nodes $pol[expr {$k + 1}]]
+    } else {
+        set next [lsearch $nodes ${other}0]
+    }
+    set xs [list $x]
+    foreach {col off} [list $partner 0.6 $next 2.0] {
+        set xx [expr {$col * $cp + $off}]
+        R m3 [expr {$xx - 0.2}] [expr {min($ydrop, $yt) - 0.2}] [expr {$xx + 0.2}] [expr {max($ydrop, $yt) + 0.4}]
+        V3 $xx $yt
+        lappend xs $xx
+    }
+    if {$node eq "p0"} { R m3 -1.2 4.0 -0.8 $yt; V3 -1.0 $yt; lappend xs -1.0 }
+    if {$node eq "n0"} { R m3 -2.2 5.55 -1.8 $yt; V3 -2.0 $yt; lappend xs -2.0 }
+    R m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$yt - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$yt + 0.15}]
+}
+
+# Ports
+proc pin {name layer x y} {
+    box [q [expr {$x - 0.1}]]um [q [expr {$y - 0.1}]]um [q [expr {$x + 0.1}]]um [q [expr {$y + 0.1}]]um
+    label $name c $layer
+    port make
+}
+pin vdda m1 [expr {$xleft + 0.5}] 24.4
+pin vss m1 [expr {$xleft + 0.5}] 0.5
+pin inj m4 [expr {$xleft + 0.3}] 6.0
+for {set b 0} {$b < 4} {incr b} { pin band$b m3 [xspine $b] [L 1 [busband $b]] }
+pin vfine m2 -2.5 [dict get $track vfine]
+pin vbp m2 -2.2 [dict get $track vbp]
+pin vbn m2 0.0 [dict get $track vbn]
+pin p2 m4 [expr {4 * $cp + 1.3}] [ytrack 4]
+
+cd $out
+save ring_core
+gds write ring_core.gds
+puts "devices placed: $devcount"
+quit -noprompt
