@@ -49,6 +49,10 @@ build/layout/ring_core.gds: layout/ring_core.tcl
 	@if grep -q 'Error parsing' build/layout/magic.log; then tail -20 build/layout/magic.log; rm -f $@; exit 1; fi
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 
+# Picture of the ring core layout
+layout-plot: build/layout/ring_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/ring_core.gds doc/plots/ring_core_layout.png
+
 # Logic for co-simulation
 ctrl: build/ctrl.vvp
 build/ctrl.vvp: rtl/ctrl_cosim.sv rtl/ctrl.sv
