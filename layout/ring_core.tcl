@@ -78,8 +78,10 @@ set track {vbn 8.16 vfine 8.76 vfp 9.36 vbp 9.96}
 set ydrop 10.6
 set xleft -22.6
 set xright [expr {8 * $cp + 0.4}]
-proc ytrack {i} { return [expr {7.9 + 0.7 * $i}] }
 set nodes {p0 n0 p1 n1 p2 n2 p3 n3}
+
+# Node tracks in order of phase, 45 degrees apart, so that no track runs beside its complement
+proc ytrack {node} { return [expr {7.9 + 0.7 * [lsearch {p0 n1 p2 n3 n0 p1 n2 p3} $node]}] }
 
 # Rails, taps and n-well
 R m1 $xleft 0 $xright 1.0
@@ -166,9 +168,10 @@ R m2 -2.0 5.39 -1.0 5.71
 V2 -2.0 5.55
 R m1 -1.645 7.46 -0.305 7.69
 R m1 -1.145 7.46 -0.855 $ydrop
-V12 -1.0 $ydrop
-R m3 -8.35 [expr {$ydrop - 0.15}] -1.0 [expr {$ydrop + 0.15}]
-R m3 -8.35 6.0 -8.05 $ydrop
+V1 -1.0 $ydrop
+R m2 -8.2 [expr {$ydrop - 0.16}] -1.0 [expr {$ydrop + 0.16}]
+V2 -8.2 $ydrop
+R m3 -8.4 6.0 -8.0 $ydrop
 V3 -8.2 6.0
 R m4 $xleft 5.85 -8.2 6.15
 
@@ -224,89 +227,114 @@ for {set b 0} {$b < 4} {incr b} {
     V3 [xspine [expr {$b + 4}]] $yn
 }
 
-# Banks: local y runs away from the stage row
+# Banks: local y runs away from the stage row, n banks sit one column to the right
 set bankw [expr {2 * $cp}]
 set bankbase {1 25.5 -1 -0.3}
-proc bankrows {side} {
-    global bankbase
-    return [dict get $bankbase $side]
-}
-proc L {side y} { return [expr {[bankrows $side] + $side * $y}] }
+set bankshift {1 0 -1 6.2}
+set xbanks [expr {4 * $bankw + 6.6}]
+proc L {side y} { return [expr {[dict get $::bankbase $side] + $side * $y}] }
 proc BR {x0 side layer x1 y1 x2 y2} { R $layer [expr {$x0 + $x1}] [L $side $y1] [expr {$x0 + $x2}] [L $side $y2] }
-set mimrow 2.79
-set ycol_a {}
-for {set r 0} {$r < 8} {incr r} { lappend ycol_a [expr {3.375 + $mimrow * $r}] }
-set ycol_b {}
-foreach {r gap} {0 0 1 0 2 0 3 0 4 0.75 5 0.75 6 1.5} { lappend ycol_b [expr {3.375 + $mimrow * $r + $gap}] }
-set bits_b {2 2 2 2 1 1 0}
-set switch {3 {2.31 4} 2 {8.8 2} 1 {10.0 1} 0 {11.2 0.5}}
-set jogrow {2 0 1 4 0 6}
-set hold {3 {0.7 2.2 1.875} 2 {3.7 5.2 3.75} 1 {6.7 8.2 7.5} 0 {9.9 11.4 15}}
-proc busband {b} { return [expr {24.7 + 0.6 * $b}] }
-proc busbandn {b} { return [expr {33.5 + 0.6 * $b}] }
+
+# Unit capacitor with its bottom-plate contact pulled in: 2.79 x 2.23 um of metal3
+set unit {w 1.95 l 1.95 wmin 1.95 lmin 1.95 end_spacing 0.3 bot_surround 0.14}
+set xa 1.58
+set xb 5.58
+set rowa {}
+for {set r 0} {$r < 8} {incr r} { lappend rowa [expr {3.2 + 2.79 * $r}] }
+set rowb {3.2 6.63 9.42 12.85 15.64 18.43 21.22}
+set ytab 24.6
+
+# Per bit: switch centre, width, hold resistor pieces (x, length)
+set bitplan {
+    3 {1.86 4 {{2.68 3.75}}}
+    2 {4.36 2 {{5.18 7.5}}}
+    1 {7.8 1 {{8.62 15}}}
+    0 {9.6 0.5 {{10.42 15} {11.92 15}}}
+}
+proc busband {b} { return [expr {26.1 + 0.6 * $b}] }
+proc busbandn {b} { return [expr {34.8 + 0.6 * $b}] }
+set yvss 33.7
+set ysw 28.8
+set yres 37.2
 
 proc bank {k side} {
-    global bankw ycol_a ycol_b bits_b switch jogrow hold mimrow
-    set x0 [expr {$k * $bankw}]
-    set xa 2.03; set xb 7.03
+    global bankw bankshift unit xa xb rowa rowb ytab bitplan ysw yres
+    set x0 [expr {$k * $bankw + [dict get $bankshift $side]}]
 
-    # Capacitor units, top plates to the node
-    foreach y $ycol_a { dev sky130_fd_pr__cap_mim_m3_1 [expr {$x0 + $xa}] [L $side $y] "" w 1.95 l 1.95 wmin 1.95 lmin 1.95 }
-    foreach y $ycol_b { dev sky130_fd_pr__cap_mim_m3_1 [expr {$x0 + $xb}] [L $side $y] "" w 1.95 l 1.95 wmin 1.95 lmin 1.95 }
+    # Capacitor units and plate bridges
+    foreach y $rowa { dev sky130_fd_pr__cap_mim_m3_1 [expr {$x0 + $xa}] [L $side $y] "" {*}$unit }
+    foreach y $rowb { dev sky130_fd_pr__cap_mim_m3_1 [expr {$x0 + $xb}] [L $side $y] "" {*}$unit }
     for {set r 0} {$r < 7} {incr r} {
-        set y1 [expr {[lindex $ycol_a $r] + 1.175}]; set y2 [expr {[lindex $ycol_a [expr {$r + 1}]] - 1.175}]
-        BR $x0 $side m3 [expr {$xa - 1.905}] $y1 [expr {$xa + 1.905}] $y2
+        BR $x0 $side m3 [expr {$xa - 1.395}] [expr {[lindex $rowa $r] + 1.115}] [expr {$xa + 1.395}] [expr {[lindex $rowa [expr {$r + 1}]] - 1.115}]
     }
-    foreach r {0 1 2 4} {
-        set y1 [expr {[lindex $ycol_b $r] + 1.175}]; set y2 [expr {[lindex $ycol_b [expr {$r + 1}]] - 1.175}]
-        BR $x0 $side m3 [expr {$xb - 1.905}] $y1 [expr {$xb + 1.905}] $y2
+    foreach r {1 3 4 5} {
+        BR $x0 $side m3 [expr {$xb - 1.395}] [expr {[lindex $rowb $r] + 1.115}] [expr {$xb + 1.395}] [expr {[lindex $rowb [expr {$r + 1}]] - 1.115}]
     }
-    set xn [expr {$side > 0 ? 1.3 : 7.5}]
-    BR $x0 $side m4 1.1 0.4 [expr {max($xn + 0.2, 6.5)}] 0.8
-    V3 [expr {$x0 + $xn}] [L $side 0.6]
-    BR $x0 $side m4 [expr {$xa - 0.93}] 0.4 [expr {$xa - 0.53}] [expr {[lindex $ycol_a end] + 0.78}]
-    BR $x0 $side m4 [expr {$xb - 0.93}] 0.4 [expr {$xb - 0.53}] [expr {[lindex $ycol_b end] + 0.78}]
+    BR $x0 $side m3 [expr {$xa - 1.395}] [expr {[lindex $rowa end] + 1.115}] [expr {$xa + 1.395}] $ytab
+    BR $x0 $side m3 [expr {$xb - 1.395}] [expr {[lindex $rowb end] + 1.115}] [expr {$xb + 1.395}] $ytab
 
-    # Switches with their lanes to the plates and the hold field
-    foreach {b sw} $switch {
-        lassign $sw xc w
-        nmos [expr {$x0 + $xc}] [L $side 27.5] $side $w 0.15
-        set lane [expr {$xc + 0.82}]
-        BR $x0 $side m1 [expr {$xc - 0.335}] [expr {27.5 + $w - 0.1}] [expr {$xc - 0.105}] 32.0
-        V1 [expr {$x0 + $xc}] [L $side 27.15]
+    # Top plates to the node
+    BR $x0 $side m4 1.1 0.4 [expr {$xb - 0.08}] 0.8
+    V3 [expr {$x0 + 1.3}] [L $side 0.6]
+    BR $x0 $side m4 [expr {$xa - 0.48}] 0.4 [expr {$xa - 0.08}] [expr {[lindex $rowa end] + 0.78}]
+    BR $x0 $side m4 [expr {$xb - 0.48}] 0.4 [expr {$xb - 0.08}] [expr {[lindex $rowb end] + 0.78}]
+
+    # Bottom plates: bits 3 and 2 from their tabs, bits 1 and 0 by lanes under column B
+    set ypl [expr {$ytab - 0.3}]
+    V2 [expr {$x0 + 2.68}] [L $side $ypl]
+    V2 [expr {$x0 + 5.18}] [L $side $ypl]
+    V2 [expr {$x0 + 5.98}] [L $side 8.025]
+    V2 [expr {$x0 + $xb + 1.1}] [L $side 3.2]
+    sq m3 [expr {$x0 + $xb + 1.1}] [L $side 3.2] 0.25
+    BR $x0 $side m2 5.91 8.025 6.05 24.95
+    V1 [expr {$x0 + 5.98}] [L $side 24.95]
+    BR $x0 $side m1 5.98 24.8 8.62 25.1
+    V1 [expr {$x0 + 8.62}] [L $side 24.95]
+    BR $x0 $side m2 6.61 3.2 6.75 25.55
+    V1 [expr {$x0 + 6.68}] [L $side 25.55]
+    BR $x0 $side m1 6.68 25.4 10.42 25.7
+    V1 [expr {$x0 + 10.42}] [L $side 25.55]
+    set ylow {3 24.3 2 24.3 1 24.95 0 25.55}
+
+    foreach {b plan} $bitplan {
+        lassign $plan xc w pieces
+        set riser [expr {$xc + 0.82}]
+
+        # Switch: gate to its band line, source to vss, drain to the riser
+        nmos [expr {$x0 + $xc}] [L $side $ysw] $side $w 0.15
+        BR $x0 $side m1 [expr {$xc - 0.335}] [expr {$ysw + $w - 0.1}] [expr {$xc - 0.105}] 33.3
+        V1 [expr {$x0 + $xc}] [L $side [expr {$ysw - 0.35}]]
         V1 [expr {$x0 + $xc}] [L $side [busband $b]]
-        BR $x0 $side m2 [expr {$xc - 0.07}] [busband $b] [expr {$xc + 0.07}] 27.15
-        V1 [expr {$x0 + $xc + 0.22}] [L $side 27.75]
-        BR $x0 $side m2 [expr {$xc + 0.22}] 27.59 $lane 27.91
-        set yj [expr {35.9 + 0.6 * (3 - $b)}]
-        if {$b == 3} {
-            set ylow [lindex $ycol_a 0]
-            V2 [expr {$x0 + $lane}] [L $side $ylow]
-            sq m3 [expr {$x0 + $lane}] [L $side $ylow] 0.3
-        } else {
-            set ylow [lindex $ycol_b [dict get $jogrow $b]]
-            V1 [expr {$x0 + $lane}] [L $side $ylow]
-            BR $x0 $side m1 [expr {$xb + 1.1}] [expr {$ylow - 0.15}] $lane [expr {$ylow + 0.15}]
-            V12 [expr {$x0 + $xb + 1.1}] [L $side $ylow]
-            sq m3 [expr {$x0 + $xb + 1.1}] [L $side $ylow] 0.3
-        }
-        BR $x0 $side m2 [expr {$lane - 0.07}] $ylow [expr {$lane + 0.07}] $yj
+        BR $x0 $side m2 [expr {$xc - 0.07}] [busband $b] [expr {$xc + 0.07}] [expr {$ysw - 0.35}]
+        V1 [expr {$x0 + $xc + 0.22}] [L $side [expr {$ysw + 0.25}]]
+        BR $x0 $side m2 [expr {$xc + 0.22}] [expr {$ysw + 0.09}] $riser [expr {$ysw + 0.41}]
+        BR $x0 $side m2 [expr {$riser - 0.07}] [dict get $ylow $b] [expr {$riser + 0.07}] [expr {$yres + 0.5}]
 
-        # Hold resistor in two series pieces
-        lassign [dict get $hold $b] xs0 xs1 l
-        V1 [expr {$x0 + $lane}] [L $side $yj]
-        BR $x0 $side m1 $xs0 [expr {$yj - 0.15}] $lane [expr {$yj + 0.15}]
-        V1 [expr {$x0 + $xs0}] [L $side $yj]
-        BR $x0 $side m2 [expr {$xs0 - 0.07}] $yj [expr {$xs0 + 0.07}] 39.0
-        set yc [expr {38.5 + $l / 2.0 + 2.05}]
-        foreach xs [list $xs0 $xs1] {
-            dev sky130_fd_pr__res_xhigh_po_0p35 [expr {$x0 + $xs}] [L $side $yc] "" l $l guard 0
-            V1 [expr {$x0 + $xs}] [L $side 39.0]
+        # Hold resistor from the riser to the bandn line
+        set first 1
+        set last {}
+        foreach piece $pieces {
+            lassign $piece xs l
+            dev sky130_fd_pr__res_xhigh_po_0p35 [expr {$x0 + $xs}] [L $side [expr {$yres + $l / 2.0 + 2.05}]] "" l $l guard 0
+            set ytop [expr {$yres + $l + 3.0}]
+            if {$first} { V1 [expr {$x0 + $xs}] [L $side [expr {$yres + 0.5}]] } else {
+                BR $x0 $side m1 [expr {[lindex $last 0] - 0.125}] [expr {$ytop - 0.15}] [expr {$xs + 0.125}] [expr {$ytop + 0.15}]
+            }
+            set first 0
+            set last [list $xs $ytop]
         }
-        set ytop [expr {38.5 + $l + 3.0}]
-        BR $x0 $side m1 [expr {$xs0 - 0.125}] $ytop [expr {$xs1 + 0.125}] [expr {$ytop + 0.3}]
-        BR $x0 $side m2 [expr {$xs1 - 0.07}] [busbandn $b] [expr {$xs1 + 0.07}] 39.0
-        V1 [expr {$x0 + $xs1}] [L $side [busbandn $b]]
+        lassign $last xs ytop
+        if {[llength $pieces] == 1} {
+            set xstub [expr {$xs + 0.5}]
+            BR $x0 $side m1 [expr {$xs - 0.125}] [expr {$ytop - 0.16}] [expr {$xstub + 0.16}] [expr {$ytop + 0.16}]
+            V1 [expr {$x0 + $xstub}] [L $side $ytop]
+            BR $x0 $side m2 [expr {$xstub - 0.07}] [busbandn $b] [expr {$xstub + 0.07}] $ytop
+            V1 [expr {$x0 + $xstub}] [L $side [busbandn $b]]
+        } else {
+            V1 [expr {$x0 + $xs}] [L $side [expr {$yres + 0.5}]]
+            BR $x0 $side m2 [expr {$xs - 0.07}] [busbandn $b] [expr {$xs + 0.07}] [expr {$yres + 0.5}]
+            V1 [expr {$x0 + $xs}] [L $side [busbandn $b]]
+        }
     }
 }
 
@@ -314,19 +342,18 @@ foreach side {1 -1} {
     for {set k 0} {$k < 4} {incr k} { bank $k $side }
     for {set b 0} {$b < 4} {incr b} {
         foreach {y j} [list [busband $b] $b [busbandn $b] [expr {$b + 4}]] {
-            R m1 [expr {[xspine $j] - 0.2}] [expr {[L $side $y] - 0.15}] $xright [expr {[L $side $y] + 0.15}]
+            R m1 [expr {[xspine $j] - 0.2}] [expr {[L $side $y] - 0.15}] $xbanks [expr {[L $side $y] + 0.15}]
             V12 [xspine $j] [L $side $y]
         }
     }
-    R m1 [expr {[xspine 8] - 0.3}] [L $side 32.0] $xright [L $side 32.8]
-    tap p [expr {[xspine 8] - 0.3}] [L $side 32.1] $xright [L $side 32.7]
-    V12 [xspine 8] [L $side 32.4]
+    R m1 [expr {[xspine 8] - 0.3}] [L $side [expr {$yvss - 0.4}]] $xbanks [L $side [expr {$yvss + 0.4}]]
+    tap p [expr {[xspine 8] - 0.3}] [L $side [expr {$yvss - 0.3}]] $xbanks [L $side [expr {$yvss + 0.3}]]
+    V12 [xspine 8] [L $side $yvss]
 }
 V12 [xspine 8] 0.5
 for {set j 0} {$j < 9} {incr j} {
-    set top [L 1 [expr {$j == 8 ? 32.4 : ($j < 4 ? [busband $j] : [busbandn [expr {$j - 4}]])}]]
-    set bot [L -1 [expr {$j == 8 ? 32.4 : ($j < 4 ? [busband $j] : [busbandn [expr {$j - 4}]])}]]
-    R m3 [expr {[xspine $j] - 0.15}] $bot [expr {[xspine $j] + 0.15}] $top
+    set y [expr {$j == 8 ? $yvss : ($j < 4 ? [busband $j] : [busbandn [expr {$j - 4}]])}]
+    R m3 [expr {[xspine $j] - 0.15}] [L -1 $y] [expr {[xspine $j] + 0.15}] [L 1 $y]
 }
 
 # Node wiring: drains up to the bank, tracks to the next stage and the partner keeper
@@ -336,7 +363,7 @@ foreach node $nodes {
     set pol [string index $node 0]
     set other [expr {$pol eq "p" ? "n" : "p"}]
     set x [expr {$i * $cp + 1.3}]
-    set yt [ytrack $i]
+    set yt [ytrack $node]
     if {$pol eq "p"} {
         R m3 [expr {$x - 0.2}] 6.36 [expr {$x + 0.2}] [L 1 0.6]
     } else {
@@ -374,7 +401,7 @@ for {set b 0} {$b < 4} {incr b} { pin band$b m3 [xspine $b] [L 1 [busband $b]] }
 pin vfine m2 -2.5 [dict get $track vfine]
 pin vbp m2 -2.2 [dict get $track vbp]
 pin vbn m2 0.0 [dict get $track vbn]
-pin p2 m4 [expr {4 * $cp + 1.3}] [ytrack 4]
+pin p2 m4 [expr {4 * $cp + 1.3}] [ytrack p2]
 
 cd $out
 save ring_core
