@@ -58,17 +58,21 @@ proc dev {gen x y orient args} {
 }
 
 # NMOS whose diffusion edge is y0, gate contact on the far side (dir -1: diffusion below y0)
-proc nmos {x y0 dir w l {nf 1}} {
+proc nmos {x y0 dir w l {nf 1} args} {
     if {$dir < 0} {
-        dev sky130_fd_pr__nfet_01v8 $x [expr {$y0 - $w / 2.0 + 0.155}] "" w $w l $l nf $nf guard 0 topc 1 botc 0
+        dev sky130_fd_pr__nfet_01v8 $x [expr {$y0 - $w / 2.0 + 0.155}] "" w $w l $l nf $nf guard 0 topc 1 botc 0 {*}$args
     } else {
-        dev sky130_fd_pr__nfet_01v8 $x [expr {$y0 + $w / 2.0 - 0.155}] v w $w l $l nf $nf guard 0 topc 1 botc 0
+        dev sky130_fd_pr__nfet_01v8 $x [expr {$y0 + $w / 2.0 - 0.155}] v w $w l $l nf $nf guard 0 topc 1 botc 0 {*}$args
     }
 }
 # PMOS with its gate contact below the diffusion, whose bottom edge is y0
-proc pmos {x y0 w l {nf 1}} {
-    dev sky130_fd_pr__pfet_01v8 $x [expr {$y0 + $w / 2.0 - 0.18}] "" w $w l $l nf $nf guard 0 topc 0 botc 1
+proc pmos {x y0 w l {nf 1} args} {
+    dev sky130_fd_pr__pfet_01v8 $x [expr {$y0 + $w / 2.0 - 0.18}] "" w $w l $l nf $nf guard 0 topc 0 botc 1 {*}$args
 }
+
+# Metal1 on part of each contact stripe only, where it is wired, to cut drain to source coupling
+set low {viasrc -40 viadrn +40}
+set high {viasrc +40 viadrn -40}
 
 # Stage row frame
 set cp 6.2
@@ -92,24 +96,24 @@ R nwell [expr {$xleft - 0.2}] 11.0 [expr {$xright + 0.2}] 25.3
 
 # Half stage: inverter, keeper and starving devices of one node
 proc half {c} {
-    global cp ypd ynd ydrop track
+    global cp ypd ynd ydrop track low high
     set x [expr {$c * $cp}]
     set zx [expr {$x + 0.6}]; set yx [expr {$x + 2.0}]
     set fx [expr {$x + 3.255}]; set bx [expr {$x + 4.88}]
 
     # PMOS row
-    pmos $zx $ypd 3 0.15
-    pmos $yx $ypd 6 0.15
+    pmos $zx $ypd 3 0.15 1 {*}$high
+    pmos $yx $ypd 6 0.15 1 {*}$low
     pmos $fx $ypd 12 0.3
     pmos $bx $ypd 12 0.3 2
     # NMOS row
-    nmos $zx $ynd -1 1.5 0.15
-    nmos $yx $ynd -1 3 0.15
+    nmos $zx $ynd -1 1.5 0.15 1 {*}$low
+    nmos $yx $ynd -1 3 0.15 1 {*}$high
     nmos $fx $ynd -1 6 0.3
     nmos $bx $ynd -1 6 0.3 2
 
     # Sources to the rails
-    R m1 [expr {$zx - 0.335}] 14.6 [expr {$zx - 0.105}] 23.9
+    R m1 [expr {$zx - 0.335}] 14.0 [expr {$zx - 0.105}] 23.9
     R m1 [expr {$fx + 0.18}] 23.5 [expr {$fx + 0.41}] 23.9
     R m1 [expr {$bx - 0.705}] 23.5 [expr {$bx - 0.475}] 23.9
     R m1 [expr {$bx + 0.475}] 23.5 [expr {$bx + 0.705}] 23.9
@@ -120,10 +124,10 @@ proc half {c} {
 
     # Node drains and the starved rails
     R m1 [expr {$zx + 0.105}] 12.4 [expr {$yx - 0.105}] 12.72
-    R m1 [expr {$zx + 0.105}] 6.4 [expr {$yx - 0.105}] 6.72
+    R m1 [expr {$zx + 0.105}] 6.9 [expr {$yx - 0.105}] 7.22
     V12 [expr {$x + 1.3}] 12.56
-    V12 [expr {$x + 1.3}] 6.56
-    R m1 [expr {$yx + 0.105}] 13.4 [expr {$fx - 0.18}] 13.7
+    V12 [expr {$x + 1.3}] 7.06
+    R m1 [expr {$yx + 0.105}] 16.3 [expr {$fx - 0.18}] 16.6
     R m1 [expr {$yx + 0.105}] 5.0 [expr {$fx - 0.18}] 5.3
     foreach y {15.5 3.0} {
         V1 [expr {$fx - 0.295}] $y
@@ -156,8 +160,8 @@ foreach {name y} $track {
 }
 
 # Injection switch between p0 and n0, two halves in parallel
-nmos -1.5 $ynd -1 4.5 0.15
-nmos -0.45 $ynd -1 4.5 0.15
+nmos -1.5 $ynd -1 4.5 0.15 1 {*}$low
+nmos -0.45 $ynd -1 4.5 0.15 1 {*}$high
 V1 -1.72 4.0
 V1 -0.23 4.0
 R m2 -1.72 3.84 -0.23 4.16
@@ -244,21 +248,20 @@ for {set r 0} {$r < 8} {incr r} { lappend rowa [expr {3.2 + 2.79 * $r}] }
 set rowb {3.2 6.63 9.42 12.85 15.64 18.43 21.22}
 set ytab 24.6
 
-# Per bit: switch centre, width, hold resistor pieces (x, length)
+# Per bit: switch centre and width, hold resistor pieces (x, length), the first on the switch drain
 set bitplan {
-    3 {1.86 4 {{2.68 3.75}}}
-    2 {4.36 2 {{5.18 7.5}}}
-    1 {7.8 1 {{8.62 15}}}
-    0 {9.6 0.5 {{10.42 15} {11.92 15}}}
+    3 {1.0 4 {{1.95 3.75}}}
+    2 {4.7 2 {{5.65 7.5}}}
+    1 {7.9 1 {{8.85 15}}}
+    0 {10.1 0.5 {{11.05 15} {12.55 15}}}
 }
-proc busband {b} { return [expr {26.1 + 0.6 * $b}] }
-proc busbandn {b} { return [expr {34.8 + 0.6 * $b}] }
-set yvss 33.7
-set ysw 28.8
-set yres 37.2
+proc busband {b} { return [expr {45.2 + 0.6 * $b}] }
+proc busbandn {b} { return [expr {47.6 + 0.6 * $b}] }
+set yvss 19.3
+set yres 25.5
 
 proc bank {k side} {
-    global bankw bankshift unit xa xb rowa rowb ytab bitplan ysw yres
+    global bankw bankshift unit xa xb rowa rowb ytab bitplan yres yvss
     set x0 [expr {$k * $bankw + [dict get $bankshift $side]}]
 
     # Capacitor units and plate bridges
@@ -279,62 +282,53 @@ proc bank {k side} {
     BR $x0 $side m4 [expr {$xa - 0.48}] 0.4 [expr {$xa - 0.08}] [expr {[lindex $rowa end] + 0.78}]
     BR $x0 $side m4 [expr {$xb - 0.48}] 0.4 [expr {$xb - 0.08}] [expr {[lindex $rowb end] + 0.78}]
 
-    # Bottom plates: bits 3 and 2 from their tabs, bits 1 and 0 by lanes under column B
-    set ypl [expr {$ytab - 0.3}]
-    V2 [expr {$x0 + 2.68}] [L $side $ypl]
-    V2 [expr {$x0 + 5.18}] [L $side $ypl]
+    # Bits 1 and 0 come out of column B in lanes, jogging to their switches
     V2 [expr {$x0 + 5.98}] [L $side 8.025]
     V2 [expr {$x0 + $xb + 1.1}] [L $side 3.2]
     sq m3 [expr {$x0 + $xb + 1.1}] [L $side 3.2] 0.25
-    BR $x0 $side m2 5.91 8.025 6.05 24.95
-    V1 [expr {$x0 + 5.98}] [L $side 24.95]
-    BR $x0 $side m1 5.98 24.8 8.62 25.1
-    V1 [expr {$x0 + 8.62}] [L $side 24.95]
-    BR $x0 $side m2 6.61 3.2 6.75 25.55
-    V1 [expr {$x0 + 6.68}] [L $side 25.55]
-    BR $x0 $side m1 6.68 25.4 10.42 25.7
-    V1 [expr {$x0 + 10.42}] [L $side 25.55]
-    set ylow {3 24.3 2 24.3 1 24.95 0 25.55}
+    BR $x0 $side m2 5.91 8.025 6.05 23.0
+    BR $x0 $side m2 5.98 22.84 8.12 23.16
+    V1 [expr {$x0 + 8.12}] [L $side 23.0]
+    BR $x0 $side m2 6.61 3.2 6.75 22.4
+    BR $x0 $side m2 6.68 22.24 10.32 22.56
+    V1 [expr {$x0 + 10.32}] [L $side 22.4]
 
     foreach {b plan} $bitplan {
         lassign $plan xc w pieces
-        set riser [expr {$xc + 0.82}]
+        set xd [expr {$xc + 0.22}]
+        set ytop $ytab
 
-        # Switch: gate to its band line, source to vss, drain to the riser
-        nmos [expr {$x0 + $xc}] [L $side $ysw] $side $w 0.15
-        BR $x0 $side m1 [expr {$xc - 0.335}] [expr {$ysw + $w - 0.1}] [expr {$xc - 0.105}] 33.3
-        V1 [expr {$x0 + $xc}] [L $side [expr {$ysw - 0.35}]]
+        # Switch under its plate: drain up into the plate or down to its lane, source to vss
+        nmos [expr {$x0 + $xc}] [L $side $ytop] [expr {-$side}] $w 0.15
+        if {$b >= 2} {
+            V12 [expr {$x0 + $xd}] [L $side [expr {$ytop - 0.4}]]
+        } else {
+            BR $x0 $side m1 [expr {$xd - 0.115}] [dict get {1 23.0 0 22.4} $b] [expr {$xd + 0.115}] [expr {$ytop - $w + 0.1}]
+        }
+        BR $x0 $side m1 [expr {$xc - 0.335}] [expr {$yvss - 0.3}] [expr {$xc - 0.105}] [expr {$ytop - $w + 0.1}]
+        V1 [expr {$x0 + $xc}] [L $side [expr {$ytop + 0.3}]]
+        BR $x0 $side m2 [expr {$xc - 0.07}] [expr {$ytop + 0.3}] [expr {$xc + 0.07}] [busband $b]
         V1 [expr {$x0 + $xc}] [L $side [busband $b]]
-        BR $x0 $side m2 [expr {$xc - 0.07}] [busband $b] [expr {$xc + 0.07}] [expr {$ysw - 0.35}]
-        V1 [expr {$x0 + $xc + 0.22}] [L $side [expr {$ysw + 0.25}]]
-        BR $x0 $side m2 [expr {$xc + 0.22}] [expr {$ysw + 0.09}] $riser [expr {$ysw + 0.41}]
-        BR $x0 $side m2 [expr {$riser - 0.07}] [dict get $ylow $b] [expr {$riser + 0.07}] [expr {$yres + 0.5}]
 
-        # Hold resistor from the riser to the bandn line
-        set first 1
+        # Hold resistor from the drain to the bandn line
+        lassign [lindex $pieces 0] xr
+        BR $x0 $side m1 [expr {$xd - 0.115}] [expr {$ytop - 0.56}] [expr {$xr + 0.125}] [expr {$ytop - 0.24}]
+        BR $x0 $side m1 [expr {$xr - 0.125}] [expr {$ytop - 0.56}] [expr {$xr + 0.125}] [expr {$yres + 0.5}]
         set last {}
         foreach piece $pieces {
             lassign $piece xs l
             dev sky130_fd_pr__res_xhigh_po_0p35 [expr {$x0 + $xs}] [L $side [expr {$yres + $l / 2.0 + 2.05}]] "" l $l guard 0
-            set ytop [expr {$yres + $l + 3.0}]
-            if {$first} { V1 [expr {$x0 + $xs}] [L $side [expr {$yres + 0.5}]] } else {
-                BR $x0 $side m1 [expr {[lindex $last 0] - 0.125}] [expr {$ytop - 0.15}] [expr {$xs + 0.125}] [expr {$ytop + 0.15}]
+            set yfar [expr {$yres + $l + 3.0}]
+            if {$last ne ""} {
+                BR $x0 $side m1 [expr {[lindex $last 0] - 0.125}] [expr {$yfar - 0.15}] [expr {$xs + 0.125}] [expr {$yfar + 0.15}]
             }
-            set first 0
-            set last [list $xs $ytop]
+            set last [list $xs $yfar]
         }
-        lassign $last xs ytop
-        if {[llength $pieces] == 1} {
-            set xstub [expr {$xs + 0.5}]
-            BR $x0 $side m1 [expr {$xs - 0.125}] [expr {$ytop - 0.16}] [expr {$xstub + 0.16}] [expr {$ytop + 0.16}]
-            V1 [expr {$x0 + $xstub}] [L $side $ytop]
-            BR $x0 $side m2 [expr {$xstub - 0.07}] [busbandn $b] [expr {$xstub + 0.07}] $ytop
-            V1 [expr {$x0 + $xstub}] [L $side [busbandn $b]]
-        } else {
-            V1 [expr {$x0 + $xs}] [L $side [expr {$yres + 0.5}]]
-            BR $x0 $side m2 [expr {$xs - 0.07}] [busbandn $b] [expr {$xs + 0.07}] [expr {$yres + 0.5}]
-            V1 [expr {$x0 + $xs}] [L $side [busbandn $b]]
-        }
+        lassign $last xs yfar
+        set yend [expr {[llength $pieces] == 1 ? $yfar : $yres + 0.5}]
+        V1 [expr {$x0 + $xs}] [L $side $yend]
+        BR $x0 $side m2 [expr {$xs - 0.07}] $yend [expr {$xs + 0.07}] [busbandn $b]
+        V1 [expr {$x0 + $xs}] [L $side [busbandn $b]]
     }
 }
 
@@ -365,7 +359,7 @@ foreach node $nodes {
     set x [expr {$i * $cp + 1.3}]
     set yt [ytrack $node]
     if {$pol eq "p"} {
-        R m3 [expr {$x - 0.2}] 6.36 [expr {$x + 0.2}] [L 1 0.6]
+        R m3 [expr {$x - 0.2}] 6.86 [expr {$x + 0.2}] [L 1 0.6]
     } else {
         R m3 [expr {$x - 0.2}] [L -1 0.6] [expr {$x + 0.2}] 12.76
     }
