@@ -273,3 +273,153 @@ def test_band_drift_rejects_short_or_garbled_runs():
         osc.band_drift(t, garbled, 0.9, 2e-9)
     with pytest.raises(MeasureError):
         osc.band_drift(t, np.zeros_like(t), 0.9, 2e-9)
+
+
+# bank switch voltages
+
+def plate_wave(mean, amplitude, t):
+    return mean + amplitude * np.sin(2 * np.pi * 600e6 * t)
+
+
+def run_data(levels, gates, t, low=0.25):
+    """A run's vectors with each plate's (mean, amplitude), each band bit's level and vlow."""
+    data = {"time": t, "v(xring.vlow)": np.full_like(t, low)}
+    for plate in osc.PLATES:
+        mean, amplitude = levels.get(plate, (0.9, 0.5))
+        data[f"v(xring.{plate})"] = plate_wave(mean, amplitude, t)
+    for bit in range(4):
+        data[f"v(band{bit})"] = np.full_like(t, gates[bit])
+    return data
+
+
+def test_switch_stress_known_values():
+    t = np.linspace(0, 5e-9, 2001)
+    zero = np.zeros_like(t)
+    dg, ds, forward = osc.switch_stress(plate_wave(0.8, 1.0, t), zero, zero)
+    assert dg == pytest.approx(1.8, abs=1e-3)
+    assert ds == pytest.approx(1.8, abs=1e-3)
+    assert forward == pytest.approx(0.2, abs=1e-3)
+
+
+def test_switch_stress_measures_from_the_source():
+    t = np.linspace(0, 5e-9, 2001)
+    dg, ds, forward = osc.switch_stress(plate_wave(0.8, 1.0, t), np.zeros_like(t), np.full_like(t, 0.25))
+    assert dg == pytest.approx(1.8, abs=1e-3)
+    assert ds == pytest.approx(1.55, abs=1e-3)
+    assert forward == pytest.approx(0.2, abs=1e-3)
+
+
+def test_switch_stress_on_switch_reads_the_gate():
+    t = np.linspace(0, 5e-9, 2001)
+    low = np.full_like(t, 0.25)
+    dg, ds, forward = osc.switch_stress(plate_wave(0.25, 0.2, t), np.full_like(t, 1.89), low)
+    assert dg == pytest.approx(1.84, abs=1e-3)
+    assert ds == pytest.approx(0.2, abs=1e-3)
+    assert forward == pytest.approx(-0.05, abs=1e-3)
+
+
+def test_switch_stress_sign_of_the_forward_bias():
+    t = np.linspace(0, 5e-9, 2001)
+    zero = np.zeros_like(t)
+    above = osc.switch_stress(plate_wave(1.0, 0.5, t), zero, np.full_like(t, 0.3))[2]
+    below = osc.switch_stress(plate_wave(-0.1, 0.5, t), zero, np.full_like(t, 0.3))[2]
+    source_below = osc.switch_stress(plate_wave(1.0, 0.5, t), zero, np.full_like(t, -0.4))[2]
+    assert above == pytest.approx(-0.3, abs=1e-3)
+    assert below == pytest.approx(0.6, abs=1e-3)
+    assert source_below == pytest.approx(0.4, abs=1e-3)
+
+
+def test_switch_stress_rejects_bad_input():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError, match="equal"):
+        osc.switch_stress(t, t[:10], t)
+    with pytest.raises(MeasureError, match="equal"):
+        osc.switch_stress(t, t, t[:10])
+    with pytest.raises(MeasureError, match="equal"):
+        osc.switch_stress([], [], [])
+    garbled = np.zeros(11)
+    garbled[3] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        osc.switch_stress(garbled, np.zeros(11), np.zeros(11))
+    with pytest.raises(MeasureError, match="non-finite"):
+        osc.switch_stress(np.zeros(11), np.zeros(11), garbled)
+
+
+def test_worst_stress_in_both_orders():
+    low, high = (1.2, 1.0, -0.1), (1.5, 1.9, 0.25)
+    for first, second in ((low, high), (high, low)):
+        volts, at, forward, forward_at = osc.worst_stress({"a": first, "b": second})
+        assert volts == pytest.approx(1.9)
+        assert forward == pytest.approx(0.25)
+        assert at == forward_at == ("a" if first is high else "b")
+
+
+def test_worst_stress_takes_each_figure_from_its_own_switch():
+    volts, at, forward, forward_at = osc.worst_stress({"a": (1.9, 0.1, -0.5), "b": (0.2, 0.9, 0.1)})
+    assert (volts, at) == (1.9, "a")
+    assert (forward, forward_at) == (0.1, "b")
+    with pytest.raises(MeasureError):
+        osc.worst_stress({})
+
+
+def test_bank_stress_finds_the_plate_and_its_gate():
+    t = np.linspace(0, 5e-9, 2001)
+    data = run_data({"plate_n2_3": (0.85, 1.05), "plate_p1_0": (0.8, 0.3)}, (1.8, 0, 0, 0), t)
+    stresses = osc.bank_stress(data, 1e-9, 5e-9)
+    assert set(stresses) == set(osc.PLATES)
+    assert stresses["plate_n2_3"][0] == pytest.approx(1.9, abs=1e-3)
+    assert stresses["plate_n2_3"][1] == pytest.approx(1.9 - 0.25, abs=1e-3)
+    assert stresses["plate_p1_0"][0] == pytest.approx(1.8 - 0.5, abs=1e-3)
+    volts, at, forward, forward_at = osc.worst_stress(stresses)
+    assert (at, forward_at) == ("plate_n2_3", "plate_n2_3")
+    assert forward == pytest.approx(0.2, abs=1e-3)
+
+
+def test_bank_stress_rejects_an_empty_window_or_missing_vector():
+    t = np.linspace(0, 5e-9, 2001)
+    data = run_data({}, (0, 0, 0, 0), t)
+    with pytest.raises(MeasureError, match="window"):
+        osc.bank_stress(data, 6e-9, 7e-9)
+    del data["v(xring.plate_p3_2)"]
+    with pytest.raises(MeasureError, match="plate_p3_2"):
+        osc.bank_stress(data, 1e-9, 5e-9)
+
+
+def test_probes_name_every_plate_and_bit():
+    assert len(osc.PLATES) == 32
+    assert "plate_p0_0" in osc.PLATES and "plate_n3_3" in osc.PLATES
+    assert "v(xring.plate_n2_1)" in osc.PROBES and "v(band3)" in osc.PROBES and "v(xring.vlow)" in osc.PROBES
+    text = osc.build_deck(FakeSetting(), [(0, 128, 20e-12, 10e-9)], probes=osc.PROBES)
+    line = next(line for line in text.splitlines() if line.startswith("wrdata"))
+    assert line.split()[2:4] == ["v(p2)", "i(vring)"]
+    assert len(line.split()) == 4 + len(osc.PROBES)
+
+
+def test_forward_duration_after_a_turn_off():
+    t = np.linspace(0, 40e-9, 40001)
+    change = 10e-9
+    decay = np.where(t < change, 0.0, 0.8 * (1 - np.exp(-(t - change) / 4e-9)))
+    plates = [decay + 0.9 * np.sin(2 * np.pi * 1e9 * t) * (t >= change), np.zeros_like(t)]
+    duration = osc.forward_duration(t, plates, change)
+    # the lowest point of the swing, decay - 0.9, stays below -0.3 V until the decay passes 0.6 V
+    expected = -4e-9 * math.log(1 - 0.6 / 0.8)
+    assert duration == pytest.approx(expected, abs=1e-9)
+    assert osc.forward_duration(t, [np.full_like(t, 0.8)], change) == 0.0
+    with pytest.raises(MeasureError):
+        osc.forward_duration(t, [np.zeros(10)], change)
+
+
+def test_on_stress_keeps_only_the_bits_that_are_on():
+    low, high = (1.8, 0.1, -0.2), (1.9, 0.2, 0.05)
+    stresses = {"plate_p0_0": low, "plate_p0_1": high, "plate_n3_3": high}
+    kept = osc.on_stress(stresses, 0b0001)
+    assert kept == {"plate_p0_0": low}
+    kept = osc.on_stress(stresses, 0b1010, kept)
+    assert kept == {"plate_p0_0": low, "plate_p0_1": high, "plate_n3_3": high}
+
+
+def test_on_stress_keeps_the_worst_of_each_figure_in_both_orders():
+    first, second = (1.8, 0.3, -0.2), (1.9, 0.2, 0.05)
+    for one, other in ((first, second), (second, first)):
+        kept = osc.on_stress({"plate_p2_1": other}, 2, osc.on_stress({"plate_p2_1": one}, 2))
+        assert kept["plate_p2_1"] == (1.9, 0.3, 0.05)
