@@ -48,7 +48,7 @@ C {lab_pin.sym} 820 270 0 0 {name=l24 sig_type=std_logic lab=vbn_diode}
 C {lab_pin.sym} 780 300 0 0 {name=l25 sig_type=std_logic lab=vbn_diode}
 C {lab_pin.sym} 820 330 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 300 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {MND: vbn diode, the ring fixed NMOS is 16 of it} 840 280 0 0 0.2 0.2 {}
+T {MND: vbn diode, the ring fixed NMOS is 36 of it} 840 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MNE W=0.5 L=0.3 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l28 sig_type=std_logic lab=vbp_diode}
 C {lab_pin.sym} 1180 300 0 0 {name=l29 sig_type=std_logic lab=vbn_diode}
@@ -60,7 +60,7 @@ C {lab_pin.sym} 1220 30 0 0 {name=l32 sig_type=std_logic lab=vbp_diode}
 C {lab_pin.sym} 1180 0 0 0 {name=l33 sig_type=std_logic lab=vbp_diode}
 C {lab_pin.sym} 1220 -30 0 0 {name=l34 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1220 0 0 0 {name=l35 sig_type=std_logic lab=vdda}
-T {MPD: vbp diode, the ring fixed PMOS is 16 of it} 1240 -20 0 0 0.2 0.2 {}
+T {MPD: vbp diode, the ring fixed PMOS is 36 of it} 1240 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MSP W=0.42 L=8.0 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 0 {name=l36 sig_type=std_logic lab=st}
 C {lab_pin.sym} 1580 0 0 0 {name=l37 sig_type=std_logic lab=vss}

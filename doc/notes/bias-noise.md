@@ -1,6 +1,6 @@
 # Bias noise filter
 
-vbn and vbp reach the ring through an RC low-pass inside the bias cell. Rfilter_n and Rfilter_p (res_xhigh_po, 0.35 x 1350 um, about 10 MOhm) run from the diodes (nodes vbn_diode and vbp_diode) to the output pins, and MOS capacitors of about 5.5 pF hold the pins: Mcap_n to vss and Mcap_p to vdda, each eight fingers of 10/9 um. An AC run at tt with the ring and DAC as the load puts the poles at 2.84 kHz (vbn) and 3.03 kHz (vbp), below the 10 kHz lower edge of the jitter band. The flicker noise of the diodes, of the mirror and of the current reference is attenuated inside the band. No DC current flows in the resistors, so the ring sees the diode voltages exactly, and the mirror ratio of 16, the bias current and the threshold-referenced temperature behaviour stay as they were. Mcap_p is tied to vdda so that it holds the ring's PMOS gate-source voltage, not its gate voltage, when the supply moves.
+vbn and vbp reach the ring through an RC low-pass inside the bias cell. Rfilter_n and Rfilter_p (res_xhigh_po, 0.35 x 1350 um, about 10 MOhm) run from the diodes (nodes vbn_diode and vbp_diode) to the output pins, and MOS capacitors of about 5.5 pF hold the pins: Mcap_n to vss and Mcap_p to vdda, each eight fingers of 10/9 um. An AC run at tt with the ring and DAC as the load puts the poles at 2.84 kHz (vbn) and 3.03 kHz (vbp), below the 10 kHz lower edge of the jitter band. The flicker noise of the diodes, of the mirror and of the current reference is attenuated inside the band. No DC current flows in the resistors, so the ring sees the diode voltages exactly, and the mirror ratio of 36, the bias current and the threshold-referenced temperature behaviour stay as they were. Mcap_p is tied to vdda so that it holds the ring's PMOS gate-source voltage, not its gate voltage, when the supply moves.
 
 ## Start-up bypass
 
@@ -57,7 +57,7 @@ Inside the bias figure, MND gives 0.43 ps (7.83 before), MNE 0.22 ps (3.84), MPA
 
 ## What failed and the fix
 
-The noise budget gave 9.47 ps at tt against the limit of 8 ps, and 9.30 ps of it came from the bias. The vbn diode MND and the copy MNE were 0.5/0.3 um, and the ring's fixed starving devices mirror them 16 times, so their flicker noise, and that of the mirror behind them, moved the ring's frequency inside the band, where neither the injection nor the 5 kHz track loop removes a frequency error. Larger diodes at the same length would need 16 times the current to keep the ring's current, and a longer diode would break the mirror ratio over the corners, so the lines were filtered instead.
+The noise budget gave 9.47 ps at tt against the limit of 8 ps, and 9.30 ps of it came from the bias. The vbn diode MND and the copy MNE were 0.5/0.3 um, and the ring's fixed starving devices mirrored them 16 times (36 times in the present ring), so their flicker noise, and that of the mirror behind them, moved the ring's frequency inside the band, where neither the injection nor the 5 kHz track loop removes a frequency error. Larger diodes at the same length would need more current in proportion to keep the ring's current, and a longer diode would break the mirror ratio over the corners, so the lines were filtered instead.
 
 The first timer (Mtimer at 0.42/0.5 um) opened the switches 0.19 us after st fell, while the diodes were still settling, and left vbn 3.5 mV and vbp 15 mV off for the filters' 55 us. The bypass was also weak on vbn: with its well at vdda the PMOS was off near 0.95 V, and the NMOS had too little gate drive. Mtimer was lengthened to 6 um, Mbypass_n widened to 4 um and the PMOS given its own well. Both lines then match the diodes within 0.003 mV when the switches open.
 

@@ -1,6 +1,6 @@
 # bias
 
-The bias cell is a threshold-referenced current source. M1 (20/0.5 um) senses the voltage across R1 (res_high_po, 0.35 x 30 um, about 32 kOhm at tt), and the follower M2 holds that voltage at Vgs of M1, so the current is near Vgs(M1)/R1, about 20 uA at tt. A PMOS mirror (16/0.5 um) copies it into the vbn diode (0.5/0.3 um), and an NMOS copy of vbn feeds the vbp diode (1/0.3 um). The ring's fixed starving devices are 16 times these diodes. The ring's starved current therefore follows 1/R, and the node capacitance follows the MIM corner, so the frequency at code 0 moves little across the corners.
+The bias cell is a threshold-referenced current source. M1 (20/0.5 um) senses the voltage across R1 (res_high_po, 0.35 x 30 um, about 32 kOhm at tt), and the follower M2 holds that voltage at Vgs of M1, so the current is near Vgs(M1)/R1, about 20 uA at tt. A PMOS mirror (16/0.5 um) copies it into the vbn diode (0.5/0.3 um), and an NMOS copy of vbn feeds the vbp diode (1/0.3 um). The ring's fixed starving devices are 36 times these diodes (18/0.3 um NMOS, 36/0.3 um PMOS). The ring's starved current therefore follows 1/R, and the node capacitance follows the MIM corner, so the frequency at code 0 moves little across the corners.
 
 A start-up branch pulls the mirror gate low while vbn is down. A long PMOS (0.42/8 um) pulls the node st high and MSN pulls it low once vbn is up, which turns the kick device off. The branch draws about 1.4 uA once the core runs.
 

@@ -52,7 +52,7 @@ The phase noise by source is plotted in the PNG `doc/plots/phase_noise_tt.png`, 
 
 ## What failed and the fix
 
-The estimate misses the jitter limit at tt. The bias block dominates, and inside it the two diodes that set vbn (MND) and copy the current into the vbp diode (MNE). Each is 0.5/0.3 um, and the ring's fixed starving devices mirror them 16 times, so their flicker noise moves the ring by about 1.3 kHz/√Hz at 10 kHz. With β near 1 this gives 9.3 ps of in-band phase wander, which the 5 kHz track loop is too slow to remove. The ring's own devices give only 0.87 ps.
+The estimate misses the jitter limit at tt. The bias block dominates, and inside it the two diodes that set vbn (MND) and copy the current into the vbp diode (MNE). Each is 0.5/0.3 um, and the ring's fixed starving devices mirrored them 16 times in the ring of that estimate (36 times now), so their flicker noise moves the ring by about 1.3 kHz/√Hz at 10 kHz. With β near 1 this gives 9.3 ps of in-band phase wander, which the 5 kHz track loop is too slow to remove. The ring's own devices give only 0.87 ps.
 
 The fix is in the bias block or at the ring's bias inputs, not in the ring's stages. A run of the bias and fine-path noise alone on a copy of the netlist with MND and MNE at 4/2.4 um and MPD at 8/2.4 um (the same W/L, 64 times the area) gave 3.9 ps for the bias, or about 4.3 ps in total with the other sources as above. That copy did not reset the bias point or the gains, so the figure is only a guide. An RC low-pass on vbn and vbp at the ring's inputs (res_high_po and a MOS or MIM capacitor, with its pole below 10 kHz) would keep most of the bias noise out of the band, but its time constant of more than 16 us exceeds the BIAS state's 5.1 us, so it would need a bypass at start-up. Larger diodes are the simpler fix.
 
