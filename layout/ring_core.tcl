@@ -75,12 +75,13 @@ set low {viasrc -40 viadrn +40}
 set high {viasrc +40 viadrn -40}
 
 # Stage row frame
-set cp 6.2
+set cp 7.1
 set ypd 11.6
 set ynd 7.3
+set yvssrail -2.0
 set track {vbn 8.16 vfine 8.76 vfp 9.36 vbp 9.96}
 set ydrop 10.6
-set xleft -22.6
+set xleft -32.4
 set xright [expr {8 * $cp + 0.4}]
 set nodes {p0 n0 p1 n1 p2 n2 p3 n3}
 
@@ -88,57 +89,54 @@ set nodes {p0 n0 p1 n1 p2 n2 p3 n3}
 proc ytrack {node} { return [expr {7.9 + 0.7 * [lsearch {p0 n1 p2 n3 n0 p1 n2 p3} $node]}] }
 
 # Rails, taps and n-well
-R m1 $xleft 0 $xright 1.0
-tap p $xleft 0.2 $xright 0.8
+R m1 $xleft [expr {$yvssrail - 1.0}] $xright $yvssrail
+tap p $xleft [expr {$yvssrail - 0.8}] $xright [expr {$yvssrail - 0.2}]
 R m1 $xleft 23.9 $xright 24.9
 tap n $xleft 24.1 $xright 24.7
 R nwell [expr {$xleft - 0.2}] 11.0 [expr {$xright + 0.2}] 25.3
 
 # Half stage: inverter, keeper and starving devices of one node
 proc half {c} {
-    global cp ypd ynd ydrop track low high
+    global cp ypd ynd ydrop track low high yvssrail
     set x [expr {$c * $cp}]
     set zx [expr {$x + 0.6}]; set yx [expr {$x + 2.0}]
-    set fx [expr {$x + 3.255}]; set bx [expr {$x + 4.88}]
+    set fx [expr {$x + 3.55}]; set bx [expr {$x + 5.765}]
 
     # PMOS row
-    pmos $zx $ypd 3 0.15 1 {*}$high
-    pmos $yx $ypd 6 0.15 1 {*}$low
-    pmos $fx $ypd 12 0.3
-    pmos $bx $ypd 12 0.3 2
+    pmos $zx $ypd 4.5 0.15 1 {*}$high
+    pmos $yx $ypd 9 0.15 1 {*}$low
+    pmos $fx $ypd 9 0.3 2
+    pmos $bx $ypd 12 0.3 3
     # NMOS row
-    nmos $zx $ynd -1 1.5 0.15 1 {*}$low
-    nmos $yx $ynd -1 3 0.15 1 {*}$high
-    nmos $fx $ynd -1 6 0.3
-    nmos $bx $ynd -1 6 0.3 2
+    nmos $zx $ynd -1 2.25 0.15 1 {*}$low
+    nmos $yx $ynd -1 4.5 0.15 1 {*}$high
+    nmos $fx $ynd -1 9 0.3
+    nmos $bx $ynd -1 9 0.3 2
 
     # Sources to the rails
     R m1 [expr {$zx - 0.335}] 14.0 [expr {$zx - 0.105}] 23.9
-    R m1 [expr {$fx + 0.18}] 23.5 [expr {$fx + 0.41}] 23.9
-    R m1 [expr {$bx - 0.705}] 23.5 [expr {$bx - 0.475}] 23.9
-    R m1 [expr {$bx + 0.475}] 23.5 [expr {$bx + 0.705}] 23.9
-    R m1 [expr {$zx - 0.335}] 1.0 [expr {$zx - 0.105}] 5.9
-    R m1 [expr {$fx + 0.18}] 1.0 [expr {$fx + 0.41}] 1.4
-    R m1 [expr {$bx - 0.705}] 1.0 [expr {$bx - 0.475}] 1.4
-    R m1 [expr {$bx + 0.475}] 1.0 [expr {$bx + 0.705}] 1.4
+    foreach xs [list [expr {$fx - 0.59}] [expr {$fx + 0.59}]] { R m1 [expr {$xs - 0.115}] 20.5 [expr {$xs + 0.115}] 23.9 }
+    foreach xs [list [expr {$bx - 0.885}] [expr {$bx + 0.295}]] { R m1 [expr {$xs - 0.115}] 23.5 [expr {$xs + 0.115}] 23.9 }
+    R m1 [expr {$zx - 0.335}] $yvssrail [expr {$zx - 0.105}] 5.5
+    foreach xs [list [expr {$fx + 0.295}] [expr {$bx - 0.59}] [expr {$bx + 0.59}]] { R m1 [expr {$xs - 0.115}] $yvssrail [expr {$xs + 0.115}] -1.6 }
 
     # Node drains and the starved rails
     R m1 [expr {$zx + 0.105}] 12.4 [expr {$yx - 0.105}] 12.72
     R m1 [expr {$zx + 0.105}] 6.9 [expr {$yx - 0.105}] 7.22
     V12 [expr {$x + 1.3}] 12.56
     V12 [expr {$x + 1.3}] 7.06
-    R m1 [expr {$yx + 0.105}] 16.3 [expr {$fx - 0.18}] 16.6
-    R m1 [expr {$yx + 0.105}] 5.0 [expr {$fx - 0.18}] 5.3
-    foreach y {15.5 3.0} {
-        V1 [expr {$fx - 0.295}] $y
-        V1 $bx $y
-        R m2 [expr {$fx - 0.295}] [expr {$y - 0.16}] $bx [expr {$y + 0.16}]
+    set tp [list [expr {$yx + 0.22}] $fx [expr {$bx - 0.295}] [expr {$bx + 0.885}]]
+    set tn [list [expr {$yx + 0.22}] [expr {$fx - 0.295}] $bx]
+    foreach {y xs} [list 18.5 $tp 3.5 $tn] {
+        foreach xv $xs { V1 $xv $y }
+        R m2 [lindex $xs 0] [expr {$y - 0.16}] [lindex $xs end] [expr {$y + 0.16}]
     }
 
     # Gates: input and keeper across the channel, bias stubs to their tracks
     R m1 [expr {$zx - 0.145}] 7.46 [expr {$zx + 0.145}] 11.395
     R m1 [expr {$yx - 0.145}] 7.46 [expr {$yx + 0.145}] 11.395
-    R m1 [expr {$bx - 0.44}] 11.165 [expr {$bx + 0.44}] 11.395
+    R m1 [expr {$fx - 0.44}] 11.165 [expr {$fx + 0.44}] 11.395
+    R m1 [expr {$bx - 0.735}] 11.165 [expr {$bx + 0.735}] 11.395
     R m1 [expr {$bx - 0.44}] 7.46 [expr {$bx + 0.44}] 7.69
     R m1 [expr {$bx - 0.145}] [dict get $track vbp] [expr {$bx + 0.145}] 11.395
     R m1 [expr {$fx - 0.145}] [dict get $track vfp] [expr {$fx + 0.145}] 11.395
@@ -160,12 +158,12 @@ foreach {name y} $track {
 }
 
 # Injection switch between p0 and n0, two halves in parallel
-nmos -1.5 $ynd -1 4.5 0.15 1 {*}$low
-nmos -0.45 $ynd -1 4.5 0.15 1 {*}$high
-V1 -1.72 4.0
-V1 -0.23 4.0
-R m2 -1.72 3.84 -0.23 4.16
-V2 -1.0 4.0
+nmos -1.5 $ynd -1 6.75 0.15 1 {*}$low
+nmos -0.45 $ynd -1 6.75 0.15 1 {*}$high
+V1 -1.72 2.0
+V1 -0.23 2.0
+R m2 -1.72 1.84 -0.23 2.16
+V2 -1.0 2.0
 R m1 -1.395 5.39 -0.555 5.71
 V1 -1.0 5.55
 R m2 -2.0 5.39 -1.0 5.71
@@ -182,8 +180,8 @@ R m4 $xleft 5.85 -8.2 6.15
 # Replica for vfp: four NMOS on vfine under four PMOS diodes
 set xr {-3.0 -4.33 -5.66 -6.99}
 foreach x $xr {
-    nmos $x $ynd -1 1.68 0.3
-    pmos $x $ypd 3.36 0.3
+    nmos $x $ynd -1 2.52 0.3
+    pmos $x $ypd 5.04 0.3
 }
 for {set i 0} {$i < 3} {incr i} {
     set a [expr {[lindex $xr [expr {$i + 1}]] + 0.18}]
@@ -191,8 +189,8 @@ for {set i 0} {$i < 3} {incr i} {
     R m1 $a 6.3 $b 6.6
     R m1 $a 13.0 $b 13.3
 }
-R m1 -2.82 1.0 -2.59 5.7
-R m1 -2.82 14.9 -2.59 23.9
+R m1 -2.82 $yvssrail -2.59 5.0
+R m1 -2.82 16.5 -2.59 23.9
 R m1 -7.135 7.46 -2.855 7.69
 R m1 -3.145 7.46 -2.855 [dict get $track vfine]
 V1 -3.0 [dict get $track vfine]
@@ -205,39 +203,67 @@ R m1 -7.9 11.165 -7.135 11.395
 R m1 -7.135 [dict get $track vfp] -6.845 11.165
 V1 -6.99 [dict get $track vfp]
 
-# Band inverters and the spine of band, bandn and vss lines
-proc xspine {j} { return [expr {-16.2 - 0.7 * $j}] }
+# Band drivers: bandb by an inverter, bandn pulled to vmid by MBH or to vlow by MBL
+proc xspine {j} { return [expr {-24.5 - 0.7 * $j}] }
+set spine {band0 0 band1 1 band2 2 band3 3 bandn0 4 bandn1 5 bandn2 6 bandn3 7 vss 8 vlow 9 vmid 10}
+set ylow 2.4
+set ymid 1.6
+set hold_width {0 0.5 1 1 2 2 3 4}
 for {set b 0} {$b < 4} {incr b} {
-    set x [expr {-10.0 - 1.6 * $b}]
+    set x [expr {-11.6 - 3.9 * $b}]
+    set xh [expr {$x + 1.4}]; set xl [expr {$x + 2.6}]
     pmos $x $ypd 0.84 0.15
     nmos $x $ynd -1 0.42 0.15
+    nmos $xh $ynd -1 [dict get $hold_width $b] 0.15
+    nmos $xl $ynd -1 0.42 0.15
     R m1 [expr {$x - 0.335}] 12.4 [expr {$x - 0.105}] 23.9
-    R m1 [expr {$x - 0.335}] 1.0 [expr {$x - 0.105}] 6.95
-    R m1 [expr {$x - 0.145}] 7.46 [expr {$x + 0.145}] 11.395
+    R m1 [expr {$x - 0.335}] $yvssrail [expr {$x - 0.105}] 6.95
+
+    # bandb to MBH's gate
     R m1 [expr {$x + 0.105}] 11.86 [expr {$x + 0.86}] 12.18
     R m1 [expr {$x + 0.105}] 6.93 [expr {$x + 0.86}] 7.25
     V1 [expr {$x + 0.7}] 12.02
     V1 [expr {$x + 0.7}] 7.09
-    set yg [expr {7.9 + 0.7 * $b}]
-    set yn [expr {10.7 + 0.7 * $b}]
-    R m2 [expr {$x + 0.63}] 7.09 [expr {$x + 0.77}] [expr {max($yn, 12.02)}]
+    R m2 [expr {$x + 0.63}] 7.09 [expr {$x + 0.77}] 12.02
+    V1 [expr {$x + 0.7}] 8.0
+    R m1 [expr {$x + 0.54}] 7.84 [expr {$xh + 0.145}] 8.16
+    R m1 [expr {$xh - 0.145}] 7.46 [expr {$xh + 0.145}] 8.16
+
+    # band to both inverter gates and MBL
+    set yg [expr {8.6 + 0.7 * $b}]
+    R m1 [expr {$x - 0.145}] 7.46 [expr {$x + 0.145}] 11.395
+    R m1 [expr {$x - 0.145}] [expr {$yg - 0.15}] [expr {$xl + 0.145}] [expr {$yg + 0.15}]
+    R m1 [expr {$xl - 0.145}] 7.46 [expr {$xl + 0.145}] [expr {$yg + 0.15}]
     V123 $x $yg
-    V23 [expr {$x + 0.7}] $yn
     sq m3 $x $yg 0.25
-    sq m3 [expr {$x + 0.7}] $yn 0.25
+
+    # bandn between MBH and MBL, vmid and vlow below
+    set yn [expr {11.4 + 0.7 * $b}]
+    R m1 [expr {$xh + 0.105}] 6.93 [expr {$xl - 0.105}] 7.25
+    V1 [expr {$x + 2.0}] 7.09
+    R m2 [expr {$x + 1.93}] 7.09 [expr {$x + 2.07}] $yn
+    V23 [expr {$x + 2.0}] $yn
+    sq m3 [expr {$x + 2.0}] $yn 0.25
+    R m1 [expr {$xh - 0.335}] $ymid [expr {$xh - 0.105}] [expr {$ynd - [dict get $hold_width $b] + 0.1}]
+    V1 [expr {$xh - 0.22}] $ymid
+    V1 [expr {$xl + 0.22}] 7.09
+    R m2 [expr {$xl + 0.15}] $ylow [expr {$xl + 0.29}] 7.09
+
     R m4 [xspine $b] [expr {$yg - 0.15}] $x [expr {$yg + 0.15}]
-    R m4 [xspine [expr {$b + 4}]] [expr {$yn - 0.15}] [expr {$x + 0.7}] [expr {$yn + 0.15}]
+    R m4 [xspine [expr {$b + 4}]] [expr {$yn - 0.15}] [expr {$x + 2.0}] [expr {$yn + 0.15}]
     V3 [xspine $b] $yg
     V3 [xspine [expr {$b + 4}]] $yn
 }
+R m2 [xspine 9] [expr {$ylow - 0.15}] -10.5 [expr {$ylow + 0.15}]
+R m2 [xspine 10] [expr {$ymid - 0.16}] -10.5 [expr {$ymid + 0.16}]
 
 # Banks: local y runs away from the stage row, n banks sit one column to the right
 set bankw [expr {2 * $cp}]
-set bankbase {1 25.5 -1 -0.3}
-set bankshift {1 0 -1 6.2}
-set xbanks [expr {4 * $bankw + 6.6}]
+set bankbase {1 25.5 -1 -3.3}
+set bankshift {1 0 -1 7.1}
 proc L {side y} { return [expr {[dict get $::bankbase $side] + $side * $y}] }
 proc BR {x0 side layer x1 y1 x2 y2} { R $layer [expr {$x0 + $x1}] [L $side $y1] [expr {$x0 + $x2}] [L $side $y2] }
+proc xbankend {side} { return [expr {4 * $::bankw + [dict get $::bankshift $side] + 0.5}] }
 
 # Unit capacitor with its bottom-plate contact pulled in: 2.79 x 2.23 um of metal3
 set unit {w 1.95 l 1.95 wmin 1.95 lmin 1.95 end_spacing 0.3 bot_surround 0.14}
@@ -248,20 +274,22 @@ for {set r 0} {$r < 8} {incr r} { lappend rowa [expr {3.2 + 2.79 * $r}] }
 set rowb {3.2 6.63 9.42 12.85 15.64 18.43 21.22}
 set ytab 24.6
 
-# Per bit: switch centre and width, hold resistor pieces (x, length), the first on the switch drain
+# Per bit: switch centre and width (two halves), hold resistor pieces (x, length) in series
 set bitplan {
-    3 {1.0 4 {{1.95 3.75}}}
-    2 {4.7 2 {{5.65 7.5}}}
-    1 {7.9 1 {{8.85 15}}}
-    0 {10.1 0.5 {{11.05 15} {12.55 15}}}
+    3 {1.58 8 {{3.08 9.875}}}
+    2 {5.58 4 {{7.08 19.75}}}
+    1 {8.3 2 {{9.8 39.5}}}
+    0 {11.0 1 {{12.5 39.5} {14.0 39.5}}}
 }
-proc busband {b} { return [expr {45.2 + 0.6 * $b}] }
-proc busbandn {b} { return [expr {47.6 + 0.6 * $b}] }
-set yvss 19.3
 set yres 25.5
+set ylowline 19.3
+set yvss 18.3
+set ymidline 17.3
+proc busband {b} { return [expr {70.2 + 0.6 * $b}] }
+proc busbandn {b} { return [expr {72.6 + 0.6 * $b}] }
 
 proc bank {k side} {
-    global bankw bankshift unit xa xb rowa rowb ytab bitplan yres yvss
+    global bankw bankshift unit xa xb rowa rowb ytab bitplan yres ylowline
     set x0 [expr {$k * $bankw + [dict get $bankshift $side]}]
 
     # Capacitor units and plate bridges
@@ -286,34 +314,45 @@ proc bank {k side} {
     V2 [expr {$x0 + 5.98}] [L $side 8.025]
     V2 [expr {$x0 + $xb + 1.1}] [L $side 3.2]
     sq m3 [expr {$x0 + $xb + 1.1}] [L $side 3.2] 0.25
+    set jog {1 23.0 0 22.4}
+    set lane {1 5.98 0 6.68}
     BR $x0 $side m2 5.91 8.025 6.05 23.0
-    BR $x0 $side m2 5.98 22.84 8.12 23.16
-    V1 [expr {$x0 + 8.12}] [L $side 23.0]
     BR $x0 $side m2 6.61 3.2 6.75 22.4
-    BR $x0 $side m2 6.68 22.24 10.32 22.56
-    V1 [expr {$x0 + 10.32}] [L $side 22.4]
 
     foreach {b plan} $bitplan {
         lassign $plan xc w pieces
-        set xd [expr {$xc + 0.22}]
+        set wh [expr {$w / 2.0}]
         set ytop $ytab
+        set ybot [expr {$ytop - $wh}]
+        set ydr [expr {$ytop - 0.25}]
+        set xdl [expr {$xc - 0.38}]
+        set xdr [expr {$xc + 0.82}]
 
-        # Switch under its plate: drain up into the plate or down to its lane, source to vss
-        nmos [expr {$x0 + $xc}] [L $side $ytop] [expr {-$side}] $w 0.15
-        if {$b >= 2} {
-            V12 [expr {$x0 + $xd}] [L $side [expr {$ytop - 0.4}]]
-        } else {
-            BR $x0 $side m1 [expr {$xd - 0.115}] [dict get {1 23.0 0 22.4} $b] [expr {$xd + 0.115}] [expr {$ytop - $w + 0.1}]
+        # Switch in two halves under its plate: sources to vlow, drains joined in metal2
+        foreach xh [list [expr {$xc - 0.6}] [expr {$xc + 0.6}]] {
+            nmos [expr {$x0 + $xh}] [L $side $ytop] [expr {-$side}] $wh 0.15
+            BR $x0 $side m1 [expr {$xh - 0.335}] [expr {$ylowline - 0.4}] [expr {$xh - 0.105}] [expr {$ybot + 0.1}]
         }
-        BR $x0 $side m1 [expr {$xc - 0.335}] [expr {$yvss - 0.3}] [expr {$xc - 0.105}] [expr {$ytop - $w + 0.1}]
+        V1 [expr {$x0 + $xdl}] [L $side $ydr]
+        V1 [expr {$x0 + $xdr}] [L $side $ydr]
+        BR $x0 $side m2 $xdl [expr {$ydr - 0.16}] $xdr [expr {$ydr + 0.16}]
+        if {$b >= 2} {
+            V2 [expr {$x0 + $xc + 0.22}] [L $side $ydr]
+        } else {
+            set yj [dict get $jog $b]
+            BR $x0 $side m1 [expr {$xdr - 0.115}] $yj [expr {$xdr + 0.115}] [expr {$ybot + 0.1}]
+            V1 [expr {$x0 + $xdr}] [L $side $yj]
+            BR $x0 $side m2 [dict get $lane $b] [expr {$yj - 0.16}] $xdr [expr {$yj + 0.16}]
+        }
+        BR $x0 $side m1 [expr {$xc - 0.745}] [expr {$ytop + 0.16}] [expr {$xc + 0.745}] [expr {$ytop + 0.39}]
         V1 [expr {$x0 + $xc}] [L $side [expr {$ytop + 0.3}]]
         BR $x0 $side m2 [expr {$xc - 0.07}] [expr {$ytop + 0.3}] [expr {$xc + 0.07}] [busband $b]
         V1 [expr {$x0 + $xc}] [L $side [busband $b]]
 
         # Hold resistor from the drain to the bandn line
         lassign [lindex $pieces 0] xr
-        BR $x0 $side m1 [expr {$xd - 0.115}] [expr {$ytop - 0.56}] [expr {$xr + 0.125}] [expr {$ytop - 0.24}]
-        BR $x0 $side m1 [expr {$xr - 0.125}] [expr {$ytop - 0.56}] [expr {$xr + 0.125}] [expr {$yres + 0.5}]
+        BR $x0 $side m1 [expr {$xdr - 0.115}] [expr {$ydr - 0.16}] [expr {$xr + 0.125}] [expr {$ydr + 0.16}]
+        BR $x0 $side m1 [expr {$xr - 0.125}] [expr {$ydr - 0.16}] [expr {$xr + 0.125}] [expr {$yres + 0.5}]
         set last {}
         foreach piece $pieces {
             lassign $piece xs l
@@ -334,19 +373,25 @@ proc bank {k side} {
 
 foreach side {1 -1} {
     for {set k 0} {$k < 4} {incr k} { bank $k $side }
+    set xend [xbankend $side]
     for {set b 0} {$b < 4} {incr b} {
         foreach {y j} [list [busband $b] $b [busbandn $b] [expr {$b + 4}]] {
-            R m1 [expr {[xspine $j] - 0.2}] [expr {[L $side $y] - 0.15}] $xbanks [expr {[L $side $y] + 0.15}]
+            R m1 [expr {[xspine $j] - 0.2}] [expr {[L $side $y] - 0.15}] $xend [expr {[L $side $y] + 0.15}]
             V12 [xspine $j] [L $side $y]
         }
     }
-    R m1 [expr {[xspine 8] - 0.3}] [L $side [expr {$yvss - 0.4}]] $xbanks [L $side [expr {$yvss + 0.4}]]
-    tap p [expr {[xspine 8] - 0.3}] [L $side [expr {$yvss - 0.3}]] $xbanks [L $side [expr {$yvss + 0.3}]]
+    foreach {y j w} [list $ylowline 9 0.4 $ymidline 10 0.2] {
+        R m1 [expr {[xspine $j] - 0.2}] [L $side [expr {$y - $w}]] [expr {$xend + 12.0}] [L $side [expr {$y + $w}]]
+        V12 [xspine $j] [L $side $y]
+    }
+    R m1 [expr {[xspine 8] - 0.3}] [L $side [expr {$yvss - 0.4}]] [expr {$xend + 12.0}] [L $side [expr {$yvss + 0.4}]]
+    tap p [expr {[xspine 8] - 0.3}] [L $side [expr {$yvss - 0.3}]] [expr {$xend + 12.0}] [L $side [expr {$yvss + 0.3}]]
     V12 [xspine 8] [L $side $yvss]
 }
-V12 [xspine 8] 0.5
-for {set j 0} {$j < 9} {incr j} {
-    set y [expr {$j == 8 ? $yvss : ($j < 4 ? [busband $j] : [busbandn [expr {$j - 4}]])}]
+V12 [xspine 8] [expr {$yvssrail - 0.5}]
+foreach {j y} [list 9 $ylow 10 $ymid] { V2 [xspine $j] $y }
+for {set j 0} {$j < 11} {incr j} {
+    set y [expr {$j == 8 ? $yvss : ($j == 9 ? $ylowline : ($j == 10 ? $ymidline : ($j < 4 ? [busband $j] : [busbandn [expr {$j - 4}]])))}]
     R m3 [expr {[xspine $j] - 0.15}] [L -1 $y] [expr {[xspine $j] + 0.15}] [L 1 $y]
 }
 
@@ -377,7 +422,7 @@ foreach node $nodes {
         V3 $xx $yt
         lappend xs $xx
     }
-    if {$node eq "p0"} { R m3 -1.2 4.0 -0.8 $yt; V3 -1.0 $yt; lappend xs -1.0 }
+    if {$node eq "p0"} { R m3 -1.2 2.0 -0.8 $yt; V3 -1.0 $yt; lappend xs -1.0 }
     if {$node eq "n0"} { R m3 -2.2 5.55 -1.8 $yt; V3 -2.0 $yt; lappend xs -2.0 }
     R m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$yt - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$yt + 0.15}]
 }
@@ -389,7 +434,7 @@ proc pin {name layer x y} {
     port make
 }
 pin vdda m1 [expr {$xleft + 0.5}] 24.4
-pin vss m1 [expr {$xleft + 0.5}] 0.5
+pin vss m1 [expr {$xleft + 0.5}] [expr {$yvssrail - 0.5}]
 pin inj m4 [expr {$xleft + 0.3}] 6.0
 for {set b 0} {$b < 4} {incr b} { pin band$b m3 [xspine $b] [L 1 [busband $b]] }
 pin vfine m2 -2.5 [dict get $track vfine]
