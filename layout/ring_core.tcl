@@ -254,8 +254,8 @@ for {set b 0} {$b < 4} {incr b} {
     V3 [xspine $b] $yg
     V3 [xspine [expr {$b + 4}]] $yn
 }
-R m2 [xspine 9] [expr {$ylow - 0.15}] -10.5 [expr {$ylow + 0.15}]
-R m2 [xspine 10] [expr {$ymid - 0.16}] -10.5 [expr {$ymid + 0.16}]
+R m2 [xspine 9] [expr {$ylow - 0.15}] -8.5 [expr {$ylow + 0.15}]
+R m2 [xspine 10] [expr {$ymid - 0.16}] -8.5 [expr {$ymid + 0.16}]
 
 # Banks: local y runs away from the stage row, n banks sit one column to the right
 set bankw [expr {2 * $cp}]
@@ -380,12 +380,13 @@ foreach side {1 -1} {
             V12 [xspine $j] [L $side $y]
         }
     }
+    set xlines [expr {$side > 0 ? 84.5 : 88.5}]
     foreach {y j w} [list $ylowline 9 0.4 $ymidline 10 0.2] {
-        R m1 [expr {[xspine $j] - 0.2}] [L $side [expr {$y - $w}]] [expr {$xend + 12.0}] [L $side [expr {$y + $w}]]
+        R m1 [expr {[xspine $j] - 0.2}] [L $side [expr {$y - $w}]] $xlines [L $side [expr {$y + $w}]]
         V12 [xspine $j] [L $side $y]
     }
-    R m1 [expr {[xspine 8] - 0.3}] [L $side [expr {$yvss - 0.4}]] [expr {$xend + 12.0}] [L $side [expr {$yvss + 0.4}]]
-    tap p [expr {[xspine 8] - 0.3}] [L $side [expr {$yvss - 0.3}]] [expr {$xend + 12.0}] [L $side [expr {$yvss + 0.3}]]
+    R m1 [expr {[xspine 8] - 0.3}] [L $side [expr {$yvss - 0.4}]] $xlines [L $side [expr {$yvss + 0.4}]]
+    tap p [expr {[xspine 8] - 0.3}] [L $side [expr {$yvss - 0.3}]] $xlines [L $side [expr {$yvss + 0.3}]]
     V12 [xspine 8] [L $side $yvss]
 }
 V12 [xspine 8] [expr {$yvssrail - 0.5}]
@@ -394,6 +395,132 @@ for {set j 0} {$j < 11} {incr j} {
     set y [expr {$j == 8 ? $yvss : ($j == 9 ? $ylowline : ($j == 10 ? $ymidline : ($j < 4 ? [busband $j] : [busbandn [expr {$j - 4}]])))}]
     R m3 [expr {[xspine $j] - 0.15}] [L -1 $y] [expr {[xspine $j] + 0.15}] [L 1 $y]
 }
+
+# Follower references at the right end: vmid above the banks of the p nodes, vlow beside it
+R m1 $xright 23.9 84.5 24.9
+R m1 $xright [expr {$yvssrail - 1.0}] 86.0 $yvssrail
+R nwell 58.8 23.5 81.8 37.0
+tap n 59.0 24.1 81.6 24.7
+dev sky130_fd_pr__pfet_01v8 70.3 31.08 v w 10 l 10 nf 2 guard 0 topc 0 botc 1
+foreach xs {60.01 70.3 80.59} { R m1 [expr {$xs - 0.115}] 24.9 [expr {$xs + 0.115}] 26.0 }
+R m1 60.175 36.105 80.425 36.335
+V1 70.3 36.22
+R m2 70.23 36.22 70.37 [L 1 $ylowline]
+V1 70.3 [L 1 $ylowline]
+V1 58.6 24.4
+R m2 58.53 24.4 58.67 46.8
+V1 58.6 46.8
+R m1 58.4 46.5 84.5 47.1
+
+# Follower devices: diffusion tops at 53, gates joined above
+set ytopf 53.0
+proc yline {name} { return [L 1 [dict get [list vmid $::ymidline vss $::yvss vlow $::ylowline] $name]] }
+proc drop {x y1 name} { V1 $x $y1; R m2 [expr {$x - 0.07}] [yline $name] [expr {$x + 0.07}] $y1; V1 $x [yline $name] }
+foreach {x nf} {61.0 2 63.0 1 74.0 2 76.0 1} { nmos $x $ytopf -1 4 0.5 $nf }
+nmos 78.0 $ytopf -1 5 0.15
+nmos 79.2 $ytopf -1 5 0.15
+# MON and MLN: drains to vdda, sources to vmid and vlow
+foreach {x line} {61.0 vmid 74.0 vlow} {
+    R m1 [expr {$x - 0.115}] 47.1 [expr {$x + 0.115}] 49.1
+    V1 [expr {$x - 0.79}] 51.0
+    V1 [expr {$x + 0.79}] 51.0
+    R m2 [expr {$x - 0.79}] 50.84 [expr {$x + 0.79}] 51.16
+    drop [expr {$x - 0.79}] 51.0 $line
+}
+# MDN and MLR: diodes, gates joined with the followers
+foreach {x xg} {61.0 63.0 74.0 76.0} {
+    R m1 [expr {$x - 0.54}] 53.16 [expr {$xg + 0.145}] 53.39
+    R m2 [expr {$xg - 0.8}] 50.84 [expr {$xg - 0.395}] 51.16
+    V1 [expr {$xg - 0.395}] 51.0
+    R m2 [expr {$xg - 0.87}] 51.0 [expr {$xg - 0.73}] 54.2
+    V1 [expr {$xg - 0.8}] 53.35
+}
+# MLD: diode from vlow to vss in two halves
+R m1 78.105 52.5 79.095 52.82
+V1 78.6 52.66
+V1 78.6 53.27
+R m1 77.855 53.16 79.345 53.39
+R m2 78.53 [yline vlow] 78.67 53.27
+V1 78.6 [yline vlow]
+drop 77.78 49.0 vss
+drop 79.42 49.0 vss
+
+# Follower resistors in series pieces, near ends at y 55.5
+set yrf 55.5
+proc chain {pieces} {
+    global yrf
+    set i 0
+    foreach piece $pieces {
+        lassign $piece x l
+        dev sky130_fd_pr__res_xhigh_po_0p35 $x [expr {$yrf + $l / 2.0 + 2.05}] "" l $l guard 0
+        if {$i > 0} {
+            lassign [lindex $pieces [expr {$i - 1}]] xp lp
+            set y [expr {$i % 2 ? $yrf + $l + 3.0 : $yrf + 1.5}]
+            R m1 [expr {$xp - 0.125}] [expr {$y - 0.15}] [expr {$x + 0.125}] [expr {$y + 0.15}]
+        }
+        incr i
+    }
+}
+chain {{59.2 12} {60.7 12}}
+chain {{63.4 18} {64.9 18} {66.4 18} {67.9 18}}
+chain {{69.4 18} {70.9 18}}
+chain {{72.5 11} {74.0 11}}
+chain {{75.5 18.5} {77.0 18.5} {78.5 18.5} {80.0 18.5}}
+chain {{81.5 5.5} {83.0 5.5}}
+# Resistor ends
+set yhead [expr {$yrf + 0.5}]
+foreach x {59.2 80.0} { V1 $x $yhead; R m2 [expr {$x - 0.07}] 46.8 [expr {$x + 0.07}] $yhead; V1 $x 46.8 }
+foreach {x line} {67.9 vss 69.4 vmid 70.9 vss 72.5 vss 81.5 vlow 83.0 vss} { drop $x $yhead $line }
+R m1 60.575 53.16 60.825 $yrf
+R m1 75.375 54.04 75.625 $yrf
+R m1 75.04 54.04 75.625 54.36
+V1 75.2 54.2
+V1 63.395 52.0
+R m2 63.325 52.0 63.465 $yhead
+V1 63.4 $yhead
+V1 74.0 $yhead
+R m2 73.93 54.9 74.07 $yhead
+R m2 73.93 54.74 76.395 55.06
+R m2 76.325 52.0 76.465 54.9
+V1 76.395 52.0
+
+# MOS capacitor on vmid below the banks of the n nodes
+nmos 77.0 -24.0 -1 5 10 2
+R m1 66.875 -23.84 87.125 -23.61
+V1 77.0 -23.6
+R m2 76.93 -23.6 77.07 [L -1 $ymidline]
+V1 77.0 [L -1 $ymidline]
+foreach xs {66.71 77.0 87.29} {
+    set xv [expr {$xs == 77.0 ? 76.4 : $xs}]
+    V1 $xs -26.5
+    if {$xs == 77.0} { R m2 76.4 -26.66 77.0 -26.34 }
+    R m2 [expr {$xv - 0.07}] -26.5 [expr {$xv + 0.07}] [L -1 $yvss]
+    V1 $xv [L -1 $yvss]
+}
+
+# Dummy load of n2, as out_buffer's input on p2
+dev sky130_fd_pr__cap_mim_m3_1 66.0 6.0 "" w 9 l 9 end_spacing 0.6 bot_surround 0.14
+dev sky130_fd_pr__cap_mim_m3_1 66.0 17.0 h w 5.5 l 5.5 end_spacing 0.6 bot_surround 0.14
+R m4 67.2 0.4 67.8 17.0
+R m3 69.0 -2.6 70.9 1.5
+V12 70.0 -2.5
+set rd {}
+for {set i 0} {$i < 10} {incr i} { lappend rd [list [expr {72.0 + 1.5 * $i}] 10] }
+set yrf 1.0
+foreach piece $rd {
+    lassign $piece x l
+    dev sky130_fd_pr__res_high_po_0p35 $x [expr {$yrf + $l / 2.0 + 2.05}] "" l $l guard 0
+}
+for {set i 1} {$i < 10} {incr i} {
+    set xp [expr {72.0 + 1.5 * ($i - 1)}]; set x [expr {$xp + 1.5}]
+    set y [expr {$i % 2 ? $yrf + 13.0 : $yrf + 1.5}]
+    R m1 [expr {$xp - 0.125}] [expr {$y - 0.15}] [expr {$x + 0.125}] [expr {$y + 0.15}]
+}
+R m1 71.875 $yvssrail 72.125 [expr {$yrf + 0.5}]
+R m4 67.2 0.4 85.7 0.8
+R m4 85.3 0.4 85.7 1.7
+V123 85.5 1.5
+sq m3 85.5 1.5 0.25
 
 # Node wiring: drains up to the bank, tracks to the next stage and the partner keeper
 foreach node $nodes {
@@ -424,6 +551,8 @@ foreach node $nodes {
     }
     if {$node eq "p0"} { R m3 -1.2 2.0 -0.8 $yt; V3 -1.0 $yt; lappend xs -1.0 }
     if {$node eq "n0"} { R m3 -2.2 5.55 -1.8 $yt; V3 -2.0 $yt; lappend xs -2.0 }
+    if {$node eq "n2"} { lappend xs 63.09; R m4 62.89 $yt 63.29 14.5 }
+    if {$node eq "p2"} { lappend xs 60.5 }
     R m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$yt - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$yt + 0.15}]
 }
 
@@ -440,7 +569,7 @@ for {set b 0} {$b < 4} {incr b} { pin band$b m3 [xspine $b] [L 1 [busband $b]] }
 pin vfine m2 -2.5 [dict get $track vfine]
 pin vbp m2 -2.2 [dict get $track vbp]
 pin vbn m2 0.0 [dict get $track vbn]
-pin p2 m4 [expr {4 * $cp + 1.3}] [ytrack p2]
+pin p2 m4 60.5 [ytrack p2]
 
 cd $out
 save ring_core
