@@ -50,6 +50,46 @@ The band change run now sets `reltol = 1e-4` (DRIFT_RELTOL in gabilo/osc.py). Th
 
 At the default tolerance the same design read 0.031, 0.021 and 0.103 % (ff_cold 469 CPU-s). The row is still missed at tt and ff_cold, and what is left is the walk at reltol = 1e-4: at ff_cold 0.025 mV/us on vbn and 0.029 mV/us on vfine give about 0.009 % and, if vfine kept its rate, 0.011 % over 2 us, close to the 0.0187 % read. The 400 ns run at reltol = 1e-5 walks vbn by 0.005 mV/us, vbp by +0.009 mV/us (its recovery from the kick) and vfine by 0.009 mV/us, which over 2 us gives about 0.003 % at ff_cold. This is an estimate from a short diagnostic run, not the row's figure, and the whole run at reltol = 3e-5 does not confirm it. That run (the bench's deck at ff_cold outside signoff, 32 CPU-minutes) reads 931.441 MHz at 20 ns and 931.576 MHz at 2 us, 0.0145 %. Over the two windows vbn rises by 0.031 mV, vfine by 0.006 mV and vbp falls by 0.052 mV, which predict 0.005, 0.001 and 0.007 %. The walk of vbn shrinks with the tolerance, but that of vbp does not (−0.078 mV at 1e-3, −0.052 mV at 3e-5), so its cause is still open. It is the next thing to measure, with the current out of the ring's vbp pin over the whole 2 us.
 
+## On the repaired bank
+
+The bank plates are now held at vmid through resistors with ωRC = 10 at 400 MHz, the switch sources
+sit on vlow, and the stages are 1.5 times wider (see the bank plate note). The released plates start
+from vlow and settle to vmid with an R C of 4 ns, five of which pass before the early window.
+
+`signoff sim signoff/gabilo.toml drift --corner CORNER`, reltol = 1e-4, schematic netlists of bias,
+ring_core, out_buffer and dac, no mismatch, two ngspice processes at a time on a shared machine.
+
+| corner | 20 ns after the change | 2 us after | band_drift_pct | CPU |
+|---|---|---|---|---|
+| tt | 771.4919 MHz | 772.7699 MHz | 0.1656 (missed) | 1887 s |
+| ss_hot | DSS_E | DSS_L | DSS_P | DSS_C |
+| ff_cold | DFF_E | DFF_L | DFF_P | DFF_C |
+
+The repaired bank drifts far more than the hold at vdda did. A diagnostic run of the bench's deck at
+tt outside signoff (signoff's ngspice settings, reltol = 1e-4, the change at 100 ns and the run to
+400 ns with 30 ps steps in both windows) shows three parts:
+
+| node | 20 to 30 ns after the change | 288 to 298 ns after | late minus early |
+|---|---|---|---|
+| ring frequency | 771.492 MHz | 772.280 MHz | +0.102 % |
+| vmid | 767.9 mV | 794.2 mV | +26.3 mV |
+| released plate plate_p0_0, mean | 714.4 mV | 779.5 mV | +65.1 mV |
+| vlow | 260.2 mV | 269.8 mV | +9.7 mV |
+| vfine | 924.88 mV | 924.93 mV | +0.05 mV |
+| vbn, vbp | 951.26, 502.99 mV | 951.29, 502.95 mV | +0.03, -0.04 mV |
+
+The released plates start from vlow and draw about 0.5 pC from vmid, whose follower runs at 4 uA and
+lets vmid sag by 27 mV at the early window. It recovers within about 100 ns. A plate's own DC level
+settles with R times all of its capacitance, the MIM unit and the resistor's and switch's own about
+6 fF, which is about 7 ns for bit 0, so the early window still sees its tail. The ring then gained
+another 0.06 % between 300 ns and 2 us after the change, which neither vmid, vlow nor the plates explain, and whose
+cause was not found in the time of this round. The frequency read over 100 ps steps at 250 ns was
+0.05 % below that read over 30 ps steps at 390 ns, so part of what the bench resolves is the step.
+
+Three changes are the next attempt: a stiffer vmid (ten times its standing current and a larger
+decoupling capacitor), vlow and vmid closer together, so that a released plate moves less, and the
+current out of the released plates and the ring's vfine pin measured over the whole 2 us.
+
 ## Attempts
 
 | attempt | result |
@@ -59,5 +99,6 @@ At the default tolerance the same design read 0.031, 0.021 and 0.103 % (ff_cold 
 | same design, reltol = 1e-4 | 0.0153, 0.0048 and 0.0187 % |
 | same design, reltol = 1e-5, 400 ns at ff_cold only | walk of the lines predicts about 0.003 % (estimate) |
 | same design, reltol = 3e-5, whole run at ff_cold outside signoff | 0.0145 % |
+| plates held at vmid (ωRC 10), switch sources on vlow, stages 1.5 times wider, reltol = 1e-4 | DTT_P, DSS_P and DFF_P % |
 
 The other benches that run the filtered lines for microseconds at the default tolerance (the loop bench) see the same walk, about 0.05 % per us of the ring's frequency at ff_cold. It was not checked whether this moves their figures.

@@ -1,6 +1,6 @@
 # dac: ladder and switch resistance
 
-The DAC is an R-2R ladder of res_high_po units (W = 1 um, L = 60 um, 19.85 kOhm at tt). Each 2R leg is two units in series, driven between vdda and vss by an inverter, with a small inverter ahead of it so that code 255 gives the highest vfine. The termination is a 2R leg to vss through an always-on NMOS that matches a leg switch. The output passes through a 200 kOhm res_high_po and a 1.4 pF cap_mim_m3_1 to vfine.
+The DAC is an R-2R ladder of res_high_po units (W = 1 um, L = 60 um, 19.85 kOhm at tt). Each 2R leg is two units in series, driven between vdda and vss by an inverter, with a small inverter ahead of it so that code 255 gives the highest vfine. The termination is a 2R leg to vss through an always-on NMOS that matches a leg switch. Two res_high_po span resistors from the ladder's output, ROH (1 x 65 um, about 21.5 kOhm) to vdda and ROL (1 x 71 um, about 23.5 kOhm) to vss, offset and scale the output, so that vfine runs from 0.60 V at code 0, near the threshold of the ring's fine branch, to 1.25 V at code 255 at tt. At mid-code about 40 uA flows through each, and the two dissipate about 72 uW. The output passes through a 200 kOhm res_high_po (RF) and a 1.4 pF cap_mim_m3_1 (CF) to vfine.
 
 ## What failed and the fix
 

@@ -1,90 +1,90 @@
-# Floating bottom plates in the band bank
+# Bottom plates of the band bank
 
-Each bank capacitor of the ring core (cap_mim_m3_1 from a ring node to its bottom plate) is switched
-in by an NMOS from the bottom plate to vss. In the first ring the off switches left their bottom
-plates floating.
+Each bank capacitor of the ring core (cap_mim_m3_1 from a ring node to its bottom plate, net
+plate_NODE_BIT) is switched in by an NMOS from the plate to vlow. An on switch holds its plate at
+vlow. An off plate is held at vmid through a res_xhigh_po_0p35 resistor (RH_NODE_BIT) to bandn_BIT,
+so that it swings inside the rails.
 
-## Failure
+## Hold
 
-A floating plate follows its ring node through the MIM capacitor. At tt it swung from −0.42 V to
-+1.28 V, so on every cycle the plate went below ground, its NMOS switch conducted in reverse and its
-drain junction was forward biased. Each cycle pumped a little charge onto the plate, and the plate
-crept upward for microseconds. The free-running ring at band 1 with vfine held at 0.955 V ran at
-600.24 MHz from 20 to 60 ns and at 601.81 MHz from 580 to 620 ns, still rising. A creep of 0.26 %
-is larger than the lock range that calibration must leave the loop (a third of 0.86 % at N = 12),
-and it moves the free-running point that the loop bench presets.
+| part | value | reason |
+|---|---|---|
+| RH, bits 0 to 3 | 79, 39.5, 19.75, 9.875 um (452, 226, 113, 56 kOhm at tt) | the same R C for every bit, 4.0 ns with the 8.8 fF unit |
+| MBH_BIT | NMOS, 0.5 um a unit of the bit, gate on the inverted bit | passes vmid to the bit's eight resistors when the bit is off |
+| MBL_BIT | NMOS 0.42 um, gate on the bit | puts the resistors on vlow when the bit is on, so that no current flows |
+| vmid | follower MON (8/0.5 um) from vdda, replica MDN (4/0.5 um) between RMT (24 um) and RMB (72 um), sink RMS (36 um), 0.8 pF MCM | 0.77 to 0.83 V over the corners (DC runs of the generator alone), about 4.5 uA |
+| vlow | follower MLN (8/0.5 um), replica MLR (4/0.5 um) between RLT (74 um) and RLB (22 um), sink RLS (11 um), clamp MLD, 1.7 pF MLC | 0.25 to 0.28 V over the corners (oscillator bench), about 5 uA |
 
-## Fix
+ωRC is 10.0 at 400 MHz and 15.0 at 600 MHz at tt, so an off unit keeps about 1 % and 0.4 % of its
+capacitance. The resistor corners move ωRC at 400 MHz from 8.5 (res low) to 11.5 (res high). At
+ff_cold, where the resistors are low, 400 MHz lies in band 15, in which no unit is off, and 500 and
+600 MHz see 10.6 and 12.7. The resistors are about three times as long as the first hold's, and their
+capacitance to the substrate adds about 4.5 fF to each ring node in band 0 (an estimate from the
+kit's resistor model), which the wider stages of the ring core note make up.
 
-Every off plate is now held at vdda through a res_xhigh_po_0p35 resistor (RH_x_b) to bandn_b, the
-inverse of its band bit, taken from four minimum inverters in the ring core. When the bit is high
-the switch grounds the plate and bandn_b is at 0 V, so no current flows. When the bit is low the
-plate rests at vdda and swings from about 1.2 V to 2.4 V, which reverse-biases every junction on
-it (the switch drain and the resistor body both sit over p-substrate), so nothing rectifies the
-swing and its mean is set by the resistor alone.
+Each bandn line carries the resistors of one bit on all eight ring nodes. Their currents come from
+nodes 45 degrees apart and from complementary pairs, so they cancel on the line and on vmid, which
+therefore needs no more than its follower and a small decoupling capacitor. The follower sources the
+charge of the plates that a band change releases, about 0.5 pC when every bit turns off.
 
-The resistor lengths (30, 15, 7.5 and 3.75 um for bits 0 to 3) give the same R C, near 2 ns, for
-every bit. The plate then settles within 20 ns of a band change, while at 600 MHz the resistor is
-about ten times the reactance of the capacitor, so an off capacitor still adds only about 1 % of its
-value to the node. The resistor parasitic from the kit model (poly over field) is carried by the
-model. The replica that sets vfp for the fine PMOS devices was made four times wider at the same
-ratio, because with the 1.5 times wider fine branch its output took 60 ns to recover from the
-kick of a band change.
+## Switch sources on vlow
+
+An on switch carries its unit's edge current, so its plate dips below the switch's source by
+R_on C dV/dt. With the sources on vss and 0.5 um a unit, an on plate of bit 0 dipped to -0.30 V at
+ff_cold in band 1, code 255 (diagnostic run of the oscillator deck, schematic), so the switch saw
+2.19 V from gate to plate and its junction 0.30 V of forward bias. The switches are now 1 um a unit,
+in two fingers on one drain, which keeps the drain junction on the plate that of the 0.5 um single
+finger, and their sources are on vlow, so that an on plate stays above ground. MBL puts the hold
+resistors of an on bit on vlow too. A bit turning on dumps its plates' charge into vlow, and MLD
+clamps that at about 0.5 V.
+
+## Figures
+
+Oscillator bench, `signoff sim signoff/gabilo.toml osc --corner CORNER`, schematic netlists of bias,
+ring_core, out_buffer and dac, no mismatch. The on switches are read over the measurement window of
+every run of the band table, in every band in which they are on. The off switches are read with
+every bit off and the plates settled (band 0, code 128, 28 to 38 ns after every bit was released
+from band 15). The release itself is printed and not bound.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| bank_switch_volts (V) | 1.795 | 1.766 | 1.826 |
+| bank_forward_bias (V) | 0.077 | 0.102 | 0.048 |
+| on switches, worst gate to plate (V) | 1.795 | 1.766 | 1.826 |
+| off plates, low and high (V) | -0.077 to 1.672 | -0.102 to 1.571 | -0.048 to 1.769 |
+| vlow (V) | 0.268 | 0.250 | 0.283 |
+| release, worst switch voltage (V) | 1.833 | 1.760 | 1.893 |
+| release, worst forward bias (V) | 0.799 | 0.708 | 0.798 |
+| release, time until every plate stays above -0.3 V (ns) | 5.9 | 6.6 | 3.9 |
+
+The limits are 1.95 V (bank_switch_volts) and 0.3 V (bank_forward_bias), the range in which the
+kit's 1.8 V devices are modelled (SkyWater PDK documentation, device details of the 1.8 V NMOS FET).
+For a few R C after a bit turns off, its plates start from vlow and swing below ground, which forward
+biases the drain junction by up to 0.8 V. The first hold, at vdda, swung from 0.94 to 2.86 V at
+ff_cold in band 5, code 128.
 
 ## Holds that were tried and dropped
 
-Both were run on the oscillator bench's deck at the reserve sizes, band 0, code 255.
+Band 0, code 255 at ss_hot on the oscillator deck, schematic. A diagnostic run is that deck outside signoff with signoff's ngspice settings, 30 ns long and measured from 12 ns.
 
-| hold | band 0, code 255 at ss_hot | why it was dropped |
+| hold | result | why it was dropped |
 |---|---|---|
-| floating (first ring, for reference) | 644 MHz | creeps, see above |
-| small PMOS to vdda switched by the band bit (0.42/0.15 um) | 504 MHz | its channel puts the off capacitor at AC ground, so the bank no longer switches off |
-| long PMOS to vdda (0.42/4 um) | 346 MHz | its channel capacitance loads the plate, and its drain junction to the n-well clamps the plate whenever it swings above vdda |
+| floating (first ring) | 644 MHz | the plate swings below ground, half-turns its switch on and creeps by 0.26 % over 2 us |
+| small PMOS to vdda switched by the band bit (0.42/0.15 um) | 504 MHz | its channel puts the off capacitor at AC ground |
+| long PMOS to vdda (0.42/4 um) | 346 MHz | its channel loads the plate, and its drain junction clamps the plate above vdda |
 | NMOS follower from vdda, gate on bandn_b | 667 MHz | clamps only from below, so the plate creeps up like a peak detector: +0.29 % from 20 ns to 2 us at tt |
-| res_xhigh_po to bandn_b (chosen) | see the ring core note | |
+| res_xhigh_po to vdda, 30 um for bit 0 (ωRC 3.8 at 400 MHz) | 926 MHz (oscillator bench) | the plate swings to 2.86 V at ff_cold, past the kit's valid range, and an off unit keeps 3 to 6.5 % of its capacitance |
+| res_xhigh_po to vmid, 39.5 um for bit 0 (ωRC 5), n2 dummy, stages as before | 786 MHz (diagnostic run) | under the 850 MHz reserve |
+| res_xhigh_po to vmid, 79 um (ωRC 10), n2 dummy, stages as before | 761 MHz (diagnostic run) | under the reserve; the dummy alone costs about 12 % |
+| same, stages 1.4 times as wide as before, switch sources on vss | 899 MHz (oscillator bench) | on switches saw up to 1.98 V from gate to plate at ff_cold in band 15, and 2.19 V in band 1 (diagnostic run) |
+| chosen: ωRC 10, stages 1.5 times wider, 1 um switches on vlow | 895 MHz (oscillator bench) | |
 
-A PMOS cannot hold the plate at vdda without clamping it: the plate swings about 0.6 V above its
-mean, and a PMOS drain at the plate is a p+ junction to an n-well at vdda.
+A hold at ωRC near 5 with its loss counted in the band plan would have saved about 3 % of fmax.
+It was not needed once the stages were widened for the n2 dummy load, so the longer hold was kept.
 
-## How it is checked
+## Drift after a band change
 
-The drift bench (`signoff sim signoff/gabilo.toml drift --corner CORNER`, which runs
-`python -m gabilo.osc drift`) starts the ring in band 15 with every plate grounded, switches to
-band 2 at code 128 after 100 ns (a 100 ps edge through the 1 kOhm band drivers), which releases 13
-of the 15 units, and measures the frequency over 10 ns windows 20 ns and 2 us after the change. The
-run hits time points every 30 ps inside both windows and takes steps of up to 100 ps between them.
-Its figure, drift.band_drift_pct, is held to 0.01 % at every corner by the project's own
-band_drift row. Schematic netlists of bias, ring_core, out_buffer and dac, no mismatch.
-
-| corner | 20 ns after the change | 2 us after | band_drift_pct | CPU |
-|---|---|---|---|---|
-| tt | 727.2298 MHz | 727.2335 MHz | 0.0005 | 481 s |
-| ss_hot | 561.1519 MHz | 561.1071 MHz | 0.0080 | 354 s |
-| ff_cold | 931.3203 MHz | 931.4654 MHz | 0.0156 (missed) | 585 s |
-
-The row is missed at ff_cold and stays open. The held plates removed the creep of the first ring
-(0.26 % and rising), and what is left is near the resolution of this bench, so the three attempts
-below are recorded.
-
-| attempt | result |
-|---|---|
-| NMOS follower hold from vdda, change at 1 ns, uniform steps of 1/40 period | +0.29 % at tt, a peak-detector creep of the plates |
-| resistor hold (the design above), bench as described | 0.0005, 0.0080 and 0.0156 % at tt, ss_hot and ff_cold |
-| same design, band change after 1 us in band 15 instead of 100 ns, to let the replica, bias and DAC filter settle from the ring's start-up | 0.0114 % at tt (727.2884 MHz at 20 ns, 727.2052 MHz at 2 us) and 0.0016 % at ff_cold (931.47 to 931.49 MHz); ss_hot not run |
-
-The two bench versions read the same design 0.011 % apart at tt and 0.014 % apart at ff_cold,
-with opposite signs, and the early window at tt moved by 0.008 % between them. The coarse steps between the windows (up to 100 ps, about 14 a period)
-change the slow nodes (vfine, vfp, vbn) slightly, and the 2 ns of fine steps before each window do
-not let them settle again, so this bench resolves the drift only to about 0.01 %. A run with
-steps of 1/40 period throughout would settle the question at about 10 to 15 CPU minutes a corner,
-and was not run.
-
-The note on drift after a band change shows that the limit is the solver's Newton tolerance and
-not the time step. A run at ff_cold with steps of at most 20 ps walked the filtered bias line as
-fast as one with 100 ps steps, while reltol = 1e-4 slowed the walk nearly tenfold.
-
-At code 0 the replica that drives vfp conducts almost nothing, so vfp is slow to recover from the
-kick of a band change: a change from band 15 to band 1 at code 0 drifted 0.025 % at tt
-(607.458 MHz at 20 ns, 607.308 MHz at 2 us), with vfp still rising 2 mV over the first 500 ns.
-The loop never runs near code 0, because a 15 % margin keeps the code well inside the rails, and
-BAND switches bands at each band's middle code, so the row is taken at code 128.
+The drift bench (`signoff sim signoff/gabilo.toml drift --corner CORNER`) switches from band 15 to
+band 2 at code 128 and compares the frequency 20 ns and 2 us later. The released plates start from
+vlow and reach vmid with their 4 ns R C, so they are settled to about 0.1 % by the early window.
+See the note on drift after a band change for the figures.

@@ -1,16 +1,24 @@
 # ring_core
 
-The ring has four pseudo-differential stages with node pairs (p_k, n_k), and the last stage is crossed (p0 follows n3, n0 follows p3). Each of the eight inverters (3/6 um at 0.15 um) is starved on both sides by a fixed branch from bias (vbn, vbp, 12/24 um at 0.3 um) in parallel with a fine branch (6/12 um at 0.3 um). The fine NMOS takes vfine on its gate. The fine PMOS takes vfp from a replica inside the block, a four-high stack of NMOS on vfine (1.68 um) feeding a four-high PMOS diode stack (3.36 um), so that both edges speed up together. Cross-coupled keepers (1.5/3 um at 0.15 um) hold each pair complementary. An NMOS switch (9 um at 0.15 um) shorts p0 to n0 while inj is high.
+The ring has four pseudo-differential stages with node pairs (p_k, n_k), and the last stage is crossed (p0 follows n3, n0 follows p3). Each of the eight inverters (4.5/9 um at 0.15 um) is starved on both sides by a fixed branch from bias (vbn, vbp, 18/36 um at 0.3 um, 36 times the bias diodes) in parallel with a fine branch (9/18 um at 0.3 um). The fine NMOS takes vfine on its gate. The fine PMOS takes vfp from a replica inside the block, a four-high stack of NMOS on vfine (2.52 um) feeding a four-high PMOS diode stack (5.04 um), so that both edges speed up together. Cross-coupled keepers (2.25/4.5 um at 0.15 um) hold each pair complementary. An NMOS switch (13.5 um at 0.15 um) shorts p0 to n0 while inj is high.
 
-Each node carries a 4-bit binary bank of cap_mim_m3_1 units (1.95 x 1.95 um drawn, about 8.8 fF) switched to vss by NMOS switches of 0.5 um per unit at minimum length. Band 0 has no capacitor switched in and is the fastest. Each bottom plate is held at vdda through a res_xhigh_po_0p35 resistor to bandn_b, the inverse of its band bit from four minimum inverters, so that an off plate never swings below ground (see the bank plate note). The wire load on each node (Cw_p0 to Cw_n3) comes from the floorplan sketch in the schematic at 0.15 fF/um, from 6.15 fF (41 um) to 11.55 fF (77 um on the crossed nodes p3 and n3).
+Each node carries a 4-bit binary bank of cap_mim_m3_1 units (1.95 x 1.95 um drawn, about 8.8 fF) switched to vlow (about 0.26 V) by NMOS switches of 1 um per unit at minimum length, in two fingers on one drain. Band 0 has no capacitor switched in and is the fastest. Each off plate is held at vmid (about 0.8 V) through a res_xhigh_po_0p35 resistor with ωRC = 10 at 400 MHz, so that it swings inside the rails. Two followers inside the block make vmid and vlow. The bank plate note gives the sizes and the switch voltages.
 
-The stage, starving and keeper widths are 1.5 times those of the first ring, and the bank switches half, so that band 0 at code 255 reaches 850 MHz at ss_hot with the wire loads (see the extraction reserve note). The starving devices set the current, so they carry the flicker noise and use twice the minimum length. The inverters and keepers stay at minimum length, because at 0.3 um the ring did not reach 600 MHz in the upper bands.
+The wire load on each node (Cw_p0 to Cw_n3) comes from the floorplan sketch in the schematic at 0.15 fF/um, from 6.15 fF (41 um) to 11.55 fF (77 um on the crossed nodes p3 and n3).
+
+## Load of n2
+
+p2 drives out_buffer through its coupling capacitor CC (5.5 x 5.5 um MIM) into CA (9 x 9 um) and the first inverter's gate, about 48 fF seen from p2. n2 carries a dummy of the same parts: CD_n2 (5.5 x 5.5 um) into CDA_n2 (9 x 9 um) and RD_n2 (res_high_po, 0.35 x 100 um, like out_buffer's RF), which gives the dummy node its DC level. The dummy leaves out the inverter's gate, about 8 fF behind the series capacitor, which is under 1 fF at n2. The dummy sits 20 um out from stage 2, as out_buffer's input does from p2, so Cw_n2 is 9.15 fF like Cw_p2. Both nodes of pair 2 then see the same load in every band.
+
+## Stage widths
+
+The stage, starving and keeper widths are 2.25 times those of the first ring, and the injection switch and the replica were scaled with them. The first widening (1.5 times) brought band 0 at code 255 to 926 MHz at ss_hot. The n2 dummy load then cost about 12 % and the longer hold about 6 %, and a second widening of 1.5 times brought it back to 895 MHz (see the extraction reserve note). The starving devices set the current, so they carry the flicker noise and use twice the minimum length. The inverters and keepers stay at minimum length, because at 0.3 um the ring did not reach 600 MHz in the upper bands.
 
 ## What failed and the fix
 
 The keepers were first tied to the starved rails of their own inverters. The keeper and the inverter that it fights then draw from sources of the same strength, so a pair could not flip and the ring stopped. The keepers were moved to vdda and vss.
 
-Weak keepers (0.42 um at 0.5 um) then let the ring latch with p_k = n_k in every pair, because the four single-ended stages of each polarity form an even loop. The fault showed at vfine = 1.8 V, where the starved current is largest. A latched pair only breaks out if its keeper's current at full gate drive exceeds the stage current, while a normal flip only needs the stage current to exceed the keeper's peak current partway through the swing, which is about a third of that. The keepers were widened to 1/2 um at minimum length, which sits inside that window at vfine = 0 and at 1.8 V, and were later scaled to 1.5/3 um with the stage.
+Weak keepers (0.42 um at 0.5 um) then let the ring latch with p_k = n_k in every pair, because the four single-ended stages of each polarity form an even loop. The fault showed at vfine = 1.8 V, where the starved current is largest. A latched pair only breaks out if its keeper's current at full gate drive exceeds the stage current, while a normal flip only needs the stage current to exceed the keeper's peak current partway through the swing, which is about a third of that. The keepers were widened to 1/2 um at minimum length, which sits inside that window at vfine = 0 and at 1.8 V, and were later scaled to 2.25/4.5 um with the stage. The start-up bench was not rerun on the widest ring.
 
 ## Tuning
 
@@ -24,22 +32,26 @@ Oscillator bench (`signoff sim signoff/gabilo.toml osc --corner CORNER`) on the 
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| margin_400_pct (band) | 46.2 (7) | 38.5 (4) | 37.5 (9) |
-| margin_500_pct (band) | 35.8 (4) | 43.8 (3) | 36.3 (6) |
-| margin_600_pct (band) | 43.9 (3) | 27.2 (1) | 35.3 (4) |
-| fine ratio, band 0 to band 15 | 1.68 to 1.92 | 1.47 to 1.62 | 2.13 to 2.58 |
-| bank_ratio, f(band 0)/f(band 15) at code 255 | 3.76 | 4.19 | 3.35 |
-| band_step_of_limit, largest step over 0.6 ln(fine ratio) | 0.52 | 0.72 | 0.35 |
-| fmax_mhz, band 0 at code 255 | 1198 | 926 | 1546 |
-| tuning_pct_per_lsb near 600 MHz (code) | 0.42 (112) | 0.23 (69) | 0.70 (90) |
-| ring power near 600 MHz (mW) | 1.84 | 1.40 | 2.31 |
-| drift.band_drift_pct, band 15 to band 2 at code 128 | 0.0005 | 0.0080 | 0.0156 (missed) |
-| osc bench CPU time (s) | 240 | 185 | 220 |
-| drift bench CPU time (s) | 481 | 354 | 585 |
+| margin_400_pct (band) | 44.3 (10) | 43.2 (6) | 38.4 (15) |
+| margin_500_pct (band) | 39.3 (6) | 32.9 (3) | 37.9 (10) |
+| margin_600_pct (band) | 44.7 (4) | 46.6 (2) | 37.7 (7) |
+| fine ratio, band 0 to band 15 | 1.77 to 1.94 | 1.54 to 1.64 | 2.37 to 2.71 |
+| bank_ratio, f(band 0)/f(band 15) at code 255 | 2.71 | 2.95 | 2.47 |
+| band_step_of_limit, largest step over 0.6 ln(fine ratio) | 0.32 | 0.46 | 0.20 |
+| fmax_mhz, band 0 at code 255 | 1164 | 895 | 1618 |
+| tuning_pct_per_lsb near 600 MHz (code) | 0.44 (114) | 0.26 (136) | 0.73 (96) |
+| ring power near 600 MHz (mW) | 2.53 | 2.05 | 3.35 |
+| bank_switch_volts (V) | 1.79 | 1.77 | 1.83 |
+| bank_forward_bias (V) | 0.077 | 0.102 | 0.048 |
+| drift.band_drift_pct, band 15 to band 2 at code 128 | DRIFT_TT | DRIFT_SS | DRIFT_FF |
+| osc bench CPU time (s) | 353 | 347 | 454 |
+| drift bench CPU time (s) | DCPU_TT | DCPU_SS | DCPU_FF |
 
-The drift figures above were taken before the bias got its RC filter. With the filter, and the band change run at reltol = 1e-4, the drift bench reads 0.0153, 0.0048 and 0.0187 % (see the note on drift after a band change).
+The bank ratio fell from 3.4 to 4.2 to 2.5 to 3.0, because the n2 dummy, the hold resistors and the wider stages add fixed capacitance to every band. 400 MHz at ff_cold now lies in band 15, the last one, with 38 % of its fine range left on the nearer side. An extracted ring runs slower, which moves that target into a faster band. The CPU times were taken on a machine shared with other runs.
 
-The injection bench (`signoff sim signoff/gabilo.toml injection --corner tt`, schematic, with the 9 um injection switch) gives beta 1.05, 1.08 and 0.99 at N = 8, 10 and 12 and lock ranges of 1.29, 1.07 and 0.90 %, against 1.29, 0.97 and 0.86 % for the first ring. The start-up bench and the other corners of the injection bench were not rerun on this ring.
+The drift bench runs the band change at reltol = 1e-4 (see the note on drift after a band change).
+
+The injection bench (`signoff sim signoff/gabilo.toml injection --corner tt`, schematic, with the 9 um injection switch of the ring before the second widening) gave beta 1.05, 1.08 and 0.99 at N = 8, 10 and 12 and lock ranges of 1.29, 1.07 and 0.90 %, against 1.29, 0.97 and 0.86 % for the first ring. The injection, start-up and buffer benches were not rerun on the present ring.
 
 The oscillator bench loads out_buffer with the integrator's clkbuf_4 and 50 fF of wire and leaves the divider out: out_buffer isolates the ring from it, and its TSPC stages took most of the first bench's CPU time (21 s a run against 8 s now).
 
@@ -47,17 +59,17 @@ The oscillator bench loads out_buffer with the integrator's clkbuf_4 and 50 fF o
 
 | deck or command | what it shows |
 |---|---|
-| `signoff sim signoff/gabilo.toml osc --corner CORNER` | f against band and code, band margins, fine and bank ratios, fmax, tuning near 600 MHz, ring power |
+| `signoff sim signoff/gabilo.toml osc --corner CORNER` | f against band and code, band margins, fine and bank ratios, fmax, tuning near 600 MHz, ring power, bank switch voltages (osc_switches.txt) |
 | `signoff sim signoff/gabilo.toml drift --corner CORNER` | frequency 20 ns and 2 us after a change from band 15 to band 2 |
 | `signoff sim signoff/gabilo.toml injection --corner tt` | beta and lock range at N = 8, 10 and 12 |
 | `signoff sim signoff/gabilo.toml startup --corner tt` | start-up from a supply ramp and from p_k = n_k |
 
-To run the oscillator bench outside signoff, concatenate the netlists of bias, ring_core, out_buffer and dac into one file under your run folder and set SIGNOFF_DIR, SIGNOFF_HEADER (a header in build/dev), SIGNOFF_NETLIST and SIGNOFF_VDD (the corner's supply), for example:
+To run the oscillator bench outside signoff, concatenate the netlists of bias, ring_core, out_buffer and dac into one file under your run folder and set SIGNOFF_DIR, SIGNOFF_HEADER (a header in build/dev), SIGNOFF_NETLIST and SIGNOFF_VDD (the corner's supply). Set SPICE_USERINIT_DIR to the spice folder of a signoff run, which holds signoff's .spiceinit, because without it the ring runs 1.9 % slow. `make build/dev/header_tt.spice` makes both the header and build/signoff/header-tt/spice, for example:
 
 ```
 cat build/netlist/{bias,ring_core,out_buffer,dac}.spice > RUN/osc_netlist.spice
 SIGNOFF_DIR=RUN/osc SIGNOFF_HEADER=build/dev/header_tt.spice SIGNOFF_NETLIST=RUN/osc_netlist.spice \
-SIGNOFF_VDD=1.8 build/venv/bin/python -m gabilo.osc
+SIGNOFF_VDD=1.8 SPICE_USERINIT_DIR=build/signoff/header-tt/spice build/venv/bin/python -m gabilo.osc
 ```
 
-The bench writes its frequency table to osc_table.txt in SIGNOFF_DIR and to stderr. Add the argument `drift` for the band change run.
+The bench writes its frequency table to osc_table.txt and the bank switch voltages to osc_switches.txt in SIGNOFF_DIR, and both to stderr. Add the argument `drift` for the band change run.
