@@ -4,6 +4,7 @@ import re
 import sys
 
 NODES = ("p0", "n0", "p1", "n1", "p2", "n2", "p3", "n3")
+PLATES = ("plate", "bx")
 SCALE = {"": 1e15, "f": 1.0, "p": 1e3, "a": 1e-3}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpa]?)(f?)$", re.IGNORECASE)
 
@@ -53,7 +54,7 @@ def node_wiring(caps, node):
         raise WiringError(f"node {node} has no extracted capacitance")
     parts = {"plates": 0.0, "vss": 0.0, "vdda": 0.0, "nodes": 0.0, "other": 0.0}
     for other, value in caps[node].items():
-        if other.startswith(f"bx_{node}_"):
+        if any(other.startswith(f"{prefix}_{node}_") for prefix in PLATES):
             parts["plates"] += value
         elif other in ("vss", "vdda"):
             parts[other] += value

@@ -31,7 +31,7 @@ def test_negative_and_garbled_values_fail():
 # sums and split
 
 def test_known_split(tmp_path):
-    caps = read_caps(netlist(tmp_path, ["C0 p0 vss 3e-15", "C1 bx_p0_3 p0 1.25f", "C2 p0 n0 0.5f",
+    caps = read_caps(netlist(tmp_path, ["C0 p0 vss 3e-15", "C1 plate_p0_3 p0 1.25f", "C2 p0 n0 0.5f",
                                          "C3 vdda p0 2e-16", "C4 p0 tp_p0 0.1f", "C5 n0 vss 7f"]))
     parts = node_wiring(caps, "p0")
     assert parts["vss"] == pytest.approx(3.0)
@@ -41,6 +41,13 @@ def test_known_split(tmp_path):
     assert parts["other"] == pytest.approx(0.1)
     assert parts["total"] == pytest.approx(5.05)
     assert node_wiring(caps, "n0")["total"] == pytest.approx(7.5)
+
+
+def test_plates_of_other_nodes_are_not_own(tmp_path):
+    caps = read_caps(netlist(tmp_path, ["C0 p0 bx_p0_1 2f", "C1 p0 plate_p1_0 0.5f", "C2 p0 plate_p0_2 1f"]))
+    parts = node_wiring(caps, "p0")
+    assert parts["plates"] == pytest.approx(3.0)
+    assert parts["other"] == pytest.approx(0.5)
 
 
 def test_factor_of_two_and_repeated_pairs(tmp_path):

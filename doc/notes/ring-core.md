@@ -4,11 +4,22 @@ The ring has four pseudo-differential stages with node pairs (p_k, n_k), and the
 
 Each node carries a 4-bit binary bank of cap_mim_m3_1 units (1.95 x 1.95 um drawn, about 8.8 fF) switched to vlow (about 0.26 V) by NMOS switches of 1 um per unit at minimum length, in two fingers on one drain. Band 0 has no capacitor switched in and is the fastest. Each off plate is held at vmid (about 0.8 V) through a res_xhigh_po_0p35 resistor with ωRC = 10 at 400 MHz, so that it swings inside the rails. Two followers inside the block make vmid and vlow. The bank plate note gives the sizes and the switch voltages.
 
-The wire load on each node (Cw_p0 to Cw_n3) comes from the floorplan sketch in the schematic at 0.15 fF/um, from 6.15 fF (41 um) to 11.55 fF (77 um on the crossed nodes p3 and n3).
+The schematic carries no wire loads, because the drawn layout gives them by extraction (see the ring core layout note). Before the layout, the schematic carried the estimate of a floorplan sketch as Cw_p0 to Cw_n3, at 0.15 fF/um of metal1 and metal2 to vss. The table sets that estimate beside the extracted wiring of each node, from `build/extracted/ring_core.spice` of the layout as now drawn (the figure `ring_core.wiring_fF` is the sum over all nets, 1417 fF). "Without own plates" leaves out the coupling to the node's own bottom plates, which loads the node at band 0 only in series with the plates.
+
+| node | sketch wire | sketch estimate | extracted total | extracted without own plates |
+|---|---|---|---|---|
+| p0 | 49 um | 7.35 fF | 27.83 fF | 16.46 fF |
+| n0 | 49 um | 7.35 fF | 28.82 fF | 17.45 fF |
+| p1 | 41 um | 6.15 fF | 24.82 fF | 13.45 fF |
+| n1 | 41 um | 6.15 fF | 25.61 fF | 14.24 fF |
+| p2 | 61 um | 9.15 fF | 27.30 fF | 15.93 fF |
+| n2 | 61 um | 9.15 fF | 31.95 fF | 20.58 fF, with its dummy load |
+| p3 | 77 um | 11.55 fF | 27.93 fF | 16.56 fF |
+| n3 | 77 um | 11.55 fF | 30.15 fF | 18.78 fF |
 
 ## Load of n2
 
-p2 drives out_buffer through its coupling capacitor CC (5.5 x 5.5 um MIM) into CA (9 x 9 um) and the first inverter's gate, about 48 fF seen from p2. n2 carries a dummy of the same parts: CD_n2 (5.5 x 5.5 um) into CDA_n2 (9 x 9 um) and RD_n2 (res_high_po, 0.35 x 100 um, like out_buffer's RF), which gives the dummy node its DC level. The dummy leaves out the inverter's gate, about 8 fF behind the series capacitor, which is under 1 fF at n2. The dummy sits 20 um out from stage 2, as out_buffer's input does from p2, so Cw_n2 is 9.15 fF like Cw_p2. Both nodes of pair 2 then see the same load in every band.
+p2 drives out_buffer through its coupling capacitor CC (5.5 x 5.5 um MIM) into CA (9 x 9 um) and the first inverter's gate, about 48 fF seen from p2. n2 carries a dummy of the same parts: CD_n2 (5.5 x 5.5 um) into CDA_n2 (9 x 9 um) and RD_n2 (res_high_po, 0.35 x 100 um, like out_buffer's RF), which gives the dummy node its DC level. The dummy leaves out the inverter's gate, about 8 fF behind the series capacitor, which is under 1 fF at n2. The dummy sits 20 um out from stage 2, as out_buffer's input does from p2, so the sketch gave n2 the 9.15 fF of p2. In the layout the n2 track runs out to the dummy as far as the p2 track runs to its port. Both nodes of pair 2 then see the same load in every band.
 
 ## Stage widths
 
@@ -28,7 +39,7 @@ At code 0 the replica conducts almost nothing, so vfp is a high-impedance node: 
 
 ## Results
 
-Oscillator bench (`signoff sim signoff/gabilo.toml osc --corner CORNER`) on the schematic netlists of bias, ring_core, out_buffer and dac, with the wire loads above and no mismatch. A margin is the frequency-linear position of a target in the band that ctrl's BAND search keeps (successive approximation on each band's middle, then the nearer of the two bracketing bands), on the side nearer a rail. The best band can hold a target with more margin, and that figure is printed as best_margin_NNN_pct.
+Oscillator bench (`signoff sim signoff/gabilo.toml osc --corner CORNER`) on the schematic netlists of bias, ring_core, out_buffer and dac, with the sketch's wire loads that the schematic then carried, and no mismatch. A margin is the frequency-linear position of a target in the band that ctrl's BAND search keeps (successive approximation on each band's middle, then the nearer of the two bracketing bands), on the side nearer a rail. The best band can hold a target with more margin, and that figure is printed as best_margin_NNN_pct.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
