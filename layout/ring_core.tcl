@@ -1,6 +1,4 @@
 # Ring core layout
-
-# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring_core.tcl
 set out [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out
 drc off
@@ -9,7 +7,7 @@ cellname delete ring_core
 load ring_core -force
 box 0 0 0 0
 
-# Rectangles and vias in um
+# Paint rectangles and vias in um
 proc q {v} { return [expr {round($v * 200.0) / 200.0}] }
 proc R {layer x1 y1 x2 y2} {
     set xa [q [expr {min($x1, $x2)}]]; set xb [q [expr {max($x1, $x2)}]]
@@ -25,7 +23,7 @@ proc V12 {x y} { V1 $x $y; V2 $x $y }
 proc V123 {x y} { V1 $x $y; V2 $x $y; V3 $x $y }
 proc V23 {x y} { V2 $x $y; V3 $x $y }
 
-# Tap strip with contacts and metal1
+# Draw a tap strip with contacts and metal1
 proc tap {kind xa ya xb yb} {
     set x1 [expr {min($xa, $xb)}]; set x2 [expr {max($xa, $xb)}]
     set y1 [expr {min($ya, $yb)}]; set y2 [expr {max($ya, $yb)}]
@@ -37,7 +35,7 @@ proc tap {kind xa ya xb yb} {
     R m1 $x1 $y1 $x2 $y2
 }
 
-# Kit devices from Magic's generators, one cell per parameter set
+# Place kit devices from Magic's generators, one cell per parameter set
 array set devcell {}
 set devcount 0
 proc dev {gen x y orient args} {
@@ -57,7 +55,7 @@ proc dev {gen x y orient args} {
     identify D$devcount
 }
 
-# NMOS whose diffusion edge is y0, gate contact on the far side (dir -1: diffusion below y0)
+# Place an NMOS by its diffusion edge y0, gate contact on the far side (dir -1: diffusion below y0)
 proc nmos {x y0 dir w l {nf 1} args} {
     if {$dir < 0} {
         dev sky130_fd_pr__nfet_01v8 $x [expr {$y0 - $w / 2.0 + 0.155}] "" w $w l $l nf $nf guard 0 topc 1 botc 0 {*}$args
@@ -65,7 +63,7 @@ proc nmos {x y0 dir w l {nf 1} args} {
         dev sky130_fd_pr__nfet_01v8 $x [expr {$y0 + $w / 2.0 - 0.155}] v w $w l $l nf $nf guard 0 topc 1 botc 0 {*}$args
     }
 }
-# PMOS with its gate contact below the diffusion, whose bottom edge is y0
+# Place a PMOS by the bottom edge y0 of its diffusion, gate contact below
 proc pmos {x y0 w l {nf 1} args} {
     dev sky130_fd_pr__pfet_01v8 $x [expr {$y0 + $w / 2.0 - 0.18}] "" w $w l $l nf $nf guard 0 topc 0 botc 1 {*}$args
 }
@@ -74,7 +72,7 @@ proc pmos {x y0 w l {nf 1} args} {
 set low {viasrc -40 viadrn +40}
 set high {viasrc +40 viadrn -40}
 
-# Stage row frame
+# Set the stage row frame
 set cp 7.1
 set ypd 11.6
 set ynd 7.3
@@ -88,39 +86,39 @@ set nodes {p0 n0 p1 n1 p2 n2 p3 n3}
 # Node tracks in order of phase, 45 degrees apart, so that no track runs beside its complement
 proc ytrack {node} { return [expr {7.9 + 0.7 * [lsearch {p0 n1 p2 n3 n0 p1 n2 p3} $node]}] }
 
-# Rails, taps and n-well
+# Draw rails, taps and n-well
 R m1 $xleft [expr {$yvssrail - 1.0}] $xright $yvssrail
 tap p $xleft [expr {$yvssrail - 0.8}] $xright [expr {$yvssrail - 0.2}]
 R m1 $xleft 23.9 $xright 24.9
 tap n $xleft 24.1 $xright 24.7
 R nwell [expr {$xleft - 0.2}] 11.0 [expr {$xright + 0.2}] 25.3
 
-# Half stage: inverter, keeper and starving devices of one node
+# Draw a half stage: inverter, keeper and starving devices of one node
 proc half {c} {
     global cp ypd ynd ydrop track low high yvssrail
     set x [expr {$c * $cp}]
     set zx [expr {$x + 0.6}]; set yx [expr {$x + 2.0}]
     set fx [expr {$x + 3.55}]; set bx [expr {$x + 5.765}]
 
-    # PMOS row
+    # Place the PMOS row
     pmos $zx $ypd 4.5 0.15 1 {*}$high
     pmos $yx $ypd 9 0.15 1 {*}$low
     pmos $fx $ypd 9 0.3 2
     pmos $bx $ypd 12 0.3 3
-    # NMOS row
+    # Place the NMOS row
     nmos $zx $ynd -1 2.25 0.15 1 {*}$low
     nmos $yx $ynd -1 4.5 0.15 1 {*}$high
     nmos $fx $ynd -1 9 0.3
     nmos $bx $ynd -1 9 0.3 2
 
-    # Sources to the rails
+    # Join sources to the rails
     R m1 [expr {$zx - 0.335}] 14.0 [expr {$zx - 0.105}] 23.9
     foreach xs [list [expr {$fx - 0.59}] [expr {$fx + 0.59}]] { R m1 [expr {$xs - 0.115}] 20.5 [expr {$xs + 0.115}] 23.9 }
     foreach xs [list [expr {$bx - 0.885}] [expr {$bx + 0.295}]] { R m1 [expr {$xs - 0.115}] 23.5 [expr {$xs + 0.115}] 23.9 }
     R m1 [expr {$zx - 0.335}] $yvssrail [expr {$zx - 0.105}] 5.5
     foreach xs [list [expr {$fx + 0.295}] [expr {$bx - 0.59}] [expr {$bx + 0.59}]] { R m1 [expr {$xs - 0.115}] $yvssrail [expr {$xs + 0.115}] -1.6 }
 
-    # Node drains and the starved rails
+    # Join node drains and the starved rails
     R m1 [expr {$zx + 0.105}] 12.4 [expr {$yx - 0.105}] 12.72
     R m1 [expr {$zx + 0.105}] 6.9 [expr {$yx - 0.105}] 7.22
     V12 [expr {$x + 1.3}] 12.56
@@ -132,7 +130,7 @@ proc half {c} {
         R m2 [lindex $xs 0] [expr {$y - 0.16}] [lindex $xs end] [expr {$y + 0.16}]
     }
 
-    # Gates: input and keeper across the channel, bias stubs to their tracks
+    # Run input and keeper gates across the channel, bias stubs to their tracks
     R m1 [expr {$zx - 0.145}] 7.46 [expr {$zx + 0.145}] 11.395
     R m1 [expr {$yx - 0.145}] 7.46 [expr {$yx + 0.145}] 11.395
     R m1 [expr {$fx - 0.44}] 11.165 [expr {$fx + 0.44}] 11.395
@@ -151,13 +149,13 @@ proc half {c} {
 }
 for {set c 0} {$c < 8} {incr c} { half $c }
 
-# Bias tracks
+# Draw bias tracks
 foreach {name y} $track {
     set x0 [dict get {vbn -0.2 vfine -3.16 vfp -7.45 vbp -2.4} $name]
     R m2 $x0 [expr {$y - 0.16}] $xright [expr {$y + 0.16}]
 }
 
-# Injection switch between p0 and n0, two halves in parallel
+# Place the injection switch between p0 and n0, two halves in parallel
 nmos -1.5 $ynd -1 6.75 0.15 1 {*}$low
 nmos -0.45 $ynd -1 6.75 0.15 1 {*}$high
 V1 -1.72 2.0
@@ -177,7 +175,7 @@ R m3 -8.4 6.0 -8.0 $ydrop
 V3 -8.2 6.0
 R m4 $xleft 5.85 -8.2 6.15
 
-# Replica for vfp: four NMOS on vfine under four PMOS diodes
+# Build the vfp replica: four NMOS on vfine under four PMOS diodes
 set xr {-3.0 -4.33 -5.66 -6.99}
 foreach x $xr {
     nmos $x $ynd -1 2.52 0.3
@@ -203,7 +201,7 @@ R m1 -7.9 11.165 -7.135 11.395
 R m1 -7.135 [dict get $track vfp] -6.845 11.165
 V1 -6.99 [dict get $track vfp]
 
-# Band drivers: bandb by an inverter, bandn pulled to vmid by MBH or to vlow by MBL
+# Build band drivers: bandb by an inverter, bandn pulled to vmid by MBH or to vlow by MBL
 proc xspine {j} { return [expr {-24.5 - 0.7 * $j}] }
 set spine {band0 0 band1 1 band2 2 band3 3 bandn0 4 bandn1 5 bandn2 6 bandn3 7 vss 8 vlow 9 vmid 10}
 set ylow 2.4
@@ -219,7 +217,7 @@ for {set b 0} {$b < 4} {incr b} {
     R m1 [expr {$x - 0.335}] 12.4 [expr {$x - 0.105}] 23.9
     R m1 [expr {$x - 0.335}] $yvssrail [expr {$x - 0.105}] 6.95
 
-    # bandb to MBH's gate
+    # Take bandb to MBH's gate
     R m1 [expr {$x + 0.105}] 11.86 [expr {$x + 0.86}] 12.18
     R m1 [expr {$x + 0.105}] 6.93 [expr {$x + 0.86}] 7.25
     V1 [expr {$x + 0.7}] 12.02
@@ -229,7 +227,7 @@ for {set b 0} {$b < 4} {incr b} {
     R m1 [expr {$x + 0.54}] 7.84 [expr {$xh + 0.145}] 8.16
     R m1 [expr {$xh - 0.145}] 7.46 [expr {$xh + 0.145}] 8.16
 
-    # band to both inverter gates and MBL
+    # Take band to both inverter gates and MBL
     set yg [expr {8.6 + 0.7 * $b}]
     R m1 [expr {$x - 0.145}] 7.46 [expr {$x + 0.145}] 11.395
     R m1 [expr {$x - 0.145}] [expr {$yg - 0.15}] [expr {$xl + 0.145}] [expr {$yg + 0.15}]
@@ -237,7 +235,7 @@ for {set b 0} {$b < 4} {incr b} {
     V123 $x $yg
     sq m3 $x $yg 0.25
 
-    # bandn between MBH and MBL, vmid and vlow below
+    # Join bandn between MBH and MBL, vmid and vlow below
     set yn [expr {11.4 + 0.7 * $b}]
     R m1 [expr {$xh + 0.105}] 6.93 [expr {$xl - 0.105}] 7.25
     V1 [expr {$x + 2.0}] 7.09
@@ -265,7 +263,7 @@ proc L {side y} { return [expr {[dict get $::bankbase $side] + $side * $y}] }
 proc BR {x0 side layer x1 y1 x2 y2} { R $layer [expr {$x0 + $x1}] [L $side $y1] [expr {$x0 + $x2}] [L $side $y2] }
 proc xbankend {side} { return [expr {4 * $::bankw + [dict get $::bankshift $side] + 0.5}] }
 
-# Unit capacitor with its bottom-plate contact pulled in: 2.79 x 2.23 um of metal3
+# Pull in the unit capacitor's bottom-plate contact: 2.79 x 2.23 um of metal3
 set unit {w 1.95 l 1.95 wmin 1.95 lmin 1.95 end_spacing 0.3 bot_surround 0.14}
 set xa 1.58
 set xb 5.58
@@ -274,7 +272,7 @@ for {set r 0} {$r < 8} {incr r} { lappend rowa [expr {3.2 + 2.79 * $r}] }
 set rowb {3.2 6.63 9.42 12.85 15.64 18.43 21.22}
 set ytab 24.6
 
-# Per bit: switch centre and width (two halves), hold resistor pieces (x, length) in series
+# List per bit: switch centre and width (two halves), hold resistor pieces (x, length) in series
 set bitplan {
     3 {1.58 8 {{3.08 9.875}}}
     2 {5.58 4 {{7.08 19.75}}}
@@ -292,7 +290,7 @@ proc bank {k side} {
     global bankw bankshift unit xa xb rowa rowb ytab bitplan yres ylowline
     set x0 [expr {$k * $bankw + [dict get $bankshift $side]}]
 
-    # Capacitor units and plate bridges
+    # Place capacitor units and plate bridges
     foreach y $rowa { dev sky130_fd_pr__cap_mim_m3_1 [expr {$x0 + $xa}] [L $side $y] "" {*}$unit }
     foreach y $rowb { dev sky130_fd_pr__cap_mim_m3_1 [expr {$x0 + $xb}] [L $side $y] "" {*}$unit }
     for {set r 0} {$r < 7} {incr r} {
@@ -304,13 +302,13 @@ proc bank {k side} {
     BR $x0 $side m3 [expr {$xa - 1.395}] [expr {[lindex $rowa end] + 1.115}] [expr {$xa + 1.395}] $ytab
     BR $x0 $side m3 [expr {$xb - 1.395}] [expr {[lindex $rowb end] + 1.115}] [expr {$xb + 1.395}] $ytab
 
-    # Top plates to the node
+    # Join top plates to the node
     BR $x0 $side m4 1.1 0.4 [expr {$xb - 0.08}] 0.8
     V3 [expr {$x0 + 1.3}] [L $side 0.6]
     BR $x0 $side m4 [expr {$xa - 0.48}] 0.4 [expr {$xa - 0.08}] [expr {[lindex $rowa end] + 0.78}]
     BR $x0 $side m4 [expr {$xb - 0.48}] 0.4 [expr {$xb - 0.08}] [expr {[lindex $rowb end] + 0.78}]
 
-    # Bits 1 and 0 come out of column B in lanes, jogging to their switches
+    # Bring bits 1 and 0 out of column B in lanes, jogging to their switches
     V2 [expr {$x0 + 5.98}] [L $side 8.025]
     V2 [expr {$x0 + $xb + 1.1}] [L $side 3.2]
     sq m3 [expr {$x0 + $xb + 1.1}] [L $side 3.2] 0.25
@@ -328,7 +326,7 @@ proc bank {k side} {
         set xdl [expr {$xc - 0.38}]
         set xdr [expr {$xc + 0.82}]
 
-        # Switch in two halves under its plate: sources to vlow, drains joined in metal2
+        # Place the switch in two halves under its plate: sources to vlow, drains joined in metal2
         foreach xh [list [expr {$xc - 0.6}] [expr {$xc + 0.6}]] {
             nmos [expr {$x0 + $xh}] [L $side $ytop] [expr {-$side}] $wh 0.15
             BR $x0 $side m1 [expr {$xh - 0.335}] [expr {$ylowline - 0.4}] [expr {$xh - 0.105}] [expr {$ybot + 0.1}]
@@ -349,7 +347,7 @@ proc bank {k side} {
         BR $x0 $side m2 [expr {$xc - 0.07}] [expr {$ytop + 0.3}] [expr {$xc + 0.07}] [busband $b]
         V1 [expr {$x0 + $xc}] [L $side [busband $b]]
 
-        # Hold resistor from the drain to the bandn line
+        # Run the hold resistor from the drain to the bandn line
         lassign [lindex $pieces 0] xr
         BR $x0 $side m1 [expr {$xdr - 0.115}] [expr {$ydr - 0.16}] [expr {$xr + 0.125}] [expr {$ydr + 0.16}]
         BR $x0 $side m1 [expr {$xr - 0.125}] [expr {$ydr - 0.16}] [expr {$xr + 0.125}] [expr {$yres + 0.5}]
@@ -396,7 +394,7 @@ for {set j 0} {$j < 11} {incr j} {
     R m3 [expr {[xspine $j] - 0.15}] [L -1 $y] [expr {[xspine $j] + 0.15}] [L 1 $y]
 }
 
-# Follower references at the right end: vmid above the banks of the p nodes, vlow beside it
+# Place follower references at the right end: vmid above the banks of the p nodes, vlow beside it
 R m1 $xright 23.9 84.5 24.9
 R m1 $xright [expr {$yvssrail - 1.0}] 86.0 $yvssrail
 R nwell 58.8 23.5 81.8 37.0
@@ -412,14 +410,14 @@ R m2 58.53 24.4 58.67 46.8
 V1 58.6 46.8
 R m1 58.4 46.5 84.5 47.1
 
-# Follower devices: diffusion tops at 53, gates joined above
+# Place follower devices: diffusion tops at 53, gates joined above
 set ytopf 53.0
 proc yline {name} { return [L 1 [dict get [list vmid $::ymidline vss $::yvss vlow $::ylowline] $name]] }
 proc drop {x y1 name} { V1 $x $y1; R m2 [expr {$x - 0.07}] [yline $name] [expr {$x + 0.07}] $y1; V1 $x [yline $name] }
 foreach {x nf} {61.0 2 63.0 1 74.0 2 76.0 1} { nmos $x $ytopf -1 4 0.5 $nf }
 nmos 78.0 $ytopf -1 5 0.15
 nmos 79.2 $ytopf -1 5 0.15
-# MON and MLN: drains to vdda, sources to vmid and vlow
+# Wire MON and MLN: drains to vdda, sources to vmid and vlow
 foreach {x line} {61.0 vmid 74.0 vlow} {
     R m1 [expr {$x - 0.115}] 47.1 [expr {$x + 0.115}] 49.1
     V1 [expr {$x - 0.79}] 51.0
@@ -427,7 +425,7 @@ foreach {x line} {61.0 vmid 74.0 vlow} {
     R m2 [expr {$x - 0.79}] 50.84 [expr {$x + 0.79}] 51.16
     drop [expr {$x - 0.79}] 51.0 $line
 }
-# MDN and MLR: diodes, gates joined with the followers
+# Wire MDN and MLR as diodes, gates joined with the followers
 foreach {x xg} {61.0 63.0 74.0 76.0} {
     R m1 [expr {$x - 0.54}] 53.16 [expr {$xg + 0.145}] 53.39
     R m2 [expr {$xg - 0.8}] 50.84 [expr {$xg - 0.395}] 51.16
@@ -435,7 +433,7 @@ foreach {x xg} {61.0 63.0 74.0 76.0} {
     R m2 [expr {$xg - 0.87}] 51.0 [expr {$xg - 0.73}] 54.2
     V1 [expr {$xg - 0.8}] 53.35
 }
-# MLD: diode from vlow to vss in two halves
+# Wire MLD as a diode from vlow to vss in two halves
 R m1 78.105 52.5 79.095 52.82
 V1 78.6 52.66
 V1 78.6 53.27
@@ -445,7 +443,7 @@ V1 78.6 [yline vlow]
 drop 77.78 49.0 vss
 drop 79.42 49.0 vss
 
-# Follower resistors in series pieces, near ends at y 55.5
+# Place follower resistors in series pieces, near ends at y 55.5
 set yrf 55.5
 proc chain {pieces} {
     global yrf
@@ -467,7 +465,7 @@ chain {{69.4 18} {70.9 18}}
 chain {{72.5 11} {74.0 11}}
 chain {{75.5 18.5} {77.0 18.5} {78.5 18.5} {80.0 18.5}}
 chain {{81.5 5.5} {83.0 5.5}}
-# Resistor ends
+# Connect resistor ends
 set yhead [expr {$yrf + 0.5}]
 foreach x {59.2 80.0} { V1 $x $yhead; R m2 [expr {$x - 0.07}] 46.8 [expr {$x + 0.07}] $yhead; V1 $x 46.8 }
 foreach {x line} {67.9 vss 69.4 vmid 70.9 vss 72.5 vss 81.5 vlow 83.0 vss} { drop $x $yhead $line }
@@ -484,7 +482,7 @@ R m2 73.93 54.74 76.395 55.06
 R m2 76.325 52.0 76.465 54.9
 V1 76.395 52.0
 
-# MOS capacitor on vmid below the banks of the n nodes
+# Place the MOS capacitor on vmid below the banks of the n nodes
 nmos 77.0 -24.0 -1 5 10 2
 R m1 66.875 -23.84 87.125 -23.61
 V1 77.0 -23.6
@@ -498,7 +496,7 @@ foreach xs {66.71 77.0 87.29} {
     V1 $xv [L -1 $yvss]
 }
 
-# Dummy load of n2, as out_buffer's input on p2
+# Place the dummy load of n2, as out_buffer's input on p2
 dev sky130_fd_pr__cap_mim_m3_1 66.0 6.0 "" w 9 l 9 end_spacing 0.6 bot_surround 0.14
 dev sky130_fd_pr__cap_mim_m3_1 66.0 17.0 h w 5.5 l 5.5 end_spacing 0.6 bot_surround 0.14
 R m4 67.2 0.4 67.8 17.0
@@ -522,7 +520,7 @@ R m4 85.3 0.4 85.7 1.7
 V123 85.5 1.5
 sq m3 85.5 1.5 0.25
 
-# Node wiring: drains up to the bank, tracks to the next stage and the partner keeper
+# Wire nodes: drains up to the bank, tracks to the next stage and the partner keeper
 foreach node $nodes {
     set i [lsearch $nodes $node]
     set k [string index $node 1]
@@ -556,7 +554,7 @@ foreach node $nodes {
     R m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$yt - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$yt + 0.15}]
 }
 
-# Ports
+# Label ports
 proc pin {name layer x y} {
     box [q [expr {$x - 0.1}]]um [q [expr {$y - 0.1}]]um [q [expr {$x + 0.1}]]um [q [expr {$y + 0.1}]]um
     label $name c $layer

@@ -1,6 +1,6 @@
 # Ring core layout
 
-The ring core is drawn by `layout/ring_core.tcl`, a Magic script that places the kit's devices from Magic's sky130 device generators and wires them at fixed coordinates. `make layout` runs it in batch and writes `build/layout/ring_core.gds` and `build/layout/ring_core.mag`, and `make setup` builds it with the netlists. `make layout-plot` draws `doc/plots/ring_core_layout.png` with KLayout.
+The ring core is drawn by `layout/ring_core.tcl`, a Magic script that places the kit's devices from Magic's sky130 device generators and wires them at fixed coordinates. `make layout` runs it in batch and writes `build/layout/ring_core.gds` and `build/layout/ring_core.mag`, and `make setup` builds it with the netlists. `make layout-plot` draws `doc/plots/ring_core_layout.png` with KLayout. You check it with `signoff run signoff/ring_core.toml --only drc,lvs,pex`, which took 19 s of wall time and 28 CPU seconds here (`make layout` takes 3.6 s), and `signoff extract signoff/ring_core.toml` writes the extracted netlist.
 
 ## Floorplan
 
