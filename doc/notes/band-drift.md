@@ -63,7 +63,7 @@ ring_core, out_buffer and dac, no mismatch, two ngspice processes at a time on a
 |---|---|---|---|---|
 | tt | 771.4919 MHz | 772.7699 MHz | 0.1656 (missed) | 1887 s |
 | ss_hot | DSS_E | DSS_L | DSS_P | DSS_C |
-| ff_cold | DFF_E | DFF_L | DFF_P | DFF_C |
+| ff_cold | 1030.5989 MHz | 1031.6081 MHz | 0.0979 (missed) | 2673 s |
 
 The repaired bank drifts far more than the hold at vdda did. A diagnostic run of the bench's deck at
 tt outside signoff (signoff's ngspice settings, reltol = 1e-4, the change at 100 ns and the run to
@@ -99,6 +99,6 @@ current out of the released plates and the ring's vfine pin measured over the wh
 | same design, reltol = 1e-4 | 0.0153, 0.0048 and 0.0187 % |
 | same design, reltol = 1e-5, 400 ns at ff_cold only | walk of the lines predicts about 0.003 % (estimate) |
 | same design, reltol = 3e-5, whole run at ff_cold outside signoff | 0.0145 % |
-| plates held at vmid (ωRC 10), switch sources on vlow, stages 1.5 times wider, reltol = 1e-4 | DTT_P, DSS_P and DFF_P % |
+| plates held at vmid (ωRC 10), switch sources on vlow, stages 1.5 times wider, reltol = 1e-4 | 0.1656, DSS_P and 0.0979 % |
 
 The other benches that run the filtered lines for microseconds at the default tolerance (the loop bench) see the same walk, about 0.05 % per us of the ring's frequency at ff_cold. It was not checked whether this moves their figures.

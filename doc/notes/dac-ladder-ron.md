@@ -8,15 +8,17 @@ With 2/6 um switches the largest DNL was 1.13 LSB at the 127 to 128 step, and th
 
 ## Results
 
-Bench `benches/dac.sp`, schematic netlist, no mismatch. DNL is taken over the adjacent pairs 0/1, 1/2, 2/3, 31/32, 63/64, 127/128 and 254/255.
+`signoff sim signoff/gabilo.toml dac --corner CORNER` (bench `benches/dac.sp`), schematic netlist with the span resistors, no mismatch. DNL is taken over the adjacent pairs 0/1, 1/2, 2/3, 31/32, 63/64, 127/128 and 254/255, and the power is that of the whole DAC at code 128, the span included.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vfine_0 (uV) | 0.29 | 7.4 | 0.05 |
-| vfine_255 (V) | 1.793 | 1.703 | 1.883 |
-| dnl_max_lsb | 0.007 | 0.024 | 0.019 |
-| pole_khz | 489.6 | 374.4 | 642.1 |
-| power_uw (code 128) | 40.8 | 31.4 | 53.6 |
+| vfine_0 (V) | 0.600 | 0.570 | 0.630 |
+| vfine_255 (V) | 1.247 | 1.185 | 1.309 |
+| dnl_max_lsb | 0.007 | 0.024 | 0.021 |
+| pole_khz | 521.9 | 399.7 | 683.2 |
+| power_uw (code 128) | 113.1 | 85.9 | 148.6 |
+
+The figures below were taken before the span resistors, with vfine spanning the whole supply, and were not rerun.
 
 | crossing | vfine_0 (uV) | vfine_255 (V) | dnl_max_lsb | pole_khz | power_uw |
 |---|---|---|---|---|---|
@@ -25,7 +27,7 @@ Bench `benches/dac.sp`, schematic netlist, no mismatch. DNL is taken over the ad
 | ff, 125 C, 1.71 V, high R C | 417 | 1.703 | 0.012 | 351.7 | 65.6 |
 | ss, −40 C, 1.89 V, low R C | 0.0008 | 1.883 | 0.043 | 683.3 | 54.8 |
 
-The pole moves with the resistor and capacitor values, from 352 kHz to 683 kHz over the corners and crossings. At 125 C with ff transistors, the leakage of the off PMOS switch devices holds vfine_0 at 0.4 mV. With the kit's mismatch switched on (MC_MM_SWITCH = 1 in a copy of the tt header), three seeds gave dnl_max_lsb of 0.54, 0.24 and 0.68, with the pole within 0.4 % of the nominal run. The mismatch of the res_high_po units sets this figure, so wider units are the remedy if the loop needs a smaller DNL. Mismatch was not run at ss_hot or ff_cold.
+The pole moves with the resistor and capacitor values over the corners and crossings. At 125 C with ff transistors, the leakage of the off PMOS switch devices held vfine_0 at 0.4 mV above vss before the span resistors. With the kit's mismatch switched on (MC_MM_SWITCH = 1 in a copy of the tt header), three seeds gave dnl_max_lsb of 0.54, 0.24 and 0.68 on the DAC before the span resistors, with the pole within 0.4 % of the nominal run. The mismatch of the res_high_po units sets this figure, so wider units are the remedy if the loop needs a smaller DNL. Mismatch was not run at ss_hot or ff_cold. The bench loads vfine with 100 fF, while the ring's fine branch and replica on vfine now present about 200 fF of gate.
 
 ## Running the testbench
 
