@@ -54,3 +54,7 @@ add gate overlap, about 4 %.
 The oscillator bench reads 895.4 MHz at ss_hot (`signoff sim signoff/gabilo.toml osc --corner ss_hot`,
 schematic), against the 850 MHz of the project's own row extraction_reserve. See the ring core note
 for the figures at every corner.
+
+## The drawn ring
+
+The drawn ring core (see the ring core layout note) reaches 702.2 MHz in band 0 at code 255 at ss_hot on its extraction, 0.694 of its schematic without wire loads (1011.2 MHz), and holds 600 MHz in band 0 with 38 % of the fine range to spare. The schematic no longer carries the wire loads, so the row extraction_reserve reads the bare schematic until `signoff/gabilo.toml` gives ring_core its layout. On the extraction the figure lies below the row's 850 MHz, which was set for a schematic with estimated wire loads.
