@@ -65,3 +65,20 @@ def bits(value, width):
     if not 0 <= value < 2 ** width:
         raise ValueError(f"{value} does not fit in {width} bits")
     return [(value >> index) & 1 for index in reversed(range(width))]
+
+
+OUTPUT = re.compile(r"^\s*(?:wrdata|write)\s+(\S+)|>\s*(\S+)\s*$", re.MULTILINE)
+
+
+def outputs(text):
+    """Files that a deck's control section writes."""
+    return sorted({first or second for first, second in OUTPUT.findall(text)})
+
+
+def run(text, folder, name, **options):
+    """Run a deck after removing the files it writes, so that a file left by an earlier run is never read
+    as this run's."""
+    folder = pathlib.Path(folder)
+    for output in outputs(text):
+        (folder / output).unlink(missing_ok=True)
+    return ngspice.run(text, folder, name, **options)

@@ -356,9 +356,9 @@ def edge_delays(edges, ref_edges, limit):
     return np.array(delays)
 
 
-def periodic_djpp(edges, t_out, n):
-    """Peak-to-peak of the edge pattern that repeats every reference period: each edge's offset from a line through
-    all of them, averaged over the periods edge by edge. edges must be whole periods of n output edges."""
+def edge_pattern(edges, t_out, n):
+    """The edge pattern that repeats every reference period: each edge's offset from a line through all of them,
+    averaged over the periods edge by edge. edges must be whole periods of n output edges."""
     if int(n) != n or n < 2:
         raise MeasureError("n must be a whole number of at least 2")
     n = int(n)
@@ -367,8 +367,113 @@ def periodic_djpp(edges, t_out, n):
         raise MeasureError(f"{residual.size} edges are not two or more whole periods of {n}")
     if np.any(np.diff(index) != 1):
         raise MeasureError("the edges do not follow one another at the output period")
-    pattern = residual.reshape(-1, n).mean(axis=0)
+    return residual.reshape(-1, n).mean(axis=0)
+
+
+def periodic_djpp(edges, t_out, n):
+    """Peak-to-peak of the edge pattern that repeats every reference period."""
+    pattern = edge_pattern(edges, t_out, n)
     return float(pattern.max() - pattern.min())
+
+
+def correction_pattern(n, first, correction):
+    """Edge pattern of a ring that runs fast by correction a reference period and is pulled back by the injection:
+    each edge comes correction/n earlier than the one before, from edge first, the first after the injection."""
+    if int(n) != n or n < 2 or int(first) != first:
+        raise MeasureError("the edge count must be a whole number of at least 2 and the first edge a whole index")
+    order = (np.arange(int(n)) - int(first)) % int(n)
+    shape = -_scalar(correction, "correction") / n * order
+    return shape - shape.mean()
+
+
+def reference_tone(pattern):
+    """Peak amplitude of an edge pattern's component at the reference frequency, in the pattern's units."""
+    pattern = np.asarray(pattern, dtype=float)
+    if pattern.ndim != 1 or pattern.size < 2 or not np.all(np.isfinite(pattern)):
+        raise MeasureError("the pattern must be at least two finite offsets")
+    turn = np.exp(-2j * np.pi * np.arange(pattern.size) / pattern.size)
+    return float(2 * abs(np.sum(pattern * turn)) / pattern.size)
+
+
+def offset_side(pattern, first, correction):
+    """The sign of a frequency offset of correction a period that, added to the pattern, gives the larger reference
+    tone, and the tone for each sign. Positive is a faster ring."""
+    pattern = np.asarray(pattern, dtype=float)
+    tones = {side: reference_tone(pattern + correction_pattern(pattern.size, first, side * correction))
+             for side in (1, -1)}
+    return (1 if tones[1] >= tones[-1] else -1), tones
+
+
+def first_after(edges, injections, n):
+    """Index within each group of n edges of the first edge after each injection, the most common one."""
+    edges = _edges(edges, "output edges")
+    injections = np.asarray(injections, dtype=float)
+    if injections.ndim != 1 or injections.size == 0 or not np.all(np.isfinite(injections)):
+        raise MeasureError("at least one finite injection time is needed")
+    index = np.searchsorted(edges, injections, side="right")
+    index = index[index < edges.size]
+    if index.size == 0:
+        raise MeasureError("no output edge follows an injection")
+    counts = np.bincount(index % int(n), minlength=int(n))
+    return int(np.argmax(counts))
+
+
+def edge_fraction(injections, edges, t_out):
+    """Delay from each injection to the next edge in output periods, the circular mean over the injections.
+    The two lock states lie half a period apart."""
+    edges = _edges(edges, "output edges")
+    injections = np.asarray(injections, dtype=float)
+    if injections.ndim != 1 or injections.size == 0 or not np.all(np.isfinite(injections)) or not t_out > 0:
+        raise MeasureError("at least one finite injection time and a positive output period are needed")
+    index = np.searchsorted(edges, injections, side="right")
+    inside = index < edges.size
+    if not np.any(inside):
+        raise MeasureError("no output edge follows an injection")
+    delay = (edges[index[inside]] - injections[inside]) / t_out
+    return float(np.angle(np.mean(np.exp(2j * np.pi * delay))) / (2 * np.pi) % 1.0)
+
+
+def same_state(fraction, other):
+    """True when two injection-to-edge fractions lie nearer each other than a quarter period."""
+    gap = abs((fraction - other + 0.5) % 1.0 - 0.5)
+    return bool(gap < 0.25)
+
+
+def twin_settling(base, twin, step_time, step, ratio, share=0.2):
+    """Settling after a reference phase step from the output edges of a run with the step (twin) and the same run
+    without it (base), which start alike: the time from the step to the last edge of the twin whose difference from
+    base lies more than share of the step from its final value, the mean difference over the last ratio edges.
+    Returns the settling time, the final difference and the largest difference before the step."""
+    base, twin = _edges(base, "base edges"), _edges(twin, "twin edges")
+    size = _scalar(step, "step")
+    at = _scalar(step_time, "step time")
+    if size == 0:
+        raise MeasureError("the phase step must not be zero")
+    if int(ratio) != ratio or ratio < 1:
+        raise MeasureError("the ratio must be a whole number of edges")
+    ratio = int(ratio)
+
+    # pair the edges in order; a pair further apart than half an output period is a slip
+    count = min(base.size, twin.size)
+    difference = twin[:count] - base[:count]
+    t_out = float(np.median(np.diff(base)))
+    if np.any(np.abs(difference) >= t_out / 2):
+        raise MeasureError("an edge of the twin lies half an output period or more from the same edge of the base run")
+    before = base[:count] < at
+    after = np.flatnonzero(~before)
+    if not np.any(before):
+        raise MeasureError("no output edge comes before the step")
+    if after.size < 2 * ratio:
+        raise MeasureError(f"{after.size} edges after the step, at least {2 * ratio} are needed")
+
+    # final value and the last edge outside the band around it
+    final = float(np.mean(difference[count - ratio:count]))
+    band = share * abs(size)
+    if abs(final - size) > band:
+        raise MeasureError(f"the twin ends {final / size:.2f} of the step from the base run, so it has not followed the step")
+    outside = after[np.abs(difference[after] - final) > band]
+    settling = float(twin[outside[-1]] - at) if outside.size else 0.0
+    return settling, final, float(np.max(np.abs(difference[before])))
 
 
 def vfine_corrections(t, vfine, injections, level, volts_gain):

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from gabilo import deck, lock, measure, model as model_logic, ngspice
+from gabilo import analog, deck, lock, measure, model as model_logic, ngspice
 
 N = 12
 NSEL = (1, 0)
@@ -17,7 +17,6 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 F_TARGET = N * F_REF
 T_OUT = 1 / F_TARGET
-KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2")
 SEARCH_NS = 18
 SLOW_SEARCH_NS = 22
 SLOW_BAND = 5
@@ -31,56 +30,16 @@ GAIN_SPAN = 5
 GAIN_NEAREST, GAIN_FARTHEST = 3, 12
 GRO_STAGES = 5
 
-# Balance runs, ctrl's outputs held
-BALANCE_PERIODS = 5
-BALANCE_FROM = 2
-BALANCE_RELEASE = 1
-BALANCE_REACH = 16
-# The balance runs place their first injection by a delay from the reference pad to inj of 240 ps (183 to 296 ps
-# at the three corners), far inside window A, and measure the real delays for the whole-loop run.
+# The first run places its injection by a delay from the reference pad to inj of 240 ps (183 to 296 ps at the
+# three corners) and the logic clock 200 ps after the pad, and measures both for the runs after it.
 DELAY_GUESS = 240e-12
+CLK_DELAY_GUESS = 200e-12
 
 # DAC filter step
 DAC_STEP_AT = 10e-9
 DAC_STOP = 2.5e-6
 
-# Digital outputs into ctrl, each a logic input plus its wire
 PROBES = ["v(clk_out)", "v(vfine)", "v(xring.p0)", "v(xring.n0)", "v(xbuf.g1)"]
-LOGIC_INPUTS = ["hit", "miss", "div_out", "s5", "s4", "s3", "s2", "s1", "s0",
-                "ca3", "ca2", "ca1", "ca0", "pa4", "pa3", "pa2", "pa1", "pa0",
-                "cb3", "cb2", "cb1", "cb0", "pb4", "pb3", "pb2", "pb1", "pb0", "clk"]
-
-
-def analog_core(rst_node="rst", tdc=True, scramble=True):
-    """Every analog block as it stands on the chip, with the clock sink and the logic's input loads.
-    Without the TDC, en and sel carry its input load instead; the ring does not see the TDC."""
-    lines = [
-        "Vdda vdda 0 {vdd}",
-        "Vddd vddd 0 {vdd}",
-        "xbias vdda 0 vbp vbn bias",
-        "xring vdda 0 inj band3 band2 band1 band0 vfine vbp vbn p2 ring_core",
-        "xbuf vdda 0 p2 clk_out out_buffer",
-        "xsink clk_out 0 0 vddd vddd clk_sink sky130_fd_sc_hd__clkbuf_4",
-        "Cw_clk_out clk_out 0 50f",
-        f"xdiv vdda 0 clk_out {rst_node} nsel1 nsel0 step inj en sel hit div_out s5 s4 s3 s2 s1 s0 miss divider",
-        "xtdc vdda 0 en sel ca3 ca2 ca1 ca0 pa4 pa3 pa2 pa1 pa0 cb3 cb2 cb1 cb0 pb4 pb3 pb2 pb1 pb0 sc3 sc2 sc1 sc0 tdc"
-        if tdc else "Cin_en en 0 10f\nCin_sel sel 0 10f",
-        "xdac vdda 0 c7 c6 c5 c4 c3 c2 c1 c0 vfine dac",
-        "xpg vdda 0 ref inj_en pw2 pw1 pw0 inj clk pulse_gen",
-    ]
-    if tdc and scramble:
-        lines += ["Vscramble scramble_level 0 0"] + [f"Rscramble{k} scramble_level sc{k} 1k" for k in range(4)]
-    lines += [f"Cin_{name} {name} 0 5f" for name in LOGIC_INPUTS if tdc or name[:2] not in ("ca", "pa", "cb", "pb")]
-    return "\n".join(lines)
-
-
-def ring_start(vdd):
-    """Start the ring from alternating node levels so that it does not sit at its metastable point."""
-    # Leave p2 to the operating point. Forcing it as well starts the ring about a percent faster for tens of ns,
-    # and the balance runs then disagree with the search.
-    levels = {"xring.p0": 1, "xring.n0": 0, "xring.p1": 0, "xring.n1": 1, "xring.n2": 0, "xring.p3": 0, "xring.n3": 1}
-    return ".ic " + " ".join(f"v({node})={vdd * high:.3f}" for node, high in levels.items())
-
 
 class Search:
     """Free-running runs with injection off, each from the DC point so that the DAC filter is settled."""
@@ -123,15 +82,15 @@ class Search:
         stop = SEARCH_NS if band < SLOW_BAND else SLOW_SEARCH_NS
         text = "\n".join([
             "* Gabilo free-running search",
-            setting.includes(KIT_CELLS),
+            setting.includes(analog.KIT_CELLS),
             ".option method=trap",
             self.start,
-            analog_core(tdc=False),
+            analog.analog_core(tdc=False),
             "\n".join(sources),
-            ring_start(vdd),
+            analog.ring_start(vdd),
             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
             f"tran {MAX_STEP} {stop}n 0 {MAX_STEP}", f"wrdata {name} {' '.join(PROBES)}", ".endc", ".end"])
-        ngspice.run(text, setting.folder, deck_name)
+        deck.run(text, setting.folder, deck_name)
         wave = measure.read_wrdata(setting.folder / name, PROBES)
         return self.measure(band, code, wave)
 
@@ -253,15 +212,13 @@ def operating_point(setting):
     levels |= {"inj_en": 0, "pw2": 1, "pw1": 1, "pw0": 1, "nsel1": NSEL[0], "nsel0": NSEL[1], "step": 0, "rst": 1}
     text = "\n".join([
         "* Gabilo analog blocks at rest",
-        setting.includes(KIT_CELLS),
-        analog_core(),
+        setting.includes(analog.KIT_CELLS),
+        analog.analog_core(),
         "\n".join(deck.level(name, name, high, vdd) for name, high in levels.items()),
         "Vref ref_drv 0 dc 0\nRref ref_drv ref 50",
         ".control", "set num_threads=1", "set filetype=ascii", "op", "write rest.raw", ".endc", ".end"])
-    ngspice.run(text, setting.folder, "rest")
-    # import here, because the injection bench builds on this module
-    from gabilo import injection
-    voltages = injection.read_operating_point(setting.folder / "rest.raw")
+    deck.run(text, setting.folder, "rest")
+    voltages = analog.read_operating_point(setting.folder / "rest.raw")
     print(f"loop: operating point of {len(voltages)} nodes", file=sys.stderr)
     return voltages
 
@@ -322,9 +279,9 @@ def dac_filter(setting, code_from, code_to):
         "Vdda vdda 0 {vdd}".replace("{vdd}", f"{vdd:.4f}"),
         "\n".join(sources),
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-        f"tran 1n {DAC_STOP:.4e} 0 2n", "wrdata dac_step.txt v(vfine)", ".endc", ".end"])
-    ngspice.run(text, setting.folder, "dac_step")
-    wave = measure.read_wrdata(setting.folder / "dac_step.txt", ["v(vfine)"])
+        f"tran 1n {DAC_STOP:.4e} 0 2n", "wrdata loop_dac_step.txt v(vfine)", ".endc", ".end"])
+    deck.run(text, setting.folder, "loop_dac_step")
+    wave = measure.read_wrdata(setting.folder / "loop_dac_step.txt", ["v(vfine)"])
     after = wave["time"] > DAC_STEP_AT + REF_EDGE
     tau, amplitude, final = measure.settling_fit(wave["time"][after], wave["v(vfine)"][after])
     start = float(wave["v(vfine)"][0])
@@ -335,103 +292,20 @@ def dac_filter(setting, code_from, code_to):
     return {"tau": tau, "v_from": start, "v_to": final}
 
 
-def balance_run(setting, preset, code, wave, delay, voltages):
-    """Window difference A - B with injection on and every ctrl output held at one whole code."""
-    vdd = setting.vdd
-    grid = dict(preset, below={"wave": wave}, above={"wave": wave})
-    ref_start, release = plan_timing(grid, delay, vdd, share=0.0, release_period=BALANCE_RELEASE)
-    sources = [deck.level(f"b{i}", name, bit, vdd) for i, (name, bit) in
-               enumerate(zip(("band3", "band2", "band1", "band0"), deck.bits(preset["band"], 4)))]
-    sources += [deck.level(f"c{i}", f"c{7 - i}", bit, vdd) for i, bit in enumerate(deck.bits(code, 8))]
-    fixed = {"inj_en": 1, "pw2": 1, "pw1": 1, "pw0": 1, "nsel1": NSEL[0], "nsel0": NSEL[1], "step": 0}
-    sources += [deck.level(name, name, high, vdd) for name, high in fixed.items()]
-    stop = ref_start + BALANCE_PERIODS * T_REF + 1e-9
-    probes = ["v(clk_out)", "v(inj)", "v(clk)", "v(hit)", "v(en)", "v(sel)", "v(xtdc.g0)", "v(vfine)"]
-    text = "\n".join([
-        f"* Gabilo balance at code {code}",
-        setting.includes(KIT_CELLS),
-        ".option method=trap",
-        start_from(voltages, skip=IC_NODES[:8], levels=False),
-        analog_core(),
-        "\n".join(sources),
-        f"Vref ref_drv 0 {ref_source(ref_start, vdd, BALANCE_PERIODS, step=False)}",
-        "Rref ref_drv ref 50",
-        step_source("rst", "rst", release, vdd, True),
-        ring_start(vdd),
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-        f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}", f"wrdata balance_{code}.txt {' '.join(probes)}", ".endc", ".end"])
-    ngspice.run(text, setting.folder, f"balance_{code}")
-    found = measure.read_wrdata(setting.folder / f"balance_{code}.txt", probes)
-    t = found["time"]
-    refs = ref_start + np.arange(BALANCE_PERIODS + 1) * T_REF
-
-    # check that window A holds the injection and the ring is locked
-    hits = sampled(found, "v(hit)", refs[:-1] + T_REF / 2, vdd)
-    edges = measure.crossings(t, found["v(clk_out)"], vdd / 2, "rise")
-    counts = lock.cycles_per_period(edges, refs, BALANCE_FROM, BALANCE_PERIODS - 1)
-    if not all(hits[BALANCE_FROM:]) or any(count != N for count in counts):
-        raise measure.MeasureError(f"balance at code {code}: hit {list(hits)} and cycles {counts}, "
-                                   "so window A does not hold a locked injection")
-
-    # GRO advance in each window
-    advances = lock.gro_advances(t, found["v(en)"], found["v(sel)"], found["v(xtdc.g0)"], vdd / 2, refs, 3e-9, GRO_STAGES)
-    lengths = lock.window_lengths(t, found["v(en)"], found["v(sel)"], vdd / 2, refs, 3e-9)
-    chosen = slice(BALANCE_FROM, BALANCE_PERIODS)
-    difference = advances[chosen, 0] - advances[chosen, 1]
-    if not np.all(np.isfinite(difference)):
-        raise measure.MeasureError(f"balance at code {code}: a window is missing in periods {BALANCE_FROM} on")
-    injections = measure.crossings(t, found["v(inj)"], vdd / 2, "rise")
-    places = lock.injection_places(t, found["v(en)"], found["v(sel)"], vdd / 2, injections[injections > refs[BALANCE_FROM]])
-    result = {"code": code, "quanta": float(np.mean(difference)), "place_cycles": float(np.nanmean(places)) / T_OUT,
-              "ps": float(np.mean(lengths[chosen, 0] - lengths[chosen, 1])) * 1e12,
-              "vfine": float(np.mean(found["v(vfine)"][t > refs[BALANCE_FROM]]))}
-
-    # delays from the reference pad to the injection pulse and to the logic clock, in the chip's own loading
-    for name, key in (("v(inj)", "delay"), ("v(clk)", "clk_delay")):
-        rising = measure.crossings(t, found[name], vdd / 2, "rise")
-        result[key] = float(np.mean(lock.edge_delays(rising, refs[BALANCE_FROM:-1], T_REF / 4)))
-    print(f"loop: balance at code {code}: A - B {result['quanta']:+.3f} quanta ({result['ps']:+.1f} ps) "
-          f"by period {' '.join(f'{d:+.2f}' for d in difference)}, vfine {result['vfine']:.4f} V, injection "
-          f"{result['place_cycles']:.2f} output cycles into window A", file=sys.stderr)
-    return result
-
-
-def balance(setting, search, preset, delay, voltages):
-    """Code and fraction at which the GRO advances equally in windows A and B, with injection on. delay places
-    the first injection; the runs measure the delays that the whole-loop run uses."""
-    low = preset["below"]["code"]
-    waves = {low: preset["below"]["wave"], low + 1: preset["above"]["wave"]}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        runs = list(pool.map(lambda code: balance_run(setting, preset, code, waves[code], delay, voltages), (low, low + 1)))
-    exact = lock.balance_code([r["code"] for r in runs], [r["quanta"] for r in runs])
-
-    # run a third code where the balance lies outside the first two
-    if not low <= exact <= low + 1:
-        third = int(math.floor(exact)) if exact < low else int(math.ceil(exact))
-        third = min(max(third, low - BALANCE_REACH), low + 1 + BALANCE_REACH)
-        (point,) = search.run([(preset["band"], third)])
-        runs.append(balance_run(setting, preset, third, point["wave"], delay, voltages))
-        exact = lock.balance_code([r["code"] for r in runs], [r["quanta"] for r in runs])
-    if not low - BALANCE_REACH <= exact <= low + 1 + BALANCE_REACH:
-        raise measure.MeasureError(f"the balance at code {exact:.2f} lies too far from the free-running point")
-    whole = int(math.floor(exact))
-    print(f"loop: balanced preset at code {exact:.4f}, free-running point {preset['code'] + preset['frac'] / 1024:.4f}",
-          file=sys.stderr)
-    return {"exact": exact, "code": whole, "frac": min(1023, round((exact - whole) * 1024)), "runs": runs,
-            "delay": float(np.mean([r["delay"] for r in runs])), "clk_delay": float(np.mean([r["clk_delay"] for r in runs]))}
-
-
 # Run schedule in reference periods
-PERIODS = 27
-SPUR_FIRST, SPUR_LAST = 6, 13
-STEP_PERIOD = 14
-SETTLING_PERIODS = 5
-KICK_PERIOD = 18
+# PHASE reads hit 0 in period 0 and hit 1 in period 1, the fewest reads that its search allows, so ctrl is in
+# TRACK from the clk edge of period 2, and the reference edge of period 3 is the first that finds it there.
+TRACK_PERIOD = 2
+STEP_PERIOD = TRACK_PERIOD + 1
+SPUR_FIRST, SPUR_LAST = 3, 10
+KICK_PERIOD = 9
+PERIODS = 16
+TWIN_AFTER = 4
+TWIN_PERIODS = STEP_PERIOD + TWIN_AFTER
 PHASE_STEP = 50e-12
+SETTLED_SHARE = 0.2
 PHASE_ERROR = 80e-12
 REF_EDGE = 100e-12
-RELEASE_PERIOD = 2
-REF_EARLIEST = 1.5e-9
 LOGIC_RELEASE = 0.5e-9
 RESET_ASSERTED = 12e-12
 DIVIDER_DELAY = 150e-12
@@ -439,23 +313,19 @@ RESET_SYNC_EDGES = 2
 TRACK = 7
 CTRL_POWER_ACTIVITY = 0.1
 
+# Balance over the spur window, and the offset for the loop's settled error
+ADVANCE_LIMIT = 0.05
+OFFSET = 4e-12
+
 
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
 
 
-def ref_edges(start, periods=None, step=True):
-    """Rising edges of the reference at the pad, with the phase step."""
-    periods = PERIODS if periods is None else periods
-    return np.array([start + k * T_REF + (PHASE_STEP if step and k >= STEP_PERIOD else 0.0) for k in range(periods + 1)])
-
-
-def ref_source(start, vdd, periods=None, step=True):
-    points = [(0.0, 0.0)]
-    for rise in ref_edges(start, periods, step):
-        fall = rise + T_REF / 2
-        points += [(rise - REF_EDGE / 2, 0.0), (rise + REF_EDGE / 2, vdd), (fall - REF_EDGE / 2, vdd), (fall + REF_EDGE / 2, 0.0)]
-    return pwl(points)
+def ref_edges(start, periods=PERIODS, step_period=None):
+    """Rising edges of the reference at the pad, with the phase step from step_period on."""
+    return np.array([start + k * T_REF + (PHASE_STEP if step_period is not None and k >= step_period else 0.0)
+                     for k in range(periods + 1)])
 
 
 def step_source(name, node, at, vdd, start_high):
@@ -469,70 +339,6 @@ def reset_source(vdd):
     and released before the first reference edge."""
     points = [(0, vdd), (2e-12, vdd), (RESET_ASSERTED, 0.0), (LOGIC_RELEASE, 0.0), (LOGIC_RELEASE + REF_EDGE, vdd)]
     return f"Vrstn rstn_drv 0 {pwl(points)}\nRrstn rstn_drv rstn 1k"
-
-
-def linear_grid(edges):
-    """Start and period of the best uniform grid through a run of edges."""
-    index = np.arange(edges.size)
-    period, start = np.polyfit(index, edges, 1)
-    return start, period
-
-
-def free_running_timing(preset, vdd, share=None):
-    """Pair-0 crossings of the free-running ring at the preset, from the two bracketing codes, and clk_out
-    edges placed after them by the output path's delay at the end of the run, where the buffer has settled most."""
-    share = preset["share"] if share is None else share
-    found = {}
-    for key, edge in (("up", "rise"), ("down", "fall")):
-        grids = []
-        for wave in (preset["below"]["wave"], preset["above"]["wave"]):
-            t = wave["time"]
-            edges = measure.crossings(t, wave["v(xring.p0)"] - wave["v(xring.n0)"], 0.0, edge)
-            grids.append(linear_grid(edges[edges > MEASURE_FROM_NS * 1e-9]))
-        start = grids[0][0] + share * (grids[1][0] - grids[0][0])
-        period = grids[0][1] + share * (grids[1][1] - grids[0][1])
-        found[key] = (start, period)
-    wave = preset["below"]["wave"]
-    clk = measure.crossings(wave["time"], wave["v(clk_out)"], vdd / 2, "rise")[-5:]
-    up_start, up_period = linear_grid(measure.crossings(wave["time"], wave["v(xring.p0)"] - wave["v(xring.n0)"], 0.0, "rise")[-8:])
-    offset = float(np.median(np.mod(clk - up_start, up_period)))
-    start, period = found["up"]
-    found["clk"] = (start + offset, period)
-    return found
-
-
-def plan_timing(preset, delay, vdd, share=None, release_period=RELEASE_PERIOD):
-    """Reference start and divider release: the injection lands PHASE_ERROR after a pair-0 crossing whose
-    window edges lie far from it, and window A already holds it, so PHASE ends at its first check."""
-    timing = free_running_timing(preset, vdd, share)
-    clk_start, clk_period = timing["clk"]
-    best = None
-    for key in ("up", "down"):
-        start, period = timing[key]
-        target = (release_period + 0.5) * T_REF + REF_EARLIEST + delay
-        crossing = start + period * round((target - start) / period)
-        t_inject = crossing + PHASE_ERROR
-        clk_edges = clk_start + clk_period * np.arange(0, int(4 * T_REF / clk_period))
-        after = (clk_edges[clk_edges > t_inject][0] + DIVIDER_DELAY - t_inject) % T_OUT
-        distance = min(after, T_OUT - after)
-        if best is None or distance > best[0]:
-            best = (distance, key, t_inject, clk_edges)
-    distance, key, t_inject, clk_edges = best
-    ref_start = t_inject - delay - release_period * T_REF
-    while ref_start >= REF_EARLIEST + T_REF:
-        ref_start -= T_REF
-    while ref_start < REF_EARLIEST:
-        ref_start += T_REF
-    inject_release = ref_start + release_period * T_REF + delay
-    # The divider's reset synchroniser takes RESET_SYNC_EDGES edges before the count starts
-    before = clk_edges[clk_edges + DIVIDER_DELAY < inject_release]
-    edges_needed = 1 + RESET_SYNC_EDGES
-    if before.size < edges_needed + 1:
-        raise ngspice.SimulationError("too few clk_out edges before the injection to place the divider release")
-    release = 0.5 * (before[-edges_needed] + before[-edges_needed - 1])
-    print(f"loop: injection at the {key}ward pair-0 crossing, window edges {distance * 1e12:.0f} ps away, "
-          f"reference from {ref_start * 1e9:.3f} ns, divider released at {release * 1e9:.3f} ns", file=sys.stderr)
-    return ref_start, release
 
 
 # Register programming on a burst of reference edges
@@ -650,18 +456,18 @@ def timing_run(setting, preset, voltages):
     _, start = start_levels(preset, vdd)
     text = "\n".join([
         "* Gabilo ring through the register burst",
-        setting.includes(KIT_CELLS),
+        setting.includes(analog.KIT_CELLS),
         ".option method=trap",
         start_from(voltages, skip=list(IC_NODES) + list(DAC_FILTER_NODES), tdc=False),
-        analog_core(tdc=False),
+        analog.analog_core(tdc=False),
         "\n".join(sources),
         f"Vref ref_drv 0 {burst_source(vdd, [])}",
         "Rref ref_drv ref 50",
-        ring_start(vdd),
+        analog.ring_start(vdd),
         start,
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
         f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}", f"wrdata timing.txt {' '.join(PROBES)}", ".endc", ".end"])
-    ngspice.run(text, setting.folder, "timing")
+    deck.run(text, setting.folder, "timing")
     wave = measure.read_wrdata(setting.folder / "timing.txt", PROBES)
     t = wave["time"]
     pair = wave["v(xring.p0)"] - wave["v(xring.n0)"]
@@ -669,7 +475,7 @@ def timing_run(setting, preset, voltages):
     found = {}
     for key, edge in (("up", "rise"), ("down", "fall")):
         edges = measure.crossings(t, pair, 0.0, edge)
-        found[key] = linear_grid(edges[edges > late])
+        found[key] = analog.linear_grid(edges[edges > late])
     clk = measure.crossings(t, wave["v(clk_out)"], vdd / 2, "rise")
     clk = clk[clk > late]
     if clk.size < 3:
@@ -745,23 +551,25 @@ GRO_PROBES = [f"v(xtdc.g{i})" for i in range(GRO_STAGES)]
 GRO_HOLD = 0.8e-9
 
 
-def main_deck(setting, preset, ref_start, release, voltages):
+def main_deck(setting, preset, ref_start, release, voltages, name, periods=PERIODS, step_period=None):
+    """The whole loop from PRESET for periods reference periods, with the phase step from step_period on.
+    Runs of one preset differ in nothing else, so they are equal up to the step."""
     vdd = setting.vdd
     logic = (deck.ROOT / "build/ctrl.vvp").resolve()
     if not logic.is_file():
         raise ngspice.SimulationError(f"{logic} is missing: build it with make ctrl")
-    refs = ref_edges(ref_start)
-    stop = ref_start + PERIODS * T_REF + 1e-9
-    (setting.folder / "bus.txt").write_text(bus_lines(transfers(preset, refs)))
+    refs = ref_edges(ref_start, periods, step_period)
+    stop = ref_start + periods * T_REF + 1e-9
+    (setting.folder / f"bus_{name}.txt").write_text(bus_lines(transfers(preset, ref_edges(ref_start))))
     probes = (["v(clk_out)", "v(inj)", "v(hit)", "v(vfine)", "i(vmeter)", "v(step)", "v(en)", "v(sel)",
-               "v(xring.p0)", "v(xring.n0)", "v(inj_en)", "v(miss)"] + [f"v({n})" for n in WATCHED]
+               "v(xring.p0)", "v(xring.n0)", "v(p2)", "v(clk)", "v(inj_en)", "v(miss)"] + [f"v({n})" for n in WATCHED]
               + [f"v(c{i})" for i in range(8)] + [f"v(sc{i})" for i in range(4)] + GRO_PROBES)
-    core = analog_core(rst_node="rst", scramble=False).replace("Vdda vdda 0 {vdd}", "Vdda vdda_pad 0 {vdd}\nVmeter vdda_pad vdda 0")
+    core = analog.analog_core(rst_node="rst", scramble=False).replace("Vdda vdda 0 {vdd}", "Vdda vdda_pad 0 {vdd}\nVmeter vdda_pad vdda 0")
     miss = "miss" if MISS_WIRED else "0"
     _, start = start_levels(preset, vdd)
     text = "\n".join([
         "* Gabilo whole loop on transistors",
-        setting.includes(KIT_CELLS),
+        setting.includes(analog.KIT_CELLS),
         ".option method=trap",
         start_from(voltages, skip=list(IC_NODES) + list(DAC_FILTER_NODES)),
         core,
@@ -773,7 +581,7 @@ def main_deck(setting, preset, ref_start, release, voltages):
         step_source("rst", "rst", release, vdd, True),
         "",
         "* register bus from the bench",
-        '.model bus d_source(input_file="bus.txt")',
+        f'.model bus d_source(input_file="bus_{name}.txt")',
         "Abus [" + " ".join(f"d_{n}" for n in BUS) + "] bus",
         "",
         "* ctrl through d_cosim, its outputs driven by kit buffers on vddd",
@@ -788,7 +596,7 @@ def main_deck(setting, preset, ref_start, release, voltages):
         "\n".join(f"xdrv_{n} {n}_l 0 0 vddd vddd {n} sky130_fd_sc_hd__buf_2" for n in DRIVEN),
         "",
         "* start from rest, vfine precharged and the lines at ctrl's reset levels",
-        ring_start(vdd),
+        analog.ring_start(vdd),
         start,
         reset_levels(vdd),
         ".control",
@@ -797,7 +605,7 @@ def main_deck(setting, preset, ref_start, release, voltages):
         "set wr_vecnames",
         "option numdgt=10",
         f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
-        "wrdata loop.txt " + " ".join(probes),
+        f"wrdata {name}.txt " + " ".join(probes),
         ".endc",
         ".end"])
     return text, probes
@@ -826,16 +634,20 @@ def sampled(wave, name, times, vdd):
     return (np.interp(times, wave["time"], wave[name]) > vdd / 2).astype(int)
 
 
-def analyse(setting, preset, ref_start, wave, step_at, failures):
-    """The whole-loop figures; a measurement that cannot be made is added to failures and its figure left out."""
+def analyse(setting, preset, ref_start, wave, failures, periods=PERIODS, step_at=None):
+    """The figures of a run from PRESET over the spur window, and with step_at, the time at which the code step
+    reaches the lines, those of the code step, the TDC check, the miss flag and the power. A measurement that cannot
+    be made is added to failures and its figure left out. Returns the figures, the output edges, the reference
+    edges and the window's edge pattern with the place of the injection in it."""
     vdd = setting.vdd
     t = wave["time"]
-    refs = ref_edges(ref_start)
+    refs = ref_edges(ref_start, periods)
     edges = measure.crossings(t, wave["v(clk_out)"], vdd / 2, "rise")
     figures = {}
+    whole = step_at is not None
 
     # Periods that hold exactly N cycles from the spur window to the end, and phase drift over the spur window
-    counts = lock.cycles_per_period(edges, refs, SPUR_FIRST, PERIODS - 1)
+    counts = lock.cycles_per_period(edges, refs, SPUR_FIRST, periods - 1)
     drift = lock.phase_drift(edges, refs, T_OUT, SPUR_FIRST, SPUR_LAST)
 
     # hit, lock and state at every falling clk edge, where ctrl reads them
@@ -843,10 +655,12 @@ def analyse(setting, preset, ref_start, wave, step_at, failures):
     hits = sampled(wave, "v(hit)", reads, vdd)
     locks = sampled(wave, "v(lock)", reads, vdd)
     state = sum(sampled(wave, f"v(fsm{i})", reads, vdd) << i for i in range(4))
-    tracked = [k for k in range(PERIODS) if state[k] == TRACK]
+    tracked = [k for k in range(periods) if state[k] == TRACK]
     track_from = tracked[0] if tracked else None
     print("loop: state by period " + " ".join(str(s) for s in state), file=sys.stderr)
     print("loop: hit by period   " + " ".join(str(h) for h in hits), file=sys.stderr)
+    if track_from != TRACK_PERIOD:
+        failures.append(f"ctrl entered TRACK in period {track_from}, not in period {TRACK_PERIOD} as planned")
 
     # Δ of period k, registered DELTA_LATENCY rising clk edges after the period begins
     delta_times = refs[DELTA_LATENCY:] - 1e-9
@@ -855,7 +669,7 @@ def analyse(setting, preset, ref_start, wave, step_at, failures):
     print("loop: delta by period " + " ".join(str(int(d)) for d in delta), file=sys.stderr)
     code_now = sum(sampled(wave, f"v(c{i})", reads, vdd) << i for i in range(8))
     print("loop: code by period  " + " ".join(str(int(c)) for c in code_now), file=sys.stderr)
-    vfine = [float(np.mean(wave["v(vfine)"][(t >= refs[k]) & (t < refs[k + 1])])) for k in range(PERIODS)]
+    vfine = [float(np.mean(wave["v(vfine)"][(t >= refs[k]) & (t < refs[k + 1])])) for k in range(periods)]
     print("loop: vfine by period (mV from the preset level) "
           + " ".join(f"{1e3 * (v - preset['vfine_start']):+.2f}" for v in vfine), file=sys.stderr)
 
@@ -865,13 +679,20 @@ def analyse(setting, preset, ref_start, wave, step_at, failures):
     print("loop: A - B by period (quanta) " + " ".join(f"{a:+.2f}" for a in advance), file=sys.stderr)
 
     # TDC check: summed Δ over TRACK against the whole stage transitions of the GRO in windows A and B
+    lengths = lock.window_lengths(t, wave["v(en)"], wave["v(sel)"], vdd / 2, refs, 3e-9)
+    window = range(SPUR_FIRST, SPUR_LAST + 1)
+    quantum = float(np.median([lengths[k, 0] / advances[k, 0] for k in window]))
+    figures.update(mean_delta=float(np.mean(delta[SPUR_FIRST:SPUR_LAST + 1])),
+                   mean_advance_quanta=float(np.mean(advance[SPUR_FIRST:SPUR_LAST + 1])), quantum_ps=quantum * 1e12)
     try:
+        if not whole:
+            raise Skipped
         counts_ab = lock.gro_transitions(t, wave["v(en)"], wave["v(sel)"], [wave[p] for p in GRO_PROBES],
                                          vdd / 2, refs, 3e-9, GRO_HOLD)
         transitions = counts_ab[:, 0] - counts_ab[:, 1]
         print("loop: A - B by period (stage transitions) "
               + " ".join("nan" if not np.isfinite(c) else f"{int(c):+d}" for c in transitions), file=sys.stderr)
-        first = (track_from if track_from is not None else PERIODS) + 1
+        first = (track_from if track_from is not None else periods) + 1
         chosen = [k for k in range(first, delta.size) if np.isfinite(transitions[k])]
         if len(chosen) < 10:
             raise measure.MeasureError(f"only {len(chosen)} tracked periods with both windows for the TDC check")
@@ -883,11 +704,15 @@ def analyse(setting, preset, ref_start, wave, step_at, failures):
                        tdc_periods_equal=int(np.sum(delta[chosen] == transitions[chosen])), tdc_periods=len(chosen))
     except measure.MeasureError as error:
         failures.append(f"TDC check: {error}")
+    except Skipped:
+        pass
 
     # Code step: the correction inside window A from the output edges, against the tuning curve through the RC
     injections = measure.crossings(t, wave["v(inj)"], vdd / 2, "rise")
     step_ok = False
     try:
+        if not whole:
+            raise Skipped
         corrections = lock.window_corrections(edges, injections, N, T_OUT)
         period_of = np.searchsorted(refs, injections, side="right") - 1
         by_period = np.full(PERIODS, np.nan)
@@ -895,7 +720,7 @@ def analyse(setting, preset, ref_start, wave, step_at, failures):
             if 0 <= k < PERIODS:
                 by_period[k] = value
         print("loop: correction by period (ps) " + " ".join(f"{c * 1e12:+.1f}" for c in by_period), file=sys.stderr)
-        before = list(range(SPUR_FIRST, SPUR_LAST + 1)) + list(range(STEP_PERIOD + 3, KICK_PERIOD + STEP_LATENCY + 1))
+        before = list(range(SPUR_FIRST, KICK_PERIOD + STEP_LATENCY + 1))
         after = list(range(KICK_PERIOD + STEP_LATENCY + 1, PERIODS))
         if not all(np.isfinite(by_period[k]) for k in before + after):
             raise measure.MeasureError("an output edge around the code step is missing")
@@ -919,16 +744,27 @@ def analyse(setting, preset, ref_start, wave, step_at, failures):
                        code_step_filter_ps=through_filter * 1e12)
     except measure.MeasureError as error:
         failures.append(f"code step: {error}")
+    except Skipped:
+        pass
 
     # Miss flag with lock held
-    misses = sampled(wave, "v(miss)", reads, vdd) if MISS_WIRED else np.zeros(PERIODS, dtype=int)
-    held = all(locks[k] and hits[k] and not misses[k] for k in range(SPUR_FIRST, PERIODS))
-    figures.update(miss_count=int(np.sum(misses[SPUR_FIRST:PERIODS])), miss_on_transistors=int(MISS_WIRED))
+    misses = sampled(wave, "v(miss)", reads, vdd) if MISS_WIRED else np.zeros(periods, dtype=int)
+    held = all(locks[k] and hits[k] and not misses[k] for k in range(SPUR_FIRST, periods))
+    figures.update(miss_count=int(np.sum(misses[SPUR_FIRST:periods])), miss_on_transistors=int(MISS_WIRED),
+                   cycles_min=min(counts), cycles_max=max(counts), drift_ps=drift * 1e12,
+                   track_from_period=track_from if track_from is not None else -1)
+    if whole:
+        locked = all(count == N for count in counts) and drift < 5e-12 and held and step_ok
+        figures.update(locked=int(locked), code_step_ok=int(step_ok), code_step_pct=100 * preset["step_relative"])
 
-    locked = all(count == N for count in counts) and drift < 5e-12 and held and step_ok
-    figures.update(locked=int(locked), cycles_min=min(counts), cycles_max=max(counts), drift_ps=drift * 1e12,
-                   track_from_period=track_from if track_from is not None else -1,
-                   code_step_ok=int(step_ok), code_step_pct=100 * preset["step_relative"])
+    # Delays from the reference pad to the injection and to the logic clock, and the lock state: the delay from
+    # each injection to the next rising crossing of ring pair 2, in output periods
+    inside = (injections > refs[SPUR_FIRST]) & (injections < refs[SPUR_LAST + 1])
+    for name, key in (("v(inj)", "ref_to_inj_ps"), ("v(clk)", "ref_to_clk_ps")):
+        rising = measure.crossings(t, wave[name], vdd / 2, "rise") if name != "v(inj)" else injections
+        figures[key] = float(np.mean(lock.edge_delays(rising, refs[SPUR_FIRST:SPUR_LAST + 1], T_REF / 4))) * 1e12
+    ring_edges = measure.crossings(t, wave["v(p2)"], vdd / 2, "rise")
+    figures["lock_fraction"] = lock.edge_fraction(injections[inside], ring_edges, T_OUT)
 
     # Place of the injection in window A, in output cycles
     places = lock.injection_places(t, wave["v(en)"], wave["v(sel)"], vdd / 2,
@@ -940,7 +776,7 @@ def analyse(setting, preset, ref_start, wave, step_at, failures):
     read_at = burst_edges()[3 + 2 * (len(names) - 1 - names[::-1].index("RATIO"))] - BURST_PERIOD / 4
     figures["ratio_read"] = int(sum(sampled(wave, f"v(prdata{i})", [read_at], vdd)[0] << i for i in range(8)))
 
-    # Spur and deterministic jitter over the spur window, whole reference periods before the phase step
+    # Spur and deterministic jitter over the spur window
     first = refs[SPUR_FIRST]
     last = first + (SPUR_LAST + 1 - SPUR_FIRST) * T_REF
     spur = measure.spur_dbc(t, wave["v(clk_out)"], F_TARGET, F_REF, first, last)
@@ -950,11 +786,11 @@ def analyse(setting, preset, ref_start, wave, step_at, failures):
     # The cross-check takes the part of the jitter that repeats every reference period, which is what the spur
     # measures. The modulator's dither wanders the phase by a few ps over the window as well, which the whole
     # DJpp holds.
-    periodic = lock.periodic_djpp(window, T_OUT, N)
+    pattern = lock.edge_pattern(window, T_OUT, N)
+    periodic = float(pattern.max() - pattern.min())
     figures.update(spur_dbc=spur, djpp_ps=djpp * 1e12, djpp_periodic_ps=periodic * 1e12,
-                   spur_dj_gap_db=abs(spur - measure.spur_from_djpp(periodic, T_OUT)),
-                   mean_delta=float(np.mean(delta[SPUR_FIRST:SPUR_LAST + 1])),
-                   mean_advance_quanta=float(np.mean(advance[SPUR_FIRST:SPUR_LAST + 1])))
+                   spur_dj_gap_db=abs(spur - measure.spur_from_djpp(periodic, T_OUT)))
+    shape = {"pattern": pattern, "first": lock.first_after(window, injections[inside], N), "quantum": quantum}
 
     # vfine's ripple at the reference frequency over the spur window: 1 mV gives about 6 ps of DJpp at tt
     try:
@@ -967,7 +803,11 @@ def analyse(setting, preset, ref_start, wave, step_at, failures):
     inside = (t >= first) & (t <= last)
     analog_mw = float(np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0])) * vdd * 1e3
     figures["analog_power_mw"] = abs(analog_mw)
-    return figures, edges, refs
+    return figures, edges, refs, shape
+
+
+class Skipped(Exception):
+    """A figure that the run does not hold."""
 
 
 def ctrl_power(setting):
@@ -984,9 +824,48 @@ def ctrl_power(setting):
     return found["ctrl_power_mw"]
 
 
-def loop_figures(setting, lock_range):
-    """Every figure of the transistor loop at the setting's corner. lock_range gives the injection's lock range
-    at N in %, measured at the corner by the model's block runs. The model's figures come beside them in main."""
+def set_preset(preset, exact):
+    """Whole code, FRAC and the vfine level of an exact code between the two searched codes."""
+    whole, frac256 = int(math.floor(exact)), round((exact - math.floor(exact)) * 256)
+    if frac256 == 256:
+        whole, frac256 = whole + 1, 0
+    share = exact - preset["below"]["code"]
+    lsb = preset["above"]["vfine_dac"] - preset["below"]["vfine_dac"]
+    preset.update(exact=exact, code=whole, frac=frac256 * 4, frac256=frac256, code_held=whole, share=share,
+                  vfine_start=preset["below"]["vfine_dac"] + share * lsb)
+
+
+def whole_runs(setting, preset, voltages, runs):
+    """Place the first injection for the preset, then run each (name, periods, step period) side by side from
+    the same start. Returns the reference start and each run's waveforms."""
+    timing = trimmed_timing(setting, preset, voltages)
+    ref_start, release = plan_main(timing, preset["delay"])
+    decks = [main_deck(setting, preset, ref_start, release, voltages, name, periods, step_period)
+             for name, periods, step_period in runs]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        list(pool.map(lambda entry: deck.run(entry[1][0], setting.folder, entry[0][0]), zip(runs, decks)))
+    waves = [measure.read_wrdata(setting.folder / f"{name}.txt", probes) for (name, _, _), (_, probes) in zip(runs, decks)]
+    return ref_start, waves
+
+
+def model_command(*arguments):
+    """The model bench as a process of its own, which shares the run folder with this one."""
+    return subprocess.Popen([sys.executable, "-m", "gabilo.model_bench", *arguments], cwd=deck.ROOT,
+                            stdout=subprocess.PIPE, text=True)
+
+
+def model_result(process, what):
+    output, _ = process.communicate()
+    if process.returncode != 0:
+        raise ngspice.SimulationError(f"the model's {what} failed (exit code {process.returncode})")
+    return ngspice.measures(output)
+
+
+def loop_figures(setting, fit):
+    """Every transistor figure at the setting's corner. fit is the model bench's process that measures the blocks
+    at the corner, from which the code step takes the injection's lock range."""
+    figures, failures, cpu = {}, [], {}
+    mark = cpu_minutes()
 
     # Solve the rest point once for every later deck
     voltages = operating_point(setting)
@@ -1001,111 +880,124 @@ def loop_figures(setting, lock_range):
     low = preset["below"]["code"]
     lsb = preset["above"]["vfine_dac"] - preset["below"]["vfine_dac"]
     dac = dac_filter(setting, 128, low if low != 128 else 129)
-
-    # Balance the windows with injection on
-    progress("free-running point found")
-    balanced = balance(setting, search, preset, DELAY_GUESS, voltages)
-    delay, clk_delay = balanced["delay"], balanced["clk_delay"]
-    exact = balanced["exact"]
-    whole, frac256 = int(math.floor(exact)), round((exact - math.floor(exact)) * 256)
-    if frac256 == 256:
-        whole, frac256 = whole + 1, 0
-    share = exact - low
     volts_gain = (preset["steps"]["f"] - preset["below"]["f"]) / (preset["steps"]["vfine"] - preset["below"]["vfine"]) / F_TARGET
-    preset.update(code=whole, frac=frac256 * 4, frac256=frac256, code_held=whole, share=share, delay=delay,
-                  clk_delay=clk_delay, tau=dac["tau"], v_reset_code=dac["v_from"],
-                  vfine_start=preset["below"]["vfine_dac"] + share * lsb, volts_gain=volts_gain)
+    preset.update(delay=DELAY_GUESS, clk_delay=CLK_DELAY_GUESS, tau=dac["tau"], v_reset_code=dac["v_from"],
+                  volts_gain=volts_gain)
+    set_preset(preset, free_code)
 
     # Size the code step within a third of the lock range
     per_lsb = lsb * volts_gain
-    lock_range_pct = lock_range()
+    waited = cpu_minutes()
+    fitted = model_result(fit, "block runs and fit")
+    cpu["model_fit"] = cpu_minutes() - waited
+    lock_range_pct = ngspice.require(fitted, "lock_range_12_pct")["lock_range_12_pct"]
     check = min(16, int(16 * lock_range_pct / 100 / 3 / per_lsb))
     if check < 4:
         raise measure.MeasureError(f"a third of the lock range is only {check}/16 LSB at {100 * per_lsb:.3f} % per LSB")
     preset.update(check=check, step_volts=check / 16 * lsb, step_relative=check / 16 * per_lsb)
     print(f"loop: code step {check}/16 LSB, {100 * preset['step_relative']:.3f} % against a third of the "
           f"{lock_range_pct:.3f} % lock range", file=sys.stderr)
+    cpu["preparation"] = cpu_minutes() - mark - cpu["model_fit"]
 
-    # Place the first injection after the register burst
-    progress("windows balanced")
-    timing = trimmed_timing(setting, preset, voltages)
-    ref_start, release = plan_main(timing, delay)
+    # Balance the windows in the spur run's own deck, started in lock at the free-running point
+    progress("free-running point found, balance run from PRESET")
+    mark = cpu_minutes()
+    ref_start, (wave,) = whole_runs(setting, preset, voltages, [("loop_balance", SPUR_LAST + 1, None)])
+    found, _, _, shape = analyse(setting, preset, ref_start, wave, failures, SPUR_LAST + 1)
+    cpu["balance"] = cpu_minutes() - mark
+    advance, quantum = found["mean_advance_quanta"], shape["quantum"]
+    per_code = preset["gain_per_lsb"] * T_REF / quantum
+    balanced = free_code - advance / per_code
 
-    # Run the whole loop from the balanced preset
-    progress("first injection placed")
-    text, probes = main_deck(setting, preset, ref_start, release, voltages)
-    ngspice.run(text, setting.folder, "loop")
-    wave = measure.read_wrdata(setting.folder / "loop.txt", probes)
-    step_at = ref_start + (KICK_PERIOD + STEP_LATENCY) * T_REF + clk_delay + CTRL_DELAY
-    progress("whole loop run")
+    # Offset by the settled error's share of the spur budget, on the side that the window's pattern makes worse
+    pattern = shape["pattern"] - lock.correction_pattern(N, shape["first"], advance * quantum)
+    side, tones = lock.offset_side(pattern, shape["first"], OFFSET)
+    offset = side * OFFSET / T_REF / preset["gain_per_lsb"]
+    print(f"loop: balance run at code {free_code:.4f}: mean A - B {advance:+.3f} quanta of {quantum * 1e12:.1f} ps over "
+          f"periods {SPUR_FIRST} to {SPUR_LAST}, {per_code:.3f} quanta per LSB, so the window balances at code "
+          f"{balanced:.4f}; the reference tone of its pattern reads {tones[1] * 1e12:.2f} ps faster and "
+          f"{tones[-1] * 1e12:.2f} ps slower by {OFFSET * 1e12:.0f} ps a period", file=sys.stderr)
+    figures.update(free_running_code=free_code, balance_run_advance_quanta=advance, balance_code=balanced,
+                   offset_side=side, offset_ps=side * OFFSET * 1e12, offset_lsb=offset,
+                   offset_quanta=side * OFFSET / quantum, predicted_tone_faster_ps=tones[1] * 1e12,
+                   predicted_tone_slower_ps=tones[-1] * 1e12)
 
-    # Keep the run's plan beside its waveforms, so that the analysis can be repeated on them
+    # Spur run and its twin with the phase step, side by side from the same start
+    progress("windows balanced, spur run and twin")
+    mark = cpu_minutes()
+    set_preset(preset, balanced + offset)
+    preset.update(delay=found["ref_to_inj_ps"] * 1e-12, clk_delay=found["ref_to_clk_ps"] * 1e-12)
+    ref_start, (wave, twin) = whole_runs(setting, preset, voltages, [("loop_spur", PERIODS, None),
+                                                                      ("loop_twin", TWIN_PERIODS, STEP_PERIOD)])
+    cpu["spur_and_twin"] = cpu_minutes() - mark
+    step_at = ref_start + (KICK_PERIOD + STEP_LATENCY) * T_REF + preset["clk_delay"] + CTRL_DELAY
     plan = {key: value for key, value in preset.items() if isinstance(value, (int, float))}
-    plan.update(ref_start=ref_start, release=release, step_at=step_at)
+    plan.update(ref_start=ref_start, step_at=step_at)
     (setting.folder / "loop_plan.json").write_text(json.dumps(plan, indent=1))
-    failures = []
-    figures, edges, refs = analyse(setting, preset, ref_start, wave, step_at, failures)
-    figures["ctrl_power_mw"] = ctrl_power(setting)
-    figures["cpu_minutes"] = cpu_minutes()
-    figures["power_mw"] = figures["analog_power_mw"] + figures["ctrl_power_mw"]
-    figures.update(preset_band=preset["band"], preset_code=exact, free_running_code=free_code,
-                   balance_low_quanta=balanced["runs"][0]["quanta"], balance_high_quanta=balanced["runs"][1]["quanta"],
-                   lock_range_pct=lock_range_pct, check_sixteenths=check, dac_tau_ns=dac["tau"] * 1e9,
-                   ref_to_inj_ps=delay * 1e12)
+    found, edges, refs, _ = analyse(setting, preset, ref_start, wave, failures, PERIODS, step_at)
+    figures.update(found)
+    figures["mean_advance_less_offset_quanta"] = found["mean_advance_quanta"] - figures["offset_quanta"]
+    figures["balance_ok"] = int(abs(figures["mean_advance_less_offset_quanta"]) <= ADVANCE_LIMIT)
+    print("loop: ctrl's lock flag in this run comes from PRESET's path, which sets lock without the frequency "
+          "check; lock detection with the frequency check is shown by the model's cold start", file=sys.stderr)
+    figures["lock_flag_from_preset"] = 1
 
-    # Settling after the reference step on the transistors
+    # Settling from the twin less the spur run, edge by edge
     try:
-        figures["settling_ns"] = measure.settling_time(edges, refs, N, STEP_PERIOD, PHASE_STEP,
-                                                       last_period=STEP_PERIOD + SETTLING_PERIODS) * 1e9
+        twin_refs = ref_edges(ref_start, TWIN_PERIODS, STEP_PERIOD)
+        twin_edges = measure.crossings(twin["time"], twin["v(clk_out)"], setting.vdd / 2, "rise")
+        twin_edges = twin_edges[twin_edges < twin_refs[-1]]
+        settling, final, before = lock.twin_settling(edges, twin_edges, twin_refs[STEP_PERIOD], PHASE_STEP, N,
+                                                     SETTLED_SHARE)
+        difference = twin_edges - edges[:twin_edges.size]
+        print(f"loop: twin less spur run, largest difference before the step {before * 1e12:.3g} ps; after it by "
+              "edge (ps) " + " ".join(f"{d * 1e12:.1f}" for d in difference[twin_edges >= twin_refs[STEP_PERIOD]]),
+              file=sys.stderr)
+        figures.update(settling_ns=settling * 1e9, twin_final_ps=final * 1e12, twin_before_ps=before * 1e12)
     except measure.MeasureError as error:
         failures.append(f"settling: {error}")
+
+    figures["ctrl_power_mw"] = ctrl_power(setting)
+    figures["power_mw"] = figures["analog_power_mw"] + figures["ctrl_power_mw"]
+    figures.update(preset_band=preset["band"], preset_code=preset["exact"], lock_range_pct=lock_range_pct,
+                   check_sixteenths=check, dac_tau_ns=dac["tau"] * 1e9, beta_transistor=fitted.get("beta_12", -1.0))
+    figures.update({f"cpu_{name}_minutes": value for name, value in cpu.items()})
+    figures["cpu_transistor_minutes"] = cpu["balance"] + cpu["spur_and_twin"]
     figures["cpu_minutes"] = cpu_minutes()
     return figures, failures
-
-
-def model_fit():
-    """The model's parameters at the corner, fitted to its own block runs."""
-    from gabilo import model_bench
-    return model_bench.fit(deck.Setting())
-
-
-def model_runs(parameters):
-    """The model's phase step and settled loop."""
-    from gabilo import model_bench
-    return model_bench.settling(parameters), model_bench.settled_error(parameters)
 
 
 def main():
     setting = deck.Setting()
 
-    # Fit and run the model in a second process while the transistors run, then print the transistors' figures
-    with concurrent.futures.ProcessPoolExecutor(max_workers=1) as pool:
-        fit = pool.submit(model_fit)
-        started = {}
+    # Fit the model in a process of its own while the transistors run
+    fit = model_command("fit")
+    try:
+        figures, failures = loop_figures(setting, fit)
+    finally:
+        if fit.poll() is None:
+            fit.kill()
+            fit.wait()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
 
-        def lock_range():
-            started.setdefault("runs", pool.submit(model_runs, fit.result()))
-            return fit.result()["lock_range_pct"]
-
-        figures, failures = loop_figures(setting, lock_range)
-        runs = started.get("runs") or pool.submit(model_runs, fit.result())
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}", flush=True)
-        for failure in failures:
-            print(f"loop: {failure}", file=sys.stderr)
-        settling, settled = runs.result()
-
-    # Compare the model with the transistors
-    agreement = {"model_settling_ns": settling * 1e9, "model_settled_djpp_ps": settled["djpp_ps"],
-                 "model_settled_error_pct": settled["frequency_error_pct"], "cpu_minutes_with_model": cpu_minutes()}
-    if "settling_ns" in figures:
-        agreement["settling_error_pct"] = 100 * abs(figures["settling_ns"] * 1e-9 - settling) / abs(figures["settling_ns"] * 1e-9)
+    # Run the model's twin in the transistors' lock state and compare
+    progress("model twin")
+    found = model_result(model_command("twin", f"{figures['lock_fraction']:.6f}"), "twin runs")
+    agreement = {f"model_{name}": value for name, value in found.items()}
+    if "settling_ns" in figures and "settling_ns" in found:
+        agreement["settling_error_pct"] = 100 * abs(found["settling_ns"] - figures["settling_ns"]) / abs(figures["settling_ns"])
+    agreement["cpu_minutes_with_model"] = cpu_minutes()
     for name, value in agreement.items():
         print(f"{name} = {value:.6g}", flush=True)
+    for failure in failures:
+        print(f"loop: {failure}", file=sys.stderr)
 
     # Fail the bench where a figure could not be measured
     if failures:
         raise measure.MeasureError(f"{len(failures)} figures could not be measured: {'; '.join(failures)}")
+    if "settling_error_pct" not in agreement:
+        raise measure.MeasureError("the model gave no settling time to compare")
 
 
 if __name__ == "__main__":

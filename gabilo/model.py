@@ -22,12 +22,12 @@ def compile_ring():
         subprocess.run(["openvaf", str(source), "-o", str(OSDI)], check=True, capture_output=True)
 
 
-def phase_response(kinj, f, width, phases=64, periods=4, step=0.5e-12, edge=20e-12, gamp=0.2):
+def phase_response(kinj, f, width, phases=64, periods=4, step=0.5e-12, edge=20e-12, gamp=0.2, kover=0.0):
     """Phase correction in periods after one pulse, for pulses at evenly spaced ring phases.
 
     The limit cycle of the Verilog-A ring is integrated by RK4 for every start phase at once."""
-    if kinj < 0 or f <= 0 or width <= 0:
-        raise ModelError("phase_response needs a non-negative pull and a positive frequency and width")
+    if kinj < 0 or kover < 0 or f <= 0 or width <= 0:
+        raise ModelError("phase_response needs a non-negative pull and overshoot and a positive frequency and width")
     w = 2 * math.pi * f
     start = np.arange(phases) / phases
     x, y = np.cos(2 * math.pi * start), np.sin(2 * math.pi * start)
@@ -36,20 +36,22 @@ def phase_response(kinj, f, width, phases=64, periods=4, step=0.5e-12, edge=20e-
     def pull(t):
         return min(max(t / edge, 0.0), 1.0, max((width + edge - t) / edge, 0.0))
 
-    def slope(t, x, y):
+    def slope(t, x, y, m):
         r2 = x * x + y * y
-        return (-w * y + gamp * w * (1 - r2) * x - kinj * w * pull(t) * x,
-                w * x + gamp * w * (1 - r2) * y)
+        turn = w * (1 + m)
+        return (-turn * y + gamp * w * (1 - r2) * x - kinj * w * pull(t) * x,
+                turn * x + gamp * w * (1 - r2) * y,
+                -kover * w * pull(t) * x - 2 * gamp * w * m)
 
     # integrate all start phases together
+    m = np.zeros_like(x)
     for n in range(count):
         t = n * step
-        k1 = slope(t, x, y)
-        k2 = slope(t + step / 2, x + step / 2 * k1[0], y + step / 2 * k1[1])
-        k3 = slope(t + step / 2, x + step / 2 * k2[0], y + step / 2 * k2[1])
-        k4 = slope(t + step, x + step * k3[0], y + step * k3[1])
-        x = x + step / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0])
-        y = y + step / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1])
+        k1 = slope(t, x, y, m)
+        k2 = slope(t + step / 2, *(state + step / 2 * rate for state, rate in zip((x, y, m), k1)))
+        k3 = slope(t + step / 2, *(state + step / 2 * rate for state, rate in zip((x, y, m), k2)))
+        k4 = slope(t + step, *(state + step * rate for state, rate in zip((x, y, m), k3)))
+        x, y, m = (state + step / 6 * (a + 2 * b + 2 * c + d) for state, a, b, c, d in zip((x, y, m), k1, k2, k3, k4))
 
     # compare with the free-running phase
     free = 2 * math.pi * start + w * count * step

@@ -1,18 +1,17 @@
 """Model bench"""
 
+import concurrent.futures
 import json
 import math
-import os
 import re
 import resource
 import subprocess
 import sys
-import time
 
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
-from gabilo import deck, injection, loop, measure, model, ngspice, noise
+from gabilo import analog, deck, lock, measure, model, ngspice, noise
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -36,12 +35,14 @@ PLANNED_SPEED_STEP = 0.003
 KINJ_LOW = 0.01
 KINJ_MID = 0.2
 KINJ_HIGH = 12.0
+KOVER_HIGH = 4.0
 
 # model runs
 STEP_SIZE = 50e-12
-STEP_AFTER_TRACK = 6
+STEP_AFTER_TRACK = 0
 SETTLING_PERIODS = 5
 SETTLED_SHARE = 0.1
+SETTLED_BAND = 0.2
 PULLED_SHARE = 0.01
 STEP_SPARE_PERIODS = 3
 BIAS_PERIODS = 800
@@ -59,6 +60,10 @@ EDGE_FRACTION = 0.3
 COLD_EDGE_STEP = 0.5e-12
 COLD_EDGE_FRACTION = 1.0
 COLD_LARGEST_STEP = 200e-12
+
+# fitted parameters, kept beside the runs for the twin
+PARAMETERS = "model_parameters.json"
+TWIN_AFTER = 4
 
 # register map
 CTRL, RATIO, PULSE, GEAR, LOCK, BAND, CODE, FRAC = range(8)
@@ -129,9 +134,9 @@ def tuning_deck(setting, points):
         control += [f"tran {TUNING_STEP:.3e} {stop:.4e} 0 {TUNING_STEP:.3e}",
                     f"wrdata {name} v(xring.p0) v(xring.n0) v(vfine)", "destroy all"]
         files.append(name)
-    text = "\n".join(["* Gabilo model bench, tuning runs", setting.includes(loop.KIT_CELLS),
+    text = "\n".join(["* Gabilo model bench, tuning runs", setting.includes(analog.KIT_CELLS),
                       ".option method=trap", ring_core_deck(), "\n".join(sources),
-                      "Vref ref_drv 0 dc 0\nRref ref_drv ref 50", loop.ring_start(vdd),
+                      "Vref ref_drv 0 dc 0\nRref ref_drv ref 50", analog.ring_start(vdd),
                       ".control", *control, ".endc", ".end"])
     return text, files
 
@@ -139,12 +144,12 @@ def tuning_deck(setting, points):
 def tuning_table(setting, points, name):
     """Free-running frequency of pair 0 at each (band, code): rows of band, code, Hz."""
     text, files = tuning_deck(setting, points)
-    ngspice.run(text, setting.folder, name)
+    deck.run(text, setting.folder, name)
     rows = []
     for (band, code), file in zip(points, files):
         wave = measure.read_wrdata(setting.folder / file, ["v(xring.p0)", "v(xring.n0)", "v(vfine)"])
         pair = wave["v(xring.p0)"] - wave["v(xring.n0)"]
-        f = injection.pair_frequency(wave["time"], pair, TUNING_START)
+        f = analog.pair_frequency(wave["time"], pair, TUNING_START)
         report(f"band {band:2d} code {code:3d}: {f / 1e6:8.2f} MHz")
         rows.append((band, code, f))
     return rows
@@ -219,13 +224,13 @@ def divider_delay(setting, band, code):
     fixed = {"inj_en": 0, "pw2": 1, "pw1": 1, "pw0": 1, "nsel1": 0, "nsel0": 0, "step": 0, "rst": 0}
     sources = [deck.level(name, name, levels.get(name, 0), vdd) for name in names]
     sources += [deck.level(name, name, high, vdd) for name, high in fixed.items()]
-    text = "\n".join(["* Gabilo model bench, divider delay", setting.includes(loop.KIT_CELLS),
-                      ".option method=trap", loop.analog_core(tdc=False), "\n".join(sources),
-                      "Vref ref_drv 0 dc 0\nRref ref_drv ref 50", loop.ring_start(vdd),
+    text = "\n".join(["* Gabilo model bench, divider delay", setting.includes(analog.KIT_CELLS),
+                      ".option method=trap", analog.analog_core(tdc=False), "\n".join(sources),
+                      "Vref ref_drv 0 dc 0\nRref ref_drv ref 50", analog.ring_start(vdd),
                       ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                       "option numdgt=8", f"tran 8e-12 {DELAY_STOP:.3e} 0 8e-12",
                       "wrdata divider_delay.txt v(p2) v(xring.n2) v(en)", ".endc", ".end"])
-    ngspice.run(text, setting.folder, "divider_delay")
+    deck.run(text, setting.folder, "divider_delay")
     wave = measure.read_wrdata(setting.folder / "divider_delay.txt", ["v(p2)", "v(xring.n2)", "v(en)"])
     t = wave["time"]
     rings = measure.crossings(t, wave["v(p2)"] - wave["v(xring.n2)"], 0.0, "rise")
@@ -295,7 +300,7 @@ def gro_levels(setting):
         control += [f"tran 5e-12 {stop:.3e} 0 5e-12", f"wrdata {name} v(xtdc.g0)", "destroy all"]
         files[level] = (name, stop - GRO_STOP + GRO_START + 0.5e-9)
     lines += [".option method=trap", ".control", *control, ".endc", ".end"]
-    ngspice.run("\n".join(lines), setting.folder, "gro")
+    deck.run("\n".join(lines), setting.folder, "gro")
     periods = {}
     for level, (name, start) in files.items():
         wave = measure.read_wrdata(setting.folder / name, ["v(xtdc.g0)"])
@@ -316,9 +321,9 @@ def dac_levels(setting):
         control += ["op", f"print v(vfine) > dac_{code}.txt"]
     control += [f"alter vc{k} dc=0" for k in range(8)]
     control += [f"alter @vc{k}[pwl] = [ 0 0 100e-9 0 100.1e-9 {vdd:.3f} ]" for k in range(8)]
-    control += ["tran 1e-9 2.5e-6", "wrdata dac_step.txt v(vfine)"]
+    control += ["tran 1e-9 2.5e-6", "wrdata model_dac_step.txt v(vfine)"]
     lines += [".option method=trap", ".control", *control, ".endc", ".end"]
-    ngspice.run("\n".join(lines), setting.folder, "dac")
+    deck.run("\n".join(lines), setting.folder, "dac")
     found = {}
     for code in (0, 128, 255):
         text = (setting.folder / f"dac_{code}.txt").read_text()
@@ -326,7 +331,7 @@ def dac_levels(setting):
         if not match:
             raise BenchError(f"the DAC run printed no vfine at code {code}")
         found[code] = float(match.group(1))
-    wave = measure.read_wrdata(setting.folder / "dac_step.txt", ["v(vfine)"])
+    wave = measure.read_wrdata(setting.folder / "model_dac_step.txt", ["v(vfine)"])
     found["pole"] = step_pole(wave["time"], wave["v(vfine)"], found[0], found[255], 100.05e-9)
     return found
 
@@ -345,11 +350,11 @@ def step_pole(t, v, start, final, at):
 
 def injection_run(setting, band, code, f):
     """beta, lock range, pulse width and pulse delay of the widest pulse at N = 12."""
-    (node_set,) = injection.operating_points(setting, [(12, band, code)], ring_core_deck())
-    phases, advances = injection.response(setting, 12, {"band": band, "code": code, "f": f}, node_set,
+    (node_set,) = analog.operating_points(setting, [(12, band, code)], ring_core_deck())
+    phases, advances = analog.response(setting, 12, {"band": band, "code": code, "f": f}, node_set,
                                           ring_core_deck())
-    beta = injection.loop_gain(phases, advances)
-    lock_range = injection.lock_range_pct(advances, 12)
+    beta = analog.loop_gain(phases, advances)
+    lock_range = analog.lock_range_pct(advances, 12)
 
     # width and delay of the first pulse, from its reference edge at SETTLE
     wave = measure.read_wrdata(setting.folder / "pulse_12_0.txt", ["v(inj)"])
@@ -357,13 +362,13 @@ def injection_run(setting, band, code, f):
     falls = measure.crossings(wave["time"], wave["v(inj)"], setting.vdd / 2, "fall")
     if rises.size != 1 or falls.size != 1:
         raise BenchError("the injection run holds no single pulse")
-    delay = float(rises[0] - (injection.SETTLE + injection.REF_EDGE / 2))
+    delay = float(rises[0] - (analog.SETTLE + analog.REF_EDGE / 2))
     return beta, lock_range, float(falls[0] - rises[0]), delay
 
 
-def model_beta(kinj, f, width):
-    start, shift = model.phase_response(kinj, f, width, phases=48)
-    return injection.loop_gain(start % 1.0, shift)
+def model_beta(kinj, f, width, kover=0.0):
+    start, shift = model.phase_response(kinj, f, width, phases=48, kover=kover)
+    return analog.loop_gain(start % 1.0, shift)
 
 
 def fit_kinj(beta, f, width, beta_of=model_beta):
@@ -389,11 +394,24 @@ def fit_kinj(beta, f, width, beta_of=model_beta):
     return kinj, beta_of(kinj, f, width)
 
 
-def model_injection(kinj, f, width, ratio):
+def fit_overshoot(beta, f, width, beta_of=model_beta):
+    """Overshoot of the model ring at the strongest pull that gives a measured beta above what the pull
+    alone reaches."""
+    reach = beta_of(KINJ_HIGH, f, width, 0.0)
+    if not math.isfinite(beta) or beta <= reach:
+        raise BenchError(f"a beta of {beta} needs no overshoot, the pull alone reaches {reach:.4f}")
+    top = beta_of(KINJ_HIGH, f, width, KOVER_HIGH)
+    if beta >= top:
+        raise BenchError(f"a beta of {beta:.4f} lies above the model's largest overshoot (beta {top:.4f})")
+    kover = brentq(lambda k: beta_of(KINJ_HIGH, f, width, k) - beta, 0.0, KOVER_HIGH, xtol=1e-4)
+    return kover, beta_of(KINJ_HIGH, f, width, kover)
+
+
+def model_injection(kinj, f, width, ratio, kover=0.0):
     """Beta of the model ring and the largest relative frequency error that its injection absorbs at
     N = ratio."""
-    start, shift = model.phase_response(kinj, f, width, phases=48)
-    return injection.loop_gain(start % 1.0, shift), min(float(np.max(shift)), float(-np.min(shift))) / ratio
+    start, shift = model.phase_response(kinj, f, width, phases=48, kover=kover)
+    return analog.loop_gain(start % 1.0, shift), min(float(np.max(shift)), float(-np.min(shift))) / ratio
 
 
 def fit(setting):
@@ -434,19 +452,26 @@ def fit(setting):
     f = float(tuning_curve(curve, band, code))
     beta, lock_range, width, pg_delay = injection_run(setting, band, code, f)
     kinj, beta_model = fit_kinj(beta, TARGETS[12], width)
+    kover = 0.0
+    if kinj == KINJ_HIGH and beta > beta_model:
+        kover, beta_model = fit_overshoot(beta, TARGETS[12], width)
     report(f"injection: beta {beta:.3f}, lock range {lock_range:.3f} %, pulse {width * 1e12:.0f} ps"
-           f" after {pg_delay * 1e12:.0f} ps; model kinj {kinj:.3f} gives beta {beta_model:.3f}")
+           f" after {pg_delay * 1e12:.0f} ps; model kinj {kinj:.3f} and overshoot {kover:.3f} give beta {beta_model:.3f}")
 
     parameters = {"corner": setting.corner, "vdd": setting.vdd, "header": str(setting.header),
             "folder": str(setting.folder), "curve": curve, "curve_residual": worst, "table": rows,
             "divider_delay": delay, "tg": tg, "tg_levels": periods, "speed_step": speed,
             "speed_deviation": deviation, "scrambled": scrambled, "vlow": dac[0], "vhigh": dac[255],
             "pole": dac["pole"], "beta": beta, "lock_range_pct": lock_range, "pulse": width,
-            "pulse_delay": pg_delay, "kinj": kinj, "beta_model": beta_model, "block_cpu_s": clock.elapsed()}
+            "pulse_delay": pg_delay, "kinj": kinj, "kover": kover, "beta_model": beta_model, "block_cpu_s": clock.elapsed()}
 
     # keep a record of the fit beside the runs
-    (setting.folder / "parameters.json").write_text(json.dumps(parameters, indent=1, default=str))
+    (setting.folder / PARAMETERS).write_text(json.dumps(parameters, indent=1, default=as_json))
     return parameters
+
+
+def as_json(value):
+    return value.tolist() if hasattr(value, "tolist") else str(value)
 
 
 
@@ -541,6 +566,7 @@ def model_deck(parameters, run, logic):
         "Nring vdda 0 inj band3 band2 band1 band0 vfine p0 p2 x y ring",
         f".model ring gabilo_osc f0={f0:.6e} bank={bank:.6f} bend={bend:.6f} span={span:.6f} centre={centre:.6f}"
         f" width={width:.6f} vlow={vlow:.6f} vhigh={vhigh:.6f} kinj={parameters['kinj']:.4e}"
+        f" kover={parameters.get('kover', 0.0):.4e}"
         f" tstep={edge_step:.3e} fstep={edge_fraction}",
         f".ic v(x)={math.cos(run['phase']):.6f} v(y)={math.sin(run['phase']):.6f} v(vfine)={start_level:.6f}",
         "",
@@ -702,26 +728,55 @@ def settling_periods(beta):
     return max(SETTLING_PERIODS, math.ceil(math.log(SETTLED_SHARE) / math.log(1 - beta)))
 
 
-def settling(parameters):
-    """Settling time in seconds of the model after a 50 ps reference step at N = 12, from the balanced preset."""
-    window = settling_periods(parameters["beta_model"])
-    pulled = pull_in_periods(parameters["beta_model"])
-    step_after = max(STEP_AFTER_TRACK, pulled + 1)
-    run = preset_run(parameters, 12, parameters["tg"], step=True, window=window, step_after=step_after)
-    report(f"phase step: N 12, band {run['band']}, code {run['code']:.3f}, 50 ps step {step_after}"
-           f" periods into TRACK, settling over {window} periods")
-    events, cpu = simulate(parameters, run, "settling")
-    refs = events["refs"]
-    first = first_track(events)
-    stepped = step_index(refs, STEP_SIZE)
-    last = stepped + window
-    track_rows(events, 12, first + pulled, last)
-    value = measure.settling_time(events["edges"], refs, 12, stepped, STEP_SIZE, last_period=last)
-    theory = T_REF * (1 - parameters["beta_model"]) / parameters["beta_model"]
-    report(f"phase step: TRACK from period {first}, step at period {stepped}, settling {value * 1e9:.3f} ns"
-           f" (T_ref (1 - beta)/beta {theory * 1e9:.3f} ns for the model's beta), CPU {cpu:.1f} s")
-    parameters.setdefault("cpu", {})["settling"] = cpu
-    return value
+def twin_runs(parameters, phase, name):
+    """The model from PRESET at N = 12 with the ring started at phase, without and with the 50 ps reference step on
+    the first reference edge in TRACK, side by side. Returns the two event logs."""
+    beta = parameters["beta_model"]
+    pulled = pull_in_periods(beta)
+    step_after = 0 if pulled <= 1 else pulled
+    after = TWIN_AFTER if pulled <= 1 else settling_periods(beta)
+    twin = preset_run(parameters, 12, parameters["tg"], step=True, window=after, step_after=step_after)
+    twin["phase"] = phase
+    base = dict(twin, step_after_track=-1)
+    report(f"twin: N 12, band {twin['band']}, code {twin['code']:.3f}, ring started at {phase:.3f} rad, 50 ps step"
+           f" {step_after} periods into TRACK, {after} periods after it")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        (base_events, base_cpu), (twin_events, twin_cpu) = pool.map(
+            lambda entry: simulate(parameters, *entry), ((base, f"{name}_base"), (twin, f"{name}_step")))
+    parameters.setdefault("cpu", {})[name] = base_cpu + twin_cpu
+    return base_events, twin_events, after
+
+
+def twin_settling(parameters, fraction=None):
+    """Settling time of the model after the 50 ps reference step, from the twin less the run without the step, in
+    the lock state whose injection-to-edge fraction is given, or in the ring's own when None."""
+    figures = {}
+    for attempt, phase in enumerate((0.0, math.pi)):
+        base, twin, after = twin_runs(parameters, phase, f"twin{attempt}")
+        stepped = step_index(twin["refs"], STEP_SIZE)
+        first = first_track(base)
+        track_rows(base, 12, first + pull_in_periods(parameters["beta_model"]), min(stepped + after, len(base["refs"]) - 1))
+        t_out = T_REF / 12
+        injections = base["injections"][base["injections"] > base["refs"][first]]
+        own = lock.edge_fraction(injections, base["edges"], t_out)
+        if fraction is None or lock.same_state(own, fraction):
+            break
+        report(f"twin: the ring locked with its edges {own:.3f} of a period after the injection, the transistors"
+               f" {fraction:.3f}, so it is started half a period later")
+    else:
+        raise BenchError(f"the model did not lock in the transistors' state ({fraction:.3f} of a period)")
+    end = twin["refs"][stepped + after]
+    edges = twin["edges"][twin["edges"] < end]
+    settling, final, before = lock.twin_settling(base["edges"], edges, twin["refs"][stepped], STEP_SIZE, 12, SETTLED_BAND)
+    difference = edges - base["edges"][:edges.size]
+    report(f"twin: TRACK from period {first}, step at reference edge {stepped}, largest difference before the step"
+           f" {before * 1e12:.3g} ps; after it by edge (ps) "
+           + " ".join(f"{d * 1e12:.1f}" for d in difference[edges >= twin["refs"][stepped]]))
+    report(f"twin: settling {settling * 1e9:.3f} ns, final {final * 1e12:.1f} ps, model beta {parameters['beta_model']:.4f}")
+    figures.update(settling_ns=settling * 1e9, twin_final_ps=final * 1e12, twin_before_ps=before * 1e12,
+                   lock_fraction=own, beta=parameters["beta_model"], beta_transistor=parameters["beta"],
+                   kinj=parameters["kinj"], kover=parameters.get("kover", 0.0))
+    return figures
 
 
 def quantiser_bias(deltas, exact):
@@ -794,7 +849,8 @@ def ring_injection(parameters, ratio):
     """Model ring's beta and lock range at N = ratio with the fitted pull and pulse, cached."""
     cache = parameters.setdefault("model_injection", {})
     if ratio not in cache:
-        cache[ratio] = model_injection(parameters["kinj"], TARGETS[ratio], parameters["pulse"], ratio)
+        cache[ratio] = model_injection(parameters["kinj"], TARGETS[ratio], parameters["pulse"], ratio,
+                                       parameters.get("kover", 0.0))
     return cache[ratio]
 
 
@@ -942,7 +998,7 @@ def fitted_figures(parameters):
             "dac_pole_khz": parameters["pole"] / 1e3, "beta_12": parameters["beta"],
             "lock_range_12_pct": parameters["lock_range_pct"], "pulse_ps": parameters["pulse"] * 1e12,
             "pulse_delay_ps": parameters["pulse_delay"] * 1e12, "kinj": parameters["kinj"],
-            "beta_model_12": parameters["beta_model"], "block_cpu_s": parameters["block_cpu_s"]}
+            "kover": parameters.get("kover", 0.0), "beta_model_12": parameters["beta_model"], "block_cpu_s": parameters["block_cpu_s"]}
 
 
 def jitter(setting, parameters):
@@ -980,7 +1036,8 @@ def bench(setting):
         sources = jitter(setting, parameters)
         print_figures({f"jitter_{noise.column(name)}_ps": value for name, value in sources.items() if name != "total"})
         print_figures({"jitter_ps": sources["total"]})
-    print_figures({"settling_ns": settling(parameters) * 1e9})
+    print_figures({f"twin_{name}" if name != "settling_ns" else name: value
+                   for name, value in twin_settling(parameters).items()})
     error = settled_error(parameters)
     print_figures({"settled_djpp_ps": error["djpp_ps"], "settled_standard_error_ps": error["standard_error_ps"],
                    "settled_frequency_error_pct": error["frequency_error_pct"]})
@@ -994,15 +1051,37 @@ def bench(setting):
     return 0
 
 
+def twin(setting, fraction):
+    """The twin runs alone, from the fit that an earlier process left in the run folder."""
+    path = setting.folder / PARAMETERS
+    if not path.is_file():
+        raise BenchError(f"{path} is missing, so the model has not been fitted at this corner")
+    parameters = json.loads(path.read_text())
+    print_figures(twin_settling(parameters, fraction))
+    print_figures({"cpu_s": sum(parameters["cpu"].values())})
+    return 0
+
+
+def fitted(setting):
+    """The block runs and the fit alone, for the loop bench that runs the model beside its transistors."""
+    parameters = fit(setting)
+    print_figures(fitted_figures(parameters))
+    return 0
+
+
 def main(argv):
-    if argv not in (["model"], ["loop"], ["sweep"]):
-        print("usage: python -m gabilo.model_bench model|loop|sweep", file=sys.stderr)
-        return 2
-    if argv == ["loop"]:
-        return loop.main() or 0
-    if argv == ["sweep"]:
-        return sweep(deck.Setting())
-    return bench(deck.Setting())
+    if argv in (["model"], ["sweep"], ["fit"]):
+        return {"model": bench, "sweep": sweep, "fit": fitted}[argv[0]](deck.Setting())
+    if len(argv) == 2 and argv[0] == "twin":
+        try:
+            fraction = float(argv[1])
+        except ValueError:
+            fraction = math.nan
+        if not 0 <= fraction < 1:
+            raise BenchError(f"the lock state must be a fraction of an output period, not {argv[1]}")
+        return twin(deck.Setting(), fraction)
+    print("usage: python -m gabilo.model_bench model|sweep|fit|twin FRACTION", file=sys.stderr)
+    return 2
 
 
 if __name__ == "__main__":

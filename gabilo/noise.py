@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from gabilo import deck, injection, loop, measure, ngspice
+from gabilo import analog, deck, measure, ngspice
 
 N = 12
 NSEL = (1, 0)
@@ -363,7 +363,7 @@ def free_running_deck(setting, point, period):
         "Vref ref_drv 0 dc 0\nRref ref_drv ref 50",
         *nudges,
         "Ikick 0 xring.p0 pwl(0 0 1 0)",
-        loop.ring_start(vdd),
+        analog.ring_start(vdd),
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
         *control, ".endc", ".end"])
 
@@ -470,7 +470,7 @@ def switch(width):
 
 def run_noise(text, folder, name):
     """A .noise deck, refused when ngspice solved it with KLU, which gives wrong noise densities."""
-    log = ngspice.run(text, folder, name)
+    log = deck.run(text, folder, name)
     if re.search(r"\bKLU\b", log):
         raise ngspice.SimulationError(f"{name} ran on KLU, which breaks .noise; use the default sparse solver")
     return log
@@ -483,7 +483,7 @@ def progress(text):
 def search(setting):
     """Band and code that put the free-running ring within SEARCH_TOLERANCE of 600 MHz."""
     corners = [(band, code) for band in SEARCH_BANDS for code in SEARCH_CODES]
-    found = injection.free_running(setting, [(N, band, code) for band, code in corners], "noise_search0")
+    found = analog.free_running(setting, [(N, band, code) for band, code in corners], "noise_search0")
     table = dict(zip(corners, found))
 
     # model the period as linear in the band's capacitance
@@ -501,7 +501,7 @@ def search(setting):
     for round_index in range(SEARCH_ROUNDS):
         if code in tried:
             break
-        (f,) = injection.free_running(setting, [(N, band, code)], f"noise_search{round_index + 1}")
+        (f,) = analog.free_running(setting, [(N, band, code)], f"noise_search{round_index + 1}")
         tried[code] = f
         if abs(f / F_OUT - 1) <= SEARCH_TOLERANCE:
             break
@@ -513,16 +513,16 @@ def search(setting):
             raise ngspice.SimulationError(f"the code does not tune band {band} near 600 MHz")
         code = int(min(255, max(0, code + round((F_OUT - f) / slope))))
     code, f = min(tried.items(), key=lambda item: abs(item[1] - F_OUT))
-    if abs(f / F_OUT - 1) > injection.ACCEPT_TOLERANCE:
+    if abs(f / F_OUT - 1) > analog.ACCEPT_TOLERANCE:
         raise ngspice.SimulationError(f"the search ended {100 * (f / F_OUT - 1):+.2f} % off 600 MHz at band {band} code {code}")
     return {"band": band, "code": code, "f": f}
 
 
 def measure_beta(setting, point):
     """beta and the lock range in % at N = 12, from the injection bench's phase response at this point."""
-    (node_set,) = injection.operating_points(setting, [(N, point["band"], point["code"])])
-    phases, advances = injection.response(setting, N, point, node_set)
-    return injection.loop_gain(phases, advances), injection.lock_range_pct(advances, N)
+    (node_set,) = analog.operating_points(setting, [(N, point["band"], point["code"])])
+    phases, advances = analog.response(setting, N, point, node_set)
+    return analog.loop_gain(phases, advances), analog.lock_range_pct(advances, N)
 
 
 def pair_crossings(wave, start):
@@ -538,7 +538,7 @@ def pair_crossings(wave, start):
 def free_running(setting, point):
     """Gains per volt of the tuning nodes, the waveforms for freezing and the ring's charge sensitivity."""
     period = 1 / point["f"]
-    ngspice.run(free_running_deck(setting, point, period), setting.folder, "noise_free")
+    deck.run(free_running_deck(setting, point, period), setting.folder, "noise_free")
     probes = [f"v({node_name(node)})" for node in RING_NODES] + ["v(vbn)", "v(vbp)", "v(vfine)", "v(xring.vfp)"]
 
     # read each run's frequency and mean tuning voltages
@@ -546,7 +546,7 @@ def free_running(setting, point):
     for name in ["free"] + [f"nudge{k}" for k in range(len(NUDGES))]:
         wave = measure.read_wrdata(setting.folder / f"{name}.txt", probes)
         late = wave["time"] > SETTLE
-        f = injection.pair_frequency(wave["time"], wave[f"v({node_name('p0')})"] - wave[f"v({node_name('n0')})"], SETTLE)
+        f = analog.pair_frequency(wave["time"], wave[f"v({node_name('p0')})"] - wave[f"v({node_name('n0')})"], SETTLE)
         means = [float(np.mean(wave[f"v({node})"][late])) for node in NUDGES]
         rows.append((f, means, wave))
     f_free, base, wave = rows[0]
@@ -650,7 +650,7 @@ def pulse_noise(setting):
     # run one clean period after a warm-up period
     stop = 3 * PULSE_PERIOD
     control = [f"tran {PULSE_STEP:.3e} {stop:.4e} 0 {PULSE_STEP:.3e}", f"wrdata pulse_clean.txt v(ref) {' '.join(probes)}"]
-    ngspice.run(pulse_deck(setting, "pulse_gen clean", control, width), setting.folder, "noise_pulse_clean")
+    deck.run(pulse_deck(setting, "pulse_gen clean", control, width), setting.folder, "noise_pulse_clean")
     clean = measure.read_wrdata(setting.folder / "pulse_clean.txt", probes + ["v(ref)"])
     edge = 1e-9 + PULSE_PERIOD
     events = []
@@ -684,7 +684,7 @@ def pulse_noise(setting):
                        f"{moment + KICK_WIDTH:.6e} 0)")
     stop = (len(kicks) + 2.2) * PULSE_PERIOD + 1e-9
     control = [f"tran {PULSE_STEP:.3e} {stop:.4e} 0 {PULSE_STEP:.3e}", "wrdata pulse_kicks.txt v(inj)"]
-    ngspice.run(pulse_deck(setting, "pulse_gen kicks", control, width, "\n".join(sources)), setting.folder, "noise_pulse_kicks")
+    deck.run(pulse_deck(setting, "pulse_gen kicks", control, width, "\n".join(sources)), setting.folder, "noise_pulse_kicks")
     kicked = measure.read_wrdata(setting.folder / "pulse_kicks.txt", "v(inj)")
     falls = measure.crossings(kicked["time"], kicked["v(inj)"], vdd / 2, "fall")
     sensitivity = []

@@ -5,6 +5,7 @@
 module gabilo_osc(vdda, vss, inj, band3, band2, band1, band0, vfine, p0, p2, x, y);
     inout vdda, vss, inj, band3, band2, band1, band0, vfine, p0, p2, x, y;
     electrical vdda, vss, inj, band3, band2, band1, band0, vfine, p0, p2, x, y;
+    electrical m;
 
     // tuning curve, f = f0/(1 + bank*x + bend*x*x) * (1 + span*(tanh((u - centre)/width) - tanh(-centre/width)))
     // with x = band/15 and u = (vfine - vlow)/(vhigh - vlow), fitted to the transistor ring
@@ -19,13 +20,17 @@ module gabilo_osc(vdda, vss, inj, band3, band2, band1, band0, vfine, p0, p2, x, 
 
     // injection pull on pair 0, in units of the angular frequency
     parameter real kinj = 2.5 from [0:inf);
+
+    // overshoot: a pulse that lands off the lock point leaves a frequency offset m, which decays with the
+    // amplitude and carries the phase past the lock point (beta above 1)
+    parameter real kover = 0.0 from [0:inf);
     parameter real gamp = 0.2 from (0:inf);
     parameter real gain = 4.0 from (0:inf);
     parameter real cnorm = 1e-12 from (0:inf);
     parameter real tstep = 0.05e-12 from (0:inf);
     parameter real fstep = 0.3 from (0:inf);
 
-    real vdd, band, u, w, r2, pull, dx, dy;
+    real vdd, band, u, w, r2, pull, turn, dx, dy, dm;
 
     analog begin
         vdd = V(vdda, vss);
@@ -42,10 +47,13 @@ module gabilo_osc(vdda, vss, inj, band3, band2, band1, band0, vfine, p0, p2, x, 
 
         // limit cycle with amplitude restoring term
         r2 = V(x)*V(x) + V(y)*V(y);
-        dx = -w*V(y) + gamp*w*(1 - r2)*V(x) - kinj*w*pull*V(x);
-        dy = w*V(x) + gamp*w*(1 - r2)*V(y);
+        turn = w*(1 + V(m));
+        dx = -turn*V(y) + gamp*w*(1 - r2)*V(x) - kinj*w*pull*V(x);
+        dy = turn*V(x) + gamp*w*(1 - r2)*V(y);
+        dm = -kover*w*pull*V(x) - 2*gamp*w*V(m);
         I(x) <+ cnorm*(ddt(V(x)) - dx);
         I(y) <+ cnorm*(ddt(V(y)) - dy);
+        I(m) <+ cnorm*(ddt(V(m)) - dm);
 
         // shrink the step ahead of each p2 crossing
         // The digital side sees an edge only at a time point, so the steps are halved

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from gabilo import injection, model
+from gabilo import analog, model
 
 T_REF = 20e-9
 KINJ = 2.5
@@ -31,12 +31,12 @@ def test_phase_response_without_pull_is_zero():
 def test_phase_response_of_the_widest_pulse():
     print("phase response of the ring to one 270 ps pulse at 600 MHz")
     start, shift = model.phase_response(KINJ, 600e6, 270e-12, phases=32)
-    beta = injection.loop_gain(start, shift)
+    beta = analog.loop_gain(start, shift)
     assert beta == pytest.approx(0.88, abs=0.05)
     assert np.max(shift) == pytest.approx(0.10, abs=0.02)
     assert np.min(shift) == pytest.approx(-0.20, abs=0.03)
     _, weak = model.phase_response(KINJ / 2, 600e6, 270e-12, phases=32)
-    assert injection.loop_gain(start, weak) < beta - 0.1
+    assert analog.loop_gain(start, weak) < beta - 0.1
 
 
 def test_window_difference_reads_a_longer_window_a():
