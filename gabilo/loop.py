@@ -681,7 +681,7 @@ def analyse(setting, preset, ref_start, wave, failures, periods=PERIODS, step_at
     # TDC check: summed Δ over TRACK against the whole stage transitions of the GRO in windows A and B
     lengths = lock.window_lengths(t, wave["v(en)"], wave["v(sel)"], vdd / 2, refs, 3e-9)
     window = range(SPUR_FIRST, SPUR_LAST + 1)
-    quantum = float(np.median([lengths[k, 0] / advances[k, 0] for k in window]))
+    quantum = float(np.nanmedian([lengths[k, 0] / advances[k, 0] for k in window]))
     figures.update(mean_delta=float(np.mean(delta[SPUR_FIRST:SPUR_LAST + 1])),
                    mean_advance_quanta=float(np.mean(advance[SPUR_FIRST:SPUR_LAST + 1])), quantum_ps=quantum * 1e12)
     try:
@@ -906,6 +906,8 @@ def loop_figures(setting, fit):
     found, _, _, shape = analyse(setting, preset, ref_start, wave, failures, SPUR_LAST + 1)
     cpu["balance"] = cpu_minutes() - mark
     advance, quantum = found["mean_advance_quanta"], shape["quantum"]
+    if not (math.isfinite(advance) and quantum > 0):
+        raise measure.MeasureError(f"the balance run gave no GRO advance over the spur window ({advance}, {quantum})")
     per_code = preset["gain_per_lsb"] * T_REF / quantum
     balanced = free_code - advance / per_code
 

@@ -41,7 +41,7 @@ def phase_response(kinj, f, width, phases=64, periods=4, step=0.5e-12, edge=20e-
         turn = w * (1 + m)
         return (-turn * y + gamp * w * (1 - r2) * x - kinj * w * pull(t) * x,
                 turn * x + gamp * w * (1 - r2) * y,
-                -kover * w * pull(t) * x - 2 * gamp * w * m)
+                kover * w * pull(t) * x * y - 2 * gamp * w * m)
 
     # integrate all start phases together
     m = np.zeros_like(x)

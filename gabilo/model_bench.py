@@ -738,6 +738,7 @@ def twin_runs(parameters, phase, name):
     twin = preset_run(parameters, 12, parameters["tg"], step=True, window=after, step_after=step_after)
     twin["phase"] = phase
     base = dict(twin, step_after_track=-1)
+    model.compile_ring()
     report(f"twin: N 12, band {twin['band']}, code {twin['code']:.3f}, ring started at {phase:.3f} rad, 50 ps step"
            f" {step_after} periods into TRACK, {after} periods after it")
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:

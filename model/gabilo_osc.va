@@ -50,7 +50,7 @@ module gabilo_osc(vdda, vss, inj, band3, band2, band1, band0, vfine, p0, p2, x, 
         turn = w*(1 + V(m));
         dx = -turn*V(y) + gamp*w*(1 - r2)*V(x) - kinj*w*pull*V(x);
         dy = turn*V(x) + gamp*w*(1 - r2)*V(y);
-        dm = -kover*w*pull*V(x) - 2*gamp*w*V(m);
+        dm = kover*w*pull*V(x)*V(y) - 2*gamp*w*V(m);
         I(x) <+ cnorm*(ddt(V(x)) - dx);
         I(y) <+ cnorm*(ddt(V(y)) - dy);
         I(m) <+ cnorm*(ddt(V(m)) - dm);

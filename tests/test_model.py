@@ -39,6 +39,20 @@ def test_phase_response_of_the_widest_pulse():
     assert analog.loop_gain(start, weak) < beta - 0.1
 
 
+def test_overshoot_takes_beta_above_one():
+    print("strongest pull alone, then overshoot 0.2 and 0.4")
+    betas = []
+    for kover in (0.0, 0.2, 0.4):
+        start, shift = model.phase_response(12.0, 600e6, 275e-12, phases=32, kover=kover)
+        betas.append(analog.loop_gain(start, shift))
+    print("betas " + " ".join(f"{beta:.4f}" for beta in betas))
+    assert betas[0] == pytest.approx(1.0, abs=1e-3)
+    assert betas[1] > 1.01
+    assert betas[2] - 1 == pytest.approx(2 * (betas[1] - 1), rel=0.1)
+    with pytest.raises(model.ModelError):
+        model.phase_response(12.0, 600e6, 275e-12, phases=8, kover=-0.1)
+
+
 def test_window_difference_reads_a_longer_window_a():
     refs = np.arange(4) * T_REF
     windows = []

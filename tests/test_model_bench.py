@@ -171,6 +171,19 @@ def test_fit_kinj_inverts_the_model_beta():
         bench.fit_kinj(float("nan"), 600e6, 270e-12, curve)
 
 
+def test_fit_overshoot_reaches_a_beta_above_the_pull():
+    print("overshoot from a beta curve 1 - exp(-k/3) + kover/5 at the strongest pull")
+    curve = lambda k, f, width, kover=0.0: 1 - np.exp(-k / 3) + kover / 5
+    reach = 1 - np.exp(-4)
+    kover, beta = bench.fit_overshoot(1.041, 600e6, 270e-12, curve)
+    assert kover == pytest.approx(5 * (1.041 - reach), abs=1e-3)
+    assert beta == pytest.approx(1.041, abs=1e-4)
+    assert bench.fit_overshoot(1.082, 600e6, 270e-12, curve)[0] == pytest.approx(5 * (1.082 - reach), abs=1e-3)
+    for beta in (0.9, reach, 2.0, float("nan")):
+        with pytest.raises(bench.BenchError):
+            bench.fit_overshoot(beta, 600e6, 270e-12, curve)
+
+
 def test_model_beta_grows_with_the_pull():
     weak, strong = (bench.model_beta(k, 600e6, 270e-12) for k in (1.5, 3.0))
     assert 0 < weak < strong

@@ -1,0 +1,146 @@
+"""Settling from a twin run, lock state and offset side"""
+
+import numpy as np
+import pytest
+
+from gabilo import lock
+from gabilo.measure import MeasureError
+
+T_REF = 20e-9
+N = 12
+T_OUT = T_REF / N
+STEP = 50e-12
+STEP_PERIOD = 3
+PERIODS = 8
+
+
+def runs(beta, step=STEP, delay=0.5e-9, offset=0.3e-9, ripple=3e-12):
+    """Edges of a locked ring without and with a reference step at STEP_PERIOD: each injection, delay after its
+    reference edge, removes beta of the phase error. Both carry the same dither, which the twin cancels."""
+    rng = np.random.default_rng(7)
+    dither = ripple * rng.standard_normal(PERIODS * N)
+    refs = np.arange(PERIODS + 1) * T_REF
+    base, twin = [], []
+    for k in range(PERIODS):
+        for j in range(N):
+            ideal = refs[k] + offset + j * T_OUT
+            base.append(ideal + dither[k * N + j])
+            injected = k - STEP_PERIOD + (1 if offset + j * T_OUT > delay else 0)
+            follow = 0.0 if injected <= 0 else step * (1 - (1 - beta) ** injected)
+            twin.append(ideal + dither[k * N + j] + follow)
+    return np.array(base), np.array(twin), refs[STEP_PERIOD] + step
+
+
+def expected(beta, delay=0.5e-9, offset=0.3e-9):
+    """Last twin edge outside a band of a fifth of the step: the last one before the first injection after the
+    step, or later ones while (1 - beta)^k stays above a fifth, each moved by the share of the step it follows."""
+    periods = 0
+    while abs(1 - beta) ** (periods + 1) > 0.2:
+        periods += 1
+    last_uncorrected = max(j for j in range(N) if offset + j * T_OUT < delay)
+    return periods * T_REF + offset + last_uncorrected * T_OUT - STEP + STEP * (1 - (1 - beta) ** periods)
+
+
+@pytest.mark.parametrize("beta", [1.0, 1.04, 0.9, 0.5])
+def test_known_answer(beta):
+    base, twin, at = runs(beta)
+    settling, final, before = lock.twin_settling(base, twin, at, STEP, N)
+    print(f"beta {beta}: settling {settling * 1e9:.3f} ns against {expected(beta) * 1e9:.3f} ns, final "
+          f"{final * 1e12:.2f} ps, before the step {before:.3g}")
+    assert before == 0.0
+    assert settling == pytest.approx(expected(beta), abs=10e-12)
+    assert final == pytest.approx(np.mean((twin - base)[-N:]), rel=1e-9)
+    assert final == pytest.approx(STEP, rel=0.05)
+
+
+def test_weaker_injection_settles_a_period_later():
+    print("beta 0.5 needs one more period than beta 0.9 to come within a fifth of the step")
+    fast = lock.twin_settling(*runs(0.9), STEP, N)[0]
+    slow = lock.twin_settling(*runs(0.5), STEP, N)[0]
+    assert slow - fast == pytest.approx(2 * T_REF + 0.75 * STEP, abs=20e-12)
+
+
+def test_step_back_gives_the_same_time():
+    forward = lock.twin_settling(*runs(0.9), STEP, N)[0]
+    base, twin, at = runs(0.9, step=-STEP)
+    assert lock.twin_settling(base, twin, at, -STEP, N)[0] == pytest.approx(forward + 2 * STEP, abs=1e-15)
+
+
+def test_a_response_the_wrong_way_fails():
+    base, twin, at = runs(0.9)
+    with pytest.raises(MeasureError, match="not followed"):
+        lock.twin_settling(base, base - (twin - base), at, STEP, N)
+
+
+def test_runs_apart_before_the_step_show_it():
+    base, twin, at = runs(0.9)
+    twin[:5] += 1e-15
+    assert lock.twin_settling(base, twin, at, STEP, N)[2] == pytest.approx(1e-15)
+
+
+@pytest.mark.parametrize("case", ["empty", "short", "unsorted", "slip", "nan", "zero step", "after the end"])
+def test_missing_or_garbled_input_fails(case):
+    base, twin, at = runs(0.9)
+    step = STEP
+    if case == "empty":
+        twin = np.array([])
+    elif case == "short":
+        twin = twin[:STEP_PERIOD * N + 3]
+    elif case == "unsorted":
+        twin = twin[::-1]
+    elif case == "slip":
+        twin = twin + np.where(np.arange(twin.size) > 60, T_OUT, 0.0)
+    elif case == "nan":
+        base = base.copy()
+        base[4] = np.nan
+    elif case == "zero step":
+        step = 0.0
+    elif case == "after the end":
+        at = base[-1] + 1e-9
+    with pytest.raises(MeasureError):
+        lock.twin_settling(base, twin, at, step, N)
+
+
+def test_lock_state_from_the_edge_after_each_injection():
+    injections = np.arange(6) * T_REF + 0.24e-9
+    edges = np.sort(np.concatenate([injections[:, None] + 0.3 * T_OUT + T_OUT * np.arange(N)]).ravel())
+    assert lock.edge_fraction(injections, edges, T_OUT) == pytest.approx(0.3, abs=1e-9)
+    edges_late = edges + 0.5 * T_OUT
+    assert lock.edge_fraction(injections, edges_late, T_OUT) == pytest.approx(0.8, abs=1e-9)
+    assert lock.same_state(0.3, 0.35) and lock.same_state(0.95, 0.05)
+    assert not lock.same_state(0.3, 0.8) and not lock.same_state(0.8, 0.3)
+    with pytest.raises(MeasureError):
+        lock.edge_fraction(injections[3:], edges[:5], T_OUT)
+    with pytest.raises(MeasureError):
+        lock.edge_fraction([], edges, T_OUT)
+
+
+def test_correction_pattern_and_its_tone():
+    shape = lock.correction_pattern(N, 4, 4e-12)
+    print("a ring 4 ps a period fast: edges walk 1/3 ps earlier each cycle from edge 4")
+    assert shape[5] - shape[4] == pytest.approx(-4e-12 / N)
+    assert shape[4] - shape[3] == pytest.approx(4e-12 * (N - 1) / N)
+    assert shape.max() - shape.min() == pytest.approx(4e-12 * (N - 1) / N)
+    assert np.sum(shape) == pytest.approx(0.0, abs=1e-24)
+    assert lock.reference_tone(2 * shape) == pytest.approx(2 * lock.reference_tone(shape))
+    sine = 1e-12 * np.cos(2 * np.pi * np.arange(N) / N)
+    assert lock.reference_tone(sine) == pytest.approx(1e-12)
+    assert lock.reference_tone(1e-12 * np.cos(4 * np.pi * np.arange(N) / N)) == pytest.approx(0.0, abs=1e-20)
+
+
+def test_offset_side_picks_the_larger_tone_either_way():
+    first = 2
+    for sign in (1, -1):
+        pattern = lock.correction_pattern(N, first, sign * 10e-12)
+        side, tones = lock.offset_side(pattern, first, 4e-12)
+        print(f"pattern of a ring {sign * 10} ps fast: side {side}, tones {tones[1] * 1e12:.2f} and {tones[-1] * 1e12:.2f} ps")
+        assert side == sign
+        assert tones[side] > tones[-side]
+
+
+def test_first_edge_after_the_injections():
+    edges = 0.1e-9 + T_OUT * np.arange(3 * N)
+    injections = edges[[5, 5 + N, 5 + 2 * N]] - 0.05e-9
+    assert lock.first_after(edges, injections, N) == 5
+    with pytest.raises(MeasureError):
+        lock.first_after(edges, [edges[-1] + 1e-9], N)
