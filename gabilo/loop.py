@@ -885,6 +885,22 @@ def loop_figures(setting, fit):
                   volts_gain=volts_gain)
     set_preset(preset, free_code)
 
+    cpu["preparation"] = cpu_minutes() - mark
+
+    # Balance the windows in the spur run's own deck, started in lock at the free-running point. The CHECK step
+    # reaches the code only after the spur window, so this run holds the largest one until the fit gives the lock range.
+    progress("free-running point found, balance run from PRESET")
+    mark = cpu_minutes()
+    preset["check"] = 16
+    ref_start, (wave,) = whole_runs(setting, preset, voltages, [("loop_balance", SPUR_LAST + 1, None)])
+    found, _, _, shape = analyse(setting, preset, ref_start, wave, failures, SPUR_LAST + 1)
+    cpu["balance"] = cpu_minutes() - mark
+    advance, quantum = found["mean_advance_quanta"], shape["quantum"]
+    if not (math.isfinite(advance) and quantum > 0):
+        raise measure.MeasureError(f"the balance run gave no GRO advance over the spur window ({advance}, {quantum})")
+    per_code = preset["gain_per_lsb"] * T_REF / quantum
+    balanced = free_code - advance / per_code
+
     # Size the code step within a third of the lock range
     per_lsb = lsb * volts_gain
     waited = cpu_minutes()
@@ -897,19 +913,6 @@ def loop_figures(setting, fit):
     preset.update(check=check, step_volts=check / 16 * lsb, step_relative=check / 16 * per_lsb)
     print(f"loop: code step {check}/16 LSB, {100 * preset['step_relative']:.3f} % against a third of the "
           f"{lock_range_pct:.3f} % lock range", file=sys.stderr)
-    cpu["preparation"] = cpu_minutes() - mark - cpu["model_fit"]
-
-    # Balance the windows in the spur run's own deck, started in lock at the free-running point
-    progress("free-running point found, balance run from PRESET")
-    mark = cpu_minutes()
-    ref_start, (wave,) = whole_runs(setting, preset, voltages, [("loop_balance", SPUR_LAST + 1, None)])
-    found, _, _, shape = analyse(setting, preset, ref_start, wave, failures, SPUR_LAST + 1)
-    cpu["balance"] = cpu_minutes() - mark
-    advance, quantum = found["mean_advance_quanta"], shape["quantum"]
-    if not (math.isfinite(advance) and quantum > 0):
-        raise measure.MeasureError(f"the balance run gave no GRO advance over the spur window ({advance}, {quantum})")
-    per_code = preset["gain_per_lsb"] * T_REF / quantum
-    balanced = free_code - advance / per_code
 
     # Offset by the settled error's share of the spur budget, on the side that the window's pattern makes worse
     pattern = shape["pattern"] - lock.correction_pattern(N, shape["first"], advance * quantum)
