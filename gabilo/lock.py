@@ -441,9 +441,10 @@ def same_state(fraction, other):
 
 def twin_settling(base, twin, step_time, step, ratio, share=0.2):
     """Settling after a reference phase step from the output edges of a run with the step (twin) and the same run
-    without it (base), which start alike: the time from the step to the last edge of the twin whose difference from
-    base lies more than share of the step from its final value, the mean difference over the last ratio edges.
-    Returns the settling time, the final difference and the largest difference before the step."""
+    without it (base), which start alike. The last edge whose difference lies more than share of the step from its
+    final value (the mean over the last ratio edges) is the last one that the injection has not yet corrected, and the
+    settling time runs from the step to the edge after it, the first settled one. Returns the settling time, the time
+    to that last unsettled edge, the final difference and the largest difference before the step."""
     base, twin = _edges(base, "base edges"), _edges(twin, "twin edges")
     size = _scalar(step, "step")
     at = _scalar(step_time, "step time")
@@ -460,30 +461,17 @@ def twin_settling(base, twin, step_time, step, ratio, share=0.2):
     if np.any(np.abs(difference) >= t_out / 2):
         raise MeasureError("an edge of the twin lies half an output period or more from the same edge of the base run")
     before = base[:count] < at
-    after = np.flatnonzero(~before)
     if not np.any(before):
         raise MeasureError("no output edge comes before the step")
-    if after.size < 2 * ratio:
-        raise MeasureError(f"{after.size} edges after the step, at least {2 * ratio} are needed")
+    if np.count_nonzero(~before) < 2 * ratio:
+        raise MeasureError(f"{np.count_nonzero(~before)} edges after the step, at least {2 * ratio} are needed")
 
-    # final value and the last edge outside the band around it
+    # final value, the last edge outside the band around it and the one after it
     final = float(np.mean(difference[count - ratio:count]))
     band = share * abs(size)
     if abs(final - size) > band:
         raise MeasureError(f"the twin ends {final / size:.2f} of the step from the base run, so it has not followed the step")
-    outside = after[np.abs(difference[after] - final) > band]
-    settling = float(twin[outside[-1]] - at) if outside.size else 0.0
-    return settling, final, float(np.max(np.abs(difference[before])))
-
-
-def vfine_corrections(t, vfine, injections, level, volts_gain):
-    """Correction that vfine alone predicts at each injection after the first: the tuning gain times the integral
-    of vfine less level since the injection before, in seconds of phase."""
-    time, value = _waveform(t, vfine)
-    gain = _scalar(volts_gain, "volts_gain")
-    injections = _edges(injections, "injections")
-    if injections[0] < time[0] or injections[-1] > time[-1]:
-        raise MeasureError("an injection lies outside the vfine record")
-    area = np.concatenate([[0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))])
-    held = np.interp(injections, time, area)
-    return gain * (np.diff(held) - _scalar(level, "level") * np.diff(injections))
+    last = int(np.flatnonzero(np.abs(difference - final) > band)[-1])
+    if last >= count - ratio:
+        raise MeasureError("an edge of the last period still lies outside the band, so the twin has not settled")
+    return float(twin[last + 1] - at), float(twin[last] - at), final, float(np.max(np.abs(difference[before])))

@@ -947,18 +947,21 @@ def loop_figures(setting, fit):
           "check; lock detection with the frequency check is shown by the model's cold start", file=sys.stderr)
     figures["lock_flag_from_preset"] = 1
 
-    # Settling from the twin less the spur run, edge by edge
+    # Settling from the twin less the spur run, edge by edge on ring pair 2, where the model takes its output
     try:
+        vdd = setting.vdd
         twin_refs = ref_edges(ref_start, TWIN_PERIODS, STEP_PERIOD)
-        twin_edges = measure.crossings(twin["time"], twin["v(clk_out)"], setting.vdd / 2, "rise")
-        twin_edges = twin_edges[twin_edges < twin_refs[-1]]
-        settling, final, before = lock.twin_settling(edges, twin_edges, twin_refs[STEP_PERIOD], PHASE_STEP, N,
-                                                     SETTLED_SHARE)
-        difference = twin_edges - edges[:twin_edges.size]
-        print(f"loop: twin less spur run, largest difference before the step {before * 1e12:.3g} ps; after it by "
-              "edge (ps) " + " ".join(f"{d * 1e12:.1f}" for d in difference[twin_edges >= twin_refs[STEP_PERIOD]]),
+        ring = measure.crossings(wave["time"], wave["v(p2)"], vdd / 2, "rise")
+        twin_ring = measure.crossings(twin["time"], twin["v(p2)"], vdd / 2, "rise")
+        twin_ring = twin_ring[twin_ring < twin_refs[-1]]
+        settling, unsettled, final, before = lock.twin_settling(ring, twin_ring, twin_refs[STEP_PERIOD], PHASE_STEP,
+                                                                N, SETTLED_SHARE)
+        difference = twin_ring - ring[:twin_ring.size]
+        print(f"loop: twin less spur run on pair 2, largest difference before the step {before * 1e12:.3g} ps; after "
+              "it by edge (ps) " + " ".join(f"{d * 1e12:.1f}" for d in difference[twin_ring >= twin_refs[STEP_PERIOD]]),
               file=sys.stderr)
-        figures.update(settling_ns=settling * 1e9, twin_final_ps=final * 1e12, twin_before_ps=before * 1e12)
+        figures.update(settling_ns=settling * 1e9, settling_unsettled_edge_ns=unsettled * 1e9,
+                       twin_final_ps=final * 1e12, twin_before_ps=before * 1e12)
     except measure.MeasureError as error:
         failures.append(f"settling: {error}")
 

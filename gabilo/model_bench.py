@@ -563,12 +563,12 @@ def model_deck(parameters, run, logic):
         f"Vhold hold 0 pwl(0 1 {run.get('hold', 0.0):.6e} 1 {run.get('hold', 0.0) + 1e-9:.6e} 0)",
         "",
         "* ring, fitted at this corner",
-        "Nring vdda 0 inj band3 band2 band1 band0 vfine p0 p2 x y ring",
+        "Nring vdda 0 inj band3 band2 band1 band0 vfine p0 p2 x y lead ring",
         f".model ring gabilo_osc f0={f0:.6e} bank={bank:.6f} bend={bend:.6f} span={span:.6f} centre={centre:.6f}"
         f" width={width:.6f} vlow={vlow:.6f} vhigh={vhigh:.6f} kinj={parameters['kinj']:.4e}"
         f" kover={parameters.get('kover', 0.0):.4e}"
         f" tstep={edge_step:.3e} fstep={edge_fraction}",
-        f".ic v(x)={math.cos(run['phase']):.6f} v(y)={math.sin(run['phase']):.6f} v(vfine)={start_level:.6f}",
+        f".ic v(x)={math.cos(run['phase']):.6f} v(y)={math.sin(run['phase']):.6f} v(lead)=0 v(vfine)={start_level:.6f}",
         "",
         "* bridges",
         "Ain [ref p2 rstn rstext] [d_ref d_clkout d_rstn d_rstext] adc",
@@ -768,13 +768,15 @@ def twin_settling(parameters, fraction=None):
         raise BenchError(f"the model did not lock in the transistors' state ({fraction:.3f} of a period)")
     end = twin["refs"][stepped + after]
     edges = twin["edges"][twin["edges"] < end]
-    settling, final, before = lock.twin_settling(base["edges"], edges, twin["refs"][stepped], STEP_SIZE, 12, SETTLED_BAND)
+    settling, unsettled, final, before = lock.twin_settling(base["edges"], edges, twin["refs"][stepped], STEP_SIZE, 12,
+                                                            SETTLED_BAND)
     difference = edges - base["edges"][:edges.size]
     report(f"twin: TRACK from period {first}, step at reference edge {stepped}, largest difference before the step"
            f" {before * 1e12:.3g} ps; after it by edge (ps) "
            + " ".join(f"{d * 1e12:.1f}" for d in difference[edges >= twin["refs"][stepped]]))
     report(f"twin: settling {settling * 1e9:.3f} ns, final {final * 1e12:.1f} ps, model beta {parameters['beta_model']:.4f}")
-    figures.update(settling_ns=settling * 1e9, twin_final_ps=final * 1e12, twin_before_ps=before * 1e12,
+    figures.update(settling_ns=settling * 1e9, settling_unsettled_edge_ns=unsettled * 1e9, twin_final_ps=final * 1e12,
+                   twin_before_ps=before * 1e12,
                    lock_fraction=own, beta=parameters["beta_model"], beta_transistor=parameters["beta"],
                    kinj=parameters["kinj"], kover=parameters.get("kover", 0.0))
     return figures

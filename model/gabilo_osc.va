@@ -2,10 +2,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module gabilo_osc(vdda, vss, inj, band3, band2, band1, band0, vfine, p0, p2, x, y);
-    inout vdda, vss, inj, band3, band2, band1, band0, vfine, p0, p2, x, y;
-    electrical vdda, vss, inj, band3, band2, band1, band0, vfine, p0, p2, x, y;
-    electrical m;
+module gabilo_osc(vdda, vss, inj, band3, band2, band1, band0, vfine, p0, p2, x, y, lead);
+    inout vdda, vss, inj, band3, band2, band1, band0, vfine, p0, p2, x, y, lead;
+    electrical vdda, vss, inj, band3, band2, band1, band0, vfine, p0, p2, x, y, lead;
 
     // tuning curve, f = f0/(1 + bank*x + bend*x*x) * (1 + span*(tanh((u - centre)/width) - tanh(-centre/width)))
     // with x = band/15 and u = (vfine - vlow)/(vhigh - vlow), fitted to the transistor ring
@@ -21,7 +20,7 @@ module gabilo_osc(vdda, vss, inj, band3, band2, band1, band0, vfine, p0, p2, x, 
     // injection pull on pair 0, in units of the angular frequency
     parameter real kinj = 2.5 from [0:inf);
 
-    // overshoot: a pulse that lands off the lock point leaves a frequency offset m, which decays with the
+    // overshoot: a pulse that lands off the lock point leaves a frequency offset on lead, which decays with the
     // amplitude and carries the phase past the lock point (beta above 1)
     parameter real kover = 0.0 from [0:inf);
     parameter real gamp = 0.2 from (0:inf);
@@ -47,13 +46,13 @@ module gabilo_osc(vdda, vss, inj, band3, band2, band1, band0, vfine, p0, p2, x, 
 
         // limit cycle with amplitude restoring term
         r2 = V(x)*V(x) + V(y)*V(y);
-        turn = w*(1 + V(m));
+        turn = w*(1 + V(lead));
         dx = -turn*V(y) + gamp*w*(1 - r2)*V(x) - kinj*w*pull*V(x);
         dy = turn*V(x) + gamp*w*(1 - r2)*V(y);
-        dm = kover*w*pull*V(x)*V(y) - 2*gamp*w*V(m);
+        dm = kover*w*pull*V(x)*V(y) - 2*gamp*w*V(lead);
         I(x) <+ cnorm*(ddt(V(x)) - dx);
         I(y) <+ cnorm*(ddt(V(y)) - dy);
-        I(m) <+ cnorm*(ddt(V(m)) - dm);
+        I(lead) <+ cnorm*(ddt(V(lead)) - dm);
 
         // shrink the step ahead of each p2 crossing
         // The digital side sees an edge only at a time point, so the steps are halved

@@ -32,38 +32,39 @@ def runs(beta, step=STEP, delay=0.5e-9, offset=0.3e-9, ripple=3e-12):
 
 
 def expected(beta, delay=0.5e-9, offset=0.3e-9):
-    """Last twin edge outside a band of a fifth of the step: the last one before the first injection after the
-    step, or later ones while (1 - beta)^k stays above a fifth, each moved by the share of the step it follows."""
+    """First settled twin edge: the one after the last edge outside a band of a fifth of the step, which is the last
+    before the first injection after the step, or a later one while (1 - beta)^k stays above a fifth."""
     periods = 0
     while abs(1 - beta) ** (periods + 1) > 0.2:
         periods += 1
-    last_uncorrected = max(j for j in range(N) if offset + j * T_OUT < delay)
-    return periods * T_REF + offset + last_uncorrected * T_OUT - STEP + STEP * (1 - (1 - beta) ** periods)
+    first_corrected = min(j for j in range(N) if offset + j * T_OUT > delay)
+    return periods * T_REF + offset + first_corrected * T_OUT - STEP + STEP * (1 - (1 - beta) ** (periods + 1))
 
 
 @pytest.mark.parametrize("beta", [1.0, 1.04, 0.9, 0.5])
 def test_known_answer(beta):
     base, twin, at = runs(beta)
-    settling, final, before = lock.twin_settling(base, twin, at, STEP, N)
+    settling, unsettled, final, before = lock.twin_settling(base, twin, at, STEP, N)
     print(f"beta {beta}: settling {settling * 1e9:.3f} ns against {expected(beta) * 1e9:.3f} ns, final "
           f"{final * 1e12:.2f} ps, before the step {before:.3g}")
     assert before == 0.0
     assert settling == pytest.approx(expected(beta), abs=10e-12)
     assert final == pytest.approx(np.mean((twin - base)[-N:]), rel=1e-9)
     assert final == pytest.approx(STEP, rel=0.05)
+    assert T_OUT - 20e-12 < settling - unsettled < T_OUT + STEP + 20e-12
 
 
 def test_weaker_injection_settles_a_period_later():
     print("beta 0.5 needs one more period than beta 0.9 to come within a fifth of the step")
     fast = lock.twin_settling(*runs(0.9), STEP, N)[0]
     slow = lock.twin_settling(*runs(0.5), STEP, N)[0]
-    assert slow - fast == pytest.approx(2 * T_REF + 0.75 * STEP, abs=20e-12)
+    assert slow - fast == pytest.approx(2 * T_REF, abs=20e-12)
 
 
 def test_step_back_gives_the_same_time():
     forward = lock.twin_settling(*runs(0.9), STEP, N)[0]
     base, twin, at = runs(0.9, step=-STEP)
-    assert lock.twin_settling(base, twin, at, -STEP, N)[0] == pytest.approx(forward + 2 * STEP, abs=1e-15)
+    assert lock.twin_settling(base, twin, at, -STEP, N)[0] == pytest.approx(forward + 0.2 * STEP, abs=1e-15)
 
 
 def test_a_response_the_wrong_way_fails():
@@ -75,7 +76,7 @@ def test_a_response_the_wrong_way_fails():
 def test_runs_apart_before_the_step_show_it():
     base, twin, at = runs(0.9)
     twin[:5] += 1e-15
-    assert lock.twin_settling(base, twin, at, STEP, N)[2] == pytest.approx(1e-15)
+    assert lock.twin_settling(base, twin, at, STEP, N)[3] == pytest.approx(1e-15)
 
 
 @pytest.mark.parametrize("case", ["empty", "short", "unsorted", "slip", "nan", "zero step", "after the end"])
