@@ -551,6 +551,12 @@ GRO_PROBES = [f"v(xtdc.g{i})" for i in range(GRO_STAGES)]
 GRO_HOLD = 0.8e-9
 
 
+def run_probes():
+    return (["v(clk_out)", "v(inj)", "v(hit)", "v(vfine)", "i(vmeter)", "v(step)", "v(en)", "v(sel)",
+             "v(xring.p0)", "v(xring.n0)", "v(p2)", "v(clk)", "v(inj_en)", "v(miss)"] + [f"v({n})" for n in WATCHED]
+            + [f"v(c{i})" for i in range(8)] + [f"v(sc{i})" for i in range(4)] + GRO_PROBES)
+
+
 def main_deck(setting, preset, ref_start, release, voltages, name, periods=PERIODS, step_period=None):
     """The whole loop from PRESET for periods reference periods, with the phase step from step_period on.
     Runs of one preset differ in nothing else, so they are equal up to the step."""
@@ -561,9 +567,7 @@ def main_deck(setting, preset, ref_start, release, voltages, name, periods=PERIO
     refs = ref_edges(ref_start, periods, step_period)
     stop = ref_start + periods * T_REF + 1e-9
     (setting.folder / f"bus_{name}.txt").write_text(bus_lines(transfers(preset, ref_edges(ref_start))))
-    probes = (["v(clk_out)", "v(inj)", "v(hit)", "v(vfine)", "i(vmeter)", "v(step)", "v(en)", "v(sel)",
-               "v(xring.p0)", "v(xring.n0)", "v(p2)", "v(clk)", "v(inj_en)", "v(miss)"] + [f"v({n})" for n in WATCHED]
-              + [f"v(c{i})" for i in range(8)] + [f"v(sc{i})" for i in range(4)] + GRO_PROBES)
+    probes = run_probes()
     core = analog.analog_core(rst_node="rst", scramble=False).replace("Vdda vdda 0 {vdd}", "Vdda vdda_pad 0 {vdd}\nVmeter vdda_pad vdda 0")
     miss = "miss" if MISS_WIRED else "0"
     _, start = start_levels(preset, vdd)
@@ -861,6 +865,47 @@ def model_result(process, what):
     return ngspice.measures(output)
 
 
+def spur_figures(setting, preset, ref_start, wave, twin, offset_quanta, failures):
+    """Figures of the spur run, and the settling from the twin less the spur run."""
+    figures, _, _, _ = analyse(setting, preset, ref_start, wave, failures, PERIODS, preset["step_at"])
+    figures["mean_advance_less_offset_quanta"] = figures["mean_advance_quanta"] - offset_quanta
+    figures["balance_ok"] = int(abs(figures["mean_advance_less_offset_quanta"]) <= ADVANCE_LIMIT)
+    print("loop: ctrl's lock flag in this run comes from PRESET's path, which sets lock without the frequency "
+          "check; lock detection with the frequency check is shown by the model's cold start", file=sys.stderr)
+    figures["lock_flag_from_preset"] = 1
+
+    # Settling from the twin less the spur run, edge by edge on ring pair 2, where the model takes its output
+    try:
+        vdd = setting.vdd
+        twin_refs = ref_edges(ref_start, TWIN_PERIODS, STEP_PERIOD)
+        ring = measure.crossings(wave["time"], wave["v(p2)"], vdd / 2, "rise")
+        twin_ring = measure.crossings(twin["time"], twin["v(p2)"], vdd / 2, "rise")
+        twin_ring = twin_ring[twin_ring < twin_refs[-1]]
+        settling, unsettled, final, before = lock.twin_settling(ring, twin_ring, twin_refs[STEP_PERIOD], PHASE_STEP,
+                                                                N, SETTLED_SHARE)
+        difference = twin_ring - ring[:twin_ring.size]
+        print(f"loop: twin less spur run on pair 2, largest difference before the step {before * 1e12:.3g} ps; after "
+              "it by edge (ps) " + " ".join(f"{d * 1e12:.1f}" for d in difference[twin_ring >= twin_refs[STEP_PERIOD]]),
+              file=sys.stderr)
+        figures.update(settling_ns=settling * 1e9, settling_unsettled_edge_ns=unsettled * 1e9,
+                       twin_final_ps=final * 1e12, twin_before_ps=before * 1e12)
+    except measure.MeasureError as error:
+        failures.append(f"settling: {error}")
+    return figures
+
+
+def reanalyse(setting):
+    """The spur run's and the twin's figures again from the waveforms and plan that a run left in the folder."""
+    path = setting.folder / "loop_plan.json"
+    if not path.is_file():
+        raise measure.MeasureError(f"{path} is missing, so there is no run to analyse")
+    preset = json.loads(path.read_text())
+    waves = [measure.read_wrdata(setting.folder / f"{name}.txt", run_probes()) for name in ("loop_spur", "loop_twin")]
+    failures = []
+    figures = spur_figures(setting, preset, preset["ref_start"], *waves, preset["offset_quanta"], failures)
+    return figures, failures
+
+
 def loop_figures(setting, fit):
     """Every transistor figure at the setting's corner. fit is the model bench's process that measures the blocks
     at the corner, from which the code step takes the injection's lock range."""
@@ -937,33 +982,10 @@ def loop_figures(setting, fit):
     cpu["spur_and_twin"] = cpu_minutes() - mark
     step_at = ref_start + (KICK_PERIOD + STEP_LATENCY) * T_REF + preset["clk_delay"] + CTRL_DELAY
     plan = {key: value for key, value in preset.items() if isinstance(value, (int, float))}
-    plan.update(ref_start=ref_start, step_at=step_at)
+    preset["step_at"] = step_at
+    plan.update(ref_start=ref_start, step_at=step_at, offset_quanta=figures["offset_quanta"])
     (setting.folder / "loop_plan.json").write_text(json.dumps(plan, indent=1))
-    found, edges, refs, _ = analyse(setting, preset, ref_start, wave, failures, PERIODS, step_at)
-    figures.update(found)
-    figures["mean_advance_less_offset_quanta"] = found["mean_advance_quanta"] - figures["offset_quanta"]
-    figures["balance_ok"] = int(abs(figures["mean_advance_less_offset_quanta"]) <= ADVANCE_LIMIT)
-    print("loop: ctrl's lock flag in this run comes from PRESET's path, which sets lock without the frequency "
-          "check; lock detection with the frequency check is shown by the model's cold start", file=sys.stderr)
-    figures["lock_flag_from_preset"] = 1
-
-    # Settling from the twin less the spur run, edge by edge on ring pair 2, where the model takes its output
-    try:
-        vdd = setting.vdd
-        twin_refs = ref_edges(ref_start, TWIN_PERIODS, STEP_PERIOD)
-        ring = measure.crossings(wave["time"], wave["v(p2)"], vdd / 2, "rise")
-        twin_ring = measure.crossings(twin["time"], twin["v(p2)"], vdd / 2, "rise")
-        twin_ring = twin_ring[twin_ring < twin_refs[-1]]
-        settling, unsettled, final, before = lock.twin_settling(ring, twin_ring, twin_refs[STEP_PERIOD], PHASE_STEP,
-                                                                N, SETTLED_SHARE)
-        difference = twin_ring - ring[:twin_ring.size]
-        print(f"loop: twin less spur run on pair 2, largest difference before the step {before * 1e12:.3g} ps; after "
-              "it by edge (ps) " + " ".join(f"{d * 1e12:.1f}" for d in difference[twin_ring >= twin_refs[STEP_PERIOD]]),
-              file=sys.stderr)
-        figures.update(settling_ns=settling * 1e9, settling_unsettled_edge_ns=unsettled * 1e9,
-                       twin_final_ps=final * 1e12, twin_before_ps=before * 1e12)
-    except measure.MeasureError as error:
-        failures.append(f"settling: {error}")
+    figures.update(spur_figures(setting, preset, ref_start, wave, twin, figures["offset_quanta"], failures))
 
     figures["ctrl_power_mw"] = ctrl_power(setting)
     figures["power_mw"] = figures["analog_power_mw"] + figures["ctrl_power_mw"]
@@ -975,17 +997,21 @@ def loop_figures(setting, fit):
     return figures, failures
 
 
-def main():
+def main(argv):
     setting = deck.Setting()
-
-    # Fit the model in a process of its own while the transistors run
-    fit = model_command("fit")
-    try:
-        figures, failures = loop_figures(setting, fit)
-    finally:
-        if fit.poll() is None:
-            fit.kill()
-            fit.wait()
+    if argv == ["reanalyse"]:
+        figures, failures = reanalyse(setting)
+    elif argv:
+        raise RuntimeError("usage: python -m gabilo.loop [reanalyse]")
+    else:
+        # Fit the model in a process of its own while the transistors run
+        fit = model_command("fit")
+        try:
+            figures, failures = loop_figures(setting, fit)
+        finally:
+            if fit.poll() is None:
+                fit.kill()
+                fit.wait()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
 
@@ -1010,7 +1036,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (ngspice.SimulationError, measure.MeasureError, model_logic.ModelError, RuntimeError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)
