@@ -4,6 +4,7 @@ import hashlib
 import os
 import pathlib
 import re
+import resource
 import threading
 
 from gabilo import ngspice
@@ -82,3 +83,10 @@ def run(text, folder, name, **options):
     for output in outputs(text):
         (folder / output).unlink(missing_ok=True)
     return ngspice.run(text, folder, name, **options)
+
+
+def cpu_minutes():
+    """CPU minutes of this process and its finished children."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60

@@ -84,6 +84,7 @@ def main():
                         f"advance_max_{ratio}": max(advances), f"retard_max_{ratio}": -min(advances),
                         f"f_free_{ratio}_mhz": point["f"] / 1e6, f"band_{ratio}": point["band"],
                         f"code_{ratio}": point["code"]})
+    figures["cpu_minutes"] = deck.cpu_minutes()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

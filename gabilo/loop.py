@@ -3,7 +3,6 @@
 import concurrent.futures
 import json
 import math
-import resource
 import subprocess
 import sys
 
@@ -193,15 +192,8 @@ def gain_point(search, band, code):
     return search.run([(band, min(255, code + GAIN_SPAN))])[0]
 
 
-def cpu_minutes():
-    """CPU minutes of this process and its finished ngspice children."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
-
-
 def progress(text):
-    print(f"loop: [{cpu_minutes():5.1f} CPU-min] {text}", file=sys.stderr)
+    print(f"loop: [{deck.cpu_minutes():5.1f} CPU-min] {text}", file=sys.stderr)
 
 
 def operating_point(setting):
@@ -910,7 +902,7 @@ def loop_figures(setting, fit):
     """Every transistor figure at the setting's corner. fit is the model bench's process that measures the blocks
     at the corner, from which the code step takes the injection's lock range."""
     figures, failures, cpu = {}, [], {}
-    mark = cpu_minutes()
+    mark = deck.cpu_minutes()
 
     # Solve the rest point once for every later deck
     voltages = operating_point(setting)
@@ -930,16 +922,16 @@ def loop_figures(setting, fit):
                   volts_gain=volts_gain)
     set_preset(preset, free_code)
 
-    cpu["preparation"] = cpu_minutes() - mark
+    cpu["preparation"] = deck.cpu_minutes() - mark
 
     # Balance the windows in the spur run's own deck, started in lock at the free-running point. The CHECK step
     # reaches the code only after the spur window, so this run holds the largest one until the fit gives the lock range.
     progress("free-running point found, balance run from PRESET")
-    mark = cpu_minutes()
+    mark = deck.cpu_minutes()
     preset["check"] = 16
     ref_start, (wave,) = whole_runs(setting, preset, voltages, [("loop_balance", SPUR_LAST + 1, None)])
     found, _, _, shape = analyse(setting, preset, ref_start, wave, failures, SPUR_LAST + 1)
-    cpu["balance"] = cpu_minutes() - mark
+    cpu["balance"] = deck.cpu_minutes() - mark
     advance, quantum = found["mean_advance_quanta"], shape["quantum"]
     if not (math.isfinite(advance) and quantum > 0):
         raise measure.MeasureError(f"the balance run gave no GRO advance over the spur window ({advance}, {quantum})")
@@ -948,9 +940,9 @@ def loop_figures(setting, fit):
 
     # Size the code step within a third of the lock range
     per_lsb = lsb * volts_gain
-    waited = cpu_minutes()
+    waited = deck.cpu_minutes()
     fitted = model_result(fit, "block runs and fit")
-    cpu["model_fit"] = cpu_minutes() - waited
+    cpu["model_fit"] = deck.cpu_minutes() - waited
     lock_range_pct = ngspice.require(fitted, "lock_range_12_pct")["lock_range_12_pct"]
     check = min(16, int(16 * lock_range_pct / 100 / 3 / per_lsb))
     if check < 4:
@@ -974,12 +966,12 @@ def loop_figures(setting, fit):
 
     # Spur run and its twin with the phase step, side by side from the same start
     progress("windows balanced, spur run and twin")
-    mark = cpu_minutes()
+    mark = deck.cpu_minutes()
     set_preset(preset, balanced + offset)
     preset.update(delay=found["ref_to_inj_ps"] * 1e-12, clk_delay=found["ref_to_clk_ps"] * 1e-12)
     ref_start, (wave, twin) = whole_runs(setting, preset, voltages, [("loop_spur", PERIODS, None),
                                                                       ("loop_twin", TWIN_PERIODS, STEP_PERIOD)])
-    cpu["spur_and_twin"] = cpu_minutes() - mark
+    cpu["spur_and_twin"] = deck.cpu_minutes() - mark
     step_at = ref_start + (KICK_PERIOD + STEP_LATENCY) * T_REF + preset["clk_delay"] + CTRL_DELAY
     plan = {key: value for key, value in preset.items() if isinstance(value, (int, float))}
     preset["step_at"] = step_at
@@ -993,7 +985,7 @@ def loop_figures(setting, fit):
                    check_sixteenths=check, dac_tau_ns=dac["tau"] * 1e9, beta_transistor=fitted.get("beta_12", -1.0))
     figures.update({f"cpu_{name}_minutes": value for name, value in cpu.items()})
     figures["cpu_transistor_minutes"] = cpu["balance"] + cpu["spur_and_twin"]
-    figures["cpu_minutes"] = cpu_minutes()
+    figures["cpu_minutes"] = deck.cpu_minutes()
     return figures, failures
 
 
@@ -1021,7 +1013,7 @@ def main(argv):
     agreement = {f"model_{name}": value for name, value in found.items()}
     if "settling_ns" in figures and "settling_ns" in found:
         agreement["settling_error_pct"] = 100 * abs(found["settling_ns"] - figures["settling_ns"]) / abs(figures["settling_ns"])
-    agreement["cpu_minutes_with_model"] = cpu_minutes()
+    agreement["cpu_minutes_with_model"] = deck.cpu_minutes()
     for name, value in agreement.items():
         print(f"{name} = {value:.6g}", flush=True)
     for failure in failures:

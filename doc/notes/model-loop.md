@@ -8,7 +8,7 @@ Every parameter of the model comes from transistor runs of the blocks at the sam
 
 | block | view | behaviour | fitted from |
 |---|---|---|---|
-| ring | Verilog-A | two states x and y, angular frequency from the tuning curve, amplitude restored toward 1; while inj is high, x is pulled toward zero at kinj times the angular frequency; p0 from x and p2 from y, full swing | tuning runs and the injection response |
+| ring | Verilog-A | two states x and y, angular frequency from the tuning curve, amplitude restored toward 1; while inj is high, x is pulled toward zero at kinj times the angular frequency, and a third state (lead) collects kover x y, which raises the angular frequency by that share and decays at the amplitude's rate; p0 from x and p2 from y, full swing | tuning runs and the injection response |
 | pulse_gen | Verilog | inj rises a measured delay after each rising ref edge while inj_en is high, with the measured width of the widest pulse scaled by (2 + pw)/9; clk is ref delayed by 200 ps | first pulse of the injection run |
 | divider | Verilog | Johnson counter and window decode, clocked by p2 delayed by D; two-flop reset synchroniser; step through two flops and an edge detector; hit sampled 150 ps after the inj edge; miss sampled by inj delayed by D, high when window A is not yet open | delay run |
 | tdc | Verilog | GRO phase in stage quanta, advanced by 10 t (1 + s L)/T_g while en is high, latched 200 ps after each window into A or B; the speed level L is taken from ctrl's scramble output when window B has been latched and is held through windows A and B of the next period | GRO runs |
@@ -16,7 +16,7 @@ Every parameter of the model comes from transistor runs of the blocks at the sam
 
 With x = band/15 and u = code/255 the tuning curve is f = f0/(1 + bank·x + bend·x²) · (1 + span·(tanh((u − centre)/width) − tanh(−centre/width))). The fit minimises the log error over the tuning table.
 
-The injection pull kinj is solved so that the model ring's loop gain β (the slope of its phase response at the stable zero, `injection.loop_gain`) equals the transistor ring's β at N = 12 with the widest pulse. The model ring's phase response comes from integrating its own equations for 48 start phases (`model.phase_response`). A single-mode limit cycle reaches a β of 1 only with a large pull, so kinj is held at 12 when the transistor β is above what the model can reach, and the bench prints both βs.
+The injection pull kinj is solved so that the model ring's loop gain β (the slope of its phase response at the stable zero, `analog.loop_gain`) equals the transistor ring's β at N = 12 with the widest pulse. The model ring's phase response comes from integrating its own equations for 48 start phases (`model.phase_response`). A pull of x toward zero alone can only bring the phase to the lock point, so its β approaches 1 and never passes it (0.99999 at kinj = 12). The transistor ring overshoots (β = 1.041 at tt). Above what the pull reaches, kinj is held at 12 and the overshoot kover is solved instead: a pulse that lands φ off the lock point leaves lead near kover φ/kinj, which carries the phase on past the lock point after the pulse, and β grows by about 0.09 for each 0.1 of kover. The term uses x y rather than x, because x changes sign between the two lock points half a period apart, and a term in x alone raised β at one and lowered it at the other. The bench prints kinj, kover and both βs.
 
 A weak injection is fitted down to kinj = 0.01, where the model ring's β is about 0.0085 at 600 MHz with a 275 ps pulse. A pull below 0.2 is solved on its own bracket with a tolerance of 1e-4 of kinj, because the absolute tolerance of 1e-3 used above 0.2 would be a tenth of the weakest pull. For a small pull the model's β is kinj sin(ω W), the first harmonic of a pulse of width W at twice the ring frequency, and its lock range at N is about β/(4π N). A transistor β below the weakest pull stops the bench with an error that names it.
 
@@ -38,7 +38,7 @@ The divider's 300 devices are left out of every run but the delay run, because t
 
 | run | start | figure |
 |---|---|---|
-| phase step | PRESET at the model's balance for 600 MHz, ctrl's reset gears | a 50 ps reference step 6 periods into TRACK; the settling time of `measure.settling_time` over the next 5 periods (see Settling time wandered with the integration window) |
+| phase step | PRESET at the model's balance for 600 MHz, ctrl's reset gears, in the lock state that is asked for | two runs side by side, one with a 50 ps reference step on the first reference edge in TRACK and one without, each four periods past the step; the settling time from their difference (see Settling from a twin run) |
 | settled error | PRESET at N = 12 at the window difference that makes the GRO advance a whole number of quanta a period, the track gear held still (shift 10) | the bias of ctrl's Δ against the exact window difference over 800 periods, as the correction that the settled track loop leaves every period |
 | T_g sweep | as the settled error, at N = 8, 10 and 12 with T_g at each crossing T_out/T_g = k/2 between 0.9 and 1.2 times the corner's T_g, 0.3 % beside it and at both ends | the largest settled correction at each N |
 | cold start | reset release with every register at its reset value (enable set) | time from reset release to the lock flag, then 10 periods that must each hold N cycles with hit and no miss |
@@ -64,6 +64,12 @@ A β well below 1 changes four things in the model runs. None of them applies to
 
 The model ring's lock range is tied to its β, because its phase response is a single sin 2θ. A transistor ring whose phase response has a shallow stable zero and large lobes elsewhere (for example a switch across the wrong node pair) gets a model with a much smaller lock range than its own, so the model runs of such a ring are pessimistic.
 
+### Settling from a twin run
+
+Both runs are deterministic and equal up to the step, so the edge-by-edge difference of their outputs is the response to the step alone, with the modulator's dither and the settled sawtooth removed (0 ps before the step in every run so far). Its final value is the mean over the last reference period. The last edge whose difference lies more than 10 ps (20 % of the step) from that value is the last one that the injection has not yet corrected, and the settling time runs from the stepped reference edge to the edge after it, the first settled one (`lock.twin_settling`). The time to that last unsettled edge is printed too. It is negative when that edge comes before the reference edge, which the plain reading of the rule would report as the settling time.
+
+The first corrected edge comes T_out/4 or 3T_out/4 after the injection, depending on which crossing of pair 0 the loop locked to. The model run therefore takes the delay from each injection to the next rising edge of p2, in output periods (`lock_fraction`), and when it lies more than a quarter period from the transistors' figure, both runs are made again with the ring started half a period later. With the loop bench, the model runs as `python -m gabilo.model_bench twin FRACTION` on the fit that its `fit` command left in the run folder.
+
 ## Limits of the model
 
 - The co-simulation reports "XSPICE time is behind vtime" when ngspice rejects a step after Icarus has advanced. Their effect on the logic is not measured.
@@ -83,7 +89,9 @@ The first T_g sweep with the scramble read up to 48 ps, because its procedure fr
 
 A transistor β below 0.157 stopped the bench at the fit, because kinj was searched only down to 0.2. The search now goes down to 0.01, and the model runs allow for a weak pull (see Weak injection).
 
-The settling time drifted with the length of its integration window, because the settled delta-sigma ripple of vfine enters the integral (see Settling time wandered with the integration window).
+The settling time drifted with the length of its integration window, because the settled delta-sigma ripple of vfine enters the integral (see Settling time wandered with the integration window). The twin run has replaced that integral.
+
+The overshoot state first stopped every run at its operating point, with x, y and the state NaN after gmin and source stepping, both as an internal node and as a terminal left to the operating point. The same state with its coupling to x and y removed ran, and so did the terminal with an initial condition. The state is therefore the terminal lead, started with `.ic v(lead)=0` beside x and y.
 
 ## Results
 

@@ -11,3 +11,5 @@ The settling figure integrates each edge's change against the same edge one peri
 | ff_cold | 1.67 ns | 1.56 ns | 0.92 ns | 10.8 ns |
 
 The model's response to the step is over within two periods, because its β is 0.96 to 0.97 at every corner, and five periods leave less than 3 % of the step for any β above 0.5. The model bench therefore integrates over five reference periods from the step. The transistor loop must use the same window for the agreement row.
+
+The integral is no longer used. Both benches now read the settling from a twin run (see Settling from a twin run in the behavioural loop note), whose difference from the run without the step holds neither the ripple nor the sawtooth, so no window length enters the figure.
