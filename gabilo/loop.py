@@ -290,6 +290,7 @@ def dac_filter(setting, code_from, code_to):
 TRACK_PERIOD = 2
 STEP_PERIOD = TRACK_PERIOD + 1
 SPUR_FIRST, SPUR_LAST = 3, 10
+BALANCE_LAST = 6
 KICK_PERIOD = 9
 PERIODS = 16
 TWIN_AFTER = 4
@@ -641,10 +642,11 @@ def analyse(setting, preset, ref_start, wave, failures, periods=PERIODS, step_at
     edges = measure.crossings(t, wave["v(clk_out)"], vdd / 2, "rise")
     figures = {}
     whole = step_at is not None
+    window_last = min(SPUR_LAST, periods - 1)
 
     # Periods that hold exactly N cycles from the spur window to the end, and phase drift over the spur window
     counts = lock.cycles_per_period(edges, refs, SPUR_FIRST, periods - 1)
-    drift = lock.phase_drift(edges, refs, T_OUT, SPUR_FIRST, SPUR_LAST)
+    drift = lock.phase_drift(edges, refs, T_OUT, SPUR_FIRST, window_last)
 
     # hit, lock and state at every falling clk edge, where ctrl reads them
     reads = refs[:-1] + T_REF / 2
@@ -676,10 +678,10 @@ def analyse(setting, preset, ref_start, wave, failures, periods=PERIODS, step_at
 
     # TDC check: summed Δ over TRACK against the whole stage transitions of the GRO in windows A and B
     lengths = lock.window_lengths(t, wave["v(en)"], wave["v(sel)"], vdd / 2, refs, 3e-9)
-    window = range(SPUR_FIRST, SPUR_LAST + 1)
+    window = range(SPUR_FIRST, window_last + 1)
     quantum = float(np.nanmedian([lengths[k, 0] / advances[k, 0] for k in window]))
-    figures.update(mean_delta=float(np.mean(delta[SPUR_FIRST:SPUR_LAST + 1])),
-                   mean_advance_quanta=float(np.mean(advance[SPUR_FIRST:SPUR_LAST + 1])), quantum_ps=quantum * 1e12)
+    figures.update(mean_delta=float(np.mean(delta[SPUR_FIRST:window_last + 1])),
+                   mean_advance_quanta=float(np.mean(advance[SPUR_FIRST:window_last + 1])), quantum_ps=quantum * 1e12)
     try:
         if not whole:
             raise Skipped
@@ -755,16 +757,16 @@ def analyse(setting, preset, ref_start, wave, failures, periods=PERIODS, step_at
 
     # Delays from the reference pad to the injection and to the logic clock, and the lock state: the delay from
     # each injection to the next rising crossing of ring pair 2, in output periods
-    inside = (injections > refs[SPUR_FIRST]) & (injections < refs[SPUR_LAST + 1])
+    inside = (injections > refs[SPUR_FIRST]) & (injections < refs[window_last + 1])
     for name, key in (("v(inj)", "ref_to_inj_ps"), ("v(clk)", "ref_to_clk_ps")):
         rising = measure.crossings(t, wave[name], vdd / 2, "rise") if name != "v(inj)" else injections
-        figures[key] = float(np.mean(lock.edge_delays(rising, refs[SPUR_FIRST:SPUR_LAST + 1], T_REF / 4))) * 1e12
+        figures[key] = float(np.mean(lock.edge_delays(rising, refs[SPUR_FIRST:window_last + 1], T_REF / 4))) * 1e12
     ring_edges = measure.crossings(t, wave["v(p2)"], vdd / 2, "rise")
     figures["lock_fraction"] = lock.edge_fraction(injections[inside], ring_edges, T_OUT)
 
     # Place of the injection in window A, in output cycles
     places = lock.injection_places(t, wave["v(en)"], wave["v(sel)"], vdd / 2,
-                                   injections[(injections > refs[SPUR_FIRST]) & (injections < refs[SPUR_LAST + 1])])
+                                   injections[(injections > refs[SPUR_FIRST]) & (injections < refs[window_last + 1])])
     figures["injection_place_cycles"] = float(np.nanmean(places)) / T_OUT if np.any(np.isfinite(places)) else -1.0
 
     # RATIO as read back in the access cycle of its read
@@ -774,7 +776,7 @@ def analyse(setting, preset, ref_start, wave, failures, periods=PERIODS, step_at
 
     # Spur and deterministic jitter over the spur window
     first = refs[SPUR_FIRST]
-    last = first + (SPUR_LAST + 1 - SPUR_FIRST) * T_REF
+    last = first + (window_last + 1 - SPUR_FIRST) * T_REF
     spur = measure.spur_dbc(t, wave["v(clk_out)"], F_TARGET, F_REF, first, last)
     window = edges[(edges >= first) & (edges < last)]
     djpp = measure.djpp(window, T_OUT)
@@ -924,13 +926,14 @@ def loop_figures(setting, fit):
 
     cpu["preparation"] = deck.cpu_minutes() - mark
 
-    # Balance the windows in the spur run's own deck, started in lock at the free-running point. The CHECK step
-    # reaches the code only after the spur window, so this run holds the largest one until the fit gives the lock range.
+    # Balance the windows in the spur run's own deck, started in lock at the free-running point, over the first
+    # periods of the spur window, where A - B holds within a few hundredths of a quantum. The CHECK step reaches the
+    # code only after the spur window, so this run holds the largest one until the fit gives the lock range.
     progress("free-running point found, balance run from PRESET")
     mark = deck.cpu_minutes()
     preset["check"] = 16
-    ref_start, (wave,) = whole_runs(setting, preset, voltages, [("loop_balance", SPUR_LAST + 1, None)])
-    found, _, _, shape = analyse(setting, preset, ref_start, wave, failures, SPUR_LAST + 1)
+    ref_start, (wave,) = whole_runs(setting, preset, voltages, [("loop_balance", BALANCE_LAST + 1, None)])
+    found, _, _, shape = analyse(setting, preset, ref_start, wave, failures, BALANCE_LAST + 1)
     cpu["balance"] = deck.cpu_minutes() - mark
     advance, quantum = found["mean_advance_quanta"], shape["quantum"]
     if not (math.isfinite(advance) and quantum > 0):
@@ -956,7 +959,7 @@ def loop_figures(setting, fit):
     side, tones = lock.offset_side(pattern, shape["first"], OFFSET)
     offset = side * OFFSET / T_REF / preset["gain_per_lsb"]
     print(f"loop: balance run at code {free_code:.4f}: mean A - B {advance:+.3f} quanta of {quantum * 1e12:.1f} ps over "
-          f"periods {SPUR_FIRST} to {SPUR_LAST}, {per_code:.3f} quanta per LSB, so the window balances at code "
+          f"periods {SPUR_FIRST} to {BALANCE_LAST}, {per_code:.3f} quanta per LSB, so the window balances at code "
           f"{balanced:.4f}; the reference tone of its pattern reads {tones[1] * 1e12:.2f} ps faster and "
           f"{tones[-1] * 1e12:.2f} ps slower by {OFFSET * 1e12:.0f} ps a period", file=sys.stderr)
     figures.update(free_running_code=free_code, balance_run_advance_quanta=advance, balance_code=balanced,

@@ -48,8 +48,8 @@ STEP_SPARE_PERIODS = 3
 BIAS_PERIODS = 800
 SWEEP_LOW = 0.9
 SWEEP_HIGH = 1.2
-# The T_g sweep is in the model bench at tt; `make tg-sweep` runs it at every corner outside CI
-SWEEP_CORNERS = ("tt",)
+# The T_g sweep runs outside CI, by `make tg-sweep` at every corner; no row reads it
+SWEEP_CORNERS = ()
 HELD_GEAR = 0xA5
 CALIBRATION_PERIODS = 40
 LOCK_TIME_LIMIT = 100e-6

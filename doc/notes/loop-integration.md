@@ -1,6 +1,14 @@
 # Whole loop on transistors
 
-The loop bench (`gabilo/loop.py`, bench `loop`) first finds band, code and fraction for 600 MHz in its own deck, free-running with injection off, then runs every block on transistors for 26 reference periods (phase step at period 3, spur over periods 8 to 17, code step at period 18) with ctrl in d_cosim. These are the failures met while closing it at tt, each with its cause and fix.
+The loop bench (`gabilo/loop.py`, bench `loop`) first finds band, code and fraction for 600 MHz in its own deck, free-running with injection off. It then runs every block on transistors with ctrl in d_cosim, started in lock through PRESET, three times:
+
+| run | preset | periods | holds |
+|---|---|---|---|
+| balance run | the free-running point | 7 | the first four periods of the spur window (3 to 6), where the mean GRO advance A − B gives the balance |
+| spur run | the balance, offset by 4 ps of correction a period | 16 | the spur window, then the CHECK code step reaching the code in period 11 and four periods after it |
+| twin | as the spur run | 7 | a 50 ps reference phase step on the reference edge of period 3, the first that finds ctrl in TRACK, and four periods after it |
+
+The spur run and its twin run side by side from the same initial conditions. The model bench fits the model at the corner in a process of its own beside them, and afterwards runs its own twin in the transistors' lock state. These are the failures met while closing the bench at tt, each with its cause and fix.
 
 ## Frequency read on the output buffer
 
@@ -36,9 +44,13 @@ The bank's bottom plates are left to each deck's operating point. An off plate f
 
 Started from the rest point, the ring at band 1, code 142 (tt) runs at 598.5 MHz over 5 to 14 ns, 602.6 MHz over 14 to 30 ns and 605.3 MHz over 80 to 120 ns. Started from its own operating point it runs at 604.1 MHz over 5 to 14 ns and also ends near 605.1 MHz. The first search window (5 to 14 ns) therefore put the free-running point about three codes too high. The search runs now last 22 ns and are read from 12 ns, and the balance adds a third whole code where the first two do not bracket the balance. The ring still creeps by about 0.05 % in 20 ns after 100 ns, which is the floating bottom plates of the bank pumping charge. The ring with its plates held at vdda removes this.
 
-## Balanced preset
+## Balance in the spur window's conditions
 
-The spur run starts from the code at which the GRO advances equally in windows A and B with injection on. The bench runs the analog blocks with every ctrl output held at the two whole codes around the free-running point, with injection from the start and the divider released so that window A holds the injection in its first cycle. It reads the GRO advance of each window as its length on en over the GRO period measured in window A of the same period, in stage quanta, over periods 2 to 4, and interpolates the code where A − B is zero. Where the two codes do not bracket it, a third code is run and the pair that brackets it is used. The fraction goes to FRAC in 1/256 LSB.
+The spur run must start where the GRO advances equally in windows A and B. The first bench found that point in separate decks of the analog blocks with every ctrl output held at the two whole codes around the free-running point, read over periods 2 to 4, and interpolated (110.888 at tt). In the spur window of the whole-loop run the GRO advance then differed by +0.178 quanta between the windows, about 0.11 % of frequency, and that error was the whole of the run's 21.9 ps DJpp.
+
+The held decks differ from the spur window in these ways: they start from their own operating point at one band and code, while the spur window follows the programming burst with band 0 and code 128 for the first 15 to 23 ns and vfine precharged; they are read 40 to 100 ns after the start instead of 150 to 310 ns; their code lines are ideal sources through 1 kOhm instead of ctrl's kit buffers on vddd; they hold one whole code instead of the modulator's dither; and the TDC's scramble is held at level 0. The balance is therefore taken in the spur run's own deck. The balance run is the spur run at the free-running point, stopped after period 6. Its mean A − B over periods 3 to 6, divided by the advance per LSB (the tuning gain from the search times T_ref over the GRO quantum measured in the same run), gives the balance code. In the tt run a balance run over the whole window (periods 3 to 10) at 110.774 read +0.074 quanta with no trend (+0.06 to +0.10 a period from period 3 on, +0.068 over periods 3 to 6), so the balance lies at 110.679, 0.21 LSB below the held decks' 110.888. At 110.888 this run would read +0.16 quanta, which is the +0.178 that the earlier run saw. The balance run has since been cut to periods 3 to 6, which saves four of its eleven periods.
+
+The plan's offset for the loop's settled error, 4 ps of correction a period, goes to the side that gives the larger spur. The side is predicted from the balance run's edge pattern (each edge's offset from a line through the window, averaged over the periods) with the sawtooth of its own residual A − B removed: a ring faster by c a period walks each edge c/N earlier from the edge after the injection, and the side whose added sawtooth gives the larger component at the reference frequency is taken. The spur run prints the offset, its side, the mean A − B over its window, and that mean less the offset in quanta, which must lie within 0.05 quanta of zero (`balance_ok`).
 
 ## Register port and the programming burst
 
@@ -48,7 +60,7 @@ ctrl drives band 0 and code 128 until the BAND and CODE writes take effect. vfin
 
 ctrl's outputs follow clk by 0.8 ns in the deck, near a flop and output buffer at the slow corner. With the 10 ps of an ideal model, inj_en would rise about 270 ps after the reference edge, while the pulse of the edge that sets it is still forming (it ends about 520 ps after the edge at tt), and that pulse could be cut short. With 0.8 ns, inj stayed below 1 mV before the first full pulse in a seven-period run of the same deck at tt.
 
-The divider is released two output cycles ahead of the balance runs' alignment. PHASE then reads hit 0, steps, reads hit 1, steps once more and enters TRACK two periods after the first injection, with the injection in the first cycle of window A. In the seven-period run at tt the states read PHASE, PHASE, then TRACK with lock, hit read 0 then 1, the miss flag read 1 in PHASE and 0 in TRACK, and RATIO read back 12.
+The divider is released so that the first injection falls two output cycles before window A. PHASE's search must read a hit of 0 before a hit of 1, so its second check is the first that can end it. PHASE reads hit 0, steps, reads hit 1, steps once more and enters TRACK in period 2, with the injection in the first cycle of window A. The bench fails when ctrl enters TRACK in another period. ctrl's lock flag in these runs comes from PRESET's path, which sets lock without the frequency check, and the bench says so in its output. The model's cold start shows lock detection with the frequency check.
 
 ## CPU of the bench
 
@@ -63,7 +75,7 @@ Source stepping instead of gmin stepping halves the operating point at ff_cold (
 
 ## Code step
 
-The code step is a write of CTRL with enable and step_up (0x11), which adds the CHECK step s once. s is the largest number of sixteenths of an LSB whose frequency step stays within a third of the lock range that the model's injection runs measure at N = 12 and that corner, from the tuning curve at the preset. The step's size is the change of the correction inside window A, read from the output edges as the two output cycles from the edge before each injection less the two cycles N/2 later, over the six periods after the step reaches the code, against a line through the settled periods before it. The TDC is checked apart from it: the summed Δ over TRACK must lie within one count of the GRO's stage transitions between the latches.
+The code step is a write of CTRL with enable and step_up (0x11), which adds the CHECK step s once. s is the largest number of sixteenths of an LSB whose frequency step stays within a third of the lock range that the model's injection runs measure at N = 12 and that corner, from the tuning curve at the preset. The step's size is the change of the correction inside window A, read from the output edges as the two output cycles from the edge before each injection less the two cycles N/2 later, over the four periods after the step reaches the code (12 to 15), against a line through periods 3 to 11. The TDC is checked apart from it: the summed Δ over TRACK must lie within one count of the GRO's stage transitions between the latches.
 
 The prediction takes the vfine of the run itself: the tuning gain times the integral of vfine between injections, read against a line through the same periods before the step. The first prediction integrated the ideal code step through the DAC filter instead. The modulator dithers the code between two whole codes, and where it holds one code for two periods vfine steps by about 0.1 mV, which moves the correction by about 3 ps. At ff_cold, in a run whose only such event fell in period 12, the line through the periods before the step followed it, and the step read 7.2 ps against 13.3 ps through the filter, so `loop.locked` read 0. Read the same way from vfine, the prediction is 7.4 ps. Over the eight whole-loop runs of the round (three corners, both schedules) the measured step lies within 8 % of the prediction from vfine. The prediction through the filter is still printed as `code_step_filter_ps`.
 
@@ -73,7 +85,7 @@ The cross-check compares the FFT spur with the peak-to-peak of the edge pattern 
 
 ## Settling
 
-The settling time is `measure.settling_time` over the output edges from the 50 ps reference step at period 5 to period 15: each edge's error less the same edge's error one period before the step, integrated and divided by the step. The model bench's `settling` gives the model's figure for the same step, and `settling_error_pct` is their difference over the transistor figure. The loop bench prints the transistor figures first and then fits and runs the model, because the model adds about 8 CPU-minutes of block runs.
+The settling time is read from the twin less the spur run, edge by edge on the rising crossings of ring pair 2, where the model takes its output (`lock.twin_settling`). The two runs are equal up to the step, so the difference is exactly zero before it, and the bench prints the largest difference there. The final value is the mean difference over the twin's last reference period. The last edge whose difference lies more than 10 ps from it is the last one that the injection has not yet corrected, and the settling time runs from the stepped reference edge to the edge after it, the first settled one. The time to the last unsettled edge is printed as `settling_unsettled_edge_ns`. The model bench runs the same pair on the model, in the lock state whose delay from the injection to the next pair-2 edge lies within a quarter period of the transistors' (`lock_fraction`), and `settling_error_pct` compares the two. Each run's β is printed beside it (`beta_transistor`, `model_beta`).
 
 ## Results of this round
 

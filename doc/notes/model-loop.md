@@ -124,7 +124,7 @@ These come from `signoff sim signoff/gabilo.toml model --corner CORNER` on the s
 
 The lock time runs from reset release to the lock flag: BIAS 256 periods, BAND 514, FINE 1674, PHASE 3 to 12, CHECK 620, ACQUIRE 140, then TRACK with lock. It is the same within 0.2 us at the three corners, because every state but PHASE lasts a fixed number of periods. Each settled correction in the T_g sweep lies within 2.6 of its standard errors of zero, about what the largest of 14 to 16 samples of pure count noise would show, so the sweep shows no bias of the scrambled TDC. With 800 held periods it resolves only about 4 to 9 ps (two standard errors), not the 4 ps share of the spur budget. D here is taken from the zero crossing of ring pair 2, where the model's p2 switches, and is about 190 ps longer than the divider bench's figure from the clk_out pin.
 
-The bench takes 20 to 27 CPU-minutes a corner, against the 8 planned: the block runs take 3 to 5 minutes, the T_g sweep 11 to 15, the cold start 4 to 5 and the noise budget 2 at tt. The sweep's held runs and the cold start are most of it, at about 0.05 CPU-s a reference period with the coarse steps. The sign-off time limit of the bench is 60 minutes. Since the sign-off run at d2bb5a6 the bench runs the T_g sweep at tt only, where the noise budget also runs, and `make tg-sweep` runs it at every corner through the bench `tg_sweep`, which no row reads. In that run the bench took 31.6, 14.0 and 17.9 CPU-minutes at tt, ss_hot and ff_cold, on a machine that ran every bench a quarter to a third slower than before.
+The bench takes 20 to 27 CPU-minutes a corner, against the 8 planned: the block runs take 3 to 5 minutes, the T_g sweep 11 to 15, the cold start 4 to 5 and the noise budget 2 at tt. The sweep's held runs and the cold start are most of it, at about 0.05 CPU-s a reference period with the coarse steps. The sign-off time limit of the bench is 60 minutes. Since the sign-off run at d2bb5a6 the bench runs the T_g sweep at tt only, where the noise budget also runs, and `make tg-sweep` runs it at every corner through the bench `tg_sweep`, which no row reads. In that run the bench took 31.6, 14.0 and 17.9 CPU-minutes at tt, ss_hot and ff_cold, on a machine that ran every bench a quarter to a third slower than before. To bring CI under its 400 CPU-minutes, the bench now leaves the T_g sweep out at every corner, and `make tg-sweep` runs it by name.
 
 ### Weak injection figures
 
