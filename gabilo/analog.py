@@ -33,10 +33,9 @@ LOGIC_INPUTS = ["hit", "miss", "div_out", "s5", "s4", "s3", "s2", "s1", "s0",
                 "cb3", "cb2", "cb1", "cb0", "pb4", "pb3", "pb2", "pb1", "pb0", "clk"]
 
 
-def analog_core(rst_node="rst", tdc=True, scramble=True):
-    """Every analog block as it stands on the chip, with the clock sink and the logic's input loads.
-    Without the TDC, en and sel carry its input load instead; the ring does not see the TDC."""
-    lines = [
+def ring_and_buffer():
+    """Supplies, bias, ring and output buffer with its clock sink and wire, as on the chip."""
+    return [
         "Vdda vdda 0 {vdd}",
         "Vddd vddd 0 {vdd}",
         "xbias vdda 0 vbp vbn bias",
@@ -44,6 +43,13 @@ def analog_core(rst_node="rst", tdc=True, scramble=True):
         "xbuf vdda 0 p2 clk_out out_buffer",
         "xsink clk_out 0 0 vddd vddd clk_sink sky130_fd_sc_hd__clkbuf_4",
         "Cw_clk_out clk_out 0 50f",
+    ]
+
+
+def analog_core(rst_node="rst", tdc=True, scramble=True):
+    """Every analog block as it stands on the chip, with the clock sink and the logic's input loads.
+    Without the TDC, en and sel carry its input load instead; the ring does not see the TDC."""
+    lines = ring_and_buffer() + [
         f"xdiv vdda 0 clk_out {rst_node} nsel1 nsel0 step inj en sel hit div_out s5 s4 s3 s2 s1 s0 miss divider",
         "xtdc vdda 0 en sel ca3 ca2 ca1 ca0 pa4 pa3 pa2 pa1 pa0 cb3 cb2 cb1 cb0 pb4 pb3 pb2 pb1 pb0 sc3 sc2 sc1 sc0 tdc"
         if tdc else "Cin_en en 0 10f\nCin_sel sel 0 10f",

@@ -99,14 +99,7 @@ def ring_core_deck():
     """Ring, bias, DAC, pulse generator and output buffer as on the chip, with the divider's clock input
     (75 fF, from the divider bench) and the TDC's window inputs as capacitors, because the divider's
     300 devices would triple the cost of every run."""
-    return "\n".join([
-        "Vdda vdda 0 {vdd}",
-        "Vddd vddd 0 {vdd}",
-        "xbias vdda 0 vbp vbn bias",
-        "xring vdda 0 inj band3 band2 band1 band0 vfine vbp vbn p2 ring_core",
-        "xbuf vdda 0 p2 clk_out out_buffer",
-        "xsink clk_out 0 0 vddd vddd clk_sink sky130_fd_sc_hd__clkbuf_4",
-        "Cw_clk_out clk_out 0 50f",
+    return "\n".join(analog.ring_and_buffer() + [
         "Cdivider_clk clk_out 0 75f",
         "xdac vdda 0 c7 c6 c5 c4 c3 c2 c1 c0 vfine dac",
         "xpg vdda 0 ref inj_en pw2 pw1 pw0 inj clk pulse_gen",
