@@ -48,7 +48,11 @@ Started from the rest point, the ring at band 1, code 142 (tt) runs at 598.5 MHz
 
 The spur run must start where the GRO advances equally in windows A and B. The first bench found that point in separate decks of the analog blocks with every ctrl output held at the two whole codes around the free-running point, read over periods 2 to 4, and interpolated (110.888 at tt). In the spur window of the whole-loop run the GRO advance then differed by +0.178 quanta between the windows, about 0.11 % of frequency, and that error was the whole of the run's 21.9 ps DJpp.
 
-The held decks differ from the spur window in these ways: they start from their own operating point at one band and code, while the spur window follows the programming burst with band 0 and code 128 for the first 15 to 23 ns and vfine precharged; they are read 40 to 100 ns after the start instead of 150 to 310 ns; their code lines are ideal sources through 1 kOhm instead of ctrl's kit buffers on vddd; they hold one whole code instead of the modulator's dither; and the TDC's scramble is held at level 0. The balance is therefore taken in the spur run's own deck. The balance run is the spur run at the free-running point, stopped after period 6. Its mean A − B over periods 3 to 6, divided by the advance per LSB (the tuning gain from the search times T_ref over the GRO quantum measured in the same run), gives the balance code. In the tt run a balance run over the whole window (periods 3 to 10) at 110.774 read +0.074 quanta with no trend (+0.06 to +0.10 a period from period 3 on, +0.068 over periods 3 to 6), so the balance lies at 110.679, 0.21 LSB below the held decks' 110.888. At 110.888 this run would read +0.16 quanta, which is the +0.178 that the earlier run saw. The balance run has since been cut to periods 3 to 6, which saves four of its eleven periods.
+The held decks differ from the spur window in these ways: they start from their own operating point at one band and code, while the spur window follows the programming burst with band 0 and code 128 for the first 15 to 23 ns and vfine precharged; they are read 40 to 100 ns after the start instead of 150 to 310 ns; their code lines are ideal sources through 1 kOhm instead of ctrl's kit buffers on vddd; they hold one whole code instead of the modulator's dither; and the TDC's scramble is held at level 0.
+
+Two runs at tt separate these. The held decks, run for 11 periods at codes 110 and 111, read A − B flat from period 2 to 10 (−0.66 and +0.09 to +0.10 quanta a period), so the time after the start is not the cause, and they balance at 110.876 as before. The spur run's own deck at 110.774, with the modulator running, read +0.074 quanta over periods 3 to 10, where the held decks interpolate to −0.077: the ring runs 0.15 quanta (17 ps a period, about 0.08 %) faster in the spur window at the same mean code. Its vfine sits 0.20 to 0.27 mV above the level that the held decks interpolate to at that code, which at 0.31 quanta per mV is about 0.07 quanta of the difference. vfine moves up while the modulator toggles the code lines every period. The rest, about 0.08 quanta, is not attributed to one of the other differences yet. The balance is therefore taken in the spur run's own deck, which holds all of them.
+
+The balance run is the spur run at the free-running point, stopped after period 6. Its mean A − B over periods 3 to 6, divided by the advance per LSB (the tuning gain from the search times T_ref over the GRO quantum measured in the same run), gives the balance code. In the tt run a balance run over the whole window (periods 3 to 10) read +0.074 quanta with no trend (+0.06 to +0.10 a period, +0.068 over periods 3 to 6), so the balance lies at 110.679, 0.21 LSB below the held decks' 110.876. At 110.888, the preset of the earlier run, this deck would read +0.16 quanta, which is the +0.178 that the earlier run saw. The balance run has since been cut to periods 3 to 6, which saves four of its eleven periods.
 
 The plan's offset for the loop's settled error, 4 ps of correction a period, goes to the side that gives the larger spur. The side is predicted from the balance run's edge pattern (each edge's offset from a line through the window, averaged over the periods) with the sawtooth of its own residual A − B removed: a ring faster by c a period walks each edge c/N earlier from the edge after the injection, and the side whose added sawtooth gives the larger component at the reference frequency is taken. The spur run prints the offset, its side, the mean A − B over its window, and that mean less the offset in quanta, which must lie within 0.05 quanta of zero (`balance_ok`).
 
