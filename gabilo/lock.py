@@ -475,3 +475,16 @@ def twin_settling(base, twin, step_time, step, ratio, share=0.2):
     if last >= count - ratio:
         raise MeasureError("an edge of the last period still lies outside the band, so the twin has not settled")
     return float(twin[last + 1] - at), float(twin[last] - at), final, float(np.max(np.abs(difference[before])))
+
+
+def vfine_corrections(t, vfine, injections, level, volts_gain):
+    """Correction that vfine alone predicts at each injection after the first: the tuning gain times the integral
+    of vfine less level since the injection before, in seconds of phase."""
+    time, value = _waveform(t, vfine)
+    gain = _scalar(volts_gain, "volts_gain")
+    injections = _edges(injections, "injections")
+    if injections[0] < time[0] or injections[-1] > time[-1]:
+        raise MeasureError("an injection lies outside the vfine record")
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))])
+    held = np.interp(injections, time, area)
+    return gain * (np.diff(held) - _scalar(level, "level") * np.diff(injections))
