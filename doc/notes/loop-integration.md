@@ -68,7 +68,9 @@ The divider is released so that the first injection falls two output cycles befo
 
 ## CPU of the bench
 
-The whole bench took 51 to 65 CPU-minutes a corner, and at ff_cold its 58 minutes of wall time set the sign-off run's length. At ff_cold each search, delay and balance deck spent 40 to 60 s in dynamic gmin stepping for its operating point, and the delay deck's 2 ps time step made it 4 minutes long. These changes shorten the chain of runs without changing what is measured:
+In the tt run of the two-run bench (see Results of the two-run bench) the parts took: the rest point, search and DAC step 3.7 CPU-minutes, the model's block runs and fit in their own process 8.3, the balance run 17.2 (11 periods), the spur run and its twin side by side 36.4, OpenSTA for ctrl's power and the model's twin about 1, the whole bench 66.2. The machine ran other benches on all eight cores at the time. Each whole-loop run also simulates the 72 ns of the programming burst, about 3.7 reference periods, so the three runs hold about 41 period-equivalents at about 1.2 CPU-minutes each. The balance run has since been cut to 7 periods (periods 3 to 6), about 5 CPU-minutes less, which leaves the transistor part near 48 CPU-minutes against the plan's 30.
+
+The 27-period bench took 51 to 65 CPU-minutes a corner, and at ff_cold its 58 minutes of wall time set the sign-off run's length. At ff_cold each search, delay and balance deck spent 40 to 60 s in dynamic gmin stepping for its operating point, and the delay deck's 2 ps time step made it 4 minutes long. These changes shorten the chain of runs without changing what is measured:
 - The search's two band probes run side by side, its first code step assumes 0.4 % per LSB (0.22 to 0.63 % at the three corners) instead of 0.25 %, and the tuning gain comes from a run that the search has already made 3 to 12 codes away, so the code + 5 run is made only when there is none.
 - The delay deck is gone. The balance runs place their first injection by a delay of 240 ps from the reference pad to inj (183 to 296 ps at the three corners), which leaves it more than 600 ps from the window edges, and they measure the delays to inj and to clk in each period, which the whole-loop run then uses. At ff_cold the balance run read 186.4 ps where the delay deck had read 182.8 ps. The window difference does not depend on where in window A the injection lands, because the correction is the ring's frequency error over a reference period. Waiting for pulse_gen's delay from the model's block runs instead held the balance runs 3 minutes at ff_cold.
 - The code step is written in period 18 and the run has 27 periods, so that six periods still follow the step. With three periods after the step the measured step at tt left its prediction by 38 % in a reanalysis of the last waveforms, because the tt run reads about 2 ps above the prediction in every period.
@@ -91,9 +93,34 @@ The cross-check compares the FFT spur with the peak-to-peak of the edge pattern 
 
 The settling time is read from the twin less the spur run, edge by edge on the rising crossings of ring pair 2, where the model takes its output (`lock.twin_settling`). The two runs are equal up to the step, so the difference is exactly zero before it, and the bench prints the largest difference there. The final value is the mean difference over the twin's last reference period. The last edge whose difference lies more than 10 ps from it is the last one that the injection has not yet corrected, and the settling time runs from the stepped reference edge to the edge after it, the first settled one. The time to the last unsettled edge is printed as `settling_unsettled_edge_ns`. The model bench runs the same pair on the model, in the lock state whose delay from the injection to the next pair-2 edge lies within a quarter period of the transistors' (`lock_fraction`), and `settling_error_pct` compares the two. Each run's β is printed beside it (`beta_transistor`, `model_beta`).
 
-## Results of this round
+## Results of the two-run bench
 
-Schematic netlists, ctrl in d_cosim, no mismatch, `signoff sim signoff/gabilo.toml loop --corner CORNER`, 28 periods. The model's figures come from its own process in the same bench.
+Schematic netlists, ctrl in d_cosim, no mismatch, `signoff sim signoff/gabilo.toml loop --corner CORNER`. The tt run had a balance run over periods 3 to 10. Its settling figures come from `python -m gabilo.loop reanalyse` on the same run's waveforms, because the run itself still read the settling on clk_out edges after the step only, which gave 0 ns. The model's figures come from its own process in the same bench, and are model figures.
+
+| figure | tt |
+|---|---|
+| free-running point, balance in the spur deck, preset (band 3) | 110.774, 110.679, 110.632 |
+| mean A − B of the balance run over periods 3 to 10 | +0.074 quanta of 109.7 ps |
+| offset, side from the pattern (reference tone faster, slower) | −4 ps a period, slower (1.05, 1.73 ps) |
+| mean A − B over the spur window, less the offset | −0.032, +0.005 quanta |
+| states by period, hit | PHASE, PHASE, then TRACK from period 2; hit 0 then 1 |
+| cycles a period over periods 3 to 15, drift over the window, misses | 12 every period, 2.62 ps, none |
+| code step, CHECK step, measured against predicted from vfine | 11/16 LSB, 0.295 %, 6.15 against 6.17 ps |
+| loop.locked | 1 |
+| summed Δ against GRO stage transitions, periods that agree | 0 against 0, 11 of 11 |
+| spur, DJpp, periodic DJpp, spur against periodic DJpp | −51.4 dBc, 7.69 ps, 5.04 ps, 4.96 dB |
+| twin less spur run before the step | 0 ps at every edge |
+| lock state, injection to the next pair-2 edge | 0.412 of T_out (model 0.409) |
+| settling, transistors against model, β of each | 0.926 ns (β 1.041) against 0.922 ns (β 1.041, kinj 12, kover 0.333) |
+| settling_error_pct | 0.41 % |
+| analog power, ctrl's power, total | 2.96, 1.35, 4.31 mW |
+| CPU: balance run, spur run and twin, whole bench | 17.2, 36.4, 66.2 min |
+
+The twin's difference on pair 2 reads 56.3 ps over the first period after the step, 48.8 to 49.1 ps over the second and 50.0 to 50.4 ps after that. The model reads 51.3 to 52.6, then 50.1 and 50.0 ps. Both settle at the first edge after the injection, about T_out/4 later (0.41 of T_out after the injection, with the injection 233 ps after the reference edge), so each settling time is the delay to that edge and the two agree.
+
+## Results of the 27-period run
+
+Schematic netlists, ctrl in d_cosim, no mismatch, `signoff sim signoff/gabilo.toml loop --corner CORNER`, 28 periods, before the bench was rebuilt as the balance run, spur run and twin. The model's figures come from its own process in the same bench.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
