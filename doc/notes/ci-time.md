@@ -11,3 +11,16 @@ The plan bounds a whole `.ci/run` at 60 minutes on 8 cores. The sign-off check r
 Run 3 did less work than run 2. Alone on the machine, the changes took the ff_cold bench's preparation from 23 to 16.5 minutes of wall time, and the model bench at ss_hot from 17.9 to 11.1 CPU-minutes. In the sign-off run itself every bench took a quarter to a third more CPU than in run 2 (the tt loop bench 56.6 against 45.4 CPU-minutes for the same transistor runs), the ff_cold bench's preparation took 24 minutes and its 27-period run 47 minutes against 35 for 28 periods in run 2. The machine's speed is not under the project's control, so run 3's figure says as much about the load as about the benches.
 
 What the bound needs is a shorter transistor chain at each corner. The specification's two-run fallback gives it: the settling of the phase step from the behavioural loop fitted at the corner, which the bench already runs, and ten reference periods on transistors started in lock. Started in lock, the spur window can begin within a period or two of the start instead of at period 6, and the phase step and the code step would go to the model's run. That is not built yet.
+
+The loop bench is now built that way on transistors alone (see the whole-loop note): a balance run and the spur run with its twin, each started in lock through PRESET, with the model fitted and its twin run in a process of its own. At tt, on a machine whose eight cores were all busy, it took 65.9 CPU-minutes: 3.7 for the search, 8.3 for the model's block runs and fit, 17.2 for an 11-period balance run, 36.4 for the spur run and its twin side by side, and its wall time from start to end was about 57 minutes. The balance run has since been cut to 7 periods. The transistor part is then near 48 CPU-minutes a corner, above the plan's 30, because every run also simulates the 72 ns programming burst (about 3.7 reference periods) and each period costs about 1.2 CPU-minutes on a loaded machine.
+
+An estimate of the next whole CI run from the measured parts, not a run:
+
+| part | CPU-minutes |
+|---|---|
+| loop bench, three corners (about 61 each, ff_cold likely more) | about 185 |
+| model bench, three corners, T_g sweep now out of CI (`make tg-sweep`) | about 50 |
+| every other bench and the faults, as at d2bb5a6 | about 254 |
+| total | about 490 |
+
+That is still about 90 CPU-minutes over the bound of 400, and the loop bench at ff_cold would again be near 60 minutes of wall time. The largest parts outside the loop and model benches are the drift run (13 to 24 CPU-minutes a corner) and the buffer bench's ten mismatch samples (about 12.6 a corner).

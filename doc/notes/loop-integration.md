@@ -68,7 +68,7 @@ The divider is released so that the first injection falls two output cycles befo
 
 ## CPU of the bench
 
-In the tt run of the two-run bench (see Results of the two-run bench) the parts took: the rest point, search and DAC step 3.7 CPU-minutes, the model's block runs and fit in their own process 8.3, the balance run 17.2 (11 periods), the spur run and its twin side by side 36.4, OpenSTA for ctrl's power and the model's twin about 1, the whole bench 66.2. The machine ran other benches on all eight cores at the time. Each whole-loop run also simulates the 72 ns of the programming burst, about 3.7 reference periods, so the three runs hold about 41 period-equivalents at about 1.2 CPU-minutes each. The balance run has since been cut to 7 periods (periods 3 to 6), about 5 CPU-minutes less, which leaves the transistor part near 48 CPU-minutes against the plan's 30.
+In the tt run of the two-run bench (see Results of the two-run bench) the parts took: the rest point, search and DAC step 3.7 CPU-minutes, the model's block runs and fit in their own process 8.3, the balance run 17.2 (11 periods), the spur run and its twin side by side 36.4, OpenSTA for ctrl's power 0.3, the whole bench 65.9 before the model's twin, which took 0.3 CPU-minutes. The machine ran other benches on all eight cores at the time. Each whole-loop run also simulates the 72 ns of the programming burst, about 3.7 reference periods, so the three runs hold about 41 period-equivalents at about 1.2 CPU-minutes each. The balance run has since been cut to 7 periods (periods 3 to 6), about 5 CPU-minutes less, which leaves the transistor part near 48 CPU-minutes against the plan's 30.
 
 The 27-period bench took 51 to 65 CPU-minutes a corner, and at ff_cold its 58 minutes of wall time set the sign-off run's length. At ff_cold each search, delay and balance deck spent 40 to 60 s in dynamic gmin stepping for its operating point, and the delay deck's 2 ps time step made it 4 minutes long. These changes shorten the chain of runs without changing what is measured:
 - The search's two band probes run side by side, its first code step assumes 0.4 % per LSB (0.22 to 0.63 % at the three corners) instead of 0.25 %, and the tuning gain comes from a run that the search has already made 3 to 12 codes away, so the code + 5 run is made only when there is none.
@@ -114,7 +114,7 @@ Schematic netlists, ctrl in d_cosim, no mismatch, `signoff sim signoff/gabilo.to
 | settling, transistors against model, β of each | 0.926 ns (β 1.041) against 0.922 ns (β 1.041, kinj 12, kover 0.333) |
 | settling_error_pct | 0.41 % |
 | analog power, ctrl's power, total | 2.96, 1.35, 4.31 mW |
-| CPU: balance run, spur run and twin, whole bench | 17.2, 36.4, 66.2 min |
+| CPU: balance run, spur run and twin, whole bench | 17.2, 36.4, 65.9 min |
 
 The twin's difference on pair 2 reads 56.3 ps over the first period after the step, 48.8 to 49.1 ps over the second and 50.0 to 50.4 ps after that. The model reads 51.3 to 52.6, then 50.1 and 50.0 ps. Both settle at the first edge after the injection, about T_out/4 later (0.41 of T_out after the injection, with the injection 233 ps after the reference edge), so each settling time is the delay to that edge and the two agree.
 
