@@ -466,7 +466,7 @@ def twin_settling(base, twin, step_time, step, ratio, share=0.2):
     if np.count_nonzero(~before) < 2 * ratio:
         raise MeasureError(f"{np.count_nonzero(~before)} edges after the step, at least {2 * ratio} are needed")
 
-    # final value, the last edge outside the band around it and the one after it
+    # find the final value, the last edge outside the band around it and the one after it
     final = float(np.mean(difference[count - ratio:count]))
     band = share * abs(size)
     if abs(final - size) > band:

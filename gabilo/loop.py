@@ -755,7 +755,7 @@ def analyse(setting, preset, ref_start, wave, failures, periods=PERIODS, step_at
         locked = all(count == N for count in counts) and drift < 5e-12 and held and step_ok
         figures.update(locked=int(locked), code_step_ok=int(step_ok), code_step_pct=100 * preset["step_relative"])
 
-    # Delays from the reference pad to the injection and to the logic clock, and the lock state: the delay from
+    # Read the delays from the reference pad to the injection and to the logic clock, and the lock state: the delay from
     # each injection to the next rising crossing of ring pair 2, in output periods
     inside = (injections > refs[SPUR_FIRST]) & (injections < refs[window_last + 1])
     for name, key in (("v(inj)", "ref_to_inj_ps"), ("v(clk)", "ref_to_clk_ps")):
@@ -868,7 +868,7 @@ def spur_figures(setting, preset, ref_start, wave, twin, offset_quanta, failures
           "check; lock detection with the frequency check is shown by the model's cold start", file=sys.stderr)
     figures["lock_flag_from_preset"] = 1
 
-    # Settling from the twin less the spur run, edge by edge on ring pair 2, where the model takes its output
+    # Read the settling from the twin less the spur run, edge by edge on ring pair 2, where the model takes its output
     try:
         vdd = setting.vdd
         twin_refs = ref_edges(ref_start, TWIN_PERIODS, STEP_PERIOD)
@@ -967,7 +967,7 @@ def loop_figures(setting, fit):
                    offset_quanta=side * OFFSET / quantum, predicted_tone_faster_ps=tones[1] * 1e12,
                    predicted_tone_slower_ps=tones[-1] * 1e12)
 
-    # Spur run and its twin with the phase step, side by side from the same start
+    # Run the spur run and its twin with the phase step side by side from the same start
     progress("windows balanced, spur run and twin")
     mark = deck.cpu_minutes()
     set_preset(preset, balanced + offset)

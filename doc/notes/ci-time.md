@@ -12,7 +12,7 @@ Run 3 did less work than run 2. Alone on the machine, the changes took the ff_co
 
 What the bound needs is a shorter transistor chain at each corner. The specification's two-run fallback gives it: the settling of the phase step from the behavioural loop fitted at the corner, which the bench already runs, and ten reference periods on transistors started in lock. Started in lock, the spur window can begin within a period or two of the start instead of at period 6, and the phase step and the code step would go to the model's run. That is not built yet.
 
-The loop bench is now built that way on transistors alone (see the whole-loop note): a balance run and the spur run with its twin, each started in lock through PRESET, with the model fitted and its twin run in a process of its own. At tt, on a machine whose eight cores were all busy, it took 65.9 CPU-minutes: 3.7 for the search, 8.3 for the model's block runs and fit, 17.2 for an 11-period balance run, 36.4 for the spur run and its twin side by side, and its wall time from start to end was about 57 minutes. The balance run has since been cut to 7 periods. The transistor part is then near 48 CPU-minutes a corner, above the plan's 30, because every run also simulates the 72 ns programming burst (about 3.7 reference periods) and each period costs about 1.2 CPU-minutes on a loaded machine.
+The loop bench is now built that way on transistors alone (see the whole-loop note): a balance run and the spur run with its twin, each started in lock through PRESET, with the model fitted and its twin run in a process of its own. At tt, on a machine whose eight cores were all busy, it took 65.9 CPU-minutes: 3.7 for the search, 8.3 for the model's block runs and fit, 17.2 for an 11-period balance run, 36.4 for the spur run and its twin side by side, and its wall time from start to end was about 55 minutes. The balance run has since been cut to 7 periods. The transistor part is then near 48 CPU-minutes a corner, above the plan's 30, because every run also simulates the 72 ns programming burst (about 3.7 reference periods) and each period costs about 1.2 CPU-minutes on a loaded machine.
 
 An estimate of the next whole CI run from the measured parts, not a run:
 
