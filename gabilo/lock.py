@@ -157,38 +157,6 @@ def gro_transitions(t, en, sel, stages, level, ref_edges, lead, hold):
     return counts
 
 
-def balance_code(codes, differences):
-    """Code where the window difference A - B crosses zero, interpolated between the two bracketing runs,
-    or extrapolated from the two nearest when no pair brackets it."""
-    codes = np.asarray(codes, dtype=float)
-    differences = np.asarray(differences, dtype=float)
-    if codes.ndim != 1 or codes.size < 2 or codes.shape != differences.shape:
-        raise MeasureError("the balance needs at least two codes, each with one difference")
-    if not np.all(np.isfinite(codes)) or not np.all(np.isfinite(differences)):
-        raise MeasureError("the codes and differences must be finite")
-    order = np.argsort(codes)
-    codes, differences = codes[order], differences[order]
-    if np.any(np.diff(codes) <= 0):
-        raise MeasureError("two balance runs share one code")
-
-    # pick the bracketing pair, else the pair nearest zero
-    pair = None
-    for k in range(codes.size - 1):
-        if differences[k] * differences[k + 1] <= 0 and differences[k] != differences[k + 1]:
-            pair = k
-            break
-    if pair is None:
-        nearest = np.argsort(np.abs(differences))[:2]
-        pair = int(min(nearest))
-        if abs(int(nearest[0]) - int(nearest[1])) != 1:
-            raise MeasureError("the window difference is not monotonic in the code")
-    low, high = codes[pair], codes[pair + 1]
-    d_low, d_high = differences[pair], differences[pair + 1]
-    if d_high == d_low:
-        raise MeasureError("the window difference does not change with the code")
-    return float(low + d_low * (high - low) / (d_low - d_high))
-
-
 def window_corrections(edges, injections, n, t_out):
     """Correction inside window A of each injection, from the output edges: the two output cycles from the
     edge before the injection, less the two cycles n/2 later, which run free."""

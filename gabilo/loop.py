@@ -784,11 +784,10 @@ def analyse(setting, preset, ref_start, wave, failures, periods=PERIODS, step_at
     # The cross-check takes the part of the jitter that repeats every reference period, which is what the spur
     # measures. The modulator's dither wanders the phase by a few ps over the window as well, which the whole
     # DJpp holds.
-    pattern = lock.edge_pattern(window, T_OUT, N)
-    periodic = float(pattern.max() - pattern.min())
+    periodic = lock.periodic_djpp(window, T_OUT, N)
     figures.update(spur_dbc=spur, djpp_ps=djpp * 1e12, djpp_periodic_ps=periodic * 1e12,
                    spur_dj_gap_db=abs(spur - measure.spur_from_djpp(periodic, T_OUT)))
-    shape = {"pattern": pattern, "first": lock.first_after(window, injections[inside], N), "quantum": quantum}
+    shape = {"pattern": lock.edge_pattern(window, T_OUT, N), "first": lock.first_after(window, injections[inside], N), "quantum": quantum}
 
     # vfine's ripple at the reference frequency over the spur window: 1 mV gives about 6 ps of DJpp at tt
     try:

@@ -129,25 +129,6 @@ def test_window_lengths_refuse_garbled_input():
         lock.window_lengths(t, en, sel, 0.9, refs, 1e-9)
 
 
-def test_balance_interpolates_between_bracketing_codes():
-    print("balance: interpolation, order and extrapolation")
-    assert lock.balance_code([140, 141], [-0.6, 0.2]) == pytest.approx(140.75)
-    assert lock.balance_code([141, 140], [0.2, -0.6]) == pytest.approx(140.75)
-    assert lock.balance_code([140, 141], [0.4, 1.2]) == pytest.approx(139.5)
-    assert lock.balance_code([140, 141, 139], [0.4, 1.2, -0.4]) == pytest.approx(139.5)
-
-
-def test_balance_refuses_flat_or_garbled_runs():
-    with pytest.raises(MeasureError):
-        lock.balance_code([140, 141], [0.5, 0.5])
-    with pytest.raises(MeasureError):
-        lock.balance_code([140], [0.5])
-    with pytest.raises(MeasureError):
-        lock.balance_code([140, 141], [0.5, np.nan])
-    with pytest.raises(MeasureError):
-        lock.balance_code([140, 140], [0.5, -0.5])
-
-
 def injected_grid(correction, periods=6, offset=0.1e-9):
     """Output edges with the cycle that holds each injection longer by correction, every other cycle T_OUT."""
     edges, injections, time = [], [], offset
