@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from gabilo import injection, model
+from gabilo import analog, model
 
 T_REF = 20e-9
 KINJ = 2.5
@@ -31,12 +31,26 @@ def test_phase_response_without_pull_is_zero():
 def test_phase_response_of_the_widest_pulse():
     print("phase response of the ring to one 270 ps pulse at 600 MHz")
     start, shift = model.phase_response(KINJ, 600e6, 270e-12, phases=32)
-    beta = injection.loop_gain(start, shift)
+    beta = analog.loop_gain(start, shift)
     assert beta == pytest.approx(0.88, abs=0.05)
     assert np.max(shift) == pytest.approx(0.10, abs=0.02)
     assert np.min(shift) == pytest.approx(-0.20, abs=0.03)
     _, weak = model.phase_response(KINJ / 2, 600e6, 270e-12, phases=32)
-    assert injection.loop_gain(start, weak) < beta - 0.1
+    assert analog.loop_gain(start, weak) < beta - 0.1
+
+
+def test_overshoot_takes_beta_above_one():
+    print("strongest pull alone, then overshoot 0.2 and 0.4")
+    betas = []
+    for kover in (0.0, 0.2, 0.4):
+        start, shift = model.phase_response(12.0, 600e6, 275e-12, phases=32, kover=kover)
+        betas.append(analog.loop_gain(start, shift))
+    print("betas " + " ".join(f"{beta:.4f}" for beta in betas))
+    assert betas[0] == pytest.approx(1.0, abs=1e-3)
+    assert betas[1] > 1.01
+    assert betas[2] - 1 == pytest.approx(2 * (betas[1] - 1), rel=0.1)
+    with pytest.raises(model.ModelError):
+        model.phase_response(12.0, 600e6, 275e-12, phases=8, kover=-0.1)
 
 
 def test_window_difference_reads_a_longer_window_a():
