@@ -1032,8 +1032,9 @@ def bench(setting):
         sources = jitter(setting, parameters)
         print_figures({f"jitter_{noise.column(name)}_ps": value for name, value in sources.items() if name != "total"})
         print_figures({"jitter_ps": sources["total"]})
-    print_figures({f"twin_{name}" if name != "settling_ns" else name: value
-                   for name, value in twin_settling(parameters).items()})
+    twin = twin_settling(parameters)
+    print_figures({name: twin[name] for name in ("settling_ns", "settling_unsettled_edge_ns", "twin_final_ps",
+                                                  "twin_before_ps")} | {"twin_lock_fraction": twin["lock_fraction"]})
     error = settled_error(parameters)
     print_figures({"settled_djpp_ps": error["djpp_ps"], "settled_standard_error_ps": error["standard_error_ps"],
                    "settled_frequency_error_pct": error["frequency_error_pct"]})
