@@ -126,6 +126,10 @@ The lock time runs from reset release to the lock flag: BIAS 256 periods, BAND 5
 
 The bench takes 20 to 27 CPU-minutes a corner, against the 8 planned: the block runs take 3 to 5 minutes, the T_g sweep 11 to 15, the cold start 4 to 5 and the noise budget 2 at tt. The sweep's held runs and the cold start are most of it, at about 0.05 CPU-s a reference period with the coarse steps. The sign-off time limit of the bench is 60 minutes. Since the sign-off run at d2bb5a6 the bench runs the T_g sweep at tt only, where the noise budget also runs, and `make tg-sweep` runs it at every corner through the bench `tg_sweep`, which no row reads. In that run the bench took 31.6, 14.0 and 17.9 CPU-minutes at tt, ss_hot and ff_cold, on a machine that ran every bench a quarter to a third slower than before. To bring CI under its 400 CPU-minutes, the bench now leaves the T_g sweep out at every corner, and `make tg-sweep` runs it by name.
 
+### Twin and overshoot figures
+
+`signoff sim signoff/gabilo.toml model --corner tt` with the overshoot term and the twin, schematic block runs, model figures: the transistor β at N = 12 is 1.041, fitted by kinj = 12 and kover = 0.333 to a model β of 1.041. The twin in the ring's own lock state (0.409 of an output period from the injection to the next edge of p2) reads 0 ps of difference before the step, 51.3 ps at the first edge after it, 52.4 to 52.6 ps over the rest of that period and 50.0 to 50.1 ps after it, so the settling time is 0.922 ns, the time to the first edge after the injection. The lock time is 65.83 us (`lock_held = 1`), the jitter estimate 1.59 ps, the settled correction 7.18 ps (standard error 2.71 ps). Without the T_g sweep the bench took 1070 CPU-s (17.8 minutes): noise budget 199 s, twin 18 s, settled error 77 s, cold start 408 s, block runs 363 s.
+
 ### Weak injection figures
 
 These come from `signoff sim signoff/gabilo.toml model --corner tt` at commit f49d429, on the clean schematics and on a copy with the planted fault `tests/faults/weak_injection.patch` (the injection switch's source on p2 instead of n0) applied and `make netlists` rerun. The clean run gives every figure of an earlier run of the same bench at commit dd2a900, whose model bench, noise budget, logic and schematics are those of a74c5e3 before the weak-injection change, to the printed digit, except the CPU times and the new `lock_held`. Reruns at ss_hot and ff_cold at commit f49d429 likewise repeat every figure of the runs at dd2a900 (lock time 64.37 and 64.35 us, `lock_held = 1`), in 1379 and 1770 CPU-s of ngspice runs.
