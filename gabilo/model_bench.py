@@ -64,6 +64,9 @@ COLD_LARGEST_STEP = 200e-12
 # fitted parameters, kept beside the runs for the twin
 PARAMETERS = "model_parameters.json"
 TWIN_AFTER = 4
+# Below this beta the twin waits for the injection to pull the ring in before its step, as the weak-injection
+# runs do; above it the step falls on the first reference edge in TRACK, as on transistors.
+WEAK_BETA = 0.5
 
 # register map
 CTRL, RATIO, PULSE, GEAR, LOCK, BAND, CODE, FRAC = range(8)
@@ -725,9 +728,9 @@ def twin_runs(parameters, phase, name):
     """The model from PRESET at N = 12 with the ring started at phase, without and with the 50 ps reference step on
     the first reference edge in TRACK, side by side. Returns the two event logs."""
     beta = parameters["beta_model"]
-    pulled = pull_in_periods(beta)
-    step_after = 0 if pulled <= 1 else pulled
-    after = TWIN_AFTER if pulled <= 1 else settling_periods(beta)
+    weak = beta < WEAK_BETA
+    step_after = pull_in_periods(beta) if weak else 0
+    after = settling_periods(beta) if weak else TWIN_AFTER
     twin = preset_run(parameters, 12, parameters["tg"], step=True, window=after, step_after=step_after)
     twin["phase"] = phase
     base = dict(twin, step_after_track=-1)
