@@ -68,7 +68,7 @@ The divider is released so that the first injection falls two output cycles befo
 
 ## CPU of the bench
 
-In the tt run of the two-run bench (see Results of the two-run bench) the parts took: the rest point, search and DAC step 3.7 CPU-minutes, the model's block runs and fit in their own process 8.3, the balance run 17.2 (11 periods), the spur run and its twin side by side 36.4, OpenSTA for ctrl's power 0.3, the whole bench 65.9 before the model's twin, which took 0.3 CPU-minutes. The machine ran other benches on all eight cores at the time. Each whole-loop run also simulates the 72 ns of the programming burst, about 3.7 reference periods, so the three runs hold about 41 period-equivalents at about 1.2 CPU-minutes each. The balance run has since been cut to 7 periods (periods 3 to 6), about 5 CPU-minutes less, which leaves the transistor part near 48 CPU-minutes against the plan's 30.
+In the tt run of the two-run bench (see Results of the two-run bench) the parts took: the rest point, search and DAC step 3.7 CPU-minutes, the model's block runs and fit in their own process 8.3, the balance run 17.2 (11 periods), the spur run and its twin side by side 36.4, OpenSTA for ctrl's power 0.3, the whole bench 65.9 before the model's twin, which took 0.3 CPU-minutes. The machine ran other benches on all eight cores at the time. Each whole-loop run also simulates the 72 ns of the programming burst, about 3.7 reference periods, so the three runs hold about 41 period-equivalents at about 1.2 CPU-minutes each. The balance run has since been cut to 7 periods (periods 3 to 6), about 5 CPU-minutes less, which leaves the transistor part near 48 CPU-minutes against the plan's 30; the ss_hot run with it took 48.8 (balance run 12.4, spur run and twin 36.4).
 
 The 27-period bench took 51 to 65 CPU-minutes a corner, and at ff_cold its 58 minutes of wall time set the sign-off run's length. At ff_cold each search, delay and balance deck spent 40 to 60 s in dynamic gmin stepping for its operating point, and the delay deck's 2 ps time step made it 4 minutes long. These changes shorten the chain of runs without changing what is measured:
 - The search's two band probes run side by side, its first code step assumes 0.4 % per LSB (0.22 to 0.63 % at the three corners) instead of 0.25 %, and the tuning gain comes from a run that the search has already made 3 to 12 codes away, so the code + 5 run is made only when there is none.
@@ -95,28 +95,28 @@ The settling time is read from the twin less the spur run, edge by edge on the r
 
 ## Results of the two-run bench
 
-Schematic netlists, ctrl in d_cosim, no mismatch, `signoff sim signoff/gabilo.toml loop --corner CORNER`. The tt run had a balance run over periods 3 to 10. Its settling figures come from `python -m gabilo.loop reanalyse` on the same run's waveforms, because the run itself still read the settling on clk_out edges after the step only, which gave 0 ns. The model's figures come from its own process in the same bench, and are model figures.
+Schematic netlists, ctrl in d_cosim, no mismatch, `signoff sim signoff/gabilo.toml loop --corner CORNER`. The tt run had a balance run over periods 3 to 10, the ss_hot run one over periods 3 to 6. The tt run's settling figures come from `python -m gabilo.loop reanalyse` on the same run's waveforms, because the run itself still read the settling on clk_out edges after the step only, which gave 0 ns. At ss_hot the bench's model twin placed its step two periods into TRACK, because the model's β (0.988) was below 1; the figures below come from `reanalyse` with the step on the first reference edge in TRACK, as on transistors (3.03 % in both). The model's figures come from its own process in the same bench, and are model figures. ff_cold was not run in this round.
 
-| figure | tt |
-|---|---|
-| free-running point, balance in the spur deck, preset (band 3) | 110.774, 110.679, 110.632 |
-| mean A − B of the balance run over periods 3 to 10 | +0.074 quanta of 109.7 ps |
-| offset, side from the pattern (reference tone faster, slower) | −4 ps a period, slower (1.05, 1.73 ps) |
-| mean A − B over the spur window, less the offset | −0.032, +0.005 quanta |
-| states by period, hit | PHASE, PHASE, then TRACK from period 2; hit 0 then 1 |
-| cycles a period over periods 3 to 15, drift over the window, misses | 12 every period, 2.62 ps, none |
-| code step, CHECK step, measured against predicted from vfine | 11/16 LSB, 0.295 %, 6.15 against 6.17 ps |
-| loop.locked | 1 |
-| summed Δ against GRO stage transitions, periods that agree | 0 against 0, 11 of 11 |
-| spur, DJpp, periodic DJpp, spur against periodic DJpp | −51.4 dBc, 7.69 ps, 5.04 ps, 4.96 dB |
-| twin less spur run before the step | 0 ps at every edge |
-| lock state, injection to the next pair-2 edge | 0.412 of T_out (model 0.409) |
-| settling, transistors against model, β of each | 0.926 ns (β 1.041) against 0.922 ns (β 1.041, kinj 12, kover 0.333) |
-| settling_error_pct | 0.41 % |
-| analog power, ctrl's power, total | 2.96, 1.35, 4.31 mW |
-| CPU: balance run, spur run and twin, whole bench | 17.2, 36.4, 65.9 min |
+| figure | tt | ss_hot |
+|---|---|---|
+| free-running point, balance in the spur deck, preset | band 3: 110.774, 110.679, 110.632 | band 1: 88.795, 89.005, 88.932 |
+| mean A − B of the balance run | +0.074 quanta of 109.7 ps (periods 3 to 10) | −0.078 quanta of 146.9 ps (periods 3 to 6) |
+| offset, side from the pattern (reference tone faster, slower) | −4 ps a period, slower (1.05, 1.73 ps) | −4 ps a period, slower (1.31, 1.38 ps) |
+| mean A − B over the spur window, less the offset | −0.032, +0.005 quanta | −0.030, −0.003 quanta |
+| states by period, hit | PHASE, PHASE, then TRACK from period 2; hit 0 then 1 | the same |
+| cycles a period over periods 3 to 15, drift over the window, misses | 12 every period, 2.62 ps, none | 12 every period, 0.98 ps, none |
+| code step, CHECK step, measured against predicted from vfine | 11/16 LSB, 0.295 %, 6.15 against 6.17 ps | 16/16 LSB, 0.273 %, 6.10 against 6.63 ps |
+| loop.locked | 1 | 1 |
+| summed Δ against GRO stage transitions, periods that agree | 0 against 0, 11 of 11 | 0 against −4, 8 of 11 |
+| spur, DJpp, periodic DJpp, spur against periodic DJpp | −51.4 dBc, 7.69 ps, 5.04 ps, 4.96 dB | −48.6 dBc, 6.44 ps, 5.62 ps, 3.11 dB |
+| twin less spur run before the step | 0 ps at every edge | 0 ps at every edge |
+| lock state, injection to the next pair-2 edge | 0.412 of T_out (model 0.409) | 0.471 of T_out (model 0.449, started half a period later) |
+| settling, transistors against model, β of each | 0.926 ns (β 1.041) against 0.922 ns (β 1.041, kinj 12, kover 0.333) | 1.088 ns (β 0.988) against 1.055 ns (β 0.988, kinj 4.20) |
+| settling_error_pct | 0.41 % | 3.03 % |
+| analog power, ctrl's power, total | 2.96, 1.35, 4.31 mW | 2.37, 1.35, 3.73 mW |
+| CPU: model fit, balance run, spur run and twin, whole bench | 8.3, 17.2, 36.4, 65.9 min | 5.5, 12.4, 36.4, 58.5 min |
 
-The twin's difference on pair 2 reads 56.3 ps over the first period after the step, 48.8 to 49.1 ps over the second and 50.0 to 50.4 ps after that. The model reads 51.3 to 52.6, then 50.1 and 50.0 ps. Both settle at the first edge after the injection, about T_out/4 later (0.41 of T_out after the injection, with the injection 233 ps after the reference edge), so each settling time is the delay to that edge and the two agree.
+At tt the twin's difference on pair 2 reads 56.3 ps over the first period after the step, 48.8 to 49.1 ps over the second and 50.0 to 50.4 ps after that, and the model reads 51.3 to 52.6, then 50.1 and 50.0 ps. At ss_hot the transistors read 54.7 to 54.9, 49.4 to 49.5 and 50.0 to 50.2 ps, the model 49.5 to 49.6, 50.1 and 49.8 to 49.9 ps. Both settle at the first edge after the injection, about T_out/4 later (0.41 of T_out after the injection, with the injection 233 ps after the reference edge), so each settling time is the delay to that edge and the two agree.
 
 ## Results of the 27-period run
 

@@ -38,7 +38,7 @@ The divider's 300 devices are left out of every run but the delay run, because t
 
 | run | start | figure |
 |---|---|---|
-| phase step | PRESET at the model's balance for 600 MHz, ctrl's reset gears, in the lock state that is asked for | two runs side by side, one with a 50 ps reference step on the first reference edge in TRACK and one without, each four periods past the step; the settling time from their difference (see Settling from a twin run) |
+| phase step | PRESET at the model's balance for 600 MHz, ctrl's reset gears, in the lock state that is asked for | two runs side by side, one with a 50 ps reference step on the first reference edge in TRACK and one without, each four periods past the step (below a model β of 0.5 the step waits for the pull-in and the runs last as long as Weak injection gives); the settling time from their difference (see Settling from a twin run) |
 | settled error | PRESET at N = 12 at the window difference that makes the GRO advance a whole number of quanta a period, the track gear held still (shift 10) | the bias of ctrl's Δ against the exact window difference over 800 periods, as the correction that the settled track loop leaves every period |
 | T_g sweep | as the settled error, at N = 8, 10 and 12 with T_g at each crossing T_out/T_g = k/2 between 0.9 and 1.2 times the corner's T_g, 0.3 % beside it and at both ends | the largest settled correction at each N |
 | cold start | reset release with every register at its reset value (enable set) | time from reset release to the lock flag, then 10 periods that must each hold N cycles with hit and no miss |
