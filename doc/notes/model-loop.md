@@ -57,7 +57,7 @@ A β well below 1 changes four things in the model runs. None of them applies to
 
 | run | change for a small model β |
 |---|---|
-| phase step | the step comes one period after the injection alone would pull a phase error down to 1 % (ln 0.01 / ln(1 − β) periods into TRACK), and no earlier than 6 periods into TRACK as before, and the settling time is integrated over as many periods as the injection needs to leave 10 % of the step (ln 0.1 / ln(1 − β), at least 5 as before) |
+| phase step | below a model β of 0.5, the twin's step comes one period after the injection alone would pull a phase error down to 1 % (ln 0.01 / ln(1 − β) periods into TRACK), and both runs last as many periods after it as the injection needs to leave 10 % of the step (ln 0.1 / ln(1 − β), at least 5) |
 | settled error and T_g sweep | the bias is read after the same pull-in periods (at least 2 as before); a freezing offset beyond the model ring's own lock range at that N cannot be held, because the ring would slip cycles, so the run is aimed at half the lock range on the same side, and the bench says so |
 | cold start | a run that never sets the lock flag, or that loses the lock or a cycle after it, gives the run's length (100.4 us, longer than the 100 us limit) as a lower bound on the lock time, with `lock_held = 0`; a lock that holds prints `lock_held = 1` |
 | fit | kinj down to 0.01, as above |
