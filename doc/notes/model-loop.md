@@ -38,7 +38,7 @@ The divider's 300 devices are left out of every run but the delay run, because t
 
 | run | start | figure |
 |---|---|---|
-| phase step | PRESET at the model's balance for 600 MHz, ctrl's reset gears, in the lock state that is asked for | two runs side by side, one with a 50 ps reference step on the first reference edge in TRACK and one without, each four periods past the step; the settling time from their difference (see Settling from a twin run) |
+| phase step | PRESET at the model's balance for 600 MHz, ctrl's reset gears, in the lock state that is asked for | two runs side by side, one with a 50 ps reference step on the first reference edge in TRACK and one without, each four periods past the step (below a model β of 0.5 the step waits for the pull-in and the runs last as long as Weak injection gives); the settling time from their difference (see Settling from a twin run) |
 | settled error | PRESET at N = 12 at the window difference that makes the GRO advance a whole number of quanta a period, the track gear held still (shift 10) | the bias of ctrl's Δ against the exact window difference over 800 periods, as the correction that the settled track loop leaves every period |
 | T_g sweep | as the settled error, at N = 8, 10 and 12 with T_g at each crossing T_out/T_g = k/2 between 0.9 and 1.2 times the corner's T_g, 0.3 % beside it and at both ends | the largest settled correction at each N |
 | cold start | reset release with every register at its reset value (enable set) | time from reset release to the lock flag, then 10 periods that must each hold N cycles with hit and no miss |
@@ -57,7 +57,7 @@ A β well below 1 changes four things in the model runs. None of them applies to
 
 | run | change for a small model β |
 |---|---|
-| phase step | the step comes one period after the injection alone would pull a phase error down to 1 % (ln 0.01 / ln(1 − β) periods into TRACK), and no earlier than 6 periods into TRACK as before, and the settling time is integrated over as many periods as the injection needs to leave 10 % of the step (ln 0.1 / ln(1 − β), at least 5 as before) |
+| phase step | below a model β of 0.5, the twin's step comes one period after the injection alone would pull a phase error down to 1 % (ln 0.01 / ln(1 − β) periods into TRACK), and both runs last as many periods after it as the injection needs to leave 10 % of the step (ln 0.1 / ln(1 − β), at least 5) |
 | settled error and T_g sweep | the bias is read after the same pull-in periods (at least 2 as before); a freezing offset beyond the model ring's own lock range at that N cannot be held, because the ring would slip cycles, so the run is aimed at half the lock range on the same side, and the bench says so |
 | cold start | a run that never sets the lock flag, or that loses the lock or a cycle after it, gives the run's length (100.4 us, longer than the 100 us limit) as a lower bound on the lock time, with `lock_held = 0`; a lock that holds prints `lock_held = 1` |
 | fit | kinj down to 0.01, as above |
@@ -125,6 +125,10 @@ These come from `signoff sim signoff/gabilo.toml model --corner CORNER` on the s
 The lock time runs from reset release to the lock flag: BIAS 256 periods, BAND 514, FINE 1674, PHASE 3 to 12, CHECK 620, ACQUIRE 140, then TRACK with lock. It is the same within 0.2 us at the three corners, because every state but PHASE lasts a fixed number of periods. Each settled correction in the T_g sweep lies within 2.6 of its standard errors of zero, about what the largest of 14 to 16 samples of pure count noise would show, so the sweep shows no bias of the scrambled TDC. With 800 held periods it resolves only about 4 to 9 ps (two standard errors), not the 4 ps share of the spur budget. D here is taken from the zero crossing of ring pair 2, where the model's p2 switches, and is about 190 ps longer than the divider bench's figure from the clk_out pin.
 
 The bench takes 20 to 27 CPU-minutes a corner, against the 8 planned: the block runs take 3 to 5 minutes, the T_g sweep 11 to 15, the cold start 4 to 5 and the noise budget 2 at tt. The sweep's held runs and the cold start are most of it, at about 0.05 CPU-s a reference period with the coarse steps. The sign-off time limit of the bench is 60 minutes. Since the sign-off run at d2bb5a6 the bench runs the T_g sweep at tt only, where the noise budget also runs, and `make tg-sweep` runs it at every corner through the bench `tg_sweep`, which no row reads. In that run the bench took 31.6, 14.0 and 17.9 CPU-minutes at tt, ss_hot and ff_cold, on a machine that ran every bench a quarter to a third slower than before. To bring CI under its 400 CPU-minutes, the bench now leaves the T_g sweep out at every corner, and `make tg-sweep` runs it by name.
+
+### Twin and overshoot figures
+
+`signoff sim signoff/gabilo.toml model --corner tt` with the overshoot term and the twin, schematic block runs, model figures: the transistor β at N = 12 is 1.041, fitted by kinj = 12 and kover = 0.333 to a model β of 1.041. The twin in the ring's own lock state (0.409 of an output period from the injection to the next edge of p2) reads 0 ps of difference before the step, 51.3 ps at the first edge after it, 52.4 to 52.6 ps over the rest of that period and 50.0 to 50.1 ps after it, so the settling time is 0.922 ns, the time to the first edge after the injection. The lock time is 65.83 us (`lock_held = 1`), the jitter estimate 1.59 ps, the settled correction 7.18 ps (standard error 2.71 ps). Without the T_g sweep the bench took 1070 CPU-s (17.8 minutes): noise budget 199 s, twin 18 s, settled error 77 s, cold start 408 s, block runs 363 s.
 
 ### Weak injection figures
 
