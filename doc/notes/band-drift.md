@@ -53,8 +53,8 @@ At the default tolerance the same design read 0.031, 0.021 and 0.103 % (ff_cold 
 ## On the repaired bank
 
 The bank plates are now held at vmid through resistors with ωRC = 10 at 400 MHz, the switch sources
-sit on vlow, and the stages are 1.5 times wider (see the bank plate note). The released plates start
-from vlow and settle to vmid with an R C of 4 ns, five of which pass before the early window.
+sit on vlow, and the stages are 1.5 times wider (see the bank plate note). The plates that the change
+releases start from vlow and settle to vmid.
 
 `signoff sim signoff/gabilo.toml drift --corner CORNER`, reltol = 1e-4, schematic netlists of bias,
 ring_core, out_buffer and dac, no mismatch, two ngspice processes at a time on a shared machine.
@@ -62,7 +62,7 @@ ring_core, out_buffer and dac, no mismatch, two ngspice processes at a time on a
 | corner | 20 ns after the change | 2 us after | band_drift_pct | CPU |
 |---|---|---|---|---|
 | tt | 771.4919 MHz | 772.7699 MHz | 0.1656 (missed) | 1887 s |
-| ss_hot | DSS_E | DSS_L | DSS_P | DSS_C |
+| ss_hot | 597.0258 MHz | 598.3583 MHz | 0.2232 (missed) | 1505 s |
 | ff_cold | 1030.5989 MHz | 1031.6081 MHz | 0.0979 (missed) | 2673 s |
 
 The repaired bank drifts far more than the hold at vdda did. A diagnostic run of the bench's deck at
@@ -82,9 +82,10 @@ The released plates start from vlow and draw about 0.5 pC from vmid, whose follo
 lets vmid sag by 27 mV at the early window. It recovers within about 100 ns. A plate's own DC level
 settles with R times all of its capacitance, the MIM unit and the resistor's and switch's own about
 6 fF, which is about 7 ns for bit 0, so the early window still sees its tail. The ring then gained
-another 0.06 % between 300 ns and 2 us after the change, which neither vmid, vlow nor the plates explain, and whose
-cause was not found in the time of this round. The frequency read over 100 ps steps at 250 ns was
-0.05 % below that read over 30 ps steps at 390 ns, so part of what the bench resolves is the step.
+another 0.06 % between 300 ns and 2 us after the change, which neither vmid, vlow nor the plates
+explain, and whose cause is not found yet. In the same run the frequency read over 100 ps steps
+150 ns after the change was 0.05 % below that read over 30 ps steps 290 ns after it, so part of what
+the bench resolves is the step.
 
 Three changes are the next attempt: a stiffer vmid (ten times its standing current and a larger
 decoupling capacitor), vlow and vmid closer together, so that a released plate moves less, and the
@@ -99,6 +100,6 @@ current out of the released plates and the ring's vfine pin measured over the wh
 | same design, reltol = 1e-4 | 0.0153, 0.0048 and 0.0187 % |
 | same design, reltol = 1e-5, 400 ns at ff_cold only | walk of the lines predicts about 0.003 % (estimate) |
 | same design, reltol = 3e-5, whole run at ff_cold outside signoff | 0.0145 % |
-| plates held at vmid (ωRC 10), switch sources on vlow, stages 1.5 times wider, reltol = 1e-4 | 0.1656, DSS_P and 0.0979 % |
+| plates held at vmid (ωRC 10), switch sources on vlow, stages 1.5 times wider, reltol = 1e-4 | 0.1656, 0.2232 and 0.0979 % |
 
 The other benches that run the filtered lines for microseconds at the default tolerance (the loop bench) see the same walk, about 0.05 % per us of the ring's frequency at ff_cold. It was not checked whether this moves their figures.

@@ -43,9 +43,9 @@ Oscillator bench (`signoff sim signoff/gabilo.toml osc --corner CORNER`) on the 
 | ring power near 600 MHz (mW) | 2.53 | 2.05 | 3.35 |
 | bank_switch_volts (V) | 1.79 | 1.77 | 1.83 |
 | bank_forward_bias (V) | 0.077 | 0.102 | 0.048 |
-| drift.band_drift_pct, band 15 to band 2 at code 128 | 0.166 (missed) | DRIFT_SS | 0.098 (missed) |
+| drift.band_drift_pct, band 15 to band 2 at code 128 | 0.166 (missed) | 0.223 (missed) | 0.098 (missed) |
 | osc bench CPU time (s) | 353 | 347 | 454 |
-| drift bench CPU time (s) | 1887 | DCPU_SS | 2673 |
+| drift bench CPU time (s) | 1887 | 1505 | 2673 |
 
 The bank ratio fell from 3.4 to 4.2 to 2.5 to 3.0, because the n2 dummy, the hold resistors and the wider stages add fixed capacitance to every band. 400 MHz at ff_cold now lies in band 15, the last one, with 38 % of its fine range left on the nearer side. An extracted ring runs slower, which moves that target into a faster band. The CPU times were taken on a machine shared with other runs.
 
