@@ -84,7 +84,7 @@ settles with R times all of its capacitance, the MIM unit and the resistor's and
 6 fF, which is about 7 ns for bit 0, so the early window still sees its tail. The ring then gained
 another 0.06 % between 300 ns and 2 us after the change, which neither vmid, vlow nor the plates
 explain, and whose cause is not found yet. In the same run the frequency read over 100 ps steps
-150 ns after the change was 0.05 % below that read over 30 ps steps 290 ns after it, so part of what
+250 ns after the change was 0.05 % below that read over 30 ps steps 290 ns after it, so part of what
 the bench resolves is the step.
 
 Three changes are the next attempt: a stiffer vmid (ten times its standing current and a larger
