@@ -86,5 +86,7 @@ It was not needed once the stages were widened for the n2 dummy load, so the lon
 
 The drift bench (`signoff sim signoff/gabilo.toml drift --corner CORNER`) switches from band 15 to
 band 2 at code 128 and compares the frequency 20 ns and 2 us later. The released plates start from
-vlow and reach vmid with their 4 ns R C, so they are settled to about 0.1 % by the early window.
-See the note on drift after a band change for the figures.
+vlow and settle to vmid with R times their whole capacitance, 4 to 7 ns, while vmid sags by about
+27 mV and recovers within about 100 ns. The row band_drift is missed at every corner (0.166, 0.223
+and 0.098 % at tt, ss_hot and ff_cold). The note on drift after a band change has the figures and
+the next attempt, and a hold at ωRC near 5, which settles faster, belongs to it.
