@@ -22,7 +22,7 @@ Weak keepers (0.42 um at 0.5 um) then let the ring latch with p_k = n_k in every
 
 ## Tuning
 
-The tuning curve is not linear in the code. The fine NMOS barely conducts at code 0 (vfine near 0.6 V), the gain is steep in the middle of the code and it flattens near code 255, where the series inverter device limits the current. The band margins are taken on frequency, so this does not move them, but the loop gain per LSB changes by a large factor across the code, and the loop must be designed from the measured curve. At tt the gain near the 600 MHz code (band 3, code 112) is 0.42 % per LSB, averaged over codes 104 to 120.
+The tuning curve is not linear in the code. The fine NMOS barely conducts at code 0 (vfine near 0.6 V), the gain is steep in the middle of the code and it flattens near code 255, where the series inverter device limits the current. The band margins are taken on frequency, so this does not move them, but the loop gain per LSB changes by a large factor across the code, and the loop must be designed from the measured curve. At tt the gain near the 600 MHz code (band 4, code 114) is 0.44 % per LSB, averaged over codes 106 to 122.
 
 At code 0 the replica conducts almost nothing, so vfp is a high-impedance node: after a change from band 15 to band 1 at code 0 it took about 500 ns to recover from the kick, and the ring drifted 0.025 % from 20 ns to 2 us at tt. The loop never runs there (a 15 % margin keeps the code well inside the rails), and BAND switches bands at each band's middle code, so the drift row is taken at code 128.
 
