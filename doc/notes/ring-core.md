@@ -33,7 +33,7 @@ Weak keepers (0.42 um at 0.5 um) then let the ring latch with p_k = n_k in every
 
 ## Tuning
 
-The tuning curve is not linear in the code. The fine NMOS barely conducts at code 0 (vfine near 0.6 V), the gain is steep in the middle of the code and it flattens near code 255, where the series inverter device limits the current. The band margins are taken on frequency, so this does not move them, but the loop gain per LSB changes by a large factor across the code, and the loop must be designed from the measured curve. At tt the gain near the 600 MHz code (band 3, code 112) is 0.42 % per LSB, averaged over codes 104 to 120.
+The tuning curve is not linear in the code. The fine NMOS barely conducts at code 0 (vfine near 0.6 V), the gain is steep in the middle of the code and it flattens near code 255, where the series inverter device limits the current. The band margins are taken on frequency, so this does not move them, but the loop gain per LSB changes by a large factor across the code, and the loop must be designed from the measured curve. At tt the gain near the 600 MHz code (band 4, code 114) is 0.44 % per LSB, averaged over codes 106 to 122.
 
 At code 0 the replica conducts almost nothing, so vfp is a high-impedance node: after a change from band 15 to band 1 at code 0 it took about 500 ns to recover from the kick, and the ring drifted 0.025 % from 20 ns to 2 us at tt. The loop never runs there (a 15 % margin keeps the code well inside the rails), and BAND switches bands at each band's middle code, so the drift row is taken at code 128.
 
@@ -54,9 +54,9 @@ Oscillator bench (`signoff sim signoff/gabilo.toml osc --corner CORNER`) on the 
 | ring power near 600 MHz (mW) | 2.53 | 2.05 | 3.35 |
 | bank_switch_volts (V) | 1.79 | 1.77 | 1.83 |
 | bank_forward_bias (V) | 0.077 | 0.102 | 0.048 |
-| drift.band_drift_pct, band 15 to band 2 at code 128 | 0.166 (missed) | DRIFT_SS | 0.098 (missed) |
+| drift.band_drift_pct, band 15 to band 2 at code 128 | 0.166 (missed) | 0.223 (missed) | 0.098 (missed) |
 | osc bench CPU time (s) | 353 | 347 | 454 |
-| drift bench CPU time (s) | 1887 | DCPU_SS | 2673 |
+| drift bench CPU time (s) | 1887 | 1505 | 2673 |
 
 The bank ratio fell from 3.4 to 4.2 to 2.5 to 3.0, because the n2 dummy, the hold resistors and the wider stages add fixed capacitance to every band. 400 MHz at ff_cold now lies in band 15, the last one, with 38 % of its fine range left on the nearer side. An extracted ring runs slower, which moves that target into a faster band. The CPU times were taken on a machine shared with other runs.
 
