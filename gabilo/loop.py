@@ -230,7 +230,7 @@ def start_from(voltages, skip=(), tdc=True, levels=True):
 
         # leave the bank's bottom plates to the operating point, because an off plate floats and its level
         # at rest, with every switch off, moves the ring by about a percent in another band
-        if node.startswith("xring.bx_"):
+        if node.startswith("xring.plate_"):
             continue
         if not tdc and (node.startswith("xtdc.") or node[:2] in ("ca", "pa", "cb", "pb")):
             continue
