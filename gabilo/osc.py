@@ -43,14 +43,14 @@ DRIFT_BAND = 2
 DRIFT_CODE = 128
 DRIFT_CHANGE = 100e-9
 DRIFT_EARLY = 20e-9
-DRIFT_LATE = 2e-6
+DRIFT_LATE = 1e-6
 DRIFT_WINDOW = 10e-9
 DRIFT_WINDOW_STEP = 30e-12
 DRIFT_STEP = 100e-12
 
 # Newton tolerance of the band change run. The filtered bias lines sit behind 10 MOhm, so the last
 # Newton correction, left in their capacitors' charge at every step, walks them by tenths of a mV
-# over 2 us at the default of 1e-3.
+# over 1 us at the default of 1e-3.
 DRIFT_RELTOL = 1e-4
 
 
@@ -342,7 +342,7 @@ def drift():
         # compare the two windows
         data = measure.read_wrdata(setting.folder / "change00.txt", ["v(p2)"])
         early, late, change = band_drift(data["time"], data["v(p2)"], setting.vdd / 2, DRIFT_CHANGE)
-        print(f"osc: {early / 1e6:.4f} MHz at 20 ns, {late / 1e6:.4f} MHz at 2 us, {cpu_seconds():.0f} CPU seconds",
+        print(f"osc: {early / 1e6:.4f} MHz at {DRIFT_EARLY * 1e9:.0f} ns, {late / 1e6:.4f} MHz at {DRIFT_LATE * 1e6:.0f} us, {cpu_seconds():.0f} CPU seconds",
               file=sys.stderr)
     except (ngspice.SimulationError, measure.MeasureError) as error:
         print(f"osc: {error}", file=sys.stderr)

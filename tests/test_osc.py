@@ -75,7 +75,7 @@ def test_deck_switches_band_bits_at_the_change():
 
 def test_deck_marks_time_points():
     marks = osc.drift_marks()
-    text = osc.build_deck(FakeSetting(), [(1, 0, 1e-10, 2.2e-6)], change=(15, osc.DRIFT_CHANGE), marks=marks)
+    text = osc.build_deck(FakeSetting(), [(1, 0, 1e-10, osc.DRIFT_CHANGE + osc.DRIFT_LATE + 20e-9)], change=(15, osc.DRIFT_CHANGE), marks=marks)
     line = next(line for line in text.splitlines() if line.startswith("Vmark"))
     values = line[line.index("(") + 1:-1].split()
     assert len(values) == 2 * len(marks)
@@ -100,7 +100,7 @@ def test_drift_marks_cover_both_windows_finely():
         assert inside.size >= osc.DRIFT_WINDOW / osc.DRIFT_WINDOW_STEP - 1
         assert np.max(np.diff(inside)) <= osc.DRIFT_WINDOW_STEP * 1.0001
     assert np.all(np.diff(marks) > 0)
-    assert not np.any((marks > osc.DRIFT_CHANGE + 40e-9) & (marks < osc.DRIFT_CHANGE + 1.9e-6))
+    assert not np.any((marks > osc.DRIFT_CHANGE + 40e-9) & (marks < osc.DRIFT_CHANGE + osc.DRIFT_LATE - 5e-9))
 
 
 # band figures
@@ -233,7 +233,7 @@ def test_percent_per_lsb_sign_and_size():
 
 # drift after a band change
 
-def chirp(f_early, f_late, change=2e-9, early=20e-9, late=2e-6, step=20e-12):
+def chirp(f_early, f_late, change=2e-9, early=20e-9, late=osc.DRIFT_LATE, step=20e-12):
     """A square-ish wave whose frequency is f_early until the middle of the run, then f_late."""
     t = np.arange(0, change + late + 15e-9, step)
     middle = change + (early + late) / 2
@@ -261,10 +261,10 @@ def test_band_drift_resolves_a_hundredth_of_a_percent():
 
 def test_band_drift_rejects_short_or_garbled_runs():
     t, v = chirp(600e6, 600e6)
-    keep = t < 1e-6
+    keep = t < osc.DRIFT_LATE / 2
     with pytest.raises(MeasureError):
         osc.band_drift(t[keep], v[keep], 0.9, 2e-9)
-    keep = t < 2e-9 + 2e-6 + 5e-9
+    keep = t < 2e-9 + osc.DRIFT_LATE + 5e-9
     with pytest.raises(MeasureError, match="late window"):
         osc.band_drift(t[keep], v[keep], 0.9, 2e-9)
     garbled = v.copy()
