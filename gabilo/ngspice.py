@@ -35,17 +35,33 @@ _VALUE = re.compile(
 _DATA_ROWS = re.compile(r"No\. of Data Rows\s*:\s*(\d+)")
 
 
+_STEPPING_START = re.compile(r"^\s*Note:\s*Starting\s+.*stepping", re.IGNORECASE)
+_STEPPING_DONE = re.compile(r"^\s*Note:\s*.*stepping completed", re.IGNORECASE)
+
+
 def errors(log, allow_failed_measures=False):
     found = []
+    stepping = []
+    inside = False
     for line in log.splitlines():
         # skip the title echo, which repeats the deck's first line as written
         if line.startswith("Circuit:"):
             continue
         if allow_failed_measures and any(pattern.search(line) for pattern in _MEASURE_FAILURE):
             continue
+
+        # hold a singular matrix met while gmin or source stepping searches for the operating point, and drop it
+        # once a stepping completes, because the point that ngspice then solved is exact
+        if _STEPPING_START.search(line):
+            inside = True
+            continue
+        if inside and _STEPPING_DONE.search(line):
+            stepping.clear()
+            inside = False
+            continue
         if any(pattern.search(line) for pattern in _ERROR_PATTERNS):
-            found.append(line.strip())
-    return found
+            (stepping if inside and "singular matrix" in line.lower() else found).append(line.strip())
+    return found + stepping
 
 
 def run(deck_text, folder, name, allow_failed_measures=False):

@@ -100,6 +100,29 @@ def test_harmless_warnings_are_not_errors():
     assert errors(FAILED_MEASURE_LOG, allow_failed_measures=True) == []
 
 
+STEPPING = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: singular matrix:  check node xring.net_69_225_75_47
+"""
+
+
+def test_singular_matrix_inside_a_completed_stepping_is_dropped():
+    assert errors(STEPPING + "Note: Source stepping completed\n" + GOOD_LOG) == []
+
+
+def test_singular_matrix_inside_a_stepping_that_never_completes_is_kept():
+    found = errors(STEPPING + GOOD_LOG)
+    assert found == ["Warning: singular matrix:  check node xring.net_69_225_75_47"]
+
+
+def test_singular_matrix_after_a_completed_stepping_is_kept():
+    line = "Warning: singular matrix:  check node b"
+    assert errors(STEPPING + "Note: Source stepping completed\n" + line + "\n") == [line]
+
+
 @pytest.mark.parametrize("line", [
     "Error: Could not find include file /nonexistent/file.spice",
     "ERROR: fatal error in ngspice, exit(1)",
