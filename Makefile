@@ -85,9 +85,11 @@ noise-fault: netlists $(NOISE_HEADER)
 	SIGNOFF_DIR=$(FAULT_DIR)/run SIGNOFF_HEADER=$(NOISE_HEADER) SIGNOFF_NETLIST=$(FAULT_DIR)/netlist.spice \
 	  SIGNOFF_VDD=1.8 SIGNOFF_CORNER=tt $(PYTHON) -m gabilo.noise
 
-# Everything that CI runs
+# Everything that CI runs: every configuration, then the open items
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: test
-	signoff run signoff/gabilo.toml; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
