@@ -81,8 +81,9 @@ def build_deck(setting, runs, amps):
         lines.append(f"V{name} {name}_drive 0 0")
         lines.append(f"R{name} {name}_drive {name} {DRIVE_OHMS}")
 
-    # start the ring away from its balance point
-    lines += ["", ".ic v(xring.p0)={vdd} v(xring.n0)=0", ".options method=trap", "", ".control",
+    # Start the ring away from its balance point from the p2 port. An extracted netlist under a layout
+    # fault names only the labelled nets, so the inner nodes cannot be set.
+    lines += ["", ".ic v(p2)={vdd}", ".options method=trap", "", ".control",
               "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
 
     for index, (band, code, step, stop) in enumerate(runs):
