@@ -2,9 +2,9 @@
 
 import sys
 
-from gabilo import deck, measure, ngspice
+from gabilo import deck, measure, ngspice, osc
 from gabilo.osc import (BANDS, DRIVE_OHMS, band_search, band_table, cpu_seconds, margin_in, mean_current, ratios, read_run,
-                        table_runs, timing)
+                        table_runs)
 
 TARGET_HZ = 600e6
 
@@ -13,6 +13,10 @@ TARGET_HZ = 600e6
 BIAS_UA = {"tt": 20.20, "ss_hot": 16.00, "ff_cold": 24.64}
 
 LADDER_STEPS = 256
+
+# Stretch the oscillator bench's windows, at its step, so that a drawn ring well below that bench's frequency
+# guesses still shows enough edges and gives a margin, not a failed measurement
+WINDOW_STRETCH = 1.4
 
 # Loads of the ring core on the chip, written as kit devices because a configuration of one drawn block
 # cannot hold the other blocks
@@ -59,6 +63,12 @@ def ladder_volts(code, vdd):
     if not vdd > 0:
         raise measure.MeasureError(f"supply must be positive, got {vdd!r}")
     return vdd * code / LADDER_STEPS
+
+
+def timing(band):
+    """Time step, start and stop of the measurement for one band of the table."""
+    step, start, stop = osc.timing(band)
+    return step, WINDOW_STRETCH * start, WINDOW_STRETCH * stop
 
 
 def build_deck(setting, runs, amps):

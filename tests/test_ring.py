@@ -58,6 +58,18 @@ def test_ladder_volts_rejects_bad_codes():
         ring.ladder_volts(10, 0)
 
 
+# windows
+
+def test_timing_holds_enough_periods_of_a_slowed_ring():
+    for band in range(16):
+        step, start, stop = ring.timing(band)
+        assert step == ring.osc.timing(band)[0]
+        slowed = ring.osc.SLOWEST_HZ / (1 + ring.osc.BAND_SLOWDOWN * band) / 1.4
+        assert (stop - start) * slowed == pytest.approx(3.5)
+        assert start * slowed == pytest.approx(1.5)
+        assert stop == pytest.approx(1.4 * ring.osc.timing(band)[2])
+
+
 # deck
 
 def test_deck_sets_band_bits_and_ladder_per_run():
@@ -79,6 +91,12 @@ def test_deck_holds_the_ring_alone_with_its_loads():
     for device in ("XRF vfine dac_top", "XCF vfine 0", "XMND vbn_diode", "XMPD vbp_diode", "XCC g1 p2", "XMX1n o1 g1"):
         assert device in text
     assert "Vinj inj_drive 0 0" in text
+
+
+def test_deck_sets_only_the_port_at_the_start():
+    text = ring.build_deck(FakeSetting(), [(0, 0, 20e-12, 10e-9)], 20.2e-6)
+    starts = [line for line in text.splitlines() if line.startswith(".ic")]
+    assert starts == [".ic v(p2)={vdd}"]
 
 
 # figures
