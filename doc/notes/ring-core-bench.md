@@ -29,23 +29,42 @@ over to `BIAS_UA` in the bench, which fails on a corner it has no current for.
 
 ## Results
 
-Runs `ring-tt`, `ring-ss_hot` and `ring-ff_cold` of `signoff sim signoff/ring_core.toml ring
---corner CORNER --schematic`, on the ring core schematic with its estimated wire loads. The vfine
-levels are the means over the measured windows of the band kept for 600 MHz. The DAC's own
-operating point on its schematic gives 0.6003 / 0.5703 / 0.6302 V at code 0 and
-1.2471 / 1.1848 / 1.3094 V at code 255.
+The figures below are from `signoff run signoff/ring_core.toml -j 2` on the extracted layout of
+`layout/ring_core.tcl` (capacitance only, no mismatch). The vfine levels are the means over the
+measured windows of the band kept for 600 MHz. The DAC's own operating point on its schematic gives
+0.6003 / 0.5703 / 0.6302 V at code 0 and 1.2471 / 1.1848 / 1.3094 V at code 255.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| margin_600_pct | 44.09 | 27.92 | 35.35 |
-| band kept for 600 MHz | 3 | 1 | 4 |
-| band range (MHz) | 444.4 to 797.3 | 525.3 to 792.9 | 401.3 to 963.3 |
-| vfine at code 0 and 255 (V) | 0.6003, 1.2469 | 0.5704, 1.1847 | 0.6302, 1.3090 |
-| CPU (minutes) | 2.3 | 3.9 | 4.1 |
+| margin_600_pct | 42.39 | 41.25 | 39.02 |
+| band kept for 600 MHz | 1 | 0 | 2 |
+| band range (MHz) | 439.0 to 818.9 | 453.0 to 703.2 | 371.3 to 957.4 |
+| band 0 at code 255 (MHz) | 910.0 | 703.2 | 1174.7 |
+| vfine at code 0 and 255 (V) | 0.6003, 1.2468 | 0.5703, 1.1846 | 0.6302, 1.3090 |
+| CPU (minutes) | 5.8 | 5.3 | 6.1 |
 
-The oscillator bench, with the bias block, the DAC and the whole out_buffer on the chip, reads
-44.0 / 28.0 / 35.3 % on the schematic in the sign-off run at d2bb5a6. The two benches agree
-within 0.1 of a percentage point, so the kit devices stand in for the neighbours.
+At ss_hot 600 MHz lies in band 0, the fastest, so the margin there is the extraction reserve that
+is left. A drawn ring that loses about 10 % of its speed at ss_hot misses the row.
 
-You can run one corner with `signoff sim signoff/ring_core.toml ring --corner tt --schematic
---out build/signoff/ring-tt`. Without `--schematic` the bench runs on the extracted layout.
+The stand-in loads were checked against the oscillator bench on the ring core schematic that still
+carried its estimated wire loads (runs `ring-tt`, `ring-ss_hot` and `ring-ff_cold` with
+`--schematic`). The ring bench read 44.09 / 27.92 / 35.35 % in 2.3 / 3.9 / 4.1 CPU-minutes, and
+the oscillator bench, with the bias block, the DAC and the whole out_buffer, read
+44.0 / 28.0 / 35.3 % in the sign-off run at d2bb5a6.
+
+## Measurement windows
+
+Each run starts from the operating point with p2 set to the supply, because an extracted netlist
+under a layout fault names only the labelled nets. The windows are those of the oscillator bench
+stretched 1.4 times at the same step, so that a ring at 0.7 of that bench's frequency guesses still
+shows 3.5 periods in its window. The start from p2 alone moved band 0 at code 255 by 0.17 % at
+ss_hot against a start from p0 and n0 in the unstretched windows.
+
+## Layout fault
+
+The fault `bank_plate_grounded` drops a via1 where the lane of bank bit 1 crosses the ground strip
+in every bank, so that the two bit 1 units of every ring node stay on in every band. It fails LVS,
+and the fault check simulates its extraction.
+
+You can run one corner with `signoff sim signoff/ring_core.toml ring --corner tt --out
+build/signoff/ring-tt`, and add `--schematic` to run the schematic.
