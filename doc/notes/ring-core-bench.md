@@ -29,22 +29,24 @@ over to `BIAS_UA` in the bench, which fails on a corner it has no current for.
 
 ## Results
 
-The figures below are from `signoff run signoff/ring_core.toml -j 2` on the extracted layout of
+The figures below are from `signoff run signoff/ring_core.toml -j 2` at 235a982, on the extracted layout of
 `layout/ring_core.tcl` (capacitance only, no mismatch). The vfine levels are the means over the
 measured windows of the band kept for 600 MHz. The DAC's own operating point on its schematic gives
 0.6003 / 0.5703 / 0.6302 V at code 0 and 1.2471 / 1.1848 / 1.3094 V at code 255.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| margin_600_pct | 42.39 | 41.25 | 39.02 |
-| band kept for 600 MHz | 1 | 0 | 2 |
-| band range (MHz) | 439.0 to 818.9 | 453.0 to 703.2 | 371.3 to 957.4 |
-| band 0 at code 255 (MHz) | 910.0 | 703.2 | 1174.7 |
-| vfine at code 0 and 255 (V) | 0.6003, 1.2468 | 0.5703, 1.1846 | 0.6302, 1.3090 |
-| CPU (minutes) | 5.8 | 5.3 | 6.1 |
+| margin_600_pct | 37.57 | 38.52 | 38.84 |
+| band kept for 600 MHz | 1 | 0 | 4 |
+| band range (MHz) | 446.1 to 855.7 | 436.8 to 702.2 | 352.6 to 989.5 |
+| band 0 at code 255 (MHz) | 915.8 | 702.2 | 1280.7 |
+| vfine at code 0 and 255 (V) | 0.6002, 1.2467 | 0.5703, 1.1845 | 0.6301, 1.3087 |
+| CPU (minutes) | 7.1 | 6.2 | 11.4 |
+
+The CPU figures are from a loaded machine, with two corners at a time beside other runs.
 
 At ss_hot 600 MHz lies in band 0, the fastest, so the margin there is the extraction reserve that
-is left. A drawn ring that loses about 10 % of its speed at ss_hot misses the row.
+is left. A drawn ring that loses about 9 % of its speed at ss_hot misses the row.
 
 The stand-in loads were checked against the oscillator bench on the ring core schematic that still
 carried its estimated wire loads (runs `ring-tt`, `ring-ss_hot` and `ring-ff_cold` with
