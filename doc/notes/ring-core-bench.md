@@ -66,7 +66,9 @@ ss_hot against a start from p0 and n0 in the unstretched windows.
 
 The fault `bank_plate_grounded` drops a via1 where the lane of bank bit 1 crosses the ground strip
 in every bank, so that the two bit 1 units of every ring node stay on in every band. It fails LVS,
-and the fault check simulates its extraction.
+and the fault check simulates its extraction. In the sign-off run at 235a982 the row read 47.48 % at tt
+and −7.46 % at ss_hot with the fault in place, so the row fails at ss_hot while the clean layout
+holds 38.52 % there.
 
 You can run one corner with `signoff sim signoff/ring_core.toml ring --corner tt --out
 build/signoff/ring-tt`, and add `--schematic` to run the schematic.
