@@ -85,13 +85,13 @@ build/dev/header_tt.spice:
 	sed '/^\.include cells\.spice/,$$d' build/signoff/header-tt/spec/pulse_gen/tt/run.sp > $@
 	@grep -q '^\.param vdd=' $@ || { echo "$@ has no supply parameter"; rm -f $@; exit 1; }
 
-# The noise budget at tt on a copy of the ring core with the weak injection fault, outside signoff
+# The noise budget at tt on a copy of the ring core schematic with the weak injection fault, outside signoff
 NOISE_HEADER ?= build/dev/header_tt.spice
 FAULT_DIR := build/noise/fault
 noise-fault: netlists $(NOISE_HEADER)
 	rm -rf $(FAULT_DIR) && mkdir -p $(FAULT_DIR)/xschem $(FAULT_DIR)/run $(HOME)/.xschem
 	cp xschem/ring_core.sch $(FAULT_DIR)/xschem/
-	cd $(FAULT_DIR) && patch -p1 < $(CURDIR)/tests/faults/weak_injection.patch
+	cd $(FAULT_DIR) && patch -p1 < $(CURDIR)/tests/faults/weak_injection_schematic.patch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(FAULT_DIR) --netlist_filename ring_core.spice $(FAULT_DIR)/xschem/ring_core.sch > $(FAULT_DIR)/xschem.log 2>&1
 	cat build/netlist/bias.spice $(FAULT_DIR)/ring_core.spice \

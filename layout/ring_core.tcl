@@ -569,6 +569,25 @@ pin vbp m2 -2.2 [dict get $track vbp]
 pin vbn m2 0.0 [dict get $track vbn]
 pin p2 m4 60.5 [ytrack p2]
 
+# Label inner nets that the benches probe, so that they keep their names without a match
+proc mark {name layer x y} {
+    box [q [expr {$x - 0.05}]]um [q [expr {$y - 0.05}]]um [q [expr {$x + 0.05}]]um [q [expr {$y + 0.05}]]um
+    label $name c $layer
+}
+foreach node $nodes {
+    if {$node ne "p2"} { mark $node m4 [expr {[lsearch $nodes $node] * $cp + 1.3}] [ytrack $node] }
+}
+foreach side {1 -1} {
+    set pol [expr {$side > 0 ? "p" : "n"}]
+    for {set k 0} {$k < 4} {incr k} {
+        set x0 [expr {$k * $bankw + [dict get $bankshift $side]}]
+        foreach {b plan} $bitplan { mark plate_$pol${k}_$b m2 [expr {$x0 + [lindex $plan 0] - 0.28}] [L $side [expr {$ytab - 0.25}]] }
+    }
+}
+mark vlow m1 [xspine 9] [L 1 $ylowline]
+mark vmid m1 [xspine 10] [L 1 $ymidline]
+mark vfp m2 -5.0 [dict get $track vfp]
+
 cd $out
 save ring_core
 gds write ring_core.gds

@@ -62,7 +62,7 @@ The bias block now filters vbn and vbp below the band (see the note on the bias 
 
 ## Planted fault
 
-`tests/faults/weak_injection.patch` labels the source of the injection switch MINJ p2 instead of n0, a slipped net label, so the switch shorts p0 to p2 and not to its complement. Its `[[fault]]` entry weak_injection in `signoff/gabilo.toml` expects the jitter row of the model bench to fail at tt. The check reruns the whole model bench, about 28 CPU-minutes, so it runs only with `signoff run --release`.
+`tests/faults/weak_injection.patch` draws the second terminal of the injection switch to p2 instead of n0 in `layout/ring_core.tcl`, so the switch shorts p0 to p2 and not to its complement. Its `[[fault]]` entry weak_injection in `signoff/gabilo.toml` expects the jitter row of the model bench to fail at tt. The check reruns the whole model bench, about 28 CPU-minutes on the schematics, so it runs only with `signoff run --release`. The same slip on the schematic, where MINJ's source carries the label p2 instead of n0, is kept in `tests/faults/weak_injection_schematic.patch` for `make noise-fault`.
 
 The figures below come from `signoff sim signoff/gabilo.toml model --corner tt` on the schematics at commit f49d429, clean and on a copy with the patch applied and `make netlists` rerun. The jitter is the budget's estimate at the model bench's own 600 MHz point and β.
 
