@@ -101,8 +101,15 @@ noise-fault: netlists $(NOISE_HEADER)
 
 # Everything that CI runs: every configuration, then the open items
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The drawn blocks' configurations run beside gabilo.toml, whose loop benches set the length of the run
 check: test
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/check
+	status=0; pids=""; \
+	for config in $(filter-out signoff/gabilo.toml,$(CONFIGS)); do \
+	  signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	signoff run signoff/gabilo.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(filter-out signoff/gabilo.toml,$(CONFIGS)); do cat build/check/$$(basename $$config .toml).log; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:

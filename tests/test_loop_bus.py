@@ -66,11 +66,11 @@ def test_step_up_write_leaves_preset_clear():
 def test_initial_conditions_leave_out_what_a_deck_sets():
     print("initial conditions: skipped, internal, level and plate nodes")
     voltages = {"v(xring.p0)": 1.8, "v(xbias.net1)": 0.7, "v(m.xbias.xmn1.msky130_fd_pr__nfet_01v8#body)": 0.0,
-                "v(vfine)": 0.95, "v(xdac.n3)": 0.5, "v(c7)": 1.8, "v(ref_drv)": 0.0, "v(xring.bx_p0_1)": 0.0,
+                "v(vfine)": 0.95, "v(xdac.n3)": 0.5, "v(c7)": 1.8, "v(ref_drv)": 0.0, "v(xring.plate_p0_1)": 0.0,
                 "v(xtdc.g0)": 0.9, "v(ca3)": 0.0, "v(vdda)": 1.8}
     full = loop.start_from(voltages, skip=["xring.p0"])
     assert "v(xbias.net1)=0.7" in full and "v(vfine)=0.95" in full and "v(xtdc.g0)=0.9" in full
-    assert "xring.p0" not in full and "#" not in full and "_drv" not in full and "bx_" not in full and "vdda" not in full
+    assert "xring.p0" not in full and "#" not in full and "_drv" not in full and "plate_" not in full and "vdda" not in full
     bare = loop.start_from(voltages, tdc=False, levels=False)
     assert "xbias.net1" in bare
     assert "vfine" not in bare and "xdac" not in bare and "v(c7)" not in bare and "xtdc" not in bare and "ca3" not in bare
