@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of Gabilo was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan and reported only faults that they could show. A second review of the plan added six cases (R1 to R6), and a review of the revised plan after the first transistor loop added findings 10 to 14. The first transistor loop itself was then read against its netlists, benches and waveforms, which gave eight repairs. The tables below keep each finding with its failing case, its severity, the fix, the run that covers it and its status. Faults met during design are listed last. A status of *open* or *pending* means that the item is listed in ``signoff/pending``.
+The plan of Gabilo was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan and reported only faults that they could show. A second review of the plan added six cases (R1 to R6), and a review of the revised plan after the first transistor loop added findings 10 to 14. The first transistor loop itself was then read against its netlists, benches and waveforms, which gave eight repairs, and a review of the loop at three corners gave findings 15 to 31. The tables below keep each finding with its failing case, its severity, the fix, the run that covers it and its status. Faults met during design are listed last. A status of *open* or *pending* means that the item is listed in ``signoff/pending``.
 
-Every transistor figure comes from the schematic netlists with estimated wire loads. Nothing is extracted yet.
+The ring core is drawn. Since it was, every bench that holds it simulates its extraction (capacitance only), and the other blocks stay schematic netlists. Figures from before the drawing come from the schematic netlists with estimated wire loads, and each figure says which it comes from.
 
 Findings on the plan
 --------------------
@@ -227,6 +227,112 @@ Repairs after the first transistor loop
      - Loop bench at tt, ss_hot and ff_cold
      - fixed; on the CI waveforms of the last sign-off run it reads 2.8, 8.1 and 1.7 uV (under 0.05 ps)
 
+Review of the loop at three corners
+-----------------------------------
+
+The landed loop was read again as at a design review (findings 15 to 31). The table keeps those that the drawn ring core and the two-run loop bench close, and the rest with their status. The figures named *CI* come from the sign-off run of this landing on the extracted ring core (see Results).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 15
+     - The off bank plates were held at vdda through 171 kOhm, so a plate swung from 0.94 to 2.86 V at ff_cold (band 5, code 128), beyond the 1.95 V to which the kit's 1.8 V devices are modelled (SkyWater PDK documentation, device details of the 1.8 V NMOS FET), with ωRC of only 3.8 at 400 MHz.
+     - serious
+     - Each off plate is held at vmid (about 0.8 V, an NMOS follower from vdda with its gate from a replica in a resistor string, decoupled by 0.84 pF) through res_xhigh_po of 79, 39.5, 19.75 and 9.875 um for bits 0 to 3 (ωRC 10 at 400 MHz at tt, 8.5 to 11.5 over the resistor corners). An on bit parks its hold resistors on vlow, so no current flows.
+     - Oscillator bench rows ``bank_switch_volts`` (at most 1.95 V) and ``bank_forward_bias`` (at most 0.3 V) at every corner; the turn-off transient is printed
+     - fixed; 1.74 / 1.71 / 1.78 V and 0.04 / 0.08 / −0.01 V at tt / ss_hot / ff_cold on the extraction
+   * - 15a
+     - With the switch sources on vss an on plate dipped to −0.30 V at ff_cold in band 1, code 255, so the switch saw 2.19 V from gate to plate and 0.30 V of forward bias.
+     - serious
+     - The switch sources sit on vlow (about 0.27 V, a follower like vmid's with a clamp and 1.7 pF), and each unit's switch is 1 um in two fingers.
+     - ``bank_switch_volts``; planted fault ``bank_switch_source`` (bit 0's sources drawn to vss) reads 2.017 V at ff_cold on the extraction against 1.782 V clean
+     - fixed
+   * - 15b
+     - p2 carried about 48 fF more than n2 through the out_buffer's coupling capacitor.
+     - moderate
+     - n2 carries a dummy of the buffer's input network (coupling and divider MIM capacitors and the feedback resistor) inside ring_core.
+     - Oscillator bench, ring bench
+     - fixed
+   * - 15c
+     - The bias comments and notes gave a mirror ratio of 16 where the netlist had 24, and the DAC note predated the span resistors.
+     - minor
+     - Text corrected to the netlists (the ratio is now 36 after the ring's second widening; vfine 0.600 to 1.247 V at tt, about 72 uW in the span).
+     - Notes
+     - fixed
+   * - 16
+     - vfine is a fraction of vdda, so 10 mV on the supplies moved the ring by 0.92 % at tt, the whole lock range at N = 12.
+     - serious
+     - A buffered DAC reference from the bias cell, row ``supply_pushing``.
+     - Not built
+     - open (``supply_pushing``)
+   * - 17, 18, 19, 23
+     - Hit flop without the replica delay, CTRL's stored strobes, the TDC decode in front of its capture flop, ctrl's power at an assumed activity.
+     - serious to moderate
+     - As the plan's Control section and Budgets give them.
+     - Not built
+     - open (``hit_margin_ss_hot``, ``logic_flow``)
+   * - 20, 29
+     - The spur run started at an analog balance taken in decks with ctrl's outputs held. At tt its window read +0.178 quanta, about 0.11 % of frequency and the whole of the 21.9 ps DJpp.
+     - serious
+     - The balance is taken in the spur run's own deck (a balance run at the free-running point, periods 3 to 6), and the spur run starts at it offset by 4 ps of correction a period on the side whose reference tone the balance run's edge pattern predicts to be larger. The offset, its side and the mean advance over the window are printed beside the spur.
+     - Loop bench: mean advance less the offset −0.003 and +0.005 quanta at ss_hot and tt on the schematic; CI on the extraction
+     - fixed; what differs between the held decks and the spur window is only partly found (``balance_cause``)
+   * - 21, 27
+     - The settling agreement compared unlike runs (β capped at 1 in the model, the step 6 and 11 periods into TRACK, the modulator's dither moving each figure by about 1 ns), and the integral rule moved by 20 ns per unit of β.
+     - serious
+     - A twin run with the 50 ps step on the first reference edge in TRACK, minus the spur run, edge by edge on ring pair 2, on transistors and on the model. The difference is exactly zero before the step and the bench prints it. The settling time runs from the stepped reference edge to the first edge after the last one that lies more than 10 ps from the final difference. The model's injection term has an overshoot that takes β above 1, fitted at the transistors' lock point, and the model runs in their lock state; each run's β is printed.
+     - Row ``model_agreement``: 0.41 % at tt and 3.03 % at ss_hot on the schematic; CI on the extraction
+     - fixed on the schematic; see Results
+   * - 22
+     - The loop bench and the model fit beside it both wrote ``dac_step.txt`` in one run folder.
+     - moderate
+     - One file name a run (``loop_dac_step.txt``, ``model_dac_step.txt``), each deck's outputs removed before its run.
+     - Loop bench
+     - fixed
+   * - 24, 28
+     - The whole-loop transistor run took 53 to 71 CPU-minutes a corner and CI 66 to 86 minutes, before the extracted ring was in it.
+     - serious
+     - Three short runs started in lock through PRESET: a balance run of 7 periods, and the spur run of 16 periods beside its twin of 7. The T_g sweep left CI (``make tg-sweep``), the drift run's late window moved from 2 us to 1 us, and the drawn block's configuration runs beside gabilo.toml.
+     - CPU of every bench; CI wall time
+     - open (``loop_two_run``, ``ci_time``)
+   * - 25
+     - The duty bench runs each sample free-running on one band and code a corner.
+     - moderate
+     - The duty bench in lock at each target.
+     - Not built
+     - open (``duty_bench_target``)
+   * - 26
+     - ctrl's lock flag in the transistor run comes from PRESET's path, which skips the frequency check.
+     - moderate
+     - The loop bench says so in its output, and the README names what each run shows: the transistor run shows count, drift, miss flag and the code step's correction; the model with the real ctrl shows calibration and lock detection.
+     - Loop bench output; README
+     - fixed
+   * - 30
+     - A DAC reference from the bias cell must drive a ladder whose current changes by 29 uA at a major carry.
+     - serious
+     - A buffered reference, DNL rows at the major carries.
+     - Not built
+     - open (``supply_pushing``)
+   * - 31
+     - A longer hold adds 3 to 4.5 fF a node and could take band 0 at code 255 at ss_hot under the 850 MHz reserve.
+     - moderate
+     - The reserve was rerun with the hold and the n2 dummy: the dummy cost about 12 % of fmax and the hold about 6 %, so the stages, starving branches, keepers, replica and injection switch were widened 1.5 times again (895 MHz on the wired schematic). The drawn ring then reads 702 MHz there on its extraction, 0.69 of its bare schematic, and holds 600 MHz with 38.3 % of its fine range.
+     - Row ``extraction_reserve``; ``band_margin_600`` and ``ring_margin_600`` on the extraction
+     - the reserve row reads the extraction now (open, ``extraction_reserve``); the margins are met
+   * - —
+     - gabilo/injection.py, loop.py, model_bench.py and noise.py imported one another in a circle.
+     - minor
+     - The deck pieces that several benches share are in ``gabilo/analog.py``; the loop bench runs the model's fit and twin as processes of the model bench.
+     - pytest
+     - fixed
+
 Faults found during design
 --------------------------
 
@@ -306,6 +412,36 @@ Faults found during design
      - The prediction reads the run's own vfine through the tuning gain the same way as the edges are read (7.4 ps in that run); the cross-check takes the edge pattern that repeats every reference period, which is what the spur measures (3.83 dB in that run). The whole DJpp is still printed.
      - Loop bench; eight whole-loop runs of the round reanalysed (step within 8 % of the prediction, cross-check 2.4 to 3.9 dB)
      - fixed
+   * - D12
+     - The first drawing of the ring core ran at 0.53 of its schematic (590.9 MHz at ss_hot, band 0, code 255), so 600 MHz was out of reach. Each off plate's capacitance to ground sits in series with its unit, long metal2 lanes to a far switch strip added about 5 fF a plate, and complementary node tracks ran side by side.
+     - serious
+     - Node tracks on metal4 in order of phase, so that no node runs beside its complement; the switches under their plates; the bottom-plate wiring short; metal1 only on the wired part of the node stripes.
+     - Oscillator bench on the extraction at three corners (ratio to the bare schematic 0.69 at band 0, 0.90 at band 15); ``ring_margin_600``
+     - fixed
+   * - D13
+     - The estimated wire loads of the schematic (ideal capacitors) fail LVS against the drawn ring.
+     - minor
+     - The schematic carries no wire loads; the floorplan sketch's estimate stays in the ring core note beside the extracted wiring of each node.
+     - ``signoff run signoff/ring_core.toml``: LVS match
+     - fixed
+   * - D14
+     - Once ring_core was drawn, the planted circuit faults still patched its schematic, which no bench of gabilo.toml simulates any more, so none of them could be caught. Under a drawn slip that breaks LVS the extraction names only the nets labelled in the layout, so a bench that probes the bank plates could not serve a fault.
+     - moderate
+     - The faults bank_switch_source and weak_injection are drawn slips in the layout script, and the layout labels the inner nets that the benches probe (the ring nodes, the plates, vmid, vlow, vfp). The swapped bank weights no longer move a band margin below 15 % on the widened ring (24.4 % at ss_hot and 30.6 % at ff_cold on its schematic), so that fault was dropped.
+     - Faults of both configurations in CI; weak_injection with ``--release``
+     - fixed
+   * - D15
+     - At ff_cold the model's divider-delay deck on the extracted ring met a singular matrix at the node between the two pieces of a folded hold-generator resistor, during source stepping for its operating point. The stepping completed, but the run was refused, so the model fit and the loop bench failed.
+     - moderate
+     - A singular matrix met inside a gmin or source stepping that completes is dropped; one met outside it, or in a stepping that never completes, still fails the run.
+     - tests/test_ngspice.py; model and loop benches at ff_cold
+     - fixed
+   * - D16
+     - On the repaired bank the free-running ring drifts after a band change by more than before: 0.166, 0.223 and 0.098 % at tt, ss_hot and ff_cold over 2 us on the schematic with wire loads, 0.162 % at ff_cold over 1 us on the extraction. vmid sags 27 mV after the change (its follower runs at 4 uA) and recovers within about 100 ns, a plate settles within about 7 ns, and a further rise after 300 ns is not explained.
+     - serious
+     - Not fixed. A stiffer vmid, vlow nearer vmid, or a hold near ωRC = 5 are the next attempts.
+     - Row ``band_drift``
+     - open
 
 Results
 -------

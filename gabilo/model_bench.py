@@ -1038,9 +1038,15 @@ def bench(setting):
     twin = twin_settling(parameters)
     print_figures({name: twin[name] for name in ("settling_ns", "settling_unsettled_edge_ns", "twin_final_ps",
                                                   "twin_before_ps")} | {"twin_lock_fraction": twin["lock_fraction"]})
-    error = settled_error(parameters)
-    print_figures({"settled_djpp_ps": error["djpp_ps"], "settled_standard_error_ps": error["standard_error_ps"],
-                   "settled_frequency_error_pct": error["frequency_error_pct"]})
+
+    # report a settled-error run that loses lock and go on to the cold start, because no row reads that figure
+    try:
+        error = settled_error(parameters)
+        print_figures({"settled_djpp_ps": error["djpp_ps"], "settled_standard_error_ps": error["standard_error_ps"],
+                       "settled_frequency_error_pct": error["frequency_error_pct"], "settled_measured": 1})
+    except BenchError as failure:
+        report(f"settled error not measured: {failure}")
+        print_figures({"settled_measured": 0})
     if setting.corner in SWEEP_CORNERS:
         sweep_figures(parameters)
     time_to_lock, held = cold_start(parameters)
