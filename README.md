@@ -58,7 +58,7 @@ The noise budget at tt gives, by source: ring devices 0.89 ps, bias 0.59 ps, fin
 | block | what it is |
 |---|---|
 | pulse_gen | ref AND its delayed inverse, width 60 to 270 ps from pw[2:0]; buffers ref to the logic clock |
-| ring_core | four pseudo-differential starved stages with keepers, 4-bit MIM band bank whose off plates are held at vdda, fine control on vfine, NMOS injection switch across (p0, n0) |
+| ring_core | four pseudo-differential starved stages with keepers, 4-bit MIM band bank whose off plates are held at vmid (about 0.8 V) and whose switches return to vlow (about 0.27 V), a dummy of the buffer's input on n2, fine control on vfine, NMOS injection switch across (p0, n0); drawn in Magic Tcl |
 | out_buffer | AC-coupled self-biased inverter and a second inverter |
 | divider | TSPC Johnson counter, modulus 8, 10 or 12, windows A and B, hit flop, miss flag sampled through a replica of the buffer and divider delay, cycle swallow, reset |
 | tdc | five-stage GRO gated by the windows, one ripple counter, A and B registers, 16 speed levels latched with register B |
@@ -70,14 +70,15 @@ Ports and signals are listed in [doc/blocks.md](doc/blocks.md). The design revie
 
 ## Set-up and commands
 
-The project needs ngspice with XSPICE and d_cosim, xschem, Icarus Verilog, OpenVAF, Yosys, OpenSTA, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+The project needs ngspice with XSPICE and d_cosim, xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenVAF, Yosys, OpenSTA, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 On a fresh machine, each of these two commands builds everything it needs first (a Python environment under `build/venv`, the netlists from the schematics, the Verilog-A models and the compiled logic):
 
 ```
 make loop        # whole-loop lock on transistors at tt, with its figures
+make layout      # the ring core's GDS under build/layout (make layout-plot draws its picture)
 make logic       # ctrl's logic bench around the behavioural analog blocks, and the reset test
-make check       # the project's tests, then `signoff run signoff/gabilo.toml`, then the open items
+make check       # the project's tests, then `signoff run` on every configuration in signoff/, then the open items
 make noise-plot  # phase noise by source from a run folder of the noise budget (NOISE_RUN)
 make tg-sweep    # the model's T_g sweep with the GRO scramble at tt, ss_hot and ff_cold (CI runs it at tt)
 ```
@@ -96,6 +97,7 @@ One bench at one corner runs with `signoff sim signoff/gabilo.toml BENCH --corne
 | rtl/ | ctrl and its co-simulation wrapper |
 | model/ | the behavioural loop: Verilog-A oscillator, behavioural blocks, decks |
 | flow/ | synthesis and power scripts for ctrl |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| layout/ | the ring core's layout script (Magic Tcl) and its picture script |
+| signoff/ | the sign-off configurations (gabilo.toml for the IP, ring_core.toml for the drawn ring core), the locked limits and the open items |
 | tests/ | pytest tests, test inputs (cases) and planted faults |
 | doc/ | block contract, design review, notes and plots |

@@ -29,7 +29,7 @@ The vmid and vlow followers with their resistors and the vlow PMOS capacitor sta
 
 ## Wiring of each node
 
-The figures come from `build/extracted/ring_core.spice` (`signoff extract signoff/ring_core.toml`) and are split by `python -m gabilo.wiring build/extracted/ring_core.spice`. Own plates are the coupling of a node to the bottom plates of its own bank. Magic counts the fringe of every capacitor edge there, which the kit's model of cap_mim_m3_1 also carries in its perimeter term. At band 0 these plates float, so this part loads the node only in series with the plate's own capacitance to ground.
+The figures come from `build/extracted/ring_core.spice` (`signoff extract signoff/ring_core.toml`) and are split by `python -m gabilo.wiring build/extracted/ring_core.spice`. Own plates are the coupling of a node to the bottom plates of its own bank. Magic counts the fringe of every capacitor edge there. The kit's model of cap_mim_m3_1 has a perimeter term of its own, so this part may be counted twice, which would make the extracted ring slower than the silicon; that was not checked. At band 0 these plates float, so this part loads the node only in series with the plate's own capacitance to ground.
 
 | node | total fF | own plates | vss | vdda | other nodes | other nets |
 |---|---|---|---|---|---|---|
