@@ -43,6 +43,10 @@ PAIRS = (("p0", "n0"), ("p1", "n1"), ("p2", "n2"), ("p3", "n3"))
 # Nudges of a few mV on the tuning nodes for the ring's gain per volt: volts in series between the bias
 # outputs and the ring, because the bias lines are filtered through 10 MOhm, and amperes into the fine path
 NUDGES = {"vbn": 4e-3, "vbp": -4e-3, "vfine": 0.3e-6, "xring.vfp": -0.1e-6}
+
+# channel nets of the vfp replica, a four-high NMOS stack on vfine into a four-high PMOS diode stack
+REPLICA_NODES = {"vfp", "rn1", "rn2", "rn3", "rp1", "rp2", "rp3"}
+
 SERIES_NUDGES = ("vbn", "vbp")
 
 # Ring frozen across the cycle
@@ -241,6 +245,21 @@ def parameter(netlist, cell, device, name):
     if not value:
         raise ngspice.SimulationError(f"{netlist} gives no {name} for {device} in {cell}")
     return float(value.group(1))
+
+
+def gate_width(netlist, cell, gate):
+    """Total width of the MOSFETs of a cell whose gate is one net, found by net because an extracted
+    netlist renumbers its devices."""
+    names = [name for name, model, nodes in subcircuit(netlist, cell) if "fet" in model and nodes[1] == gate]
+    if not names:
+        raise ngspice.SimulationError(f"{netlist} has no MOSFET in {cell} with its gate on {gate}")
+    return sum(parameter(netlist, cell, name, "W") for name in names)
+
+
+def replica(devices):
+    """Names of the vfp replica's MOSFETs, the fine path inside the ring core, found by their channel nets."""
+    return {name for name, model, nodes in devices
+            if "fet" in model and {nodes[0], nodes[2]} & REPLICA_NODES}
 
 
 def mosfets(devices):
@@ -593,7 +612,8 @@ def free_running(setting, point):
 def ring_noise(setting, point, free):
     """Thermal and flicker coefficients of the ring's devices from the frozen phases."""
     devices = subcircuit(setting.netlist, "ring_core")
-    ring = [device for device in devices if not re.match(r"xm[np]r\d", device[0])]
+    fine = replica(devices)
+    ring = [device for device in devices if device[0] not in fine]
     stops = set(SUPPLIES) | set(RING_NODES) | {"vbp", "vbn", "vfine", "vfp", "inj"} | {f"band{k}" for k in range(4)}
     lists = {node: node_devices(ring, node, stops - {node}) for node in RING_NODES}
     bias = dict(free["bias"], band=point["band"])
@@ -623,6 +643,7 @@ def tuning_noise(setting, point, free):
 
     # sort each device's total into its group, leaving the ring's own devices to the ring
     totals = re.compile(r"^onoise\.\w+\.(xbias|xdac|xring)\.(x[^.]+)\.[^.]+$")
+    fine = replica(subcircuit(setting.netlist, "ring_core"))
     groups = {"bias": [], "fine": []}
     for name in header:
         match = totals.match(name)
@@ -631,7 +652,7 @@ def tuning_noise(setting, point, free):
         block, device = match.groups()
         if block == "xbias":
             groups["bias"].append(name)
-        elif block == "xdac" or re.match(r"xm[np]r\d", device):
+        elif block == "xdac" or device in fine:
             groups["fine"].append(name)
     if not groups["bias"] or not groups["fine"]:
         raise measure.MeasureError(f"{path} lacks the noise of the bias block or of the fine path")
@@ -643,7 +664,7 @@ def tuning_noise(setting, point, free):
 
 def pulse_noise(setting):
     """Timing noise of the injection instant, taken as the falling edge of inj, which releases the pair."""
-    width = parameter(setting.netlist, "ring_core", "xminj", "W")
+    width = gate_width(setting.netlist, "ring_core", "inj")
     probes = [f"v(xpg.{node})" if node != "inj" else "v(inj)" for node in PULSE_NODES]
     vdd = setting.vdd
 

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from gabilo import noise
+from gabilo import ngspice, noise
 from gabilo.measure import MeasureError
 
 F_CARRIER = 600e6
@@ -348,3 +348,37 @@ def test_bias_nudges_sit_in_series_with_the_filtered_lines(tmp_path, monkeypatch
                                           "alter Inudge3 dc=0.0000e+00"]
     assert "alter Vnudge1 dc=-4.0000e-03" in lines
     assert "alter Inudge2 dc=3.0000e-07" in lines
+
+
+# devices found by net, as an extraction renumbers them
+
+EXTRACTED = """* extracted ring core
+.subckt ring_core vdda vss inj vfine p2
+X291 p0 inj n0 vss sky130_fd_pr__nfet_01v8 ad=1.9 pd=14 as=1.9 ps=14 w=6.75 l=0.15
+X358 n0 inj p0 vss sky130_fd_pr__nfet_01v8 ad=1.9 pd=14 as=1.9 ps=14 w=6.75 l=0.15
+X5 rn1 vfine vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3
+X27 vfp vfp rp3 vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.3
+X63 sp0 vfine vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.3
+Cw11 band0 inj 5.4e-16
+.ends
+"""
+
+
+def test_gate_width_adds_every_device_on_the_gate(tmp_path):
+    path = tmp_path / "ring.spice"
+    path.write_text(EXTRACTED)
+    assert noise.gate_width(path, "ring_core", "inj") == pytest.approx(13.5)
+    assert noise.gate_width(path, "ring_core", "vfine") == pytest.approx(10.68)
+
+
+def test_gate_width_fails_on_a_missing_gate(tmp_path):
+    path = tmp_path / "ring.spice"
+    path.write_text(EXTRACTED)
+    with pytest.raises(ngspice.SimulationError):
+        noise.gate_width(path, "ring_core", "absent")
+
+
+def test_replica_is_found_by_its_channel_nets(tmp_path):
+    path = tmp_path / "ring.spice"
+    path.write_text(EXTRACTED)
+    assert noise.replica(noise.subcircuit(path, "ring_core")) == {"x5", "x27"}
