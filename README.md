@@ -15,43 +15,43 @@ Gabilo is a pulse injection-locked clock multiplier for SKY130. It takes a 50 MH
 
 ## Status
 
-Every block of the loop is built on transistors (schematics with estimated wire loads) or in SystemVerilog, and the whole of ctrl runs: register port, calibration sequencer, frequency counter, reference-loss detector, CHECK and the tracking gears. ctrl passes its logic bench around a behavioural model of the analog blocks and its reset test. The model bench fits the behavioural loop to the blocks at each corner and runs the real ctrl through d_cosim: lock time, jitter estimate and the settling of a phase step are met. The band margins, the extraction reserve, the duty cycle under mismatch, the miss flag and the GRO speed levels are met at every corner on the schematic.
+Every block of the loop is built on transistors or in SystemVerilog, and the whole of ctrl runs: register port, calibration sequencer, frequency counter, reference-loss detector, CHECK and the tracking gears. The ring core is drawn in Magic Tcl, passes DRC and LVS, and every bench that holds it simulates its extraction (capacitance only); the other analog blocks are schematic netlists. ctrl passes its logic bench around a behavioural model of the analog blocks and its reset test.
 
-The whole loop on transistors, with ctrl in d_cosim and the register port driven from the bench, locks and holds lock at tt, ss_hot and ff_cold from its balanced preset: 12 output cycles in every period, no miss, 1.5 to 2.7 ps of phase drift over the spur window and a code-step response within 30 % of the one that the run's own vfine predicts. The reference spur is −38.3, −47.9 and −43.8 dBc on the schematic, within 3.5 dB of the spur that the jitter pattern repeating every reference period gives. The settling of a 50 ps phase step is not resolved to 20 % agreement with the model, because the code's modulator dither moves both figures by about 1 ns, and the band drift row is met only at ss_hot. A whole CI run takes longer than the plan's 60 minutes. The ring core's layout and the stock flow of ctrl are not built. Every unmet row and every part not built is listed in `signoff/pending`, so `signoff run` ends in SIGNOFF OPEN, not PASS. Nothing is extracted yet.
+The whole loop runs on transistors with ctrl in d_cosim and the register port driven from the bench, in three short runs started in lock through PRESET at each corner: a balance run, then the spur run and its twin with a 50 ps reference phase step side by side. The transistor run shows the count of output cycles in every period, the phase drift over the spur window, the miss flag and the correction of a code step against the run's own vfine. ctrl's lock flag there comes from PRESET's path, which skips the frequency check. Calibration and lock detection with the frequency check are shown by the model bench, whose behavioural loop is fitted to the blocks at the corner and runs the real ctrl through d_cosim from reset.
+
+FIGURES_STATUS
+
+Every unmet row and every part not built is listed in `signoff/pending`, so `signoff run signoff/gabilo.toml` ends in SIGNOFF OPEN, not PASS. The flow rows of ctrl, the buffered DAC reference, the duty bench in lock, the datasheet and the long sweeps are not built yet.
 
 ## Results
 
-Figures from the benches of `signoff/gabilo.toml` on the schematic netlists (transistors unless the row says otherwise), from one `signoff run` through `.ci/run` on a clean clone with an empty HOME at commit d2bb5a6 (85.9 minutes on 8 cores, SIGNOFF OPEN, spec 28 of 33 items, faults 2 of 2; the commits after it change only documents and the reasons of open items). Noise and jitter are estimates from simulated sensitivities.
+The figures come from the benches of `signoff/gabilo.toml` and `signoff/ring_core.toml`. The ring core is its extracted layout (capacitance only) in every bench that holds it, and the other analog blocks are schematic netlists; no figure has mismatch unless the row says so. Most come from one `.ci/run` on a clean clone with an empty HOME at commit 66ddefa (SIGNOFF OPEN for gabilo.toml, SIGNOFF PASS for ring_core.toml). The model bench at tt and ff_cold and the start-up bench come from `signoff sim` runs of the same benches on the commits after it, which changed only how the noise budget finds the injection switch and the replica and let the model bench go on to its cold start when its settled-error run loses lock. Noise and jitter are estimates from simulated sensitivities.
 
 | figure | tt | ss_hot | ff_cold | limit | bench, view |
 |---|---|---|---|---|---|
-| band margin at 400 MHz | 46.1 % | 38.8 % | 37.3 % | ≥ 15 | osc, schematic |
-| band margin at 500 MHz | 35.9 % | 43.4 % | 36.2 % | ≥ 15 | osc, schematic |
-| band margin at 600 MHz | 44.0 % | 28.0 % | 35.3 % | ≥ 15 | osc, schematic |
-| band 0 at code 255 (extraction reserve) | 1198 MHz | 925 MHz | 1545 MHz | ≥ 850 at ss_hot | osc, schematic |
-| drift 20 ns against 2 us after a band change | 0.0153 % | 0.0048 % | 0.0187 % | ≤ 0.01 | drift, schematic, band change run at reltol 1e-4 |
-| lock time, reset release to lock | 65.8 us | 66.0 us | 65.9 us | ≤ 100 | model, behavioural blocks fitted at the corner, real ctrl |
-| integrated jitter, 10 kHz to 25 MHz, 600 MHz | 1.59 ps | | | ≤ 8 (stretch 6) | model bench noise budget, estimate |
-| settling of a 50 ps phase step, model | 1.55 ns | 0.98 ns | 1.22 ns | | model |
-| settling, transistors, and agreement | 0.69 ns, 126 % | 1.39 ns, 29 % | 3.87 ns, 68 % | ≤ 20 % | loop, schematic |
-| output duty, worst of 10 mismatch samples | 48.51 % | 47.79 % | 49.0 % | 45 to 55 | buffer, schematic |
-| whole loop locked (loop.locked) | 1 | 1 | 1 | 1 | loop, schematic, ctrl in d_cosim |
-| output cycles a period (periods 6 to 26), drift over periods 6 to 13 | 12 every period, 1.74 ps | 12 every period, 1.53 ps | 12 every period, 2.65 ps | N, ≤ 5 ps | loop, schematic |
-| code step (11/16, 16/16 and 8/16 LSB), measured and predicted from the run's vfine | 13.2 against 13.8 ps | 7.4 against 8.3 ps | 13.1 against 13.3 ps | ±30 % | loop, schematic |
-| reference spur at 600 MHz | −38.3 dBc | −47.9 dBc | −43.8 dBc | ≤ −35 (extracted ring) | loop, schematic |
-| DJpp whole and periodic, spur cross-check on the periodic | 21.9, 18.4 ps, 3.09 dB | 7.3, 5.9 ps, 2.77 dB | 12.4, 10.1 ps, 3.46 dB | ≤ 6 dB | loop, schematic |
-| vfine ripple at 50 MHz over the spur window | 2.6 uV | 8.3 uV | 1.2 uV | | loop, schematic |
-| power at 600 MHz, analog plus ctrl | 4.31 (2.96 + 1.35) mW | | | ≤ 10 | loop, schematic; ctrl from Yosys and OpenSTA at activity 0.1 |
+| band margin at 400 MHz (band) | 48.2 % (8) | 46.5 % (4) | 38.4 % (12) | ≥ 15 | osc, extracted |
+| band margin at 500 MHz (band) | 45.3 % (4) | 39.4 % (1) | 34.5 % (7) | ≥ 15 | osc, extracted |
+| band margin at 600 MHz (band) | 37.7 % (1) | 38.3 % (0) | 38.9 % (4) | ≥ 15 | osc, extracted |
+| 600 MHz on the ring core alone (ring_margin_600) | 37.6 % | 38.5 % | 38.8 % | ≥ 15 | ring (ring_core.toml), extracted |
+| band 0 at code 255 | 916 MHz | 702 MHz | 1281 MHz | ≥ 850 at ss_hot on the wired schematic (open) | osc, extracted |
+| bank switch voltage, worst, and forward bias, worst | 1.74, 0.04 V | 1.71, 0.08 V | 1.78, −0.01 V | ≤ 1.95, ≤ 0.3 | osc, extracted |
+| bank switch at turn-off (printed, not bound): worst voltage, forward bias, time below −0.3 V | 1.67 V, 0.76 V, 6.6 ns | 1.62 V, 0.66 V, 6.8 ns | 1.70 V, 0.78 V, 4.2 ns | | osc, extracted |
+| ring power near 600 MHz | 2.60 mW | 2.17 mW | 3.53 mW | | osc, extracted |
+| drift 20 ns against 1 us after a band change | 0.181 % | 0.285 % | 0.162 % | ≤ 0.01 (open) | drift, extracted |
+| lock time, reset release to lock | 65.91 us | 66.01 us | 65.93 us | ≤ 100 | model, behavioural blocks fitted at the corner, real ctrl |
+| lock range at N = 12 | 0.836 % | 0.834 % | 0.894 % | ≥ 0.3 | model bench's injection runs, extracted |
+| integrated jitter, 10 kHz to 25 MHz, 600 MHz | 1.30 ps | | | ≤ 8 (stretch 6) | model bench noise budget, estimate |
+LOOP_ROWS
+| output duty, worst of 10 mismatch samples | DUTY_TT | DUTY_SS | DUTY_FF | 45 to 55 | buffer, extracted |
 | miss flag, worst margin | 352 ps | 305 ps | 359 ps | > 0 | divider, schematic |
 | GRO speed levels, largest step at 130 quanta, span at 49 | 0.44, 2.31 quanta | 0.42, 2.24 | 0.44, 2.31 | ≤ 0.5, ≥ 2 | tdc_levels, schematic |
-| start-up after a supply ramp, and from a latched ring | 1.44 us, 0.0013 us | 1.69 us, 0.0017 us | 1.38 us, 0.0010 us | ≤ 5.1 | startup, schematic |
+| start-up after a supply ramp, and from a latched ring | 1.79 us, 0.0022 us | did not finish in 30 min (open) | does not settle within 1 % (open) | ≤ 5.1 | startup, extracted |
 | divider recovery from an illegal state, N = 12 and 8 | 14, 7 cycles | 14, 7 cycles | 14, 7 cycles | ≤ 2N | divider, schematic |
 | hit margin, lock states 1 and 2, N = 12 | 919, 85 ps | 840, 7.3 ps | 993, 160 ps | ≥ 0 | divider, schematic |
-| lock range at N = 12 | 0.906 % | 0.869 % | 0.956 % | ≥ 0.3 | model bench's injection runs, schematic |
 | logic bench failures, error cases, unknown outputs after reset | 0, 2, 0 | | | 0, ≥ 1, 0 | logic, Icarus |
-| T_g sweep with the scramble, worst settled error | 2.76 ps (logic bench); 5.5 ps (model) | 10.6 ps (model, `make tg-sweep`) | 4.0 ps (model, sign-off run before) | 4 (plan) | logic and model; `make tg-sweep` at ss_hot and ff_cold |
+| ring core area, extracted wiring | 21578 um2, 1417 fF | | | reported | ring_core.toml, extracted |
 
-The noise budget at tt gives, by source: ring devices 0.89 ps, bias 0.59 ps, fine path 1.07 ps, pulse_gen and switch below 0.2 ps, TDC quantisation 0.28 ps and a typical 50 MHz crystal 0.37 ps (model bench at tt, estimate). `doc/plots/phase_noise_tt.png` plots them.
+The noise budget at tt gives, by source: ring devices 0.66 ps, bias 0.56 ps, fine path 0.84 ps, pulse_gen and switch 0.15 ps, TDC quantisation 0.28 ps and a typical 50 MHz crystal 0.37 ps (model bench at tt on the extracted ring core, estimate). `doc/plots/phase_noise_tt.png` still plots an earlier budget. The ring core's layout is plotted in `doc/plots/ring_core_layout.png`.
 
 ## Blocks
 

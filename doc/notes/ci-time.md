@@ -24,3 +24,20 @@ An estimate of the next whole CI run from the measured parts, not a run:
 | total | about 490 |
 
 That is still about 90 CPU-minutes over the bound of 400, and the loop bench at ff_cold would again be near 60 minutes of wall time. The largest parts outside the loop and model benches are the drift run (13 to 24 CPU-minutes a corner) and the buffer bench's ten mismatch samples (about 12.6 a corner).
+
+## The extracted ring core in every bench
+
+Run 4 is one `.ci/run` at 66ddefa on a clean clone with an empty HOME, the first with the ring core's extraction in every bench that holds it and with `signoff/ring_core.toml` running beside `signoff/gabilo.toml`. The machine also carried up to seven `signoff sim` runs of the same benches outside CI for most of it, so every bench took more CPU than it would alone, and the run's wall time is not a figure of the design. The run was still going when the work that it checks was handed over, so its whole length is not recorded here.
+
+| part of run 4 | CPU-minutes |
+|---|---|
+| loop bench at tt, ss_hot (transistor part, whole bench with its model process) | 64.7, 81.8; 59.1, 74.6 |
+| model bench at ss_hot | 16.9 |
+| oscillator bench at tt, ss_hot, ff_cold | 12.1, 11.6, 15.1 |
+| drift at tt, ss_hot (late window at 1 us) | 23.7, 18.7 |
+| divider at each corner | 9.1 to 9.2 |
+| tdc_levels at tt, ss_hot | 8.0, 5.0 |
+| logic bench | 2.4 |
+| signoff/ring_core.toml, whole (DRC, LVS, extraction, ring bench at three corners, layout fault) | 26.5 spec and 20.9 faults of wall time, SIGNOFF PASS |
+
+Against run 3 the extraction makes each ring run slower (the oscillator bench 12 to 15 against 6 to 7.6 CPU-minutes on the schematic), while the loop bench's three short runs in lock do less work than the 27-period run. Two changes keep the length down without dropping a row: the drift run's late window moved from 2 us to 1 us after the band change, and the two circuit faults, which rerun a bench at every corner of their row on the extraction after the spec check, run only with `signoff run --release`. A whole run on an unloaded machine is estimated at about 95 minutes from these parts (an estimate, not a run), still over the plan's 60, with the ff_cold loop bench as the longest chain.
