@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from gabilo import deck, measure, ngspice
+from gabilo import analog, deck, measure, ngspice
 
 TARGETS_MHZ = (400, 500, 600)
 RATIOS = {400: (0, 0), 500: (0, 1), 600: (1, 0)}
@@ -81,14 +81,7 @@ def ring_start(vdd):
 
 def blocks():
     """Ring, bias, dac, out_buffer, and the divider with the clock sink and wire as clk_out's load."""
-    lines = [
-        "Vdda vdda 0 {vdd}",
-        "Vddd vddd 0 {vdd}",
-        "xbias vdda 0 vbp vbn bias",
-        "xring vdda 0 inj band3 band2 band1 band0 vfine vbp vbn p2 ring_core",
-        "xbuf vdda 0 p2 clk_out out_buffer",
-        "xsink clk_out 0 0 vddd vddd clk_sink sky130_fd_sc_hd__clkbuf_4",
-        "Cw_clk_out clk_out 0 50f",
+    lines = analog.ring_and_buffer() + [
         "xdiv vdda 0 clk_out rst nsel1 nsel0 step inj en sel hit div_out s5 s4 s3 s2 s1 s0 miss divider",
         "xdac vdda 0 c7 c6 c5 c4 c3 c2 c1 c0 vfine dac",
     ]
