@@ -19,7 +19,7 @@ Every block of the loop is built on transistors or in SystemVerilog, and the who
 
 The whole loop runs on transistors with ctrl in d_cosim and the register port driven from the bench, in three short runs started in lock through PRESET at each corner: a balance run, then the spur run and its twin with a 50 ps reference phase step side by side. The transistor run shows the count of output cycles in every period, the phase drift over the spur window, the miss flag and the correction of a code step against the run's own vfine. ctrl's lock flag there comes from PRESET's path, which skips the frequency check. Calibration and lock detection with the frequency check are shown by the model bench, whose behavioural loop is fitted to the blocks at the corner and runs the real ctrl through d_cosim from reset.
 
-FIGURES_STATUS
+On the extracted ring core the loop locks and holds lock at tt and ss_hot, with a reference spur of −52.3 and −47.0 dBc (the stretch limit of −45 dBc is met there too) and a settling of the phase step within 1.9 and 2.7 % of the model's by the twin rule. At ff_cold the ring keeps 12 cycles in every period with no miss and a spur of −39.5 dBc, but its natural frequency moves away from the balance during the run, so the phase drifts 133 ps over the spur window and the lock row is missed there. The bank's off plates are now held near mid-rail, so every bank switch stays within the kit's 1.95 V and 0.3 V of forward bias, but the repaired hold settles slowly after a band change: the drift row is missed at every corner, and the start-up row at ff_cold. The model bench locks from reset in 65.9 to 66.0 us at every corner, and the jitter estimate is 1.30 ps at tt.
 
 Every unmet row and every part not built is listed in `signoff/pending`, so `signoff run signoff/gabilo.toml` ends in SIGNOFF OPEN, not PASS. The flow rows of ctrl, the buffered DAC reference, the duty bench in lock, the datasheet and the long sweeps are not built yet.
 
@@ -41,7 +41,14 @@ The figures come from the benches of `signoff/gabilo.toml` and `signoff/ring_cor
 | lock time, reset release to lock | 65.91 us | 66.01 us | 65.93 us | ≤ 100 | model, behavioural blocks fitted at the corner, real ctrl |
 | lock range at N = 12 | 0.836 % | 0.834 % | 0.894 % | ≥ 0.3 | model bench's injection runs, extracted |
 | integrated jitter, 10 kHz to 25 MHz, 600 MHz | 1.30 ps | | | ≤ 8 (stretch 6) | model bench noise budget, estimate |
-LOOP_ROWS
+| whole loop locked (loop.locked) | 1 | 1 | 0 (open) | 1 | loop, extracted, ctrl in d_cosim |
+| output cycles a period, drift over the spur window, misses | 12 every period, 3.77 ps, 0 | 12 every period, 2.27 ps, 0 | 12 every period, 133 ps, 0 | N, ≤ 5 ps, 0 | loop, extracted |
+| mean advance over the spur window less the 4 ps offset | +0.013 quanta | +0.008 quanta | −0.178 quanta | within ±0.05 | loop, extracted |
+| code step, measured against predicted from the run's vfine | 4.41 against 4.64 ps | 4.48 against 3.92 ps | 79.4 against 6.1 ps | ±30 % | loop, extracted |
+| reference spur at 600 MHz | −52.3 dBc | −47.0 dBc | −39.5 dBc | ≤ −35 (stretch −45) | loop, extracted |
+| spur cross-check against the periodic DJpp (DJpp whole, periodic) | 4.05 dB (7.5, 4.1 ps) | 3.82 dB (10.0, 7.4 ps) | 2.87 dB (63.3 ps whole) | ≤ 6 dB | loop, extracted |
+| settling of a 50 ps phase step, transistors against model (β), agreement | 0.945 against 0.927 ns (1.034), 1.86 % | 1.101 against 1.071 ns (0.996), 2.74 % | transistor twin did not follow the step (open) | ≤ 20 % | loop, extracted, twin rule |
+| power at 600 MHz, analog plus ctrl | 5.17 (3.82 + 1.35) mW | | | ≤ 10 | loop, extracted; ctrl from Yosys and OpenSTA at activity 0.1 |
 | output duty, worst of 10 mismatch samples | DUTY_TT | DUTY_SS | DUTY_FF | 45 to 55 | buffer, extracted |
 | miss flag, worst margin | 352 ps | 305 ps | 359 ps | > 0 | divider, schematic |
 | GRO speed levels, largest step at 130 quanta, span at 49 | 0.44, 2.31 quanta | 0.42, 2.24 | 0.44, 2.31 | ≤ 0.5, ≥ 2 | tdc_levels, schematic |
