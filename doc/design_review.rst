@@ -247,7 +247,7 @@ The landed loop was read again as at a design review (findings 15 to 31). The ta
      - serious
      - Each off plate is held at vmid (about 0.8 V, an NMOS follower from vdda with its gate from a replica in a resistor string, decoupled by 0.84 pF) through res_xhigh_po of 79, 39.5, 19.75 and 9.875 um for bits 0 to 3 (ωRC 10 at 400 MHz at tt, 8.5 to 11.5 over the resistor corners). An on bit parks its hold resistors on vlow, so no current flows.
      - Oscillator bench rows ``bank_switch_volts`` (at most 1.95 V) and ``bank_forward_bias`` (at most 0.3 V) at every corner; the turn-off transient is printed
-     - fixed; 1.74 / 1.71 / 1.78 V and 0.04 / 0.08 / −0.01 V at tt / ss_hot / ff_cold on the extraction
+     - fixed; 1.74 / 1.71 / 1.78 V and 0.04 / 0.08 / −0.01 V at tt / ss_hot / ff_cold on the extraction (sign-off run at 66ddefa)
    * - 15a
      - With the switch sources on vss an on plate dipped to −0.30 V at ff_cold in band 1, code 255, so the switch saw 2.19 V from gate to plate and 0.30 V of forward bias.
      - serious
@@ -282,14 +282,14 @@ The landed loop was read again as at a design review (findings 15 to 31). The ta
      - The spur run started at an analog balance taken in decks with ctrl's outputs held. At tt its window read +0.178 quanta, about 0.11 % of frequency and the whole of the 21.9 ps DJpp.
      - serious
      - The balance is taken in the spur run's own deck (a balance run at the free-running point, periods 3 to 6), and the spur run starts at it offset by 4 ps of correction a period on the side whose reference tone the balance run's edge pattern predicts to be larger. The offset, its side and the mean advance over the window are printed beside the spur.
-     - Loop bench: mean advance less the offset −0.003 and +0.005 quanta at ss_hot and tt on the schematic; CI on the extraction
-     - fixed; what differs between the held decks and the spur window is only partly found (``balance_cause``)
+     - Loop bench on the extraction (sign-off run at 66ddefa): mean advance less the offset +0.013, +0.008 and −0.178 quanta at tt, ss_hot and ff_cold; spur −52.3, −47.0 and −39.5 dBc
+     - met at tt and ss_hot; at ff_cold the ring moves away from the balance during the run (``lock``); what differs between the held decks and the spur window is only partly found (``balance_cause``)
    * - 21, 27
      - The settling agreement compared unlike runs (β capped at 1 in the model, the step 6 and 11 periods into TRACK, the modulator's dither moving each figure by about 1 ns), and the integral rule moved by 20 ns per unit of β.
      - serious
      - A twin run with the 50 ps step on the first reference edge in TRACK, minus the spur run, edge by edge on ring pair 2, on transistors and on the model. The difference is exactly zero before the step and the bench prints it. The settling time runs from the stepped reference edge to the first edge after the last one that lies more than 10 ps from the final difference. The model's injection term has an overshoot that takes β above 1, fitted at the transistors' lock point, and the model runs in their lock state; each run's β is printed.
-     - Row ``model_agreement``: 0.41 % at tt and 3.03 % at ss_hot on the schematic; CI on the extraction
-     - fixed on the schematic; see Results
+     - Row ``model_agreement`` on the extraction (sign-off run at 66ddefa): 1.86 % at tt and 2.74 % at ss_hot; 0.41 % and 3.03 % on the schematic before
+     - met at tt and ss_hot; at ff_cold the transistor twin did not follow the step (open)
    * - 22
      - The loop bench and the model fit beside it both wrote ``dac_step.txt`` in one run folder.
      - moderate
@@ -440,7 +440,7 @@ Faults found during design
      - On the repaired bank the free-running ring drifts after a band change by more than before: 0.166, 0.223 and 0.098 % at tt, ss_hot and ff_cold over 2 us on the schematic with wire loads, 0.162 % at ff_cold over 1 us on the extraction. vmid sags 27 mV after the change (its follower runs at 4 uA) and recovers within about 100 ns, a plate settles within about 7 ns, and a further rise after 300 ns is not explained.
      - serious
      - Not fixed. A stiffer vmid, vlow nearer vmid, or a hold near ωRC = 5 are the next attempts.
-     - Row ``band_drift``
+     - Row ``band_drift`` (0.181, 0.285 and 0.162 % at tt, ss_hot and ff_cold on the extraction over 1 us); likely also the ff_cold misses of ``lock`` and ``startup_ramp``, see the note on the loop on the extracted ring core at ff_cold
      - open
 
 Results
