@@ -25,7 +25,7 @@ Every unmet row and every part not built is listed in `signoff/pending`, so `sig
 
 ## Results
 
-The figures come from the benches of `signoff/gabilo.toml` and `signoff/ring_core.toml`. The ring core is its extracted layout (capacitance only) in every bench that holds it, and the other analog blocks are schematic netlists; no figure has mismatch unless the row says so. Most come from one `.ci/run` on a clean clone with an empty HOME at commit 66ddefa (SIGNOFF OPEN for gabilo.toml, SIGNOFF PASS for ring_core.toml). The model bench at tt and ff_cold and the start-up bench come from `signoff sim` runs of the same benches on the commits after it, which changed only how the noise budget finds the injection switch and the replica and let the model bench go on to its cold start when its settled-error run loses lock. Noise and jitter are estimates from simulated sensitivities.
+The figures come from the benches of `signoff/gabilo.toml` and `signoff/ring_core.toml`. The ring core is its extracted layout (capacitance only) in every bench that holds it, and the other analog blocks are schematic netlists; no figure has mismatch unless the row says so. Most come from one `.ci/run` on a clean clone with an empty HOME at commit 66ddefa (SIGNOFF OPEN for gabilo.toml, SIGNOFF PASS for ring_core.toml). The model bench at ff_cold (at d331140) and at tt and the start-up bench (at 3a142ff) come from `signoff sim` runs of the same benches, because the run at 66ddefa stopped the model bench at tt in the noise budget, which read the injection switch by its schematic name, and at ff_cold in its settled-error run; those commits find the switch and the replica by their nets and let the model bench go on to its cold start, and change nothing else that the rows read. Noise and jitter are estimates from simulated sensitivities.
 
 | figure | tt | ss_hot | ff_cold | limit | bench, view |
 |---|---|---|---|---|---|
