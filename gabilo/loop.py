@@ -887,6 +887,12 @@ def spur_figures(setting, preset, ref_start, wave, twin, offset_quanta, failures
     return figures
 
 
+def fatal_failures(failures):
+    """Failures that stop the bench. A settling that cannot be read on the transistors leaves only
+    settling_error_pct unprinted, so that its row fails without its figure and the other rows keep theirs."""
+    return [failure for failure in failures if not failure.startswith("settling:")]
+
+
 def reanalyse(setting):
     """The spur run's and the twin's figures again from the waveforms and plan that a run left in the folder."""
     path = setting.folder / "loop_plan.json"
@@ -1022,9 +1028,10 @@ def main(argv):
         print(f"loop: {failure}", file=sys.stderr)
 
     # Fail the bench where a figure could not be measured
-    if failures:
-        raise measure.MeasureError(f"{len(failures)} figures could not be measured: {'; '.join(failures)}")
-    if "settling_error_pct" not in agreement:
+    fatal = fatal_failures(failures)
+    if fatal:
+        raise measure.MeasureError(f"{len(fatal)} figures could not be measured: {'; '.join(fatal)}")
+    if "settling_ns" in figures and "settling_error_pct" not in agreement:
         raise measure.MeasureError("the model gave no settling time to compare")
 
 

@@ -145,3 +145,11 @@ def test_first_edge_after_the_injections():
     assert lock.first_after(edges, injections, N) == 5
     with pytest.raises(MeasureError):
         lock.first_after(edges, [edges[-1] + 1e-9], N)
+
+
+def test_only_an_unread_settling_leaves_the_bench_running():
+    from gabilo import loop
+    failures = ["settling: the twin ends -4.04 of the step from the base run", "code step: no edges"]
+    assert loop.fatal_failures(failures) == ["code step: no edges"]
+    assert loop.fatal_failures(failures[:1]) == []
+    assert loop.fatal_failures(["TDC check: garbled"]) == ["TDC check: garbled"]

@@ -19,13 +19,13 @@ Every block of the loop is built on transistors or in SystemVerilog, and the who
 
 The whole loop runs on transistors with ctrl in d_cosim and the register port driven from the bench, in three short runs started in lock through PRESET at each corner: a balance run, then the spur run and its twin with a 50 ps reference phase step side by side. The transistor run shows the count of output cycles in every period, the phase drift over the spur window, the miss flag and the correction of a code step against the run's own vfine. ctrl's lock flag there comes from PRESET's path, which skips the frequency check. Calibration and lock detection with the frequency check are shown by the model bench, whose behavioural loop is fitted to the blocks at the corner and runs the real ctrl through d_cosim from reset.
 
-On the extracted ring core the loop locks and holds lock at tt and ss_hot, with a reference spur of −52.3 and −47.0 dBc (the stretch limit of −45 dBc is met there too) and a settling of the phase step within 1.9 and 2.7 % of the model's by the twin rule. At ff_cold the ring keeps 12 cycles in every period with no miss and a spur of −39.5 dBc, but its natural frequency moves away from the balance during the run, so the phase drifts 133 ps over the spur window and the lock row is missed there. The twin of that run does not follow the phase step, so the bench cannot measure the settling and stops, and the spur and cross-check rows take no figure at ff_cold either. The duty bench still runs its samples on a band and code table of the ring before its second widening, and 10 of its 30 samples ran too far from their target to be read. The bank's off plates are now held near mid-rail, so every bank switch stays within the kit's 1.95 V and 0.3 V of forward bias, but the repaired hold settles slowly after a band change: the drift row is missed at every corner, and the start-up row at ff_cold. The model bench locks from reset in 65.9 to 66.0 us at every corner, and the jitter estimate is 1.30 ps at tt.
+On the extracted ring core the loop locks and holds lock at tt and ss_hot, with a reference spur of −52.3 and −47.0 dBc (the stretch limit of −45 dBc is met there too; −39.5 dBc at ff_cold) and a settling of the phase step within 1.9 and 2.7 % of the model's by the twin rule. At ff_cold the ring keeps 12 cycles in every period with no miss and a spur of −39.5 dBc, but its natural frequency moves away from the balance during the run, so the phase drifts 133 ps over the spur window and the lock row is missed there. The twin of that run does not follow the phase step, so its settling has no figure there. The duty bench still runs its samples on a band and code table of the ring before its second widening, and 10 of its 30 samples ran too far from their target to be read. The bank's off plates are now held near mid-rail, so every bank switch stays within the kit's 1.95 V and 0.3 V of forward bias, but the repaired hold settles slowly after a band change: the drift row is missed at every corner, and the start-up row at ff_cold. The model bench locks from reset in 65.9 to 66.0 us at every corner, and the jitter estimate is 1.30 ps at tt.
 
 Every unmet row and every part not built is listed in `signoff/pending`, so `signoff run signoff/gabilo.toml` ends in SIGNOFF OPEN, not PASS. The flow rows of ctrl, the buffered DAC reference, the duty bench in lock, the datasheet and the long sweeps are not built yet.
 
 ## Results
 
-The figures come from the benches of `signoff/gabilo.toml` and `signoff/ring_core.toml`. The ring core is its extracted layout (capacitance only) in every bench that holds it, and the other analog blocks are schematic netlists; no figure has mismatch unless the row says so. Most come from one `.ci/run` on a clean clone with an empty HOME at commit 66ddefa (SIGNOFF OPEN for gabilo.toml, SIGNOFF PASS for ring_core.toml). The model bench at ff_cold (at d331140) and at tt (at 3a142ff) come from `signoff sim` runs of the same benches, because the run at 66ddefa stopped the model bench at tt in the noise budget, which read the injection switch by its schematic name, and at ff_cold in its settled-error run; those commits find the switch and the replica by their nets and let the model bench go on to its cold start, and change nothing else that the rows read. Noise and jitter are estimates from simulated sensitivities.
+The figures come from the benches of `signoff/gabilo.toml` and `signoff/ring_core.toml`. The ring core is its extracted layout (capacitance only) in every bench that holds it, and the other analog blocks are schematic netlists; no figure has mismatch unless the row says so. Most come from one `.ci/run` on a clean clone with an empty HOME at commit 66ddefa (SIGNOFF OPEN for gabilo.toml, SIGNOFF PASS for ring_core.toml). The model bench at ff_cold (at d331140) and at tt (at 3a142ff) come from `signoff sim` runs of the same benches, because the run at 66ddefa stopped the model bench at tt in the noise budget, which read the injection switch by its schematic name, and at ff_cold in its settled-error run; those commits find the switch and the replica by their nets and let the model bench go on to its cold start, and change nothing else that the rows read. At ff_cold the loop bench of that run printed its figures and then stopped, because the twin's settling could not be read, so signoff took none of them; the bench now leaves only settling_error_pct unprinted in that case, which a reanalysis of that run's waveforms with `python -m gabilo.loop reanalyse` confirmed (spur −39.5 dBc, cross-check 2.87 dB, loop.locked 0, exit code 0). Noise and jitter are estimates from simulated sensitivities.
 
 | figure | tt | ss_hot | ff_cold | limit | bench, view |
 |---|---|---|---|---|---|
