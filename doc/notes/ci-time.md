@@ -7,6 +7,7 @@ The plan bounds a whole `.ci/run` at 60 minutes on 8 cores. The sign-off check r
 | 1 | before the loop locked at three corners | 93.5 min | | 5099 s | loop at ff_cold, about 88 min | the ff_cold deck's operating point failed and ngspice fell back to a transient one |
 | 2 | 5f8bca0 | 66.4 min | 395 min | 3682 s | loop at ff_cold, 58 min | every loop deck starts from one solved rest point |
 | 3 | d2bb5a6 | 85.9 min | 528 min | 4301 s | loop at ff_cold, 72 min | delay deck dropped, search probes side by side, tuning gain from a made run, T_g sweep at tt only, drift rows first, 27 periods |
+| 4 | 66ddefa | 115.0 min | 660 min | 5979 s | spec check of gabilo.toml | extracted ring core in every bench, two-run loop bench, ring_core.toml beside it; machine shared with other runs |
 
 Run 3 did less work than run 2. Alone on the machine, the changes took the ff_cold bench's preparation from 23 to 16.5 minutes of wall time, and the model bench at ss_hot from 17.9 to 11.1 CPU-minutes. In the sign-off run itself every bench took a quarter to a third more CPU than in run 2 (the tt loop bench 56.6 against 45.4 CPU-minutes for the same transistor runs), the ff_cold bench's preparation took 24 minutes and its 27-period run 47 minutes against 35 for 28 periods in run 2. The machine's speed is not under the project's control, so run 3's figure says as much about the load as about the benches.
 
@@ -27,7 +28,7 @@ That is still about 90 CPU-minutes over the bound of 400, and the loop bench at 
 
 ## The extracted ring core in every bench
 
-Run 4 is one `.ci/run` at 66ddefa on a clean clone with an empty HOME, the first with the ring core's extraction in every bench that holds it and with `signoff/ring_core.toml` running beside `signoff/gabilo.toml`. The machine also carried up to seven `signoff sim` runs of the same benches outside CI for most of it, so every bench took more CPU than it would alone, and the run's wall time is not a figure of the design. The run was still going when the work that it checks was handed over, so its whole length is not recorded here.
+Run 4 is one `.ci/run` at 66ddefa on a clean clone with an empty HOME, the first with the ring core's extraction in every bench that holds it and with `signoff/ring_core.toml` running beside `signoff/gabilo.toml`. The machine also carried up to seven `signoff sim` runs of the same benches outside CI for most of it, so every bench took more CPU than it would alone, and the run's wall time is not a figure of the design. It took 115.0 minutes and 659.8 CPU-minutes: the spec check of gabilo.toml 5979 s and its faults 650 s, with ring_core.toml (spec 1588 s, faults 1256 s, SIGNOFF PASS) beside it.
 
 | part of run 4 | CPU-minutes |
 |---|---|
