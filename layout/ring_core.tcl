@@ -450,7 +450,7 @@ proc chain {pieces} {
     set i 0
     foreach piece $pieces {
         lassign $piece x l
-        dev sky130_fd_pr__res_xhigh_po_0p35 $x [expr {$yrf + $l / 2.0 + 2.05}] "" l $l guard 0
+        dev sky130_fd_pr__res_high_po_0p35 $x [expr {$yrf + $l / 2.0 + 2.05}] "" l $l guard 0
         if {$i > 0} {
             lassign [lindex $pieces [expr {$i - 1}]] xp lp
             set y [expr {$i % 2 ? $yrf + $l + 3.0 : $yrf + 1.5}]
@@ -459,12 +459,12 @@ proc chain {pieces} {
         incr i
     }
 }
-chain {{59.2 12} {60.7 12}}
-chain {{63.4 18} {64.9 18} {66.4 18} {67.9 18}}
-chain {{69.4 18} {70.9 18}}
-chain {{72.5 11} {74.0 11}}
-chain {{75.5 18.5} {77.0 18.5} {78.5 18.5} {80.0 18.5}}
-chain {{81.5 5.5} {83.0 5.5}}
+chain {{59.2 4.5} {60.7 4.5}}
+chain {{63.4 13.5} {64.9 13.5} {66.4 13.5} {67.9 13.5}}
+chain {{69.4 11.25} {70.9 11.25}}
+chain {{72.5 7.5} {74.0 7.5}}
+chain {{75.5 11} {77.0 11} {78.5 11} {80.0 11}}
+chain {{81.5 3.45} {83.0 3.45}}
 # Connect resistor ends
 set yhead [expr {$yrf + 0.5}]
 foreach x {59.2 80.0} { V1 $x $yhead; R m2 [expr {$x - 0.07}] 46.8 [expr {$x + 0.07}] $yhead; V1 $x 46.8 }
