@@ -91,6 +91,33 @@ Three changes are the next attempt: a stiffer vmid (ten times its standing curre
 decoupling capacitor), vlow and vmid closer together, so that a released plate moves less, and the
 current out of the released plates and the ring's vfine pin measured over the whole 2 us.
 
+## Stiffer vmid and vlow
+
+On the extracted ring core the bench read 0.181, 0.285 and 0.162 % at tt, ss_hot and ff_cold (sign-off
+run at 66ddefa). Diagnostic runs of its deck at ff_cold (outside signoff with signoff's ngspice
+settings, reltol = 1e-4, 700 ns, the extraction of that commit) split what moves:
+
+| ff_cold, extraction, band 15 to band 2 | 10 ns after the change | 100 ns after | 590 ns after |
+|---|---|---|---|
+| ring frequency | 806.554 MHz | 807.559 MHz | 808.157 MHz |
+| vmid | 781.0 mV | 824.0 mV | 824.4 mV |
+| vfine | 970.71 mV | 970.83 mV | 971.08 mV |
+
+The first part, +0.125 % within 100 ns, is vmid and the released plates. The second, +0.074 % over
+the next 500 ns, follows vfine, which climbs 0.25 mV toward the DAC's own level (971.1 mV) with the
+DAC filter's time constant. The ring starts from its operating point at t = 0, and its start kicks
+vfine from 971.08 mV to a mean of 970.50 mV over the first 10 ns; on the schematic (a diagnostic run of
+the same deck) vfine moved by only 0.05 mV between the two windows. The band change at 100 ns falls inside that recovery, so the bench reads the
+start of the run as well as the change.
+
+vmid and vlow now recover within 20 to 30 ns (ten times the followers' current, see the bank plate
+note). On the extraction of that design at ff_cold the bench read 0.1337 % (808.5857 MHz at 20 ns,
+809.6664 MHz at 1 us, 1438 CPU seconds, `signoff sim` at 942e593 on a loaded machine), against
+0.162 % before. What is left is mostly the vfine recovery from the start of the run. The bench's
+next step is to change the band only once vfine has settled from the start, or to start vfine where
+the ring's start leaves it, as the loop bench does with its timing runs; either moves the figure
+away from the start of the run without changing the row.
+
 ## Attempts
 
 | attempt | result |
@@ -101,5 +128,7 @@ current out of the released plates and the ring's vfine pin measured over the wh
 | same design, reltol = 1e-5, 400 ns at ff_cold only | walk of the lines predicts about 0.003 % (estimate) |
 | same design, reltol = 3e-5, whole run at ff_cold outside signoff | 0.0145 % |
 | plates held at vmid (ωRC 10), switch sources on vlow, stages 1.5 times wider, reltol = 1e-4 | 0.1656, 0.2232 and 0.0979 % |
+| same on the extracted ring core | 0.181, 0.285 and 0.162 % |
+| vmid and vlow followers at ten times the current, extracted ring core | 0.1337 % at ff_cold (tt and ss_hot in the next sign-off run) |
 
 The other benches that run the filtered lines for microseconds at the default tolerance (the loop bench) see the same walk, about 0.05 % per us of the ring's frequency at ff_cold. It was not checked whether this moves their figures.

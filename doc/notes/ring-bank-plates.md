@@ -12,8 +12,8 @@ so that it swings inside the rails.
 | RH, bits 0 to 3 | 79, 39.5, 19.75, 9.875 um (452, 226, 113, 56 kOhm at tt) | the same R C for every bit, 4.0 ns with the 8.8 fF unit |
 | MBH_BIT | NMOS, 0.5 um a unit of the bit, gate on the inverted bit | passes vmid to the bit's eight resistors when the bit is off |
 | MBL_BIT | NMOS 0.42 um, gate on the bit | puts the resistors on vlow when the bit is on, so that no current flows |
-| vmid | follower MON (8/0.5 um) from vdda, replica MDN (4/0.5 um) between RMT (24 um) and RMB (72 um), sink RMS (36 um), 0.8 pF MCM | 0.77 to 0.83 V over the corners (DC runs of the generator alone), about 4.5 uA |
-| vlow | follower MLN (8/0.5 um), replica MLR (4/0.5 um) between RLT (74 um) and RLB (22 um), sink RLS (11 um), clamp MLD, 1.7 pF MLC | 0.25 to 0.28 V over the corners (oscillator bench), about 5 uA |
+| vmid | follower MON (8/0.5 um) from vdda, replica MDN (4/0.5 um) between RMT (9 um) and RMB (54 um), sink RMS (22.5 um), all res_high_po 0.35 um, 0.8 pF MCM | 0.74 to 0.83 V over the corners (DC runs of the generator alone), about 38 uA in MON and 16 uA in MDN |
+| vlow | follower MLN (8/0.5 um), replica MLR (4/0.5 um) between RLT (44 um) and RLB (15 um), sink RLS (6.9 um), all res_high_po 0.35 um, clamp MLD, 1.7 pF MLC | 0.26 to 0.29 V over the corners (DC runs of the generator alone), about 43 uA in MLN and 20 uA in MLR |
 
 ωRC is 10.0 at 400 MHz and 15.0 at 600 MHz at tt, so an off unit keeps about 1 % and 0.4 % of its
 capacitance. The resistor corners move ωRC at 400 MHz from 8.5 (res low) to 11.5 (res high). At
@@ -85,8 +85,23 @@ It was not needed once the stages were widened for the n2 dummy load, so the lon
 ## Drift after a band change
 
 The drift bench (`signoff sim signoff/gabilo.toml drift --corner CORNER`) switches from band 15 to
-band 2 at code 128 and compares the frequency 20 ns and 2 us later. The released plates start from
-vlow and settle to vmid with R times their whole capacitance, 4 to 7 ns, while vmid sags by about
-27 mV and recovers within about 100 ns. The row band_drift is missed at every corner (0.166, 0.223
-and 0.098 % at tt, ss_hot and ff_cold). The note on drift after a band change has the figures and
-the next attempt, and a hold at ωRC near 5, which settles faster, belongs to it.
+band 2 at code 128 and compares the frequency 20 ns and 1 us later. The released plates start from
+vlow and settle to vmid with R times their whole capacitance, 4 to 7 ns. With the followers first
+drawn at about 4 uA, each sank current only through its resistor to vss, so a band change moved
+vmid or vlow for far longer than the plates took.
+
+A diagnostic run at ff_cold on the extracted ring core (the drift deck with vmid, vlow and the bias
+lines written out, reltol 1e-4, 700 ns) showed both directions. From band 15 to band 2, vmid sagged
+to 781 mV and came back to 824 mV with a time constant of about 25 ns. From band 0 to band 7, the
+change that every loop run makes in its programming burst, the plates of the bits turned on dumped
+their charge into vlow, which rose from 277 to 458 mV and took about 150 ns to return. The ring ran
+0.25 % faster 10 ns after that change than 150 ns later, so the balance run and the spur window of
+the loop bench read a ring still moving (see the note on the loop on the extracted ring core at
+ff_cold).
+
+Both followers now carry ten times their first current, sunk by res_high_po resistors of about
+20 kOhm (vmid) and 7 kOhm (vlow), and their replicas ten times too, so that vmid and vlow keep their
+levels. The same diagnostic decks on the schematic at ff_cold show both back within 20 to 30 ns:
+vlow read 290.8 mV 10 ns after band 0 to band 7 and 289.8 mV from 20 ns on, and vmid 829.4 mV
+10 ns after band 15 to band 2 and 833.8 mV from 40 ns on. The generators take about 100 uA in all
+(0.18 mW at tt) instead of about 9 uA.
