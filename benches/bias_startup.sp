@@ -30,6 +30,9 @@ Vlow low 0 0
 * every pair latched with p_k = n_k in the latched case; in the ramp case these are the 0 V of the unpowered ring
 .ic v(xring.p0)={latched*vdd} v(xring.n0)={latched*vdd} v(xring.p1)=0 v(xring.n1)=0
 + v(p2)={latched*vdd} v(xring.n2)={latched*vdd} v(xring.p3)=0 v(xring.n3)=0
+* The bias timer starts discharged in both cases, as at power-up, so that the bypass holds the bias lines on their
+* diodes while the latched ring breaks out; from its operating point the filters would keep the kick of the break-out.
+.ic v(xbias.timer)=0
 
 .options method=trap
 .save v(p2) v(vdda) v(xbias.bypass)

@@ -73,3 +73,16 @@ An earlier deck took the final period from the cycles just after 1.5 us, where t
 ## Sign-off rows
 
 Two rows of `signoff/gabilo.toml` hold the start-up at every corner, `startup_ramp` on `startup.startup_ramp_us` and `startup_latched` on `startup.startup_latched_us`, each at most 5.1 us, the wait of the BIAS state. The latched figure is a few ns, far below the limit, so the bench lists it in `as_printed` to say that it is printed in us as it stands.
+
+## The latched case's bias filter on the extracted ring
+
+On the extracted ring core the ramp case at ff_cold no longer ended in ten good cycles (sign-off run at 66ddefa and a rerun at 942e593): its last 30 ns lay 0.77 % off the final period of 1225.1 ps, and only its last 2 of 1477 cycles lay within 1 %. The latched case started from the operating point, where the bias cell's timer is charged and the filter bypass open, so the kick of the break-out stayed on the filtered lines, as described above, and the extraction's larger coupling made that kick larger. The latched run was therefore faster than the ring that the ramp case settles to.
+
+The deck now starts the timer discharged (`.ic v(xbias.timer)=0`) in both cases, as at power-up. In the latched case the bypass then holds vbn and vbp on their diodes through its 120 ns, as it does in the ramp case while the ring starts, so both cases see the same lines. The ramp case is unchanged, since it starts from 0 V everywhere.
+
+| figure (extracted ring core, `signoff sim` at 942e593 with the change) | tt | ff_cold |
+|---|---|---|
+| startup_ramp_us | 1.548 | 1.625 |
+| startup_latched_us | 0.0022 | 0.0016 |
+| startup_final_period_ps | 1631.2 | 1229.4 |
+| startup_ramp_end_error_pct | 0.32 | 0.41 |
