@@ -437,10 +437,22 @@ Faults found during design
      - tests/test_ngspice.py; model and loop benches at ff_cold
      - fixed
    * - D16
-     - On the repaired bank the free-running ring drifts after a band change by more than before: 0.166, 0.223 and 0.098 % at tt, ss_hot and ff_cold over 2 us on the schematic with wire loads, 0.162 % at ff_cold over 1 us on the extraction. vmid sags 27 mV after the change (its follower runs at 4 uA) and recovers within about 100 ns, a plate settles within about 7 ns, and a further rise after 300 ns is not explained.
+     - On the repaired bank the free-running ring drifts after a band change by more than before: 0.166, 0.223 and 0.098 % at tt, ss_hot and ff_cold over 2 us on the schematic with wire loads, 0.162 % at ff_cold over 1 us on the extraction. The followers of vmid and vlow ran at about 4 uA and sank current only through their resistors, so after band 15 to band 2 vmid sagged to 781 mV and recovered with about 25 ns, and after band 0 to band 7, the change of every loop run's burst, vlow rose from 277 to 458 mV and took about 150 ns to return, the ring 0.25 % fast meanwhile (diagnostic runs at ff_cold on the extraction).
      - serious
-     - Not fixed. A stiffer vmid, vlow nearer vmid, or a hold near ωRC = 5 are the next attempts.
-     - Row ``band_drift`` (0.181, 0.285 and 0.162 % at tt, ss_hot and ff_cold on the extraction over 1 us); likely also the ff_cold misses of ``lock`` and ``startup_ramp``, see the note on the loop on the extracted ring core at ff_cold
+     - Both followers and their replicas at ten times the current, on res_high_po (about 100 uA in all, 0.18 mW at tt); vmid and vlow now return within 20 to 30 ns. What is left of the drift row is vfine recovering from the kick of the ring's own start at t = 0 through the DAC filter (the note on drift after a band change).
+     - ``signoff run signoff/ring_core.toml`` at 942e593 (SIGNOFF PASS); drift at ff_cold 0.1337 %
+     - fixed for vmid and vlow; row ``band_drift`` open
+   * - D17
+     - The start-up bench's ramp case at ff_cold on the extraction ended 0.77 % off the final period, which the latched case takes from its run from the operating point, where the bias timer is charged and the filters keep the kick of the ring's break-out.
+     - moderate
+     - The deck starts the bias timer discharged in both cases, as at power-up, so that the bypass holds the lines on their diodes in the latched case as it does in the ramp case.
+     - ``startup`` at tt and ff_cold at 942e593: 1.548 and 1.625 us
+     - fixed
+   * - D18
+     - At ff_cold the loop bench's spur run on the extraction starts in the wrong basin of the injection lock. Its first injection landed 251 ps after an upward pair-0 crossing instead of the planned 80 ps, and over periods 0 to 8 the ring slid by about a quarter of an output cycle into a lock point with its next upward crossing 1010 ps after the injection, while its period stayed within 0.05 % of 1666.7 ps. The balance run of the same bench, placed the same way, landed 110 ps before a crossing and held with the crossing 50 ps after the injection. The timing run that places the first injection runs the ring without the TDC and with ctrl's lines held, and its prediction of the ring's phase in the whole deck was off by +190 ps in the balance run and by −171 ps in the spur run.
+     - serious
+     - Not fixed. The next attempt places the spur run's first injection from the ring's crossings in the balance run's own deck before its first injection, which differs from the spur run's only in the code's fraction and the checked step.
+     - ``loop`` at ff_cold at 942e593: mean A − B −0.60 quanta, drift 378 ps, spur −23.0 dBc, cross-check 2.96 dB
      - open
 
 Results
