@@ -12,6 +12,22 @@ In an earlier run of the same deck at ff_cold outside CI, the balance run's A �
 
 Not confirmed. The repaired bank holds its off plates at vmid through resistors of ωRC 10 at 400 MHz, and after a band change the free-running ring drifts by 0.162 % at ff_cold between 20 ns and 1 us on the extraction (row `band_drift`), with vmid sagging 27 mV and recovering over about 100 ns. Every loop run starts from the rest point at band 0 and is moved to band 7 by the programming burst, so the ring is still settling from that change while the balance and spur windows are read. A drift of a few hundredths of a percent over the run is enough for the window that the balance run reads to miss the spur window.
 
+## Second run: stiffer vmid and vlow
+
+vmid and vlow were the first suspects. After the burst's change from band 0 to band 7, vlow rose from 277 to 458 mV and took about 150 ns to return, with the ring 0.25 % fast meanwhile (diagnostic run at ff_cold on the extraction). Both followers now run at ten times their current and return within 20 to 30 ns (the bank plate note).
+
+The loop bench at ff_cold on that design (`signoff sim` at 942e593, extracted ring core) read worse: mean A − B over the spur window −0.60 quanta, drift 378 ps, spur −23.0 dBc, cross-check 2.96 dB, and the twin ended −3.40 steps from the spur run. The balance run balanced at code 122.763 (+0.063 quanta at 122.805). The ring's own period, read from pair-0 crossings between injections, stayed within 0.05 % of 1666.7 ps in every period of the spur run, so its natural frequency did not move. What moved was its lock point:
+
+| period of the spur run | 0 | 2 | 4 | 5 | 6 | 7 | 8 to 15 |
+|---|---|---|---|---|---|---|---|
+| next upward pair-0 crossing after the injection (ps) | 1416 | 1392 | 1361 | 1322 | 1231 | 1043 | 1006 to 1013 |
+
+The first injection landed 251 ps after an upward crossing, where the bench planned 80 ps (PHASE_ERROR), and the ring slid away from that point by about a quarter of an output cycle into the other lock point. The balance run, placed by the same procedure, landed 110 ps before a crossing and held with the crossing 50 ps after the injection over its periods 1 to 6. The TDC read the slide as the growing A − B (−0.21 to −2.33 quanta over periods 2 to 7), and ctrl's correction followed it. At tt (sign-off run at 66ddefa) the spur run started 81 ps after a crossing and held with the crossing about 100 ps after the injection from period 2.
+
+## Cause
+
+The first injection is placed from a timing run, which runs the ring through the programming burst without the TDC and with ctrl's lines held at their expected levels, and predicts the ring's pair-0 crossings after the burst. In the whole deck the ring's phase at the first injection differed from that prediction by +190 ps in the balance run and −171 ps in the spur run. At ff_cold an error of −171 ps, on top of the planned 80 ps, put the start past the edge of the lock point's basin. The first run at ff_cold (66ddefa) read a drift of 133 ps and −0.178 quanta, most likely the start of the same slide.
+
 ## What to try
 
-A stiffer vmid and vlow, or a hold near ωRC = 5, to shorten the settling (the drift row needs it too); or a balance run and spur window placed later after the burst. Each changes the CPU of every loop run and was not tried here.
+Place the spur run's first injection from the ring's pair-0 crossings in the balance run's own deck before its first injection: the two decks differ before that point only in the code's fraction and the checked step, so the crossings carry over within a few ps, where the timing run's deck differs by the TDC and ctrl. Not built yet.
