@@ -82,7 +82,7 @@ class Search:
         text = "\n".join([
             "* Gabilo free-running search",
             setting.includes(analog.KIT_CELLS),
-            ".option method=trap",
+            deck.TRANSIENT_OPTIONS,
             self.start,
             analog.analog_core(tdc=False),
             "\n".join(sources),
@@ -290,10 +290,10 @@ def dac_filter(setting, code_from, code_to):
 TRACK_PERIOD = 2
 STEP_PERIOD = TRACK_PERIOD + 1
 SPUR_FIRST, SPUR_LAST = 3, 10
-BALANCE_LAST = 6
+BALANCE_LAST = 5
 KICK_PERIOD = 9
 PERIODS = 16
-TWIN_AFTER = 4
+TWIN_AFTER = 2
 TWIN_PERIODS = STEP_PERIOD + TWIN_AFTER
 PHASE_STEP = 50e-12
 SETTLED_SHARE = 0.2
@@ -450,7 +450,7 @@ def timing_run(setting, preset, voltages):
     text = "\n".join([
         "* Gabilo ring through the register burst",
         setting.includes(analog.KIT_CELLS),
-        ".option method=trap",
+        deck.TRANSIENT_OPTIONS,
         start_from(voltages, skip=list(IC_NODES) + list(DAC_FILTER_NODES), tdc=False),
         analog.analog_core(tdc=False),
         "\n".join(sources),
@@ -567,7 +567,7 @@ def main_deck(setting, preset, ref_start, release, voltages, name, periods=PERIO
     text = "\n".join([
         "* Gabilo whole loop on transistors",
         setting.includes(analog.KIT_CELLS),
-        ".option method=trap",
+        deck.TRANSIENT_OPTIONS,
         start_from(voltages, skip=list(IC_NODES) + list(DAC_FILTER_NODES)),
         core,
         "",

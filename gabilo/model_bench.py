@@ -131,7 +131,7 @@ def tuning_deck(setting, points):
                     f"wrdata {name} v(xring.p0) v(xring.n0) v(vfine)", "destroy all"]
         files.append(name)
     text = "\n".join(["* Gabilo model bench, tuning runs", setting.includes(analog.KIT_CELLS),
-                      ".option method=trap", ring_core_deck(), "\n".join(sources),
+                      deck.TRANSIENT_OPTIONS, ring_core_deck(), "\n".join(sources),
                       "Vref ref_drv 0 dc 0\nRref ref_drv ref 50", analog.ring_start(vdd),
                       ".control", *control, ".endc", ".end"])
     return text, files
@@ -221,7 +221,7 @@ def divider_delay(setting, band, code):
     sources = [deck.level(name, name, levels.get(name, 0), vdd) for name in names]
     sources += [deck.level(name, name, high, vdd) for name, high in fixed.items()]
     text = "\n".join(["* Gabilo model bench, divider delay", setting.includes(analog.KIT_CELLS),
-                      ".option method=trap", analog.analog_core(tdc=False), "\n".join(sources),
+                      deck.TRANSIENT_OPTIONS, analog.analog_core(tdc=False), "\n".join(sources),
                       "Vref ref_drv 0 dc 0\nRref ref_drv ref 50", analog.ring_start(vdd),
                       ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                       "option numdgt=8", f"tran 8e-12 {DELAY_STOP:.3e} 0 8e-12",
@@ -295,7 +295,7 @@ def gro_levels(setting):
         stop = GRO_STOP + (4e-9 if scrambled else 0.0)
         control += [f"tran 5e-12 {stop:.3e} 0 5e-12", f"wrdata {name} v(xtdc.g0)", "destroy all"]
         files[level] = (name, stop - GRO_STOP + GRO_START + 0.5e-9)
-    lines += [".option method=trap", ".control", *control, ".endc", ".end"]
+    lines += [deck.TRANSIENT_OPTIONS, ".control", *control, ".endc", ".end"]
     deck.run("\n".join(lines), setting.folder, "gro")
     periods = {}
     for level, (name, start) in files.items():
@@ -318,7 +318,7 @@ def dac_levels(setting):
     control += [f"alter vc{k} dc=0" for k in range(8)]
     control += [f"alter @vc{k}[pwl] = [ 0 0 100e-9 0 100.1e-9 {vdd:.3f} ]" for k in range(8)]
     control += ["tran 1e-9 2.5e-6", "wrdata model_dac_step.txt v(vfine)"]
-    lines += [".option method=trap", ".control", *control, ".endc", ".end"]
+    lines += [deck.TRANSIENT_OPTIONS, ".control", *control, ".endc", ".end"]
     deck.run("\n".join(lines), setting.folder, "dac")
     found = {}
     for code in (0, 128, 255):
