@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from gabilo import lock
+from gabilo import lock, loop
 from gabilo.measure import MeasureError
 
 T_REF = 20e-9
@@ -52,6 +52,29 @@ def test_known_answer(beta):
     assert final == pytest.approx(np.mean((twin - base)[-N:]), rel=1e-9)
     assert final == pytest.approx(STEP, rel=0.05)
     assert T_OUT - 20e-12 < settling - unsettled < T_OUT + STEP + 20e-12
+
+
+@pytest.mark.parametrize("beta", [1.04, 0.9])
+def test_the_bench_twin_length_gives_the_same_answer(beta):
+    base, twin, at = runs(beta)
+    stop = (STEP_PERIOD + loop.TWIN_AFTER) * N
+    print(f"beta {beta}: twin cut to {loop.TWIN_AFTER} periods after the step")
+    whole = lock.twin_settling(base, twin, at, STEP, N)
+    cut = lock.twin_settling(base, twin[:stop], at, STEP, N)
+    assert cut[0] == whole[0] == pytest.approx(expected(beta), abs=10e-12)
+
+
+def test_a_twin_one_period_past_the_step_fails():
+    base, twin, at = runs(1.04)
+    with pytest.raises(MeasureError, match="edges after the step"):
+        lock.twin_settling(base, twin[:(STEP_PERIOD + 1) * N], at, STEP, N)
+
+
+def test_schedule_reads_inside_the_runs():
+    print("balance over four periods of the spur window, code step after it, twin long enough for its final value")
+    assert loop.SPUR_FIRST + 3 <= loop.BALANCE_LAST <= loop.SPUR_LAST
+    assert loop.KICK_PERIOD + loop.STEP_LATENCY > loop.SPUR_LAST
+    assert loop.TWIN_PERIODS - loop.STEP_PERIOD >= 2
 
 
 def test_weaker_injection_settles_a_period_later():
