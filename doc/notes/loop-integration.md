@@ -6,7 +6,7 @@ The loop bench (`gabilo/loop.py`, bench `loop`) first finds band, code and fract
 |---|---|---|---|
 | balance run | the free-running point | 7 | the first four periods of the spur window (3 to 6), where the mean GRO advance A − B gives the balance |
 | spur run | the balance, offset by 4 ps of correction a period | 16 | the spur window, then the CHECK code step reaching the code in period 11 and four periods after it |
-| twin | as the spur run | 7 | a 50 ps reference phase step on the reference edge of period 3, the first that finds ctrl in TRACK, and four periods after it |
+| twin | as the spur run | 5 | a 50 ps reference phase step on the reference edge of period 3, the first that finds ctrl in TRACK, and two periods after it |
 
 The spur run and its twin run side by side from the same initial conditions. The model bench fits the model at the corner in a process of its own beside them, and afterwards runs its own twin in the transistors' lock state. These are the failures met while closing the bench at tt, each with its cause and fix.
 

@@ -1,0 +1,52 @@
+# CPU of the whole-loop bench
+
+The plan bounds the loop bench's transistor part (balance run, spur run and twin) at 30 CPU-minutes a corner. In the sign-off run at 66ddefa it took 64.7 at tt and 59.1 at ss_hot, and the whole bench with its model process 81.8 and 74.6. Each lever below was first measured on the tt balance deck of a bench run at adc7c5d (7 periods, 215 ns, ctrl in d_cosim, the extracted ring core), rerun by hand in its own folder with signoff's start-up file, against the waveforms of the same deck at the bench's settings. The machine carried other runs on most cores throughout, so CPU figures of different runs compare only to about a tenth.
+
+| lever | deck | CPU-minutes | figures against the 20 ps run |
+|---|---|---|---|
+| none: `tran 20p` with a 20 ps largest step, sparse solver | timing deck, 38 ns | 1.66 | |
+| largest step 100 ps | timing deck | 0.71 | the free-running ring 0.4 % slow, pair-0 crossings 158 ps late after 38 ns |
+| KLU solver, 20 ps | timing deck | 1.01 | every edge and vfine the same to the last printed digit |
+| largest step 50 ps | balance deck | 14.7 | output edges up to 83 ps apart, A − B +0.028 against +0.082 quanta, spur −50.5 against −45.1 dBc |
+| KLU solver, 20 ps | balance deck | 9.2 | output edges +0.21 ps on average, 0.47 ps rms, 1.4 ps at most; A − B +0.078 against +0.082 quanta, spur −45.4 against −45.1 dBc |
+| sparse solver, 20 ps, abstol 1.001e-12 | balance deck | 13.6 | every edge the same to the last printed digit |
+
+## Time step
+
+The 20 ps largest step is not a cost that the solver would otherwise avoid. Without it the ring's phase error of the trapezoidal rule accumulates over the run: at a 100 ps largest step the free-running ring ran 0.4 % slow, which is four times the natural-frequency error that already gives the −35 dBc spur, and at 50 ps the balance moved by 0.05 quanta and the spur by 5 dB. The 50 ps run also took no less CPU than the 20 ps one, because the solver then spends more Newton iterations on each of its fewer steps. The step therefore stays at 20 ps, and no breakpoints were added.
+
+## Linear solver
+
+ngspice solves these decks with its default sparse solver unless the deck asks for KLU. KLU solves the same equations in 60 to 70 % of the CPU (9.2 against 13.6 CPU-minutes on the balance deck, run one after the other on the same loaded machine). On the free-running timing deck and on the model's injection deck every value is the same to the last printed digit. On the whole deck, with ctrl in d_cosim, the different rounding of the linear solves changes the solver's choice of a few steps (11631 against 11633), and from there the output edges differ by 0.5 ps rms and 1.4 ps at most, the GRO's edges by up to 4.3 ps. The figures that the bench takes from that deck moved by less than their margins: A − B by 0.004 quanta, the spur by 0.3 dB, DJpp by 0.5 ps, the delays to inj and clk by 0.02 ps. The twin and the spur run take the same solver, so their difference before the step stays exactly zero. Every transient deck of the loop and model benches now runs on KLU. The `.noise` decks of the noise budget keep the sparse solver, since KLU gives wrong noise densities there.
+
+## Runs and periods
+
+- The twin stops two periods after its phase step instead of four. The settling is read on the first corrected edge, about T_out/4 after the injection in the period of the step, and the final value is the mean difference over the twin's last period (49.6 ps at tt in the second period after the step against 50.0 ps in the fourth, where the band is 10 ps). `lock.twin_settling` needs two periods after the step. This saves two of the twin's 10.6 period-equivalents.
+- The balance run keeps periods 3 to 6. A run that stopped after period 5 failed, because the spur and DJpp that `analyse` reads over the balance window need four reference periods. The mean A − B over periods 3 to 5 lay within 0.005 quanta of that over 3 to 6 at tt and ss_hot in the sign-off run at 66ddefa, so a balance run one period shorter would need those figures left out of it.
+- The spur run keeps its 16 periods. The spur window is periods 3 to 10, the code step reaches the code in period 11 and is read over periods 12 to 15, and the TDC check needs ten tracked periods with both windows, which the run gives with 11.
+
+## Programming burst
+
+The burst was left at 18 edges 4 ns apart. Its last 48 ns, from the code write to the first injection, are the ring's settling after the band and code change, which on the chip, with the register port clocked at 50 MHz, lasts about 240 ns. A burst of 16 edges 3 ns apart was tried earlier and moved the ff_cold spur cross-check over its limit (see the whole-loop note), and the ring core's settling at ff_cold is still being mended. The burst holds about 3.6 reference periods of each run, a quarter of the transistor part.
+
+## Model process
+
+The model process that the loop bench starts repeats the model bench's block runs and fit at the corner. Its tuning runs, divider, GRO and DAC decks now run on KLU too. The tuning points for 400 and 500 MHz (about 2.4 CPU-minutes of sparse solver at tt) were kept, because the fitted curve places the injection run's code, from which the lock range and the CHECK step come.
+
+## Result
+
+`signoff sim signoff/gabilo.toml loop --corner tt` on the extracted ring core, with these changes and no mismatch, against the same bench at adc7c5d with the sparse solver and a twin of 7 periods, which gives the same figures as the sign-off run at 66ddefa. Both ran on a machine whose other runs kept five to eight cores busy.
+
+| figure at tt | sparse, twin of 7 periods | KLU, twin of 5 periods |
+|---|---|---|
+| CPU: preparation, balance run, model fit, spur run and twin | 3.8, 17.0, 10.9, 43.5 min | 2.7, 10.7, 9.1, 22.3 min |
+| CPU: transistor part, whole bench with the model's twin | 60.5, 75.9 min | 32.9, 45.3 min |
+| balance code, mean A − B over the spur window less the offset | 122.751, +0.013 quanta | 122.756, +0.018 quanta |
+| loop.locked, drift, code step measured against predicted | 1, 3.77 ps, 4.41 against 4.64 ps | 1, 3.70 ps, 4.59 against 4.66 ps |
+| summed Δ against GRO stage transitions, periods that agree | 4 against 4, 11 of 11 | 2 against 2, 11 of 11 |
+| spur, DJpp, periodic DJpp, cross-check | −52.3 dBc, 7.52, 4.09 ps, 4.05 dB | −52.7 dBc, 7.18, 3.87 ps, 3.98 dB |
+| twin less spur run before the step, final difference | 0 ps, 49.8 ps | 0 ps, 49.9 ps |
+| settling against the model, settling_error_pct | 0.945 against 0.927 ns, 1.86 % | 0.945 against 0.927 ns, 1.86 % |
+| power | 5.17 mW | 5.17 mW |
+
+The transistor part fell by 27.6 CPU-minutes, to 32.9, still above the plan's 30. The twin's two periods account for about 1.6 of that (two period-equivalents at about 0.8 CPU-minutes each on KLU) and KLU for the rest, within what the machine's load moves a run. The bench took 31 minutes of wall time. What is left is the programming burst in each run (about 9 CPU-minutes in all) and the period of the balance run that a shorter spur measure would free (about 0.8).
