@@ -42,3 +42,8 @@ Run 4 is one `.ci/run` at 66ddefa on a clean clone with an empty HOME, the first
 | signoff/ring_core.toml, whole (DRC, LVS, extraction, ring bench at three corners, layout fault) | 26.5 spec and 20.9 faults of wall time, SIGNOFF PASS |
 
 Against run 3 the extraction makes each ring run slower (the oscillator bench 12 to 15 against 6 to 7.6 CPU-minutes on the schematic), while the loop bench's three short runs in lock do less work than the 27-period run. Two changes keep the length down without dropping a row: the drift run's late window moved from 2 us to 1 us after the band change, and the two circuit faults, which rerun a bench at every corner of their row on the extraction after the spec check, run only with `signoff run --release`. A whole run on an unloaded machine is estimated at about 95 minutes from these parts (an estimate, not a run), still over the plan's 60, with the ff_cold loop bench as the longest chain.
+
+## KLU and the shorter twin
+
+The loop and model benches now run every transient deck on ngspice's KLU solver, and the loop bench's twin stops two periods after its step. On the extracted ring core at tt the loop bench then took 45.3 CPU-minutes and 31 minutes of wall time, its transistor part 32.9, against 75.9 and 60.5 for the same bench with the sparse solver on the same loaded machine (see the note on the loop bench's CPU). The largest move against a margin was that of the mean advance less the offset, from +0.013 to +0.018 quanta against the bound of 0.05. The model bench's tuning, divider, GRO and DAC decks run on KLU as well. The ff_cold loop bench was not run.
+

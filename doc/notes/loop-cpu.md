@@ -35,18 +35,22 @@ The model process that the loop bench starts repeats the model bench's block run
 
 ## Result
 
-`signoff sim signoff/gabilo.toml loop --corner tt` on the extracted ring core, with these changes and no mismatch, against the same bench at adc7c5d with the sparse solver and a twin of 7 periods, which gives the same figures as the sign-off run at 66ddefa. Both ran on a machine whose other runs kept five to eight cores busy.
+`signoff sim signoff/gabilo.toml loop --corner CORNER` on the extracted ring core, no mismatch, with these changes (KLU) against the same bench with the sparse solver and a twin of 7 periods (sparse). The sparse figures come from the sign-off run at 66ddefa, and a rerun of the tt bench at adc7c5d gave the same figures. Every run shared the machine with other runs that kept five to eight cores busy.
 
-| figure at tt | sparse, twin of 7 periods | KLU, twin of 5 periods |
-|---|---|---|
-| CPU: preparation, balance run, model fit, spur run and twin | 3.8, 17.0, 10.9, 43.5 min | 2.7, 10.7, 9.1, 22.3 min |
-| CPU: transistor part, whole bench with the model's twin | 60.5, 75.9 min | 32.9, 45.3 min |
-| balance code, mean A − B over the spur window less the offset | 122.751, +0.013 quanta | 122.756, +0.018 quanta |
-| loop.locked, drift, code step measured against predicted | 1, 3.77 ps, 4.41 against 4.64 ps | 1, 3.70 ps, 4.59 against 4.66 ps |
-| summed Δ against GRO stage transitions, periods that agree | 4 against 4, 11 of 11 | 2 against 2, 11 of 11 |
-| spur, DJpp, periodic DJpp, cross-check | −52.3 dBc, 7.52, 4.09 ps, 4.05 dB | −52.7 dBc, 7.18, 3.87 ps, 3.98 dB |
-| twin less spur run before the step, final difference | 0 ps, 49.8 ps | 0 ps, 49.9 ps |
-| settling against the model, settling_error_pct | 0.945 against 0.927 ns, 1.86 % | 0.945 against 0.927 ns, 1.86 % |
-| power | 5.17 mW | 5.17 mW |
+| figure | tt, sparse | tt, KLU | ss_hot, sparse | ss_hot, KLU |
+|---|---|---|---|---|
+| CPU: preparation, balance run, model fit, spur run and twin (min) | 4.1, 20.1, 12.6, 44.6 | 2.7, 10.7, 9.1, 22.3 | 3.9, 17.2, 10.9, 41.9 | 2.1, 8.1, 6.4, 20.9 |
+| CPU: transistor part, whole bench with the model's twin (min) | 64.7, 81.8 | 32.9, 45.3 | 59.1, 74.6 | 29.1, 38.1 |
+| balance code | 122.751 | 122.756 | 145.179 | 145.179 |
+| mean A − B over the spur window less the offset (quanta) | +0.013 | +0.018 | +0.008 | +0.009 |
+| loop.locked, drift | 1, 3.77 ps | 1, 3.70 ps | 1, 2.27 ps | 1, 2.28 ps |
+| code step, measured against predicted | 4.41 against 4.64 ps | 4.59 against 4.66 ps | 4.48 against 3.92 ps | 4.54 against 3.96 ps |
+| summed Δ against GRO stage transitions, periods that agree | 4 against 4, 11 of 11 | 2 against 2, 11 of 11 | 0 against 2, 10 of 11 | 0 against 2, 10 of 11 |
+| spur, DJpp, periodic DJpp | −52.3 dBc, 7.52, 4.09 ps | −52.7 dBc, 7.18, 3.87 ps | −47.0 dBc, 10.04, 7.39 ps | −46.8 dBc, 10.13, 7.48 ps |
+| spur cross-check | 4.05 dB | 3.98 dB | 3.82 dB | 3.78 dB |
+| twin less spur run before the step, final difference | 0, 49.8 ps | 0, 49.9 ps | 0, 49.9 ps | 0, 49.7 ps |
+| settling, transistors against model | 0.945 against 0.927 ns | 0.945 against 0.927 ns | 1.101 against 1.071 ns | 1.101 against 1.071 ns |
+| settling_error_pct | 1.86 % | 1.86 % | 2.74 % | 2.74 % |
+| power | 5.17 mW | 5.17 mW | 4.46 mW | 4.46 mW |
 
-The transistor part fell by 27.6 CPU-minutes, to 32.9, still above the plan's 30. The twin's two periods account for about 1.6 of that (two period-equivalents at about 0.8 CPU-minutes each on KLU) and KLU for the rest, within what the machine's load moves a run. The bench took 31 minutes of wall time. What is left is the programming burst in each run (about 9 CPU-minutes in all) and the period of the balance run that a shorter spur measure would free (about 0.8).
+The transistor part fell by about half, to 32.9 CPU-minutes at tt and 29.1 at ss_hot, against the plan's 30. The twin's two periods account for about 1.6 CPU-minutes of that (two period-equivalents at about 0.8 each on KLU) and KLU for the rest, within what the machine's load moves a run. The bench took 31 minutes of wall time at tt and 27 at ss_hot. What is left is mostly the programming burst, about 9 CPU-minutes a corner over the three runs.

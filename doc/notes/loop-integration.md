@@ -68,7 +68,7 @@ The divider is released so that the first injection falls two output cycles befo
 
 ## CPU of the bench
 
-In the tt run of the two-run bench (see Results of the two-run bench) the parts took: the rest point, search and DAC step 3.7 CPU-minutes, the model's block runs and fit in their own process 8.3, the balance run 17.2 (11 periods), the spur run and its twin side by side 36.4, OpenSTA for ctrl's power 0.3, the whole bench 65.9 before the model's twin, which took 0.3 CPU-minutes. The machine ran other benches on all eight cores at the time. Each whole-loop run also simulates the 72 ns of the programming burst, about 3.7 reference periods, so the three runs hold about 41 period-equivalents at about 1.2 CPU-minutes each. The balance run has since been cut to 7 periods (periods 3 to 6), about 5 CPU-minutes less, which leaves the transistor part near 48 CPU-minutes against the plan's 30; the ss_hot run with it took 48.8 (balance run 12.4, spur run and twin 36.4).
+In the tt run of the two-run bench (see Results of the two-run bench) the parts took: the rest point, search and DAC step 3.7 CPU-minutes, the model's block runs and fit in their own process 8.3, the balance run 17.2 (11 periods), the spur run and its twin side by side 36.4, OpenSTA for ctrl's power 0.3, the whole bench 65.9 before the model's twin, which took 0.3 CPU-minutes. The machine ran other benches on all eight cores at the time. Each whole-loop run also simulates the 72 ns of the programming burst, about 3.7 reference periods, so the three runs hold about 41 period-equivalents at about 1.2 CPU-minutes each. The balance run has since been cut to 7 periods (periods 3 to 6), about 5 CPU-minutes less, which leaves the transistor part near 48 CPU-minutes against the plan's 30; the ss_hot run with it took 48.8 (balance run 12.4, spur run and twin 36.4). Every deck now runs on the KLU solver and the twin stops two periods after its step, which took the transistor part at tt on the extracted ring core to 32.9 CPU-minutes and the whole bench to 45.3 (see the note on the loop bench's CPU).
 
 The 27-period bench took 51 to 65 CPU-minutes a corner, and at ff_cold its 58 minutes of wall time set the sign-off run's length. At ff_cold each search, delay and balance deck spent 40 to 60 s in dynamic gmin stepping for its operating point, and the delay deck's 2 ps time step made it 4 minutes long. These changes shorten the chain of runs without changing what is measured:
 - The search's two band probes run side by side, its first code step assumes 0.4 % per LSB (0.22 to 0.63 % at the three corners) instead of 0.25 %, and the tuning gain comes from a run that the search has already made 3 to 12 codes away, so the code + 5 run is made only when there is none.
