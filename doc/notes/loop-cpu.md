@@ -9,19 +9,19 @@ The plan bounds the loop bench's transistor part (balance run, spur run and twin
 | KLU solver, 20 ps | timing deck | 1.01 | every edge and vfine the same to the last printed digit |
 | largest step 50 ps | balance deck | 14.7 | output edges up to 83 ps apart, A − B +0.028 against +0.082 quanta, spur −50.5 against −45.1 dBc |
 | KLU solver, 20 ps | balance deck | 9.2 | output edges +0.21 ps on average, 0.47 ps rms, 1.4 ps at most; A − B +0.078 against +0.082 quanta, spur −45.4 against −45.1 dBc |
-| sparse solver, 20 ps, abstol 1.001e-12 | balance deck | 13.6 | every edge the same to the last printed digit |
+| none, with abstol 1.001e-12, which changes no value | balance deck | 13.6 | every edge the same to the last printed digit |
 
 ## Time step
 
-The 20 ps largest step is not a cost that the solver would otherwise avoid. Without it the ring's phase error of the trapezoidal rule accumulates over the run: at a 100 ps largest step the free-running ring ran 0.4 % slow, which is four times the natural-frequency error that already gives the −35 dBc spur, and at 50 ps the balance moved by 0.05 quanta and the spur by 5 dB. The 50 ps run also took no less CPU than the 20 ps one, because the solver then spends more Newton iterations on each of its fewer steps. The step therefore stays at 20 ps, and no breakpoints were added.
+The 20 ps largest step is not a cost that the solver would otherwise avoid. Without it the ring's phase error of the trapezoidal rule accumulates over the run: at a 100 ps largest step the free-running ring ran 0.4 % slow, which is four times the natural-frequency error that already gives the −35 dBc spur, and at 50 ps the balance moved by 0.05 quanta and the spur by 5 dB. The 50 ps run also took no less CPU than the 20 ps one (14.7 against 13.6 CPU-minutes for 8737 against 11633 steps), so the solver spends more work on each of its fewer steps. The step therefore stays at 20 ps, and no breakpoints were added.
 
 ## Linear solver
 
-ngspice solves these decks with its default sparse solver unless the deck asks for KLU. KLU solves the same equations in 60 to 70 % of the CPU (9.2 against 13.6 CPU-minutes on the balance deck, run one after the other on the same loaded machine). On the free-running timing deck and on the model's injection deck every value is the same to the last printed digit. On the whole deck, with ctrl in d_cosim, the different rounding of the linear solves changes the solver's choice of a few steps (11631 against 11633), and from there the output edges differ by 0.5 ps rms and 1.4 ps at most, the GRO's edges by up to 4.3 ps. The figures that the bench takes from that deck moved by less than their margins: A − B by 0.004 quanta, the spur by 0.3 dB, DJpp by 0.5 ps, the delays to inj and clk by 0.02 ps. The twin and the spur run take the same solver, so their difference before the step stays exactly zero. Every transient deck of the loop and model benches now runs on KLU. The `.noise` decks of the noise budget keep the sparse solver, since KLU gives wrong noise densities there.
+ngspice solves these decks with its default sparse solver unless the deck asks for KLU. KLU solves the same equations in 60 to 70 % of the CPU (9.2 against 13.6 CPU-minutes on the balance deck, run one after the other on the same loaded machine). On the free-running timing deck and on the model's injection deck (1.27 against 1.43 CPU-minutes) every value is the same to the last printed digit. On the whole deck, with ctrl in d_cosim, the different rounding of the linear solves changes the solver's choice of a few steps (11631 against 11633), and from there the output edges differ by 0.5 ps rms and 1.4 ps at most, the GRO's edges by up to 4.3 ps. The figures that the bench takes from that deck moved by less than their margins: A − B by 0.004 quanta, the spur by 0.3 dB, DJpp by 0.5 ps, the delays to inj and clk by 0.02 ps. The twin and the spur run take the same solver, so their difference before the step stays exactly zero. Every transient deck of the loop bench and the model bench's tuning, divider, GRO and DAC decks now run on KLU. The injection deck, which the injection and noise benches share with the model bench, was left on the sparse solver so that those benches do not change, and the `.noise` decks of the noise budget keep the sparse solver, since KLU gives wrong noise densities there.
 
 ## Runs and periods
 
-- The twin stops two periods after its phase step instead of four. The settling is read on the first corrected edge, about T_out/4 after the injection in the period of the step, and the final value is the mean difference over the twin's last period (49.6 ps at tt in the second period after the step against 50.0 ps in the fourth, where the band is 10 ps). `lock.twin_settling` needs two periods after the step. This saves two of the twin's 10.6 period-equivalents.
+- The twin stops two periods after its phase step instead of four. The settling is read on the first corrected edge, about T_out/4 after the injection in the period of the step, and the final value is the mean difference over the twin's last period (49.6 ps in the second period after the step against 50.0 ps in the fourth in the sparse run at tt, where the band is 10 ps). `lock.twin_settling` needs two periods after the step. This saves two of the twin's 10.6 period-equivalents.
 - The balance run keeps periods 3 to 6. A run that stopped after period 5 failed, because the spur and DJpp that `analyse` reads over the balance window need four reference periods. The mean A − B over periods 3 to 5 lay within 0.005 quanta of that over 3 to 6 at tt and ss_hot in the sign-off run at 66ddefa, so a balance run one period shorter would need those figures left out of it.
 - The spur run keeps its 16 periods. The spur window is periods 3 to 10, the code step reaches the code in period 11 and is read over periods 12 to 15, and the TDC check needs ten tracked periods with both windows, which the run gives with 11.
 
@@ -31,7 +31,7 @@ The burst was left at 18 edges 4 ns apart. Its last 48 ns, from the code write t
 
 ## Model process
 
-The model process that the loop bench starts repeats the model bench's block runs and fit at the corner. Its tuning runs, divider, GRO and DAC decks now run on KLU too. The tuning points for 400 and 500 MHz (about 2.4 CPU-minutes of sparse solver at tt) were kept, because the fitted curve places the injection run's code, from which the lock range and the CHECK step come.
+The model process that the loop bench starts repeats the model bench's block runs and fit at the corner. Its tuning, divider, GRO and DAC decks now run on KLU too, which took its CPU from 12.6 to 9.1 minutes at tt and from 10.9 to 6.4 at ss_hot. The tuning points for 400 and 500 MHz (about 2.4 CPU-minutes of sparse solver at tt) were kept, because the fitted curve places the injection run's code, from which the lock range and the CHECK step come.
 
 ## Result
 
