@@ -34,7 +34,7 @@ Vlow low 0 0
 * diodes while the latched ring breaks out; from its operating point the filters would keep the kick of the break-out.
 .ic v(xbias.timer)=0
 
-.options method=trap
+.options method=trap klu
 .save v(p2) v(vdda) v(xbias.bypass)
 .control
 set num_threads=1

@@ -116,7 +116,7 @@ def build_deck(setting, code, segments):
 
     # one transient at the fastest target's step
     step = 1e-6 / max(TARGETS_MHZ) / STEPS_PER_PERIOD
-    lines += [ring_start(vdd), ".options method=trap", "", ".control", "set num_threads=1", "set wr_singlescale",
+    lines += [ring_start(vdd), deck.TRANSIENT_OPTIONS, "", ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=8", f"tran {step:.4e} {segments[-1].stop:.4e} 0 {step:.4e}",
               "wrdata duty.txt v(clk_out) v(p2)",
               "rusage totiter traniter tranpoints trantime", ".endc", ".end", ""]
@@ -202,7 +202,7 @@ def search_deck(setting, points):
     names = [f"band{k}" for k in range(4)] + [f"c{k}" for k in range(8)] + ["inj", "rst", "step", "nsel1", "nsel0"]
     lines = [f"* Buffer duty bench search, {setting.corner}", setting.includes(KIT_CELLS), ""] + blocks()
     lines += [deck.level(name, name, 0, vdd) for name in names]
-    lines += [ring_start(vdd), ".options method=trap", "", ".control", "set num_threads=1", "set wr_singlescale",
+    lines += [ring_start(vdd), deck.TRANSIENT_OPTIONS, "", ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames"]
     for index, (band, code) in enumerate(points):
         levels = dict(zip([f"band{k}" for k in reversed(range(4))], deck.bits(band, 4)))

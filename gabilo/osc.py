@@ -120,8 +120,8 @@ def build_deck(setting, runs, title="Oscillator bench", prefix="run", change=Non
         lines.append("Rmark mark 0 1k")
 
     # start the ring away from its balance point
-    options = "method=trap" if reltol is None else f"method=trap reltol={reltol:g}"
-    lines += ["", ".ic v(xring.p0)={vdd} v(xring.n0)=0", f".options {options}", "", ".control",
+    options = deck.TRANSIENT_OPTIONS + ("" if reltol is None else f" reltol={reltol:g}")
+    lines += ["", ".ic v(xring.p0)={vdd} v(xring.n0)=0", options, "", ".control",
               "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
 
     for index, (band, code, step, stop) in enumerate(runs):

@@ -93,7 +93,7 @@ def build_deck(setting, runs, amps):
 
     # Start the ring away from its balance point from the p2 port. An extracted netlist under a layout
     # fault names only the labelled nets, so the inner nodes cannot be set.
-    lines += ["", ".ic v(p2)={vdd}", ".options method=trap", "", ".control",
+    lines += ["", ".ic v(p2)={vdd}", deck.TRANSIENT_OPTIONS, "", ".control",
               "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
 
     for index, (band, code, step, stop) in enumerate(runs):

@@ -85,10 +85,10 @@ def test_deck_marks_time_points():
 
 def test_deck_tightens_the_tolerance_only_when_asked():
     plain = osc.build_deck(FakeSetting(), [(1, 128, 20e-12, 10e-9)])
-    assert ".options method=trap\n" in plain
+    assert deck.TRANSIENT_OPTIONS + "\n" in plain
     assert "reltol" not in plain
     tight = osc.build_deck(FakeSetting(), [(1, 128, 20e-12, 10e-9)], change=(15, 2e-9), reltol=1e-4)
-    assert ".options method=trap reltol=0.0001\n" in tight
+    assert deck.TRANSIENT_OPTIONS + " reltol=0.0001\n" in tight
     assert osc.DRIFT_RELTOL < 1e-3
 
 
