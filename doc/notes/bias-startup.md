@@ -80,9 +80,9 @@ On the extracted ring core the ramp case at ff_cold no longer ended in ten good 
 
 The deck now starts the timer discharged (`.ic v(xbias.timer)=0`) in both cases, as at power-up. In the latched case the bypass then holds vbn and vbp on their diodes through its 120 ns, as it does in the ramp case while the ring starts, so both cases see the same lines. The ramp case is unchanged, since it starts from 0 V everywhere.
 
-| figure (extracted ring core, `signoff sim` at 942e593 with the change) | tt | ff_cold |
-|---|---|---|
-| startup_ramp_us | 1.548 | 1.625 |
-| startup_latched_us | 0.0022 | 0.0016 |
-| startup_final_period_ps | 1631.2 | 1229.4 |
-| startup_ramp_end_error_pct | 0.32 | 0.41 |
+| figure (extracted ring core, `signoff sim` at 942e593 with the change) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| startup_ramp_us | 1.548 | 1.799 | 1.625 |
+| startup_latched_us | 0.0022 | 0.0029 | 0.0016 |
+| startup_final_period_ps | 1631.2 | 2081.0 | 1229.4 |
+| startup_ramp_end_error_pct | 0.32 | 0.16 | 0.41 |
