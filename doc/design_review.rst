@@ -446,7 +446,7 @@ Faults found during design
      - The start-up bench's ramp case at ff_cold on the extraction ended 0.77 % off the final period, which the latched case takes from its run from the operating point, where the bias timer is charged and the filters keep the kick of the ring's break-out.
      - moderate
      - The deck starts the bias timer discharged in both cases, as at power-up, so that the bypass holds the lines on their diodes in the latched case as it does in the ramp case.
-     - ``startup`` at tt and ff_cold at 942e593: 1.548 and 1.625 us
+     - ``startup`` at tt, ss_hot and ff_cold at 942e593: 1.548, 1.799 and 1.625 us
      - fixed
    * - D18
      - At ff_cold the loop bench's spur run on the extraction starts in the wrong basin of the injection lock. Its first injection landed 251 ps after an upward pair-0 crossing instead of the planned 80 ps, and over periods 0 to 8 the ring slid by about a quarter of an output cycle into a lock point with its next upward crossing 1010 ps after the injection, while its period stayed within 0.05 % of 1666.7 ps. The balance run of the same bench, placed the same way, landed 110 ps before a crossing and held with the crossing 50 ps after the injection. The timing run that places the first injection runs the ring without the TDC and with ctrl's lines held, and its prediction of the ring's phase in the whole deck was off by +190 ps in the balance run and by −171 ps in the spur run.
