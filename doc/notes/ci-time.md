@@ -45,5 +45,5 @@ Against run 3 the extraction makes each ring run slower (the oscillator bench 12
 
 ## KLU and the shorter twin
 
-The loop and model benches now run every transient deck on ngspice's KLU solver, and the loop bench's twin stops two periods after its step. On the extracted ring core the loop bench then took 45.3 CPU-minutes and 31 minutes of wall time at tt, its transistor part 32.9, and 38.1 CPU-minutes and 27 minutes at ss_hot, its transistor part 29.1, against 81.8 and 74.6 CPU-minutes for the whole bench in run 4 (see the note on the loop bench's CPU). The largest move against a margin was that of the mean advance less the offset, from +0.013 to +0.018 quanta against the bound of 0.05. The model bench's tuning, divider, GRO and DAC decks run on KLU as well. The ff_cold loop bench was not run.
+The loop and model benches now run every transient deck on ngspice's KLU solver, and the loop bench's twin stops two periods after its step. On the extracted ring core the loop bench then took 45.3 CPU-minutes and 31 minutes of wall time at tt, its transistor part 32.9, and 38.1 CPU-minutes and 27 minutes at ss_hot, its transistor part 29.1, against 81.8 and 74.6 CPU-minutes for the whole bench in run 4 (see the note on the loop bench's CPU). The largest move against a margin was that of the mean advance less the offset, from +0.013 to +0.018 quanta against the bound of 0.05. The model bench's tuning, divider, GRO and DAC decks run on KLU as well. At ff_cold it took 54.1 CPU-minutes and 38 minutes, its transistor part 41.1, against 99.7 in run 4, and it still sets the longest chain.
 

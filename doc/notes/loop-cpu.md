@@ -54,3 +54,5 @@ The model process that the loop bench starts repeats the model bench's block run
 | power | 5.17 mW | 5.17 mW | 4.46 mW | 4.46 mW |
 
 The transistor part fell by about half, to 32.9 CPU-minutes at tt and 29.1 at ss_hot, against the plan's 30. The twin's two periods account for about 1.6 CPU-minutes of that (two period-equivalents at about 0.8 each on KLU) and KLU for the rest, within what the machine's load moves a run. The bench took 31 minutes of wall time at tt and 27 at ss_hot. What is left is mostly the programming burst, about 9 CPU-minutes a corner over the three runs.
+
+At ff_cold the bench with these changes took 54.1 CPU-minutes and 38 minutes of wall time, its transistor part 41.1 (preparation 4.0, balance run 12.2, model fit 8.3, spur run and twin 28.8), against 99.7 and 68.8 in the sign-off run at 66ddefa. Its preparation fell from 12.2 to 4.0 CPU-minutes, because KLU also shortens the gmin stepping of the search decks' operating points. The ring still drifts away from its balance there, as before (see the note on the loop at ff_cold): `loop.locked` 0, drift 113 ps, mean advance less the offset −0.138 quanta, spur −40.8 dBc, and the twin did not follow the step.
