@@ -8,6 +8,7 @@ The plan bounds a whole `.ci/run` at 60 minutes on 8 cores. The sign-off check r
 | 2 | 5f8bca0 | 66.4 min | 395 min | 3682 s | loop at ff_cold, 58 min | every loop deck starts from one solved rest point |
 | 3 | d2bb5a6 | 85.9 min | 528 min | 4301 s | loop at ff_cold, 72 min | delay deck dropped, search probes side by side, tuning gain from a made run, T_g sweep at tt only, drift rows first, 27 periods |
 | 4 | 66ddefa | 115.0 min | 660 min | 5979 s | spec check of gabilo.toml | extracted ring core in every bench, two-run loop bench, ring_core.toml beside it; machine shared with other runs |
+| 5 | 448a789 | 65.5 min | 455 min | 3742 s | spec check of gabilo.toml | KLU in the loop, model, oscillator, drift, duty, ring and start-up decks, twin of 5 periods, stiffer vmid and vlow |
 
 Run 3 did less work than run 2. Alone on the machine, the changes took the ff_cold bench's preparation from 23 to 16.5 minutes of wall time, and the model bench at ss_hot from 17.9 to 11.1 CPU-minutes. In the sign-off run itself every bench took a quarter to a third more CPU than in run 2 (the tt loop bench 56.6 against 45.4 CPU-minutes for the same transistor runs), the ff_cold bench's preparation took 24 minutes and its 27-period run 47 minutes against 35 for 28 periods in run 2. The machine's speed is not under the project's control, so run 3's figure says as much about the load as about the benches.
 
@@ -47,3 +48,20 @@ Against run 3 the extraction makes each ring run slower (the oscillator bench 12
 
 The loop and model benches now run every transient deck on ngspice's KLU solver, and the loop bench's twin stops two periods after its step. On the extracted ring core the loop bench then took 45.3 CPU-minutes and 31 minutes of wall time at tt, its transistor part 32.9, and 38.1 CPU-minutes and 27 minutes at ss_hot, its transistor part 29.1, against 81.8 and 74.6 CPU-minutes for the whole bench in run 4 (see the note on the loop bench's CPU). The largest move against a margin was that of the mean advance less the offset, from +0.013 to +0.018 quanta against the bound of 0.05. The model bench's tuning, divider, GRO and DAC decks run on KLU as well. At ff_cold it took 54.1 CPU-minutes and 38 minutes, its transistor part 41.1, against 99.7 in run 4, and it still sets the longest chain.
 
+
+## Run 5
+
+Run 5 is one `.ci/run` at 448a789 on a clean clone with an empty HOME, with nothing else on the machine. Besides the loop and model benches, the oscillator, drift, duty, ring and start-up decks run on KLU. The divider, TDC and injection decks and the small block benches kept the default solver, because rows with little margin hang on them (the hit margin at ss_hot is 7.3 ps, the scramble step 0.44 of 0.5 quanta). It took 65.5 minutes of wall time and 455 CPU-minutes (`/usr/bin/time` around `.ci/run`): the tests 2 minutes, the spec check of gabilo.toml 62 minutes and its faults 0.5, with ring_core.toml beside it (spec 15 minutes, faults 10, SIGNOFF PASS).
+
+| part of run 5 | CPU-minutes |
+|---|---|
+| loop bench at tt, ss_hot, ff_cold (transistor part; whole bench with its model process) | 34.8, 31.0, 39.8; 46.5, 42.0, 57.1 |
+| model bench at tt, ss_hot, ff_cold | 20.7, 13.3, 16.2 |
+| oscillator bench at tt, ss_hot, ff_cold | 8.2, 7.8, 9.5 |
+| drift at tt, ss_hot, ff_cold | 17.8, 13.6, 22.8 |
+| buffer bench, 30 samples | 44.2 |
+| divider at each corner | 7.4 to 8.3 |
+| tdc_levels at each corner | 7.6 to 8.1 |
+| logic bench | 1.5 |
+
+The loop benches' spur runs started 22 to 31 minutes into the run and ended 42 to 52 minutes in. The drift, tdc_levels and start-up benches waited for free cores and ran last, the start-up at ff_cold ending at 64 minutes. The run is now bound by its CPU, 455 CPU-minutes over 8 cores being 57 minutes, rather than by the loop at ff_cold. The next cuts are the programming burst in every loop run (about 9 CPU-minutes a corner) and the duty bench, whose samples run free and take 1.1 to 1.3 CPU-minutes each.
