@@ -19,46 +19,46 @@ Every block of the loop is built on transistors or in SystemVerilog, and the who
 
 The whole loop runs on transistors with ctrl in d_cosim and the register port driven from the bench, in three short runs started in lock through PRESET at each corner: a balance run, then the spur run and its twin with a 50 ps reference phase step side by side. The transistor run shows the count of output cycles in every period, the phase drift over the spur window, the miss flag and the correction of a code step against the run's own vfine. ctrl's lock flag there comes from PRESET's path, which skips the frequency check. Calibration and lock detection with the frequency check are shown by the model bench, whose behavioural loop is fitted to the blocks at the corner and runs the real ctrl through d_cosim from reset.
 
-On the extracted ring core the loop locks and holds lock at tt and ss_hot, with a reference spur of −52.3 and −47.0 dBc (the stretch limit of −45 dBc is met there too; −39.5 dBc at ff_cold) and a settling of the phase step within 1.9 and 2.7 % of the model's by the twin rule. At ff_cold the ring keeps 12 cycles in every period with no miss and a spur of −39.5 dBc, but its natural frequency moves away from the balance during the run, so the phase drifts 133 ps over the spur window and the lock row is missed there. The twin of that run does not follow the phase step, so its settling has no figure there. The duty bench still runs its samples on a band and code table of the ring before its second widening, and 10 of its 30 samples ran too far from their target to be read. The bank's off plates are now held near mid-rail, so every bank switch stays within the kit's 1.95 V and 0.3 V of forward bias, but the repaired hold settles slowly after a band change: the drift row is missed at every corner, and the start-up row at ff_cold. The model bench locks from reset in 65.9 to 66.0 us at every corner, and the jitter estimate is 1.30 ps at tt.
+On the extracted ring core the loop locks and holds lock at ss_hot with a reference spur of −47.6 dBc and a settling of the phase step within 3.5 % of the model's by the twin rule. At tt the run holds 12 cycles in every period with a drift of 2.1 ps, no miss, a spur of −54.1 dBc and a settling within 1.7 % of the model's, but its code step reads 1.71 against 4.67 ps predicted, because the lock-in from its first injection reaches into the first period of the line fitted before the step, so `loop.locked` reads 0 there. At ff_cold the spur run's first injection lands outside the basin of the lock point that its balance run held, and the ring slides into the other lock point during the spur window (spur −23.8 dBc, its twin does not follow the step). Both come from the timing run that places the first injection, whose prediction of the ring's phase was off by up to about 190 ps (design review D18). The followers of vmid and vlow now carry ten times their current, so both return within 30 ns after a band change, and the start-up bench's latched case starts with the bias timer discharged; the start-up rows are met at every corner. The drift row is still missed, by the ring's own start kicking vfine inside the bench's window. The duty bench still runs its samples on a band and code table of the ring before its second widening, and 10 of its 30 samples ran too far from their target to be read. The model bench locks from reset in 65.8 to 66.0 us at every corner, and the jitter estimate is 1.30 ps at tt.
 
 Every unmet row and every part not built is listed in `signoff/pending`, so `signoff run signoff/gabilo.toml` ends in SIGNOFF OPEN, not PASS. The flow rows of ctrl, the buffered DAC reference, the duty bench in lock, the datasheet and the long sweeps are not built yet.
 
 ## Results
 
-The figures come from the benches of `signoff/gabilo.toml` and `signoff/ring_core.toml`. The ring core is its extracted layout (capacitance only) in every bench that holds it, and the other analog blocks are schematic netlists; no figure has mismatch unless the row says so. Most come from one `.ci/run` on a clean clone with an empty HOME at commit 66ddefa (SIGNOFF OPEN for gabilo.toml, SIGNOFF PASS for ring_core.toml). The model bench at ff_cold (at d331140) and at tt (at 3a142ff) come from `signoff sim` runs of the same benches, because the run at 66ddefa stopped the model bench at tt in the noise budget, which read the injection switch by its schematic name, and at ff_cold in its settled-error run; those commits find the switch and the replica by their nets and let the model bench go on to its cold start, and change nothing else that the rows read. At ff_cold the loop bench of that run printed its figures and then stopped, because the twin's settling could not be read, so signoff took none of them; the bench now leaves only settling_error_pct unprinted in that case, which a reanalysis of that run's waveforms with `python -m gabilo.loop reanalyse` confirmed (spur −39.5 dBc, cross-check 2.87 dB, loop.locked 0, exit code 0). Noise and jitter are estimates from simulated sensitivities.
+The figures come from the benches of `signoff/gabilo.toml` and `signoff/ring_core.toml`, in one `.ci/run` on a clean clone with an empty HOME at commit 448a789 (SIGNOFF PASS for ring_core.toml; gabilo.toml failed only on the lock row at tt, which `signoff/pending` now lists). The ring core is its extracted layout (capacitance only) in every bench that holds it, and the other analog blocks are schematic netlists; no figure has mismatch unless the row says so. Noise and jitter are estimates from simulated sensitivities.
 
 | figure | tt | ss_hot | ff_cold | limit | bench, view |
 |---|---|---|---|---|---|
-| band margin at 400 MHz (band) | 48.2 % (8) | 46.5 % (4) | 38.4 % (12) | ≥ 15 | osc, extracted |
-| band margin at 500 MHz (band) | 45.3 % (4) | 39.4 % (1) | 34.5 % (7) | ≥ 15 | osc, extracted |
-| band margin at 600 MHz (band) | 37.7 % (1) | 38.3 % (0) | 38.9 % (4) | ≥ 15 | osc, extracted |
-| 600 MHz on the ring core alone (ring_margin_600) | 37.6 % | 38.5 % | 38.8 % | ≥ 15 | ring (ring_core.toml), extracted |
-| band 0 at code 255 | 916 MHz | 702 MHz | 1281 MHz | ≥ 850 at ss_hot on the wired schematic (open) | osc, extracted |
-| bank switch voltage, worst, and forward bias, worst | 1.74, 0.04 V | 1.71, 0.08 V | 1.78, −0.01 V | ≤ 1.95, ≤ 0.3 | osc, extracted |
-| bank switch at turn-off (printed, not bound): worst voltage, forward bias, time below −0.3 V | 1.67 V, 0.76 V, 6.6 ns | 1.62 V, 0.66 V, 6.8 ns | 1.70 V, 0.78 V, 4.2 ns | | osc, extracted |
-| ring power near 600 MHz | 2.60 mW | 2.17 mW | 3.53 mW | | osc, extracted |
-| drift 20 ns against 1 us after a band change | 0.181 % | 0.285 % | 0.162 % | ≤ 0.01 (open) | drift, extracted |
-| lock time, reset release to lock | 65.91 us | 66.01 us | 65.93 us | ≤ 100 | model, behavioural blocks fitted at the corner, real ctrl |
-| lock range at N = 12 | 0.836 % | 0.834 % | 0.894 % | ≥ 0.3 | model bench's injection runs, extracted |
+| band margin at 400 MHz | 48.2 % | 46.5 % | 38.4 % | ≥ 15 | osc, extracted |
+| band margin at 500 MHz | 45.3 % | 39.5 % | 34.4 % | ≥ 15 | osc, extracted |
+| band margin at 600 MHz | 37.7 % | 38.2 % | 38.9 % | ≥ 15 | osc, extracted |
+| 600 MHz on the ring core alone (ring_margin_600) | 37.6 % | 38.4 % | 38.8 % | ≥ 15 | ring (ring_core.toml), extracted |
+| band 0 at code 255 | 916 MHz | 702 MHz | 1280 MHz | ≥ 850 at ss_hot on the wired schematic (open) | osc, extracted |
+| bank switch voltage, worst, and forward bias, worst | 1.72, 0.01 V | 1.70, 0.05 V | 1.76, −0.03 V | ≤ 1.95, ≤ 0.3 | osc, extracted |
+| bank switch at turn-off (printed, not bound): worst voltage, forward bias, time below −0.3 V | 1.65 V, 0.76 V, 5.2 ns | 1.62 V, 0.66 V, 6.5 ns | 1.69 V, 0.78 V, 3.9 ns | | osc, extracted |
+| ring power near 600 MHz, with the vmid and vlow generators | 2.75 mW | 2.28 mW | 3.72 mW | | osc, extracted |
+| drift 20 ns against 1 us after a band change | 0.103 % | 0.110 % | 0.130 % | ≤ 0.01 (open) | drift, extracted |
+| lock time, reset release to lock | 65.87 us | 65.99 us | 65.81 us | ≤ 100 | model, behavioural blocks fitted at the corner, real ctrl |
+| lock range at N = 12 | 0.837 % | 0.838 % | 0.820 % | ≥ 0.3 | model bench's injection runs, extracted |
 | integrated jitter, 10 kHz to 25 MHz, 600 MHz | 1.30 ps | | | ≤ 8 (stretch 6) | model bench noise budget, estimate |
-| whole loop locked (loop.locked) | 1 | 1 | 0 (open) | 1 | loop, extracted, ctrl in d_cosim |
-| output cycles a period, drift over the spur window, misses | 12 every period, 3.77 ps, 0 | 12 every period, 2.27 ps, 0 | 12 every period, 133 ps, 0 | N, ≤ 5 ps, 0 | loop, extracted |
-| mean advance over the spur window less the 4 ps offset | +0.013 quanta | +0.008 quanta | −0.178 quanta | within ±0.05 | loop, extracted |
-| code step, measured against predicted from the run's vfine | 4.41 against 4.64 ps | 4.48 against 3.92 ps | 79.4 against 6.1 ps | ±30 % | loop, extracted |
-| reference spur at 600 MHz | −52.3 dBc | −47.0 dBc | −39.5 dBc | ≤ −35 (stretch −45) | loop, extracted |
-| spur cross-check against the periodic DJpp (DJpp whole, periodic) | 4.05 dB (7.5, 4.1 ps) | 3.82 dB (10.0, 7.4 ps) | 2.87 dB (63.3 ps whole) | ≤ 6 dB | loop, extracted |
-| settling of a 50 ps phase step, transistors against model (β), agreement | 0.945 against 0.927 ns (1.034), 1.86 % | 1.101 against 1.071 ns (0.996), 2.74 % | transistor twin did not follow the step (open) | ≤ 20 % | loop, extracted, twin rule |
-| power at 600 MHz, analog plus ctrl | 5.17 (3.82 + 1.35) mW | | | ≤ 10 | loop, extracted; ctrl from Yosys and OpenSTA at activity 0.1 |
-| output duty over the mismatch samples that ran (10 of 30 ran too far from their target to be read, open) | 48.6 to 49.7 % (6 of 10) | 48.1 to 49.4 % (9 of 10) | 49.0 to 50.6 % (5 of 10) | 45 to 55 | buffer, extracted |
+| whole loop locked (loop.locked) | 0 (code step, open) | 1 | 0 (open) | 1 | loop, extracted, ctrl in d_cosim |
+| output cycles a period, drift over the spur window, misses | 12 every period, 2.1 ps, 0 | 12 every period, 3.2 ps, 0 | 12 every period, 368 ps, 0 | N, ≤ 5 ps, 0 | loop, extracted |
+| mean advance over the spur window less the 4 ps offset | +0.021 quanta | +0.001 quanta | −0.530 quanta | within ±0.05 | loop, extracted |
+| code step, measured against predicted from the run's vfine | 1.71 against 4.67 ps | 2.97 against 3.22 ps | 0.05 against 7.45 ps | ±30 % | loop, extracted |
+| reference spur at 600 MHz | −54.1 dBc | −47.6 dBc | −23.8 dBc (open) | ≤ −35 (stretch −45) | loop, extracted |
+| spur cross-check against the periodic DJpp (DJpp whole, periodic) | 3.60 dB (6.1, 3.2 ps) | 3.50 dB (9.4, 6.6 ps) | 2.77 dB (238, 49.6 ps) | ≤ 6 dB | loop, extracted |
+| settling of a 50 ps phase step, transistors against model (β), agreement | 0.944 against 0.927 ns (1.034), 1.74 % | 1.101 against 1.062 ns (0.991), 3.48 % | transistor twin did not follow the step (open) | ≤ 20 % | loop, extracted, twin rule |
+| power at 600 MHz, analog plus ctrl | 5.32 (3.97 + 1.35) mW | | | ≤ 10 | loop, extracted; ctrl from Yosys and OpenSTA at activity 0.1 |
+| output duty over the mismatch samples that ran (10 of 30 ran too far from their target to be read, open) | 48.8 to 49.4 % (6 of 10) | 48.1 to 49.6 % (9 of 10) | 49.2 to 50.1 % (5 of 10) | 45 to 55 | buffer, extracted |
 | miss flag, worst margin | 352 ps | 305 ps | 359 ps | > 0 | divider, schematic |
 | GRO speed levels, largest step at 130 quanta, span at 49 | 0.44, 2.31 quanta | 0.42, 2.24 | 0.44, 2.31 | ≤ 0.5, ≥ 2 | tdc_levels, schematic |
-| start-up after a supply ramp, and from a latched ring | 1.79 us, 0.0022 us | 1.96 us, 0.0029 us | the ramp case does not settle within 1 % (open) | ≤ 5.1 | startup, extracted |
+| start-up after a supply ramp, and from a latched ring | 1.55 us, 0.0022 us | 1.80 us, 0.0029 us | 1.63 us, 0.0016 us | ≤ 5.1 | startup, extracted |
 | divider recovery from an illegal state, N = 12 and 8 | 14, 7 cycles | 14, 7 cycles | 14, 7 cycles | ≤ 2N | divider, schematic |
 | hit margin, lock states 1 and 2, N = 12 | 919, 85 ps | 840, 7.3 ps | 993, 160 ps | ≥ 0 | divider, schematic |
 | logic bench failures, error cases, unknown outputs after reset | 0, 2, 0 | | | 0, ≥ 1, 0 | logic, Icarus |
 | ring core area, extracted wiring | 21578 um2, 1417 fF | | | reported | ring_core.toml, extracted |
 
-The noise budget at tt gives, by source: ring devices 0.66 ps, bias 0.56 ps, fine path 0.84 ps, pulse_gen and switch 0.15 ps, TDC quantisation 0.28 ps and a typical 50 MHz crystal 0.37 ps (model bench at tt on the extracted ring core, estimate). `doc/plots/phase_noise_tt.png` still plots an earlier budget. The ring core's layout is plotted in `doc/plots/ring_core_layout.png`.
+The noise budget at tt gives, by source: ring devices 0.66 ps, bias 0.56 ps, fine path 0.84 ps, pulse_gen and switch 0.15 ps, TDC quantisation 0.28 ps and a typical 50 MHz crystal 0.37 ps (model bench at tt on the extracted ring core in the run at 448a789, estimate). `doc/plots/phase_noise_tt.png` still plots an earlier budget. The ring core's layout is plotted in `doc/plots/ring_core_layout.png`.
 
 ## Blocks
 
