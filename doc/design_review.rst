@@ -282,14 +282,14 @@ The landed loop was read again as at a design review (findings 15 to 31). The ta
      - The spur run started at an analog balance taken in decks with ctrl's outputs held. At tt its window read +0.178 quanta, about 0.11 % of frequency and the whole of the 21.9 ps DJpp.
      - serious
      - The balance is taken in the spur run's own deck (a balance run at the free-running point, periods 3 to 6), and the spur run starts at it offset by 4 ps of correction a period on the side whose reference tone the balance run's edge pattern predicts to be larger. The offset, its side and the mean advance over the window are printed beside the spur.
-     - Loop bench on the extraction (sign-off run at 66ddefa): mean advance less the offset +0.013, +0.008 and −0.178 quanta at tt, ss_hot and ff_cold; spur −52.3, −47.0 and −39.5 dBc
-     - met at tt and ss_hot; at ff_cold the ring moves away from the balance during the run (``lock``); what differs between the held decks and the spur window is only partly found (``balance_cause``)
+     - Loop bench on the extraction (sign-off run at 448a789): mean advance less the offset +0.021, +0.001 and −0.530 quanta at tt, ss_hot and ff_cold; spur −54.1, −47.6 and −23.8 dBc
+     - met at tt and ss_hot; at ff_cold the spur run starts outside its lock point's basin (D18, ``lock``, ``spur``); what differs between the held decks and the spur window is only partly found (``balance_cause``)
    * - 21, 27
      - The settling agreement compared unlike runs (β capped at 1 in the model, the step 6 and 11 periods into TRACK, the modulator's dither moving each figure by about 1 ns), and the integral rule moved by 20 ns per unit of β.
      - serious
      - A twin run with the 50 ps step on the first reference edge in TRACK, minus the spur run, edge by edge on ring pair 2, on transistors and on the model. The difference is exactly zero before the step and the bench prints it. The settling time runs from the stepped reference edge to the first edge after the last one that lies more than 10 ps from the final difference. The model's injection term has an overshoot that takes β above 1, fitted at the transistors' lock point, and the model runs in their lock state; each run's β is printed.
-     - Row ``model_agreement`` on the extraction (sign-off run at 66ddefa): 1.86 % at tt and 2.74 % at ss_hot; 0.41 % and 3.03 % on the schematic before
-     - met at tt and ss_hot; at ff_cold the transistor twin did not follow the step (open)
+     - Row ``model_agreement`` on the extraction (sign-off run at 448a789): 1.74 % at tt and 3.48 % at ss_hot; 0.41 % and 3.03 % on the schematic before
+     - met at tt and ss_hot; at ff_cold the transistor twin does not follow the step in the sliding run of D18 (open)
    * - 22
      - The loop bench and the model fit beside it both wrote ``dac_step.txt`` in one run folder.
      - moderate
@@ -300,7 +300,7 @@ The landed loop was read again as at a design review (findings 15 to 31). The ta
      - The whole-loop transistor run took 53 to 71 CPU-minutes a corner and CI 66 to 86 minutes, before the extracted ring was in it.
      - serious
      - Three short runs started in lock through PRESET: a balance run of 7 periods, and the spur run of 16 periods beside its twin of 7. The T_g sweep left CI (``make tg-sweep``), the drift run's late window moved from 2 us to 1 us, and the drawn block's configuration runs beside gabilo.toml.
-     - CPU of every bench; CI wall time
+     - CPU of every bench; CI wall time. The loop and model decks, and the oscillator, drift, duty, ring and start-up decks, run on ngspice's KLU solver, and the twin stops two periods after its step: the loop bench's transistor part took 34.8, 31.0 and 39.8 CPU-minutes at tt, ss_hot and ff_cold, and the whole ``.ci/run`` at 448a789 65.5 minutes and 455 CPU-minutes (run 4: 115.0 and 660 on a shared machine)
      - open (``loop_two_run``, ``ci_time``)
    * - 25
      - The duty bench runs each sample free-running on one band and code a corner.
@@ -440,7 +440,7 @@ Faults found during design
      - On the repaired bank the free-running ring drifts after a band change by more than before: 0.166, 0.223 and 0.098 % at tt, ss_hot and ff_cold over 2 us on the schematic with wire loads, 0.162 % at ff_cold over 1 us on the extraction. The followers of vmid and vlow ran at about 4 uA and sank current only through their resistors, so after band 15 to band 2 vmid sagged to 781 mV and recovered with about 25 ns, and after band 0 to band 7, the change of every loop run's burst, vlow rose from 277 to 458 mV and took about 150 ns to return, the ring 0.25 % fast meanwhile (diagnostic runs at ff_cold on the extraction).
      - serious
      - Both followers and their replicas at ten times the current, on res_high_po (about 100 uA in all, 0.18 mW at tt); vmid and vlow now return within 20 to 30 ns. What is left of the drift row is vfine recovering from the kick of the ring's own start at t = 0 through the DAC filter (the note on drift after a band change).
-     - ``signoff run signoff/ring_core.toml`` at 942e593 (SIGNOFF PASS); drift at ff_cold 0.1337 %
+     - ``signoff run signoff/ring_core.toml`` at 942e593 (SIGNOFF PASS); drift 0.103, 0.110 and 0.130 % at tt, ss_hot and ff_cold in the sign-off run at 448a789, against 0.181, 0.285 and 0.162 % before
      - fixed for vmid and vlow; row ``band_drift`` open
    * - D17
      - The start-up bench's ramp case at ff_cold on the extraction ended 0.77 % off the final period, which the latched case takes from its run from the operating point, where the bias timer is charged and the filters keep the kick of the ring's break-out.
@@ -452,7 +452,7 @@ Faults found during design
      - At ff_cold the loop bench's spur run on the extraction starts in the wrong basin of the injection lock. Its first injection landed 251 ps after an upward pair-0 crossing instead of the planned 80 ps, and over periods 0 to 8 the ring slid by about a quarter of an output cycle into a lock point with its next upward crossing 1010 ps after the injection, while its period stayed within 0.05 % of 1666.7 ps. The balance run of the same bench, placed the same way, landed 110 ps before a crossing and held with the crossing 50 ps after the injection. The timing run that places the first injection runs the ring without the TDC and with ctrl's lines held, and its prediction of the ring's phase in the whole deck was off by +190 ps in the balance run and by −171 ps in the spur run.
      - serious
      - Not fixed. The next attempt places the spur run's first injection from the ring's crossings in the balance run's own deck before its first injection, which differs from the spur run's only in the code's fraction and the checked step.
-     - ``loop`` at ff_cold at 942e593: mean A − B −0.60 quanta, drift 378 ps, spur −23.0 dBc, cross-check 2.96 dB
+     - ``loop`` at ff_cold at 942e593: mean A − B −0.60 quanta, drift 378 ps, spur −23.0 dBc, cross-check 2.96 dB; sign-off run at 448a789: −0.53 quanta, 368 ps, −23.8 dBc. At tt in that run the first injection landed far enough off that its lock-in (+128 and +255 ps of correction in periods 1 and 2) still read −14.4 ps in period 3, the first of the line fitted before the code step, and the code step read 1.71 against 4.67 ps predicted (``lock``, ``lock_typical``)
      - open
 
 Results
