@@ -129,6 +129,6 @@ away from the start of the run without changing the row.
 | same design, reltol = 3e-5, whole run at ff_cold outside signoff | 0.0145 % |
 | plates held at vmid (ωRC 10), switch sources on vlow, stages 1.5 times wider, reltol = 1e-4 | 0.1656, 0.2232 and 0.0979 % |
 | same on the extracted ring core | 0.181, 0.285 and 0.162 % |
-| vmid and vlow followers at ten times the current, extracted ring core | 0.1337 % at ff_cold (tt and ss_hot in the next sign-off run) |
+| vmid and vlow followers at ten times the current, extracted ring core, KLU | 0.1028, 0.1096 and 0.1297 % (sign-off run at 448a789; 0.1337 % at ff_cold with the default solver at 942e593) |
 
 The other benches that run the filtered lines for microseconds at the default tolerance (the loop bench) see the same walk, about 0.05 % per us of the ring's frequency at ff_cold. It was not checked whether this moves their figures.
