@@ -12,8 +12,8 @@ so that it swings inside the rails.
 | RH, bits 0 to 3 | 79, 39.5, 19.75, 9.875 um (452, 226, 113, 56 kOhm at tt) | the same R C for every bit, 4.0 ns with the 8.8 fF unit |
 | MBH_BIT | NMOS, 0.5 um a unit of the bit, gate on the inverted bit | passes vmid to the bit's eight resistors when the bit is off |
 | MBL_BIT | NMOS 0.42 um, gate on the bit | puts the resistors on vlow when the bit is on, so that no current flows |
-| vmid | follower MON (8/0.5 um) from vdda, replica MDN (4/0.5 um) between RMT (9 um) and RMB (54 um), sink RMS (22.5 um), all res_high_po 0.35 um, 0.8 pF MCM | 0.74 to 0.83 V over the corners (DC runs of the generator alone), about 38 uA in MON and 16 uA in MDN |
-| vlow | follower MLN (8/0.5 um), replica MLR (4/0.5 um) between RLT (44 um) and RLB (15 um), sink RLS (6.9 um), all res_high_po 0.35 um, clamp MLD, 1.7 pF MLC | 0.26 to 0.29 V over the corners (DC runs of the generator alone), about 43 uA in MLN and 20 uA in MLR |
+| vmid | follower MON (8/0.5 um) from vdda, replica MDN (4/0.5 um) between RMT (9 um) and RMB (54 um), sink RMS (22.5 um), all res_high_po 0.35 um, 0.8 pF MCM | 0.74 to 0.83 V over the corners (DC runs of the generator alone), about 34 uA in MON and 14 uA in MDN (tt) |
+| vlow | follower MLN (8/0.5 um), replica MLR (4/0.5 um) between RLT (44 um) and RLB (15 um), sink RLS (6.9 um), all res_high_po 0.35 um, clamp MLD, 1.7 pF MLC | 0.26 to 0.29 V over the corners (DC runs of the generator alone), about 35 uA in MLN and 17 uA in MLR (tt) |
 
 ωRC is 10.0 at 400 MHz and 15.0 at 600 MHz at tt, so an off unit keeps about 1 % and 0.4 % of its
 capacitance. The resistor corners move ωRC at 400 MHz from 8.5 (res low) to 11.5 (res high). At
@@ -100,7 +100,7 @@ the loop bench read a ring still moving (see the note on the loop on the extract
 ff_cold).
 
 Both followers now carry ten times their first current, sunk by res_high_po resistors of about
-20 kOhm (vmid) and 7 kOhm (vlow), and their replicas ten times too, so that vmid and vlow keep their
+23 kOhm (vmid) and 8 kOhm (vlow) at tt, and their replicas ten times too, so that vmid and vlow keep their
 levels. The same diagnostic decks on the schematic at ff_cold show both back within 20 to 30 ns:
 vlow read 290.8 mV 10 ns after band 0 to band 7 and 289.8 mV from 20 ns on, and vmid 829.4 mV
 10 ns after band 15 to band 2 and 833.8 mV from 40 ns on. The generators take about 100 uA in all
