@@ -9,6 +9,7 @@ The plan bounds a whole `.ci/run` at 60 minutes on 8 cores. The sign-off check r
 | 3 | d2bb5a6 | 85.9 min | 528 min | 4301 s | loop at ff_cold, 72 min | delay deck dropped, search probes side by side, tuning gain from a made run, T_g sweep at tt only, drift rows first, 27 periods |
 | 4 | 66ddefa | 115.0 min | 660 min | 5979 s | spec check of gabilo.toml | extracted ring core in every bench, two-run loop bench, ring_core.toml beside it; machine shared with other runs |
 | 5 | 448a789 | 65.5 min | 455 min | 3742 s | spec check of gabilo.toml | KLU in the loop, model, oscillator, drift, duty, ring and start-up decks, twin of 5 periods, stiffer vmid and vlow |
+| 6 | 5317461 | 50.4 min | 352 min | 2842 s | spec check of gabilo.toml | as run 5, with only the open items changed; every figure the same |
 
 Run 3 did less work than run 2. Alone on the machine, the changes took the ff_cold bench's preparation from 23 to 16.5 minutes of wall time, and the model bench at ss_hot from 17.9 to 11.1 CPU-minutes. In the sign-off run itself every bench took a quarter to a third more CPU than in run 2 (the tt loop bench 56.6 against 45.4 CPU-minutes for the same transistor runs), the ff_cold bench's preparation took 24 minutes and its 27-period run 47 minutes against 35 for 28 periods in run 2. The machine's speed is not under the project's control, so run 3's figure says as much about the load as about the benches.
 
@@ -65,3 +66,19 @@ Run 5 is one `.ci/run` at 448a789 on a clean clone with an empty HOME, with noth
 | logic bench | 1.5 |
 
 The loop benches' spur runs started 22 to 31 minutes into the run and ended 42 to 52 minutes in. The drift, tdc_levels and start-up benches waited for free cores and ran last, the start-up at ff_cold ending at 64 minutes. The run is now bound by its CPU, 455 CPU-minutes over 8 cores being 57 minutes, rather than by the loop at ff_cold. The next cuts are the programming burst in every loop run (about 9 CPU-minutes a corner) and the duty bench, whose samples run free and take 1.1 to 1.3 CPU-minutes each.
+
+## Run 6
+
+Run 6 is a second `.ci/run` on a clean clone with an empty HOME, at 5317461, which differs from run 5 only in `signoff/pending`. Every figure of gabilo.toml came out the same as in run 5, to the last digit of `values.csv`, and gabilo.toml ended in SIGNOFF OPEN, ring_core.toml in SIGNOFF PASS. It took 50.4 minutes of wall time and 352 CPU-minutes, inside the plan's 60 minutes and 400 CPU-minutes, on the same machine with nothing else running, so the machine itself ran a quarter slower in run 5.
+
+| part of run 6 | CPU-minutes |
+|---|---|
+| loop bench at tt, ss_hot, ff_cold (transistor part; whole bench with its model process) | 29.2, 26.2, 32.5; 39.7, 35.7, 48.1 |
+| model bench at tt, ss_hot, ff_cold | 17.0, 11.7, 12.6 |
+| oscillator bench at tt, ss_hot, ff_cold | 7.2, 6.8, 8.4 |
+| drift at tt, ss_hot, ff_cold | 11.2, 8.2, 14.7 |
+| buffer bench, 30 samples | 34.7 |
+| divider, tdc_levels at each corner | 5.0 to 5.2, 4.4 to 4.7 |
+| logic bench | 1.3 |
+
+The bound holds with about 10 minutes to spare in run 6 and was missed by 5.5 minutes in run 5, so it stays an open item until the programming burst and the duty bench are shortened.
