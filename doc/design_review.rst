@@ -300,7 +300,7 @@ The landed loop was read again as at a design review (findings 15 to 31). The ta
      - The whole-loop transistor run took 53 to 71 CPU-minutes a corner and CI 66 to 86 minutes, before the extracted ring was in it.
      - serious
      - Three short runs started in lock through PRESET: a balance run of 7 periods, and the spur run of 16 periods beside its twin of 7. The T_g sweep left CI (``make tg-sweep``), the drift run's late window moved from 2 us to 1 us, and the drawn block's configuration runs beside gabilo.toml.
-     - CPU of every bench; CI wall time. The loop and model decks, and the oscillator, drift, duty, ring and start-up decks, run on ngspice's KLU solver, and the twin stops two periods after its step: the loop bench's transistor part took 34.8, 31.0 and 39.8 CPU-minutes at tt, ss_hot and ff_cold, and the whole ``.ci/run`` at 448a789 65.5 minutes and 455 CPU-minutes (run 4: 115.0 and 660 on a shared machine)
+     - CPU of every bench; CI wall time. The loop and model decks, and the oscillator, drift, duty, ring and start-up decks, run on ngspice's KLU solver, and the twin stops two periods after its step: the loop bench's transistor part took 34.8, 31.0 and 39.8 CPU-minutes at tt, ss_hot and ff_cold, and the whole ``.ci/run`` 50.4 minutes and 352 CPU-minutes at 5317461 and 65.5 and 455 at 448a789 on the same machine (run 4: 115.0 and 660 on a shared machine)
      - open (``loop_two_run``, ``ci_time``)
    * - 25
      - The duty bench runs each sample free-running on one band and code a corner.

@@ -25,7 +25,7 @@ Every unmet row and every part not built is listed in `signoff/pending`, so `sig
 
 ## Results
 
-The figures come from the benches of `signoff/gabilo.toml` and `signoff/ring_core.toml`, in one `.ci/run` on a clean clone with an empty HOME at commit 448a789 (SIGNOFF PASS for ring_core.toml; gabilo.toml failed only on the lock row at tt, which `signoff/pending` now lists). The ring core is its extracted layout (capacitance only) in every bench that holds it, and the other analog blocks are schematic netlists; no figure has mismatch unless the row says so. Noise and jitter are estimates from simulated sensitivities.
+The figures come from the benches of `signoff/gabilo.toml` and `signoff/ring_core.toml`, in one `.ci/run` on a clean clone with an empty HOME at commit 448a789. A second run at 5317461, which changed only `signoff/pending`, gave every figure the same and ended in SIGNOFF OPEN for gabilo.toml and SIGNOFF PASS for ring_core.toml, in 50.4 minutes and 352 CPU-minutes. The ring core is its extracted layout (capacitance only) in every bench that holds it, and the other analog blocks are schematic netlists; no figure has mismatch unless the row says so. Noise and jitter are estimates from simulated sensitivities.
 
 | figure | tt | ss_hot | ff_cold | limit | bench, view |
 |---|---|---|---|---|---|
