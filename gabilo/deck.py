@@ -12,7 +12,7 @@ from gabilo import ngspice
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-# KLU takes the same time steps as the default sparse solver in about 60 % of its CPU on the transistor decks.
+# KLU solves the transistor decks in about 60 % of the default sparse solver's CPU, its edges within about 1 ps.
 # It gives wrong .noise densities, so a .noise deck keeps the default.
 TRANSIENT_OPTIONS = ".option method=trap klu"
 
