@@ -401,6 +401,14 @@ def edge_fraction(injections, edges, t_out):
     return float(np.angle(np.mean(np.exp(2j * np.pi * delay))) / (2 * np.pi) % 1.0)
 
 
+def grid_lead(start, period, time):
+    """Time from a moment to the next point of a uniform grid, in [0, period)."""
+    start = _scalar(start, "grid start")
+    period = _scalar(period, "grid period", positive=True)
+    time = _scalar(time, "time")
+    return float((start - time) % period)
+
+
 def same_state(fraction, other):
     """True when two injection-to-edge fractions lie nearer each other than a quarter period."""
     gap = abs((fraction - other + 0.5) % 1.0 - 0.5)

@@ -297,7 +297,11 @@ TWIN_AFTER = 2
 TWIN_PERIODS = STEP_PERIOD + TWIN_AFTER
 PHASE_STEP = 50e-12
 SETTLED_SHARE = 0.2
-PHASE_ERROR = 80e-12
+# The injection holds the ring 50 to 190 ps ahead of an upward pair-0 crossing over the corners (balance runs of
+# the .ci/run at 5317461), so the balance run aims its first injection there
+PHASE_ERROR = -100e-12
+PLACE_SPAN = 8e-9
+PLACE_GUARD = 0.2e-9
 REF_EDGE = 100e-12
 LOGIC_RELEASE = 0.5e-9
 RESET_ASSERTED = 12e-12
@@ -462,26 +466,36 @@ def timing_run(setting, preset, voltages):
         f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}", f"wrdata timing.txt {' '.join(PROBES)}", ".endc", ".end"])
     deck.run(text, setting.folder, "timing")
     wave = measure.read_wrdata(setting.folder / "timing.txt", PROBES)
+    found = ring_phase(wave, vdd, code_change + 0.5 * TIMING_AFTER, stop)
+
+    # vfine over the last output cycles before the code change
+    t = wave["time"]
+    before = (t > code_change - 2 * T_OUT) & (t <= code_change)
+    found["vfine_at_change"] = float(np.mean(wave["v(vfine)"][before]))
+    print(f"loop: ring after the burst at {1e-6 / found['up'][1]:.4f} MHz, vfine {found['vfine_at_change']:.5f} V at "
+          f"the code change against {preset['vfine_start']:.5f} V", file=sys.stderr)
+    return found
+
+
+def ring_phase(wave, vdd, since, until):
+    """Pair-0 crossings each way and the output clock's rising edges between two times, each as a uniform grid."""
     t = wave["time"]
     pair = wave["v(xring.p0)"] - wave["v(xring.n0)"]
-    late = code_change + 0.5 * TIMING_AFTER
     found = {}
     for key, edge in (("up", "rise"), ("down", "fall")):
         edges = measure.crossings(t, pair, 0.0, edge)
-        found[key] = analog.linear_grid(edges[edges > late])
+        edges = edges[(edges > since) & (edges < until)]
+        if edges.size < 3:
+            raise measure.MeasureError(f"only {edges.size} pair-0 crossings between {since * 1e9:.2f} and "
+                                       f"{until * 1e9:.2f} ns")
+        found[key] = analog.linear_grid(edges)
     clk = measure.crossings(t, wave["v(clk_out)"], vdd / 2, "rise")
-    clk = clk[clk > late]
+    clk = clk[(clk > since) & (clk < until)]
     if clk.size < 3:
-        raise measure.MeasureError("the output buffer gave too few edges after the burst")
+        raise measure.MeasureError("the output buffer gave too few edges before the first injection")
     start, period = found["up"]
     offset = float(np.median(np.mod(clk - start, period)))
     found["clk"] = (start + offset, period)
-
-    # vfine over the last output cycles before the code change
-    before = (t > code_change - 2 * T_OUT) & (t <= code_change)
-    found["vfine_at_change"] = float(np.mean(wave["v(vfine)"][before]))
-    print(f"loop: ring after the burst at {1e-6 / period:.4f} MHz, vfine {found['vfine_at_change']:.5f} V at the "
-          f"code change against {preset['vfine_start']:.5f} V", file=sys.stderr)
     return found
 
 
@@ -500,18 +514,21 @@ def trimmed_timing(setting, preset, voltages):
                                f"after {VFINE_TRIMS} timing runs")
 
 
-def plan_main(timing, delay):
-    """Reference start and divider release of the whole-loop run: the first injection lands PHASE_ERROR after a
-    pair-0 crossing, and the divider sits two steps before the balance runs' alignment there, so PHASE reads
-    hit 0, then 1, steps once more and enters TRACK two periods after the first injection."""
+def plan_main(timing, delay, lead=None):
+    """Reference start, divider release and first injection of the whole-loop run. The first injection lands
+    PHASE_ERROR after a pair-0 crossing, or with lead, that long before an upward one. The divider sits two steps
+    before the balance runs' alignment there, so PHASE reads hit 0, then 1, steps once more and enters TRACK two
+    periods after the first injection."""
     earliest = burst_edges()[-1] + BURST_PERIOD
     clk_start, clk_period = timing["clk"]
+    phases = {"up": PHASE_ERROR, "down": PHASE_ERROR} if lead is None else {"up": -lead}
     best = None
-    for key in ("up", "down"):
+    for key, phase in phases.items():
         start, period = timing[key]
-        crossing = start + period * math.ceil((earliest + delay - PHASE_ERROR - start) / period)
-        t_inject = crossing + PHASE_ERROR
-        clk_edges = clk_start + clk_period * np.arange(0, int((t_inject + T_REF) / clk_period) + 1)
+        crossing = start + period * math.ceil((earliest + delay - phase - start) / period)
+        t_inject = crossing + phase
+        first = math.floor((t_inject - T_REF - clk_start) / clk_period)
+        clk_edges = clk_start + clk_period * np.arange(first, first + 2 * int(T_REF / clk_period) + 2)
         after = (clk_edges[clk_edges > t_inject][0] + DIVIDER_DELAY - t_inject) % T_OUT
         distance = min(after, T_OUT - after)
         if best is None or distance > best[0]:
@@ -521,9 +538,34 @@ def plan_main(timing, delay):
     before = clk_edges[clk_edges + DIVIDER_DELAY < t_inject]
     edges_needed = 3 + RESET_SYNC_EDGES
     release = 0.5 * (before[-edges_needed] + before[-edges_needed - 1])
-    print(f"loop: first injection at the {key}ward pair-0 crossing, window edges {distance * 1e12:.0f} ps away, "
-          f"reference from {ref_start * 1e9:.3f} ns, divider released at {release * 1e9:.3f} ns", file=sys.stderr)
-    return ref_start, release
+    print(f"loop: first injection at {t_inject * 1e9:.4f} ns by the {key}ward pair-0 crossing, window edges "
+          f"{distance * 1e12:.0f} ps away, reference from {ref_start * 1e9:.3f} ns, divider released at "
+          f"{release * 1e9:.3f} ns", file=sys.stderr)
+    return ref_start, release, t_inject
+
+
+def balance_placement(setting, preset, ref_start, wave):
+    """The ring's phase in the balance run's own deck before its first injection, and the lead of the lock point
+    that the injection held over the spur window. The spur run's deck differs before its first injection only
+    in the code, so its crossings are those of the balance run shifted by the code's frequency difference."""
+    vdd = setting.vdd
+    t = wave["time"]
+    injections = measure.crossings(t, wave["v(inj)"], vdd / 2, "rise")
+    if injections.size == 0:
+        raise measure.MeasureError("the balance run made no injection")
+    found = ring_phase(wave, vdd, injections[0] - PLACE_SPAN, injections[0] - PLACE_GUARD)
+    refs = ref_edges(ref_start, BALANCE_LAST + 1)
+    held = injections[(injections > refs[SPUR_FIRST]) & (injections < refs[BALANCE_LAST + 1])]
+    ups = measure.crossings(t, wave["v(xring.p0)"] - wave["v(xring.n0)"], 0.0, "rise")
+    found.update(lead=lock.edge_fraction(held, ups, T_OUT) * T_OUT, vfine=preset["vfine_start"], at=injections[0])
+    return found
+
+
+def shifted_phase(placement, preset):
+    """The balance run's grids moved to the preset's code: a higher vfine runs the ring faster by the tuning gain
+    from the start of the run, so its crossings come earlier in proportion to the time."""
+    shift = -preset["volts_gain"] * (preset["vfine_start"] - placement["vfine"]) * placement["at"]
+    return {key: (placement[key][0] + shift, placement[key][1]) for key in ("up", "down", "clk")}, shift
 
 
 CTRL_INPUTS = (["d_clk", "d_rstn"] + [f"d_ca{i}" for i in (3, 2, 1, 0)] + [f"d_pa{i}" for i in (4, 3, 2, 1, 0)]
@@ -832,17 +874,24 @@ def set_preset(preset, exact):
                   vfine_start=preset["below"]["vfine_dac"] + share * lsb)
 
 
-def whole_runs(setting, preset, voltages, runs):
-    """Place the first injection for the preset, then run each (name, periods, step period) side by side from
-    the same start. Returns the reference start and each run's waveforms."""
+def whole_runs(setting, preset, voltages, runs, placement=None):
+    """Place the first injection for the preset, from a timing run or with placement from the balance run, then run
+    each (name, periods, step period) side by side from the same start. Returns the reference start, the planned
+    first injection and each run's waveforms."""
     timing = trimmed_timing(setting, preset, voltages)
-    ref_start, release = plan_main(timing, preset["delay"])
+    if placement is None:
+        ref_start, release, t_inject = plan_main(timing, preset["delay"])
+    else:
+        grids, shift = shifted_phase(placement, preset)
+        print(f"loop: placed from the balance run's crossings, moved {shift * 1e12:+.1f} ps for the code, at its "
+              f"lock point {placement['lead'] * 1e12:.1f} ps ahead of an upward crossing", file=sys.stderr)
+        ref_start, release, t_inject = plan_main(grids, preset["delay"], placement["lead"])
     decks = [main_deck(setting, preset, ref_start, release, voltages, name, periods, step_period)
              for name, periods, step_period in runs]
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
         list(pool.map(lambda entry: deck.run(entry[1][0], setting.folder, entry[0][0]), zip(runs, decks)))
     waves = [measure.read_wrdata(setting.folder / f"{name}.txt", probes) for (name, _, _), (_, probes) in zip(runs, decks)]
-    return ref_start, waves
+    return ref_start, t_inject, waves
 
 
 def model_command(*arguments):
@@ -885,6 +934,21 @@ def spur_figures(setting, preset, ref_start, wave, twin, offset_quanta, failures
     except measure.MeasureError as error:
         failures.append(f"settling: {error}")
     return figures
+
+
+def first_injection_figures(setting, wave, planned, lead):
+    """Where the spur run's first injection landed against its plan: the lead ahead of the next upward pair-0
+    crossing of the ring's grid before the injection, and its miss."""
+    injections = measure.crossings(wave["time"], wave["v(inj)"], setting.vdd / 2, "rise")
+    if injections.size == 0:
+        raise measure.MeasureError("the spur run made no injection")
+    first = injections[0]
+    start, period = ring_phase(wave, setting.vdd, first - PLACE_SPAN, first - PLACE_GUARD)["up"]
+    landed = lock.grid_lead(start, period, first)
+    print(f"loop: first injection of the spur run {landed * 1e12:.1f} ps ahead of an upward pair-0 crossing against "
+          f"{lead * 1e12:.1f} ps planned, {(first - planned) * 1e12:+.1f} ps from its planned time", file=sys.stderr)
+    miss = (lead - landed + period / 2) % period - period / 2
+    return {"first_injection_lead_ps": landed * 1e12, "first_injection_miss_ps": miss * 1e12}
 
 
 def fatal_failures(failures):
@@ -937,8 +1001,9 @@ def loop_figures(setting, fit):
     progress("free-running point found, balance run from PRESET")
     mark = deck.cpu_minutes()
     preset["check"] = 16
-    ref_start, (wave,) = whole_runs(setting, preset, voltages, [("loop_balance", BALANCE_LAST + 1, None)])
+    ref_start, _, (wave,) = whole_runs(setting, preset, voltages, [("loop_balance", BALANCE_LAST + 1, None)])
     found, _, _, shape = analyse(setting, preset, ref_start, wave, failures, BALANCE_LAST + 1)
+    placement = balance_placement(setting, preset, ref_start, wave)
     cpu["balance"] = deck.cpu_minutes() - mark
     advance, quantum = found["mean_advance_quanta"], shape["quantum"]
     if not (math.isfinite(advance) and quantum > 0):
@@ -977,9 +1042,11 @@ def loop_figures(setting, fit):
     mark = deck.cpu_minutes()
     set_preset(preset, balanced + offset)
     preset.update(delay=found["ref_to_inj_ps"] * 1e-12, clk_delay=found["ref_to_clk_ps"] * 1e-12)
-    ref_start, (wave, twin) = whole_runs(setting, preset, voltages, [("loop_spur", PERIODS, None),
-                                                                      ("loop_twin", TWIN_PERIODS, STEP_PERIOD)])
+    ref_start, t_inject, (wave, twin) = whole_runs(setting, preset, voltages, [("loop_spur", PERIODS, None),
+                                                                                ("loop_twin", TWIN_PERIODS, STEP_PERIOD)],
+                                                    placement)
     cpu["spur_and_twin"] = deck.cpu_minutes() - mark
+    figures.update(first_injection_figures(setting, wave, t_inject, placement["lead"]))
     step_at = ref_start + (KICK_PERIOD + STEP_LATENCY) * T_REF + preset["clk_delay"] + CTRL_DELAY
     plan = {key: value for key, value in preset.items() if isinstance(value, (int, float))}
     preset["step_at"] = step_at
