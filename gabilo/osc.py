@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from gabilo import deck, measure, ngspice
+from gabilo import deck, loop, measure, ngspice
 
 TARGETS = (400e6, 500e6, 600e6)
 BANDS = tuple(range(16))
@@ -53,6 +53,15 @@ DRIFT_STEP = 100e-12
 # over 1 us at the default of 1e-3.
 DRIFT_RELTOL = 1e-4
 
+# The ring's own start pulls the filtered lines (vfine by about -0.6 mV at ff_cold), and they recover with
+# their filters' time constants, 0.2 to 0.3 us on vfine and 55 us on vbn and vbp, so the band change would
+# fall inside that recovery. A short run of the start alone measures the pull, and the band change run starts
+# each line that far above its operating point, so that the start leaves it settled as on a long-running ring.
+DRIFT_START_STOP = 30e-9
+DRIFT_START_WINDOWS = ((5e-9, 15e-9), (15e-9, 25e-9))
+FILTERED_LINES = {"vfine": loop.DAC_FILTER_NODES, "vbn": ("vbn", "xbias.xrfilter_n.rb"),
+                  "vbp": ("vbp", "xbias.xrfilter_p.rb")}
+
 
 def table_runs():
     """Both ends of the code in every band."""
@@ -71,13 +80,14 @@ def timing(band):
 
 
 def build_deck(setting, runs, title="Oscillator bench", prefix="run", change=None, marks=(), reltol=None,
-               probes=()):
+               probes=(), start=None):
     """One transient a run (band, code, step, stop), each from its own operating point.
 
     With change = (band_before, time), the deck holds one run, and its band bits switch from
     band_before to the run's band at that time. Marks are time points that the run must hit.
     reltol, when given, tightens the solver's relative tolerance from its default of 1e-3. Probes are
-    further vectors written beside v(p2) and i(vring)."""
+    further vectors written beside v(p2) and i(vring). start maps nodes to the volts that the
+    operating point is held at."""
     if change is not None and len(runs) != 1:
         raise ValueError("a deck with a band change holds exactly one run")
     lines = [f"* {title}, {setting.corner}", setting.includes(KIT_CELLS), ""]
@@ -121,7 +131,10 @@ def build_deck(setting, runs, title="Oscillator bench", prefix="run", change=Non
 
     # start the ring away from its balance point
     options = deck.TRANSIENT_OPTIONS + ("" if reltol is None else f" reltol={reltol:g}")
-    lines += ["", ".ic v(xring.p0)={vdd} v(xring.n0)=0", options, "", ".control",
+    lines += ["", ".ic v(xring.p0)={vdd} v(xring.n0)=0"]
+    if start:
+        lines.append(".ic " + " ".join(f"v({node})={volts:.7g}" for node, volts in start.items()))
+    lines += [options, "", ".control",
               "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
 
     for index, (band, code, step, stop) in enumerate(runs):
@@ -248,6 +261,41 @@ def band_drift(t, v, level, change, early=DRIFT_EARLY, late=DRIFT_LATE, window=D
     return first, second, 100.0 * (second - first) / first
 
 
+def period_mean(t, ring, level, v, start, stop):
+    """Mean of v over the whole ring periods between start and stop, and the middle of those periods."""
+    edges = measure.crossings(t, ring, level, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise measure.MeasureError(f"the ring completes fewer than 2 periods in [{start:.6g}, {stop:.6g}]")
+    return mean_current(t, v, edges[0], edges[-1]), 0.5 * (edges[0] + edges[-1])
+
+
+def start_pull(t, ring, level, v, windows=DRIFT_START_WINDOWS):
+    """Step of a filtered line from its operating point to where the ring's start leaves it.
+
+    The line's means over two windows are drawn back to t = 0, so that the part of its recovery that
+    falls before the windows counts as pull."""
+    if len(t) < 2 or t[0] != 0:
+        raise measure.MeasureError("the start run must begin at its operating point, t = 0")
+    (first, first_at), (second, second_at) = (period_mean(t, ring, level, v, *window) for window in windows)
+    slope = (second - first) / (second_at - first_at)
+    return first - slope * first_at - float(v[0])
+
+
+def start_levels(data, level):
+    """Operating point of every filtered line, raised by the pull that the ring's start will take off it."""
+    missing = [name for name in ["time", "v(p2)"] + [f"v({line})" for line in FILTERED_LINES] if name not in data]
+    if missing:
+        raise measure.MeasureError(f"the start run has no vector {', '.join(missing)}")
+    levels = {}
+    for line, nodes in FILTERED_LINES.items():
+        settled = float(data[f"v({line})"][0])
+        pull = start_pull(data["time"], data["v(p2)"], level, data[f"v({line})"])
+        print(f"osc: the start pulls {line} by {1e3 * pull:+.4f} mV from {1e3 * settled:.4f} mV", file=sys.stderr)
+        levels.update(dict.fromkeys(nodes, settled - pull))
+    return levels
+
+
 def drift_marks(change=DRIFT_CHANGE, margin=2e-9):
     """Time points every DRIFT_WINDOW_STEP over both windows of the band change, with a margin."""
     spans = [(change + start - margin, change + start + DRIFT_WINDOW + margin) for start in (DRIFT_EARLY, DRIFT_LATE)]
@@ -330,18 +378,30 @@ def read_run(setting, name, start, stop):
 def drift():
     try:
         setting = deck.Setting()
-
-        # run the band change
-        stop = DRIFT_CHANGE + DRIFT_LATE + DRIFT_WINDOW + 3e-9
         print(f"osc: band {DRIFT_FROM_BAND} to band {DRIFT_BAND} at code {DRIFT_CODE}, {setting.corner}", file=sys.stderr)
+        band_change = (DRIFT_FROM_BAND, DRIFT_CHANGE)
+        lines = [f"v({line})" for line in FILTERED_LINES]
+
+        # measure the pull of the ring's start
+        runs = [(DRIFT_BAND, DRIFT_CODE, DRIFT_STEP, DRIFT_START_STOP)]
+        deck_text = build_deck(setting, runs, "Oscillator bench, ring start", "start", band_change, reltol=DRIFT_RELTOL,
+                               probes=lines)
+        ngspice.run(deck_text, setting.folder, "osc_start")
+        data = measure.read_wrdata(setting.folder / "start00.txt", ["v(p2)"] + lines)
+        start = start_levels(data, setting.vdd / 2)
+
+        # run the band change from the settled lines
+        stop = DRIFT_CHANGE + DRIFT_LATE + DRIFT_WINDOW + 3e-9
         runs = [(DRIFT_BAND, DRIFT_CODE, DRIFT_STEP, stop)]
-        deck_text = build_deck(setting, runs, "Oscillator bench, band change", "change",
-                               (DRIFT_FROM_BAND, DRIFT_CHANGE), drift_marks(), DRIFT_RELTOL)
+        deck_text = build_deck(setting, runs, "Oscillator bench, band change", "change", band_change, drift_marks(),
+                               DRIFT_RELTOL, ("v(vfine)",), start)
         ngspice.run(deck_text, setting.folder, "osc_change")
 
         # compare the two windows
-        data = measure.read_wrdata(setting.folder / "change00.txt", ["v(p2)"])
+        data = measure.read_wrdata(setting.folder / "change00.txt", ["v(p2)", "v(vfine)"])
         early, late, change = band_drift(data["time"], data["v(p2)"], setting.vdd / 2, DRIFT_CHANGE)
+        vfine = [period_mean(data["time"], data["v(p2)"], setting.vdd / 2, data["v(vfine)"], DRIFT_CHANGE + offset,
+                             DRIFT_CHANGE + offset + DRIFT_WINDOW)[0] for offset in (DRIFT_EARLY, DRIFT_LATE)]
         print(f"osc: {early / 1e6:.4f} MHz at {DRIFT_EARLY * 1e9:.0f} ns, {late / 1e6:.4f} MHz at {DRIFT_LATE * 1e6:.0f} us, {cpu_seconds():.0f} CPU seconds",
               file=sys.stderr)
     except (ngspice.SimulationError, measure.MeasureError) as error:
@@ -352,6 +412,8 @@ def drift():
     print(f"drift_signed_pct = {change:.6g}")
     print(f"drift_early_mhz = {early / 1e6:.8g}")
     print(f"drift_late_mhz = {late / 1e6:.8g}")
+    print(f"drift_vfine_early_mv = {1e3 * vfine[0]:.7g}")
+    print(f"drift_vfine_late_mv = {1e3 * vfine[1]:.7g}")
     return 0
 
 

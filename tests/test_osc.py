@@ -275,6 +275,82 @@ def test_band_drift_rejects_short_or_garbled_runs():
         osc.band_drift(t, np.zeros_like(t), 0.9, 2e-9)
 
 
+# start of the band change run
+
+def start_run(pulls, tau=250e-9, f=800e6, stop=30e-9, step=10e-12):
+    """The ring from its operating point at t = 0, each line pulled at once and recovering with tau,
+    with a ripple at the ring's frequency."""
+    t = np.arange(0, stop, step)
+    data = {"time": t, "v(p2)": 0.9 + 0.9 * np.sin(2 * np.pi * f * t)}
+    for index, (line, pull) in enumerate(pulls.items()):
+        settled = 0.5 + 0.2 * index
+        data[f"v({line})"] = settled + pull * np.exp(-t / tau) * (t > 0) + 2e-4 * np.sin(2 * np.pi * f * t)
+    return data
+
+
+def test_period_mean_reads_whole_periods():
+    t = np.arange(0, 20e-9, 5e-12)
+    ring = 0.9 + 0.9 * np.sin(2 * np.pi * 500e6 * t)
+    line = 0.7 + 0.01 * np.cos(2 * np.pi * 500e6 * t)
+    mean, middle = osc.period_mean(t, ring, 0.9, line, 1e-9, 19e-9)
+    assert mean == pytest.approx(0.7, abs=1e-6)
+    assert middle == pytest.approx(10e-9, abs=1e-9)
+    with pytest.raises(MeasureError, match="fewer than 2 periods"):
+        osc.period_mean(t, ring, 0.9, line, 1e-9, 4.5e-9)
+
+
+def test_start_pull_known_values_and_sign():
+    data = start_run({"vfine": -0.6e-3, "vbn": 0.2e-3})
+    pull = osc.start_pull(data["time"], data["v(p2)"], 0.9, data["v(vfine)"])
+    assert pull == pytest.approx(-0.6e-3, rel=0.01)
+    assert osc.start_pull(data["time"], data["v(p2)"], 0.9, data["v(vbn)"]) == pytest.approx(0.2e-3, rel=0.01)
+
+
+def test_start_pull_counts_the_recovery_before_the_windows():
+    fast = start_run({"vfine": -0.6e-3}, tau=100e-9)
+    pull = osc.start_pull(fast["time"], fast["v(p2)"], 0.9, fast["v(vfine)"])
+    assert pull == pytest.approx(-0.6e-3, rel=0.02)
+    window_mean = osc.period_mean(fast["time"], fast["v(p2)"], 0.9, fast["v(vfine)"], 5e-9, 15e-9)[0] - 0.5
+    assert abs(window_mean) < 0.95 * abs(pull)
+
+
+def test_start_pull_rejects_a_run_without_its_operating_point():
+    data = start_run({"vfine": -0.6e-3})
+    keep = data["time"] > 1e-9
+    with pytest.raises(MeasureError, match="operating point"):
+        osc.start_pull(data["time"][keep], data["v(p2)"][keep], 0.9, data["v(vfine)"][keep])
+    short = data["time"] < 12e-9
+    with pytest.raises(MeasureError):
+        osc.start_pull(data["time"][short], data["v(p2)"][short], 0.9, data["v(vfine)"][short])
+    with pytest.raises(MeasureError):
+        osc.start_pull(data["time"], np.zeros_like(data["time"]), 0.9, data["v(vfine)"])
+
+
+def test_start_levels_raise_each_line_by_its_own_pull():
+    data = start_run({"vfine": -0.6e-3, "vbn": -0.2e-3, "vbp": 0.4e-3})
+    levels = osc.start_levels(data, 0.9)
+    assert set(levels) == {node for nodes in osc.FILTERED_LINES.values() for node in nodes}
+    for line, settled, pull in (("vfine", 0.5, -0.6e-3), ("vbn", 0.7, -0.2e-3), ("vbp", 0.9, 0.4e-3)):
+        for node in osc.FILTERED_LINES[line]:
+            assert levels[node] == pytest.approx(settled - pull, abs=1e-5)
+    assert "xdac.xrf.rb" in osc.FILTERED_LINES["vfine"]
+
+
+def test_start_levels_reject_a_missing_line():
+    data = start_run({"vfine": -0.6e-3, "vbn": -0.2e-3})
+    with pytest.raises(MeasureError, match="v\\(vbp\\)"):
+        osc.start_levels(data, 0.9)
+
+
+def test_deck_holds_the_start_levels():
+    start = {"vfine": 0.9254202, "xdac.xrf.rb": 0.9254202}
+    text = osc.build_deck(FakeSetting(), [(2, 128, 1e-10, 1e-7)], change=(15, 2e-8), start=start)
+    assert ".ic v(vfine)=0.9254202 v(xdac.xrf.rb)=0.9254202\n" in text
+    assert ".ic v(xring.p0)={vdd} v(xring.n0)=0\n" in text
+    assert text.count(".ic ") == 1 + 1
+    assert osc.build_deck(FakeSetting(), [(2, 128, 1e-10, 1e-7)]).count(".ic ") == 1
+
+
 # bank switch voltages
 
 def plate_wave(mean, amplitude, t):
