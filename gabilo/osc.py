@@ -57,8 +57,8 @@ DRIFT_RELTOL = 1e-4
 # their filters' time constants, 0.2 to 0.3 us on vfine and 55 us on vbn and vbp, so the band change would
 # fall inside that recovery. A short run of the start alone measures the pull, and the band change run starts
 # each line that far above its operating point, so that the start leaves it settled as on a long-running ring.
-DRIFT_START_STOP = 30e-9
-DRIFT_START_WINDOWS = ((5e-9, 15e-9), (15e-9, 25e-9))
+DRIFT_START_STOP = 50e-9
+DRIFT_START_WINDOWS = ((5e-9, 25e-9), (25e-9, 45e-9))
 FILTERED_LINES = {"vfine": loop.DAC_FILTER_NODES, "vbn": ("vbn", "xbias.xrfilter_n.rb"),
                   "vbp": ("vbp", "xbias.xrfilter_p.rb")}
 
@@ -263,6 +263,8 @@ def band_drift(t, v, level, change, early=DRIFT_EARLY, late=DRIFT_LATE, window=D
 
 def period_mean(t, ring, level, v, start, stop):
     """Mean of v over the whole ring periods between start and stop, and the middle of those periods."""
+    if len(t) < 2 or start < t[0] or stop > t[-1]:
+        raise measure.MeasureError(f"window [{start:.6g}, {stop:.6g}] is outside the run")
     edges = measure.crossings(t, ring, level, "rise")
     edges = edges[(edges >= start) & (edges <= stop)]
     if edges.size < 3:

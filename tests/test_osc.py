@@ -277,7 +277,7 @@ def test_band_drift_rejects_short_or_garbled_runs():
 
 # start of the band change run
 
-def start_run(pulls, tau=250e-9, f=800e6, stop=30e-9, step=10e-12):
+def start_run(pulls, tau=250e-9, f=800e6, stop=50e-9, step=10e-12):
     """The ring from its operating point at t = 0, each line pulled at once and recovering with tau,
     with a ripple at the ring's frequency."""
     t = np.arange(0, stop, step)
@@ -310,7 +310,7 @@ def test_start_pull_counts_the_recovery_before_the_windows():
     fast = start_run({"vfine": -0.6e-3}, tau=100e-9)
     pull = osc.start_pull(fast["time"], fast["v(p2)"], 0.9, fast["v(vfine)"])
     assert pull == pytest.approx(-0.6e-3, rel=0.02)
-    window_mean = osc.period_mean(fast["time"], fast["v(p2)"], 0.9, fast["v(vfine)"], 5e-9, 15e-9)[0] - 0.5
+    window_mean = osc.period_mean(fast["time"], fast["v(p2)"], 0.9, fast["v(vfine)"], *osc.DRIFT_START_WINDOWS[0])[0] - 0.5
     assert abs(window_mean) < 0.95 * abs(pull)
 
 
@@ -319,7 +319,7 @@ def test_start_pull_rejects_a_run_without_its_operating_point():
     keep = data["time"] > 1e-9
     with pytest.raises(MeasureError, match="operating point"):
         osc.start_pull(data["time"][keep], data["v(p2)"][keep], 0.9, data["v(vfine)"][keep])
-    short = data["time"] < 12e-9
+    short = data["time"] < 30e-9
     with pytest.raises(MeasureError):
         osc.start_pull(data["time"][short], data["v(p2)"][short], 0.9, data["v(vfine)"][short])
     with pytest.raises(MeasureError):
