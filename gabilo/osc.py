@@ -48,10 +48,12 @@ DRIFT_WINDOW = 10e-9
 DRIFT_WINDOW_STEP = 30e-12
 DRIFT_STEP = 100e-12
 
-# Newton tolerance of the band change run. The filtered bias lines sit behind 10 MOhm, so the last
-# Newton correction, left in their capacitors' charge at every step, walks them by tenths of a mV
-# over 1 us at the default of 1e-3.
-DRIFT_RELTOL = 1e-4
+# Newton tolerance of the band change run. The filtered lines sit behind 8 MOhm (vbn, vbp) and 200 kOhm
+# (vfine), so the last Newton correction, left in their capacitors' charge at every step, walks them. At
+# reltol = 1e-4 the walk still moved the extracted ring by about 0.05 % over 1 us at ff_cold. trtol rises by
+# the same factor as reltol falls, which keeps the truncation error control, and so the time steps, where
+# they were at 1e-4: 14 % more CPU against 2.6 times as much with trtol at its default.
+DRIFT_TOLERANCES = {"reltol": 1e-5, "trtol": 70}
 
 # The ring's own start pulls the filtered lines (vfine by about -0.6 mV at ff_cold), and they recover with
 # their filters' time constants, 0.2 to 0.3 us on vfine and 55 us on vbn and vbp, so the band change would
@@ -79,13 +81,13 @@ def timing(band):
     return step, start, start + 3.5 * period
 
 
-def build_deck(setting, runs, title="Oscillator bench", prefix="run", change=None, marks=(), reltol=None,
+def build_deck(setting, runs, title="Oscillator bench", prefix="run", change=None, marks=(), tolerances=None,
                probes=(), start=None):
     """One transient a run (band, code, step, stop), each from its own operating point.
 
     With change = (band_before, time), the deck holds one run, and its band bits switch from
     band_before to the run's band at that time. Marks are time points that the run must hit.
-    reltol, when given, tightens the solver's relative tolerance from its default of 1e-3. Probes are
+    tolerances, when given, set solver options such as reltol beside the defaults. Probes are
     further vectors written beside v(p2) and i(vring). start maps nodes to the volts that the
     operating point is held at."""
     if change is not None and len(runs) != 1:
@@ -130,7 +132,7 @@ def build_deck(setting, runs, title="Oscillator bench", prefix="run", change=Non
         lines.append("Rmark mark 0 1k")
 
     # start the ring away from its balance point
-    options = deck.TRANSIENT_OPTIONS + ("" if reltol is None else f" reltol={reltol:g}")
+    options = " ".join([deck.TRANSIENT_OPTIONS] + [f"{name}={value:g}" for name, value in (tolerances or {}).items()])
     lines += ["", ".ic v(xring.p0)={vdd} v(xring.n0)=0"]
     if start:
         lines.append(".ic " + " ".join(f"v({node})={volts:.7g}" for node, volts in start.items()))
@@ -386,7 +388,7 @@ def drift():
 
         # measure the pull of the ring's start
         runs = [(DRIFT_BAND, DRIFT_CODE, DRIFT_STEP, DRIFT_START_STOP)]
-        deck_text = build_deck(setting, runs, "Oscillator bench, ring start", "start", band_change, reltol=DRIFT_RELTOL,
+        deck_text = build_deck(setting, runs, "Oscillator bench, ring start", "start", band_change, tolerances=DRIFT_TOLERANCES,
                                probes=lines)
         ngspice.run(deck_text, setting.folder, "osc_start")
         data = measure.read_wrdata(setting.folder / "start00.txt", ["v(p2)"] + lines)
@@ -396,7 +398,7 @@ def drift():
         stop = DRIFT_CHANGE + DRIFT_LATE + DRIFT_WINDOW + 3e-9
         runs = [(DRIFT_BAND, DRIFT_CODE, DRIFT_STEP, stop)]
         deck_text = build_deck(setting, runs, "Oscillator bench, band change", "change", band_change, drift_marks(),
-                               DRIFT_RELTOL, ("v(vfine)",), start)
+                               DRIFT_TOLERANCES, ("v(vfine)",), start)
         ngspice.run(deck_text, setting.folder, "osc_change")
 
         # compare the two windows

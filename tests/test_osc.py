@@ -87,9 +87,11 @@ def test_deck_tightens_the_tolerance_only_when_asked():
     plain = osc.build_deck(FakeSetting(), [(1, 128, 20e-12, 10e-9)])
     assert deck.TRANSIENT_OPTIONS + "\n" in plain
     assert "reltol" not in plain
-    tight = osc.build_deck(FakeSetting(), [(1, 128, 20e-12, 10e-9)], change=(15, 2e-9), reltol=1e-4)
+    tight = osc.build_deck(FakeSetting(), [(1, 128, 20e-12, 10e-9)], change=(15, 2e-9), tolerances={"reltol": 1e-4})
     assert deck.TRANSIENT_OPTIONS + " reltol=0.0001\n" in tight
-    assert osc.DRIFT_RELTOL < 1e-3
+    drift = osc.build_deck(FakeSetting(), [(1, 128, 20e-12, 10e-9)], change=(15, 2e-9), tolerances=osc.DRIFT_TOLERANCES)
+    assert deck.TRANSIENT_OPTIONS + " reltol=1e-05 trtol=70\n" in drift
+    assert osc.DRIFT_TOLERANCES["reltol"] * osc.DRIFT_TOLERANCES["trtol"] == pytest.approx(1e-4 * 7)
 
 
 def test_drift_marks_cover_both_windows_finely():
