@@ -51,8 +51,8 @@ DRIFT_STEP = 100e-12
 # Newton tolerance of the band change run. The filtered lines sit behind 8 MOhm (vbn, vbp) and 200 kOhm
 # (vfine), so the last Newton correction, left in their capacitors' charge at every step, walks them. At
 # reltol = 1e-4 the walk still moved the extracted ring by about 0.05 % over 1 us at ff_cold. trtol rises by
-# the same factor as reltol falls, which keeps the truncation error control, and so the time steps, where
-# they were at 1e-4: 14 % more CPU against 2.6 times as much with trtol at its default.
+# the factor by which reltol falls, which keeps the time steps close to those at 1e-4: 14 % more CPU,
+# against 2.6 times as much with trtol at its default.
 DRIFT_TOLERANCES = {"reltol": 1e-5, "trtol": 70}
 
 # The ring's own start pulls the filtered lines (vfine by about -0.6 mV at ff_cold), and they recover with
