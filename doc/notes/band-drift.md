@@ -1,6 +1,6 @@
 # Drift after a band change
 
-The drift bench (`signoff sim signoff/gabilo.toml drift --corner CORNER`, which runs `python -m gabilo.osc drift`) starts the ring in band 15 at code 128, switches to band 2 after 100 ns and compares the frequency over 10 ns windows 20 ns and 2 us after the change. The row band_drift holds the difference to 0.01 %. With the RC filter of the bias on vbn and vbp, the bench read 0.031 % at tt, 0.021 % at ss_hot and 0.103 % at ff_cold. The ring is faster in the late window at every corner.
+The drift bench (`signoff sim signoff/gabilo.toml drift --corner CORNER`, which runs `python -m gabilo.osc drift`) starts the ring in band 15 at code 128, switches to band 2 after 100 ns and compares the frequency over 10 ns windows 20 ns and 1 us after the change. The row band_drift holds the difference to 0.01 %. Before the band change run, a 50 ns run of the ring's start alone measures how far the start pulls vfine, vbn and vbp, and the band change run starts each of them that far above its operating point (see A settled start below). The sections that follow are in the order in which the bench and the ring were changed, so the earliest figures are of older designs and a 2 us late window.
 
 ## What moves
 
@@ -118,6 +118,127 @@ next step is to change the band only once vfine has settled from the start, or t
 the ring's start leaves it, as the loop bench does with its timing runs; either moves the figure
 away from the start of the run without changing the row.
 
+## A settled start
+
+The ring starts from its operating point at t = 0, and its start pulls every filtered line down by a
+fraction of a mV. vfine then recovers through the DAC filter (about 250 ns), and vbn and vbp through
+the bias filter (55 us). On the chip a band change comes with the ring long running and these lines
+settled, so the bench was reading the start of its own run as well as the change. Diagnostic runs of
+the bench's deck (outside signoff with signoff's ngspice settings, extracted ring core at 0e55067,
+reltol = 1e-4) split what moved between the two windows, as means over whole ring periods:
+
+| late window minus early window | tt | ff_cold |
+|---|---|---|
+| ring frequency | +0.095 % | +0.107 % |
+| vfine | +0.341 mV | +0.384 mV |
+| vfp (replica, follows vfine) | −0.456 mV | −0.553 mV |
+| vbn | +0.027 mV | +0.049 mV |
+| vbp | −0.021 mV | −0.006 mV |
+| vmid | +7.02 mV | +2.75 mV |
+| vlow | −0.61 mV | −0.31 mV |
+
+The start's pull was read from the bench's own start runs (`signoff sim` at 3bb48fb):
+
+| pull of the start | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vfine (operating point) | −0.506 mV (924.911 mV) | −0.332 mV (878.728 mV) | −0.607 mV (971.083 mV) |
+| vbn | −0.172 mV | −0.122 mV | −0.184 mV |
+| vbp | −0.631 mV | −0.645 mV | −0.664 mV |
+
+Changing the band only once vfine has settled would have cost several filter time constants, about
+1 us more of run, which doubles the bench. The bench instead runs the start alone for 50 ns with the
+same deck and tolerances, reads each line over whole periods from 5 to 25 ns and from 25 to 45 ns,
+draws the two means back to t = 0, and starts the band change run with the line and its filter
+resistor's body node raised by that pull. The start run costs under half a CPU-minute. A diagnostic
+run at ff_cold confirmed it: vfine then held 971.08 mV within 4 uV from 5 to 50 ns, where it had
+started 0.61 mV low and climbed about 2 uV/ns. In the band change runs below, vfine moves by less than
+0.01 mV between the windows (figures drift_vfine_early_mv and drift_vfine_late_mv).
+
+With the settled start and reltol = 1e-4 the bench read 0.0488, 0.0839 and 0.0636 % at tt, ss_hot and
+ff_cold (`signoff sim` at d6039e5 and 345a758, 484, 408 and 720 CPU seconds), against 0.095, 0.110 and
+0.107 % with the old start. That split the old figure into vfine's recovery (about 0.045 % at tt and
+ff_cold) and the rest.
+
+## Newton walk at reltol = 1e-4
+
+With vfine settled, the lines still walked at ff_cold, which no recovery explains: vfine rose above
+its own DAC node, and vbn rose at the same rate whether it started 0.18 mV below its bias diode or at it. Runs of 400 ns at
+ff_cold with the settled start (the bench's deck outside signoff, 100 ps steps, no fine windows) read
+the walk from 200 to 385 ns:
+
+| ff_cold, 200 to 385 ns | reltol 1e-4 | reltol 1e-5 | reltol 1e-5, trtol 70 |
+|---|---|---|---|
+| vbn | +0.049 mV/us | +0.002 mV/us | +0.003 mV/us |
+| vbp | −0.025 mV/us | −0.009 mV/us | −0.002 mV/us |
+| vfine | +0.040 mV/us | +0.003 mV/us | +0.005 mV/us |
+| ring frequency, 20 ns to 285 ns after the change | +0.009 % | +0.012 % | +0.013 % |
+| CPU of the 400 ns run | 215 s | 565 s | 244 s |
+
+The walk follows the Newton tolerance. A tighter reltol alone also shortens the steps through the
+truncation error control, which is what made it 2.6 times as costly. The band change run therefore
+sets reltol = 1e-5 with trtol = 70 (DRIFT_TOLERANCES in gabilo/osc.py). trtol scales the truncation
+error tolerance, so raising it by the factor by which reltol falls keeps the steps close to those at
+1e-4. The frequency over 10 ns at 100 ps
+steps is noisy to about 0.005 % at both 1e-4 and trtol = 70 and smooth at 1e-5 with the default
+trtol. Inside the bench's windows the steps are held at 30 ps, where the periods of the late window at
+ff_cold spread by 0.0075 %, which is about 0.001 % on the mean of eight periods.
+
+## Results with the settled start
+
+`signoff sim signoff/gabilo.toml drift --corner CORNER` at 3bb48fb, extracted ring core, schematic
+netlists of bias, out_buffer and dac, no mismatch, three ngspice processes at a time on a shared
+machine.
+
+| corner | 20 ns after the change | 1 us after | band_drift_pct | vfine, early and late | CPU |
+|---|---|---|---|---|---|
+| tt | 613.0743 MHz | 613.3046 MHz | 0.0376 (missed) | 924.9114, 924.9180 mV | 534 s |
+| ss_hot | 480.3259 MHz | 480.7101 MHz | 0.0800 (missed) | 878.7378, 878.7310 mV | 403 s |
+| ff_cold | 808.8159 MHz | 808.9790 MHz | 0.0202 (missed) | 971.0837, 971.0908 mV | 708 s |
+
+## What is left: the released plates
+
+The change from band 15 to band 2 releases bits 0, 2 and 3, and their plates rise from vlow toward vmid
+through the hold resistors. On the extraction they settle far slower than the 4 ns of the resistor and
+the MIM unit alone, and the early window sees their tail. Diagnostic runs of the bench's deck at
+3bb48fb (outside signoff with signoff's ngspice settings and the bench's tolerances, 400 ns, every step
+at most 30 ps) give, for the bit 0 plate of node p0 and for vmid, the distance from the settled level,
+and the frequency against its level 100 ns after the change:
+
+| after the change | 20 ns | 30 ns | 40 ns | 60 ns | 100 ns |
+|---|---|---|---|---|---|
+| tt, ring frequency | −0.035 % | −0.014 % | −0.006 % | −0.001 % | 0 |
+| tt, bit 0 plate | −75.0 mV | −34.6 mV | −15.9 mV | −3.3 mV | −0.1 mV |
+| tt, vmid | −7.06 mV | −2.89 mV | −1.19 mV | −0.21 mV | −0.01 mV |
+| ss_hot, ring frequency | −0.078 % | −0.036 % | −0.018 % | −0.005 % | 0 |
+| ss_hot, bit 0 plate | −158.6 mV | −84.0 mV | −45.1 mV | −15.0 mV | −1.4 mV |
+| ss_hot, vmid | −13.17 mV | −6.79 mV | −3.52 mV | −1.09 mV | −0.09 mV |
+| ff_cold, ring frequency | −0.012 % | −0.003 % | −0.001 % | −0.000 % | 0 |
+| ff_cold, bit 0 plate | −24.9 mV | −9.1 mV | −3.3 mV | −0.4 mV | 0.0 mV |
+| ff_cold, vmid | −2.75 mV | −0.76 mV | −0.22 mV | −0.02 mV | 0.00 mV |
+
+Each entry is a mean over whole periods in a 10 ns window that starts at that time, and the plate and
+vmid are taken against their level 285 ns after the change. The ff_cold frequency is from the 400 ns
+run at reltol = 1e-5 with the default trtol above, because at trtol = 70 without the bench's fixed
+windows its 10 ns readings scatter by about 0.01 %. The bit 0 plate settles with about 13, 16 and
+10 ns at tt, ss_hot and ff_cold, and vmid with it, because vmid supplies the plates' charge.
+
+The frequency follows the plates. It comes within 0.01 % of its settled value only 25 to 50 ns after
+the change, and from 100 to 285 ns after the change it holds within 0.002 % at every corner, so what
+the bench reads at tt and ss_hot is this settling and not a walk. At ff_cold the bench reads about
+0.007 % more than the settling, a residue of the solver at that corner. What is left is the ring
+core's bank hold, not the bias, the DAC or the bench.
+
+A diagnostic run of the bench's deck at tt with every hold resistor at half its length (outside signoff,
+the extraction otherwise unchanged, so an estimate and not a design) read 0.0120 % (619.6588 MHz at
+20 ns, 619.7330 MHz at 1 us, 637 CPU seconds), with the bit 0 plate 21 mV from its settled level in the
+early window. That is a third of the figure at tt. If ss_hot scales the same way it would keep about
+0.025 %, so shorter resistors alone do not meet the row.
+
+The ring core and its layout were not changed here. What would meet the row is a faster release of
+the plates to vmid: shorter hold resistors, if the extraction reserve and the off units' residual
+capacitance allow it, or a switch that ties a released bit's plates to vmid for a few ns after the bit
+turns off.
+
 ## Attempts
 
 | attempt | result |
@@ -130,5 +251,7 @@ away from the start of the run without changing the row.
 | plates held at vmid (ωRC 10), switch sources on vlow, stages 1.5 times wider, reltol = 1e-4 | 0.1656, 0.2232 and 0.0979 % |
 | same on the extracted ring core | 0.181, 0.285 and 0.162 % |
 | vmid and vlow followers at ten times the current, extracted ring core, KLU | 0.1028, 0.1096 and 0.1297 % (sign-off run at 448a789; 0.1337 % at ff_cold with the default solver at 942e593) |
+| same, vfine, vbn and vbp started where the ring's start leaves them, reltol = 1e-4 | 0.0488, 0.0839 and 0.0636 % (`signoff sim` at d6039e5 and 345a758) |
+| same, reltol = 1e-5 with trtol = 70 | 0.0376, 0.0800 and 0.0202 % (`signoff sim` at 3bb48fb); what is left is the released plates' settling |
 
 The other benches that run the filtered lines for microseconds at the default tolerance (the loop bench) see the same walk, about 0.05 % per us of the ring's frequency at ff_cold. It was not checked whether this moves their figures.
