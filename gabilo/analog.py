@@ -12,6 +12,9 @@ F_REF = 50e6
 RATIOS = {8: (0, 0), 10: (0, 1), 12: (1, 0)}
 SINK_CELLS = ("sky130_fd_sc_hd__clkbuf_4",)
 KIT_CELLS = SINK_CELLS + ("sky130_fd_sc_hd__buf_2",)
+
+# vfine and the body node of the DAC filter resistor, which start together
+DAC_FILTER_NODES = ("vfine", "xdac.xrf.rb")
 REF_EDGE = 100e-12
 PHASES = 12
 SEARCH_STOP = 9e-9

@@ -250,7 +250,7 @@ LEVEL_NODES = ({f"band{k}" for k in range(4)} | {f"c{k}" for k in range(8)} | {f
 
 
 RING_NODES = {f"xring.{p}{k}" for p in "pn" for k in range(4)}
-DAC_FILTER_NODES = ("vfine", "xdac.xrf.rb")
+DAC_FILTER_NODES = analog.DAC_FILTER_NODES
 
 
 IC_NODES = ([f"xring.{p}{k}" for p in "pn" for k in range(4) if p + str(k) != "p2"] + ["p2", "vfine", "xbuf.g1"]

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from gabilo import deck, loop, measure, ngspice
+from gabilo import analog, deck, measure, ngspice
 
 TARGETS = (400e6, 500e6, 600e6)
 BANDS = tuple(range(16))
@@ -61,7 +61,7 @@ DRIFT_TOLERANCES = {"reltol": 1e-5, "trtol": 70}
 # each line that far above its operating point, so that the start leaves it settled as on a long-running ring.
 DRIFT_START_STOP = 50e-9
 DRIFT_START_WINDOWS = ((5e-9, 25e-9), (25e-9, 45e-9))
-FILTERED_LINES = {"vfine": loop.DAC_FILTER_NODES, "vbn": ("vbn", "xbias.xrfilter_n.rb"),
+FILTERED_LINES = {"vfine": analog.DAC_FILTER_NODES, "vbn": ("vbn", "xbias.xrfilter_n.rb"),
                   "vbp": ("vbp", "xbias.xrfilter_p.rb")}
 
 
