@@ -31,3 +31,23 @@ The first injection is placed from a timing run, which runs the ring through the
 ## What to try
 
 Place the spur run's first injection from the ring's pair-0 crossings in the balance run's own deck before its first injection: the two decks differ before that point only in the code's fraction and the checked step, so the crossings carry over within a few ps, where the timing run's deck differs by the TDC and ctrl. Not built yet.
+
+## Fix: the spur run placed from the balance run's deck
+
+Before its first injection the spur run's deck differs from the balance run's only in the code, its fraction and the checked step, so the ring's crossings carry over once they are moved by the code's frequency difference. A higher vfine runs the ring faster by the tuning gain from the start of the run, so a crossing at time t comes earlier by volts_gain × Δvfine × t. Read on the decks of the sign-off run at 5317461, the spur run's crossings at 20 to 73 ns lay +8 to +34 ps (tt), −16 to −68 ps (ss_hot) and +11 to +32 ps (ff_cold) from the balance run's, and the rule predicted +33, −70 and +33 ps at 73 ns. Applied to those decks it placed the spur run's crossings within 1.5 ps at every corner, where the timing run had missed by 100 to 190 ps.
+
+The loop bench now places the spur run and its twin from the balance run. It fits a grid to the balance run's pair-0 crossings and output clock over the 8 ns before its first injection, moves it by the rule, and puts the first injection at the lock point that the balance run held over periods 3 to 6, read as the lead of the injection ahead of the next upward pair-0 crossing (87.9, 191.4 and 49.1 ps at tt, ss_hot and ff_cold). It prints where the first injection landed against that plan. The balance run itself is still placed from the timing run, now aimed 100 ps ahead of an upward crossing (PHASE_ERROR), where the lock points of the three corners lie (50 to 190 ps), instead of 80 ps after one.
+
+| `signoff sim signoff/gabilo.toml loop` at 7424246, extracted ring core | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| first injection ahead of an upward crossing, planned and landed | 87.9, 92.9 ps | 191.4, 189.4 ps | 49.1, 55.8 ps |
+| correction in periods 1 to 3 | −5.7, −4.1, −5.0 ps | +31.0, +4.1, +5.0 ps | +7.1, +1.2, −4.2 ps |
+| loop.locked | 1 | 1 | 1 |
+| drift over the spur window | 4.2 ps | 2.5 ps | 3.8 ps |
+| mean advance over the spur window, less the offset | −0.019, +0.018 quanta | +0.036, +0.009 quanta | +0.009, +0.056 quanta |
+| code step, measured against predicted | 3.80 against 4.49 ps | 4.51 against 3.89 ps | 4.81 against 3.79 ps |
+| spur, cross-check | −52.5 dBc, 3.79 dB | −46.9 dBc, 3.78 dB | −53.4 dBc, 2.46 dB |
+| settling, transistors against model (β), agreement | 0.945 against 0.927 ns (1.034), 1.85 % | 1.101 against 1.071 ns (0.996), 2.74 % | 0.824 against 0.805 ns (1.071), 2.27 % |
+| transistor part, whole bench | 32.1, 40.9 CPU-minutes | 26.4, 34.3 CPU-minutes | 35.6, 49.1 CPU-minutes |
+
+At ff_cold the spur window's mean advance (+0.009 quanta) lies near zero, but the preset had been offset to −0.047 quanta for the settled error's share, so the run sits 0.056 quanta from its plan, on the faster side. This is the residue of the spur run's deck running faster than the balance run's estimate (`balance_cause`).

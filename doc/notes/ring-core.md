@@ -60,7 +60,7 @@ Oscillator bench (`signoff sim signoff/gabilo.toml osc --corner CORNER`) on the 
 
 The bank ratio fell from 3.4 to 4.2 to 2.5 to 3.0, because the n2 dummy, the hold resistors and the wider stages add fixed capacitance to every band. 400 MHz at ff_cold now lies in band 15, the last one, with 38 % of its fine range left on the nearer side. An extracted ring runs slower, which moves that target into a faster band. The CPU times were taken on a machine shared with other runs.
 
-The drift bench runs the band change at reltol = 1e-4 (see the note on drift after a band change).
+The drift bench starts vfine, vbn and vbp where the ring's start leaves them and runs the band change at reltol = 1e-5 with trtol = 70 (see the note on drift after a band change).
 
 The injection bench (`signoff sim signoff/gabilo.toml injection --corner tt`, schematic, with the 9 um injection switch of the ring before the second widening) gave beta 1.05, 1.08 and 0.99 at N = 8, 10 and 12 and lock ranges of 1.29, 1.07 and 0.90 %, against 1.29, 0.97 and 0.86 % for the first ring. The injection, start-up and buffer benches were not rerun on the present ring.
 
