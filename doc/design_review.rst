@@ -170,7 +170,7 @@ Repairs after the first transistor loop
      - The bank's off switches left their capacitors' bottom plates floating. A free-running ring at band 1 drifted from 600.24 to 601.81 MHz between 40 ns and 600 ns at tt, and every band change in calibration would be followed by the same drift.
      - serious
      - Each off plate is held at vdda by a res_xhigh_po resistor to the inverse band bit (R·C about 2 ns), and the vfp replica is four times wider.
-     - Row ``band_drift`` (20 ns against 1 us after a band change, at most 0.01 %; 2 us until the run at 448a789)
+     - Row ``band_drift`` (20 ns against 1 us after a band change, at most 0.01 %)
      - see Results
    * - 2
      - The spur run started from the free-running point, 0.2 % (tt) and 0.7 % (ss_hot) from the loop's settled point, which gave −29.0 and −21.1 dBc.
@@ -283,13 +283,13 @@ The landed loop was read again as at a design review (findings 15 to 31). The ta
      - serious
      - The balance is taken in the spur run's own deck (a balance run at the free-running point, periods 3 to 6), and the spur run starts at it offset by 4 ps of correction a period on the side whose reference tone the balance run's edge pattern predicts to be larger. The offset, its side and the mean advance over the window are printed beside the spur.
      - Loop bench on the extraction (sign-off run at 448a789): mean advance less the offset +0.021, +0.001 and −0.530 quanta at tt, ss_hot and ff_cold; spur −54.1, −47.6 and −23.8 dBc
-     - met at every corner since D18 (``signoff sim`` at 7424246: mean advance less the offset +0.018, +0.009 and +0.056 quanta at tt, ss_hot and ff_cold; spur −52.5, −46.9 and −53.4 dBc); ff_cold lies 0.006 quanta outside the bench's 0.05, and what differs between the held decks and the spur window is only partly found (``balance_cause``)
+     - met at every corner since D18 (.ci/run at 2629ad6: mean advance less the offset +0.028, +0.003 and +0.043 quanta at tt, ss_hot and ff_cold; spur −53.7, −47.6 and −52.6 dBc); ``signoff sim`` at 7424246 read +0.056 quanta at ff_cold, outside the bench's 0.05, and what differs between the held decks and the spur window is only partly found (``balance_cause``)
    * - 21, 27
      - The settling agreement compared unlike runs (β capped at 1 in the model, the step 6 and 11 periods into TRACK, the modulator's dither moving each figure by about 1 ns), and the integral rule moved by 20 ns per unit of β.
      - serious
      - A twin run with the 50 ps step on the first reference edge in TRACK, minus the spur run, edge by edge on ring pair 2, on transistors and on the model. The difference is exactly zero before the step and the bench prints it. The settling time runs from the stepped reference edge to the first edge after the last one that lies more than 10 ps from the final difference. The model's injection term has an overshoot that takes β above 1, fitted at the transistors' lock point, and the model runs in their lock state; each run's β is printed.
      - Row ``model_agreement`` on the extraction (sign-off run at 448a789): 1.74 % at tt and 3.48 % at ss_hot; 0.41 % and 3.03 % on the schematic before
-     - met at every corner since D18 (``signoff sim`` at 7424246: 1.85, 2.74 and 2.27 % at tt, ss_hot and ff_cold)
+     - met at every corner since D18 (.ci/run at 2629ad6: 1.83, 3.48 and 2.32 % at tt, ss_hot and ff_cold)
    * - 22
      - The loop bench and the model fit beside it both wrote ``dac_step.txt`` in one run folder.
      - moderate
@@ -300,7 +300,7 @@ The landed loop was read again as at a design review (findings 15 to 31). The ta
      - The whole-loop transistor run took 53 to 71 CPU-minutes a corner and CI 66 to 86 minutes, before the extracted ring was in it.
      - serious
      - Three short runs started in lock through PRESET: a balance run of 7 periods, and the spur run of 16 periods beside its twin of 7. The T_g sweep left CI (``make tg-sweep``), the drift run's late window moved from 2 us to 1 us, and the drawn block's configuration runs beside gabilo.toml.
-     - CPU of every bench; CI wall time. The loop and model decks, and the oscillator, drift, duty, ring and start-up decks, run on ngspice's KLU solver, and the twin stops two periods after its step: the loop bench's transistor part took 34.8, 31.0 and 39.8 CPU-minutes at tt, ss_hot and ff_cold, and the whole ``.ci/run`` 50.4 minutes and 352 CPU-minutes at 5317461 and 65.5 and 455 at 448a789 on the same machine (run 4: 115.0 and 660 on a shared machine)
+     - CPU of every bench; CI wall time. The loop and model decks, and the oscillator, drift, duty, ring and start-up decks, run on ngspice's KLU solver, and the twin stops two periods after its step: the loop bench's transistor part took 31.1, 27.6 and 35.3 CPU-minutes at tt, ss_hot and ff_cold, and the whole ``.ci/run`` 53.4 minutes and 369 CPU-minutes at 2629ad6, 50.4 and 352 at 5317461 and 65.5 and 455 at 448a789 on the same machine (run 4: 115.0 and 660 on a shared machine)
      - open (``loop_two_run``, ``ci_time``)
    * - 25
      - The duty bench runs each sample free-running on one band and code a corner.
@@ -452,13 +452,13 @@ Faults found during design
      - At ff_cold the loop bench's spur run on the extraction starts in the wrong basin of the injection lock. Its first injection landed 251 ps after an upward pair-0 crossing instead of the planned 80 ps, and over periods 0 to 8 the ring slid by about a quarter of an output cycle into a lock point with its next upward crossing 1010 ps after the injection, while its period stayed within 0.05 % of 1666.7 ps. The balance run of the same bench, placed the same way, landed 110 ps before a crossing and held with the crossing 50 ps after the injection. The timing run that places the first injection runs the ring without the TDC and with ctrl's lines held, and its prediction of the ring's phase in the whole deck was off by +190 ps in the balance run and by −171 ps in the spur run. At tt in the sign-off run at 448a789 the first injection landed far enough off that its lock-in (+128 and +255 ps of correction in periods 1 and 2) still read −14.4 ps in period 3, the first of the line fitted before the code step, and the code step read 1.71 against 4.67 ps predicted.
      - serious
      - The spur run and its twin are placed from the balance run's own deck: a grid through its pair-0 crossings and output clock over the 8 ns before its first injection, moved by the tuning gain times the difference in vfine times the time, and the first injection put at the lock point that the balance run held over periods 3 to 6 (its lead ahead of an upward crossing). On the decks of the run at 5317461 the rule placed the spur run's crossings within 1.5 ps at every corner. The balance run is aimed 100 ps ahead of an upward crossing, where the lock points lie, instead of 80 ps after one. The bench prints where the first injection landed against its plan.
-     - ``loop`` at tt and ff_cold (``signoff sim`` at 7424246): first injection 92.9 against 87.9 ps and 55.8 against 49.1 ps planned ahead of a crossing; ``loop.locked`` 1 and 1, drift 4.2 and 3.8 ps, code step 3.80 against 4.49 and 4.81 against 3.79 ps, spur −52.5 and −53.4 dBc, settling agreement 1.85 and 2.27 %; tests/test_loop_placement.py
+     - ``loop`` in the .ci/run at 2629ad6: first injection within 2.3 ps of its plan at every corner; ``loop.locked`` 1 at tt, ss_hot and ff_cold, drift 2.9, 2.2 and 4.0 ps, code step 6.12 against 6.39, 3.68 against 3.85 and 4.57 against 5.55 ps, spur −53.7, −47.6 and −52.6 dBc, settling agreement 1.83, 3.48 and 2.32 % (``signoff sim`` at 7424246 before it: the same rows met at every corner); tests/test_loop_placement.py
      - fixed
    * - D19
      - The drift bench read the start of its own run. The ring's start pulls vfine by −0.51, −0.33 and −0.61 mV at tt, ss_hot and ff_cold (and vbn and vbp by tenths of a mV), and vfine's recovery through the DAC filter (0.2 to 0.3 us) fell across the band change and the bench's windows, about 0.045 % of the figure at tt and ff_cold. At reltol 1e-4 the Newton walk of vfine, vbn and vbp added about 0.05 % at ff_cold.
      - serious
      - A 50 ns run of the start alone measures each line's pull, and the band change run starts vfine, vbn and vbp (with their filter resistors' body nodes) raised by it, so that vfine moves by less than 0.01 mV between the windows. The band change run uses reltol 1e-5 with trtol 70, which removed the walk for 14 % more CPU. What is left is the released bank plates rising from vlow to vmid with 10 to 16 ns: 20 ns after the change the bit-0 plate is still 75, 159 and 25 mV short and the ring 0.035, 0.078 and 0.012 % slow (note on drift after a band change). Halving the hold resistors read 0.012 % at tt (estimate, not a design), so the plates need a faster release, not only a shorter hold.
-     - ``drift`` at tt, ss_hot and ff_cold (``signoff sim`` at 3bb48fb): 0.0376, 0.0800 and 0.0202 %, 7 to 12 CPU-minutes a corner, against 0.103, 0.110 and 0.130 % at 448a789
+     - ``drift`` at tt, ss_hot and ff_cold (``signoff sim`` at 3bb48fb, and the same figures in the .ci/run at 2629ad6): 0.0376, 0.0800 and 0.0202 %, against 0.103, 0.110 and 0.130 % at 448a789
      - bench fixed; row ``band_drift`` open
 
 Results

@@ -19,13 +19,13 @@ Every block of the loop is built on transistors or in SystemVerilog, and the who
 
 The whole loop runs on transistors with ctrl in d_cosim and the register port driven from the bench, in three short runs started in lock through PRESET at each corner: a balance run, then the spur run and its twin with a 50 ps reference phase step side by side. The transistor run shows the count of output cycles in every period, the phase drift over the spur window, the miss flag and the correction of a code step against the run's own vfine. ctrl's lock flag there comes from PRESET's path, which skips the frequency check. Calibration and lock detection with the frequency check are shown by the model bench, whose behavioural loop is fitted to the blocks at the corner and runs the real ctrl through d_cosim from reset.
 
-On the extracted ring core the loop locks and holds lock at ss_hot with a reference spur of −47.6 dBc and a settling of the phase step within 3.5 % of the model's by the twin rule. At tt the run holds 12 cycles in every period with a drift of 2.1 ps, no miss, a spur of −54.1 dBc and a settling within 1.7 % of the model's, but its code step reads 1.71 against 4.67 ps predicted, because the lock-in from its first injection reaches into the first period of the line fitted before the step, so `loop.locked` reads 0 there. At ff_cold the spur run's first injection lands outside the basin of the lock point that its balance run held, and the ring slides into the other lock point during the spur window (spur −23.8 dBc, its twin does not follow the step). Both come from the timing run that places the first injection, whose prediction of the ring's phase was off by up to about 190 ps (design review D18). The followers of vmid and vlow now carry ten times their current, so both return within 30 ns after a band change, and the start-up bench's latched case starts with the bias timer discharged; the start-up rows are met at every corner. The drift row is still missed, by the ring's own start kicking vfine inside the bench's window. The duty bench still runs its samples on a band and code table of the ring before its second widening, and 10 of its 30 samples ran too far from their target to be read. The model bench locks from reset in 65.8 to 66.0 us at every corner, and the jitter estimate is 1.30 ps at tt.
+On the extracted ring core the loop locks and holds lock at every corner: 12 output cycles in every period, a phase drift of 2.2 to 4.0 ps over the spur window, no miss, a code step within 30 % of its prediction, a reference spur of −53.7, −47.6 and −52.6 dBc at tt, ss_hot and ff_cold, and a settling of the phase step within 1.8 to 3.5 % of the model's by the twin rule. The spur run and its twin are now placed from the ring's crossings in the balance run's own deck, at the lock point that the balance run held, and their first injection lands within 2.3 ps of its plan (design review D18). The followers of vmid and vlow carry ten times their former current, so both return within 30 ns after a band change, and the start-up rows are met at every corner. The drift row is still missed (0.020 to 0.080 %): the bench now starts the filtered lines where the ring's start leaves them, and what is left is the released bank plates settling to vmid with 10 to 16 ns, which needs a faster release in the ring core (D19). The duty bench still runs its samples on a band and code table of the ring before its second widening, and 10 of its 30 samples ran too far from their target to be read. The model bench locks from reset in 65.8 to 66.0 us at every corner, and the jitter estimate is 1.30 ps at tt.
 
 Every unmet row and every part not built is listed in `signoff/pending`, so `signoff run signoff/gabilo.toml` ends in SIGNOFF OPEN, not PASS. The flow rows of ctrl, the buffered DAC reference, the duty bench in lock, the datasheet and the long sweeps are not built yet.
 
 ## Results
 
-The figures come from the benches of `signoff/gabilo.toml` and `signoff/ring_core.toml`, in one `.ci/run` on a clean clone with an empty HOME at commit 448a789. A second run at 5317461, which changed only `signoff/pending`, gave every figure the same and ended in SIGNOFF OPEN for gabilo.toml and SIGNOFF PASS for ring_core.toml, in 50.4 minutes and 352 CPU-minutes. The ring core is its extracted layout (capacitance only) in every bench that holds it, and the other analog blocks are schematic netlists; no figure has mismatch unless the row says so. Noise and jitter are estimates from simulated sensitivities.
+The figures come from the benches of `signoff/gabilo.toml` and `signoff/ring_core.toml`, in one `.ci/run` on a clean clone with an empty HOME at commit 2629ad6, which ended in SIGNOFF OPEN for gabilo.toml and SIGNOFF PASS for ring_core.toml, in 53.4 minutes and 369 CPU-minutes. The ring core is its extracted layout (capacitance only) in every bench that holds it, and the other analog blocks are schematic netlists; no figure has mismatch unless the row says so. Noise and jitter are estimates from simulated sensitivities.
 
 | figure | tt | ss_hot | ff_cold | limit | bench, view |
 |---|---|---|---|---|---|
@@ -37,18 +37,18 @@ The figures come from the benches of `signoff/gabilo.toml` and `signoff/ring_cor
 | bank switch voltage, worst, and forward bias, worst | 1.72, 0.01 V | 1.70, 0.05 V | 1.76, −0.03 V | ≤ 1.95, ≤ 0.3 | osc, extracted |
 | bank switch at turn-off (printed, not bound): worst voltage, forward bias, time below −0.3 V | 1.65 V, 0.76 V, 5.2 ns | 1.62 V, 0.66 V, 6.5 ns | 1.69 V, 0.78 V, 3.9 ns | | osc, extracted |
 | ring power near 600 MHz, with the vmid and vlow generators | 2.75 mW | 2.28 mW | 3.72 mW | | osc, extracted |
-| drift 20 ns against 1 us after a band change | 0.103 % | 0.110 % | 0.130 % | ≤ 0.01 (open) | drift, extracted |
+| drift 20 ns against 1 us after a band change | 0.0376 % | 0.0800 % | 0.0202 % | ≤ 0.01 (open) | drift, extracted |
 | lock time, reset release to lock | 65.87 us | 65.99 us | 65.81 us | ≤ 100 | model, behavioural blocks fitted at the corner, real ctrl |
 | lock range at N = 12 | 0.837 % | 0.838 % | 0.820 % | ≥ 0.3 | model bench's injection runs, extracted |
 | integrated jitter, 10 kHz to 25 MHz, 600 MHz | 1.30 ps | | | ≤ 8 (stretch 6) | model bench noise budget, estimate |
-| whole loop locked (loop.locked) | 0 (code step, open) | 1 | 0 (open) | 1 | loop, extracted, ctrl in d_cosim |
-| output cycles a period, drift over the spur window, misses | 12 every period, 2.1 ps, 0 | 12 every period, 3.2 ps, 0 | 12 every period, 368 ps, 0 | N, ≤ 5 ps, 0 | loop, extracted |
-| mean advance over the spur window less the 4 ps offset | +0.021 quanta | +0.001 quanta | −0.530 quanta | within ±0.05 | loop, extracted |
-| code step, measured against predicted from the run's vfine | 1.71 against 4.67 ps | 2.97 against 3.22 ps | 0.05 against 7.45 ps | ±30 % | loop, extracted |
-| reference spur at 600 MHz | −54.1 dBc | −47.6 dBc | −23.8 dBc (open) | ≤ −35 (stretch −45) | loop, extracted |
-| spur cross-check against the periodic DJpp (DJpp whole, periodic) | 3.60 dB (6.1, 3.2 ps) | 3.50 dB (9.4, 6.6 ps) | 2.77 dB (238, 49.6 ps) | ≤ 6 dB | loop, extracted |
-| settling of a 50 ps phase step, transistors against model (β), agreement | 0.944 against 0.927 ns (1.034), 1.74 % | 1.101 against 1.062 ns (0.991), 3.48 % | transistor twin did not follow the step (open) | ≤ 20 % | loop, extracted, twin rule |
-| power at 600 MHz, analog plus ctrl | 5.32 (3.97 + 1.35) mW | | | ≤ 10 | loop, extracted; ctrl from Yosys and OpenSTA at activity 0.1 |
+| whole loop locked (loop.locked) | 1 | 1 | 1 | 1 | loop, extracted, ctrl in d_cosim |
+| output cycles a period, drift over the spur window, misses | 12 every period, 2.9 ps, 0 | 12 every period, 2.2 ps, 0 | 12 every period, 4.0 ps, 0 | N, ≤ 5 ps, 0 | loop, extracted |
+| mean advance over the spur window less the 4 ps offset | +0.028 quanta | +0.003 quanta | +0.043 quanta | within ±0.05 | loop, extracted |
+| code step, measured against predicted from the run's vfine | 6.12 against 6.39 ps | 3.68 against 3.85 ps | 4.57 against 5.55 ps | ±30 % | loop, extracted |
+| reference spur at 600 MHz | −53.7 dBc | −47.6 dBc | −52.6 dBc | ≤ −35 (stretch −45) | loop, extracted |
+| spur cross-check against the periodic DJpp (DJpp whole, periodic) | 3.70 dB (6.0, 3.4 ps) | 3.83 dB (9.1, 6.9 ps) | 1.65 dB (8.2, 3.0 ps) | ≤ 6 dB | loop, extracted |
+| settling of a 50 ps phase step, transistors against model (β), agreement | 0.945 against 0.927 ns (1.034), 1.83 % | 1.101 against 1.062 ns (0.991), 3.48 % | 0.824 against 0.805 ns (1.053), 2.32 % | ≤ 20 % | loop, extracted, twin rule |
+| power at 600 MHz, analog plus ctrl | 5.32 (3.97 + 1.35) mW | 4.58 (3.23 + 1.35) mW | 6.56 (5.21 + 1.35) mW | ≤ 10 | loop, extracted; ctrl from Yosys and OpenSTA at activity 0.1 |
 | output duty over the mismatch samples that ran (10 of 30 ran too far from their target to be read, open) | 48.8 to 49.4 % (6 of 10) | 48.1 to 49.6 % (9 of 10) | 49.2 to 50.1 % (5 of 10) | 45 to 55 | buffer, extracted |
 | miss flag, worst margin | 352 ps | 305 ps | 359 ps | > 0 | divider, schematic |
 | GRO speed levels, largest step at 130 quanta, span at 49 | 0.44, 2.31 quanta | 0.42, 2.24 | 0.44, 2.31 | ≤ 0.5, ≥ 2 | tdc_levels, schematic |
@@ -58,7 +58,7 @@ The figures come from the benches of `signoff/gabilo.toml` and `signoff/ring_cor
 | logic bench failures, error cases, unknown outputs after reset | 0, 2, 0 | | | 0, ≥ 1, 0 | logic, Icarus |
 | ring core area, extracted wiring | 21578 um2, 1417 fF | | | reported | ring_core.toml, extracted |
 
-The noise budget at tt gives, by source: ring devices 0.66 ps, bias 0.56 ps, fine path 0.84 ps, pulse_gen and switch 0.15 ps, TDC quantisation 0.28 ps and a typical 50 MHz crystal 0.37 ps (model bench at tt on the extracted ring core in the run at 448a789, estimate). `doc/plots/phase_noise_tt.png` still plots an earlier budget. The ring core's layout is plotted in `doc/plots/ring_core_layout.png`.
+The noise budget at tt gives, by source: ring devices 0.66 ps, bias 0.56 ps, fine path 0.84 ps, pulse_gen and switch 0.15 ps, TDC quantisation 0.28 ps and a typical 50 MHz crystal 0.37 ps (model bench at tt on the extracted ring core in the run at 2629ad6, estimate). `doc/plots/phase_noise_tt.png` still plots an earlier budget. The ring core's layout is plotted in `doc/plots/ring_core_layout.png`.
 
 ## Blocks
 

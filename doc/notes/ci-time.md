@@ -82,3 +82,19 @@ Run 6 is a second `.ci/run` on a clean clone with an empty HOME, at 5317461, whi
 | logic bench | 1.3 |
 
 The bound holds with about 10 minutes to spare in run 6 and was missed by 5.5 minutes in run 5, so it stays an open item until the programming burst and the duty bench are shortened.
+
+## Run 7
+
+Run 7 is one `.ci/run` on a clean clone with an empty HOME at 2629ad6, with nothing else on the machine. The loop bench now places its spur run from the balance run, and the drift bench adds a 50 ns start run and runs its band change at reltol 1e-5 with trtol 70. It took 53.4 minutes of wall time and 369 CPU-minutes, and gabilo.toml ended in SIGNOFF OPEN (29 of 35 rows), ring_core.toml in SIGNOFF PASS.
+
+| part of run 7 | CPU-minutes |
+|---|---|
+| loop bench at tt, ss_hot, ff_cold (transistor part; whole bench with its model process) | 31.1, 27.6, 35.3; 40.9, 37.0, 50.0 |
+| model bench at tt, ss_hot, ff_cold | 17.3, 11.3, 12.8 |
+| oscillator bench at tt, ss_hot, ff_cold | 6.6, 6.6, 7.8 |
+| drift at tt, ss_hot, ff_cold | 13.7, 10.7, 17.5 |
+| buffer bench, 30 samples | 37.4 |
+| divider, tdc_levels at each corner | 5.9 to 6.4, 4.7 to 5.2 |
+| logic bench | 1.4 |
+
+The bound holds with 6.6 minutes to spare, less than in run 6, with the same benches taking a few percent more CPU and the drift bench's tighter tolerance about 2.5 CPU-minutes a corner more. It stays an open item until the programming burst and the duty bench are shortened.
