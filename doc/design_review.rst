@@ -451,7 +451,7 @@ Faults found during design
    * - D18
      - At ff_cold the loop bench's spur run on the extraction starts in the wrong basin of the injection lock. Its first injection landed 251 ps after an upward pair-0 crossing instead of the planned 80 ps, and over periods 0 to 8 the ring slid by about a quarter of an output cycle into a lock point with its next upward crossing 1010 ps after the injection, while its period stayed within 0.05 % of 1666.7 ps. The balance run of the same bench, placed the same way, landed 110 ps before a crossing and held with the crossing 50 ps after the injection. The timing run that places the first injection runs the ring without the TDC and with ctrl's lines held, and its prediction of the ring's phase in the whole deck was off by +190 ps in the balance run and by −171 ps in the spur run. At tt in the sign-off run at 448a789 the first injection landed far enough off that its lock-in (+128 and +255 ps of correction in periods 1 and 2) still read −14.4 ps in period 3, the first of the line fitted before the code step, and the code step read 1.71 against 4.67 ps predicted.
      - serious
-     - The spur run and its twin are placed from the balance run's own deck: a grid through its pair-0 crossings and output clock over the 8 ns before its first injection, moved by the tuning gain times the difference in vfine times the time, and the first injection put at the lock point that the balance run held over periods 3 to 6 (its lead ahead of an upward crossing). On the decks of the run at 5317461 the rule placed the spur run's crossings within 1.5 ps at every corner. The balance run is aimed 100 ps ahead of an upward crossing, where the lock points lie, instead of 80 ps after one. The bench prints where the first injection landed against its plan.
+     - The spur run and its twin are placed from the balance run's own deck: a grid through its pair-0 crossings and output clock over the 8 ns before its first injection, moved by the tuning gain times the difference in vfine times the time, and the first injection put at the lock point that the balance run held over periods 3 to 6 (the time by which its injection came ahead of an upward crossing). On the decks of the run at 5317461 the rule placed the spur run's crossings within 1.5 ps at every corner. The balance run is aimed 100 ps ahead of an upward crossing, where the lock points lie, instead of 80 ps after one. The bench prints where the first injection landed against its plan.
      - ``loop`` in the .ci/run at 2629ad6: first injection within 2.3 ps of its plan at every corner; ``loop.locked`` 1 at tt, ss_hot and ff_cold, drift 2.9, 2.2 and 4.0 ps, code step 6.12 against 6.39, 3.68 against 3.85 and 4.57 against 5.55 ps, spur −53.7, −47.6 and −52.6 dBc, settling agreement 1.83, 3.48 and 2.32 % (``signoff sim`` at 7424246 before it: the same rows met at every corner); tests/test_loop_placement.py
      - fixed
    * - D19

@@ -516,7 +516,7 @@ def trimmed_timing(setting, preset, voltages):
 
 def plan_main(timing, delay, lead=None):
     """Reference start, divider release and first injection of the whole-loop run. The first injection lands
-    PHASE_ERROR after a pair-0 crossing, or with lead, that long before an upward one. The divider sits two steps
+    PHASE_ERROR after a pair-0 crossing, or with lead given, that long ahead of an upward one. The divider sits two steps
     before the balance runs' alignment there, so PHASE reads hit 0, then 1, steps once more and enters TRACK two
     periods after the first injection."""
     earliest = burst_edges()[-1] + BURST_PERIOD
@@ -545,9 +545,10 @@ def plan_main(timing, delay, lead=None):
 
 
 def balance_placement(setting, preset, ref_start, wave):
-    """The ring's phase in the balance run's own deck before its first injection, and the lead of the lock point
-    that the injection held over the spur window. The spur run's deck differs before its first injection only
-    in the code, so its crossings are those of the balance run shifted by the code's frequency difference."""
+    """The ring's phase in the balance run's own deck before its first injection, and how far ahead of an
+    upward pair-0 crossing the injection held the ring over the spur window. The spur run's deck differs
+    before its first injection only in the code, so its crossings are those of the balance run shifted by the
+    code's frequency difference."""
     vdd = setting.vdd
     t = wave["time"]
     injections = measure.crossings(t, wave["v(inj)"], vdd / 2, "rise")
@@ -937,8 +938,8 @@ def spur_figures(setting, preset, ref_start, wave, twin, offset_quanta, failures
 
 
 def first_injection_figures(setting, wave, planned, lead):
-    """Where the spur run's first injection landed against its plan: the lead ahead of the next upward pair-0
-    crossing of the ring's grid before the injection, and its miss."""
+    """Where the spur run's first injection landed against its plan: how far ahead of the next upward
+    pair-0 crossing of the ring's grid before the injection it came, and its miss."""
     injections = measure.crossings(wave["time"], wave["v(inj)"], setting.vdd / 2, "rise")
     if injections.size == 0:
         raise measure.MeasureError("the spur run made no injection")

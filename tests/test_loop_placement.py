@@ -25,7 +25,7 @@ def ring_wave(first_up, stop, injection=None, step=2e-12):
 
 
 def test_lead_to_the_next_grid_point():
-    print("grid lead: 50 ps before a point, and just after one")
+    print("time to the grid: 50 ps before a point, and just after one")
     assert lock.grid_lead(1e-9, T_OUT, 1e-9 - 50e-12) == pytest.approx(50e-12, abs=1e-18)
     assert lock.grid_lead(1e-9, T_OUT, 1e-9 + 10 * T_OUT + 1e-12) == pytest.approx(T_OUT - 1e-12, abs=1e-18)
     assert lock.grid_lead(1e-9, T_OUT, 1e-9 - 3 * T_OUT - 200e-12) == pytest.approx(200e-12, abs=1e-18)
@@ -50,7 +50,7 @@ def test_ring_phase_finds_the_crossings_and_the_clock():
 
 
 def test_plan_lands_the_injection_at_the_lead():
-    print("plan: the first injection lead ahead of an upward crossing, or PHASE_ERROR after one")
+    print("plan: the first injection that far ahead of an upward crossing, or PHASE_ERROR after one")
     delay = 0.2e-9
     earliest = loop.burst_edges()[-1] + loop.BURST_PERIOD
     for first_up in (0.3e-9, 0.3e-9 + 44 * T_OUT):

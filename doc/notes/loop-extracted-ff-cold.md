@@ -36,7 +36,7 @@ Place the spur run's first injection from the ring's pair-0 crossings in the bal
 
 Before its first injection the spur run's deck differs from the balance run's only in the code, its fraction and the checked step, so the ring's crossings carry over once they are moved by the code's frequency difference. A higher vfine runs the ring faster by the tuning gain from the start of the run, so a crossing at time t comes earlier by volts_gain × Δvfine × t. Read on the decks of the sign-off run at 5317461, the spur run's crossings at 20 to 73 ns lay +8 to +34 ps (tt), −16 to −68 ps (ss_hot) and +11 to +32 ps (ff_cold) from the balance run's, and the rule predicted +33, −70 and +33 ps at 73 ns. Applied to those decks it placed the spur run's crossings within 1.5 ps at every corner, where the timing run had missed by 100 to 190 ps.
 
-The loop bench now places the spur run and its twin from the balance run. It fits a grid to the balance run's pair-0 crossings and output clock over the 8 ns before its first injection, moves it by the rule, and puts the first injection at the lock point that the balance run held over periods 3 to 6, read as the lead of the injection ahead of the next upward pair-0 crossing (87.9, 191.4 and 49.1 ps at tt, ss_hot and ff_cold). It prints where the first injection landed against that plan. The balance run itself is still placed from the timing run, now aimed 100 ps ahead of an upward crossing (PHASE_ERROR), where the lock points of the three corners lie (50 to 190 ps), instead of 80 ps after one.
+The loop bench now places the spur run and its twin from the balance run. It fits a grid to the balance run's pair-0 crossings and output clock over the 8 ns before its first injection, moves it by the rule, and puts the first injection at the lock point that the balance run held over periods 3 to 6, read as the time by which the injection comes ahead of the next upward pair-0 crossing (87.9, 191.4 and 49.1 ps at tt, ss_hot and ff_cold). It prints where the first injection landed against that plan. The balance run itself is still placed from the timing run, now aimed 100 ps ahead of an upward crossing (PHASE_ERROR), where the lock points of the three corners lie (50 to 190 ps), instead of 80 ps after one.
 
 | `signoff sim signoff/gabilo.toml loop` at 7424246, extracted ring core | tt | ss_hot | ff_cold |
 |---|---|---|---|
