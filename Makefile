@@ -62,11 +62,13 @@ build/ctrl.vvp: rtl/ctrl_cosim.sv rtl/ctrl.sv
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# Whole-loop lock at the typical corner
+# Whole-loop lock at the typical corner, with the bench's progress shown while it runs
+LOOP_OUT := build/signoff/loop
 loop: setup
-	signoff sim signoff/gabilo.toml loop --corner tt
+	signoff sim signoff/gabilo.toml loop --corner tt --out $(LOOP_OUT) & run=$$!; \
+	  tail --pid=$$run -n +1 -F $(LOOP_OUT)/spec/loop/tt/progress.log 2>/dev/null; wait $$run
 
-# The model's T_g sweep with the GRO scramble at every corner (the model bench runs it at tt only)
+# The model's T_g sweep with the GRO scramble at every corner, outside CI
 tg-sweep: setup
 	for corner in tt ss_hot ff_cold; do signoff sim signoff/gabilo.toml tg_sweep --corner $$corner || exit 1; done
 

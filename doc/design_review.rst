@@ -22,7 +22,7 @@ Findings on the plan
      - One GRO serves windows A and B, so the phase left by A enters both counts and A − B is not noise-shaped. Near T_out/T_g = k/2 the track loop can limit-cycle at tens of ps of deterministic jitter.
      - serious
      - One GRO is kept, because its gain cancels in A − B. The five stage outputs are latched after each window for a quantum near T_g/10, the track gear is kept slow, and the GRO speed is scrambled between periods (finding 14).
-     - T_g sweep in the logic bench and in the model bench
+     - T_g sweep in the logic bench (CI) and the model's T_g sweep (``make tg-sweep``, outside CI)
      - see finding 14
    * - 2
      - The lock range of a pulse-injected ring is at most β/(4N), about 1 % at N = 12 for β = 0.5. A coarse FINE search leaves the ring outside it, and a slipping ring reads Δ = 0 in both windows.
@@ -150,7 +150,7 @@ Findings on the revised plan
      - A GRO run between windows loses window A's start phase, and two speed levels 2.8 % apart visit the same nine phases as no scramble at N = 8 and T_g = 0.9 ns.
      - serious
      - Sixteen GRO speed levels about 0.3 % apart, from a binary bank of varactors on the first stage, latched with register B and held through windows A and B of the next period, chosen by a 9-bit LFSR in ctrl.
-     - Rows ``scramble_step`` and ``scramble_span`` at three corners; T_g sweeps in the logic and model benches
+     - Rows ``scramble_step`` and ``scramble_span`` at three corners; T_g sweeps in the logic bench (CI) and in the model (``make tg-sweep``, outside CI)
      - levels met; the model's sweep does not resolve 4 ps (open)
 
 Repairs after the first transistor loop
@@ -188,7 +188,7 @@ Repairs after the first transistor loop
      - The T_g sweep showed 30.3 ps of settled deterministic jitter at N = 8 against 4 ps in the spur budget.
      - serious
      - The GRO speed scramble of finding 14 on transistors, in ctrl, in the model and in the logic bench.
-     - Logic bench sweep; model bench ``tg_sweep_worst_ps``
+     - Logic bench sweep (CI); ``tg_sweep_worst_ps`` of the model's T_g sweep (``make tg-sweep``, outside CI)
      - logic bench met; model open
    * - 5
      - The first CHECK and the loop bench's code step of 4 LSB left the 0.86 % lock range at N = 12.

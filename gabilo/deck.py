@@ -5,6 +5,7 @@ import os
 import pathlib
 import re
 import resource
+import sys
 import threading
 
 from gabilo import ngspice
@@ -94,3 +95,33 @@ def cpu_minutes():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+class Echo:
+    """A text stream that also appends every write to a log file, flushed at once."""
+
+    def __init__(self, stream, path):
+        self.stream = stream
+        self.log = open(path, "a", buffering=1)
+
+    def write(self, text):
+        self.log.write(text)
+        self.log.flush()
+        return self.stream.write(text)
+
+    def flush(self):
+        self.log.flush()
+        self.stream.flush()
+
+    def __getattr__(self, name):
+        return getattr(self.stream, name)
+
+
+def echo_progress(setting, name="progress.log"):
+    """Copy this process's progress on stderr into the run folder as it is written.
+
+    signoff hands on a bench's output only when the bench ends, so a long bench is followed through this file
+    (make loop tails it)."""
+    if not isinstance(sys.stderr, Echo):
+        sys.stderr = Echo(sys.stderr, setting.folder / name)
+    return setting.folder / name

@@ -87,7 +87,7 @@ make layout      # the ring core's GDS under build/layout (make layout-plot draw
 make logic       # ctrl's logic bench around the behavioural analog blocks, and the reset test
 make check       # the project's tests, then `signoff run` on every configuration in signoff/, then the open items
 make noise-plot  # phase noise by source from a run folder of the noise budget (NOISE_RUN)
-make tg-sweep    # the model's T_g sweep with the GRO scramble at tt, ss_hot and ff_cold (CI runs it at tt)
+make tg-sweep    # the model's T_g sweep with the GRO scramble at tt, ss_hot and ff_cold (outside CI)
 ```
 
 One bench at one corner runs with `signoff sim signoff/gabilo.toml BENCH --corner CORNER`.
