@@ -301,7 +301,7 @@ The landed loop was read again as at a design review (findings 15 to 31). The ta
    * - 24, 28
      - The whole-loop transistor run took 53 to 71 CPU-minutes a corner (.ci/run at d2bb5a6) and CI 66.4 and 85.9 minutes (.ci/runs at 5f8bca0 and d2bb5a6), before the extracted ring was in it.
      - serious
-     - Three short runs started in lock through PRESET: a balance run of 7 periods, and the spur run of 16 periods beside its twin of 7. The T_g sweep left CI (``make tg-sweep``), the drift run's late window moved from 2 us to 1 us, and the drawn block's configuration runs beside gabilo.toml.
+     - Three short runs started in lock through PRESET: a balance run of 7 periods, and the spur run of 16 periods beside its twin, of 7 periods at first and of 5 since the KLU change. The T_g sweep left CI (``make tg-sweep``), the drift run's late window moved from 2 us to 1 us, and the drawn block's configuration runs beside gabilo.toml.
      - CPU of every bench; CI wall time. The loop and model decks, and the oscillator, drift, duty, ring and start-up decks, run on ngspice's KLU solver, and the twin stops two periods after its step: the loop bench's transistor part took 31.1, 27.6 and 35.3 CPU-minutes at tt, ss_hot and ff_cold, and the whole ``.ci/run`` 53.4 minutes and 369 CPU-minutes at 2629ad6, 50.4 and 352 at 5317461 and 65.5 and 455 at 448a789 on the same machine (115.0 and 660 at 66ddefa on a shared machine)
      - open (``loop_two_run``, ``ci_time``)
    * - 25
