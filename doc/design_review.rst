@@ -459,7 +459,7 @@ Faults found during design
    * - D19
      - The drift bench read the start of its own run. The ring's start pulls vfine by −0.51, −0.33 and −0.61 mV at tt, ss_hot and ff_cold (and vbn and vbp by tenths of a mV, the bench's start runs in ``signoff sim`` at 3bb48fb), and vfine's recovery through the DAC filter (0.2 to 0.3 us) fell across the band change and the bench's windows, about 0.045 % of the figure at tt and ff_cold (``signoff sim`` at d6039e5 and 345a758 against the old start). At reltol 1e-4 the Newton walk of vfine, vbn and vbp added about 0.05 % at ff_cold (the same runs against ``signoff sim`` at 3bb48fb).
      - serious
-     - A 50 ns run of the start alone measures each line's pull, and the band change run starts vfine, vbn and vbp (with their filter resistors' body nodes) raised by it, so that vfine moves by less than 0.01 mV between the windows. The band change run uses reltol 1e-5 with trtol 70, which removed the walk for 14 % more CPU. What is left is the released bank plates rising from vlow to vmid with 10 to 16 ns: 20 ns after the change the bit-0 plate is still 75, 159 and 25 mV short and the ring 0.035, 0.078 and 0.012 % slow (diagnostic runs of the bench's deck at 3bb48fb, note on drift after a band change). Halving the hold resistors read 0.012 % at tt (a diagnostic run on that extraction, an estimate, not a design), so the plates need a faster release, not only a shorter hold.
+     - A 50 ns run of the start alone measures each line's pull, and the band change run starts vfine, vbn and vbp (with their filter resistors' body nodes) raised by it, so that vfine moves by less than 0.01 mV between the windows. The band change run uses reltol 1e-5 with trtol 70, which removed the walk for 14 % more CPU (400 ns runs of the deck at ff_cold outside signoff). What is left is the released bank plates rising from vlow to vmid with 10 to 16 ns: 20 ns after the change the bit-0 plate is still 75, 159 and 25 mV short and the ring 0.035, 0.078 and 0.012 % slow (diagnostic runs of the bench's deck at 3bb48fb, note on drift after a band change). Halving the hold resistors read 0.012 % at tt (a diagnostic run on that extraction, an estimate, not a design), so the plates need a faster release, not only a shorter hold.
      - ``drift`` at tt, ss_hot and ff_cold (``signoff sim`` at 3bb48fb, and the same figures in the .ci/run at 2629ad6): 0.0376, 0.0800 and 0.0202 %, against 0.103, 0.110 and 0.130 % at 448a789
      - bench fixed; row ``band_drift`` open
 
@@ -485,7 +485,7 @@ The figures of the last ``signoff run``, the ``.ci/run`` at 2629ad6 on a clean c
      - Logic bench T_g sweep with the scramble, at most 2.15, 1.37 and 2.76 ps at N = 8, 10 and 12 (``signoff sim`` at 6779bda). The model's T_g sweep read 5.5, 10.6 and 4.0 ps at tt, ss_hot and ff_cold in the .ci/runs at dbdb8eb and 5f8bca0, when the model bench still ran it, within a few standard errors of zero from 800 held periods, so not resolved to 4 ps. It now runs only by ``make tg-sweep``, outside CI.
      - logic bench met, model open
    * - Repair 6
-     - The integral rule of finding 13 on the model and the transistors over five periods after the step, placed after the spur window: transistors 0.69, 1.39 and 3.87 ns against the model's 1.55, 0.98 and 1.22 ns in the sign-off run at d2bb5a6 (0.81, 2.07 and 0.32 ns in the run before). With β near 1 the true figure is a fraction of a nanosecond and the code's modulator dither moves both by about 1 ns, so the rule does not resolve 20 %.
+     - The integral rule of finding 13 on the model and the transistors over five periods after the step, placed after the spur window: transistors 0.69, 1.39 and 3.87 ns against the model's 1.55, 0.98 and 1.22 ns in the sign-off run at d2bb5a6 (0.81, 2.07 and 0.32 ns in the .ci/run at 5f8bca0). With β near 1 the true figure is a fraction of a nanosecond and the code's modulator dither moves both by about 1 ns, so the rule does not resolve 20 %.
      - open at d2bb5a6; the twin rule of findings 21 and 27 has met ``model_agreement`` at every corner since D18 (1.83, 3.48 and 2.32 % in the .ci/run at 2629ad6)
    * - Repair 7
      - ``osc`` at ss_hot in the .ci/run at dbdb8eb: band 0 at code 255 reaches 925 MHz; band margins at every corner at least 28.0 %.
