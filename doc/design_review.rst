@@ -460,7 +460,7 @@ Faults found during design
      - The drift bench read the start of its own run. The ring's start pulls vfine by −0.51, −0.33 and −0.61 mV at tt, ss_hot and ff_cold (and vbn and vbp by tenths of a mV, the bench's start runs in ``signoff sim`` at 3bb48fb), and vfine's recovery through the DAC filter (0.2 to 0.3 us) fell across the band change and the bench's windows, about 0.045 % of the figure at tt and ff_cold (``signoff sim`` at d6039e5 and 345a758 against the old start). At reltol 1e-4 the Newton walk of vfine, vbn and vbp added about 0.05 % at ff_cold (the same runs against ``signoff sim`` at 3bb48fb).
      - serious
      - A 50 ns run of the start alone measures each line's pull, and the band change run starts vfine, vbn and vbp (with their filter resistors' body nodes) raised by it, so that vfine moves by less than 0.01 mV between the windows. The band change run uses reltol 1e-5 with trtol 70, which removed the walk for 14 % more CPU (400 ns runs of the deck at ff_cold outside signoff). What is left is the released bank plates rising from vlow to vmid with 10 to 16 ns: 20 ns after the change the bit-0 plate is still 75, 159 and 25 mV short and the ring 0.035, 0.078 and 0.012 % slow (diagnostic runs of the bench's deck at 3bb48fb, note on drift after a band change). Halving the hold resistors read 0.012 % at tt (a diagnostic run on that extraction, an estimate, not a design), so the plates need a faster release, not only a shorter hold.
-     - ``drift`` at tt, ss_hot and ff_cold (``signoff sim`` at 3bb48fb, and the same figures in the .ci/run at 2629ad6): 0.0376, 0.0800 and 0.0202 %, against 0.103, 0.110 and 0.130 % at 448a789
+     - ``drift`` at tt, ss_hot and ff_cold on the extracted ring core (``signoff sim`` at 3bb48fb, and the same figures in the .ci/run at 2629ad6): 0.0376, 0.0800 and 0.0202 %, against 0.103, 0.110 and 0.130 % at 448a789
      - bench fixed; row ``band_drift`` open
 
 Results
