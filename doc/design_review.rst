@@ -5,7 +5,7 @@ The plan of Gabilo was reviewed before design by reviewers who had no part in it
 
 The ring core is drawn. Since it was, every bench that holds it simulates its extraction (capacitance only), and the other blocks stay schematic netlists. Figures from before the drawing come from the schematic netlists with estimated wire loads, and each figure says which it comes from.
 
-Each figure names the run that made it, a ``.ci/run`` on a clean clone, a ``signoff sim`` of one bench or a run recorded in a note, with its commit. The figures of the last sign-off run, the ``.ci/run`` at 2629ad6, are those of the README's results table. signoff labels every row of ``signoff/gabilo.toml`` as on the schematic, also where its benches simulate the ring core's extraction, and the run folder's ``cells.spice`` shows which was simulated. The failing cases of the findings quote the review that found them, and those of the repairs and of the faults found during design name the project's own runs.
+Each figure names the run that made it, a ``.ci/run`` on a clean clone, a ``signoff sim`` of one bench or a run recorded in a note, with its commit. The figures of the last sign-off run, the ``.ci/run`` at 2629ad6, are those of the README's results table. The tables that ``signoff`` writes label every row of ``signoff/gabilo.toml`` as on the schematic, also where its benches simulate the ring core's extraction, and the run folder's ``cells.spice`` shows which was simulated. The failing cases of the findings quote the review that found them, and those of the repairs and of the faults found during design name the project's own runs.
 
 Findings on the plan
 --------------------
@@ -441,7 +441,7 @@ Faults found during design
    * - D16
      - On the repaired bank the free-running ring drifts after a band change by more than before: 0.166, 0.223 and 0.098 % at tt, ss_hot and ff_cold over 2 us on the schematic with wire loads (``signoff sim``, note on drift after a band change), 0.162 % at ff_cold over 1 us on the extraction (.ci/run at 66ddefa). The followers of vmid and vlow ran at about 4 uA and sank current only through their resistors, so after band 15 to band 2 vmid sagged to 781 mV and recovered with about 25 ns, and after band 0 to band 7, the change of every loop run's burst, vlow rose from 277 to 458 mV and took about 150 ns to return, the ring 0.25 % fast meanwhile (diagnostic runs at ff_cold on the extraction).
      - serious
-     - Both followers and their replicas at ten times the current, on res_high_po (about 100 uA in all, 0.18 mW at tt); vmid and vlow now return within 20 to 30 ns (diagnostic runs at ff_cold, note on the bottom plates of the band bank). What was left of the drift row then was mostly the bench reading the start of its own run (D19).
+     - Both followers and their replicas at ten times the current, on res_high_po (about 100 uA in all, 0.18 mW at tt); vmid and vlow now return within 20 to 30 ns (diagnostic runs at ff_cold on the schematic, note on the bottom plates of the band bank). What was left of the drift row then was mostly the bench reading the start of its own run (D19).
      - ``signoff run signoff/ring_core.toml`` at 942e593 (SIGNOFF PASS); drift 0.103, 0.110 and 0.130 % at tt, ss_hot and ff_cold in the sign-off run at 448a789, against 0.181, 0.285 and 0.162 % in the .ci/run at 66ddefa
      - fixed for vmid and vlow; row ``band_drift`` open
    * - D17
