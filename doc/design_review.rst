@@ -5,7 +5,7 @@ The plan of Gabilo was reviewed before design by reviewers who had no part in it
 
 The ring core is drawn. Since it was, every bench that holds it simulates its extraction (capacitance only), and the other blocks stay schematic netlists. Figures from before the drawing come from the schematic netlists with estimated wire loads, and each figure says which it comes from.
 
-Each figure names the run that made it, a ``.ci/run`` on a clean clone, a ``signoff sim`` of one bench or a run recorded in a note, with its commit. The figures of the last sign-off run, the ``.ci/run`` at 2629ad6, are those of the README's results table. The tables that ``signoff`` writes label every row of ``signoff/gabilo.toml`` as on the schematic, also where its benches simulate the ring core's extraction, and the run folder's ``cells.spice`` shows which was simulated. The failing cases of the findings quote the review that found them, and those of the repairs and of the faults found during design name the project's own runs.
+Each figure names the run that made it, a ``.ci/run`` on a clean clone, a ``signoff sim`` of one bench or a run recorded in a note, with its commit where one is recorded. The figures of the last sign-off run, the ``.ci/run`` at 2629ad6, are those of the README's results table. The tables that ``signoff`` writes label every row of ``signoff/gabilo.toml`` as on the schematic, also where its benches simulate the ring core's extraction, and the run folder's ``cells.spice`` shows which was simulated. The failing cases of the findings quote the review that found them, and those of the repairs and of the faults found during design name the project's own runs.
 
 Findings on the plan
 --------------------
