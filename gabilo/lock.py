@@ -464,3 +464,71 @@ def vfine_corrections(t, vfine, injections, level, volts_gain):
     area = np.concatenate([[0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))])
     held = np.interp(injections, time, area)
     return gain * (np.diff(held) - _scalar(level, "level") * np.diff(injections))
+
+
+# Settling rule shared by the transistor and model twins: each twin ends TWIN_AFTER periods after its step and
+# reads its final value over the last of them
+TWIN_AFTER = 2
+TWIN_BEFORE_LIMIT = 1e-12
+
+
+def twin_before_held(before, limit=TWIN_BEFORE_LIMIT):
+    """Check that the twin and its base run agree before the step, as two runs of one deck must."""
+    value = _scalar(before, "difference before the step")
+    if abs(value) > limit:
+        raise MeasureError(f"the twin differs from its base run by {value * 1e12:.3g} ps before the step, more than "
+                           f"{limit * 1e12:.3g} ps, so the difference is not the step's response alone")
+    return value
+
+
+def effective_beta(base, twin, injections, step_time, step, ratio):
+    """Share of a reference phase step that the first injection after it corrects: the median difference of the
+    twin less its base run over the ratio edges that follow that injection, divided by the step."""
+    base, twin = _edges(base, "base edges"), _edges(twin, "twin edges")
+    injections = _edges(injections, "injections")
+    size = _scalar(step, "step")
+    at = _scalar(step_time, "step time")
+    if size == 0:
+        raise MeasureError("the phase step must not be zero")
+    if int(ratio) != ratio or ratio < 1:
+        raise MeasureError("the ratio must be a whole number of edges")
+    ratio = int(ratio)
+    later = injections[injections > at]
+    if later.size == 0:
+        raise MeasureError("no injection follows the step")
+    count = min(base.size, twin.size)
+    first = int(np.searchsorted(twin[:count], later[0], side="right"))
+    if first + ratio > count:
+        raise MeasureError(f"the twin holds {count - first} edges after the first injection past the step, "
+                           f"{ratio} are needed")
+    difference = twin[first:first + ratio] - base[first:first + ratio]
+    return float(np.median(difference) / size)
+
+
+def step_agrees(measured, predicted, commanded, tolerance):
+    """True when a code step's measured correction has the sign of the commanded step and lies within tolerance
+    of the prediction from the run's own vfine, as a share of it."""
+    command = _scalar(commanded, "commanded step")
+    if command == 0:
+        raise MeasureError("the commanded step must not be zero")
+    return bool(ratio_within(measured, predicted, tolerance) and measured * command > 0)
+
+
+def held_residual(advance_quanta, quantum):
+    """Residual that a run held over its spur window, in seconds of correction a period, positive for a ring
+    that runs fast: the mean GRO advance of window A over window B times the quantum."""
+    advance = _scalar(advance_quanta, "mean advance")
+    return advance * _scalar(quantum, "quantum", positive=True)
+
+
+def residual_stands(residual, side, share):
+    """True when a held residual lies at or beyond share on the given side."""
+    if side not in (1, -1):
+        raise MeasureError(f"the side must be +1 or -1, not {side}")
+    return bool(side * _scalar(residual, "residual") >= _scalar(share, "share", positive=True))
+
+
+def aimed_code(code, advance_quanta, aim_quanta, quanta_per_code):
+    """Code at which a run that read advance_quanta at code would read aim_quanta, on its measured gain."""
+    gain = _scalar(quanta_per_code, "quanta per code", positive=True)
+    return _scalar(code, "code") + (_scalar(aim_quanta, "aim") - _scalar(advance_quanta, "mean advance")) / gain

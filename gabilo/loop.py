@@ -293,7 +293,7 @@ SPUR_FIRST, SPUR_LAST = 3, 10
 BALANCE_LAST = 6
 KICK_PERIOD = 9
 PERIODS = 16
-TWIN_AFTER = 2
+TWIN_AFTER = lock.TWIN_AFTER
 TWIN_PERIODS = STEP_PERIOD + TWIN_AFTER
 PHASE_STEP = 50e-12
 SETTLED_SHARE = 0.2
@@ -313,6 +313,7 @@ CTRL_POWER_ACTIVITY = 0.1
 # Balance over the spur window, and the offset for the loop's settled error
 ADVANCE_LIMIT = 0.05
 OFFSET = 4e-12
+SPUR_TRIES = 2
 
 
 def pwl(points):
@@ -349,6 +350,9 @@ GEAR_VALUE = 0x95
 CTRL_PRESET = 0x05
 CTRL_STEP_UP = 0x11
 STEP_LATENCY = 2
+# Periods that read the CHECK step's correction, before and after it reaches the lines
+CHECK_BEFORE = tuple(range(SPUR_FIRST, KICK_PERIOD + STEP_LATENCY + 1))
+CHECK_AFTER = tuple(range(KICK_PERIOD + STEP_LATENCY + 1, PERIODS))
 DELTA_LATENCY = 3
 BUS = ["psel", "penable", "pwrite"] + [f"paddr{i}" for i in (3, 2, 1, 0)] + [f"pwdata{i}" for i in (7, 6, 5, 4, 3, 2, 1, 0)]
 TIMING_AFTER = 12e-9
@@ -670,15 +674,26 @@ def reset_levels(vdd):
 
 
 def sampled(wave, name, times, vdd):
-    """Logic levels of a watched node at given times."""
-    return (np.interp(times, wave["time"], wave[name]) > vdd / 2).astype(int)
+    """Logic levels of a watched node at given times, which must lie inside the record, because interpolation
+    would hold the last level past its end."""
+    t = wave["time"]
+    times = np.asarray(times, dtype=float)
+    if times.size and (times.min() < t[0] or times.max() > t[-1]):
+        raise measure.MeasureError(f"{name} is read at {times.max() * 1e9:.2f} ns, outside the record that ends at "
+                                   f"{t[-1] * 1e9:.2f} ns")
+    return (np.interp(times, t, wave[name]) > vdd / 2).astype(int)
 
 
 def analyse(setting, preset, ref_start, wave, failures, periods=PERIODS, step_at=None):
     """The figures of a run from PRESET over the spur window, and with step_at, the time at which the code step
     reaches the lines, those of the code step, the TDC check, the miss flag and the power. A measurement that cannot
     be made is added to failures and its figure left out. Returns the figures, the output edges, the reference
-    edges and the window's edge pattern with the place of the injection in it."""
+    edges and the window's edge pattern with the place of the injection in it.
+
+    spur_dj_gap_db, which the cross-check row holds, compares the spur with the DJpp of the edge pattern that
+    repeats every reference period (djpp_periodic_ps), because DJpp = (2/pi) T_out 10^(spur/20) is the relation of a
+    periodic jitter and its spur. The whole DJpp (djpp_ps) also holds the modulator's wander, which lies on no
+    reference harmonic; its gap (spur_dj_gap_whole_db) and the wander (djpp_wander_ps) are printed beside it."""
     vdd = setting.vdd
     t = wave["time"]
     refs = ref_edges(ref_start, periods)
@@ -761,8 +776,7 @@ def analyse(setting, preset, ref_start, wave, failures, periods=PERIODS, step_at
             if 0 <= k < PERIODS:
                 by_period[k] = value
         print("loop: correction by period (ps) " + " ".join(f"{c * 1e12:+.1f}" for c in by_period), file=sys.stderr)
-        before = list(range(SPUR_FIRST, KICK_PERIOD + STEP_LATENCY + 1))
-        after = list(range(KICK_PERIOD + STEP_LATENCY + 1, PERIODS))
+        before, after = list(CHECK_BEFORE), list(CHECK_AFTER)
         if not all(np.isfinite(by_period[k]) for k in before + after):
             raise measure.MeasureError("an output edge around the code step is missing")
         measured = lock.step_against_trend(by_period, before, after)
@@ -780,9 +794,13 @@ def analyse(setting, preset, ref_start, wave, failures, periods=PERIODS, step_at
         accumulated = np.concatenate([[0.0], np.cumsum(0.5 * (shift[1:] + shift[:-1]) * np.diff(fine))])
         through_filter = float(np.mean(np.interp(refs[after] + preset["delay"], fine, accumulated)
                                        - np.interp(refs[after] + preset["delay"] - T_REF, fine, accumulated)))
-        step_ok = lock.ratio_within(measured, predicted, 0.3)
+
+        # Hold the sign against the commanded step too, since a step applied the wrong way round moves vfine, and
+        # with it the prediction, the wrong way as well
+        step_ok = lock.step_agrees(measured, predicted, through_filter, 0.3)
         figures.update(code_step_ps=measured * 1e12, code_step_predicted_ps=predicted * 1e12,
-                       code_step_filter_ps=through_filter * 1e12)
+                       code_step_filter_ps=through_filter * 1e12,
+                       code_step_sign_ok=int(measured * through_filter > 0))
     except measure.MeasureError as error:
         failures.append(f"code step: {error}")
     except Skipped:
@@ -824,12 +842,15 @@ def analyse(setting, preset, ref_start, wave, failures, periods=PERIODS, step_at
     window = edges[(edges >= first) & (edges < last)]
     djpp = measure.djpp(window, T_OUT)
 
-    # The cross-check takes the part of the jitter that repeats every reference period, which is what the spur
-    # measures. The modulator's dither wanders the phase by a few ps over the window as well, which the whole
-    # DJpp holds.
+    # Cross-check the spur on the part of the jitter that repeats every reference period, because
+    # DJpp = (2/pi) T_out 10^(spur/20) relates a periodic jitter to its spur. The modulator's dither also wanders
+    # the phase by a few ps over the window on no reference harmonic; the whole DJpp holds that wander and its gap
+    # is printed beside the row's.
     periodic = lock.periodic_djpp(window, T_OUT, N)
     figures.update(spur_dbc=spur, djpp_ps=djpp * 1e12, djpp_periodic_ps=periodic * 1e12,
-                   spur_dj_gap_db=abs(spur - measure.spur_from_djpp(periodic, T_OUT)))
+                   djpp_wander_ps=(djpp - periodic) * 1e12,
+                   spur_dj_gap_db=abs(spur - measure.spur_from_djpp(periodic, T_OUT)),
+                   spur_dj_gap_whole_db=abs(spur - measure.spur_from_djpp(djpp, T_OUT)))
     shape = {"pattern": lock.edge_pattern(window, T_OUT, N), "first": lock.first_after(window, injections[inside], N), "quantum": quantum}
 
     # vfine's ripple at the reference frequency over the spur window: 1 mV gives about 6 ps of DJpp at tt
@@ -930,11 +951,33 @@ def spur_figures(setting, preset, ref_start, wave, twin, offset_quanta, failures
         print(f"loop: twin less spur run on pair 2, largest difference before the step {before * 1e12:.3g} ps; after "
               "it by edge (ps) " + " ".join(f"{d * 1e12:.1f}" for d in difference[twin_ring >= twin_refs[STEP_PERIOD]]),
               file=sys.stderr)
+        figures["twin_before_ps"] = before * 1e12
+        lock.twin_before_held(before)
+        injections = measure.crossings(twin["time"], twin["v(inj)"], vdd / 2, "rise")
+        beta = lock.effective_beta(ring, twin_ring, injections, twin_refs[STEP_PERIOD], PHASE_STEP, N)
+        print(f"loop: effective beta {beta:.4f} from the first period after the step", file=sys.stderr)
         figures.update(settling_ns=settling * 1e9, settling_unsettled_edge_ns=unsettled * 1e9,
-                       twin_final_ps=final * 1e12, twin_before_ps=before * 1e12)
+                       twin_final_ps=final * 1e12, effective_beta=beta)
     except measure.MeasureError as error:
         failures.append(f"settling: {error}")
     return figures
+
+
+def held_figures(figures, side):
+    """The residual that the spur run held over its spur window, in ps a period with its side (+1 a faster ring,
+    -1 a slower one), and whether the spur figure stands: at or beyond OFFSET on the side given."""
+    advance, quantum = figures.get("mean_advance_quanta", math.nan), figures.get("quantum_ps", math.nan)
+    if not (math.isfinite(advance) and math.isfinite(quantum) and quantum > 0):
+        return {"spur_stands": 0}
+    residual = lock.held_residual(advance, quantum * 1e-12)
+    return {"residual_held_ps": residual * 1e12, "residual_side": 1 if residual >= 0 else -1,
+            "spur_stands": int(lock.residual_stands(residual, side, OFFSET))}
+
+
+def withhold_spur(figures):
+    """Take the spur out of the figures, so that its rows fail, and keep it under another name for the record."""
+    if "spur_dbc" in figures:
+        figures["spur_unheld_dbc"] = figures.pop("spur_dbc")
 
 
 def first_injection_figures(setting, wave, planned, lead):
@@ -964,9 +1007,14 @@ def reanalyse(setting):
     if not path.is_file():
         raise measure.MeasureError(f"{path} is missing, so there is no run to analyse")
     preset = json.loads(path.read_text())
-    waves = [measure.read_wrdata(setting.folder / f"{name}.txt", run_probes()) for name in ("loop_spur", "loop_twin")]
+    names = (preset.get("spur_run", "loop_spur"), preset.get("twin_run", "loop_twin"))
+    waves = [measure.read_wrdata(setting.folder / f"{name}.txt", run_probes()) for name in names]
     failures = []
     figures = spur_figures(setting, preset, preset["ref_start"], *waves, preset["offset_quanta"], failures)
+    side = int(preset.get("offset_side", 1 if preset["offset_quanta"] >= 0 else -1))
+    figures.update(held_figures(figures, side), check_sixteenths=preset["check"])
+    if not figures["spur_stands"]:
+        withhold_spur(figures)
     return figures, failures
 
 
@@ -1025,35 +1073,64 @@ def loop_figures(setting, fit):
     print(f"loop: code step {check}/16 LSB, {100 * preset['step_relative']:.3f} % against a third of the "
           f"{lock_range_pct:.3f} % lock range", file=sys.stderr)
 
-    # Offset by the settled error's share of the spur budget, on the side that the window's pattern makes worse
+    # Offset by the settled error's share of the spur budget, on the side that the window's pattern makes worse,
+    # and beyond the balance's tolerance, so that the residual held cannot fall short by the balance's own error
     pattern = shape["pattern"] - lock.correction_pattern(N, shape["first"], advance * quantum)
     side, tones = lock.offset_side(pattern, shape["first"], OFFSET)
-    offset = side * OFFSET / T_REF / preset["gain_per_lsb"]
+    aim = side * (OFFSET + ADVANCE_LIMIT * quantum)
+    offset = aim / T_REF / preset["gain_per_lsb"]
     print(f"loop: balance run at code {free_code:.4f}: mean A - B {advance:+.3f} quanta of {quantum * 1e12:.1f} ps over "
           f"periods {SPUR_FIRST} to {BALANCE_LAST}, {per_code:.3f} quanta per LSB, so the window balances at code "
           f"{balanced:.4f}; the reference tone of its pattern reads {tones[1] * 1e12:.2f} ps faster and "
-          f"{tones[-1] * 1e12:.2f} ps slower by {OFFSET * 1e12:.0f} ps a period", file=sys.stderr)
+          f"{tones[-1] * 1e12:.2f} ps slower by {OFFSET * 1e12:.0f} ps a period, so the run aims "
+          f"{aim * 1e12:+.2f} ps a period ({'faster' if side > 0 else 'slower'})", file=sys.stderr)
     figures.update(free_running_code=free_code, balance_run_advance_quanta=advance, balance_code=balanced,
-                   offset_side=side, offset_ps=side * OFFSET * 1e12, offset_lsb=offset,
-                   offset_quanta=side * OFFSET / quantum, predicted_tone_faster_ps=tones[1] * 1e12,
+                   offset_side=side, offset_ps=aim * 1e12, offset_lsb=offset,
+                   offset_quanta=aim / quantum, predicted_tone_faster_ps=tones[1] * 1e12,
                    predicted_tone_slower_ps=tones[-1] * 1e12)
 
-    # Run the spur run and its twin with the phase step side by side from the same start
-    progress("windows balanced, spur run and twin")
-    mark = deck.cpu_minutes()
-    set_preset(preset, balanced + offset)
+    # Run the spur run and its twin with the phase step side by side from the same start, and once more from the
+    # first try's own advance when its residual falls short of OFFSET on the worse side
     preset.update(delay=found["ref_to_inj_ps"] * 1e-12, clk_delay=found["ref_to_clk_ps"] * 1e-12)
-    ref_start, t_inject, (wave, twin) = whole_runs(setting, preset, voltages, [("loop_spur", PERIODS, None),
-                                                                                ("loop_twin", TWIN_PERIODS, STEP_PERIOD)],
-                                                    placement)
-    cpu["spur_and_twin"] = deck.cpu_minutes() - mark
+    code = balanced + offset
+    held = []
+    cpu["spur_and_twin"] = 0.0
+    for attempt in range(SPUR_TRIES):
+        progress("windows balanced, spur run and twin" if attempt == 0 else "residual short, spur run and twin again")
+        mark = deck.cpu_minutes()
+        suffix = "" if attempt == 0 else f"_repeat{attempt}"
+        set_preset(preset, code)
+        ref_start, t_inject, (wave, twin) = whole_runs(
+            setting, preset, voltages, [(f"loop_spur{suffix}", PERIODS, None), (f"loop_twin{suffix}", TWIN_PERIODS, STEP_PERIOD)],
+            placement)
+        cpu["spur_and_twin"] += deck.cpu_minutes() - mark
+        step_at = ref_start + (KICK_PERIOD + STEP_LATENCY) * T_REF + preset["clk_delay"] + CTRL_DELAY
+        preset["step_at"] = step_at
+        plan = {key: value for key, value in preset.items() if isinstance(value, (int, float))}
+        plan.update(ref_start=ref_start, step_at=step_at, offset_quanta=aim / quantum, offset_side=side,
+                    spur_run=f"loop_spur{suffix}", twin_run=f"loop_twin{suffix}", tries=attempt + 1)
+        (setting.folder / "loop_plan.json").write_text(json.dumps(plan, indent=1))
+        tried = []
+        found_spur = spur_figures(setting, preset, ref_start, wave, twin, aim / quantum, tried)
+        standing = held_figures(found_spur, side)
+        residual = standing.get("residual_held_ps", math.nan)
+        held.append(residual)
+        print(f"loop: try {attempt + 1} at code {code:.4f} held {residual:+.2f} ps a period against the aim "
+              f"{aim * 1e12:+.2f} ps, {'standing' if standing['spur_stands'] else 'short of'} "
+              f"{side * OFFSET * 1e12:+.0f} ps", file=sys.stderr)
+        if standing["spur_stands"] or attempt + 1 == SPUR_TRIES or not math.isfinite(residual):
+            break
+        code = lock.aimed_code(code, found_spur["mean_advance_quanta"], aim / quantum, per_code)
+    failures += tried
     figures.update(first_injection_figures(setting, wave, t_inject, placement["lead"]))
-    step_at = ref_start + (KICK_PERIOD + STEP_LATENCY) * T_REF + preset["clk_delay"] + CTRL_DELAY
-    plan = {key: value for key, value in preset.items() if isinstance(value, (int, float))}
-    preset["step_at"] = step_at
-    plan.update(ref_start=ref_start, step_at=step_at, offset_quanta=figures["offset_quanta"])
-    (setting.folder / "loop_plan.json").write_text(json.dumps(plan, indent=1))
-    figures.update(spur_figures(setting, preset, ref_start, wave, twin, figures["offset_quanta"], failures))
+    figures.update(found_spur)
+    figures.update(standing, spur_repeats=len(held) - 1, residual_aim_ps=aim * 1e12)
+    figures.update({f"residual_held_try{k + 1}_ps": value for k, value in enumerate(held) if math.isfinite(value)})
+    if not standing["spur_stands"]:
+        withhold_spur(figures)
+        failures_note = ("the balance could not be read" if not math.isfinite(held[-1]) else
+                         f"the residual held {held[-1]:+.2f} ps a period lies short of {side * OFFSET * 1e12:+.0f} ps")
+        print(f"loop: no spur figure, because {failures_note}", file=sys.stderr)
 
     figures["ctrl_power_mw"] = ctrl_power(setting)
     figures["power_mw"] = figures["analog_power_mw"] + figures["ctrl_power_mw"]
@@ -1063,6 +1140,17 @@ def loop_figures(setting, fit):
     figures["cpu_transistor_minutes"] = cpu["balance"] + cpu["spur_and_twin"]
     figures["cpu_minutes"] = deck.cpu_minutes()
     return figures, failures
+
+
+def model_agreement(figures, found):
+    """Settling time, effective beta and the CHECK step's correction a period, model against transistors, in per
+    cent of the transistors' figure, for each figure that both runs gave."""
+    agreement = {}
+    for name, key in (("settling_ns", "settling_error_pct"), ("effective_beta", "effective_beta_error_pct"),
+                      ("code_step_ps", "step_correction_error_pct")):
+        if name in figures and name in found and figures[name] != 0:
+            agreement[key] = 100 * abs(found[name] - figures[name]) / abs(figures[name])
+    return agreement
 
 
 def main(argv):
@@ -1085,10 +1173,10 @@ def main(argv):
 
     # Run the model's twin in the transistors' lock state and compare
     progress("model twin")
-    found = model_result(model_command("twin", f"{figures['lock_fraction']:.6f}"), "twin runs")
+    found = model_result(model_command("twin", f"{figures['lock_fraction']:.6f}", str(int(figures["check_sixteenths"]))),
+                         "twin runs")
     agreement = {f"model_{name}": value for name, value in found.items()}
-    if "settling_ns" in figures and "settling_ns" in found:
-        agreement["settling_error_pct"] = 100 * abs(found["settling_ns"] - figures["settling_ns"]) / abs(figures["settling_ns"])
+    agreement.update(model_agreement(figures, found))
     agreement["cpu_minutes_with_model"] = deck.cpu_minutes()
     for name, value in agreement.items():
         print(f"{name} = {value:.6g}", flush=True)
@@ -1101,6 +1189,8 @@ def main(argv):
         raise measure.MeasureError(f"{len(fatal)} figures could not be measured: {'; '.join(fatal)}")
     if "settling_ns" in figures and "settling_error_pct" not in agreement:
         raise measure.MeasureError("the model gave no settling time to compare")
+    if "code_step_ps" in figures and "step_correction_error_pct" not in agreement:
+        raise measure.MeasureError("the model gave no CHECK step correction to compare")
 
 
 if __name__ == "__main__":

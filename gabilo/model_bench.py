@@ -11,7 +11,7 @@ import sys
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
-from gabilo import analog, deck, lock, measure, model, ngspice, noise
+from gabilo import analog, deck, lock, loop, measure, model, ngspice, noise
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -63,13 +63,17 @@ COLD_LARGEST_STEP = 200e-12
 
 # fitted parameters, kept beside the runs for the twin
 PARAMETERS = "model_parameters.json"
-TWIN_AFTER = 4
+TWIN_AFTER = lock.TWIN_AFTER
+# The transistors write the CHECK step's CTRL setup KICK_PERIOD - 2 periods into the run, TRACK_PERIOD of them
+# before TRACK
+CHECK_WRITE_AFTER_TRACK = loop.KICK_PERIOD - 2 - loop.TRACK_PERIOD
 # Below this beta the twin waits for the injection to pull the ring in before its step, as the weak-injection
 # runs do; above it the step falls on the first reference edge in TRACK, as on transistors.
 WEAK_BETA = 0.5
 
 # register map
 CTRL, RATIO, PULSE, GEAR, LOCK, BAND, CODE, FRAC = range(8)
+CHECK = 0xC
 TRACK = 7
 
 
@@ -494,7 +498,7 @@ def write_lines(writes):
     return "\n".join(lines) + "\n"
 
 
-def preset_writes(ratio, band, code, gear=None):
+def preset_writes(ratio, band, code, gear=None, check=None):
     """Register writes that put ctrl in PRESET at the exact code, two periods a write."""
     whole, fraction = frac_code(code)
     rows = []
@@ -503,6 +507,8 @@ def preset_writes(ratio, band, code, gear=None):
     rows += [(CODE, whole), (BAND, band), (FRAC, fraction)]
     if gear is not None:
         rows.append((GEAR, gear))
+    if check is not None:
+        rows.append((CHECK, check))
     rows.append((CTRL, 0x05))
     return [(False, 1 + 2 * k, address, data) for k, (address, data) in enumerate(rows)]
 
@@ -695,10 +701,10 @@ def first_track(events):
 
 
 def preset_run(parameters, ratio, tg, error=0.0, gear=None, step=False, window=SETTLING_PERIODS,
-               step_after=STEP_AFTER_TRACK):
+               step_after=STEP_AFTER_TRACK, check=None):
     """Setup of a run from PRESET at the fitted point of N, error ahead in frequency."""
     band, code = place(parameters["curve"], TARGETS[ratio] * (1 + error))
-    writes = preset_writes(ratio, band, code, gear)
+    writes = preset_writes(ratio, band, code, gear, check)
     after = step_after + window + STEP_SPARE_PERIODS if step else 0
     return {"ratio": ratio, "band": band, "code": code, "vfine_code": code, "phase": 0.0, "tg": tg,
             "writes": writes, "hold": write_end(writes), "step_after_track": step_after if step else -1,
@@ -724,19 +730,28 @@ def settling_periods(beta):
     return max(SETTLING_PERIODS, math.ceil(math.log(SETTLED_SHARE) / math.log(1 - beta)))
 
 
-def twin_runs(parameters, phase, name):
+def twin_runs(parameters, phase, name, check=None):
     """The model from PRESET at N = 12 with the ring started at phase, without and with the 50 ps reference step on
-    the first reference edge in TRACK, side by side. Returns the two event logs."""
+    the first reference edge in TRACK, side by side. With check, both carry the transistors' gear and CHECK code
+    step at the same period into TRACK, and the run without the phase step goes on over the periods that read
+    the step's correction. Returns the two event logs and the periods after the phase step."""
     beta = parameters["beta_model"]
     weak = beta < WEAK_BETA
     step_after = pull_in_periods(beta) if weak else 0
     after = settling_periods(beta) if weak else TWIN_AFTER
-    twin = preset_run(parameters, 12, parameters["tg"], step=True, window=after, step_after=step_after)
+    gear = None if check is None else loop.GEAR_VALUE
+    twin = preset_run(parameters, 12, parameters["tg"], gear=gear, step=True, window=after, step_after=step_after,
+                      check=check)
     twin["phase"] = phase
     base = dict(twin, step_after_track=-1)
+    if check is not None:
+        twin["writes"] = base["writes"] = twin["writes"] + [(True, CHECK_WRITE_AFTER_TRACK, CTRL, loop.CTRL_STEP_UP)]
+        longer = loop.PERIODS - loop.TRACK_PERIOD + STEP_SPARE_PERIODS
+        base.update(done_after_track=longer, periods=twin["periods"] + longer - twin["done_after_track"])
     model.compile_ring()
     report(f"twin: N 12, band {twin['band']}, code {twin['code']:.3f}, ring started at {phase:.3f} rad, 50 ps step"
-           f" {step_after} periods into TRACK, {after} periods after it")
+           f" {step_after} periods into TRACK, {after} periods after it"
+           + ("" if check is None else f", CHECK step of {check}/16 LSB written {CHECK_WRITE_AFTER_TRACK} periods into TRACK"))
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         (base_events, base_cpu), (twin_events, twin_cpu) = pool.map(
             lambda entry: simulate(parameters, *entry), ((base, f"{name}_base"), (twin, f"{name}_step")))
@@ -744,12 +759,33 @@ def twin_runs(parameters, phase, name):
     return base_events, twin_events, after
 
 
-def twin_settling(parameters, fraction=None):
+def check_correction(events, first):
+    """Correction a period of the CHECK code step, read inside window A on the output edges as on transistors: the
+    periods after the step reaches the lines against a line through the periods before it. first is the run's first
+    period in TRACK, which stands for the transistors' TRACK_PERIOD."""
+    shift = first - loop.TRACK_PERIOD
+    refs = events["refs"]
+    corrections = lock.window_corrections(events["edges"], events["injections"], 12, T_REF / 12)
+    period_of = np.searchsorted(refs, events["injections"], side="right") - 1
+    by_period = np.full(refs.size, np.nan)
+    for k, value in zip(period_of, corrections):
+        if 0 <= k < refs.size:
+            by_period[k] = value
+    before = [k + shift for k in loop.CHECK_BEFORE]
+    after = [k + shift for k in loop.CHECK_AFTER]
+    if max(after) >= refs.size:
+        raise BenchError(f"the run ends before period {max(after)}, the last that reads the CHECK step")
+    report("check: correction by period (ps) " + " ".join(f"{c * 1e12:+.1f}" for c in by_period[shift:max(after) + 1]))
+    return lock.step_against_trend(by_period, before, after)
+
+
+def twin_settling(parameters, fraction=None, check=None):
     """Settling time of the model after the 50 ps reference step, from the twin less the run without the step, in
-    the lock state whose injection-to-edge fraction is given, or in the ring's own when None."""
+    the lock state whose injection-to-edge fraction is given, or in the ring's own when None. With check, the
+    run without the step also gives the correction a period of a CHECK code step of that many sixteenths of an LSB."""
     figures = {}
     for attempt, phase in enumerate((0.0, math.pi)):
-        base, twin, after = twin_runs(parameters, phase, f"twin{attempt}")
+        base, twin, after = twin_runs(parameters, phase, f"twin{attempt}", check)
         stepped = step_index(twin["refs"], STEP_SIZE)
         first = first_track(base)
         track_rows(base, 12, first + pull_in_periods(parameters["beta_model"]), min(stepped + after, len(base["refs"]) - 1))
@@ -766,15 +802,25 @@ def twin_settling(parameters, fraction=None):
     edges = twin["edges"][twin["edges"] < end]
     settling, unsettled, final, before = lock.twin_settling(base["edges"], edges, twin["refs"][stepped], STEP_SIZE, 12,
                                                             SETTLED_BAND)
+    lock.twin_before_held(before)
+    beta = lock.effective_beta(base["edges"], edges, twin["injections"], twin["refs"][stepped], STEP_SIZE, 12)
     difference = edges - base["edges"][:edges.size]
     report(f"twin: TRACK from period {first}, step at reference edge {stepped}, largest difference before the step"
            f" {before * 1e12:.3g} ps; after it by edge (ps) "
            + " ".join(f"{d * 1e12:.1f}" for d in difference[edges >= twin["refs"][stepped]]))
-    report(f"twin: settling {settling * 1e9:.3f} ns, final {final * 1e12:.1f} ps, model beta {parameters['beta_model']:.4f}")
+    report(f"twin: settling {settling * 1e9:.3f} ns, final {final * 1e12:.1f} ps, effective beta {beta:.4f}, "
+           f"model beta {parameters['beta_model']:.4f}")
     figures.update(settling_ns=settling * 1e9, settling_unsettled_edge_ns=unsettled * 1e9, twin_final_ps=final * 1e12,
-                   twin_before_ps=before * 1e12,
+                   twin_before_ps=before * 1e12, effective_beta=beta,
                    lock_fraction=own, beta=parameters["beta_model"], beta_transistor=parameters["beta"],
                    kinj=parameters["kinj"], kover=parameters.get("kover", 0.0))
+    if check is not None:
+        if stepped - first != loop.STEP_PERIOD - loop.TRACK_PERIOD:
+            raise BenchError(f"the phase step fell {stepped - first} periods into TRACK, the transistors' "
+                             f"{loop.STEP_PERIOD - loop.TRACK_PERIOD}")
+        correction = check_correction(base, first)
+        report(f"check: {check}/16 LSB step corrects {correction * 1e12:+.2f} ps a period")
+        figures.update(code_step_ps=correction * 1e12, check_sixteenths=check)
     return figures
 
 
@@ -1057,13 +1103,13 @@ def bench(setting):
     return 0
 
 
-def twin(setting, fraction):
+def twin(setting, fraction, check=None):
     """The twin runs alone, from the fit that an earlier process left in the run folder."""
     path = setting.folder / PARAMETERS
     if not path.is_file():
         raise BenchError(f"{path} is missing, so the model has not been fitted at this corner")
     parameters = json.loads(path.read_text())
-    print_figures(twin_settling(parameters, fraction))
+    print_figures(twin_settling(parameters, fraction, check))
     print_figures({"cpu_s": sum(parameters["cpu"].values())})
     return 0
 
@@ -1078,15 +1124,20 @@ def fitted(setting):
 def main(argv):
     if argv in (["model"], ["sweep"], ["fit"]):
         return {"model": bench, "sweep": sweep, "fit": fitted}[argv[0]](deck.Setting())
-    if len(argv) == 2 and argv[0] == "twin":
+    if len(argv) in (2, 3) and argv[0] == "twin":
         try:
             fraction = float(argv[1])
         except ValueError:
             fraction = math.nan
         if not 0 <= fraction < 1:
             raise BenchError(f"the lock state must be a fraction of an output period, not {argv[1]}")
-        return twin(deck.Setting(), fraction)
-    print("usage: python -m gabilo.model_bench model|sweep|fit|twin FRACTION", file=sys.stderr)
+        check = None
+        if len(argv) == 3:
+            if not argv[2].isdigit() or not 1 <= int(argv[2]) <= 255:
+                raise BenchError(f"the CHECK step must be a whole number of sixteenths from 1 to 255, not {argv[2]}")
+            check = int(argv[2])
+        return twin(deck.Setting(), fraction, check)
+    print("usage: python -m gabilo.model_bench model|sweep|fit|twin FRACTION [CHECK]", file=sys.stderr)
     return 2
 
 

@@ -422,3 +422,51 @@ def test_vfine_corrections_refuse_bad_input():
         lock.vfine_corrections(t, v[:-1], np.array([10e-9, 30e-9]), 0.9, 1e-3)
     with pytest.raises(MeasureError):
         lock.vfine_corrections(t, v, np.array([30e-9, 10e-9]), 0.9, 1e-3)
+
+
+# code step's sign and the held residual
+
+def test_code_step_holds_its_sign_against_the_command():
+    print("a step up that corrects +5 ps against +5.5 ps predicted passes; reversed, measured and predicted "
+          "both -5 ps, it fails against the commanded +4 ps")
+    assert lock.step_agrees(5e-12, 5.5e-12, 4e-12, 0.3)
+    assert not lock.step_agrees(-5e-12, -5.5e-12, 4e-12, 0.3)
+    assert lock.step_agrees(-5e-12, -5.5e-12, -4e-12, 0.3)
+    assert not lock.step_agrees(5e-12, 8e-12, 4e-12, 0.3)
+    assert not lock.step_agrees(5e-12, 5.5e-12, -4e-12, 0.3)
+    for commanded in (0.0, np.nan):
+        with pytest.raises(MeasureError):
+            lock.step_agrees(5e-12, 5.5e-12, commanded, 0.3)
+
+
+def test_held_residual_in_ps_a_period_with_its_sign():
+    assert lock.held_residual(0.1, 50e-12) == pytest.approx(5e-12)
+    assert lock.held_residual(-0.2, 50e-12) == pytest.approx(-10e-12)
+    for advance, quantum in ((np.nan, 50e-12), (0.1, 0.0), ("x", 50e-12)):
+        with pytest.raises(MeasureError):
+            lock.held_residual(advance, quantum)
+
+
+def test_residual_stands_only_on_its_side_and_beyond_the_share():
+    share = 4e-12
+    print("4.5 ps faster stands on the faster side; 3.5 ps faster and 6 ps slower do not")
+    assert lock.residual_stands(4.5e-12, 1, share)
+    assert lock.residual_stands(4e-12, 1, share)
+    assert not lock.residual_stands(3.5e-12, 1, share)
+    assert not lock.residual_stands(-6e-12, 1, share)
+    assert lock.residual_stands(-6e-12, -1, share)
+    assert not lock.residual_stands(6e-12, -1, share)
+    with pytest.raises(MeasureError):
+        lock.residual_stands(5e-12, 0, share)
+    with pytest.raises(MeasureError):
+        lock.residual_stands(np.nan, 1, share)
+
+
+def test_aimed_code_moves_by_the_measured_gain():
+    print("0.02 quanta read against a 0.12 aim at 0.5 quanta an LSB: 0.2 LSB up; 0.3 read: 0.36 LSB down")
+    assert lock.aimed_code(120.0, 0.02, 0.12, 0.5) == pytest.approx(120.2)
+    assert lock.aimed_code(120.0, 0.3, 0.12, 0.5) == pytest.approx(119.64)
+    assert lock.aimed_code(120.0, -0.3, -0.12, 0.5) == pytest.approx(120.36)
+    for gain in (0.0, -0.5, np.nan):
+        with pytest.raises(MeasureError):
+            lock.aimed_code(120.0, 0.02, 0.12, gain)

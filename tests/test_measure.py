@@ -126,6 +126,17 @@ def test_spur_of_phase_modulated_carrier(wave, spur):
     assert spur_from_djpp(jitter, T_OUT) == pytest.approx(spur, abs=1.0)
 
 
+@pytest.mark.parametrize("lower, upper", [(-32.0, -44.0), (-44.0, -32.0), (-38.0, -50.0), (-50.0, -38.0)])
+def test_spur_is_the_larger_of_unequal_sidebands(lower, upper):
+    time = uneven_time(240e-9, 8e-12)
+    value = np.cos(2 * np.pi * F_OUT * time)
+    for offset, level in ((-F_REF, lower), (F_REF, upper)):
+        value = value + 10 ** (level / 20) * np.cos(2 * np.pi * (F_OUT + offset) * time + 0.7)
+    measured = spur_dbc(time, value, F_OUT, F_REF, 20e-9, 220e-9)
+    print(f"sidebands {lower:.0f} dBc below and {upper:.0f} dBc above the carrier: spur {measured:.2f} dBc")
+    assert measured == pytest.approx(max(lower, upper), abs=0.3)
+
+
 def test_spur_window_rules():
     time = uneven_time(240e-9, 8e-12)
     value = pm_carrier(time, 0.05)

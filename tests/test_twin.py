@@ -41,7 +41,7 @@ def expected(beta, delay=0.5e-9, offset=0.3e-9):
     return periods * T_REF + offset + first_corrected * T_OUT - STEP + STEP * (1 - (1 - beta) ** (periods + 1))
 
 
-@pytest.mark.parametrize("beta", [1.0, 1.04, 0.9, 0.5])
+@pytest.mark.parametrize("beta", [1.0, 1.04, 0.9, 0.75, 0.5])
 def test_known_answer(beta):
     base, twin, at = runs(beta)
     settling, unsettled, final, before = lock.twin_settling(base, twin, at, STEP, N)
@@ -62,6 +62,75 @@ def test_the_bench_twin_length_gives_the_same_answer(beta):
     whole = lock.twin_settling(base, twin, at, STEP, N)
     cut = lock.twin_settling(base, twin[:stop], at, STEP, N)
     assert cut[0] == whole[0] == pytest.approx(expected(beta), abs=10e-12)
+
+
+def test_both_benches_read_the_final_value_in_the_same_period():
+    from gabilo import model_bench
+    print(f"final value over period {loop.TWIN_AFTER} after the step in the loop bench, "
+          f"{model_bench.TWIN_AFTER} in the model bench")
+    assert loop.TWIN_AFTER == model_bench.TWIN_AFTER == lock.TWIN_AFTER
+
+
+def test_beta_three_quarters_on_the_bench_twin_length():
+    base, twin, at = runs(0.75)
+    stop = (STEP_PERIOD + lock.TWIN_AFTER) * N
+    settling, _, final, _ = lock.twin_settling(base, twin[:stop], at, STEP, N)
+    # the last period holds one edge at 0.75 of the step and eleven at 0.9375, so the first corrected edge (0.75)
+    # lies inside the band around that final value; the dither moves each edge by a few ps
+    expected_final = STEP * (0.75 + 11 * 0.9375) / N
+    first_corrected = 0.3e-9 + T_OUT + 0.75 * STEP - STEP
+    print(f"beta 0.75: settling {settling * 1e9:.4f} ns against {first_corrected * 1e9:.4f} ns, final "
+          f"{final * 1e12:.2f} ps against {expected_final * 1e12:.2f} ps")
+    assert final == pytest.approx(expected_final, rel=1e-6)
+    assert settling == pytest.approx(first_corrected, abs=10e-12)
+    assert lock.twin_settling(base, twin, at, STEP, N)[0] > settling + T_REF / 2
+
+
+def injections_of(delay=0.5e-9):
+    """Injection times of runs(): delay after each reference edge, the step's share from STEP_PERIOD on."""
+    refs = np.arange(PERIODS) * T_REF
+    return refs + delay + np.where(np.arange(PERIODS) >= STEP_PERIOD, STEP, 0.0)
+
+
+@pytest.mark.parametrize("beta", [1.04, 0.9, 0.75, 0.5])
+def test_effective_beta_is_the_first_period_share(beta):
+    base, twin, at = runs(beta)
+    found = lock.effective_beta(base, twin, injections_of(), at, STEP, N)
+    print(f"beta {beta}: effective beta {found:.4f}")
+    assert found == pytest.approx(beta, abs=1e-6)
+
+
+def test_effective_beta_of_a_step_back_and_of_a_response_the_wrong_way():
+    base, twin, at = runs(0.75, step=-STEP)
+    assert lock.effective_beta(base, twin, injections_of(), at, -STEP, N) == pytest.approx(0.75, abs=1e-6)
+    base, twin, at = runs(0.75)
+    assert lock.effective_beta(base, base - (twin - base), injections_of(), at, STEP, N) == pytest.approx(-0.75, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["no injection after", "short", "zero step", "nan"])
+def test_effective_beta_of_missing_input_fails(case):
+    base, twin, at = runs(0.9)
+    injections, step = injections_of(), STEP
+    if case == "no injection after":
+        injections = injections[:STEP_PERIOD]
+    elif case == "short":
+        twin = twin[:STEP_PERIOD * N + 4]
+    elif case == "zero step":
+        step = 0.0
+    elif case == "nan":
+        injections = injections.copy()
+        injections[-1] = np.nan
+    with pytest.raises(MeasureError):
+        lock.effective_beta(base, twin, injections, at, step, N)
+
+
+def test_twin_apart_before_the_step_fails_the_settling():
+    print("1 ps before the step is held, 1.5 ps fails")
+    assert lock.twin_before_held(1e-12) == 1e-12
+    assert lock.twin_before_held(-0.4e-12) == -0.4e-12
+    for before in (1.5e-12, -2e-12, np.nan):
+        with pytest.raises(MeasureError):
+            lock.twin_before_held(before)
 
 
 def test_a_twin_one_period_past_the_step_fails():
