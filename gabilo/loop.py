@@ -290,7 +290,9 @@ def dac_filter(setting, code_from, code_to):
 TRACK_PERIOD = 2
 STEP_PERIOD = TRACK_PERIOD + 1
 SPUR_FIRST, SPUR_LAST = 3, 10
-BALANCE_LAST = 6
+# The balance run covers the whole spur window, because the ring speeds up by about 0.01 quanta a period through it
+# and a balance over its first half misses the spur window's mean by a few hundredths of a quantum
+BALANCE_LAST = SPUR_LAST
 KICK_PERIOD = 9
 PERIODS = 16
 TWIN_AFTER = lock.TWIN_AFTER
@@ -740,6 +742,13 @@ def analyse(setting, preset, ref_start, wave, failures, periods=PERIODS, step_at
     quantum = float(np.nanmedian([lengths[k, 0] / advances[k, 0] for k in window]))
     figures.update(mean_delta=float(np.mean(delta[SPUR_FIRST:window_last + 1])),
                    mean_advance_quanta=float(np.mean(advance[SPUR_FIRST:window_last + 1])), quantum_ps=quantum * 1e12)
+
+    # Trend of the advance and vfine's offset from the preset level over the window, which show where a
+    # balance carried over from a shorter run goes wrong
+    periods_in = np.arange(SPUR_FIRST, window_last + 1)
+    if np.all(np.isfinite(advance[periods_in])):
+        figures["advance_slope_quanta"] = float(np.polyfit(periods_in, advance[periods_in], 1)[0])
+    figures["vfine_offset_mv"] = 1e3 * float(np.mean([vfine[k] for k in periods_in]) - preset["vfine_start"])
     try:
         if not whole:
             raise Skipped
@@ -1044,9 +1053,9 @@ def loop_figures(setting, fit):
 
     cpu["preparation"] = deck.cpu_minutes() - mark
 
-    # Balance the windows in the spur run's own deck, started in lock at the free-running point, over the first
-    # periods of the spur window, where A - B holds within a few hundredths of a quantum. The CHECK step reaches the
-    # code only after the spur window, so this run holds the largest one until the fit gives the lock range.
+    # Balance the windows in the spur run's own deck, started in lock at the free-running point, over the spur
+    # window. The CHECK step reaches the code only after the spur window, so this run holds the largest one until
+    # the fit gives the lock range.
     progress("free-running point found, balance run from PRESET")
     mark = deck.cpu_minutes()
     preset["check"] = 16

@@ -11,7 +11,8 @@ from gabilo.measure import MeasureError
 VDD = 1.8
 STEP = 10e-12
 REF_START = 80e-9
-PERIODS = loop.BALANCE_LAST + 1
+# a short run from PRESET whose spur window holds four periods
+PERIODS = 7
 EDGE = 20e-12
 OUTPUT_DELAY = 0.3e-9
 INJECTION_DELAY = 0.4e-9
