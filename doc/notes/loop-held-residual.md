@@ -1,0 +1,34 @@
+# Spur at the held residual
+
+The spur run is placed at the balance of windows A and B, offset toward the side that gives the larger reference tone. The offset aims at the settled error's share of the spur budget (4 ps of correction a period) plus the balance's tolerance of 0.05 quanta, so that a balance off by its whole tolerance still leaves the run at or beyond 4 ps. After the run, the residual that it actually held is read from the mean GRO advance of window A over window B across the spur window, times the quantum, in ps a period (`residual_held_ps`, positive for a ring that runs fast). The spur figure stands only when that residual lies at or beyond 4 ps on the side that the bench predicted (`offset_side`). When it falls short, the spur run and its twin are run once more, with the code moved from the first try's own advance by the gain of the free-running search so that the residual lands at the aim. When the second try also falls short, `spur_dbc` is not printed and the spur rows fail; the spur is then printed as `spur_unheld_dbc` for the record, with the residual of each try (`residual_held_try1_ps`, `residual_held_try2_ps`) and `spur_repeats`.
+
+## Residual short of its aim at tt
+
+The first run with the held residual printed (signoff sim at tt on the extracted ring core, before the balance run was lengthened) aimed at −4 ps a period and held −0.88 ps (−0.008 quanta of 109.7 ps), so its spur of −53.7 dBc did not stand.
+
+The balance run then covered periods 3 to 6 and read +0.039 quanta. Over those same four periods the spur run read −0.028 quanta, so the code's share of the difference (−0.067 quanta read, −0.075 predicted from 0.784 quanta per LSB) was right to within 0.009 quanta. The miss came from the window length. Both runs speed up through the spur window by about 0.01 quanta a period (A − B from −0.05 to +0.02 quanta over periods 3 to 10 in the spur run, from +0.02 to +0.07 over periods 3 to 6 in the balance run), so a balance over the first half of the window reads about 0.02 to 0.03 quanta below the whole window's mean. A line through the balance run's four periods, taken to the middle of the spur window, would have predicted −0.004 quanta against the −0.008 held.
+
+The balance run now covers the whole spur window (periods 3 to 10), at the cost of four more transistor periods (about 4 CPU-minutes a corner). In the next tt run it read +0.069 quanta over periods 3 to 10, where the first four periods gave the same +0.039 as before.
+
+## Cause of the balance error
+
+The drift through the window is the larger part of the balance's unexplained 0.05 quanta. vfine accounts for only a small part of it. Over the spur window vfine rises by about 0.07 mV relative to its preset level, which at 0.17 % per mV is about 0.02 quanta, a third of the 0.07 quanta that the advance rises. The rest is a slow rise of the ring's own frequency over the first few hundred ns after its start and the band write. That is of the size that the drift bench reports (0.0376 % at tt between 20 ns and 1 us after a band change, about 0.07 quanta a period), but no run here separated the ring's drift from the other slow nodes (bias, buffer bias, bank plates), so that attribution is not verified.
+
+The same drift biases the code step's reading: the correction is read against a line through the periods before the step, and a drift that slows down is over-subtracted after the step. On the run above the transistors read 6.12 ps against 6.91 ps predicted through the DAC filter.
+
+## Model against transistors on the CHECK step
+
+The model runs the transistors' CHECK step in the run without the phase step of its twin: the same step in sixteenths of an LSB written to CHECK, the transistors' gear, the same lock state, and the CTRL write at the same period into TRACK, so that the code lines move in the same period (period 11 of the transistors' schedule, checked on the model's event log). Its correction is read inside window A on its output edges and against a line through the periods before the step, as on transistors.
+
+| run (signoff sim, extracted ring core) | transistors | model | agreement (limit) |
+|---|---|---|---|
+| tt, first run, reanalysed | effective beta 1.088, CHECK step 6.12 ps | 1.035, 7.37 ps | 4.9 % (10), 20.5 % (20) |
+| tt, balance over the whole spur window | effective beta 1.093, CHECK step 5.53 ps | 1.035, 7.37 ps | 5.3 % (10), 33.4 % (20) |
+
+The step row is missed at tt. Three attempts were made:
+
+1. As built (table above): 20.5 % and 33.4 % on two runs of the same corner, whose transistors held −0.9 and −8.3 ps a period.
+2. The model placed at the transistors' held residual (−8.3 ps a period) instead of its own target, so that both run equally far off balance: the model's modulator then stops dithering, its periods before the step read a flat −10.4 ps, and the step corrects 9.16 ps, 65.6 % from the transistors. The change was not kept.
+3. The trend taken over fewer periods before the step (periods 5 to 11, or 7 to 11, on both runs): 9.68 and 9.28 ps on the model against 5.74 and 5.55 ps on the transistors, 67 to 69 %. Not kept.
+
+The linear prediction of the step through each one's own gain and DAC filter is 6.9 to 7.0 ps on both. The model's tuning curve has 0.463 % per LSB at its point against 0.434 % on the transistors' search (+6.6 %), and its DAC filter 305 ns against 283 ns, so the two gains nearly cancel. The model reads 5 % above its prediction at its own target and 31 % above it at the transistors' residual, while the transistors read 11 to 20 % below theirs. The spread of a few ps from period to period, from the modulator on the model and from the drift through the window on the transistors, is of the size of the 20 % band (about 1.2 ps). The row is therefore printed as missed with its best figure. A model twin for the CHECK step, which would remove the model's dither as the phase-step twin does, and a transistor reading that removes the drift, are the next steps.
