@@ -1137,9 +1137,9 @@ def loop_figures(setting, fit):
     figures.update({f"residual_held_try{k + 1}_ps": value for k, value in enumerate(held) if math.isfinite(value)})
     if not standing["spur_stands"]:
         withhold_spur(figures)
-        failures_note = ("the balance could not be read" if not math.isfinite(held[-1]) else
+        reason = ("the balance could not be read" if not math.isfinite(held[-1]) else
                          f"the residual held {held[-1]:+.2f} ps a period lies short of {side * OFFSET * 1e12:+.0f} ps")
-        print(f"loop: no spur figure, because {failures_note}", file=sys.stderr)
+        print(f"loop: no spur figure, because {reason}", file=sys.stderr)
 
     figures["ctrl_power_mw"] = ctrl_power(setting)
     figures["power_mw"] = figures["analog_power_mw"] + figures["ctrl_power_mw"]
