@@ -12,9 +12,13 @@ The balance run now covers the whole spur window (periods 3 to 10), at the cost 
 
 ## Cause of the balance error
 
-The drift through the window is the larger part of the balance's unexplained 0.05 quanta. vfine accounts for only a small part of it. Over the spur window vfine rises by about 0.07 mV relative to its preset level, which at 0.17 % per mV is about 0.02 quanta, a third of the 0.07 quanta that the advance rises. The rest is a slow rise of the ring's own frequency over the first few hundred ns after its start and the band write. That is of the size that the drift bench reports (0.0376 % at tt between 20 ns and 1 us after a band change, about 0.07 quanta a period), but no run here separated the ring's drift from the other slow nodes (bias, buffer bias, bank plates), so that attribution is not verified.
+The drift through the window is the larger part of the balance's unexplained 0.05 quanta, and it has the same sign at every corner: the balance runs over periods 3 to 10 read A − B rising by about 0.01 quanta a period at tt, 0.005 at ss_hot and 0.02 at ff_cold.
 
-The same drift biases the code step's reading: the correction is read against a line through the periods before the step, and a drift that slows down is over-subtracted after the step. On the run above the transistors read 6.12 ps against 6.91 ps predicted through the DAC filter.
+About a third of it is vfine. The timing runs trim vfine's start so that it meets the static DAC level of the preset code at the code change, but while the modulator toggles the code lines the DAC's mean output lies about 0.2 mV higher, and vfine relaxes toward that level with the filter's 283 ns. Over the spur window at tt vfine rises by about 0.1 mV from its preset level, which at 0.17 % per mV is about 0.03 quanta of the 0.09 that the advance rises. The rest is a rise of the ring's own frequency over the first few hundred ns after its start and the band write. It is of the size that the drift bench reports (0.0376 % at tt between 20 ns and 1 us after a band change, about 0.07 quanta a period), but no run here separated the ring from the other slow nodes (bias, the buffer's bias, the bank plates), so that part is not attributed.
+
+The balance over the whole spur window takes both parts in. The spur run at tt then held −8.30 ps against its aim of −9.49 ps, an error of 0.011 quanta.
+
+The same drift biases the code step's reading: the correction is read against a line through the periods before the step, and a drift that slows down is over-subtracted after the step.
 
 ## Model against transistors on the CHECK step
 
