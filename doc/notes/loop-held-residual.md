@@ -8,17 +8,17 @@ The first run with the held residual printed (signoff sim at tt on the extracted
 
 The balance run then covered periods 3 to 6 and read +0.039 quanta. Over those same four periods the spur run read −0.028 quanta, so the code's share of the difference (−0.067 quanta read, −0.075 predicted from 0.784 quanta per LSB) was right to within 0.009 quanta. The miss came from the window length. Both runs speed up through the spur window by about 0.01 quanta a period (A − B from −0.05 to +0.02 quanta over periods 3 to 10 in the spur run, from +0.02 to +0.07 over periods 3 to 6 in the balance run), so a balance over the first half of the window reads about 0.02 to 0.03 quanta below the whole window's mean. A line through the balance run's four periods, taken to the middle of the spur window, would have predicted −0.004 quanta against the −0.008 held.
 
-The balance run now covers the whole spur window (periods 3 to 10), at the cost of four more transistor periods (about 4 CPU-minutes a corner). In the next tt run it read +0.069 quanta over periods 3 to 10, where the first four periods gave the same +0.039 as before.
+The balance run now covers the whole spur window (periods 3 to 10), at the cost of four more transistor periods (about 1.3 CPU-minutes a corner on this machine, 6.7 against 8.0 CPU-minutes for the balance run at tt). In the next tt run it read +0.069 quanta over periods 3 to 10, where the first four periods gave the same +0.039 as before, and the spur run held −8.30 ps against its aim of −9.49 ps.
 
 ## Cause of the balance error
 
-The drift through the window is the larger part of the balance's unexplained 0.05 quanta, and it has the same sign at every corner: the balance runs over periods 3 to 10 read A − B rising by about 0.01 quanta a period at tt, 0.005 at ss_hot and 0.02 at ff_cold.
+Two effects were found, both in vfine's level over the window and in the ring's own frequency, on the runs of signoff sim at each corner on the extracted ring core.
 
-About a third of it is vfine. The timing runs trim vfine's start so that it meets the static DAC level of the preset code at the code change, but while the modulator toggles the code lines the DAC's mean output lies about 0.2 mV higher, and vfine relaxes toward that level with the filter's 283 ns. Over the spur window at tt vfine rises by about 0.1 mV from its preset level, which at 0.17 % per mV is about 0.03 quanta of the 0.09 that the advance rises. The rest is a rise of the ring's own frequency over the first few hundred ns after its start and the band write. It is of the size that the drift bench reports (0.0376 % at tt between 20 ns and 1 us after a band change, about 0.07 quanta a period), but no run here separated the ring from the other slow nodes (bias, the buffer's bias, the bank plates), so that part is not attributed.
+The first is a drift through the window, with the same sign at every corner: the balance runs over periods 3 to 10 read A − B rising by about 0.01 quanta a period at tt, 0.005 at ss_hot and 0.02 at ff_cold. About a third of it at tt is vfine, which the timing runs start at the static DAC level of the preset code and which then relaxes, with the filter's 283 ns, toward the higher mean that the DAC gives while the modulator toggles the code lines (+0.1 mV over the window, about 0.03 of the 0.09 quanta that the advance rises). The rest is a rise of the ring's own frequency over the first few hundred ns after its start and the band write, of the size that the drift bench reports (0.0376 % at tt between 20 ns and 1 us after a band change, about 0.07 quanta a period). No run here separated the ring from the other slow nodes (bias, the buffer's bias, the bank plates), so that part is not attributed. The balance over the whole spur window now takes the drift in.
 
-The balance over the whole spur window takes both parts in. The spur run at tt then held −8.30 ps against its aim of −9.49 ps, an error of 0.011 quanta.
+The second is that vfine's mean under the modulator depends on the fraction of the code, because the DAC's output rises with the rate at which the code lines toggle. The spur run is placed from the balance run by the free-running gain, so a move of a fraction of an LSB also moves vfine by this toggling offset. At ff_cold the balance run ran at code 122.805 (fraction 0.80) and the spur run at 122.685 (fraction 0.69): over periods 3 to 10, vfine sat +0.07 mV above its preset level in the balance run and +0.16 mV in the spur run. At 0.6 quanta per mV that difference is 0.05 quanta, the whole of the run's miss (it held −3.63 ps against an aim of −8.22 ps, 0.054 quanta). Measured this way, the gain from the balance run to the spur run was 0.70 of the free-running gain at ff_cold, 0.93 at tt and 0.89 on the first tt run. The same lower gain in lock shows in the code step, which the transistors read at 0.48 to 0.89 of its prediction through the DAC filter (ss_hot and the first tt run).
 
-The same drift biases the code step's reading: the correction is read against a line through the periods before the step, and a drift that slows down is over-subtracted after the step.
+The spur run's repeat is placed from the first try's own advance by the free-running gain. With the lower gain in lock it moves about 70 % of the way to the aim at ff_cold, which still lands beyond 4 ps from a first try that falls short by the balance's tolerance.
 
 ## Model against transistors on the CHECK step
 
