@@ -18,7 +18,7 @@ The first is a drift through the window, with the same sign at every corner: the
 
 The second is that vfine's mean under the modulator depends on the fraction of the code, because the DAC's output rises with the rate at which the code lines toggle. The spur run is placed from the balance run by the free-running gain, so a move of a fraction of an LSB also moves vfine by this toggling offset. At ff_cold the balance run ran at code 122.805 (fraction 0.80) and the spur run at 122.685 (fraction 0.69): over periods 3 to 10, vfine sat +0.07 mV above its preset level in the balance run and +0.16 mV in the spur run. At 0.6 quanta per mV that difference is 0.05 quanta, the whole of the run's miss (it held −3.63 ps against an aim of −8.22 ps, 0.054 quanta). Measured this way, the gain from the balance run to the spur run was 0.70 of the free-running gain at ff_cold, 0.93 at tt and 0.89 on the first tt run. The same lower gain in lock shows in the code step, which the transistors read at 0.48 to 0.89 of its prediction through the DAC filter (ss_hot and the first tt run).
 
-The spur run's repeat is placed from the first try's own advance by the free-running gain. With the lower gain in lock it moves about 70 % of the way to the aim at ff_cold, which still lands beyond 4 ps from a first try that falls short by the balance's tolerance.
+The spur run's repeat is placed from the first try's own advance by the free-running gain. At ff_cold it fired: the first try held −3.63 ps, the repeat at code 122.650 held −9.52 ps against the aim of −8.22 ps, and its spur of −44.9 dBc stands. The move of 0.035 LSB gave 0.070 quanta, 1.3 times the free-running gain where the move from the balance run had given 0.70 of it, so the gain in lock is not a fixed fraction of the free-running one across fractions of an LSB. The repeat cost one more spur run and twin, 14.5 CPU-minutes and about 17 minutes of wall time on this machine (48.7 CPU-minutes and 35 minutes for the whole bench at ff_cold, against 25.0 to 29.0 CPU-minutes and 18 to 20 minutes at ss_hot and tt).
 
 ## Model against transistors on the CHECK step
 
@@ -28,11 +28,13 @@ The model runs the transistors' CHECK step in the run without the phase step of 
 |---|---|---|---|
 | tt, first run, reanalysed | effective beta 1.088, CHECK step 6.12 ps | 1.035, 7.37 ps | 4.9 % (10), 20.5 % (20) |
 | tt, balance over the whole spur window | effective beta 1.093, CHECK step 5.53 ps | 1.035, 7.37 ps | 5.3 % (10), 33.4 % (20) |
+| ss_hot | effective beta 1.051, CHECK step 2.42 ps | 0.993, 7.02 ps | 5.5 % (10), 190 % (20) |
+| ff_cold | effective beta 1.061, CHECK step 6.09 ps | 1.047, 4.37 ps | 1.3 % (10), 28.2 % (20) |
 
-The step row is missed at tt. Three attempts were made:
+The beta row is met at every corner and the step row is missed at every corner, with the model high at tt and ss_hot and low at ff_cold. On the transistors the periods before the step rise by about 1 ps a period at every corner (the drift above), and at ss_hot the step reads 2.42 ps against 5.08 ps through the DAC filter. On the model at ff_cold the correction moves only from the third period after the step, although its code lines move in the same period as on the transistors. Three attempts were made:
 
-1. As built (table above): 20.5 % and 33.4 % on two runs of the same corner, whose transistors held −0.9 and −8.3 ps a period.
-2. The model placed at the transistors' held residual (−8.3 ps a period) instead of its own target, so that both run equally far off balance: the model's modulator then stops dithering, its periods before the step read a flat −10.4 ps, and the step corrects 9.16 ps, 65.6 % from the transistors. The change was not kept.
-3. The trend taken over fewer periods before the step (periods 5 to 11, or 7 to 11, on both runs): 9.68 and 9.28 ps on the model against 5.74 and 5.55 ps on the transistors, 67 to 69 %. Not kept.
+1. As built (table above), with 20.5 % and 33.4 % on two runs of tt whose transistors held −0.9 and −8.3 ps a period.
+2. The model placed at the transistors' held residual (−8.3 ps a period at tt) instead of its own target, so that both run equally far off balance. The model's modulator then stops dithering, its periods before the step read a flat −10.4 ps, and the step corrects 9.16 ps, 65.6 % from the transistors. The change was not kept.
+3. Other trend lines, read the same way on both, from the printed corrections by period: over fewer periods before the step (5 to 11, or 7 to 11) at tt, 67 to 69 %; a parabola through periods 3 to 11, 104, 78 and 65 % at tt, ss_hot and ff_cold. Not kept.
 
 The linear prediction of the step through each one's own gain and DAC filter is 6.9 to 7.0 ps on both. The model's tuning curve has 0.463 % per LSB at its point against 0.434 % on the transistors' search (+6.6 %), and its DAC filter 305 ns against 283 ns, so the two gains nearly cancel. The model reads 5 % above its prediction at its own target and 31 % above it at the transistors' residual, while the transistors read 11 to 20 % below theirs. The spread of a few ps from period to period, from the modulator on the model and from the drift through the window on the transistors, is of the size of the 20 % band (about 1.2 ps). The row is therefore printed as missed with its best figure. A model twin for the CHECK step, which would remove the model's dither as the phase-step twin does, and a transistor reading that removes the drift, are the next steps.
