@@ -21,22 +21,6 @@ BAND_SLOWDOWN = 0.2
 # tuning pair
 TUNING_SPAN = 8
 
-# bank switches: drain on the plate, gate on the band bit, source on vlow, body on vss
-NODES = ("p0", "n0", "p1", "n1", "p2", "n2", "p3", "n3")
-PLATES = tuple(f"plate_{node}_{bit}" for node in NODES for bit in range(4))
-PROBES = (tuple(f"v(xring.{plate})" for plate in PLATES) + tuple(f"v(band{bit})" for bit in range(4))
-          + ("v(xring.vlow)",))
-
-# switch run: every bit released at once, so that the plates start from vlow; they settle with their
-# hold's R C of about 4 ns, 7 of which pass before the settled window
-SWITCH_FROM_BAND = 15
-SWITCH_BAND = 0
-SWITCH_CODE = 128
-SWITCH_CHANGE = 10e-9
-SWITCH_SETTLED = 38e-9
-SWITCH_STOP = 48e-9
-FORWARD_LEVEL = 0.3
-
 # band change: 13 of 15 units released, at the middle code where BAND switches bands
 DRIFT_FROM_BAND = 15
 DRIFT_BAND = 2
@@ -89,7 +73,7 @@ def build_deck(setting, runs, title="Oscillator bench", prefix="run", change=Non
     band_before to the run's band at that time. Marks are time points that the run must hit.
     tolerances, when given, set solver options such as reltol beside the defaults. Probes are
     further vectors written beside v(p2) and i(vring). start maps nodes to the volts that the
-    operating point is held at."""
+    operating point is held at; a start that holds p0 or n0 of the ring replaces its default start."""
     if change is not None and len(runs) != 1:
         raise ValueError("a deck with a band change holds exactly one run")
     lines = [f"* {title}, {setting.corner}", setting.includes(KIT_CELLS), ""]
@@ -133,7 +117,9 @@ def build_deck(setting, runs, title="Oscillator bench", prefix="run", change=Non
 
     # start the ring away from its balance point
     options = " ".join([deck.TRANSIENT_OPTIONS] + [f"{name}={value:g}" for name, value in (tolerances or {}).items()])
-    lines += ["", ".ic v(xring.p0)={vdd} v(xring.n0)=0"]
+    lines.append("")
+    if not {"xring.p0", "xring.n0"} & set(start or {}):
+        lines.append(".ic v(xring.p0)={vdd} v(xring.n0)=0")
     if start:
         lines.append(".ic " + " ".join(f"v({node})={volts:.7g}" for node, volts in start.items()))
     lines += [options, "", ".control",
@@ -306,65 +292,6 @@ def drift_marks(change=DRIFT_CHANGE, margin=2e-9):
     return np.concatenate([np.arange(low, high, DRIFT_WINDOW_STEP) for low, high in spans])
 
 
-def switch_stress(plate, gate, source):
-    """Worst drain-gate voltage, drain-source voltage and junction forward bias of one bank switch.
-
-    Its body is on vss, at 0 V in the bench, so its drain and source junctions are forward biased by
-    -v(plate) and -v(source). Both voltages are magnitudes, because the switch is symmetric."""
-    waves = [np.asarray(wave, dtype=float) for wave in (plate, gate, source)]
-    if any(wave.ndim != 1 or wave.size == 0 or wave.shape != waves[0].shape for wave in waves):
-        raise measure.MeasureError("plate, gate and source must be 1-D arrays of equal, non-zero length")
-    if not all(np.all(np.isfinite(wave)) for wave in waves):
-        raise measure.MeasureError("plate, gate or source holds non-finite values")
-    drain, bit, low = waves
-    return (float(np.max(np.abs(drain - bit))), float(np.max(np.abs(drain - low))),
-            float(max(np.max(-drain), np.max(-low))))
-
-
-def bank_stress(data, start, stop):
-    """switch_stress of every plate over a window of one run, from its wrdata vectors."""
-    missing = [name for name in ("time",) + PROBES if name not in data]
-    if missing:
-        raise measure.MeasureError(f"the run has no vector {', '.join(missing)}")
-    time = np.asarray(data["time"], dtype=float)
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise measure.MeasureError(f"window [{start:.6g}, {stop:.6g}] holds fewer than 2 points of the run")
-    stresses = {}
-    for plate in PLATES:
-        stresses[plate] = switch_stress(data[f"v(xring.{plate})"][inside], data[f"v(band{plate[-1]})"][inside],
-                                        data["v(xring.vlow)"][inside])
-    return stresses
-
-
-def on_stress(stresses, band, worst=None):
-    """Stresses of the switches that are on in a band, kept with the worst of earlier runs per switch."""
-    worst = dict(worst or {})
-    for plate, stress in stresses.items():
-        if band >> int(plate[-1]) & 1:
-            worst[plate] = tuple(max(old, new) for old, new in zip(worst.get(plate, stress), stress))
-    return worst
-
-
-def worst_stress(stresses):
-    """Worst switch voltage (drain-gate or drain-source) and worst forward bias, each with its plate."""
-    if not stresses:
-        raise measure.MeasureError("no bank switches to compare")
-    volts = max(stresses, key=lambda name: max(stresses[name][:2]))
-    forward = max(stresses, key=lambda name: stresses[name][2])
-    return max(stresses[volts][:2]), volts, stresses[forward][2], forward
-
-
-def forward_duration(time, plates, change, level=FORWARD_LEVEL):
-    """Time from a change to the last sample at which any plate is below -level, 0 if none is."""
-    time = np.asarray(time, dtype=float)
-    lowest = np.min(np.vstack([np.asarray(plate, dtype=float) for plate in plates]), axis=0)
-    if lowest.shape != time.shape or not np.all(np.isfinite(lowest)):
-        raise measure.MeasureError("plates and time must be finite and of equal length")
-    after = (time >= change) & (lowest < -level)
-    return float(time[after][-1] - change) if np.any(after) else 0.0
-
-
 def cpu_seconds():
     times = os.times()
     return times.children_user + times.children_system
@@ -421,42 +348,6 @@ def drift():
     return 0
 
 
-def switches(setting, on):
-    """Bank switch voltages: on from the band table, off after every bit is released, and the release."""
-    print(f"osc: bank switches, band {SWITCH_FROM_BAND} to band {SWITCH_BAND} at code {SWITCH_CODE}", file=sys.stderr)
-    runs = [(SWITCH_BAND, SWITCH_CODE, timing(0)[0], SWITCH_STOP)]
-    deck_text = build_deck(setting, runs, "Oscillator bench, bank switches", "switches",
-                           (SWITCH_FROM_BAND, SWITCH_CHANGE), probes=PROBES)
-    ngspice.run(deck_text, setting.folder, "osc_switches")
-    data = measure.read_wrdata(setting.folder / "switches00.txt", PROBES)
-
-    # each state in its own window
-    if set(on) != set(PLATES):
-        raise measure.MeasureError(f"the band table left {len(set(PLATES) - set(on))} switches never on")
-    states = {"on": on, "turnoff": bank_stress(data, SWITCH_CHANGE, SWITCH_SETTLED),
-              "off": bank_stress(data, SWITCH_SETTLED, SWITCH_STOP)}
-    rows = [f"{plate:12s} {state:8s} {dg:6.3f} {ds:6.3f} {forward:7.3f}"
-            for state, stresses in states.items() for plate, (dg, ds, forward) in stresses.items()]
-    text = "switch       state    v_dg   v_ds   forward\n" + "\n".join(rows) + "\n"
-    (setting.folder / "osc_switches.txt").write_text(text)
-    print(text, file=sys.stderr, end="")
-
-    # settled states bound, the release printed beside them
-    settled = {f"{plate} {state}": stress for state in ("on", "off") for plate, stress in states[state].items()}
-    volts, volts_at, forward, forward_at = worst_stress(settled)
-    release_volts, _, release_forward, _ = worst_stress(states["turnoff"])
-    inside = (data["time"] >= SWITCH_SETTLED) & (data["time"] <= SWITCH_STOP)
-    off_plates = np.vstack([data[f"v(xring.{plate})"][inside] for plate in PLATES])
-    plates = [data[f"v(xring.{plate})"] for plate in PLATES]
-    print(f"osc: worst switch voltage at {volts_at}, worst forward bias at {forward_at}", file=sys.stderr)
-    return {"bank_switch_volts": volts, "bank_forward_bias": forward,
-            "on_switch_volts": worst_stress(on)[0], "on_forward_bias": worst_stress(on)[2],
-            "off_plate_low_v": float(off_plates.min()), "off_plate_high_v": float(off_plates.max()),
-            "vlow_v": float(np.mean(data["v(xring.vlow)"][inside])),
-            "turnoff_switch_volts": release_volts, "turnoff_forward_bias": release_forward,
-            "turnoff_forward_ns": 1e9 * forward_duration(data["time"], plates, SWITCH_CHANGE)}
-
-
 def main():
     try:
         setting = deck.Setting()
@@ -465,14 +356,12 @@ def main():
         table = table_runs()
         print(f"osc: {len(table)} band table runs at {setting.corner}", file=sys.stderr)
         runs = [(band, code, *timing(band)[::2]) for band, code in table]
-        ngspice.run(build_deck(setting, runs, probes=PROBES), setting.folder, "osc")
+        ngspice.run(build_deck(setting, runs), setting.folder, "osc")
         print(f"osc: band table done, {cpu_seconds():.0f} CPU seconds", file=sys.stderr)
-        results, rows, on = {}, [], {}
+        results, rows = {}, []
         for index, (band, code) in enumerate(table):
             _, start, stop = timing(band)
             f, milliwatts, _ = read_run(setting, f"run{index:02d}", start, stop)
-            probes = measure.read_wrdata(setting.folder / f"run{index:02d}.txt", PROBES)
-            on = on_stress(bank_stress(probes, start, stop), band, on)
             results[(band, code)] = f
             rows.append(f"{band:4d} {code:4d} {f / 1e6:9.1f} {milliwatts:7.3f}")
 
@@ -510,8 +399,8 @@ def main():
         near = min(((low, power_low), (high, power_high)), key=lambda pair: abs(pair[0] - 600e6))
         figures.update(tuning_code=code, tuning_pct_per_lsb=percent_per_lsb(low, high, 2 * TUNING_SPAN),
                        ring_power_600_mw=near[1], ring_f_600_mhz=near[0] / 1e6)
-        figures.update(switches(setting, on))
-        print(f"osc: done, {cpu_seconds():.0f} CPU seconds", file=sys.stderr)
+        figures["cpu_s"] = cpu_seconds()
+        print(f"osc: done, {figures['cpu_s']:.0f} CPU seconds", file=sys.stderr)
     except (ngspice.SimulationError, measure.MeasureError) as error:
         print(f"osc: {error}", file=sys.stderr)
         return 1
