@@ -11,7 +11,7 @@ import sys
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
-from gabilo import analog, deck, lock, measure, model, ngspice, noise
+from gabilo import analog, deck, lock, measure, model, ngspice
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -1000,17 +1000,6 @@ def fitted_figures(parameters):
             "kover": parameters.get("kover", 0.0), "beta_model_12": parameters["beta_model"], "block_cpu_s": parameters["block_cpu_s"]}
 
 
-def jitter(setting, parameters):
-    """Integrated jitter at 600 MHz from the noise budget, an estimate, at the fitted point and beta."""
-    band, exact = place(parameters["curve"], TARGETS[12])
-    code = int(round(exact))
-    point = {"band": band, "code": code, "f": float(tuning_curve(parameters["curve"], band, code))}
-    before = Clock.now()
-    result = noise.budget(setting, point, parameters["beta"])
-    parameters.setdefault("cpu", {})["noise"] = Clock.now() - before
-    return result["jitter_ps"]
-
-
 def sweep_figures(parameters):
     (by_ratio, worst), (_, spread) = tg_sweep(parameters)
     print_figures({f"tg_sweep_worst_n{ratio}_ps": value * 1e12 for ratio, value in sorted(by_ratio.items())})
@@ -1026,15 +1015,10 @@ def sweep(setting):
 
 
 def bench(setting):
-    """The model bench: block runs, fit, noise budget at tt, phase step, settled error, T_g sweep and cold start."""
+    """The model bench: block runs, fit, phase step, settled error, T_g sweep and cold start. The noise budget
+    runs on its own bench (python -m gabilo.noise)."""
     parameters = fit(setting)
     print_figures(fitted_figures(parameters))
-
-    # print the noise budget at the typical corner, where its row applies
-    if setting.corner == "tt":
-        sources = jitter(setting, parameters)
-        print_figures({f"jitter_{noise.column(name)}_ps": value for name, value in sources.items() if name != "total"})
-        print_figures({"jitter_ps": sources["total"]})
     twin = twin_settling(parameters)
     print_figures({name: twin[name] for name in ("settling_ns", "settling_unsettled_edge_ns", "twin_final_ps",
                                                   "twin_before_ps")} | {"twin_lock_fraction": twin["lock_fraction"]})

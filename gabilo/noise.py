@@ -879,19 +879,43 @@ def column(name):
     return name.replace(", ", "_").replace(" ", "_")
 
 
+def figures(result):
+    """The bench's figures: the total as jitter_ps, each source beside it, the point, beta and the CPU time."""
+    sources = result["jitter_ps"]
+    if "total" not in sources or result["lock_range_pct"] is None:
+        raise measure.MeasureError("the budget gave no total or no lock range of its own")
+    found = {"jitter_ps": sources["total"]}
+    found.update({f"jitter_{column(name)}_ps": value for name, value in sources.items() if name != "total"})
+    found.update(band_600=result["point"]["band"], code_600=result["point"]["code"],
+                 f_free_600_mhz=result["point"]["f"] / 1e6, beta_12=result["beta"],
+                 lock_range_12_pct=result["lock_range_pct"], cpu_budget_s=result["cpu_s"], cpu_s=result["cpu_total_s"])
+    return found
+
+
 def main():
     try:
         setting = deck.Setting()
-        result = budget(setting)
+        started = cpu_seconds()
+
+        # find the point and beta, apart from the budget so that each part's CPU time is known
+        own = copy.copy(setting)
+        own.folder = setting.folder / "noise"
+        own.folder.mkdir(parents=True, exist_ok=True)
+        progress("searching band and code for 600 MHz")
+        point = search(own)
+        progress("measuring beta at N = 12")
+        beta, lock_range = measure_beta(own, point)
+        progress(f"lock range {lock_range:.3f} % at N = 12")
+
+        # run the budget there
+        result = budget(setting, point, beta)
+        result.update(lock_range_pct=lock_range, cpu_total_s=cpu_seconds() - started)
+        found = figures(result)
     except (ngspice.SimulationError, measure.MeasureError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
-    for name, value in result["jitter_ps"].items():
-        print(f"jitter_{column(name)}_ps = {value:.6g}")
-    print(f"beta_12 = {result['beta']:.6g}")
-    if result["lock_range_pct"] is not None:
-        print(f"lock_range_12_pct = {result['lock_range_pct']:.6g}")
-    print(f"noise_cpu_s = {result['cpu_s']:.6g}")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

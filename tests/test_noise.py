@@ -382,3 +382,34 @@ def test_replica_is_found_by_its_channel_nets(tmp_path):
     path = tmp_path / "ring.spice"
     path.write_text(EXTRACTED)
     assert noise.replica(noise.subcircuit(path, "ring_core")) == {"x5", "x27"}
+
+
+# Bench figures
+
+def budget_result(**changes):
+    result = {"jitter_ps": {"ring": 0.66, "bias": 0.56, "fine path": 0.84, "pulse_gen": 0.15, "tdc": 0.28,
+                            "reference": 0.37, "total": 1.30, "tdc formula": 0.28},
+              "point": {"band": 3, "code": 112, "f": 600.87e6}, "beta": 1.034, "lock_range_pct": 0.837, "cpu_s": 250.0,
+              "cpu_total_s": 412.0}
+    result.update(changes)
+    return result
+
+
+def test_figures_name_the_total_and_each_source():
+    found = noise.figures(budget_result())
+    assert found["jitter_ps"] == 1.30
+    assert found["jitter_ring_ps"] == 0.66 and found["jitter_fine_path_ps"] == 0.84
+    assert found["jitter_pulse_gen_ps"] == 0.15 and found["jitter_tdc_formula_ps"] == 0.28
+    assert "jitter_total_ps" not in found
+    assert (found["band_600"], found["code_600"], found["f_free_600_mhz"]) == (3, 112, pytest.approx(600.87))
+    assert (found["beta_12"], found["lock_range_12_pct"]) == (1.034, 0.837)
+    assert (found["cpu_budget_s"], found["cpu_s"]) == (250.0, 412.0)
+
+
+def test_figures_refuse_a_budget_without_its_total_or_lock_range():
+    sources = dict(budget_result()["jitter_ps"])
+    del sources["total"]
+    with pytest.raises(MeasureError, match="total"):
+        noise.figures(budget_result(jitter_ps=sources))
+    with pytest.raises(MeasureError, match="lock range"):
+        noise.figures(budget_result(lock_range_pct=None))
