@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all setup netlists osdi ctrl layout layout-plot venv test check loop logic pending clean noise-plot noise-fault tg-sweep
+.PHONY: all setup netlists osdi ctrl layout layout-plot venv test check loop logic pending clean noise-plot tg-sweep
 .DELETE_ON_ERROR:
 
 all: netlists osdi ctrl layout
@@ -84,20 +84,6 @@ build/dev/header_tt.spice:
 	@mkdir -p build/dev
 	sed '/^\.include cells\.spice/,$$d' build/signoff/header-tt/spec/pulse_gen/tt/run.sp > $@
 	@grep -q '^\.param vdd=' $@ || { echo "$@ has no supply parameter"; rm -f $@; exit 1; }
-
-# The noise budget at tt on a copy of the ring core schematic with the weak injection fault, outside signoff
-NOISE_HEADER ?= build/dev/header_tt.spice
-FAULT_DIR := build/noise/fault
-noise-fault: netlists $(NOISE_HEADER)
-	rm -rf $(FAULT_DIR) && mkdir -p $(FAULT_DIR)/xschem $(FAULT_DIR)/run $(HOME)/.xschem
-	cp xschem/ring_core.sch $(FAULT_DIR)/xschem/
-	cd $(FAULT_DIR) && patch -p1 < $(CURDIR)/tests/faults/weak_injection_schematic.patch
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
-	  -o $(FAULT_DIR) --netlist_filename ring_core.spice $(FAULT_DIR)/xschem/ring_core.sch > $(FAULT_DIR)/xschem.log 2>&1
-	cat build/netlist/bias.spice $(FAULT_DIR)/ring_core.spice \
-	  $(patsubst %,build/netlist/%.spice,out_buffer pulse_gen divider dac) > $(FAULT_DIR)/netlist.spice
-	SIGNOFF_DIR=$(FAULT_DIR)/run SIGNOFF_HEADER=$(NOISE_HEADER) SIGNOFF_NETLIST=$(FAULT_DIR)/netlist.spice \
-	  SIGNOFF_VDD=1.8 SIGNOFF_CORNER=tt $(PYTHON) -m gabilo.noise
 
 # Everything that CI runs: every configuration, then the open items
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
