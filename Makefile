@@ -73,8 +73,8 @@ tg-sweep: setup
 # Logic bench and reset test around the behavioural analog blocks
 logic: setup
 	$(PYTHON) -m gabilo.logic
-# Phase noise by source at tt, drawn from a run folder of the noise budget
-NOISE_RUN ?= build/noise/tt
+# Phase noise by source at tt, drawn from the noise bench's folder of a signoff run
+NOISE_RUN ?= build/signoff/gabilo/spec/noise/tt
 noise-plot:
 	$(PYTHON) -m gabilo.noise_plot $(NOISE_RUN)/noise/noise_spectra.txt doc/plots/phase_noise_tt.png
 
