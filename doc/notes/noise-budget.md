@@ -62,7 +62,22 @@ The bias block now filters vbn and vbp below the band (see the note on the bias 
 
 ## Planted fault
 
-`tests/faults/weak_injection.patch` draws the second terminal of the injection switch to p2 instead of n0 in `layout/ring_core.tcl`, so the switch shorts p0 to p2 and not to its complement. Its `[[fault]]` entry weak_injection in `signoff/gabilo.toml` expects the jitter row of the model bench to fail at tt. The check reruns the whole model bench, about 28 CPU-minutes on the schematics, so it runs only with `signoff run --release`. The same slip on the schematic, where MINJ's source carries the label p2 instead of n0, is kept in `tests/faults/weak_injection_schematic.patch` for `make noise-fault`.
+`tests/faults/weak_injection.patch` draws the second terminal of the injection switch to the n1 track instead of n0 in `layout/ring_core.tcl`, so the switch shorts p0 to n1 and not to its complement. Its `[[fault]]` entry weak_injection in `signoff/gabilo.toml` expects the `jitter` row to fail at tt, and since that row reads the noise bench, the check reruns only that bench, about 6 CPU-minutes. The schematic copy of the slip and `make noise-fault` are gone, because the fault on the noise bench runs the same budget on the extracted ring inside signoff.
+
+`signoff sim signoff/gabilo.toml noise --corner tt`, clean at commit 75cb0e5 and on a copy of it with the patch applied and `make layout` rerun, ring core extracted (capacitance only), the other blocks schematic, no mismatch. The second column is the same bench on a copy with the switch drawn to p2, the slip the fault first named, at commit 03bb490 (the same budget, before its CPU time was split).
+
+| figure | clean | switch on p2 | switch on n1 |
+|---|---|---|---|
+| 600 MHz point | band 4, code 164 | band 4, code 164 | band 4, code 163 |
+| β at N = 12 | 1.021 | 0.248 | 0.035 |
+| lock range at N = 12 | 0.814 % | 0.655 % | 0.202 % |
+| jitter, ring / bias / fine path | 0.55 / 0.36 / 0.48 ps | 2.30 / 2.62 / 1.56 ps | 12.05 / 21.06 / 8.99 ps |
+| jitter, total (limit 8), estimate | 0.95 ps | 3.84 ps | 25.87 ps |
+| CPU of the bench | 334 s | 340 s | 318 s |
+
+With the switch on p2 the phase response has two stable zeros, and the shallower one, which the budget takes as β, still removes a quarter of a phase error a period, so the jitter stays under the limit and that slip is not caught by the jitter row (it still fails the ring core's LVS). On n1 the response keeps only small lobes (+0.024 and −0.066 of a period) and β falls to 0.035, which the fault check catches.
+
+The earlier runs below were made on the model bench, which ran the budget at its own fitted point and β until the budget got a bench of its own.
 
 The figures below come from `signoff sim signoff/gabilo.toml model --corner tt` on the schematics at commit f49d429, clean and on a copy with the patch applied and `make netlists` rerun. The jitter is the budget's estimate at the model bench's own 600 MHz point and β.
 
@@ -90,19 +105,15 @@ Slips that only shrink the switch were tried first. MINJ at L = 1.5 um instead o
 | source on n1 instead of n0 | 0.070 | 0.22 % |
 | source on p3 instead of n0 | 0.070 | 0.22 % |
 
-The runs so far have the jitter growing as β^−1 to β^−1.2, so a slip must bring β to about 0.25 or less at the model's point to fail the row with margin. A β below 0.157 used to stop the model bench, because its fit of the model ring's pull went down only to kinj = 0.2. The model now fits a pull down to kinj = 0.01 (see the note on the behavioural loop), which lets the bench run to its end with the switch on p2. The earlier fault, MINJ at W = 0.6 instead of 6.0 um on the previous ring core, gave 6.00 ps after the bias filter (`make noise-fault` at tt, 295 CPU-s).
+The runs so far have the jitter growing as β^−1 to β^−1.2, so a slip must bring β to about 0.25 or less at the model's point to fail the row with margin. A β below 0.157 used to stop the model bench, because its fit of the model ring's pull went down only to kinj = 0.2. The model now fits a pull down to kinj = 0.01 (see the note on the behavioural loop), which lets the bench run to its end with the switch on p2. The earlier fault, MINJ at W = 0.6 instead of 6.0 um on the previous ring core, gave 6.00 ps after the bias filter (the budget on a patched copy of the schematic at tt, 295 CPU-s).
 
 ## Running the budget
 
-The model bench calls `budget` at its corner. To run it by itself, make the corner header (`make build/dev/header_tt.spice` cuts it from a short signoff run at tt), then set the signoff variables as for the oscillator bench, with the six netlists of bias, ring_core, out_buffer, pulse_gen, divider and dac in one file:
+The budget is the command bench `noise` of `signoff/gabilo.toml`, with every analog block as cells, and its rows `jitter` and `jitter_stretch` hold it at tt:
 
 ```
-cat build/netlist/{bias,ring_core,out_buffer,pulse_gen,divider,dac}.spice > RUN/netlist.spice
-SIGNOFF_DIR=build/noise/tt SIGNOFF_HEADER=build/dev/header_tt.spice SIGNOFF_NETLIST=RUN/netlist.spice \
-SIGNOFF_VDD=1.8 build/venv/bin/python -m gabilo.noise
-make noise-plot NOISE_RUN=build/noise/tt
+signoff sim signoff/gabilo.toml noise --corner tt --out build/signoff/noise_tt
+make noise-plot NOISE_RUN=build/signoff/noise_tt/spec/noise/tt
 ```
 
-The figures go to stdout as `name = number` lines (`jitter_total_ps` and one line a source, `beta_12`, `lock_range_12_pct`, `noise_cpu_s`), progress goes to stderr, and `noise/noise_spectra.txt` in the run folder holds L(f) by source for the plot. Every file of the budget goes into that `noise` folder, so that a calling bench keeps its own file names. The command exits with 1 when a simulation or a measurement fails.
-
-`make noise-fault` applies the planted fault to a copy of the ring core's schematic under `build/noise/fault`, netlists it and runs the same budget on it.
+`python -m gabilo.noise` searches its own 600 MHz point, measures β and the lock range there with the injection bench's runs, and then calls `budget` with both. It prints `jitter_ps` (the total), one `jitter_SOURCE_ps` a source, `jitter_tdc_formula_ps`, the point (`band_600`, `code_600`, `f_free_600_mhz`), `beta_12`, `lock_range_12_pct`, the CPU of the budget alone (`cpu_budget_s`) and of the whole bench (`cpu_s`). Progress goes to stderr, and `noise/noise_spectra.txt` in the run folder holds L(f) by source for the plot. The command exits with 1 when a simulation or a measurement fails. In the clean run above the budget took 187 of the bench's 334 CPU-s. That is about what the model bench spent on it at tt, where it ran only the budget, at its own point and β.
