@@ -30,12 +30,12 @@ SETTLED_STOP = 52e-9
 SETTLED_PERIODS = 2
 STEP = osc.timing(0)[0]
 
-# turn-off: every bit released at once, so that every plate starts from vlow
-TURNOFF_FROM_BAND = 15
-TURNOFF_BAND = 0
-TURNOFF_CODE = 128
-TURNOFF_CHANGE = 10e-9
-TURNOFF_STOP = 40e-9
+# band changes, printed: every bit released at once, so that every plate starts from vlow, and the mixed
+# change from band 7 to band 8 and back
+CHANGES = {"turnoff": (15, 0), "mixed_up": (7, 8), "mixed_down": (8, 7)}
+CHANGE_CODE = 128
+CHANGE_AT = 10e-9
+CHANGE_STOP = 40e-9
 FORWARD_LEVEL = 0.3
 
 
@@ -165,16 +165,16 @@ def settled(setting):
     return on, off
 
 
-def turnoff(setting):
-    """Stresses through the release of every bit, the lowest plate voltage and the time below -FORWARD_LEVEL."""
-    print(f"switches: band {TURNOFF_FROM_BAND} to band {TURNOFF_BAND} at code {TURNOFF_CODE}", file=sys.stderr)
-    runs = [(TURNOFF_BAND, TURNOFF_CODE, STEP, TURNOFF_STOP)]
-    ngspice.run(osc.build_deck(setting, runs, "Bank switch bench, turn-off", "turnoff",
-                               (TURNOFF_FROM_BAND, TURNOFF_CHANGE), probes=PROBES), setting.folder, "switches_turnoff")
-    data = measure.read_wrdata(setting.folder / "turnoff00.txt", PROBES)
-    stresses = bank_stress(data, TURNOFF_CHANGE, TURNOFF_STOP)
+def band_change(setting, name, before, after):
+    """Stresses through a band change, and the time from the change until every plate stays above -FORWARD_LEVEL."""
+    print(f"switches: band {before} to band {after} at code {CHANGE_CODE}", file=sys.stderr)
+    runs = [(after, CHANGE_CODE, STEP, CHANGE_STOP)]
+    ngspice.run(osc.build_deck(setting, runs, f"Bank switch bench, band {before} to {after}", name,
+                               (before, CHANGE_AT), probes=PROBES), setting.folder, f"switches_{name}")
+    data = measure.read_wrdata(setting.folder / f"{name}00.txt", PROBES)
+    stresses = bank_stress(data, CHANGE_AT, CHANGE_STOP)
     plates = [data[f"v(xring.{plate})"] for plate in PLATES]
-    return stresses, forward_duration(data["time"], plates, TURNOFF_CHANGE)
+    return stresses, forward_duration(data["time"], plates, CHANGE_AT)
 
 
 def table(states):
@@ -190,10 +190,11 @@ def main():
         missing = sorted((set(PLATES) - set(on)) | (set(PLATES) - set(off)))
         if missing:
             raise measure.MeasureError(f"{len(missing)} switches were never both on and off, first {missing[0]}")
-        release, release_ns = turnoff(setting)
+        changes = {name: band_change(setting, name, *bands) for name, bands in CHANGES.items()}
+        mixed = {f"{plate} {name}": stress for name in ("mixed_up", "mixed_down") for plate, stress in changes[name][0].items()}
 
         # write every switch in every state
-        text = table({"on": on, "off": off, "turnoff": release})
+        text = table({"on": on, "off": off} | {name: stresses for name, (stresses, _) in changes.items()})
         (setting.folder / "switches.txt").write_text(text)
         print(text, file=sys.stderr, end="")
 
@@ -205,8 +206,12 @@ def main():
         figures = {"bank_switch_volts": volts, "bank_forward_bias": forward,
                    "on_switch_volts": worst_stress(on)[0], "on_forward_bias": worst_stress(on)[2],
                    "off_switch_volts": worst_stress(off)[0], "off_forward_bias": worst_stress(off)[2],
-                   "turnoff_switch_volts": worst_stress(release)[0], "turnoff_forward_bias": worst_stress(release)[2],
-                   "turnoff_forward_ns": 1e9 * release_ns, "cpu_s": cpu_seconds()}
+                   "turnoff_switch_volts": worst_stress(changes["turnoff"][0])[0],
+                   "turnoff_forward_bias": worst_stress(changes["turnoff"][0])[2],
+                   "turnoff_forward_ns": 1e9 * changes["turnoff"][1],
+                   "mixed_switch_volts": worst_stress(mixed)[0], "mixed_forward_bias": worst_stress(mixed)[2],
+                   "mixed_forward_ns": 1e9 * max(changes["mixed_up"][1], changes["mixed_down"][1]),
+                   "cpu_s": cpu_seconds()}
         print(f"switches: done, {figures['cpu_s']:.0f} CPU seconds", file=sys.stderr)
     except (ngspice.SimulationError, measure.MeasureError) as error:
         print(f"switches: {error}", file=sys.stderr)

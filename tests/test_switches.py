@@ -231,3 +231,13 @@ def test_deck_starts_the_ring_at_its_means():
     line = next(line for line in text.splitlines() if line.startswith(".ic"))
     assert "v(xring.p0)=0.95 " in line and "v(xring.n0)=0.75 " in line and "v(p2)=0.85" in line
     assert text.count(".ic ") == 1
+
+
+def test_band_changes_release_bits_and_come_back():
+    turnoff, up, down = (switches.CHANGES[name] for name in ("turnoff", "mixed_up", "mixed_down"))
+    assert turnoff == (15, 0)
+    assert up == (7, 8) and down == (8, 7)
+    text = osc.build_deck(FakeSetting(), [(up[1], switches.CHANGE_CODE, 20e-12, switches.CHANGE_STOP)],
+                          change=(up[0], switches.CHANGE_AT), probes=switches.PROBES)
+    assert "Vband3 band3_drive 0 pwl(0 0 1e-08 0 1.01e-08 1.8)" in text
+    assert "Vband0 band0_drive 0 pwl(0 1.8 1e-08 1.8 1.01e-08 0)" in text
