@@ -116,4 +116,4 @@ signoff sim signoff/gabilo.toml noise --corner tt --out build/signoff/noise_tt
 make noise-plot NOISE_RUN=build/signoff/noise_tt/spec/noise/tt
 ```
 
-`python -m gabilo.noise` searches its own 600 MHz point, measures β and the lock range there with the injection bench's runs, and then calls `budget` with both. It prints `jitter_ps` (the total), one `jitter_SOURCE_ps` a source, `jitter_tdc_formula_ps`, the point (`band_600`, `code_600`, `f_free_600_mhz`), `beta_12`, `lock_range_12_pct`, the CPU of the budget alone (`cpu_budget_s`) and of the whole bench (`cpu_s`). Progress goes to stderr, and `noise/noise_spectra.txt` in the run folder holds L(f) by source for the plot. The command exits with 1 when a simulation or a measurement fails. In the clean run above the budget took 187 of the bench's 334 CPU-s. That is about what the model bench spent on it at tt, where it ran only the budget, at its own point and β.
+`python -m gabilo.noise` searches its own 600 MHz point, measures β and the lock range there with the injection bench's runs, and then calls `budget` with both. It prints `jitter_ps` (the total), one `jitter_SOURCE_ps` a source, `jitter_tdc_formula_ps`, the point (`band_600`, `code_600`, `f_free_600_mhz`), `beta_12`, `lock_range_12_pct`, the CPU of the budget alone (`cpu_budget_s`) and of the whole bench (`cpu_s`). Progress goes to stderr, and `noise/noise_spectra.txt` in the run folder holds L(f) by source for the plot. The command exits with 1 when a simulation or a measurement fails. In the clean run above the budget took 187 of the bench's 334 CPU-s. The model bench, which ran only the budget at its own fitted point and β, spent 133 CPU-s on it at tt and 549 CPU-s in all (`signoff sim signoff/gabilo.toml model --corner tt` at a64ebdd), against 488 CPU-s without it at 75cb0e5, with its rows met and the same lock time (65.87 us).
