@@ -278,6 +278,42 @@ def step_against_trend(values, before, after):
     return float(np.mean(values[after] - (slope * after + offset)))
 
 
+def step_alone(stepped, plain, before, after, limit=None):
+    """Mean over the after periods of a run with a step less the same run without it, from one start. The two
+    must agree within limit (TWIN_BEFORE_LIMIT when None) over the before periods, or the difference holds more
+    than the step."""
+    limit = TWIN_BEFORE_LIMIT if limit is None else limit
+    try:
+        stepped, plain = np.asarray(stepped, dtype=float), np.asarray(plain, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("the values must be numeric") from None
+    if stepped.ndim != 1 or stepped.shape != plain.shape:
+        raise MeasureError("the two runs must give one figure a period over the same periods")
+    difference = stepped - plain
+
+    # check both index ranges
+    chosen = []
+    for name, indices in (("before", before), ("after", after)):
+        indices = np.asarray(list(indices))
+        if indices.size == 0 or indices.dtype.kind not in "iu" or indices.ndim != 1:
+            raise MeasureError(f"the {name} periods must be whole period indices, at least one")
+        if np.any(indices < 0) or np.any(indices >= difference.size):
+            raise MeasureError(f"the {name} periods lie outside the {difference.size} periods")
+        if not np.all(np.isfinite(difference[indices])):
+            raise MeasureError(f"a value in the {name} periods is not finite")
+        chosen.append(indices)
+    before, after = chosen
+    if np.max(before) >= np.min(after):
+        raise MeasureError("the before periods must all come ahead of the after periods")
+
+    # hold the runs equal up to the step
+    apart = float(np.max(np.abs(difference[before])))
+    if apart > limit:
+        raise MeasureError(f"the runs differ by {apart * 1e12:.3g} ps before the step, more than "
+                           f"{limit * 1e12:.3g} ps")
+    return float(np.mean(difference[after]))
+
+
 def tone_amplitude(t, v, frequency, start, stop):
     """Peak amplitude of the component of v at frequency over [start, stop], which must hold a whole number of its
     periods: a = (2/T) int v cos(wt) dt and b = (2/T) int v sin(wt) dt, trapezoidal on the simulator's own points,

@@ -284,6 +284,45 @@ def test_step_against_trend_removes_the_drift():
         assert lock.step_against_trend(values, [3, 5, 9], [12, 19]) == pytest.approx(step, abs=1e-9)
 
 
+def test_step_alone_removes_what_both_runs_share():
+    print("step alone: a shared curved drift and dither, a ramp in the stepped run only, both signs")
+    periods = np.arange(16)
+    shared = 1e-12 * (-10.0 + 8.0 * (1 - np.exp(-periods / 6.0)) + np.where(periods % 4 == 0, 1.5, -0.5))
+    ramp = 1e-12 * np.where(periods >= 12, 2.0 * (periods - 11), 0.0)
+    for sign in (1, -1):
+        stepped = shared + sign * ramp
+        assert lock.step_alone(stepped, shared, range(3, 12), range(12, 16)) == pytest.approx(sign * 5e-12, abs=1e-18)
+        assert lock.step_alone(shared, stepped, range(3, 12), range(12, 16)) == pytest.approx(-sign * 5e-12, abs=1e-18)
+
+    # the trend read of the same runs takes the curvature and the dither for part of the step
+    assert lock.step_against_trend(shared + ramp, range(3, 12), range(12, 16)) < 4.6e-12
+
+
+def test_step_alone_refuses_runs_apart_or_bad_ranges():
+    plain = np.zeros(16)
+    stepped = plain.copy()
+    stepped[12:] = 3e-12
+    stepped[6] = 2e-12
+    with pytest.raises(MeasureError):
+        lock.step_alone(stepped, plain, range(3, 12), range(12, 16))
+    stepped[6] = 0.0
+    with pytest.raises(MeasureError):
+        lock.step_alone(stepped, plain[:15], range(3, 12), range(12, 15))
+    with pytest.raises(MeasureError):
+        lock.step_alone(stepped, plain, range(3, 13), range(12, 16))
+    with pytest.raises(MeasureError):
+        lock.step_alone(stepped, plain, range(3, 12), range(12, 17))
+    with pytest.raises(MeasureError):
+        lock.step_alone(stepped, plain, range(3, 12), [])
+    with pytest.raises(MeasureError):
+        lock.step_alone(stepped, plain, [3.0, 4.0], [12])
+    with pytest.raises(MeasureError):
+        lock.step_alone(stepped, ["a"] * 16, range(3, 12), range(12, 16))
+    stepped[14] = np.nan
+    with pytest.raises(MeasureError):
+        lock.step_alone(stepped, plain, range(3, 12), range(12, 16))
+
+
 def test_step_against_trend_refuses_bad_ranges():
     values = np.arange(20, dtype=float)
     with pytest.raises(MeasureError):
