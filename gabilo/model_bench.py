@@ -734,7 +734,9 @@ def twin_runs(parameters, phase, name, check=None):
     """The model from PRESET at N = 12 with the ring started at phase, without and with the 50 ps reference step on
     the first reference edge in TRACK, side by side. With check, both carry the transistors' gear and CHECK code
     step at the same period into TRACK, and the run without the phase step goes on over the periods that read
-    the step's correction. Returns the two event logs and the periods after the phase step."""
+    the step's correction, beside a third run that is the same without the CHECK step. Returns the event logs of
+    the run without the phase step and of the twin, the periods after the phase step, and the third run's event
+    log or None."""
     beta = parameters["beta_model"]
     weak = beta < WEAK_BETA
     step_after = pull_in_periods(beta) if weak else 0
@@ -744,39 +746,69 @@ def twin_runs(parameters, phase, name, check=None):
                       check=check)
     twin["phase"] = phase
     base = dict(twin, step_after_track=-1)
+    runs = [(base, f"{name}_base"), (twin, f"{name}_step")]
     if check is not None:
+        # Run the CHECK step's run once more without its CTRL write, so that the difference holds the step alone
+        plain = dict(base, writes=list(twin["writes"]))
         twin["writes"] = base["writes"] = twin["writes"] + [(True, CHECK_WRITE_AFTER_TRACK, CTRL, loop.CTRL_STEP_UP)]
         longer = loop.PERIODS - loop.TRACK_PERIOD + STEP_SPARE_PERIODS
         base.update(done_after_track=longer, periods=twin["periods"] + longer - twin["done_after_track"])
+        plain.update(done_after_track=base["done_after_track"], periods=base["periods"])
+        runs.append((plain, f"{name}_plain"))
     model.compile_ring()
     report(f"twin: N 12, band {twin['band']}, code {twin['code']:.3f}, ring started at {phase:.3f} rad, 50 ps step"
            f" {step_after} periods into TRACK, {after} periods after it"
            + ("" if check is None else f", CHECK step of {check}/16 LSB written {CHECK_WRITE_AFTER_TRACK} periods into TRACK"))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        (base_events, base_cpu), (twin_events, twin_cpu) = pool.map(
-            lambda entry: simulate(parameters, *entry), ((base, f"{name}_base"), (twin, f"{name}_step")))
-    parameters.setdefault("cpu", {})[name] = base_cpu + twin_cpu
-    return base_events, twin_events, after
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        done = list(pool.map(lambda entry: simulate(parameters, *entry), runs))
+    parameters.setdefault("cpu", {})[name] = sum(cpu for _, cpu in done)
+    plain_events = done[2][0] if check is not None else None
+    return done[0][0], done[1][0], after, plain_events
 
 
-def check_correction(events, first):
-    """Correction a period of the CHECK code step, read inside window A on the output edges as on transistors: the
-    periods after the step reaches the lines against a line through the periods before it. first is the run's first
-    period in TRACK, which stands for the transistors' TRACK_PERIOD."""
-    shift = first - loop.TRACK_PERIOD
+def period_corrections(events, size):
+    """Correction inside window A of each period's injection, read on the output edges as on transistors, over
+    size periods."""
     refs = events["refs"]
     corrections = lock.window_corrections(events["edges"], events["injections"], 12, T_REF / 12)
     period_of = np.searchsorted(refs, events["injections"], side="right") - 1
-    by_period = np.full(refs.size, np.nan)
+    by_period = np.full(size, np.nan)
     for k, value in zip(period_of, corrections):
-        if 0 <= k < refs.size:
+        if 0 <= k < size:
             by_period[k] = value
+    return by_period
+
+
+def check_periods(events, first):
+    """The periods before and after the CHECK step reaches the lines, shifted from the transistors' schedule by
+    first, the run's first period in TRACK, which stands for the transistors' TRACK_PERIOD."""
+    shift = first - loop.TRACK_PERIOD
     before = [k + shift for k in loop.CHECK_BEFORE]
     after = [k + shift for k in loop.CHECK_AFTER]
-    if max(after) >= refs.size:
+    if max(after) >= events["refs"].size:
         raise BenchError(f"the run ends before period {max(after)}, the last that reads the CHECK step")
+    return shift, before, after
+
+
+def check_correction(events, first):
+    """Correction a period of the CHECK code step as on transistors: the periods after the step reaches the
+    lines against a line through the periods before it."""
+    shift, before, after = check_periods(events, first)
+    by_period = period_corrections(events, events["refs"].size)
     report("check: correction by period (ps) " + " ".join(f"{c * 1e12:+.1f}" for c in by_period[shift:max(after) + 1]))
     return lock.step_against_trend(by_period, before, after)
+
+
+def check_alone(events, plain, first):
+    """Correction a period of the CHECK code step alone: the run with it less the same run without it, over the
+    periods after it reaches the lines. This takes out the modulator's dither and any drift that the two share."""
+    shift, before, after = check_periods(events, first)
+    size = min(events["refs"].size, plain["refs"].size)
+    difference = period_corrections(events, size) - period_corrections(plain, size)
+    report("check: step alone by period (ps) " + " ".join(f"{c * 1e12:+.1f}" for c in difference[shift:max(after) + 1]))
+    # Hold the runs equal up to the period of the write, since window A of the period in which the lines move
+    # already sees a few tenths of a ps of the step
+    return lock.step_alone(period_corrections(events, size), period_corrections(plain, size), before[:-1], after)
 
 
 def twin_settling(parameters, fraction=None, check=None):
@@ -785,7 +817,7 @@ def twin_settling(parameters, fraction=None, check=None):
     run without the step also gives the correction a period of a CHECK code step of that many sixteenths of an LSB."""
     figures = {}
     for attempt, phase in enumerate((0.0, math.pi)):
-        base, twin, after = twin_runs(parameters, phase, f"twin{attempt}", check)
+        base, twin, after, plain = twin_runs(parameters, phase, f"twin{attempt}", check)
         stepped = step_index(twin["refs"], STEP_SIZE)
         first = first_track(base)
         track_rows(base, 12, first + pull_in_periods(parameters["beta_model"]), min(stepped + after, len(base["refs"]) - 1))
@@ -819,8 +851,10 @@ def twin_settling(parameters, fraction=None, check=None):
             raise BenchError(f"the phase step fell {stepped - first} periods into TRACK, the transistors' "
                              f"{loop.STEP_PERIOD - loop.TRACK_PERIOD}")
         correction = check_correction(base, first)
-        report(f"check: {check}/16 LSB step corrects {correction * 1e12:+.2f} ps a period")
-        figures.update(code_step_ps=correction * 1e12, check_sixteenths=check)
+        alone = check_alone(base, plain, first)
+        report(f"check: {check}/16 LSB step corrects {correction * 1e12:+.2f} ps a period against the trend, "
+               f"{alone * 1e12:+.2f} ps alone")
+        figures.update(code_step_ps=correction * 1e12, code_step_alone_ps=alone * 1e12, check_sixteenths=check)
     return figures
 
 

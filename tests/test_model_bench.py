@@ -289,3 +289,43 @@ def test_freezing_offset_makes_the_advance_whole():
     assert bench.freezing_offset(8, 1.003e-9) == pytest.approx(2 * (100 - 40 * 2.5 / 1.003))
     with pytest.raises(bench.BenchError):
         bench.freezing_offset(4, 1e-9)
+
+
+def check_events(corrections, periods=22, start=2e-9):
+    """Output edges at N = 12 whose window A in period k is longer than window B by corrections[k]."""
+    t_ref = bench.T_REF
+    t_out = t_ref / 12
+    refs = start + t_ref * np.arange(periods + 1)
+    cycles = []
+    for k in range(periods):
+        lengths = np.full(12, t_out)
+        lengths[0] += corrections[k]
+        lengths[11] -= corrections[k]
+        cycles.extend(lengths)
+    edges = refs[0] + 0.1e-9 + np.concatenate([[0.0], np.cumsum(cycles)])
+    return {"refs": refs, "edges": edges, "injections": refs[:-1] + 0.3e-9}
+
+
+def test_check_alone_reads_the_step_without_the_shared_dither():
+    print("CHECK step alone: a ramp from the step's period on, over a shared dither and drift, both orders")
+    periods = np.arange(22)
+    first = 5
+    shared = 1e-12 * (0.4 * periods + np.where(periods % 4 == 1, 2.0, 0.0))
+    ramp = 1e-12 * np.where(periods >= 15, 2.0 * (periods - 14), 0.0)
+    plain, stepped = check_events(shared), check_events(shared + ramp)
+    assert bench.check_alone(stepped, plain, first) == pytest.approx(5e-12, abs=1e-15)
+    assert bench.check_alone(plain, stepped, first) == pytest.approx(-5e-12, abs=1e-15)
+
+    # the run with the step read against its own trend keeps part of the dither
+    assert abs(bench.check_correction(stepped, first) - 5e-12) > 0.2e-12
+
+
+def test_check_alone_refuses_runs_apart_or_too_short():
+    periods = np.arange(22)
+    first = 5
+    ramp = 1e-12 * np.where(periods >= 15, 2.0, 0.0)
+    apart = ramp + 1e-12 * np.where(periods == 9, 3.0, 0.0)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.check_alone(check_events(apart), check_events(np.zeros(22)), first)
+    with pytest.raises(bench.BenchError):
+        bench.check_alone(check_events(ramp, 17), check_events(np.zeros(17), 17), first)
