@@ -798,6 +798,8 @@ def analyse(setting, preset, ref_start, wave, failures, periods=PERIODS, step_at
         from_vfine[period_of[inside][1:]] = lock.vfine_corrections(t, wave["v(vfine)"], injections[inside],
                                                                     preset["vfine_start"], preset["volts_gain"])
         predicted = lock.step_against_trend(from_vfine, before, after)
+        print("loop: correction less its vfine prediction by period (ps) "
+              + " ".join(f"{c * 1e12:+.1f}" for c in by_period - from_vfine), file=sys.stderr)
         fine = np.linspace(refs[0], refs[-1], 20 * PERIODS + 1)
         shift = preset["volts_gain"] * lock.step_prediction(fine, step_at, preset["step_volts"], preset["tau"])
         accumulated = np.concatenate([[0.0], np.cumsum(0.5 * (shift[1:] + shift[:-1]) * np.diff(fine))])
