@@ -38,3 +38,28 @@ The beta row is met at every corner and the step row is missed at every corner, 
 3. Other trend lines, read the same way on both, from the printed corrections by period: over fewer periods before the step (5 to 11, or 7 to 11) at tt, 67 to 69 %; a parabola through periods 3 to 11, 104, 78 and 65 % at tt, ss_hot and ff_cold. Not kept.
 
 The linear prediction of the step through each one's own gain and DAC filter is 6.9 to 7.0 ps on both. The model's tuning curve has 0.463 % per LSB at its point against 0.434 % on the transistors' search (+6.6 %), and its DAC filter 305 ns against 283 ns, so the two gains nearly cancel. The model reads 5 % above its prediction at its own target and 31 % above it at the transistors' residual, while the transistors read 11 to 20 % below theirs. The spread of a few ps from period to period, from the modulator on the model and from the drift through the window on the transistors, is of the size of the 20 % band (about 1.2 ps). The row is therefore printed as missed with its best figure. A model twin for the CHECK step, which would remove the model's dither as the phase-step twin does, and a transistor reading that removes the drift, are the next steps.
+
+## The CHECK step under the modulator's dither and the ring's rise
+
+The step row was read again on the waves of the three runs above (signoff sim on the extracted ring core, `python -m gabilo.loop reanalyse`), and the model's CHECK run was repeated without its CTRL write from the same start, so that the difference of the two holds the step alone. Neither of the two suspected causes of a read one period apart holds: the code lines move in the same period on both.
+
+On the transistors the CTRL write lands on the clk edge of period 9 and the lines move 1.0 ns after the reference edge of period 11 at every corner, as ctrl's two registers (the held step, then the accumulator and the modulator) give. On the model the run with the step and the run without it have equal lines up to period 10 and differ from period 11 on, at every corner. The model's early rise at ss_hot (−1.8 ps in period 11 against a line at −3.2 ps) comes from a toggle of its modulator to code 145 in period 10, which the run without the step shows as well.
+
+The spread comes from the dither. Every one-period toggle of the code lines moves vfine through the DAC filter (214 to 373 ns, 11 to 19 reference periods) and shows in the corrections as a slow step of about 2 to 3 ps, so the toggles before the step tilt the line through periods 3 to 11, and those after it add to or take from the step. Both decks dither at their own fraction of the code (the model at its own target, the transistors at the spur run's code), so they toggle in different periods. A step of less than one LSB (10/16 at tt, 6/16 at ff_cold) also reaches the lines in a pattern that depends on the modulator's state: over periods 11 to 14 the model's lines with the step less those without it read 1 1 1 1 at ss_hot, 1 1 0 1 at tt and 0 0 1 0 at ff_cold, against an average of 16, 10 and 6 sixteenths a period.
+
+The transistors' ring also rises by itself. Their correction less the correction that their own vfine predicts through the free-running gain (printed by the bench as "correction less its vfine prediction by period") rises by 0.5 to 0.9 ps a period through periods 3 to 11 and by 0.35 to 0.5 ps a period after them, with a spread of about 1 ps from period to period, so the line through the periods before the step reads part of the step as trend. These are the model's reads and the transistors' read split in this way, in ps a period:
+
+| corner | transistors: measured | from their vfine | ring's own part | commanded step through their DAC filter | model: against the trend (row) | model: step alone | row |
+|---|---|---|---|---|---|---|---|
+| tt | 5.53 | 6.83 | −1.30 | 6.91 | 7.37 | 9.34 | 33.4 % |
+| ss_hot | 2.42 | 2.91 | −0.49 | 5.08 | 7.02 | 5.41 | 190 % |
+| ff_cold | 6.09 | 6.93 | −0.85 | 7.89 | 4.37 | 4.57 | 28.2 % |
+
+At ss_hot, where the step is a whole LSB and reaches the lines in the same pattern on both, the transistors' vfine reads 2.91 ps against the 5.08 ps that the commanded step gives through the filter: their modulator toggled up in periods 4 and 8 and not again until period 13, so the line through the periods before the step rises faster than the periods after it. The model's step alone at ss_hot (5.41 ps) is within 7 % of the transistors' commanded step through their filter, which holds no gain in lock.
+
+Attempts on this row, after the three above:
+
+4. The model's CHECK run repeated without its CTRL write, and the step read as the difference (`code_step_alone_ps`, printed beside the row by the model's twin). It takes out the model's dither and trend, but the transistors have no such partner run, so the row still compares the trend reads. Kept as a printed figure.
+5. The step carried by the twin instead of the spur run, so that the twin less the spur run after the phase step holds the step. Refuted on the model before it was built: a few periods after the 50 ps phase step, once the TDC has read it, ctrl's Δ differs between the twin and the run without it at every corner (for example −1 against +1 at ss_hot), so the accumulator and the modulator's pattern differ for the rest of the run and the difference would hold a dither of its own.
+
+A read of the step alone on the transistors needs the spur run twice from the same start, with and without the CTRL write, over all 16 periods. At 0.75 CPU-minutes a period (15.7 CPU-minutes for the spur run and twin at tt) that adds about 12 CPU-minutes a corner to the 25 to 30 of the bench, so it was not built. The row stays missed with its best figures above (tt 33.4 %, ss_hot 190 %, ff_cold 28.2 %). Even with both steps read alone, a step of 6/16 or 10/16 LSB reaches the lines in a pattern that the modulator's state sets, so the two decks agree to 20 % only when they enter the step in the same modulator state or the read spans enough periods that the pattern averages out.
