@@ -59,7 +59,7 @@ At ss_hot, where the step is a whole LSB and reaches the lines in the same patte
 
 Attempts on this row, after the three above:
 
-4. The model's CHECK run repeated without its CTRL write, and the step read as the difference (`code_step_alone_ps`, printed beside the row by the model's twin). It takes out the model's dither and trend, but the transistors have no such partner run, so the row still compares the trend reads. Kept as a printed figure.
+4. The model's CHECK run repeated without its CTRL write, and the step read as the difference (`code_step_alone_ps`, printed beside the row by the model's twin). It takes out the model's dither and trend, but the transistors have no such partner run, so the row still compares the trend reads. Kept as a printed figure. The third model run raises the model's twin from 23 to 31 CPU-seconds to 55 to 67 (reanalysis of the three runs), and the reanalysis gives the row's figures unchanged.
 5. The step carried by the twin instead of the spur run, so that the twin less the spur run after the phase step holds the step. Refuted on the model before it was built: a few periods after the 50 ps phase step, once the TDC has read it, ctrl's Δ differs between the twin and the run without it at every corner (for example −1 against +1 at ss_hot), so the accumulator and the modulator's pattern differ for the rest of the run and the difference would hold a dither of its own.
 
 A read of the step alone on the transistors needs the spur run twice from the same start, with and without the CTRL write, over all 16 periods. At 0.75 CPU-minutes a period (15.7 CPU-minutes for the spur run and twin at tt) that adds about 12 CPU-minutes a corner to the 25 to 30 of the bench, so it was not built. The row stays missed with its best figures above (tt 33.4 %, ss_hot 190 %, ff_cold 28.2 %). Even with both steps read alone, a step of 6/16 or 10/16 LSB reaches the lines in a pattern that the modulator's state sets, so the two decks agree to 20 % only when they enter the step in the same modulator state or the read spans enough periods that the pattern averages out.
