@@ -41,21 +41,21 @@ The linear prediction of the step through each one's own gain and DAC filter is 
 
 ## The CHECK step under the modulator's dither and the ring's rise
 
-The step row was read again on the waves of the three runs above (signoff sim on the extracted ring core, `python -m gabilo.loop reanalyse`), and the model's CHECK run was repeated without its CTRL write from the same start, so that the difference of the two holds the step alone. Neither of the two suspected causes of a read one period apart holds: the code lines move in the same period on both.
+The step row was read again on the waves of the three runs above (signoff sim on the extracted ring core, `python -m gabilo.loop reanalyse`), and the model's CHECK run was repeated without its CTRL write from the same start, so that the difference of the two holds the step alone. The two decks do not write or read the step a period apart: the step reaches ctrl's modulator in the same period on both.
 
-On the transistors the CTRL write lands on the clk edge of period 9 and the lines move 1.0 ns after the reference edge of period 11 at every corner, as ctrl's two registers (the held step, then the accumulator and the modulator) give. On the model the run with the step and the run without it have equal lines up to period 10 and differ from period 11 on, at every corner. The model's early rise at ss_hot (−1.8 ps in period 11 against a line at −3.2 ps) comes from a toggle of its modulator to code 145 in period 10, which the run without the step shows as well.
+On the transistors at ss_hot, where the step is a whole LSB, the CTRL write lands on the clk edge of period 9 and the lines move from 145 to 146 1.0 ns after the reference edge of period 11, two clk edges later as ctrl's held step and accumulator give. At tt and ff_cold the step is a fraction of an LSB, and its first toggle on the transistors' lines cannot be told from the dither without a run that lacks it. On the model the run with the step and the run without it have equal lines up to period 10. They first differ in period 11 at ss_hot and tt, and in period 13 at ff_cold, where the 6/16 step first carries the modulator over. The model's early rise at ss_hot (−1.8 ps in period 11 against a line at −3.2 ps) comes from a toggle of its modulator to code 145 in period 10, which the run without the step shows as well.
 
-The spread comes from the dither. Every one-period toggle of the code lines moves vfine through the DAC filter (214 to 373 ns, 11 to 19 reference periods) and shows in the corrections as a slow step of about 2 to 3 ps, so the toggles before the step tilt the line through periods 3 to 11, and those after it add to or take from the step. Both decks dither at their own fraction of the code (the model at its own target, the transistors at the spur run's code), so they toggle in different periods. A step of less than one LSB (10/16 at tt, 6/16 at ff_cold) also reaches the lines in a pattern that depends on the modulator's state: over periods 11 to 14 the model's lines with the step less those without it read 1 1 1 1 at ss_hot, 1 1 0 1 at tt and 0 0 1 0 at ff_cold, against an average of 16, 10 and 6 sixteenths a period.
+The spread comes from the dither. Every period that the lines spend one LSB away from their mean moves vfine through the DAC filter (214 to 373 ns, 11 to 19 reference periods) and shows in the corrections of the following periods as a step of 3 to 12 ps (ss_hot to ff_cold) that decays with the filter. The toggles before the step therefore tilt the line through periods 3 to 11, and those after it add to or take from the step. Both decks dither at their own fraction of the code (the model at its own target, the transistors at the spur run's code), so they toggle in different periods. A step of less than one LSB (10/16 at tt, 6/16 at ff_cold) also reaches the lines in a pattern that depends on the modulator's state: over periods 11 to 14 the model's lines with the step less those without it read 1 1 1 1 at ss_hot, 1 1 0 1 at tt and 0 0 1 0 at ff_cold, against an average of 16, 10 and 6 sixteenths a period.
 
-The transistors' ring also rises by itself. Their correction less the correction that their own vfine predicts through the free-running gain (printed by the bench as "correction less its vfine prediction by period") rises by 0.5 to 0.9 ps a period through periods 3 to 11 and by 0.35 to 0.5 ps a period after them, with a spread of about 1 ps from period to period, so the line through the periods before the step reads part of the step as trend. These are the model's reads and the transistors' read split in this way, in ps a period:
+The transistors' ring also rises by itself. Their correction less the correction that their own vfine predicts through the free-running gain (printed by the bench as "correction less its vfine prediction by period") rises by 0.5 to 0.9 ps a period through periods 3 to 11 and by 0.35 to 0.5 ps a period after them, with a spread of about 1 ps from period to period, so the line through the periods before the step reads part of the step as trend. The table splits the transistors' read into its vfine part and the rest, beside the model's two reads, in ps a period:
 
-| corner | transistors: measured | from their vfine | ring's own part | commanded step through their DAC filter | model: against the trend (row) | model: step alone | row |
+| corner | transistors: measured | from their vfine | measured less vfine | commanded step through their DAC filter | model: against the trend (row) | model: step alone | row |
 |---|---|---|---|---|---|---|---|
 | tt | 5.53 | 6.83 | −1.30 | 6.91 | 7.37 | 9.34 | 33.4 % |
 | ss_hot | 2.42 | 2.91 | −0.49 | 5.08 | 7.02 | 5.41 | 190 % |
 | ff_cold | 6.09 | 6.93 | −0.85 | 7.89 | 4.37 | 4.57 | 28.2 % |
 
-At ss_hot, where the step is a whole LSB and reaches the lines in the same pattern on both, the transistors' vfine reads 2.91 ps against the 5.08 ps that the commanded step gives through the filter: their modulator toggled up in periods 4 and 8 and not again until period 13, so the line through the periods before the step rises faster than the periods after it. The model's step alone at ss_hot (5.41 ps) is within 7 % of the transistors' commanded step through their filter, which holds no gain in lock.
+At ss_hot, where the step is a whole LSB and reaches the lines in the same pattern on both, the transistors' vfine reads 2.91 ps against the 5.08 ps that the commanded step gives through the filter: their modulator toggled up in periods 4 and 8 and not again until period 13, so the line through the periods before the step rises faster than the periods after it. The model's step alone at ss_hot (5.41 ps) is within 7 % of the transistors' commanded step through their filter, a figure that takes their free-running gain and so leaves out any loss of gain in lock.
 
 Attempts on this row, after the three above:
 
