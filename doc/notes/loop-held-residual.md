@@ -47,7 +47,7 @@ On the transistors at ss_hot, where the step is a whole LSB, the CTRL write land
 
 The spread comes from the dither. Every period that the lines spend one LSB away from their mean moves vfine through the DAC filter (214 to 373 ns, 11 to 19 reference periods) and shows in the corrections of the following periods as a step of 3 to 12 ps (ss_hot to ff_cold) that decays with the filter. The toggles before the step therefore tilt the line through periods 3 to 11, and those after it add to or take from the step. Both decks dither at their own fraction of the code (the model at its own target, the transistors at the spur run's code), so they toggle in different periods. A step of less than one LSB (10/16 at tt, 6/16 at ff_cold) also reaches the lines in a pattern that depends on the modulator's state: over periods 11 to 14 the model's lines with the step less those without it read 1 1 1 1 at ss_hot, 1 1 0 1 at tt and 0 0 1 0 at ff_cold, against an average of 16, 10 and 6 sixteenths a period.
 
-The transistors' ring also rises by itself. Their correction less the correction that their own vfine predicts through the free-running gain (printed by the bench as "correction less its vfine prediction by period") rises by 0.5 to 0.9 ps a period through periods 3 to 11 and by 0.35 to 0.5 ps a period after them, with a spread of about 1 ps from period to period, so the line through the periods before the step reads part of the step as trend. The table splits the transistors' read into its vfine part and the rest, beside the model's two reads, in ps a period:
+The transistors' ring also rises by itself. Their correction less the correction that their own vfine predicts through the free-running gain (printed by the bench as "correction less its vfine prediction by period"), which holds that rise and any difference of the gain in lock from the free-running one, rises by 0.5 to 0.9 ps a period through periods 3 to 11 and by 0.35 to 0.5 ps a period after them, with a spread of about 1 ps from period to period, so the line through the periods before the step reads part of the step as trend. The table splits the transistors' read into its vfine part and the rest, beside the model's two reads, in ps a period:
 
 | corner | transistors: measured | from their vfine | measured less vfine | commanded step through their DAC filter | model: against the trend (row) | model: step alone | row |
 |---|---|---|---|---|---|---|---|
