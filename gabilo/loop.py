@@ -1166,6 +1166,7 @@ def model_agreement(figures, found):
 
 def main(argv):
     setting = deck.Setting()
+    deck.echo_progress(setting)
     if argv == ["reanalyse"]:
         figures, failures = reanalyse(setting)
     elif argv:

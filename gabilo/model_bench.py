@@ -1137,7 +1137,9 @@ def fitted(setting):
 
 def main(argv):
     if argv in (["model"], ["sweep"], ["fit"]):
-        return {"model": bench, "sweep": sweep, "fit": fitted}[argv[0]](deck.Setting())
+        setting = deck.Setting()
+        deck.echo_progress(setting)
+        return {"model": bench, "sweep": sweep, "fit": fitted}[argv[0]](setting)
     if len(argv) in (2, 3) and argv[0] == "twin":
         try:
             fraction = float(argv[1])
@@ -1150,7 +1152,9 @@ def main(argv):
             if not argv[2].isdigit() or not 1 <= int(argv[2]) <= 255:
                 raise BenchError(f"the CHECK step must be a whole number of sixteenths from 1 to 255, not {argv[2]}")
             check = int(argv[2])
-        return twin(deck.Setting(), fraction, check)
+        setting = deck.Setting()
+        deck.echo_progress(setting)
+        return twin(setting, fraction, check)
     print("usage: python -m gabilo.model_bench model|sweep|fit|twin FRACTION [CHECK]", file=sys.stderr)
     return 2
 
