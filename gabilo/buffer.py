@@ -1,6 +1,10 @@
 """Buffer duty bench"""
 
-import resource
+import math
+import os
+import pathlib
+import re
+import subprocess
 import sys
 
 import numpy as np
@@ -12,59 +16,56 @@ RATIOS = {400: (0, 0), 500: (0, 1), 600: (1, 0)}
 KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_4",)
 LOGIC_LOADS = {"hit": "5f", "div_out": "5f", "s5": "5f", "s4": "5f", "s3": "5f", "s2": "5f", "s1": "5f",
                "s0": "5f", "miss": "5f", "en": "10f", "sel": "10f"}
-EDGE = 100e-12
+INPUTS = tuple(f"band{k}" for k in range(4)) + tuple(f"c{k}" for k in range(8)) + ("nsel1", "nsel0", "inj", "rst",
+                                                                                   "step")
 DRIVE_OHMS = 1000
+BANDS = 16
+CODES = 256
 
-# Run plan
+# Measured segments, each its own transient from its own operating point
 STEPS_PER_PERIOD = 25
-FIRST_SETTLE = 20e-9
-NEXT_SETTLE = 5e-9
+SETTLE = 20e-9
 WINDOW = 20e-9
-SLOWEST = 0.85
+SLOWEST = 0.97
 END_GUARD = 0.3e-9
 DRIFT_LIMIT = 0.3
-FREQUENCY_LIMIT = 0.2
+FREQUENCY_LIMIT = 0.01
 CYCLE_SPREAD = 0.2
 
-# One code and a band for each target, from `python -m gabilo.buffer --table` at each corner
-TABLE = {
-    "tt": (109, {400: 7, 500: 4, 600: 3}),
-    "ss_hot": (151, {400: 5, 500: 3, 600: 2}),
-    "ff_cold": (128, {400: 12, 500: 8, 600: 6}),
-}
+# Search on the sample's own ring. Each attempt at a code starts a segment and reads the frequency at a break
+# after CHECK_PERIODS, then resumes the segment to its end if the ring is within SEARCH_TOLERANCE, so that
+# the operating point of the last attempt serves the measurement too.
+PROBE_BANDS = (3, 9, 15)
+PROBE_CODE = 128
+PROBE_STEP = 60e-12
+PROBE_HOLD = 14e-9
+PROBE_SETTLE = 3e-9
+CHECK_SETTLE_PERIODS = 3
+CHECK_PERIODS = 8
+SEARCH_TOLERANCE = 0.008
+SEARCH_ROUNDS = 8
 
-# Table search
-SEARCH_BANDS = {"tt": {400: 7, 500: 4, 600: 3}, "ss_hot": {400: 5, 500: 3, 600: 2}, "ff_cold": {400: 12, 500: 8, 600: 6}}
-SEARCH_CODES = (128, 192)
-SEARCH_ROUNDS = 4
-SEARCH_STOP = 16e-9
-SEARCH_FROM = 5e-9
+# Starting guess of the tuning gain near mid-code only, which the sample's own runs correct (0.45 to 0.75 %
+# a code on the drawn ring at tt and ff_cold)
+GAIN_GUESS = 0.006
 
 
 class Segment:
-    """One target frequency held from start to stop, measured over the last cycles before stop.
+    """One target measured over the last cycles of its own transient.
 
     The measured window is one divider period (N cycles) and the settling check before it half of one, and
     both fit after the settling time in a ring SLOWEST times its target."""
 
-    def __init__(self, mhz, band, start, settle):
+    def __init__(self, mhz, band, code, settle=SETTLE):
         self.mhz = mhz
         self.band = band
-        self.start = start
+        self.code = code
+        self.start = 0.0
         self.cycles = round(WINDOW * mhz * 1e6)
         self.earlier_cycles = self.cycles // 2
         record = (self.cycles + self.earlier_cycles) / (SLOWEST * mhz * 1e6)
-        self.stop = start + settle + record + END_GUARD
-
-
-def schedule(bands):
-    """The three targets one after another in one transient, so that the operating point is solved once."""
-    segments, start = [], 0.0
-    for index, mhz in enumerate(TARGETS_MHZ):
-        segment = Segment(mhz, bands[mhz], start, FIRST_SETTLE if index == 0 else NEXT_SETTLE)
-        segments.append(segment)
-        start = segment.stop
-    return segments
+        self.stop = settle + record + END_GUARD
+        self.step = 1e-6 / mhz / STEPS_PER_PERIOD
 
 
 def ring_start(vdd):
@@ -89,38 +90,312 @@ def blocks():
     return lines
 
 
-def stepped_level(name, levels, vdd):
-    """A logic input that takes one level a segment, with real edges, through the driver's resistance."""
-    points = [f"0 {vdd * levels[0][1]:.4f}"]
-    for start, high in levels[1:]:
-        points.append(f"{start:.4e} {points[-1].split()[1]}")
-        points.append(f"{start + EDGE:.4e} {vdd * high:.4f}")
-    return f"V{name} {name}_drv 0 pwl({' '.join(points)})\nR{name} {name}_drv {name} {DRIVE_OHMS}"
+def build_deck(setting):
+    """The circuit alone, every logic input a static level that the session alters between runs.
 
-
-def build_deck(setting, code, segments):
+    Every run of a sample is made in one ngspice process on this one circuit, so that the search and the
+    measurement see the same mismatch."""
     vdd = setting.vdd
     lines = [f"* Buffer duty bench, {setting.corner}", setting.includes(KIT_CELLS), ""] + blocks()
-
-    # code and fixed inputs held, band and ratio stepped per segment
-    code_bits = dict(zip([f"c{k}" for k in reversed(range(8))], deck.bits(code, 8)))
-    lines += [deck.level(name, name, high, vdd) for name, high in code_bits.items()]
-    lines += [deck.level(name, name, 0, vdd) for name in ("inj", "rst", "step")]
-    stepped = {}
-    for segment in segments:
-        bits = dict(zip([f"band{k}" for k in reversed(range(4))], deck.bits(segment.band, 4)))
-        bits.update(zip(("nsel1", "nsel0"), RATIOS[segment.mhz]))
-        for name, high in bits.items():
-            stepped.setdefault(name, []).append((segment.start, high))
-    lines += [stepped_level(name, levels, vdd) for name, levels in stepped.items()]
-
-    # one transient at the fastest target's step
-    step = 1e-6 / max(TARGETS_MHZ) / STEPS_PER_PERIOD
-    lines += [ring_start(vdd), deck.TRANSIENT_OPTIONS, "", ".control", "set num_threads=1", "set wr_singlescale",
-              "set wr_vecnames", "option numdgt=8", f"tran {step:.4e} {segments[-1].stop:.4e} 0 {step:.4e}",
-              "wrdata duty.txt v(clk_out) v(p2)",
-              "rusage totiter traniter tranpoints trantime", ".endc", ".end", ""]
+    lines += [deck.level(name, name, 0, vdd, DRIVE_OHMS) for name in INPUTS]
+    lines += [ring_start(vdd), deck.TRANSIENT_OPTIONS, ".end", ""]
     return "\n".join(lines)
+
+
+def input_levels(band, code, mhz, vdd):
+    """alter commands for the band, code and ratio of one run."""
+    levels = dict(zip([f"band{k}" for k in reversed(range(4))], deck.bits(band, 4)))
+    levels.update(zip([f"c{k}" for k in reversed(range(8))], deck.bits(code, 8)))
+    levels.update(zip(("nsel1", "nsel0"), RATIOS[mhz]))
+    return [f"alter v{name} dc={vdd * high:.4f}" for name, high in levels.items()]
+
+
+PAUSE = re.compile(r"simulation interrupted|pause requested|condition met: stop", re.IGNORECASE)
+
+
+class Session:
+    """One ngspice process in pipe mode, which keeps one circuit, and so one mismatch sample, for every run."""
+
+    def __init__(self, text, folder, name):
+        self.folder = folder
+        self.name = name
+        self.log_path = folder / f"{name}.log"
+        (folder / f"{name}.sp").write_text(text)
+        self.log = open(self.log_path, "w")
+        self.count = 0
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except FileNotFoundError:
+            raise ngspice.SimulationError("ngspice is not on PATH, so the bench was not run") from None
+        self.command(["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"])
+
+    def command(self, lines, breaks=False):
+        """Send lines, wait for them to finish and check what ngspice printed. With breaks, the notes of a
+        transient paused at a stop condition are expected and not taken for errors."""
+        self.count += 1
+        marker = f"buffer_bench_done_{self.count}"
+        try:
+            self.process.stdin.write("\n".join(lines + [f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise ngspice.SimulationError(f"ngspice stopped, log {self.log_path}") from None
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(output))
+                self.log.flush()
+                raise ngspice.SimulationError(f"ngspice stopped before it finished {lines[-1]!r}, log {self.log_path}")
+            if line.strip() == marker:
+                break
+            output.append(line)
+        text = "".join(output)
+        self.log.write(text)
+        self.log.flush()
+        if breaks:
+            text = "\n".join(line for line in text.splitlines() if not PAUSE.search(line))
+        problems = ngspice.errors(text)
+        if problems:
+            quoted = "\n  ".join(problems[:5])
+            raise ngspice.SimulationError(f"ngspice reported {len(problems)} error lines, log {self.log_path}:\n  {quoted}")
+        return text
+
+    def transient(self, alters, step, stop, data, vectors):
+        """One transient from its own operating point, written to data."""
+        return self.stepped([(alters, stop)], step, data, vectors)
+
+    def stepped(self, settings, step, data, vectors):
+        """One transient through settings [(alters, until)], each setting's levels held from the previous
+        break to its own time, written to data."""
+        path = self.folder / data
+        path.unlink(missing_ok=True)
+        stop = settings[-1][1]
+        for index, (alters, until) in enumerate(settings):
+            lines = list(alters) if index == 0 else ["delete all"] + list(alters)
+            if index < len(settings) - 1:
+                lines.append(f"stop when time > {until:.4e}")
+            lines.append(f"tran {step:.4e} {stop:.4e} 0 {step:.4e}" if index == 0 else "resume")
+            self.command(lines, breaks=True)
+        self.command([f"wrdata {data} {' '.join(vectors)}", "destroy all"])
+        if not path.is_file():
+            raise ngspice.SimulationError(f"ngspice wrote no {data}, log {self.log_path}")
+        return path
+
+    def start(self, alters, step, stop, until, data, vectors):
+        """A transient to stop, paused after until, with what it holds so far written to data."""
+        path = self.folder / data
+        path.unlink(missing_ok=True)
+        self.command(list(alters) + [f"stop when time > {until:.4e}", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+                                     f"wrdata {data} {' '.join(vectors)}"], breaks=True)
+        if not path.is_file():
+            raise ngspice.SimulationError(f"ngspice wrote no {data}, log {self.log_path}")
+        return path
+
+    def finish(self, data, vectors):
+        """Resume the paused transient to its stop and write it to data."""
+        path = self.folder / data
+        path.unlink(missing_ok=True)
+        self.command(["delete all", "resume"], breaks=True)
+        self.command([f"wrdata {data} {' '.join(vectors)}", "destroy all"])
+        if not path.is_file():
+            raise ngspice.SimulationError(f"ngspice wrote no {data}, log {self.log_path}")
+        return path
+
+    def drop(self):
+        """Abandon the paused transient."""
+        self.command(["delete all", "destroy all"])
+
+    def cpu_seconds(self):
+        """CPU time of the running ngspice process, from the kernel's account of it."""
+        fields = (pathlib.Path("/proc") / str(self.process.pid) / "stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.log.write(self.process.stdout.read())
+            self.process.wait()
+        self.log.close()
+        return self.process.returncode
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        if self.process.poll() is None and exception[0] is not None:
+            self.process.kill()
+        self.close()
+
+
+class Ring:
+    """Runs of one sample's ring in its session, each from its own operating point."""
+
+    def __init__(self, session, vdd, corner):
+        self.session = session
+        self.vdd = vdd
+        self.corner = corner
+        self.runs = 0
+
+    def probe(self, bands):
+        """Frequency of each band at the probe code, the bands stepped one after another in one transient."""
+        self.runs += 1
+        settings = [(input_levels(band, PROBE_CODE, TARGETS_MHZ[0], self.vdd), PROBE_HOLD * (index + 1))
+                    for index, band in enumerate(bands)]
+        data = self.session.stepped(settings, PROBE_STEP, "probe.txt", ["v(p2)"])
+        wave = measure.read_wrdata(data, ["v(p2)"])
+        found = []
+        for index, band in enumerate(bands):
+            start = PROBE_HOLD * index + PROBE_SETTLE
+            found.append(measure.frequency(wave["time"], wave["v(p2)"], self.vdd / 2, start, PROBE_HOLD * (index + 1)))
+            print(f"buffer: {self.corner} band {band:2d} code {PROBE_CODE}: {found[-1] / 1e6:7.2f} MHz, ngspice at "
+                  f"{self.session.cpu_seconds():.1f} CPU-s", file=sys.stderr)
+        return found
+
+    def attempt(self, segment, tolerance):
+        """Frequency after CHECK_PERIODS, and the segment's duty, drift and frequency when the ring is then
+        within tolerance of its target (None otherwise)."""
+        self.runs += 1
+        period = 1e-6 / segment.mhz
+        levels = input_levels(segment.band, segment.code, segment.mhz, self.vdd)
+        data = self.session.start(levels, segment.step, segment.stop, CHECK_PERIODS * period, f"check_{self.runs}.txt",
+                                  ["v(p2)"])
+        wave = measure.read_wrdata(data, ["v(p2)"])
+        early = measure.frequency(wave["time"], wave["v(p2)"], self.vdd / 2, CHECK_SETTLE_PERIODS * period,
+                                  wave["time"][-1])
+        print(f"buffer: {self.corner} {segment.mhz} MHz, band {segment.band:2d} code {segment.code:3d}: "
+              f"{early / 1e6:7.2f} MHz, ngspice at {self.session.cpu_seconds():.1f} CPU-s", file=sys.stderr)
+        if abs(early / (segment.mhz * 1e6) - 1) > tolerance:
+            self.session.drop()
+            return early, None
+        data = self.session.finish(f"duty_{segment.mhz}.txt", ["v(clk_out)", "v(p2)"])
+        wave = measure.read_wrdata(data, ["v(clk_out)"])
+        return early, segment_duty(wave["time"], wave["v(clk_out)"], self.vdd, segment)
+
+
+def band_guess(probes, hz):
+    """Band whose period at the probe code is nearest the target's, on straight lines through the probes'
+    periods, and the frequency that this gives there."""
+    bands = np.array([band for band, _ in probes], dtype=float)
+    frequencies = np.array([f for _, f in probes], dtype=float)
+    if bands.size < 2 or np.any(np.diff(bands) <= 0):
+        raise measure.MeasureError(f"the probes need two or more bands in rising order, got {bands.tolist()}")
+    if not (np.all(np.isfinite(frequencies)) and np.all(frequencies > 0) and hz > 0):
+        raise measure.MeasureError(f"frequencies must be positive, got {frequencies.tolist()} and {hz!r}")
+    periods = 1 / frequencies
+    if np.any(np.diff(periods) <= 0):
+        raise measure.MeasureError(f"the probes ran at {(frequencies / 1e6).round(1).tolist()} MHz, so the bank "
+                                   f"does not slow the ring")
+
+    # periods of every band, the end pieces extended
+    every = np.arange(BANDS, dtype=float)
+    guess = np.interp(every, bands, periods)
+    low, high = every < bands[0], every > bands[-1]
+    guess[low] = periods[0] + (every[low] - bands[0]) * (periods[1] - periods[0]) / (bands[1] - bands[0])
+    guess[high] = periods[-1] + (every[high] - bands[-1]) * (periods[-1] - periods[-2]) / (bands[-1] - bands[-2])
+    guess = np.maximum(guess, periods.min() / 4)
+    band = int(np.argmin(np.abs(np.log(guess * hz))))
+    return band, 1 / guess[band]
+
+
+def local_gain(tried, hz):
+    """Fractional frequency a code, from the two tried codes nearest the target, or the guess from one."""
+    ranked = sorted(tried.items(), key=lambda item: abs(math.log(item[1] / hz)))
+    if len(ranked) >= 2:
+        (code_a, f_a), (code_b, f_b) = ranked[:2]
+        gain = math.log(f_a / f_b) / (code_a - code_b)
+        if gain > 0:
+            return gain
+    return GAIN_GUESS
+
+
+def next_code(tried, hz):
+    """Code for the next attempt from {code: f} of one band, or None when the code nearest the target was
+    already run."""
+    if not tried:
+        raise measure.MeasureError("no code has been run in this band")
+    best, f_best = min(tried.items(), key=lambda item: abs(math.log(item[1] / hz)))
+    code = int(min(CODES - 1, max(0, round(best + math.log(hz / f_best) / local_gain(tried, hz)))))
+    return None if code in tried else code
+
+
+class Target:
+    """Band and code of one target on one sample's ring, moved by each attempt."""
+
+    def __init__(self, mhz, band, code):
+        self.mhz = mhz
+        self.hz = mhz * 1e6
+        self.band = band
+        self.code = code
+        self.tried = {}
+        self.bands_left = BANDS
+
+    def best(self):
+        return min(self.tried, key=lambda key: abs(math.log(self.tried[key] / self.hz)))
+
+    def record(self, f):
+        """Take an attempt's frequency and move to the next code, or to the next band when the best code sits
+        at an end of this one and misses the target. False when the best code is the one left to take."""
+        self.tried[self.code] = f
+        code = next_code(self.tried, self.hz)
+        if code is not None:
+            self.code = code
+            return True
+        self.code = self.best()
+        f = self.tried[self.code]
+        if abs(f / self.hz - 1) <= SEARCH_TOLERANCE or self.bands_left <= 1:
+            return False
+        if self.code == CODES - 1 and f < self.hz and self.band > 0:
+            self.band -= 1
+        elif self.code == 0 and f > self.hz and self.band < BANDS - 1:
+            self.band += 1
+        else:
+            return False
+        self.bands_left -= 1
+        self.tried = {}
+        self.code = PROBE_CODE
+        return True
+
+
+def first_targets(probes):
+    """Each target's band from the probes and its first code from the guessed gain."""
+    targets = []
+    for mhz in TARGETS_MHZ:
+        band, f = band_guess(probes, mhz * 1e6)
+        code = int(min(CODES - 1, max(0, round(PROBE_CODE + math.log(mhz * 1e6 / f) / GAIN_GUESS))))
+        targets.append(Target(mhz, band, code))
+    return targets
+
+
+def measure_target(ring, target):
+    """Attempts at the target's codes until one runs within SEARCH_TOLERANCE and its segment is measured
+    within FREQUENCY_LIMIT. The best code is measured at FREQUENCY_LIMIT when no code comes nearer."""
+    tolerance = SEARCH_TOLERANCE
+    for _ in range(SEARCH_ROUNDS):
+        segment = Segment(target.mhz, target.band, target.code)
+        early, result = ring.attempt(segment, tolerance)
+        if result is not None:
+            duty, drift, frequency = result
+            print(f"buffer: {ring.corner} {target.mhz} MHz measured at {frequency / 1e6:.2f} MHz, duty {duty:.3f} %, "
+                  f"ngspice at {ring.session.cpu_seconds():.1f} CPU-s", file=sys.stderr)
+            if abs(frequency / target.hz - 1) <= FREQUENCY_LIMIT:
+                return segment, duty, drift, frequency
+            early = frequency
+        if not target.record(early):
+            tolerance = FREQUENCY_LIMIT
+    raise measure.MeasureError(f"no code of band {target.band} ran within {100 * FREQUENCY_LIMIT:g} % of "
+                               f"{target.mhz} MHz in {SEARCH_ROUNDS} attempts (best {target.tried[target.best()] / 1e6:.2f} MHz)")
+
+
+def measure_targets(ring):
+    """Probe the bands, then find and measure each target."""
+    probes = list(zip(PROBE_BANDS, ring.probe(PROBE_BANDS)))
+    results = {target.mhz: measure_target(ring, target) for target in first_targets(probes)}
+    return figures_of(results)
 
 
 def cycle_duty(t, v, level, stop, cycles, start=None, earlier_cycles=None):
@@ -175,113 +450,55 @@ def worst_duty(duties):
     return max(values, key=lambda value: abs(value - 50.0))
 
 
-def measure_segments(t, v, vdd, segments):
-    """Duty and frequency of each segment at the 50 % supply crossing, checked for settling and frequency."""
+def segment_duty(t, v, vdd, segment):
+    """Duty, its drift over the window and a half, and frequency of one segment at the 50 % supply crossing."""
     level = measure._scalar(vdd, "vdd", positive=True) / 2
+    duty, earlier, frequency = cycle_duty(t, v, level, segment.stop - END_GUARD, segment.cycles, segment.start,
+                                          segment.earlier_cycles)
+    if abs(duty - earlier) > DRIFT_LIMIT:
+        raise measure.MeasureError(f"the duty at {segment.mhz} MHz moved from {earlier:.3f} to {duty:.3f} % "
+                                   f"over the last window and a half, so the buffer's bias has not settled")
+    return duty, duty - earlier, frequency
+
+
+def figures_of(results):
+    """Figures from {mhz: (segment, duty, drift, frequency)} of every target, each within FREQUENCY_LIMIT."""
     figures = {}
-    for segment in segments:
-        duty, earlier, frequency = cycle_duty(t, v, level, segment.stop - END_GUARD, segment.cycles, segment.start,
-                                              segment.earlier_cycles)
-        if abs(duty - earlier) > DRIFT_LIMIT:
-            raise measure.MeasureError(f"the duty at {segment.mhz} MHz moved from {earlier:.3f} to {duty:.3f} % "
-                                       f"over the last window and a half, so the buffer's bias has not settled")
-        error = frequency / (segment.mhz * 1e6) - 1
+    for mhz in TARGETS_MHZ:
+        if mhz not in results:
+            raise measure.MeasureError(f"no measurement at {mhz} MHz")
+        segment, duty, drift, frequency = results[mhz]
+        error = frequency / (mhz * 1e6) - 1
         if abs(error) > FREQUENCY_LIMIT:
-            raise measure.MeasureError(f"the ring ran at {frequency / 1e6:.1f} MHz, {100 * error:+.1f} % off "
-                                       f"{segment.mhz} MHz, so the band and code table does not fit this corner")
-        figures[f"duty_{segment.mhz}_pct"] = duty
-        figures[f"duty_drift_{segment.mhz}_pct"] = duty - earlier
-        figures[f"f_{segment.mhz}_mhz"] = frequency / 1e6
-    figures["duty_pct"] = worst_duty(figures[f"duty_{mhz}_pct"] for mhz in TARGETS_MHZ)
+            raise measure.MeasureError(f"the ring ran at {frequency / 1e6:.2f} MHz, {100 * error:+.2f} % off "
+                                       f"{mhz} MHz, beyond the {100 * FREQUENCY_LIMIT:g} % that the bench allows")
+        figures[f"duty_{mhz}_pct"] = duty
+        figures[f"duty_drift_{mhz}_pct"] = drift
+        figures[f"f_{mhz}_mhz"] = frequency / 1e6
+        figures[f"f_error_{mhz}_pct"] = 100 * error
+        figures[f"band_{mhz}"] = segment.band
+        figures[f"code_{mhz}"] = segment.code
+    worst = worst_duty(figures[f"duty_{mhz}_pct"] for mhz in TARGETS_MHZ)
+    figures["duty_pct"] = worst
+    figures["duty_worst_mhz"] = next(mhz for mhz in TARGETS_MHZ if figures[f"duty_{mhz}_pct"] == worst)
+    errors = [figures[f"f_error_{mhz}_pct"] for mhz in TARGETS_MHZ]
+    figures["f_error_worst_pct"] = max(errors, key=abs)
     return figures
-
-
-def search_deck(setting, points):
-    """Short free-running runs at each (band, code) from its own operating point."""
-    vdd = setting.vdd
-    names = [f"band{k}" for k in range(4)] + [f"c{k}" for k in range(8)] + ["inj", "rst", "step", "nsel1", "nsel0"]
-    lines = [f"* Buffer duty bench search, {setting.corner}", setting.includes(KIT_CELLS), ""] + blocks()
-    lines += [deck.level(name, name, 0, vdd) for name in names]
-    lines += [ring_start(vdd), deck.TRANSIENT_OPTIONS, "", ".control", "set num_threads=1", "set wr_singlescale",
-              "set wr_vecnames"]
-    for index, (band, code) in enumerate(points):
-        levels = dict(zip([f"band{k}" for k in reversed(range(4))], deck.bits(band, 4)))
-        levels.update(zip([f"c{k}" for k in reversed(range(8))], deck.bits(code, 8)))
-        lines += [f"alter v{name} dc={vdd * high:.4f}" for name, high in levels.items()]
-        lines += [f"tran 20p {SEARCH_STOP:.4e} 0 20p", f"wrdata search_{index}.txt v(p2)", "destroy all"]
-    return "\n".join(lines + [".endc", ".end", ""])
-
-
-def search_run(setting, points, name):
-    ngspice.run(search_deck(setting, points), setting.folder, name)
-    found = []
-    for index, (band, code) in enumerate(points):
-        data = measure.read_wrdata(setting.folder / f"search_{index}.txt", ["v(p2)"])
-        mhz = measure.frequency(data["time"], data["v(p2)"], setting.vdd / 2, SEARCH_FROM, data["time"][-1]) / 1e6
-        print(f"buffer search: {setting.corner} band {band} code {code}: {mhz:.1f} MHz", file=sys.stderr)
-        found.append(mhz)
-    return found
-
-
-def table_search(setting):
-    """Secant search on the code in each target's band, then the one code that serves all three."""
-    bands = SEARCH_BANDS[setting.corner]
-    tried = {mhz: {} for mhz in TARGETS_MHZ}
-    codes = {mhz: list(SEARCH_CODES) for mhz in TARGETS_MHZ}
-
-    # refine each target's code
-    for round_index in range(SEARCH_ROUNDS):
-        points = [(mhz, code) for mhz in TARGETS_MHZ for code in codes[mhz]]
-        if not points:
-            break
-        found = search_run(setting, [(bands[mhz], code) for mhz, code in points], f"search{round_index}")
-        for (mhz, code), f in zip(points, found):
-            tried[mhz][code] = f
-        for mhz in TARGETS_MHZ:
-            (code_a, f_a), (code_b, f_b) = sorted(tried[mhz].items(), key=lambda item: abs(item[1] - mhz))[:2]
-            codes[mhz] = []
-            if abs(f_a / mhz - 1) < 0.01 or f_a == f_b:
-                continue
-            code = int(min(255, max(0, round(code_a + (mhz - f_a) * (code_b - code_a) / (f_b - f_a)))))
-            if code not in tried[mhz]:
-                codes[mhz] = [code]
-
-    # pick one code for the three bands and run it
-    def estimate(mhz, code):
-        known = sorted(tried[mhz])
-        index = min(max(int(np.searchsorted(known, code)), 1), len(known) - 1)
-        low, high = known[index - 1], known[index]
-        return tried[mhz][low] + (code - low) * (tried[mhz][high] - tried[mhz][low]) / (high - low)
-
-    common = min(range(256), key=lambda code: max(abs(estimate(mhz, code) / mhz - 1) for mhz in TARGETS_MHZ))
-    found = search_run(setting, [(bands[mhz], common) for mhz in TARGETS_MHZ], "search_common")
-    bands_text = ", ".join(f"{mhz}: {bands[mhz]}" for mhz in TARGETS_MHZ)
-    print(f"    \"{setting.corner}\": ({common}, {{{bands_text}}}),")
-    print("    # " + ", ".join(f"{f:.1f}" for f in found) + " MHz")
 
 
 def main():
     try:
         setting = deck.Setting()
-        if "--table" in sys.argv[1:]:
-            table_search(setting)
-            return 0
-        if setting.corner not in TABLE:
-            raise ngspice.SimulationError(f"the bench has no band and code table for corner {setting.corner}")
-        code, bands = TABLE[setting.corner]
-        segments = schedule(bands)
-
-        # run the three targets
-        plan = ", ".join(f"{segment.mhz} MHz in band {segment.band}" for segment in segments)
-        print(f"buffer: {setting.corner}, code {code}, {plan}, {segments[-1].stop * 1e9:.0f} ns in one ngspice run",
+        sample = os.environ.get("SIGNOFF_SEED", "nominal")
+        print(f"buffer: {setting.corner} at {setting.vdd:g} V, sample {sample}: probe the bands, then find and measure "
+              f"each target",
               file=sys.stderr)
-        ngspice.run(build_deck(setting, code, segments), setting.folder, "buffer")
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"buffer: ngspice used {usage.ru_utime + usage.ru_stime:.1f} CPU-s", file=sys.stderr)
-
-        # measure each segment
-        data = measure.read_wrdata(setting.folder / "duty.txt", ["v(clk_out)"])
-        figures = measure_segments(data["time"], data["v(clk_out)"], setting.vdd, segments)
+        with Session(build_deck(setting), setting.folder, "buffer") as session:
+            ring = Ring(session, setting.vdd, setting.corner)
+            figures = measure_targets(ring)
+            figures["runs"] = ring.runs
+        figures["cpu_s"] = 60 * deck.cpu_minutes()
+        print(f"buffer: done, {figures['cpu_s']:.1f} CPU-s", file=sys.stderr)
     except (ngspice.SimulationError, measure.MeasureError) as error:
         print(f"buffer: {error}", file=sys.stderr)
         return 1

@@ -17,7 +17,6 @@ T_SLOW = 1 / 400e6
 REF_PERIOD = 20e-9
 ILLEGAL_START = (1, 0, 0, 1, 0, 1)
 RECOVER_8 = 7
-CORNER_SUPPLY = {'tt': 1.8, 'ss_hot': 1.71, 'ff_cold': 1.89}
 PROBES = ['clk_out', 'en', 'div_out', 'hit', 'inj', 'step', 'rst', 'x1.window_a',
           's0', 's1', 's2', 's3', 's4', 's5', 'miss', 'x1.window_miss', 'x1.ckm']
 RING_EDGE = 150e-12
@@ -451,15 +450,13 @@ def analyse_slow(t, w, p, vdd):
 
 
 def supply_of(corner, header):
-    """Supply voltage from SIGNOFF_VDD, the header's vdd parameter or the corner name."""
+    """Supply voltage from SIGNOFF_VDD or the header's vdd parameter."""
     if 'SIGNOFF_VDD' in os.environ:
         return float(os.environ['SIGNOFF_VDD'])
     match = re.search(r'^\.param\s+vdd\s*=\s*([0-9.eE+-]+)', open(header).read(), re.MULTILINE)
     if match:
         return float(match.group(1))
-    if corner in CORNER_SUPPLY:
-        return CORNER_SUPPLY[corner]
-    raise BenchError('no supply voltage for corner %s' % corner)
+    raise BenchError('no supply voltage for corner %s in $SIGNOFF_VDD or the header' % corner)
 
 
 def measure_buffer(header, netlist, workdir, vdd):

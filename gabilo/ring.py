@@ -8,11 +8,10 @@ from gabilo.osc import (BANDS, DRIVE_OHMS, band_search, band_table, cpu_seconds,
 
 TARGET_HZ = 600e6
 
-# Current into the bias block's vbn diode, from the operating point of the bias schematic at each corner.
-# The bench mirror is fed with it, so a change of the bias block must be carried over here.
-BIAS_UA = {"tt": 20.20, "ss_hot": 16.00, "ff_cold": 24.64}
-
 LADDER_STEPS = 256
+
+# A reference below this has not started; the core gives about 16 to 25 uA across the corners
+BIAS_FLOOR_UA = 2.0
 
 # Stretch the oscillator bench's windows, at its step, so that a drawn ring well below that bench's frequency
 # guesses still shows enough edges and gives a margin, not a failed measurement
@@ -28,6 +27,19 @@ XROH dac_top vdda 0 sky130_fd_pr__res_high_po W=1 L=65 mult=1 m=1
 XROL 0 dac_top 0 sky130_fd_pr__res_high_po W=1 L=71 mult=1 m=1
 XRF vfine dac_top 0 sky130_fd_pr__res_high_po W=0.35 L=200 mult=1 m=1
 XCF vfine 0 sky130_fd_pr__cap_mim_m3_1 W=26 L=26 MF=1 m=1
+
+* bias reference: the bias block's threshold-referenced core and start-up, copied from its schematic, so that
+* the mirror carries the current of the corner's own devices; a change of the bias block must be carried over here
+XMPA bias_g bias_g vdda vdda sky130_fd_pr__pfet_01v8 L=0.5 W=16.0 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 mult=1 m=1
+XMPB bias_x bias_g vdda vdda sky130_fd_pr__pfet_01v8 L=0.5 W=16.0 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 mult=1 m=1
+XMPC bias_out bias_g vdda vdda sky130_fd_pr__pfet_01v8 L=0.5 W=16.0 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 mult=1 m=1
+XMN2 bias_g bias_x bias_y 0 sky130_fd_pr__nfet_01v8 L=0.3 W=4.0 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+XMN1 bias_x bias_y 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=20.0 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+XR1 0 bias_y 0 sky130_fd_pr__res_high_po W=0.35 L=30.0 mult=1 m=1
+XMSP bias_st 0 vdda vdda sky130_fd_pr__pfet_01v8 L=8.0 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+XMSN bias_st vbn_diode 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+XMS1 bias_g bias_st 0 0 sky130_fd_pr__nfet_01v8 L=1.0 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
+Vbias_meter bias_out vbn_diode 0
 
 * bias mirror: the bias block's vbn diode, its copy into the vbp diode, and both filters into the ring's pins,
 * so that the ring's kick on vbn and vbp meets the same impedance as on the chip
@@ -49,11 +61,12 @@ XMX1n o1 g1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3
 """
 
 
-def bias_amps(corner):
-    """Current of the bench mirror at a corner, in amperes."""
-    if corner not in BIAS_UA:
-        raise measure.MeasureError(f"no bias current is known for corner {corner!r} (known: {', '.join(BIAS_UA)})")
-    return 1e-6 * BIAS_UA[corner]
+def bias_microamps(log):
+    """Current of the bias reference into the mirror at the operating point, from the deck's print."""
+    value = ngspice.require(ngspice.measures(log), "bias_ua")["bias_ua"]
+    if not value >= BIAS_FLOOR_UA:
+        raise measure.MeasureError(f"the bias reference gives {value:.4g} uA, below {BIAS_FLOOR_UA} uA, so it did not start")
+    return value
 
 
 def ladder_volts(code, vdd):
@@ -71,8 +84,9 @@ def timing(band):
     return step, WINDOW_STRETCH * start, WINDOW_STRETCH * stop
 
 
-def build_deck(setting, runs, amps):
-    """One transient a run (band, code, step, stop) of the ring core alone, each from its own operating point."""
+def build_deck(setting, runs):
+    """The bias current at the operating point, then one transient a run (band, code, step, stop) of the ring
+    core alone, each from its own operating point."""
     lines = [f"* Ring core bench, {setting.corner}", setting.includes(), ""]
 
     # supplies and the ring
@@ -82,7 +96,6 @@ def build_deck(setting, runs, amps):
         "Xring vdda_ring 0 inj band3 band2 band1 band0 vfine vbp vbn p2 ring_core",
         "",
         LOADS,
-        f"Ibias vdda vbn_diode dc {amps:.6g}",
         "Vladder ladder 0 0",
     ]
 
@@ -94,7 +107,8 @@ def build_deck(setting, runs, amps):
     # Start the ring away from its balance point from the p2 port. An extracted netlist under a layout
     # fault names only the labelled nets, so the inner nodes cannot be set.
     lines += ["", ".ic v(p2)={vdd}", deck.TRANSIENT_OPTIONS, "", ".control",
-              "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
+              "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+              "op", "let bias_ua = 1e6 * i(vbias_meter)", "print bias_ua", "destroy all"]
 
     for index, (band, code, step, stop) in enumerate(runs):
         # set the band and the ladder
@@ -138,14 +152,14 @@ def figures(results, levels, target=TARGET_HZ):
 def main():
     try:
         setting = deck.Setting()
-        amps = bias_amps(setting.corner)
 
         # run the band table
         table = table_runs()
-        print(f"ring: {len(table)} band table runs at {setting.corner}, bias mirror {amps * 1e6:.2f} uA", file=sys.stderr)
+        print(f"ring: {len(table)} band table runs at {setting.corner}", file=sys.stderr)
         runs = [(band, code, *timing(band)[::2]) for band, code in table]
-        ngspice.run(build_deck(setting, runs, amps), setting.folder, "ring")
-        print(f"ring: band table done, {cpu_seconds():.0f} CPU seconds", file=sys.stderr)
+        log = ngspice.run(build_deck(setting, runs), setting.folder, "ring")
+        bias = bias_microamps(log)
+        print(f"ring: band table done, bias mirror {bias:.2f} uA, {cpu_seconds():.0f} CPU seconds", file=sys.stderr)
 
         # read the frequencies and the vfine levels
         results, levels, rows = {}, {}, []
@@ -163,6 +177,7 @@ def main():
         print(text, file=sys.stderr, end="")
 
         found = figures(results, levels)
+        found["bias_ua"] = bias
         print(f"ring: done, {cpu_seconds():.0f} CPU seconds", file=sys.stderr)
     except (ngspice.SimulationError, measure.MeasureError) as error:
         print(f"ring: {error}", file=sys.stderr)

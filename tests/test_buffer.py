@@ -1,5 +1,7 @@
 """Buffer duty bench measurements"""
 
+import math
+
 import numpy as np
 import pytest
 
@@ -35,25 +37,6 @@ def clock(pieces, start=0.0, low_time=1e-9):
     times.append(edge_start + EDGE)
     values.append(VDD)
     return np.array(times), np.array(values)
-
-
-def segments_for(settles=(30e-9, 25e-9, 25e-9)):
-    plan, start = [], 0.0
-    for mhz, settle in zip(buffer.TARGETS_MHZ, settles):
-        segment = buffer.Segment(mhz, 0, start, settle)
-        plan.append(segment)
-        start = segment.stop
-    return plan
-
-
-def segmented_clock(duties, scale=1.0):
-    """The bench's three segments with a fixed duty in each, the ring at scale times each target."""
-    pieces = []
-    for segment, duty in zip(segments_for(), duties):
-        length = segment.stop - segment.start
-        count = round(length * segment.mhz * 1e6 * scale)
-        pieces.append((length / count, duty, count))
-    return clock(pieces, low_time=0.0)
 
 
 # duty and frequency of the last cycles
@@ -191,85 +174,320 @@ def test_worst_duty_refuses_nothing_or_text():
         buffer.worst_duty([50.0, float("nan")])
 
 
-# three segments of one run
+# one segment
 
-def test_segments_give_each_duty_and_the_worst():
-    print("checking three segments at 48, 51.5 and 46.5 %")
-    t, v = segmented_clock([48.0, 51.5, 46.5])
-    figures = buffer.measure_segments(t, v, VDD, segments_for())
-    assert figures["duty_400_pct"] == pytest.approx(48.0, abs=0.02)
-    assert figures["duty_500_pct"] == pytest.approx(51.5, abs=0.02)
-    assert figures["duty_600_pct"] == pytest.approx(46.5, abs=0.02)
-    assert figures["duty_pct"] == pytest.approx(46.5, abs=0.02)
-    middle = segments_for()[1]
-    length = middle.stop - middle.start
-    assert figures["f_500_mhz"] == pytest.approx(1e-6 * round(length * 500e6) / length, rel=1e-6)
+def segment_clock(segment, duty, scale=1.0, drift=0.0):
+    """A clock over one segment at scale times its target, its duty ramping by drift % over the segment."""
+    period = 1e-6 / (segment.mhz * scale)
+    count = int(segment.stop / period)
+    return clock([(period, duty - drift * (count - k) / count, 1) for k in range(count)], low_time=0.0)
+
+
+@pytest.mark.parametrize("mhz, duty", [(400, 48.0), (500, 51.5), (600, 46.5)])
+def test_segment_gives_its_duty_and_frequency(mhz, duty):
+    print(f"checking a {duty} % clock at {mhz} MHz")
+    segment = buffer.Segment(mhz, 3, 140)
+    t, v = segment_clock(segment, duty)
+    found, drift, frequency = buffer.segment_duty(t, v, VDD, segment)
+    assert found == pytest.approx(duty, abs=0.02)
+    assert drift == pytest.approx(0.0, abs=0.02)
+    assert frequency == pytest.approx(mhz * 1e6, rel=1e-4)
 
 
 def test_unsettled_segment_fails():
-    print("checking that a duty still moving at the end fails")
-    plan = segments_for()
-    pieces = []
-    for segment, duty in zip(plan, (48.0, 50.0, 50.0)):
-        period = 1e-6 / segment.mhz
-        count = int((segment.stop - segment.start) / period)
-        if segment.mhz == 400:
-            pieces += [(period, duty - 2.0 * (count - k) / count, 1) for k in range(count)]
-        else:
-            pieces.append((period, duty, count))
-    t, v = clock(pieces, low_time=0.0)
+    print("checking that a duty still moving by 2 % over the segment fails")
+    segment = buffer.Segment(400, 3, 140)
+    t, v = segment_clock(segment, 50.0, drift=2.0)
     with pytest.raises(MeasureError, match="not settled"):
-        buffer.measure_segments(t, v, VDD, plan)
+        buffer.segment_duty(t, v, VDD, segment)
 
 
-@pytest.mark.parametrize("scale", [buffer.SLOWEST, 1.0, 1.15])
-def test_schedule_serves_a_slow_ring(scale):
-    print(f"checking the bench's schedule with the ring at {scale} times each target")
-    plan = buffer.schedule({400: 0, 500: 0, 600: 0})
-    pieces = []
-    for segment, duty in zip(plan, (48.0, 51.5, 46.5)):
-        length = segment.stop - segment.start
-        count = int(length * segment.mhz * 1e6 * scale)
-        pieces.append((length / count, duty, count))
-    t, v = clock(pieces, low_time=0.0)
-    figures = buffer.measure_segments(t, v, VDD, plan)
-    assert figures["duty_500_pct"] == pytest.approx(51.5, abs=0.02)
-    assert figures["duty_pct"] == pytest.approx(46.5, abs=0.02)
+@pytest.mark.parametrize("scale", [buffer.SLOWEST, 1.0, 1.05])
+def test_segment_serves_a_slow_ring(scale):
+    print(f"checking each segment with the ring at {scale} times its target")
+    for mhz in buffer.TARGETS_MHZ:
+        segment = buffer.Segment(mhz, 0, 128)
+        t, v = segment_clock(segment, 49.0, scale)
+        assert buffer.segment_duty(t, v, VDD, segment)[0] == pytest.approx(49.0, abs=0.02)
 
 
-def test_schedule_holds_the_windows_after_settling():
+def test_segment_holds_the_windows_after_settling():
     print("checking that each segment holds one and a half divider periods of a slow ring after settling")
-    plan = buffer.schedule({400: 0, 500: 0, 600: 0})
-    for segment, settle, ratio in zip(plan, (buffer.FIRST_SETTLE, buffer.NEXT_SETTLE, buffer.NEXT_SETTLE), (8, 10, 12)):
+    for mhz, ratio in zip(buffer.TARGETS_MHZ, (8, 10, 12)):
+        segment = buffer.Segment(mhz, 0, 128)
         assert segment.cycles == ratio and segment.earlier_cycles == ratio // 2
-        record = segment.stop - segment.start - settle - buffer.END_GUARD
-        assert record * buffer.SLOWEST * segment.mhz * 1e6 == pytest.approx(1.5 * ratio)
+        record = segment.stop - buffer.SETTLE - buffer.END_GUARD
+        assert record * buffer.SLOWEST * mhz * 1e6 == pytest.approx(1.5 * ratio)
+        assert segment.step * mhz * 1e6 == pytest.approx(1 / buffer.STEPS_PER_PERIOD)
 
 
-def test_ring_off_its_target_fails():
-    print("checking that a ring 30 % off its target fails")
-    t, v = segmented_clock([50.0, 50.0, 50.0], scale=1.3)
-    with pytest.raises(MeasureError, match="off 400 MHz"):
-        buffer.measure_segments(t, v, VDD, segments_for())
+# figures of the three targets
+
+def results_of(duties, errors=(0.0, 0.0, 0.0)):
+    return {mhz: (buffer.Segment(mhz, band, 100 + band), duty, 0.05, mhz * 1e6 * (1 + error / 100))
+            for (mhz, duty, error), band in zip(zip(buffer.TARGETS_MHZ, duties, errors), (9, 5, 2))}
 
 
-# deck
+@pytest.mark.parametrize("duties, worst, target", [
+    ((48.0, 51.5, 46.5), 46.5, 600),
+    ((46.5, 51.5, 48.0), 46.5, 400),
+    ((49.0, 53.2, 47.0), 53.2, 500),
+])
+def test_figures_give_each_duty_and_the_worst_with_its_target(duties, worst, target):
+    print(f"checking the figures of {duties}")
+    figures = buffer.figures_of(results_of(duties))
+    assert figures["duty_pct"] == worst
+    assert figures["duty_worst_mhz"] == target
+    assert figures["duty_500_pct"] == duties[1]
+    assert figures["band_600"] == 2 and figures["code_400"] == 109
 
-def test_deck_steps_band_and_ratio_and_holds_the_code():
+
+@pytest.mark.parametrize("errors, worst", [((0.2, -0.7, 0.4), -0.7), ((-0.7, 0.2, 0.9), 0.9), ((0.3, 0.0, -0.1), 0.3)])
+def test_figures_give_the_frequency_error_farthest_out(errors, worst):
+    print(f"checking the worst frequency error of {errors}")
+    figures = buffer.figures_of(results_of((50.0, 50.0, 50.0), errors))
+    assert figures["f_error_worst_pct"] == pytest.approx(worst)
+    assert figures["f_500_mhz"] == pytest.approx(500 * (1 + errors[1] / 100))
+
+
+@pytest.mark.parametrize("error", [1.2, -1.2, 30.0])
+def test_ring_off_its_target_fails(error):
+    print(f"checking that a ring {error} % off its target fails")
+    with pytest.raises(MeasureError, match="off 500 MHz"):
+        buffer.figures_of(results_of((50.0, 50.0, 50.0), (0.0, error, 0.0)))
+
+
+def test_missing_target_fails():
+    print("checking that a target without a measurement fails")
+    results = results_of((50.0, 50.0, 50.0))
+    del results[400]
+    with pytest.raises(MeasureError, match="400 MHz"):
+        buffer.figures_of(results)
+
+
+# band and code search
+
+PROBES = [(3, 576.8e6), (9, 394.3e6), (15, 310.1e6)]
+
+
+def test_band_guess_known_answers():
+    print("checking the band guess from three probes")
+    band, hz = buffer.band_guess(PROBES, 400e6)
+    assert band == 9 and hz == pytest.approx(394.3e6)
+    band, hz = buffer.band_guess(PROBES, 500e6)
+    assert band == 5
+    assert 1 / hz == pytest.approx(1 / 576.8e6 + 2 * (1 / 394.3e6 - 1 / 576.8e6) / 6)
+    assert buffer.band_guess(PROBES, 600e6)[0] == 3
+    assert buffer.band_guess(PROBES, 330e6)[0] == 13
+
+
+def test_band_guess_in_either_order_of_equal_distance():
+    print("checking that the nearer band in log frequency is taken")
+    probes = [(0, 800e6), (15, 200e6)]
+    band, hz = buffer.band_guess(probes, 400e6)
+    periods = [1 / 800e6 + k * (1 / 200e6 - 1 / 800e6) / 15 for k in range(16)]
+    assert band == min(range(16), key=lambda k: abs(math.log(periods[k] * 400e6)))
+
+
+def test_band_guess_stays_inside_the_bank():
+    print("checking that a target beyond every band takes the end band")
+    assert buffer.band_guess(PROBES, 3e9)[0] == 0
+    assert buffer.band_guess(PROBES, 100e6)[0] == 15
+
+
+def test_band_guess_refuses_bad_probes():
+    print("checking that zero, missing, unordered or rising probes fail")
+    for probe in (0.0, -1.0, float("nan")):
+        with pytest.raises(MeasureError, match="positive"):
+            buffer.band_guess([(3, 576.8e6), (9, probe)], 400e6)
+    with pytest.raises(MeasureError, match="two or more"):
+        buffer.band_guess([(9, 394.3e6)], 400e6)
+    with pytest.raises(MeasureError, match="rising order"):
+        buffer.band_guess([(9, 394.3e6), (3, 576.8e6)], 400e6)
+    with pytest.raises(MeasureError, match="does not slow"):
+        buffer.band_guess([(3, 394.3e6), (9, 576.8e6)], 400e6)
+
+
+def ring_model(f_middle, gain):
+    """A band's frequency against code, exponential with a given gain around code 128."""
+    return lambda code: f_middle * math.exp(gain * (code - 128))
+
+
+@pytest.mark.parametrize("gain", [0.003, 0.005, 0.0075])
+@pytest.mark.parametrize("target", [380e6, 400e6, 430e6])
+def test_code_search_converges_from_either_side(gain, target):
+    print(f"checking the code search to {target / 1e6:.0f} MHz at a gain of {100 * gain} % a code")
+    model = ring_model(405e6, gain)
+    tried, code = {}, 128
+    for _ in range(4):
+        tried[code] = model(code)
+        code = buffer.next_code(tried, target)
+        if code is None:
+            break
+    best = min(tried.values(), key=lambda f: abs(f / target - 1))
+    assert abs(best / target - 1) <= gain / 2 + 1e-9
+
+
+def test_code_search_moves_the_right_way():
+    print("checking that a fast ring lowers the code and a slow one raises it")
+    assert buffer.next_code({128: 420e6}, 400e6) < 128
+    assert buffer.next_code({128: 380e6}, 400e6) > 128
+    assert buffer.next_code({128: 420e6, 120: 399.0e6, 121: 402e6}, 400e6) is None
+
+
+def test_local_gain_from_the_nearest_codes():
+    print("checking the tuning gain from the two codes nearest the target")
+    model = ring_model(400e6, 0.004)
+    tried = {code: model(code) for code in (60, 126, 131)}
+    assert buffer.local_gain(tried, 400e6) == pytest.approx(0.004)
+    assert buffer.local_gain({128: 400e6}, 400e6) == buffer.GAIN_GUESS
+    assert buffer.local_gain({128: 400e6, 130: 399e6}, 400e6) == buffer.GAIN_GUESS
+
+
+def test_code_search_without_a_run_fails():
+    with pytest.raises(MeasureError, match="no code"):
+        buffer.next_code({}, 400e6)
+
+
+class FakeRing:
+    """A sample's ring: period linear in band, frequency exponential in code, with its own mismatch."""
+
+    corner = "tt"
+
+    class session:
+        def cpu_seconds():
+            return 0.0
+
+    def __init__(self, skew=1.0, gain=0.0045, step=0.06, f_band6=470e6, duty=49.0, measured_skew=1.0):
+        self.skew, self.gain, self.step, self.f_band6 = skew, gain, step, f_band6
+        self.duty, self.measured_skew = duty, measured_skew
+        self.runs = 0
+        self.segments = []
+
+    def f(self, band, code):
+        return self.skew * self.f_band6 / (1 + self.step * (band - 6)) * math.exp(self.gain * (code - 128))
+
+    def probe(self, bands):
+        self.runs += 1
+        return [self.f(band, buffer.PROBE_CODE) for band in bands]
+
+    def attempt(self, segment, tolerance):
+        self.runs += 1
+        early = self.f(segment.band, segment.code)
+        if abs(early / (segment.mhz * 1e6) - 1) > tolerance:
+            return early, None
+        self.segments.append((segment.mhz, segment.band, segment.code))
+        return early, (self.duty, 0.01, self.measured_skew * early)
+
+
+@pytest.mark.parametrize("skew", [0.75, 0.9, 1.0, 1.12, 1.4])
+def test_search_finds_every_target_on_a_skewed_ring(skew):
+    print(f"checking the search on a ring at {skew} times the nominal")
+    ring = FakeRing(skew)
+    figures = buffer.measure_targets(ring)
+    for mhz in buffer.TARGETS_MHZ:
+        assert abs(figures[f"f_error_{mhz}_pct"]) <= 100 * buffer.SEARCH_TOLERANCE
+        assert 0 < figures[f"code_{mhz}"] < buffer.CODES - 1
+        assert ring.f(figures[f"band_{mhz}"], figures[f"code_{mhz}"]) == pytest.approx(1e6 * figures[f"f_{mhz}_mhz"])
+    assert ring.runs <= 1 + 3 * 3
+
+
+def test_search_leaves_a_band_whose_codes_cannot_reach():
+    print("checking that a band too slow at code 255 gives way to a faster one")
+    ring = FakeRing(gain=0.001, step=0.12)
+    target = buffer.Target(400, 9, 200)
+    segment, duty, drift, frequency = buffer.measure_target(ring, target)
+    assert segment.band == 8 and target.bands_left == buffer.BANDS - 1
+    assert abs(frequency / 400e6 - 1) <= buffer.FREQUENCY_LIMIT
+
+
+def test_search_that_cannot_reach_fails():
+    print("checking that a ring far too slow for every band fails")
+    ring = FakeRing(skew=0.2)
+    with pytest.raises(MeasureError, match="no code of band 0 ran within"):
+        buffer.measure_targets(ring)
+
+
+def test_measurement_off_its_target_searches_on():
+    print("checking that a measured ring 1.5 % slow is taken as a search point and run again")
+    ring = FakeRing(gain=0.002)
+    ring.measured_skew = 0.985
+    figures = buffer.measure_targets(ring)
+    first, second = ring.segments[:2]
+    assert first[0] == second[0] == 400 and second[2] > first[2]
+    for mhz in buffer.TARGETS_MHZ:
+        assert abs(figures[f"f_error_{mhz}_pct"]) <= 100 * buffer.FREQUENCY_LIMIT
+
+
+def test_measurement_gives_up_after_its_rounds():
+    print("checking that a ring that never meets its target in the measurement fails")
+    ring = FakeRing()
+    ring.measured_skew = 0.5
+    with pytest.raises(MeasureError, match="400 MHz in 8 attempts"):
+        buffer.measure_targets(ring)
+    assert ring.runs == 1 + buffer.SEARCH_ROUNDS
+
+
+# deck and session
+
+def test_deck_holds_every_input_as_a_level_and_no_control():
     print("checking the deck's inputs")
-    plan = buffer.schedule({400: 4, 500: 2, 600: 1})
-    text = buffer.build_deck(FakeSetting(), 137, plan)
-    assert plan[1].start == pytest.approx(buffer.FIRST_SETTLE + 12 / (buffer.SLOWEST * 400e6) + buffer.END_GUARD)
-    assert "Vc7 c7_drv 0 dc 1.8000" in text and "Vc0 c0_drv 0 dc 1.8000" in text
-    assert "Vc6 c6_drv 0 dc 0.0000" in text
-    band2 = next(line for line in text.splitlines() if line.startswith("Vband2 "))
-    assert band2.startswith("Vband2 band2_drv 0 pwl(0 1.8000 ")
-    assert band2.rstrip(")").endswith("0.0000")
+    text = buffer.build_deck(FakeSetting())
+    for name in buffer.INPUTS:
+        assert f"V{name} {name}_drv 0 dc 0.0000" in text
     assert "xsink clk_out 0 0 vddd vddd clk_sink sky130_fd_sc_hd__clkbuf_4" in text
     assert "Cw_clk_out clk_out 0 50f" in text
     assert "Vdda vdda 0 {vdd}" in text and "Vddd vddd 0 {vdd}" in text
-    assert text.count("\ntran ") == 1
+    assert ".control" not in text and "\ntran " not in text
 
+
+def test_input_levels_set_band_code_and_ratio():
+    print("checking the levels of band 5, code 137 at 500 MHz")
+    levels = buffer.input_levels(5, 137, 500, VDD)
+    assert "alter vband2 dc=1.8000" in levels and "alter vband0 dc=1.8000" in levels
+    assert "alter vband3 dc=0.0000" in levels and "alter vband1 dc=0.0000" in levels
+    assert "alter vc7 dc=1.8000" in levels and "alter vc3 dc=1.8000" in levels and "alter vc0 dc=1.8000" in levels
+    assert "alter vc6 dc=0.0000" in levels
+    assert "alter vnsel1 dc=0.0000" in levels and "alter vnsel0 dc=1.8000" in levels
+    with pytest.raises(ValueError):
+        buffer.input_levels(16, 0, 400, VDD)
+
+
+TINY = "* tiny\nV1 a 0 dc 1\nR1 a b 1k\nC1 b 0 1p\n.end\n"
+
+
+def test_session_runs_and_keeps_its_circuit(tmp_path):
+    print("checking two runs of one ngspice session")
+    with buffer.Session(TINY, tmp_path, "tiny") as session:
+        first = session.transient([], 1e-11, 5e-9, "first.txt", ["v(b)"])
+        second = session.transient(["alter v1 dc=2"], 1e-11, 5e-9, "second.txt", ["v(b)"])
+        assert session.cpu_seconds() >= 0
+    assert buffer.measure.read_wrdata(first, ["v(b)"])["v(b)"][-1] == pytest.approx(1.0, rel=1e-3)
+    assert buffer.measure.read_wrdata(second, ["v(b)"])["v(b)"][-1] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_session_pauses_and_resumes(tmp_path):
+    print("checking a transient paused at a break, resumed to its stop, and one dropped")
+    with buffer.Session(TINY, tmp_path, "tiny") as session:
+        part = session.start(["alter v1 dc=1.5"], 1e-11, 5e-9, 2e-9, "part.txt", ["v(b)"])
+        full = session.finish("full.txt", ["v(b)"])
+        session.start([], 1e-11, 5e-9, 1e-9, "again.txt", ["v(b)"])
+        session.drop()
+        after = session.transient(["alter v1 dc=0.5"], 1e-11, 3e-9, "after.txt", ["v(b)"])
+    part, full, after = (buffer.measure.read_wrdata(path, ["v(b)"]) for path in (part, full, after))
+    assert part["time"][-1] == pytest.approx(2e-9, rel=0.01)
+    assert full["time"][-1] == pytest.approx(5e-9) and full["v(b)"][-1] == pytest.approx(1.5, rel=1e-3)
+    assert after["time"][-1] == pytest.approx(3e-9) and after["v(b)"][-1] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_session_error_fails(tmp_path):
+    print("checking that an ngspice error in a session fails")
+    with pytest.raises(ngspice.SimulationError, match="error"):
+        with buffer.Session(TINY, tmp_path, "tiny") as session:
+            session.transient([], 1e-11, 5e-9, "wrong.txt", ["v(nowhere)"])
+
+
+# the bench
 
 def test_missing_environment_fails(monkeypatch, capsys):
     print("checking that the bench fails without the sign-off variables")
@@ -289,14 +507,64 @@ def environment(monkeypatch, tmp_path, corner="tt"):
     monkeypatch.setattr(buffer.deck, "kit_subcircuits", lambda names: "* kit cells\n")
 
 
+class FakeSession:
+    """Stands in for ngspice: each transient writes a clock from the fake ring at the run's band and code."""
+
+    def __init__(self, text, folder, name, fail=None, garble=False):
+        self.folder, self.fail, self.garble = folder, fail, garble
+        self.ring = FakeRing(duty=48.3)
+        self.paused = None
+
+    def period(self, alters):
+        if self.fail:
+            raise ngspice.SimulationError(self.fail)
+        bits = {line.split()[1][1:]: float(line.split("=")[1]) > VDD / 2 for line in alters}
+        band = sum(bits[f"band{k}"] << k for k in range(4))
+        code = sum(bits[f"c{k}"] << k for k in range(8))
+        return 1 / self.ring.f(band, code)
+
+    def write(self, pieces, data, vectors):
+        t, v = clock(pieces, low_time=0.0)
+        rows = "\n".join(f"{time:.9e}" + f" {value:.6e}" * len(vectors) for time, value in zip(t, v))
+        if self.garble:
+            rows = rows.replace("e-", "x-", 1)
+        (self.folder / data).write_text(f"time {' '.join(vectors)}\n" + rows + "\n")
+        return self.folder / data
+
+    def stepped(self, settings, step, data, vectors):
+        pieces, start = [], 0.0
+        for alters, until in settings:
+            period = self.period(alters)
+            pieces.append((period, self.ring.duty, int((until - start) / period)))
+            start += pieces[-1][2] * period
+        return self.write(pieces, data, vectors)
+
+    def start(self, alters, step, stop, until, data, vectors):
+        period = self.period(alters)
+        self.paused = (period, stop)
+        return self.write([(period, self.ring.duty, int(until / period) + 1)], data, vectors)
+
+    def finish(self, data, vectors):
+        period, stop = self.paused
+        return self.write([(period, self.ring.duty, int(stop / period) + 1)], data, vectors)
+
+    def drop(self):
+        self.paused = None
+
+    def cpu_seconds(self):
+        return 0.0
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        return False
+
+
 def test_failed_simulation_exits_non_zero(monkeypatch, tmp_path, capsys):
     print("checking that a failed simulation fails the bench")
     environment(monkeypatch, tmp_path)
-
-    def fail(*args, **kwargs):
-        raise ngspice.SimulationError("timestep too small")
-
-    monkeypatch.setattr(buffer.ngspice, "run", fail)
+    monkeypatch.setattr(buffer, "Session", lambda *args: FakeSession(*args, fail="timestep too small"))
     assert buffer.main() == 1
     assert "timestep too small" in capsys.readouterr().err
 
@@ -304,35 +572,18 @@ def test_failed_simulation_exits_non_zero(monkeypatch, tmp_path, capsys):
 def test_garbled_waveform_exits_non_zero(monkeypatch, tmp_path, capsys):
     print("checking that a garbled waveform file fails the bench")
     environment(monkeypatch, tmp_path)
-
-    def write_garbage(text, folder, name):
-        (folder / "duty.txt").write_text("time v(clk_out)\n0 0\n1e-9 oops\n")
-        return ""
-
-    monkeypatch.setattr(buffer.ngspice, "run", write_garbage)
+    monkeypatch.setattr(buffer, "Session", lambda *args: FakeSession(*args, garble=True))
     assert buffer.main() == 1
     assert "non-numeric" in capsys.readouterr().err
 
 
-def test_known_waveform_prints_figures(monkeypatch, tmp_path, capsys):
-    print("checking the printed figures on a known waveform")
-    environment(monkeypatch, tmp_path)
-    t, v = segmented_clock([49.0, 47.5, 50.5])
-
-    def write_clock(text, folder, name):
-        rows = "\n".join(f"{time:.6e} {value:.6e}" for time, value in zip(t, v))
-        (folder / "duty.txt").write_text("time v(clk_out)\n" + rows + "\n")
-        return ""
-
-    monkeypatch.setattr(buffer.ngspice, "run", write_clock)
-    monkeypatch.setattr(buffer, "schedule", lambda bands: segments_for())
+def test_known_ring_prints_figures(monkeypatch, tmp_path, capsys):
+    print("checking the printed figures on a known ring")
+    environment(monkeypatch, tmp_path, corner="nokit_corner")
+    monkeypatch.setattr(buffer, "Session", FakeSession)
     assert buffer.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(printed["duty_pct"]) == pytest.approx(47.5, abs=0.02)
-
-
-def test_unknown_corner_fails(monkeypatch, tmp_path, capsys):
-    print("checking that a corner without a table fails")
-    environment(monkeypatch, tmp_path, corner="nokit_corner")
-    assert buffer.main() == 1
-    assert "no band and code table" in capsys.readouterr().err
+    assert float(printed["duty_pct"]) == pytest.approx(48.3, abs=0.05)
+    for mhz in buffer.TARGETS_MHZ:
+        assert abs(float(printed[f"f_error_{mhz}_pct"])) <= 100 * buffer.FREQUENCY_LIMIT
+    assert float(printed["cpu_s"]) >= 0 and int(printed["runs"]) >= 4

@@ -296,6 +296,21 @@ def test_supply_unknown_fails(tmp_path, monkeypatch):
         bench.supply_of('slow', str(header))
 
 
+def test_supply_of_a_named_corner_needs_the_environment_or_header(tmp_path, monkeypatch):
+    monkeypatch.delenv('SIGNOFF_VDD', raising=False)
+    header = tmp_path / 'header.spice'
+    header.write_text('.temp 125\n')
+    with pytest.raises(bench.BenchError, match='no supply'):
+        bench.supply_of('ss_hot', str(header))
+
+
+def test_supply_from_the_environment_first(tmp_path, monkeypatch):
+    monkeypatch.setenv('SIGNOFF_VDD', '1.62')
+    header = tmp_path / 'header.spice'
+    header.write_text('.param vdd=1.89\n')
+    assert bench.supply_of('ff_cold', str(header)) == pytest.approx(1.62)
+
+
 def hit_waves(reads, inj, opens):
     t = np.arange(0, 30e-9, 1e-12)
     square = lambda edges, width: sum(((t >= e) & (t < e + width)) for e in edges).astype(float)

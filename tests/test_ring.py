@@ -31,16 +31,22 @@ def levels(low=0.6, high=1.25):
 
 # bias mirror and ladder
 
-def test_bias_amps_known_corners():
-    assert ring.bias_amps("tt") == pytest.approx(20.20e-6)
-    assert ring.bias_amps("ss_hot") < ring.bias_amps("tt") < ring.bias_amps("ff_cold")
+def test_bias_current_read_from_the_print():
+    log = "Doing analysis at TEMP = 25\nbias_ua = 2.020000e+01\nNo. of Data Rows : 1\n"
+    assert ring.bias_microamps(log) == pytest.approx(20.2)
 
 
-def test_bias_amps_rejects_an_unknown_corner():
-    with pytest.raises(MeasureError, match="nokit"):
-        ring.bias_amps("nokit")
-    with pytest.raises(MeasureError):
-        ring.bias_amps("")
+def test_bias_current_missing_or_failed_fails():
+    with pytest.raises(ring.ngspice.SimulationError, match="bias_ua"):
+        ring.bias_microamps("No. of Data Rows : 1\n")
+    with pytest.raises(ring.ngspice.SimulationError, match="bias_ua"):
+        ring.bias_microamps("bias_ua = oops\n")
+
+
+def test_bias_reference_that_did_not_start_fails():
+    for value in ("1.000000e-04", "-2.020000e+01"):
+        with pytest.raises(MeasureError, match="did not start"):
+            ring.bias_microamps(f"bias_ua = {value}\n")
 
 
 def test_ladder_volts_ends_and_middle():
@@ -73,9 +79,10 @@ def test_timing_holds_enough_periods_of_a_slowed_ring():
 # deck
 
 def test_deck_sets_band_bits_and_ladder_per_run():
-    text = ring.build_deck(FakeSetting(), [(1, 0, 20e-12, 10e-9), (8, 255, 20e-12, 10e-9)], 20.2e-6)
-    assert "Ibias vdda vbn_diode dc 2.02e-05" in text
-    first, second = text.split("destroy all")[:2]
+    text = ring.build_deck(FakeSetting(), [(1, 0, 20e-12, 10e-9), (8, 255, 20e-12, 10e-9)])
+    assert "Ibias" not in text
+    bias, first, second = text.split("destroy all")[:3]
+    assert "\nop\n" in bias and "print bias_ua" in bias and "\ntran " not in bias
     assert "alter Vband0 dc = 1.8" in first and "alter Vband3 dc = 0" in first
     assert "alter Vladder dc = 0\n" in first
     assert "alter Vband3 dc = 1.8" in second and "alter Vband0 dc = 0" in second
@@ -85,16 +92,17 @@ def test_deck_sets_band_bits_and_ladder_per_run():
 
 
 def test_deck_holds_the_ring_alone_with_its_loads():
-    text = ring.build_deck(FakeSetting(), [(0, 0, 20e-12, 10e-9)], 20.2e-6)
+    text = ring.build_deck(FakeSetting(), [(0, 0, 20e-12, 10e-9)])
     instances = [line.split()[-1] for line in text.splitlines() if line.startswith("Xring") or line.startswith("Xbias")]
     assert instances == ["ring_core"]
-    for device in ("XRF vfine dac_top", "XCF vfine 0", "XMND vbn_diode", "XMPD vbp_diode", "XCC g1 p2", "XMX1n o1 g1"):
+    for device in ("XRF vfine dac_top", "XCF vfine 0", "XMND vbn_diode", "XMPD vbp_diode", "XCC g1 p2", "XMX1n o1 g1",
+                   "XMPC bias_out bias_g vdda", "XR1 0 bias_y 0", "XMS1 bias_g bias_st 0", "Vbias_meter bias_out vbn_diode 0"):
         assert device in text
     assert "Vinj inj_drive 0 0" in text
 
 
 def test_deck_sets_only_the_port_at_the_start():
-    text = ring.build_deck(FakeSetting(), [(0, 0, 20e-12, 10e-9)], 20.2e-6)
+    text = ring.build_deck(FakeSetting(), [(0, 0, 20e-12, 10e-9)])
     starts = [line for line in text.splitlines() if line.startswith(".ic")]
     assert starts == [".ic v(p2)={vdd}"]
 
