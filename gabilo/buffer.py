@@ -35,7 +35,7 @@ CYCLE_SPREAD = 0.2
 # Search on the sample's own ring. Each attempt at a code starts a segment and reads the frequency at a break
 # after CHECK_PERIODS, then resumes the segment to its end if the ring is within SEARCH_TOLERANCE, so that
 # the operating point of the last attempt serves the measurement too.
-PROBE_BANDS = (3, 9, 15)
+PROBE_BANDS = (2, 7, 12)
 PROBE_CODE = 128
 PROBE_STEP = 60e-12
 PROBE_HOLD = 14e-9
@@ -250,15 +250,16 @@ class Ring:
         wave = measure.read_wrdata(data, ["v(p2)"])
         found = []
         for index, band in enumerate(bands):
-            start = PROBE_HOLD * index + PROBE_SETTLE
-            found.append(measure.frequency(wave["time"], wave["v(p2)"], self.vdd / 2, start, PROBE_HOLD * (index + 1)))
+            start, stop = PROBE_HOLD * index + PROBE_SETTLE, PROBE_HOLD * (index + 1)
+            inside = wave["time"] <= stop
+            found.append(analog.pair_frequency(wave["time"][inside], wave["v(p2)"][inside] - self.vdd / 2, start))
             print(f"buffer: {self.corner} band {band:2d} code {PROBE_CODE}: {found[-1] / 1e6:7.2f} MHz, ngspice at "
                   f"{self.session.cpu_seconds():.1f} CPU-s", file=sys.stderr)
         return found
 
-    def attempt(self, segment, tolerance):
+    def attempt(self, segment, aim, tolerance):
         """Frequency after CHECK_PERIODS, and the segment's duty, drift and frequency when the ring is then
-        within tolerance of its target (None otherwise)."""
+        within tolerance of aim (None otherwise)."""
         self.runs += 1
         period = 1e-6 / segment.mhz
         levels = input_levels(segment.band, segment.code, segment.mhz, self.vdd)
@@ -269,7 +270,7 @@ class Ring:
                                   wave["time"][-1])
         print(f"buffer: {self.corner} {segment.mhz} MHz, band {segment.band:2d} code {segment.code:3d}: "
               f"{early / 1e6:7.2f} MHz, ngspice at {self.session.cpu_seconds():.1f} CPU-s", file=sys.stderr)
-        if abs(early / (segment.mhz * 1e6) - 1) > tolerance:
+        if abs(early / aim - 1) > tolerance:
             self.session.drop()
             return early, None
         data = self.session.finish(f"duty_{segment.mhz}.txt", ["v(clk_out)", "v(p2)"])
@@ -302,7 +303,7 @@ def band_guess(probes, hz):
     return band, 1 / guess[band]
 
 
-def local_gain(tried, hz):
+def local_gain(tried, hz, guess=GAIN_GUESS):
     """Fractional frequency a code, from the two tried codes nearest the target, or the guess from one."""
     ranked = sorted(tried.items(), key=lambda item: abs(math.log(item[1] / hz)))
     if len(ranked) >= 2:
@@ -310,48 +311,50 @@ def local_gain(tried, hz):
         gain = math.log(f_a / f_b) / (code_a - code_b)
         if gain > 0:
             return gain
-    return GAIN_GUESS
+    return guess
 
 
-def next_code(tried, hz):
+def next_code(tried, hz, guess=GAIN_GUESS):
     """Code for the next attempt from {code: f} of one band, or None when the code nearest the target was
     already run."""
     if not tried:
         raise measure.MeasureError("no code has been run in this band")
     best, f_best = min(tried.items(), key=lambda item: abs(math.log(item[1] / hz)))
-    code = int(min(CODES - 1, max(0, round(best + math.log(hz / f_best) / local_gain(tried, hz)))))
+    code = int(min(CODES - 1, max(0, round(best + math.log(hz / f_best) / local_gain(tried, hz, guess)))))
     return None if code in tried else code
 
 
 class Target:
     """Band and code of one target on one sample's ring, moved by each attempt."""
 
-    def __init__(self, mhz, band, code):
+    def __init__(self, mhz, band, code, gain=GAIN_GUESS):
         self.mhz = mhz
         self.hz = mhz * 1e6
         self.band = band
         self.code = code
+        self.gain = gain
+        self.aim = self.hz
         self.tried = {}
         self.bands_left = BANDS
 
     def best(self):
-        return min(self.tried, key=lambda key: abs(math.log(self.tried[key] / self.hz)))
+        return min(self.tried, key=lambda key: abs(math.log(self.tried[key] / self.aim)))
 
     def record(self, f):
         """Take an attempt's frequency and move to the next code, or to the next band when the best code sits
         at an end of this one and misses the target. False when the best code is the one left to take."""
         self.tried[self.code] = f
-        code = next_code(self.tried, self.hz)
+        code = next_code(self.tried, self.aim, self.gain)
         if code is not None:
             self.code = code
             return True
         self.code = self.best()
         f = self.tried[self.code]
-        if abs(f / self.hz - 1) <= SEARCH_TOLERANCE or self.bands_left <= 1:
+        if abs(f / self.aim - 1) <= SEARCH_TOLERANCE or self.bands_left <= 1:
             return False
-        if self.code == CODES - 1 and f < self.hz and self.band > 0:
+        if self.code == CODES - 1 and f < self.aim and self.band > 0:
             self.band -= 1
-        elif self.code == 0 and f > self.hz and self.band < BANDS - 1:
+        elif self.code == 0 and f > self.aim and self.band < BANDS - 1:
             self.band += 1
         else:
             return False
@@ -361,14 +364,11 @@ class Target:
         return True
 
 
-def first_targets(probes):
-    """Each target's band from the probes and its first code from the guessed gain."""
-    targets = []
-    for mhz in TARGETS_MHZ:
-        band, f = band_guess(probes, mhz * 1e6)
-        code = int(min(CODES - 1, max(0, round(PROBE_CODE + math.log(mhz * 1e6 / f) / GAIN_GUESS))))
-        targets.append(Target(mhz, band, code))
-    return targets
+def first_target(probes, mhz, gain):
+    """A target's band from the probes and its first code from the tuning gain known so far."""
+    band, f = band_guess(probes, mhz * 1e6)
+    code = int(min(CODES - 1, max(0, round(PROBE_CODE + math.log(mhz * 1e6 / f) / gain))))
+    return Target(mhz, band, code, gain)
 
 
 def measure_target(ring, target):
@@ -377,14 +377,17 @@ def measure_target(ring, target):
     tolerance = SEARCH_TOLERANCE
     for _ in range(SEARCH_ROUNDS):
         segment = Segment(target.mhz, target.band, target.code)
-        early, result = ring.attempt(segment, tolerance)
+        early, result = ring.attempt(segment, target.aim, tolerance)
         if result is not None:
             duty, drift, frequency = result
             print(f"buffer: {ring.corner} {target.mhz} MHz measured at {frequency / 1e6:.2f} MHz, duty {duty:.3f} %, "
                   f"ngspice at {ring.session.cpu_seconds():.1f} CPU-s", file=sys.stderr)
             if abs(frequency / target.hz - 1) <= FREQUENCY_LIMIT:
                 return segment, duty, drift, frequency
-            early = frequency
+
+            # aim the early reading where this measurement says the target lies
+            target.aim = target.hz * early / frequency
+            tolerance = SEARCH_TOLERANCE
         if not target.record(early):
             tolerance = FREQUENCY_LIMIT
     raise measure.MeasureError(f"no code of band {target.band} ran within {100 * FREQUENCY_LIMIT:g} % of "
@@ -392,9 +395,15 @@ def measure_target(ring, target):
 
 
 def measure_targets(ring):
-    """Probe the bands, then find and measure each target."""
+    """Probe the bands, then find and measure each target in turn."""
     probes = list(zip(PROBE_BANDS, ring.probe(PROBE_BANDS)))
-    results = {target.mhz: measure_target(ring, target) for target in first_targets(probes)}
+
+    # carry the tuning gain that each target's own codes show over to the next target's first codes
+    results, gain = {}, GAIN_GUESS
+    for mhz in TARGETS_MHZ:
+        target = first_target(probes, mhz, gain)
+        results[mhz] = measure_target(ring, target)
+        gain = local_gain(target.tried, target.aim, gain)
     return figures_of(results)
 
 
@@ -489,7 +498,7 @@ def figures_of(results):
 def main():
     try:
         setting = deck.Setting()
-        sample = os.environ.get("SIGNOFF_SEED", "nominal")
+        sample = os.environ.get("SIGNOFF_SEED") or "nominal"
         print(f"buffer: {setting.corner} at {setting.vdd:g} V, sample {sample}: probe the bands, then find and measure "
               f"each target",
               file=sys.stderr)

@@ -344,6 +344,15 @@ def test_local_gain_from_the_nearest_codes():
     assert buffer.local_gain({128: 400e6, 130: 399e6}, 400e6) == buffer.GAIN_GUESS
 
 
+def test_gain_of_one_target_carries_to_the_next():
+    print("checking that the second and third targets start from the gain the first one showed")
+    ring = FakeRing(gain=0.0028)
+    buffer.measure_targets(ring)
+    assert buffer.local_gain({100: 400e6}, 400e6, 0.0028) == 0.0028
+    assert buffer.next_code({128: 380e6}, 400e6, 0.0028) == 128 + round(math.log(400 / 380) / 0.0028)
+    assert ring.runs <= 1 + 3 + 1 + 1
+
+
 def test_code_search_without_a_run_fails():
     with pytest.raises(MeasureError, match="no code"):
         buffer.next_code({}, 400e6)
@@ -371,10 +380,10 @@ class FakeRing:
         self.runs += 1
         return [self.f(band, buffer.PROBE_CODE) for band in bands]
 
-    def attempt(self, segment, tolerance):
+    def attempt(self, segment, aim, tolerance):
         self.runs += 1
         early = self.f(segment.band, segment.code)
-        if abs(early / (segment.mhz * 1e6) - 1) > tolerance:
+        if abs(early / aim - 1) > tolerance:
             return early, None
         self.segments.append((segment.mhz, segment.band, segment.code))
         return early, (self.duty, 0.01, self.measured_skew * early)

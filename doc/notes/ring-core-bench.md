@@ -9,7 +9,8 @@ runs the ring core alone and writes its neighbours into the deck as kit devices.
 | load | devices in the deck | why |
 |---|---|---|
 | DAC output | one ladder unit (1 x 60 um) to a source at code/256 of vdda, the span resistors (65 and 71 um), the filter resistor (0.35 x 200 um) and the filter capacitor (26 x 26 um) | the R-2R ladder seen from its top tap is one unit R, so vfine takes the DAC's span and source impedance at the corner's supply and resistors |
-| bias mirror | an ideal current into the vbn diode (0.5/0.3 um), its copy (0.5/0.3 um) into the vbp diode (1/0.3 um), both 10 MOhm filters and both MOS capacitors of about 5.5 pF | the ring's pins see the bias block's voltages and its impedance |
+| bias reference | the bias block's threshold-referenced core (MPA, MPB, MPC, MN1, MN2, R1) and its start-up (MSP, MSN, MS1), with a 0 V meter between MPC and the vbn diode | the mirror carries the current that the corner's own devices give, at any corner |
+| bias mirror | the vbn diode (0.5/0.3 um), its copy (0.5/0.3 um) into the vbp diode (1/0.3 um), both 10 MOhm filters and both MOS capacitors of about 5.5 pF | the ring's pins see the bias block's voltages and its impedance |
 | out_buffer input | coupling and divider capacitors, the first inverter and its 100 kOhm self-bias resistor | the charge that p2 moves every cycle |
 
 The band table (16 bands at codes 0 and 255) and the band search come from the oscillator bench,
@@ -17,13 +18,22 @@ so both benches judge the bands the same way.
 
 ## Bias current
 
-The mirror is fed with the current that the bias schematic puts into its vbn diode at each corner,
-taken from the operating point of the bias block alone. You must carry a change of the bias block
-over to `BIAS_UA` in the bench, which fails on a corner it has no current for.
+The mirror is fed by a copy of the bias block's core, written as kit devices in the deck, so the bench
+takes its bias current from the corner it runs at and needs no table of corners. The deck solves one
+operating point before the band table and prints the current through the meter as `bias_ua`. A current
+below 2 uA means that the core did not start, and the bench fails. You must carry a change of the bias
+block's core over to the deck.
+
+The copy gives the current that the bias schematic alone gave at its operating point, within 0.01 uA
+(runs `ring-tt`, `ring-ss_hot` and `ring-ff_cold` of `signoff sim signoff/ring_core.toml ring` at 0baab71, extracted
+ring core).
 
 | corner | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vbn diode current (uA) | 20.20 | 16.00 | 24.64 |
+| bias schematic alone, vbn diode current (uA) | 20.20 | 16.00 | 24.64 |
+| bench copy, `bias_ua` | 20.20 | 16.00 | 24.64 |
+| margin_600_pct with the copy | 37.53 | 38.38 | 38.81 |
+| CPU of the bench (s) | 145 | 156 | 199 |
 | vbn, bias schematic (V) | 0.951 | 0.952 | 0.939 |
 | vbp, bias schematic (V) | 0.504 | 0.550 | 0.517 |
 
