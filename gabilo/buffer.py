@@ -37,11 +37,11 @@ CYCLE_SPREAD = 0.2
 # the operating point of the last attempt serves the measurement too.
 PROBE_BANDS = (2, 7, 12)
 PROBE_CODE = 128
-PROBE_STEP = 60e-12
-PROBE_HOLD = 14e-9
+PROBE_STEP = 80e-12
+PROBE_HOLD = 12e-9
 PROBE_SETTLE = 3e-9
 CHECK_SETTLE_PERIODS = 3
-CHECK_PERIODS = 8
+CHECK_PERIODS = 7
 SEARCH_TOLERANCE = 0.008
 SEARCH_ROUNDS = 8
 
@@ -383,6 +383,7 @@ def measure_target(ring, target):
             print(f"buffer: {ring.corner} {target.mhz} MHz measured at {frequency / 1e6:.2f} MHz, duty {duty:.3f} %, "
                   f"ngspice at {ring.session.cpu_seconds():.1f} CPU-s", file=sys.stderr)
             if abs(frequency / target.hz - 1) <= FREQUENCY_LIMIT:
+                target.tried[target.code] = early
                 return segment, duty, drift, frequency
 
             # aim the early reading where this measurement says the target lies
@@ -396,14 +397,16 @@ def measure_target(ring, target):
 
 def measure_targets(ring):
     """Probe the bands, then find and measure each target in turn."""
-    probes = list(zip(PROBE_BANDS, ring.probe(PROBE_BANDS)))
+    probes = dict(zip(PROBE_BANDS, ring.probe(PROBE_BANDS)))
 
-    # carry the tuning gain that each target's own codes show over to the next target's first codes
+    # Carry the tuning gain that each target's own codes show over to the next target's first code, and
+    # add its band at the probe code to the probes, because the straight lines miss by up to 2 %.
     results, gain = {}, GAIN_GUESS
     for mhz in TARGETS_MHZ:
-        target = first_target(probes, mhz, gain)
+        target = first_target(sorted(probes.items()), mhz, gain)
         results[mhz] = measure_target(ring, target)
         gain = local_gain(target.tried, target.aim, gain)
+        probes[target.band] = target.tried[target.best()] * math.exp(gain * (PROBE_CODE - target.best()))
     return figures_of(results)
 
 

@@ -10,10 +10,11 @@ Every run of a sample is made in one ngspice process in pipe mode (`ngspice -p`)
 
 The sample's own ring is searched in two steps:
 
-1. Probe. Bands 2, 7 and 12 at code 128 run one after another in one transient (14 ns each, the band stepped at a break), and each band's frequency is read over its last 11 ns from both crossing directions of p2. Straight lines through the three periods give every band's period at code 128, and each target takes the band whose period is nearest its own. Its first code comes from a tuning gain of 0.6 % a code, a guess that the later attempts replace.
-2. Attempts. Each attempt starts the target's measured segment (below) from its own operating point and pauses it after 8 periods. The frequency over periods 3 to 8 is read at the pause. Within 0.8 % of the target, the segment is resumed to its end and measured. Otherwise it is dropped and the next code is taken by a secant in log frequency through the two codes nearest the target. A band whose best code sits at code 0 or 255 and still misses gives way to the next band. A target has at most 8 attempts.
+1. Probe. Bands 2, 7 and 12 at code 128 run one after another in one transient (12 ns each at an 80 ps step, the band stepped at a break), and each band's frequency is read over its last 9 ns from both crossing directions of p2. Straight lines through the periods give every band's period at code 128, and each target takes the band whose period is nearest its own. Its first code comes from the tuning gain known so far, 0.6 % a code before the first target.
+2. Attempts. Each attempt starts the target's measured segment (below) from its own operating point and pauses it after 7 periods. The frequency over periods 3 to 7 is read at the pause. Within 0.8 % of the target, the segment is resumed to its end and measured. Otherwise it is dropped and the next code is taken by a secant in log frequency through the two codes nearest the target. A band whose best code sits at code 0 or 255 and still misses gives way to the next band. A target has at most 8 attempts.
+3. Next target. The gain that the finished target's own codes showed becomes the next target's guess, and its band, brought back to code 128 with that gain, joins the probes, because the straight lines through three probes missed a band's frequency by up to 2 % at ff_cold.
 
-The measured segment must run within 1 % of its target over its own window, or its frequency joins the search as one more point. Because the last attempt's operating point serves the measurement too, a target costs one operating point an attempt and no more.
+The measured segment must run within 1 % of its target over its own window. If it does not, the early reading is aimed where the measurement puts the target and the search goes on. Because the last attempt's operating point serves the measurement too, a target costs one operating point an attempt and no more.
 
 The tuning gain near mid-code was 0.27 to 0.32 % a code at ss_hot, 0.42 to 0.48 % at tt and 0.70 to 0.75 % at ff_cold, so a target takes one to three attempts.
 
