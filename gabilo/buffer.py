@@ -31,6 +31,7 @@ END_GUARD = 0.3e-9
 DRIFT_LIMIT = 0.3
 FREQUENCY_LIMIT = 0.01
 CYCLE_SPREAD = 0.2
+P2_START = 0.47
 
 # Search on the sample's own ring. Each attempt at a code starts a segment and reads the frequency at a break
 # after CHECK_PERIODS, then resumes the segment to its end if the ring is within SEARCH_TOLERANCE, so that
@@ -71,12 +72,13 @@ class Segment:
 def ring_start(vdd):
     """Start the ring from alternating node levels so that it does not sit at its metastable point.
 
-    p2 starts at half the supply, near its mean once running, so that the buffer's coupling capacitor
-    starts near its running charge and its bias settles sooner. clk_out is held low for the operating
-    point, because with the buffer's self-biased first stage it otherwise sits mid-rail in front of the
-    clock sink and the divider, and at ff_cold with mismatch no stepping then found the operating point."""
-    levels = {"xring.p0": 1, "xring.n0": 0, "xring.p1": 0, "xring.n1": 1, "p2": 0.5, "xring.n2": 0, "xring.p3": 0,
-              "xring.n3": 1, "clk_out": 0}
+    p2 starts at its mean once running (0.468 to 0.481 of the supply at the three corners), so that the
+    buffer's coupling capacitor starts near its running charge and its bias settles sooner; from half the
+    supply the duty still moved by up to 0.27 % after 20 ns. clk_out is held low for the operating point,
+    because with the buffer's self-biased first stage it otherwise sits mid-rail in front of the clock sink
+    and the divider, and at ff_cold with mismatch no stepping then found the operating point."""
+    levels = {"xring.p0": 1, "xring.n0": 0, "xring.p1": 0, "xring.n1": 1, "p2": P2_START, "xring.n2": 0,
+              "xring.p3": 0, "xring.n3": 1, "clk_out": 0}
     return ".ic " + " ".join(f"v({node})={vdd * high:.3f}" for node, high in levels.items())
 
 

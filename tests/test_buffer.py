@@ -450,6 +450,14 @@ def test_deck_holds_every_input_as_a_level_and_no_control():
     assert ".control" not in text and "\ntran " not in text
 
 
+def test_ring_start_holds_alternate_nodes_p2_near_its_mean_and_clk_out_low():
+    print("checking the start levels at 1.71 V")
+    start = buffer.ring_start(1.71)
+    assert start.startswith(".ic ")
+    assert "v(xring.p0)=1.710" in start and "v(xring.n0)=0.000" in start
+    assert f"v(p2)={1.71 * buffer.P2_START:.3f}" in start and "v(clk_out)=0.000" in start
+
+
 def test_input_levels_set_band_code_and_ratio():
     print("checking the levels of band 5, code 137 at 500 MHz")
     levels = buffer.input_levels(5, 137, 500, VDD)
