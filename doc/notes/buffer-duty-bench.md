@@ -26,7 +26,7 @@ The tuning gain near mid-code was 0.27 to 0.32 % a code at ss_hot, 0.42 to 0.48 
 | 500 MHz | the last 10 cycles | the 5 cycles before them | 20 ns and 15 cycles |
 | 600 MHz | the last 12 cycles | the 6 cycles before them | 20 ns and 18 cycles |
 
-The time step is 25 steps a period of the target. The ring starts from alternating node levels with p2 at half the supply, and clk_out is held low for the operating point only (see below). The measured window is one whole divider period (N cycles), because the divider's input charge changes with its state and moves the duty by about ±0.1 % within a period. The settling check compares it with the half period before it. From its own operating point the buffer's bias settles with about 10 ns (at tt the duty rose from 47.5 % at 5 ns to 49.1 % after 25 ns), so the check reads 0.14 to 0.20 % after 20 ns against its limit of 0.3 %. The duty is read where clk_out crosses half of $SIGNOFF_VDD, as high time over period summed across the window.
+The time step is 25 steps a period of the target. The ring starts from alternating node levels with p2 at 0.47 of the supply, its mean once running (0.468 to 0.481 of the supply at the three corners), so that the buffer's coupling capacitor starts near its running charge. clk_out is held low for the operating point only (see below). The measured window is one whole divider period (N cycles), because the divider's input charge changes with its state and moves the duty by about ±0.1 % within a period. The settling check compares it with the half period before it. The duty is read where clk_out crosses half of $SIGNOFF_VDD, as high time over period summed across the window.
 
 ## Checks
 
@@ -60,11 +60,21 @@ A search in separate ngspice processes would pay the 7 to 9 CPU-s of subcircuit 
 
 At ff_cold with mismatch every operating point of this circuit needs dynamic and then true gmin stepping, about 2300 Newton iterations and 4 CPU-s. Node sets did not help at another band or code: from the sample's own operating point at band 2 and code 128, an operating point at band 15 and code 121 still went to true gmin stepping, with node sets on every node, on the bias block's nodes alone, and on every node but the band, DAC and plate nodes. Without the `.ic` on clk_out one such point converged in dynamic gmin stepping (920 iterations) but another did not, and the earlier ring needed the hold. The bench therefore keeps the hold and reuses the last attempt's operating point for the measurement by pausing and resuming its transient.
 
+With p2 started at half the supply, the buffer's bias settled from each segment's operating point with about 10 ns (at tt the duty rose from 47.5 % at 5 ns to 49.1 % after 25 ns), and the settling check read up to 0.275 % after 20 ns (tt, sample 9), against its limit of 0.3 %. Started at 0.47 of the supply, it read at most 0.206 % at tt (sample 7, 400 MHz), 0.097 % at ss_hot and 0.141 % at ff_cold.
+
 The first probe held each band for 10 ns and read rising crossings only, which gave two crossings of band 15 at ss_hot and failed. The probe now runs bands 2, 7 and 12 for 14 ns each and reads both crossing directions.
 
 ## Results
 
-RESULTS
+The runs are `signoff sim signoff/gabilo.toml buffer --corner CORNER -j 2` at e30a5e6, the row's 10 mismatch samples a corner, with the ring core's extraction (capacitance only) and the schematic netlists of bias, out_buffer, divider and dac. The CPU times are those that the bench prints (`cpu_s`, the bench and its ngspice), with two samples at a time beside other runs on the 8 cores, which makes every run's CPU time grow.
+
+| corner | samples read | worst duty (sample, target, ring) | duty at 400 / 500 / 600 MHz over the samples | frequency error farthest out (sample) | settling check, largest | runs a sample | CPU a sample (mean) | CPU of the bench |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10 of 10 | 48.61 % (sample 2, 600 MHz, 597.62 MHz) | 48.75 to 49.71, 48.74 to 49.83, 48.61 to 49.83 % | −0.69 % (sample 5, 400 MHz at 397.25 MHz) | 0.206 % | 5 to 7 | 48 to 104 s (71 s) | 706 s |
+| ss_hot | 10 of 10 | 47.97 % (sample 2, 600 MHz, 599.30 MHz) | 48.17 to 49.50, 48.12 to 49.58, 47.97 to 49.56 % | +0.85 % (sample 5, 500 MHz at 504.26 MHz) | 0.097 % | 4 to 9 | 42 to 76 s (60 s) | 596 s |
+| ff_cold | 10 of 10 | 49.14 % (sample 3, 600 MHz, 601.88 MHz) | 49.26 to 50.20, 49.16 to 50.12, 49.14 to 50.10 % | +0.84 % (sample 7, 500 MHz at 504.22 MHz) | 0.141 % | 6 to 7 | 94 to 194 s (139 s) | 1391 s |
+
+The duty row is met at the three corners with every sample read, and the worst duty is 47.97 % (ss_hot, sample 2). At ff_cold 7 of the 10 samples took more than 2 CPU-minutes. Most of it is the operating point of each attempt, which needs true gmin stepping there (an attempt took 15 to 25 CPU-s at ff_cold on the loaded machine, against about 5 CPU-s at tt), and a target there takes two attempts because the tuning gain changes by about a quarter within 40 codes (0.61 % a code near code 84 and 0.44 % near code 123 in sample 6 of the same run at ce3e287).
 
 ## Running the bench
 
