@@ -16,8 +16,8 @@ RATIOS = {400: (0, 0), 500: (0, 1), 600: (1, 0)}
 KIT_CELLS = ("sky130_fd_sc_hd__clkbuf_4",)
 LOGIC_LOADS = {"hit": "5f", "div_out": "5f", "s5": "5f", "s4": "5f", "s3": "5f", "s2": "5f", "s1": "5f",
                "s0": "5f", "miss": "5f", "en": "10f", "sel": "10f"}
-INPUTS = tuple(f"band{k}" for k in range(4)) + tuple(f"c{k}" for k in range(8)) + ("nsel1", "nsel0", "inj", "rst",
-                                                                                   "step")
+INPUTS = (tuple(f"band{k}" for k in range(4)) + tuple(f"c{k}" for k in range(8))
+          + ("nsel1", "nsel0", "inj", "rst", "step"))
 DRIVE_OHMS = 1000
 BANDS = 16
 CODES = 256
@@ -46,8 +46,8 @@ CHECK_PERIODS = 7
 SEARCH_TOLERANCE = 0.008
 SEARCH_ROUNDS = 8
 
-# Starting guess of the tuning gain near mid-code only, which the sample's own runs correct (0.45 to 0.75 %
-# a code on the drawn ring at tt and ff_cold)
+# Starting guess of the tuning gain near mid-code only, which the sample's own runs correct (0.27 to 0.75 %
+# a code on the drawn ring from ss_hot to ff_cold)
 GAIN_GUESS = 0.006
 
 
@@ -162,10 +162,6 @@ class Session:
             quoted = "\n  ".join(problems[:5])
             raise ngspice.SimulationError(f"ngspice reported {len(problems)} error lines, log {self.log_path}:\n  {quoted}")
         return text
-
-    def transient(self, alters, step, stop, data, vectors):
-        """One transient from its own operating point, written to data."""
-        return self.stepped([(alters, stop)], step, data, vectors)
 
     def stepped(self, settings, step, data, vectors):
         """One transient through settings [(alters, until)], each setting's levels held from the previous

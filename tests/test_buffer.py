@@ -474,13 +474,15 @@ TINY = "* tiny\nV1 a 0 dc 1\nR1 a b 1k\nC1 b 0 1p\n.end\n"
 
 
 def test_session_runs_and_keeps_its_circuit(tmp_path):
-    print("checking two runs of one ngspice session")
+    print("checking two runs of one ngspice session, the second stepped at a break")
     with buffer.Session(TINY, tmp_path, "tiny") as session:
-        first = session.transient([], 1e-11, 5e-9, "first.txt", ["v(b)"])
-        second = session.transient(["alter v1 dc=2"], 1e-11, 5e-9, "second.txt", ["v(b)"])
+        first = session.stepped([([], 5e-9)], 1e-11, "first.txt", ["v(b)"])
+        second = session.stepped([(["alter v1 dc=2"], 2e-9), (["alter v1 dc=3"], 5e-9)], 1e-11, "second.txt", ["v(b)"])
         assert session.cpu_seconds() >= 0
     assert buffer.measure.read_wrdata(first, ["v(b)"])["v(b)"][-1] == pytest.approx(1.0, rel=1e-3)
-    assert buffer.measure.read_wrdata(second, ["v(b)"])["v(b)"][-1] == pytest.approx(2.0, rel=1e-3)
+    second = buffer.measure.read_wrdata(second, ["v(b)"])
+    assert second["v(b)"][np.searchsorted(second["time"], 1.9e-9)] == pytest.approx(2.0, rel=1e-3)
+    assert second["v(b)"][-1] == pytest.approx(3.0 - math.exp(-3), rel=2e-3) and second["time"][-1] == pytest.approx(5e-9)
 
 
 def test_session_pauses_and_resumes(tmp_path):
@@ -490,7 +492,7 @@ def test_session_pauses_and_resumes(tmp_path):
         full = session.finish("full.txt", ["v(b)"])
         session.start([], 1e-11, 5e-9, 1e-9, "again.txt", ["v(b)"])
         session.drop()
-        after = session.transient(["alter v1 dc=0.5"], 1e-11, 3e-9, "after.txt", ["v(b)"])
+        after = session.stepped([(["alter v1 dc=0.5"], 3e-9)], 1e-11, "after.txt", ["v(b)"])
     part, full, after = (buffer.measure.read_wrdata(path, ["v(b)"]) for path in (part, full, after))
     assert part["time"][-1] == pytest.approx(2e-9, rel=0.01)
     assert full["time"][-1] == pytest.approx(5e-9) and full["v(b)"][-1] == pytest.approx(1.5, rel=1e-3)
@@ -501,7 +503,7 @@ def test_session_error_fails(tmp_path):
     print("checking that an ngspice error in a session fails")
     with pytest.raises(ngspice.SimulationError, match="error"):
         with buffer.Session(TINY, tmp_path, "tiny") as session:
-            session.transient([], 1e-11, 5e-9, "wrong.txt", ["v(nowhere)"])
+            session.stepped([([], 5e-9)], 1e-11, "wrong.txt", ["v(nowhere)"])
 
 
 # the bench
