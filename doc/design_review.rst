@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Gabilo was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan and reported only faults that they could show. A second review of the plan added six cases (R1 to R6), and a review of the revised plan after the first transistor loop added findings 10 to 14. The first transistor loop itself was then read against its netlists, benches and waveforms, which gave the repairs, and a review of the loop at three corners gave findings 15 to 31. The tables below keep each finding with its failing case, its severity, the fix, the run that covers it and its status. Faults met during design are listed last. A status of *open* or *pending* means that the item is listed in ``signoff/pending``.
+The plan of Gabilo was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan and reported only faults that they could show. A second review of the plan added six cases (R1 to R6), and a review of the revised plan after the first transistor loop added findings 10 to 14. The first transistor loop itself was then read against its netlists, benches and waveforms, which gave the repairs, a review of the loop at three corners gave findings 15 to 31, and a review of the drawn ring core and of the plan revised after it gave findings 32 to 48. The tables below keep each finding with its failing case, its severity, the fix, the run that covers it and its status. Faults met during design are listed last. A status of *open* or *pending* means that the item is listed in ``signoff/pending``.
 
 The ring core is drawn. Since it was, every bench that holds it simulates its extraction (capacitance only), and the other blocks stay schematic netlists. Figures from before the drawing come from the schematic netlists with estimated wire loads, and each figure says which it comes from.
 
@@ -335,6 +335,114 @@ The landed loop was read again as at a design review (findings 15 to 31). The ta
      - pytest
      - fixed
 
+Review of the drawn ring core and the loop on its extraction
+------------------------------------------------------------
+
+The landing that drew the ring core was read as at a design review (findings 32 to 44), and the plan revised with them was read again (findings 45 to 48). Findings 32 to 35 and 45 concern the bank of the drawn ring core, whose repair follows the rest of the specification. The loop figures below come from ``signoff sim`` of the loop bench at 3d432b4 on the extracted ring core, the duty figures from ``signoff sim`` at e30a5e6, the divider and ring figures from ``signoff sim`` at 0baab71, and the switch and noise figures from ``signoff sim`` at e870495 and 75cb0e5, each on the extracted ring core with the other blocks schematic. The ``.ci/run`` that closes this table is the one in the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 32
+     - Each off plate's hold is sized for ωRC = 10 on the 8.8 fF unit alone, while bit 0's plate carries 19.2 fF on the extraction, so it releases with about 10 ns and is still about 73 mV from vmid 20 ns after a band change.
+     - serious
+     - Size each hold on the plate's whole capacitance for a 4 ns release, and print each plate's release time constant.
+     - Drift bench ``band_drift``
+     - open (``band_drift``, ``bank_repair``)
+   * - 33
+     - The switch rows bind only the settled states; a plate released at its node's trough is lifted by about 0.86·vdd and forward-biases its junction by 0.66 to 0.80 V for 4 to 7 ns.
+     - moderate
+     - The turn-off and a mixed change held by ``bank_switch_volts``, the forward bias at turn-off printed with its charge.
+     - Switch bench: the turn-off (15 to 0) and the mixed change (7 to 8 and back) are printed, not yet bound: 1.648 / 1.624 / 1.692 V and 1.754 / 1.729 / 1.767 V at tt / ss_hot / ff_cold, forward bias 0.656 to 0.779 V for 3.1 to 6.5 ns
+     - open (``bank_repair``)
+   * - 34
+     - Each bank switch is drawn with two drains joined in metal 2, twice the schematic's drain junction on every plate, which LVS cannot see.
+     - moderate
+     - One shared drain a switch; extracted AD and PD printed against the schematic.
+     - Not built
+     - open (``bank_repair``)
+   * - 35
+     - n2 carries 4.65 fF more than p2 in every extracted bench, because the buffer's coupling on p2 is a bare schematic capacitor.
+     - moderate
+     - The out_buffer schematic carries the estimated load of its input coupling until it is drawn; pair difference within 1.5 fF.
+     - Not built
+     - open (``bank_repair``)
+   * - 36, 46
+     - The balance is accepted within 0.05 quanta (4 to 7 ps), more than the 4 ps offset that the spur run places, so the residual actually held (−2.0, +5.3 and +0.8 ps in one run) and not the loop set the spur figure; aimed 4 ps beyond the tolerance, a balance error like the 0.056 quanta seen at ff_cold would leave the residual short.
+     - serious
+     - The offset is aimed at 4 ps plus the balance tolerance on the worse side. ``residual_held_ps`` and its side are printed beside ``spur_dbc``, and the spur stands only when the residual lies at or beyond 4 ps on the worse side; a short run is repeated once with the code moved by its own measured advance, and a second short run gives no spur figure, so the row fails. The balance run reads the whole spur window (periods 3 to 10), because the ring speeds up through it by 0.005 to 0.02 quanta a period, which was the whole of the earlier balance's miss at tt.
+     - Loop bench: held residual −8.30, −12.29 and −9.52 ps (slower side) at tt, ss_hot and ff_cold, the last after one repeat from −3.63 ps; spur −44.3, −41.3 and −44.9 dBc; tests/test_loop_held.py
+     - fixed; the balance's remaining error is open (``balance_cause``)
+   * - 37
+     - The loop bench read the twin's final value one period after the step and the model bench three, so their settling rules disagreed for β between 0.72 and 0.80, and the twin's zero before the step was not held.
+     - moderate
+     - One period (``lock.TWIN_AFTER``) in both benches, the twin's difference before the step held within 1 ps, and the effective β (first-period difference over the step) printed from both twins.
+     - Loop bench: difference before the step 0 ps, settling agreement 1.79, 3.42 and 2.28 %; tests/test_twin.py with β = 0.75
+     - fixed
+   * - 38
+     - The code step's correction was compared with a prediction from the run's own vfine only, so a step of the wrong sign passed.
+     - moderate
+     - ``step_ok`` also holds the sign against the commanded step (``code_step_sign_ok``).
+     - tests/test_lock.py with a reversed step; loop bench
+     - fixed
+   * - 39
+     - The spur cross-check used the reference-periodic DJpp, and the whole DJpp lay 6.3 to 10.4 dB from the spur.
+     - moderate
+     - The row keeps the periodic DJpp, because DJpp = (2/π)·T_out·10^(spur/20) is the relation of a periodic jitter and its spur; the whole DJpp, its gap (``spur_dj_gap_whole_db``) and the modulator's wander between them are printed beside it.
+     - Loop bench: periodic and whole DJpp 7.82 and 10.14, 10.72 and 14.33, 8.56 and 11.77 ps; gaps 1.62 and 3.88, 1.42 and 3.94, 3.03 and 5.80 dB
+     - fixed
+   * - 40
+     - The duty row, met before the ring was drawn, ran its samples on a band and code table of the earlier ring, and 10 of 30 samples ran too far from their target to be read.
+     - serious
+     - Each sample finds its own band and code at each target within 1 % by a short search on that sample.
+     - Buffer bench: 30 of 30 samples read, worst duty 48.61, 47.97 and 49.14 % at tt, ss_hot and ff_cold (sample 2, 2 and 3, each at 600 MHz), every target within 0.85 % of its frequency; tests/test_buffer.py
+     - fixed; samples at ff_cold take up to 194 CPU-s against the 2 CPU-minutes planned (``duty_bench_target``)
+   * - 41, 48
+     - Both circuit faults ran only with ``--release``, because each reran a long bench, and in a release run the weak-injection fault's model bench stopped on lost lock before it printed a jitter figure, so it was not caught.
+     - serious
+     - The bank switch voltages have their own bench (``switches``) and the noise budget its own (``noise``), which the locked jitter rows read; each fault reruns only its short bench. The injection slip is now drawn to n1 instead of n0: the slip to p2 leaves β at 0.248 and the budget at 3.84 ps, under the 8 ps row, so that slip is caught only by the ring core's LVS.
+     - ``bank_switch_source``: 2.016 V against 1.754 V clean at ff_cold; ``weak_injection``: 25.87 ps against 0.946 ps at tt (a configuration of these two benches and faults alone; ``signoff run`` in CI)
+     - fixed
+   * - 42
+     - The divider bench printed pass flags that no row held, and one early run printed hit_ok = 0 with sign-off passing.
+     - moderate
+     - Each flag is a row at 1 at every corner.
+     - Rows ``divider_reset``, ``divider_hit``, ``divider_hit_n8``, ``divider_hit_60ps_n8`` and ``divider_swallow``, each 1 at tt, ss_hot and ff_cold; the early-slip hit read of lock state 2 stays unchecked until the hit flop is timed from the replica (``hit_margin_ss_hot``)
+     - fixed
+   * - 43
+     - Documents claimed a T_g sweep in CI that the code had removed, and several figures named no run.
+     - moderate
+     - The T_g sweep is named as ``make tg-sweep`` outside CI everywhere, and every figure in these tables and the open items names its run.
+     - Reading of this document, the README, the Makefile and ``signoff/pending``
+     - fixed
+   * - 44
+     - The spur measure's tests used symmetric sidebands only, and the loop bench's analysis had no test.
+     - moderate
+     - Known-answer tests with unequal sidebands in both orders, and ``analyse`` on a synthetic wave with a known supply current, known Δ and state codes and a window cut one period short.
+     - tests/test_measure.py, tests/test_loop_analyse.py
+     - fixed
+   * - 45
+     - A hard release assist that opens within a ring period starts a released plate's swing at vmid, which peaks at 2.45 V at ff_cold, and sags vmid by 0.3 V.
+     - serious
+     - No hard assist; the hold sized on the plate's whole capacitance (finding 32).
+     - Switch bench turn-off; drift bench
+     - open (``bank_repair``)
+   * - 47
+     - With the band rule any β between 0.8 and 1.2 settles on the first corrected edge, so ``model_agreement`` cannot tell such models apart, and the tracking loop was never compared.
+     - moderate
+     - Own rows: the model twin's effective β within 10 % of the transistors', and the correction of the CHECK code step a period within 20 %.
+     - ``model_beta_agreement``: 5.3, 5.5 and 1.3 %. ``model_step_agreement``: 33.4, 190 and 28.2 %; the step's effect ramps through the DAC filter and the modulator's dither moves the periods after each toggle by 3 to 12 ps, in different periods on the model and the transistors
+     - β met; step open (``model_step_agreement``)
+
+Also found in that review: the benches held per-corner tables keyed on the corner's name (the duty bench's band and code table, the ring bench's bias current, the divider bench's supply). The duty bench now finds each band and code on its own sample, the ring bench derives its bias from a copy of the bias block's threshold-referenced core in its deck (20.20, 16.00 and 24.64 uA at tt, ss_hot and ff_cold, the values of the former table), and the divider bench takes its supply from signoff's environment. The divider, ring and buffer benches ran at ss −40 C and at ff 125 C 1.71 V (``signoff sim`` at e30a5e6), where every figure held except the divider's hit read at ss −40 C (``hit_margin_ss_hot``).
+
 Faults found during design
 --------------------------
 
@@ -430,7 +538,7 @@ Faults found during design
      - Once ring_core was drawn, the planted circuit faults still patched its schematic, which no bench of gabilo.toml simulates any more, so none of them could be caught. Under a drawn slip that breaks LVS the extraction names only the nets labelled in the layout, so a bench that probes the bank plates could not serve a fault.
      - moderate
      - The faults bank_switch_source and weak_injection are drawn slips in the layout script, and the layout labels the inner nets that the benches probe (the ring nodes, the plates, vmid, vlow, vfp). The swapped bank weights no longer move a band margin below 15 % on the widened ring (24.4 % at ss_hot and 30.6 % at ff_cold on a patched copy of its schematic at c39ae7b), so that fault was dropped.
-     - Faults of both configurations in CI; weak_injection with ``--release``
+     - Faults of both configurations in CI, each on a short bench: ``bank_switch_source`` on the switch bench at every corner, ``weak_injection`` (now drawn to n1, finding 41) on the noise bench at tt, ``logic_delta_sign`` on the logic bench, and ``bank_plate_grounded`` on the ring bench of ``signoff/ring_core.toml``
      - fixed
    * - D15
      - At ff_cold the model's divider-delay deck on the extracted ring met a singular matrix at the node between the two pieces of a folded hold-generator resistor, during source stepping for its operating point. The stepping completed, but the run was refused, so the model fit and the loop bench failed.
