@@ -58,7 +58,7 @@ def plot(source, target):
     axes.set_title("Gabilo phase noise by source, 600 MHz, tt (estimate)", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left", ncol=2)
-    figure.text(0.01, 0.01, f"Estimate from simulated sensitivities, schematic netlists. {run}", fontsize=6)
+    figure.text(0.01, 0.01, f"Estimate from simulated sensitivities, ring core extracted, other blocks schematic. {run}", fontsize=6)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     pathlib.Path(target).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target)
