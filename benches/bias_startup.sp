@@ -164,5 +164,8 @@ let run_us = $run_value
 echo "startup_bypass_open_us = $&bypass_us"
 echo "startup_ramp_run_us = $&run_us"
 echo "startup_ramp_end_error_pct = $&end_error_pct"
+
+* report the CPU time of both cases, one thread
+rusage time
 .endc
 .end
