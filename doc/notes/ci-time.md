@@ -98,3 +98,21 @@ Run 7 is one `.ci/run` on a clean clone with an empty HOME at 2629ad6, with noth
 | logic bench | 1.4 |
 
 The bound holds with 6.6 minutes to spare, less than in run 6, with the same benches taking a few percent more CPU and the drift bench's tighter tolerance about 2.5 CPU-minutes a corner more. It stays an open item until the programming burst and the duty bench are shortened.
+
+## Run 8
+
+Run 8 is one `.ci/run` on a clean clone with an empty HOME at 4a1dfb7, with nothing else on the machine. The bank switch voltages and the noise budget now have benches of their own, all four faults run in CI, the duty bench searches each sample's band and code, and the loop bench runs its balance over the whole spur window and repeats a spur run whose held residual falls short. It took 56.6 minutes of wall time and 333 CPU-minutes (user 19590 s, sys 374 s), and exited 0. gabilo.toml ended in SIGNOFF OPEN (36 of 42 rows, faults 3 of 3 in 449 s) and ring_core.toml in SIGNOFF PASS.
+
+| part of run 8 | CPU-minutes |
+|---|---|
+| loop bench at tt, ss_hot, ff_cold (transistor part; whole bench with its model process) | 24.6, 22.3, 48.3; 31.4, 28.7, 59.6 |
+| model bench at tt, ss_hot, ff_cold | 7.7, 6.4, 8.0 |
+| noise bench at tt | 6.5 |
+| oscillator bench at tt, ss_hot, ff_cold | 3.9, 4.0, 4.6 |
+| switch bench at tt, ss_hot, ff_cold | 3.0, 2.4, 3.0 |
+| drift at tt, ss_hot, ff_cold | 6.8, 5.1, 10.8 |
+| buffer bench, 30 samples | 54.1 (ff_cold samples 2.2 to 3.8 each) |
+| divider, tdc_levels at each corner | 2.8 to 3.3, 3.1 to 3.5 |
+| logic bench | 0.8 |
+
+The machine ran faster than in run 7 (the same drift deck took about half the CPU), so the CPU total fell while the benches grew. The wall time is set by the loop bench at ff_cold, whose spur run and twin ran twice (about 48 minutes), with the faults after the spec check. The bound holds with 3.4 minutes to spare, and would not on the machine of run 7.
