@@ -451,6 +451,17 @@ def same_state(fraction, other):
     return bool(gap < 0.25)
 
 
+
+def _step_inputs(step, step_time, ratio):
+    """The step, its time and the edges a period of a twin comparison, checked."""
+    size = _scalar(step, "step")
+    at = _scalar(step_time, "step time")
+    if size == 0:
+        raise MeasureError("the phase step must not be zero")
+    if int(ratio) != ratio or ratio < 1:
+        raise MeasureError("the ratio must be a whole number of edges")
+    return size, at, int(ratio)
+
 def twin_settling(base, twin, step_time, step, ratio, share=0.2):
     """Settling after a reference phase step from the output edges of a run with the step (twin) and the same run
     without it (base), which start alike. The last edge whose difference lies more than share of the step from its
@@ -458,13 +469,7 @@ def twin_settling(base, twin, step_time, step, ratio, share=0.2):
     settling time runs from the step to the edge after it, the first settled one. Returns the settling time, the time
     to that last unsettled edge, the final difference and the largest difference before the step."""
     base, twin = _edges(base, "base edges"), _edges(twin, "twin edges")
-    size = _scalar(step, "step")
-    at = _scalar(step_time, "step time")
-    if size == 0:
-        raise MeasureError("the phase step must not be zero")
-    if int(ratio) != ratio or ratio < 1:
-        raise MeasureError("the ratio must be a whole number of edges")
-    ratio = int(ratio)
+    size, at, ratio = _step_inputs(step, step_time, ratio)
 
     # pair the edges in order; a pair further apart than half an output period is a slip
     count = min(base.size, twin.size)
@@ -522,13 +527,7 @@ def effective_beta(base, twin, injections, step_time, step, ratio):
     twin less its base run over the ratio edges that follow that injection, divided by the step."""
     base, twin = _edges(base, "base edges"), _edges(twin, "twin edges")
     injections = _edges(injections, "injections")
-    size = _scalar(step, "step")
-    at = _scalar(step_time, "step time")
-    if size == 0:
-        raise MeasureError("the phase step must not be zero")
-    if int(ratio) != ratio or ratio < 1:
-        raise MeasureError("the ratio must be a whole number of edges")
-    ratio = int(ratio)
+    size, at, ratio = _step_inputs(step, step_time, ratio)
     later = injections[injections > at]
     if later.size == 0:
         raise MeasureError("no injection follows the step")
