@@ -116,3 +116,5 @@ Run 8 is one `.ci/run` on a clean clone with an empty HOME at 4a1dfb7, with noth
 | logic bench | 0.8 |
 
 The machine ran faster than in run 7 (the same drift deck took about half the CPU), so the CPU total fell while the benches grew. The wall time is set by the loop bench at ff_cold, whose spur run and twin ran twice (about 48 minutes), with the faults after the spec check. The bound holds with 3.4 minutes to spare, and would not on the machine of run 7.
+
+A second `.ci/run` on a clean clone at 0363548, which adds only the start-up deck's CPU print, one shared argument check in the twin measures and documents, gave every figure of values.csv the same and took 58.9 minutes and 369 CPU-minutes (user 21708 s, sys 411 s), with the same machine busy with nothing else. The 60-minute bound then held by 1.1 minutes.
