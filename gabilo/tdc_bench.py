@@ -9,6 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
+from gabilo import buffer, ngspice
+from gabilo.measure import read_wrdata
+
 ROOT = Path(__file__).resolve().parent.parent
 
 STATES = {
@@ -228,15 +231,21 @@ def stimulus(windows):
     return pwl(en), pwl(sel)
 
 
+def initial_conditions(level):
+    """GRO in state 0, counter at 0, registers cleared, speed level latched."""
+    initial = ["v(xtdc.g0)=0", "v(xtdc.g1)={vdd}", "v(xtdc.g2)=0", "v(xtdc.g3)={vdd}", "v(xtdc.g4)=0"]
+    for k in range(4):
+        bit = "{vdd}" if (level >> k) & 1 else "0"
+        initial += [f"v(xtdc.ma{k})=0", f"v(xtdc.mb{k})={{vdd}}", f"v(xtdc.slave{k})={{vdd}}", f"v(xtdc.q{k})=0"]
+        initial += [f"v(xtdc.s_sc{k})={bit}", f"v(xtdc.level{k})={bit}"]
+    for name in OUTPUTS:
+        initial += [f"v(xtdc.s_{name})=0", f"v({name})=0"]
+    return initial
+
+
 def deck(header, netlist, output, windows, stop, changes, step=10e-12):
     en, sel = stimulus(windows)
     loads = "\n".join(f"Cin_{name} {name} 0 5f" for name in OUTPUTS)
-    initial = ["v(xtdc.g0)=0", "v(xtdc.g1)={vdd}", "v(xtdc.g2)=0", "v(xtdc.g3)={vdd}", "v(xtdc.g4)=0"]
-    for k in range(4):
-        initial += [f"v(xtdc.ma{k})=0", f"v(xtdc.mb{k})={{vdd}}", f"v(xtdc.slave{k})={{vdd}}", f"v(xtdc.q{k})=0"]
-        initial += [f"v(xtdc.s_sc{k})=0", f"v(xtdc.level{k})=0"]
-    for name in OUTPUTS:
-        initial += [f"v(xtdc.s_{name})=0", f"v({name})=0"]
     probes = " ".join(f"v({name})" for name in PROBES)
     return f"""* TDC bench
 .include {header}
@@ -251,7 +260,7 @@ Rsel sel_src sel 100
 {scramble_sources(changes)}
 Xtdc vdda vss en sel {' '.join(OUTPUTS)} sc3 sc2 sc1 sc0 tdc
 {loads}
-.ic {' '.join(initial)}
+.ic {' '.join(initial_conditions(0))}
 
 .options method=trap interp
 .control
@@ -282,7 +291,8 @@ def sweep_schedule():
     return [(START + j * SLOT, START + j * SLOT + WINDOW + j * SWEEP_STEP, 1 - j % 2) for j in range(SWEEP_WINDOWS)]
 
 
-def simulate(corner, sweep=False, levels=False):
+def inputs(corner):
+    """Corner, header, netlist and work folder, from signoff's environment or the development build."""
     corner = os.environ.get("SIGNOFF_CORNER", corner)
     header = os.environ.get("SIGNOFF_HEADER") or str(ROOT / f"build/dev/header_{corner}.spice")
     netlist = os.environ.get("SIGNOFF_NETLIST") or str(ROOT / "build/netlist/tdc.spice")
@@ -291,6 +301,11 @@ def simulate(corner, sweep=False, levels=False):
     for path in (header, netlist):
         if not Path(path).is_file():
             raise RuntimeError(f"missing input {path}")
+    return corner, header, netlist, work
+
+
+def simulate(corner, sweep=False, levels=False):
+    corner, header, netlist, work = inputs(corner)
     if levels:
         windows, changes, stem, step = level_schedule(), level_changes(), work / "tdc_levels", LEVEL_STEP
     elif sweep:
@@ -475,12 +490,214 @@ def sweep_check(table, vdd, windows):
             "sweep_invalid": invalid, "sweep_slips": slips, "sweep_worst_slip_q": worst_slip}
 
 
+# closes across the edges of g4 at the loop's timing
+CLOSE_SOURCE = 300
+CLOSE_EDGE = 60e-12
+CLOSE_OPEN = 1.5e-9
+CLOSE_LEVEL = 8
+CLOSE_STEP = 0.1e-12
+CLOSE_SIDE = 6
+CLOSE_HELD = 3 * T_OUT
+CLOSE_BRACKET = (-0.35e-9, 0.05e-9)
+CLOSE_BISECTIONS = 12
+CLOSE_SLIP = 5
+CLOSE_READ_B = 2e-9
+CLOSE_VECTORS = (["en"] + [f"xtdc.g{i}" for i in range(5)] + [f"xtdc.q{k}" for k in range(4)] + OUTPUTS
+                 + ["xtdc.x4", "xtdc.y4"])
+
+# g4 held at the threshold of its buffer x4, and the reading y4 that the counter and the g4 latches share
+# at the close where it flips; each is found where it stands when ctrl reads A
+CLOSE_CENTRES = {"threshold": ("xtdc.x4", True), "decision": ("xtdc.y4", False)}
+
+
+def close_schedule(close_a):
+    """Windows A and B of one period at N = 12, A closing at close_a, ctrl's read of A and a read of B once its
+    strobe has closed, which gives what ctrl reads later, since register B holds until B closes again."""
+    open_b = close_a + 4 * T_OUT
+    close_b = open_b + WINDOW
+    return [(CLOSE_OPEN, close_a, 1), (open_b, close_b, 0)], (close_a + 3 * T_OUT, close_b + CLOSE_READ_B)
+
+
+def close_sources(windows, reads, vdd):
+    """en and sel as the divider drives them: sel falls three output cycles after A closes."""
+    en = [(0, 0)]
+    for start, stop, _ in windows:
+        en += [(start, 0), (start + CLOSE_EDGE, vdd), (stop, vdd), (stop + CLOSE_EDGE, 0)]
+    sel = [(0, vdd), (reads[0], vdd), (reads[0] + CLOSE_EDGE, 0)]
+    return pwl(en), pwl(sel)
+
+
+def close_deck(header, netlist):
+    loads = "\n".join(f"Cin_{name} {name} 0 5f" for name in OUTPUTS)
+    levels = "\n".join(f"Vsc{bit} sc{bit}_src 0 {'{vdd}' if (CLOSE_LEVEL >> bit) & 1 else 0}\nRsc{bit} sc{bit}_src sc{bit} 1k"
+                       for bit in (3, 2, 1, 0))
+    return f"""* TDC closes across the edges of g4
+.include {header}
+.include {netlist}
+
+Vdda vdda 0 {{vdd}}
+Vss vss 0 0
+Ven en_src 0 PWL(0 0 1n 0)
+Ren en_src en {CLOSE_SOURCE}
+Vsel sel_src 0 PWL(0 {{vdd}} 1n {{vdd}})
+Rsel sel_src sel {CLOSE_SOURCE}
+{levels}
+Xtdc vdda vss en sel {' '.join(OUTPUTS)} sc3 sc2 sc1 sc0 tdc
+{loads}
+.ic {' '.join(initial_conditions(CLOSE_LEVEL))}
+.save {' '.join(f"v({name})" for name in CLOSE_VECTORS)}
+
+.options method=trap interp
+.end
+"""
+
+
+def phase_at(table, vdd, when, bank=None):
+    """Phase from the registers of bank, or from the counter and the stages themselves."""
+    if bank is None:
+        counts = [sample(table, f"xtdc.q{bit}", when) > vdd / 2 for bit in (3, 2, 1, 0)]
+        stages = [sample(table, f"xtdc.g{bit}", when) > vdd / 2 for bit in range(5)]
+    else:
+        counts = [sample(table, f"c{bank}{bit}", when) > vdd / 2 for bit in (3, 2, 1, 0)]
+        stages = [sample(table, f"p{bank}{bit}", when) > vdd / 2 for bit in range(5)]
+    return decode(counts, stages)
+
+
+def close_departures(table, vdd, windows, reads, start):
+    """Each read's step from the read before, less the stage crossings in between, in quanta (None where the
+    latched state does not decode). The first step is taken from the phase of the stages at start."""
+    events = phase_events(table, vdd / 2, windows)
+    try:
+        previous = phase_at(table, vdd, start)
+    except ValueError as error:
+        raise RuntimeError(f"the GRO holds no state of the table before window A: {error}") from None
+    since = start
+    departures = []
+    for bank, when in zip("ab", reads):
+        moved = np.count_nonzero((events > since) & (events <= when))
+        try:
+            phase = phase_at(table, vdd, when, bank)
+        except ValueError:
+            departures.append(None)
+            previous, since = None, when
+            continue
+        if previous is None:
+            departures.append(None)
+        else:
+            departures.append(int((phase - previous - moved + MODULUS // 2) % MODULUS - MODULUS // 2))
+        previous, since = phase, when
+    return departures
+
+
+def departs(departure):
+    return departure is None or abs(departure) >= CLOSE_SLIP
+
+
+class Closes:
+    """One ngspice session that runs period after period with window A closed at a chosen time."""
+
+    def __init__(self, session, vdd, folder):
+        self.session = session
+        self.vdd = vdd
+        self.path = folder / "close.txt"
+
+    def run(self, close_a, stop=None):
+        windows, reads = close_schedule(close_a)
+        en, sel = close_sources(windows, reads, self.vdd)
+        stop = stop or reads[1] + 20e-12
+        self.path.unlink(missing_ok=True)
+        self.session.command([f"alter @ven[pwl] = [ {en} ]", f"alter @vsel[pwl] = [ {sel} ]",
+                              f"tran 10p {stop:.6e} 0 10p uic",
+                              f"wrdata {self.path.name} {' '.join(f'v({name})' for name in CLOSE_VECTORS)}",
+                              "destroy all"])
+        table = read_wrdata(self.path, CLOSE_VECTORS)
+        if table["time"][-1] < 0.99 * stop:
+            raise RuntimeError(f"the run for a close at {close_a:.6e} s ended at {table['time'][-1]:.4e} s")
+        return table, windows, reads
+
+    def held(self, close_a, node):
+        table, _, _ = self.run(close_a, close_a + CLOSE_HELD + 20e-12)
+        return sample(table, node, close_a + CLOSE_HELD)
+
+    def centre(self, crossing, falling, node, inverted):
+        """Close at which node, held until ctrl reads A, crosses half the supply on the edge of g4 at crossing."""
+        def before(close_a):
+            return (self.held(close_a, node) > self.vdd / 2) == (falling != inverted)
+
+        low, high = crossing + CLOSE_BRACKET[0], crossing + CLOSE_BRACKET[1]
+        if not before(low) or before(high):
+            raise RuntimeError(f"no close between {low:.4e} and {high:.4e} s moves {node} across half the supply")
+        for _ in range(CLOSE_BISECTIONS):
+            middle = (low + high) / 2
+            low, high = (middle, high) if before(middle) else (low, middle)
+        return (low + high) / 2
+
+    def sweep(self, centre, label, vdd, figures):
+        """Closes CLOSE_STEP apart on both sides of centre; adds each read to figures and returns g4 as held."""
+        held = []
+        for step in range(-CLOSE_SIDE, CLOSE_SIDE + 1):
+            close_a = centre + step * CLOSE_STEP
+            table, windows, reads = self.run(close_a)
+            held.append(sample(table, "xtdc.g4", close_a + CLOSE_HELD))
+            departures = close_departures(table, vdd, windows, reads, CLOSE_OPEN - 0.1e-9)
+            figures["close_reads"] += len(departures)
+            figures["close_slips"] += sum(departs(value) for value in departures)
+            figures["close_invalid"] += sum(value is None for value in departures)
+            known = [abs(value) for value in departures if value is not None]
+            figures["close_worst_q"] = max([figures["close_worst_q"]] + known)
+            shown = ", ".join("invalid" if value is None else f"{value:+d}" for value in departures)
+            print(f"tdc closes: {label} {step:+3d}: g4 held at {held[-1]:.4f} V, A and B reads depart by {shown} "
+                  f"quanta, ngspice at {self.session.cpu_seconds():.0f} CPU-s", file=sys.stderr, flush=True)
+        return held
+
+
+def close_sweep(corner):
+    corner, header, netlist, work = inputs(corner)
+    vdd = corner_vdd(header)
+    figures = {"close_reads": 0, "close_slips": 0, "close_invalid": 0, "close_worst_q": 0}
+    with buffer.Session(close_deck(header, netlist), work, "tdc_closes") as session:
+        closes = Closes(session, vdd, work)
+
+        # find the edges of g4 after two output cycles of window A
+        table, _, _ = closes.run(CLOSE_OPEN + WINDOW + 1.2e-9, CLOSE_OPEN + WINDOW + 1.2e-9)
+        after = CLOSE_OPEN + WINDOW - 0.2e-9
+        edges = {}
+        for name, rising in (("fall", False), ("rise", True)):
+            found = crossings(table["time"], table["xtdc.g4"], vdd / 2, rising=rising)
+            found = found[found > after]
+            if not len(found):
+                raise RuntimeError(f"g4 does not {name} after {after:.4e} s")
+            edges[name] = (found[0], not rising)
+
+        # close window A in fine steps around each centre on each edge
+        for name, (crossing, falling) in edges.items():
+            held = []
+            for where, (node, inverted) in CLOSE_CENTRES.items():
+                centre = closes.centre(crossing, falling, node, inverted)
+                figures[f"close_{name}_{where}_ns"] = centre * 1e9
+                held += closes.sweep(centre, f"{corner} {name} {where}", vdd, figures)
+            figures[f"close_{name}_held_low_v"] = min(held)
+            figures[f"close_{name}_held_high_v"] = max(held)
+        figures["cpu_s"] = session.cpu_seconds()
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="TDC testbench")
     parser.add_argument("--corner", default="tt", choices=["tt", "ss_hot", "ff_cold"])
     parser.add_argument("--sweep", action="store_true", help="close sweep for the frozen-stage check")
     parser.add_argument("--levels", action="store_true", help="GRO period at each of the 16 scramble levels")
+    parser.add_argument("--closes", action="store_true", help="window A closed in 0.1 ps steps across both edges of g4")
     args = parser.parse_args(argv)
+    if args.closes:
+        try:
+            figures = close_sweep(args.corner)
+        except (RuntimeError, ValueError, ngspice.SimulationError) as error:
+            print(f"tdc bench failed: {error}", file=sys.stderr)
+            return 1
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return 0
     try:
         table, vdd, current, cpu, windows = simulate(args.corner, sweep=args.sweep, levels=args.levels)
         print("measuring", flush=True)

@@ -228,3 +228,108 @@ def test_main_fails_on_missing_netlist(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert bench.main(["--corner", "tt"]) == 1
     assert "missing input" in capsys.readouterr().err
+
+
+# closes across the edges of g4
+def close_run(close_a=bench.CLOSE_OPEN + bench.WINDOW + 37e-12):
+    windows, reads = bench.close_schedule(close_a)
+    table, _ = synthetic_run(windows=windows)
+    return table, windows, reads
+
+
+def write_register(table, bank, phase, since):
+    """Latch phase into register bank from time since on."""
+    later = table["time"] >= since
+    count, state = divmod(phase % bench.MODULUS, 10)
+    for bit in range(4):
+        table[f"c{bank}{bit}"][later] = ((count >> bit) & 1) * VDD
+    for i in range(5):
+        table[f"p{bank}{i}"][later] = STAGE_BITS[state][i] * VDD
+
+
+def latched(table, bank, when):
+    return bench.phase_at(table, VDD, when, bank)
+
+
+def test_close_schedule_follows_the_divider():
+    close_a = 5e-9
+    windows, reads = bench.close_schedule(close_a)
+    (open_a, stop_a, high_a), (open_b, stop_b, high_b) = windows
+    assert (high_a, high_b) == (1, 0)
+    assert stop_a == close_a
+    assert open_b - stop_a == pytest.approx(4 * bench.T_OUT)
+    assert stop_b - open_b == pytest.approx(2 * bench.T_OUT)
+    assert reads[0] - stop_a == pytest.approx(3 * bench.T_OUT)
+    assert reads[1] - stop_b == pytest.approx(bench.CLOSE_READ_B)
+    assert stop_a < reads[0] < open_b
+
+
+def test_close_departures_ideal_tdc():
+    print("close sweep: ideal reads depart by less than a quantum")
+    table, windows, reads = close_run()
+    departures = bench.close_departures(table, VDD, windows, reads, bench.CLOSE_OPEN - 0.1e-9)
+    assert len(departures) == 2
+    assert all(abs(value) <= 1 for value in departures)
+    assert not any(bench.departs(value) for value in departures)
+
+
+def test_close_departures_catch_a_count_in_the_hold():
+    table, windows, reads = close_run()
+    phase_b = latched(table, "b", reads[1])
+    write_register(table, "b", phase_b + 10, windows[1][1] + 0.7e-9)
+    departures = bench.close_departures(table, VDD, windows, reads, bench.CLOSE_OPEN - 0.1e-9)
+    assert abs(departures[0]) <= 1
+    assert 9 <= departures[1] <= 11
+
+
+def test_close_departures_catch_a_count_behind_its_stage():
+    table, windows, reads = close_run()
+    phase_a = latched(table, "a", reads[0])
+    write_register(table, "a", phase_a - 10, windows[0][1] + 0.7e-9)
+    departures = bench.close_departures(table, VDD, windows, reads, bench.CLOSE_OPEN - 0.1e-9)
+    assert -11 <= departures[0] <= -9
+    assert 9 <= departures[1] <= 11
+
+
+def test_close_departures_mark_an_invalid_state():
+    table, windows, reads = close_run()
+    for i in range(3):
+        table[f"pa{i}"][table["time"] >= windows[0][1] + 0.7e-9] = VDD
+    departures = bench.close_departures(table, VDD, windows, reads, bench.CLOSE_OPEN - 0.1e-9)
+    assert departures == [None, None]
+
+
+def test_close_departures_need_a_starting_state():
+    table, windows, reads = close_run()
+    for i in range(5):
+        table[f"xtdc.g{i}"][:] = VDD
+    with pytest.raises(RuntimeError, match="no state of the table"):
+        bench.close_departures(table, VDD, windows, reads, bench.CLOSE_OPEN - 0.1e-9)
+
+
+def test_departs_at_five_quanta_either_sign():
+    assert not bench.departs(0)
+    assert not bench.departs(4)
+    assert not bench.departs(-4)
+    assert bench.departs(5)
+    assert bench.departs(-5)
+    assert bench.departs(None)
+
+
+def test_close_sources_move_sel_three_cycles_after_a():
+    windows, reads = bench.close_schedule(5e-9)
+    en, sel = bench.close_sources(windows, reads, VDD)
+    values = [float(word) for word in sel.split()]
+    times, levels = values[0::2], values[1::2]
+    assert levels[0] == VDD and levels[-1] == 0
+    assert times[-1] == pytest.approx(reads[0] + bench.CLOSE_EDGE)
+    en_values = [float(word) for word in en.split()]
+    assert en_values[0::2][3] == pytest.approx(windows[0][1])
+    assert en_values[1::2][3] == VDD and en_values[1::2][4] == 0
+
+
+def test_main_closes_fails_on_missing_netlist(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["--closes", "--corner", "tt"]) == 1
+    assert "missing input" in capsys.readouterr().err
