@@ -570,6 +570,12 @@ Faults found during design
      - A 50 ns run of the start alone measures each line's pull, and the band change run starts vfine, vbn and vbp (with their filter resistors' body nodes) raised by it, so that vfine moves by less than 0.01 mV between the windows. The band change run uses reltol 1e-5 with trtol 70, which removed the walk for 14 % more CPU (400 ns runs of the deck at ff_cold outside signoff). What is left is the released bank plates rising from vlow to vmid with 10 to 16 ns: 20 ns after the change the bit-0 plate is still 75, 159 and 25 mV short and the ring 0.035, 0.078 and 0.012 % slow (diagnostic runs of the bench's deck at 3bb48fb, note on drift after a band change). Halving the hold resistors read 0.012 % at tt (a diagnostic run on that extraction, an estimate, not a design), so the plates need a faster release, not only a shorter hold.
      - ``drift`` at tt, ss_hot and ff_cold on the extracted ring core (``signoff sim`` at 3bb48fb, and the same figures in the .ci/run at 2629ad6): 0.0376, 0.0800 and 0.0202 %, against 0.103, 0.110 and 0.130 % at 448a789
      - bench fixed; row ``band_drift`` open
+   * - D20
+     - A window closing with g4 held near the threshold of x4 left y4 mid, so the counter and the g4 latch read g4 apart.
+     - moderate
+     - y4 and z4 form a latch while the GRO is held.
+     - Row ``tdc_close_slips``
+     - fixed
 
 Results
 -------

@@ -349,13 +349,15 @@ def measure(table, vdd, windows):
         if before is None or after != (before + 1) % 10:
             order_errors += 1
 
-    # counter ripple after each falling g4
+    # counter ripple after each falling g4; a g4 held at its threshold that the counter takes only when the
+    # next window opens is no hazard to the strobe, so that pair is left out
     falls = crossings(table["time"], table["xtdc.g4"], level, rising=False)
+    opens = np.array([start for start, _, _ in windows])
     settle = 0.0
     for k in range(4):
         for when in crossings(table["time"], table[f"xtdc.q{k}"], level):
             earlier = falls[falls <= when]
-            if len(earlier):
+            if len(earlier) and not np.any((opens > earlier[-1]) & (opens < when)):
                 settle = max(settle, when - earlier[-1])
 
     # period while running

@@ -333,3 +333,32 @@ def test_main_closes_fails_on_missing_netlist(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert bench.main(["--closes", "--corner", "tt"]) == 1
     assert "missing input" in capsys.readouterr().err
+
+
+def test_count_settle_leaves_out_a_count_taken_when_the_next_window_opens():
+    print("count settle: a g4 that crosses in a gap and counts at the next opening")
+    table, windows = synthetic_run(period=1.0e-9)
+    clean = bench.measure(table, VDD, windows)[0]["count_settle_ps"]
+
+    # g4 creeps down 100 ps after the first window closes, and q0 follows only when the next window opens
+    close, reopen = windows[0][1], windows[1][0]
+    time = table["time"]
+    held = (time > close + 100e-12) & (time < reopen)
+    if table["xtdc.g4"][np.searchsorted(time, close + 1e-9)] < VDD / 2:
+        pytest.skip("the synthetic GRO holds g4 low after the first window")
+    table["xtdc.g4"][held] = 0.0
+    late = (time >= reopen + 150e-12) & (time < reopen + 170e-12)
+    table["xtdc.q0"][late] = VDD - table["xtdc.q0"][late]
+    assert bench.measure(table, VDD, windows)[0]["count_settle_ps"] == pytest.approx(clean, abs=1)
+
+
+def test_count_settle_reads_a_slow_ripple():
+    table, windows = synthetic_run(period=1.0e-9)
+    time = table["time"]
+    falls = bench.crossings(time, table["xtdc.g4"], VDD / 2, rising=False)
+    inside = [when for when in falls if windows[2][0] < when < windows[2][1] - 1e-9]
+    when = inside[0]
+    q3 = table["xtdc.q3"]
+    after = (time > when + 500e-12) & (time < when + 520e-12)
+    q3[after] = VDD - q3[after]
+    assert bench.measure(table, VDD, windows)[0]["count_settle_ps"] == pytest.approx(520, abs=15)
