@@ -145,7 +145,17 @@ A transfer is a setup cycle (psel high, penable low) followed by an access cycle
 | 0xB | DELTA | [7:0] Δ | | ro | last Δ, two's complement |
 | 0xC | CHECK | [7:0] s | 0 | rw | CHECK step in 1/16 LSB; a nonzero write fixes the step, 0 selects the step derived from FINE's count; a read returns the step in use |
 
-The gear shifts at reset give about 110 kHz in the acquire gear and 7 kHz in the track gear, estimated from 0.44 quanta of Δ per LSB at tt (0.22 % per LSB over 20 ns at a quantum near 100 ps). A LOCK threshold of 8 is half a quantum of mean Δ, about 1 LSB, so ACQUIRE accepts a window whose Δ sums to at most 32 over 64 periods.
+A gear with shift k moves the code by 2^−k of Δ each period, so its bandwidth is about 2^−k · g · f_ref / 2π, where g is Δ's change per LSB: the ring's tuning gain at the working code times the 20 ns reference period, over the GRO quantum. With the oscillator bench's tuning gain near 600 MHz on the extracted ring core (`signoff sim signoff/gabilo.toml osc` at 1ecf6f7) and the quantum of the TDC bench (TDC note, Results), the gear shifts at reset give these estimates:
+
+| corner | tuning gain, % per LSB (band, code) | quantum | g, quanta per LSB | acquire gear, shift 5 | track gear, shift 9 |
+|---|---|---|---|---|---|
+| tt | 0.475 (1, 96) | 108.7 ps | 0.87 | 218 kHz | 13.6 kHz |
+| ss_hot | 0.221 (0, 158) | 144.8 ps | 0.31 | 76 kHz | 4.7 kHz |
+| ff_cold | 0.762 (4, 99) | 84.0 ps | 1.81 | 451 kHz | 28 kHz |
+
+The tuning gain changes along the code, so a loop that locks at another band or code has a bandwidth in proportion to its own gain there. The track gear stays inside the specification's 150 kHz at every corner.
+
+A LOCK threshold of 8 is half a quantum of mean Δ, about 1 LSB, so ACQUIRE accepts a window whose Δ sums to at most 32 over 64 periods.
 
 ### Parameters
 
