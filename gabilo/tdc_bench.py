@@ -333,6 +333,17 @@ def simulate(corner, sweep=False, levels=False):
 
 
 # measurement
+def phase_at(table, vdd, when, bank=None):
+    """Phase from the registers of bank, or from the counter and the stages themselves."""
+    if bank is None:
+        counts = [sample(table, f"xtdc.q{bit}", when) > vdd / 2 for bit in (3, 2, 1, 0)]
+        stages = [sample(table, f"xtdc.g{bit}", when) > vdd / 2 for bit in range(5)]
+    else:
+        counts = [sample(table, f"c{bank}{bit}", when) > vdd / 2 for bit in (3, 2, 1, 0)]
+        stages = [sample(table, f"p{bank}{bit}", when) > vdd / 2 for bit in range(5)]
+    return decode(counts, stages)
+
+
 def measure(table, vdd, windows):
     level = vdd / 2
     figures = {}
@@ -376,9 +387,7 @@ def measure(table, vdd, windows):
     latch_errors, worst_slip = 0, 0
     for k in range(PERIODS):
         for bank, when in (("a", START + k * PERIOD + 9e-9), ("b", START + (k + 1) * PERIOD - 1e-9)):
-            counts = [sample(table, f"c{bank}{bit}", when) > level for bit in (3, 2, 1, 0)]
-            stages = [sample(table, f"p{bank}{bit}", when) > level for bit in range(5)]
-            phi[bank].append(decode(counts, stages))
+            phi[bank].append(phase_at(table, vdd, when, bank))
 
     # latched phase against the GRO events in between
     latch_times = []
@@ -474,10 +483,8 @@ def sweep_check(table, vdd, windows):
         when = stop + 4e-9
         if any(0.25 * vdd < sample(table, f"xtdc.g{i}", stop + 1e-9) < 0.75 * vdd for i in range(5)):
             frozen += 1
-        counts = [sample(table, f"c{bank}{bit}", when) > level for bit in (3, 2, 1, 0)]
-        stages = [sample(table, f"p{bank}{bit}", when) > level for bit in range(5)]
         try:
-            phi = decode(counts, stages)
+            phi = phase_at(table, vdd, when, bank)
         except ValueError:
             invalid += 1
             previous = None
@@ -552,17 +559,6 @@ Xtdc vdda vss en sel {' '.join(OUTPUTS)} sc3 sc2 sc1 sc0 tdc
 .options method=trap interp
 .end
 """
-
-
-def phase_at(table, vdd, when, bank=None):
-    """Phase from the registers of bank, or from the counter and the stages themselves."""
-    if bank is None:
-        counts = [sample(table, f"xtdc.q{bit}", when) > vdd / 2 for bit in (3, 2, 1, 0)]
-        stages = [sample(table, f"xtdc.g{bit}", when) > vdd / 2 for bit in range(5)]
-    else:
-        counts = [sample(table, f"c{bank}{bit}", when) > vdd / 2 for bit in (3, 2, 1, 0)]
-        stages = [sample(table, f"p{bank}{bit}", when) > vdd / 2 for bit in range(5)]
-    return decode(counts, stages)
 
 
 def close_departures(table, vdd, windows, reads, start):
