@@ -55,7 +55,7 @@ The figures come from the benches of `signoff/gabilo.toml` and `signoff/ring_cor
 | output duty over 10 mismatch samples at 400, 500 and 600 MHz, each at its target within 1 %, worst sample | 48.61 to 49.71 %, sample 2 at 600 MHz | 47.97 to 49.50 %, sample 2 at 600 MHz | 49.14 to 50.20 %, sample 3 at 600 MHz | 45 to 55 | buffer, extracted |
 | miss flag, worst margin | 352 ps | 305 ps | 359 ps | > 0 | divider, schematic |
 | GRO speed levels, largest step at 130 quanta, span at 49 | 0.44, 2.31 quanta | 0.42, 2.24 | 0.44, 2.31 | ≤ 0.5, ≥ 2 | tdc_levels, schematic |
-| TDC reads that slip by 5 quanta or more, window A closed in 0.1 ps steps around two points of each edge of g4 (104 reads) | 0, worst 1 quantum | 0, worst 1 | 0, worst 1 | 0 | tdc_closes, schematic, `signoff sim` (TDC note) |
+| TDC reads that slip by 5 quanta or more, window A closed in 0.1 ps steps around two points of each edge of g4 (104 reads) | 28, worst 20 quanta | 30, worst 19 | 50, worst 40 | 0 (open) | tdc_closes, schematic, `signoff sim` at 1ecf6f7 |
 | start-up after a supply ramp, and from a latched ring | 1.55 us, 0.0022 us | 1.80 us, 0.0029 us | 1.63 us, 0.0016 us | ≤ 5.1 | startup, extracted |
 | divider recovery from an illegal state, N = 12 and 8 | 14, 7 cycles | 14, 7 cycles | 14, 7 cycles | ≤ 2N | divider, schematic |
 | divider pass flags: reset, hit reads at N = 12 and 8, the 60 ps pulse, the cycle swallow | 1, 1, 1, 1, 1 | 1, 1, 1, 1, 1 | 1, 1, 1, 1, 1 | 1 each | divider, schematic |
@@ -76,7 +76,7 @@ The noise budget at tt gives, by source: ring devices 0.55 ps, bias 0.36 ps, fin
 | ring_core | four pseudo-differential starved stages with keepers, 4-bit MIM band bank whose off plates are held at vmid (about 0.8 V) and whose switches return to vlow (about 0.27 V), a dummy of the buffer's input on n2, fine control on vfine, NMOS injection switch across (p0, n0); drawn in Magic Tcl |
 | out_buffer | AC-coupled self-biased inverter and a second inverter |
 | divider | TSPC Johnson counter, modulus 8, 10 or 12, windows A and B, hit flop, miss flag sampled through a replica of the buffer and divider delay, cycle swallow, reset |
-| tdc | five-stage GRO gated by the windows, one ripple counter, A and B registers, 16 speed levels latched with register B, a latch that holds the reading of g4 while the GRO is held |
+| tdc | five-stage GRO gated by the windows, one ripple counter, A and B registers, 16 speed levels latched with register B |
 | dac | 8-bit R-2R in res_high_po with a 500 kHz RC filter |
 | bias | threshold-referenced current with a self-disabling start-up and a 3 kHz RC filter on vbp and vbn, bypassed during start-up |
 | ctrl | SystemVerilog: APB-style register port, sequencer (BIAS, BAND, FINE, PHASE, CHECK, ACQUIRE, TRACK, FREERUN, PRESET, ERROR), frequency counter and reference-loss detector in the div_out domain, CDS of the counts, accumulator, delta-sigma modulator, gears, GRO scramble |

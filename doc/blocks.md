@@ -72,7 +72,7 @@ The margin is a quarter output period less the error of the replica, because the
 
 ## TDC
 
-The plan's two counters are built as one counter with two register banks, which gives the same counts to ctrl and cannot pass a glitch when sel switches between windows. One gated ring oscillator of five inverting stages g0..g4 (g(i+1) follows the inverse of g(i), g0 the inverse of g4) runs while en is high and holds its node voltages while en is low, so its phase carries from one window to the next. One 4-bit ripple counter, never reset, advances on each falling edge of g4. The counter and the g4 registers read g4 through one latch that holds its reading while the GRO is held, so they take the same reading of a g4 held anywhere on its edge. A fixed delay after each window closes, the counter and the five stages are latched into the A registers (ca, pa) if sel is high, or into the B registers (cb, pb) if it is low. Each register holds until the same window closes again.
+The plan's two counters are built as one counter with two register banks, which gives the same counts to ctrl and cannot pass a glitch when sel switches between windows. One gated ring oscillator of five inverting stages g0..g4 (g(i+1) follows the inverse of g(i), g0 the inverse of g4) runs while en is high and holds its node voltages while en is low, so its phase carries from one window to the next. One 4-bit ripple counter, never reset, advances on each falling edge of g4. A fixed delay after each window closes, the counter and the five stages are latched into the A registers (ca, pa) if sel is high, or into the B registers (cb, pb) if it is low. Each register holds until the same window closes again.
 
 Running, the stages go through ten states, one stage changing at a time. With the bits written g0 g1 g2 g3 g4 and the counter advancing on the step from state 9 to state 0:
 

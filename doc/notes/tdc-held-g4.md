@@ -24,21 +24,13 @@ Every slip lies on the falling edge of g4, the one that clocks the counter. At t
 
 x4, y4 and z4 were plain inverters, so a g4 held a few tens of millivolts from the threshold of x4 left y4 and z4 at middle levels for the whole hold. Both clock phases of the counter's first toggle flip-flop then sat in the middle, and the flop and the g4 latches resolved the same middle levels apart. The flop could count once or more while g4 stood still, and the g4 latch could read g4 as fallen while the counter had not advanced. The TDC note said that x4 and y4 resolve a held g4 once for both, which holds only for a g4 held clear of the threshold.
 
-## Fix
-
-y4 is now the output of a latch. A transmission gate passes x4 to m4, the input of y4, while the GRO runs, and a second gate closes the loop from z4 back to m4 while it is held, so y4 and z4 are driven to the rails whatever voltage g4 is held at, and the counter and the g4 latches take one reading. The latch is clocked by ek, a copy of en_n taken from en_b, delayed by two inverters 0.25 um long. At tt it closes about 200 ps after the GRO stops, once x4 and m4 have followed the held g4, and opens about 150 ps after the GRO starts again, once a held stage has left its threshold, so that the opening cannot make y4 glitch and count twice. x4 keeps its size, so every GRO stage keeps the same load.
-
-With the fix, the same sweep reads (`signoff sim` of `tdc_closes` on the schematic):
-
-| corner | reads that slip, of 104 | worst departure | g4 held on the falling edge | CPU |
-|---|---|---|---|---|
-| tt | 0 | 1 quanta | 0.493 to 0.890 V | 443 s |
-| ss_hot | 0 | 1 quanta | 0.500 to 0.915 V | 441 s |
-| ff_cold | 0 | 1 quanta | 0.563 to 0.891 V | 462 s |
-
 ## Attempts
 
-1. The first latch closed on the NAND of ek and its delayed copy, about 80 ps after the GRO stopped, so that y4 would sit at a middle level for as short a time as possible. It read 0 slips at every corner in the bench's first form (41 closes around the flip of y4 on each edge), but it took g4 as it stood about 30 ps before the GRO stopped, since m4 trails g4 by about 110 ps, while the other stages were read where they stopped. In lock the windows close at nearly the same GRO phase in every period, so that offset became a bias: the loop bench at tt read a summed Δ of −9 against 0 stage transitions over 11 TRACK periods, where it had read −2 against −2. It was left out.
-2. The latch now closes after m4 has followed the held g4 (above). A first sizing of its delay inverters, 0.35 um long, opened it about 280 ps after the GRO restarted, more than it needs, and was shortened to 0.25 um.
+Both attempts put a latch between x4 and y4. A transmission gate passes x4 to m4, the input of y4, while the GRO runs, and a second gate closes the loop from z4 back to m4 while it is held, so that y4 and z4 are driven to the rails whatever voltage g4 is held at. x4 kept its size, so every GRO stage kept the same load. The latch was clocked by ek, an inverter on en_b that follows en_n.
 
-The first centre of the bench read y4 0.5 ns after the close. On the old TDC that point held g4 at about 0.81 V at tt, below the band that slipped, because y4 was still creeping then. Reading it when ctrl reads A put the sweep on the band at every corner. With a latch that decides before the GRO stops, the flip of y4 and the hold of g4 at the threshold of x4 are two different closes, so the bench sweeps both.
+1. The latch closed on the NAND of ek and ek delayed by two inverters, about 80 ps after the GRO stopped at tt, so that y4 would sit at a middle level for as short a time as possible. In the bench's first form (41 closes around the flip of y4 on each edge) it read no slip at any corner. It took g4 as it stood about 30 ps before the GRO stopped, since m4 trails g4 by about 110 ps, while the other stages are read where they stop. In lock the windows close at nearly the same GRO phase in every period, so the offset became a bias, and the loop bench at tt read a TDC sum of −9 against 0 stage transitions over 11 TRACK periods, where it had read −2 against −2. Left out.
+2. The latch closed on ek delayed by two inverters 0.25 um long, about 200 ps after the GRO stopped at tt, once m4 had followed the held g4, and opened about 150 ps after the GRO restarted, once a held stage had left its threshold. `tdc_closes` read no slip in 104 reads at any corner, worst departure 1 quantum, with g4 held at 0.49 to 0.92 V on the falling edge; the speed levels held (scramble_step 0.437, 0.421 and 0.441 quanta, scramble_span 2.31, 2.24 and 2.31), and the TDC bench's strobe margin fell to 146, 217 and 65 ps (`signoff sim` on the schematic). In the whole loop on the extracted ring core (`signoff sim` of `loop`), tt held every row and the CHECK step agreement improved to 9.1 %, but the TDC sum read −3 against 0. At ff_cold the balance run read A − B of −0.85 quanta at the free-running code, where the TDC with plain inverters reads a few hundredths, the spur run was then aimed at the faster side, and its output phase drifted by 5.52 ps over the spur window, so `loop.locked` and the rows lock and lock_typical read 0. The cause of the shifted balance was not found. Left out, because the rows lock and lock_typical are met at ff_cold with the plain inverters.
+
+The row tdc_close_slips stays open with the plain inverters. The next attempt should find why the latch moves the GRO advance of window A against window B at ff_cold, with the loop bench's balance run alone (about 16 CPU-minutes), before any latch is tried again.
+
+The first centre of the bench read y4 0.5 ns after the close. On the old TDC that point held g4 at about 0.81 V at tt, below the band that slipped, because y4 was still creeping then. Reading it when ctrl reads A put the sweep on the band at every corner. With a latch, the flip of y4 and the hold of g4 at the threshold of x4 are two different closes, so the bench sweeps both.
