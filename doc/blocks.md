@@ -151,7 +151,7 @@ A gear with shift k moves the code by 2^−k of Δ each period, so its bandwidth
 |---|---|---|---|---|---|
 | tt | 0.475 (1, 96) | 108.7 ps | 0.87 | 218 kHz | 13.6 kHz |
 | ss_hot | 0.221 (0, 158) | 144.8 ps | 0.31 | 76 kHz | 4.7 kHz |
-| ff_cold | 0.762 (4, 99) | 84.0 ps | 1.81 | 451 kHz | 28 kHz |
+| ff_cold | 0.762 (4, 99) | 84.1 ps | 1.81 | 451 kHz | 28 kHz |
 
 The tuning gain changes along the code, so a loop that locks at another band or code has a bandwidth in proportion to its own gain there. The track gear stays inside the specification's 150 kHz at every corner.
 

@@ -118,3 +118,7 @@ Run 8 is one `.ci/run` on a clean clone with an empty HOME at 4a1dfb7, with noth
 The machine ran faster than in run 7 (the same drift deck took about half the CPU), so the CPU total fell while the benches grew. The wall time is set by the loop bench at ff_cold, whose spur run and twin ran twice (about 48 minutes), with the faults after the spec check. The bound holds with 3.4 minutes to spare, and would not on the machine of run 7.
 
 A second `.ci/run` on a clean clone at 0363548, which adds only the start-up deck's CPU print, one shared argument check in the twin measures and documents, gave every figure of values.csv the same and took 58.9 minutes and 369 CPU-minutes (user 21708 s, sys 411 s), with the same machine busy with nothing else. The 60-minute bound then held by 1.1 minutes.
+
+## Run 9
+
+Run 9 is one `.ci/run` on a clean clone with an empty HOME at a8db307, beside nothing else on the machine. It adds the TDC closes bench (`tdc_closes`, 52 runs a corner) and its row. It took 46.7 minutes of wall time and 310 CPU-minutes (user 18204 s, sys 371 s), and exited 0. gabilo.toml ended in SIGNOFF OPEN (36 of 43 rows, faults 3 of 3 in 282 s) and ring_core.toml in SIGNOFF PASS. The closes bench took 474, 468 and 509 CPU-s at tt, ss_hot and ff_cold. Every loop figure was that of run 8, so the machine ran faster than in run 8, which again says as much about the machine as about the benches.
