@@ -232,6 +232,13 @@ def start_from(voltages, skip=(), tdc=True, levels=True):
         # at rest, with every switch off, moves the ring by about a percent in another band
         if node.startswith("xring.plate_"):
             continue
+
+        # leave the ring stages' tail nodes to the operating point as well, so that they start where the stage
+        # levels of ring_start put them: the rest point holds them at the ring's metastable point, or wherever
+        # gmin stepping left it, and a tail that jumps at the start kicks vfine through the gates of the tuning
+        # devices by about a mV, which the DAC filter holds for hundreds of ns
+        if node.startswith(("xring.tn_", "xring.tp_")):
+            continue
         if not tdc and (node.startswith("xtdc.") or node[:2] in ("ca", "pa", "cb", "pb")):
             continue
         if not levels and (node.startswith("xdac.") or node in LEVEL_NODES):

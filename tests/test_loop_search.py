@@ -53,7 +53,8 @@ def test_band_order_reversed_fails():
 
 
 def test_start_levels_leave_band_and_code_nodes_to_the_deck():
-    print("start from rest: ring pairs kept, ring bias nodes and the DAC left out where the deck moves band and code")
+    print("start from rest: ring pairs kept, ring bias nodes and the DAC left out where the deck moves band and code, "
+          "the stage tails and the bank plates left out always")
     rest = {"v(xring.p0)": 1.8, "v(xring.n0)": 0.0, "v(xring.vfp)": 0.62, "v(xring.rn1)": 0.03,
             "v(xdac.xrf.rb)": 0.92, "v(vfine)": 0.92, "v(xbias.g)": 0.78, "v(xring.plate_p0_0)": 1.8}
     held = loop.start_from(rest, levels=True)
@@ -62,6 +63,8 @@ def test_start_levels_leave_band_and_code_nodes_to_the_deck():
     assert "v(xring.rn1)" not in moved and "v(xdac.xrf.rb)" not in moved and "v(vfine)" not in moved
     assert "v(xring.p0)=1.8" in moved and "v(xbias.g)=0.78" in moved
     assert "v(xring.plate_p0_0)" not in held
+    tails = loop.start_from(rest | {"v(xring.tn_p0)": 0.02, "v(xring.tp_n3)": 1.86, "v(xring.tnx)": 0.5}, levels=True)
+    assert "v(xring.tn_p0)" not in tails and "v(xring.tp_n3)" not in tails and "v(xring.tnx)=0.5" in tails
     skipped = loop.start_from(rest, skip=list(loop.DAC_FILTER_NODES))
     assert "v(vfine)" not in skipped and "v(xdac.xrf.rb)" not in skipped and "v(xring.vfp)=0.62" in skipped
 

@@ -12,6 +12,14 @@ The whole-loop run starts vfine at the level that meets the preset when ctrl mov
 
 The timing run now drives the code lines as ctrl does, from 0 through code 128 to the preset's whole code, starts vfine and the resistor body at the same level, and reads vfine over the two output cycles before the code change. The start level is trimmed by the error divided by exp(−t/τ) and the timing run repeated, at most three runs, until vfine meets the preset level within 0.1 mV. One trim was enough at each corner. In the whole-loop run at tt vfine then stays within 0.14 to 0.28 mV of the preset level up to the code step, and the correction inside window A holds within about 3 ps through the spur window.
 
+## The ring stages' tails
+
+Every ring stage has a tail node on each side (xring.tn_* and xring.tp_*, between the stage's input pair and its current sources and tuning devices). The rest point holds the ring stopped, so its stages sit at a metastable point, and where they sit depends on how ngspice reached that point. At ff_cold with the TDC of the hold latch on g4, the rest point's dynamic gmin stepping failed and true gmin stepping left the ring pairs at 0.32 and 1.25 V in turn and the tails at 0.099 and 0 V, where with plain inverters on g4 dynamic gmin stepping completed with every pair at 0.847 V and every tail at 0.023 V (`signoff sim` of `loop` at ff_cold, rest deck). The same rest deck without the TDC also needs true gmin stepping there, so the level is chance and not the TDC's.
+
+The whole-loop decks forced those tail levels at the start, while ring_start puts the pairs at alternate rails. A tail that jumps to its stage's level at the start kicks vfine through the gates of the tuning devices, and the DAC filter holds that for hundreds of ns. In the timing deck at ff_cold the ring then ran at 597.62 MHz with vfine at 0.95725 V, against 600.10 MHz at 0.95722 V from the other rest point, 0.41 % apart at one vfine. The balance run at the free-running code read A − B of −0.85 quanta instead of a few hundredths, and the spur run aimed from it drifted by 5.52 ps over the spur window (note on the hold of g4).
+
+Every deck now leaves the tails to its own operating point, which ngspice solves with the ring pairs at their start levels, as it already did for the bank plates. Re-run outside signoff with only the tail levels taken out, the two timing decks above read 597.87 MHz at 0.95639 V and 599.71 MHz at 0.95764 V, 0.31 % apart for 1.25 mV of vfine, which is the tuning gain, so the ring follows vfine alone. In `signoff sim` of `loop` at ff_cold after the change, the ring after the programming burst ran at 600.048 MHz with either TDC.
+
 ## Figures
 
 Schematic netlists, ctrl in d_cosim, `signoff sim signoff/gabilo.toml loop` at each corner with the 28-period schedule of the whole-loop note.
