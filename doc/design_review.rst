@@ -571,11 +571,11 @@ Faults found during design
      - ``drift`` at tt, ss_hot and ff_cold on the extracted ring core (``signoff sim`` at 3bb48fb, and the same figures in the .ci/run at 2629ad6): 0.0376, 0.0800 and 0.0202 %, against 0.103, 0.110 and 0.130 % at 448a789
      - bench fixed; row ``band_drift`` open
    * - D20
-     - A window closing with g4 held near the threshold of x4 leaves y4 mid, so the counter and the g4 latch read g4 apart.
+     - A close holding g4 near x4's threshold left y4 mid; counter and g4 latch read it apart.
      - moderate
-     - Two hold latches on y4 were left out (note on the hold of g4).
+     - A hold latch drives y4 and z4 while the GRO is held; loop decks solve ring tails.
      - Row ``tdc_close_slips``
-     - open
+     - fixed
 
 Results
 -------

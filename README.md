@@ -19,13 +19,13 @@ Every block of the loop is built on transistors or in SystemVerilog, and the who
 
 The whole loop runs on transistors with ctrl in d_cosim and the register port driven from the bench, in three short runs started in lock through PRESET at each corner: a balance run, then the spur run and its twin with a 50 ps reference phase step side by side. The transistor run shows the count of output cycles in every period, the phase drift over the spur window, the miss flag and the correction of a code step against the run's own vfine. ctrl's lock flag there comes from PRESET's path, which skips the frequency check. Calibration and lock detection with the frequency check are shown by the model bench, whose behavioural loop is fitted to the blocks at the corner and runs the real ctrl through d_cosim from reset.
 
-On the extracted ring core the loop locks and holds lock at every corner: 12 output cycles in every period, a phase drift of 2.8 to 3.9 ps over the spur window, no miss, and a code step of the commanded sign within 30 % of its prediction. The spur run is started off its balance by the spur budget's 4 ps a period for settled error plus the balance's own tolerance of 0.05 quanta, on the side that gives the larger spur, so the spur figure is pessimistic and stands only where the residual held over the spur window lies at or beyond 4 ps on that side. It held −8.3, −12.3 and −9.5 ps a period at tt, ss_hot and ff_cold (ff_cold after its one repeat from −3.6 ps), for a reference spur of −44.3, −41.3 and −44.9 dBc. The settling of a 50 ps phase step agrees with the model within 1.8 to 3.4 %, and the effective β of the model's twin lies within 1.3 to 5.5 % of the transistors'. The correction of the CHECK code step a period does not agree yet (28 to 190 % against 20 %), because the step ramps through the DAC filter while the modulator's dither moves the periods after each toggle by several ps, and the two benches toggle in different periods. The drift row is still missed (0.020 to 0.080 %), because the released bank plates settle to vmid with 10 to 16 ns, which needs the bank repair of the ring core (design review D19 and findings 32 to 35). Every mismatch sample of the duty bench now finds its own band and code at each target, and all 30 read 47.97 to 50.20 %. The model bench locks from reset in 65.8 to 66.0 us at every corner, and the noise budget's own bench gives a jitter estimate of 0.95 ps at tt. CI catches all four planted faults, each on a short bench.
+On the extracted ring core the loop locks and holds lock at every corner: 12 output cycles in every period, a phase drift of 2.7 to 4.9 ps over the spur window, no miss, and a code step of the commanded sign within 30 % of its prediction. The spur run is started off its balance by the spur budget's 4 ps a period for settled error plus the balance's own tolerance of 0.05 quanta, on the side that gives the larger spur, so the spur figure is pessimistic and stands only where the residual held over the spur window lies at or beyond 4 ps on that side. It held −9.1, −11.3 and −10.2 ps a period at tt, ss_hot and ff_cold (ff_cold after its one repeat from −3.6 ps), for a reference spur of −44.0, −41.5 and −43.4 dBc. The settling of a 50 ps phase step agrees with the model within 1.8 to 3.4 %, and the effective β of the model's twin lies within 2.3 to 5.4 % of the transistors'. The correction of the CHECK code step a period does not agree yet (16 to 200 % against 20 %), because the step ramps through the DAC filter while the modulator's dither moves the periods after each toggle by several ps, and the two benches toggle in different periods. The drift row is still missed (0.020 to 0.080 %), because the released bank plates settle to vmid with 10 to 16 ns, which needs the bank repair of the ring core (design review D19 and findings 32 to 35). Every mismatch sample of the duty bench now finds its own band and code at each target, and all 30 read 47.97 to 50.20 %. The model bench locks from reset in 65.8 to 66.0 us at every corner, and the noise budget's own bench gives a jitter estimate of 0.95 ps at tt. CI catches all four planted faults, each on a short bench.
 
 Every unmet row and every part not built is listed in `signoff/pending`, so `signoff run signoff/gabilo.toml` ends in SIGNOFF OPEN, not PASS. The flow rows of ctrl, the buffered DAC reference, the duty bench in lock, the bank repair of the drawn ring core, the datasheet and the long sweeps are not built yet.
 
 ## Results
 
-The figures come from the benches of `signoff/gabilo.toml` and `signoff/ring_core.toml`, in one `.ci/run` on a clean clone with an empty HOME at commit 4a1dfb7, which ended in SIGNOFF OPEN for gabilo.toml (36 of 42 spec items, the six open rows listed in `signoff/pending`) and SIGNOFF PASS for ring_core.toml, in 56.6 minutes and 333 CPU-minutes. The ring core is its extracted layout (capacitance only) in every bench that holds it, and the other analog blocks are schematic netlists; no figure has mismatch unless the row says so. signoff's own table and values.csv label every row of gabilo.toml "on the schematic", also where the bench simulated the ring core's extraction; the run folder's cells.spice shows which (its ring_core begins "extracted by Magic"). Noise and jitter are estimates from simulated sensitivities.
+The figures come from the benches of `signoff/gabilo.toml` and `signoff/ring_core.toml`, in one `.ci/run` on a clean clone with an empty HOME at commit 4a1dfb7, which ended in SIGNOFF OPEN for gabilo.toml (36 of 42 spec items, the six open rows listed in `signoff/pending`) and SIGNOFF PASS for ring_core.toml, in 56.6 minutes and 333 CPU-minutes. The ring core is its extracted layout (capacitance only) in every bench that holds it, and the other analog blocks are schematic netlists; no figure has mismatch unless the row says so. signoff's own table and values.csv label every row of gabilo.toml "on the schematic", also where the bench simulated the ring core's extraction; the run folder's cells.spice shows which (its ring_core begins "extracted by Magic"). Noise and jitter are estimates from simulated sensitivities. The rows marked `signoff sim` with the hold latch on g4 come from runs at each corner of the loop bench of fadf292 with the TDC's hold latch (its schematic as at 7763afe), which is the design as it stands.
 
 | figure | tt | ss_hot | ff_cold | limit | bench, view |
 |---|---|---|---|---|---|
@@ -42,20 +42,20 @@ The figures come from the benches of `signoff/gabilo.toml` and `signoff/ring_cor
 | lock time, reset release to lock | 65.87 us | 65.99 us | 65.81 us | ≤ 100 | model, behavioural blocks fitted at the corner, real ctrl |
 | lock range at N = 12 | 0.837 % | 0.838 % | 0.820 % | ≥ 0.3 | model bench's injection runs, extracted |
 | integrated jitter, 10 kHz to 25 MHz, 600 MHz | 0.95 ps | | | ≤ 8 (stretch 6) | noise, budget from .noise and charge kicks, estimate |
-| whole loop locked (loop.locked) | 1 | 1 | 1 | 1 | loop, extracted, ctrl in d_cosim |
-| output cycles a period, drift over the spur window, misses | 12 every period, 2.8 ps, 0 | 12 every period, 3.9 ps, 0 | 12 every period, 3.1 ps, 0 | N, ≤ 5 ps, 0 | loop, extracted |
-| residual held over the spur window, side (each try) | −8.3 ps, slower | −12.3 ps, slower | −9.5 ps, slower (−3.6, then −9.5 after one repeat) | at or beyond 4 ps on the worse side, or no spur figure | loop, extracted |
-| code step, measured against predicted from the run's vfine, sign against the command | 5.53 against 6.83 ps, right | 2.42 against 2.91 ps, right | 6.09 against 6.93 ps, right | ±30 %, sign | loop, extracted |
-| reference spur at 600 MHz, at the held residual | −44.3 dBc | −41.3 dBc | −44.9 dBc | ≤ −35 (stretch −45, missed) | loop, extracted |
-| spur cross-check against the periodic DJpp (periodic, whole DJpp; gap to the whole DJpp) | 1.62 dB (7.8, 10.1 ps; 3.88 dB) | 1.42 dB (10.7, 14.3 ps; 3.94 dB) | 3.03 dB (8.6, 11.8 ps; 5.80 dB) | ≤ 6 dB on the periodic DJpp | loop, extracted |
-| settling of a 50 ps phase step, transistors against model, agreement (twin difference before the step) | 0.944 against 0.927 ns, 1.79 % (0 ps) | 1.100 against 1.062 ns, 3.42 % (0 ps) | 0.823 against 0.805 ns, 2.28 % (0 ps) | ≤ 20 % (≤ 1 ps) | loop, extracted, twin rule |
-| effective β of the twins, transistors against model, agreement | 1.093 against 1.035, 5.3 % | 1.051 against 0.993, 5.5 % | 1.061 against 1.047, 1.3 % | ≤ 10 % | loop, extracted |
-| CHECK code step's correction a period, model against transistors | 7.37 against 5.53 ps, 33.4 % | 7.02 against 2.42 ps, 190 % | 4.37 against 6.09 ps, 28.2 % | ≤ 20 % (open) | loop, extracted |
-| power at 600 MHz, analog plus ctrl | 5.32 (3.97 + 1.35) mW | 4.58 (3.22 + 1.35) mW | 6.56 (5.21 + 1.35) mW | ≤ 10 | loop, extracted; ctrl from Yosys and OpenSTA at activity 0.1 |
+| whole loop locked (loop.locked) | 1 | 1 | 1 | 1 | loop, extracted, `signoff sim` with the hold latch on g4, ctrl in d_cosim |
+| output cycles a period, drift over the spur window, misses | 12 every period, 3.1 ps, 0 | 12 every period, 2.7 ps, 0 | 12 every period, 4.9 ps, 0 | N, ≤ 5 ps, 0 | loop, extracted, `signoff sim` with the hold latch on g4 |
+| residual held over the spur window, side (each try) | −9.1 ps, slower | −11.3 ps, slower | −10.2 ps, slower (−3.6, then −10.2 after one repeat) | at or beyond 4 ps on the worse side, or no spur figure | loop, extracted, `signoff sim` with the hold latch on g4 |
+| code step, measured against predicted from the run's vfine, sign against the command | 6.34 against 6.22 ps, right | 3.39 against 3.81 ps, right | 1.46 against 1.43 ps, right | ±30 %, sign | loop, extracted, `signoff sim` with the hold latch on g4 |
+| reference spur at 600 MHz, at the held residual | −44.0 dBc | −41.5 dBc | −43.4 dBc | ≤ −35 (stretch −45, missed) | loop, extracted, `signoff sim` with the hold latch on g4 |
+| spur cross-check against the periodic DJpp (periodic, whole DJpp; gap to the whole DJpp) | 2.35 dB (8.8, 12.5 ps; 5.40 dB) | 1.05 dB (10.0, 12.2 ps; 2.76 dB) | 1.89 dB (8.9, 14.4 ps; 6.08 dB) | ≤ 6 dB on the periodic DJpp | loop, extracted, `signoff sim` with the hold latch on g4 |
+| settling of a 50 ps phase step, transistors against model, agreement (twin difference before the step) | 0.944 against 0.927 ns, 1.79 % (0 ps) | 1.100 against 1.062 ns, 3.42 % (0 ps) | 0.823 against 0.805 ns, 2.23 % (0 ps) | ≤ 20 % (≤ 1 ps) | loop, extracted, `signoff sim` with the hold latch on g4, twin rule |
+| effective β of the twins, transistors against model, agreement | 1.086 against 1.035, 4.8 % | 1.049 against 0.993, 5.4 % | 1.072 against 1.047, 2.3 % | ≤ 10 % | loop, extracted, `signoff sim` with the hold latch on g4 |
+| CHECK code step's correction a period, model against transistors | 7.37 against 6.34 ps, 16.3 % | 7.02 against 3.39 ps, 107 % | 4.37 against 1.46 ps, 200 % | ≤ 20 % (open) | loop, extracted, `signoff sim` with the hold latch on g4 |
+| power at 600 MHz, analog plus ctrl | 5.33 (3.98 + 1.35) mW | 4.58 (3.23 + 1.35) mW | 6.57 (5.22 + 1.35) mW | ≤ 10 | loop, extracted, `signoff sim` with the hold latch on g4; ctrl from Yosys and OpenSTA at activity 0.1 |
 | output duty over 10 mismatch samples at 400, 500 and 600 MHz, each at its target within 1 %, worst sample | 48.61 to 49.71 %, sample 2 at 600 MHz | 47.97 to 49.50 %, sample 2 at 600 MHz | 49.14 to 50.20 %, sample 3 at 600 MHz | 45 to 55 | buffer, extracted |
 | miss flag, worst margin | 352 ps | 305 ps | 359 ps | > 0 | divider, schematic |
 | GRO speed levels, largest step at 130 quanta, span at 49 | 0.44, 2.31 quanta | 0.42, 2.24 | 0.44, 2.31 | ≤ 0.5, ≥ 2 | tdc_levels, schematic |
-| TDC reads that slip by 5 quanta or more, window A closed in 0.1 ps steps around two points of each edge of g4 (104 reads) | 28, worst 20 quanta | 30, worst 19 | 50, worst 40 | 0 (open) | tdc_closes, schematic, `signoff sim` at 1ecf6f7 |
+| TDC reads that slip by 5 quanta or more, window A closed in 0.1 ps steps around two points of each edge of g4 (104 reads) | 0, worst 1 quantum | 0, worst 1 | 0, worst 1 | 0 | tdc_closes, schematic, `signoff sim` with the hold latch on g4 |
 | start-up after a supply ramp, and from a latched ring | 1.55 us, 0.0022 us | 1.80 us, 0.0029 us | 1.63 us, 0.0016 us | ≤ 5.1 | startup, extracted |
 | divider recovery from an illegal state, N = 12 and 8 | 14, 7 cycles | 14, 7 cycles | 14, 7 cycles | ≤ 2N | divider, schematic |
 | divider pass flags: reset, hit reads at N = 12 and 8, the 60 ps pulse, the cycle swallow | 1, 1, 1, 1, 1 | 1, 1, 1, 1, 1 | 1, 1, 1, 1, 1 | 1 each | divider, schematic |
@@ -76,7 +76,7 @@ The noise budget at tt gives, by source: ring devices 0.55 ps, bias 0.36 ps, fin
 | ring_core | four pseudo-differential starved stages with keepers, 4-bit MIM band bank whose off plates are held at vmid (about 0.8 V) and whose switches return to vlow (about 0.27 V), a dummy of the buffer's input on n2, fine control on vfine, NMOS injection switch across (p0, n0); drawn in Magic Tcl |
 | out_buffer | AC-coupled self-biased inverter and a second inverter |
 | divider | TSPC Johnson counter, modulus 8, 10 or 12, windows A and B, hit flop, miss flag sampled through a replica of the buffer and divider delay, cycle swallow, reset |
-| tdc | five-stage GRO gated by the windows, one ripple counter, A and B registers, 16 speed levels latched with register B |
+| tdc | five-stage GRO gated by the windows, one ripple counter, A and B registers, 16 speed levels latched with register B, a latch that holds the reading of g4 while the GRO is held |
 | dac | 8-bit R-2R in res_high_po with a 500 kHz RC filter |
 | bias | threshold-referenced current with a self-disabling start-up and a 3 kHz RC filter on vbp and vbn, bypassed during start-up |
 | ctrl | SystemVerilog: APB-style register port, sequencer (BIAS, BAND, FINE, PHASE, CHECK, ACQUIRE, TRACK, FREERUN, PRESET, ERROR), frequency counter and reference-loss detector in the div_out domain, CDS of the counts, accumulator, delta-sigma modulator, gears, GRO scramble |

@@ -72,7 +72,7 @@ The margin is a quarter output period less the error of the replica, because the
 
 ## TDC
 
-The plan's two counters are built as one counter with two register banks, which gives the same counts to ctrl and cannot pass a glitch when sel switches between windows. One gated ring oscillator of five inverting stages g0..g4 (g(i+1) follows the inverse of g(i), g0 the inverse of g4) runs while en is high and holds its node voltages while en is low, so its phase carries from one window to the next. One 4-bit ripple counter, never reset, advances on each falling edge of g4. A fixed delay after each window closes, the counter and the five stages are latched into the A registers (ca, pa) if sel is high, or into the B registers (cb, pb) if it is low. Each register holds until the same window closes again.
+The plan's two counters are built as one counter with two register banks, which gives the same counts to ctrl and cannot pass a glitch when sel switches between windows. One gated ring oscillator of five inverting stages g0..g4 (g(i+1) follows the inverse of g(i), g0 the inverse of g4) runs while en is high and holds its node voltages while en is low, so its phase carries from one window to the next. One 4-bit ripple counter, never reset, advances on each falling edge of g4. The counter and the g4 registers read g4 through one latch that holds its reading while the GRO is held, so they take the same reading of a g4 held anywhere on its edge. A fixed delay after each window closes, the counter and the five stages are latched into the A registers (ca, pa) if sel is high, or into the B registers (cb, pb) if it is low. Each register holds until the same window closes again.
 
 Running, the stages go through ten states, one stage changing at a time. With the bits written g0 g1 g2 g3 g4 and the counter advancing on the step from state 9 to state 0:
 
@@ -151,7 +151,7 @@ A gear with shift k moves the code by 2^−k of Δ each period, so its bandwidth
 |---|---|---|---|---|---|
 | tt | 0.475 (1, 96) | 108.7 ps | 0.87 | 218 kHz | 13.6 kHz |
 | ss_hot | 0.221 (0, 158) | 144.8 ps | 0.31 | 76 kHz | 4.7 kHz |
-| ff_cold | 0.762 (4, 99) | 84.1 ps | 1.81 | 451 kHz | 28 kHz |
+| ff_cold | 0.762 (4, 99) | 84.0 ps | 1.81 | 451 kHz | 28 kHz |
 
 The tuning gain changes along the code, so a loop that locks at another band or code has a bandwidth in proportion to its own gain there. The track gear stays inside the specification's 150 kHz at every corner.
 

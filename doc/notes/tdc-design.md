@@ -2,7 +2,7 @@
 
 The TDC is one gated ring oscillator (GRO) of five inverting stages g0 to g4, a 4-bit ripple counter that is never reset, and two registers, A and B, of nine pulsed latches each. The GRO runs while en is high and holds its node voltages while en is low, so its phase carries from one window to the next and continues from where it stopped. A fixed delay after every falling edge of en, a strobe latches the counter and the five stages into register A if sel is high, or into register B if sel is low. Each register holds until the same window closes again. The stage sequence, the counter edge and the phase Φ = 10·count + state are those of the TDC section of the Gabilo blocks and ports document.
 
-The schematic is `xschem/tdc.sch` (326 transistor instances, the 15 varactor units as four of them, all nfet_01v8 and pfet_01v8, and 23 wire capacitors). Every device has its sizing reason beside it.
+The schematic is `xschem/tdc.sch` (340 transistor instances, the 15 varactor units as four of them, all nfet_01v8 and pfet_01v8, and 23 wire capacitors). Every device has its sizing reason beside it.
 
 ## Ports
 
@@ -33,11 +33,17 @@ The bits are held in four latches of the register kind, clocked by the strobe of
 
 ### Stage buffers and counter clock
 
-Every stage is read through two inverters (x_i, then y_i). The latches read y_i, so they never kick charge back onto a held ring node. The counter is clocked by z4, an inverter on y4, and its first bit uses y4 as its clock complement. The counter and the g4 latch therefore follow the same node y4. x4, y4 and z4 are plain inverters, so a g4 held within a few tens of millivolts of the threshold of x4 leaves y4 and z4 at middle levels through the hold, and the counter and the g4 latch can then resolve them apart (Frozen stages, below).
+Every stage is read through two inverters (x_i, then y_i). The latches read y_i, so they never kick charge back onto a held ring node. The counter is clocked by z4, an inverter on y4, and its first bit uses y4 as its clock complement, so the counter and the g4 latches follow the same node y4.
+
+### Hold latch on g4
+
+y4 is the output of a latch. While the GRO runs, a transmission gate passes x4 to m4, the input of y4. While the GRO is held, that gate is open and a second one connects z4 back to m4, so y4 and z4 form a loop that drives both to the rails whatever voltage g4 is held at. The counter and the g4 latches then take one reading of g4, and the counter cannot count while the GRO stands still.
+
+The latch is clocked by ek, a copy of en_n taken from en_b, delayed by two inverters 0.25 um long. At tt it closes about 200 ps after en_n falls, once x4 and m4 have followed the held g4 (m4 trails g4 by about 110 ps), so g4 is read where it stopped, as the other stages are. It opens about 150 ps after en_n rises, once a stage held near its threshold has moved clear of it, so y4 cannot glitch and count twice. A g4 edge in those 150 ps reaches y4 when the latch opens and is not lost, because g4 changes only once in half a GRO period (at least 420 ps). x4 keeps its size, so every stage still carries the same load.
 
 ### Counter
 
-Each bit is a static master-slave toggle flip-flop with transmission gates. A bit is clocked by the complement of the bit below it (f) and uses that bit's output (q) as the clock complement, so the carry passes no extra clock inverter. The slave is held by a weak keeper to avoid a fight with the carry. The carry through all four bits settles within 600 ps of a falling g4 at tt and 780 ps at ss_hot.
+Each bit is a static master-slave toggle flip-flop with transmission gates. A bit is clocked by the complement of the bit below it (f) and uses that bit's output (q) as the clock complement, so the carry passes no extra clock inverter. The slave is held by a weak keeper to avoid a fight with the carry. The carry through all four bits settles within 680 ps of a falling g4 at tt and 900 ps at ss_hot, counted through the hold latch (count_settle_ps below).
 
 ### Strobe and registers
 
@@ -47,9 +53,9 @@ The strobe is the NOR of en delayed by two long-channel inverters and of its com
 
 A window can close while one or two adjacent stages are mid-transition, and the GRO then holds them at that voltage until the next window. Such a stage can latch either way. Any reading is still a state of the table, because stage g(i+1) only moves once g(i) has passed the switching threshold of stage i+1, and the buffer x(i) that the latch reads through switches at nearly the same input voltage. A reading in which g(i+1) has changed and g(i) has not would need the two thresholds to differ by several hundred millivolts.
 
-The counter and the stage latch must also agree on g4. The counter clock is z4, an inverter on y4, and the g4 latch reads y4 itself. A g4 held clear of the threshold of x4 is resolved once, by x4 and y4, for both: if g4 is read as having fallen, the counter has advanced, so Φ steps from 9 to 10 and never from 9 to 0, and the counter carry settles before the strobe opens (strobe_margin_ps below). A g4 held within a few tens of millivolts of that threshold is not. y4 and z4 then sit at middle levels through the hold, the counter's first bit can count while g4 stands still, and the g4 latch can read g4 as fallen while the counter has not advanced, so reads slip by whole counts. The closes bench (`--closes`, below) shows it at every corner, and the row tdc_close_slips is open (note on the hold of g4).
+The counter and the stage latch must also agree on g4. The counter clock is z4 and the g4 latch reads y4, and the hold latch drives both from one decision before the strobe opens. If g4 is read as having fallen, the counter has advanced, so Φ steps from 9 to 10 and never from 9 to 0. The counter carry settles before the strobe opens (strobe_margin_ps below).
 
-The close sweep of the testbench (`--sweep`) checks the closes clear of that band. It closes 40 windows, each 7 ps longer than the last, so the GRO stops at many fractions of a quantum and in every state. Every latched state must decode, and the phase step between successive reads must match the stage crossings counted from the waveforms. A counter that disagrees with its stage latch shows as a step 10 quanta off. A stage that is held at the reference level (vdd/2) can shift the crossing count by one at each end of a window, so a difference of up to 3 quanta is accepted.
+The closes bench (`--closes`, below) holds g4 at every voltage of its edge that matters for this, 0.1 ps of close time apart. The close sweep of the testbench (`--sweep`) covers the other states: it closes 40 windows, each 7 ps longer than the last, so the GRO stops at many fractions of a quantum and in every state. Every latched state must decode, and the phase step between successive reads must match the stage crossings counted from the waveforms. A counter that disagrees with its stage latch shows as a step 10 quanta off. A stage that is held at the reference level (vdd/2) can shift the crossing count by one at each end of a window, so a difference of up to 3 quanta is accepted.
 
 ## Testbench
 
@@ -91,70 +97,71 @@ A single Δ carries up to 2 quanta of quantization error, because it takes Φ_A 
 
 ## Results
 
-Schematic `xschem/tdc.sch`, runs of `signoff sim signoff/gabilo.toml tdc` and `tdc_levels` at each corner.
+Schematic `xschem/tdc.sch` with the hold latch on g4: runs of `signoff sim signoff/gabilo.toml tdc`, `tdc_levels` and `tdc_closes` at each corner, and of `--sweep` with each corner's development header. The netlist is that of 7763afe, where the same benches gave the same figures; the CPU times are those of the later runs, made beside the loop bench on all eight cores.
 
 Window A was 100 ps and then 250 ps longer than window B, at 600 MHz timing, with the speed level changing every period.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| t_g_ps, mean over the levels used | 1087 | 1448 | 840.7 |
-| quantum_ps | 108.7 | 144.8 | 84.1 |
-| delta_err_q | 1.70 | 1.31 | 1.81 |
-| delta_mean_err_q | 0.31 | −0.27 | 0.04 |
-| hold_err_q (15 ns gap) | 0.24 | −0.07 | 0.45 |
-| hold_drift_q | 0.14 | −0.18 | 0.08 |
+| t_g_ps, mean over the levels used | 1087 | 1448 | 840.3 |
+| quantum_ps | 108.7 | 144.8 | 84.0 |
+| delta_err_q | 1.70 | 1.73 | 1.19 |
+| delta_mean_err_q | 0.20 | −0.60 | −0.07 |
+| hold_err_q (15 ns gap) | 0.21 | −0.09 | 0.25 |
+| hold_drift_q | 0.08 | −0.20 | −0.02 |
 | strobe_start_ps | 824 | 1110 | 628 |
 | strobe_end_ps | 1011 | 1394 | 760 |
-| count_settle_ps | 598 | 781 | 460 |
-| strobe_margin_ps | 226 | 329 | 168 |
+| count_settle_ps | 677 | 894 | 563 |
+| strobe_margin_ps | 146 | 217 | 65 |
 | sel_margin_ps | 656 | 273 | 907 |
 | order_errors | 0 | 0 | 0 |
 | latch_errors | 0 | 0 | 0 |
-| latch_worst_slip_q | 1 | 0 | 1 |
-| power_uw | 177 | 138 | 215 |
-| cpu_s | 208 | 177 | 245 |
+| latch_worst_slip_q | 1 | 1 | 1 |
+| power_uw | 187 | 145 | 226 |
+| cpu_s | 74 | 73 | 72 |
+
+count_settle_ps runs from a falling g4 through x4, the forward gate of the hold latch, m4 and y4 to the last counter bit. It leaves out a g4 that stops at its threshold and is counted only when the next window opens.
 
 Speed levels (`tdc_levels`):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| t_g_level0_ps, slowest | 1115 | 1478 | 857.5 |
-| t_g_level7_ps | 1092 | 1448 | 839.9 |
-| t_g_level8_ps | 1089 | 1445 | 837.8 |
-| t_g_level15_ps, fastest | 1065 | 1413 | 819.0 |
-| scramble_step_min_pct | 0.240 | 0.223 | 0.241 |
-| scramble_step_max_pct | 0.338 | 0.325 | 0.340 |
-| scramble_span_pct | 4.71 | 4.58 | 4.70 |
-| scramble_step_q, at 130 quanta | 0.439 | 0.423 | 0.442 |
+| t_g_level0_ps, slowest | 1114 | 1477 | 857.1 |
+| t_g_level7_ps | 1091 | 1447 | 839.4 |
+| t_g_level8_ps | 1088 | 1444 | 837.4 |
+| t_g_level15_ps, fastest | 1064 | 1413 | 818.6 |
+| scramble_step_min_pct | 0.240 | 0.224 | 0.241 |
+| scramble_step_max_pct | 0.336 | 0.324 | 0.339 |
+| scramble_span_pct | 4.71 | 4.57 | 4.71 |
+| scramble_step_q, at 130 quanta | 0.437 | 0.421 | 0.441 |
 | scramble_span_q, at 49 quanta | 2.31 | 2.24 | 2.31 |
-| cpu_s | 464 | 440 | 491 |
+| cpu_s | 173 | 171 | 184 |
 
 The smallest step is always the one at the most significant bit (level 7 to 8). The levels lie at most 0.44 quanta apart at the largest advance of the specification's range (130 quanta, N = 8 at ff_cold) and span at least 2.24 quanta at the smallest (49 quanta, N = 12 at ss_hot), where the rows ask for at most 0.5 and at least 2. The rows apply both numbers at every corner.
 
-Close sweep (`--sweep`), 40 windows each, on the GRO before the speed levels were added. Repeated at tt with the levels (bench run with sign-off's ngspice settings file, level 0 held), it gave 30 frozen closes, no invalid state, no slip and a worst slip of 0 quanta in 388 s of CPU.
+Closes across the edges of g4 (`tdc_closes`, 104 reads a corner):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| sweep_frozen_mid (closes with a stage held between 25 % and 75 % of vdd) | 30 | 32 | 25 |
+| close_slips | 0 | 0 | 0 |
+| close_invalid | 0 | 0 | 0 |
+| close_worst_q | 1 | 1 | 1 |
+| g4 held on the falling edge (V) | 0.49 to 0.89 | 0.50 to 0.92 | 0.56 to 0.89 |
+| g4 held on the rising edge (V) | 0.88 to 1.06 | 0.91 to 1.10 | 0.87 to 1.04 |
+| cpu_s | 502 | 504 | 523 |
+
+Close sweep (`--sweep`), 40 windows each, level 0 held:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| sweep_frozen_mid (closes with a stage held between 25 % and 75 % of vdd) | 31 | 36 | 31 |
 | sweep_invalid | 0 | 0 | 0 |
 | sweep_slips | 0 | 0 | 0 |
-| sweep_worst_slip_q | 1 | 1 | 1 |
-| cpu_s | 247 | 237 | 267 |
+| sweep_worst_slip_q | 1 | 2 | 1 |
+| cpu_s | 97 | 95 | 100 |
 
-Closes across the edges of g4 (`tdc_closes`, 104 reads a corner, `signoff sim` at 1ecf6f7):
-
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| close_slips | 28 | 30 | 50 |
-| close_invalid | 0 | 0 | 0 |
-| close_worst_q | 20 | 19 | 40 |
-| g4 held where reads slipped, falling edge (V) | 0.883 to 0.894 | 0.907 to 0.917 | 0.865 to 0.900 |
-| cpu_s | 404 | 405 | 426 |
-
-Every slip lies on the falling edge of g4. The row tdc_close_slips, at most 0, is open.
-
-Every Δ stays within the 2 quanta that quantization allows, and the hold keeps the phase within 0.45 quanta across a 15 ns gap at every corner, including ss_hot at 125 C. The power is within the 0.5 mW of the architecture's power budget.
+Every Δ stays within the 2 quanta that quantization allows, and the hold keeps the phase within 0.25 quanta across a 15 ns gap at every corner, including ss_hot at 125 C. The power is within the 0.5 mW of the architecture's power budget.
 
 Not run yet: mismatch, the crossing corners (slow and cold, fast and hot at low supply), and a start-up from an arbitrary ring state (the testbench starts the ring in state 0 and the counter at 0 by initial conditions). The input load is about 10 fF on en and 6 fF on sel, from the gate areas, and about 1 fF on each of sc3..sc0. The model and the logic bench do not carry the speed levels yet.
 
-The speed levels have two rows of their own, scramble_step and scramble_span, on the `tdc_levels` bench. The other figures serve the loop and model benches.
+The speed levels have two rows of their own, scramble_step and scramble_span, on the `tdc_levels` bench, and the closes one, tdc_close_slips, on `tdc_closes`. The other figures serve the loop and model benches.
