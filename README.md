@@ -25,7 +25,7 @@ Every unmet row and every part not built is listed in `signoff/pending`, so `sig
 
 ## Results
 
-The figures come from the benches of `signoff/gabilo.toml` and `signoff/ring_core.toml`, in one `.ci/run` on a clean clone with an empty HOME at commit 4a1dfb7, which ended in SIGNOFF OPEN for gabilo.toml (36 of 42 spec items, the six open rows listed in `signoff/pending`) and SIGNOFF PASS for ring_core.toml, in 56.6 minutes and 333 CPU-minutes. The ring core is its extracted layout (capacitance only) in every bench that holds it, and the other analog blocks are schematic netlists; no figure has mismatch unless the row says so. signoff's own table and values.csv label every row of gabilo.toml "on the schematic", also where the bench simulated the ring core's extraction; the run folder's cells.spice shows which (its ring_core begins "extracted by Magic"). Noise and jitter are estimates from simulated sensitivities. The rows marked `signoff sim` with the hold latch on g4 come from runs at each corner of the loop bench of fadf292 with the TDC's hold latch (its schematic as at 7763afe), which is the design as it stands.
+The figures come from the benches of `signoff/gabilo.toml` and `signoff/ring_core.toml`, in one `.ci/run` on a clean clone with an empty HOME at commit 4a1dfb7, which ended in SIGNOFF OPEN for gabilo.toml (36 of 42 spec items, the six open rows listed in `signoff/pending`) and SIGNOFF PASS for ring_core.toml, in 56.6 minutes and 333 CPU-minutes. The ring core is its extracted layout (capacitance only) in every bench that holds it, and the other analog blocks are schematic netlists; no figure has mismatch unless the row says so. signoff's own table and values.csv label every row of gabilo.toml "on the schematic", also where the bench simulated the ring core's extraction; the run folder's cells.spice shows which (its ring_core begins "extracted by Magic"). Noise and jitter are estimates from simulated sensitivities. The rows marked `signoff sim` with the hold latch on g4 come from runs at each corner of the loop bench of fadf292 with the TDC's hold latch (its schematic as at 7763afe), which is the design as it stands; the `.ci/run` at 159bd83 (37.2 minutes, 251 CPU-minutes, SIGNOFF OPEN with 37 of 43 rows) gave the same figures.
 
 | figure | tt | ss_hot | ff_cold | limit | bench, view |
 |---|---|---|---|---|---|

@@ -122,3 +122,14 @@ A second `.ci/run` on a clean clone at 0363548, which adds only the start-up dec
 ## Run 9
 
 Run 9 is one `.ci/run` on a clean clone with an empty HOME at a8db307, beside nothing else on the machine. It adds the TDC closes bench (`tdc_closes`, 52 runs a corner) and its row. It took 46.7 minutes of wall time and 310 CPU-minutes (user 18204 s, sys 371 s), and exited 0. gabilo.toml ended in SIGNOFF OPEN (36 of 43 rows, faults 3 of 3 in 282 s) and ring_core.toml in SIGNOFF PASS. The closes bench took 474, 468 and 509 CPU-s at tt, ss_hot and ff_cold. Every loop figure was that of run 8, so the machine ran faster than in run 8, which again says as much about the machine as about the benches.
+
+## Run 10
+
+Run 10 is one `.ci/run` on a clean clone with an empty HOME at 159bd83, beside nothing else on the machine. It adds the hold latch on g4 in the TDC and the loop bench's start with the ring's tails left to each deck's operating point. It took 37.2 minutes of wall time and 251 CPU-minutes (user 14751 s, sys 338 s), and exited 0 with 617 tests passed. gabilo.toml ended in SIGNOFF OPEN (37 of 43 rows in 1890 s, faults 3 of 3 in 254 s) and ring_core.toml in SIGNOFF PASS. Every loop figure was that of the `signoff sim` runs of the same tree.
+
+| part of run 10 | CPU-minutes |
+|---|---|
+| loop bench at tt, ss_hot, ff_cold (transistor part; whole bench with its model process) | 17.4, 16.4, 30.6; 21.5, 20.3, 37.9 |
+| tdc_closes at tt, ss_hot, ff_cold | 7.0, 6.9, 7.2 |
+
+The loop bench at ff_cold still repeats its spur run once. Its whole bench took 37.9 CPU-minutes against 59.6 in run 8; the runs were on different days, so how much of that is the machine and how much the new start is not separated.

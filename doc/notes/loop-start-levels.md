@@ -1,6 +1,6 @@
 # Whole-loop bench: start levels of slow nodes
 
-Every deck of the loop bench starts from one operating point, solved with the ring stopped at band 0 and code 128, and then moves band and code. Two groups of slow nodes kept their band 0, code 128 levels and settled during the run, so the free-running search, the balance runs and the whole-loop run each saw a ring that was still drifting.
+Every deck of the loop bench starts from one operating point, solved with the ring stopped at band 0 and code 128, and then moves band and code. Two groups of slow nodes kept their band 0, code 128 levels and settled during the run, so the free-running search, the balance runs and the whole-loop run each saw a ring that was still drifting. A third group, the tails of the ring's stages, took whatever level the rest point's solver left them at, and kicked vfine at the start.
 
 ## The ring's replica node
 
