@@ -228,16 +228,8 @@ def start_from(voltages, skip=(), tdc=True, levels=True):
         if node in skip or node.endswith("_drv") or "#" in node or node in ("vdda", "vddd"):
             continue
 
-        # leave the bank's bottom plates to the operating point, because an off plate floats and its level
-        # at rest, with every switch off, moves the ring by about a percent in another band
-        if node.startswith("xring.plate_"):
-            continue
-
-        # leave the ring stages' tail nodes to the operating point as well, so that they start where the stage
-        # levels of ring_start put them: the rest point holds them at the ring's metastable point, or wherever
-        # gmin stepping left it, and a tail that jumps at the start kicks vfine through the gates of the tuning
-        # devices by about a mV, which the DAC filter holds for hundreds of ns
-        if node.startswith(("xring.tn_", "xring.tp_")):
+        # nodes of the ring whose rest level is no start for a running ring (SOLVED_RING_NODES)
+        if node.startswith(SOLVED_RING_NODES):
             continue
         if not tdc and (node.startswith("xtdc.") or node[:2] in ("ca", "pa", "cb", "pb")):
             continue
@@ -250,6 +242,13 @@ def start_from(voltages, skip=(), tdc=True, levels=True):
             continue
         values.append(f"v({node})={value:.6g}")
     return "\n".join(".ic " + " ".join(values[k:k + 8]) for k in range(0, len(values), 8))
+
+
+# Ring nodes that every deck leaves to its own operating point. An off bank plate floats, and its level at rest, with
+# every switch off, moves the ring by about a percent in another band. A stage's tail nodes rest where the stopped
+# ring's metastable point, or gmin stepping, left them, and a tail that jumps to the level that ring_start gives its
+# stage kicks vfine through the gates of the tuning devices by about a mV, which the DAC filter holds for hundreds of ns.
+SOLVED_RING_NODES = ("xring.plate_", "xring.tn_", "xring.tp_")
 
 
 LEVEL_NODES = ({f"band{k}" for k in range(4)} | {f"c{k}" for k in range(8)} | {f"sc{k}" for k in range(4)}
